@@ -1,0 +1,943 @@
+#!/usr/bin/env python3
+"""osc: the oscillator bench of SUCIL (signoff command bench; it runs once per corner).
+
+It simulates the triple-ring oscillator (spice/tro.sp with its leaf blocks, the replica bias
+spice/repbias.sp and one phase buffer spice/phbuf.sp on each of the 24 phases, each buffer
+loaded by C_NEXT) on transistors, through the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in
+plain ngspice decks that it writes and runs in $SIGNOFF_DIR (with its own .spiceinit), and
+prints, as `name = number`:
+
+  vwin_lo_v, vwin_hi_v   the usable vctrl window (below); vbn_lo_v, vbn_hi_v: vbn at its ends
+  f_low_ghz, f_high_ghz  the lowest and highest frequency that the 16 bands reach over the window
+  overlap_min_pct        the smallest overlap of adjacent bands, % of the narrower band's span
+  fine_bNN_pct           each band's fine range over the window, span / centre, %
+  fNN_lo_ghz, fNN_hi_ghz each band's ends
+  f_fixed_ghz            frequency at fixed capacitance: band 0 with every capacitor at its
+                         nominal value (cscale 1 at every corner), vctrl at the window's middle;
+                         the ff/ss spread is f_fixed_ghz at ff over that at ss (two corner runs)
+  step_halving_ppm       f_fixed moved by halving the step
+  order_errors           phase ports that do not lead the next port by one step after start-up,
+                         worst over the adverse starts; order_errors_START for each start
+  cpu_s                  CPU time of this script and its ngspice children
+
+Usable vctrl window: where the replica bias and the swing still work.
+  1. Replica bias (lower end): a DC sweep of vctrl with the repbias block and a bench copy of a
+     ring stage, fully switched (inp at vdd, inn at vctrl) and biased from the block's vbn: the
+     window starts where the stage's low level is within REP_TOL_V of vctrl.
+  2. Swing (upper end): a scan of bands 0 and 15 at vctrl steps of SCAN_STEP up to
+     vdd - SWING_MIN_V; the window ends at the last point before the first one where a phase
+     buffer's output is not full swing (within BUF_RAIL_FRAC of each rail), the ring's swing is
+     under SWING_FRAC of vdd - vctrl, the period drifts over DRIFT_TOL, or under 3 edges come.
+The window's N_VCTRL points are spaced evenly; a band's range is the span of its frequencies at
+those points, and every point must pass the same checks, else the bench fails.
+
+Runs: one tuning run per vctrl point, the band code stepped through the 16 bands by PWL sources
+(code bits through a source resistance with finite edges); the replica bias's loop is slow, so
+vctrl is held in a run and the run starts at the loop's DC operating point. Every run has a
+fixed step of 1/POINTS_PER_CYCLE of its fastest cycle (from the scan). Runs go side by side,
+OSC_JOBS at once, one thread each.
+
+Adverse starts (design review R1): each of the seven wrong port maps (auxiliary rings inverted
+and/or swapped), all rings in phase, and a supply ramp from 0; the right map runs as a control
+without kicks. A kick into each auxiliary ring's kick input (held, then released) is fired at
+FIXED times (KICKS) that know nothing of the ring's phase: nothing in the IP can yet time a kick
+to a ring phase, so the bench does not either, and reports the order errors whatever they are.
+Phases are taken at the phase buffers' outputs by port index (never sorted) and judged by
+measure.phase_order over the last T_ORDER of each run.
+
+Every ngspice log is read for errors and aborts, every run must reach its stop time, and any
+figure that cannot be measured ends the script with a non-zero exit, after printing what it did
+measure. Nothing is cached; every run starts from the sources. The run folder keeps the decks,
+logs and tuning.csv (the points, for scripts/plot_tuning.py).
+"""
+
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402  (scripts/measure.py)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ---------------------------------------------------------------------------------------------
+# settings (each with the reason for its value)
+
+N_BANDS = 16            # 4-bit binary band code
+N_VCTRL = 5             # vctrl points a band: the model needs at least 5 (architecture)
+N_PH = measure.N_PHASES  # 24 phases
+TSTEP = 5e-12           # fixed step of the scan (it only sizes windows and checks swing):
+                        # 40 points a cycle at 5 GHz
+POINTS_PER_CYCLE = 50   # other runs: a fixed step of 1/50 of the run's fastest cycle (the
+                        # frequency rule), from the scan; checked once by halving (fixed point)
+STEP_MAX = 5e-12        # 10 ps steps aborted at ff ("timestep too small" at vctrl)
+HALF_RUNS = ((0, 8), (8, 16))  # a vctrl point's bands in two runs, each with its own step
+T_INIT = 2.0e-9         # first settle of a run from its .ic state (phase buffers' self-bias;
+                        # 1.5 ns left band 0 at tt's vctrl 0.44 V drifting 1.1 %)
+T_BAND = 0.6e-9         # settle after a band-code change, checked by DRIFT_TOL
+T_BAND_SCAN = 1.5e-9    # settle after the scan's jump from code 0 to 15 (0.6 ns left band 15
+                        # at ss, vctrl 0.39 V, with a first period 28 % short)
+T_MEAS = 2.4e-9         # scan window at band 0: >= 3 rising crossings down to 1.25 GHz
+T_MEAS_SLOPE = 0.18e-9  # ... plus this a code step: 5.1 ns at code 15 (>= 3 down to 0.6 GHz)
+T_MEAS_MIN = 1.0e-9     # least measuring window of a tuning point
+WINDOW_PERIODS = 3.3    # tuning window: 3.3 periods estimated from the scan (>= 3 needed;
+                        # the estimate errs long)
+DRIFT_TOL = 0.01        # the period may drift 1 % across a window (period_drift), else not settled
+T_EDGE = 20e-12         # edge of the bench's PWL code and vctrl steps
+R_SRC = 1e3             # bench source resistance of codes, kick and injection gate
+R_VCTRL = 100.0         # vctrl source: 100 ohm into C_VCTRL (tau 0.1 ns)
+C_VCTRL = 1e-12         # stands for the loop filter's shunt capacitor on vctrl
+C_NEXT = 1.5e-15        # load of each phase buffer: fabric BUFx4 + pmux + phsnap inputs (estimate)
+REP_TOL_V = 0.010       # replica stage low level within 10 mV of vctrl
+SWING_MIN_V = 0.20      # the scan stops at vdd - vctrl = 0.2 V (phbuf's header: 0.2 V input)
+SWING_FRAC = 0.5        # ring single-ended swing >= half of vdd - vctrl in the transient
+BUF_RAIL_FRAC = 0.1     # phase buffer output within 10 % of vdd of each rail
+DC_STEP = 0.005         # vctrl step of the replica DC sweep
+T_START = 12e-9         # length of an adverse-start run: 6 ns after the last kick's release
+T_ORDER = 2.5e-9        # order is judged over the last T_ORDER of a start run (>= 3 cycles)
+KICKS = ((3.0e-9, "kick1"), (5.0e-9, "kick2"))  # fixed kick times, unrelated to the ring
+T_KICK_HOLD = 1.0e-9    # a kick is held this long (stops its ring), then released
+T_RAMP = 1.0e-9         # supply ramp from 0 for the ramp start
+T_RAMP_WAIT = 26e-9     # ramp start: kicks come this much later (the sequencer's wait after
+                        # power-up; the replica bias needs ~21 ns at tt to start the rings)
+FIXED_CODE = 0          # f_fixed: band code 0 (no switched capacitor) ...
+FIXED_CSCALE = 1.0      # ... with capacitors held at their nominal value at every corner
+F_START = 3.0e9         # start runs use the band nearest this frequency at the window's middle
+DC_FROM = 0.05          # the DC sweep runs from 0.05 V to vdd - 0.05 V
+SCAN_STEP = 0.03        # vctrl step of the scan for the window's upper end
+JOBS = int(os.environ.get("OSC_JOBS", "2"))  # ngspice processes at once (one thread each)
+RUN_TIMEOUT_S = 1500    # one ngspice run
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or a figure could not be measured."""
+
+
+# ---------------------------------------------------------------------------------------------
+# environment, files
+
+
+def corner_env(env=None):
+    """The corner's settings from signoff's environment; a missing one is an error."""
+    env = os.environ if env is None else env
+    need = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER",
+            "SIGNOFF_NETLIST")
+    missing = [k for k in need if not env.get(k)]
+    if missing:
+        raise BenchError("not run by signoff: missing " + ", ".join(missing))
+    c = {"corner": env["SIGNOFF_CORNER"], "vdd": float(env["SIGNOFF_VDD"]),
+         "temp": float(env["SIGNOFF_TEMP"]), "dir": env["SIGNOFF_DIR"],
+         "header": env["SIGNOFF_HEADER"], "netlist": env["SIGNOFF_NETLIST"]}
+    for k in ("header", "netlist"):
+        if not os.path.isfile(c[k]):
+            raise BenchError(f"{k} file {c[k]} does not exist")
+    return c
+
+
+def spiceinit_text(root, pdk_root):
+    """The .spiceinit that signoff writes into a run folder, in the same form."""
+    osdi = os.path.join(pdk_root, "asap7", "models", "osdi", "bsimcmg.osdi")
+    return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            f"osdi {osdi}\nsetcs sourcepath = ( $sourcepath '{root}' )\n")
+
+
+def inline_includes(path, root, seen=None):
+    """Text of a level-above SPICE file with its `.include spice/...` lines inlined."""
+    seen = set() if seen is None else seen
+    full = path if os.path.isabs(path) else os.path.join(root, path)
+    if full in seen:
+        return ""
+    seen.add(full)
+    if not os.path.isfile(full):
+        raise BenchError(f"{path}: no such file")
+    out = []
+    with open(full) as f:
+        for line in f:
+            m = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+            if m:
+                out.append(f"* inlined from {m.group(1)}\n")
+                out.append(inline_includes(m.group(1), root, seen))
+            else:
+                out.append(line)
+    return "".join(out)
+
+
+def subckt_ports(text, name):
+    """Ports of `.subckt NAME ...` (continuation lines joined), in order."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            ports = words[2:]
+            j = i + 1
+            while j < len(lines) and lines[j].startswith("+"):
+                ports += lines[j][1:].split()
+                j += 1
+            return [p for p in ports if "=" not in p]
+    raise BenchError(f"no .subckt {name}")
+
+
+# ---------------------------------------------------------------------------------------------
+# the TRO's ports and phases
+
+PHASE_RE = re.compile(r"^ph(\d+)$", re.I)
+
+
+def tro_roles(ports):
+    """Map the tro's port list to roles; the 24 phase ports in PORT INDEX order ph0..ph23."""
+    phases = {}
+    for p in ports:
+        m = PHASE_RE.match(p)
+        if m:
+            phases[int(m.group(1))] = p
+    if sorted(phases) != list(range(N_PH)):
+        raise BenchError(f"tro: phase ports ph0..ph{N_PH - 1} not all found in {ports}")
+    need = ["b0", "b1", "b2", "b3", "vctrl", "vbn", "gb", "kick1", "kick2", "vdd", "vss"]
+    low = [p.lower() for p in ports]
+    missing = [n for n in need if n not in low]
+    if missing:
+        raise BenchError(f"tro: ports {missing} not found in {ports}")
+    return [phases[k] for k in range(N_PH)]
+
+
+RING4_OFFSETS = (0.0, 180.0, 45.0, 225.0, 90.0, 270.0, 135.0, 315.0)
+# ring4's first 8 ports o1p o1n o2p o2n o3p o3n o4p o4n lag its o1p by these (spice/ring4.sp)
+
+
+def ring_map(tro_text, phases):
+    """For each phase port, by port index: (ring, lag in degrees behind its ring's o1p).
+
+    Read from the tro's ring4 instances (ring order = order of the instances; ring 0 is the
+    main ring). Also returns each ring's o1p phase in the right map, which must be the same for
+    all 8 ports of a ring given port k at 15 k degrees; anything else is an error.
+    """
+    body, inside = [], False
+    for line in tro_text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt":
+            inside = len(w) > 1 and w[1].lower() == "tro"
+            continue
+        if w[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and w[0][0].lower() == "x" and w[-1].lower() == "ring4":
+            body.append(w[1:9])
+    if len(body) != 3:
+        raise BenchError(f"tro: {len(body)} ring4 instances, expected 3")
+    index = {p.lower(): k for k, p in enumerate(phases)}
+    ring_of, lag_of = [None] * N_PH, [None] * N_PH
+    for r, nets in enumerate(body):
+        for net, off in zip(nets, RING4_OFFSETS):
+            k = index.get(net.lower())
+            if k is None:
+                raise BenchError(f"tro: ring {r} output {net} is not a phase port")
+            ring_of[k], lag_of[k] = r, off
+    if None in ring_of:
+        raise BenchError("tro: some phase ports belong to no ring")
+    right = {}
+    for k in range(N_PH):
+        phi = (15.0 * k - lag_of[k]) % 360.0
+        r = ring_of[k]
+        if r in right and abs(right[r] - phi) > 1e-6:
+            raise BenchError(f"tro: ring {r}'s ports do not sit 15 degrees apart in port order")
+        right[r] = phi
+    if right[0] != 0.0:
+        raise BenchError("tro: ph0 is not the main ring's o1p")
+    return ring_of, lag_of, right
+
+
+def start_maps(right):
+    """The starts, as {name: (phi1, phi2)}: o1p phase of auxiliary rings 1 and 2 (ring 0 at 0).
+
+    The cs coupling fixes only the rings' second harmonics, 2 phi_r, at 0, 120, 240 degrees in
+    either rotation: phi_r and phi_r + 180 both fit, and rings 1 and 2 may swap their offsets.
+    That gives 8 maps, one right; 'inphase' puts every ring at phi = 0.
+    """
+    p1, p2 = right[1], right[2]
+    maps = {}
+    for swap in (0, 1):
+        a, b = (p1, p2) if not swap else (p2, p1)
+        for i1 in (0, 1):
+            for i2 in (0, 1):
+                name = "right" if (swap, i1, i2) == (0, 0, 0) else f"map_s{swap}i{i1}{i2}"
+                maps[name] = ((a + 180.0 * i1) % 360.0, (b + 180.0 * i2) % 360.0)
+    maps["inphase"] = (0.0, 0.0)
+    return maps
+
+
+def start_phases(ring_of, lag_of, phi1, phi2):
+    """Initial phase (degrees) of every port, by port index, for rings 1, 2 at phi1, phi2."""
+    phi = {0: 0.0, 1: phi1, 2: phi2}
+    return [(lag_of[k] + phi[ring_of[k]]) % 360.0 for k in range(N_PH)]
+
+
+WRONG_MAPS = ["map_s0i01", "map_s0i10", "map_s0i11", "map_s1i00", "map_s1i01", "map_s1i10",
+              "map_s1i11"]
+STARTS = WRONG_MAPS + ["inphase", "ramp"]   # the adverse starts of design review R1
+
+
+# ---------------------------------------------------------------------------------------------
+# deck pieces
+
+
+def pwl(points):
+    """PWL(...) text from (time, value) pairs; times must increase."""
+    ts = [p[0] for p in points]
+    if any(b <= a for a, b in zip(ts, ts[1:])):
+        raise BenchError("PWL times must increase")
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def step_pwl(levels, edge=T_EDGE):
+    """PWL of a stepped level: levels = [(t_switch, value), ...], first at t = 0."""
+    pts = []
+    for i, (t, v) in enumerate(levels):
+        if i == 0:
+            pts.append((0.0, v))
+        else:
+            pts.append((t, pts[-1][1]))
+            pts.append((t + edge, v))
+    return pwl(pts)
+
+
+def schedule(bands, vctrl, meas=None, t_band=None):
+    """Tuning schedule of one run at one vctrl: a list of dicts (band, vctrl, t_set, t0, t1) in
+    time order; the band code steps, vctrl stays (the replica bias loop, whose dominant pole is
+    slow, is started at its operating point at this vctrl and never moved). meas: the measuring
+    window of each band (default t_meas); t_band: settle after a code change (default T_BAND)."""
+    out = []
+    t = 0.0
+    for i, b in enumerate(bands):
+        settle = T_INIT if i == 0 else (T_BAND if t_band is None else t_band)
+        meas_b = t_meas(b) if meas is None else meas[i]
+        out.append({"band": b, "vctrl": vctrl, "t_set": t, "t0": t + settle,
+                    "t1": t + settle + meas_b})
+        t += settle + meas_b
+    return out
+
+
+def step_for(f_max):
+    """Fixed time step of a run whose fastest band runs at f_max (Hz): POINTS_PER_CYCLE points
+    a cycle, rounded down to 0.1 ps, between 1 ps and STEP_MAX."""
+    if not f_max > 0:
+        raise BenchError("step_for: frequency must be positive")
+    step = math.floor(1.0 / (f_max * POINTS_PER_CYCLE) * 1e13) / 1e13
+    return min(max(step, 1e-12), STEP_MAX)
+
+
+def t_meas(band):
+    """Measuring window of a band when nothing is known of its period: T_MEAS at code 0,
+    growing with the code (the scan's windows: 3 rising crossings down to 0.6 GHz at code 15)."""
+    return T_MEAS + T_MEAS_SLOPE * band
+
+
+def band_f(f0, f15, band):
+    """Estimated frequency of a band from bands 0 and 15 (period linear in the code)."""
+    return 1.0 / (1.0 / f0 + (1.0 / f15 - 1.0 / f0) * band / (N_BANDS - 1))
+
+
+def windows_from_scan(f0, f15, bands=range(16)):
+    """Measuring windows of the bands at one vctrl from the scan's band-0 and band-15
+    frequencies there: a ring's period grows linearly with the switched capacitance, so
+    T(b) = T0 + (T15 - T0) b / 15; each window holds WINDOW_PERIODS estimated periods
+    (3 rising crossings need 3 periods at worst) and at least T_MEAS_MIN."""
+    if not (f0 > 0 and f15 > 0):
+        raise BenchError("scan frequencies must be positive")
+    return [max(T_MEAS_MIN, WINDOW_PERIODS / band_f(f0, f15, b)) for b in bands]
+
+
+def code_bit(code, bit):
+    return (code >> bit) & 1
+
+
+def bench_core(c, tro, vdd_src, vctrl_src, band_srcs, kick_srcs, cscale=None):
+    """Netlist of the bench around the tro: sources (each through R_SRC), the repbias block,
+    a phase buffer on each of the 24 phases loaded by C_NEXT, cwire on every net wired here."""
+    L = [f".include {c['header']}"]
+    if cscale is not None:
+        L.append(f".param cscale={cscale}  $ fixed-capacitance run: overrides the header's")
+    L.append(f".include {c['netlist']}")
+    L.append(inline_includes("spice/tro.sp", ROOT).rstrip())
+    L.append(".option method=trap")
+    L.append(f"Vdd vdd 0 {vdd_src}")
+    L.append(f"Vvc vcs 0 {vctrl_src}")
+    L.append(f"Rvc vcs vctrl {R_VCTRL:g}  $ bench source resistance of vctrl")
+    L.append(f"Cvc vctrl 0 {C_VCTRL:g}  $ stands for the loop filter's shunt capacitor")
+    for i in range(4):
+        L.append(f"Vb{i} bs{i} 0 {band_srcs[i]}")
+        L.append(f"Rb{i} bs{i} b{i} {R_SRC:g}  $ code bit through a source resistance")
+    L.append(f"Vgb gbs 0 {vdd_src}  $ injection off: the PMOS switch's gate held at vdd")
+    L.append(f"Rgb gbs gb {R_SRC:g}")
+    for name in ("kick1", "kick2"):
+        L.append(f"V{name} {name}s 0 {kick_srcs[name]}")
+        L.append(f"R{name} {name}s {name} {R_SRC:g}  $ kick through a source resistance")
+    L.append("Xrb vctrl vbn vdd 0 repbias")
+    conn = ["0" if p.lower() == "vss" else p.lower() for p in tro["ports"]]
+    L.append("Xtro " + " ".join(conn) + " tro")
+    for net in conn:
+        if net not in ("0", "vdd"):
+            L.append(f"Cw_{net} {net} 0 {{cwire}}  $ wire load of a port net (wired here)")
+    for k, p in enumerate(tro["phases"]):
+        L.append(f"Xpb{k} {p.lower()} q{k} vdd 0 phbuf")
+        L.append(f"Cq{k} q{k} 0 {C_NEXT:g}  $ next stages' inputs and wire (estimate)")
+    return L
+
+
+def ic_line(c, tro, phase_deg, vctrl):
+    """.ic of the start recipe in spice/tro.sp's header: each phase port at
+    m - a sin(phase), m = (vdd + vctrl)/2, a = 0.4 (vdd - vctrl), and nothing else: the run then
+    starts from the operating point with these nets held, which settles the replica bias, the
+    phase buffers' self-bias and every device's internal nodes (under uic they would start at
+    0 V: vctrl was kicked to 0.96 V at t = 0 and ff runs aborted, docs/notes)."""
+    vdd = c["vdd"]
+    m, a = (vdd + vctrl) / 2, 0.4 * (vdd - vctrl)
+    parts = [f"v({p.lower()})={m - a * math.sin(math.radians(d)):.4f}"
+             for p, d in zip(tro["phases"], phase_deg)]
+    return [".ic " + " ".join(parts[i:i + 8]) for i in range(0, len(parts), 8)]
+
+
+def control(tstop, outfile, vectors, step=TSTEP, uic=False):
+    return [".control", "set num_threads=1",
+            f"tran {step:g} {tstop:.10g} 0 {step:g}" + (" uic" if uic else ""),
+            "set wr_vecnames", "set wr_singlescale",
+            f"wrdata {outfile} " + " ".join(vectors),
+            'echo "osc_run_done = 1"', ".endc", ".end"]
+
+
+def tune_vectors(tro):
+    return [f"v({tro['phases'][0].lower()})", "v(q0)", "v(vctrl)", "v(vbn)"]
+
+
+def deck_tuning(c, tro, sched, out, step=TSTEP):
+    """A tuning transient at one vctrl: the band code stepped by PWL along `sched`."""
+    bands = [step_pwl([(s["t_set"], c["vdd"] * code_bit(s["band"], i)) for s in sched])
+             for i in range(4)]
+    vctrl = step_pwl([(s["t_set"], s["vctrl"]) for s in sched])
+    L = [f"* osc bench: tuning, bands {sched[0]['band']}..{sched[-1]['band']} at vctrl "
+         f"{sched[0]['vctrl']:.4f} V, corner {c['corner']}"]
+    L += bench_core(c, tro, "{vdd}", vctrl, bands, {"kick1": "0", "kick2": "0"})
+    L += ic_line(c, tro, tro["right_deg"], sched[0]["vctrl"])
+    tstop = sched[-1]["t1"]
+    return "\n".join(L + control(tstop, out, tune_vectors(tro), step)) + "\n", tstop
+
+
+def deck_fixed(c, tro, vctrl, out, step=TSTEP, meas=T_MEAS):
+    """f_fixed: band FIXED_CODE at one vctrl, capacitors at FIXED_CSCALE."""
+    s = {"band": FIXED_CODE, "vctrl": vctrl, "t_set": 0.0, "t0": T_INIT, "t1": T_INIT + meas}
+    bands = [f"{c['vdd'] * code_bit(FIXED_CODE, i):g}" for i in range(4)]
+    L = [f"* osc bench: fixed capacitance point, corner {c['corner']}, step {step:g}"]
+    L += bench_core(c, tro, "{vdd}", f"{vctrl:.6g}", bands, {"kick1": "0", "kick2": "0"},
+                    cscale=FIXED_CSCALE)
+    L += ic_line(c, tro, tro["right_deg"], vctrl)
+    return "\n".join(L + control(s["t1"], out, tune_vectors(tro), step)) + "\n", s
+
+
+def start_length(kind):
+    return T_START + (T_RAMP_WAIT if kind == "ramp" else 0.0)
+
+
+def kick_pwl(name, vdd, delay=0.0):
+    """A kick: held high from t to t + T_KICK_HOLD (stops the ring), then released; at the
+    fixed times KICKS (plus delay), whatever the ring's phase."""
+    pts = [(0.0, 0.0)]
+    for t, n in KICKS:
+        t += delay
+        if n == name:
+            pts += [(t, 0.0), (t + T_EDGE, vdd), (t + T_EDGE + T_KICK_HOLD, vdd),
+                    (t + 2 * T_EDGE + T_KICK_HOLD, 0.0)]
+    return pwl(pts)
+
+
+def deck_start(c, tro, kind, vctrl, band, out, step=TSTEP):
+    """An adverse start (or the right-map control, with no kick), with fixed-time kicks."""
+    vdd = c["vdd"]
+    bands = [f"{vdd * code_bit(band, i):g}" for i in range(4)]
+    delay = T_RAMP_WAIT if kind == "ramp" else 0.0
+    kicks = {n: (kick_pwl(n, vdd, delay) if kind != "right" else "0") for n in ("kick1", "kick2")}
+    L = [f"* osc bench: start {kind}, corner {c['corner']}"]
+    vec = [f"v(q{k})" for k in range(N_PH)]
+    if kind == "ramp":
+        # every node at 0 (uic, no .ic); supply, vctrl and the code bits rise together
+        vdd_src = pwl([(0.0, 0.0), (T_RAMP, vdd)])
+        vctrl_src = pwl([(0.0, 0.0), (T_RAMP, vctrl)])
+        bands = [pwl([(0.0, 0.0), (T_RAMP, float(b))]) for b in bands]
+        L += bench_core(c, tro, vdd_src, vctrl_src, bands, kicks)
+    else:
+        phi1, phi2 = tro["maps"][kind]
+        L += bench_core(c, tro, "{vdd}", f"{vctrl:.6g}", bands, kicks)
+        L += ic_line(c, tro, start_phases(tro["ring_of"], tro["lag_of"], phi1, phi2), vctrl)
+    return "\n".join(L + control(start_length(kind), out, vec, step, uic=(kind == "ramp"))) + "\n"
+
+
+def deck_dc(c, vlo, vhi):
+    """DC sweep of vctrl: the repbias block and a bench copy of a ring stage, fully switched
+    (inp at vdd, inn at vctrl, as in the ring), its tail at the block's vbn."""
+    L = [f"* osc bench: replica bias window, corner {c['corner']}",
+         f".include {c['header']}", f".include {c['netlist']}", ".option method=trap",
+         "Vdd vdd 0 {vdd}", "Vvc vctrl 0 0.4",
+         "Xrb vctrl vbn vdd 0 repbias",
+         "Xst vdd vctrl rp rn cs vctrl vbn vdd 0 dcell  $ a ring stage, fully switched",
+         "Cw1 vbn 0 {cwire}", "Cw2 cs 0 {cwire}", "Cw3 rp 0 {cwire}", "Cw4 rn 0 {cwire}",
+         ".control", "set num_threads=1",
+         f"dc Vvc {vlo:.4f} {vhi:.4f} {DC_STEP:g}",
+         "set wr_vecnames", "set wr_singlescale",
+         "wrdata dc.txt v(vbn) v(rp) v(rn)",
+         'echo "osc_run_done = 1"', ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+# ---------------------------------------------------------------------------------------------
+# running ngspice
+
+LOG_BAD = re.compile(r"(error|abort|too small|singular|fatal|cannot|can't|not found|"
+                     r"no such|unknown|failed|warning: .*(no convergence|iteration limit))",
+                     re.I)
+LOG_OK = re.compile(r"^(Note: No compatibility mode|Warning: *Redefinition)", re.I)
+
+
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
+OP_RETRY = re.compile(r"singular matrix|(gmin|source) stepping failed", re.I)
+
+
+def log_problems(text):
+    """Lines of an ngspice log that show an error or abort; the run must also say it is done.
+
+    The operating point's 'singular matrix' and 'gmin stepping failed' / 'source stepping
+    failed' warnings are accepted only when a later line says that gmin or source stepping then
+    completed (ngspice's own recovery, after which it prints the initial transient solution);
+    any other match counts.
+    """
+    lines = text.splitlines()
+    bad = []
+    for i, ln in enumerate(lines):
+        if not LOG_BAD.search(ln) or LOG_OK.search(ln):
+            continue
+        if OP_RETRY.search(ln) and any(RECOVERED.search(x) for x in lines[i + 1:]):
+            continue
+        bad.append(ln)
+    if "osc_run_done = 1" not in text:
+        bad.append("the run did not reach its end (no 'osc_run_done = 1')")
+    return bad
+
+
+def run_deck(workdir, name, text, timeout=RUN_TIMEOUT_S):
+    """Write NAME.sp, run ngspice on it in workdir, check the log; returns the log text."""
+    sp = os.path.join(workdir, name + ".sp")
+    log = os.path.join(workdir, name + ".log")
+    with open(sp, "w") as f:
+        f.write(text)
+    with open(log, "w") as lf:
+        try:
+            rc = subprocess.run(["ngspice", "-b", sp], cwd=workdir, stdout=lf,
+                                stderr=subprocess.STDOUT, timeout=timeout).returncode
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice timed out after {timeout} s") from None
+    with open(log) as f:
+        text = f.read()
+    bad = log_problems(text)
+    if rc != 0:
+        bad.insert(0, f"ngspice exit code {rc}")
+    if bad:
+        raise BenchError(f"{name}: " + "; ".join(bad[:5]) + f" (see {log})")
+    return text
+
+
+def read_run(workdir, fname, tstop=None):
+    """Read a wrdata file; a transient must reach tstop."""
+    d = measure.read_wrdata(os.path.join(workdir, fname))
+    if tstop is not None:
+        t = d.get("time")
+        if t is None:
+            raise BenchError(f"{fname}: no time column")
+        if t[-1] < tstop * (1 - 1e-5):
+            raise BenchError(f"{fname}: transient ended at {t[-1]:.4g} s before {tstop:.4g} s")
+    return d
+
+
+# ---------------------------------------------------------------------------------------------
+# measurements built on measure.py
+
+
+def window_slice(t, v, t0, t1):
+    i = (t >= t0) & (t <= t1)
+    if np.count_nonzero(i) < 2:
+        raise BenchError(f"no samples in [{t0:.4g}, {t1:.4g}] s")
+    return t[i], v[i]
+
+
+def period_drift(cr):
+    """Relative change of the period across a window, from rising-crossing times cr (>= 3):
+    mean of the first h periods against the mean of the last h, with h even (2 * (n // 4) of n
+    periods) so that an alternating error of the step cancels; under 4 periods, h = n // 2."""
+    per = np.diff(np.asarray(cr, dtype=float))
+    if per.size < 2:
+        raise BenchError("period_drift: need at least 3 crossings")
+    h = 2 * (per.size // 4) if per.size >= 4 else per.size // 2
+    return float(abs(per[-h:].mean() - per[:h].mean()) / per.mean())
+
+
+def point_figures(d, phases, s, vdd):
+    """Frequency and checks of one tuning point over [t0, t1]: a dict with f (Hz, or None when
+    the phase buffer's output does not run), drift, swing, qmin, qmax, ok and why (not ok)."""
+    t = d["time"]
+    tq, q = window_slice(t, d["v(q0)"], s["t0"], s["t1"])
+    tp, p = window_slice(t, d["v(%s)" % phases[0].lower()], s["t0"], s["t1"])
+    out = {"f": None, "drift": None, "swing": float(p.max() - p.min()),
+           "qmin": float(q.min()), "qmax": float(q.max()), "ok": False, "why": ""}
+    cr = measure.crossings(tq, q, vdd / 2, "rise")
+    if cr.size < 3:
+        out["why"] = f"phase buffer output gives {cr.size} rising edges (< 3) in the window"
+        return out
+    out["f"] = measure.frequency_hz(tq, q, vdd / 2)
+    out["drift"] = period_drift(cr)
+    why = []
+    if not (out["qmax"] >= (1 - BUF_RAIL_FRAC) * vdd and out["qmin"] <= BUF_RAIL_FRAC * vdd):
+        why.append(f"phase buffer output {out['qmin']:.3f}..{out['qmax']:.3f} V not full swing")
+    if out["swing"] < SWING_FRAC * (vdd - s["vctrl"]):
+        why.append(f"ring swing {out['swing']:.3f} V under {SWING_FRAC:g} (vdd - vctrl)")
+    if out["drift"] > DRIFT_TOL:
+        why.append(f"period drifts {out['drift'] * 100:.2f} % over the window (not settled)")
+    out["ok"] = not why
+    out["why"] = "; ".join(why)
+    return out
+
+
+def swing_window(scan, vlo):
+    """Upper end of the usable window from the scan: the highest scanned vctrl up to which
+    every scanned point (from vlo) is usable. scan: {vctrl: ok}."""
+    hi = None
+    for v in sorted(scan):
+        if v < vlo - 1e-9:
+            continue
+        if not scan[v]:
+            break
+        hi = v
+    if hi is None:
+        raise BenchError(f"no usable vctrl point at the window's low end {vlo:.3f} V")
+    return hi
+
+
+def replica_window(d, vdd):
+    """Usable vctrl window from the DC sweep: (lo, hi)."""
+    vc = d[next(iter(d))]          # the sweep scale comes first
+    low = np.minimum(d["v(rp)"], d["v(rn)"])
+    ok = (np.abs(low - vc) <= REP_TOL_V) & (vc <= vdd - SWING_MIN_V + 1e-9)
+    if not np.any(ok):
+        raise BenchError("replica bias holds the stage's low level at vctrl nowhere in the sweep")
+    # the largest contiguous run of good points
+    best, cur = (0, -1), None
+    for i, g in enumerate(ok):
+        if g and cur is None:
+            cur = i
+        if (not g or i == len(ok) - 1) and cur is not None:
+            end = i if g else i - 1
+            if end - cur > best[1] - best[0]:
+                best = (cur, end)
+            cur = None
+    lo, hi = float(vc[best[0]]), float(vc[best[1]])
+    if hi - lo < (N_VCTRL - 1) * DC_STEP:
+        raise BenchError(f"usable vctrl window {lo:.3f}..{hi:.3f} V is too narrow")
+    return lo, hi
+
+
+def order_of_start(d, vdd, t_end, t_order=T_ORDER):
+    """(order_errors, spacing_err_s, period_s) from the 24 buffered phases over the last
+    T_ORDER, crossings listed by PORT INDEX (column q<k> is the buffer of phase port k)."""
+    t = d["time"]
+    cross = []
+    for k in range(N_PH):
+        tk, vk = window_slice(t, d[f"v(q{k})"], t_end - t_order, t_end)
+        cross.append(measure.crossings(tk, vk, vdd / 2, "rise"))
+    if any(c.size < 2 for c in cross):
+        # a phase that does not run after start-up leads nothing: every port counts
+        return N_PH, math.inf, math.inf
+    tk, vk = window_slice(t, d["v(q0)"], t_end - t_order, t_end)
+    period = 1.0 / measure.frequency_hz(tk, vk, vdd / 2)
+    errors, spacing = measure.phase_order(cross, period)
+    return errors, spacing, period
+
+
+def fmt(name, value, unit_digits=4):
+    """`name = value` line; a value that is not a finite number is an error."""
+    if value is None or not math.isfinite(float(value)):
+        raise BenchError(f"{name}: no measured value")
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {int(value)}"
+    return f"{name} = {float(value):.{unit_digits}g}"
+
+
+# ---------------------------------------------------------------------------------------------
+
+
+def cpu_seconds():
+    """CPU time of this process and its waited-for children (the ngspice runs), seconds."""
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
+def load_tro():
+    """The tro's ports, phase ports (by port index), ring map and start maps."""
+    text = inline_includes("spice/tro.sp", ROOT)
+    ports = subckt_ports(text, "tro")
+    phases = tro_roles(ports)
+    ring_of, lag_of, right = ring_map(text, phases)
+    maps = start_maps(right)
+    tro = {"ports": ports, "phases": phases, "ring_of": ring_of, "lag_of": lag_of,
+           "right": right, "maps": maps}
+    tro["right_deg"] = start_phases(ring_of, lag_of, *maps["right"])
+    if any(abs(d - 15.0 * k) > 1e-6 for k, d in enumerate(tro["right_deg"])):
+        raise BenchError("tro: the right map does not put port k at 15 k degrees")
+    return tro
+
+
+def start_band(f0, f15):
+    """Band of the start runs: the one whose estimated frequency at the window's middle is
+    nearest 3.0 GHz (the top of the output range, where mode setting must work)."""
+    return min(range(N_BANDS), key=lambda b: abs(band_f(f0, f15, b) - F_START))
+
+
+def plan(c, tro, vpoints, f_at):
+    """Every transient of the corner: (name, deck text, what it is for)."""
+    vmid = (vpoints[0] + vpoints[-1]) / 2
+    jobs = []
+    for gi, v in enumerate(vpoints):
+        windows = windows_from_scan(*f_at(v))
+        for hi_, (b0, b1) in enumerate(HALF_RUNS):
+            bands = list(range(b0, b1))
+            sched = schedule(bands, v, windows[b0:b1])
+            name = f"tune{gi}{'ab'[hi_]}"
+            text, tstop = deck_tuning(c, tro, sched, f"{name}.txt",
+                                      step_for(band_f(*f_at(v), b0)))
+            jobs.append((name, text, {"kind": "tune", "sched": sched, "tstop": tstop,
+                                      "out": f"{name}.txt"}))
+    step = step_for(f_at(vmid)[0])
+    for name, step in (("fixed", step), ("fixed_half", step / 2)):
+        text, fs = deck_fixed(c, tro, vmid, f"{name}.txt", step,
+                              windows_from_scan(*f_at(vmid), bands=[FIXED_CODE])[0])
+        jobs.append((name, text, {"kind": "fixed", "sched": [fs], "tstop": fs["t1"],
+                                  "out": f"{name}.txt"}))
+    band = start_band(*f_at(vmid))
+    f_b = band_f(*f_at(vmid), band)
+    step = step_for(f_b)
+    t_order = max(T_ORDER, WINDOW_PERIODS / f_b)
+    for kind in ["right"] + STARTS:
+        jobs.append((f"start_{kind}", deck_start(c, tro, kind, vmid, band, f"start_{kind}.txt",
+                                                 step),
+                     {"kind": "start", "start": kind, "tstop": start_length(kind),
+                      "band": band, "t_order": t_order,
+                      "out": f"start_{kind}.txt"}))
+    # longest first, so that the side-by-side runs end together
+    jobs.sort(key=lambda j: -j[2]["tstop"])
+    return jobs
+
+
+def run_all(wd, jobs, jobs_at_once=JOBS):
+    """Run the decks side by side; returns ({name: meta} of runs that passed, [failures])."""
+    done, failures = {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_at_once) as ex:
+        futs = {ex.submit(run_deck, wd, name, text): (name, meta) for name, text, meta in jobs}
+        for fu in concurrent.futures.as_completed(futs):
+            name, meta = futs[fu]
+            try:
+                fu.result()
+                done[name] = meta
+            except BenchError as e:
+                failures.append(str(e))
+    return done, failures
+
+
+def main():
+    failures = []
+    rows = []
+
+    def emit(name, value, digits=4):
+        try:
+            s = fmt(name, value, digits)
+        except BenchError as e:
+            failures.append(str(e))
+            return
+        print(s, flush=True)
+
+    c = corner_env()
+    wd = c["dir"]
+    vdd = c["vdd"]
+    os.makedirs(wd, exist_ok=True)
+    with open(os.path.join(wd, ".spiceinit"), "w") as f:
+        f.write(spiceinit_text(ROOT, os.environ.get("PDK_ROOT", "/opt/pdk")))
+    tro = load_tro()
+    phases = tro["phases"]
+
+    # 1. the replica-bias part of the usable vctrl window (DC sweep)
+    run_deck(wd, "dc", deck_dc(c, DC_FROM, vdd - DC_FROM))
+    dc = read_run(wd, "dc.txt")
+    vlo, vhi_dc = replica_window(dc, vdd)
+    sweep = dc[next(iter(dc))]
+
+    def vbn_at(v):
+        return float(np.interp(v, sweep, dc["v(vbn)"]))
+
+
+    # 2. the swing part of the window: bands 0 and 15 at vctrl steps of SCAN_STEP
+    scan_jobs = []
+    for i, v in enumerate(np.arange(vlo, vhi_dc + 1e-9, SCAN_STEP)):
+        sched = schedule([0, N_BANDS - 1], float(v), t_band=T_BAND_SCAN)
+        text, tstop = deck_tuning(c, tro, sched, f"scan{i}.txt")
+        scan_jobs.append((f"scan{i}", text, {"kind": "scan", "sched": sched, "tstop": tstop,
+                                             "out": f"scan{i}.txt"}))
+    done, fails = run_all(wd, scan_jobs)
+    if fails:
+        raise BenchError("; ".join(fails))
+    scan, scan_f = {}, {}
+    for name, text, meta in scan_jobs:
+        d = read_run(wd, meta["out"], meta["tstop"])
+        pts = [point_figures(d, phases, s_, vdd) for s_ in meta["sched"]]
+        v = meta["sched"][0]["vctrl"]
+        scan[v] = all(p["ok"] for p in pts)
+        if scan[v]:
+            scan_f[v] = (pts[0]["f"], pts[1]["f"])
+        for s_, p in zip(meta["sched"], pts):
+            rows.append((s_["band"], v, p, "scan"))
+            if not p["ok"]:
+                print(f"osc: note: scan vctrl {v:.3f} V band {s_['band']}: {p['why']}",
+                      flush=True)
+    vhi = swing_window(scan, vlo)
+    vpoints = [float(v) for v in np.linspace(vlo, vhi, N_VCTRL)]
+    sv = sorted(v for v in scan_f if v <= vhi + 1e-9)
+
+    def f_at(v):
+        """Band-0 and band-15 frequency at v, from the scan (to size measuring windows); the
+        periods are interpolated, which errs long (the period is convex in vctrl)."""
+        return tuple(1.0 / float(np.interp(v, sv, [1.0 / scan_f[x][i] for x in sv]))
+                     for i in (0, 1))
+
+    emit("vwin_lo_v", vlo, 3)
+    emit("vwin_hi_v", vhi, 3)
+    emit("vbn_lo_v", vbn_at(vlo), 3)
+    emit("vbn_hi_v", vbn_at(vhi), 3)
+
+    # 3. every other transient, side by side
+    jobs = plan(c, tro, vpoints, f_at)
+    done, fails = run_all(wd, jobs)
+    failures += fails
+
+    # 4. tuning: every point of every band
+    per_band = {b: [] for b in range(N_BANDS)}
+    for name, meta in sorted(done.items()):
+        if meta["kind"] != "tune":
+            continue
+        try:
+            d = read_run(wd, meta["out"], meta["tstop"])
+            for s in meta["sched"]:
+                p = point_figures(d, phases, s, vdd)
+                per_band[s["band"]].append((s["vctrl"], p))
+                rows.append((s["band"], s["vctrl"], p, "tune"))
+                if not p["ok"]:
+                    failures.append(f"band {s['band']} at vctrl {s['vctrl']:.3f} V (inside the "
+                                    f"window) is not usable: {p['why']}")
+        except (BenchError, measure.MeasureError, KeyError) as e:
+            failures.append(f"{name}: {e}")
+    write_table(wd, c, rows)
+    ranges = []
+    for b in range(N_BANDS):
+        fs = [p["f"] for _, p in per_band[b] if p["ok"]]
+        if len(fs) < N_VCTRL:
+            failures.append(f"band {b}: {len(fs)} usable vctrl points, need {N_VCTRL}")
+            ranges.append(None)
+            continue
+        ranges.append((min(fs), max(fs)))
+    if all(r is not None for r in ranges):
+        try:
+            overlap, fine = measure.band_overlap(ranges)
+            emit("f_low_ghz", min(r[0] for r in ranges) / 1e9)
+            emit("f_high_ghz", max(r[1] for r in ranges) / 1e9)
+            emit("overlap_min_pct", overlap, 3)
+            for b, (r, fp) in enumerate(zip(ranges, fine)):
+                emit(f"fine_b{b:02d}_pct", fp, 3)
+                emit(f"f{b:02d}_lo_ghz", r[0] / 1e9)
+                emit(f"f{b:02d}_hi_ghz", r[1] / 1e9)
+        except measure.MeasureError as e:
+            failures.append(f"band overlap: {e}")
+    else:
+        failures.append("f_low_ghz, f_high_ghz, overlap_min_pct: not every band measured")
+
+    # 5. frequency at fixed capacitance, and the step-halving check on it
+    fixed = {}
+    for name in ("fixed", "fixed_half"):
+        if name not in done:
+            continue
+        meta = done[name]
+        try:
+            d = read_run(wd, meta["out"], meta["tstop"])
+            p = point_figures(d, phases, meta["sched"][0], vdd)
+            if not p["ok"]:
+                failures.append(f"{name}: not usable: {p['why']}")
+            if p["f"] is not None:
+                fixed[name] = p["f"]
+        except (BenchError, measure.MeasureError, KeyError) as e:
+            failures.append(f"{name}: {e}")
+    if "fixed" in fixed:
+        emit("f_fixed_ghz", fixed["fixed"] / 1e9)
+    else:
+        failures.append("f_fixed_ghz: not measured")
+    if len(fixed) == 2:
+        emit("step_halving_ppm", (fixed["fixed_half"] - fixed["fixed"]) / fixed["fixed"] * 1e6, 3)
+
+    # 6. order after the adverse starts
+    worst = None
+    for kind in ["right"] + STARTS:
+        name = f"start_{kind}"
+        if name not in done:
+            continue
+        try:
+            d = read_run(wd, f"{name}.txt", start_length(kind))
+            errors, spacing, period = order_of_start(d, vdd, start_length(kind),
+                                                     done[name]["t_order"])
+        except (BenchError, measure.MeasureError, KeyError) as e:
+            failures.append(f"{name}: order not measured: {e}")
+            continue
+        if not math.isfinite(period):
+            print(f"osc: note: start {kind}: some buffered phases do not run at the end of the "
+                  f"run; all {N_PH} ports counted as order errors", flush=True)
+        emit(f"order_errors_{kind}", errors)
+        if kind != "right":
+            worst = errors if worst is None else max(worst, errors)
+    if worst is not None and all(f"start_{k}" in done for k in STARTS):
+        emit("order_errors", worst)
+    else:
+        failures.append("order_errors: not every adverse start measured")
+
+    emit("cpu_s", cpu_seconds(), 4)
+    for f in failures:
+        print("osc: FAILED: " + failure_text(f), flush=True)
+    return 1 if failures else 0
+
+
+def failure_text(msg):
+    """A failure message that cannot be read as a `name = number` figure."""
+    return str(msg).replace("=", ":").replace("\n", " ")
+
+
+def write_table(wd, c, rows):
+    """tuning.csv in the run folder: one line a point (for scripts/plot_tuning.py)."""
+    with open(os.path.join(wd, "tuning.csv"), "w") as f:
+        f.write(f"# osc bench tuning points, corner {c['corner']}, transistors (schematic)\n")
+        f.write("corner,run,band,vctrl_v,f_ghz,usable\n")
+        for b, v, p, run in sorted(rows, key=lambda r: (r[3], r[0], r[1])):
+            fg = "" if p["f"] is None else f"{p['f'] / 1e9:.5f}"
+            f.write(f"{c['corner']},{run},{b},{v:.4f},{fg},{int(p['ok'])}\n")
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as e:
+        print(f"osc: FAILED: {failure_text(e)}", flush=True)
+        print(f"cpu_s = {cpu_seconds():.4g}", flush=True)
+        sys.exit(1)

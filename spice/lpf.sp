@@ -1,0 +1,25 @@
+* lpf: passive second-order loop filter of the tracking loop, with start-up preset
+* Ports: vout pre vpre vss   (architecture order)
+*   vout  control voltage vctrl: the pump's output, the ring loads and repbias read it
+*   pre   full CMOS, active high: shorts vout (and the zero capacitor's node) to vpre
+*   vpre  preset voltage (from the level above); vout is set to it at start-up
+* Values (docs/loop-design.md): from Icp = 20.76 uA at tt (benches/cp.sp, vout 0.35 V), Kv = 18.7
+*   GHz/V (docs/osc-design.md, tt, code 3, vctrl 0.34 V), N = 12, fc = 5 MHz, C1/C2 = b = 16 for a
+*   peak phase margin of 62.7 degrees at fc:
+*   Ct = Icp Kv sqrt(b+1) / (N (2 pi fc)^2) = 135.1 pF, C1 = Ct b/(b+1) = 127.2 pF,
+*   C2 = Ct/(b+1) = 7.95 pF, R = sqrt(b+1) / (2 pi fc C1) = 1.03 kOhm; rounded below (fc 4.99 MHz).
+* Preset: pre carries no complement and the block has no vdd, so each switch is an NMOS (slvt, the
+*   strongest flavour, as its Vgs is only vdd - vpre). One switch shorts vout to vpre, a much larger
+*   one shorts the C1 node, so C1 does not charge through R (R C1 = 132 ns). Settling from 0 V to
+*   within 1 mV of vpre = 0.35 V, ideal vpre source, scratch run: 3.1 ns tt, 5.3 ns ss, 1.9 ns ff;
+*   benches/cp.sp measures it with the pump attached (t_pre_nz_ns, t_pre_vout_ns). Off (gate 0,
+*   both ends >= 0.25 V): Vgs <= -0.25 V, leakage well below the pump's (benches/cp.sp).
+* Budget: no supply current.
+.subckt lpf vout pre vpre vss
+R1  vout nz {1.03k*rscale}                      $ zero resistor R: zero at fc/4.1 with C1
+C1  nz   vss {128p*cscale}                      $ integrating capacitor C1 = 16 x C2
+C2  vout vss {8p*cscale}                        $ ripple capacitor C2: pole at 4.1 x fc
+Nsv vout pre vpre vss nmos_slvt l=20n nfin=128  $ preset of vout (C2, 8 pF); settles with the C1 switch
+Nsz nz   pre vpre vss nmos_slvt l=20n nfin=2048 $ preset of C1 (128 pF): 2048 fins (256 fingers of 8) give 5.3 ns at ss with Vgs = 0.32 V
+Cw1 nz vss {cwire}
+.ends lpf
