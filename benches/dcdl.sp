@@ -1,8 +1,8 @@
 * dcdl bench: delay from in to out at every code 0..31, in one transient run.
 * The reference (a 2 GHz pulse, 20 ps edges) reaches the DCDL through a kit buffer (the IP's
 * input buffer). Code k is set, through 1 kohm, 0.3 period before the (k+1)-th rising edge of in;
-* the delay is timed from in to out at vdd/2 on rising edges. The output is loaded by pgen (its input
-* stage and wire). Prints dcdl_range_ps (code 31 minus code 0), dcdl_step_max_ps (largest step
+* the delay is timed from in to out at vdd/2 on rising edges. The output is loaded by pgen, its next
+* stage (en high; pgen's outputs carry a small inverter each). Prints dcdl_range_ps (code 31 minus code 0), dcdl_step_max_ps (largest step
 * between adjacent codes), dcdl_step_min_ps and monotonic (1 if every step is positive).
 .option method=trap klu rshunt=1e9
 .include spice/dcdl.sp
@@ -28,18 +28,29 @@ Cd3 d3 0 {cwire}
 Cd4 d4 0 {cwire}
 Xdut inb d0 d1 d2 d3 d4 out vdd vss dcdl
 Cout out 0 {cwire}
-Xld vss vdd out ldo INVx1_ASAP7_75t_R
-Cldo ldo 0 {cwire}
+.include spice/pgen.sp
+Ven en 0 {vdd}
+Xld out en pbl sampl vdd vss pgen
+Cpbl pbl 0 {cwire}
+Csampl sampl 0 {cwire}
+* pgen outputs carry a 4-fin gate each (injsw and sampler-like loads)
+Nlp1 pbx pbl vdd vdd pmos_rvt l=20n nfin=2
+Nln1 pbx pbl vss vss nmos_rvt l=20n nfin=2
+Nlp2 sbx sampl vdd vdd pmos_rvt l=20n nfin=2
+Nln2 sbx sampl vss vss nmos_rvt l=20n nfin=2
+Cpbx pbx 0 {cwire}
+Csbx sbx 0 {cwire}
 .control
 set num_threads=1
 tran 1p 16.1n
 let vh = v(vdd)[0]/2
 let k = 0
 let dly = vector(32)
-while k < 32
+while k lt 32
   let r = k + 1
+  let dk = -1
   meas tran dk trig v(inb) val=$&vh rise=$&r targ v(out) val=$&vh rise=$&r
-  if length(dk) = 0
+  if dk lt 0
     echo "ERROR: delay at code $&k not measured"
     quit 1
   end
@@ -48,7 +59,7 @@ while k < 32
 end
 let step = dly[1,31] - dly[0,30]
 let mono = 1
-if vecmin(step) <= 0
+if vecmin(step) le 0
   let mono = 0
 end
 let range_ps = (dly[31] - dly[0]) * 1e12

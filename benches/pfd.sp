@@ -17,11 +17,16 @@
 *   ld   the same with the ref edge at 9 ns missing: DN trips.
 *   ln   lim_en low, the fb edge at 9 ns missing: UP stays high until the fb edge at 13 ns
 *        (the limiter is off).
+*   lf   reference lost: ref edges at 9 and 13 ns missing, fb running, lim_en high; the pump
+*        drives the loop filter (spice/lpf.sp, preset to 0.35 V by pre until 8 ns) instead of a
+*        held node. Figures: vctrl's change from 8.9 ns to 16.9 ns (loss_dv_mv: the trip's charge
+*        and the leakage while held) and its largest excursion in that window (loss_peak_mv).
 .option method=trap
 * The run starts from a supply ramp (uic), rst_n low: on these models the deck's operating point
 *   fails in gmin stepping (docs/notes/pump-cp-dc-op.md).
 .include spice/pfd.sp
 .include spice/cp.sp
+.include spice/lpf.sp
 Vdd vdd 0 pwl(0 0 0.3n {vdd})
 Vss vss 0 0
 * ---- pump bias (stands in for repbias) ----
@@ -59,6 +64,7 @@ Vfb_zm2 sfb_zm2 0 pulse(0 {vdd} 998p 20p 20p 1.98n 4n)
 Vfb_zp10 sfb_zp10 0 pulse(0 {vdd} 1010p 20p 20p 1.98n 4n)
 Vfb_zm10 sfb_zm10 0 pulse(0 {vdd} 990p 20p 20p 1.98n 4n)
 Vrefmiss srefm 0 pwl(0 0 1n 0 1.02n {vdd} 3n {vdd} 3.02n 0 5n 0 5.02n {vdd} 7n {vdd} 7.02n 0 13n 0 13.02n {vdd} 15n {vdd} 15.02n 0 17n 0 17.02n {vdd} 19n {vdd} 19.02n 0 21n 0 21.02n {vdd} 23n {vdd} 23.02n 0)
+Vrefloss srefl 0 pwl(0 0 1n 0 1.02n {vdd} 3n {vdd} 3.02n 0 5n 0 5.02n {vdd} 7n {vdd} 7.02n 0 17n 0 17.02n {vdd} 19n {vdd} 19.02n 0 21n 0 21.02n {vdd} 23n {vdd} 23.02n 0)
 Vfbmiss sfbm 0 pwl(0 0 1n 0 1.02n {vdd} 3n {vdd} 3.02n 0 5n 0 5.02n {vdd} 7n {vdd} 7.02n 0 13n 0 13.02n {vdd} 15n {vdd} 15.02n 0 17n 0 17.02n {vdd} 19n {vdd} 19.02n 0 21n 0 21.02n {vdd} 23n {vdd} 23.02n 0)
 * -- instance z0 --
 Xa_r_z0 vss vdd sref rr_z0 INVx1_ASAP7_75t_R
@@ -174,9 +180,28 @@ Cff_ln ff_ln 0 {cwire}
 Cfb_ln fb_ln 0 {cwire}
 Cup_ln up_ln 0 {cwire}
 Cdn_ln dn_ln 0 {cwire}
+* -- instance lf: reference lost, pump into the loop filter --
+Xa_r_lf vss vdd srefl rr_lf INVx1_ASAP7_75t_R
+Xb_r_lf vss vdd rr_lf ref_lf INVx1_ASAP7_75t_R
+Xa_f_lf vss vdd sref ff_lf INVx1_ASAP7_75t_R
+Xb_f_lf vss vdd ff_lf fb_lf INVx1_ASAP7_75t_R
+Xp_lf ref_lf fb_lf rstl hi up_lf dn_lf vdd vss pfd
+Xc_lf up_lf dn_lf hi vbn vf vdd vss cp
+Xl_lf vf pre_lf vpre_lf vss lpf
+Vvpre vpre_lf 0 0.35
+Vpref spref 0 pwl(0 0 8n 0 8.02n {vdd})
+Xpre_lf vss vdd spref pre_lf INVx1_ASAP7_75t_R
+Crr_lf rr_lf 0 {cwire}
+Cref_lf ref_lf 0 {cwire}
+Cff_lf ff_lf 0 {cwire}
+Cfb_lf fb_lf 0 {cwire}
+Cup_lf up_lf 0 {cwire}
+Cdn_lf dn_lf 0 {cwire}
+Cvf vf 0 {cwire}
+Cpre_lf pre_lf 0 {cwire}
 .control
 set num_threads=1
-save v(vdd) i(vddp0) v(xp_lu.tripn) v(xp_ld.tripn) v(xp_z0.lat) v(xp_zp10.lat) v(xp_zm10.lat) v(up_z0) v(dn_z0) i(vm_z0) v(up_zp2) v(dn_zp2) i(vm_zp2) v(up_zm2) v(dn_zm2) i(vm_zm2) v(up_zp10) v(dn_zp10) i(vm_zp10) v(up_zm10) v(dn_zm10) i(vm_zm10) v(up_lu) v(dn_lu) i(vm_lu) v(up_ld) v(dn_ld) i(vm_ld) v(up_ln) v(dn_ln) i(vm_ln)
+save v(vdd) v(vf) v(up_lf) v(dn_lf) i(vddp0) v(xp_lu.tripn) v(xp_ld.tripn) v(xp_z0.lat) v(xp_zp10.lat) v(xp_zm10.lat) v(up_z0) v(dn_z0) i(vm_z0) v(up_zp2) v(dn_zp2) i(vm_zp2) v(up_zm2) v(dn_zm2) i(vm_zm2) v(up_zp10) v(dn_zp10) i(vm_zp10) v(up_zm10) v(dn_zm10) i(vm_zm10) v(up_lu) v(dn_lu) i(vm_lu) v(up_ld) v(dn_ld) i(vm_ld) v(up_ln) v(dn_ln) i(vm_ln)
 tran 1p 22n uic
 meas tran vsup avg v(vdd) from=21n to=22n
 if length(vsup) = 0
@@ -317,6 +342,28 @@ if lat_zm10 > vh
   let dz_false_trips = dz_false_trips + 1
 end
 print p_pfd_uw dz_false_trips
+meas tran vf_a find v(vf) at=8.9n
+meas tran vf_b find v(vf) at=16.9n
+meas tran vf_max max v(vf) from=8.9n to=16.9n
+meas tran vf_min min v(vf) from=8.9n to=16.9n
+meas tran lf_dn_w trig v(dn_lf) val=$&vh rise=3 targ v(dn_lf) val=$&vh fall=3
+if length(vf_a) = 0 or length(vf_b) = 0 or length(vf_max) = 0 or length(vf_min) = 0 or length(lf_dn_w) = 0
+  echo "ERROR: reference-loss figures not measured"
+  quit 1
+end
+* the preset must have set vctrl near 0.35 V before the loss, or the figures mean nothing
+if abs(vf_a - 0.35) > 0.01
+  echo "ERROR: loop filter not preset to 0.35 V before the loss"
+  quit 1
+end
+let loss_dv_mv = 1e3 * (vf_b - vf_a)
+let loss_peak_mv = 1e3 * (vf_max - vf_a)
+if vf_a - vf_min > vf_max - vf_a
+  let loss_peak_mv = 1e3 * (vf_min - vf_a)
+end
+let loss_dn_ps = 1e12 * lf_dn_w
+let loss_vctrl_v = vf_a
+print loss_vctrl_v loss_dn_ps loss_dv_mv loss_peak_mv
 print lim_det_ps lim_det_dn_ps lim_own_ps lim_trip_ps lim_trip_dn_ps lim_hold_max_v lim_held lim_released nolim_up_ps
 .endc
 .end

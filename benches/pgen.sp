@@ -29,6 +29,9 @@ Ven ens 0 pwl(0 {vdd} 3.5n {vdd} 3.52n 0)
 Ren ens en {1k*rscale}
 Cen en 0 {cwire}
 Xdut din en pb samp vdd vss pgen
+* start values for the operating point (ngspice's solver fails on this deck without them at ff:
+* docs/notes/injtime-op-convergence.md); the logic levels that in = 0 sets
+.nodeset v(din)=0 v(pb)={vdd} v(samp)=0 v(ref)=0 v(xdut.c0)={vdd} v(xdut.ed)={vdd} v(xdut.m6)={vdd}
 Cpb pb 0 {cwire}
 Csamp samp 0 {cwire}
 * pulse_b load: the injection switch on a stage-like node pair
@@ -48,6 +51,21 @@ XPH 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 samp
 .control
 set num_threads=1
 tran 1p 5.3n
+* a failed measure keeps its old value: every figure starts from a sentinel and is checked
+let tin1 = -1
+let tf1 = -1
+let tr1 = -1
+let ts1 = -1
+let tin2 = -1
+let tf2 = -1
+let tr2 = -1
+let ts2 = -1
+let ts3 = -1
+let pbmin3 = -1
+let sr1 = -1
+let sr2 = -1
+let pf1 = -1
+let pf2 = -1
 let vh = v(vdd)[0]/2
 let v90 = v(vdd)[0]*0.9
 let v10 = v(vdd)[0]*0.1
@@ -65,7 +83,7 @@ meas tran sr1 when v(samp)=$&v10 rise=2
 meas tran sr2 when v(samp)=$&v90 rise=2
 meas tran pf1 when v(pb)=$&v90 fall=2
 meas tran pf2 when v(pb)=$&v10 fall=2
-if length(tin1) = 0 or length(tf1) = 0 or length(tr1) = 0 or length(ts1) = 0 or length(tin2) = 0 or length(tf2) = 0 or length(tr2) = 0 or length(ts2) = 0 or length(ts3) = 0 or length(pbmin3) = 0 or length(sr2) = 0 or length(pf2) = 0
+if tin1 lt 0 or tf1 lt 0 or tr1 lt 0 or ts1 lt 0 or tin2 lt 0 or tf2 lt 0 or tr2 lt 0 or ts2 lt 0 or ts3 lt 0 or pbmin3 lt 0 or sr1 lt 0 or sr2 lt 0 or pf1 lt 0 or pf2 lt 0
   echo "ERROR: a pgen measure failed"
   quit 1
 end
@@ -74,7 +92,7 @@ let err_ps = (ts2 - (tf2 + tr2)/2) * 1e12
 let err1_ps = (ts1 - (tf1 + tr1)/2) * 1e12
 let dly_ps = ((tf2 + tr2)/2 - tin2) * 1e12
 let gated = 0
-if pbmin3 > v90 and ts3 > 4.1n
+if pbmin3 gt v90 and ts3 gt 4.1n
   let gated = 1
 end
 let srise_ps = (sr2 - sr1) * 1e12

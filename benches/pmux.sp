@@ -4,7 +4,8 @@
 * for its fabric driver and phsnap input. The mux output clocks a divider (spice/div.sp, N = 8)
 * whose output is the mux's clk, as in the IP, loaded by a kit INVxp67 (the PFD).
 * The select code, through 1 kohm from PWL sources (the logic's flip-flops), steps once a divider
-* period, half a period away from its rising edges: 0, 1, 2, ..., 23, 0 (23 -> 0), 23 (0 -> 23),
+* period, half a period away from its rising edges (the schedule follows the step that each
+* move adds to the divider's period): 0, 1, 2, ..., 23, 0 (23 -> 0), 23 (0 -> 23),
 * 22 (-1). Prints the delay from the selected phbuf output to out for each code (rising edges,
 * in the middle of the code's divider period), the spread (largest minus smallest), every
 * divider period (a move of one step must change it by one step, 13.9 ps, and no edge may be
@@ -143,19 +144,19 @@ Rs23 s23 r23 2k
 Cr23 r23 0 3f
 Xb23 r23 p23 vdd vss phbuf
 Cp23 p23 0 2f
-Vc0 c0s 0 pwl(0.0000n {0*vdd} 2.3167n {0*vdd} 2.3367n {1*vdd} 4.9833n {1*vdd} 5.0033n {0*vdd} 7.6500n {0*vdd} 7.6700n {1*vdd} 10.3167n {1*vdd} 10.3367n {0*vdd} 12.9833n {0*vdd} 13.0033n {1*vdd} 15.6500n {1*vdd} 15.6700n {0*vdd} 18.3167n {0*vdd} 18.3367n {1*vdd} 20.9833n {1*vdd} 21.0033n {0*vdd} 23.6500n {0*vdd} 23.6700n {1*vdd} 26.3167n {1*vdd} 26.3367n {0*vdd} 28.9833n {0*vdd} 29.0033n {1*vdd} 31.6500n {1*vdd} 31.6700n {0*vdd} 34.3167n {0*vdd} 34.3367n {1*vdd} 36.9833n {1*vdd} 37.0033n {0*vdd} 39.6500n {0*vdd} 39.6700n {1*vdd} 42.3167n {1*vdd} 42.3367n {0*vdd} 44.9833n {0*vdd} 45.0033n {1*vdd} 47.6500n {1*vdd} 47.6700n {0*vdd} 50.3167n {0*vdd} 50.3367n {1*vdd} 52.9833n {1*vdd} 53.0033n {0*vdd} 55.6500n {0*vdd} 55.6700n {1*vdd} 58.3167n {1*vdd} 58.3367n {0*vdd} 60.9833n {0*vdd} 61.0033n {1*vdd} 63.6500n {1*vdd} 63.6700n {0*vdd} 66.3167n {0*vdd} 66.3367n {1*vdd} 68.9833n {1*vdd} 69.0033n {0*vdd})
+Vc0 c0s 0 pwl(0.0000n {0*vdd} 2.3167n {0*vdd} 2.3367n {1*vdd} 4.9903n {1*vdd} 5.0103n {0*vdd} 7.6708n {0*vdd} 7.6908n {1*vdd} 10.3514n {1*vdd} 10.3714n {0*vdd} 13.0319n {0*vdd} 13.0519n {1*vdd} 15.7125n {1*vdd} 15.7325n {0*vdd} 18.3931n {0*vdd} 18.4131n {1*vdd} 21.0736n {1*vdd} 21.0936n {0*vdd} 23.7542n {0*vdd} 23.7742n {1*vdd} 26.4347n {1*vdd} 26.4547n {0*vdd} 29.1153n {0*vdd} 29.1353n {1*vdd} 31.7958n {1*vdd} 31.8158n {0*vdd} 34.4764n {0*vdd} 34.4964n {1*vdd} 37.1569n {1*vdd} 37.1769n {0*vdd} 39.8375n {0*vdd} 39.8575n {1*vdd} 42.5181n {1*vdd} 42.5381n {0*vdd} 45.1986n {0*vdd} 45.2186n {1*vdd} 47.8792n {1*vdd} 47.8992n {0*vdd} 50.5597n {0*vdd} 50.5797n {1*vdd} 53.2403n {1*vdd} 53.2603n {0*vdd} 55.9208n {0*vdd} 55.9408n {1*vdd} 58.6014n {1*vdd} 58.6214n {0*vdd} 61.2819n {0*vdd} 61.3019n {1*vdd} 63.9625n {1*vdd} 63.9825n {0*vdd} 66.6431n {0*vdd} 66.6631n {1*vdd} 69.3097n {1*vdd} 69.3297n {0*vdd})
 Rc0 c0s sb0 1k
 Csb0 sb0 0 {cwire}
-Vc1 c1s 0 pwl(0.0000n {0*vdd} 4.9833n {0*vdd} 5.0033n {1*vdd} 10.3167n {1*vdd} 10.3367n {0*vdd} 15.6500n {0*vdd} 15.6700n {1*vdd} 20.9833n {1*vdd} 21.0033n {0*vdd} 26.3167n {0*vdd} 26.3367n {1*vdd} 31.6500n {1*vdd} 31.6700n {0*vdd} 36.9833n {0*vdd} 37.0033n {1*vdd} 42.3167n {1*vdd} 42.3367n {0*vdd} 47.6500n {0*vdd} 47.6700n {1*vdd} 52.9833n {1*vdd} 53.0033n {0*vdd} 58.3167n {0*vdd} 58.3367n {1*vdd} 63.6500n {1*vdd} 63.6700n {0*vdd} 66.3167n {0*vdd} 66.3367n {1*vdd})
+Vc1 c1s 0 pwl(0.0000n {0*vdd} 4.9903n {0*vdd} 5.0103n {1*vdd} 10.3514n {1*vdd} 10.3714n {0*vdd} 15.7125n {0*vdd} 15.7325n {1*vdd} 21.0736n {1*vdd} 21.0936n {0*vdd} 26.4347n {0*vdd} 26.4547n {1*vdd} 31.7958n {1*vdd} 31.8158n {0*vdd} 37.1569n {0*vdd} 37.1769n {1*vdd} 42.5181n {1*vdd} 42.5381n {0*vdd} 47.8792n {0*vdd} 47.8992n {1*vdd} 53.2403n {1*vdd} 53.2603n {0*vdd} 58.6014n {0*vdd} 58.6214n {1*vdd} 63.9625n {1*vdd} 63.9825n {0*vdd} 66.6431n {0*vdd} 66.6631n {1*vdd})
 Rc1 c1s sb1 1k
 Csb1 sb1 0 {cwire}
-Vc2 c2s 0 pwl(0.0000n {0*vdd} 10.3167n {0*vdd} 10.3367n {1*vdd} 20.9833n {1*vdd} 21.0033n {0*vdd} 31.6500n {0*vdd} 31.6700n {1*vdd} 42.3167n {1*vdd} 42.3367n {0*vdd} 52.9833n {0*vdd} 53.0033n {1*vdd} 63.6500n {1*vdd} 63.6700n {0*vdd} 66.3167n {0*vdd} 66.3367n {1*vdd})
+Vc2 c2s 0 pwl(0.0000n {0*vdd} 10.3514n {0*vdd} 10.3714n {1*vdd} 21.0736n {1*vdd} 21.0936n {0*vdd} 31.7958n {0*vdd} 31.8158n {1*vdd} 42.5181n {1*vdd} 42.5381n {0*vdd} 53.2403n {0*vdd} 53.2603n {1*vdd} 63.9625n {1*vdd} 63.9825n {0*vdd} 66.6431n {0*vdd} 66.6631n {1*vdd})
 Rc2 c2s sb2 1k
 Csb2 sb2 0 {cwire}
-Vc3 c3s 0 pwl(0.0000n {0*vdd} 20.9833n {0*vdd} 21.0033n {1*vdd} 42.3167n {1*vdd} 42.3367n {0*vdd})
+Vc3 c3s 0 pwl(0.0000n {0*vdd} 21.0736n {0*vdd} 21.0936n {1*vdd} 42.5181n {1*vdd} 42.5381n {0*vdd})
 Rc3 c3s sb3 1k
 Csb3 sb3 0 {cwire}
-Vc4 c4s 0 pwl(0.0000n {0*vdd} 42.3167n {0*vdd} 42.3367n {1*vdd} 63.6500n {1*vdd} 63.6700n {0*vdd} 66.3167n {0*vdd} 66.3367n {1*vdd})
+Vc4 c4s 0 pwl(0.0000n {0*vdd} 42.5181n {0*vdd} 42.5381n {1*vdd} 63.9625n {1*vdd} 63.9825n {0*vdd} 66.6431n {0*vdd} 66.6631n {1*vdd})
 Rc4 c4s sb4 1k
 Csb4 sb4 0 {cwire}
 Xmux p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 sb0 sb1 sb2 sb3 sb4 ck mo vdm vss pmux
@@ -177,7 +178,7 @@ Cck ck 0 1f
 .ic v(xb23.g)={vdd/2-0.03} v(xb23.a)={vdd/2+0.1} v(xb23.b)=0 v(xb23.c)={vdd} v(p23)=0 v(r23)={(vdd+vcn)/2}
 .control
 set num_threads=1
-tran 1p 75.950n uic
+tran 1p 73.789n uic
 let vh = vdd_v/2
 let tin = 1/fin
 let nj = 27
@@ -212,31 +213,31 @@ let codes[26] = 22
 let tch = vector(nj)
 let tch[0] = 0.000000e+00
 let tch[1] = 2.316667e-09
-let tch[2] = 4.983333e-09
-let tch[3] = 7.650000e-09
-let tch[4] = 1.031667e-08
-let tch[5] = 1.298333e-08
-let tch[6] = 1.565000e-08
-let tch[7] = 1.831667e-08
-let tch[8] = 2.098333e-08
-let tch[9] = 2.365000e-08
-let tch[10] = 2.631667e-08
-let tch[11] = 2.898333e-08
-let tch[12] = 3.165000e-08
-let tch[13] = 3.431667e-08
-let tch[14] = 3.698333e-08
-let tch[15] = 3.965000e-08
-let tch[16] = 4.231667e-08
-let tch[17] = 4.498333e-08
-let tch[18] = 4.765000e-08
-let tch[19] = 5.031667e-08
-let tch[20] = 5.298333e-08
-let tch[21] = 5.565000e-08
-let tch[22] = 5.831667e-08
-let tch[23] = 6.098333e-08
-let tch[24] = 6.365000e-08
-let tch[25] = 6.631667e-08
-let tch[26] = 6.898333e-08
+let tch[2] = 4.990278e-09
+let tch[3] = 7.670833e-09
+let tch[4] = 1.035139e-08
+let tch[5] = 1.303194e-08
+let tch[6] = 1.571250e-08
+let tch[7] = 1.839306e-08
+let tch[8] = 2.107361e-08
+let tch[9] = 2.375417e-08
+let tch[10] = 2.643472e-08
+let tch[11] = 2.911528e-08
+let tch[12] = 3.179583e-08
+let tch[13] = 3.447639e-08
+let tch[14] = 3.715694e-08
+let tch[15] = 3.983750e-08
+let tch[16] = 4.251806e-08
+let tch[17] = 4.519861e-08
+let tch[18] = 4.787917e-08
+let tch[19] = 5.055972e-08
+let tch[20] = 5.324028e-08
+let tch[21] = 5.592083e-08
+let tch[22] = 5.860139e-08
+let tch[23] = 6.128194e-08
+let tch[24] = 6.396250e-08
+let tch[25] = 6.664306e-08
+let tch[26] = 6.930972e-08
 * rising edges of the divider output (the mux's clk): nj+1 of them
 let tck = vector(nj+1)
 let k = 0
@@ -251,13 +252,14 @@ while k < nj + 1
   let tck[k] = tk
   let k = k + 1
 end
-* the select code must change at least 1 ns away from every clk edge
+* the select code must change at least 0.5 ns away from every clk edge (the mux needs 150 ps
+* before and 50 ps after)
 let j = 1
 while j < nj
   let k = 0
   while k < nj + 1
-    if abs(tch[j] - tck[k]) < 1n
-      echo "ERROR: select change $&j falls within 1 ns of a clk edge: the bench's schedule is off"
+    if abs(tch[j] - tck[k]) < 0.5n
+      echo "ERROR: select change $&j falls within 0.5 ns of a clk edge: the bench's schedule is off"
       quit 1
     end
     let k = k + 1

@@ -5,13 +5,13 @@
 *   vctrl comes from the loop filter's preset path: vpre through 2 kohm into 2 pF, vpre rising
 *   with the supply (the filter's preset switch is on at power-up). Band code 3 (b0 = b1 = 1),
 *   gb at vdd (no injection), kicks at 0: nothing breaks the rings' symmetry but the circuit.
-* Supply: 0 V until 0.2 ns, ramp to vdd by 1.2 ns (the DC values serve the DC sweep only). Repbias has its own source (Vddr) so that
-*   its power is read apart from the rings'.
+* Supply: 0 V until 0.2 ns, ramp to vdd by 1.2 ns (the DC values serve the DC sweep only).
+*   Repbias has its own source (Vddr), so its power is read apart from the rings'.
 * Prints (each from a measure that must succeed, else the run fails):
 *   t_vbn_ns      from the ramp's start until vbn stays within 2 % of its final value
 *   t_osc_ns      from the ramp's start until ph0 - ph12 first reaches 90 % of its final peak
 *   f_ghz         frequency over the last 5 ns (ph0 - ph12 upward crossings)
-*   vbn_v         final vbn; ring_low_err_mv: ph0's low level minus vctrl, in oscillation
+*   vbn_fin       final vbn; ring_low_err_mv: ph0's low level minus vctrl, in oscillation
 *   sn_v          start-up sense node at the end (low: the start-up device is off)
 *   i_start_ua    current in the start-up device at the end
 *   p_rings_mw    3 rings (the phbufs draw from Vdb, not counted), p_rep_mw: repbias

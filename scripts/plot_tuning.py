@@ -89,7 +89,7 @@ def main(argv=None):
     src = "tuning.csv of " + ", ".join(os.path.normpath(d) for d in a.dirs)
     fig.suptitle(first + "\n" + src + "\nTRO tuning curves over the usable vctrl window; "
                  "grey: 2.0 to 3.0 GHz", fontsize=7)
-    fig.tight_layout(rect=(0, 0, 1, 0.86))
+    fig.subplots_adjust(left=0.08, right=0.98, bottom=0.14, top=0.80, wspace=0.08)
     os.makedirs(os.path.dirname(a.out) or ".", exist_ok=True)
     fig.savefig(a.out, metadata={"Description": first + "; " + src,
                                  "Software": "scripts/plot_tuning.py"})

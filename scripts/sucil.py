@@ -65,9 +65,9 @@ FREQ_TOL = 1e-4                    # operating point: |f / 3.0 GHz - 1| below th
 FREQ_AIM = 3e-5                    # ... and the solver tries for this before giving up on more
 HALVING_TOL = 1e-4                 # frequency move allowed when the step is halved
 REF_SHIFT = 25e-12                 # reference moved against its balanced timing (start error)
-T_ON = 8e-9                        # loop closes near here (at mid reference period), after the
+T_ON = 7e-9                        # loop closes near here (at mid reference period), after the
                                    # rings have settled from their start
-SETTLE_CYCLES = 30                 # reference cycles after T_ON in the settled run
+SETTLE_CYCLES = 20                 # reference cycles after T_ON in the settled run
 N_LAST = 10                        # cycles judged at the end
 JOBS = int(os.environ.get("SUCIL_JOBS", "3"))   # ngspice processes at once (one thread each)
 
@@ -486,14 +486,14 @@ def deck(setup, title, tstop, *, vpre, band, sel, codes, ref_rises, pre, cp_en, 
         L.append(f"print all > {out}")
         L.append(".endc")
     else:
-        ics = ic_dict(ic_lines(setup, vpre, band, sel))
-        guess = [(n, v) for n, v in (start or {}).items() if n not in ics]
-        L += [".nodeset " + " ".join(f"v({n})={v:.6g}" for n, v in guess[k:k + 6])
-              for k in range(0, len(guess), 6)]
+        if start is None:
+            raise BenchError("a transient deck needs its start state")
+        ics = dict(start)
+        ics.update(ic_dict(ic_lines(setup, vpre, band, sel)))
         items = list(ics.items())
         L += [".ic " + " ".join(f"v({n})={v:.6g}" for n, v in items[k:k + 6])
               for k in range(0, len(items), 6)]
-        L.append(f".tran {step:.6e} {tstop:.6e} 0 {step:.6e}")
+        L.append(f".tran {step:.6e} {tstop:.6e} 0 {step:.6e} uic")
         L.append(".save " + " ".join(v for _, v in SAVE))
         L.append(".control")
         L.append("set wr_vecnames")
@@ -627,8 +627,8 @@ class Loop:
         self.s = setup
         self.vdd = setup.vdd
         self.band, self.v_guess = GUESS.get(setup.corner, GUESS["tt"])
-        self.t_free = 4 * T_REF + 2e-9         # free run: 4 reference edges, 18 ns
-        self.t_from = 6e-9                     # frequency measured after the start settles
+        self.t_free = 22e-9                    # free run: 6 reference edges
+        self.t_from = 10e-9                    # frequency measured after the start settles
         self.ref0 = 1e-9                       # free runs: first reference edge
         self.runs = 0
         self.timing = {}                       # code -> list of (samp - ref pin) delays
@@ -711,9 +711,10 @@ class Loop:
 
     def solve(self):
         """Operating point: vctrl for 3.0 GHz free-running, to FREQ_TOL."""
-        code_sets = [[0, 31, 16, 8], [1, 2, 4, 24], [12, 20, 28, 6], [15, 17, 10, 22],
-                     [3, 5, 7, 9], [11, 13, 14, 18], [19, 21, 23, 25]]
-        dv = 0.02
+        code_sets = [[0, 31, 16, 8, 4, 2], [1, 24, 12, 20, 28, 6], [3, 5, 9, 17, 10, 22],
+                     [15, 7, 11, 13, 14, 18], [19, 21, 23, 25, 26, 27], [29, 30, 0, 31, 16, 8],
+                     [1, 2, 4, 8, 16, 31]]
+        dv = 0.01
         vs = [self.v_guess - dv, self.v_guess, self.v_guess + dv]
         jobs = [self.free_deck(f"free{i}", v, code_sets[i]) for i, v in enumerate(vs)]
         res = run_decks(self.s, jobs)
@@ -740,7 +741,7 @@ class Loop:
             pts.append((vsol, f))
             err = abs(f / F_OUT - 1)
             if err < FREQ_AIM or (err < FREQ_TOL and it >= 1):
-                self.vctrl, self.f_op, self.free = vsol, f, d
+                self.vctrl, self.f_op, self.free, self.last_codes = vsol, f, d, cs
                 self.freq_err = f / F_OUT - 1
                 return
             it += 1
@@ -826,23 +827,21 @@ class Loop:
         lo, hi = max(code - 3, 0), min(code + 3, 31)
         ref0 = self.ref_for(self.free, (sel - 0) * T_OUT / 24)
         check_codes = [lo, hi, code, lo]
-        # step check: the last free run again at half the step (its frequency window)
-        half = self.free_deck("half", self.vctrl, [0, 31, 16, 8], step=STEP / 2)
         chk = self.free_deck("check", self.vctrl, check_codes, sel=sel, ref0=ref0)
-        res = run_decks(self.s, [chk, half])
-        dc = res["check"]
+        dc = run_decks(self.s, [chk])["check"]
         self.record_timing(dc, check_codes, ref0)
         table, meas = self.code_delay()
         sel2, code2, err2 = self.choose(dc, sel, table)
         if sel2 != sel:
             raise BenchError(f"check run: the best selection moved from {sel} to {sel2}")
         self.sampler_check(dc, check_codes)
-        f_half = ring_freq(res["half"], self.t_from)
-        self.halving = f_half / self.f_op - 1
-        # settled run
+        # settled run, and beside it the step check: the last free run again at half the step
         ref0 = self.ref_for(dc, REF_SHIFT)
         self.sel, self.code, self.pred_err = sel, code2, err2
-        self.settle(ref0)
+        half = self.free_deck("half", self.vctrl, self.last_codes, step=STEP / 2)
+        res = run_decks(self.s, [self.settle_deck(ref0), half])
+        self.settled = res["settled"]
+        self.halving = ring_freq(res["half"], self.t_from) / self.f_op - 1
         self.wall = time.time() - t_start
 
     def sampler_check(self, d, codes):
@@ -865,7 +864,7 @@ class Loop:
               f"= {[int(x) for x in signs]}", flush=True)
 
     # ---- settled run ----
-    def settle(self, ref0):
+    def settle_deck(self, ref0):
         # the loop closes at mid-period after the first reference edge past T_ON - T_REF/2:
         # the PFD's reset lifts, the preset opens, pump and injection turn on together
         k_on = math.ceil((T_ON - T_REF / 2 - ref0) / T_REF)
@@ -876,7 +875,7 @@ class Loop:
         text = deck(self.s, "settled", tstop, vpre=self.vctrl, band=self.band, sel=self.sel,
                     codes=[(0.0, self.code)], ref_rises=rises, pre=[(0, 1), (t_on, 0)],
                     cp_en=on, inj_en=on, rst_n=on, start=self.start_state(self.vctrl))
-        self.settled = run_decks(self.s, [("settled", text, tstop)])["settled"]
+        return ("settled", text, tstop)
 
     # ---- figures ----
     def figures(self):
@@ -932,11 +931,14 @@ def figure_lines(lp, fig, corner, behav):
     out.append(f"band_code = {lp.band}")
     out.append(f"sel_code = {lp.sel}")
     out.append(f"dcdl_code = {lp.code}")
-    out.append(f"div_preset = {N_DIV}")
+    out.append(f"div_ratio = {N_DIV}")
+    out.append(f"div_start_count = {DIV_START}")
     out.append(f"step_halving_rel = {abs(lp.halving):.3e}")
     out.append(f"step_halving_ok = {int(abs(lp.halving) < HALVING_TOL)}")
     out.append(f"sampler_agree = {lp.samp_agree}")
     out.append(f"sampler_flip = {lp.samp_flip}")
+    out.append("# below: the settled run (settled.sp), last 10 reference cycles; start_err_ps from "
+               "its first edge after the loop closes")
     out.append(f"start_err_ps = {fmt(fig['start_err'])}")
     out.append(f"lock_drift_ps = {fmt(fig['drift'])}")
     out.append(f"cycles_per_ref = {fig['fewest']}")

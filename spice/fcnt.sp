@@ -50,8 +50,8 @@ Nfqk1m m1 gck m1kn vss nmos_rvt l=20n nfin=1    $ keeper on while ck high
 Nfqk1n m1kn m1b vss vss nmos_rvt l=20n nfin=1  $ master keeper
 Nfqt2n m1b gck qn vss nmos_rvt l=20n nfin=1   $ slave TG, 1 fin
 Nfqt2p m1b gckb qn vdd pmos_rvt l=20n nfin=1  $ slave TG
-Nfqsip q qn vdd vdd pmos_rvt l=20n nfin=2   $ slave output inverter, 2 fin(s): 2 fins: drives the port q (the logic's counter) and flip-flop r
-Nfqsin q qn vss vss nmos_rvt l=20n nfin=2   $ slave output inverter, 2 fin(s): 2 fins: drives the port q (the logic's counter) and flip-flop r
+Nfqsip q qn vdd vdd pmos_rvt l=20n nfin=2   $ slave output inverter, 2 fin(s): the port q (the logic's counter) and flip-flop r
+Nfqsin q qn vss vss nmos_rvt l=20n nfin=2   $ slave output inverter, 2 fin(s): the port q (the logic's counter) and flip-flop r
 Nfqk2p qnkp q vdd vdd pmos_rvt l=20n nfin=1  $ slave keeper, 1 fin: holds only
 Nfqk2q qn gck qnkp vdd pmos_rvt l=20n nfin=1   $ keeper on while ck low
 Nfqk2m qn gckb qnkn vss nmos_rvt l=20n nfin=1  $ keeper on while ck low

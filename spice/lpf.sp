@@ -12,8 +12,10 @@
 *   strongest flavour, as its Vgs is only vdd - vpre). One switch shorts vout to vpre, a much larger
 *   one shorts the C1 node, so C1 does not charge through R (R C1 = 132 ns). Settling from 0 V to
 *   within 1 mV of vpre = 0.35 V, ideal vpre source, scratch run: 3.1 ns tt, 5.3 ns ss, 1.9 ns ff;
-*   benches/cp.sp measures it with the pump attached (t_pre_nz_ns, t_pre_vout_ns). Off (gate 0,
-*   both ends >= 0.25 V): Vgs <= -0.25 V, leakage well below the pump's (benches/cp.sp).
+*   benches/cp.sp measures it with the pump attached (t_pre_nz_ns, t_pre_vout_ns: 3.2 / 5.3 /
+*   1.9 ns at tt / ss / ff). Off (gate 0, both ends >= 0.25 V): Vgs <= -0.25 V; with the pump off
+*   too, vout moves less than 1 uV from 4 to 8 ns after pre falls (pre_drift_mv), and releasing pre
+*   leaves a step of -0.13 to -0.21 mV (pre_release_mv).
 * Budget: no supply current.
 .subckt lpf vout pre vpre vss
 R1  vout nz {1.03k*rscale}                      $ zero resistor R: zero at fc/4.1 with C1

@@ -33,7 +33,7 @@
 NCUp ckbu ref vdd vdd pmos_rvt l=20n nfin=2  $ clock inverter: ckbu for the TGs; 2 fins so wire load moves the edge little
 NCUn ckbu ref vss vss nmos_rvt l=20n nfin=2  $ clock inverter
 NMUs mu ref vdd vdd pmos_rvt l=20n nfin=2  $ master input: D = 1 enters while ref is low
-NMUpa mbu mu vdd vdd pmos_rvt l=20n nfin=2  $ master NAND: mb = not m, forced high (stored 0) by reset; 2 fins (logic at 2 fins: 0.15 fF of wire per net moves delays little)
+NMUpa mbu mu vdd vdd pmos_rvt l=20n nfin=2  $ master NAND: mb = not m, high (stored 0) on reset; 2 fins: wire load moves delays little
 NMUpb mbu rstb vdd vdd pmos_rvt l=20n nfin=2  $ NAND pull-up
 NMUna mbu mu mux vss nmos_rvt l=20n nfin=4  $ NAND series pull-down, twice the pull-up's fins for equal edges
 NMUnb mux rstb vss vss nmos_rvt l=20n nfin=4  $ NAND series pull-down
@@ -55,7 +55,7 @@ NHUp sbu ref qfu vdd pmos_rvt l=20n nfin=1  $ TG, PMOS half
 NCDp ckbd fb vdd vdd pmos_rvt l=20n nfin=2  $ clock inverter: ckbd for the TGs; 2 fins so wire load moves the edge little
 NCDn ckbd fb vss vss nmos_rvt l=20n nfin=2  $ clock inverter
 NMDs md fb vdd vdd pmos_rvt l=20n nfin=2  $ master input: D = 1 enters while fb is low
-NMDpa mbd md vdd vdd pmos_rvt l=20n nfin=2  $ master NAND: mb = not m, forced high (stored 0) by reset; 2 fins (logic at 2 fins: 0.15 fF of wire per net moves delays little)
+NMDpa mbd md vdd vdd pmos_rvt l=20n nfin=2  $ master NAND: mb = not m, high (stored 0) on reset; 2 fins: wire load moves delays little
 NMDpb mbd rstb vdd vdd pmos_rvt l=20n nfin=2  $ NAND pull-up
 NMDna mbd md mdx vss nmos_rvt l=20n nfin=4  $ NAND series pull-down, twice the pull-up's fins for equal edges
 NMDnb mdx rstb vss vss nmos_rvt l=20n nfin=4  $ NAND series pull-down
@@ -87,7 +87,7 @@ NBpa bn qu vdd vdd pmos_rvt l=20n nfin=2  $ bn low when UP and DN are both set
 NBpb bn qd vdd vdd pmos_rvt l=20n nfin=2  $ NAND pull-up
 NBna bn qu bx vss nmos_rvt l=20n nfin=4  $ NAND series pull-down, twice the pull-up's fins for equal edges
 NBnb bx qd vss vss nmos_rvt l=20n nfin=4  $ NAND series pull-down
-NRD1p r1 bn vdd vdd pmos_rvt l=20n nfin=2  $ reset delay, 4 inverters: the overlap lasts long enough for the pump's currents to switch fully (no dead zone)
+NRD1p r1 bn vdd vdd pmos_rvt l=20n nfin=2  $ reset delay, 4 inverters: overlap long enough for the pump to switch fully
 NRD1n r1 bn vss vss nmos_rvt l=20n nfin=2  $ delay
 NRD2p r2 r1 vdd vdd pmos_rvt l=20n nfin=2  $ reset delay
 NRD2n r2 r1 vss vss nmos_rvt l=20n nfin=2  $ delay
@@ -95,7 +95,7 @@ NRD3p r3 r2 vdd vdd pmos_rvt l=20n nfin=2  $ reset delay
 NRD3n r3 r2 vss vss nmos_rvt l=20n nfin=2  $ delay
 NRD4p bd r3 vdd vdd pmos_rvt l=20n nfin=2  $ reset delay: bd = bn delayed
 NRD4n bd r3 vss vss nmos_rvt l=20n nfin=2  $ delay
-NRpa rst bd vdd vdd pmos_rvt l=20n nfin=2  $ NAND4: rst high when both set (bd, delayed), latched (latb), rst_n low, or tripping (tripn, direct: the latch need not settle first)
+NRpa rst bd vdd vdd pmos_rvt l=20n nfin=2  $ NAND4: rst on both set (bd), latched (latb), rst_n low or tripn (direct, before the latch)
 NRpb rst latb vdd vdd pmos_rvt l=20n nfin=2  $ NAND4 pull-up
 NRpc rst rst_n vdd vdd pmos_rvt l=20n nfin=2  $ NAND4 pull-up
 NRpd rst tripn vdd vdd pmos_rvt l=20n nfin=2  $ NAND4 pull-up

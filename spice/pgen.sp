@@ -27,8 +27,8 @@
 * Budget: PFD + pump + DCDL + pgen 0.3 mW at tt; pgen switches ~40 small gates at 250 MHz.
 .subckt pgen in en pulse_b samp vdd vss
 * fast first stage S0
-NS0p c0 in vdd vdd pmos_rvt l=20n nfin=2   $ S0: fast (d0 ~ 3 ps), absorbs the NAND/buffer rise-fall half-difference
-NS0n c0 in vss vss nmos_rvt l=20n nfin=2   $ S0
+NS0p c0 in vdd vdd pmos_rvt l=20n nfin=1   $ S0: fast (d0 ~ 3 ps), absorbs the NAND/buffer rise-fall half-difference
+NS0n c0 in vss vss nmos_rvt l=20n nfin=1   $ S0
 * slow stages S1..S12: equal 1-fin inverters
 NS1p c1 c0 vdd vdd pmos_rvt l=20n nfin=1   $ S1: 1 fin (the smallest device), ~6.5 ps a stage at tt
 NS1n c1 c0 vss vss nmos_rvt l=20n nfin=1   $ S1
@@ -56,10 +56,10 @@ NS12p ed c11 vdd vdd pmos_rvt l=20n nfin=1   $ S12: as S1; its output ed is in d
 NS12n ed c11 vss vss nmos_rvt l=20n nfin=1   $ S12
 * start path: in delayed by two fast inverters (SA1, SA2) so that the pulse starts d_a later;
 * samp - centre = d0/2 - d_a + (rise - fall)/2 of the gate and buffers, nulled by SA1/SA2's size
-NA1p a1 in vdd vdd pmos_rvt l=20n nfin=2   $ SA1: 2 fins
-NA1n a1 in vss vss nmos_rvt l=20n nfin=2   $ SA1
-NA2p a2 a1 vdd vdd pmos_rvt l=20n nfin=4   $ SA2: 4 fins drive the NAND's 'in' input (5 fins)
-NA2n a2 a1 vss vss nmos_rvt l=20n nfin=4   $ SA2
+NA1p a1 in vdd vdd pmos_rvt l=20n nfin=4   $ SA1: 4 fins
+NA1n a1 in vss vss nmos_rvt l=20n nfin=4   $ SA1
+NA2p a2 a1 vdd vdd pmos_rvt l=20n nfin=8   $ SA2: 8 fins drive the NAND's 'in' input (5 fins)
+NA2n a2 a1 vss vss nmos_rvt l=20n nfin=8   $ SA2
 * pulse gate x = NAND3(in, ed, en); stack order from x: in, ed, en
 NGp1 x a2 vdd vdd pmos_rvt l=20n nfin=2    $ 2 fins: pull-ups equal for the three inputs
 NGp2 x ed vdd vdd pmos_rvt l=20n nfin=2    $ ends the pulse (x rises); the replica copies it

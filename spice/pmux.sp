@@ -2,12 +2,14 @@
 * Ports: in0 .. in23 s0 s1 s2 s3 s4 clk out vdd vss   (architecture order)
 *   in0..in23  buffered phases (phbuf outputs, full CMOS); in(k) leads in(k+1) by one step
 *   s4..s0     select code 0..23, binary, full CMOS; must be steady from 150 ps before to
-*              50 ps after each rising edge of clk (the logic changes it half a reference
-*              period away from the compared edges); codes 24..31 select a valid phase of
+*              50 ps after each rising edge of clk (an estimate, not simulated; the logic
+*              changes it half a reference period away from the compared edges); codes 24..31 select a valid phase of
 *              group 4 or 5 and are not used
 *   clk        the divider's output (spice/div.sp out): the select code is taken at its rising edge
 *   out        the selected phase, same polarity, to the divider's in
 * Budget: divider + mux 0.6 mW at tt, 3.0 GHz (this mux: 17 uW at tt, benches/pmux.sp).
+* Figures (benches/pmux.sp, schematic, 3.0 GHz): code-to-delay spread 0.33 / 0.45 / 0.25 ps
+*   at tt / ss / ff, delay 49 / 69 / 36 ps, no divider period wrong over 26 moves.
 *
 * Topology:
 *   Stage 1: six groups of four tristate inverters onto the nodes g0..g5; group k holds the

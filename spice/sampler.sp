@@ -7,8 +7,8 @@
 *            for a rising outp), full CMOS; held until the next rising edge of clk
 * Topology: clk low precharges the StrongARM's four nodes to vdd; clk high turns the tail on, the
 *   input pair discharges a1/a2 at a rate set by inp/inn and the cross-coupled pair (o1/o2)
-*   regenerates. o1 falls when inp wins. A NAND SR latch (set_b = o1, reset_b = o2) holds the
-*   result while the StrongARM precharges. q is taken from the latch through an inverter, and an
+*   regenerates. o1 falls when inp wins. Two isolation inverters (s = not o1, r = not o2) drive a
+*   NOR SR latch that holds the result while the StrongARM precharges. q is taken from the latch through an inverter, and an
 *   equal inverter loads the other latch node, so every node has a mirror and the offset with
 *   nominal devices is that of a symmetric circuit.
 * Sizes are small: the input gates are the tap's load on the ring (2 fins each), the clocked
@@ -26,15 +26,23 @@ Nr1 o1 clk vdd vdd pmos_rvt l=20n nfin=1     $ precharge o1, 1 fin: resets in th
 Nr2 o2 clk vdd vdd pmos_rvt l=20n nfin=1     $ precharge o2 (mirror)
 Nr3 a1 clk vdd vdd pmos_rvt l=20n nfin=1     $ precharge a1: no memory of the last decision
 Nr4 a2 clk vdd vdd pmos_rvt l=20n nfin=1     $ precharge a2 (mirror)
-* SR latch: qq = NAND(o1, qb), qb = NAND(o2, qq); o1 low sets qq
-Ns1p qq o1 vdd vdd pmos_rvt l=20n nfin=1     $ NAND, 1 fin: light load on o1
-Ns2p qq qb vdd vdd pmos_rvt l=20n nfin=1     $ NAND feedback
-Ns1n qq o1 s1 vss nmos_rvt l=20n nfin=1      $ NAND stack
-Ns2n s1 qb vss vss nmos_rvt l=20n nfin=1     $ NAND stack
-Nt1p qb o2 vdd vdd pmos_rvt l=20n nfin=1     $ mirror NAND
-Nt2p qb qq vdd vdd pmos_rvt l=20n nfin=1     $ mirror NAND feedback
-Nt1n qb o2 s2 vss nmos_rvt l=20n nfin=1      $ mirror NAND stack
-Nt2n s2 qq vss vss nmos_rvt l=20n nfin=1     $ mirror NAND stack
+* isolation inverters: the SR latch's state changes the Miller load that its input gates put on
+* their driver; on o1/o2 directly that gave ~13 mV of hysteresis (docs/notes/injtime-sampler-
+* memory.md). These inverters' outputs are reset low by every precharge, so o1/o2 see the same
+* load every cycle, whatever the last decision was.
+Nb1p s o1 vdd vdd pmos_rvt l=20n nfin=1      $ isolation inverter on o1, 1 fin: small load on o1
+Nb1n s o1 vss vss nmos_rvt l=20n nfin=1      $ isolation inverter on o1
+Nb2p r o2 vdd vdd pmos_rvt l=20n nfin=1      $ isolation inverter on o2 (mirror)
+Nb2n r o2 vss vss nmos_rvt l=20n nfin=1      $ isolation inverter on o2 (mirror)
+* SR latch of NOR gates: qq = NOR(r, qb), qb = NOR(s, qq); s high (o1 fell: inp won) sets qq
+Ns1p sx r vdd vdd pmos_rvt l=20n nfin=2      $ NOR pull-up stack, 2 fins: balances the 1-fin pull-down
+Ns2p qq qb sx vdd pmos_rvt l=20n nfin=2      $ NOR pull-up stack
+Ns1n qq r vss vss nmos_rvt l=20n nfin=1      $ NOR pull-down
+Ns2n qq qb vss vss nmos_rvt l=20n nfin=1     $ NOR pull-down (feedback)
+Nt1p tx s vdd vdd pmos_rvt l=20n nfin=2      $ mirror NOR pull-up stack
+Nt2p qb qq tx vdd pmos_rvt l=20n nfin=2      $ mirror NOR pull-up stack
+Nt1n qb s vss vss nmos_rvt l=20n nfin=1      $ mirror NOR pull-down
+Nt2n qb qq vss vss nmos_rvt l=20n nfin=1     $ mirror NOR pull-down (feedback)
 * output: q = not qb (= qq); a dummy inverter loads qq alike
 Nop q qb vdd vdd pmos_rvt l=20n nfin=2       $ output inverter, 2 fins: drives the logic's input
 Non q qb vss vss nmos_rvt l=20n nfin=2       $ output inverter
@@ -47,8 +55,9 @@ Cw4 o1 vss {cwire}
 Cw5 o2 vss {cwire}
 Cw6 qq vss {cwire}
 Cw7 qb vss {cwire}
-Cw8 s1 vss {cwire}
-Cw9 s2 vss {cwire}
+Cw8 sx vss {cwire}
+Cw9 tx vss {cwire}
 Cw10 qd vss {cwire}
-Cw11 q vss {cwire}
+Cw11 s vss {cwire}
+Cw12 r vss {cwire}
 .ends sampler

@@ -16,7 +16,7 @@
 *   vctrl             control voltage (observe; the filter's node)
 *   b0 .. b3          band code (binary, b0 = LSB), full CMOS
 *   s0 .. s4          phase-multiplexer selection (0 .. 23, s0 = LSB), full CMOS
-*   d0 .. d4          DCDL code (s0 = LSB; 31 = longest delay), full CMOS
+*   d0 .. d4          DCDL code (d0 = LSB; 31 = longest delay), full CMOS
 *   n0 .. n3          divider ratio N (8 .. 12, n0 = LSB), full CMOS
 *   cp_en             pump enable (high = on)
 *   inj_en            injection enable (high = pulses reach the ring)
@@ -42,7 +42,10 @@ Xrb2 vss vdd refa refi INVx2_ASAP7_75t_R    $ x2: drives the PFD and the DCDL in
 * ---- oscillator: three coupled 4-stage rings, bands, injection switch ----
 Xtro r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 vctrl vbn b0 b1 b2 b3 gb kick1 kick2 vdd vss tro
 Xrep vctrl vbn vdd vss repbias
-* ---- phase buffers and fabric drivers (drivers on vddf) ----
+* ---- phase buffers (phbuf: vdd-to-vctrl swing to full CMOS) and fabric drivers ----
+* Each phbuf drives one kit fabric driver (BUFx4, the fabric's own clock driver, on vddf so that
+* its power is not the IP's), one multiplexer input and one phsnap input. Port ph<k> is the
+* driver's output; the fabric's load (10 fF) is at the level above.
 Xpb0 r0 bp0 vdd vss phbuf
 Xpb1 r1 bp1 vdd vss phbuf
 Xpb2 r2 bp2 vdd vss phbuf
@@ -91,7 +94,7 @@ Xfd20 vss vddf bp20 ph20 BUFx4_ASAP7_75t_R
 Xfd21 vss vddf bp21 ph21 BUFx4_ASAP7_75t_R
 Xfd22 vss vddf bp22 ph22 BUFx4_ASAP7_75t_R
 Xfd23 vss vddf bp23 ph23 BUFx4_ASAP7_75t_R
-* ---- frequency-tracking loop ----
+* ---- frequency-tracking loop: the multiplexer's select register is retimed on fb ----
 Xmux bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bp16 bp17 bp18 bp19 bp20 bp21 bp22 bp23 s0 s1 s2 s3 s4 fb muxo vdd vss pmux
 Xdiv muxo n0 n1 n2 n3 fb vdd vss div
 Xpfd refi fb rst_n lim_en up dn vdd vss pfd

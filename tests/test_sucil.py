@@ -71,7 +71,7 @@ def fake_setup(behav=()):
 def make_deck(**kw):
     args = dict(vpre=0.34, band=3, sel=5, codes=[(0.0, 22)], ref_rises=[1e-9, 5e-9],
                 pre=[(0, 1), (8e-9, 0)], cp_en=[(0, 0), (8e-9, 1)], inj_en=[(0, 0)],
-                rst_n=[(0, 0)])
+                rst_n=[(0, 0)], start={"xana.vbn": 0.432, "xana.r0": 0.6})
     args.update(kw)
     return S.deck(fake_setup(), "t", 10e-9, **args)
 
@@ -81,7 +81,7 @@ def test_deck_has_header_trap_and_the_one_step():
     assert d.splitlines()[1] == ".include /h/header.spice"
     assert ".option method=trap" in d
     step = f"{S.STEP:.6e}"
-    assert f".tran {step} 1.000000e-08 0 {step}" in d
+    assert f".tran {step} 1.000000e-08 0 {step} uic" in d
     assert abs(S.STEP - 1 / 3e9 / 200) < 1e-18
 
 
@@ -107,6 +107,16 @@ def test_deck_instance_has_every_port_of_sucil_ana():
         elif head:
             break
     assert len(inst) - 1 == len(head)
+
+
+def test_deck_start_state_and_recipes_both_reach_the_ic_lines():
+    d = make_deck()
+    ics = S.ic_dict([ln for ln in d.splitlines() if ln.startswith(".ic")])
+    assert ics["xana.vbn"] == 0.432
+    assert abs(ics["xana.r0"] - 0.52) < 1e-5        # the ring recipe overrides the start state
+    assert "xana.xdiv.c1" in ics and "xana.xmux.ep1" in ics
+    with pytest.raises(S.BenchError):
+        make_deck(start=None)
 
 
 def test_deck_codes_are_static_levels_through_a_resistor():

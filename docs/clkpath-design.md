@@ -3,11 +3,15 @@
 Blocks: `spice/phbuf.sp`, `spice/pmux.sp`, `spice/div.sp`, `spice/fcnt.sp`; benches
 `benches/phbuf.sp`, `benches/pmux.sp`, `benches/div.sp`, `benches/fcnt.sp`. Every figure below is
 from the schematic (transistors, ASAP7 models, no layout, 0.15 fF on every local net) and names
-the run that made it. Runs marked "signoff" are
+the run that made it. Runs marked "signoff" are, at 0.15 fF wire load,
 `signoff sim signoff/sucil.toml phbuf fcnt div --corner tt,ss,ff -j 1 --out build/sim_clkpath`
-and `signoff sim signoff/sucil.toml pmux --corner ss,ff,tt -j 1 --out build/sim_clkpath_pmux`
-(ngspice, trap, one thread). The benches feed every block from ring-like sources (a sine from
-vctrl to vdd through 2 kohm into 3 fF) through phbufs, never from an ideal edge.
+(phbuf, div), `signoff sim signoff/sucil.toml fcnt --corner tt,ss,ff -j 1 --out
+build/sim_clkpath_fcnt` (fcnt, after its bench's last change) and
+`signoff sim signoff/sucil.toml pmux --corner ss,ff,tt -j 2 --out build/sim_clkpath_pmux`;
+"signoff 2w" is `signoff sim signoff/sucil.toml phbuf fcnt div --corner ss -j 1 --at
+cwire=0.3e-15 --out build/sim_clkpath_2w` (doubled wire load). ngspice, trap, one thread a run.
+The benches feed every block from ring-like sources (a sine from vctrl to vdd through 2 kohm
+into 3 fF) through phbufs, never from an ideal edge.
 
 ## Ports (fixed)
 
@@ -45,12 +49,13 @@ preset count s), both for a run with an operating point and for one from initial
   code has the same path and loads. Select register: rank A, five flip-flops on clk (div out),
   holds the code as a 2-bit Gray position and a 3-bit Johnson group, so a one-position move
   changes one bit; rank B, ten latches holding the one-hot enables, transparent while mx is
-  low (enable from one 4-fin inverter off mx). A changes about 70 ps after a rising edge of mx,
-  while mx is high; the new enables pass when mx falls, 59 to 79 ps after the old phase's
+  low (enable from one 4-fin inverter off mx). A changes about 80 ps after a rising edge of mx
+  (an estimate: the divider's 39 ps plus a flip-flop), while mx is high; the new enables pass when mx falls, 59 to 79 ps after the old phase's
   falling edge at tt (scratch run; docs/notes/clkpath-pmux-switch-late.md), when the old phase
   and its neighbours are low (R7). The logic must hold s0..s4 steady around clk's rising edge
-  (from 150 ps before to 50 ps after; it changes s half a reference period away from the
-  compared edges). 382 devices.
+  (150 ps before to 50 ps after, an estimate for rank A's flip-flops with their code logic,
+  not simulated; the logic changes s half a reference period away from the compared edges).
+  382 devices.
 - **fcnt**: clock gate (a latch transparent while in is low holds en; gck = NAND then inverter
   of in and the latched en), so en never cuts or adds a pulse; a 2-bit Johnson counter of two
   static flip-flops on gck gives q = in/4 with 50 % duty and has no illegal state. 50 devices.
@@ -63,15 +68,18 @@ preset count s), both for a run with an operating point and for one from initial
 | phbuf tt / ss / ff (signoff) | duty_pct (3.0 GHz, vctrl 0.40 V) = 49.1 / 48.0 / 49.9 %; over all cases 48.9-49.3 / 47.6-48.4 / 49.8-50.0 % |
 | phbuf tt / ss / ff (signoff) | delay_ps (3.0 GHz, 0.40 V) = 48.6 / 63.8 / 35.5; power_uw (one buffer with its loads, 3.0 GHz) = 9.1 / 8.3 / 10.4 |
 | div tt, ss, ff (signoff) | div_ratios_ok = 5 (N = 8 to 12 at 3.0 GHz) and div_ratios_ok_3g6 = 5 (at 3.6 GHz) at each corner: 3 output periods each within 0.05 input period of N, and the first rising edge of out at the edge that the .ic recipe names |
-| div tt / ss / ff (signoff) | delay_ps (in to out, rising) = 38.6 / 52.7 / FF_DIV_DELAY; power_uw (N = 12, 3.0 GHz) = 12.0 / 10.5 / FF_DIV_POWER |
+| div tt / ss / ff (signoff) | delay_ps (in to out, rising) = 38.6 / 52.7 / 29.1; power_uw (N = 12, 3.0 GHz) = 12.0 / 10.5 / 14.4 |
 | fcnt tt / ss / ff (signoff) | ratio (3.0 GHz) = 4.0004 / 3.9994 / 4.0006; ratio_3g6 = 4.0008 / 3.9998 / 4.0012; runts = 0; edges_gated = 0 |
 | fcnt tt / ss / ff (signoff) | power_uw (running, 3.0 GHz) = 5.3 / 4.6 / 6.4; power_idle_uw (en low) = 1.3 / 1.1 / 1.6 |
-| pmux tt / ss / ff (signoff) | PMUX_ROW_SPREAD |
-| pmux tt / ss / ff (signoff) | PMUX_ROW_PERIODS |
-| pmux tt / ss / ff (signoff) | PMUX_ROW_POWER |
+| phbuf, fcnt, div ss at 0.3 fF (signoff 2w) | phbuf cases_ok = 5, duty 47.3 to 48.3 %, delay_ps 77.1 (63.8 at 0.15 fF), power_uw 9.5; fcnt ratio 3.9991, ratio_3g6 3.9995, runts 0, edges_gated 0; div_ratios_ok = 5, div_ratios_ok_3g6 = 5, delay_ps 61.7 |
+| div ss, scratch (one divider from a kit BUFx2, N = 11 and 12) | divides right at 4.5 and 5.5 GHz; no output at 6.5 GHz |
+| pmux tt / ss / ff (signoff) | spread_ps (largest minus smallest of the 24 codes' delays) = 0.33 / 0.45 / 0.25; delay_ps (mean, phbuf out to mux out, rising) = 49.3 / 69.3 / 35.9; per code 49.13-49.46 / 69.06-69.51 / 35.77-36.02 (plot: docs/plots/clkpath_pmux_delay.png, made from these three logs) |
+| pmux tt / ss / ff (signoff) | period_errors = 0 / 0 / 0 over 27 divider periods (a period counts as wrong beyond 1.3 steps from 8 T): the 24 +1 moves (0 to 1, ..., 22 to 23, 23 to 0) lengthened their periods by 0.95 to 1.02 steps, the -1 moves (0 to 23, 23 to 22) shortened theirs by 1.01 to 1.02 steps, the first period (no move) was 0.15 to 0.30 step short (the phbufs' bias settling); no edge lost or added |
+| pmux tt / ss / ff (signoff) | power_uw (mux alone, averaged over the sweep) = 17.3 / 15.0 / 20.8 |
 
-Budgets: 24 phbufs at 9.1 uW = 0.22 mW against 2.4 mW; divider and mux PMUX_DIVMUX_SUM mW
-against 0.6 mW (tt, 3.0 GHz; the divider at N = 12, the mux during the code sweep).
+Budgets (tt, 3.0 GHz): 24 phbufs at 9.1 uW = 0.22 mW against 2.4 mW; divider (12.0 uW, N = 12)
+and mux (17.3 uW) 0.03 mW against 0.6 mW; fcnt 5.3 uW running, 1.3 uW idle, inside the 0.2 mW
+of sampler, phsnap and fcnt.
 
 The fcnt ratio differs from 4 by up to 0.03 %: it is timed over three q periods that start
 while the phbuf's bias is still settling from its initial value; band search needs +-1 %.
@@ -81,8 +89,8 @@ while the phbuf's bias is still settling from its initial value; band search nee
 - phbuf: the source is a sine, not the ring's own waveform; a ring whose rising and falling
   halves differ would move the duty cycle by that difference. The loop and oscillator benches,
   with the real rings, are where that shows.
-- div: ratios 13 to 15 and a preset of 0 are not run. The longest path's margin at 3.6 GHz, ss
-  is a hand estimate (seven gate delays); only the ratios are simulated.
+- div: ratios 13 to 15 and a preset of 0 are not run. The speed margin above 3.6 GHz at ss
+  comes from one scratch run (table above), not from a bench.
 - pmux: the select moves once a divider period at a fixed point half a period from clk's edge,
   through 0, 1, ..., 23, 0 (23 to 0), 23 (0 to 23) and 22; the register retimes any change of
   s that is steady at clk's edge, so a sweep of where s changes within the period tests only
@@ -90,9 +98,11 @@ while the phbuf's bias is still settling from its initial value; band search nee
   must change it by one step, 13.9 ps; a lost or added edge would change it by a whole input
   period): period_errors counts the misses.
 - fcnt: en toggles once off and on; its edges fall where the sources put them, not swept.
-- No bench runs with mismatch or with doubled wire load yet.
+- No bench runs with mismatch; the doubled wire load ran at ss only, and not for pmux.
 
 ## Simulation cost (one thread)
 
 phbuf about 20 s a corner, fcnt about 20 s, div about 6 to 7 min (ten dividers for 13.5 ns),
-pmux about 20 min at tt (24 phbufs, mux and divider for 75 ns at 1 ps): PMUX_TIMES.
+pmux 12 to 16 min a corner (24 phbufs, mux and divider for 74 ns at 1 ps; the three corners took
+39 min of CPU, 27 min on two cores). CI: about 60 core-minutes for the four benches at three
+corners.

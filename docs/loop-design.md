@@ -85,13 +85,13 @@ logic after band search); that is open.
 
 Tolerance (calculation, tt values): the phase margin with sampling stays within 55 to 65 degrees
 while Icp Kv lies between 0.44 and 1.61 times its design value (fc then 2.4 to 7.7 MHz). When the
-oscillator bench gives Kv at ss and ff, and repbias the real vbn, redo this table; if Icp Kv
+pump runs from repbias's vbn and the oscillator bench gives its Kv, redo this table; if Icp Kv
 leaves that range, rescale Icp (the fin count of the reference stack Nbr in cp.sp) rather than
 the filter.
 
 ## What the values imply (calculation)
 
-- Pump on: the filter resistor moves the output by Icp R Kv = 402 MHz (13.4 % of 3.0 GHz) at tt
+- Pump on: the filter resistor moves the output by Icp R Kv = 400 MHz (13.3 % of 3.0 GHz) at tt
   once C2 has charged (R Cs = 7.7 ns).
 - Limiter trip at tt (whole UP pulse 144 ps, benches/pfd.sp tt): charge Q = 3.0 fC. Its share
   on C2 decays into C1 with R Cs; the frequency error it leaves integrates to a slip of
@@ -134,6 +134,9 @@ loads every PFD with a pump (vout held at 0.35 V) whose delivered charge it inte
 | pulses again after the rst_n pulse (lim_released) | 1 | 1 | 1 |
 | UP width with lim_en low and one fb edge missing (nolim_up_ps) | 4053 | 4072 | 4040 |
 | PFD power at 250 MHz (p_pfd_uw, uW) | 2.32 | 2.10 | 2.75 |
+| reference lost (two ref edges), pump into lpf: vctrl before (loss_vctrl_v, V) | 0.3498 | 0.3498 | 0.3498 |
+| DN pulse that trips (loss_dn_ps) | 147.2 | 190.5 | 112.9 |
+| vctrl change over the 8 ns of loss (loss_dv_mv) / largest excursion (loss_peak_mv) | +0.148 / +0.361 | +0.205 / +0.417 | +0.099 / +0.313 |
 
 The limiter's detection time is at most 150 ps at every corner (worst 132.8 ps, DN side, ss);
 the whole pulse is the detection time plus the limiter's own delay (worst 56.3 ps, ss), which
@@ -142,9 +145,14 @@ tt, 59 ps at ss and 40 ps at ff: phase errors in lock must stay below that with 
 At ff the charge slope near zero is 13 % above the slope over +-10 ps (the 38 ps overlap is
 short against the pump's switching); the loop gain near lock is then that much higher, which
 the phase-margin tolerance above covers.
+With the reference lost, the trip's charge (Icp times the DN pulse) lands on C2 first (+0.36 mV
+at tt, 3.1 fC on 8 pF) and spreads into C1 with R Cs = 7.7 ns; vctrl is still 0.15 mV up after
+8 ns and then holds (the pump is off and its leakage is 0.1 nA or less). With Kv this is the
+slip of about 17 ps worked out below.
 
 Doubled wire load (cwire 0.3 fF, `--at cwire=0.3e-15`, benches/pfd.sp, schematic; change from
-0.15 fF in brackets):
+0.15 fF in brackets; these runs came before the reference-loss instance lf was added to the
+bench, the other instances being the same):
 
 | figure at cwire 0.3 fF | tt | ss | ff |
 |---|---|---|---|
@@ -186,8 +194,21 @@ DCDL and the pulse generator.
 
 ## Not done yet
 
-- Kv at ss and ff, and vbn from repbias instead of the bench's diode: the corner table above
-  uses the tt Kv and a fixed bias current.
-- The loop itself (closed, on transistors) is the loop helper's bench; nothing here simulates it.
+- vbn from repbias instead of the bench's diode: case A above uses a fixed bias current, case B
+  an estimate of the tracking Icp. Kv at ss and ff is from the oscillator's scratch runs S.
+- The closed loop on transistors is the loop bench's (scripts/sucil.py loop); nothing here
+  simulates it.
 - Mismatch (sigvt1) runs of the pump; the fixed-seed figure for Iup - Idn is not measured.
-- Doubled wire load (cwire = 0.3 fF).
+- The pump at doubled wire load at ss and ff (done at tt only; the PFD at all three).
+- A pump-current or filter setting per corner to hold 5 MHz at ss and ff (see the corner table):
+  needs a port that cp and lpf do not have.
+
+## Runs behind the figures
+
+    signoff sim signoff/sucil.toml cp  --corner tt|ss|ff                      (about 30 s each)
+    signoff sim signoff/sucil.toml pfd --corner tt|ss|ff                      (about 6 min each)
+    signoff sim signoff/sucil.toml pfd --corner tt|ss|ff --at cwire=0.3e-15
+    signoff sim signoff/sucil.toml cp  --corner tt --at cwire=0.3e-15
+
+The bandwidth and phase-margin tables are a calculation (a short scratch Python script of the
+formulas above, bisection on |L(j w)| = 1); no loop simulation is behind them.

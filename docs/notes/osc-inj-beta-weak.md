@@ -8,4 +8,5 @@ of each stage-1 node, gives a time constant well beyond the 90 ps pulse, so the 
 pulls the crossing; and the whole coupled oscillator (three rings) has to move with it.
 
 Fix: 24 fins (scratch runs of the same deck: 16 fins gave beta 0.23, 32 gave 0.39); the dummies on
-every other stage grew with it, so all outputs stay equally loaded.
+every other stage grew with it, so all outputs stay equally loaded. benches/inj.sp with 24 fins
+and the final cells: beta 0.323 (tt), 0.277 (ss), 0.298 (ff) near 3.1 GHz.
