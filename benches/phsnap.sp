@@ -1,13 +1,14 @@
 * phsnap bench: 24 phases at 3.0 GHz with a known placement, sampled at the clock's edges
-* (transistors, schematic; kit flip-flops inside phsnap).
-* Phases: phase i = 3.0 GHz square wave, 15 ps edges, delayed by i x T/24 (T = 333.3 ps), each
+* (transistors, schematic; phsnap's own transmission-gate flip-flops).
+* Phases: phase i = 3.0 GHz square wave, 15 ps edges, delayed by i x T/24 (T = 333.3 ps; phases
+*   12..23 are written as the complements of 0..11, so that half start high), each
 *   through 300 ohm (real source impedance) into its input: the buffered phases in port order.
 * Clock: four rising edges through a kit buffer (BUFx2), at 1 ns steps plus k x T/96, so the
 *   edges fall at four placements a quarter phase step apart.
 * Check: the four words (24 bits each, read 0.4 ns after each edge) must all equal the stimulus
 *   sampled at t_ck + ta, where t_ck is the measured crossing of phsnap's internal clock (xdut.ck)
 *   at vdd/2 and ta, the flops' own aperture (the same for all 24 flops), is scanned from -25 to
-*   +10 ps in 0.5 ps steps. A stuck, swapped or shifted bit fails at every ta. The four edges a
+*   +35 ps in 0.5 ps steps. A stuck, swapped or shifted bit fails at every ta. The four edges a
 *   quarter phase step apart bound ta to about a quarter step.
 * Prints: phsnap_words (4), phsnap_bit_errors (fewest wrong bits over ta; must be 0),
 *   phsnap_aperture_ps (middle of the ta window with no wrong bit), phsnap_aperture_window_ps
@@ -52,40 +53,40 @@ Cph10 in10 0 {cwire}
 Vph11 s11 0 pulse(0 {vdd} 352.778p 15p 15p 151.667p 333.333p)
 Rph11 s11 in11 {300*rscale}
 Cph11 in11 0 {cwire}
-Vph12 s12 0 pulse(0 {vdd} 366.667p 15p 15p 151.667p 333.333p)
+Vph12 s12 0 pulse({vdd} 0 200p 15p 15p 151.667p 333.333p)
 Rph12 s12 in12 {300*rscale}
 Cph12 in12 0 {cwire}
-Vph13 s13 0 pulse(0 {vdd} 380.556p 15p 15p 151.667p 333.333p)
+Vph13 s13 0 pulse({vdd} 0 213.889p 15p 15p 151.667p 333.333p)
 Rph13 s13 in13 {300*rscale}
 Cph13 in13 0 {cwire}
-Vph14 s14 0 pulse(0 {vdd} 394.444p 15p 15p 151.667p 333.333p)
+Vph14 s14 0 pulse({vdd} 0 227.778p 15p 15p 151.667p 333.333p)
 Rph14 s14 in14 {300*rscale}
 Cph14 in14 0 {cwire}
-Vph15 s15 0 pulse(0 {vdd} 408.333p 15p 15p 151.667p 333.333p)
+Vph15 s15 0 pulse({vdd} 0 241.667p 15p 15p 151.667p 333.333p)
 Rph15 s15 in15 {300*rscale}
 Cph15 in15 0 {cwire}
-Vph16 s16 0 pulse(0 {vdd} 422.222p 15p 15p 151.667p 333.333p)
+Vph16 s16 0 pulse({vdd} 0 255.556p 15p 15p 151.667p 333.333p)
 Rph16 s16 in16 {300*rscale}
 Cph16 in16 0 {cwire}
-Vph17 s17 0 pulse(0 {vdd} 436.111p 15p 15p 151.667p 333.333p)
+Vph17 s17 0 pulse({vdd} 0 269.444p 15p 15p 151.667p 333.333p)
 Rph17 s17 in17 {300*rscale}
 Cph17 in17 0 {cwire}
-Vph18 s18 0 pulse(0 {vdd} 450p 15p 15p 151.667p 333.333p)
+Vph18 s18 0 pulse({vdd} 0 283.333p 15p 15p 151.667p 333.333p)
 Rph18 s18 in18 {300*rscale}
 Cph18 in18 0 {cwire}
-Vph19 s19 0 pulse(0 {vdd} 463.889p 15p 15p 151.667p 333.333p)
+Vph19 s19 0 pulse({vdd} 0 297.222p 15p 15p 151.667p 333.333p)
 Rph19 s19 in19 {300*rscale}
 Cph19 in19 0 {cwire}
-Vph20 s20 0 pulse(0 {vdd} 477.778p 15p 15p 151.667p 333.333p)
+Vph20 s20 0 pulse({vdd} 0 311.111p 15p 15p 151.667p 333.333p)
 Rph20 s20 in20 {300*rscale}
 Cph20 in20 0 {cwire}
-Vph21 s21 0 pulse(0 {vdd} 491.667p 15p 15p 151.667p 333.333p)
+Vph21 s21 0 pulse({vdd} 0 325p 15p 15p 151.667p 333.333p)
 Rph21 s21 in21 {300*rscale}
 Cph21 in21 0 {cwire}
-Vph22 s22 0 pulse(0 {vdd} 505.556p 15p 15p 151.667p 333.333p)
+Vph22 s22 0 pulse({vdd} 0 338.889p 15p 15p 151.667p 333.333p)
 Rph22 s22 in22 {300*rscale}
 Cph22 in22 0 {cwire}
-Vph23 s23 0 pulse(0 {vdd} 519.444p 15p 15p 151.667p 333.333p)
+Vph23 s23 0 pulse({vdd} 0 352.778p 15p 15p 151.667p 333.333p)
 Rph23 s23 in23 {300*rscale}
 Cph23 in23 0 {cwire}
 Vck cks 0 pwl(0 0 1.00000n 0 1.02000n {vdd} 1.50000n {vdd} 1.52000n 0 2.00347n 0 2.02347n {vdd} 2.50347n {vdd} 2.52347n 0 3.00694n 0 3.02694n {vdd} 3.50694n {vdd} 3.52694n 0 4.01042n 0 4.03042n {vdd} 4.51042n {vdd} 4.53042n 0)
@@ -116,9 +117,14 @@ Cq20 q20 0 {cwire}
 Cq21 q21 0 {cwire}
 Cq22 q22 0 {cwire}
 Cq23 q23 0 {cwire}
+* start from initial conditions (uic): an operating point of the 24 latched flip-flops is slow or
+* fails, as for the divider's latches. The clock buffer starts at its state for clk low; the
+* flip-flops' inner nodes settle before the first clock edge at 1 ns, and the clock edges are
+* read from 0.5 ns on, past the start.
+.ic v(xdut.ck)=0 v(xdut.ckb)={vdd} v(xdut.ckb2)={vdd}
 .control
 set num_threads=1
-tran 1p 5n
+tran 1p 5n uic
 let vh = v(vdd)[0]/2
 let tper = 3.33333e-10
 * read the four clock instants and the 4 x 24 sampled bits
@@ -130,8 +136,8 @@ while k lt 4
   let r = k + 1
   let tck = -1
   let tcp = -1
-  meas tran tck when v(xdut.ck)=$&vh rise=$&r
-  meas tran tcp when v(clk)=$&vh rise=$&r
+  meas tran tck when v(xdut.ck)=$&vh rise=$&r td=0.5n
+  meas tran tcp when v(clk)=$&vh rise=$&r td=0.5n
   if tck lt 0 or tcp lt 0
     echo "ERROR: clock edge $&r not found"
     quit 1
@@ -161,7 +167,7 @@ let best = 96
 let talo = 1
 let tahi = -1
 let n = 0
-while n le 70
+while n le 120
   let ta = -25e-12 + n*0.5e-12
   let errs = 0
   let k = 0

@@ -15,7 +15,14 @@ block retimes it. A kick therefore lands at a random ring phase; with eight stab
 three kicks give the right map in only about a third of starts. The oscillator bench could hide
 this by timing its own kick source to the ring.
 
-Status: CASE1_STATUS
+Status: still open, and listed (``kicksync``; the row ``phase_order``). Shown by the oscillator
+bench, which fires its kicks at fixed times that know nothing of the ring: 24 ports out of order
+after the adverse starts at tt, ss and ff (``signoff sim signoff/sucil.toml osc``). Scratch runs
+of the oscillator (docs/osc-design.md, "Mode setting with the kicks") found that holding both
+auxiliary rings stopped and releasing them 0.2 and 0.47 of a period after an upward crossing of
+the main ring's stage-1 output sets the right order at tt, ss and ff; the transistor block that
+would retime each release from a buffered main-ring phase is not built. Once it is, the
+oscillator bench requests kicks through it at random times.
 
 2. The PFD limiter can latch the pump off after a long reference loss
 ---------------------------------------------------------------------
@@ -26,7 +33,13 @@ In lock with the limiter enabled, a free-running ring slips a few ps per referen
 plan never orders; injection waits for an error that the pump can no longer remove. A single
 long pulse without any missing edge does the same, since no loss is detected then.
 
-Status: CASE2_STATUS
+Status: not built yet, and listed (``limiter_recovery``). The PFD bench shows the latch itself: with
+lim_en high, a trip holds UP and DN low through 9 ns of edges until rst_n is pulsed, at tt, ss
+and ff (``signoff sim signoff/sucil.toml pfd``, ``lim_held = 1``). The cure lies in the logic,
+which is not built: on a trip or a loss it clears lim_en, resets the PFD once the reference is
+present, runs the pump until the error is small, then restores injection and lim_en; the PFD's
+trip must reach the logic. The rule stands in the header of the PFD's netlist and in the open
+items; the relock case with a 1 us loss goes into the model's bench when it is built.
 
 3. The transistor loop rows would pass with a dead charge pump
 --------------------------------------------------------------
@@ -36,7 +49,10 @@ removes the start error almost as fast as injection and pump together, within th
 model-agreement row, and drift and count pass because injection holds the ring at the preset
 vctrl. A pump wired with the wrong enable polarity would ship unseen.
 
-Status: CASE3_STATUS
+Status: not built yet, and listed (``pump_alone_run``). The loop bench's settled run starts with
+injection and pump on together, as the case says, so it alone would not catch a dead pump. The
+short whole-transistor run with injection off and the pump on, from a phase error, held to the
+model within 20 % and failing when vctrl moves the wrong way, waits for the model (not built).
 
 4. No fine range is kept for temperature drift after the band search
 --------------------------------------------------------------------
@@ -55,4 +71,9 @@ A snapshot holds exactly 12 ones only when each phase falls just as its opposite
 3 ps edge error, or 52 % duty from the phase buffers, a large share of snapshots shows 11 or 13
 ones, and three false failures in a row end in cal_fail on rings that were right.
 
-Status: CASE5_STATUS
+Status: not built yet, and listed (``order_check_window``). The phase-snapshot bench shows it on the
+transistors: 24 phases in the right order at 3.0 GHz, sampled at four instants a quarter step
+apart, give words of 12 and also of 11 contiguous ones (``signoff sim signoff/sucil.toml phsnap
+--corner tt``); the phase buffers' duty is 47.6 to 50.0 % over their bench's cases. The logic that
+reads the snapshot is not built; its rule, in the open items: accept any single contiguous run
+of 10 to 14 ones counted around the 24 ports, and its bench adds duty and spacing errors.

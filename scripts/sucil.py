@@ -62,13 +62,17 @@ T_OUT = 1 / F_OUT
 POINTS = 200                       # points an output cycle: spur and timing need 200
 STEP = T_OUT / POINTS              # the one step setting (max step) of every run: 1.667 ps
 FREQ_TOL = 1e-4                    # operating point: |f / 3.0 GHz - 1| below this
-FREQ_AIM = 3e-5                    # ... and the solver tries for this before giving up on more
 HALVING_TOL = 1e-4                 # frequency move allowed when the step is halved
 REF_SHIFT = 25e-12                 # reference moved against its balanced timing (start error)
 T_ON = 7e-9                        # loop closes near here (at mid reference period), after the
                                    # rings have settled from their start
 SETTLE_CYCLES = 20                 # reference cycles after T_ON in the settled run
 N_LAST = 10                        # cycles judged at the end
+# Corners at which this cut runs the whole transistor loop. At ss and ff the bench stops with an
+# error and says so: the whole transistor flow takes about an hour of wall time a corner here, and
+# the architecture's two-run path (behavioural oscillator and divider fitted at the corner, plus
+# ten reference cycles on transistors) is not built yet. Their rows stand in signoff/pending.
+RUN_CORNERS = ("tt",)
 JOBS = int(os.environ.get("SUCIL_JOBS", "3"))   # ngspice processes at once (one thread each)
 
 LEAF = ["dcell", "capbank", "injsw", "repbias", "phbuf", "pmux", "div", "fcnt", "pfd", "cp",
@@ -710,10 +714,10 @@ class Loop:
         self.d_drv = float(ref[ref > mid][0] - mid)
 
     def solve(self):
-        """Operating point: vctrl for 3.0 GHz free-running, to FREQ_TOL."""
-        code_sets = [[0, 31, 16, 8, 4, 2], [1, 24, 12, 20, 28, 6], [3, 5, 9, 17, 10, 22],
-                     [15, 7, 11, 13, 14, 18], [19, 21, 23, 25, 26, 27], [29, 30, 0, 31, 16, 8],
-                     [1, 2, 4, 8, 16, 31]]
+        """The first three free runs (vctrl around the guess, in parallel): the ring's frequency
+        at each, and the DCDL timed on transistors (each run steps the code once a reference
+        cycle). The operating point itself is refined by the check runs (run())."""
+        code_sets = [[0, 31, 16, 8, 4, 2], [1, 24, 12, 20, 28, 6], [3, 5, 9, 17, 10, 22]]
         dv = 0.01
         vs = [self.v_guess - dv, self.v_guess, self.v_guess + dv]
         jobs = [self.free_deck(f"free{i}", v, code_sets[i]) for i, v in enumerate(vs)]
@@ -725,29 +729,10 @@ class Loop:
             self.record_timing(d, code_sets[i], self.ref0)
         for v, f in pts:
             print(f"# free run: vctrl = {v:.5f} V, f = {f / 1e9:.6f} GHz", flush=True)
-        it = 0
-        while True:
-            vsol = self.root(pts)
-            if not VCTRL_WINDOW[0] <= vsol <= VCTRL_WINDOW[1]:
-                raise BenchError(f"3.0 GHz needs vctrl = {vsol:.3f} V in band {self.band}, "
-                                 f"outside {VCTRL_WINDOW}")
-            name = f"free{3 + it}"
-            cs = code_sets[3 + it]
-            d = run_decks(self.s, [self.free_deck(name, vsol, cs)])[name]
-            f = ring_freq(d, self.t_from)
-            self.record_timing(d, cs, self.ref0)
-            print(f"# free run: vctrl = {vsol:.6f} V, f = {f / 1e9:.6f} GHz "
-                  f"({(f / F_OUT - 1):+.2e})", flush=True)
-            pts.append((vsol, f))
-            err = abs(f / F_OUT - 1)
-            if err < FREQ_AIM or (err < FREQ_TOL and it >= 1):
-                self.vctrl, self.f_op, self.free, self.last_codes = vsol, f, d, cs
-                self.freq_err = f / F_OUT - 1
-                return
-            it += 1
-            if it >= 4:
-                raise BenchError(f"operating point: |f/3GHz - 1| = {err:.2e} after {it} "
-                                 f"refinements (limit {FREQ_TOL})")
+        # the run nearest 3.0 GHz gives the divider-to-ring timing for the first choice
+        near = min(range(3), key=lambda i: abs(pts[i][1] - F_OUT))
+        self.free, self.free_sel = res[f"free{near}"], 0
+        return pts
 
     @staticmethod
     def root(pts):
@@ -815,31 +800,55 @@ class Loop:
         return src - math.floor((src - 1e-9) / T_REF) * T_REF
 
     def run(self):
+        """Operating point, injection timing, step check and the settled run (see the top)."""
         t_start = time.time()
-        self.solve()
+        pts = self.solve()
         table, meas = self.code_delay()
         print(f"# DCDL: {len(meas)} codes timed on transistors, delay {table[0] * 1e12:.2f} to "
               f"{table[31] * 1e12:.2f} ps from the reference pin to samp; bit-fit residual "
               f"{self.dcdl_fit_res * 1e12:.2f} ps", flush=True)
         sel, code, err = self.choose(self.free, 0, table)
         print(f"# predicted: sel = {sel}, code = {code}, error {err * 1e12:+.2f} ps", flush=True)
-        # check run at the chosen selection: codes either side, then the choice
-        lo, hi = max(code - 3, 0), min(code + 3, 31)
-        ref0 = self.ref_for(self.free, (sel - 0) * T_OUT / 24)
-        check_codes = [lo, hi, code, lo]
-        chk = self.free_deck("check", self.vctrl, check_codes, sel=sel, ref0=ref0)
-        dc = run_decks(self.s, [chk])["check"]
-        self.record_timing(dc, check_codes, ref0)
-        table, meas = self.code_delay()
-        sel2, code2, err2 = self.choose(dc, sel, table)
-        if sel2 != sel:
-            raise BenchError(f"check run: the best selection moved from {sel} to {sel2}")
+        # Check runs, one at a time: at the root of the frequency points and at the chosen
+        # selection, codes either side of the choice, then the choice. Each one both refines
+        # the operating point (its frequency) and gives the exact crossing times at that
+        # selection. It ends when the frequency is within FREQ_TOL and the choice holds.
+        it = 0
+        while True:
+            vsol = self.root(pts)
+            if not VCTRL_WINDOW[0] <= vsol <= VCTRL_WINDOW[1]:
+                raise BenchError(f"3.0 GHz needs vctrl = {vsol:.3f} V in band {self.band}, "
+                                 f"outside {VCTRL_WINDOW}")
+            lo, hi = max(code - 3, 0), min(code + 3, 31)
+            check_codes = [lo, hi, code, lo]
+            ref0 = self.ref_for(self.free, (sel - self.free_sel) * T_OUT / 24)
+            name = f"check{it}"
+            dc = run_decks(self.s, [self.free_deck(name, vsol, check_codes, sel=sel,
+                                                   ref0=ref0)])[name]
+            f = ring_freq(dc, self.t_from)
+            self.record_timing(dc, check_codes, ref0)
+            table, meas = self.code_delay()
+            sel2, code2, err2 = self.choose(dc, sel, table)
+            ferr = f / F_OUT - 1
+            print(f"# check run {it}: vctrl = {vsol:.6f} V, f = {f / 1e9:.6f} GHz ({ferr:+.2e}); "
+                  f"sel {sel} -> {sel2}, code {code} -> {code2}, error {err2 * 1e12:+.2f} ps",
+                  flush=True)
+            pts.append((vsol, f))
+            self.free, self.free_sel = dc, sel
+            if abs(ferr) < FREQ_TOL and sel2 == sel:
+                break
+            it += 1
+            if it >= 4:
+                raise BenchError(f"operating point: |f/3GHz - 1| = {abs(ferr):.2e}, selection "
+                                 f"{sel} -> {sel2} after {it} check runs (limit {FREQ_TOL})")
+            sel, code = sel2, code2
+        self.vctrl, self.f_op, self.freq_err = vsol, f, ferr
         self.sampler_check(dc, check_codes)
-        # settled run, and beside it the step check: the last free run again at half the step
-        ref0 = self.ref_for(dc, REF_SHIFT)
+        # settled run, and beside it the step check: the last check run again at half the step
         self.sel, self.code, self.pred_err = sel, code2, err2
-        half = self.free_deck("half", self.vctrl, self.last_codes, step=STEP / 2)
-        res = run_decks(self.s, [self.settle_deck(ref0), half])
+        settle_ref0 = self.ref_for(dc, REF_SHIFT)
+        half = self.free_deck("half", vsol, check_codes, sel=sel, ref0=ref0, step=STEP / 2)
+        res = run_decks(self.s, [self.settle_deck(settle_ref0), half])
         self.settled = res["settled"]
         self.halving = ring_freq(res["half"], self.t_from) / self.f_op - 1
         self.wall = time.time() - t_start
@@ -969,6 +978,10 @@ def main(argv=None):
     behav = [b for b in a.behav.split(",") if b]
     try:
         setup = Setup(behav)
+        if setup.corner not in RUN_CORNERS:
+            raise BenchError(f"corner {setup.corner}: the whole transistor loop is run at "
+                             f"{', '.join(RUN_CORNERS)} only in this cut; the two-run path for "
+                             "the other corners is not built yet (signoff/pending)")
         lp = Loop(setup)
         lp.run()
         fig = lp.figures()
