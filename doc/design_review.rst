@@ -62,7 +62,15 @@ end of the usable vctrl window. The band search runs only at start-up; a die tha
 to 125 C while locked needs the ring to drift less than 60 ppm/C to stay in the window, which an
 uncompensated ring does not. Every row holds temperature constant.
 
-Status: CASE4_STATUS
+Status: wrong for the design as built, as far as it was run; the check over the whole range is still
+open, and listed (``band_drift_margin``). The case assumes bands of 20 % span with 10 %
+overlap. Here each band's fine range over the usable vctrl window is 61 to 142 % and adjacent bands
+overlap by 86 % or more (oscillator bench, tt, ss, ff), so a band found at start-up keeps wide
+margin. With the band held at code 3, where the typical corner makes 3.0 GHz at vctrl 0.344 V
+at 25 C (window 0.29 to 0.44 V), the same corner at 125 C makes 3.0 GHz at about 0.375 V, inside
+its window of 0.315 to 0.495 V (oscillator bench, ``--corner tt --at temp=125``, read off its
+code-3 tuning points). The run at -40 C did not start: one of its adverse starts found no
+operating point, so the bench stopped; that run, and the drift over supply, are not done.
 
 5. The order check that demands exactly 12 ones rejects rings in the right order
 --------------------------------------------------------------------------------

@@ -835,7 +835,9 @@ class Loop:
                   flush=True)
             pts.append((vsol, f))
             self.free, self.free_sel = dc, sel
-            if abs(ferr) < FREQ_TOL and sel2 == sel:
+            # a selection half a turn away (12 steps) puts the pulse on the other zero crossing
+            # of the same ring: the injection sees it alike, so the measured selection stands
+            if abs(ferr) < FREQ_TOL and (sel2 - sel) % 12 == 0:
                 break
             it += 1
             if it >= 4:
