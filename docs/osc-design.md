@@ -45,7 +45,7 @@ names the run that made it. Design failures met on the way are in docs/notes/osc
   the upward crossings of ph0 - ph12 over the last 3 ns; power = vdd's mean current x vdd over
   the same window (3 rings and repbias; phbufs on their own supply); phase order and spacing
   from each port's crossing against its complement (port k and k+12). The project's bench for
-  these rows is the osc bench (scripts/osc.py, another helper's); where it disagrees, it rules.
+  these rows is the osc bench (scripts/osc.py); where it disagrees, it rules.
 - **repbias bench**: `signoff sim signoff/sucil.toml repbias --corner C --out build/sim_osccore/rb_C`.
 - **inj bench**: `signoff sim signoff/sucil.toml inj --corner C --out build/sim_osccore/inj_C`.
 - **Loop-gain run (L)**: scratch AC run of repbias with the loop broken at Np2's gate (1 MH
@@ -78,7 +78,7 @@ capbank keepers (docs/notes/osc-capbank-offnode.md):
   0.44 and 0.45 V they run with a steady amplitude (runs S, 12 ns). The design window is 0.28
   to 0.38 V.
 
-### The osc bench (scripts/osc.py, another helper's; run here unchanged)
+### The osc bench (scripts/osc.py, run unchanged)
 
 `signoff sim signoff/sucil.toml osc --corner tt --out build/sim_osccore/osc_tt` with the final
 cells (all 16 codes, five vctrl points a band, its own window from the replica's accuracy and

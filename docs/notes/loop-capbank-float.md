@@ -17,6 +17,6 @@ Fix (bench): scripts/sucil.py starts each off unit's node on its settled path (.
 FLOAT_V = 0.08 V, plus its output's start value through the capacitor). With it the period is
 flat to 2e-6 from 9 ns to 39 ns (330.3770 to 330.3785 ps, same scratch deck). The nodes are
 internal to capbank (n0..n3 under tro > ring4 > Xb<stage><p|n>): the recipe follows their
-names. Reported to the coordinator: the IP itself takes microseconds after power-up or a band
+names. Open: the IP itself takes microseconds after power-up or a band
 change to settle this node, which the band search (counts over 32 reference cycles) and the
 model should know; a defined level for an off unit's node is a choice for the capbank's owner.

@@ -1,6 +1,6 @@
 # osc: an off band unit's node crept for microseconds
 
-Seen: reported by the loop helper (docs/notes/loop-capbank-float.md): the free-running period
+Seen: in the loop bench's free runs (docs/notes/loop-capbank-float.md): the free-running period
 kept growing for tens of ns after a start. Scratch TRO run at tt, code 0 (every unit off),
 vctrl 0.34 V, 40 ns, no phbufs: period 246.768 ps at 8-10 ns, 246.816 ps at 36-38 ns; the mean of
 an off unit's node (n3, n0 of ring 0 stage 1 outp's bank) rose from 18 to 48 mV and from 15 to

@@ -1,0 +1,46 @@
+# SUCIL datasheet (first cut, schematic)
+
+Every figure names its run and is from the schematic (transistors, ASAP7 predictive models,
+0.15 fF on every local net, no layout). Limits are the specification's. Figures not yet
+measured say so; the open items are in signoff/pending.
+
+## Operating conditions
+
+| item | value |
+|---|---|
+| supply | 0.7 V +-5 % (IP supply vdd; fabric drivers on their own supply vddf) |
+| temperature | -40 to 125 C |
+| reference | 250 MHz, full CMOS, through the IP's own input buffer |
+| N | 8 to 12 (output 2.0 to 3.0 GHz in 250 MHz steps) |
+| outputs | 24 phases, 15 degrees apart, each from a kit BUFx4 fabric driver |
+| corners run | tt 0.70 V 25 C; ss 0.665 V 125 C, R +15 %, C +10 %; ff 0.735 V -40 C, R -15 %, C -10 % |
+
+## Analog top pins (spice/sucil_ana.sp)
+
+ref; ph0 to ph23; vctrl (observe); band b0 to b3; selection s0 to s4; DCDL d0 to d4; N n0 to n3;
+cp_en, inj_en, lim_en, pre, vpre, rst_n (PFD reset); kick1, kick2; q (sampler); q0 to q23
+(phase snapshot); fcnt_en, fcnt_q; vdd, vddf, vss. The logic that drives the codes and controls
+is not built yet; the benches drive them as static levels through 1 kohm.
+
+## Oscillator (osc bench, `signoff sim signoff/sucil.toml osc --corner C`)
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| lowest frequency reached (GHz) | <= 2.0 | 0.582 | 0.587 | 0.506 |
+| highest frequency reached (GHz) | >= 3.0 | 5.315 | 3.435 | 8.411 |
+| smallest overlap of adjacent bands (%) | >= 10 | 94.3 | 86.6 | 97.5 |
+| fine range of a band (%) | | 99.8 to 103 | 61.1 to 64.6 | 138 to 142 |
+| usable vctrl window (V) | | 0.29 to 0.44 | 0.30 to 0.42 | 0.295 to 0.475 |
+| ports out of order after the adverse starts | 0 | 24 | 24 | 24 |
+
+Kvco at 3.0 GHz: -18.8 GHz/V (tt, code 3), -11.9 (ss, code 1), -18.4 (ff, code 11): scratch
+runs of the oscillator, docs/osc-design.md. Tuning curves: plots/tuning.png.
+
+## Loop at 3.0 GHz (loop bench, typical corner)
+
+DATASHEET_LOOP
+
+## Blocks
+
+See docs/osc-design.md, docs/clkpath-design.md, docs/loop-design.md and docs/injtime-design.md:
+each block's topology, sizes and bench figures at the corners run.
