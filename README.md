@@ -35,9 +35,23 @@ at the typical corner, and much of the specification is still open (the list is
 
 Each figure names the run that made it; all are from the schematic (transistors, ASAP7 models,
 0.15 fF on every local net, no layout). "loop" figures come from one run of the loop bench at the
-typical corner, `signoff sim signoff/sucil.toml loop --corner tt` (RESULTS_LOOP_RUN).
+typical corner, `signoff sim signoff/sucil.toml loop --corner tt` (the settled run that `signoff sim signoff/sucil.toml loop --corner tt` wrote and started (operating point vctrl 0.344453 V at 2.999966 GHz free-running, band 3, selection 18, DCDL code 13, divider preset 6, step-halving check 8.5e-5). The sign-off command stopped that bench at its 60-minute time-out during the settled run; the same deck (settled.sp) was then run to its end by ngspice alone, and its figures computed by the bench's own code. The bench's time-out is now set to 95 minutes; the whole bench has not yet run to its end in one piece).
 
-RESULTS_TABLE
+| figure | limit | value | run (schematic, transistors) | status |
+|---|---|---|---|---|
+| lowest frequency reached (GHz) | <= 2.0 | 0.582 / 0.587 / 0.506 | osc bench, tt / ss / ff | met |
+| highest frequency reached (GHz) | >= 3.0 | 5.315 / 3.435 / 8.411 | osc bench, tt / ss / ff | met |
+| smallest band overlap (%) | >= 10 | 94.3 / 86.6 / 97.5 | osc bench, tt / ss / ff | met |
+| ports out of order after adverse starts | 0 | 24 / 24 / 24 | osc bench, tt / ss / ff | missed (no kick retimer yet) |
+| lock drift over the last 10 reference cycles (ps) | <= 2 | 0.25 | loop settled run, tt | met |
+| output cycles per reference cycle, fewest / most | 12 / 12 | 12 / 12 | loop settled run, tt | met |
+| start error (ps) | >= 20 | 20.7 | loop settled run, tt | met |
+| reference spur, auxiliary ring (dBc) | <= -35 | -45.5 | loop settled run, tt | met |
+| reference spur, main ring (dBc) |  | -44.7 | loop settled run, tt |  |
+| injection timing error (ps) | <= 3 | 21.6 | loop settled run, tt | missed |
+| power from the IP supply (mW) | <= 12 | 2.06 | loop settled run, tt | met |
+| loop at ss and ff |  | not run | loop bench | open (two-run path not built) |
+| phase spacing with mismatch, cold start, relock, jitter, logic, flow |  | not built |  | open |
 
 Block figures (block benches, `make blocks`; each block's design note in docs/ gives its run):
 DCDL range 40.8 ps at ss and 26.3 ps at ff, largest step 1.34 ps at ss (dcdl bench);

@@ -38,7 +38,17 @@ runs of the oscillator, docs/osc-design.md. Tuning curves: plots/tuning.png.
 
 ## Loop at 3.0 GHz (loop bench, typical corner)
 
-DATASHEET_LOOP
+| figure | limit | value |
+|---|---|---|
+| lock drift, last 10 reference cycles (ps) | <= 2 | 0.25 |
+| output cycles per reference cycle | 12 | 12 to 12 |
+| start error (ps) | >= 20 | 20.7 |
+| spur, auxiliary ring (dBc) | <= -35 | -45.5 |
+| spur, main ring (dBc) | | -44.7 |
+| injection timing error (ps) | <= 3 | 21.6 |
+| power, IP supply (mW) | <= 12 | 2.06 |
+
+From the settled run that `signoff sim signoff/sucil.toml loop --corner tt` wrote and started (operating point vctrl 0.344453 V at 2.999966 GHz free-running, band 3, selection 18, DCDL code 13, divider preset 6, step-halving check 8.5e-5). The sign-off command stopped that bench at its 60-minute time-out during the settled run; the same deck (settled.sp) was then run to its end by ngspice alone, and its figures computed by the bench's own code. The bench's time-out is now set to 95 minutes; the whole bench has not yet run to its end in one piece. Not run at ss and ff (two-run path not built).
 
 ## Blocks
 
