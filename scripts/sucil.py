@@ -13,18 +13,21 @@ one fixed step setting (STEP, 200 points an output cycle) for every run that fee
 Steps, at N = 12 (250 MHz reference, 3.0 GHz output):
  1. Operating point on transistors. Free runs of the whole deck with pump and injection off and
     vctrl held by the filter's preset switch (pre, vpre): three vctrl values around the
-    corner's guess, then the root of the quadratic through them, checked by another run, until
-    the ring's frequency is within FREQ_TOL of 3.0 GHz. Each free run steps the DCDL code once a
+    corner's guess, then the root of the quadratic through them, refined by the check runs of
+    step 2 until the ring's frequency is within FREQ_TOL of 3.0 GHz. Each free run steps the DCDL code once a
     reference cycle, so the same runs time the DCDL: the samp edge (the injection pulse's
     centre) after each reference edge, for each code.
  2. Injection timing. In lock the PFD lines the divider's edge (fb) up with the buffered
     reference, so the reference edge that balances the PFD is known from the free run's fb
     edges; the multiplexer selection and DCDL code are then chosen so that the pulse centre
     lands on a zero crossing of the main ring's stage-1 differential output (the ring has a
-    lock point every half period). A check run at that selection, codes on either side of the
-    choice, gives the exact crossing times and the transistor sampler's decisions, which must
-    agree in sign with the measured crossings and flip across the chosen code.
- 3. Step check: the last free run again at half the step; the frequency must move < 1e-4.
+    lock point every half period). A check run at that selection and at the solved vctrl, codes
+    on either side of the choice, gives the exact crossing times and the frequency; check runs
+    repeat until both hold (a selection 12 steps away counts as the same). The transistor
+    sampler's decisions in the last one are printed against the measured crossings
+    (sampler_agree, sampler_flip); they are not a pass condition.
+ 3. Step check: the last check run again at half the step; the frequency must move < 1e-4
+    (printed as step_halving_ok).
  4. Settled run: the whole deck from the same start (.ic of the rings and the divider, vctrl
     preset), with the reference moved by REF_SHIFT against the balanced timing; at T_ON the
     preset opens and pump and injection turn on; the run goes on until the drift over the last

@@ -15,5 +15,5 @@ the reason. Every figure is from the schematic (transistors) unless it says mode
 | R5 DCDL range at ff and timing limit at ss | DCDL of MOS-gate loads; dcdl bench prints the ff range and the largest ss step; model sweep across every coarse boundary | dcdl built: range 26.3 ps at ff, largest step 1.34 ps at ss, monotonic (dcdl bench, before its last bench edit; tt not rerun); the row `dcdl_range` waits for the model bench; the model sweep: pending (model not built); the half-step option of pgen: not built |
 | R6 reference loss: pump slip and false lock | PFD limiter (pfd bench: trip time, hold until rst_n, reference-loss drift with the pump into the filter); model relock over N and loss start; logic case with ref and fb within +-5 ps | limiter built: whole pulse on a trip 144 / 186 / 110 ps (pfd bench tt/ss/ff; at ss over the 150 ps the architecture plans, pending `limiter_ss`), held until rst_n at every corner, vctrl moves 0.10 to 0.21 mV over an 8 ns loss; model relock and logic case: pending (model, logic not built); second review case 2 (limiter latch after a long loss): pending `limiter_recovery` |
 | R7 multi-bit codes and mux switching | pmux select register retimed on the divider side, one position a move; pmux bench moves the select through +1, -1, 23 to 0 and 0 to 23 and counts each divider period; logic cases for a move and an N write | pmux built: period_errors 0 over 26 moves at tt/ss/ff (pmux bench); the sweep of the select change over one output period is not run (pending in `pmux_sweep`); logic cases: pending |
-| R8 simulation plan against CI time | each bench prints its own CPU time (osc, loop: `cpu_s`); the CI log keeps them | built: osc 874 / 733 / 902 s CPU (tt/ss/ff), over its 12 core-minute plan at tt and ff; loop at tt: about 63 minutes of wall time (free runs 8, two check runs 9 and 8, settled run about 35), over its 20-minute plan; the sign-off command's first 60-minute time-out stopped it |
+| R8 simulation plan against CI time | each bench prints its own CPU time (osc, loop: `cpu_s`); the CI log keeps them | built: osc 874 / 733 / 902 s CPU (tt/ss/ff), over its 12 core-minute plan at tt and ff; loop at tt: about 75 minutes of wall time (free runs 8, two check runs 9 and 8, settled run 41 when run alone), over its 20-minute plan; the sign-off command's first 60-minute time-out stopped it |
 | R9 band plan margin on coverage | osc bench prints each band's fine range and the frequency at a fixed capacitance (ff/ss spread across corners) | built: fine range 99.8-103 / 61.1-64.6 / 138-142 % (tt/ss/ff), ff/ss spread 1.54 at fixed C (osc bench `f_fixed_ghz`); doubled wire load not yet rerun by the bench (pending `wire2x`) |
