@@ -27,7 +27,7 @@ signoff:
 	signoff run $(CONFIG)
 
 # Doubled wire load (0.3 fF) on every bench at every corner; the results are recorded by hand in
-# docs/ only from the logs this target leaves in build/wire2x_*.
+# doc/ only from the logs this target leaves in build/wire2x_*.
 wire2x:
 	for b in osc loop $(BLOCKS); do for c in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$b --corner $$c --at cwire=0.3e-15 --out build/wire2x_$${b}_$$c || exit 1; done; done

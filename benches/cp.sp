@@ -1,16 +1,16 @@
 * cp bench: Iup, Idn, their mismatch and the leakage with en low, over the vctrl window
 * Assumed vctrl window: 0.25 to 0.45 V (the ring's design window is 0.28 to 0.38 V at tt,
-*   docs/osc-design.md; the window here adds margin for the other corners).
+*   doc/osc-design.md; the window here adds margin for the other corners).
 * vbn: in place of the ring's replica bias (another block), a diode-connected NMOS fed by a
 *   current: a 2-device lvt stack of 8 fins (the ring tail's flavour and stack) fed by 56 uA,
-*   7 uA a fin, the tail's density at 3.0 GHz, tt (vbn = 0.43 V there, as in docs/osc-design.md).
+*   7 uA a fin, the tail's density at 3.0 GHz, tt (vbn = 0.43 V there, as in doc/osc-design.md).
 *   The current is the same at every corner; in the IP, repbias moves it with the ring.
 * Control inputs come through kit inverters (real drivers). Five pumps sit side by side, one per
 *   state, their outputs held by one stepped source through a 0 V ammeter each.
 * The run is a transient from a supply ramp (uic): vout steps 0.25, 0.30 ... 0.45 V, 3 ns a step,
 *   and each current is averaged over the last 1 ns of its step. (A DC sweep was not used: at ff,
 *   -40 C the operating-point solution of this deck fails in gmin stepping with NaN; see
-*   docs/notes/pump-cp-dc-op.md.) The five pumps:
+*   doc/notes/pump-cp-dc-op.md.) The five pumps:
 *   A up=1 dn=0 en=1 (Iup, current sunk from vout)   B up=0 dn=1 en=1 (Idn, sourced into vout)
 *   C up=1 dn=1 en=0 (leak, en low)                  D up=0 dn=0 en=0 (leak, en low)
 *   E up=0 dn=0 en=1 (leak, pump idle)

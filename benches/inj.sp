@@ -4,7 +4,7 @@
 * Circuit: spice/tro.sp biased by repbias, every phase loaded by a phbuf driving 2 fF; vctrl from
 *   a source through 2 kohm into 2 pF; the rings start in order from tro.sp's .ic recipe.
 *   Operating point near 3.0 GHz at each corner, chosen by the corner's supply (vdd):
-*   tt code 3 at 0.34 V, ss code 1 at 0.30 V, ff code 11 at 0.33 V (docs/osc-design.md).
+*   tt code 3 at 0.34 V, ss code 1 at 0.30 V, ff code 11 at 0.33 V (doc/osc-design.md).
 * Pulse: pulse_b reaches gb through a real edge: a PWL pulse (10 ps edges) into three kit
 *   inverters (INVx1, INVx1, INVx2), so gb is an active-low pulse with the kit's own edges; its
 *   width at gb (vdd/2 to vdd/2, printed as wgb_ps) is about a quarter of the measured period.

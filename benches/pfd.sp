@@ -23,7 +23,7 @@
 *        and the leakage while held) and its largest excursion in that window (loss_peak_mv).
 .option method=trap
 * The run starts from a supply ramp (uic), rst_n low: on these models the deck's operating point
-*   fails in gmin stepping (docs/notes/pump-cp-dc-op.md).
+*   fails in gmin stepping (doc/notes/pump-cp-dc-op.md).
 .include spice/pfd.sp
 .include spice/cp.sp
 .include spice/lpf.sp

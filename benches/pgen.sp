@@ -30,7 +30,7 @@ Ren ens en {1k*rscale}
 Cen en 0 {cwire}
 Xdut din en pb samp vdd vss pgen
 * start values for the operating point (ngspice's solver fails on this deck without them at ff:
-* docs/notes/injtime-op-convergence.md); the logic levels that in = 0 sets
+* doc/notes/injtime-op-convergence.md); the logic levels that in = 0 sets
 .nodeset v(din)=0 v(pb)={vdd} v(samp)=0 v(ref)=0 v(xdut.c0)={vdd} v(xdut.ed)={vdd} v(xdut.m6)={vdd}
 Cpb pb 0 {cwire}
 Csamp samp 0 {cwire}

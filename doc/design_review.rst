@@ -18,7 +18,7 @@ this by timing its own kick source to the ring.
 Status: still open, and listed (``kicksync``; the row ``phase_order``). Shown by the oscillator
 bench, which fires its kicks at fixed times that know nothing of the ring: 24 ports out of order
 after the adverse starts at tt, ss and ff (``signoff sim signoff/sucil.toml osc``). Scratch runs
-of the oscillator (docs/osc-design.md, "Mode setting with the kicks") found that holding both
+of the oscillator (doc/osc-design.md, "Mode setting with the kicks") found that holding both
 auxiliary rings stopped and releasing them 0.2 and 0.47 of a period after an upward crossing of
 the main ring's stage-1 output sets the right order at tt, ss and ff; the transistor block that
 would retime each release from a buffered main-ring phase is not built. Once it is, the

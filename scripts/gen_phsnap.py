@@ -19,7 +19,7 @@ HEAD = """\
 *   transistors. Each D input is one 1-fin transmission gate, so a phase buffer sees the same
 *   small load on every port. The flip-flops' own delay offsets all 24 samples alike, so order and
 *   the coarse choice do not depend on it. The kit's extracted flip-flops were used first; they
-*   made the whole loop deck several times slower to simulate (docs/notes/loop-cost.md).
+*   made the whole loop deck several times slower to simulate (doc/notes/loop-cost.md).
 * Start (for a run from initial conditions, uic): v(X.ck) = 0, v(X.ckb) = v(X.ckb2) = vdd with clk
 *   low; the flip-flops' inner nodes settle within the first clock period. An operating point of
 *   the 24 latched cells is slow or fails (as for the divider's latches).

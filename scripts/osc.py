@@ -395,7 +395,7 @@ def ic_line(c, tro, phase_deg, vctrl):
     m - a sin(phase), m = (vdd + vctrl)/2, a = 0.4 (vdd - vctrl), and nothing else: the run then
     starts from the operating point with these nets held, which settles the replica bias, the
     phase buffers' self-bias and every device's internal nodes (under uic they would start at
-    0 V: vctrl was kicked to 0.96 V at t = 0 and ff runs aborted, docs/notes)."""
+    0 V: vctrl was kicked to 0.96 V at t = 0 and ff runs aborted, doc/notes)."""
     vdd = c["vdd"]
     m, a = (vdd + vctrl) / 2, 0.4 * (vdd - vctrl)
     parts = [f"v({p.lower()})={m - a * math.sin(math.radians(d)):.4f}"

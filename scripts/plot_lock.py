@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Generates docs/plots/lock.png (the lock transient) from the loop bench's settled run.
+"""Generates doc/plots/lock.png (the lock transient) from the loop bench's settled run.
 
-    python3 scripts/plot_lock.py [RUN_FOLDER] [--out docs/plots/lock.png]
+    python3 scripts/plot_lock.py [RUN_FOLDER] [--out doc/plots/lock.png]
 
 RUN_FOLDER is the loop bench's run folder for one corner (default: build/loop_tt/spec/loop/tt,
 which `make loop` leaves); the script reads its settled run (settled.txt, written by
@@ -49,7 +49,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("run", nargs="?", default=os.path.join(ROOT, "build", "loop_tt", "spec",
                                                            "loop", "tt"))
-    ap.add_argument("--out", default=os.path.join(ROOT, "docs", "plots", "lock.png"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "doc", "plots", "lock.png"))
     ap.add_argument("--label", default="", help="words for the title: corner, bench, run")
     a = ap.parse_args(argv)
     import matplotlib

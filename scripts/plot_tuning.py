@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Generator of docs/plots/tuning.png: the TRO's tuning curves, one panel a corner.
+"""Generator of doc/plots/tuning.png: the TRO's tuning curves, one panel a corner.
 
-    python3 scripts/plot_tuning.py [DIR ...] [-o docs/plots/tuning.png]
+    python3 scripts/plot_tuning.py [DIR ...] [-o doc/plots/tuning.png]
 
 Each DIR is a folder that `signoff sim signoff/sucil.toml osc --corner C --out DIR` left (default:
 build/osc_ss build/osc_tt build/osc_ff, the folders of `make osc`); the osc
@@ -65,7 +65,7 @@ def find_tuning(dirs):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("dirs", nargs="*", default=["build/osc_ss", "build/osc_tt", "build/osc_ff"])
-    ap.add_argument("-o", "--out", default="docs/plots/tuning.png")
+    ap.add_argument("-o", "--out", default="doc/plots/tuning.png")
     a = ap.parse_args(argv)
     paths = find_tuning(a.dirs)
     found = [c for c in CORNERS if c in paths] + sorted(c for c in paths if c not in CORNERS)

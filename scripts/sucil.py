@@ -84,7 +84,7 @@ KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]   # from the kit's .sp un
 # The 24 fabric drivers come from the kit's own schematic netlist (.cdl: the same transistors, no
 # layout parasitics): from the extracted .sp they made every transient ~5x slower (0.5 ns of the
 # deck at tt with phsnap's stand-in: 52 s with the .sp drivers, 10 s with the .cdl ones;
-# docs/notes/loop-cost.md).
+# doc/notes/loop-cost.md).
 KIT_CELLS_CDL = ["BUFx4_ASAP7_75t_R"]
 KIT_CDL = KIT_NETLIST[:-3] + ".cdl"
 
@@ -95,10 +95,10 @@ AUX_PORT = 4                       # an IP output on an auxiliary ring (spur_aux
 
 # ---- per-corner starting points (band code and vctrl guess for 3.0 GHz) ----
 GUESS = {"tt": (3, 0.34), "ss": (1, 0.33), "ff": (12, 0.34)}
-VCTRL_WINDOW = (0.26, 0.42)        # vctrl where the rings run (docs/osc-design.md: 0.24 to 0.42 V)
+VCTRL_WINDOW = (0.26, 0.42)        # vctrl where the rings run (doc/osc-design.md: 0.24 to 0.42 V)
 
 # The start state. A DC operating point of the whole deck did not converge here (gmin and
-# source stepping and optran all failed; docs/notes/loop-start.md), so each run starts (uic)
+# source stepping and optran all failed; doc/notes/loop-start.md), so each run starts (uic)
 # from the operating point of the same deck with these blocks as stand-ins, held at the rings'
 # start; the stand-ins' own inner nodes are left out, and each real block starts from its
 # recipe (div, pmux) or settles in the first tens of picoseconds (gates, flops).
@@ -339,7 +339,7 @@ def capbank_ic(band, vdd, vctrl):
     An off unit's node hangs on its capacitor and an off switch: the operating point leaves it
     near 0 V, and in the transient it climbs over microseconds (the switch conducts backwards
     whenever the node swings below vss) while the ring's frequency creeps by ~3e-4 (free runs at
-    tt, docs/notes/loop-capbank-float.md). Starting it on its settled path (mean FLOAT_V,
+    tt, doc/notes/loop-capbank-float.md). Starting it on its settled path (mean FLOAT_V,
     following its output's start value through the unit's capacitor) keeps the free runs and
     the settled run on one frequency."""
     m, a = (vdd + vctrl) / 2, 0.4 * (vdd - vctrl)

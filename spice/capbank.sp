@@ -4,7 +4,7 @@
 *   b0 .. b3   band code, b0 = LSB, full CMOS (0 / vdd); a 1 switches its capacitor to vss,
 *              so the ring slows as the code rises (code 0 fastest, code 15 slowest)
 * Cfix is the band's fixed load; Cu x {1,2,4,8} are the switched units. Sizes come from the
-* frequency spread measured on the ring (docs/osc-design.md): 3.0 GHz must be reached at ss with
+* frequency spread measured on the ring (doc/osc-design.md): 3.0 GHz must be reached at ss with
 * code 0 at the fast end of the vctrl window, and 2.0 GHz at ff with code 15 at the slow end,
 * each with margin for the doubled wire load; adjacent bands overlap by far more than 10 %
 * because each band's fine range is over 40 %.
@@ -13,7 +13,7 @@
 * floor's parasitic and is counted in the measured figures.
 * Keepers: an off unit's node floats between Cu and the off switch; it swings below vss on each
 * cycle, where the switch conducts backwards, which alone pumps its mean up over microseconds
-* (docs/notes/osc-capbank-offnode.md). A linear resistor to vss per unit conducts both ways and
+* (doc/notes/osc-capbank-offnode.md). A linear resistor to vss per unit conducts both ways and
 * fixes the mean within ~2 ns; its value keeps its loss small against the unit's reactance.
 .subckt capbank out b0 b1 b2 b3 vss
 Cfix out vss {24e-15*cscale}     $ fixed load: with the node's own ~6 fF (cell, injsw, off branches) and code 0 it sets the top band

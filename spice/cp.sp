@@ -8,7 +8,7 @@
 *   vbn   the ring tails' bias from the replica bias (repbias); Icp is a stacked copy of a tail
 *         fin, so it tracks the ring current
 *   vout  the control voltage (vctrl), loaded by lpf; window assumed 0.25 to 0.45 V (the ring's
-*         design window is 0.28 to 0.38 V, docs/osc-design.md)
+*         design window is 0.28 to 0.38 V, doc/osc-design.md)
 * Topology:
 *   1. Nbr (NMOS lvt 2-stack on vbn, the ring tail's flavour and stack: 3 fins against the tail's
 *      32) sets I0, about 21 uA at tt. Its drain sits at vbp, a fixed voltage, so I0 does not

@@ -12,7 +12,7 @@
 *   capacitors, and its inversion window narrows at ss (higher Vt, lower vdd), which shrinks
 *   the ff/ss spread of the step.
 *   (NMOS loads tied to an inverted bit on a falling node were tried first; the operating point
-*   of ngspice's sparse solver failed with them: see docs/notes/injtime-dcdl-op.md.)
+*   of ngspice's sparse solver failed with them: see doc/notes/injtime-dcdl-op.md.)
 * Budget: PFD + pump + DCDL + pgen 0.3 mW at tt; the DCDL toggles 4 inverters and at most
 *   62 load fins at 250 MHz: a few uW.
 .subckt dcdl in d0 d1 d2 d3 d4 out vdd vss

@@ -13,7 +13,7 @@
 * cs sits about 0.05 V under the low level (0.29 V at vctrl 0.34 V, tt); the tail is an lvt
 * stack of two, so that it needs vbn of 0.37 to 0.58 V only.
 * Budget (architecture): 12 stages 2.4 mW at tt, 3.0 GHz -> at most 0.29 mA a stage; the stage
-* carries about 0.21 mA at tt, vctrl = 0.34 V, 3.0 GHz (docs/osc-design.md).
+* carries about 0.21 mA at tt, vctrl = 0.34 V, 3.0 GHz (doc/osc-design.md).
 .subckt dcell inp inn outp outn cs vctrl vbn vdd vss
 Nin1 outn inp cs vss nmos_slvt l=20n nfin=32  $ 32 fins: full switching on a 0.3 V swing; cs ~0.05 V under vctrl leaves the tail its headroom
 Nin2 outp inn cs vss nmos_slvt l=20n nfin=32  $ matched to Nin1 (pair)

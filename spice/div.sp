@@ -34,7 +34,7 @@
 * With uic (no operating point) set also v(X.mib) = (1-bit)*vdd, v(X.mob) = (1-o)*vdd and the
 *   clock for in low: v(X.ck) = 0, v(X.ckb) = vdd, and hold in low until the logic has settled
 *   (benches/div.sp starts its sources after 0.3 ns). An operating point of many latched
-*   dividers can take ngspice minutes (docs/notes/clkpath-latch-op.md).
+*   dividers can take ngspice minutes (doc/notes/clkpath-latch-op.md).
 .subckt div in n0 n1 n2 n3 out vdd vss
 * clock buffer shared by the five flip-flops
 Nck1p ckb in vdd vdd pmos_rvt l=20n nfin=2   $ 2 fins: drives 20 fins of TG/keeper gates at 3.6 GHz

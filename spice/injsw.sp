@@ -12,7 +12,7 @@
 * same load (the dummies of the architecture).
 * Kdum matches Nk's drain load on outn, so the cell loads outp and outn alike.
 .subckt injsw outp outn gb kick vdd vss
-Np outp gb outn vdd pmos_lvt l=20n nfin=24 $ injection PMOS, 24 fins: beta ~0.3 at tt, 3.0 GHz (4 fins gave 0.06, 16 gave 0.23: docs/osc-design.md)
+Np outp gb outn vdd pmos_lvt l=20n nfin=24 $ injection PMOS, 24 fins: beta ~0.3 at tt, 3.0 GHz (4 fins gave 0.06, 16 gave 0.23: doc/osc-design.md)
 Nk outp kick vss vss nmos_lvt l=20n nfin=8 $ kick, 8 fins: out-pulls the 0.2 to 0.45 mA load so a held kick stops the ring
 Nkd outn vss vss vss nmos_lvt l=20n nfin=8 $ dummy of Nk on outn (gate off): equal loads on outp and outn
 .ends injsw

@@ -3,8 +3,8 @@
 *   vout  control voltage vctrl: the pump's output, the ring loads and repbias read it
 *   pre   full CMOS, active high: shorts vout (and the zero capacitor's node) to vpre
 *   vpre  preset voltage (from the level above); vout is set to it at start-up
-* Values (docs/loop-design.md): from Icp = 20.76 uA at tt (benches/cp.sp, vout 0.35 V), Kv = 18.7
-*   GHz/V (docs/osc-design.md, tt, code 3, vctrl 0.34 V), N = 12, fc = 5 MHz, C1/C2 = b = 16 for a
+* Values (doc/loop-design.md): from Icp = 20.76 uA at tt (benches/cp.sp, vout 0.35 V), Kv = 18.7
+*   GHz/V (doc/osc-design.md, tt, code 3, vctrl 0.34 V), N = 12, fc = 5 MHz, C1/C2 = b = 16 for a
 *   peak phase margin of 62.7 degrees at fc:
 *   Ct = Icp Kv sqrt(b+1) / (N (2 pi fc)^2) = 135.1 pF, C1 = Ct b/(b+1) = 127.2 pF,
 *   C2 = Ct/(b+1) = 7.95 pF, R = sqrt(b+1) / (2 pi fc C1) = 1.03 kOhm; rounded below (fc 4.99 MHz).

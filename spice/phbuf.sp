@@ -10,7 +10,7 @@
 *   threshold, and I2 slices it there, a little low: I2's NMOS has 3 fins to the PMOS's 2, so
 *   at DC I2's output sits low, I3's high and out low, instead of a chain of stages all at
 *   their thresholds, which left decks with several phbufs without an operating point
-*   (docs/notes/clkpath-phbuf-op.md). I3 and I4 restore and drive. Four inversions: out
+*   (doc/notes/clkpath-phbuf-op.md). I3 and I4 restore and drive. Four inversions: out
 *   follows in.
 * Figures (benches/phbuf.sp, schematic, 2.0 to 3.6 GHz, vctrl 0.30 to 0.45 V): duty 47.6 to
 *   50.0 % over tt, ss, ff; delay 44 to 51 ps at tt (58 to 70 ss, 32 to 37 ff); 9 uW at tt,

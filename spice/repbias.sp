@@ -14,7 +14,7 @@
 *   more tail current -> rout falls.
 * Compensation: Cy on y (to vdd, Np2's source, so supply steps do not move Np2's current) is the
 *   dominant pole; vbn's pole (Nd's gm against the 12 tails' gates) is the second, well above the
-*   loop's crossover (loop-gain run in docs/osc-design.md).
+*   loop's crossover (loop-gain run in doc/osc-design.md).
 * Bias: the amplifier's currents come from Nb7 (gate vbn), so they track the ring current; that
 *   leaves a dead state at vbn = 0 (no bias, no drive). Start-up: while vbn is low, Nsi is off and
 *   the weak pull-up Nsu1-3 holds sn high, so Nss pulls pb down, turning the amplifier on; once

@@ -27,7 +27,7 @@ Nr2 o2 clk vdd vdd pmos_rvt l=20n nfin=1     $ precharge o2 (mirror)
 Nr3 a1 clk vdd vdd pmos_rvt l=20n nfin=1     $ precharge a1: no memory of the last decision
 Nr4 a2 clk vdd vdd pmos_rvt l=20n nfin=1     $ precharge a2 (mirror)
 * isolation inverters: the SR latch's state changes the Miller load that its input gates put on
-* their driver; on o1/o2 directly that gave ~13 mV of hysteresis (docs/notes/injtime-sampler-
+* their driver; on o1/o2 directly that gave ~13 mV of hysteresis (doc/notes/injtime-sampler-
 * memory.md). These inverters' outputs are reset low by every precharge, so o1/o2 see the same
 * load every cycle, whatever the last decision was.
 Nb1p s o1 vdd vdd pmos_rvt l=20n nfin=1      $ isolation inverter on o1, 1 fin: small load on o1

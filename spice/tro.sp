@@ -26,20 +26,20 @@
 * Internal nets (as v(X.name) from a bench, X the tro instance): cs nodes c<r>_<s>
 *   (ring r = 0..2, stage s = 1..4), e.g. v(xtro.c0_1); ring instances xr0 xr1 xr2, whose
 *   dcells are x1..x4 (e.g. the tail stack node v(xtro.xr1.x2.tl)).
-* Starting in the right order (.ic recipe; with it every scratch run of docs/osc-design.md and
+* Starting in the right order (.ic recipe; with it every scratch run of doc/osc-design.md and
 *   benches/inj.sp start with all 24 ports in order at tt, ss and ff): give each phase port its
 *   value on the running waveform at the instant ph0 crosses upward:
 *     .ic v(PH_k) = {m - a*sin(k*3.14159265/12)}  for k = 0..23,  m = (vdd+vctrl)/2,
 *     a = 0.4*(vdd-vctrl)   (ngspice knows no pi in parameter expressions)
 *   with PH_k the bench's net on port k, and run .tran without uic, so the operating point
-*   settles everything else; give vbn no .ic (docs/notes/osc-ic-vbn.md).
-* Mode setting from any state (scratch runs near 3 GHz at tt, ss, ff, docs/osc-design.md): hold
+*   settles everything else; give vbn no .ic (doc/notes/osc-ic-vbn.md).
+* Mode setting from any state (scratch runs near 3 GHz at tt, ss, ff, doc/osc-design.md): hold
 *   kick1 and kick2 high; release kick1 0.2 T after an upward crossing of ph0 - ph12; a few ns
 *   later release kick2 0.47 T after such a crossing. The releases must be timed from a ring
 *   phase; a wrong map (aux ring inverted, aux rings swapped, all in phase) is otherwise stable.
 * Wire loads: tro loads its 12 local nets (the cs nodes) with cwire; the phase ports get theirs at
 *   the level that wires them (sucil_ana, or the bench).
-* Budget: 3 rings, 2.4 mW at tt, 3.0 GHz (architecture). Measured figures: docs/osc-design.md.
+* Budget: 3 rings, 2.4 mW at tt, 3.0 GHz (architecture). Measured figures: doc/osc-design.md.
 .include spice/ring4.sp
 .subckt tro ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 vctrl vbn b0 b1 b2 b3 gb kick1 kick2 vdd vss
 * ---- the three rings: ring 0 main (live gb, no kick), rings 1 and 2 auxiliary (gb off, kick live) ----

@@ -6,7 +6,7 @@ blocks landed. `scripts/sucil.py` uses them in two places:
 
 - the start state: every transient of the loop bench starts (uic) from the DC operating point
   of the same deck with dcdl, pgen, sampler, pmux, div, pfd and phsnap as these stand-ins
-  (the whole transistor deck's operating point does not converge; docs/notes/loop-start.md).
+  (the whole transistor deck's operating point does not converge; doc/notes/loop-start.md).
   Only the nodes that the real deck shares with that operating point are taken; the
   stand-ins' inner nodes are not. The transient itself then runs on the transistor blocks.
 - `--behav NAMES`: those blocks are dropped from the netlist that signoff supplies and these

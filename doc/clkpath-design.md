@@ -26,7 +26,7 @@ All four are non-inverting (out follows in). pmux's clk is the divider's output 
 further divided clock. Start states: div, pmux and fcnt hold static latches; each header names
 the state nets and gives the .ic recipe (div: out first rises at the (s+1)-th edge of in for a
 preset count s), both for a run with an operating point and for one from initial conditions
-(uic), which the block benches use (docs/notes/clkpath-latch-op.md).
+(uic), which the block benches use (doc/notes/clkpath-latch-op.md).
 
 ## Topology and sizes
 
@@ -34,7 +34,7 @@ preset count s), both for a run with an operating point and for one from initial
   resistor: I1 is self-biased at its threshold and slices the ring waveform at its mean, so the
   common mode that moves with vctrl does not matter. I2 (2 P, 3 N fins) slices I1's output a
   little below its mean; its skew keeps the DC chain out of the high-gain region
-  (docs/notes/clkpath-phbuf-op.md). I3 (2+2) and I4 (4+4) drive the kit BUFx4 (its own supply
+  (doc/notes/clkpath-phbuf-op.md). I3 (2+2) and I4 (4+4) drive the kit BUFx4 (its own supply
   vddf, 10 fF after it), a pmux input (2+2 fins) and a phsnap input.
 - **div**: synchronous 4-bit down-counter N, N-1, ..., 1 that loads N at 1 (terminal count
   NOR3(c1,c2,c3): the count never holds 0), output flip-flop with D = c >= 4, so out rises one
@@ -51,7 +51,7 @@ preset count s), both for a run with an operating point and for one from initial
   changes one bit; rank B, ten latches holding the one-hot enables, transparent while mx is
   low (enable from one 4-fin inverter off mx). A changes about 80 ps after a rising edge of mx
   (an estimate: the divider's 39 ps plus a flip-flop), while mx is high; the new enables pass when mx falls, 59 to 79 ps after the old phase's
-  falling edge at tt (scratch run; docs/notes/clkpath-pmux-switch-late.md), when the old phase
+  falling edge at tt (scratch run; doc/notes/clkpath-pmux-switch-late.md), when the old phase
   and its neighbours are low (R7). The logic must hold s0..s4 steady around clk's rising edge
   (150 ps before to 50 ps after, an estimate for rank A's flip-flops with their code logic,
   not simulated; the logic changes s half a reference period away from the compared edges).
@@ -73,7 +73,7 @@ preset count s), both for a run with an operating point and for one from initial
 | fcnt tt / ss / ff (signoff) | power_uw (running, 3.0 GHz) = 5.3 / 4.6 / 6.4; power_idle_uw (en low) = 1.3 / 1.1 / 1.6 |
 | phbuf, fcnt, div ss at 0.3 fF (signoff 2w) | phbuf cases_ok = 5, duty 47.3 to 48.3 %, delay_ps 77.1 (63.8 at 0.15 fF), power_uw 9.5; fcnt ratio 3.9991, ratio_3g6 3.9995, runts 0, edges_gated 0; div_ratios_ok = 5, div_ratios_ok_3g6 = 5, delay_ps 61.7 |
 | div ss, scratch (one divider from a kit BUFx2, N = 11 and 12) | divides right at 4.5 and 5.5 GHz; no output at 6.5 GHz |
-| pmux tt / ss / ff (signoff) | spread_ps (largest minus smallest of the 24 codes' delays) = 0.33 / 0.45 / 0.25; delay_ps (mean, phbuf out to mux out, rising) = 49.3 / 69.3 / 35.9; per code 49.13-49.46 / 69.06-69.51 / 35.77-36.02 (plot: docs/plots/clkpath_pmux_delay.png, made from these three logs) |
+| pmux tt / ss / ff (signoff) | spread_ps (largest minus smallest of the 24 codes' delays) = 0.33 / 0.45 / 0.25; delay_ps (mean, phbuf out to mux out, rising) = 49.3 / 69.3 / 35.9; per code 49.13-49.46 / 69.06-69.51 / 35.77-36.02 (plot: doc/plots/clkpath_pmux_delay.png, made from these three logs) |
 | pmux tt / ss / ff (signoff) | period_errors = 0 / 0 / 0 over 27 divider periods (a period counts as wrong beyond 1.3 steps from 8 T): the 24 +1 moves (0 to 1, ..., 22 to 23, 23 to 0) lengthened their periods by 0.95 to 1.02 steps, the -1 moves (0 to 23, 23 to 22) shortened theirs by 1.01 to 1.02 steps, the first period (no move) was 0.15 to 0.30 step short (the phbufs' bias settling); no edge lost or added |
 | pmux tt / ss / ff (signoff) | power_uw (mux alone, averaged over the sweep) = 17.3 / 15.0 / 20.8 |
 

@@ -3,7 +3,7 @@
 Blocks: `spice/dcell.sp`, `spice/capbank.sp`, `spice/injsw.sp`, `spice/repbias.sp`, and the levels
 above `spice/ring4.sp` and `spice/tro.sp`; benches `benches/repbias.sp` and `benches/inj.sp`.
 Every figure below is from the schematic (transistors, ASAP7 predictive models, no layout) and
-names the run that made it. Design failures met on the way are in docs/notes/osc-*.md.
+names the run that made it. Design failures met on the way are in doc/notes/osc-*.md.
 
 ## Topology and sizes
 
@@ -54,7 +54,7 @@ names the run that made it. Design failures met on the way are in docs/notes/osc
 ## Frequency, bands and fine range (runs S)
 
 Band ends over the design window vctrl 0.28 to 0.38 V (f at 0.38 V / f at 0.28 V, GHz), with the
-capbank keepers (docs/notes/osc-capbank-offnode.md):
+capbank keepers (doc/notes/osc-capbank-offnode.md):
 
 | code | tt | ss | ff |
 |---|---|---|---|
@@ -138,7 +138,7 @@ run S); the bench now runs at 5 ps or less.
 
 - Supply ramp from 0 (0.2 to 1.2 ns), vctrl preset rising with it (0.33 V), code 3; the rings
   start without any kick, at 3.27 GHz (tt), 2.25 GHz (ss), 5.37 GHz (ff). vbn's settling
-  is set by the first stage slewing its 500 fF (docs/notes/osc-ic-vbn.md).
+  is set by the first stage slewing its 500 fF (doc/notes/osc-ic-vbn.md).
 - Start-up device at the end: sense node 0.045 V (tt), current 4e-5 uA (tt), 8e-4 uA (ss),
   1.5e-6 uA (ff): off.
 - Loop gain (L), at tt 0.26/0.28/0.34 V, ss 0.26/0.28/0.40 V, ff 0.28/0.38/0.42 V: crossover 14

@@ -13,6 +13,6 @@ the replica loop had no phase margin.
 Fix: the second stage is now a PMOS current source (Np2) into a diode-connected 2-stack master
 (Nd1/Nd2) that the tails mirror, so vbn is a low-impedance node; the dominant pole is the first
 stage's output y, with 500 fF to vdd. Loop gain, broken at Np2's gate (scratch AC run, 12 static
-dcells on vbn, with Np2 of 8 fins: docs/notes/osc-repbias-master-drive.md): crossover 14 to
+dcells on vbn, with Np2 of 8 fins: doc/notes/osc-repbias-master-drive.md): crossover 14 to
 124 MHz and phase margin 84 to 102 degrees at the vctrl points run at tt, ss and ff
-(docs/osc-design.md).
+(doc/osc-design.md).

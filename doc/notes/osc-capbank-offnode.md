@@ -1,6 +1,6 @@
 # osc: an off band unit's node crept for microseconds
 
-Seen: in the loop bench's free runs (docs/notes/loop-capbank-float.md): the free-running period
+Seen: in the loop bench's free runs (doc/notes/loop-capbank-float.md): the free-running period
 kept growing for tens of ns after a start. Scratch TRO run at tt, code 0 (every unit off),
 vctrl 0.34 V, 40 ns, no phbufs: period 246.768 ps at 8-10 ns, 246.816 ps at 36-38 ns; the mean of
 an off unit's node (n3, n0 of ring 0 stage 1 outp's bank) rose from 18 to 48 mV and from 15 to
@@ -21,4 +21,4 @@ Fix: a linear resistor from each unit's node to vss, {R*rscale} with R x Cu = 1.
 108, 54 kohm for 1, 2, 4, 8 units): it conducts both ways, so the node's mean settles within a
 few ns, and omega R Cu ~30 at 3 GHz keeps its loss small. Same scratch run: period 240.9613,
 240.9615, 240.9614 ps at 8-10, 18-20 and 36-38 ns; node means 1 mV at 38 ns; code-0 frequency
-4.052 -> 4.150 GHz (+2.4 %, the bands shift with it; docs/osc-design.md has the figures after it).
+4.052 -> 4.150 GHz (+2.4 %, the bands shift with it; doc/osc-design.md has the figures after it).

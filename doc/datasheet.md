@@ -34,7 +34,7 @@ is not built yet; the benches drive them as static levels through 1 kohm.
 | ports out of order after the adverse starts | 0 | 24 | 24 | 24 |
 
 Kvco at 3.0 GHz: -18.8 GHz/V (tt, code 3), -11.9 (ss, code 1), -18.4 (ff, code 11): scratch
-runs of the oscillator, docs/osc-design.md. Tuning curves: plots/tuning.png.
+runs of the oscillator, doc/osc-design.md. Tuning curves: plots/tuning.png.
 
 ## Loop at 3.0 GHz (loop bench, typical corner)
 
@@ -52,5 +52,5 @@ From the settled run that `signoff sim signoff/sucil.toml loop --corner tt` wrot
 
 ## Blocks
 
-See docs/osc-design.md, docs/clkpath-design.md, docs/loop-design.md and docs/injtime-design.md:
+See doc/osc-design.md, doc/clkpath-design.md, doc/loop-design.md and doc/injtime-design.md:
 each block's topology, sizes and bench figures at the corners run.

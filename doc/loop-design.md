@@ -18,7 +18,7 @@ simulated Icp and the oscillator gain; they are not simulations of the loop.
 | input | value | source |
 |---|---|---|
 | Icp (mean of Iup and Idn at vout = 0.35 V) | tt 20.76 uA, ss 20.38 uA, ff 21.17 uA | benches/cp.sp at each corner, schematic |
-| Kv at 3.0 GHz | tt -18.7 GHz/V (code 3, 0.34 V), ss -11.8 (code 1, 0.30 V), ff -17.9 (code 11, 0.33 V) | docs/osc-design.md, "3.0 GHz operating points" (runs S, schematic) |
+| Kv at 3.0 GHz | tt -18.7 GHz/V (code 3, 0.34 V), ss -11.8 (code 1, 0.30 V), ff -17.9 (code 11, 0.33 V) | doc/osc-design.md, "3.0 GHz operating points" (runs S, schematic) |
 | N, fref | 12, 250 MHz (Tref = 4 ns) | architecture |
 
 The pump bench makes vbn from a diode-connected lvt 2-stack fed by a fixed 7 uA a fin (the ring
@@ -67,7 +67,7 @@ Exact |L(j w)| = 1 solved numerically (bisection in a scratch Python script) wit
 R x rscale and C x cscale and the corner's Kv. Case A takes the corner's Icp from benches/cp.sp
 (fixed bias current, so Icp hardly moves). Case B estimates the Icp that repbias would give: the
 tt Icp scaled by the ring's supply current at 3.0 GHz against tt (power / vdd from
-docs/osc-design.md: x0.88 at ss, x1.81 at ff); it is an estimate until the pump runs from repbias.
+doc/osc-design.md: x0.88 at ss, x1.81 at ff); it is an estimate until the pump runs from repbias.
 
 | case | corner | Icp (uA) | Kv (GHz/V) | R (kOhm) | C1 (pF) | C2 (pF) | fc (MHz) | PM (deg) | PM with sampling (deg) | Icp R Kv (MHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
