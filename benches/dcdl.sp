@@ -4,7 +4,7 @@
 * the delay is timed from in to out at vdd/2 on rising edges. The output is loaded by pgen, its next
 * stage (en high; pgen's outputs carry a small inverter each). Prints dcdl_range_ps (code 31 minus code 0), dcdl_step_max_ps (largest step
 * between adjacent codes), dcdl_step_min_ps and monotonic (1 if every step is positive).
-.option method=trap klu rshunt=1e9
+.option method=trap klu rshunt=1e9 gminsteps=0
 .include spice/dcdl.sp
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -30,7 +30,7 @@ Xdut inb d0 d1 d2 d3 d4 out vdd vss dcdl
 Cout out 0 {cwire}
 .include spice/pgen.sp
 Ven en 0 {vdd}
-Xld out en pbl sampl vdd vss pgen
+Xld out en vss pbl sampl vdd vss pgen
 Cpbl pbl 0 {cwire}
 Csampl sampl 0 {cwire}
 * pgen outputs carry a 4-fin gate each (injsw and sampler-like loads)

@@ -1,208 +1,276 @@
-* inj bench: injection strength beta of the main ring's stage-1 switch (transistors, schematic).
-* beta = the fraction of a phase error that one injection pulse removes, measured on the whole
-* coupled oscillator (the three rings share the correction through the coupling), near 3.0 GHz.
-* Circuit: spice/tro.sp biased by repbias, every phase loaded by a phbuf driving 2 fF; vctrl from
-*   a source through 2 kohm into 2 pF; the rings start in order from tro.sp's .ic recipe.
-*   Operating point near 3.0 GHz at each corner, chosen by the corner's supply (vdd):
-*   tt code 3 at 0.34 V, ss code 1 at 0.30 V, ff code 11 at 0.33 V (doc/osc-design.md).
-* Pulse: pulse_b reaches gb through a real edge: a PWL pulse (10 ps edges) into three kit
-*   inverters (INVx1, INVx1, INVx2), so gb is an active-low pulse with the kit's own edges; its
-*   width at gb (vdd/2 to vdd/2, printed as wgb_ps) is about a quarter of the measured period.
-* Method: run 1 has no pulse and gives the period T and the crossing tc of ph0 - ph12 (stage 1
-*   of the main ring, rising) that the pulse aims at. Runs 2 and 3 place the pulse's centre at gb
-*   at tc + 0.06 T and tc - 0.06 T (aimed; the centre reached at gb is measured and used). The phase
-*   shift d is the change of a crossing 14 periods after the pulse against run 1; then
-*   beta = d / (centre - tc), and the printed beta is (d2 - d3) / (e2 - e3) over both signs.
-* Prints: f_ghz, t_ps (period), wgb_ps (pulse width at gb), beta, beta_late and beta_early (each
-*   side alone), err_late_ps and err_early_ps (pulse centre minus crossing), beta_4 (the same
-*   from the crossing 4 periods after the pulse), lock_offset_ps (the pulse centre, against the
-*   crossing, at which the fitted line gives no phase shift).
-.option method=trap
+* inj bench: what one injection pulse does to the ring against where it lands, with the IP's own
+* pulse (transistors, schematic; design review R16, R20).
+* Circuit: benches/inplace.inc, the injection timing blocks in place: the reference through its
+*   driver and the IP's input buffer, the DCDL (code 16), pgen, whose pulse_b drives gb (the main
+*   ring's stage-1 injection switch), the sampler and phsnap's clock input on samp, the three rings
+*   with repbias, phase buffers and their next stages. The reference runs at 250 MHz: one rising
+*   edge, hence one pulse, falls in each run.
+* Frequencies: N = 12 (near 3.0 GHz) and N = 8 (near 2.0 GHz), band and vctrl from the corner's
+*   supply: 3.0 GHz tt band 3 at 0.34 V, ss band 1 at 0.30 V, ff band 11 at 0.33 V
+*   (doc/osc-design.md); 2.0 GHz tt band 9 at 0.34 V, ss band 5 at 0.30 V, ff band 15 at 0.37 V.
+*   The bench fails if the ring runs more than 8 % from 3.0 or 2.0 GHz or out of order.
+* Method, for each frequency: run R has injection off (en low) and gives the ring's undisturbed
+*   rising zero crossings of stage 1 (r0 - r12), its period T and the samp edge. Each further run
+*   has en high and the reference moved so that the pulse centre (pulse_b's low time at vdd/2)
+*   lands at an offset e from the undisturbed crossing tc: e = -T/4 .. +T/6 in steps of T/12 (the
+*   whole half period: the switch shorts outp to outn, so its effect repeats every half period and
+*   +T/4 is -T/4), then two runs (three at N = 8) that refine the zero of d between the nearest
+*   offsets of opposite d: at the bracket's midpoint while it is wider than 20 ps, else on the
+*   line through it. Each run's phase shift d is the mean change of the rising crossings 4 and 5
+*   periods after tc against run R (positive: the ring is later). The offset e and the samp edge
+*   are measured in that run, never assumed. Step 1.667 ps for both frequencies.
+* The point where a pulse moves nothing (d = 0 with d rising through zero: the stable lock point of
+*   injection alone, within T/8 of the crossing) is interpolated between the two nearest measured
+*   offsets of opposite d.
+* Prints, for N = 12 (prefix inj12_) and N = 8 (inj8_): f_ghz, t_ps, width_ps (pulse_b low, at
+*   vdd/2), noshift_ps (pulse centre minus crossing where d = 0), noshift_samp_ps (samp's edge
+*   minus crossing there), beta (slope dd/de there), and the table off<k>_ps (e) and
+*   shift<k>_ps (d), k = 0 .. 5 the coarse offsets, then the refining runs.
+* CPU: about 9.5 minutes a corner here (inj tt 574 s, ss 549 s before N = 8 took T/12 steps).
+.option method=trap klu rshunt=1e9 gminsteps=0
 .include spice/tro.sp
-.param tp=1 wp=80p
-.param vci={vdd < 0.68 ? 0.30 : (vdd > 0.72 ? 0.33 : 0.34)}
-.param cb1={vdd < 0.68 ? 0 : 1} cb3={vdd > 0.72 ? 1 : 0}
+.include spice/repbias.sp
+.include spice/phbuf.sp
+.include spice/dcdl.sp
+.include spice/pgen.sp
+.include spice/sampler.sp
+.param nsel=12 tdl=1.5n tr=4n enh=0 hh=0
+.param corner={vdd < 0.68 ? 1 : (vdd > 0.72 ? 2 : 0)}
+.param band={nsel == 12 ? (corner == 1 ? 1 : (corner == 2 ? 11 : 3)) : (corner == 1 ? 5 : (corner == 2 ? 15 : 9))}
+.param vci={nsel == 12 ? (corner == 1 ? 0.30 : (corner == 2 ? 0.33 : 0.34)) : (corner == 1 ? 0.30 : (corner == 2 ? 0.37 : 0.34))}
+.param cb0={band - 2*floor(band/2)} cb1={floor(band/2) - 2*floor(band/4)}
+.param cb2={floor(band/4) - 2*floor(band/8)} cb3={floor(band/8)}
 .csparam vdd_v={vdd}
-Vdd vdd 0 {vdd}
-Vdb vdb 0 {vdd}
-Vvc vcs 0 {vci}
-Rvc vcs vctrl 2k
-Cf vctrl 0 2p
-Vb0 b0 0 {vdd}
-Vb1 b1 0 {cb1*vdd}
-Vb2 b2 0 0
-Vb3 b3 0 {cb3*vdd}
-Xrep vctrl vbn vdd 0 repbias
-Xtro p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23
-+ vctrl vbn b0 b1 b2 b3 gb 0 0 vdd 0 tro
-* pulse_b through kit inverters (real edges)
-Vp pin 0 pwl(0 0 {tp} 0 {tp+10p} {vdd} {tp+10p+wp} {vdd} {tp+20p+wp} 0)
-Xd1 0 vdd pin pa INVx1_ASAP7_75t_R
-Xd2 0 vdd pa pbb INVx1_ASAP7_75t_R
-Xd3 0 vdd pbb gb INVx2_ASAP7_75t_R
-Cpa pa 0 {cwire}
-Cpb pbb 0 {cwire}
-Cgb gb 0 {cwire}
-Cwv vctrl 0 {cwire}
-Cwb vbn 0 {cwire}
-* next stage of each phase: a phbuf driving 2 fF
-Xq0 p0 q0 vdb 0 phbuf
-Xq1 p1 q1 vdb 0 phbuf
-Xq2 p2 q2 vdb 0 phbuf
-Xq3 p3 q3 vdb 0 phbuf
-Xq4 p4 q4 vdb 0 phbuf
-Xq5 p5 q5 vdb 0 phbuf
-Xq6 p6 q6 vdb 0 phbuf
-Xq7 p7 q7 vdb 0 phbuf
-Xq8 p8 q8 vdb 0 phbuf
-Xq9 p9 q9 vdb 0 phbuf
-Xq10 p10 q10 vdb 0 phbuf
-Xq11 p11 q11 vdb 0 phbuf
-Xq12 p12 q12 vdb 0 phbuf
-Xq13 p13 q13 vdb 0 phbuf
-Xq14 p14 q14 vdb 0 phbuf
-Xq15 p15 q15 vdb 0 phbuf
-Xq16 p16 q16 vdb 0 phbuf
-Xq17 p17 q17 vdb 0 phbuf
-Xq18 p18 q18 vdb 0 phbuf
-Xq19 p19 q19 vdb 0 phbuf
-Xq20 p20 q20 vdb 0 phbuf
-Xq21 p21 q21 vdb 0 phbuf
-Xq22 p22 q22 vdb 0 phbuf
-Xq23 p23 q23 vdb 0 phbuf
-* wire load of each phase net (wired here)
-Cwp0 p0 0 {cwire}
-Cwp1 p1 0 {cwire}
-Cwp2 p2 0 {cwire}
-Cwp3 p3 0 {cwire}
-Cwp4 p4 0 {cwire}
-Cwp5 p5 0 {cwire}
-Cwp6 p6 0 {cwire}
-Cwp7 p7 0 {cwire}
-Cwp8 p8 0 {cwire}
-Cwp9 p9 0 {cwire}
-Cwp10 p10 0 {cwire}
-Cwp11 p11 0 {cwire}
-Cwp12 p12 0 {cwire}
-Cwp13 p13 0 {cwire}
-Cwp14 p14 0 {cwire}
-Cwp15 p15 0 {cwire}
-Cwp16 p16 0 {cwire}
-Cwp17 p17 0 {cwire}
-Cwp18 p18 0 {cwire}
-Cwp19 p19 0 {cwire}
-Cwp20 p20 0 {cwire}
-Cwp21 p21 0 {cwire}
-Cwp22 p22 0 {cwire}
-Cwp23 p23 0 {cwire}
-Cq0 q0 0 2f
-Cq1 q1 0 2f
-Cq2 q2 0 2f
-Cq3 q3 0 2f
-Cq4 q4 0 2f
-Cq5 q5 0 2f
-Cq6 q6 0 2f
-Cq7 q7 0 2f
-Cq8 q8 0 2f
-Cq9 q9 0 2f
-Cq10 q10 0 2f
-Cq11 q11 0 2f
-Cq12 q12 0 2f
-Cq13 q13 0 2f
-Cq14 q14 0 2f
-Cq15 q15 0 2f
-Cq16 q16 0 2f
-Cq17 q17 0 2f
-Cq18 q18 0 2f
-Cq19 q19 0 2f
-Cq20 q20 0 2f
-Cq21 q21 0 2f
-Cq22 q22 0 2f
-Cq23 q23 0 2f
-* start in order (tro.sp's recipe: v(ph k) = m - a sin(2 pi k / 24))
-.param icm={(vdd+vci)/2} ica={0.4*(vdd-vci)}
-.ic v(p0)={icm-ica*sin(0*3.14159265/12)} v(p1)={icm-ica*sin(1*3.14159265/12)} v(p2)={icm-ica*sin(2*3.14159265/12)}
-+ v(p3)={icm-ica*sin(3*3.14159265/12)} v(p4)={icm-ica*sin(4*3.14159265/12)} v(p5)={icm-ica*sin(5*3.14159265/12)}
-+ v(p6)={icm-ica*sin(6*3.14159265/12)} v(p7)={icm-ica*sin(7*3.14159265/12)} v(p8)={icm-ica*sin(8*3.14159265/12)}
-+ v(p9)={icm-ica*sin(9*3.14159265/12)} v(p10)={icm-ica*sin(10*3.14159265/12)} v(p11)={icm-ica*sin(11*3.14159265/12)}
-+ v(p12)={icm-ica*sin(12*3.14159265/12)} v(p13)={icm-ica*sin(13*3.14159265/12)} v(p14)={icm-ica*sin(14*3.14159265/12)}
-+ v(p15)={icm-ica*sin(15*3.14159265/12)} v(p16)={icm-ica*sin(16*3.14159265/12)} v(p17)={icm-ica*sin(17*3.14159265/12)}
-+ v(p18)={icm-ica*sin(18*3.14159265/12)} v(p19)={icm-ica*sin(19*3.14159265/12)} v(p20)={icm-ica*sin(20*3.14159265/12)}
-+ v(p21)={icm-ica*sin(21*3.14159265/12)} v(p22)={icm-ica*sin(22*3.14159265/12)} v(p23)={icm-ica*sin(23*3.14159265/12)}
+.include benches/inplace.inc
+* DCDL at code 16 (d4 high), the middle of its range
+Vd0 d0s 0 0
+Vd1 d1s 0 0
+Vd2 d2s 0 0
+Vd3 d3s 0 0
+Vd4 d4s 0 {vdd}
 .control
 set num_threads=1
-* ---- run 1: no pulse ----
-tran 2p 12n
-let dph = v(p0) - v(p12)
-meas tran ta when dph=0 rise=1 from=3n
-meas tran tb when dph=0 rise=7 from=3n
-let tper = (tb - ta)/6
-meas tran tc when dph=0 rise=1 from=4n
-let tref4 = tc + 3.5*tper
-let tref14 = tc + 13.5*tper
-meas tran r4 when dph=0 rise=1 from=$&tref4
-meas tran r14 when dph=0 rise=1 from=$&tref14
-* the kit inverters stretch the pulse by about 12 ps (run at tt): the PWL is that much shorter
-let wpn = tper/4 - 12e-12
-* aim: the PWL's half edge and the inverters' delay are about 31 ps at tt; run 2 measures the
-* centre it reached, and run 3 corrects its aim by run 2's miss
-let tp_late = tc + 0.06*tper - wpn/2 - 31e-12
-let tp_early = tc - 0.06*tper - wpn/2 - 31e-12
-* values carried to the next runs (vectors stay in their own plot)
-set v_tper = $&tper
-set v_tc = $&tc
-set v_tref4 = $&tref4
-set v_tref14 = $&tref14
-set v_r4 = $&r4
-set v_r14 = $&r14
-set v_wpn = $&wpn
-set v_late = $&tp_late
-set v_early = $&tp_early
-* ---- run 2: pulse late ----
-alterparam wp = $v_wpn
-alterparam tp = $v_late
-reset
-tran 2p 12n
-let dph = v(p0) - v(p12)
-let vgb = v(gb) - vdd_v/2
-meas tran gf2 when vgb=0 fall=1
-meas tran gr2 when vgb=0 rise=1 from=$&gf2
-meas tran s4a when dph=0 rise=1 from=$v_tref4
-meas tran s14a when dph=0 rise=1 from=$v_tref14
-let e2 = (gf2 + gr2)/2 - $v_tc
-let w2 = gr2 - gf2
-let d4a = s4a - $v_r4
-let d14a = s14a - $v_r14
-set v_e2 = $&e2
-set v_w2 = $&w2
-set v_d4a = $&d4a
-set v_d14a = $&d14a
-let miss = e2 - 0.06*$v_tper
-let tp_early2 = $v_early - miss
-set v_early2 = $&tp_early2
-* ---- run 3: pulse early ----
-alterparam tp = $v_early2
-reset
-tran 2p 12n
-let dph = v(p0) - v(p12)
-let vgb = v(gb) - vdd_v/2
-meas tran gf3 when vgb=0 fall=1
-meas tran gr3 when vgb=0 rise=1 from=$&gf3
-meas tran s4b when dph=0 rise=1 from=$v_tref4
-meas tran s14b when dph=0 rise=1 from=$v_tref14
-let e3 = (gf3 + gr3)/2 - $v_tc
-let d4b = s4b - $v_r4
-let d14b = s14b - $v_r14
+* bookkeeping lives in the const plot; each run's measures are copied there after it
+setplot const
+let vh = vdd_v/2
+set v_vh = "$&vh"
+let ntab = 9
+let tab_e = vector(18)*0
+let tab_d = vector(18)*0
+let tab_s = vector(18)*0
+let res = vector(12)*0
+let nr = vector(2)*0
+let in = 0
+while in lt 2
+  setplot const
+  if in = 0
+    alterparam nsel = 12
+    let tn = 1/3e9
+    let ncoarse = 6
+    let cstep = 1/12
+  else
+    alterparam nsel = 8
+    let tn = 1/2e9
+    let ncoarse = 6
+    let cstep = 1/12
+  end
+  let nrun = ncoarse + 2 + in
+  * one step setting for both frequencies: 1.667 ps (200 points a cycle at 3.0 GHz; a 2.5 ps step
+  * stopped with "timestep too small" at vctrl at ff near 2.0 GHz)
+  let tstep = 1.667e-12
+  let tp0 = 1.2e-9
+  let tend = tp0 + 0.2e-9 + 6.6*tn
+  set v_tn = "$&tn"
+  set v_tstep = "$&tstep"
+  set v_tp0 = "$&tp0"
+  * ---- run R: injection off ----
+  alterparam enh = 0
+  alterparam tdl = $v_tp0
+  reset
+  tran $v_tstep $&tend
+  let dph = v(r0) - v(r12)
+  let tsr = -1
+  meas tran tsr when v(samp)=$v_vh rise=1 from=0.4e-9
+  if tsr lt 0
+    echo "ERROR: run R: no samp edge"
+    quit 1
+  end
+  let tfrom = tsr - $v_tn/2
+  let tc0 = -1
+  meas tran tc0 when dph=0 rise=1 from=$&tfrom
+  let tm = tc0 + 3.5*$v_tn
+  let c1 = -1
+  let c2 = -1
+  meas tran c1 when dph=0 rise=1 from=$&tm
+  meas tran c2 when dph=0 rise=2 from=$&tm
+  if tc0 lt 0 or c1 lt 0 or c2 lt 0
+    echo "ERROR: run R: stage-1 crossings not measured"
+    quit 1
+  end
+  let tper = (c2 - tc0)/5
+  * the rings must run in order: ring 1 (r4 - r16) lags ring 0 (r0 - r12) by 60 degrees and ring 2
+  * (r8 - r20) by 120 degrees, each within half a phase step
+  let dp1 = v(r4) - v(r16)
+  let dp2 = v(r8) - v(r20)
+  let o1 = -1
+  let o2 = -1
+  meas tran o1 when dp1=0 rise=1 from=$&tc0
+  meas tran o2 when dp2=0 rise=1 from=$&tc0
+  let ph1 = (o1 - tc0)/tper*360
+  let ph2 = (o2 - tc0)/tper*360
+  if o1 lt 0 or o2 lt 0 or abs(ph1 - 60) gt 7.5 or abs(ph2 - 120) gt 7.5
+    echo "ERROR: the rings do not run in order (ring 1 at $&ph1, ring 2 at $&ph2 degrees)"
+    quit 1
+  end
+  let fr = 1/tper
+  if abs(fr*$v_tn - 1) gt 0.08
+    echo "ERROR: the ring runs at $&fr Hz, more than 8 % from the target"
+    quit 1
+  end
+  set v_tsr = "$&tsr"
+  set v_tc0 = "$&tc0"
+  set v_tm = "$&tm"
+  set v_c1 = "$&c1"
+  set v_c2 = "$&c2"
+  set v_tper = "$&tper"
+  setplot const
+  let res[6*in] = 1/$v_tper
+  let res[6*in + 1] = $v_tper
+  * pulse centre minus samp: first guess, then as measured in the last run
+  let cs = 1.4e-12
+  * ---- pulse runs ----
+  let k = 0
+  while k lt nrun
+    setplot const
+    if k lt ncoarse
+      let etar = (k - floor(ncoarse/2))*cstep*$v_tper
+    else
+      * refine: between the nearest points of opposite d (d rising), the midpoint while they are
+      * more than 20 ps apart, then the straight line through them
+      let best = -1
+      let bw = 1
+      let j = 0
+      while j lt k
+        let i = 0
+        while i lt k
+          let ej = tab_e[9*in + j]
+          let ei = tab_e[9*in + i]
+          let dj = tab_d[9*in + j]
+          let di = tab_d[9*in + i]
+          if ej lt ei and dj le 0 and di gt 0 and (ei - ej) lt bw and abs(ej) lt $v_tper/6 and abs(ei) lt $v_tper/6
+            let bw = ei - ej
+            let etar = ej - dj*(ei - ej)/(di - dj)
+            if bw gt 20e-12
+              let etar = (ej + ei)/2
+            end
+            let best = j
+          end
+          let i = i + 1
+        end
+        let j = j + 1
+      end
+      if best lt 0
+        echo "ERROR: no offset where the pulse moves nothing (no rising zero of d)"
+        quit 1
+      end
+    end
+    let tdl = $v_tp0 + ($v_tc0 + etar - cs - $v_tsr)
+    let tend = $v_tc0 + 5.6*$v_tper + abs(etar) + 0.05e-9
+    set v_k = "$&k"
+    alterparam enh = 1
+    alterparam tdl = $&tdl
+    reset
+    tran $v_tstep $&tend
+    let dph = v(r0) - v(r12)
+    let gf = -1
+    let gr = -1
+    let ts = -1
+    let d1 = -1
+    let d2 = -1
+    meas tran gf when v(gb)=$v_vh fall=1 from=0.4e-9
+    meas tran gr when v(gb)=$v_vh rise=1 from=$&gf
+    meas tran ts when v(samp)=$v_vh rise=1 from=0.4e-9
+    meas tran d1 when dph=0 rise=1 from=$v_tm
+    meas tran d2 when dph=0 rise=2 from=$v_tm
+    if gf lt 0 or gr lt 0 or ts lt 0 or d1 lt 0 or d2 lt 0
+      echo "ERROR: pulse run $v_k: a measure failed"
+      quit 1
+    end
+    let cen = (gf + gr)/2
+    let const.cs = cen - ts
+    let const.tab_e[9*const.in + const.k] = cen - $v_tc0
+    let const.tab_d[9*const.in + const.k] = ((d1 - $v_c1) + (d2 - $v_c2))/2
+    let const.tab_s[9*const.in + const.k] = ts - $v_tc0
+    let const.res[6*const.in + 2] = gr - gf
+    let e_ps = (cen - $v_tc0)*1e12
+    let d_ps = ((d1 - $v_c1) + (d2 - $v_c2))/2*1e12
+    echo "# run $v_k: e = $&e_ps ps, d = $&d_ps ps"
+    setplot const
+    let k = k + 1
+  end
+  * ---- the point where the pulse moves nothing ----
+  let best = -1
+  let bw = 1
+  let j = 0
+  while j lt nrun
+    let i = 0
+    while i lt nrun
+      let ej = tab_e[9*in + j]
+      let ei = tab_e[9*in + i]
+      let dj = tab_d[9*in + j]
+      let di = tab_d[9*in + i]
+      if ej lt ei and dj le 0 and di gt 0 and (ei - ej) lt bw and abs(ej) lt $v_tper/8 and abs(ei) lt $v_tper/8
+        let bw = ei - ej
+        let e0 = ej - dj*(ei - ej)/(di - dj)
+        let s0 = tab_s[9*in + j] + (tab_s[9*in + i] - tab_s[9*in + j])*(e0 - ej)/(ei - ej)
+        let slope = (di - dj)/(ei - ej)
+        let best = j
+      end
+      let i = i + 1
+    end
+    let j = j + 1
+  end
+  if best lt 0
+    echo "ERROR: no offset where the pulse moves nothing"
+    quit 1
+  end
+  let res[6*in + 3] = e0
+  let res[6*in + 4] = s0
+  let res[6*in + 5] = slope
+  let nr[in] = nrun
+  let in = in + 1
+end
 * ---- figures ----
-let f_ghz = 1e-9/$v_tper
-let t_ps = $v_tper*1e12
-let wgb_ps = $v_w2*1e12
-let beta_late = $v_d14a/$v_e2
-let beta_early = d14b/e3
-let beta = ($v_d14a - d14b)/($v_e2 - e3)
-let beta_4 = ($v_d4a - d4b)/($v_e2 - e3)
-let err_late_ps = $v_e2*1e12
-let err_early_ps = e3*1e12
-let lock_offset_ps = ($v_e2 - $v_d14a/beta)*1e12
-print f_ghz t_ps wgb_ps beta beta_late beta_early beta_4 err_late_ps err_early_ps lock_offset_ps
+setplot const
+let in = 0
+while in lt 2
+  if in = 0
+    set pf = inj12
+  else
+    set pf = inj8
+  end
+  let f_ghz = res[6*in]*1e-9
+  let t_ps = res[6*in + 1]*1e12
+  let w_ps = res[6*in + 2]*1e12
+  let e0_ps = res[6*in + 3]*1e12
+  let s0_ps = res[6*in + 4]*1e12
+  let b = res[6*in + 5]
+  echo "{$pf}_f_ghz = $&f_ghz"
+  echo "{$pf}_t_ps = $&t_ps"
+  echo "{$pf}_width_ps = $&w_ps"
+  echo "{$pf}_noshift_ps = $&e0_ps"
+  echo "{$pf}_noshift_samp_ps = $&s0_ps"
+  echo "{$pf}_beta = $&b"
+  let k = 0
+  while k lt nr[in]
+    let ek = tab_e[9*in + k]*1e12
+    let dk = tab_d[9*in + k]*1e12
+    set kk = "$&k"
+    echo "{$pf}_off{$kk}_ps = $&ek"
+    echo "{$pf}_shift{$kk}_ps = $&dk"
+    let k = k + 1
+  end
+  let in = in + 1
+end
 .endc
+.end

@@ -11,10 +11,13 @@
 * Clock-to-q: then 4 cycles at vid = +20 mV, -20 mV, +20 mV, -20 mV; from clk's rising edge (vdd/2)
 *   to q's edge (vdd/2), worse of rise and fall.
 * Prints: sampler_offset_mv, sampler_offset_ps, sampler_clk_q_ps, sampler_hyst_mv (up minus down
-*   threshold: the ramp lag plus any memory).
-.option method=trap klu rshunt=1e9
+*   threshold: the ramp lag plus any memory), sampler_energy_fj (its own supply, a decision, the
+*   mean over the four +-20 mV cycles) and sampler_power_uw (that at 250 MHz).
+.option method=trap klu rshunt=1e9 gminsteps=0
 .include spice/sampler.sp
 Vdd vdd 0 {vdd}
+* the sampler on its own supply (same voltage) for its power figure
+Vds vds 0 {vdd}
 Vss vss 0 0
 Vck cks 0 pulse(0 {vdd} 0.5n 20p 20p 480p 1n)
 Xbuf vss vdd cks clk BUFx2_ASAP7_75t_R
@@ -25,7 +28,7 @@ Rp ps inp {2k*rscale}
 Rn ns inn {2k*rscale}
 Cinp inp 0 {cwire}
 Cinn inn 0 {cwire}
-Xdut clk inp inn q vdd vss sampler
+Xdut clk inp inn q vds vss sampler
 Cq q 0 {cwire}
 * next stage: a kit flip-flop input of the logic
 Xnx vss vdd clk q qn DFFHQNx1_ASAP7_75t_R
@@ -106,6 +109,16 @@ let cq = cq1
 if cq2 gt cq1
   let cq = cq2
 end
+let esam = -1
+meas tran esam integ i(vds) from=130e-9 to=134e-9
+if esam eq -1
+  echo "ERROR: the sampler's energy not measured"
+  quit 1
+end
+let e_fj = -esam*v(vdd)[0]*1e15/4
+let p_uw = e_fj*1e-15*250e6*1e6
+echo "sampler_energy_fj = $&e_fj"
+echo "sampler_power_uw = $&p_uw"
 echo "sampler_offset_mv = $&off_mv"
 echo "sampler_offset_ps = $&off_ps"
 echo "sampler_hyst_mv = $&hyst_mv"

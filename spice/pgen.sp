@@ -1,31 +1,42 @@
-* pgen: injection pulse generator with a sampling clock that marks the pulse centre.
-* Ports (architecture order): in en pulse_b samp vdd vss
+* pgen: injection pulse generator, and the sampling clock samp placed so that the sampler's decision
+* flips where a pulse moves nothing.
+* Ports (architecture order, with the half-step input after en): in en half pulse_b samp vdd vss
 *   in       delayed reference from the DCDL (full CMOS); each rising edge makes one pulse
 *   en       injection enable, full CMOS, active high; it gates the pulse only (samp keeps
 *            running with en low, so the DCDL can be trimmed with injection off)
-*   pulse_b  active-low pulse of about a quarter output period (~80 ps at tt; ~a quarter of
-*            3.0 GHz) on the gate of the main ring's stage-1 injection switch (injsw, PMOS)
-*   samp     clock of the sampler and phsnap: its rising edge marks the centre of pulse_b
-* The architecture's half-step option for round-to-nearest decisions has no port in the
-* architecture's block list, so it is left out of this cell.
+*   half     half-step option, full CMOS, static (the logic's samp_half): high delays samp by
+*            half a DCDL step (about 0.5 ps at tt), so that a decision at code c tests c + 1/2
+*            (round to nearest, design review R5); it moves samp only, never the pulse
+*   pulse_b  active-low pulse, twelve 1-fin inverter delays wide (78 ps at tt, 110 ps at ss in
+*            place), on the gate of the main ring's stage-1 injection switch (injsw, PMOS)
+*   samp     clock of the sampler and phsnap; its rising edge comes before the pulse's centre by
+*            the sampler's own aperture (the StrongARM decides as if it sampled 9.4 ps after samp
+*            crosses vdd/2 at tt, 13.5 ps at ss, 7.3 ps at ff: trim bench) less the pulse's
+*            no-shift offset, so that the trim's flip marks the point where a pulse moves nothing
+*            (design review R16; doc/notes/injtime-noshift.md)
 * Topology:
 *   pulse:  x = NAND3(in, ed, en); pulse_b = x through two inverters (B1, B2). The pulse starts
 *           when in rises (x falls through the NMOS stack) and ends when ed, in delayed and
 *           inverted by the chain, falls (x rises through one PMOS).
-*   chain:  S0 (fast inverter, delay d0), then S1..S12, twelve equal slow stages (delay d each):
-*           ed = node after S12 (13 inversions, falls at d0 + 12d after in rises).
-*   samp:   the chain's midpoint node m6 (after S6, 7 inversions, falls at d0 + 6d) drives a
-*           replica of the NAND3 (tap in ed's position, the other inputs high) and a replica of
-*           B1, B2 with a matched load: samp rises at d0 + 6d + t(NAND rise) + t(B1, B2).
-*           The pulse centre is (t(start) + t(end))/2 = d0/2 + 6d + mean of the NAND's and
-*           buffers' fall and rise delays, so samp - centre = d0/2 + (rise - fall)/2 of the
-*           gate and buffers: S0 is the fast stage that absorbs that half-difference. The tap's
-*           replica NAND loads m6 as the real NAND loads ed, so S6 and S12 match.
-*   Matched load: B2 and its replica B2r are equal; samp's next stages (sampler clock, phsnap's
-*   clock buffer) load samp; pulse_b carries the injsw gate and Cdm, a dummy gate load equal to
-*   the difference (sized in benches/pgen.sp).
-* Budget: PFD + pump + DCDL + pgen 0.3 mW at tt; pgen switches ~40 small gates at 250 MHz.
-.subckt pgen in en pulse_b samp vdd vss
+*   chain:  S0 (fast inverter), then S1..S12, twelve equal 1-fin stages (delay d each): ed = node
+*           after S12 (13 inversions, falls at d0 + 12d after in rises).
+*   samp:   taken from c4 (after S4, 5 inversions, falls at d0 + 4d) through a replica of the NAND3
+*           (tap in ed's position, the other inputs high) and B1's replica, then the half-step
+*           stage H1 (1-fin inverter whose output carries the switched 1-fin load), H2, and B2's
+*           replica. Against the old tap at the chain's midpoint (S6, samp at the centre) the tap
+*           is two stages (2d) earlier and H1, H2 add back about 1.3 d: samp leads the centre by
+*           a few inverter delays, so the lead scales with device speed as the sampler's aperture
+*           does (9.4 / 13.5 / 7.3 ps at tt / ss / ff against pgen's width 78 / 110 / 60 ps).
+*   half:   H1 drives h up through one fin, like the DCDL's I2 drives nb; a PMOS of 1 fin with its
+*           gate on h and source and drain on the buffered half bit is the DCDL's least step load
+*           (2 fins on a 1-fin driver) halved, so it adds half a DCDL step and follows its spread.
+* Why samp does not sit at the pulse centre: the sampler's decision is taken an aperture after
+*   samp, and a pulse moves nothing when its centre is a few ps before the ring's undisturbed
+*   crossing (inj bench); both are measured in place at every corner (benches/trim.sp,
+*   benches/inj.sp) and the residual is in doc/injtime-design.md.
+* Budget: PFD + pump + DCDL + pgen 0.3 mW at tt; pgen switches ~45 small gates at 250 MHz
+*   (pgen bench: power at 250 MHz).
+.subckt pgen in en half pulse_b samp vdd vss
 * fast first stage S0
 NS0p c0 in vdd vdd pmos_rvt l=20n nfin=1   $ S0: fast (d0 ~ 3 ps), absorbs the NAND/buffer rise-fall half-difference
 NS0n c0 in vss vss nmos_rvt l=20n nfin=1   $ S0
@@ -36,16 +47,18 @@ NS2p c2 c1 vdd vdd pmos_rvt l=20n nfin=1   $ S2: as S1
 NS2n c2 c1 vss vss nmos_rvt l=20n nfin=1   $ S2
 NS3p c3 c2 vdd vdd pmos_rvt l=20n nfin=1   $ S3: as S1
 NS3n c3 c2 vss vss nmos_rvt l=20n nfin=1   $ S3
-NS4p c4 c3 vdd vdd pmos_rvt l=20n nfin=1   $ S4: as S1
+NS4p c4 c3 vdd vdd pmos_rvt l=20n nfin=1   $ S4: as S1; its output c4 is samp's tap
 NS4n c4 c3 vss vss nmos_rvt l=20n nfin=1   $ S4
 NS5p c5 c4 vdd vdd pmos_rvt l=20n nfin=1   $ S5: as S1
 NS5n c5 c4 vss vss nmos_rvt l=20n nfin=1   $ S5
-NS6p m6 c5 vdd vdd pmos_rvt l=20n nfin=1   $ S6: as S1; its output m6 is the midpoint that samp is taken from
-NS6n m6 c5 vss vss nmos_rvt l=20n nfin=1   $ S6
-NS7p c7 m6 vdd vdd pmos_rvt l=20n nfin=1   $ S7: as S1
-NS7n c7 m6 vss vss nmos_rvt l=20n nfin=1   $ S7
+NS6p c6 c5 vdd vdd pmos_rvt l=20n nfin=1   $ S6: as S1
+NS6n c6 c5 vss vss nmos_rvt l=20n nfin=1   $ S6
+NS7p c7 c6 vdd vdd pmos_rvt l=20n nfin=1   $ S7: as S1
+NS7n c7 c6 vss vss nmos_rvt l=20n nfin=1   $ S7
 NS8p c8 c7 vdd vdd pmos_rvt l=20n nfin=1   $ S8: as S1
 NS8n c8 c7 vss vss nmos_rvt l=20n nfin=1   $ S8
+NE8p e8 c8 vdd vdd pmos_rvt l=20n nfin=1   $ extra load on c8 (a 1+1-fin gate): the pulse ends as much later as SA1/SA2 start it later, so the width stays
+NE8n e8 c8 vss vss nmos_rvt l=20n nfin=1   $ as above
 NS9p c9 c8 vdd vdd pmos_rvt l=20n nfin=1   $ S9: as S1
 NS9n c9 c8 vss vss nmos_rvt l=20n nfin=1   $ S9
 NS10p c10 c9 vdd vdd pmos_rvt l=20n nfin=1   $ S10: as S1
@@ -54,12 +67,12 @@ NS11p c11 c10 vdd vdd pmos_rvt l=20n nfin=1   $ S11: as S1
 NS11n c11 c10 vss vss nmos_rvt l=20n nfin=1   $ S11
 NS12p ed c11 vdd vdd pmos_rvt l=20n nfin=1   $ S12: as S1; its output ed is in delayed and inverted
 NS12n ed c11 vss vss nmos_rvt l=20n nfin=1   $ S12
-* start path: in delayed by two fast inverters (SA1, SA2) so that the pulse starts d_a later;
-* samp - centre = d0/2 - d_a + (rise - fall)/2 of the gate and buffers, nulled by SA1/SA2's size
-NA1p a1 in vdd vdd pmos_rvt l=20n nfin=4   $ SA1: 4 fins
-NA1n a1 in vss vss nmos_rvt l=20n nfin=4   $ SA1
-NA2p a2 a1 vdd vdd pmos_rvt l=20n nfin=8   $ SA2: 8 fins drive the NAND's 'in' input (5 fins)
-NA2n a2 a1 vss vss nmos_rvt l=20n nfin=8   $ SA2
+* start path: in delayed by two fast inverters (SA1, SA2) so that the pulse starts d_a later
+* (they set where the pulse starts against the chain, and with it the width and the centre)
+NA1p a1 in vdd vdd pmos_rvt l=20n nfin=2   $ SA1: 2 fins; SA1 and SA2 set the pulse's start, and with the load on c8 its place against samp
+NA1n a1 in vss vss nmos_rvt l=20n nfin=2   $ SA1
+NA2p a2 a1 vdd vdd pmos_rvt l=20n nfin=4   $ SA2: 4 fins drive the NAND's 'in' input (5 fins)
+NA2n a2 a1 vss vss nmos_rvt l=20n nfin=4   $ SA2
 * pulse gate x = NAND3(in, ed, en); stack order from x: in, ed, en
 NGp1 x a2 vdd vdd pmos_rvt l=20n nfin=2    $ 2 fins: pull-ups equal for the three inputs
 NGp2 x ed vdd vdd pmos_rvt l=20n nfin=2    $ ends the pulse (x rises); the replica copies it
@@ -71,26 +84,34 @@ NB1p xb x vdd vdd pmos_rvt l=20n nfin=2    $ B1: 2 fins
 NB1n xb x vss vss nmos_rvt l=20n nfin=2    $ B1
 NB2p pulse_b xb vdd vdd pmos_rvt l=20n nfin=4  $ B2: 4 fins drive the 4-fin injsw gate and wire with ~5 ps edges
 NB2n pulse_b xb vss vss nmos_rvt l=20n nfin=4  $ B2
-* replica path for samp: NAND3 with m6 in ed's position, in and en positions tied high
-NRp1 y vdd vdd vdd pmos_rvt l=20n nfin=2   $ replica of NGp1 (gate high: off, its drain load kept)
-NRp2 y m6 vdd vdd pmos_rvt l=20n nfin=2    $ replica of NGp2: samp's edge comes through it
-NRp3 y vdd vdd vdd pmos_rvt l=20n nfin=2   $ replica of NGp3 (off)
-NRn1 y vdd h1 vss nmos_rvt l=20n nfin=3    $ replica of NGn1 (on, as in during the pulse)
-NRn2 h1 m6 h2 vss nmos_rvt l=20n nfin=3    $ replica of NGn2
-NRn3 h2 vdd vss vss nmos_rvt l=20n nfin=3  $ replica of NGn3 (on, as en high)
+* samp path, from c4: an inverter (Y), then B1r, the half-step stage H1, H2 and B2r; the old
+* replica of the NAND3 and B1 (which put samp at the centre) gave way to plain fast inverters
+NYp y c4 vdd vdd pmos_rvt l=20n nfin=2     $ Y: 2 fins P, 3 N: loads c4 as the NAND's ed input loads ed, so S4 and S12 match
+NYn y c4 vss vss nmos_rvt l=20n nfin=3     $ Y
 NDmp dm pulse_b vdd vdd pmos_rvt l=20n nfin=2  $ dummy inverter on pulse_b (gate load only): matches samp's heavier next stages
 NDmn dm pulse_b vss vss nmos_rvt l=20n nfin=2  $ dummy inverter, NMOS half
-NR1p yb y vdd vdd pmos_rvt l=20n nfin=2    $ replica of B1
-NR1n yb y vss vss nmos_rvt l=20n nfin=2    $ replica of B1
-NR2p samp yb vdd vdd pmos_rvt l=20n nfin=4 $ replica of B2
-NR2n samp yb vss vss nmos_rvt l=20n nfin=4 $ replica of B2
+NR1p yb y vdd vdd pmos_rvt l=20n nfin=2    $ B1r: 2 fins (H1's 1-fin gate is its load)
+NR1n yb y vss vss nmos_rvt l=20n nfin=2    $ B1r
+* half-step stage: H1 pulls h up through one fin (as the DCDL's I2 pulls nb); the switched load
+NH1p h yb vdd vdd pmos_rvt l=20n nfin=1    $ H1: 1 fin, the DCDL's I2 driver, so that the load below gives half its least step
+NH1n h yb vss vss nmos_rvt l=20n nfin=1    $ H1
+NHL hy h hy vdd pmos_rvt l=20n nfin=1      $ half-step load: 1 fin against the DCDL's 2-fin least step (inverted channel only with hy high)
+NH2p hs h vdd vdd pmos_rvt l=20n nfin=4    $ H2: 4 fins restore the slow h edge and drive B2r
+NH2n hs h vss vss nmos_rvt l=20n nfin=4    $ H2
+NR2p samp hs vdd vdd pmos_rvt l=20n nfin=4 $ B2r: samp's driver, as B2 drives pulse_b
+NR2n samp hs vss vss nmos_rvt l=20n nfin=4 $ B2r
+* half bit buffers (static): two inverters, so the sense is direct and the port sees one gate
+NQ1p hx half vdd vdd pmos_rvt l=20n nfin=1 $ static, 1 fin
+NQ1n hx half vss vss nmos_rvt l=20n nfin=1 $ static
+NQ2p hy hx vdd vdd pmos_rvt l=20n nfin=1   $ 1 fin holds hy against the load's coupling (the DCDL's LSB buffer)
+NQ2n hy hx vss vss nmos_rvt l=20n nfin=1   $ as above
 Cw1 c0 vss {cwire}
 Cw2 c1 vss {cwire}
 Cw3 c2 vss {cwire}
 Cw4 c3 vss {cwire}
 Cw5 c4 vss {cwire}
 Cw6 c5 vss {cwire}
-Cw7 m6 vss {cwire}
+Cw7 c6 vss {cwire}
 Cw8 c7 vss {cwire}
 Cw9 c8 vss {cwire}
 Cw10 c9 vss {cwire}
@@ -103,9 +124,12 @@ Cw16 y vss {cwire}
 Cw17 yb vss {cwire}
 Cw18 g1 vss {cwire}
 Cw19 g2 vss {cwire}
-Cw20 h1 vss {cwire}
-Cw21 h2 vss {cwire}
 Cw26 dm vss {cwire}
 Cw27 a1 vss {cwire}
 Cw28 a2 vss {cwire}
+Cw29 h vss {cwire}
+Cw30 hs vss {cwire}
+Cw31 hx vss {cwire}
+Cw32 hy vss {cwire}
+Cw33 e8 vss {cwire}
 .ends pgen

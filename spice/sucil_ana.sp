@@ -102,7 +102,9 @@ Xcp up dn cp_en vbn vctrl vdd vss cp
 Xlpf vctrl pre vpre vss lpf
 * ---- injection timing ----
 Xdl refi d0 d1 d2 d3 d4 dly vdd vss dcdl
-Xpg dly inj_en gb samp vdd vss pgen
+* pgen's half-step input is tied low here until the top gains the port samp_half (the loop bench's
+* deck writer must pass it too: doc/injtime-design.md)
+Xpg dly inj_en vss gb samp vdd vss pgen
 Xsa samp r0 r12 q vdd vss sampler
 Xps bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bp16 bp17 bp18 bp19 bp20 bp21 bp22 bp23 samp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 vdd vss phsnap
 Xfc bp0 fcnt_en fcnt_q vdd vss fcnt
