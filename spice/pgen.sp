@@ -7,11 +7,11 @@
 *   half     half-step option, full CMOS, static (the logic's samp_half): high delays samp by
 *            half a DCDL step (about 0.5 ps at tt), so that a decision at code c tests c + 1/2
 *            (round to nearest, design review R5); it moves samp only, never the pulse
-*   pulse_b  active-low pulse, twelve 1-fin inverter delays wide (78 ps at tt, 110 ps at ss in
-*            place), on the gate of the main ring's stage-1 injection switch (injsw, PMOS)
+*   pulse_b  active-low pulse, twelve 1-fin inverter delays wide (79 / 110 / 58 ps at tt / ss / ff
+*            in place), on the gate of the main ring's stage-1 injection switch (injsw, PMOS)
 *   samp     clock of the sampler and phsnap; its rising edge comes before the pulse's centre by
-*            the sampler's own aperture (the StrongARM decides as if it sampled 9.4 ps after samp
-*            crosses vdd/2 at tt, 13.5 ps at ss, 7.3 ps at ff: trim bench) less the pulse's
+*            the sampler's own aperture (the StrongARM decides as if it sampled 9.5 ps after samp
+*            crosses vdd/2 at tt, 13.6 ps at ss, 7.2 ps at ff: trim bench) less the pulse's
 *            no-shift offset, so that the trim's flip marks the point where a pulse moves nothing
 *            (design review R16; doc/notes/injtime-noshift.md)
 * Topology:
@@ -20,13 +20,14 @@
 *           inverted by the chain, falls (x rises through one PMOS).
 *   chain:  S0 (fast inverter), then S1..S12, twelve equal 1-fin stages (delay d each): ed = node
 *           after S12 (13 inversions, falls at d0 + 12d after in rises).
-*   samp:   taken from c4 (after S4, 5 inversions, falls at d0 + 4d) through a replica of the NAND3
-*           (tap in ed's position, the other inputs high) and B1's replica, then the half-step
-*           stage H1 (1-fin inverter whose output carries the switched 1-fin load), H2, and B2's
-*           replica. Against the old tap at the chain's midpoint (S6, samp at the centre) the tap
-*           is two stages (2d) earlier and H1, H2 add back about 1.3 d: samp leads the centre by
-*           a few inverter delays, so the lead scales with device speed as the sampler's aperture
-*           does (9.4 / 13.5 / 7.3 ps at tt / ss / ff against pgen's width 78 / 110 / 60 ps).
+*   samp:   taken from c4 (after S4, 5 inversions, falls at d0 + 4d) through Y (an inverter that
+*           loads c4 as the NAND's ed input loads ed), B1r, the half-step stage H1 (a 1-fin
+*           inverter whose output carries the switched 1-fin load), H2 and B2r (as B2). As landed,
+*           samp came from the chain's midpoint through replicas of the NAND3, B1 and B2, at the
+*           pulse centre; now SA1/SA2 start the pulse later and a gate on c8 ends it as much later,
+*           and samp leads the centre by 5.4 / 7.6 / 4.0 ps (pgen bench, tt / ss / ff): a lead of
+*           inverter delays, which scales with device speed as the sampler's aperture does
+*           (9.5 / 13.6 / 7.2 ps at tt / ss / ff against pgen's width 79 / 110 / 58 ps).
 *   half:   H1 drives h up through one fin, like the DCDL's I2 drives nb; a PMOS of 1 fin with its
 *           gate on h and source and drain on the buffered half bit is the DCDL's least step load
 *           (2 fins on a 1-fin driver) halved, so it adds half a DCDL step and follows its spread.
@@ -38,7 +39,7 @@
 *   (pgen bench: power at 250 MHz).
 .subckt pgen in en half pulse_b samp vdd vss
 * fast first stage S0
-NS0p c0 in vdd vdd pmos_rvt l=20n nfin=1   $ S0: fast (d0 ~ 3 ps), absorbs the NAND/buffer rise-fall half-difference
+NS0p c0 in vdd vdd pmos_rvt l=20n nfin=1   $ S0: first stage, 1 fin (its load is S1 alone)
 NS0n c0 in vss vss nmos_rvt l=20n nfin=1   $ S0
 * slow stages S1..S12: equal 1-fin inverters
 NS1p c1 c0 vdd vdd pmos_rvt l=20n nfin=1   $ S1: 1 fin (the smallest device), ~6.5 ps a stage at tt
