@@ -7,7 +7,7 @@ CORNERS := tt ss ff
 BLOCKS  := repbias inj phbuf pmux div fcnt pfd cp pgen dcdl sampler phsnap
 PY      ?= python3
 
-.PHONY: loop test osc blocks signoff wire2x plots clean
+.PHONY: loop test osc blocks signoff wire2x plots clean rtl-check reset-test logic-bench
 
 loop:
 	signoff sim $(CONFIG) loop --corner tt --out build/loop_tt
@@ -31,6 +31,19 @@ signoff:
 wire2x:
 	for b in osc loop $(BLOCKS); do for c in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$b --corner $$c --at cwire=0.3e-15 --out build/wire2x_$${b}_$$c || exit 1; done; done
+
+# The logic (rtl/): Yosys reads and synthesises it; any warning, latch or multiple driver fails.
+rtl-check:
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -s rtl/synth.ys > /dev/null
+	@if grep -Ein '^warning:|latch inferred|conflicting driver|multiple driver' build/rtl/yosys.log; then \
+	  echo "rtl-check: FAILED: warnings above (build/rtl/yosys.log)"; exit 1; fi
+	@grep -E ' cells$$|DFF' build/rtl/yosys.log | tail -7
+	@echo "rtl-check: no latch, no multiple driver, no warning"
+
+# The reset test (Icarus) and the logic bench (Verilator), as the benches `reset` and `logic` run them.
+reset-test:
+	bash tb/reset.sh
 
 plots:
 	$(PY) scripts/plot_tuning.py

@@ -1,0 +1,692 @@
+`timescale 1ps/1ps
+// sucil_ctrl: the logic of SUCIL (synthesisable SystemVerilog, on the reference clock).
+//
+// Start-up and lock sequence (architecture, "Logic"; design review R4, R6, R7, R15, R19; second
+// review cases 2 and 5). doc/logic.md gives each step's timing and the cold-start budget.
+//
+//   PRESET    pre high (vctrl held at the band-search point, pre_sel 0), pump and injection
+//             off, PFD held in reset
+//   KHOLD     both kick requests high: the auxiliary rings are held (kicksync)
+//   KREL1/2   kick_req[0], then kick_req[1] fall: kicksync releases each ring at its chosen
+//             main-ring phase; the mode settles
+//   ORDER     8 phsnap readings, each must hold one contiguous run of 10 to 14 ones around the
+//             24 ports (case 5); any other word is a wrong order: kick again, at most 3 kicks
+//             in all, then cal_fail (cause 1)
+//   BAND      binary search over the 16 bands on the fcnt count in a 32-cycle window (target
+//             8 N counts); the band counted nearest the target of the two that bracket it.
+//             No band brackets N x 250 MHz (the end bands miss it by more than band_tol):
+//             cal_fail (cause 2)
+//   GAIN      a second count of the chosen band at the second preset level (pre_sel 1): the
+//             difference G is the oscillator's gain; icp is chosen from 12 G against T N (R15)
+//   ACQ       preset released, PFD released at mid-period, pump on (injection off): frequency
+//             acquisition for ACQ cycles; then 8 readings of phsnap must agree within one step
+//             (the pump holds the phase), else cal_fail after 4 ACQ periods (cause 3)
+//   COARSE    one phsnap reading gives the crossing of phase 0 against samp; the selection
+//             that brings the nearer crossing (rising or falling) to samp is chosen (R4)
+//   MOVE      the selection moves one position a reference cycle to it (R4, R7)
+//   SETTLE    the loop settles once (SETTLE cycles)
+//   DLO/DHI   the sampler is read at both ends of the DCDL's range. A working sampler flips
+//             across it (the range is a phase step plus the mux's spread): no flip means the
+//             crossing lies outside, or a stuck sampler (R19). The selection is nudged one
+//             step the way the sign points, at most twice in one direction; no flip after
+//             that is cal_fail (cause 4); signs the wrong way round are cal_fail (cause 5)
+//   SAR       5 decisions, each at half a step (samp_half 1): round to nearest
+//   INJ       injection on; lock when 16 readings agree within one step (else cause 6)
+//   LOCKED    lim_en on; background trim: samples half a step either side of the code
+//             (samp_half 0 and 1) move it only when 4 pairs in a row agree, so it never dithers
+//   RECOVER   on a PFD limiter trip, a loss of reference or a lost lock (case 2): injection
+//             and lim_en off at once (the loss flag also gates them, and the pump, while the
+//             reference is gone); once the reference is back and two clean edges have passed,
+//             the PFD is reset at mid-period and the pump runs; when phsnap shows the phase
+//             back within two steps (under an eighth of an output cycle) four times in a row,
+//             injection comes back, and lim_en once the lock holds again
+//   FAIL      cal_fail: pump and injection off, pre high; left by a restart or a reset
+//
+// Timing of the analog-facing outputs: every code and enable is registered on the FALLING edge
+// of clk_ref, half a reference period away from the edges that the PFD compares, that the DCDL
+// delays and that the multiplexer's select register (retimed on fb) takes: no code changes
+// while an edge it shapes is in flight. Multi-bit values cross clock domains by hold and toggle
+// (the fcnt count, sucil_fcnt); the selection enters the divider's domain through pmux's own
+// register, one position a move; N changes only in PRESET, so a divider that counts a wrong
+// ratio while it changes harms nothing, and a write of N restarts calibration (R7).
+//
+// Inputs and their timing:
+//   clk_ref    reference clock, 250 MHz; rst_n asynchronous assertion, synchronised release
+//   samp_q     sampler decision, valid from just after each samp edge (samp follows the
+//              reference edge by the DCDL and pgen): taken at the next rising clk_ref edge.
+//              1 = main-ring stage-1 outp above outn (phase 0 high) at samp
+//   snap[23:0] phsnap word, same timing; bit k = buffered phase k high at samp
+//   fcnt_q     fcnt's /4 output, counted in its own domain (sucil_fcnt)
+//   fb         divider output, clock of the loss detector (sucil_loss)
+//   pfd_trip   PFD limiter's latch (asynchronous; synchronised here)
+// Outputs:
+//   band sel dcdl ndiv    codes to the analog top (binary, LSB bit 0)
+//   icp        pump-current code chosen from G (0 until GAIN; override ovr_icp)
+//   pre_sel    preset level while pre is high: 0 band-search point, 1 the gain point
+//   cp_en inj_en lim_en   pump, injection and limiter enables; each is also forced low by the
+//              loss detector's flag while the reference is gone
+//   pre        vctrl preset; pfd_rst_n PFD reset (active low)
+//   fcnt_en    prescaler enable for a count window
+//   samp_half  0: samp half a DCDL step before the pulse centre, 1: half a step after
+//              (pgen's half-step option; the search decides at 1, i.e. round to nearest)
+//   kick_req   [0] auxiliary ring 1, [1] ring 2: high holds the ring (kick), its fall asks
+//              kicksync to release it at the chosen main-ring phase
+//   locked     lock held (LOCKED); cal_fail  calibration could not succeed (FAIL)
+module sucil_ctrl (
+  input  logic        clk_ref,
+  input  logic        rst_n,
+  input  logic        reg_we,
+  input  logic [3:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  input  logic        samp_q,
+  input  logic [23:0] snap,
+  input  logic        fcnt_q,
+  input  logic        fb,
+  input  logic        pfd_trip,
+  output logic [3:0]  band,
+  output logic [4:0]  sel,
+  output logic [4:0]  dcdl,
+  output logic [3:0]  ndiv,
+  output logic [1:0]  icp,
+  output logic [1:0]  pre_sel,
+  output logic        cp_en,
+  output logic        inj_en,
+  output logic        lim_en,
+  output logic        pre,
+  output logic        pfd_rst_n,
+  output logic        fcnt_en,
+  output logic        samp_half,
+  output logic [1:0]  kick_req,
+  output logic        locked,
+  output logic        cal_fail
+);
+  // ---------------- step lengths (reference cycles) ----------------
+  localparam int PRESET_N = 8;    // vctrl preset settles in 5 ns (lpf); vbn steady in 15 to 29 ns
+  localparam int KHOLD_N  = 4;    // a held ring's nodes settle
+  localparam int KREL_N   = 3;    // ring 1 released, then ring 2 "a few ns later"
+  localparam int MODE_N   = 12;   // the coupled rings settle into their mode
+  localparam int READS_N  = 8;    // order check readings (the free-running ring moves between them)
+  localparam int ATTEMPTS = 3;    // kicks before cal_fail
+  localparam int BANDW_N  = 2;    // band switched: the ring's frequency settles
+  localparam int PRESW_N  = 4;    // preset level changed: vctrl settles (lpf: 2 to 5 ns)
+  localparam int STABLE_N = 8;    // readings that show the pump holding the phase
+  localparam int LOCK_N   = 16;   // readings that show the lock holding
+  localparam int LOCK_TO  = 256;  // lock detect time-out
+  localparam int SMALL_N  = 4;    // readings under an eighth of a cycle before injection returns
+  localparam int UNLOCK_N = 4;    // readings away from the lock point before recovery
+  localparam int TRIM_N   = 4;    // agreeing pairs before the background trim moves
+  localparam int RECOV_TO = 2047; // recovery time-out: calibration restarts
+  localparam int NUDGE_MAX = 2;   // selection nudges of the DCDL search
+  localparam logic [5:0] SMALL_TOL  = 6'd4;  // half steps: two steps, under T/8 = three
+  localparam logic [5:0] STABLE_TOL = 6'd2;  // half steps: one step
+  localparam logic [5:0] UNLOCK_TOL = 6'd6;  // half steps: three steps, T/8
+
+  // ---------------- states ----------------
+  localparam logic [4:0] ST_PRESET = 5'd1,  ST_KHOLD  = 5'd2,  ST_KREL1  = 5'd3,
+                         ST_KREL2  = 5'd4,  ST_ORDER  = 5'd5,  ST_BAND   = 5'd6,
+                         ST_GAIN   = 5'd7,  ST_ACQ    = 5'd8,  ST_ACQCHK = 5'd9,
+                         ST_COARSE = 5'd10, ST_MOVE   = 5'd11, ST_SETTLE = 5'd12,
+                         ST_DLO    = 5'd13, ST_DHI    = 5'd14, ST_SAR    = 5'd15,
+                         ST_INJ    = 5'd16, ST_LOCKED = 5'd17, ST_RECOVER = 5'd18,
+                         ST_FAIL   = 5'd19;
+  // cal_fail causes
+  localparam logic [2:0] FC_ORDER = 3'd1, FC_BAND = 3'd2, FC_ACQ = 3'd3, FC_NOFLIP = 3'd4,
+                         FC_SIGN  = 3'd5, FC_LOCK = 3'd6;
+
+  // ---------------- resets, inputs ----------------
+  logic rst_ref_n;
+  sucil_rstsync u_rst (.clk(clk_ref), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
+
+  logic        q_r;
+  logic [23:0] snap_r;
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      q_r    <= 1'b0;
+      snap_r <= '0;
+    end else begin
+      q_r    <= samp_q;
+      snap_r <= snap;
+    end
+
+  logic trip_s, loss_fb, loss_s;
+  sucil_sync u_trip (.clk(clk_ref), .rst_n(rst_ref_n), .d(pfd_trip), .q(trip_s));
+  sucil_sync u_lsy  (.clk(clk_ref), .rst_n(rst_ref_n), .d(loss_fb),  .q(loss_s));
+
+  logic       sv;           // reading valid
+  logic [5:0] p2;
+  sucil_snapdec u_dec (.w(snap_r), .valid(sv), .start(), .len(), .p2(p2));
+
+  // ---------------- registers ----------------
+  logic        c_hold, c_trim_dis, c_ovr_band, c_ovr_sel, c_ovr_dcdl, c_ovr_icp;
+  logic [3:0]  c_ndiv, c_band_ovr;
+  logic [1:0]  c_icp_ovr;
+  logic [4:0]  c_dcdl_ovr, c_sel_ovr;
+  logic [5:0]  c_snap_lag, c_band_tol;
+  logic [11:0] c_acq, c_settle;
+  logic [7:0]  c_t0, c_t1, c_t2;
+  logic        restart;
+  logic [15:0] ro_status, ro_codes, ro_counts, ro_events, ro_locktime, ro_info;
+
+  sucil_regs u_regs (
+    .clk(clk_ref), .rst_n(rst_ref_n), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
+    .rdata(reg_rdata), .hold(c_hold), .trim_dis(c_trim_dis), .ovr_band(c_ovr_band),
+    .ovr_sel(c_ovr_sel), .ovr_dcdl(c_ovr_dcdl), .ovr_icp(c_ovr_icp), .ndiv(c_ndiv),
+    .band_ovr(c_band_ovr), .icp_ovr(c_icp_ovr), .dcdl_ovr(c_dcdl_ovr), .sel_ovr(c_sel_ovr),
+    .snap_lag(c_snap_lag), .acq_cyc(c_acq), .settle_cyc(c_settle), .gain_t0(c_t0),
+    .gain_t1(c_t1), .gain_t2(c_t2), .band_tol(c_band_tol), .restart(restart),
+    .bad_write(), .ro_status(ro_status), .ro_codes(ro_codes), .ro_counts(ro_counts),
+    .ro_events(ro_events), .ro_locktime(ro_locktime), .ro_info(ro_info));
+
+  // ---------------- band-search counter ----------------
+  logic       cnt_start, cnt_done, fcnt_en_i;
+  logic [8:0] cnt_val;
+  sucil_fcnt u_fcnt (.clk_ref(clk_ref), .rst_ref_n(rst_ref_n), .rst_n(rst_n), .fcnt_q(fcnt_q),
+                     .start(cnt_start), .busy(), .done(cnt_done), .count(cnt_val),
+                     .fcnt_en(fcnt_en_i));
+
+  // ---------------- loss detector ----------------
+  logic arm;
+  sucil_loss u_loss (.clk_ref(clk_ref), .rst_ref_n(rst_ref_n), .rst_n(rst_n), .fb(fb),
+                     .arm(arm), .loss(loss_fb));
+
+  // ---------------- sequencer state ----------------
+  logic [4:0]  st;
+  logic [11:0] cnt;          // step timer
+  logic [4:0]  rcnt;         // readings counter
+  logic [2:0]  sub;          // sub-step
+  logic [3:0]  band_i, trial;
+  logic [4:0]  sel_i, dcdl_i;
+  logic [3:0]  ndiv_i;
+  logic [1:0]  icp_i, pre_sel_i, kick_i;
+  logic        cp_en_i, inj_en_i, lim_en_i, pre_i, pfd_rst_n_i, half_i;
+  logic        locked_r, cal_fail_r;
+  logic [1:0]  attempts;
+  logic        order_bad;
+  logic [2:0]  fail_cause;
+  logic [3:0]  bsar;         // band search accumulator
+  logic [1:0]  bbit;         // band search bit under test
+  logic        bfinal;       // counting band 0 after the search
+  logic [8:0]  btab [16];    // count of each band counted
+  logic [8:0]  count0, gain_g;
+  logic        fall;         // target crossing: 0 rising, 1 falling edge of phase 0
+  logic signed [4:0] delta;  // selection moves still to make
+  logic [2:0]  dj;           // decision cycle
+  logic [1:0]  ones;         // 'up' samples of a decision
+  logic        up_lo;
+  logic [4:0]  sar_acc;
+  logic [2:0]  sar_b;
+  logic [1:0]  nudges;
+  logic        nudge_dir;    // 1: +1
+  logic [5:0]  p2_ref, p2_lock;
+  logic [3:0]  tf;           // trim frame cycle
+  logic        tup0;         // first sample of a trim pair
+  logic [2:0]  tup, tdn;
+  logic [2:0]  rc;           // recovery step
+  logic        loss_seen, trip_seen;
+  logic [7:0]  n_events, n_recov;
+  logic [15:0] timer, lock_time;
+
+  // ---------------- arithmetic of a reading ----------------
+  // crossing position error against a reference position, in half steps, wrapped to -24..23
+  function automatic logic signed [6:0] wrap48(input logic [5:0] a, input logic [5:0] b);
+    logic signed [7:0] d;
+    d = $signed({2'b00, a}) - $signed({2'b00, b});
+    if (d >= 8'sd24)  d = d - 8'sd48;
+    if (d < -8'sd24)  d = d + 8'sd48;
+    return d[6:0];
+  endfunction
+  function automatic logic [5:0] abs7(input logic signed [6:0] d);
+    logic signed [6:0] a;
+    a = (d < 0) ? -d : d;
+    return a[5:0];
+  endfunction
+  function automatic logic [5:0] add48(input logic [5:0] a, input logic signed [6:0] d);
+    logic signed [7:0] s;
+    s = $signed({2'b00, a}) + d;
+    if (s >= 8'sd48) s = s - 8'sd48;
+    if (s < 8'sd0)   s = s + 8'sd48;
+    return s[5:0];
+  endfunction
+
+  // coarse choice: phsnap lags the sampler by snap_lag x Tref/1536, i.e. m2 half steps at N
+  logic [9:0]  lag_prod;
+  logic [5:0]  m2, t_r2, t_f2, p2_pred;
+  logic signed [6:0] d_r, d_f, d_best, sel_d;
+  logic        fall_pick;
+  logic signed [4:0] delta_pick;
+  always_comb begin
+    lag_prod = c_snap_lag * ndiv_i + 10'd16;
+    m2       = {1'b0, lag_prod[9:5]};                     // at most 24
+    t_r2     = (m2 == 6'd0) ? 6'd0 : 6'd48 - m2;          // riser of phase 0 at samp
+    t_f2     = 6'd24 - m2;                                // riser of phase 12 at samp
+    // with the selection overridden, judge the crossing where the move will put it
+    sel_d    = $signed({2'b00, c_sel_ovr}) - $signed({2'b00, sel_i});
+    if (sel_d >= 7'sd12)  sel_d = sel_d - 7'sd24;
+    if (sel_d < -7'sd12)  sel_d = sel_d + 7'sd24;
+    p2_pred  = c_ovr_sel ? add48(p2, sel_d <<< 1) : p2;
+    d_r      = wrap48(t_r2, p2_pred);
+    d_f      = wrap48(t_f2, p2_pred);
+    fall_pick = (abs7(d_f) < abs7(d_r));
+    d_best   = fall_pick ? d_f : d_r;                    // -12..12 half steps
+    delta_pick = c_ovr_sel ? sel_d[4:0] : 5'((d_best + 7'sd1) >>> 1);   // steps, rounded
+  end
+
+  // up: the crossing lies later than samp (the code should grow). Phase 0 rising: q = 0 before
+  // it; phase 0 falling: q = 1 before it.
+  logic up;
+  assign up = (q_r == fall);
+
+  // readings against the lock point
+  logic signed [6:0] err_lock, err_ref;
+  assign err_lock = wrap48(p2, p2_lock);
+  assign err_ref  = wrap48(p2, p2_ref);
+
+  // band search
+  logic [8:0]  target;       // 8 N counts in 32 cycles at N x 250 MHz
+  logic [14:0] tol_prod;
+  logic [8:0]  tol;
+  assign target   = {2'b00, ndiv_i, 3'b000};
+  assign tol_prod = target * c_band_tol;
+  assign tol      = tol_prod[14:6];
+
+  // pump-current code from the gain (R15): bandwidth goes with Icp Kv / N and Kv with G
+  logic [12:0] g12;
+  logic [11:0] th0, th1, th2;
+  logic [1:0]  icp_pick;
+  always_comb begin
+    g12 = {4'd0, gain_g} * 13'd12;
+    th0 = c_t0 * ndiv_i;
+    th1 = c_t1 * ndiv_i;
+    th2 = c_t2 * ndiv_i;
+    if      (g12 < {1'b0, th0}) icp_pick = 2'd3;
+    else if (g12 < {1'b0, th1}) icp_pick = 2'd2;
+    else if (g12 < {1'b0, th2}) icp_pick = 2'd1;
+    else                        icp_pick = 2'd0;
+  end
+
+  // band under test: the override, band 0 after a search that found every trial too slow,
+  // or the search's next trial
+  always_comb begin
+    if (c_ovr_band)  trial = c_band_ovr;
+    else if (bfinal) trial = 4'd0;
+    else             trial = bsar | (4'd1 << bbit);
+  end
+
+  // gain: |count at pre_sel 1 - count at pre_sel 0|
+  logic [8:0] gdiff;
+  assign gdiff = (cnt_val >= count0) ? cnt_val - count0 : count0 - cnt_val;
+
+  // ---------------- the sequencer ----------------
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      st <= ST_PRESET;
+      cnt <= '0; rcnt <= '0; sub <= '0;
+      band_i <= 4'd8; sel_i <= '0; dcdl_i <= 5'd16; ndiv_i <= 4'd12;
+      icp_i <= '0; pre_sel_i <= '0; kick_i <= '0;
+      cp_en_i <= 1'b0; inj_en_i <= 1'b0; lim_en_i <= 1'b0; pre_i <= 1'b1;
+      pfd_rst_n_i <= 1'b0; half_i <= 1'b0;
+      locked_r <= 1'b0; cal_fail_r <= 1'b0;
+      attempts <= '0; order_bad <= 1'b0; fail_cause <= '0;
+      bsar <= '0; bbit <= '0; bfinal <= 1'b0;
+      count0 <= '0; gain_g <= '0; fall <= 1'b0; delta <= '0;
+      dj <= '0; ones <= '0; up_lo <= 1'b0; sar_acc <= '0; sar_b <= '0;
+      nudges <= '0; nudge_dir <= 1'b0; p2_ref <= '0; p2_lock <= '0;
+      tf <= '0; tup0 <= 1'b0; tup <= '0; tdn <= '0; rc <= '0;
+      loss_seen <= 1'b0; trip_seen <= 1'b0; n_events <= '0; n_recov <= '0;
+      timer <= '0; lock_time <= '0; arm <= 1'b0; cnt_start <= 1'b0;
+      for (int i = 0; i < 16; i++) btab[i] <= '0;
+    end else begin
+      cnt_start <= 1'b0;
+      if (timer != 16'hFFFF) timer <= timer + 16'd1;
+
+      if (restart) begin
+        // a write of N, or CTRL.restart: calibration starts again from the preset
+        st <= ST_PRESET; cnt <= '0; rcnt <= '0; sub <= '0;
+        ndiv_i <= c_ndiv; band_i <= c_ovr_band ? c_band_ovr : 4'd8; dcdl_i <= 5'd16;
+        pre_sel_i <= '0; kick_i <= '0; cp_en_i <= 1'b0; inj_en_i <= 1'b0; lim_en_i <= 1'b0;
+        pre_i <= 1'b1; pfd_rst_n_i <= 1'b0; half_i <= 1'b0;
+        locked_r <= 1'b0; cal_fail_r <= 1'b0; attempts <= '0; fail_cause <= '0;
+        nudges <= '0; arm <= 1'b0; timer <= '0; lock_time <= '0;
+        loss_seen <= 1'b0; trip_seen <= 1'b0; n_events <= '0; n_recov <= '0;
+      end else begin
+        case (st)
+          // -------- reset and preset: pre high, pump, injection, limiter off --------
+          ST_PRESET: begin
+            pre_i <= 1'b1; pre_sel_i <= '0; cp_en_i <= 1'b0; inj_en_i <= 1'b0;
+            lim_en_i <= 1'b0; pfd_rst_n_i <= 1'b0; kick_i <= '0; arm <= 1'b0;
+            ndiv_i <= c_ndiv;
+            if (!c_hold) cnt <= cnt + 12'd1;
+            if (!c_hold && cnt == 12'(PRESET_N - 1)) begin
+              cnt <= '0; st <= ST_KHOLD;
+            end
+          end
+          // -------- mode set: kick requests, then the order check --------
+          ST_KHOLD: begin
+            kick_i <= 2'b11;
+            cnt <= cnt + 12'd1;
+            if (cnt == 12'(KHOLD_N - 1)) begin cnt <= '0; st <= ST_KREL1; end
+          end
+          ST_KREL1: begin
+            kick_i <= 2'b10;
+            cnt <= cnt + 12'd1;
+            if (cnt == 12'(KREL_N - 1)) begin cnt <= '0; st <= ST_KREL2; end
+          end
+          ST_KREL2: begin
+            kick_i <= 2'b00;
+            cnt <= cnt + 12'd1;
+            if (cnt == 12'(MODE_N - 1)) begin
+              cnt <= '0; rcnt <= '0; order_bad <= 1'b0; st <= ST_ORDER;
+            end
+          end
+          ST_ORDER: begin
+            rcnt <= rcnt + 5'd1;
+            if (!sv) order_bad <= 1'b1;
+            if (rcnt == 5'(READS_N - 1)) begin
+              rcnt <= '0;
+              if (order_bad || !sv) begin
+                if (attempts == 2'(ATTEMPTS - 1)) begin
+                  fail_cause <= FC_ORDER; st <= ST_FAIL;
+                end else begin
+                  attempts <= attempts + 2'd1; st <= ST_KHOLD;
+                end
+              end else begin
+                st <= ST_BAND; sub <= '0; bsar <= '0; bbit <= 2'd3; bfinal <= 1'b0;
+              end
+            end
+          end
+          // -------- band search on the fcnt count, vctrl at the band-search point --------
+          // sub 0: set the band under test; 1: wait, start the count; 2: take the count
+          ST_BAND: begin
+            case (sub)
+              3'd0: begin
+                band_i <= trial; cnt <= '0; sub <= 3'd1;
+              end
+              3'd1: begin
+                cnt <= cnt + 12'd1;
+                if (cnt == 12'(BANDW_N - 1)) begin cnt_start <= 1'b1; sub <= 3'd2; end
+              end
+              3'd2: if (cnt_done) begin
+                btab[band_i] <= cnt_val;
+                sub <= 3'd0;
+                if (c_ovr_band) begin
+                  count0 <= cnt_val; sub <= 3'd3;
+                end else if (!bfinal) begin
+                  if (cnt_val >= target) bsar <= band_i;
+                  if (bbit == 2'd0) begin
+                    // band 0 is never a trial: count it if every trial was too slow
+                    if (cnt_val < target && band_i == 4'd1) bfinal <= 1'b1;
+                    else sub <= 3'd3;
+                  end else bbit <= bbit - 2'd1;
+                end else begin
+                  sub <= 3'd3;     // band 0 counted
+                end
+              end
+              default: begin
+                // choose: bsar is the slowest band at or above the target; bsar + 1 is below
+                if (c_ovr_band) begin
+                  st <= ST_GAIN; sub <= '0; cnt <= '0;
+                end else if (bsar == 4'd15) begin
+                  if (btab[15] > target + tol) begin
+                    fail_cause <= FC_BAND; st <= ST_FAIL;
+                  end else begin
+                    count0 <= btab[15]; band_i <= 4'd15;
+                    st <= ST_GAIN; sub <= '0; cnt <= '0;
+                  end
+                end else if (bsar == 4'd0 && btab[0] < target) begin
+                  if (btab[0] + tol < target) begin
+                    fail_cause <= FC_BAND; st <= ST_FAIL;
+                  end else begin
+                    count0 <= btab[0]; band_i <= 4'd0;
+                    st <= ST_GAIN; sub <= '0; cnt <= '0;
+                  end
+                end else if ((target - btab[bsar + 4'd1]) < (btab[bsar] - target)) begin
+                  count0 <= btab[bsar + 4'd1]; band_i <= bsar + 4'd1;
+                  st <= ST_GAIN; sub <= '0; cnt <= '0;
+                end else begin
+                  count0 <= btab[bsar]; band_i <= bsar;
+                  st <= ST_GAIN; sub <= '0; cnt <= '0;
+                end
+              end
+            endcase
+          end
+          // -------- the oscillator's gain: a second count at the second preset level --------
+          ST_GAIN: begin
+            case (sub)
+              3'd0: begin
+                pre_sel_i <= 2'd1; cnt <= cnt + 12'd1;
+                if (cnt == 12'(PRESW_N - 1)) begin cnt_start <= 1'b1; sub <= 3'd1; end
+              end
+              3'd1: if (cnt_done) begin
+                gain_g <= gdiff; pre_sel_i <= 2'd0; cnt <= '0; sub <= 3'd2;
+              end
+              default: begin
+                icp_i <= c_ovr_icp ? c_icp_ovr : icp_pick;
+                cnt <= cnt + 12'd1;
+                if (cnt == 12'(PRESW_N - 1)) begin
+                  cnt <= '0; sub <= '0; st <= ST_ACQ;
+                end
+              end
+            endcase
+          end
+          // -------- frequency acquisition: pump on, injection off --------
+          ST_ACQ: begin
+            pre_i <= 1'b0; pfd_rst_n_i <= 1'b1; cp_en_i <= 1'b1;
+            cnt <= cnt + 12'd1;
+            if (cnt >= c_acq) begin cnt <= '0; rcnt <= '0; st <= ST_ACQCHK; end
+          end
+          ST_ACQCHK: begin
+            cnt <= cnt + 12'd1;
+            if (!sv || rcnt == '0 || abs7(err_ref) > STABLE_TOL) begin
+              p2_ref <= p2; rcnt <= sv ? 5'd1 : 5'd0;
+            end else begin
+              rcnt <= rcnt + 5'd1;
+              if (rcnt == 5'(STABLE_N - 1)) begin rcnt <= '0; cnt <= '0; st <= ST_COARSE; end
+            end
+            if (cnt == 12'hFFF || cnt >= {c_acq[9:0], 2'b00}) begin
+              fail_cause <= FC_ACQ; st <= ST_FAIL;
+            end
+          end
+          // -------- coarse choice from one phsnap reading, then one step a cycle --------
+          ST_COARSE: begin
+            cnt <= cnt + 12'd1;
+            if (sv) begin
+              fall <= fall_pick; delta <= delta_pick; nudges <= '0;
+              st <= ST_MOVE; cnt <= '0;
+            end else if (cnt == 12'd15) begin
+              fail_cause <= FC_ACQ; st <= ST_FAIL;
+            end
+          end
+          ST_MOVE: begin
+            if (delta > 0) begin
+              sel_i <= (sel_i == 5'd23) ? 5'd0 : sel_i + 5'd1; delta <= delta - 5'sd1;
+            end else if (delta < 0) begin
+              sel_i <= (sel_i == 5'd0) ? 5'd23 : sel_i - 5'd1; delta <= delta + 5'sd1;
+            end else begin
+              cnt <= '0; st <= ST_SETTLE;
+            end
+          end
+          ST_SETTLE: begin
+            cnt <= cnt + 12'd1;
+            if (cnt >= c_settle) begin
+              cnt <= '0; dj <= '0; ones <= '0;
+              if (c_ovr_dcdl) begin
+                dcdl_i <= c_dcdl_ovr; st <= ST_INJ; rcnt <= '0;
+              end else st <= ST_DLO;
+            end
+          end
+          // -------- DCDL search on the sampler, injection off (R19: no flip is cal_fail) ----
+          // each decision: code set at dj 0, samples at dj 3, 4, 5 (the code reaches the DCDL
+          // at mid-period, the next reference edge samples, q is taken one edge later),
+          // majority of three
+          ST_DLO, ST_DHI, ST_SAR: begin
+            if (dj == 3'd0) begin
+              if (st == ST_DLO)      begin dcdl_i <= 5'd0;  half_i <= 1'b0; end
+              else if (st == ST_DHI) begin dcdl_i <= 5'd31; half_i <= 1'b1; end
+              else begin dcdl_i <= (sar_acc | (5'd1 << sar_b)) - 5'd1; half_i <= 1'b1; end
+            end
+            dj <= dj + 3'd1;
+            if (dj == 3'd3 || dj == 3'd4) ones <= ones + {1'b0, up};
+            if (dj == 3'd5) begin
+              dj <= '0; ones <= '0;
+              if (st == ST_DLO) begin
+                up_lo <= (ones + {1'b0, up}) >= 2'd2;
+                st <= ST_DHI;
+              end else if (st == ST_DHI) begin
+                if (up_lo && !((ones + {1'b0, up}) >= 2'd2)) begin
+                  st <= ST_SAR; sar_acc <= '0; sar_b <= 3'd4;        // flips inside
+                end else if (!up_lo && ((ones + {1'b0, up}) >= 2'd2)) begin
+                  fail_cause <= FC_SIGN; st <= ST_FAIL;             // signs the wrong way
+                end else if (nudges == 2'(NUDGE_MAX) || (nudges != 2'd0 && nudge_dir != up_lo)) begin
+                  fail_cause <= FC_NOFLIP; st <= ST_FAIL;           // stuck, or no crossing
+                end else begin
+                  // crossing later than the whole range: move the ring earlier (selection +1)
+                  nudges <= nudges + 2'd1; nudge_dir <= up_lo;
+                  delta <= up_lo ? 5'sd1 : -5'sd1; dcdl_i <= 5'd16; half_i <= 1'b0;
+                  st <= ST_MOVE;
+                end
+              end else begin
+                if ((ones + {1'b0, up}) >= 2'd2) begin
+                  if (sar_b == 3'd0) dcdl_i <= sar_acc | 5'd1;
+                  sar_acc <= sar_acc | (5'd1 << sar_b);
+                end else if (sar_b == 3'd0) dcdl_i <= sar_acc;
+                if (sar_b == 3'd0) begin
+                  half_i <= 1'b0; st <= ST_INJ; rcnt <= '0; cnt <= '0;
+                end else sar_b <= sar_b - 3'd1;
+              end
+            end
+          end
+          // -------- injection on, lock detect --------
+          ST_INJ: begin
+            inj_en_i <= 1'b1;
+            cnt <= cnt + 12'd1;
+            if (!sv || rcnt == '0 || abs7(err_ref) > STABLE_TOL) begin
+              p2_ref <= p2; rcnt <= sv ? 5'd1 : 5'd0;
+            end else begin
+              rcnt <= rcnt + 5'd1;
+              if (rcnt == 5'(LOCK_N - 1)) begin
+                p2_lock <= p2_ref; locked_r <= 1'b1; lim_en_i <= 1'b1; arm <= 1'b1;
+                lock_time <= timer; st <= ST_LOCKED; tf <= '0; tup <= '0; tdn <= '0;
+                rcnt <= '0;
+              end
+            end
+            if (cnt == 12'(LOCK_TO)) begin fail_cause <= FC_LOCK; st <= ST_FAIL; end
+          end
+          // -------- in lock: limiter on, background trim, watch for loss, trip, unlock ------
+          ST_LOCKED: begin
+            if (loss_s || trip_s || rcnt == 5'(UNLOCK_N)) begin
+              if (loss_s) loss_seen <= 1'b1;
+              if (trip_s) trip_seen <= 1'b1;
+              if (n_events != 8'hFF) n_events <= n_events + 8'd1;
+              inj_en_i <= 1'b0; lim_en_i <= 1'b0; cp_en_i <= 1'b0; locked_r <= 1'b0;
+              arm <= 1'b0; half_i <= 1'b0; rc <= '0; cnt <= '0; rcnt <= '0;
+              st <= ST_RECOVER;
+            end else begin
+              // lock monitor: readings away from the lock point by T/8 or more
+              if (!sv || abs7(err_lock) > UNLOCK_TOL) rcnt <= rcnt + 5'd1;
+              else rcnt <= '0;
+              // background trim: 8 cycles at samp_half 0, 8 at 1, a sample at each end
+              tf <= tf + 4'd1;
+              half_i <= tf[3];
+              if (tf == 4'd7) tup0 <= up;
+              if (tf == 4'd15 && !c_trim_dis && !c_ovr_dcdl) begin
+                if (tup0 && up) begin
+                  tdn <= '0;
+                  if (tup == 3'(TRIM_N - 1)) begin
+                    tup <= '0;
+                    if (dcdl_i != 5'd31) dcdl_i <= dcdl_i + 5'd1;
+                  end else tup <= tup + 3'd1;
+                end else if (!tup0 && !up) begin
+                  tup <= '0;
+                  if (tdn == 3'(TRIM_N - 1)) begin
+                    tdn <= '0;
+                    if (dcdl_i != 5'd0) dcdl_i <= dcdl_i - 5'd1;
+                  end else tdn <= tdn + 3'd1;
+                end else begin
+                  tup <= '0; tdn <= '0;
+                end
+              end
+            end
+          end
+          // -------- recovery after a trip, a loss or a lost lock (second review, case 2) -----
+          ST_RECOVER: begin
+            cnt <= cnt + 12'd1;
+            case (rc)
+              3'd0: begin   // flag cleared on the divider side
+                arm <= 1'b0; cp_en_i <= 1'b0; inj_en_i <= 1'b0; lim_en_i <= 1'b0;
+                if (!loss_s && cnt >= 12'd3) begin arm <= 1'b1; rc <= 3'd1; cnt <= '0; end
+                else if (cnt == 12'd63) st <= ST_PRESET;       // fb does not run: start again
+              end
+              3'd1: begin   // two clean edges with the detector watching
+                if (loss_s) begin rc <= 3'd0; cnt <= '0; end
+                else if (cnt == 12'd11) begin rc <= 3'd2; pfd_rst_n_i <= 1'b0; end
+              end
+              3'd2: begin   // PFD reset: low for one period, mid-period to mid-period
+                pfd_rst_n_i <= 1'b1; cp_en_i <= 1'b1; rc <= 3'd3; cnt <= '0; rcnt <= '0;
+              end
+              3'd3: begin   // pump alone until the error is under an eighth of a cycle
+                if (loss_s) begin rc <= 3'd0; cnt <= '0; end
+                else if (sv && abs7(err_lock) <= SMALL_TOL) begin
+                  rcnt <= rcnt + 5'd1;
+                  if (rcnt == 5'(SMALL_N - 1)) begin
+                    inj_en_i <= 1'b1; rc <= 3'd4; rcnt <= '0; cnt <= '0;
+                  end
+                end else rcnt <= '0;
+                if (cnt == 12'(RECOV_TO)) begin st <= ST_PRESET; cnt <= '0; end
+              end
+              default: begin   // injection back; lim_en once the lock holds again
+                if (loss_s) begin rc <= 3'd0; cnt <= '0; inj_en_i <= 1'b0; end
+                else if (sv && abs7(err_lock) <= STABLE_TOL) begin
+                  rcnt <= rcnt + 5'd1;
+                  if (rcnt == 5'(LOCK_N - 1)) begin
+                    lim_en_i <= 1'b1; locked_r <= 1'b1; rcnt <= '0; tf <= '0;
+                    tup <= '0; tdn <= '0; st <= ST_LOCKED;
+                    if (n_recov != 8'hFF) n_recov <= n_recov + 8'd1;
+                  end
+                end else rcnt <= '0;
+                if (cnt == 12'(RECOV_TO)) begin st <= ST_PRESET; cnt <= '0; end
+              end
+            endcase
+          end
+          // -------- calibration failed: pump and injection off until a restart --------
+          ST_FAIL: begin
+            cal_fail_r <= 1'b1; cp_en_i <= 1'b0; inj_en_i <= 1'b0; lim_en_i <= 1'b0;
+            pre_i <= 1'b1; pre_sel_i <= '0; pfd_rst_n_i <= 1'b0; kick_i <= '0;
+            half_i <= 1'b0; arm <= 1'b0; locked_r <= 1'b0;
+          end
+          default: st <= ST_PRESET;
+        endcase
+      end
+    end
+
+  // ---------------- outputs: registered on the falling edge (mid-period) ----------------
+  logic cp_en_o, inj_en_o, lim_en_o;
+  always_ff @(negedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      band <= 4'd8; sel <= '0; dcdl <= 5'd16; ndiv <= 4'd12; icp <= '0; pre_sel <= '0;
+      cp_en_o <= 1'b0; inj_en_o <= 1'b0; lim_en_o <= 1'b0; pre <= 1'b1; pfd_rst_n <= 1'b0;
+      fcnt_en <= 1'b0; samp_half <= 1'b0; kick_req <= '0;
+    end else begin
+      band <= band_i; sel <= sel_i; dcdl <= dcdl_i; ndiv <= ndiv_i; icp <= icp_i;
+      pre_sel <= pre_i ? pre_sel_i : 2'd0;
+      cp_en_o <= cp_en_i; inj_en_o <= inj_en_i; lim_en_o <= lim_en_i; pre <= pre_i;
+      pfd_rst_n <= pfd_rst_n_i; fcnt_en <= fcnt_en_i; samp_half <= half_i;
+      kick_req <= kick_i;
+    end
+
+  // the loss flag acts while the reference, and with it this logic's clock, is gone
+  assign cp_en  = cp_en_o  & ~loss_fb;
+  assign inj_en = inj_en_o & ~loss_fb;
+  assign lim_en = lim_en_o & ~loss_fb;
+  assign locked   = locked_r;
+  assign cal_fail = cal_fail_r;
+
+  // ---------------- read-only registers ----------------
+  assign ro_status   = {1'b0, (st == ST_RECOVER), fail_cause, attempts, trip_seen, loss_seen,
+                        cal_fail_r, locked_r, st};
+  assign ro_codes    = {icp_i, dcdl_i, sel_i, band_i};
+  assign ro_counts   = {(gain_g > 9'd127) ? 7'd127 : gain_g[6:0], count0};
+  assign ro_events   = {n_recov, n_events};
+  assign ro_locktime = lock_time;
+  assign ro_info     = {3'd0, nudges, p2_lock, fall, ndiv_i};
+endmodule
