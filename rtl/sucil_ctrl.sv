@@ -42,7 +42,8 @@
 //             injection comes back, and lim_en once the lock holds again
 //   FAIL      cal_fail: pump and injection off, pre high; left by a restart or a reset
 //
-// Timing of the analog-facing outputs: every code and enable is registered on the FALLING edge
+// Timing of the analog-facing outputs: every code and enable, and locked and cal_fail with them
+// (so that cal_fail never shows beside a pump still on), is registered on the FALLING edge
 // of clk_ref, half a reference period away from the edges that the PFD compares, that the DCDL
 // delays and that the multiplexer's select register (retimed on fb) takes: no code changes
 // while an edge it shapes is in flight. Multi-bit values cross clock domains by hold and toggle
@@ -115,7 +116,7 @@ module sucil_ctrl (
   localparam int LOCK_TO  = 256;  // lock detect time-out
   localparam int SMALL_N  = 4;    // readings under an eighth of a cycle before injection returns
   localparam int UNLOCK_N = 4;    // readings away from the lock point before recovery
-  localparam int TRIM_N   = 4;    // agreeing pairs before the background trim moves
+  localparam int TRIM_N   = 8;    // agreeing pairs before the background trim moves
   localparam int RECOV_TO = 2047; // recovery time-out: calibration restarts
   localparam int NUDGE_MAX = 2;   // selection nudges of the DCDL search
   localparam logic [5:0] SMALL_TOL  = 6'd4;  // half steps: two steps, under T/8 = three
@@ -218,10 +219,12 @@ module sucil_ctrl (
   logic [2:0]  sar_b;
   logic [1:0]  nudges;
   logic        nudge_dir;    // 1: +1
+  logic [11:0] settle_n;     // cycles of the settle under way
   logic [5:0]  p2_ref, p2_lock;
   logic [3:0]  tf;           // trim frame cycle
   logic        tup0;         // first sample of a trim pair
-  logic [2:0]  tup, tdn;
+  logic [3:0]  tup, tdn;
+  logic        trim_end;     // the background trim wants to move past an end of the DCDL range
   logic [2:0]  rc;           // recovery step
   logic        loss_seen, trip_seen;
   logic [7:0]  n_events, n_recov;
@@ -264,7 +267,9 @@ module sucil_ctrl (
     sel_d    = $signed({2'b00, c_sel_ovr}) - $signed({2'b00, sel_i});
     if (sel_d >= 7'sd12)  sel_d = sel_d - 7'sd24;
     if (sel_d < -7'sd12)  sel_d = sel_d + 7'sd24;
-    p2_pred  = c_ovr_sel ? add48(p2, sel_d <<< 1) : p2;
+    // the run's ends are the last phases that rose and fell before the sampling instant: on
+    // average half a step early, so the crossing is taken one half step later than p2
+    p2_pred  = c_ovr_sel ? add48(p2, (sel_d <<< 1) + 7'sd1) : add48(p2, 7'sd1);
     d_r      = wrap48(t_r2, p2_pred);
     d_f      = wrap48(t_f2, p2_pred);
     fall_pick = (abs7(d_f) < abs7(d_r));
@@ -331,8 +336,8 @@ module sucil_ctrl (
       bsar <= '0; bbit <= '0; bfinal <= 1'b0;
       count0 <= '0; gain_g <= '0; fall <= 1'b0; delta <= '0;
       dj <= '0; ones <= '0; up_lo <= 1'b0; sar_acc <= '0; sar_b <= '0;
-      nudges <= '0; nudge_dir <= 1'b0; p2_ref <= '0; p2_lock <= '0;
-      tf <= '0; tup0 <= 1'b0; tup <= '0; tdn <= '0; rc <= '0;
+      nudges <= '0; nudge_dir <= 1'b0; settle_n <= '0; p2_ref <= '0; p2_lock <= '0;
+      tf <= '0; tup0 <= 1'b0; tup <= '0; tdn <= '0; trim_end <= 1'b0; rc <= '0;
       loss_seen <= 1'b0; trip_seen <= 1'b0; n_events <= '0; n_recov <= '0;
       timer <= '0; lock_time <= '0; arm <= 1'b0; cnt_start <= 1'b0;
       for (int i = 0; i < 16; i++) btab[i] <= '0;
@@ -347,7 +352,7 @@ module sucil_ctrl (
         pre_sel_i <= '0; kick_i <= '0; cp_en_i <= 1'b0; inj_en_i <= 1'b0; lim_en_i <= 1'b0;
         pre_i <= 1'b1; pfd_rst_n_i <= 1'b0; half_i <= 1'b0;
         locked_r <= 1'b0; cal_fail_r <= 1'b0; attempts <= '0; fail_cause <= '0;
-        nudges <= '0; arm <= 1'b0; timer <= '0; lock_time <= '0;
+        nudges <= '0; arm <= 1'b0; trim_end <= 1'b0; timer <= '0; lock_time <= '0;
         loss_seen <= 1'b0; trip_seen <= 1'b0; n_events <= '0; n_recov <= '0;
       end else begin
         case (st)
@@ -504,11 +509,13 @@ module sucil_ctrl (
               sel_i <= (sel_i == 5'd0) ? 5'd23 : sel_i - 5'd1; delta <= delta + 5'sd1;
             end else begin
               cnt <= '0; st <= ST_SETTLE;
+              // a nudge moves one step: a quarter of the coarse move's settle less
+              settle_n <= (nudges != 2'd0) ? c_settle - {2'b00, c_settle[11:2]} : c_settle;
             end
           end
           ST_SETTLE: begin
             cnt <= cnt + 12'd1;
-            if (cnt >= c_settle) begin
+            if (cnt >= settle_n) begin
               cnt <= '0; dj <= '0; ones <= '0;
               if (c_ovr_dcdl) begin
                 dcdl_i <= c_dcdl_ovr; st <= ST_INJ; rcnt <= '0;
@@ -592,16 +599,18 @@ module sucil_ctrl (
               if (tf == 4'd15 && !c_trim_dis && !c_ovr_dcdl) begin
                 if (tup0 && up) begin
                   tdn <= '0;
-                  if (tup == 3'(TRIM_N - 1)) begin
+                  if (tup == 4'(TRIM_N - 1)) begin
                     tup <= '0;
                     if (dcdl_i != 5'd31) dcdl_i <= dcdl_i + 5'd1;
-                  end else tup <= tup + 3'd1;
+                    else trim_end <= 1'b1;
+                  end else tup <= tup + 4'd1;
                 end else if (!tup0 && !up) begin
                   tup <= '0;
-                  if (tdn == 3'(TRIM_N - 1)) begin
+                  if (tdn == 4'(TRIM_N - 1)) begin
                     tdn <= '0;
                     if (dcdl_i != 5'd0) dcdl_i <= dcdl_i - 5'd1;
-                  end else tdn <= tdn + 3'd1;
+                    else trim_end <= 1'b1;
+                  end else tdn <= tdn + 4'd1;
                 end else begin
                   tup <= '0; tdn <= '0;
                 end
@@ -619,7 +628,7 @@ module sucil_ctrl (
               end
               3'd1: begin   // two clean edges with the detector watching
                 if (loss_s) begin rc <= 3'd0; cnt <= '0; end
-                else if (cnt == 12'd11) begin rc <= 3'd2; pfd_rst_n_i <= 1'b0; end
+                else if (cnt == 12'd8) begin rc <= 3'd2; pfd_rst_n_i <= 1'b0; end
               end
               3'd2: begin   // PFD reset: low for one period, mid-period to mid-period
                 pfd_rst_n_i <= 1'b1; cp_en_i <= 1'b1; rc <= 3'd3; cnt <= '0; rcnt <= '0;
@@ -665,21 +674,19 @@ module sucil_ctrl (
     if (!rst_ref_n) begin
       band <= 4'd8; sel <= '0; dcdl <= 5'd16; ndiv <= 4'd12; icp <= '0; pre_sel <= '0;
       cp_en_o <= 1'b0; inj_en_o <= 1'b0; lim_en_o <= 1'b0; pre <= 1'b1; pfd_rst_n <= 1'b0;
-      fcnt_en <= 1'b0; samp_half <= 1'b0; kick_req <= '0;
+      fcnt_en <= 1'b0; samp_half <= 1'b0; kick_req <= '0; locked <= 1'b0; cal_fail <= 1'b0;
     end else begin
       band <= band_i; sel <= sel_i; dcdl <= dcdl_i; ndiv <= ndiv_i; icp <= icp_i;
       pre_sel <= pre_i ? pre_sel_i : 2'd0;
       cp_en_o <= cp_en_i; inj_en_o <= inj_en_i; lim_en_o <= lim_en_i; pre <= pre_i;
       pfd_rst_n <= pfd_rst_n_i; fcnt_en <= fcnt_en_i; samp_half <= half_i;
-      kick_req <= kick_i;
+      kick_req <= kick_i; locked <= locked_r; cal_fail <= cal_fail_r;
     end
 
   // the loss flag acts while the reference, and with it this logic's clock, is gone
   assign cp_en  = cp_en_o  & ~loss_fb;
   assign inj_en = inj_en_o & ~loss_fb;
   assign lim_en = lim_en_o & ~loss_fb;
-  assign locked   = locked_r;
-  assign cal_fail = cal_fail_r;
 
   // ---------------- read-only registers ----------------
   assign ro_status   = {1'b0, (st == ST_RECOVER), fail_cause, attempts, trip_seen, loss_seen,
@@ -688,5 +695,5 @@ module sucil_ctrl (
   assign ro_counts   = {(gain_g > 9'd127) ? 7'd127 : gain_g[6:0], count0};
   assign ro_events   = {n_recov, n_events};
   assign ro_locktime = lock_time;
-  assign ro_info     = {3'd0, nudges, p2_lock, fall, ndiv_i};
+  assign ro_info     = {2'd0, trim_end, nudges, p2_lock, fall, ndiv_i};
 endmodule

@@ -26,6 +26,8 @@
 //  0xC LOCKTIME ro  [15:0] reference cycles from the last restart to lock (saturates)
 //  0xD INFO     ro  [3:0] N in use [4] crossing polarity (1: falling) [10:5] p2 at lock
 //                   [12:11] selection nudges of the DCDL search
+//                   [13] trim_end: the background trim asked to move past an end of the DCDL
+//                   range (the crossing has drifted beyond it: calibrate again)
 //  others read 0. loss_seen, trip_seen, bad_write and EVENTS clear at a restart.
 module sucil_regs (
   input  logic        clk,
