@@ -7,7 +7,7 @@ CORNERS := tt ss ff
 BLOCKS  := repbias inj phbuf pmux div fcnt pfd cp pgen dcdl sampler phsnap
 PY      ?= python3
 
-.PHONY: loop test osc blocks signoff wire2x plots clean
+.PHONY: loop test osc blocks signoff wire2x plots clean model-held model-rtl
 
 loop:
 	signoff sim $(CONFIG) loop --corner tt --out build/loop_tt
@@ -35,6 +35,22 @@ wire2x:
 plots:
 	$(PY) scripts/plot_tuning.py
 	$(PY) scripts/plot_lock.py
+
+# The loop model (model/): Verilator builds, with held codes or with the RTL as the logic.
+VERILATOR ?= verilator
+MODEL_SV  := model/sucil_refgen.sv model/sucil_plant.sv model/sucil_model.sv
+MODEL_VFLAGS := --binary --timing -j 2 -Wno-ZERODLY -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND --top-module sucil_model
+
+model-held: build/model/held/vmodel
+model-rtl: build/model/rtl/vmodel
+
+build/model/held/vmodel: $(MODEL_SV)
+	@mkdir -p build/model/held
+	$(VERILATOR) $(MODEL_VFLAGS) -Mdir build/model/held -o vmodel $(MODEL_SV)
+
+build/model/rtl/vmodel: $(MODEL_SV) $(wildcard rtl/*.sv)
+	@mkdir -p build/model/rtl
+	$(VERILATOR) $(MODEL_VFLAGS) +define+SUCIL_RTL -Mdir build/model/rtl -o vmodel $(wildcard rtl/*.sv) $(MODEL_SV)
 
 clean:
 	rm -rf build
