@@ -5,11 +5,16 @@
 # "FAIL case: ..." for each failed check) and cpu_s (this bench's CPU time: build and run).
 # Exits non-zero when the build or the run fails or the bench prints no figure; failed checks
 # are figures (logic.failures), not an error of the bench.
-# Runs in $SIGNOFF_DIR when signoff starts it, else in build/logic. LOGIC_PARAMS names another
-# parameter file; LOGIC_JOBS the compile jobs (default 2).
+# Runs in $SIGNOFF_DIR when signoff starts it, else in build/logic. The plant's parameters: the
+# model's typical-corner file (model/params_tt.txt once the model bench writes it, else the
+# typed-in model/params_tt_typed.txt; the bench prints which), or the file LOGIC_PARAMS names.
+# LOGIC_JOBS: compile jobs (default 2).
 set -u
 out="${SIGNOFF_DIR:-build/logic}"
-params="${LOGIC_PARAMS:-model/params_tt.txt}"
+if [ -n "${LOGIC_PARAMS:-}" ]; then params="$LOGIC_PARAMS"
+elif [ -f model/params_tt.txt ]; then params=model/params_tt.txt
+else params=model/params_tt_typed.txt; fi
+echo "logic: note: plant parameters $params"
 jobs="${LOGIC_JOBS:-2}"
 mkdir -p "$out"
 RTL="rtl/sucil_sync.sv rtl/sucil_rstsync.sv rtl/sucil_snapdec.sv rtl/sucil_fcnt.sv
