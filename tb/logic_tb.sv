@@ -378,25 +378,35 @@ module logic_tb;
       end
     end
 
-    // R19: a coarse choice a step and a half off (snap_lag written 21 ps long): the DCDL search
-    // finds no flip at the chosen selection, nudges the selection the way the sampler's sign
-    // points, and locks with samp on the crossing
+    // R19: the DCDL search at a selection two steps from the one the coarse choice found (the
+    // selection forced through SELOVR, the code that the search found first telling which
+    // way puts the crossing outside the DCDL's range): no flip there, so the search nudges the
+    // selection the way the sampler's sign points, and locks with samp on the crossing
     if (want("nudge")) begin
+      logic [4:0] sel0, sel2;
       defaults();
       start_case("nudge", 12, 16, 4'd0, 4000.0);
-      reg_write(4'h3, {2'd0, 6'd26, 8'd0});
-      reg_write(4'h0, 16'h8000);           // restart with it
+      wait_done(6000.0, t_ns);
+      check(locked, "no lock before the forced selection");
+      reg_read(4'h9, codes);
+      sel0 = codes[8:4];
+      // a selection one step up moves the crossing one step earlier against samp (lower codes)
+      if (codes[13:9] < 5'd16) sel2 = (sel0 >= 5'd22) ? sel0 - 5'd22 : sel0 + 5'd2;
+      else                     sel2 = (sel0 <= 5'd1) ? sel0 + 5'd22 : sel0 - 5'd2;
+      reg_write(4'h3, {2'd0, 6'd18, 3'd0, sel2});
+      reg_write(4'h0, 16'h8008);           // ovr_sel, restart
       t_rst = $realtime;
+      #(20000.0);
       wait_done(6000.0, t_ns);
       t_lock = ($realtime - t_rst) * 1e-3;
-      check(locked, "no lock");
+      check(locked, "no lock from the forced selection");
       reg_read(4'hD, r);
       check(r[12:11] != 2'd0, "no nudge");
       check(search_err_ps <= 1.5 * search_step_ps && -search_err_ps <= 1.5 * search_step_ps,
             $sformatf("the search left samp %.2f ps from the crossing", search_err_ps));
-      $display("  nudge: %0d nudges, locked %.3f us after calibration started, samp %.2f ps from the crossing",
-               r[12:11], t_lock * 1e-3, search_err_ps);
-      reg_write(4'h3, 16'h1200);
+      $display("  nudge: selection %0d forced (coarse choice %0d, code %0d): %0d nudges to %0d, locked %.3f us after the restart, samp %.2f ps from the crossing",
+               sel2, sel0, codes[13:9], r[12:11], sel, t_lock * 1e-3, search_err_ps);
+      reg_write(4'h0, 16'h0000);
     end
 
     // 6-7. a calibration that can't succeed: no band brackets N x fref
