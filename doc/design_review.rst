@@ -33,13 +33,21 @@ In lock with the limiter enabled, a free-running ring slips a few ps per referen
 plan never orders; injection waits for an error that the pump can no longer remove. A single
 long pulse without any missing edge does the same, since no loss is detected then.
 
-Status: not built yet, and listed (``limiter_recovery``). The PFD bench shows the latch itself: with
-lim_en high, a trip holds UP and DN low through 9 ns of edges until rst_n is pulsed, at tt, ss
-and ff (``signoff sim signoff/sucil.toml pfd``, ``lim_held = 1``). The cure lies in the logic,
-which is not built: on a trip or a loss it clears lim_en, resets the PFD once the reference is
-present, runs the pump until the error is small, then restores injection and lim_en; the PFD's
-trip must reach the logic. The rule stands in the header of the PFD's netlist and in the open
-items; the relock case with a 1 us loss goes into the model's bench when it is built.
+Status: the logic's part is built; the case stays listed (``limiter_recovery``) for the parts
+outside the logic. The PFD bench shows the latch itself: with lim_en high, a trip holds UP and
+DN low through 9 ns of edges until rst_n is pulsed, at tt, ss and ff (``signoff sim
+signoff/sucil.toml pfd``, ``lim_held = 1``). The logic (rtl/sucil_ctrl.sv; "SUCIL logic", section "Loss, trip and recovery") takes
+the PFD's trip as the input pfd_trip; on a trip, a loss of reference or a lost lock it clears
+injection and lim_en at once (while the reference is gone the loss flag gates them, and the
+pump, itself), resets the PFD once the reference is back and two clean edges have passed (a
+pulse from mid-period to mid-period), runs the pump with the limiter off until phsnap shows the
+phase within two steps (under an eighth of an output cycle) four times in a row, restores
+injection, and sets lim_en once the lock holds again. The logic bench runs it around the model
+(``signoff sim signoff/sucil.toml logic``, typed tt parameters): after 20 ns losses starting at
+three points of the period and after a 1 us loss the logic was locked again 155 to 218 ns after
+the reference returned; a 250 ps phase step of the reference (an over-long PFD pulse, no
+missing edge) tripped the limiter and was locked again in 106 ns. Still open: the trip as a port
+of the PFD netlist and the analog top, and the model bench's relock figure after a 1 us loss.
 
 3. The transistor loop rows would pass with a dead charge pump
 --------------------------------------------------------------
@@ -79,9 +87,12 @@ A snapshot holds exactly 12 ones only when each phase falls just as its opposite
 3 ps edge error, or 52 % duty from the phase buffers, a large share of snapshots shows 11 or 13
 ones, and three false failures in a row end in cal_fail on rings that were right.
 
-Status: not built yet, and listed (``order_check_window``). The phase-snapshot bench shows it on the
-transistors: 24 phases in the right order at 3.0 GHz, sampled at four instants a quarter step
-apart, give words of 12 and also of 11 contiguous ones (``signoff sim signoff/sucil.toml phsnap
---corner tt``); the phase buffers' duty is 47.6 to 50.0 % over their bench's cases. The logic that
-reads the snapshot is not built; its rule, in the open items: accept any single contiguous run
-of 10 to 14 ones counted around the 24 ports, and its bench adds duty and spacing errors.
+Status: closed. The phase-snapshot bench shows the case on the transistors: 24 phases in the
+right order at 3.0 GHz, sampled at four instants a quarter step apart, give words of 12 and also
+of 11 contiguous ones (``signoff sim signoff/sucil.toml phsnap --corner tt``); the phase buffers'
+duty is 47.6 to 50.0 % over their bench's cases. The logic's order check (rtl/sucil_snapdec.sv)
+accepts any single contiguous run of 10 to 14 ones counted around the 24 ports. The logic bench
+(``signoff sim signoff/sucil.toml logic``, model, typed tt parameters) runs it with phsnap seeing
+a duty of 0.45, 0.55 and 0.52 and each port up to 3 ps off: every start locked with no order
+retry; each of the eight wrong port maps, with no kick taking, ended in cal_fail after three
+kicks.

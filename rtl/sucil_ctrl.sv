@@ -2,7 +2,8 @@
 // sucil_ctrl: the logic of SUCIL (synthesisable SystemVerilog, on the reference clock).
 //
 // Start-up and lock sequence (architecture, "Logic"; design review R4, R6, R7, R15, R19; second
-// review cases 2 and 5). doc/logic.md gives each step's timing and the cold-start budget.
+// review cases 2 and 5). The logic's design notes ("SUCIL logic") give each step's
+// timing and the cold-start budget.
 //
 //   PRESET    pre high (vctrl held at the band-search point, pre_sel 0), pump and injection
 //             off, PFD held in reset

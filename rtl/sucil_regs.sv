@@ -1,6 +1,7 @@
 `timescale 1ps/1ps
 // sucil_regs: register block of SUCIL's logic, on the reference clock (the register port's
-// clock). Addresses and fields (reset values in brackets); doc/logic.md has the same map.
+// clock). Addresses and fields (reset values in brackets); the logic's design notes
+// ("SUCIL logic", section "Registers") hold the same map.
 //
 //  0x0 CTRL     rw  [0] hold: stay in preset [0]   [1] trim_dis: no background trim [0]
 //                   [2] ovr_band [0] [3] ovr_sel [0] [4] ovr_dcdl [0] [5] ovr_icp [0]:

@@ -7,8 +7,9 @@
 //   cases             cases run
 //   cal_fail_flagged  1 when every case in which calibration can't succeed ended with cal_fail
 //                     set, pump and injection off (else 0)
-//   lock_us_nN        cold-start time to lock at N = 8 .. 12 (reset released to the logic's lock)
-// doc/logic.md lists the cases and what each checks.
+//   lock_us_nN        cold start at N = 8 .. 12: the register LOCKTIME (reference cycles from
+//                     the start of calibration to lock) times the reference period
+// The logic's design notes ("SUCIL logic", section "Logic bench") list the cases.
 //
 // Plusargs: +params=FILE (the plant's parameter file), +case=NAME (run one case only).
 `timescale 1ps / 1fs
@@ -316,7 +317,10 @@ module logic_tb;
       defaults();
       start_case(nm, n, 11 + n, 4'(n - 7), 4000.0);
       wait_done(6000.0, t_ns);
-      t_lock = ($realtime - t_rst) * 1e-3;
+      // the cold start: the logic's own count (LOCKTIME) of reference cycles from the start
+      // of calibration (reset released, or the write of N) to lock
+      reg_read(4'hC, r);
+      t_lock = real'(r) * tref_ps * 1e-3;
       check(locked && !cal_fail, $sformatf("no lock in 6 us (cal_fail %0d)", cal_fail));
       if (locked) begin
         lock_us[n] = t_lock * 1e-3;
@@ -533,6 +537,7 @@ module logic_tb;
       check(locked, "no lock at N = 10 after the write");
       check(ndiv == 4'd10, $sformatf("ndiv %0d after writing 10", ndiv));
       check(t_ns <= 3000.0, $sformatf("relock after the write %.3f us (3 us)", t_ns * 1e-3));
+      $display("  n_write: locked at N = 10 %.3f us after the write", t_ns * 1e-3);
       if (locked) begin #(3000000.0); check_lock_quality(10, "N = 10"); check_common("N write"); end
     end
 

@@ -1,0 +1,236 @@
+# SUCIL logic: sequencer, registers, reset test and bench
+
+The logic is rtl/sucil_ctrl.sv (module `sucil_ctrl`, ports as the architecture's interface
+fixes them) and the blocks it instantiates, one a file:
+
+| file | block |
+|---|---|
+| rtl/sucil_ctrl.sv | the sequencer, the coarse choice, the DCDL search, the background trim, lock and loss handling, the output register |
+| rtl/sucil_regs.sv | the register block (address map below) |
+| rtl/sucil_fcnt.sv | the band-search count: a counter in fcnt_q's own clock domain, handed over by hold and toggle |
+| rtl/sucil_loss.sv | the loss-of-reference detector on the divided clock fb |
+| rtl/sucil_snapdec.sv | reading a phsnap word: one contiguous run of 10 to 14 ones, its crossing position |
+| rtl/sucil_sync.sv, rtl/sucil_rstsync.sv | two-flop synchroniser; reset synchroniser |
+
+Everything runs on the reference clock (250 MHz) except the counter side of sucil_fcnt (clock
+fcnt_q, up to 900 MHz) and the divider side of sucil_loss (clock fb). `make rtl-check` reads the
+RTL into Yosys (read_slang), synthesises it (generic cells) and fails on any Yosys warning, on a
+latch and on a multiple or conflicting driver (`check -assert`). Run here: no warning, no latch,
+5029 generic cells, 561 flip-flops.
+
+## Sequence and the timing of each step
+
+The sequence follows the architecture ("Logic") with the fixes of design review R4, R6, R7, R15,
+R19 and second review cases 2 and 5. Times are in reference cycles (4 ns); the durations
+measured are from the logic bench on the model (`bash tb/logic.sh`, model/params_tt_typed.txt:
+typical-corner parameters typed in from bench figures, not yet measured by the model bench),
+case cold_n12 (N = 12, a seeded start phase, a wrong port map at start).
+
+| state | what the logic does | length | measured (model, N = 12) |
+|---|---|---|---|
+| PRESET | pre high at pre_sel 0 (vctrl held at the band-search point), pump, injection and limiter off, PFD held in reset, band 8, DCDL code 16 | 8 cycles (the filter settles in 5 ns; the replica bias in 15 to 29 ns) | 32 ns |
+| KHOLD, KREL1, KREL2 | kick_req 11 (both auxiliary rings held), then kick_req[0] falls, 3 cycles later kick_req[1]: kicksync releases each ring at its main-ring phase; 12 cycles for the mode to settle | 4 + 3 + 12 | 76 ns |
+| ORDER | 8 phsnap readings, one a cycle, the ring free-running: every word must hold one contiguous run of 10 to 14 ones around the 24 ports (second review, case 5). Any other word: kick again; the third failed check is cal_fail (cause 1) | 8 | 32 ns |
+| BAND | binary search over the 16 bands on the fcnt count in a 32-cycle window (target 8 N counts, +-1 count is +-1 % at N = 12); band 0 is counted only if every trial was too slow; of the two bands that bracket the target the one counted nearer it. No band brackets N x 250 MHz (the slowest band above the target, or the fastest below it, by more than band_tol/64 of it): cal_fail (cause 2). A ring that gives no count reads 0 | 4 or 5 windows of 44 cycles (2 band settle, 3 prescaler start, 32 window, about 7 for the handover) | 700 ns |
+| GAIN | pre_sel 1 (the second preset level); the chosen band counted again: G = the difference of the two counts, the oscillator's gain over the two levels (R15). icp = 3 if 12 G < T0 N, 2 if < T1 N, 1 if < T2 N, else 0 (thresholds in registers, to be set from the pump's code table and the two preset levels); back to pre_sel 0 | 4 + 44 + 4 | 192 ns |
+| ACQ, ACQCHK | pre low, PFD reset released at mid-period, pump on, injection off: frequency acquisition for ACQ cycles, then 8 readings in a row within one step of each other (the pump holds the phase); none in 4 ACQ periods: cal_fail (cause 3) | ACQ (160) + 8 | 676 ns |
+| COARSE, MOVE, SETTLE | one phsnap reading (R4) gives the crossing of phase 0 against samp; the selection that brings the nearer crossing (phase 0 rising or falling) to the middle of the DCDL's range is chosen; the selection moves one position a cycle (at most 6); the loop settles once | 1 + up to 6 + SETTLE (128) | 544 ns (6 moves) |
+| DLO, DHI | the sampler read at both ends of the DCDL's range (code 0, samp_half 0; code 31, samp_half 1). A flip lies between them: search. No flip: the crossing lies outside, or the sampler is stuck (R19); the selection is nudged one step the way the sign points and the loop settles 3/4 of SETTLE; two nudges in one direction with no flip, or a change of direction, is cal_fail (cause 4); a sign the wrong way round at both ends is cal_fail (cause 5) | 2 decisions of 6 cycles | 48 ns |
+| SAR | 5 decisions, each at samp_half 1: successive approximation to the nearest code | 5 x 6 | 120 ns |
+| INJ | injection on; lock when 16 readings in a row agree within one step (else cal_fail, cause 6, after 256 cycles) | 16 | 64 ns |
+| LOCKED | lim_en on; background trim; loss, trip and lock monitors | | |
+| RECOVER | see "Loss, trip and recovery" | | |
+| FAIL | cal_fail: pump, injection and limiter off, pre high, PFD in reset, until a restart or a reset | | |
+
+Cold start, reset (or a write of N) to lock, from the register LOCKTIME: 2.472 to 2.480 us at
+N = 8 to 12 (`signoff sim signoff/sucil.toml logic`: the logic bench on the model, typed tt
+parameters; printed as lock_us_n8 .. n12), and at most 2.505 us over 96 placements of the
+crossing (case coarse_sweep, from the start of the case, 4 cycles longer than LOCKTIME). No start in those runs
+needed a nudge. A nudge costs one move, 96 cycles of settling and two decisions, about 0.44 us
+(estimate from the step lengths); the case nudge, forced two steps off, locked 3.36 us after its
+restart with two nudges.
+
+### The cold-start budget
+
+| step | architecture's plan (ns) | this RTL, model run at N = 12 (ns) |
+|---|---|---|
+| reset, preset, mode set and check | 150 | 140 |
+| band search (4 x 36 cycles) | 580 | 700 |
+| gain count (R15, R19) | 144 | 192 |
+| frequency acquisition | 650 | 676 |
+| coarse choice, moves, one settle | 520 | 544 |
+| DCDL search (R19: two end checks and 5 decisions) | 100 | 168 |
+| injection on, lock detect | 200 | 64 |
+| total | 2344 (limit 3000, target 2500) | 2480 (LOCKTIME; the steps above from the same case's state changes) |
+
+ACQ and SETTLE are registers: they were sized on the model's typed parameters, whose loop runs
+with icp 3 and the model's typed pump currents. At a 4 MHz bandwidth, the low end that R15's
+row allows, both stretch by 5/4 (an estimate: the loop's settling scales with 1/bandwidth): about
+2.77 us without a nudge and about 3.2 us with one, over the 3 us limit. An order retry adds 27
+cycles (108 ns). The worst cold start over N, start phases, port maps and corners is the model
+bench's row cold_start (model helper), which runs this RTL.
+
+## Coarse choice and DCDL search
+
+The phsnap word, read at samp, holds a run of ones; the run's last riser and last faller give
+the crossing position p2 in half steps (rtl/sucil_snapdec.sv). phsnap reads the buffered
+phases, which lag the ring by the phase buffer's delay, so the logic compares p2 with a target
+shifted by snap_lag (register SELOVR[13:8], in units of Tref/1536 = 2.604 ps; 18 = 46.9 ps, the
+phase buffer's delay at tt, 48.6 ps in the model's parameters) converted to half steps at N:
+m2 = (snap_lag N + 16) / 32. The run's ends are the last edges before the sampling instant, on
+average half a step early, so the crossing is taken half a step later than p2 (failure note
+"logic: the coarse choice landed a step off and cost a nudge"). A selection one position up makes the divider take a later phase, so in
+lock the ring sits one step earlier against samp, and p2 grows by 2. The target is the rising
+crossing of phase 0 (at p2 = -m2) or its falling crossing (24 - m2), whichever is nearer; the
+move is at most 6 positions. The sampler's sign is read against the crossing chosen: for a
+rising crossing q = 0 (phase 0 still low) means the crossing is later than samp.
+
+The DCDL search runs with injection off and the pump locked, so the code moves only the
+sampling instant. Each decision sets the code (at mid-period), waits 3 cycles (the code reaches
+the DCDL before the next reference edge, the sampler decides after it, the logic takes q one
+edge later) and takes the majority of three samples. With samp_half 1 every decision is made
+half a DCDL step later, so the successive approximation ends on the code nearest the crossing.
+
+## Background trim, and what it needs from pgen
+
+In lock the trim reads the sampler 8 cycles at samp_half 0 and 8 at samp_half 1, a sample at
+the end of each, and moves the code one step when 8 such pairs in a row agree (both say the
+crossing is later: up; both earlier: down); a pair that disagrees means the crossing lies
+between the two sampling instants, and the code stays. It moves at most one step in 512 ns:
+faster, it chased the ring, which follows the pulse faster than the pump's integrator
+re-centres it (failure note "logic: the background trim chased the ring to the end of the DCDL
+range"). It is frozen outside LOCKED, and off with
+CTRL.trim_dis or a forced DCDL code. A move past an end of the DCDL range sets INFO.trim_end.
+
+The trim never dithers only if the two sampling instants lie a whole DCDL step apart, half a
+step either side of the point the code stands for: samp_half 0 half a step early, samp_half 1
+half a step late. That is the interface the logic assumes of pgen's half-step option (then the
+search's decisions at samp_half 1 round to nearest, too). With both instants at one point (the
+typed parameters have pgen_half_ps = 0) the trim moves one step back and forth, at most once a
+512 ns. And the trim aims samp at the crossing: injection holds the ring where a pulse moves
+nothing, so samp must be timed from the pulse centre to that point (design review R16, pgen's
+timing). With the typed parameters (samp at the pulse centre, the no-shift point 7.5 ps away)
+the trim follows the ring some 3 to 5 ps (5 at N = 8) and at N = 8 reaches the end of the range
+(case cold_n8, the bench's one miss). With a parameter file that places samp 7.5 ps after the
+pulse centre and half-steps of +-0.5 DCDL step (build/params_r16.txt, a scratch copy of the
+typed file, not committed) every case of the bench passes and the code holds still in lock
+(run of `LOGIC_PARAMS=build/params_r16.txt bash tb/logic.sh`, model).
+
+## Loss, trip and recovery (design review R6; second review case 2)
+
+- The loss detector (rtl/sucil_loss.sv): the reference side toggles a flip-flop on each falling
+  reference edge, half a period from the rising edges the PFD compares; the divider side,
+  clocked by fb, synchronises it and flags a loss when an fb period passes without a toggle, 8
+  to 12 ns after the first missing edge. In lock, with ref and fb within a few ps, the toggle
+  moves 2 ns before each fb edge, so no loss is flagged by chance (case no_false_loss: fb and
+  refi at most 4.5 ps apart over 4 us, no loss). It is armed only in lock and recovery.
+- While the reference is gone the logic has no clock, so the flag itself forces inj_en, cp_en
+  and lim_en low (the outputs are gated with it): the pump is off and no returning edge injects
+  into a ring that has drifted. The PFD's limiter has already cut the pump within 150 ps.
+- On a loss seen once the reference is back, on a PFD limiter trip (pfd_trip, synchronised), or
+  on 4 readings in a row more than 3 steps (T/8) from the lock point, the logic goes to RECOVER:
+  injection, lim_en and the pump off, trim frozen; the loss flag is cleared and the detector
+  re-armed; after 8 cycles without a loss (two clean edges and the detector's own latency) the
+  PFD is reset for one reference period, from mid-period to mid-period; the pump runs with the
+  limiter off until 4 readings in a row lie within 2 steps of the lock point (under an eighth of
+  an output cycle); injection comes back; after 16 readings within one step, lim_en and locked.
+  A second loss restarts the recovery; no relock in 2047 cycles restarts calibration.
+
+Bench, model, typed tt parameters, N = 12: after 20 ns losses starting at 0.15, 0.45 and 0.75 of
+the reference period the logic was locked again 155 to 189 ns after the reference returned,
+after a 1 us loss 218 ns, after a 250 ps reference step (a trip with no missing edge) 106 ns.
+The ring's phase, measured against where it stands 1.2 us later, came within 2 ps in 175 to 866
+ns: the typed parameters hold a standing injection offset (the pulse about 10 ps from its
+no-shift point, R16), which the pump's integrator takes 0.3 to 1 us to remove after injection
+has been off. The relock row (200 ns, phase within 2 ps) is the model bench's figure.
+
+## Registers (reference clock; 4-bit address, 16-bit data)
+
+| addr | name | access | fields [reset] |
+|---|---|---|---|
+| 0x0 | CTRL | rw | [0] hold: stay in preset [0]; [1] trim_dis [0]; [2] ovr_band, [3] ovr_sel, [4] ovr_dcdl, [5] ovr_icp [0]: take the code from OVR/SELOVR instead of searching; [15] restart (write 1; reads 0) |
+| 0x1 | NDIV | rw | [3:0] N, 8 to 12 [12]; a write of 8 to 12 restarts calibration (R7); any other value is refused (N kept, STATUS.bad_write) |
+| 0x2 | OVR | rw | [3:0] band [8]; [5:4] icp [1]; [12:8] dcdl [16] |
+| 0x3 | SELOVR | rw | [4:0] sel [0] (24 to 31 stored as 23); [13:8] snap_lag [18] |
+| 0x4 | ACQ | rw | [11:0] cycles of frequency acquisition [160] |
+| 0x5 | SETTLE | rw | [11:0] cycles the loop settles after the coarse move [128] |
+| 0x6 | GAINT01 | rw | [7:0] T0 [12]; [15:8] T1 [18] |
+| 0x7 | GAINT2 | rw | [7:0] T2 [27]; [13:8] band_tol in 1/64 of the target count [6] |
+| 0x8 | STATUS | ro | [4:0] state; [5] locked; [6] cal_fail; [7] loss_seen; [8] trip_seen; [10:9] order retries; [13:11] cal_fail cause (1 order, 2 band, 3 acquisition, 4 no flip, 5 sign, 6 lock); [14] recovering; [15] bad_write |
+| 0x9 | CODES | ro | [3:0] band; [8:4] sel; [13:9] dcdl; [15:14] icp |
+| 0xA | COUNTS | ro | [8:0] count of the chosen band at pre_sel 0; [15:9] gain G (saturated at 127) |
+| 0xB | EVENTS | ro | [7:0] losses, trips and lost locks seen in lock; [15:8] recoveries completed |
+| 0xC | LOCKTIME | ro | reference cycles from the last restart to lock (saturates) |
+| 0xD | INFO | ro | [3:0] N in use; [4] crossing polarity (1 falling); [10:5] p2 at lock; [12:11] nudges; [13] trim_end |
+
+The state codes: 1 PRESET, 2 KHOLD, 3 KREL1, 4 KREL2, 5 ORDER, 6 BAND, 7 GAIN, 8 ACQ, 9 ACQCHK,
+10 COARSE, 11 MOVE, 12 SETTLE, 13 DLO, 14 DHI, 15 SAR, 16 INJ, 17 LOCKED, 18 RECOVER, 19 FAIL.
+The gain thresholds' defaults are placeholders until the pump's current codes and the second
+preset level exist: with the typed parameters both preset levels are 0.35 V, G = 0 and icp = 3.
+
+## Clock domains and codes
+
+- Every analog-facing output, locked and cal_fail among them, is registered on the falling edge
+  of clk_ref: codes change half a period from the edges that the PFD compares, that the DCDL
+  delays and that the multiplexer's select register (retimed on fb) takes. Injection and the
+  pump never change in the middle of a pulse, and cal_fail never shows beside a pump still on
+  (failure note "logic: cal_fail showed for 2 ns beside a pump still on"). The bench's model counts selection changes inside the
+  select register's unsafe window and multiplexer switches onto a high phase: none in any case.
+- The fcnt count crosses by hold and toggle (rtl/sucil_fcnt.sv); N changes only in PRESET (a
+  write of N restarts calibration); the selection enters the divider's domain through pmux's own
+  register, one position a move; single-bit levels (pfd_trip, the loss flag, the window, arm)
+  pass two-flop synchronisers.
+- Reset: rst_n asserts every flip-flop at once and is released through a synchroniser in each
+  domain; a domain whose clock is stopped stays in reset until it runs.
+
+## Reset test (bench `reset`, tb/reset_tb.sv in Icarus)
+
+rst_n low from time 0 with the reference clock running and every analog input and the write
+data unknown: each output bit must be 0 or 1 after the reset edge, after falling and rising
+clock edges in reset, and for 400 cycles after release with the inputs idle and every register
+read. It prints unknown_bits (distinct output bits ever unknown) and checks, and exits non-zero
+on any unknown. `signoff sim signoff/sucil.toml reset`: unknown_bits = 0 over 809 checks, cpu_s
+0.13 (row reset_known met). A copy with one output flip-flop's reset removed gave unknown_bits =
+1 and a non-zero exit.
+
+## Logic bench (bench `logic`, tb/logic_tb.sv in Verilator)
+
+tb/logic.sh builds the RTL with the model's plant (model/sucil_plant.sv) and the bench's own
+reference source, runs every case in one simulation and prints failures, cases,
+cal_fail_flagged and lock_us_nN. Each failed check prints "FAIL case: what". The plant's
+parameters: model/params_tt.txt when the model bench has written it, else the typed-in
+model/params_tt_typed.txt. Cases (20):
+
+| case | what it plants | what it checks |
+|---|---|---|
+| cold_n8 .. cold_n12 | cold start at each N from a seeded start phase and divider count and a wrong port map, N written by the register | lock within 3 us (LOCKTIME), N at ndiv, the DCDL search leaves samp within 1.5 DCDL steps of the crossing, lock held 3 us, then over 1 us: N output cycles every reference cycle, drift under 2 ps over 10 cycles, the sampler reads both signs, the code within 3 steps and off the range's ends, injection pulses, no selection change in the unsafe window, no runt |
+| coarse_sweep | the divider's delay lengthened by k T/48, k = 0 .. 47, at N = 8 and N = 12 (every selection, both polarities, the wrap 23|0) | lock within 3 us, at most one nudge, the search within 1.5 steps of the crossing, no unsafe selection change |
+| nudge | after a lock, the selection forced two steps off (SELOVR) the way that puts the crossing outside the DCDL's range | the search nudges, locks, samp within 1.5 steps |
+| cal_fail_high, cal_fail_low | a 500 MHz reference at N = 12 (6.0 GHz), a 62.5 MHz one at N = 8 (0.5 GHz): no band brackets N x fref | cal_fail, cause 2, pump, injection and limiter off and pre high, and still so 400 ns later |
+| order_retry | a wrong map that the first kick leaves as it is | one retry, lock, lock quality |
+| order_wrong_maps | each of the 8 wrong maps (aux rings inverted, swapped, all in phase), no kick taking | cal_fail, cause 1, pump and injection off |
+| order_duty_spacing | phsnap sees duty 0.45, 0.55, 0.52 and each port +-3 ps off (seeded) | lock with no order retry |
+| stuck_sampler_0, _1 | the sampler's q stuck at 0, at 1 | cal_fail (cause 4 or 5), pump and injection off |
+| loss_20ns | 20 ns reference losses in lock starting at 0.15, 0.45, 0.75 of the period | 1 ns before the return inj_en, cp_en, lim_en low; locked again with lim_en, injection and pump on within 3 us; a recovery counted; a PFD reset after the return, released at mid-period; lock quality |
+| loss_1us | a 1 us loss (second review, case 2) | the same |
+| pfd_long_pulse | the reference's phase steps by 250 ps: an over-long PFD pulse with no missing edge | the limiter trips, lock and lim_en drop, recovery as above, STATUS trip_seen and not loss_seen |
+| n_write | in lock at N = 12, N = 10 written | calibration restarts (pre high, pump and injection off), locks at N = 10 within 3 us, lock quality |
+| no_false_loss | in lock at N = 12 for 4 us | fb and refi within 5 ps (the case's condition), no loss or trip flagged |
+| registers | reset values, a read-back, a refused N = 13, then the codes of a lock forced through OVR and SELOVR with the searches skipped | values, bad_write, lock with exactly the forced codes, the forced code never moves |
+
+`signoff sim signoff/sucil.toml logic` (model, typed tt parameters): cases = 20, failures = 1,
+cal_fail_flagged = 1, lock_us_n8 .. n12 = 2.472, 2.472, 2.480, 2.480, 2.480, cpu_s 39.5 (the
+Verilator build about 19 s of it; the run 31 s of wall). The one failure: cold_n8, the trim at the end of the DCDL range 3 us after
+lock (code 30 to 31), for the reason under "Background trim" (R16, pgen's timing in the typed
+parameters). Rows: logic_cases and cal_fail_flagged met, logic_bench missed (pending).
+
+## The logic fault
+
+tests/faults/logic_loss_keeps_injection.patch (a [[fault]] with fails = "spec:logic_bench"): the
+loss flag no longer gates inj_en, so injection stays on through a loss. Checked by applying the
+patch to a copy of the project (with the model) and running `bash tb/logic.sh` there: failures
+rose from 1 to 5, the new ones in loss_20ns (three losses) and loss_1us ("inj_en 1 ... 1 ns
+before the reference returns"). `signoff run --only faults` was started once: its clean baseline
+ran the whole configuration (the oscillator and loop benches too) and stopped after 11 minutes
+without a verdict, so it was not used again. While logic_bench misses on the clean copy (the
+cold_n8 case above), signoff's faults check cannot count this fault as caught.
