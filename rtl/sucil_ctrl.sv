@@ -35,6 +35,8 @@
 //   INJ       injection on; lock when 16 readings agree within one step (else cause 6)
 //   LOCKED    lim_en on; background trim: samples half a step either side of the code
 //             (samp_half 0 and 1) move it only when 4 pairs in a row agree, so it never dithers
+//   (a loss of reference from COARSE to INJ, once the pump holds fb on the reference, starts
+//   calibration again; the loss flag holds the pump and injection off meanwhile)
 //   RECOVER   on a PFD limiter trip, a loss of reference or a lost lock (case 2): injection
 //             and lim_en off at once (the loss flag also gates them, and the pump, while the
 //             reference is gone); once the reference is back and two clean edges have passed,
@@ -230,6 +232,8 @@ module sucil_ctrl (
   logic        loss_seen, trip_seen;
   logic [7:0]  n_events, n_recov;
   logic [15:0] timer, lock_time;
+  logic        self_restart; // the sequencer starts calibration again (a loss while calibrating,
+                             // a recovery that timed out)
 
   // ---------------- arithmetic of a reading ----------------
   // crossing position error against a reference position, in half steps, wrapped to -24..23
@@ -340,13 +344,14 @@ module sucil_ctrl (
       nudges <= '0; nudge_dir <= 1'b0; settle_n <= '0; p2_ref <= '0; p2_lock <= '0;
       tf <= '0; tup0 <= 1'b0; tup <= '0; tdn <= '0; trim_end <= 1'b0; rc <= '0;
       loss_seen <= 1'b0; trip_seen <= 1'b0; n_events <= '0; n_recov <= '0;
-      timer <= '0; lock_time <= '0; arm <= 1'b0; cnt_start <= 1'b0;
+      timer <= '0; lock_time <= '0; arm <= 1'b0; cnt_start <= 1'b0; self_restart <= 1'b0;
       for (int i = 0; i < 16; i++) btab[i] <= '0;
     end else begin
       cnt_start <= 1'b0;
+      self_restart <= 1'b0;
       if (timer != 16'hFFFF) timer <= timer + 16'd1;
 
-      if (restart) begin
+      if (restart || self_restart) begin
         // a write of N, or CTRL.restart: calibration starts again from the preset
         st <= ST_PRESET; cnt <= '0; rcnt <= '0; sub <= '0;
         ndiv_i <= c_ndiv; band_i <= c_ovr_band ? c_band_ovr : 4'd8; dcdl_i <= 5'd16;
@@ -355,6 +360,10 @@ module sucil_ctrl (
         locked_r <= 1'b0; cal_fail_r <= 1'b0; attempts <= '0; fail_cause <= '0;
         nudges <= '0; arm <= 1'b0; trim_end <= 1'b0; timer <= '0; lock_time <= '0;
         loss_seen <= 1'b0; trip_seen <= 1'b0; n_events <= '0; n_recov <= '0;
+      end else if (loss_s && (st >= ST_COARSE) && (st <= ST_INJ)) begin
+        // the reference went away while calibrating with the pump on: start again (the loss
+        // flag has held the pump and injection off meanwhile)
+        self_restart <= 1'b1;
       end else begin
         case (st)
           // -------- reset and preset: pre high, pump, injection, limiter off --------
@@ -487,7 +496,10 @@ module sucil_ctrl (
               p2_ref <= p2; rcnt <= sv ? 5'd1 : 5'd0;
             end else begin
               rcnt <= rcnt + 5'd1;
-              if (rcnt == 5'(STABLE_N - 1)) begin rcnt <= '0; cnt <= '0; st <= ST_COARSE; end
+              if (rcnt == 5'(STABLE_N - 1)) begin
+                // the pump holds fb on the reference: the loss detector can watch from here
+                rcnt <= '0; cnt <= '0; st <= ST_COARSE; arm <= 1'b1;
+              end
             end
             if (cnt == 12'hFFF || cnt >= {c_acq[9:0], 2'b00}) begin
               fail_cause <= FC_ACQ; st <= ST_FAIL;
@@ -625,7 +637,7 @@ module sucil_ctrl (
               3'd0: begin   // flag cleared on the divider side
                 arm <= 1'b0; cp_en_i <= 1'b0; inj_en_i <= 1'b0; lim_en_i <= 1'b0;
                 if (!loss_s && cnt >= 12'd3) begin arm <= 1'b1; rc <= 3'd1; cnt <= '0; end
-                else if (cnt == 12'd63) st <= ST_PRESET;       // fb does not run: start again
+                else if (cnt == 12'd63) self_restart <= 1'b1;  // fb does not run: start again
               end
               3'd1: begin   // two clean edges with the detector watching
                 if (loss_s) begin rc <= 3'd0; cnt <= '0; end
@@ -642,7 +654,7 @@ module sucil_ctrl (
                     inj_en_i <= 1'b1; rc <= 3'd4; rcnt <= '0; cnt <= '0;
                   end
                 end else rcnt <= '0;
-                if (cnt == 12'(RECOV_TO)) begin st <= ST_PRESET; cnt <= '0; end
+                if (cnt == 12'(RECOV_TO)) self_restart <= 1'b1;
               end
               default: begin   // injection back; lim_en once the lock holds again
                 if (loss_s) begin rc <= 3'd0; cnt <= '0; inj_en_i <= 1'b0; end
@@ -654,7 +666,7 @@ module sucil_ctrl (
                     if (n_recov != 8'hFF) n_recov <= n_recov + 8'd1;
                   end
                 end else rcnt <= '0;
-                if (cnt == 12'(RECOV_TO)) begin st <= ST_PRESET; cnt <= '0; end
+                if (cnt == 12'(RECOV_TO)) self_restart <= 1'b1;
               end
             endcase
           end

@@ -494,6 +494,31 @@ module logic_tb;
       end
     end
 
+    // a 20 ns loss while the loop settles after the coarse move (pump on, injection off): the
+    // loss flag turns the pump off before the reference returns, and calibration starts again
+    // and locks
+    if (want("loss_calibrating")) begin
+      defaults();
+      start_case("loss_calibrating", 12, 17, 4'd0, 4000.0);
+      while (u_ctrl.st != 5'd12 && ($realtime - t_rst) < 4e6) #(1000.0);
+      #(100000.0);
+      ref_en = 1'b0;
+      #(19000.0);
+      check(!cp_en && !inj_en, $sformatf("cp_en %0d inj_en %0d 1 ns before the reference returns",
+                                         cp_en, inj_en));
+      #(1000.0);
+      ref_en = 1'b1;
+      #(40000.0);
+      check(pre && !cp_en, "calibration did not start again after the loss");
+      wait_done(6000.0, t_ns);
+      check(locked, "no lock after the loss while calibrating");
+      reg_read(4'hC, r);
+      check(real'(r) * tref_ps * 1e-3 <= 3000.0, $sformatf("lock %.3f us after the restart (3 us)",
+                                                           real'(r) * tref_ps * 1e-6));
+      $display("  loss_calibrating: locked %.3f us after calibration started again",
+               real'(r) * tref_ps * 1e-6);
+    end
+
     // 14. reference lost for 1 us in lock (second review, case 2)
     if (want("loss_1us")) begin
       defaults();
