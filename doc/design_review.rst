@@ -44,7 +44,7 @@ pulse from mid-period to mid-period), runs the pump with the limiter off until p
 phase within two steps (under an eighth of an output cycle) four times in a row, restores
 injection, and sets lim_en once the lock holds again. The logic bench runs it around the model
 (``signoff sim signoff/sucil.toml logic``, typed tt parameters): after 20 ns losses starting at
-three points of the period and after a 1 us loss the logic was locked again 155 to 218 ns after
+three points of the period and after a 1 us loss the logic was locked again 155 to 194 ns after
 the reference returned; a 250 ps phase step of the reference (an over-long PFD pulse, no
 missing edge) tripped the limiter and was locked again in 106 ns. Still open: the trip as a port
 of the PFD netlist and the analog top, and the model bench's relock figure after a 1 us loss.

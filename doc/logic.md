@@ -123,7 +123,9 @@ typed file, not committed) every case of the bench passes and the code holds sti
   clocked by fb, synchronises it and flags a loss when an fb period passes without a toggle, 8
   to 12 ns after the first missing edge. In lock, with ref and fb within a few ps, the toggle
   moves 2 ns before each fb edge, so no loss is flagged by chance (case no_false_loss: fb and
-  refi at most 4.5 ps apart over 4 us, no loss). It is armed only in lock and recovery.
+  refi at most 4.46 ps apart over 4 us, no loss). It is armed from the coarse choice on, once
+  the pump holds fb on the reference (during acquisition fb runs at another rate); a loss seen
+  from then until lock starts calibration again (case loss_calibrating).
 - While the reference is gone the logic has no clock, so the flag itself forces inj_en, cp_en
   and lim_en low (the outputs are gated with it): the pump is off and no returning edge injects
   into a ring that has drifted. The PFD's limiter has already cut the pump within 150 ps.
@@ -134,12 +136,13 @@ typed file, not committed) every case of the bench passes and the code holds sti
   PFD is reset for one reference period, from mid-period to mid-period; the pump runs with the
   limiter off until 4 readings in a row lie within 2 steps of the lock point (under an eighth of
   an output cycle); injection comes back; after 16 readings within one step, lim_en and locked.
-  A second loss restarts the recovery; no relock in 2047 cycles restarts calibration.
+  A second loss restarts the recovery; no relock in 2047 cycles, or an fb that does not run,
+  restarts calibration.
 
 Bench, model, typed tt parameters, N = 12: after 20 ns losses starting at 0.15, 0.45 and 0.75 of
 the reference period the logic was locked again 155 to 189 ns after the reference returned,
-after a 1 us loss 218 ns, after a 250 ps reference step (a trip with no missing edge) 106 ns.
-The ring's phase, measured against where it stands 1.2 us later, came within 2 ps in 175 to 866
+after a 1 us loss 194 ns, after a 250 ps reference step (a trip with no missing edge) 106 ns.
+The ring's phase, measured against where it stands 1.2 us later, came within 2 ps in 175 to 930
 ns: the typed parameters hold a standing injection offset (the pulse about 10 ps from its
 no-shift point, R16), which the pump's integrator takes 0.3 to 1 us to remove after injection
 has been off. The relock row (200 ns, phase within 2 ps) is the model bench's figure.
@@ -190,7 +193,7 @@ data unknown: each output bit must be 0 or 1 after the reset edge, after falling
 clock edges in reset, and for 400 cycles after release with the inputs idle and every register
 read. It prints unknown_bits (distinct output bits ever unknown) and checks, and exits non-zero
 on any unknown. `signoff sim signoff/sucil.toml reset`: unknown_bits = 0 over 809 checks, cpu_s
-0.13 (row reset_known met). A copy with one output flip-flop's reset removed gave unknown_bits =
+0.08 (row reset_known met). A copy with one output flip-flop's reset removed gave unknown_bits =
 1 and a non-zero exit.
 
 ## Logic bench (bench `logic`, tb/logic_tb.sv in Verilator)
@@ -199,7 +202,7 @@ tb/logic.sh builds the RTL with the model's plant (model/sucil_plant.sv) and the
 reference source, runs every case in one simulation and prints failures, cases,
 cal_fail_flagged and lock_us_nN. Each failed check prints "FAIL case: what". The plant's
 parameters: model/params_tt.txt when the model bench has written it, else the typed-in
-model/params_tt_typed.txt. Cases (20):
+model/params_tt_typed.txt. Cases (21):
 
 | case | what it plants | what it checks |
 |---|---|---|
@@ -213,14 +216,15 @@ model/params_tt_typed.txt. Cases (20):
 | stuck_sampler_0, _1 | the sampler's q stuck at 0, at 1 | cal_fail (cause 4 or 5), pump and injection off |
 | loss_20ns | 20 ns reference losses in lock starting at 0.15, 0.45, 0.75 of the period | 1 ns before the return inj_en, cp_en, lim_en low; locked again with lim_en, injection and pump on within 3 us; a recovery counted; a PFD reset after the return, released at mid-period; lock quality |
 | loss_1us | a 1 us loss (second review, case 2) | the same |
+| loss_calibrating | a 20 ns loss while the loop settles after the coarse move | pump and injection off 1 ns before the return, calibration starts again, lock within 3 us of the restart |
 | pfd_long_pulse | the reference's phase steps by 250 ps: an over-long PFD pulse with no missing edge | the limiter trips, lock and lim_en drop, recovery as above, STATUS trip_seen and not loss_seen |
 | n_write | in lock at N = 12, N = 10 written | calibration restarts (pre high, pump and injection off), locks at N = 10 within 3 us, lock quality |
 | no_false_loss | in lock at N = 12 for 4 us | fb and refi within 5 ps (the case's condition), no loss or trip flagged |
 | registers | reset values, a read-back, a refused N = 13, then the codes of a lock forced through OVR and SELOVR with the searches skipped | values, bad_write, lock with exactly the forced codes, the forced code never moves |
 
-`signoff sim signoff/sucil.toml logic` (model, typed tt parameters): cases = 20, failures = 1,
-cal_fail_flagged = 1, lock_us_n8 .. n12 = 2.472, 2.472, 2.480, 2.480, 2.480, cpu_s 39.5 (the
-Verilator build about 19 s of it; the run 31 s of wall). The one failure: cold_n8, the trim at the end of the DCDL range 3 us after
+`signoff sim signoff/sucil.toml logic` (model, typed tt parameters): cases = 21, failures = 1,
+cal_fail_flagged = 1, lock_us_n8 .. n12 = 2.472, 2.472, 2.480, 2.480, 2.480, cpu_s 38.8 (the
+Verilator build about 19 s of it; about 31 s of wall in all). The one failure: cold_n8, the trim at the end of the DCDL range 3 us after
 lock (code 30 to 31), for the reason under "Background trim" (R16, pgen's timing in the typed
 parameters). Rows: logic_cases and cal_fail_flagged met, logic_bench missed (pending).
 

@@ -13,10 +13,10 @@ the reason. Every figure is from the schematic (transistors) unless it says mode
 | R3 settled transistor loop from model presets | loop bench (`scripts/sucil.py loop`): operating point on transistors (three free runs, then check runs to 1e-4), DCDL timed and the sampler's sign checked on transistors, divider preset, step-halving check, then the settled run | built at tt (operating point 0.344453 V, 2.999966 GHz, step halving 8.5e-5; settled run: drift 0.25 ps, 12 to 12 cycles a reference cycle); at ss and ff the bench stops with an error: the two-run path is not built (pending) |
 | R4 coarse selection by binary search; band-search resolution | one phsnap reading for the coarse choice, then one selection step a reference cycle and one settle (rtl/sucil_ctrl.sv); fcnt prescaler counted in its own clock domain for band search; logic bench cases for every edge placement (coarse_sweep: the crossing moved by k T/48, k = 0 to 47, at N = 8 and 12: every selection, both polarities, the wrap 23|0) and for a sampler stuck at 0 and at 1 (stuck_sampler_0, _1) | fcnt built (ratio 4.0004 / 3.9994 / 4.0006 at 3.0 GHz, fcnt bench tt/ss/ff); phsnap built; logic built: coarse_sweep locked every placement in at most 2.505 us with no nudge, the DCDL search leaving samp at most 1.02 ps from the crossing; both stuck samplers end in cal_fail with pump and injection off; cold start 2.472 to 2.480 us at N = 8 to 12 (logic bench, `signoff sim signoff/sucil.toml logic`, model with typed tt parameters) |
 | R5 DCDL range at ff and timing limit at ss | DCDL of MOS-gate loads; dcdl bench prints the ff range and the largest ss step; model sweep across every coarse boundary | dcdl built: range 26.3 ps at ff, largest step 1.34 ps at ss, monotonic (dcdl bench, before its last bench edit; tt not rerun); the row `dcdl_range` waits for the model bench; the model sweep: pending (model not built); the half-step option of pgen: not built |
-| R6 reference loss: pump slip and false lock | PFD limiter (pfd bench: trip time, hold until rst_n, reference-loss drift with the pump into the filter); model relock over N and loss start; logic case with ref and fb within +-5 ps | limiter built: whole pulse on a trip 144 / 186 / 110 ps (pfd bench tt/ss/ff; at ss over the 150 ps the architecture plans, pending `limiter_ss`), held until rst_n at every corner, vctrl moves 0.10 to 0.21 mV over an 8 ns loss; logic: loss detector on fb sampling a toggle made half a reference period from the compared edges; the loss flag gates injection, pump and lim_en while the reference is gone; case no_false_loss: fb and refi at most 4.46 ps apart over 4 us in lock, no loss flagged; cases loss_20ns (three starting points) and loss_1us: injection, pump and lim_en off before the return, PFD reset at mid-period, locked again 155 to 218 ns after the return (logic bench on the model, typed tt parameters); model relock row: the model bench; second review case 2: see its own line |
+| R6 reference loss: pump slip and false lock | PFD limiter (pfd bench: trip time, hold until rst_n, reference-loss drift with the pump into the filter); model relock over N and loss start; logic case with ref and fb within +-5 ps | limiter built: whole pulse on a trip 144 / 186 / 110 ps (pfd bench tt/ss/ff; at ss over the 150 ps the architecture plans, pending `limiter_ss`), held until rst_n at every corner, vctrl moves 0.10 to 0.21 mV over an 8 ns loss; logic: loss detector on fb sampling a toggle made half a reference period from the compared edges; the loss flag gates injection, pump and lim_en while the reference is gone; case no_false_loss: fb and refi at most 4.46 ps apart over 4 us in lock, no loss flagged; cases loss_20ns (three starting points) and loss_1us: injection, pump and lim_en off before the return, PFD reset at mid-period, locked again 155 to 194 ns after the return (logic bench on the model, typed tt parameters); model relock row: the model bench; second review case 2: see its own line |
 | R7 multi-bit codes and mux switching | pmux select register retimed on the divider side, one position a move; pmux bench moves the select through +1, -1, 23 to 0 and 0 to 23 and counts each divider period; logic cases for a move and an N write | pmux built: period_errors 0 over 26 moves at tt/ss/ff (pmux bench); the sweep of the select change over one output period is not run (pending in `pmux_sweep`); logic: codes change at mid-period (falling-edge output register), the selection one position a move, the fcnt count by hold and toggle, N only in preset; case n_write: a write of N = 10 in lock restarts calibration, locked at N = 10 2.461 us later; no selection change inside the select register's unsafe window and no runt in any case of the logic bench (model) |
 | R8 simulation plan against CI time | each bench prints its own CPU time (osc, loop: `cpu_s`); the CI log keeps them | built: osc 874 / 733 / 902 s CPU (tt/ss/ff), over its 12 core-minute plan at tt and ff; loop at tt: about 75 minutes of wall time (free runs 8, two check runs 9 and 8, settled run 41 when run alone), over its 20-minute plan; the sign-off command's first 60-minute time-out stopped it |
 | R9 band plan margin on coverage | osc bench prints each band's fine range and the frequency at a fixed capacitance (ff/ss spread across corners) | built: fine range 99.8-103 / 61.1-64.6 / 138-142 % (tt/ss/ff), ff/ss spread 1.54 at fixed C (osc bench `f_fixed_ghz`); doubled wire load not yet rerun by the bench (pending `wire2x`) |
 | R19 cold start past 3 us with the new checks | the stuck-sampler test inside the DCDL search (both ends of the range read first: no flip is a nudge, then cal_fail), the gain from a second count of the chosen band at the second preset level, ACQ and SETTLE in registers; logic bench cases nudge, stuck_sampler_0/_1, cold_n8 .. cold_n12 | built: cold start 2.472 to 2.480 us without a nudge (budget in "SUCIL logic", section "The cold-start budget"; logic bench on the model, typed tt parameters); a forced selection two steps off locks after two nudges in 3.361 us; at a 4 MHz bandwidth about 2.77 us estimated, about 3.2 us with a nudge (over the limit: the model bench's cold_start row judges it) |
-| second review case 2: limiter latch after a long loss | the logic's recovery (RECOVER): on a trip (pfd_trip), a loss or a lost lock it clears injection and lim_en, resets the PFD once the reference is back (mid-period), runs the pump until phsnap shows the phase within two steps, then injection, then lim_en; logic bench cases loss_20ns, loss_1us, pfd_long_pulse | logic built: every case relocks (locked again 106 to 218 ns after the return, the trip case with trip_seen and no loss); the PFD's trip port in the analog top and the model bench's 1 us relock figure are the pump's and the model's (pending `limiter_recovery`) |
+| second review case 2: limiter latch after a long loss | the logic's recovery (RECOVER): on a trip (pfd_trip), a loss or a lost lock it clears injection and lim_en, resets the PFD once the reference is back (mid-period), runs the pump until phsnap shows the phase within two steps, then injection, then lim_en; logic bench cases loss_20ns, loss_1us, pfd_long_pulse | logic built: every case relocks (locked again 106 to 194 ns after the return, the trip case with trip_seen and no loss); the PFD's trip port in the analog top and the model bench's 1 us relock figure are the pump's and the model's (pending `limiter_recovery`) |
 | second review case 5: the order check demanding exactly 12 ones | rtl/sucil_snapdec.sv accepts one contiguous run of 10 to 14 ones around the 24 ports; logic bench cases order_duty_spacing (duty 0.45, 0.55, 0.52, each port +-3 ps), order_wrong_maps (each of the 8 wrong maps), order_retry | built: no false order failure with duty and spacing errors; every wrong map ends in cal_fail after three kicks; a retried kick locks (logic bench on the model) |
