@@ -331,6 +331,18 @@ module logic_tb;
         $display("  %s: locked %.3f us after calibration started; the search left samp %.2f ps from the crossing",
                  case_name, t_lock * 1e-3, search_err_ps);
         check(ndiv == 4'(n), $sformatf("ndiv %0d", ndiv));
+        // R15: icp from the gain G that the two counts gave (COUNTS), by the rule and the
+        // thresholds' reset values (T0 12, T1 18, T2 27): 3 if 12 G < T0 N, 2 if < T1 N, ...
+        begin
+          int g, want_icp;
+          reg_read(4'hA, r);
+          g = int'(r[15:9]);
+          want_icp = (12 * g < 12 * n) ? 3 : (12 * g < 18 * n) ? 2 : (12 * g < 27 * n) ? 1 : 0;
+          check(g < 127 && int'(icp) == want_icp,
+                $sformatf("icp %0d with G = %0d at N = %0d (%0d by the rule)", icp, g, n, want_icp));
+          $display("  %s: band count %0d (target %0d), gain G = %0d, icp %0d", case_name,
+                   r[8:0], 8 * n, g, icp);
+        end
         #(3000000.0);
         check(locked, "lock not held for 3 us");
         check_lock_quality(n, "3 to 4 us after lock");

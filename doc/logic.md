@@ -169,7 +169,9 @@ has been off. The relock row (200 ns, phase within 2 ps) is the model bench's fi
 The state codes: 1 PRESET, 2 KHOLD, 3 KREL1, 4 KREL2, 5 ORDER, 6 BAND, 7 GAIN, 8 ACQ, 9 ACQCHK,
 10 COARSE, 11 MOVE, 12 SETTLE, 13 DLO, 14 DHI, 15 SAR, 16 INJ, 17 LOCKED, 18 RECOVER, 19 FAIL.
 The gain thresholds' defaults are placeholders until the pump's current codes and the second
-preset level exist: with the typed parameters both preset levels are 0.35 V, G = 0 and icp = 3.
+preset level exist: with the typed parameters both preset levels are 0.35 V, so the bench's cold
+starts read G = 0 or 1 (one count of quantisation) and icp = 3; the band search's counts came
+within 4 of the targets 8 N (62 for 64 at N = 8, 92 for 96 at N = 12).
 
 ## Clock domains and codes
 
@@ -206,7 +208,7 @@ model/params_tt_typed.txt. Cases (21):
 
 | case | what it plants | what it checks |
 |---|---|---|
-| cold_n8 .. cold_n12 | cold start at each N from a seeded start phase and divider count and a wrong port map, N written by the register | lock within 3 us (LOCKTIME), N at ndiv, the DCDL search leaves samp within 1.5 DCDL steps of the crossing, lock held 3 us, then over 1 us: N output cycles every reference cycle, drift under 2 ps over 10 cycles, the sampler reads both signs, the code within 3 steps and off the range's ends, injection pulses, no selection change in the unsafe window, no runt |
+| cold_n8 .. cold_n12 | cold start at each N from a seeded start phase and divider count and a wrong port map, N written by the register | lock within 3 us (LOCKTIME), N at ndiv, icp as the R15 rule gives it from G (COUNTS), the DCDL search leaves samp within 1.5 DCDL steps of the crossing, lock held 3 us, then over 1 us: N output cycles every reference cycle, drift under 2 ps over 10 cycles, the sampler reads both signs, the code within 3 steps and off the range's ends, injection pulses, no selection change in the unsafe window, no runt |
 | coarse_sweep | the divider's delay lengthened by k T/48, k = 0 .. 47, at N = 8 and N = 12 (every selection, both polarities, the wrap 23|0) | lock within 3 us, at most one nudge, the search within 1.5 steps of the crossing, no unsafe selection change |
 | nudge | after a lock, the selection forced two steps off (SELOVR) the way that puts the crossing outside the DCDL's range | the search nudges, locks, samp within 1.5 steps |
 | cal_fail_high, cal_fail_low | a 500 MHz reference at N = 12 (6.0 GHz), a 62.5 MHz one at N = 8 (0.5 GHz): no band brackets N x fref | cal_fail, cause 2, pump, injection and limiter off and pre high, and still so 400 ns later |
