@@ -7,34 +7,46 @@ Run by signoff once a corner, in the project's root, with SIGNOFF_HEADER (models
 parameters), SIGNOFF_NETLIST (the 15 leaf cells), SIGNOFF_DIR (its run folder) and
 SIGNOFF_CORNER / _VDD set. Every deck it writes includes those two files, the levels above
 (spice/ring4.sp, spice/tro.sp, spice/sucil_ana.sp) and the kit cells that this level and the
-bench use; ngspice runs in SIGNOFF_DIR with this script's own .spiceinit, one thread, trap, and
-one fixed step setting (STEP, 200 points an output cycle) for every run that feeds a figure.
+bench use; ngspice runs in SIGNOFF_DIR with this script's own .spiceinit, one thread, trap, at
+most JOBS at once. doc/loopbench.md gives each run's cost and the plan per corner.
+
+Every run but the first two continues an earlier transistor run: ngspice writes every node's
+voltage at the end of a run (wrnodev), and the next run holds them by .ic through an operating
+point (no uic), which settles only the devices' inner nodes; the rings do not relax again.
+(ngspice's snapshot commands, snsave and snload, were tried and do not continue these decks
+faithfully: doc/loopbench.md.)
 
 Steps, at N = 12 (250 MHz reference, 3.0 GHz output):
- 1. Operating point on transistors. Free runs of the whole deck with pump and injection off and
-    vctrl held by the filter's preset switch (pre, vpre): three vctrl values around the
-    corner's guess, then the root of the quadratic through them, refined by the check runs of
-    step 2 until the ring's frequency is within FREQ_TOL of 3.0 GHz. Each free run steps the DCDL code once a
-    reference cycle, so the same runs time the DCDL: the samp edge (the injection pulse's
-    centre) after each reference edge, for each code.
- 2. Injection timing. In lock the PFD lines the divider's edge (fb) up with the buffered
-    reference, so the reference edge that balances the PFD is known from the free run's fb
-    edges; the multiplexer selection and DCDL code are then chosen so that the pulse centre
-    lands on a zero crossing of the main ring's stage-1 differential output (the ring has a
-    lock point every half period). A check run at that selection and at the solved vctrl, codes
-    on either side of the choice, gives the exact crossing times and the frequency; check runs
-    repeat until both hold (a selection 12 steps away counts as the same). The transistor
-    sampler's decisions in the last one are printed against the measured crossings
-    (sampler_agree, sampler_flip); they are not a pass condition.
- 3. Step check: the last check run again at half the step; the frequency must move < 1e-4
-    (printed as step_halving_ok).
- 4. Settled run: the whole deck from the same start (.ic of the rings and the divider, vctrl
-    preset), with the reference moved by REF_SHIFT against the balanced timing; at T_ON the
-    preset opens and pump and injection turn on; the run goes on until the drift over the last
-    10 reference cycles can be judged. Its last 10 reference cycles give the figures.
+ 1. Side by side, from the operating point of a stand-in deck held at the rings' start (uic):
+    wrelax, the whole deck for 5 ns (its end state starts the check run's digital blocks; its
+    fb edge against the ring's crossings gives the first choice of selection), and rrelax, the
+    ring deck (the rings with every block that loads them, ring_deck_netlist) for 10 ns at the
+    guessed vctrl. Every free run steps the DCDL code once a reference period, which times the
+    codes on transistors (samp against the reference pin).
+ 2. Operating point on the ring deck at STEP, beside wrelax: each run continues the last and
+    moves vctrl by the correction that its last two points give (the guessed gain at first),
+    until |f/3 GHz - 1| <= FREQ_TOL; the frequency is taken over whole reference periods after
+    the rings have settled 2 ns from the move. Then, side by side: the last run again at half
+    the step (step_halving_rel), the preset's release with the pump off (the step it leaves
+    on vctrl), and the operating point at POINTS_COARSE, the same way (the injection-off step
+    run runs there; its halving check at STEP uses the operating point above).
+ 3. Check runs on the whole deck at the operating point and the chosen selection, from the
+    ring deck's end state (rings, bias, injection path) and wrelax's (the rest): the whole
+    deck's frequency there (against the ring deck's: RING_DECK_TOL), fb edges and crossings,
+    samp for the codes either side of the choice and the choice, the sampler's decisions.
+    Check runs repeat until the choice holds.
+ 4. From the check run's end, side by side: settle (200 points a cycle; the reference placed
+    to balance the PFD against the check run's fb edges, moved REF_SHIFT later; the preset
+    opens and pump and injection turn on at mid reference period, 10 reference cycles) then
+    settled (10 reference cycles more from settle's end: every figure of the last 10 cycles);
+    and pump (the same start with injection off, 20 reference edges at POINTS_COARSE) and
+    pump_half (its first 3 edges at 200 points a cycle: the step-halving check of pump).
+    The preset is set so that vctrl lands on the operating point of the run's own step once the
+    release has moved it. A pump run whose vctrl moves the wrong way fails the bench.
 
 Figures are printed as `name = number`. Any failed simulation, an error in a log, or a figure
-that can't be measured ends the script with a non-zero exit after saying why.
+that can't be measured ends the script with a non-zero exit after saying why. Each run's
+simulated time, CPU and wall time are printed as # lines, then cpu_s.
 """
 
 import argparse
@@ -62,21 +74,22 @@ N_DIV = 12
 F_OUT = N_DIV * F_REF
 T_REF = 1 / F_REF
 T_OUT = 1 / F_OUT
-POINTS = 200                       # points an output cycle: spur and timing need 200
-STEP = T_OUT / POINTS              # the one step setting (max step) of every run: 1.667 ps
-FREQ_TOL = 1e-4                    # operating point: |f / 3.0 GHz - 1| below this
+POINTS = 200                       # points an output cycle where a spur or a timing is read
+STEP = T_OUT / POINTS              # 1.667 ps: the step of every run that feeds a timing figure
+POINTS_COARSE = 100                # the injection-off step run (no spur read): 50 points a cycle
+                                   # fails here ("timestep too small"; doc/notes/loop-50-points.md)
+FREQ_TOL = 2e-5                    # operating point: |f / 3.0 GHz - 1| at the run's own step (R18)
+RING_DECK_TOL = 1e-5               # ring deck against the whole deck, same vctrl and step
 HALVING_TOL = 1e-4                 # frequency move allowed when the step is halved
-REF_SHIFT = 25e-12                 # reference moved against its balanced timing (start error)
-T_ON = 7e-9                        # loop closes near here (at mid reference period), after the
-                                   # rings have settled from their start
-SETTLE_CYCLES = 20                 # reference cycles after T_ON in the settled run
+STEP_HALVING_PS = 1.0              # coarse step run: phase errors move less than this at half the step
+REF_SHIFT = 25e-12                 # reference moved later than its balanced timing (the step)
 N_LAST = 10                        # cycles judged at the end
-# Corners at which this cut runs the whole transistor loop. At ss and ff the bench stops with an
-# error and says so: the whole transistor flow takes about an hour of wall time a corner here, and
-# the architecture's two-run path (behavioural oscillator and divider fitted at the corner, plus
-# ten reference cycles on transistors) is not built yet. Their rows stand in signoff/pending.
+N_EDGES = 20                       # reference edges whose phase error is kept (model_agreement)
+# Corners at which this cut runs the loop. At ss and ff the bench stops with an error and says
+# so: the band plan and Kvco change with the oscillator's repairs (issue 6, items 2 and 3), and
+# the two-run path's stand-ins are fitted at tt only so far. Their rows stand in signoff/pending.
 RUN_CORNERS = ("tt",)
-JOBS = int(os.environ.get("SUCIL_JOBS", "3"))   # ngspice processes at once (one thread each)
+JOBS = int(os.environ.get("SUCIL_JOBS", "2"))   # ngspice processes at once (one thread each)
 
 LEAF = ["dcell", "capbank", "injsw", "repbias", "phbuf", "pmux", "div", "fcnt", "pfd", "cp",
         "lpf", "pgen", "dcdl", "sampler", "phsnap"]
@@ -94,7 +107,9 @@ MAIN_PORT = 0                      # an IP output on the main ring (spur_main)
 AUX_PORT = 4                       # an IP output on an auxiliary ring (spur_aux): ring 1, stage 1
 
 # ---- per-corner starting points (band code and vctrl guess for 3.0 GHz) ----
-GUESS = {"tt": (3, 0.34), "ss": (1, 0.33), "ff": (12, 0.34)}
+# Starting points until the model bench's fit gives them at the corner (scripts/model.py): band
+# code, vctrl guess for 3.0 GHz and the oscillator gain (Hz/V) that the first correction uses.
+GUESS = {"tt": (3, 0.3445, -19e9), "ss": (1, 0.33, -15e9), "ff": (12, 0.34, -25e9)}
 VCTRL_WINDOW = (0.26, 0.42)        # vctrl where the rings run (doc/osc-design.md: 0.24 to 0.42 V)
 
 # The start state. A DC operating point of the whole deck did not converge here (gmin and
@@ -212,6 +227,37 @@ def drop_subckts(text, names):
     return "\n".join(out) + "\n"
 
 
+# The ring deck: the rings with every block that loads them (tro, repbias, the 24 phase
+# buffers, the sampler on the main ring's stage 1, the injection path that drives gb and samp,
+# pump and filter on vctrl and vbn). The blocks that hang on the phase buffers' outputs only
+# (fabric drivers, multiplexer, divider, PFD, phsnap, fcnt) are left out, and the nets they
+# drove are tied low through 1 kohm as a bench would. Used for the free-running frequency
+# alone; the bench checks it against the whole deck at the operating point (RING_DECK_TOL).
+RING_DROP = re.compile(r"^X(fd\d+|mux|div|pfd|ps|fc)\s", re.I)
+RING_TIES = ("up", "dn", "fb", "muxo")
+
+
+def ring_deck_netlist(ana_text):
+    """sucil_ana's text less the instances in RING_DROP, with RING_TIES tied to vss (1 kohm)."""
+    out, dropped = [], 0
+    skip = False
+    for line in ana_text.splitlines():
+        if skip and line.startswith("+"):
+            continue
+        skip = False
+        if RING_DROP.match(line):
+            skip, dropped = True, dropped + 1
+            continue
+        if line.strip().lower().startswith(".ends"):
+            out.append("* ring deck (bench only): nets of the blocks left out, tied low")
+            out += [f"Rtie_{n} {n} vss 1k" for n in RING_TIES]
+        out.append(line)
+    if dropped != 29:
+        raise BenchError(f"ring deck: dropped {dropped} instances of sucil_ana, expected 29 "
+                         "(24 fabric drivers, mux, div, pfd, phsnap, fcnt)")
+    return "\n".join(out) + "\n"
+
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -282,6 +328,12 @@ class Setup:
                 raise BenchError(f"{p}: no such file")
             self.includes.append(p)
             self.includes_op.append(p)
+        # the ring deck: the same files with sucil_ana less the blocks that load no ring node
+        ring_ana = os.path.join(self.dir, "sucil_ana_ring.spice")
+        with open(ring_ana, "w") as f:
+            f.write(ring_deck_netlist(open(os.path.join(ROOT, "spice", "sucil_ana.sp")).read()))
+        self.includes_ring = [ring_ana if p.endswith(os.path.join("spice", "sucil_ana.sp"))
+                              else p for p in self.includes]
 
     def includes_for(self, cells, behav, kit):
         """Header, the netlist less the blocks in behav, their stand-ins, the kit cells: the
@@ -311,11 +363,20 @@ def pwl_logic(steps, vdd, edge=20e-12):
 
 
 def pwl_clock(rise_times, vdd, t_end, edge=20e-12, high=T_REF / 2):
-    """PWL(...) of a clock that rises at each of rise_times and falls `high` later."""
-    pts = [(0.0, 0.0)]
-    for r in rise_times:
+    """PWL(...) of a clock that rises at each of rise_times and falls `high` later. A rise
+    before t = 0 (a run that continues an earlier one) sets the level at t = 0."""
+    level0 = 0.0
+    pts = []
+    for r in sorted(rise_times):
+        if r + high + edge <= 0:
+            continue
+        if r < 0:                         # high (or rising) at t = 0: start high
+            level0 = vdd
+            pts += [(r + high, vdd), (r + high + edge, 0.0)]
+            continue
         pts += [(r, 0.0), (r + edge, vdd), (r + high, vdd), (r + high + edge, 0.0)]
-    pts.append((max(t_end, pts[-1][0] + edge), 0.0))
+    pts = [(0.0, level0)] + [(t, v) for t, v in pts if t > 0]
+    pts.append((max(t_end, pts[-1][0] + edge), 0.0 if len(pts) > 1 else level0))
     return "PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in pts) + ")"
 
 
@@ -357,8 +418,8 @@ def capbank_ic(band, vdd, vctrl):
 
 
 def pmux_ic(vdd, code):
-    """pmux.sp's state for a select code c: rank A (Gray position, Johnson group) and rank B
-    (one-hot enables), each bit with its complement and master (an operating point follows)."""
+    """pmux.sp's state for a select code c: rank A (Gray position, Johnson group: bit,
+    complement, master) and rank B (one-hot enables and complements; latches, no master)."""
     s = bits(code, 5)
     a = {"ag1": s[1] ^ s[2], "ag0": s[1] ^ s[0], "aj2": s[4] | (s[3] & s[2]),
          "aj1": ((1 - s[4]) & s[3]) | (s[4] & (1 - s[2])), "aj0": (1 - s[4]) & (s[3] | s[2])}
@@ -368,9 +429,11 @@ def pmux_ic(vdd, code):
     b.update({f"eg{k}": int(k == g) for k in range(6)})
     x = "xana.xmux"
     w = []
-    for name, v in list(a.items()) + list(b.items()):
+    for name, v in a.items():
         w += [f"v({x}.{name})={v * vdd:.4g}", f"v({x}.{name}b)={(1 - v) * vdd:.4g}",
               f"v({x}.m{name})={v * vdd:.4g}", f"v({x}.m{name}b)={(1 - v) * vdd:.4g}"]
+    for name, v in b.items():
+        w += [f"v({x}.{name})={v * vdd:.4g}", f"v({x}.{name}b)={(1 - v) * vdd:.4g}"]
     return [".ic " + " ".join(w[k:k + 8]) for k in range(0, len(w), 8)]
 
 
@@ -388,7 +451,7 @@ def ic_dict(lines):
 
 def ic_lines(setup, vctrl, band, sel, rings_only=False):
     """.ic of the rings, the capbanks' floating nodes, the divider and the multiplexer: the
-    start that every run shares (rings_only: the first two, for the start-state deck)."""
+    start that the first runs share (rings_only: the first two, for the start-state deck)."""
     if "tro" in setup.behav:
         lines = [".ic v(xana.xtro.x1)=0.5 v(xana.xtro.x2)=0 v(xana.xtro.x3)=0 v(xana.xtro.x4)=0"]
     else:
@@ -402,14 +465,13 @@ def ic_lines(setup, vctrl, band, sel, rings_only=False):
     return lines
 
 
-# Start recipes from the blocks' headers (spice/tro.sp, spice/div.sp); filled in as they land.
+# Start recipes from the blocks' headers (spice/tro.sp, spice/div.sp).
 def tro_ic(vdd, vctrl):
     """tro.sp's start recipe: each phase at its value on the running waveform when ph0 crosses
     upward, so every ring starts at its place in the phase map."""
     m, a = (vdd + vctrl) / 2, 0.4 * (vdd - vctrl)
     return [".ic " + " ".join(f"v(xana.r{k})={m - a * math.sin(2 * math.pi * k / 24):.5f}"
                               for k in range(24))]
-
 
 
 DIV_START = 6                      # divider count preset: fb rises at the 7th input edge
@@ -429,21 +491,36 @@ def div_ic(vdd, count=DIV_START, n=N_DIV):
     return [".ic " + " ".join(w)]
 
 
-def deck(setup, title, tstop, *, vpre, band, sel, codes, ref_rises, pre, cp_en, inj_en,
-         rst_n, step=STEP, out="out.txt", start=None, op_only=False):
+# Nodes of a saved state that a continuing run does not take: nets that a source drives (the
+# source sets them) and the ring deck's ties (they hold the left-out blocks' nets, not theirs).
+SOURCE_NODES = re.compile(r"^(vdd|vddf|vdb|vpre|refs|.*_s)$")
+RING_ONLY = {f"xana.{n}" for n in RING_TIES} | {f"q{k}" for k in range(24)} | {"fcnt_q"}
+
+
+def deck(setup, title, tstop, *, vpre, band, sel, codes, ref_src, pre, cp_en, inj_en,
+         rst_n, step=STEP, start=None, uic=True, ring=False, ref_high=T_REF / 2,
+         out="out.txt", state="state.ic", op_only=False, ic_over=None):
     """The bench around sucil_ana: supplies, reference through kit inverters, codes and
-    controls through 1 kohm, 10 fF after each fabric driver; saves SAVE to `out`.
+    controls through 1 kohm, 10 fF after each fabric driver; saves SAVE to `out` and every
+    node's voltage at the end to `state` (ngspice's wrnodev).
+
+    ref_src: rise times of the reference source (those before t = 0 set its level at 0).
     codes: [(t, code), ...] for the DCDL (first at t = 0); pre, cp_en, inj_en, rst_n:
-    [(t, 0/1), ...]."""
+    [(t, 0/1), ...]. start: {node: volts}. uic: start from `start` plus the blocks' recipes
+    without an operating point (the first runs); else `start` is the state of an earlier run,
+    held by .ic through an operating point that settles the devices' inner nodes (a continuing
+    run). ring: the ring deck (ring_deck_netlist). ic_over: .ic values that replace the
+    state's (a new vctrl)."""
     vdd = setup.vdd
     L = [f"* SUCIL loop bench: {title} ({setup.corner})"]
-    L += [f".include {p}" for p in (setup.includes_op if op_only else setup.includes)]
-    L.append(f"* supplies: vdd feeds the IP alone; vddf the fabric drivers; vdb the bench's drivers")
+    inc = setup.includes_op if op_only else (setup.includes_ring if ring else setup.includes)
+    L += [f".include {p}" for p in inc]
+    L.append("* supplies: vdd feeds the IP alone; vddf the fabric drivers; vdb the bench's drivers")
     L.append("Vdd vdd 0 {vdd}")
     L.append("Vddf vddf 0 {vdd}")
     L.append("Vdb vdb 0 {vdd}")
     L.append("* reference: PWL source, then two kit inverters on the bench supply (real edges)")
-    L.append(f"Vref refs 0 {pwl_clock(ref_rises, vdd, tstop)}")
+    L.append(f"Vref refs 0 {pwl_clock(ref_src, vdd, tstop, high=ref_high)}")
     L.append("Xr1 0 vdb refs ra INVx1_ASAP7_75t_R")
     L.append("Xr2 0 vdb ra refp INVx2_ASAP7_75t_R")
     L.append("Cw_ra ra 0 {cwire}")
@@ -470,7 +547,7 @@ def deck(setup, title, tstop, *, vpre, band, sel, codes, ref_rises, pre, cp_en, 
     for name, steps in (("pre", pre), ("cp_en", cp_en), ("inj_en", inj_en), ("rst_n", rst_n)):
         L.append(f"V{name} {name}_s 0 {pwl_logic(steps, vdd)}")
         L.append(f"R{name} {name}_s {name} 1k")
-    L.append(f"Vvpre vpre 0 {vpre:.6f}")
+    L.append(f"Vvpre vpre 0 {vpre:.7f}")
     L.append("* loads: 10 fF after each fabric driver; cwire on every net this level wires")
     for k in range(24):
         L.append(f"Cf{k} ph{k} 0 10f")
@@ -492,24 +569,58 @@ def deck(setup, title, tstop, *, vpre, band, sel, codes, ref_rises, pre, cp_en, 
         L.append("op")
         L.append(f"print all > {out}")
         L.append(".endc")
-    else:
-        if start is None:
-            raise BenchError("a transient deck needs its start state")
-        ics = dict(start)
+        L.append(".end")
+        return "\n".join(L) + "\n"
+    if start is None:
+        raise BenchError("a transient deck needs its start state")
+    # a continuing run leaves the sources' nets to its sources (the operating point sets them
+    # from its own PWL values); a run from the start state holds them, since with uic a net
+    # without .ic starts at 0 V and the supplies would kick every capacitor
+    ics = dict(start) if uic else {n: v for n, v in start.items() if not SOURCE_NODES.match(n)}
+    if ring:
+        ics = {n: v for n, v in ics.items() if not n.startswith(RING_LEFT_OUT)}
+    if uic:
         ics.update(ic_dict(ic_lines(setup, vpre, band, sel)))
-        items = list(ics.items())
-        L += [".ic " + " ".join(f"v({n})={v:.6g}" for n, v in items[k:k + 6])
-              for k in range(0, len(items), 6)]
-        L.append(f".tran {step:.6e} {tstop:.6e} 0 {step:.6e} uic")
-        L.append(".save " + " ".join(v for _, v in SAVE))
-        L.append(".control")
-        L.append("set wr_vecnames")
-        L.append("set wr_singlescale")
-        L.append("run")
-        L.append(f"wrdata {out} " + " ".join(v for _, v in SAVE))
-        L.append(".endc")
+    if ic_over:
+        ics.update(ic_over)
+    items = list(ics.items())
+    L += [".ic " + " ".join(f"v({n})={v:.9g}" for n, v in items[k:k + 6])
+          for k in range(0, len(items), 6)]
+    L.append(f".tran {step:.6e} {tstop:.6e} 0 {step:.6e}" + (" uic" if uic else ""))
+    L.append(".save " + " ".join(v for _, v in SAVE))
+    L.append(".control")
+    L.append("set wr_vecnames")
+    L.append("set wr_singlescale")
+    L.append("run")
+    L.append(f"wrdata {out} " + " ".join(v for _, v in SAVE))
+    L.append(f"wrnodev {state}")
+    L.append(".endc")
     L.append(".end")
     return "\n".join(L) + "\n"
+
+
+def vctrl_move(state, v_new, vdd):
+    """.ic values that move a saved state to a new vctrl: vctrl and the filter's zero node at
+    v_new, and each ring phase r0..r23 mapped onto the new swing (the rings swing from vdd down
+    to vctrl: v' = vdd - (vdd - v) (vdd - v_new) / (vdd - v_old)), so that the coupling and band
+    capacitors hold the charge of the new common mode instead of settling to it through the
+    phase buffers' 1 Mohm self-bias (a few ns)."""
+    if "vctrl" not in state:
+        raise BenchError("the saved state has no vctrl")
+    v_old = state["vctrl"]
+    k = (vdd - v_new) / (vdd - v_old)
+    over = {"vctrl": v_new, "xana.xlpf.nz": v_new}
+    for i in range(24):
+        n = f"xana.r{i}"
+        if n not in state:
+            raise BenchError(f"the saved state has no ring node {n}")
+        over[n] = vdd - (vdd - state[n]) * k
+    return over
+
+
+# instances of sucil_ana that the ring deck leaves out (their inner nodes are not in it)
+RING_LEFT_OUT = tuple(f"xana.{x}." for x in ("xmux", "xdiv", "xpfd", "xps", "xfc")) + tuple(
+    f"xana.xfd{k}." for k in range(24))
 
 
 # =============================================================================================
@@ -533,23 +644,75 @@ def check_log(log_path, tstop, data_path):
     return data
 
 
+def read_state(path):
+    """{node: volts} from ngspice's wrnodev file (`.ic v(node) = value` lines), less the
+    devices' inner nodes (names with '#': an operating point settles them). A missing file, an
+    unreadable line or no node at all raises BenchError."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no such file (the run wrote no end state)")
+    out = {}
+    for no, line in enumerate(open(path, errors="replace"), start=1):
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        m = re.fullmatch(r"\.ic\s+v\((\S+)\)\s*=\s*(\S+)", s, re.I)
+        if not m:
+            raise BenchError(f"{path}:{no}: unreadable line {s!r}")
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            raise BenchError(f"{path}:{no}: not a number in {s!r}") from None
+        if not math.isfinite(v):
+            raise BenchError(f"{path}:{no}: not finite in {s!r}")
+        if "#" not in m.group(1):
+            out[m.group(1)] = v
+    if not out:
+        raise BenchError(f"{path}: no node voltage")
+    return out
+
+
+class Run:
+    """One ngspice run: its waveforms (data: SAVE keys and 't', local time from 0), its end
+    state, where its t = 0 lies on the bench's time line (t0), and what it cost."""
+
+    def __init__(self, name, data, state, t0, tstop, step, cpu, wall):
+        self.name, self.data, self.state = name, data, state
+        self.t0, self.tstop, self.step, self.cpu, self.wall = t0, tstop, step, cpu, wall
+
+    @property
+    def t_end(self):
+        return self.t0 + self.tstop
+
+
+COST = []                          # (name, simulated ns, points a cycle, cpu s, wall s)
+
+
 def run_decks(setup, jobs):
-    """Run [(name, deck text, tstop)] with at most JOBS ngspice at once; return {name: data},
-    data = {key of SAVE: array, 't': time}."""
+    """Run [(name, deck text, tstop, t0, step)] with at most JOBS ngspice at once; return
+    {name: Run}. Each run's own CPU time comes from the operating system (wait4)."""
     def one(job):
-        name, text, tstop = job
+        name, text, tstop, t0, step = job
         dpath = os.path.join(setup.dir, name + ".sp")
         out = name + ".txt"
-        text = text.replace("wrdata out.txt", f"wrdata {out}")
+        st = name + ".ic"
+        text = text.replace("wrdata out.txt", f"wrdata {out}").replace(
+            "wrnodev state.ic", f"wrnodev {st}")
         with open(dpath, "w") as f:
             f.write(text)
+        for old in (os.path.join(setup.dir, out), os.path.join(setup.dir, st)):
+            if os.path.exists(old):
+                os.remove(old)
         log = os.path.join(setup.dir, name + ".log")
-        t0 = time.time()
+        w0 = time.time()
         with open(log, "w") as lf:
-            rc = subprocess.run(["ngspice", "-b", dpath], cwd=setup.dir, stdout=lf,
-                                stderr=subprocess.STDOUT).returncode
-        if rc != 0:
-            raise BenchError(f"ngspice exited {rc} on {dpath}; see {log}")
+            p = subprocess.Popen(["ngspice", "-b", dpath], cwd=setup.dir, stdout=lf,
+                                 stderr=subprocess.STDOUT)
+            _, status, ru = os.wait4(p.pid, 0)
+            p.returncode = os.waitstatus_to_exitcode(status)
+        wall = time.time() - w0
+        cpu = ru.ru_utime + ru.ru_stime
+        if p.returncode != 0:
+            raise BenchError(f"ngspice exited {p.returncode} on {dpath}; see {log}")
         raw = check_log(log, tstop, os.path.join(setup.dir, out))
         cols = list(raw.values())
         if len(cols) != len(SAVE) + 1:
@@ -557,13 +720,17 @@ def run_decks(setup, jobs):
         data = {"t": cols[0]}
         for (key, _), col in zip(SAVE, cols[1:]):
             data[key] = col
-        print(f"# run {name}: {time.time() - t0:.0f} s wall", flush=True)
-        return name, data
+        state = read_state(os.path.join(setup.dir, st))
+        pts = int(round(T_OUT / step))
+        COST.append((name, tstop * 1e9, pts, cpu, wall))
+        print(f"# run {name}: {tstop * 1e9:.1f} ns at {pts} points a cycle, {cpu:.0f} s CPU, "
+              f"{wall:.0f} s wall", flush=True)
+        return name, Run(name, data, state, t0, tstop, step, cpu, wall)
 
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(JOBS, len(jobs)))) as ex:
-        for name, data in ex.map(one, jobs):
-            results[name] = data
+        for name, r in ex.map(one, jobs):
+            results[name] = r
     return results
 
 
@@ -581,8 +748,24 @@ def stage1_zc(d):
                                    M.crossings(d["t"], diff, 0.0, "fall")]))
 
 
-def ring_freq(d, t_from):
-    return M.frequency_hz(d["t"], d["s1p"] - d["s1n"], 0.0, t_from)
+def ring_freq(d, t_from, t_to=None):
+    """Free-running frequency (Hz) of the main ring from its stage-1 rising zero crossings in
+    [t_from, t_to], over a whole number of reference periods where the window holds one (the
+    sampler's clock and the injection path disturb the ring once a reference period; a whole
+    number of periods averages that out exactly)."""
+    t, v = d["t"], d["s1p"] - d["s1n"]
+    if t_to is not None:
+        keep = t <= t_to
+        t, v = t[keep], v[keep]
+    c = M.crossings(t, v, 0.0, "rise")
+    c = c[c >= t_from]
+    if c.size < 3:
+        raise BenchError(f"{c.size} rising zero crossings after {t_from:g} s, need 3")
+    m = math.floor((c[-1] - c[0]) / T_REF * (1 + 1e-9))
+    if m >= 1:
+        n = int(np.argmin(np.abs(c - (c[0] + m * T_REF))))
+        return n / (c[n] - c[0])
+    return (c.size - 1) / (c[-1] - c[0])
 
 
 def parse_print_all(path):
@@ -626,22 +809,49 @@ def wrap(x, period):
     return (np.asarray(x) + period / 2) % period - period / 2
 
 
+def secant_root(pts, target):
+    """vctrl where the line through the two points (v, f) nearest the target crosses it."""
+    near = sorted(pts, key=lambda p: abs(p[1] - target))[:2]
+    (v0, f0), (v1, f1) = near
+    if abs(v1 - v0) < 1e-9 or f1 == f0:
+        raise BenchError("operating point: two points at one vctrl or one frequency")
+    return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+
+
+def phase_errors(ref, out, t_start, n_edges, t_out=T_OUT, settled=None):
+    """Output timing against the reference at each of the first n_edges reference edges after
+    t_start, unwrapped by counting output edges (as lock_drift_ps does), less `settled` (the
+    timing the loop heads for; default the mean of the last N_LAST of those edges), in s.
+    Positive: the output comes later than in the settled state."""
+    r = ref[ref > t_start]
+    if r.size < n_edges:
+        raise BenchError(f"{r.size} reference edges after the start, need {n_edges}")
+    r = r[:n_edges]
+    j = np.searchsorted(out, r, side="left")
+    if np.any(j >= out.size):
+        raise BenchError("a reference edge has no output edge after it")
+    u = (out[j] - r) - (j - j[0] - N_DIV * np.arange(r.size)) * t_out
+    base = np.mean(u[-N_LAST:]) if settled is None else settled
+    return u - base, u
+
+
 # =============================================================================================
 # the bench
 
 class Loop:
+    """The flow at one corner (see the module's docstring): each run starts from the end state
+    of an earlier transistor run, except the first two, which start from the stand-in
+    operating point."""
+
     def __init__(self, setup):
         self.s = setup
         self.vdd = setup.vdd
-        self.band, self.v_guess = GUESS.get(setup.corner, GUESS["tt"])
-        self.t_free = 22e-9                    # free run: 6 reference edges
-        self.t_from = 10e-9                    # frequency measured after the start settles
-        self.ref0 = 1e-9                       # free runs: first reference edge
-        self.runs = 0
+        self.band, self.v_guess, self.kv_guess = GUESS.get(setup.corner, GUESS["tt"])
         self.timing = {}                       # code -> list of (samp - ref pin) delays
         self.starts = {}                       # vpre -> start state
+        self.notes = []                        # '# ...' lines for the output
 
-    # ---- start state ----
+    # ---- start state (the first runs only) ----
     def start_state(self, vpre):
         """{node: volts} to start a run at this vpre: the operating point of the deck with
         OP_STANDINS as stand-ins, held at the rings' start, less the stand-ins' inner nodes."""
@@ -650,7 +860,7 @@ class Loop:
             return self.starts[key]
         name = f"start{len(self.starts)}"
         text = deck(self.s, name, 0.0, vpre=vpre, band=self.band, sel=0, codes=[(0.0, 0)],
-                    ref_rises=[1e-9], pre=[(0, 1)], cp_en=[(0, 0)], inj_en=[(0, 0)],
+                    ref_src=[1e-9], pre=[(0, 1)], cp_en=[(0, 0)], inj_en=[(0, 0)],
                     rst_n=[(0, 0)], out=name + ".op", op_only=True)
         path = os.path.join(self.s.dir, name + ".sp")
         with open(path, "w") as f:
@@ -685,83 +895,71 @@ class Loop:
         return state
 
     # ---- free runs (pump and injection off, vctrl held at vpre) ----
-    def free_deck(self, name, vpre, codes, sel=0, ref0=None, step=STEP, tstop=None):
-        ref0 = self.ref0 if ref0 is None else ref0
-        tstop = tstop or self.t_free
-        rises = [ref0 + k * T_REF for k in range(int((tstop - ref0) / T_REF) + 1)]
-        # one code a reference cycle, switched at mid period
-        steps = [(0.0, codes[0])] + [(ref0 + (k + 0.5) * T_REF, c) for k, c in
-                                     enumerate(codes[1:])]
+    def free_job(self, name, vpre, *, parent=None, ring=False, sel=0, codes=(0,),
+                 tstop, step=STEP, ref_grid=None, release_at=None):
+        """A free run. parent: the Run whose end state it continues (None: the start state,
+        uic). ring: the ring deck. ref_grid: (first source rise on the bench's time line,
+        period); a DCDL code a reference period.
+        release_at: the preset opens there (to measure the step its release leaves)."""
+        t0 = parent.t_end if parent is not None else 0.0
+        period = T_REF
+        if ref_grid is None:
+            ref_grid = (1e-9, period)
+        g0, per = ref_grid
+        k0 = math.floor((t0 - per - g0) / per)
+        src = [g0 + k * per - t0 for k in range(k0, k0 + int(tstop / per) + 3)]
+        src = [r for r in src if r < tstop]
+        firsts = [r for r in src if r > 0]
+        steps = [(0.0, codes[0])] + [(r + per / 2, c) for r, c in zip(firsts, codes[1:])]
+        pre = [(0, 1)] if release_at is None else [(0, 1), (release_at, 0)]
+        if parent is None:
+            start, uic, over = self.start_state(vpre), True, None
+        else:
+            start, uic = parent.state, False
+            over = vctrl_move(parent.state, vpre, self.vdd)
         text = deck(self.s, name, tstop, vpre=vpre, band=self.band, sel=sel, codes=steps,
-                    ref_rises=rises, pre=[(0, 1)], cp_en=[(0, 0)], inj_en=[(0, 0)],
-                    rst_n=[(0, 0)], step=step, start=self.start_state(vpre))
-        return (name, text, tstop)
+                    ref_src=src, pre=pre, cp_en=[(0, 0)], inj_en=[(0, 0)], rst_n=[(0, 0)],
+                    step=step, start=start, uic=uic, ring=ring, ref_high=per / 2,
+                    ic_over=over)
+        self.job_codes[name] = (codes, firsts, per, parent is None)
+        return (name, text, tstop, t0, step)
 
-    def record_timing(self, d, codes, src0):
-        """samp edge - reference pin edge for each code used, from a free run whose reference
-        source first rises at src0."""
+    def record_timing(self, run):
+        """samp edge - reference pin edge for each code a free run stepped (one a reference
+        period; in a run from the start state, from its first reference edge after 2 ns, once
+        the start has settled)."""
+        codes, firsts, per, fresh = self.job_codes[run.name]
+        d = run.data
         ref = edges(d, "ref", self.vdd)
         samp = edges(d, "samp", self.vdd)
         refi = edges(d, "refi", self.vdd)
         for k, c in enumerate(codes):
-            if k >= ref.size:
+            if k >= len(firsts):
                 break
-            after = samp[samp > ref[k]]
-            if after.size == 0 or after[0] - ref[k] > T_REF / 2:
-                raise BenchError(f"no samp edge after reference edge {k}")
-            self.timing.setdefault(c, []).append(after[0] - ref[k])
-        ai = refi[refi > ref[0]]
-        self.d_in = float(ai[0] - ref[0])
-        # the bench's driver: PWL source rise (its mid-point) to the reference pin
-        mid = src0 + 10e-12                     # the source edge's mid-point (20 ps edges)
-        self.d_drv = float(ref[ref > mid][0] - mid)
+            rk = ref[(ref > firsts[k]) & (ref < firsts[k] + per / 2)]
+            if rk.size == 0:
+                raise BenchError(f"{run.name}: no reference edge after the source's rise {k}")
+            if fresh and rk[0] < 2e-9:
+                continue
+            after = samp[samp > rk[0]]
+            if after.size == 0 or after[0] - rk[0] > per / 2:
+                raise BenchError(f"{run.name}: no samp edge after reference edge {k}")
+            self.timing.setdefault(c, []).append(after[0] - rk[0])
+        if firsts:
+            rk = ref[ref > firsts[0]]
+            ai = refi[refi > rk[0]]
+            self.d_in = float(ai[0] - rk[0])
+            mid = firsts[0] + 10e-12             # the source edge's mid-point (20 ps edges)
+            self.d_drv = float(ref[ref > mid][0] - mid)
 
-    def solve(self):
-        """The first three free runs (vctrl around the guess, in parallel): the ring's frequency
-        at each, and the DCDL timed on transistors (each run steps the code once a reference
-        cycle). The operating point itself is refined by the check runs (run())."""
-        code_sets = [[0, 31, 16, 8, 4, 2], [1, 24, 12, 20, 28, 6], [3, 5, 9, 17, 10, 22]]
-        dv = 0.01
-        vs = [self.v_guess - dv, self.v_guess, self.v_guess + dv]
-        jobs = [self.free_deck(f"free{i}", v, code_sets[i]) for i, v in enumerate(vs)]
-        res = run_decks(self.s, jobs)
-        pts = []
-        for i, v in enumerate(vs):
-            d = res[f"free{i}"]
-            pts.append((v, ring_freq(d, self.t_from)))
-            self.record_timing(d, code_sets[i], self.ref0)
-        for v, f in pts:
-            print(f"# free run: vctrl = {v:.5f} V, f = {f / 1e9:.6f} GHz", flush=True)
-        # the run nearest 3.0 GHz gives the divider-to-ring timing for the first choice
-        near = min(range(3), key=lambda i: abs(pts[i][1] - F_OUT))
-        self.free, self.free_sel = res[f"free{near}"], 0
-        return pts
-
-    @staticmethod
-    def root(pts):
-        """vctrl where the quadratic through the three points nearest 3.0 GHz crosses it."""
-        near = sorted(pts, key=lambda p: abs(p[1] - F_OUT))[:3]
-        v = np.array([p[0] for p in near])
-        f = np.array([p[1] for p in near]) - F_OUT
-        if len(set(np.round(v, 9))) < 3:
-            raise BenchError("operating point: repeated vctrl values")
-        a, b, c = np.polyfit(v, f, 2)
-        lin = np.polyfit(v, f, 1)
-        v_lin = -lin[1] / lin[0]
-        if abs(a) < 1e-30:
-            return float(v_lin)
-        roots = np.roots([a, b, c])
-        roots = [r.real for r in roots if abs(r.imag) < 1e-12]
-        if not roots:
-            return float(v_lin)
-        return float(min(roots, key=lambda r: abs(r - v_lin)))
-
-    # ---- injection timing ----
     def code_delay(self):
         """Mean samp delay (from the reference pin) for each measured code; fills the rest by a
         least-squares fit on the code's bits (binary-weighted line) and says so."""
         meas = {c: float(np.mean(v)) for c, v in self.timing.items()}
         codes = sorted(meas)
+        if len(codes) < CODE_BITS + 1:
+            raise BenchError(f"DCDL: {len(codes)} codes timed, the bit fit needs "
+                             f"{CODE_BITS + 1}")
         A = np.array([[1.0] + bits(c, CODE_BITS) for c in codes])
         y = np.array([meas[c] for c in codes])
         w, *_ = np.linalg.lstsq(A, y, rcond=None)
@@ -771,14 +969,15 @@ class Loop:
         self.dcdl_fit_res = float(np.max(np.abs(A @ w - y)))
         return table, meas
 
-    def choose(self, d, sel_now, table):
+    def choose(self, d, sel_now, table, t_from):
         """(sel, code, error) that put the pulse centre nearest a stage-1 zero crossing when
-        the PFD is balanced (buffered reference edge on the fb edge)."""
+        the PFD is balanced (buffered reference edge on the fb edge), from a whole-deck run at
+        selection sel_now (fb against the ring's crossings, modulo the output period)."""
         fb = edges(d, "fb", self.vdd)
         zc = stage1_zc(d)
-        fb = fb[(fb > self.t_from) & (fb < zc[-1] - T_REF / 2)]
+        fb = fb[(fb > t_from) & (fb < zc[-1] - T_OUT)]
         if fb.size == 0:
-            raise BenchError("free run: no fb edge after the start settled")
+            raise BenchError("no fb edge after the start settled")
         best = None
         for sel in range(SEL_COUNT):
             shift = (sel - sel_now) * T_OUT / 24      # a later phase to the divider: fb later
@@ -790,79 +989,167 @@ class Loop:
                     best = (score, sel, c, err)
         return best[1], best[2], best[3]
 
-    def ref_for(self, d, shift=0.0):
-        """Reference pin rising edges that balance the PFD against this run's fb edges,
-        moved by `shift`, extended over the whole of a settled run."""
-        fb = edges(d, "fb", self.vdd)
-        fb = fb[fb > self.t_from]
-        if fb.size == 0:
-            raise BenchError("no fb edge to place the reference on")
-        pin = fb[0] - self.d_in + shift
-        src = pin - self.d_drv - 10e-12         # where the source's 20 ps rise must start
-        # first source edge of the run between 1 and 5 ns, on the same grid
-        return src - math.floor((src - 1e-9) / T_REF) * T_REF
-
+    # ---- the flow ----
     def run(self):
-        """Operating point, injection timing, step check and the settled run (see the top)."""
         t_start = time.time()
-        pts = self.solve()
+        self.job_codes = {}
+        v0 = self.v_guess
+        codes = iter([[0, 31, 16], [8, 4], [2, 1], [24, 12], [20, 28], [6, 3], [5, 9],
+                      [17, 10], [22, 14], [26, 11], [19, 7], [13, 21], [25, 27], [29, 30],
+                      [15, 18], [23, 0], [31, 16], [8, 4]])
+        # 1. the first runs, side by side, from the stand-in operating point: the whole deck
+        #    (its end state starts the check run's digital blocks; its fb edge against the
+        #    ring's crossings gives the first choice of selection) beside the ring deck, whose
+        #    rings settle and then find the operating point (step 2).
+        pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+        wjob = pool.submit(run_decks, self.s,
+                           [self.free_job("wrelax", v0, sel=0, codes=next(codes), tstop=5e-9)])
+        rr = run_decks(self.s, [self.free_job("rrelax", v0, ring=True, codes=next(codes),
+                                              tstop=10e-9)])["rrelax"]
+        self.record_timing(rr)
+        f0 = ring_freq(rr.data, 6e-9)
+        pts = [(v0, f0)]
+        print(f"# ring deck, relax: vctrl = {v0:.7f} V, f = {f0 / 1e9:.7f} GHz "
+              f"({f0 / F_OUT - 1:+.2e})", flush=True)
+        # 2. the operating point on the ring deck at the loop's own step: each run continues
+        #    the last and moves vctrl by the correction that the last two points give (the
+        #    guessed gain at first); as the moves shrink, so does what is left of the rings'
+        #    settling after each move (a few ns), until |f/3 GHz - 1| <= FREQ_TOL.
+        self.kv, v, f, last = self.kv_guess, v0, f0, rr
+        for it in range(6):
+            if len(pts) >= 2 and abs(pts[-1][0] - pts[-2][0]) > 2e-6:
+                self.kv = (pts[-1][1] - pts[-2][1]) / (pts[-1][0] - pts[-2][0])
+            v = v - (f - F_OUT) / self.kv
+            if not VCTRL_WINDOW[0] <= v <= VCTRL_WINDOW[1]:
+                raise BenchError(f"3.0 GHz needs vctrl = {v:.4f} V in band {self.band}, "
+                                 f"outside {VCTRL_WINDOW}")
+            name = f"rop{it}"
+            last = run_decks(self.s, [self.free_job(name, v, parent=last, ring=True,
+                                                    codes=next(codes), tstop=6e-9)])[name]
+            self.record_timing(last)
+            f = ring_freq(last.data, 2e-9)
+            pts.append((v, f))
+            ferr = f / F_OUT - 1
+            print(f"# ring deck, {name}: vctrl = {v:.7f} V, f = {f / 1e9:.7f} GHz "
+                  f"({ferr:+.2e})", flush=True)
+            if abs(ferr) <= FREQ_TOL:
+                break
+        else:
+            raise BenchError(f"operating point: |f/3GHz - 1| = {abs(ferr):.2e} after 6 runs "
+                             f"(limit {FREQ_TOL})")
+        vop = v
+        self.vctrl, self.f_ring, self.freq_err = vop, f, ferr
+        self.v_at = {POINTS: vop}
+        # beside the coarse steps' operating points: the same run at half the step (the step
+        # check), and the preset's release with the pump off (the step it leaves on vctrl)
+        res = run_decks(self.s, [
+            self.free_job("half", vop, parent=last, ring=True, codes=next(codes), tstop=6e-9,
+                          step=STEP / 2),
+            self.free_job("release", vop, parent=last, ring=True, codes=[0], tstop=1.5e-9,
+                          release_at=0.5e-9)])
+        self.halving = ring_freq(res["half"].data, 2e-9) / f - 1
+        r = res["release"]
+        vc, t = r.data["vctrl"], r.data["t"]
+        self.release_mv = (float(np.interp(1.45e-9, t, vc))
+                           - float(np.interp(0.45e-9, t, vc))) * 1e3
+        print(f"# preset release (pump off): vctrl moves {self.release_mv:+.4f} mV; step halving"
+              f" {self.halving:+.2e}", flush=True)
+        self.coarse_points(vop, last, codes)
+        wrelax = wjob.result()["wrelax"]
+        pool.shutdown()
+        self.record_timing(wrelax)
+        self.ring_run = last
         table, meas = self.code_delay()
-        print(f"# DCDL: {len(meas)} codes timed on transistors, delay {table[0] * 1e12:.2f} to "
-              f"{table[31] * 1e12:.2f} ps from the reference pin to samp; bit-fit residual "
-              f"{self.dcdl_fit_res * 1e12:.2f} ps", flush=True)
-        sel, code, err = self.choose(self.free, 0, table)
-        print(f"# predicted: sel = {sel}, code = {code}, error {err * 1e12:+.2f} ps", flush=True)
-        # Check runs, one at a time: at the root of the frequency points and at the chosen
-        # selection, codes either side of the choice, then the choice. Each one both refines
-        # the operating point (its frequency) and gives the exact crossing times at that
-        # selection. It ends when the frequency is within FREQ_TOL and the choice holds.
+        print(f"# DCDL: {len(meas)} codes timed on transistors, delay "
+              f"{table[0] * 1e12:.2f} to {table[31] * 1e12:.2f} ps from the reference pin to "
+              f"samp; bit-fit residual {self.dcdl_fit_res * 1e12:.2f} ps", flush=True)
+        sel, code, err = self.choose(wrelax.data, 0, table, 1.5e-9)
+        print(f"# predicted from the whole deck's first run: sel = {sel}, code = {code}, "
+              f"error {err * 1e12:+.2f} ps", flush=True)
+        # 3. check runs on the whole deck at the operating point and the chosen selection,
+        #    started from the ring deck's end state (rings, bias, injection path) and the first
+        #    whole-deck run's (the rest). The frequency there is the whole deck's at vop.
+        merged = dict(wrelax.state)
+        merged.update({n: v for n, v in last.state.items() if n not in RING_ONLY})
+        merged.update({"vctrl": vop, "xana.xlpf.nz": vop})
+        parent = Run("merged", None, merged, 0.0, 0.0, STEP, 0, 0)
         it = 0
         while True:
-            vsol = self.root(pts)
-            if not VCTRL_WINDOW[0] <= vsol <= VCTRL_WINDOW[1]:
-                raise BenchError(f"3.0 GHz needs vctrl = {vsol:.3f} V in band {self.band}, "
-                                 f"outside {VCTRL_WINDOW}")
             lo, hi = max(code - 3, 0), min(code + 3, 31)
-            check_codes = [lo, hi, code, lo]
-            ref0 = self.ref_for(self.free, (sel - self.free_sel) * T_OUT / 24)
+            codes = [lo, hi, code]
             name = f"check{it}"
-            dc = run_decks(self.s, [self.free_deck(name, vsol, check_codes, sel=sel,
-                                                   ref0=ref0)])[name]
-            f = ring_freq(dc, self.t_from)
-            self.record_timing(dc, check_codes, ref0)
+            c = run_decks(self.s, [self.free_job(name, vop, parent=parent, sel=sel,
+                                                 codes=codes, tstop=11e-9)])[name]
+            self.record_timing(c)
+            fw = ring_freq(c.data, 1.5e-9)
             table, meas = self.code_delay()
-            sel2, code2, err2 = self.choose(dc, sel, table)
-            ferr = f / F_OUT - 1
-            print(f"# check run {it}: vctrl = {vsol:.6f} V, f = {f / 1e9:.6f} GHz ({ferr:+.2e}); "
-                  f"sel {sel} -> {sel2}, code {code} -> {code2}, error {err2 * 1e12:+.2f} ps",
-                  flush=True)
-            pts.append((vsol, f))
-            self.free, self.free_sel = dc, sel
+            sel2, code2, err2 = self.choose(c.data, sel, table, 1.5e-9)
+            print(f"# check run {it}: f = {fw / 1e9:.7f} GHz ({fw / F_OUT - 1:+.2e}), whole "
+                  f"deck against ring deck {fw / self.f_ring - 1:+.2e}; sel {sel} -> {sel2}, "
+                  f"code {code} -> {code2}, error {err2 * 1e12:+.2f} ps", flush=True)
+            self.ring_deck_err = fw / self.f_ring - 1
+            parent = c
             # a selection half a turn away (12 steps) puts the pulse on the other zero crossing
             # of the same ring: the injection sees it alike, so the measured selection stands
-            if abs(ferr) < FREQ_TOL and (sel2 - sel) % 12 == 0:
+            if (sel2 - sel) % 12 == 0 and abs(code2 - code) <= 1:
                 break
             it += 1
-            if it >= 4:
-                raise BenchError(f"operating point: |f/3GHz - 1| = {abs(ferr):.2e}, selection "
-                                 f"{sel} -> {sel2} after {it} check runs (limit {FREQ_TOL})")
+            if it >= 3:
+                raise BenchError(f"injection timing: selection {sel} -> {sel2}, code {code} -> "
+                                 f"{code2} after {it} check runs")
             sel, code = sel2, code2
-        self.vctrl, self.f_op, self.freq_err = vsol, f, ferr
-        self.sampler_check(dc, check_codes)
-        # settled run, and beside it the step check: the last check run again at half the step
+        if abs(self.ring_deck_err) > RING_DECK_TOL:
+            raise BenchError(f"the ring deck's frequency differs from the whole deck's by "
+                             f"{self.ring_deck_err:+.2e} (limit {RING_DECK_TOL})")
+        self.f_op = fw
         self.sel, self.code, self.pred_err = sel, code2, err2
-        settle_ref0 = self.ref_for(dc, REF_SHIFT)
-        half = self.free_deck("half", vsol, check_codes, sel=sel, ref0=ref0, step=STEP / 2)
-        res = run_decks(self.s, [self.settle_deck(settle_ref0), half])
-        self.settled = res["settled"]
-        self.halving = ring_freq(res["half"], self.t_from) / self.f_op - 1
+        self.check = c
+        self.sampler_check(c.data, codes)
+        self.t_pre = time.time() - t_start
+        # 4. the settled run (injection and pump on) beside the injection-off step run
+        self.closed_runs()
         self.wall = time.time() - t_start
+
+    def coarse_points(self, vop, parent, more):
+        """vctrl for 3.0 GHz at POINTS_COARSE (the injection-off step run), solved on the ring
+        deck at that step like the operating point: the trapezoidal step alone moves a ring's
+        frequency (design review R3: ~1e-3 at 50 points a cycle), and each transistor run
+        starts at the operating point of its own step."""
+        self.f_at_vop = {}
+        vs = {POINTS_COARSE: vop}
+        parents = {p: parent for p in vs}
+        pts = {p: [] for p in vs}
+        for it in range(4):
+            jobs = [self.free_job(f"rop{p}_{it}", vs[p], parent=parents[p], ring=True,
+                                  codes=next(more), tstop=6e-9, step=T_OUT / p) for p in vs]
+            res = run_decks(self.s, jobs)
+            done = True
+            for p in list(vs):
+                r = res[f"rop{p}_{it}"]
+                self.record_timing(r)
+                f = ring_freq(r.data, 2e-9)
+                if it == 0:
+                    self.f_at_vop[p] = f
+                pts[p].append((vs[p], f))
+                print(f"# ring deck at {p} points a cycle: vctrl = {vs[p]:.7f} V, f = "
+                      f"{f / 1e9:.7f} GHz ({f / F_OUT - 1:+.2e})", flush=True)
+                if abs(f / F_OUT - 1) <= FREQ_TOL:
+                    self.v_at[p] = vs[p]
+                    del vs[p]
+                    continue
+                done = False
+                parents[p] = r
+                vs[p] = vs[p] - (f - F_OUT) / self.kv
+            if done:
+                return
+        raise BenchError(f"operating point at {sorted(vs)} points a cycle: not within "
+                         f"{FREQ_TOL} after 4 runs")
 
     def sampler_check(self, d, codes):
         """The sampler's decision after each samp edge must match the sign of the stage-1
         differential at that instant, and flip between the codes either side of the choice."""
         samp = edges(d, "samp", self.vdd)
-        samp = samp[samp > self.ref0]
+        samp = samp[samp > 0.2e-9]
         diff = d["s1p"] - d["s1n"]
         signs, qs = [], []
         for ts in samp[:len(codes)]:
@@ -877,37 +1164,104 @@ class Loop:
         print(f"# sampler: codes {codes[:len(qs)]}: q = {[int(x) for x in qs]}, waveform sign "
               f"= {[int(x) for x in signs]}", flush=True)
 
-    # ---- settled run ----
-    def settle_deck(self, ref0):
-        # the loop closes at mid-period after the first reference edge past T_ON - T_REF/2:
-        # the PFD's reset lifts, the preset opens, pump and injection turn on together
-        k_on = math.ceil((T_ON - T_REF / 2 - ref0) / T_REF)
-        self.t_on = t_on = ref0 + k_on * T_REF + T_REF / 2
-        tstop = t_on + SETTLE_CYCLES * T_REF
-        rises = [ref0 + k * T_REF for k in range(int((tstop - ref0) / T_REF) + 1)]
-        on = [(0, 0), (t_on, 1)]
-        text = deck(self.s, "settled", tstop, vpre=self.vctrl, band=self.band, sel=self.sel,
-                    codes=[(0.0, self.code)], ref_rises=rises, pre=[(0, 1), (t_on, 0)],
-                    cp_en=on, inj_en=on, rst_n=on, start=self.start_state(self.vctrl))
-        return ("settled", text, tstop)
+    # ---- closed-loop runs ----
+    def balanced_grid(self, shift):
+        """(first reference source rise, T_REF) on the bench's time line such that the
+        buffered reference meets the check run's fb edges (PFD balanced), moved by `shift`."""
+        c = self.check
+        fb = edges(c.data, "fb", self.vdd)
+        fb = fb[fb > 1.5e-9]
+        if fb.size == 0:
+            raise BenchError("check run: no fb edge to place the reference on")
+        pin = c.t0 + fb[-1] - self.d_in + shift
+        return (pin - self.d_drv - 10e-12, T_REF)
+
+    def closed_job(self, name, parent, *, grid, inj, tstop, step, close_at=None):
+        """The loop closed (PFD reset lifted, preset open, pump on; injection on if inj) at
+        close_at (None: closed from t = 0, continuing a closed run)."""
+        t0 = parent.t_end
+        g0, per = grid
+        k0 = math.floor((t0 - per - g0) / per)
+        src = [g0 + k * per - t0 for k in range(k0, k0 + int(tstop / per) + 3)]
+        src = [r for r in src if r < tstop]
+        if close_at is None:
+            on = [(0, 1)]
+            pre = [(0, 0)]
+        else:
+            on = [(0, 0), (close_at, 1)]
+            pre = [(0, 1), (close_at, 0)]
+        over = None
+        v_step = self.v_at[int(round(T_OUT / step))]
+        if close_at is not None:
+            # preset so that vctrl lands on the operating point of this step once the preset's
+            # release has moved it (the release measured on the ring deck, pump off)
+            vpre = v_step - self.release_mv * 1e-3
+            over = vctrl_move(parent.state, vpre, self.vdd)
+        else:
+            vpre = v_step
+        text = deck(self.s, name, tstop, vpre=vpre, band=self.band, sel=self.sel,
+                    codes=[(0.0, self.code)], ref_src=src, pre=pre, cp_en=on,
+                    inj_en=on if inj else [(0, 0)], rst_n=on, step=step,
+                    start=parent.state, uic=False, ic_over=over)
+        return (name, text, tstop, t0, step)
+
+    def closed_runs(self):
+        """Settled run (injection on): closes at mid reference period, N_EDGES - N_LAST cycles,
+        then N_LAST cycles more in a second run from its end state, both at STEP. Beside them
+        the injection-off step run (pump alone) at POINTS_COARSE, and its step-halving check
+        over its first 3 reference edges."""
+        grid = self.balanced_grid(REF_SHIFT)
+        t0 = self.check.t_end
+        g0 = grid[0] + 10e-12 + self.d_drv      # pin edges on the bench's time line
+        k = math.ceil((t0 + 0.2e-9 - g0) / T_REF)
+        first_pin = g0 + k * T_REF - t0          # first pin edge after 0.2 ns of the new run
+        close = first_pin - T_REF / 2 if first_pin - T_REF / 2 > 0.2e-9 else first_pin + T_REF / 2
+        self.close_local = close
+        n1 = N_EDGES - N_LAST
+        t1 = close + n1 * T_REF + T_REF / 4
+        coarse = T_OUT / POINTS_COARSE
+        t_step = close + N_EDGES * T_REF + T_REF / 4
+        t_half = close + 3 * T_REF + T_REF / 4
+        res = run_decks(self.s, [
+            self.closed_job("settle", self.check, grid=grid, inj=True, tstop=t1, step=STEP,
+                            close_at=close),
+            self.closed_job("pump", self.check, grid=grid, inj=False, tstop=t_step,
+                            step=coarse, close_at=close)])
+        self.settle, self.pump = res["settle"], res["pump"]
+        t2 = N_LAST * T_REF + T_REF / 4
+        res = run_decks(self.s, [
+            self.closed_job("settled", self.settle, grid=grid, inj=True, tstop=t2, step=STEP),
+            self.closed_job("pump_half", self.check, grid=grid, inj=False, tstop=t_half,
+                            step=STEP, close_at=close)])
+        self.settled, self.pump_half = res["settled"], res["pump_half"]
 
     # ---- figures ----
+    def step_response(self, run, settled=None, extra=None):
+        """Phase errors (s) at the first N_EDGES reference edges after the loop closes, from
+        `run` (and `extra`, a run continuing it), unwrapped; settled: the timing subtracted
+        (None: the mean of the last N_LAST)."""
+        d = run.data
+        ref = edges(d, "ref", self.vdd) + run.t0
+        out = edges(d, "main", self.vdd) + run.t0
+        if extra is not None:
+            ref = np.concatenate([ref, edges(extra.data, "ref", self.vdd) + extra.t0])
+            out = np.concatenate([out, edges(extra.data, "main", self.vdd) + extra.t0])
+        return phase_errors(ref, out, run.t0 + self.close_local, N_EDGES if extra is not None
+                            else min(N_EDGES, int((run.tstop - self.close_local) / T_REF)),
+                            settled=settled)
+
     def figures(self):
-        d, vdd = self.settled, self.vdd
+        vdd = self.vdd
+        d = self.settled.data
+        # injection on: the settle run and the settled run together give N_EDGES edges
+        err_on, u_on = self.step_response(self.settle, extra=self.settled)
         ref = edges(d, "ref", vdd)
         out = edges(d, "main", vdd)
-        ref_after = ref[ref > self.t_on]
-        drift = M.lock_drift_ps(ref_after, out, N_LAST)
-        fewest, most = M.cycles_per_ref(ref_after, out, N_LAST)
-        # start error: output timing against the reference at the first edges after T_ON,
-        # against its mean over the last 10 (both unwrapped as lock_drift_ps does)
-        j = np.searchsorted(out, ref_after, side="left")
-        ok = j < out.size
-        r, jj = ref_after[ok], j[ok]
-        u = (out[jj] - r) - (jj - jj[0] - N_DIV * np.arange(r.size)) * T_OUT
-        start_err = abs(u[0] - np.mean(u[-N_LAST:])) * 1e12
-        t1 = r[-1]
-        t0 = r[-1 - N_LAST]
+        drift = M.lock_drift_ps(ref, out, N_LAST)
+        fewest, most = M.cycles_per_ref(ref, out, N_LAST)
+        start_err = abs(err_on[0]) * 1e12
+        t1 = ref[-1]
+        t0 = ref[-1 - N_LAST]
         sel = (d["t"] >= t0 - 2 * STEP) & (d["t"] <= t1 + 2 * STEP)
         spur_aux = M.spur_dbc(d["t"][sel], d["aux"][sel], F_REF, F_OUT)
         spur_main = M.spur_dbc(d["t"][sel], d["main"][sel], F_REF, F_OUT)
@@ -915,22 +1269,51 @@ class Loop:
         gf = edges(d, "gb", vdd, "fall")
         gr = edges(d, "gb", vdd, "rise")
         gf = gf[(gf > t0) & (gf < t1)]
-        centres = []
+        centres, widths = [], []
         for f in gf:
             rr = gr[gr > f]
             if rr.size == 0 or rr[0] - f > T_OUT:
                 raise BenchError("settled run: an injection pulse has no end")
             centres.append((f + rr[0]) / 2)
+            widths.append(rr[0] - f)
         zc = stage1_zc(d)
         inj = M.inj_err_ps(np.array(centres), zc)
+        signed = [float(np.mean(nearest_offset(np.array([c]), zc, T_OUT / 2))) for c in centres]
+        half = len(signed) // 2
+        inj_move = abs(np.mean(signed[half:]) - np.mean(signed[:half])) * 1e12
         power = M.power_mw(d["t"], -d["idd"], vdd, t0, t1)
         samp = edges(d, "samp", vdd)
         samp = samp[(samp > t0) & (samp < t1)]
         samp_vs_centre = float(np.mean(samp[:len(centres)] - np.array(centres))) * 1e12 \
             if samp.size >= len(centres) else float("nan")
+        # injection off, pump on: phase errors against the balanced timing (the reference was
+        # moved by REF_SHIFT from it), and vctrl's move, which must have the right sign: a
+        # later reference gives DN pulses, which raise vctrl (Kvco < 0), slowing the ring
+        pd = self.pump.data
+        n_pump = N_EDGES
+        _, u_pump = self.step_response(self.pump, settled=0.0)
+        _, u_half = self.step_response(self.pump_half, settled=0.0)
+        u_pump = u_pump - u_pump[0] + REF_SHIFT
+        u_half = u_half - u_half[0] + REF_SHIFT
+        halving_ps = float(np.max(np.abs(u_pump[:len(u_half)] - u_half))) * 1e12
+        rp = edges(pd, "ref", vdd)
+        rp = rp[rp > self.close_local]
+        v_first = float(np.interp(rp[0] - 20e-12, pd["t"], pd["vctrl"]))
+        v_last = float(np.interp(rp[min(9, rp.size - 1)], pd["t"], pd["vctrl"]))
+        dv_pump = (v_last - v_first) * 1e3
+        right_way = int(dv_pump * np.sign(REF_SHIFT) > 0)
+        vs = self.settle.data
+        rs = edges(vs, "ref", vdd)
+        rs = rs[rs > self.close_local]
+        dv_inj = (float(d["vctrl"][-1]) - float(np.interp(rs[0] - 20e-12, vs["t"],
+                                                            vs["vctrl"]))) * 1e3
         return dict(drift=drift, fewest=fewest, most=most, start_err=start_err,
-                    spur_aux=spur_aux, spur_main=spur_main, inj=inj, power=power,
-                    samp_vs_centre=samp_vs_centre, vctrl_end=float(d["vctrl"][-1]))
+                    spur_aux=spur_aux, spur_main=spur_main, inj=inj, inj_move=inj_move,
+                    power=power, samp_vs_centre=samp_vs_centre,
+                    pulse_ps=float(np.mean(widths)) * 1e12,
+                    vctrl_end=float(d["vctrl"][-1]), err_on=err_on, u_pump=u_pump,
+                    n_pump=n_pump, pump_halving_ps=halving_ps, dv_pump=dv_pump,
+                    right_way=right_way, dv_inj=dv_inj)
 
 
 def figure_lines(lp, fig, corner, behav):
@@ -940,19 +1323,22 @@ def figure_lines(lp, fig, corner, behav):
     if behav:
         out.append(f"# STAND-INS USED (not the IP): {','.join(sorted(behav))}")
     out.append(f"# corner {corner}: band {lp.band}, N = {N_DIV}, step {STEP * 1e12:.4f} ps")
-    out.append(f"vctrl_op_v = {lp.vctrl:.6f}")
+    out.append(f"vctrl_op_v = {lp.vctrl:.7f}")
     out.append(f"f_op_err = {lp.freq_err:.3e}")
+    out.append(f"ring_deck_err = {lp.ring_deck_err:.3e}")
+    out.append(f"kvco_ghz_per_v = {lp.kv / 1e9:.4g}")
+    out.append(f"preset_release_mv = {lp.release_mv:.4f}")
     out.append(f"band_code = {lp.band}")
     out.append(f"sel_code = {lp.sel}")
     out.append(f"dcdl_code = {lp.code}")
     out.append(f"div_ratio = {N_DIV}")
-    out.append(f"div_start_count = {DIV_START}")
     out.append(f"step_halving_rel = {abs(lp.halving):.3e}")
     out.append(f"step_halving_ok = {int(abs(lp.halving) < HALVING_TOL)}")
     out.append(f"sampler_agree = {lp.samp_agree}")
     out.append(f"sampler_flip = {lp.samp_flip}")
-    out.append("# below: the settled run (settled.sp), last 10 reference cycles; start_err_ps from "
-               "its first edge after the loop closes")
+    out.append("# below: the settled run (settle.sp, then settled.sp from its end state); "
+               "the last 10 reference cycles are settled.sp's; start_err_ps from the first edge "
+               "after the loop closes")
     out.append(f"start_err_ps = {fmt(fig['start_err'])}")
     out.append(f"lock_drift_ps = {fmt(fig['drift'])}")
     out.append(f"cycles_per_ref = {fig['fewest']}")
@@ -961,9 +1347,31 @@ def figure_lines(lp, fig, corner, behav):
     out.append(f"spur_main_dbc = {fmt(fig['spur_main'])}")
     out.append(f"spur_aux_below_main_db = {fmt(fig['spur_main'] - fig['spur_aux'])}")
     out.append(f"inj_err_ps = {fmt(fig['inj'])}")
+    out.append(f"inj_err_move_ps = {fmt(fig['inj_move'])}")
+    out.append(f"pulse_width_ps = {fmt(fig['pulse_ps'])}")
     out.append(f"samp_vs_pulse_centre_ps = {fmt(fig['samp_vs_centre'])}")
+    out.append(f"vctrl_move_inj_mv = {fmt(fig['dv_inj'])}")
     out.append(f"power_mw = {fmt(fig['power'])}")
+    out.append("# injection on (settle.sp + settled.sp): phase error (ps) at each reference edge "
+               "after the loop closes, against the mean of the last 10")
+    out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in fig["err_on"]))
+    out.append(f"# injection off, pump on (pump.sp, {POINTS_COARSE} points a cycle): output timing"
+               " (ps) at each reference edge, against the balanced timing")
+    out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in fig["u_pump"]))
+    out.append(f"pump_step_halving_ps = {fmt(fig['pump_halving_ps'])}")
+    out.append(f"pump_step_halving_ok = {int(fig['pump_halving_ps'] < STEP_HALVING_PS)}")
+    out.append(f"vctrl_move_pump_mv = {fmt(fig['dv_pump'])}")
+    out.append(f"vctrl_right_way = {fig['right_way']}")
     return out
+
+
+def cost_lines():
+    """# lines: each run's simulated time, points a cycle, CPU and wall."""
+    out = ["# runs: name, simulated ns, points a cycle, CPU s, wall s"]
+    for name, ns, pts, cpu, wall in COST:
+        out.append(f"# {name} {ns:.2f} {pts} {cpu:.0f} {wall:.0f}")
+    return out
+
 
 def cpu_seconds():
     a = resource.getrusage(resource.RUSAGE_SELF)
@@ -984,17 +1392,23 @@ def main(argv=None):
     try:
         setup = Setup(behav)
         if setup.corner not in RUN_CORNERS:
-            raise BenchError(f"corner {setup.corner}: the whole transistor loop is run at "
-                             f"{', '.join(RUN_CORNERS)} only in this cut; the two-run path for "
-                             "the other corners is not built yet (signoff/pending)")
+            raise BenchError(f"corner {setup.corner}: the loop is run at "
+                             f"{', '.join(RUN_CORNERS)} only in this cut (signoff/pending)")
         lp = Loop(setup)
         lp.run()
         fig = lp.figures()
+        if not fig["right_way"]:
+            raise BenchError(f"injection-off step: vctrl moved {fig['dv_pump']:+.4f} mV, the "
+                             "wrong way for a later reference")
     except (BenchError, M.MeasureError) as e:
         print(f"loop bench FAILED: {e}", flush=True)
+        for line in cost_lines():
+            print(line)
         print(f"cpu_s = {fmt(cpu_seconds())}")
         return 1
     for line in figure_lines(lp, fig, setup.corner, behav):
+        print(line)
+    for line in cost_lines():
         print(line)
     print(f"cpu_s = {fmt(cpu_seconds())}")
     return 0

@@ -65,11 +65,12 @@ def test_kit_cells_skips_cells_already_defined_and_fails_on_unknown():
 
 def fake_setup(behav=()):
     return types.SimpleNamespace(vdd=0.7, corner="tt", behav=set(behav),
-                                 includes=["/h/header.spice", "/h/cells.spice"])
+                                 includes=["/h/header.spice", "/h/cells.spice"],
+                                 includes_ring=["/h/header.spice", "/h/ring.spice"])
 
 
 def make_deck(**kw):
-    args = dict(vpre=0.34, band=3, sel=5, codes=[(0.0, 22)], ref_rises=[1e-9, 5e-9],
+    args = dict(vpre=0.34, band=3, sel=5, codes=[(0.0, 22)], ref_src=[1e-9, 5e-9],
                 pre=[(0, 1), (8e-9, 0)], cp_en=[(0, 0), (8e-9, 1)], inj_en=[(0, 0)],
                 rst_n=[(0, 0)], start={"xana.vbn": 0.432, "xana.r0": 0.6})
     args.update(kw)
@@ -163,21 +164,18 @@ def test_div_ic_count_six():
 
 # ---- operating point solver ----------------------------------------------------------------
 
-def test_root_of_a_known_quadratic():
+def test_secant_root_on_a_known_line_and_nearest_points():
     def f(v):
-        return 3e9 - 18.8e9 * (v - 0.34) + 20e9 * (v - 0.34) ** 2
-    pts = [(v, f(v)) for v in (0.32, 0.34, 0.36)]
-    assert S.Loop.root(pts) == pytest.approx(0.34, abs=1e-9)
-    pts = [(v, f(v) + 50e6) for v in (0.30, 0.34, 0.38)]
-    want = 0.34 + (18.8 - math.sqrt(18.8 ** 2 - 4 * 20 * 0.05)) / (2 * 20)
-    assert S.Loop.root(pts) == pytest.approx(want, abs=1e-9)
-
-
-def test_root_uses_the_three_points_nearest_the_target_and_rejects_repeats():
-    pts = [(0.2, 9e9), (0.33, 3.2e9), (0.34, 3.0e9 + 1e6), (0.35, 2.8e9)]
-    assert S.Loop.root(pts) == pytest.approx(0.34 + 1e6 / 20e9, abs=2e-6)
+        return 3e9 - 18.8e9 * (v - 0.34)
+    pts = [(0.33, f(0.33)), (0.35, f(0.35))]
+    assert S.secant_root(pts, 3e9) == pytest.approx(0.34, abs=1e-12)
+    # the two points nearest the target are used, whichever order they come in
+    pts = [(0.2, 9e9), (0.3445, 3.0e9 + 2e6), (0.3455, 3.0e9 - 17e6)]
+    want = 0.3445 + 2e6 / 19e6 * 1e-3
+    assert S.secant_root(pts, 3e9) == pytest.approx(want, abs=1e-12)
+    assert S.secant_root(list(reversed(pts)), 3e9) == pytest.approx(want, abs=1e-12)
     with pytest.raises(S.BenchError):
-        S.Loop.root([(0.34, 3.1e9), (0.34, 3.1e9), (0.35, 2.9e9)])
+        S.secant_root([(0.34, 3.1e9), (0.34, 3.0e9)], 3e9)
 
 
 # ---- timing helpers ------------------------------------------------------------------------
@@ -218,9 +216,11 @@ def test_check_log_rejects_errors_and_short_runs(tmp_path):
 def test_figure_lines_print_every_row_and_cycles_twice():
     lp = types.SimpleNamespace(band=3, vctrl=0.341234, freq_err=2e-5, sel=7, code=12,
                                halving=3e-5, samp_agree=4, samp_n=4, samp_flip=1,
-                               div_start=6)
+                               div_start=6, ring_deck_err=3e-6, kv=-19e9, release_mv=-0.16)
     fig = dict(drift=0.8, fewest=11, most=13, start_err=24.5, spur_aux=-50.0,
-               spur_main=-40.0, inj=1.2, power=5.5, samp_vs_centre=0.3, vctrl_end=0.34)
+               spur_main=-40.0, inj=1.2, inj_move=0.1, power=5.5, samp_vs_centre=0.3,
+               pulse_ps=90.0, vctrl_end=0.34, err_on=np.zeros(20), u_pump=np.zeros(20),
+               pump_halving_ps=0.2, dv_pump=0.05, right_way=1, dv_inj=0.01)
     lines = S.figure_lines(lp, fig, "tt", [])
     vals = {}
     for ln in lines:
@@ -231,7 +231,132 @@ def test_figure_lines_print_every_row_and_cycles_twice():
     assert vals["cycles_per_ref"] == [11, 13]                 # fewest, then most
     assert vals["spur_aux_below_main_db"] == [10.0]           # main - aux, in dB
     for row in ("lock_drift_ps", "start_err_ps", "spur_aux_dbc", "spur_main_dbc", "inj_err_ps",
-                "power_mw", "step_halving_ok"):
+                "power_mw", "step_halving_ok", "ring_deck_err", "pump_step_halving_ok",
+                "vctrl_right_way", "preset_release_mv"):
         assert row in vals
     assert not any("STAND-IN" in ln for ln in lines)
     assert any("STAND-IN" in ln for ln in S.figure_lines(lp, fig, "tt", ["tro"]))
+
+
+# ---- continuing runs: end states, the ring deck, the reference across runs --------------------
+
+def test_read_state_keeps_nodes_and_drops_inner_nodes(tmp_path):
+    p = tmp_path / "s.ic"
+    p.write_text("* Intermediate Transient Solution\n* Circuit: x\n"
+                 ".ic v(xana.r0) = 0.523456\n.ic v(n.xana.xcp.nbr1#di) = 0.1\n"
+                 ".ic v(vctrl) = 0.3445\n")
+    st = S.read_state(p)
+    assert st == {"xana.r0": 0.523456, "vctrl": 0.3445}
+
+
+def test_read_state_fails_on_missing_garbled_or_empty(tmp_path):
+    with pytest.raises(S.BenchError):
+        S.read_state(tmp_path / "none.ic")
+    p = tmp_path / "g.ic"
+    p.write_text(".ic v(a) = 0.1\n.ic v(b) = nan\n")
+    with pytest.raises(S.BenchError):
+        S.read_state(p)
+    p.write_text(".ic v(a) 0.1\n")
+    with pytest.raises(S.BenchError):
+        S.read_state(p)
+    p.write_text("* nothing\n")
+    with pytest.raises(S.BenchError):
+        S.read_state(p)
+
+
+def test_ring_deck_netlist_drops_the_blocks_that_load_no_ring_node():
+    import os
+    ana = open(os.path.join(S.ROOT, "spice", "sucil_ana.sp")).read()
+    ring = S.ring_deck_netlist(ana)
+    inst = [ln.split()[0] for ln in ring.splitlines() if ln[:1] in "Xx"]
+    assert not any(i.startswith("Xfd") for i in inst)
+    for gone in ("Xmux", "Xdiv", "Xpfd", "Xps", "Xfc"):
+        assert gone not in inst
+    for kept in ("Xtro", "Xrep", "Xpb0", "Xpb23", "Xcp", "Xlpf", "Xdl", "Xpg", "Xsa", "Xrb1"):
+        assert kept in inst
+    assert not any(ln.startswith("+") and "bp23 samp" in ln for ln in ring.splitlines())
+    for n in S.RING_TIES:
+        assert f"Rtie_{n} {n} vss 1k" in ring
+    assert ring.index("Rtie_up") < ring.index(".ends sucil_ana")
+    with pytest.raises(S.BenchError):
+        S.ring_deck_netlist(ana.replace("Xfd23 ", "Yfd23 "))
+
+
+def test_deck_continuing_a_run_holds_its_state_without_uic():
+    st = {"xana.r0": 0.61, "vctrl": 0.3, "refs": 0.7, "b0_s": 0.7, "xana.xmux.ag1": 0.7}
+    d = make_deck(start=st, uic=False, ic_over={"vctrl": 0.345})
+    ics = S.ic_dict([ln for ln in d.splitlines() if ln.startswith(".ic")])
+    assert ics == {"xana.r0": 0.61, "vctrl": 0.345, "xana.xmux.ag1": 0.7}  # no recipes,
+    tran = [ln for ln in d.splitlines() if ln.startswith(".tran")][0]      # no source nodes
+    assert not tran.endswith("uic")
+    assert "wrnodev state.ic" in d
+    r = make_deck(start=st, uic=False, ring=True)
+    ics = S.ic_dict([ln for ln in r.splitlines() if ln.startswith(".ic")])
+    assert "xana.xmux.ag1" not in ics and "xana.r0" in ics
+    assert ".include /h/ring.spice" in r and ".include /h/cells.spice" not in r
+
+
+def test_pwl_clock_continues_a_reference_that_is_high_at_the_start():
+    p = S.pwl_clock([-1e-9, 3e-9], 0.7, 6e-9)
+    pts = [float(x) for x in p[4:-1].split()]
+    t, v = pts[0::2], pts[1::2]
+    assert t[0] == 0 and v[0] == pytest.approx(0.7)          # high: it rose 1 ns before
+    assert np.interp(0.5e-9, t, v) == pytest.approx(0.7)
+    assert np.interp(1.5e-9, t, v) == pytest.approx(0.0)     # fell 2 ns after its rise
+    assert np.interp(3.01e-9, t, v) == pytest.approx(0.35)
+    p = S.pwl_clock([-3e-9, 1e-9], 0.7, 4e-9)                # the earlier one is over
+    assert p.startswith("PWL(0.000000e+00 0 ")
+
+
+def test_phase_errors_known_step_and_slip_counting():
+    t_out = S.T_OUT
+    ref = np.arange(30) * S.T_REF + 1e-9
+    # output 10 ps late at the first edge, decaying by half a cycle, settled at 0
+    late = 10e-12 * 0.5 ** np.arange(30)
+    out = []
+    for k, r in enumerate(ref):
+        out += list(r + late[k] + 2e-12 + np.arange(12) * t_out)
+    out = np.array(out)
+    err, u = S.phase_errors(ref, out, 0.5e-9, 20)
+    assert err[0] == pytest.approx(10e-12 - np.mean(late[10:20]), abs=1e-16)
+    assert err[1] == pytest.approx(5e-12 - np.mean(late[10:20]), abs=1e-16)
+    assert u[19] == pytest.approx(2e-12 + late[19], abs=1e-16)
+    err0, _ = S.phase_errors(ref, out, 0.5e-9, 20, settled=2e-12)
+    assert err0[0] == pytest.approx(10e-12, abs=1e-16)
+    # a whole output period gained at edge 15 shows as a jump of one period
+    out2 = out.copy()
+    out2[out2 > ref[15] - t_out / 2] -= t_out
+    _, u2 = S.phase_errors(ref, np.sort(out2), 0.5e-9, 20)
+    assert u2[16] - u[16] == pytest.approx(-t_out, rel=1e-6)
+    with pytest.raises(S.BenchError):
+        S.phase_errors(ref, out, 0.5e-9, 40)
+
+
+def test_vctrl_move_maps_the_rings_onto_the_new_swing():
+    st = {"vctrl": 0.34, "xana.xlpf.nz": 0.34}
+    st.update({f"xana.r{i}": 0.52 for i in range(24)})
+    st["xana.r6"] = 0.34                       # at the bottom of the swing
+    st["xana.r18"] = 0.7                       # at the top
+    over = S.vctrl_move(st, 0.35, 0.7)
+    assert over["vctrl"] == 0.35 and over["xana.xlpf.nz"] == 0.35
+    assert over["xana.r6"] == pytest.approx(0.35)      # bottom follows vctrl
+    assert over["xana.r18"] == pytest.approx(0.7)      # top stays at vdd
+    assert over["xana.r0"] == pytest.approx(0.525)     # mid-swing moves by half the step
+    with pytest.raises(S.BenchError):
+        S.vctrl_move({"vctrl": 0.34}, 0.35, 0.7)
+    with pytest.raises(S.BenchError):
+        S.vctrl_move({"xana.r0": 0.5}, 0.35, 0.7)
+
+
+def test_ring_freq_over_whole_reference_periods_cancels_a_periodic_disturbance():
+    # a ring at 3 GHz whose phase is kicked once a reference period (4 ns): the mean frequency
+    # over whole reference periods is exactly 3 GHz whatever the kick's size
+    t = np.arange(0, 11e-9, 0.5e-12)
+    kick = 0.02 * np.sin(2 * np.pi * t / S.T_REF)          # periodic phase disturbance (rad)
+    ph = 2 * np.pi * S.F_OUT * t + kick
+    d = {"t": t, "s1p": np.sin(ph), "s1n": -np.sin(ph)}
+    assert S.ring_freq(d, 1e-9) == pytest.approx(S.F_OUT, rel=2e-6)
+    d2 = {"t": t, "s1p": np.sin(ph * 1.001), "s1n": -np.sin(ph * 1.001)}
+    assert S.ring_freq(d2, 1e-9) == pytest.approx(S.F_OUT * 1.001, rel=3e-5)
+    with pytest.raises(S.BenchError):
+        S.ring_freq(d, 10.9e-9)
