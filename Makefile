@@ -1,5 +1,6 @@
 # SUCIL: make targets. The two a user needs first:
-#   make loop   the main job: the whole transistor loop at the typical corner (bench `loop`)
+#   make loop   the main job: the whole-transistor settled run at the typical corner (bench `loop`
+#               with SUCIL_PATH=whole; CI runs the two-run path)
 #   make test   the project's own tests (pytest), which .ci/run calls
 # Every simulation goes through the project's sign-off command `signoff`; runs land in build/.
 CONFIG  := signoff/sucil.toml
@@ -10,7 +11,7 @@ PY      ?= python3
 .PHONY: loop test osc blocks signoff wire2x plots clean
 
 loop:
-	signoff sim $(CONFIG) loop --corner tt --out build/loop_tt
+	SUCIL_PATH=whole signoff sim $(CONFIG) loop --corner tt --out build/loop_tt
 
 test:
 	$(PY) -m pytest -q

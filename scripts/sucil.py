@@ -18,7 +18,7 @@ faithfully: doc/loopbench.md.)
 
 Steps, at N = 12 (250 MHz reference, 3.0 GHz output):
  1. Side by side, from the operating point of a stand-in deck held at the rings' start (uic):
-    wrelax, the whole deck for 5 ns (its end state starts the check run's digital blocks; its
+    wrelax, the whole deck for 6 ns (its end state starts the check run's digital blocks; its
     fb edge against the ring's crossings gives the first choice of selection), and rrelax, the
     ring deck (the rings with every block that loads them, ring_deck_netlist) for 10 ns at the
     guessed vctrl. Every free run steps the DCDL code once a reference period, which times the
@@ -32,7 +32,8 @@ Steps, at N = 12 (250 MHz reference, 3.0 GHz output):
     run runs there; its halving check at STEP uses the operating point above).
  3. Check runs on the whole deck at the operating point and the chosen selection, from the
     ring deck's end state (rings, bias, injection path) and wrelax's (the rest): the whole
-    deck's frequency there (against the ring deck's: RING_DECK_TOL), fb edges and crossings,
+    deck's frequency there (printed against the ring deck's: ring_deck_err; the check runs
+    move vctrl by the whole deck's own error until within FREQ_TOL), fb edges and crossings,
     samp for the codes either side of the choice and the choice, the sampler's decisions.
     Check runs repeat until the choice holds.
  4. From the check run's end, side by side: settle (200 points a cycle; the reference placed
@@ -79,7 +80,9 @@ STEP = T_OUT / POINTS              # 1.667 ps: the step of every run that feeds 
 POINTS_COARSE = 100                # the injection-off step run (no spur read): 50 points a cycle
                                    # fails here ("timestep too small"; doc/notes/loop-50-points.md)
 FREQ_TOL = 2e-5                    # operating point: |f / 3.0 GHz - 1| at the run's own step (R18)
-RING_DECK_TOL = 1e-5               # ring deck against the whole deck, same vctrl and step
+COARSE_TOL = 5e-5                  # the same at POINTS_COARSE, for the injection-off step run (a
+                                   # ramp of 0.2 ps a reference cycle against a >= 20 ps step; the
+                                   # ring deck's frequency scatters by ~2e-5 at that step)
 HALVING_TOL = 1e-4                 # frequency move allowed when the step is halved
 STEP_HALVING_PS = 1.0              # coarse step run: phase errors move less than this at half the step
 REF_SHIFT = 25e-12                 # reference moved later than its balanced timing (the step)
@@ -90,6 +93,12 @@ N_EDGES = 20                       # reference edges whose phase error is kept (
 # the two-run path's stand-ins are fitted at tt only so far. Their rows stand in signoff/pending.
 RUN_CORNERS = ("tt",)
 JOBS = int(os.environ.get("SUCIL_JOBS", "2"))   # ngspice processes at once (one thread each)
+# Which settled run: "two" (the specification's two-run path: a settling run with the rings and
+# the divider as stand-ins fitted at the corner, then N_LAST reference cycles on transistors
+# started in lock; CI, since the whole-transistor settled run passes 30 minutes of wall beside
+# the other benches) or "whole" (the whole-transistor settled run; `make loop`).
+PATH = os.environ.get("SUCIL_PATH", "two")
+BEHAV_FIT = ("tro_fit", "div_fit")   # benches/behav stand-ins of the two-run path's settling run
 
 LEAF = ["dcell", "capbank", "injsw", "repbias", "phbuf", "pmux", "div", "fcnt", "pfd", "cp",
         "lpf", "pgen", "dcdl", "sampler", "phsnap"]
@@ -232,7 +241,8 @@ def drop_subckts(text, names):
 # pump and filter on vctrl and vbn). The blocks that hang on the phase buffers' outputs only
 # (fabric drivers, multiplexer, divider, PFD, phsnap, fcnt) are left out, and the nets they
 # drove are tied low through 1 kohm as a bench would. Used for the free-running frequency
-# alone; the bench checks it against the whole deck at the operating point (RING_DECK_TOL).
+# alone; the check runs give the whole deck's frequency at the operating point, and the bench
+# moves vctrl by the whole deck's own error (the ring deck is 1.5e-5 fast at tt: doc/loopbench.md).
 RING_DROP = re.compile(r"^X(fd\d+|mux|div|pfd|ps|fc)\s", re.I)
 RING_TIES = ("up", "dn", "fb", "muxo")
 
@@ -334,6 +344,17 @@ class Setup:
             f.write(ring_deck_netlist(open(os.path.join(ROOT, "spice", "sucil_ana.sp")).read()))
         self.includes_ring = [ring_ana if p.endswith(os.path.join("spice", "sucil_ana.sp"))
                               else p for p in self.includes]
+        # the two-run path's settling deck: the rings (tro, ring4) and the divider as stand-ins
+        kept = os.path.join(self.dir, "cells_behav.spice")
+        with open(kept, "w") as f:
+            f.write(drop_subckts(cells, {"div"}))
+        self.includes_behav = ([self.header, kept]
+                               + [os.path.join(ROOT, "benches", "behav", b + ".sp")
+                                  for b in BEHAV_FIT]
+                               + [kit, os.path.join(ROOT, "spice", "sucil_ana.sp")])
+        for p in self.includes_behav:
+            if not os.path.isfile(p):
+                raise BenchError(f"{p}: no such file")
 
     def includes_for(self, cells, behav, kit):
         """Header, the netlist less the blocks in behav, their stand-ins, the kit cells: the
@@ -388,7 +409,7 @@ def bits(value, n):
 SAVE = [("ref", "v(refp)"), ("main", f"v(ph{MAIN_PORT})"), ("aux", f"v(ph{AUX_PORT})"),
         ("s1p", f"v(xana.r{MAIN_P})"), ("s1n", f"v(xana.r{MAIN_N})"), ("gb", "v(xana.gb)"),
         ("samp", "v(xana.samp)"), ("fb", "v(xana.fb)"), ("refi", "v(xana.refi)"),
-        ("vctrl", "v(vctrl)"), ("q", "v(q)"), ("idd", "i(vdd)")]
+        ("vctrl", "v(vctrl)"), ("q", "v(q)"), ("idd", "i(vdd)"), ("muxo", "v(xana.muxo)")]
 
 
 FLOAT_V = 0.08                     # settled mean of an off capbank unit's floating node (V)
@@ -499,7 +520,7 @@ RING_ONLY = {f"xana.{n}" for n in RING_TIES} | {f"q{k}" for k in range(24)} | {"
 
 def deck(setup, title, tstop, *, vpre, band, sel, codes, ref_src, pre, cp_en, inj_en,
          rst_n, step=STEP, start=None, uic=True, ring=False, ref_high=T_REF / 2,
-         out="out.txt", state="state.ic", op_only=False, ic_over=None):
+         out="out.txt", state="state.ic", op_only=False, ic_over=None, behav_params=None):
     """The bench around sucil_ana: supplies, reference through kit inverters, codes and
     controls through 1 kohm, 10 fF after each fabric driver; saves SAVE to `out` and every
     node's voltage at the end to `state` (ngspice's wrnodev).
@@ -513,8 +534,15 @@ def deck(setup, title, tstop, *, vpre, band, sel, codes, ref_src, pre, cp_en, in
     state's (a new vctrl)."""
     vdd = setup.vdd
     L = [f"* SUCIL loop bench: {title} ({setup.corner})"]
-    inc = setup.includes_op if op_only else (setup.includes_ring if ring else setup.includes)
+    if behav_params is not None:
+        inc = setup.includes_behav
+    else:
+        inc = setup.includes_op if op_only else (setup.includes_ring if ring else setup.includes)
     L += [f".include {p}" for p in inc]
+    if behav_params is not None:
+        L.append("* STAND-INS (benches/behav, not the IP): the rings and the divider, fitted at "
+                 "this corner")
+        L += [f".param {k}={v:.9g}" for k, v in behav_params.items()]
     L.append("* supplies: vdd feeds the IP alone; vddf the fabric drivers; vdb the bench's drivers")
     L.append("Vdd vdd 0 {vdd}")
     L.append("Vddf vddf 0 {vdd}")
@@ -577,6 +605,9 @@ def deck(setup, title, tstop, *, vpre, band, sel, codes, ref_src, pre, cp_en, in
     # from its own PWL values); a run from the start state holds them, since with uic a net
     # without .ic starts at 0 V and the supplies would kick every capacitor
     ics = dict(start) if uic else {n: v for n, v in start.items() if not SOURCE_NODES.match(n)}
+    if behav_params is not None:
+        ics = {n: v for n, v in ics.items()
+               if not n.startswith(("xana.xtro.", "xana.xdiv."))}
     if ring:
         ics = {n: v for n, v in ics.items() if not n.startswith(RING_LEFT_OUT)}
     if uic:
@@ -835,6 +866,69 @@ def phase_errors(ref, out, t_start, n_edges, t_out=T_OUT, settled=None):
     return u - base, u
 
 
+def phase_transfer(d, vdd, f_ring):
+    """The injection's phase transfer from a free run with isolated pulses: for each pulse
+    (pulse_b low), its centre's offset x from the nearest stage-1 zero crossing (s; positive:
+    the pulse comes after the crossing) and the shift P it gives the crossings (s; positive:
+    later), from lines fitted to the crossings before it and after it (the half period from
+    f_ring). Returns (x, P, widths) as arrays in the order of the pulses."""
+    half = 0.5 / f_ring
+    zc = stage1_zc(d)
+    gf = edges(d, "gb", vdd, "fall")
+    gr = edges(d, "gb", vdd, "rise")
+    xs, ps, ws = [], [], []
+    for k, f in enumerate(gf):
+        r = gr[gr > f]
+        if r.size == 0:
+            break
+        c, w = (f + r[0]) / 2, r[0] - f
+        nxt = gf[k + 1] if k + 1 < gf.size else d["t"][-1]
+        pre = zc[(zc > c - 1.3e-9) & (zc < f - 0.2e-9)]
+        post = zc[(zc > r[0] + 0.6e-9) & (zc < nxt - 0.2e-9)]
+        if pre.size < 4 or post.size < 4:
+            continue
+        # crossings are t = a + n half (n whole): a from each side, n counted from the pulse
+        a_pre = float(np.mean(pre - np.round((pre - pre[-1]) / half) * half))
+        a_post = float(np.mean(post - np.round((post - post[0]) / half) * half))
+        shift = wrap(a_post - a_pre, half)
+        x = -float(wrap(a_pre - c, half))
+        xs.append(x)
+        ps.append(float(shift))
+        ws.append(w)
+    if len(xs) < 6:
+        raise BenchError(f"phase transfer: {len(xs)} pulses measured, need 6")
+    return np.array(xs), np.array(ps), np.array(ws)
+
+
+def fit_transfer(x, P, f_ring):
+    """Least-squares fit P(x) = c0 + a1 sin(2 w x) + b1 cos(2 w x) + a2 sin(4 w x)
+    + b2 cos(4 w x), w = 2 pi f_ring (periodic in half a period). Returns c0, a1, b1, a2, b2,
+    the no-shift point x0 (P = 0 with positive slope: a pulse there moves nothing and the
+    lock is stable), the slope dP/dx there, and the largest residual. These small fits stand in
+    until scripts/model.py's (the model bench's) exist."""
+    w = 2 * math.pi * f_ring
+    x = np.asarray(x, dtype=float)
+    P = np.asarray(P, dtype=float)
+    if x.size < 6 or x.size != P.size:
+        raise BenchError("phase transfer fit: need at least 6 points of x and P")
+    A = np.column_stack([np.ones_like(x), np.sin(2 * w * x), np.cos(2 * w * x),
+                         np.sin(4 * w * x), np.cos(4 * w * x)])
+    coef, *_ = np.linalg.lstsq(A, P, rcond=None)
+    c0, a1, b1, a2, b2 = (float(v) for v in coef)
+    res = float(np.max(np.abs(A @ coef - P)))
+    grid = np.linspace(-0.25 / f_ring, 0.25 / f_ring, 4001)
+    Pg = np.column_stack([np.ones_like(grid), np.sin(2 * w * grid), np.cos(2 * w * grid),
+                          np.sin(4 * w * grid), np.cos(4 * w * grid)]) @ coef
+    sgn = np.sign(Pg)
+    up = np.nonzero((sgn[:-1] < 0) & (sgn[1:] >= 0))[0]
+    if up.size == 0:
+        raise BenchError("phase transfer fit: no point where a pulse moves nothing")
+    i = up[np.argmin(np.abs(grid[up]))]
+    x0 = float(grid[i] - Pg[i] * (grid[i + 1] - grid[i]) / (Pg[i + 1] - Pg[i]))
+    slope = float((Pg[i + 1] - Pg[i]) / (grid[i + 1] - grid[i]))
+    return dict(c0=c0, a1=a1, b1=b1, a2=a2, b2=b2, x0=x0, slope=slope, res=res)
+
+
 # =============================================================================================
 # the bench
 
@@ -921,14 +1015,14 @@ class Loop:
                     ref_src=src, pre=pre, cp_en=[(0, 0)], inj_en=[(0, 0)], rst_n=[(0, 0)],
                     step=step, start=start, uic=uic, ring=ring, ref_high=per / 2,
                     ic_over=over)
-        self.job_codes[name] = (codes, firsts, per, parent is None)
+        self.job_codes[name] = (codes, firsts, per, parent is None, ring)
         return (name, text, tstop, t0, step)
 
     def record_timing(self, run):
         """samp edge - reference pin edge for each code a free run stepped (one a reference
         period; in a run from the start state, from its first reference edge after 2 ns, once
         the start has settled)."""
-        codes, firsts, per, fresh = self.job_codes[run.name]
+        codes, firsts, per, fresh, ring = self.job_codes[run.name]
         d = run.data
         ref = edges(d, "ref", self.vdd)
         samp = edges(d, "samp", self.vdd)
@@ -944,7 +1038,7 @@ class Loop:
             after = samp[samp > rk[0]]
             if after.size == 0 or after[0] - rk[0] > per / 2:
                 raise BenchError(f"{run.name}: no samp edge after reference edge {k}")
-            self.timing.setdefault(c, []).append(after[0] - rk[0])
+            self.timing.setdefault((c, ring), []).append(after[0] - rk[0])
         if firsts:
             rk = ref[ref > firsts[0]]
             ai = refi[refi > rk[0]]
@@ -953,28 +1047,41 @@ class Loop:
             self.d_drv = float(ref[ref > mid][0] - mid)
 
     def code_delay(self):
-        """Mean samp delay (from the reference pin) for each measured code; fills the rest by a
-        least-squares fit on the code's bits (binary-weighted line) and says so."""
-        meas = {c: float(np.mean(v)) for c, v in self.timing.items()}
-        codes = sorted(meas)
-        if len(codes) < CODE_BITS + 1:
-            raise BenchError(f"DCDL: {len(codes)} codes timed, the bit fit needs "
-                             f"{CODE_BITS + 1}")
-        A = np.array([[1.0] + bits(c, CODE_BITS) for c in codes])
-        y = np.array([meas[c] for c in codes])
+        """samp delay (from the reference pin) of the whole deck for every code: the mean of its
+        own measurements where the whole deck timed the code, else a least-squares fit on the
+        code's bits (binary-weighted line) over every code timed, with one more constant for
+        the codes that the ring deck timed (its reference input and samp carry fewer loads:
+        the PFD and phsnap are left out)."""
+        meas = {}
+        for (c, ring), v in self.timing.items():
+            meas[(c, ring)] = float(np.mean(v))
+        keys = sorted(meas)
+        if len(keys) < CODE_BITS + 2:
+            raise BenchError(f"DCDL: {len(keys)} codes timed, the bit fit needs "
+                             f"{CODE_BITS + 2}")
+        if not any(not ring for _, ring in keys):
+            raise BenchError("DCDL: no code timed on the whole deck")
+        A = np.array([[1.0, float(ring)] + bits(c, CODE_BITS) for c, ring in keys])
+        y = np.array([meas[k] for k in keys])
         w, *_ = np.linalg.lstsq(A, y, rcond=None)
         table = {}
         for c in range(2 ** CODE_BITS):
-            table[c] = meas.get(c, float(np.dot([1.0] + bits(c, CODE_BITS), w)))
+            table[c] = meas.get((c, False), float(np.dot([1.0, 0.0] + bits(c, CODE_BITS), w)))
         self.dcdl_fit_res = float(np.max(np.abs(A @ w - y)))
-        return table, meas
+        self.ring_deck_samp = float(w[1])
+        return table, {c: v for (c, ring), v in meas.items() if not ring}
 
-    def choose(self, d, sel_now, table, t_from):
+    def choose(self, d, sel_now, table, t_from, current=None, sel_changed=True):
         """(sel, code, error) that put the pulse centre nearest a stage-1 zero crossing when
         the PFD is balanced (buffered reference edge on the fb edge), from a whole-deck run at
-        selection sel_now (fb against the ring's crossings, modulo the output period)."""
+        selection sel_now (fb against the ring's crossings, modulo the output period); with
+        current = (sel, code), that choice's own error as a fourth value."""
         fb = edges(d, "fb", self.vdd)
         zc = stage1_zc(d)
+        # the multiplexer takes a new selection at an fb edge: the run's first fb edge still
+        # comes from the selection before (a check run continues a run at another selection)
+        if sel_changed:
+            fb = fb[1:]
         fb = fb[(fb > t_from) & (fb < zc[-1] - T_OUT)]
         if fb.size == 0:
             raise BenchError("no fb edge after the start settled")
@@ -987,6 +1094,10 @@ class Loop:
                 score = abs(err) + 1e-3 * abs(c - 15.5) * 1e-12
                 if best is None or score < best[0]:
                     best = (score, sel, c, err)
+                if current == (sel, c):
+                    err_now = err
+        if current is not None:
+            return best[1], best[2], best[3], err_now
         return best[1], best[2], best[3]
 
     # ---- the flow ----
@@ -1003,7 +1114,7 @@ class Loop:
         #    rings settle and then find the operating point (step 2).
         pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
         wjob = pool.submit(run_decks, self.s,
-                           [self.free_job("wrelax", v0, sel=0, codes=next(codes), tstop=5e-9)])
+                           [self.free_job("wrelax", v0, sel=0, codes=next(codes), tstop=6e-9)])
         rr = run_decks(self.s, [self.free_job("rrelax", v0, ring=True, codes=next(codes),
                                               tstop=10e-9)])["rrelax"]
         self.record_timing(rr)
@@ -1060,10 +1171,11 @@ class Loop:
         self.record_timing(wrelax)
         self.ring_run = last
         table, meas = self.code_delay()
-        print(f"# DCDL: {len(meas)} codes timed on transistors, delay "
-              f"{table[0] * 1e12:.2f} to {table[31] * 1e12:.2f} ps from the reference pin to "
-              f"samp; bit-fit residual {self.dcdl_fit_res * 1e12:.2f} ps", flush=True)
-        sel, code, err = self.choose(wrelax.data, 0, table, 1.5e-9)
+        print(f"# DCDL: {len(self.timing)} codes timed on transistors ({len(meas)} on the whole "
+              f"deck), delay {table[0] * 1e12:.2f} to {table[31] * 1e12:.2f} ps from the "
+              f"reference pin to samp; bit-fit residual {self.dcdl_fit_res * 1e12:.2f} ps, ring "
+              f"deck {self.ring_deck_samp * 1e12:+.2f} ps", flush=True)
+        sel, code, err = self.choose(wrelax.data, 0, table, 1.5e-9, sel_changed=False)
         print(f"# predicted from the whole deck's first run: sel = {sel}, code = {code}, "
               f"error {err * 1e12:+.2f} ps", flush=True)
         # 3. check runs on the whole deck at the operating point and the chosen selection,
@@ -1078,36 +1190,56 @@ class Loop:
             lo, hi = max(code - 3, 0), min(code + 3, 31)
             codes = [lo, hi, code]
             name = f"check{it}"
+            # the reference first rises 1 ns into each check run: three codes timed
             c = run_decks(self.s, [self.free_job(name, vop, parent=parent, sel=sel,
-                                                 codes=codes, tstop=11e-9)])[name]
+                                                 codes=codes, tstop=11e-9,
+                                                 ref_grid=(parent.t_end + 1e-9, T_REF))])[name]
             self.record_timing(c)
             fw = ring_freq(c.data, 1.5e-9)
             table, meas = self.code_delay()
-            sel2, code2, err2 = self.choose(c.data, sel, table, 1.5e-9)
-            print(f"# check run {it}: f = {fw / 1e9:.7f} GHz ({fw / F_OUT - 1:+.2e}), whole "
-                  f"deck against ring deck {fw / self.f_ring - 1:+.2e}; sel {sel} -> {sel2}, "
-                  f"code {code} -> {code2}, error {err2 * 1e12:+.2f} ps", flush=True)
-            self.ring_deck_err = fw / self.f_ring - 1
+            sel2, code2, err2, err_now = self.choose(c.data, sel, table, 1.5e-9, (sel, code))
+            ferr_w = fw / F_OUT - 1
+            if it == 0:
+                # the ring deck's frequency against the whole deck's at the same vctrl
+                self.ring_deck_err = fw / self.f_ring - 1
+            print(f"# check run {it}: vctrl = {vop:.7f} V, f = {fw / 1e9:.7f} GHz "
+                  f"({ferr_w:+.2e}); sel {sel}, code {code}: error {err_now * 1e12:+.2f} ps; "
+                  f"best sel {sel2}, code {code2}, error {err2 * 1e12:+.2f} ps", flush=True)
             parent = c
-            # a selection half a turn away (12 steps) puts the pulse on the other zero crossing
-            # of the same ring: the injection sees it alike, so the measured selection stands
-            if (sel2 - sel) % 12 == 0 and abs(code2 - code) <= 1:
+            # the choice holds while its own error is within 1 ps of the best one's (a
+            # selection step and ~14 codes are the same timing; so are selections 12 apart,
+            # the other zero crossing of the same ring)
+            holds = abs(err_now) <= abs(err2) + 1.0e-12
+            if abs(ferr_w) <= FREQ_TOL and holds:
                 break
             it += 1
             if it >= 3:
-                raise BenchError(f"injection timing: selection {sel} -> {sel2}, code {code} -> "
-                                 f"{code2} after {it} check runs")
-            sel, code = sel2, code2
-        if abs(self.ring_deck_err) > RING_DECK_TOL:
-            raise BenchError(f"the ring deck's frequency differs from the whole deck's by "
-                             f"{self.ring_deck_err:+.2e} (limit {RING_DECK_TOL})")
+                raise BenchError(f"check runs: f {ferr_w:+.2e}, choice error "
+                                 f"{err_now * 1e12:+.2f} ps after {it} runs")
+            if abs(ferr_w) > FREQ_TOL:
+                # the operating point from the whole deck: move vctrl by its own error (the
+                # ring deck's offset from the whole deck applies at every step alike)
+                dv = -(fw - F_OUT) / self.kv
+                vop += dv
+                for p in self.v_at:
+                    self.v_at[p] += dv
+            if not holds:
+                sel, code = sel2, code2
+        self.vctrl, self.freq_err = vop, ferr_w
+        self.v_at[POINTS] = vop
         self.f_op = fw
-        self.sel, self.code, self.pred_err = sel, code2, err2
+        self.sel, self.code, self.pred_err = sel, code, err_now
         self.check = c
         self.sampler_check(c.data, codes)
         self.t_pre = time.time() - t_start
+        self.d_div = self.divider_delay(c)
         # 4. the settled run (injection and pump on) beside the injection-off step run
-        self.closed_runs()
+        if PATH == "whole":
+            self.closed_runs()
+        elif PATH == "two":
+            self.two_run()
+        else:
+            raise BenchError(f"SUCIL_PATH={PATH!r}: 'two' or 'whole'")
         self.wall = time.time() - t_start
 
     def coarse_points(self, vop, parent, more):
@@ -1133,8 +1265,9 @@ class Loop:
                 pts[p].append((vs[p], f))
                 print(f"# ring deck at {p} points a cycle: vctrl = {vs[p]:.7f} V, f = "
                       f"{f / 1e9:.7f} GHz ({f / F_OUT - 1:+.2e})", flush=True)
-                if abs(f / F_OUT - 1) <= FREQ_TOL:
+                if abs(f / F_OUT - 1) <= COARSE_TOL:
                     self.v_at[p] = vs[p]
+                    self.coarse_err = f / F_OUT - 1
                     del vs[p]
                     continue
                 done = False
@@ -1143,7 +1276,7 @@ class Loop:
             if done:
                 return
         raise BenchError(f"operating point at {sorted(vs)} points a cycle: not within "
-                         f"{FREQ_TOL} after 4 runs")
+                         f"{COARSE_TOL} after 4 runs")
 
     def sampler_check(self, d, codes):
         """The sampler's decision after each samp edge must match the sign of the stage-1
@@ -1176,7 +1309,8 @@ class Loop:
         pin = c.t0 + fb[-1] - self.d_in + shift
         return (pin - self.d_drv - 10e-12, T_REF)
 
-    def closed_job(self, name, parent, *, grid, inj, tstop, step, close_at=None):
+    def closed_job(self, name, parent, *, grid, inj, tstop, step, close_at=None,
+                   behav_params=None):
         """The loop closed (PFD reset lifted, preset open, pump on; injection on if inj) at
         close_at (None: closed from t = 0, continuing a closed run)."""
         t0 = parent.t_end
@@ -1202,7 +1336,7 @@ class Loop:
         text = deck(self.s, name, tstop, vpre=vpre, band=self.band, sel=self.sel,
                     codes=[(0.0, self.code)], ref_src=src, pre=pre, cp_en=on,
                     inj_en=on if inj else [(0, 0)], rst_n=on, step=step,
-                    start=parent.state, uic=False, ic_over=over)
+                    start=parent.state, uic=False, ic_over=over, behav_params=behav_params)
         return (name, text, tstop, t0, step)
 
     def closed_runs(self):
@@ -1211,12 +1345,7 @@ class Loop:
         the injection-off step run (pump alone) at POINTS_COARSE, and its step-halving check
         over its first 3 reference edges."""
         grid = self.balanced_grid(REF_SHIFT)
-        t0 = self.check.t_end
-        g0 = grid[0] + 10e-12 + self.d_drv      # pin edges on the bench's time line
-        k = math.ceil((t0 + 0.2e-9 - g0) / T_REF)
-        first_pin = g0 + k * T_REF - t0          # first pin edge after 0.2 ns of the new run
-        close = first_pin - T_REF / 2 if first_pin - T_REF / 2 > 0.2e-9 else first_pin + T_REF / 2
-        self.close_local = close
+        close = self.close_time()
         n1 = N_EDGES - N_LAST
         t1 = close + n1 * T_REF + T_REF / 4
         coarse = T_OUT / POINTS_COARSE
@@ -1234,6 +1363,144 @@ class Loop:
             self.closed_job("pump_half", self.check, grid=grid, inj=False, tstop=t_half,
                             step=STEP, close_at=close)])
         self.settled, self.pump_half = res["settled"], res["pump_half"]
+
+    # ---- the two-run path ----
+    def xfer_job(self, parent, n_pulses=12):
+        """Ring deck at the operating point, pump off, injection on: one pulse every 2 ns plus
+        a 24th of the output period, so that n_pulses pulses sweep the half period; between
+        pulses the ring runs free, which times each pulse's phase shift."""
+        t0 = parent.t_end
+        gap = 2e-9 + T_OUT / 24
+        src = [1e-9 + k * gap for k in range(n_pulses)]
+        tstop = src[-1] + 2e-9
+        over = vctrl_move(parent.state, self.vctrl, self.vdd)
+        text = deck(self.s, "xfer", tstop, vpre=self.vctrl, band=self.band, sel=self.sel,
+                    codes=[(0.0, self.code)], ref_src=src, pre=[(0, 1)], cp_en=[(0, 0)],
+                    inj_en=[(0, 1)], rst_n=[(0, 0)], step=STEP, start=parent.state,
+                    uic=False, ring=True, ref_high=1e-9, ic_over=over)
+        return ("xfer", text, tstop, t0, STEP)
+
+    def two_run(self):
+        """The specification's two-run path: the injection's phase transfer measured on the
+        ring deck; the stand-ins fitted; the settling run (rings and divider stand-ins, every
+        other block transistors) from the check run's end, closed like the settled run; then
+        N_LAST reference cycles on transistors alone from the check run's end, the reference
+        placed where the settling run ended (in lock) and vctrl moved by what it moved. Beside
+        them, the injection-off step run and its halving check, as in closed_runs."""
+        grid = self.balanced_grid(REF_SHIFT)
+        close = self.close_time()
+        coarse = T_OUT / POINTS_COARSE
+        t_b = close + N_LAST * T_REF + T_REF / 4
+        t_step = close + N_EDGES * T_REF + T_REF / 4
+        t_half = close + 3 * T_REF + T_REF / 4
+        res = run_decks(self.s, [self.xfer_job(self.ring_run),
+                                 self.closed_job("pump", self.check, grid=grid, inj=False,
+                                                 tstop=t_step, step=coarse, close_at=close)])
+        self.pump = res["pump"]
+        x, P, w = phase_transfer(res["xfer"].data, self.vdd, self.f_ring)
+        self.xfer = fit_transfer(x, P, self.f_ring)
+        self.xfer["width"] = float(np.mean(w))
+        self.xfer["points"] = (x, P)
+        print(f"# injection phase transfer (ring deck, {len(x)} pulses): no-shift point "
+              f"{self.xfer['x0'] * 1e12:+.2f} ps from the crossing, slope "
+              f"{self.xfer['slope']:.3f}, pulse {self.xfer['width'] * 1e12:.1f} ps wide; fit "
+              f"residual {self.xfer['res'] * 1e12:.2f} ps", flush=True)
+        params = self.standin_params()
+        bstate = self.standin_state(self.check)
+        res = run_decks(self.s, [
+            self.closed_job("bsettle", Run("check", None, bstate, self.check.t0,
+                                           self.check.tstop, STEP, 0, 0),
+                            grid=grid, inj=True, tstop=t_b, step=STEP, close_at=close,
+                            behav_params=params),
+            self.closed_job("pump_half", self.check, grid=grid, inj=False, tstop=t_half,
+                            step=STEP, close_at=close)])
+        self.bsettle, self.pump_half = res["bsettle"], res["pump_half"]
+        # where the settling run ended: its output's timing against the reference over its
+        # last cycles, against the balanced timing (REF_SHIFT at the start), and its vctrl
+        err_b, u_b = self.step_response(self.bsettle)
+        self.b_shift = float(np.mean(u_b[-3:]) - u_b[0]) + REF_SHIFT   # still to remove
+        vb = self.bsettle.data["vctrl"]
+        rs = edges(self.bsettle.data, "ref", self.vdd)
+        rs = rs[rs > close]
+        self.b_dv = float(vb[-1] - np.interp(rs[0] - 20e-12, self.bsettle.data["t"], vb))
+        print(f"# settling run (stand-ins): the reference ends {self.b_shift * 1e12:+.2f} ps "
+              f"from the balanced timing in lock, vctrl moved {self.b_dv * 1e3:+.4f} mV",
+              flush=True)
+        # ten cycles on transistors, started in lock: the check run's end, the reference moved
+        # by what the settling run ends at, vctrl by what it moved
+        grid_l = self.balanced_grid(REF_SHIFT - self.b_shift)
+        self.v_at[POINTS] += self.b_dv
+        t_t = close + N_LAST * T_REF + T_REF / 4
+        self.settled = run_decks(self.s, [
+            self.closed_job("tsettled", self.check, grid=grid_l, inj=True, tstop=t_t,
+                            step=STEP, close_at=close)])["tsettled"]
+        self.v_at[POINTS] -= self.b_dv
+
+    def close_time(self):
+        """Where the loop closes in a run that continues the check run: mid reference period,
+        at least 0.2 ns into the run."""
+        grid = self.balanced_grid(REF_SHIFT)
+        t0 = self.check.t_end
+        g0 = grid[0] + 10e-12 + self.d_drv      # pin edges on the bench's time line
+        k = math.ceil((t0 + 0.2e-9 - g0) / T_REF)
+        first_pin = g0 + k * T_REF - t0
+        close = first_pin - T_REF / 2 if first_pin - T_REF / 2 > 0.2e-9 else first_pin + T_REF / 2
+        self.close_local = close
+        return close
+
+    def standin_params(self):
+        """.param values of benches/behav/tro_fit.sp and div_fit.sp from this corner's
+        transistor runs (these small fits stand until scripts/model.py's fits exist)."""
+        w = 2 * math.pi * self.f_op
+        x = self.xfer
+        W = w * x["width"]
+        if abs(math.sin(W)) < 0.2:
+            raise BenchError(f"injection fit: the pulse ({x['width'] * 1e12:.1f} ps) spans "
+                             "nearly a whole half period; its first harmonic cannot be undone")
+        p = {"tf_f0": self.f_op, "tf_kv": self.kv, "tf_v0": self.vctrl,
+             "tf_num": -(w * STEP) ** 2 / 12, "tf_h0": -x["c0"] * w * w / W,
+             "tf_a1": -x["a1"] * w * w / math.sin(W), "tf_b1": -x["b1"] * w * w / math.sin(W),
+             "tf_lam": 0.2 * w, "tf_amp": 0.4, "tf_cg": 5e-15, "tf_cv": 20e-15,
+             "tf_cb": 10e-15, "df_n": N_DIV, "df_tau": self.d_div / math.log(2),
+             "df_cin": 1e-15}
+        return p
+
+    def standin_state(self, run):
+        """The check run's end state with the stand-ins' own state added: the ring's phase
+        (0 at the main ring's upward stage-1 crossing) and the divider's count since its last
+        output edge."""
+        d = run.data
+        t_end = d["t"][-1]
+        diff = d["s1p"] - d["s1n"]
+        up = M.crossings(d["t"], diff, 0.0, "rise")
+        th = 2 * math.pi * self.f_op * (t_end - up[-1])
+        mux = edges(d, "muxo", self.vdd)
+        fb = edges(d, "fb", self.vdd)
+        if fb.size < 2 or mux.size < N_DIV:
+            raise BenchError("check run: too few fb or muxo edges for the divider stand-in")
+        n = int(np.sum(mux > fb[-1] - self.d_div + T_OUT / 4))
+        g = 2 * math.pi * (1 + n) / N_DIV
+        st = dict(run.state)
+        fb_high = float(d["fb"][-1]) > self.vdd / 2
+        st.update({"xana.xtro.xs": math.cos(th), "xana.xtro.ys": math.sin(th),
+                   "xana.xdiv.cx": math.cos(g), "xana.xdiv.cy": math.sin(g),
+                   "xana.xdiv.rc": 1.0 if fb_high else 0.0})
+        return st
+
+    def divider_delay(self, run):
+        """Mean delay (s) from the multiplexer's output edge to the divider's output edge."""
+        d = run.data
+        mux = edges(d, "muxo", self.vdd)
+        fb = edges(d, "fb", self.vdd)
+        fb = fb[fb > 1.5e-9]
+        dl = []
+        for f in fb:
+            before = mux[mux < f]
+            if before.size:
+                dl.append(f - before[-1])
+        if not dl:
+            raise BenchError("check run: no fb edge after a multiplexer edge")
+        return float(np.mean(dl))
 
     # ---- figures ----
     def step_response(self, run, settled=None, extra=None):
@@ -1253,8 +1520,12 @@ class Loop:
     def figures(self):
         vdd = self.vdd
         d = self.settled.data
-        # injection on: the settle run and the settled run together give N_EDGES edges
-        err_on, u_on = self.step_response(self.settle, extra=self.settled)
+        if PATH == "whole":
+            # injection on: the settle run and the settled run together give N_EDGES edges
+            err_on, u_on = self.step_response(self.settle, extra=self.settled)
+        else:
+            # the settling run with the stand-ins (behavioural) gives the first N_LAST edges
+            err_on, u_on = self.step_response(self.bsettle)
         ref = edges(d, "ref", vdd)
         out = edges(d, "main", vdd)
         drift = M.lock_drift_ps(ref, out, N_LAST)
@@ -1302,18 +1573,25 @@ class Loop:
         v_last = float(np.interp(rp[min(9, rp.size - 1)], pd["t"], pd["vctrl"]))
         dv_pump = (v_last - v_first) * 1e3
         right_way = int(dv_pump * np.sign(REF_SHIFT) > 0)
-        vs = self.settle.data
-        rs = edges(vs, "ref", vdd)
-        rs = rs[rs > self.close_local]
-        dv_inj = (float(d["vctrl"][-1]) - float(np.interp(rs[0] - 20e-12, vs["t"],
-                                                            vs["vctrl"]))) * 1e3
+        # the transistor run judged (settled, or tsettled on the two-run path): vctrl's move
+        # over it against the PFD's mean error (buffered reference - fb) there: the pump must
+        # move vctrl so as to shrink that error (UP, reference first, pulls vctrl down)
+        rs = edges(d, "ref", vdd)
+        dv_inj = (float(d["vctrl"][-1]) - float(np.interp(rs[0] - 20e-12, d["t"],
+                                                            d["vctrl"]))) * 1e3
+        refi = edges(d, "refi", vdd)
+        fbe = edges(d, "fb", vdd)
+        pe = [r - fbe[np.argmin(np.abs(fbe - r))] for r in refi[refi > rs[0]]]
+        pfd_err = float(np.mean(pe)) * 1e12
+        correction = int(dv_inj * pfd_err > 0) if abs(pfd_err) > 0.05 else 1
         return dict(drift=drift, fewest=fewest, most=most, start_err=start_err,
                     spur_aux=spur_aux, spur_main=spur_main, inj=inj, inj_move=inj_move,
                     power=power, samp_vs_centre=samp_vs_centre,
                     pulse_ps=float(np.mean(widths)) * 1e12,
                     vctrl_end=float(d["vctrl"][-1]), err_on=err_on, u_pump=u_pump,
                     n_pump=n_pump, pump_halving_ps=halving_ps, dv_pump=dv_pump,
-                    right_way=right_way, dv_inj=dv_inj)
+                    right_way=right_way, dv_inj=dv_inj, pfd_err=pfd_err,
+                    correction=correction)
 
 
 def figure_lines(lp, fig, corner, behav):
@@ -1334,11 +1612,18 @@ def figure_lines(lp, fig, corner, behav):
     out.append(f"div_ratio = {N_DIV}")
     out.append(f"step_halving_rel = {abs(lp.halving):.3e}")
     out.append(f"step_halving_ok = {int(abs(lp.halving) < HALVING_TOL)}")
+    out.append(f"f_coarse_err = {lp.coarse_err:.3e}")
     out.append(f"sampler_agree = {lp.samp_agree}")
     out.append(f"sampler_flip = {lp.samp_flip}")
-    out.append("# below: the settled run (settle.sp, then settled.sp from its end state); "
-               "the last 10 reference cycles are settled.sp's; start_err_ps from the first edge "
-               "after the loop closes")
+    if PATH == "whole":
+        out.append("# below: the whole-transistor settled run (settle.sp, then settled.sp from its "
+                   "end state); the last 10 reference cycles are settled.sp's; start_err_ps from "
+                   "settle.sp's first edge after the loop closes")
+    else:
+        out.append("# below: the two-run path: start_err_ps and the first 10 edges from the "
+                   "settling run with the rings and the divider as fitted stand-ins (bsettle.sp, "
+                   "behavioural); every other figure from the 10 reference cycles on transistors "
+                   "alone started in lock (tsettled.sp, schematic)")
     out.append(f"start_err_ps = {fmt(fig['start_err'])}")
     out.append(f"lock_drift_ps = {fmt(fig['drift'])}")
     out.append(f"cycles_per_ref = {fig['fewest']}")
@@ -1351,9 +1636,12 @@ def figure_lines(lp, fig, corner, behav):
     out.append(f"pulse_width_ps = {fmt(fig['pulse_ps'])}")
     out.append(f"samp_vs_pulse_centre_ps = {fmt(fig['samp_vs_centre'])}")
     out.append(f"vctrl_move_inj_mv = {fmt(fig['dv_inj'])}")
+    out.append(f"pfd_err_ps = {fmt(fig['pfd_err'])}")
+    out.append(f"correction_right_sign = {fig['correction']}")
     out.append(f"power_mw = {fmt(fig['power'])}")
-    out.append("# injection on (settle.sp + settled.sp): phase error (ps) at each reference edge "
-               "after the loop closes, against the mean of the last 10")
+    out.append("# injection on (" + ("settle.sp + settled.sp" if PATH == "whole" else
+                                    "bsettle.sp, behavioural") + "): phase error (ps) at each "
+               "reference edge after the loop closes, against the mean of the last 10")
     out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in fig["err_on"]))
     out.append(f"# injection off, pump on (pump.sp, {POINTS_COARSE} points a cycle): output timing"
                " (ps) at each reference edge, against the balanced timing")

@@ -216,11 +216,13 @@ def test_check_log_rejects_errors_and_short_runs(tmp_path):
 def test_figure_lines_print_every_row_and_cycles_twice():
     lp = types.SimpleNamespace(band=3, vctrl=0.341234, freq_err=2e-5, sel=7, code=12,
                                halving=3e-5, samp_agree=4, samp_n=4, samp_flip=1,
-                               div_start=6, ring_deck_err=3e-6, kv=-19e9, release_mv=-0.16)
+                               div_start=6, ring_deck_err=3e-6, kv=-19e9, release_mv=-0.16,
+                               coarse_err=3e-5)
     fig = dict(drift=0.8, fewest=11, most=13, start_err=24.5, spur_aux=-50.0,
                spur_main=-40.0, inj=1.2, inj_move=0.1, power=5.5, samp_vs_centre=0.3,
                pulse_ps=90.0, vctrl_end=0.34, err_on=np.zeros(20), u_pump=np.zeros(20),
-               pump_halving_ps=0.2, dv_pump=0.05, right_way=1, dv_inj=0.01)
+               pump_halving_ps=0.2, dv_pump=0.05, right_way=1, dv_inj=0.01,
+               pfd_err=-1.0, correction=1)
     lines = S.figure_lines(lp, fig, "tt", [])
     vals = {}
     for ln in lines:
@@ -360,3 +362,62 @@ def test_ring_freq_over_whole_reference_periods_cancels_a_periodic_disturbance()
     assert S.ring_freq(d2, 1e-9) == pytest.approx(S.F_OUT * 1.001, rel=3e-5)
     with pytest.raises(S.BenchError):
         S.ring_freq(d, 10.9e-9)
+
+
+# ---- the two-run path's own fits (stand in until scripts/model.py's exist) ------------------
+
+def synthetic_xfer(P_of_x, f=3.0e9, n=12, x_first=-70e-12):
+    """A free-running stage-1 waveform with isolated 90 ps pulses on gb: pulse k's centre lies
+    x_first + k T/24 after a zero crossing (wrapped), and moves every later crossing by
+    P_of_x(offset)."""
+    T = 1 / f
+    t = np.arange(0, 2e-9 + n * (2e-9 + T / 24) + 2e-9, 0.5e-12)
+    gb = np.full_like(t, 0.7)
+    delay = np.zeros_like(t)
+    shift = 0.0
+    for k in range(n):
+        c0 = 1e-9 + k * (2e-9 + T / 24)
+        # the crossing before c0 under the shifts so far: crossings at shift + m T/2
+        z = shift + np.floor((c0 - shift) / (T / 2)) * (T / 2)
+        c = z + x_first + k * T / 24
+        x = S.wrap(c - z, T / 2)
+        gb[(t > c - 45e-12) & (t < c + 45e-12)] = 0.0
+        p = P_of_x(float(x))
+        shift += p
+        delay[t > c + 45e-12] = shift
+    ph = 2 * np.pi * f * (t - delay)
+    return {"t": t, "s1p": 0.5 + 0.1 * np.sin(ph), "s1n": 0.5 - 0.1 * np.sin(ph), "gb": gb}
+
+
+def test_phase_transfer_recovers_offsets_and_shifts_of_a_known_pulse_response():
+    f = 3.0e9
+    w = 2 * np.pi * f
+
+    def P(x):
+        return 4e-12 * np.sin(2 * w * (x + 6e-12)) + 0.5e-12
+    d = synthetic_xfer(P, f)
+    x, p, widths = S.phase_transfer(d, 0.7, f)
+    assert x.size >= 10
+    assert np.allclose(widths, 90e-12, atol=1.5e-12)
+    assert np.allclose(p, [P(v) for v in x], atol=0.05e-12)
+    assert np.ptp(x) > 0.3 / f                          # the offsets sweep the half period
+    fit = S.fit_transfer(x, p, f)
+    # no-shift point: 4 sin(2w(x+6)) = -0.5 with positive slope, near x = -6 ps
+    want = -6e-12 + np.arcsin(-0.5 / 4) / (2 * w)
+    assert fit["x0"] == pytest.approx(want, abs=0.1e-12)
+    assert fit["slope"] == pytest.approx(4e-12 * 2 * w * np.cos(np.arcsin(-0.125)), rel=0.02)
+    assert fit["c0"] == pytest.approx(0.5e-12, abs=0.05e-12)
+
+
+def test_phase_transfer_sign_a_later_shift_is_positive_and_garbage_fails():
+    f = 3.0e9
+    d = synthetic_xfer(lambda x: 2e-12, f)
+    _, p, _ = S.phase_transfer(d, 0.7, f)
+    assert np.allclose(p, 2e-12, atol=0.05e-12)          # crossings later: positive
+    d = synthetic_xfer(lambda x: -2e-12, f)
+    _, p, _ = S.phase_transfer(d, 0.7, f)
+    assert np.allclose(p, -2e-12, atol=0.05e-12)
+    with pytest.raises(S.BenchError):
+        S.fit_transfer([0, 1e-12], [0, 0], f)
+    with pytest.raises(S.BenchError):                    # a shift that never crosses zero
+        S.fit_transfer(np.linspace(-80e-12, 80e-12, 12), np.full(12, 3e-12), f)
