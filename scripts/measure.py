@@ -417,3 +417,41 @@ def inj_err_ps(inj_times, zc_times):
     before, after = zc[k - 1], zc[k]
     nearest = np.where(inj - before <= after - inj, before, after)
     return float(abs(np.mean(nearest - inj)) * 1e12)
+
+
+def inj_err_free_ps(pulse_starts, pulse_ends, zc_times, half_period, guard=0.2e-9,
+                    window=1.2e-9):
+    """Injection timing error (ps), as a magnitude, against the ring's own zero crossing: for
+    each pulse [start, end], the crossings of the injected node in the `window` before
+    start - guard (where no pulse acts) are fitted to t = a + n * half_period (n whole), and the
+    offset is (the fitted crossing nearest the pulse centre) - (pulse centre). Returns
+    |mean offset| * 1e12, like inj_err_ps, which takes the crossing nearest the centre from the
+    waveform itself: during a pulse the injection switch pulls the node's two sides together,
+    so that crossing is where the pulse puts it, not where the ring would cross.
+
+    Needs at least 3 crossings before each pulse; the pulses must each end after they start.
+    """
+    st = _vector("pulse_starts", pulse_starts, 1)
+    en = _vector("pulse_ends", pulse_ends, 1)
+    zc = _edges("zc_times", zc_times, 2)
+    half = _scalar("half_period", half_period, positive=True)
+    guard = _scalar("guard", guard)
+    window = _scalar("window", window, positive=True)
+    if st.size != en.size:
+        raise MeasureError("pulse_starts and pulse_ends differ in length")
+    if np.any(en <= st):
+        raise MeasureError("a pulse ends before it starts")
+    offs = []
+    for s, e in zip(st, en):
+        pre = zc[(zc > s - guard - window) & (zc < s - guard)]
+        if pre.size < 3:
+            raise MeasureError(f"{pre.size} crossings in the window before the pulse at "
+                               f"{s:g} s, need 3")
+        n = np.round((pre - pre[-1]) / half)
+        if np.any(np.abs((pre - pre[-1]) - n * half) > half / 4):
+            raise MeasureError("crossings before a pulse are not half a period apart")
+        a = float(np.mean(pre - n * half))
+        c = (s + e) / 2
+        k = np.round((c - a) / half)
+        offs.append(a + k * half - c)
+    return float(abs(np.mean(offs)) * 1e12)

@@ -38,10 +38,16 @@ Steps, at N = 12 (250 MHz reference, 3.0 GHz output):
     Check runs repeat until the choice holds.
  4. From the check run's end, side by side: settle (200 points a cycle; the reference placed
     to balance the PFD against the check run's fb edges, moved REF_SHIFT later; the preset
-    opens and pump and injection turn on at mid reference period, 10 reference cycles) then
+    opens and pump and injection turn on between reference edges (close_time), 10 reference
+    cycles) then
     settled (10 reference cycles more from settle's end: every figure of the last 10 cycles);
-    and pump (the same start with injection off, 20 reference edges at POINTS_COARSE) and
-    pump_half (its first 3 edges at 200 points a cycle: the step-halving check of pump).
+    and, one after the other beside them, pump (the same start with injection off, 20
+    reference edges at POINTS_COARSE) and pump_half (its first 3 edges at 200 points a cycle:
+    the step-halving check of pump). On the two-run path (SUCIL_PATH=two, CI's) settle and
+    settled give way to xfer (the injection's phase transfer on the ring deck), bsettle (the
+    settling run with the rings and the divider as stand-ins fitted from the runs above:
+    benches/behav/tro_fit.sp, div_fit.sp) and tsettled (N_LAST reference cycles on transistors
+    from the check run's end, the reference and vctrl moved by what bsettle ended at).
     The preset is set so that vctrl lands on the operating point of the run's own step once the
     release has moved it. A pump run whose vctrl moves the wrong way fails the bench.
 
@@ -718,9 +724,10 @@ class Run:
 COST = []                          # (name, simulated ns, points a cycle, cpu s, wall s)
 
 
-def run_decks(setup, jobs):
-    """Run [(name, deck text, tstop, t0, step)] with at most JOBS ngspice at once; return
-    {name: Run}. Each run's own CPU time comes from the operating system (wait4)."""
+def run_decks(setup, jobs, at_once=None):
+    """Run [(name, deck text, tstop, t0, step)] with at most JOBS (or at_once) ngspice at
+    once; return {name: Run}. Each run's own CPU time comes from the operating system
+    (wait4)."""
     def one(job):
         name, text, tstop, t0, step = job
         dpath = os.path.join(setup.dir, name + ".sp")
@@ -759,7 +766,8 @@ def run_decks(setup, jobs):
         return name, Run(name, data, state, t0, tstop, step, cpu, wall)
 
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(JOBS, len(jobs)))) as ex:
+    limit = JOBS if at_once is None else at_once
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(limit, len(jobs)))) as ex:
         for name, r in ex.map(one, jobs):
             results[name] = r
     return results
@@ -849,19 +857,24 @@ def secant_root(pts, target):
     return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
 
 
-def phase_errors(ref, out, t_start, n_edges, t_out=T_OUT, settled=None):
+def phase_errors(ref, out, t_start, n_edges, t_out=T_OUT, settled=None, lag=-T_REF / 2):
     """Output timing against the reference at each of the first n_edges reference edges after
     t_start, unwrapped by counting output edges (as lock_drift_ps does), less `settled` (the
     timing the loop heads for; default the mean of the last N_LAST of those edges), in s.
-    Positive: the output comes later than in the settled state."""
+    Positive: the output comes later than in the settled state.
+    The output edge timed for reference edge r is the first one at or after r + lag: by
+    default half a reference period before r, where no injection pulse acts (a pulse pulls the
+    main ring's stage-1 outputs together and delays the next edge of the outputs they feed),
+    and before the pulse that r itself makes, so the first edge gives the state the run
+    starts from."""
     r = ref[ref > t_start]
     if r.size < n_edges:
         raise BenchError(f"{r.size} reference edges after the start, need {n_edges}")
     r = r[:n_edges]
-    j = np.searchsorted(out, r, side="left")
+    j = np.searchsorted(out, r + lag, side="left")
     if np.any(j >= out.size):
         raise BenchError("a reference edge has no output edge after it")
-    u = (out[j] - r) - (j - j[0] - N_DIV * np.arange(r.size)) * t_out
+    u = (out[j] - r - lag) - (j - j[0] - N_DIV * np.arange(r.size)) * t_out
     base = np.mean(u[-N_LAST:]) if settled is None else settled
     return u - base, u
 
@@ -1190,10 +1203,18 @@ class Loop:
             lo, hi = max(code - 3, 0), min(code + 3, 31)
             codes = [lo, hi, code]
             name = f"check{it}"
-            # the reference first rises 1 ns into each check run: three codes timed
+            # the reference first rises 1 ns into the first check run; a later one places it
+            # where the PFD would balance against the last check run's fb edges (moved by the
+            # change of selection), so that samp falls on the crossing the choice aims at and
+            # the sampler's decisions across the codes mean something (three codes timed)
+            if it == 0:
+                grid = (parent.t_end + 1e-9, T_REF)
+            else:
+                g0 = self.balanced_grid(0.0, run=parent)[0] + (sel - sel_prev) * T_OUT / 24
+                grid = (g0 + math.ceil((parent.t_end + 0.8e-9 - g0) / T_REF) * T_REF, T_REF)
             c = run_decks(self.s, [self.free_job(name, vop, parent=parent, sel=sel,
                                                  codes=codes, tstop=11e-9,
-                                                 ref_grid=(parent.t_end + 1e-9, T_REF))])[name]
+                                                 ref_grid=grid)])[name]
             self.record_timing(c)
             fw = ring_freq(c.data, 1.5e-9)
             table, meas = self.code_delay()
@@ -1223,6 +1244,7 @@ class Loop:
                 vop += dv
                 for p in self.v_at:
                     self.v_at[p] += dv
+            sel_prev = sel
             if not holds:
                 sel, code = sel2, code2
         self.vctrl, self.freq_err = vop, ferr_w
@@ -1298,10 +1320,11 @@ class Loop:
               f"= {[int(x) for x in signs]}", flush=True)
 
     # ---- closed-loop runs ----
-    def balanced_grid(self, shift):
+    def balanced_grid(self, shift, run=None):
         """(first reference source rise, T_REF) on the bench's time line such that the
-        buffered reference meets the check run's fb edges (PFD balanced), moved by `shift`."""
-        c = self.check
+        buffered reference meets the fb edges of the check run (or of `run`: PFD balanced),
+        moved by `shift`."""
+        c = self.check if run is None else run
         fb = edges(c.data, "fb", self.vdd)
         fb = fb[fb > 1.5e-9]
         if fb.size == 0:
@@ -1351,26 +1374,31 @@ class Loop:
         coarse = T_OUT / POINTS_COARSE
         t_step = close + N_EDGES * T_REF + T_REF / 4
         t_half = close + 3 * T_REF + T_REF / 4
-        res = run_decks(self.s, [
-            self.closed_job("settle", self.check, grid=grid, inj=True, tstop=t1, step=STEP,
-                            close_at=close),
+        pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+        pumps = pool.submit(run_decks, self.s, [
             self.closed_job("pump", self.check, grid=grid, inj=False, tstop=t_step,
-                            step=coarse, close_at=close)])
-        self.settle, self.pump = res["settle"], res["pump"]
-        t2 = N_LAST * T_REF + T_REF / 4
-        res = run_decks(self.s, [
-            self.closed_job("settled", self.settle, grid=grid, inj=True, tstop=t2, step=STEP),
+                            step=coarse, close_at=close),
             self.closed_job("pump_half", self.check, grid=grid, inj=False, tstop=t_half,
-                            step=STEP, close_at=close)])
-        self.settled, self.pump_half = res["settled"], res["pump_half"]
+                            step=STEP, close_at=close)], 1)
+        self.settle = run_decks(self.s, [
+            self.closed_job("settle", self.check, grid=grid, inj=True, tstop=t1, step=STEP,
+                            close_at=close)])["settle"]
+        t2 = N_LAST * T_REF + T_REF / 4
+        self.settled = run_decks(self.s, [
+            self.closed_job("settled", self.settle, grid=grid, inj=True, tstop=t2,
+                            step=STEP)])["settled"]
+        res = pumps.result()
+        pool.shutdown()
+        self.pump, self.pump_half = res["pump"], res["pump_half"]
 
     # ---- the two-run path ----
     def xfer_job(self, parent, n_pulses=12):
         """Ring deck at the operating point, pump off, injection on: one pulse every 2 ns plus
-        a 24th of the output period, so that n_pulses pulses sweep the half period; between
-        pulses the ring runs free, which times each pulse's phase shift."""
+        7/48 of the output period, a step larger than any pulse's pull (a step of a 24th was
+        dragged into lock by the pulses), so that n_pulses pulses sweep the half period about
+        three times; between pulses the ring runs free, which times each pulse's shift."""
         t0 = parent.t_end
-        gap = 2e-9 + T_OUT / 24
+        gap = 2e-9 + 7 * T_OUT / 48
         src = [1e-9 + k * gap for k in range(n_pulses)]
         tstop = src[-1] + 2e-9
         over = vctrl_move(parent.state, self.vctrl, self.vdd)
@@ -1393,11 +1421,16 @@ class Loop:
         t_b = close + N_LAST * T_REF + T_REF / 4
         t_step = close + N_EDGES * T_REF + T_REF / 4
         t_half = close + 3 * T_REF + T_REF / 4
-        res = run_decks(self.s, [self.xfer_job(self.ring_run),
-                                 self.closed_job("pump", self.check, grid=grid, inj=False,
-                                                 tstop=t_step, step=coarse, close_at=close)])
-        self.pump = res["pump"]
-        x, P, w = phase_transfer(res["xfer"].data, self.vdd, self.f_ring)
+        # the pump runs (pump, then pump_half) in the background, one ngspice; the path's own
+        # runs (xfer, bsettle, tsettled) one after another beside them
+        pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+        pumps = pool.submit(run_decks, self.s, [
+            self.closed_job("pump", self.check, grid=grid, inj=False, tstop=t_step,
+                            step=coarse, close_at=close),
+            self.closed_job("pump_half", self.check, grid=grid, inj=False, tstop=t_half,
+                            step=STEP, close_at=close)], 1)
+        xfer = run_decks(self.s, [self.xfer_job(self.ring_run)])["xfer"]
+        x, P, w = phase_transfer(xfer.data, self.vdd, self.f_ring)
         self.xfer = fit_transfer(x, P, self.f_ring)
         self.xfer["width"] = float(np.mean(w))
         self.xfer["points"] = (x, P)
@@ -1407,14 +1440,11 @@ class Loop:
               f"residual {self.xfer['res'] * 1e12:.2f} ps", flush=True)
         params = self.standin_params()
         bstate = self.standin_state(self.check)
-        res = run_decks(self.s, [
+        self.bsettle = run_decks(self.s, [
             self.closed_job("bsettle", Run("check", None, bstate, self.check.t0,
                                            self.check.tstop, STEP, 0, 0),
                             grid=grid, inj=True, tstop=t_b, step=STEP, close_at=close,
-                            behav_params=params),
-            self.closed_job("pump_half", self.check, grid=grid, inj=False, tstop=t_half,
-                            step=STEP, close_at=close)])
-        self.bsettle, self.pump_half = res["bsettle"], res["pump_half"]
+                            behav_params=params)])["bsettle"]
         # where the settling run ended: its output's timing against the reference over its
         # last cycles, against the balanced timing (REF_SHIFT at the start), and its vctrl
         err_b, u_b = self.step_response(self.bsettle)
@@ -1435,16 +1465,23 @@ class Loop:
             self.closed_job("tsettled", self.check, grid=grid_l, inj=True, tstop=t_t,
                             step=STEP, close_at=close)])["tsettled"]
         self.v_at[POINTS] -= self.b_dv
+        res = pumps.result()
+        pool.shutdown()
+        self.pump, self.pump_half = res["pump"], res["pump_half"]
 
     def close_time(self):
-        """Where the loop closes in a run that continues the check run: mid reference period,
-        at least 0.2 ns into the run."""
+        """Where the loop closes in a run that continues the check run: at least 0.2 ns into the
+        run and at least 0.6 ns before a reference edge reaches the pin (mid-period at most)."""
         grid = self.balanced_grid(REF_SHIFT)
         t0 = self.check.t_end
         g0 = grid[0] + 10e-12 + self.d_drv      # pin edges on the bench's time line
         k = math.ceil((t0 + 0.2e-9 - g0) / T_REF)
         first_pin = g0 + k * T_REF - t0
-        close = first_pin - T_REF / 2 if first_pin - T_REF / 2 > 0.2e-9 else first_pin + T_REF / 2
+        # as early as the run allows: 0.2 ns in, or mid-period, at least 0.6 ns before a pin edge
+        if first_pin - 0.6e-9 >= 0.2e-9:
+            close = max(0.2e-9, first_pin - T_REF / 2)
+        else:
+            close = first_pin + T_REF / 2
         self.close_local = close
         return close
 
@@ -1549,6 +1586,10 @@ class Loop:
             widths.append(rr[0] - f)
         zc = stage1_zc(d)
         inj = M.inj_err_ps(np.array(centres), zc)
+        # against the ring's own crossing, extrapolated from the crossings before each pulse
+        # (the pulse itself moves the node's crossing: doc/notes/loop-inj-err.md)
+        starts = np.array([c - wd / 2 for c, wd in zip(centres, widths)])
+        inj_ring = M.inj_err_free_ps(starts, starts + np.array(widths), zc, 0.5 / self.f_op)
         signed = [float(np.mean(nearest_offset(np.array([c]), zc, T_OUT / 2))) for c in centres]
         half = len(signed) // 2
         inj_move = abs(np.mean(signed[half:]) - np.mean(signed[:half])) * 1e12
@@ -1586,6 +1627,7 @@ class Loop:
         correction = int(dv_inj * pfd_err > 0) if abs(pfd_err) > 0.05 else 1
         return dict(drift=drift, fewest=fewest, most=most, start_err=start_err,
                     spur_aux=spur_aux, spur_main=spur_main, inj=inj, inj_move=inj_move,
+                    inj_ring=inj_ring,
                     power=power, samp_vs_centre=samp_vs_centre,
                     pulse_ps=float(np.mean(widths)) * 1e12,
                     vctrl_end=float(d["vctrl"][-1]), err_on=err_on, u_pump=u_pump,
@@ -1633,6 +1675,7 @@ def figure_lines(lp, fig, corner, behav):
     out.append(f"spur_aux_below_main_db = {fmt(fig['spur_main'] - fig['spur_aux'])}")
     out.append(f"inj_err_ps = {fmt(fig['inj'])}")
     out.append(f"inj_err_move_ps = {fmt(fig['inj_move'])}")
+    out.append(f"inj_err_ring_ps = {fmt(fig['inj_ring'])}")
     out.append(f"pulse_width_ps = {fmt(fig['pulse_ps'])}")
     out.append(f"samp_vs_pulse_centre_ps = {fmt(fig['samp_vs_centre'])}")
     out.append(f"vctrl_move_inj_mv = {fmt(fig['dv_inj'])}")
@@ -1694,6 +1737,12 @@ def main(argv=None):
             print(line)
         print(f"cpu_s = {fmt(cpu_seconds())}")
         return 1
+    # the phase errors at the first reference edges, for the model comparison in this run
+    with open(os.path.join(setup.dir, "steps.csv"), "w") as f:
+        f.write("edge,inj_on_ps,inj_off_pump_on_ps\n")
+        for k in range(N_EDGES):
+            on = fig["err_on"][k] * 1e12 if k < len(fig["err_on"]) else float("nan")
+            f.write(f"{k},{on:.4f},{fig['u_pump'][k] * 1e12:.4f}\n")
     for line in figure_lines(lp, fig, setup.corner, behav):
         print(line)
     for line in cost_lines():

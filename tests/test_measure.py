@@ -710,3 +710,47 @@ def test_inj_err_nearest_crossing_either_side():
 def test_inj_err_bad_input_fails(inj, zc):
     with pytest.raises(MeasureError):
         m.inj_err_ps(inj, zc)
+
+
+# ---- inj_err_free_ps: against the ring's own crossing, extrapolated from before each pulse --
+
+def _pulsed(offset_ps, pull_ps=0.0, n=12):
+    """Crossings every half period, pulses 90 ps wide centred offset_ps after a crossing,
+    every 12 output periods; each pulse drags the crossings during it by pull_ps (what the
+    switch does to the node), which must not enter the figure."""
+    half = 1 / 3e9 / 2
+    zc = np.arange(24 * n + 40) * half
+    starts, ends = [], []
+    for k in range(1, n):
+        c = zc[24 * k] + offset_ps * PS
+        starts.append(c - 45 * PS)
+        ends.append(c + 45 * PS)
+        near = np.abs(zc - c) < 45 * PS
+        zc[near] += pull_ps * PS
+    return np.array(starts), np.array(ends), np.sort(zc), half
+
+
+@pytest.mark.parametrize("off", [2.4, -2.4, 40.0])
+def test_inj_err_free_known_offset_either_sign(off):
+    s, e, zc, half = _pulsed(off)
+    assert m.inj_err_free_ps(s, e, zc, half) == pytest.approx(abs(off), abs=1e-6)
+
+
+def test_inj_err_free_ignores_what_the_pulse_does_to_the_node():
+    s, e, zc, half = _pulsed(2.0, pull_ps=15.0)
+    assert m.inj_err_free_ps(s, e, zc, half) == pytest.approx(2.0, abs=1e-6)
+    assert m.inj_err_ps((s + e) / 2, zc) == pytest.approx(13.0, abs=1e-6)   # the node's
+
+
+def test_inj_err_free_bad_input_fails():
+    s, e, zc, half = _pulsed(2.0)
+    with pytest.raises(MeasureError):
+        m.inj_err_free_ps(s, e[:-1], zc, half)            # lengths differ
+    with pytest.raises(MeasureError):
+        m.inj_err_free_ps(e, s, zc, half)                 # ends before starts
+    with pytest.raises(MeasureError):
+        m.inj_err_free_ps(s, e, zc[zc > s[0] - 0.3e-9], half)   # no crossings before pulse 1
+    with pytest.raises(MeasureError):
+        m.inj_err_free_ps(s, e, zc, half * 0.7)           # not half a period apart
+    with pytest.raises(MeasureError):
+        m.inj_err_free_ps([np.nan], [1e-9], zc, half)

@@ -219,7 +219,7 @@ def test_figure_lines_print_every_row_and_cycles_twice():
                                div_start=6, ring_deck_err=3e-6, kv=-19e9, release_mv=-0.16,
                                coarse_err=3e-5)
     fig = dict(drift=0.8, fewest=11, most=13, start_err=24.5, spur_aux=-50.0,
-               spur_main=-40.0, inj=1.2, inj_move=0.1, power=5.5, samp_vs_centre=0.3,
+               spur_main=-40.0, inj=1.2, inj_move=0.1, inj_ring=0.5, power=5.5, samp_vs_centre=0.3,
                pulse_ps=90.0, vctrl_end=0.34, err_on=np.zeros(20), u_pump=np.zeros(20),
                pump_halving_ps=0.2, dv_pump=0.05, right_way=1, dv_inj=0.01,
                pfd_err=-1.0, correction=1)
@@ -313,23 +313,28 @@ def test_pwl_clock_continues_a_reference_that_is_high_at_the_start():
 def test_phase_errors_known_step_and_slip_counting():
     t_out = S.T_OUT
     ref = np.arange(30) * S.T_REF + 1e-9
-    # output 10 ps late at the first edge, decaying by half a cycle, settled at 0
+    # output 10 ps late in reference cycle 0, decaying by half a cycle, settled at 0
     late = 10e-12 * 0.5 ** np.arange(30)
     out = []
     for k, r in enumerate(ref):
         out += list(r + late[k] + 2e-12 + np.arange(12) * t_out)
     out = np.array(out)
-    err, u = S.phase_errors(ref, out, 0.5e-9, 20)
-    assert err[0] == pytest.approx(10e-12 - np.mean(late[10:20]), abs=1e-16)
-    assert err[1] == pytest.approx(5e-12 - np.mean(late[10:20]), abs=1e-16)
-    assert u[19] == pytest.approx(2e-12 + late[19], abs=1e-16)
-    err0, _ = S.phase_errors(ref, out, 0.5e-9, 20, settled=2e-12)
+    # each edge is timed half a reference period before it: edge k reads cycle k-1's output
+    err, u = S.phase_errors(ref, out, 1.5e-9, 20)            # edges 1 .. 20
+    settled = np.mean(late[10:20]) + 2e-12
+    assert err[0] == pytest.approx(10e-12 + 2e-12 - settled, abs=1e-16)
+    assert err[1] == pytest.approx(5e-12 + 2e-12 - settled, abs=1e-16)
+    assert u[19] == pytest.approx(2e-12 + late[18], abs=1e-16)
+    err0, _ = S.phase_errors(ref, out, 1.5e-9, 20, settled=2e-12)
     assert err0[0] == pytest.approx(10e-12, abs=1e-16)
+    # timed at the edge itself (lag 0) it reads cycle k
+    _, u0 = S.phase_errors(ref, out, 1.5e-9, 20, lag=0.0)
+    assert u0[0] == pytest.approx(2e-12 + late[1], abs=1e-16)
     # a whole output period gained at edge 15 shows as a jump of one period
     out2 = out.copy()
     out2[out2 > ref[15] - t_out / 2] -= t_out
-    _, u2 = S.phase_errors(ref, np.sort(out2), 0.5e-9, 20)
-    assert u2[16] - u[16] == pytest.approx(-t_out, rel=1e-6)
+    _, u2 = S.phase_errors(ref, np.sort(out2), 1.5e-9, 20, lag=0.0)
+    assert u2[16] - u0[16] == pytest.approx(-t_out, rel=1e-6)
     with pytest.raises(S.BenchError):
         S.phase_errors(ref, out, 0.5e-9, 40)
 
