@@ -1490,13 +1490,10 @@ class Loop:
         transistor runs (these small fits stand until scripts/model.py's fits exist)."""
         w = 2 * math.pi * self.f_op
         x = self.xfer
-        W = w * x["width"]
-        if abs(math.sin(W)) < 0.2:
-            raise BenchError(f"injection fit: the pulse ({x['width'] * 1e12:.1f} ps) spans "
-                             "nearly a whole half period; its first harmonic cannot be undone")
         p = {"tf_f0": self.f_op, "tf_kv": self.kv, "tf_v0": self.vctrl,
-             "tf_num": -(w * STEP) ** 2 / 12, "tf_h0": -x["c0"] * w * w / W,
-             "tf_a1": -x["a1"] * w * w / math.sin(W), "tf_b1": -x["b1"] * w * w / math.sin(W),
+             "tf_num": -(w * STEP) ** 2 / 12, "tf_w": x["width"],
+             "tf_hw": math.pi * self.f_op * x["width"], "tf_c0": x["c0"], "tf_a1": x["a1"],
+             "tf_b1": x["b1"], "tf_a2": x["a2"], "tf_b2": x["b2"],
              "tf_lam": 0.2 * w, "tf_amp": 0.4, "tf_cg": 5e-15, "tf_cv": 20e-15,
              "tf_cb": 10e-15, "df_n": N_DIV, "df_tau": self.d_div / math.log(2),
              "df_cin": 1e-15}

@@ -4,11 +4,14 @@
 * equations).
 * Ports: the transistor tro's (ph0 .. ph23 vctrl vbn b0 b1 b2 b3 gb kick1 kick2 vdd vss).
 * State: (x, y) on nets xs and ys, the phase theta = atan2(y, x), amplitude held at 1:
-*   dtheta/dt = w(vctrl) + u(gb) h(theta),  w = 2 pi (tf_f0 + tf_kv (vctrl - tf_v0)) (1 - tf_num)
-*   u = 1 while gb is low (the injection switch on), 0 while high (a logistic of gb);
-*   h(theta) = tf_h0 + tf_a1 sin(2 theta) + tf_b1 cos(2 theta): the pull of a pulse, periodic in
-*   half a period (the switch shorts outp to outn, so there is a lock point every half period),
-*   from the fitted phase transfer of a pulse against its offset from the crossing.
+*   dtheta/dt = w(vctrl) - u(gb) w P(theta_c) / tf_w,  w = 2 pi (tf_f0 + tf_kv (vctrl - tf_v0))
+*   (1 - tf_num); u = 1 while gb is low (the injection switch on), 0 while high (a logistic);
+*   theta_c = the phase at the pulse's centre, held from the pulse's start (a track-and-hold of
+*   (x, y) that tracks while gb is high) and turned on by tf_hw = pi f w: a pulse of width tf_w
+*   moves the crossings by P (s, later positive), the fitted phase transfer of pgen's pulse
+*   against its centre's offset from the crossing, periodic in half a period (the switch shorts
+*   outp to outn, so there is a lock point every half period):
+*   P = tf_c0 + tf_a1 sin(2 th) + tf_b1 cos(2 th) + tf_a2 sin(4 th) + tf_b2 cos(4 th).
 *   tf_num: the trapezoidal rule's own frequency error on this oscillator at the run's step,
 *   (w h)^2 / 12, taken out so that the stand-in runs at the fitted frequency.
 * Outputs: ph_k = m + a sin(theta - 2 pi k / 24) through 100 ohm, m = (vdd + vctrl)/2,
@@ -30,7 +33,18 @@ Rk2 kick2 vss 1g
 * angular rate (rad/s, as a voltage) and the injection's pull
 Bw w vss V=6.283185307*({tf_f0}+{tf_kv}*(v(vctrl)-{tf_v0}))*(1-{tf_num})
 Bu u vss V=0.5*(1-tanh((v(gb)-0.5*v(vdd))/0.02))
-Bh h vss V=v(u)*({tf_h0}+{tf_a1}*2*v(xs)*v(ys)+{tf_b1}*(v(xs)*v(xs)-v(ys)*v(ys)))
+* track (gb high, 1 ps) and hold (gb low) of the phase at the pulse's start
+Chx hx vss 1p
+Chy hy vss 1p
+Bhx vss hx I=1*(v(xs)-v(hx))*(1-v(u))
+Bhy vss hy I=1*(v(ys)-v(hy))*(1-v(u))
+* the phase at the pulse's centre: the held phase turned on by tf_hw
+Bcx cx vss V=v(hx)*cos({tf_hw})-v(hy)*sin({tf_hw})
+Bcy cy vss V=v(hx)*sin({tf_hw})+v(hy)*cos({tf_hw})
+Bs2 s2 vss V=2*v(cx)*v(cy)/(v(cx)*v(cx)+v(cy)*v(cy))
+Bc2 c2 vss V=(v(cx)*v(cx)-v(cy)*v(cy))/(v(cx)*v(cx)+v(cy)*v(cy))
+Bp p vss V={tf_c0}+{tf_a1}*v(s2)+{tf_b1}*v(c2)+{tf_a2}*2*v(s2)*v(c2)+{tf_b2}*(v(c2)*v(c2)-v(s2)*v(s2))
+Bh h vss V=-v(u)*v(w)*v(p)/{tf_w}
 * d(x,y)/dt = (w + h) (-y, x) + lambda (1 - r^2) (x, y); C = 1 pF, currents in pA-scaled units
 Cx xs vss 1p
 Cy ys vss 1p
