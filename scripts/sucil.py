@@ -613,7 +613,7 @@ def deck(setup, title, tstop, *, vpre, band, sel, codes, ref_src, pre, cp_en, in
     ics = dict(start) if uic else {n: v for n, v in start.items() if not SOURCE_NODES.match(n)}
     if behav_params is not None:
         ics = {n: v for n, v in ics.items()
-               if not n.startswith(("xana.xtro.", "xana.xdiv."))}
+               if n in STANDIN_STATE or not n.startswith(("xana.xtro.", "xana.xdiv."))}
     if ring:
         ics = {n: v for n, v in ics.items() if not n.startswith(RING_LEFT_OUT)}
     if uic:
@@ -653,6 +653,11 @@ def vctrl_move(state, v_new, vdd):
             raise BenchError(f"the saved state has no ring node {n}")
         over[n] = vdd - (vdd - state[n]) * k
     return over
+
+
+# the stand-ins' own state nets (benches/behav/tro_fit.sp, div_fit.sp), set by Loop.standin_state
+STANDIN_STATE = {"xana.xtro.xs", "xana.xtro.ys", "xana.xtro.hx", "xana.xtro.hy",
+                 "xana.xdiv.cx", "xana.xdiv.cy", "xana.xdiv.rc"}
 
 
 # instances of sucil_ana that the ring deck leaves out (their inner nodes are not in it)
@@ -1447,8 +1452,11 @@ class Loop:
                             behav_params=params)])["bsettle"]
         # where the settling run ended: its output's timing against the reference over its
         # last cycles, against the balanced timing (REF_SHIFT at the start), and its vctrl
+        # the output's timing against the reference: u_b[0] before the first pulse (the
+        # reference REF_SHIFT later than balanced), the mean of the last 3 in lock; in lock the
+        # reference sits this far from its balanced place against the unmoved ring
         err_b, u_b = self.step_response(self.bsettle)
-        self.b_shift = float(np.mean(u_b[-3:]) - u_b[0]) + REF_SHIFT   # still to remove
+        self.b_shift = float(u_b[0] + REF_SHIFT - np.mean(u_b[-3:]))
         vb = self.bsettle.data["vctrl"]
         rs = edges(self.bsettle.data, "ref", self.vdd)
         rs = rs[rs > close]
@@ -1458,7 +1466,7 @@ class Loop:
               flush=True)
         # ten cycles on transistors, started in lock: the check run's end, the reference moved
         # by what the settling run ends at, vctrl by what it moved
-        grid_l = self.balanced_grid(REF_SHIFT - self.b_shift)
+        grid_l = self.balanced_grid(self.b_shift)
         self.v_at[POINTS] += self.b_dv
         t_t = close + N_LAST * T_REF + T_REF / 4
         self.settled = run_decks(self.s, [
@@ -1517,6 +1525,7 @@ class Loop:
         st = dict(run.state)
         fb_high = float(d["fb"][-1]) > self.vdd / 2
         st.update({"xana.xtro.xs": math.cos(th), "xana.xtro.ys": math.sin(th),
+                   "xana.xtro.hx": math.cos(th), "xana.xtro.hy": math.sin(th),
                    "xana.xdiv.cx": math.cos(g), "xana.xdiv.cy": math.sin(g),
                    "xana.xdiv.rc": 1.0 if fb_high else 0.0})
         return st
@@ -1602,8 +1611,10 @@ class Loop:
         n_pump = N_EDGES
         _, u_pump = self.step_response(self.pump, settled=0.0)
         _, u_half = self.step_response(self.pump_half, settled=0.0)
-        u_pump = u_pump - u_pump[0] + REF_SHIFT
-        u_half = u_half - u_half[0] + REF_SHIFT
+        # the reference moved REF_SHIFT later: the output, timed against it, starts REF_SHIFT
+        # early and catches up; the error left is REF_SHIFT less what it has caught up
+        u_pump = REF_SHIFT - (u_pump - u_pump[0])
+        u_half = REF_SHIFT - (u_half - u_half[0])
         halving_ps = float(np.max(np.abs(u_pump[:len(u_half)] - u_half))) * 1e12
         rp = edges(pd, "ref", vdd)
         rp = rp[rp > self.close_local]
@@ -1683,8 +1694,8 @@ def figure_lines(lp, fig, corner, behav):
                                     "bsettle.sp, behavioural") + "): phase error (ps) at each "
                "reference edge after the loop closes, against the mean of the last 10")
     out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in fig["err_on"]))
-    out.append(f"# injection off, pump on (pump.sp, {POINTS_COARSE} points a cycle): output timing"
-               " (ps) at each reference edge, against the balanced timing")
+    out.append(f"# injection off, pump on (pump.sp, {POINTS_COARSE} points a cycle): phase error"
+               " (ps) at each reference edge: the step less what the output has caught up")
     out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in fig["u_pump"]))
     out.append(f"pump_step_halving_ps = {fmt(fig['pump_halving_ps'])}")
     out.append(f"pump_step_halving_ok = {int(fig['pump_halving_ps'] < STEP_HALVING_PS)}")

@@ -120,9 +120,9 @@ load average 6 to 11 beside the other helpers' simulations):
 | check0, check1 | whole | 11 ns each | 200 | 294 to 336 s each | 297 to 337 s each | frequency (whole deck), selection and code, sampler |
 | settle, beside pump (whole-transistor path) | whole | 44.9 ns | 200 | 1341 s | 1567 s | start error, first 10 edges (injection on) |
 | pump | whole | 84.9 ns | 100 | 1472 s | 1692 s | injection-off step response, vctrl's direction |
-| settled, beside pump_half (whole-transistor path) | whole | 40.25 ns | 200 | SETTLED_CPU | SETTLED_WALL | drift, count, spurs, injection error, power |
-| pump_half | whole | PH_NS | 200 | PH_CPU | PH_WALL | the pump run's step-halving check |
-| xfer (two-run path) | ring | 26.2 ns | 200 | XF_CPU | XF_WALL | the injection's phase transfer (stand-in fit) |
+| settled, beside pump_half (whole-transistor path) | whole | 40.25 ns | 200 | 1177 s | 1512 s | drift, count, spurs, injection error, power |
+| pump_half | whole | 16.9 ns | 200 | 521 s | 836 s | the pump run's step-halving check |
+| xfer (two-run path) | ring | 25.5 ns | 200 | 156 to 192 s | 170 to 196 s | the injection's phase transfer (stand-in fit) |
 | bsettle (two-run path) | rings and divider as stand-ins | BS_NS | 200 | BS_CPU | BS_WALL | start error, first 10 edges (behavioural) |
 | tsettled (two-run path) | whole | TS_NS | 200 | TS_CPU | TS_WALL | count, correction, spurs, injection error, power |
 
@@ -186,3 +186,42 @@ core-minutes and an hour of wall. What each remaining lever is worth, from the s
   moved the selection; 5.5 CPU minutes.
 - CI may run the loop bench with SUCIL_JOBS = 3: the pump run then no longer shares a pair, and
   the wall time of a corner drops to the longer of the pump run (28 min) and the rest.
+
+## 6. What the flow gave at tt
+
+From the whole-transistor path (build/flow5, SUCIL_PATH=whole; schematic, tt). Figures marked
+"recomputed" come from that run's waveforms through this change's final measurement code (phase
+errors timed half a reference period before each reference edge, sucil.phase_errors; the
+injection error against the ring's own crossing, measure.inj_err_free_ps), which the run
+itself printed with the earlier code:
+
+| figure | value |
+|---|---|
+| operating point (whole deck, check1) | vctrl 0.3444574 V, f -7.3e-6 from 3.0 GHz |
+| ring deck against whole deck (rop4 against check0, same vctrl) | -1.49e-5 (the ring deck fast) |
+| oscillator gain from the last two ring-deck points | -14.5 GHz/V (rop2, rop3) to -18.7 GHz/V (rop3, rop4) |
+| step halving (ring deck, 400 against 200 points a cycle) | 1.05e-4 (limit 1e-4: step_halving_ok = 0) |
+| 100 against 200 points a cycle (ring deck, same vctrl) | -3.04e-4; the pump run's own operating point +4.1e-5 |
+| preset release, pump off | -0.164 mV |
+| choice | selection 6, DCDL code 12, predicted error -0.30 ps |
+| start error (recomputed) | 25.6 ps (printed by the run: 13.7 ps, timed on the edge that the first pulse delays) |
+| lock drift, last 10 cycles | 0.54 ps |
+| cycles a reference cycle | 12 and 12 |
+| spur, auxiliary / main ring | -47.8 / -42.4 dBc (aux 5.5 dB under the main ring) |
+| injection error: node's crossing (inj_err_ps) / ring's own crossing (recomputed) | 18.1 / 1.45 ps (doc/notes/loop-inj-err.md) |
+| pulse width in place, samp against the pulse's centre | 78.4 ps, -1.47 ps |
+| PFD in lock (buffered reference - fb), vctrl's move over the settled run | -3.0 ps, -0.010 mV (the right sign) |
+| power from vdd | 2.05 mW |
+
+Phase error at each of the first 20 reference edges after the loop closes (ps; recomputed;
+against the mean of the last 10; injection on: settle then settled):
+-25.60 -14.76 -7.79 -3.49 -1.00 0.30 0.86 0.99 0.90 0.73 0.54 0.36 0.20 0.08 -0.02 -0.10 -0.17
+-0.24 -0.29 -0.35.
+
+The injection-off step (pump run, 100 points a cycle): phase error at each of the first 20
+edges (ps; the step less what the output has caught up; as printed by the run, timed at the
+edge itself): 25.00 24.25 23.28 22.06 20.76 19.25 17.94 16.56 15.27 14.19 13.07 12.10 11.33
+10.64 9.98 9.40 8.96 8.64 8.37 8.15. The buffered reference's lead over fb fell from 23.2 to
+3.8 ps over the same edges, and vctrl first rose (+0.053 mV by the sixth edge: the right way
+for a later reference), then eased back as the error fell (vctrl_right_way = 1). Its halving
+check (pump_half, 200 points a cycle, first 3 edges) moved the timing by 0.38 ps.
