@@ -17,3 +17,16 @@ the reason. Every figure is from the schematic (transistors) unless it says mode
 | R7 multi-bit codes and mux switching | pmux select register retimed on the divider side, one position a move; pmux bench moves the select through +1, -1, 23 to 0 and 0 to 23 and counts each divider period; logic cases for a move and an N write | pmux built: period_errors 0 over 26 moves at tt/ss/ff (pmux bench); the sweep of the select change over one output period is not run (pending in `pmux_sweep`); logic cases: pending |
 | R8 simulation plan against CI time | each bench prints its own CPU time (osc, loop: `cpu_s`); the CI log keeps them | built: osc 874 / 733 / 902 s CPU (tt/ss/ff), over its 12 core-minute plan at tt and ff; loop at tt: about 75 minutes of wall time (free runs 8, two check runs 9 and 8, settled run 41 when run alone), over its 20-minute plan; the sign-off command's first 60-minute time-out stopped it |
 | R9 band plan margin on coverage | osc bench prints each band's fine range and the frequency at a fixed capacitance (ff/ss spread across corners) | built: fine range 99.8-103 / 61.1-64.6 / 138-142 % (tt/ss/ff), ff/ss spread 1.54 at fixed C (osc bench `f_fixed_ghz`); doubled wire load not yet rerun by the bench (pending `wire2x`) |
+
+Findings of the review of the first transistor loop (R10 to R20) that the loop bench answers;
+the others are their blocks' owners'. Figures: schematic, tt, scratch runs of the loop bench's
+own code with signoff's environment (doc/loopbench.md names each run).
+
+| finding | what answers it | status |
+|---|---|---|
+| R10 injection timing 7x its limit; nothing trims in the running loop | cause found and kept in doc/notes/loop-inj-err.md: the figure reads the injected node's crossing, which the pulse itself moves (about 15.7 ps), plus the preset's release step (-0.164 mV, about 3 ps; now put back at every closed run's start); inj_err_ring_ps prints the error against the ring's own crossing; the pulse is 78.4 ps wide in place | built at tt: inj_err_ps 18.1 ps, inj_err_ring_ps 1.45 ps (whole-transistor settled run); the sampler-based trim is not built: the sampler does not yet follow the waveform in place (codes 9, 15, 12 at the PFD's balance: waveform signs 0, 1, 1, decisions 1, 1, 1); pending inj_timing |
+| R12 lock shown by injection alone; pump barely exercised | the pump run (injection off, pump on, reference 25 ps later, 20 edges at 100 points a cycle, its own halving check at 200); vctrl moving the wrong way fails the bench; phase errors at the first 20 edges of both steps kept (steps.csv) | built at tt: vctrl_right_way 1 (+0.044 mV), the PFD's error 23.2 to 3.8 ps over 20 edges, pump_step_halving_ps 0.38; the model comparison waits for the model; ss and ff not run |
+| R13 the loop's cost leaves no room for the corners | every run continues an earlier run's end state (wrnodev, .ic through an operating point; snsave/snload tried and unfaithful); operating point on the ring deck, confirmed by the whole deck's check run; step check on the ring deck; runs side by side; costs in doc/loopbench.md | built: about 80 CPU minutes and 60 minutes of wall a corner on the two-run path at tt (first cut: over 95 minutes at tt alone); still over the brief's 150 to 200 core-minutes and 45 minutes for three corners: levers listed in doc/loopbench.md |
+| R16 trim aims at the crossing; injection holds where a pulse moves nothing | the injection's phase transfer in place (xfer run: pgen's pulse through the DCDL on the ring deck at the operating point, 12 pulses across the half period); no-shift point and slope printed | measured at tt: the transfer is nearly flat from 12 to 3 ps before the crossing, the fit's no-shift point -4.0 ps, slope 0.30; the trim still aims at the crossing (the sampler-based trim is not built) |
+| R17 a trim in a running loop and R12's steps cost hours | the injection-off step at 100 points a cycle (50 fails: doc/notes/loop-50-points.md) from its own operating point, with a 200-point check on 3 edges; no run relaxes the rings again | built at tt: pump run 81 to 85 ns, 22 to 25 CPU minutes |
+| R18 offset per millivolt ten times the plan's | FREQ_TOL 2e-5 on the whole deck at the run's own step (check runs move vctrl by the whole deck's error); every closed run starts from that point plus the measured preset release; the coarse step's own operating point; inj_err_move_ps printed | built at tt: -7.3e-6 (check1); ring deck 1.5e-5 fast against the whole deck; inj_err_move_ps 0.21 ps (the bench does not yet fail on it) |

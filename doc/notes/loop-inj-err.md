@@ -5,9 +5,9 @@ Seen: the first cut's settled run at tt (settled.sp of `signoff sim signoff/suci
 cycle, auxiliary spur -45.5 dBc) with inj_err_ps = 21.6 ps against the 3 ps limit, vctrl 0.16 mV
 below the free-running 3.0 GHz point (design review R10).
 
-Runs that show the cause (tt, transistors, scripts/sucil.py of this change, run folders
-build/flow5 and build/flow6 of the loop bench run with signoff's environment; build/flow5 is the
-whole-transistor path, SUCIL_PATH=whole):
+Runs that show the cause (tt, transistors, scripts/sucil.py of this change run with the
+environment that signoff gives it; build/flow5 is the whole-transistor path, SUCIL_PATH=whole,
+build/flow6 the two-run path; `nocomp` a scratch run written by the bench's own deck code):
 
 1. The figure measures a crossing that the pulse itself moves (about 15 of the 18 ps today).
    inj_err_ps (scripts/measure.py inj_err_ps) takes the zero crossing of the main ring's
@@ -29,10 +29,14 @@ whole-transistor path, SUCIL_PATH=whole):
    GHz/V, rop runs) that is +0.8e-3 to +1.0e-3 of free-running frequency: the ring gains 3.2 to
    4.1 ps on the reference every cycle, which the pulses must take back. By the phase transfer
    below, a pulse takes back 4 ps about 7 ps after the crossing instead of 2 ps before it: the
-   lock point moves about 9 ps later, as R18's arithmetic (0.7 to 0.9 ps per 1e-4) says. The
-   first cut's settled run started at the free-running point and released the preset: 18 ps
-   of its 21.6 ps come from item 1 at the lock point of today's run; the lock point it held
-   moved by about 9 ps more, and how much of that the node's crossing showed was not rerun.
+   lock point moves about 9 ps later, as R18's arithmetic (0.7 to 0.9 ps per 1e-4) says, less
+   what the pump takes back within the run. Run again the first cut's way (scratch run
+   `nocomp`: the same check run's end, preset at the operating point, the release not put
+   back; 10 reference cycles at 200 points a cycle): vctrl settled 0.15 mV under the
+   operating point, inj_err_ps 21.2 to 21.3 ps over the last four cycles (the first cut's
+   21.6 ps), and 5.5 ps against the ring's own crossing. With the release put back (item 1's
+   run): 18.1 and 1.45 ps. So the release step is worth 3 ps of the figure and 4 ps of the
+   real offset, and the pulse's own effect on the node (item 1) the other 15 to 16 ps.
    Now the preset is set so that vctrl lands on the operating point once released (the settle
    run: vctrl 344.457 mV 1 ns after the release against 344.4574 solved).
 3. Where a pulse moves nothing. The phase transfer of pgen's own pulse through the DCDL, in
