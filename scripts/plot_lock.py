@@ -4,10 +4,11 @@
     python3 scripts/plot_lock.py [RUN_FOLDER] [--out doc/plots/lock.png]
 
 RUN_FOLDER is the loop bench's run folder for one corner (default: build/loop_tt/spec/loop/tt,
-which `make loop` leaves); the script reads its settled run (settled.txt, written by
-scripts/sucil.py) and plots, against time, the output's timing against the reference (the
-phase error that lock_drift_ps judges, unwrapped by counting output edges) and vctrl. The
-picture's title says that it was generated, by this script, from which run.
+which `make loop` leaves); the script reads its settled run (settle.txt and settled.txt, or
+tsettled.txt on the two-run path, written by scripts/sucil.py) and plots, against time, the
+output's timing against the reference (unwrapped by counting output edges, timed half a
+reference period before each reference edge) and vctrl. The picture's title says that it was
+generated, by this script, from which run.
 """
 
 import argparse
@@ -25,24 +26,39 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def phase_error(d, vdd):
-    """(reference edge times, output timing against them in ps, unwrapped)."""
+    """(reference edge times, output timing against them in ps, unwrapped), timed half a
+    reference period before each reference edge as the loop bench times its phase errors
+    (sucil.phase_errors: away from the injection pulses, which delay the next output edge)."""
     ref = M.crossings(d["t"], d["ref"], vdd / 2, "rise")
     out = M.crossings(d["t"], d["main"], vdd / 2, "rise")
-    ref = ref[ref <= out[-1]]
-    j = np.searchsorted(out, ref, side="left")
-    u = (out[j] - ref) - (j - j[0] - S.N_DIV * np.arange(ref.size)) * S.T_OUT
+    ref = ref[(ref - S.T_REF / 2 >= out[0]) & (ref - S.T_REF / 2 <= out[-1])]
+    _, u = S.phase_errors(ref, out, ref[0] - 1e-12, ref.size, settled=0.0)
     return ref, u * 1e12
 
 
-def load(folder):
-    raw = M.read_wrdata(os.path.join(folder, "settled.txt"))
+def load_one(path):
+    raw = M.read_wrdata(path)
     cols = list(raw.values())
     if len(cols) != len(S.SAVE) + 1:
-        raise M.MeasureError(f"settled.txt: {len(cols)} columns, expected {len(S.SAVE) + 1}")
+        raise M.MeasureError(f"{path}: {len(cols)} columns, expected {len(S.SAVE) + 1}")
     d = {"t": cols[0]}
     for (key, _), col in zip(S.SAVE, cols[1:]):
         d[key] = col
     return d
+
+
+def load(folder):
+    """The settled run's waveforms: settle.txt then settled.txt (the whole-transistor path),
+    joined on one time line, or tsettled.txt (the ten transistor cycles of the two-run path)."""
+    names = (["settle.txt", "settled.txt"]
+             if os.path.isfile(os.path.join(folder, "settle.txt")) else ["tsettled.txt"])
+    parts = [load_one(os.path.join(folder, n)) for n in names]
+    t0, out = 0.0, {}
+    for d in parts:
+        for k, v in d.items():
+            out.setdefault(k, []).append(v + t0 if k == "t" else v)
+        t0 += d["t"][-1]
+    return {k: np.concatenate(v) for k, v in out.items()}
 
 
 def main(argv=None):
