@@ -1729,6 +1729,8 @@ def main(argv=None):
     a = ap.parse_args(argv)
     behav = [b for b in a.behav.split(",") if b]
     try:
+        if PATH not in ("two", "whole"):
+            raise BenchError(f"SUCIL_PATH={PATH!r}: 'two' (the two-run path) or 'whole'")
         setup = Setup(behav)
         if setup.corner not in RUN_CORNERS:
             raise BenchError(f"corner {setup.corner}: the loop is run at "
