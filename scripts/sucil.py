@@ -656,8 +656,7 @@ def vctrl_move(state, v_new, vdd):
 
 
 # the stand-ins' own state nets (benches/behav/tro_fit.sp, div_fit.sp), set by Loop.standin_state
-STANDIN_STATE = {"xana.xtro.xs", "xana.xtro.ys", "xana.xtro.hx", "xana.xtro.hy",
-                 "xana.xdiv.cx", "xana.xdiv.cy", "xana.xdiv.rc"}
+STANDIN_STATE = {"xana.xtro.xs", "xana.xtro.ys", "xana.xtro.hx", "xana.xtro.hy"}
 
 
 # instances of sucil_ana that the ring deck leaves out (their inner nodes are not in it)
@@ -1445,11 +1444,30 @@ class Loop:
               f"residual {self.xfer['res'] * 1e12:.2f} ps", flush=True)
         params = self.standin_params()
         bstate = self.standin_state(self.check)
+        params["df_i"] = self.div_count
+        # the stand-ins' fb edge against the transistors': a short free run of the settling
+        # deck from the check run's end, to the first fb edge, gives one correction for the
+        # whole path (ring stand-in, phase buffers, multiplexer, divider stand-in)
+        fb = edges(self.check.data, "fb", self.vdd)
+        t_fb = fb[-1] + N_DIV / self.f_op - self.check.tstop
+        start = Run("check", None, bstate, self.check.t0, self.check.tstop, STEP, 0, 0)
+        rel, self.release_mv = self.release_mv, 0.0     # the preset holds the operating point
+        try:
+            cal = run_decks(self.s, [self.closed_job("bcal", start, grid=grid, inj=False,
+                                                     tstop=t_fb + 0.3e-9, step=STEP,
+                                                     close_at=t_fb + 1e-9,
+                                                     behav_params=params)])["bcal"]
+        finally:
+            self.release_mv = rel
+        fbc = edges(cal.data, "fb", self.vdd)
+        if fbc.size == 0:
+            raise BenchError("bcal: the stand-ins gave no fb edge")
+        params["df_d"] += t_fb - fbc[0]
+        print(f"# stand-ins: divider delay {params['df_d'] * 1e12:.2f} ps after a "
+              f"{(t_fb - fbc[0]) * 1e12:+.2f} ps correction (bcal)", flush=True)
         self.bsettle = run_decks(self.s, [
-            self.closed_job("bsettle", Run("check", None, bstate, self.check.t0,
-                                           self.check.tstop, STEP, 0, 0),
-                            grid=grid, inj=True, tstop=t_b, step=STEP, close_at=close,
-                            behav_params=params)])["bsettle"]
+            self.closed_job("bsettle", start, grid=grid, inj=True, tstop=t_b, step=STEP,
+                            close_at=close, behav_params=params)])["bsettle"]
         # where the settling run ended: its output's timing against the reference over its
         # last cycles, against the balanced timing (REF_SHIFT at the start), and its vctrl
         # the output's timing against the reference: u_b[0] before the first pulse (the
@@ -1503,14 +1521,14 @@ class Loop:
              "tf_hw": math.pi * self.f_op * x["width"], "tf_c0": x["c0"], "tf_a1": x["a1"],
              "tf_b1": x["b1"], "tf_a2": x["a2"], "tf_b2": x["b2"],
              "tf_lam": 0.2 * w, "tf_amp": 0.4, "tf_cg": 5e-15, "tf_cv": 20e-15,
-             "tf_cb": 10e-15, "df_n": N_DIV, "df_tau": self.d_div / math.log(2),
-             "df_cin": 1e-15}
+             "tf_cb": 10e-15, "df_n": N_DIV, "df_d": self.d_div - 5e-12 - STEP / 2,
+             "df_i": 0, "df_vdd": self.vdd, "df_cin": 1e-15}
         return p
 
     def standin_state(self, run):
-        """The check run's end state with the stand-ins' own state added: the ring's phase
-        (0 at the main ring's upward stage-1 crossing) and the divider's count since its last
-        output edge."""
+        """The check run's end state with the ring stand-in's phase added (0 at the main ring's
+        upward stage-1 crossing); the divider's count since its last output edge goes to
+        self.div_count (the stand-in's initial count, a parameter)."""
         d = run.data
         t_end = d["t"][-1]
         diff = d["s1p"] - d["s1n"]
@@ -1520,14 +1538,13 @@ class Loop:
         fb = edges(d, "fb", self.vdd)
         if fb.size < 2 or mux.size < N_DIV:
             raise BenchError("check run: too few fb or muxo edges for the divider stand-in")
+        # muxo edges since the one that made the last fb edge: the next fb edge comes at the
+        # (N - n)th edge from here, which d_fdiv's initial count N - (N - n - 1) = n + 1 gives
         n = int(np.sum(mux > fb[-1] - self.d_div + T_OUT / 4))
-        g = 2 * math.pi * (1 + n) / N_DIV
+        self.div_count = (n + 1) % N_DIV
         st = dict(run.state)
-        fb_high = float(d["fb"][-1]) > self.vdd / 2
         st.update({"xana.xtro.xs": math.cos(th), "xana.xtro.ys": math.sin(th),
-                   "xana.xtro.hx": math.cos(th), "xana.xtro.hy": math.sin(th),
-                   "xana.xdiv.cx": math.cos(g), "xana.xdiv.cy": math.sin(g),
-                   "xana.xdiv.rc": 1.0 if fb_high else 0.0})
+                   "xana.xtro.hx": math.cos(th), "xana.xtro.hy": math.sin(th)})
         return st
 
     def divider_delay(self, run):

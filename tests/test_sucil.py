@@ -430,14 +430,13 @@ def test_phase_transfer_sign_a_later_shift_is_positive_and_garbage_fails():
 
 def test_deck_with_stand_ins_keeps_their_state_and_drops_the_blocks_inner_nodes():
     st = {"vctrl": 0.34, "xana.r0": 0.5, "xana.xtro.xr0.x1.a": 0.3, "xana.xtro.xs": 0.6,
-          "xana.xtro.ys": 0.8, "xana.xdiv.c0": 0.7, "xana.xdiv.cx": 1.0, "xana.xdiv.rc": 0.0}
+          "xana.xtro.ys": 0.8, "xana.xdiv.c0": 0.7, "xana.xtro.hx": 0.6}
     setup = fake_setup()
     setup.includes_behav = ["/h/header.spice", "/h/behav.spice"]
     args = dict(vpre=0.34, band=3, sel=5, codes=[(0.0, 22)], ref_src=[1e-9], pre=[(0, 1)],
                 cp_en=[(0, 0)], inj_en=[(0, 0)], rst_n=[(0, 0)], start=st, uic=False)
     d = S.deck(setup, "t", 10e-9, behav_params={"tf_f0": 3e9, "df_n": 12}, **args)
     ics = S.ic_dict([ln for ln in d.splitlines() if ln.startswith(".ic")])
-    assert set(ics) == {"vctrl", "xana.r0", "xana.xtro.xs", "xana.xtro.ys", "xana.xdiv.cx",
-                        "xana.xdiv.rc"}
+    assert set(ics) == {"vctrl", "xana.r0", "xana.xtro.xs", "xana.xtro.ys", "xana.xtro.hx"}
     assert ".param tf_f0=3e+09" in d and ".param df_n=12" in d
     assert ".include /h/behav.spice" in d and "STAND-INS" in d

@@ -1,31 +1,25 @@
-* div_fit (behavioural stand-in, benches only, never the IP): the feedback divider as an edge
-* counter on a circle, with the delay fitted from a transistor run at the corner (the loop
-* bench's two-run path, scripts/sucil.py, writes the .param lines; this file holds only the
-* equations). Continuous in time: no event queue, so no timestep jitter on fb (an XSPICE
-* divider adds up to a step of jitter).
+* div_fit (behavioural stand-in, benches only, never the IP): the feedback divider as XSPICE's
+* d_fdiv between an input and an output bridge, its delay fitted from a transistor run at the
+* corner (the loop bench's two-run path, scripts/sucil.py, writes the .param lines; this file
+* holds only the equations).
 * Ports: the transistor div's (in n0 n1 n2 n3 out vdd vss); N = df_n (the bench's N).
-* State: (cx, cy) on nets cx, cy, the count's angle g = atan2(cy, cx), amplitude held at 1:
-*   dg/dt = (2 pi / N) max(ds/dt, 0),  s = logistic of the input at vdd/2 (0 to 1 on each
-*   rising input edge): each rising edge turns the angle by 2 pi / N, a falling edge not at all.
-*   The raw output is high while sin(g - pi/N) > 0, so it rises half a count into the edge that
-*   completes N counts (mid-edge); an RC (df_tau) and a sharp comparator then delay it to the
-*   fitted input-to-output delay, and it leaves through 100 ohm.
-* The start: .ic of cx, cy from the count that the run starts at (the bench writes them).
+* Counting: the output rises df_d + 5 ps (half the output bridge's 10 ps ramp) after the input
+*   edge that completes N counts, plus the input bridge's detection (up to one simulator step
+*   late: the fitted delay takes off half a step); df_i is the count the run starts at: the
+*   first output edge comes at input edge number N - df_i (d_fdiv's i_count).
+* Loads: df_cin on the input (the divider's first gates).
 .subckt div in n0 n1 n2 n3 out vdd vss
 Rn0 n0 vss 1g
 Rn1 n1 vss 1g
 Rn2 n2 vss 1g
 Rn3 n3 vss 1g
 Cin in vss {df_cin}
-Bs s vss V=0.5*(1+tanh((v(in)-0.5*v(vdd))/0.02))
-Cx cx vss 1p
-Cy cy vss 1p
-Bx vss cx I=1p*(-6.283185307/{df_n}*max(ddt(v(s)),0)*v(cy)+1e9*(1-v(cx)*v(cx)-v(cy)*v(cy))*v(cx))
-By vss cy I=1p*(6.283185307/{df_n}*max(ddt(v(s)),0)*v(cx)+1e9*(1-v(cx)*v(cx)-v(cy)*v(cy))*v(cy))
-* sin(g - pi/N) = cy cos(pi/N) - cx sin(pi/N)
-Braw raw vss V=0.5*(1+tanh((v(cy)*cos(3.141592654/{df_n})-v(cx)*sin(3.141592654/{df_n}))/0.01))
-Rd raw rc 1k
-Cd rc vss {df_tau/1k}
-Bo o vss V=v(vdd)*0.5*(1+tanh((v(rc)-0.5)/0.01))
+Aad [in] [din] dfa
+Adv din dout dfd
+Ada [dout] [o] dfo
 Ro o out 100
+.model dfa adc_bridge(in_low={0.5*df_vdd} in_high={0.5*df_vdd} rise_delay=1e-15 fall_delay=1e-15)
+.model dfd d_fdiv(div_factor={df_n} high_cycles={floor(df_n/2)} i_count={df_i}
++ rise_delay={df_d} fall_delay={df_d})
+.model dfo dac_bridge(out_low=0 out_high={df_vdd} t_rise=10p t_fall=10p)
 .ends div
