@@ -1,6 +1,6 @@
 # SUCIL: make targets. The two a user needs first:
 #   make loop   the main job: the whole-transistor settled run at the typical corner (bench `loop`
-#               with SUCIL_PATH=whole; CI runs the two-run path)
+#               with SUCIL_PATH=whole, also the bench's default; SUCIL_PATH=two runs the two-run path)
 #   make test   the project's own tests (pytest), which .ci/run calls
 # Every simulation goes through the project's sign-off command `signoff`; runs land in build/.
 CONFIG  := signoff/sucil.toml

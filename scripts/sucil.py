@@ -43,7 +43,7 @@ Steps, at N = 12 (250 MHz reference, 3.0 GHz output):
     settled (10 reference cycles more from settle's end: every figure of the last 10 cycles);
     and, one after the other beside them, pump (the same start with injection off, 20
     reference edges at POINTS_COARSE) and pump_half (its first 3 edges at 200 points a cycle:
-    the step-halving check of pump). On the two-run path (SUCIL_PATH=two, CI's) settle and
+    the step-halving check of pump). On the two-run path (SUCIL_PATH=two) settle and
     settled give way to xfer (the injection's phase transfer on the ring deck), bsettle (the
     settling run with the rings and the divider as stand-ins fitted from the runs above:
     benches/behav/tro_fit.sp, div_fit.sp) and tsettled (N_LAST reference cycles on transistors
@@ -99,11 +99,14 @@ N_EDGES = 20                       # reference edges whose phase error is kept (
 # the two-run path's stand-ins are fitted at tt only so far. Their rows stand in signoff/pending.
 RUN_CORNERS = ("tt",)
 JOBS = int(os.environ.get("SUCIL_JOBS", "2"))   # ngspice processes at once (one thread each)
-# Which settled run: "two" (the specification's two-run path: a settling run with the rings and
-# the divider as stand-ins fitted at the corner, then N_LAST reference cycles on transistors
-# started in lock; CI, since the whole-transistor settled run passes 30 minutes of wall beside
-# the other benches) or "whole" (the whole-transistor settled run; `make loop`).
-PATH = os.environ.get("SUCIL_PATH", "two")
+# Which settled run: "whole" (the whole-transistor settled run: settle, then settled) or "two"
+# (the specification's two-run path: a settling run with the rings and the divider as stand-ins
+# fitted at the corner, then N_LAST reference cycles on transistors started where it ended).
+# The default stays "whole": at tt the two-run path's settling run ends about 15 ps from the
+# transistors' lock point (the ring stand-in's pulse comes 12 ps late: its gb load is an
+# estimate), so its transistor cycles start off lock and still drift (5.6 ps over 9 cycles,
+# doc/loopbench.md); neither path fits CI's budget yet.
+PATH = os.environ.get("SUCIL_PATH", "whole")
 BEHAV_FIT = ("tro_fit", "div_fit")   # benches/behav stand-ins of the two-run path's settling run
 
 LEAF = ["dcell", "capbank", "injsw", "repbias", "phbuf", "pmux", "div", "fcnt", "pfd", "cp",
@@ -1387,7 +1390,7 @@ class Loop:
         self.settle = run_decks(self.s, [
             self.closed_job("settle", self.check, grid=grid, inj=True, tstop=t1, step=STEP,
                             close_at=close)])["settle"]
-        t2 = N_LAST * T_REF + T_REF / 4
+        t2 = (N_LAST + 1) * T_REF + T_REF / 4     # N_LAST whole periods after an edge
         self.settled = run_decks(self.s, [
             self.closed_job("settled", self.settle, grid=grid, inj=True, tstop=t2,
                             step=STEP)])["settled"]
@@ -1486,7 +1489,7 @@ class Loop:
         # by what the settling run ends at, vctrl by what it moved
         grid_l = self.balanced_grid(self.b_shift)
         self.v_at[POINTS] += self.b_dv
-        t_t = close + N_LAST * T_REF + T_REF / 4
+        t_t = close + (N_LAST + 1) * T_REF + T_REF / 4   # N_LAST whole periods after an edge
         self.settled = run_decks(self.s, [
             self.closed_job("tsettled", self.check, grid=grid_l, inj=True, tstop=t_t,
                             step=STEP, close_at=close)])["tsettled"]

@@ -105,8 +105,10 @@ therefore makes each move smaller than the last.
 ## 4. The flow (scripts/sucil.py, this change)
 
 See the docstring of scripts/sucil.py for the steps. The runs at tt, and what each cost, from
-`python3 scripts/sucil.py loop` run with signoff's environment at tt (run folder build/flow3,
-load average 6 to 11 beside the other helpers' simulations):
+`python3 scripts/sucil.py loop` run at tt with the environment that signoff gives a command
+bench (SIGNOFF_HEADER and SIGNOFF_NETLIST from a `signoff sim` of this branch), outside `signoff
+sim` itself, in run folders build/flow3 to build/flow8 (load average 6 to 11 beside the other
+helpers' simulations):
 
 | run | deck | simulated | points a cycle | CPU | wall | what reads it |
 |---|---|---|---|---|---|---|
@@ -123,12 +125,13 @@ load average 6 to 11 beside the other helpers' simulations):
 | settled, beside pump_half (whole-transistor path) | whole | 40.25 ns | 200 | 1177 s | 1512 s | drift, count, spurs, injection error, power |
 | pump_half | whole | 16.9 ns | 200 | 521 s | 836 s | the pump run's step-halving check |
 | xfer (two-run path) | ring | 25.5 ns | 200 | 156 to 192 s | 170 to 196 s | the injection's phase transfer (stand-in fit) |
-| bsettle (two-run path) | rings and divider as stand-ins | BS_NS | 200 | BS_CPU | BS_WALL | start error, first 10 edges (behavioural) |
-| tsettled (two-run path) | whole | TS_NS | 200 | TS_CPU | TS_WALL | count, correction, spurs, injection error, power |
+| bcal (two-run path) | rings and divider as stand-ins | 2.2 ns | 200 | 46 s | 46 s | the stand-ins' fb timing against the check run's (one delay correction) |
+| bsettle (two-run path) | rings and divider as stand-ins | 41.2 ns | 200 | 1004 to 1011 s | 1004 to 1012 s | start error, first 10 edges (behavioural) |
+| tsettled (two-run path) | whole | 41.2 ns (45.2 ns from this change on: one cycle more) | 200 | 1184 s | 1185 s | count, correction, spurs, injection error, power |
 
-The runs are those of build/flow3 to build/flow5 (the same code; each later folder reused the
-earlier one's runs whose deck text had not changed, so each run above ran once); the load
-average was 6 to 11 throughout.
+Each later folder reused the earlier one's runs whose deck text had not changed (a development
+aid outside the bench); where a run ran in more than one folder the table gives the range. The
+bench has not yet run in one piece under `signoff sim` with this flow.
 
 Per simulated ns from these runs: the whole deck 27 to 31 s of CPU at 200 points a cycle
 (check runs, settle), 17.3 s at 100 (pump); the ring deck 6 to 10 s at 200, 4 to 5 s at 100,
@@ -160,14 +163,15 @@ planned at the same cost, which the first ss and ff runs must confirm.
 | start | start0, wrelax beside rrelax then rop0 .. rop4 | 8.5 | 5.5 |
 | step checks | half beside release, rop100 x2 | 2.4 | 1.8 |
 | check runs | check0, check1 (one when the first choice holds) | 10.7 | 10.7 |
-| two-run path (CI) | xfer, bsettle, tsettled, beside pump then pump_half | 55 to 60 | 42 to 45 (xfer, bsettle, tsettled in a row beside pump) |
-| whole-transistor path (`make loop`) | settle beside pump, settled beside pump_half | 75 | 54 |
-| corner, two-run path | | 77 to 82 | 60 to 63 |
-| corner, whole-transistor path | | 97 | 72 |
+| two-run path (SUCIL_PATH=two) | xfer, bcal, bsettle, tsettled, beside pump then pump_half | 63 | 42 to 45 (xfer, bcal, bsettle, tsettled in a row beside pump) |
+| whole-transistor path (the default, `make loop`) | settle then settled, beside pump then pump_half | 75 | 50 (settle then settled beside pump then pump_half) |
+| corner, two-run path | | 85 | 60 to 63 |
+| corner, whole-transistor path | | 97 | 68 to 72 |
 
 So the flow does not yet fit the brief's budget (150 to 200 core-minutes and 45 minutes of wall
-for the three corners): at three corners side by side the two-run path needs about 240
-core-minutes and an hour of wall. What each remaining lever is worth, from the same figures:
+for the three corners): at three corners side by side it needs 255 to 290 core-minutes and over
+an hour of wall. The two-run path saves little here (section 6), and at tt its transistor cycles
+start off lock, so the bench's default stays the whole-transistor path. What each remaining lever is worth, from the same figures:
 
 - the injection-off step run (pump) is the largest single run: 85 ns at 100 points a cycle,
   25 CPU minutes. At 50 points a cycle it would take about half, but the whole deck stops there
@@ -225,3 +229,27 @@ edge itself): 25.00 24.25 23.28 22.06 20.76 19.25 17.94 16.56 15.27 14.19 13.07 
 3.8 ps over the same edges, and vctrl first rose (+0.053 mV by the sixth edge: the right way
 for a later reference), then eased back as the error fell (vctrl_right_way = 1). Its halving
 check (pump_half, 200 points a cycle, first 3 edges) moved the timing by 0.38 ps.
+
+From the two-run path at tt (build/flow8: xfer, bcal, bsettle, tsettled; the pump runs of
+build/flow6 and build/flow9, whose decks are the same; figures through this change's final
+measurement code, tsettled judged over 9 cycles, since it ran one cycle short of 10, which this
+change fixes):
+
+| figure | value | run |
+|---|---|---|
+| injection phase transfer: fitted no-shift point, slope, fit residual | -4.0 ps, 0.30, 2.4 ps | xfer (ring deck, transistors) |
+| the stand-ins' fb against the transistors' | -2.83 ps, taken into the divider stand-in's delay | bcal (stand-ins) |
+| start error; where the settling run ends | 36.7 ps; the reference 16.3 ps from its balanced place, vctrl -0.087 mV | bsettle (stand-ins, behavioural) |
+| cycles a reference cycle | 12 and 12 | tsettled (transistors) |
+| lock drift over 9 cycles | 5.6 ps (over the 2 ps limit: started off lock) | tsettled |
+| correction of the right sign | 1 (vctrl -0.027 mV against a PFD error of -2.8 ps) | tsettled |
+| spur, auxiliary / main | -54.3 / -41.5 dBc (read while the phase still moved) | tsettled |
+| injection error: node's crossing / ring's own crossing | 17.9 / 2.0 ps, still moving 4.5 ps | tsettled |
+| power | 2.06 mW | tsettled |
+
+Why the settling run ends off the transistors' lock point: in bsettle the ring stand-in's lock
+sat at x = +1 ps (pulse after the crossing) against -2.4 ps on transistors, from the fit's
+residual, and pulse_b fell 116.3 ps after the reference edge against 104.3 ps in the
+transistor deck: the stand-in loads gb with 5 fF (tf_cg, an estimate of the injection switch's
+gate), which delays pgen's pulse by 12 ps. Next step: fit tf_cg from the xfer run's pulse timing
+(the ring deck has the real switch), then rerun.
