@@ -222,13 +222,13 @@ against the mean of the last 10; injection on: settle then settled):
 -25.60 -14.76 -7.79 -3.49 -1.00 0.30 0.86 0.99 0.90 0.73 0.54 0.36 0.20 0.08 -0.02 -0.10 -0.17
 -0.24 -0.29 -0.35.
 
-The injection-off step (pump run, 100 points a cycle): phase error at each of the first 20
-edges (ps; the step less what the output has caught up; as printed by the run, timed at the
-edge itself): 25.00 24.25 23.28 22.06 20.76 19.25 17.94 16.56 15.27 14.19 13.07 12.10 11.33
-10.64 9.98 9.40 8.96 8.64 8.37 8.15. The buffered reference's lead over fb fell from 23.2 to
-3.8 ps over the same edges, and vctrl first rose (+0.053 mV by the sixth edge: the right way
-for a later reference), then eased back as the error fell (vctrl_right_way = 1). Its halving
-check (pump_half, 200 points a cycle, first 3 edges) moved the timing by 0.38 ps.
+The injection-off step (pump run, 100 points a cycle, build/flow6, the final code's close time;
+its halving check pump_half of build/flow9): phase error at each of the first 20 edges (ps; the
+step less what the output has caught up, timed half a reference period before each edge, this
+change's final code): 25.00 24.38 23.39 21.85 20.25 18.39 16.65 14.90 13.30 11.78 10.47 9.20
+8.16 7.23 6.37 5.65 5.09 4.65 4.26 3.92. vctrl rose 0.053 mV over the first ten edges (the
+right way for a later reference; vctrl_right_way = 1) and the halving check moved the first
+three edges' timing by 0.15 ps (0.38 ps in build/flow5's pair, with the earlier close time).
 
 From the two-run path at tt (build/flow8: xfer, bcal, bsettle, tsettled; the pump runs of
 build/flow6 and build/flow9, whose decks are the same; figures through this change's final
