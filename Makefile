@@ -4,7 +4,7 @@
 # Every simulation goes through the project's sign-off command `signoff`; runs land in build/.
 CONFIG  := signoff/sucil.toml
 CORNERS := tt ss ff
-BLOCKS  := repbias inj phbuf pmux div fcnt pfd cp pgen dcdl sampler phsnap
+BLOCKS  := repbias inj phbuf pmux div fcnt pfd cp pregen pgen dcdl sampler phsnap
 PY      ?= python3
 
 .PHONY: loop test osc blocks signoff wire2x plots clean

@@ -1,36 +1,29 @@
-* cp bench: Iup, Idn, their mismatch and the leakage with en low, over the vctrl window
-* Assumed vctrl window: 0.25 to 0.45 V (the ring's design window is 0.28 to 0.38 V at tt,
-*   doc/osc-design.md; the window here adds margin for the other corners).
-* vbn: in place of the ring's replica bias (another block), a diode-connected NMOS fed by a
-*   current: a 2-device lvt stack of 8 fins (the ring tail's flavour and stack) fed by 56 uA,
-*   7 uA a fin, the tail's density at 3.0 GHz, tt (vbn = 0.43 V there, as in doc/osc-design.md).
-*   The current is the same at every corner; in the IP, repbias moves it with the ring.
-* Control inputs come through kit inverters (real drivers). Five pumps sit side by side, one per
-*   state, their outputs held by one stepped source through a 0 V ammeter each.
+* cp bench: Icp at each current code, Iup and Idn over the vctrl window, mismatch, leakage, power
+* Window: vout 0.25 to 0.45 V (the rings' vctrl window is about 0.29 to 0.48 V over the corners,
+*   doc/osc-design.md; the preset levels of pregen sit at 0.47 to 0.59 vdd).
+* Each pump makes its own current (cp.sp's resistor-referenced reference), so the run also shows
+*   that the reference starts from a supply ramp at every code. Control inputs come through kit
+*   inverters (real drivers). The pumps sit side by side, their outputs held by one stepped source
+*   through a 0 V ammeter each:
+*   A0..A3  up=1 dn=0 en=1, code 0..3 (Iup, current sunk from vout)
+*   B0..B3  up=0 dn=1 en=1, code 0..3 (Idn, sourced into vout)
+*   C       up=1 dn=1 en=0, code 3 (leakage, en low)    D  up=0 dn=0 en=0, code 3 (leakage, en low)
+*   E       up=0 dn=0 en=1, code 3 (leakage, pump idle)
+*   P0, P3  up=0 dn=0 en=1, codes 0 and 3, each on its own supply source: the pump's supply current
 * The run is a transient from a supply ramp (uic): vout steps 0.25, 0.30 ... 0.45 V, 3 ns a step,
 *   and each current is averaged over the last 1 ns of its step. (A DC sweep was not used: at ff,
-*   -40 C the operating-point solution of this deck fails in gmin stepping with NaN; see
-*   doc/notes/pump-cp-dc-op.md.) The five pumps:
-*   A up=1 dn=0 en=1 (Iup, current sunk from vout)   B up=0 dn=1 en=1 (Idn, sourced into vout)
-*   C up=1 dn=1 en=0 (leak, en low)                  D up=0 dn=0 en=0 (leak, en low)
-*   E up=0 dn=0 en=1 (leak, pump idle)
-*   F the pump (en low) loading the loop filter (spice/lpf.sp, its next stage) from 0 V, with
-*     pre high from 2 ns to 12 ns and vpre held at 0.35 V by a bench source: time for the C1 node
-*     and vout to come within 1 mV of vpre (t_pre_nz_ns, t_pre_vout_ns, from pre's rising edge),
-*     and the step that releasing pre leaves on vout (charge of the switches' channels and
-*     gate overlap; vout at 16 ns minus vpre: pre_release_mv) and its drift to 20 ns with the
-*     pump off (pre_drift_mv).
+*   -40 C the operating-point solution of such a deck fails in gmin stepping with NaN; see
+*   doc/notes/pump-cp-dc-op.md.)
+* Figures: icpK_ua, the mean of Iup and Idn at 0.35 V at code K; ratio_K (Icp at code K over code
+*   K-1, planned 1.5); icp0_r_ua_v, Icp at code 0 times rscale over vdd, which the reference holds
+*   the same at every corner (the bandwidth goes as Icp R); Iup and Idn at the window's ends at
+*   codes 0 and 3; mismatch at 0.35 V and its worst over the window at each code; leakage; power at
+*   codes 0 and 3.
+* CPU: about 2 minutes a corner on this machine beside other runs (doc/loop-design.md gives each run's figure).
 .option method=trap
 .include spice/cp.sp
-.include spice/lpf.sp
 Vdd vdd 0 pwl(0 0 1n {vdd})
 Vss vss 0 0
-* ---- vbn: diode-connected NMOS fed by a current (stands in for repbias) ----
-Ib  vdd vbn pwl(0 0 1n 56u)
-Nbd1 vbn vbn nbd vss nmos_lvt l=20n nfin=8
-Nbd2 nbd vbn vss vss nmos_lvt l=20n nfin=8
-Cnbd nbd 0 {cwire}
-Cvbn vbn 0 {cwire}
 * ---- static control levels through kit inverters (hi = inverter of 0 V, lo = of vdd) ----
 Vlo slo 0 0
 Vhi shi 0 pwl(0 0 1n {vdd})
@@ -39,113 +32,152 @@ Xilo vss vdd shi lo INVx1_ASAP7_75t_R
 Chi hi 0 {cwire}
 Clo lo 0 {cwire}
 * ---- vout: one stepped source, a 0 V ammeter per pump ----
+Vrs nrs 0 {rscale}
 Vo vo 0 pwl(0 0 1n 0.25 8n 0.25 8.02n 0.30 11n 0.30 11.02n 0.35 14n 0.35 14.02n 0.40 17n 0.40 17.02n 0.45 20n 0.45)
-VmA vo oA 0
-VmB vo oB 0
+*  pump  up dn en icp0 icp1 vout
+XA0 hi lo hi lo lo oA0 vdd vss cp
+XA1 hi lo hi hi lo oA1 vdd vss cp
+XA2 hi lo hi lo hi oA2 vdd vss cp
+XA3 hi lo hi hi hi oA3 vdd vss cp
+XB0 lo hi hi lo lo oB0 vdd vss cp
+XB1 lo hi hi hi lo oB1 vdd vss cp
+XB2 lo hi hi lo hi oB2 vdd vss cp
+XB3 lo hi hi hi hi oB3 vdd vss cp
+XC hi hi lo hi hi oC vdd vss cp
+XD lo lo lo hi hi oD vdd vss cp
+XE lo lo hi hi hi oE vdd vss cp
+XP0 lo lo hi lo lo oP0 vddP0 vss cp
+XP3 lo lo hi hi hi oP3 vddP3 vss cp
+VddP0 vddP0 0 pwl(0 0 1n {vdd})
+VddP3 vddP3 0 pwl(0 0 1n {vdd})
+VmA0 vo oA0 0
+VmA1 vo oA1 0
+VmA2 vo oA2 0
+VmA3 vo oA3 0
+VmB0 vo oB0 0
+VmB1 vo oB1 0
+VmB2 vo oB2 0
+VmB3 vo oB3 0
 VmC vo oC 0
 VmD vo oD 0
 VmE vo oE 0
-XA hi lo hi vbn oA vdd vss cp
-XB lo hi hi vbn oB vdd vss cp
-XC hi hi lo vbn oC vdd vss cp
-XD lo lo lo vbn oD vdd vss cp
-* pump E on its own supply source: its quiescent current is the pump's supply current
-VddE vddE 0 pwl(0 0 1n {vdd})
-XE lo lo hi vbn oE vddE vss cp
-* ---- F: pump off into the loop filter, preset by pre ----
-Vpre vpre 0 0.35
-Vps spre 0 pwl(0 {vdd} 2n {vdd} 2.02n 0 12n 0 12.02n {vdd})
-Xpre vss vdd spre pre INVx1_ASAP7_75t_R
-Cpre pre 0 {cwire}
-XF lo lo lo vbn oF vdd vss cp
-XLF oF pre vpre vss lpf
-CoF oF 0 {cwire}
+VmP0 vo oP0 0
+VmP3 vo oP3 0
 .control
 set num_threads=1
-tran 1p 20n uic
-let iup = i(VmA)
-let idn = -i(VmB)
-let lkc = abs(i(VmC))
-let lkd = abs(i(VmD))
-let lke = abs(i(VmE))
-let ivde = -i(VddE)
+tran 2p 20n uic
 * plateau k (vout = 0.25 + 0.05 k) ends at 8 + 3 k ns; average over its last 1 ns
-let nok = 0
-let vw = vector(5)
-let iu = vector(5)
-let id = vector(5)
-let lk1 = vector(5)
-let lk2 = vector(5)
-let lk3 = vector(5)
+let iu0 = vector(5)
+let iu1 = vector(5)
+let iu2 = vector(5)
+let iu3 = vector(5)
+let id0 = vector(5)
+let id1 = vector(5)
+let id2 = vector(5)
+let id3 = vector(5)
+let lk = vector(5)
 let k = 0
 while k < 5
   let te = 8e-9 + 3e-9 * k
   let ts = te - 1e-9
-  meas tran mu avg iup from=$&ts to=$&te
-  meas tran md avg idn from=$&ts to=$&te
-  meas tran mc avg lkc from=$&ts to=$&te
-  meas tran mdd avg lkd from=$&ts to=$&te
-  meas tran me avg lke from=$&ts to=$&te
-  meas tran mv avg v(vo) from=$&ts to=$&te
-  if length(mu) = 0 or length(md) = 0 or length(mc) = 0 or length(mdd) = 0 or length(me) = 0 or length(mv) = 0
+  meas tran u0 avg i(vma0) from=$&ts to=$&te
+  meas tran u1 avg i(vma1) from=$&ts to=$&te
+  meas tran u2 avg i(vma2) from=$&ts to=$&te
+  meas tran u3 avg i(vma3) from=$&ts to=$&te
+  meas tran d0 avg i(vmb0) from=$&ts to=$&te
+  meas tran d1 avg i(vmb1) from=$&ts to=$&te
+  meas tran d2 avg i(vmb2) from=$&ts to=$&te
+  meas tran d3 avg i(vmb3) from=$&ts to=$&te
+  meas tran lkc avg i(vmc) from=$&ts to=$&te
+  meas tran lkd avg i(vmd) from=$&ts to=$&te
+  meas tran lke avg i(vme) from=$&ts to=$&te
+  if length(u0) = 0 or length(u1) = 0 or length(u2) = 0 or length(u3) = 0 or length(d0) = 0 or length(d1) = 0 or length(d2) = 0 or length(d3) = 0
     echo "ERROR: a pump current at vout step $&k was not measured"
     quit 1
   end
-  let vw[k] = mv
-  let iu[k] = mu
-  let id[k] = md
-  let lk1[k] = mc
-  let lk2[k] = mdd
-  let lk3[k] = me
+  if length(lkc) = 0 or length(lkd) = 0 or length(lke) = 0
+    echo "ERROR: a leakage current at vout step $&k was not measured"
+    quit 1
+  end
+* Iup is sunk (positive into the ammeter), Idn sourced (negative)
+  let iu0[k] = u0
+  let iu1[k] = u1
+  let iu2[k] = u2
+  let iu3[k] = u3
+  let id0[k] = -d0
+  let id1[k] = -d1
+  let id2[k] = -d2
+  let id3[k] = -d3
+  let lk[k] = abs(lkc)
+  if abs(lkd) > lk[k]
+    let lk[k] = abs(lkd)
+  end
+  if abs(lke) > lk[k]
+    let lk[k] = abs(lke)
+  end
   let k = k + 1
 end
-meas tran ivdd_e avg ivde from=13n to=14n
-meas tran tpre when v(pre)=0.35 rise=1
-meas tran tnz when v(xlf.nz)=0.349 rise=1
-meas tran tvo when v(oF)=0.349 rise=1
-meas tran vvo16 find v(oF) at=16n
-meas tran vvo20 find v(oF) at=20n
-if length(tpre) = 0 or length(tnz) = 0 or length(tvo) = 0 or length(vvo16) = 0 or length(vvo20) = 0
-  echo "ERROR: loop-filter preset not measured (did not settle within 1 mV?)"
+* sanity: every Iup and Idn positive and above 1 uA, or the pump (or its reference) is not working
+let imin = vecmin(iu0)
+foreach v iu1 iu2 iu3 id0 id1 id2 id3
+  if vecmin($v) < imin
+    let imin = vecmin($v)
+  end
+end
+if imin < 1e-6
+  echo "ERROR: a pump current is below 1 uA: pump or its reference not working"
   quit 1
 end
-let t_pre_nz_ns = (tnz - tpre) * 1e9
-let t_pre_vout_ns = (tvo - tpre) * 1e9
-let pre_release_mv = 1e3 * (vvo16 - 0.35)
-let pre_drift_mv = 1e3 * (vvo20 - vvo16)
+meas tran ip0 avg i(vddp0) from=13n to=14n
+meas tran ip3 avg i(vddp3) from=13n to=14n
 meas tran vsup avg v(vdd) from=13n to=14n
-if length(ivdd_e) = 0 or length(vsup) = 0
+if length(ip0) = 0 or length(ip3) = 0 or length(vsup) = 0
   echo "ERROR: pump supply current not measured"
   quit 1
 end
-* sanity: Iup and Idn must be positive (sink and source) and in a plausible range
-if vecmin(iu) < 1e-6 or vecmin(id) < 1e-6
-  echo "ERROR: a pump current is below 1 uA: pump not working"
+* Icp at 0.35 V (step 2) for each code: the mean of Iup and Idn
+let icp0_ua = 1e6 * (iu0[2] + id0[2]) / 2
+let icp1_ua = 1e6 * (iu1[2] + id1[2]) / 2
+let icp2_ua = 1e6 * (iu2[2] + id2[2]) / 2
+let icp3_ua = 1e6 * (iu3[2] + id3[2]) / 2
+let ratio_1 = icp1_ua / icp0_ua
+let ratio_2 = icp2_ua / icp1_ua
+let ratio_3 = icp3_ua / icp2_ua
+* the corner's rscale, read from a bench node that carries it
+meas tran rsc avg v(nrs) from=13n to=14n
+if length(rsc) = 0
+  echo "ERROR: rscale not read"
   quit 1
 end
-let mm = 100 * abs(iu - id) / ((iu + id) / 2)
-let iup_lo_ua = iu[0] * 1e6
-let iup_mid_ua = iu[2] * 1e6
-let iup_hi_ua = iu[4] * 1e6
-let idn_lo_ua = id[0] * 1e6
-let idn_mid_ua = id[2] * 1e6
-let idn_hi_ua = id[4] * 1e6
-let iup_span_pct = 100 * (vecmax(iu) - vecmin(iu)) / iu[2]
-let idn_span_pct = 100 * (vecmax(id) - vecmin(id)) / id[2]
-let mm_mid_pct = 100 * (iu[2] - id[2]) / ((iu[2] + id[2]) / 2)
-let mm_max_pct = vecmax(mm)
-let leak_enlo_na = vecmax(lk1) * 1e9
-let leak_enlo0_na = vecmax(lk2) * 1e9
-let leak_idle_na = vecmax(lk3) * 1e9
-let p_uw = ivdd_e * vsup * 1e6
+let icp0_r_ua_v = icp0_ua * rsc / vsup
+* each code's up/down mismatch at 0.35 V and its worst over the window, in %
+let mm0 = 100 * (iu0 - id0) / ((iu0 + id0) / 2)
+let mm1 = 100 * (iu1 - id1) / ((iu1 + id1) / 2)
+let mm2 = 100 * (iu2 - id2) / ((iu2 + id2) / 2)
+let mm3 = 100 * (iu3 - id3) / ((iu3 + id3) / 2)
+let mm0_mid_pct = mm0[2]
+let mm1_mid_pct = mm1[2]
+let mm2_mid_pct = mm2[2]
+let mm3_mid_pct = mm3[2]
+let mm0_max_pct = vecmax(abs(mm0))
+let mm1_max_pct = vecmax(abs(mm1))
+let mm2_max_pct = vecmax(abs(mm2))
+let mm3_max_pct = vecmax(abs(mm3))
+* the window's ends at codes 0 and 3, against 0.35 V (compliance), in %
+let iup0_lo_pct = 100 * (iu0[0] / iu0[2] - 1)
+let idn0_hi_pct = 100 * (id0[4] / id0[2] - 1)
+let iup3_lo_pct = 100 * (iu3[0] / iu3[2] - 1)
+let idn3_hi_pct = 100 * (id3[4] / id3[2] - 1)
+let leak_na = vecmax(lk) * 1e9
+let p0_uw = -ip0 * vsup * 1e6
+let p3_uw = -ip3 * vsup * 1e6
 echo "window_lo_v = 0.25"
 echo "window_hi_v = 0.45"
-print iup_lo_ua iup_mid_ua iup_hi_ua
-print idn_lo_ua idn_mid_ua idn_hi_ua
-print iup_span_pct idn_span_pct
-print mm_mid_pct mm_max_pct
-print leak_enlo_na leak_enlo0_na leak_idle_na
-print p_uw
-print t_pre_nz_ns t_pre_vout_ns pre_release_mv pre_drift_mv
+print icp0_ua icp1_ua icp2_ua icp3_ua
+print ratio_1 ratio_2 ratio_3 icp0_r_ua_v
+print mm0_mid_pct mm1_mid_pct mm2_mid_pct mm3_mid_pct
+print mm0_max_pct mm1_max_pct mm2_max_pct mm3_max_pct
+print iup0_lo_pct idn0_hi_pct iup3_lo_pct idn3_hi_pct
+print leak_na p0_uw p3_uw
 .endc
 .end

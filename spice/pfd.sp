@@ -1,10 +1,14 @@
 * pfd: tri-state phase-frequency detector with reset-path delay and pulse limiter (transistors)
-* Ports: ref fb rst_n lim_en up dn vdd vss   (architecture order)
+* Ports: ref fb rst_n lim_en up dn trip vdd vss   (architecture order, trip added: second review
+*   case 2)
 *   ref     reference (250 MHz, full CMOS, after the IP's input buffer); rising edges count
 *   fb      divider output (full CMOS); rising edges count
 *   rst_n   asynchronous reset, active low: clears both flops and the limiter's latch
 *   lim_en  full CMOS; high arms the limiter
 *   up, dn  to the charge pump, full CMOS, active high (UP pulls vctrl down, see cp)
+*   trip    to the logic, full CMOS: high from a limiter trip until rst_n is pulsed low (the
+*           latch's state, buffered); low while the latch is clear. Not synchronised: the logic
+*           samples it through its own synchroniser on the reference clock.
 * Function: two flops (D tied high) set UP on a ref edge and DN on an fb edge. When both are set,
 *   a NAND, a delay of four inverters and a NAND4 raise rst, which clears both slaves through one
 *   NOR each. The delay keeps both pulses on long enough for the pump's currents to switch fully:
@@ -13,22 +17,25 @@
 *   is low and holds with a keeper while it is high; the slave passes the master on the rising edge
 *   and holds while the clock is low. Reset forces the master's NAND and the slave's NOR, so a reset
 *   released while the clock is high leaves the flop at 0 until the next rising edge.
-* Limiter: each flop output drives an RC delay (20k x 3.5 fF, about 50 ps to the inverter's
-*   threshold, plus gates). When UP (or DN) has stayed high longer than that, a NAND sees the output
-*   and its delayed copy both high; with lim_en high this sets a NAND latch (lat), which holds rst
-*   high: up = dn = 0 until rst_n is pulsed low. The whole UP (or DN) pulse lasts the delay plus the
-*   limiter's own delay (tripn drives the reset NAND4 directly; then the slave's NOR and the
-*   output buffer): benches/pfd.sp prints the detection time (up rising to tripn falling,
-*   lim_det_ps, at most 150 ps), the own delay (tripn to up falling, lim_own_ps) and their sum,
-*   the whole pulse (lim_trip_ps).
-* What the logic must do (design review, case 2: after a long loss of reference the limiter can
+* Limiter: each flop output drives an RC delay (20k x 2.7 fF, plus gates). When UP (or DN) has
+*   stayed high longer than that, a NAND sees the output and its delayed copy both high; with
+*   lim_en high, tripn falls. tripn (a) ends UP and DN at once through their output NANDs (two
+*   gates: the limiter's own delay), (b) raises rst through the NAND4, which clears the flops, and
+*   (c) sets a NAND latch (lat), which holds rst high: up = dn = 0 until rst_n is pulsed low. The
+*   latch's state is the trip port. benches/pfd.sp prints the detection time (up rising to tripn
+*   falling, lim_det_ps), the own delay (tripn falling to up falling, lim_own_ps) and their sum,
+*   the whole pulse (lim_trip_ps), which the architecture holds to 150 ps (in lock the limiter
+*   cuts the pump within 150 ps of a missing edge); and the margin of the detection over the
+*   normal pulse at zero error (lim_margin_ps): phase errors in lock must stay below it with
+*   lim_en high (the bench checks +-20 ps at every corner).
+* What the logic must do (second review, case 2: after a long loss of reference the limiter can
 *   latch the pump off, and with it the loop): the PFD only latches; it never releases itself. On a
-*   trip or a detected loss of reference the logic clears lim_en; once the reference is present
-*   again it resets the PFD once (a rst_n pulse at mid-period, away from both compared edges), runs
-*   the pump with lim_en low until the phase error is small (under an eighth of an output cycle),
-*   and only then restores injection and sets lim_en again. The ports stay as they are.
+*   trip (the trip port) or a detected loss of reference the logic clears lim_en; once the
+*   reference is present again it resets the PFD once (a rst_n pulse at mid-period, away from both
+*   compared edges), runs the pump with lim_en low until the phase error is small (under the
+*   margin above), and only then restores injection and sets lim_en again.
 * Budget: part of PFD + pump + DCDL + pgen 0.3 mW at tt (the PFD draws a few uW at 250 MHz).
-.subckt pfd ref fb rst_n lim_en up dn vdd vss
+.subckt pfd ref fb rst_n lim_en up dn trip vdd vss
 * ---- U flop: positive-edge, D tied high, asynchronous reset (rst) ----
 NCUp ckbu ref vdd vdd pmos_rvt l=20n nfin=2  $ clock inverter: ckbu for the TGs; 2 fins so wire load moves the edge little
 NCUn ckbu ref vss vss nmos_rvt l=20n nfin=2  $ clock inverter
@@ -73,13 +80,17 @@ NGDp qfd qd vdd vdd pmos_rvt l=20n nfin=1  $ slave keeper inverter, minimum (wea
 NGDn qfd qd vss vss nmos_rvt l=20n nfin=1  $ keeper
 NHDn sbd ckbd qfd vss nmos_rvt l=20n nfin=1  $ slave keeper TG: closes the loop while fb is low
 NHDp sbd fb qfd vdd pmos_rvt l=20n nfin=1  $ TG, PMOS half
-* ---- output drivers: 2 inverters, the second 4 fins for the pump's gates ----
-NOU1p ub qu vdd vdd pmos_rvt l=20n nfin=2  $ output buffer, first inverter
-NOU1n ub qu vss vss nmos_rvt l=20n nfin=2  $ first inverter
+* ---- output drivers: NAND(q, tripn), then an inverter of 4 fins for the pump's gates ----
+NOU1pa ub qu vdd vdd pmos_rvt l=20n nfin=2  $ ub = NAND(qu, tripn): a trip ends UP in two gates
+NOU1pb ub tripn vdd vdd pmos_rvt l=20n nfin=2  $ NAND pull-up: the kill path
+NOU1na ub qu oux vss nmos_rvt l=20n nfin=4  $ NAND series pull-down; qu on top, the input that moves
+NOU1nb oux tripn vss vss nmos_rvt l=20n nfin=4  $ NAND series pull-down
 NOU2p up ub vdd vdd pmos_rvt l=20n nfin=4  $ output driver: 4 fins, sharp edges into the pump's NAND and the wire
 NOU2n up ub vss vss nmos_rvt l=20n nfin=4  $ output driver
-NOD1p db qd vdd vdd pmos_rvt l=20n nfin=2  $ output buffer, first inverter
-NOD1n db qd vss vss nmos_rvt l=20n nfin=2  $ first inverter
+NOD1pa db qd vdd vdd pmos_rvt l=20n nfin=2  $ db = NAND(qd, tripn), as UP's
+NOD1pb db tripn vdd vdd pmos_rvt l=20n nfin=2  $ NAND pull-up: the kill path
+NOD1na db qd odx vss nmos_rvt l=20n nfin=4  $ NAND series pull-down
+NOD1nb odx tripn vss vss nmos_rvt l=20n nfin=4  $ NAND series pull-down
 NOD2p dn db vdd vdd pmos_rvt l=20n nfin=4  $ output driver, equal to UP's
 NOD2n dn db vss vss nmos_rvt l=20n nfin=4  $ output driver
 * ---- reset path: both set -> NAND -> delay (4 inverters) -> NAND4 -> rst ----
@@ -95,7 +106,7 @@ NRD3p r3 r2 vdd vdd pmos_rvt l=20n nfin=2  $ reset delay
 NRD3n r3 r2 vss vss nmos_rvt l=20n nfin=2  $ delay
 NRD4p bd r3 vdd vdd pmos_rvt l=20n nfin=2  $ reset delay: bd = bn delayed
 NRD4n bd r3 vss vss nmos_rvt l=20n nfin=2  $ delay
-NRpa rst bd vdd vdd pmos_rvt l=20n nfin=2  $ NAND4: rst on both set (bd), latched (latb), rst_n low or tripn (direct, before the latch)
+NRpa rst bd vdd vdd pmos_rvt l=20n nfin=2  $ NAND4: rst on both set (bd), latched (latb), rst_n low or tripn (the trip clears the flops before the latch has set)
 NRpb rst latb vdd vdd pmos_rvt l=20n nfin=2  $ NAND4 pull-up
 NRpc rst rst_n vdd vdd pmos_rvt l=20n nfin=2  $ NAND4 pull-up
 NRpd rst tripn vdd vdd pmos_rvt l=20n nfin=2  $ NAND4 pull-up
@@ -108,8 +119,8 @@ NRBn rstb rst vss vss nmos_rvt l=20n nfin=2  $ inverter
 * ---- limiter: RC delay of each flop's output, then AND with the undelayed output ----
 NLU1p lui qu vdd vdd pmos_rvt l=20n nfin=2  $ isolates the flop from the RC load
 NLU1n lui qu vss vss nmos_rvt l=20n nfin=2  $ inverter
-RlU lui lur {20k*rscale}  $ RC delay 20k x 3.5 fF: ideal R and C spread less than gate delays; sets lim_det_ps
-ClU lur vss {3.5f*cscale}  $ delay capacitor
+RlU lui lur {20k*rscale}  $ RC delay 20k x 2.7 fF: sets lim_det_ps; 2.7 fF brings the whole DN pulse on a trip to 140 ps at ss (3.5 fF: 190 ps)
+ClU lur vss {2.7f*cscale}  $ delay capacitor
 NLU2p lud lur vdd vdd pmos_rvt l=20n nfin=2  $ squares the RC ramp: lud = qu delayed
 NLU2n lud lur vss vss nmos_rvt l=20n nfin=2  $ inverter
 NTUpa tun qu vdd vdd pmos_rvt l=20n nfin=2  $ tun low: output high for longer than the delay
@@ -118,21 +129,21 @@ NTUna tun qu tux vss nmos_rvt l=20n nfin=4  $ NAND series pull-down, twice the p
 NTUnb tux lud vss vss nmos_rvt l=20n nfin=4  $ NAND series pull-down
 NLD1p ldi qd vdd vdd pmos_rvt l=20n nfin=2  $ isolates the flop from the RC load
 NLD1n ldi qd vss vss nmos_rvt l=20n nfin=2  $ inverter
-RlD ldi ldr {20k*rscale}  $ RC delay 20k x 3.5 fF: ideal R and C spread less than gate delays; sets lim_det_ps
-ClD ldr vss {3.5f*cscale}  $ delay capacitor
+RlD ldi ldr {20k*rscale}  $ RC delay 20k x 2.7 fF: sets lim_det_ps, as UP's
+ClD ldr vss {2.7f*cscale}  $ delay capacitor
 NLD2p ldd ldr vdd vdd pmos_rvt l=20n nfin=2  $ squares the RC ramp: ldd = qd delayed
 NLD2n ldd ldr vss vss nmos_rvt l=20n nfin=2  $ inverter
 NTDpa tdn qd vdd vdd pmos_rvt l=20n nfin=2  $ tdn low: output high for longer than the delay
 NTDpb tdn ldd vdd vdd pmos_rvt l=20n nfin=2  $ NAND pull-up
 NTDna tdn qd tdx vss nmos_rvt l=20n nfin=4  $ NAND series pull-down, twice the pull-up's fins for equal edges
 NTDnb tdx ldd vss vss nmos_rvt l=20n nfin=4  $ NAND series pull-down
-NTRpa trip tun vdd vdd pmos_rvt l=20n nfin=2  $ trip high: UP or DN too long
-NTRpb trip tdn vdd vdd pmos_rvt l=20n nfin=2  $ NAND pull-up
-NTRna trip tun trx vss nmos_rvt l=20n nfin=4  $ NAND series pull-down, twice the pull-up's fins for equal edges
+NTRpa tdet tun vdd vdd pmos_rvt l=20n nfin=2  $ tdet high: UP or DN too long
+NTRpb tdet tdn vdd vdd pmos_rvt l=20n nfin=2  $ NAND pull-up
+NTRna tdet tun trx vss nmos_rvt l=20n nfin=4  $ NAND series pull-down, twice the pull-up's fins for equal edges
 NTRnb trx tdn vss vss nmos_rvt l=20n nfin=4  $ NAND series pull-down
-NTEpa tripn trip vdd vdd pmos_rvt l=20n nfin=2  $ tripn low: trip while lim_en is high
+NTEpa tripn tdet vdd vdd pmos_rvt l=20n nfin=2  $ tripn low: tdet while lim_en is high
 NTEpb tripn lim_en vdd vdd pmos_rvt l=20n nfin=2  $ NAND pull-up
-NTEna tripn trip tex vss nmos_rvt l=20n nfin=4  $ NAND series pull-down, twice the pull-up's fins for equal edges
+NTEna tripn tdet tex vss nmos_rvt l=20n nfin=4  $ NAND series pull-down, twice the pull-up's fins for equal edges
 NTEnb tex lim_en vss vss nmos_rvt l=20n nfin=4  $ NAND series pull-down
 * ---- latch: set by tripn, cleared by rst_n ----
 NLApa lat tripn vdd vdd pmos_rvt l=20n nfin=2  $ NAND latch, set side: lat high = tripped
@@ -143,6 +154,11 @@ NLBpa latb rst_n vdd vdd pmos_rvt l=20n nfin=2  $ NAND latch, clear side: rst_n 
 NLBpb latb lat vdd vdd pmos_rvt l=20n nfin=2  $ NAND pull-up
 NLBna latb rst_n lbx vss nmos_rvt l=20n nfin=4  $ NAND series pull-down, twice the pull-up's fins for equal edges
 NLBnb lbx lat vss vss nmos_rvt l=20n nfin=4  $ NAND series pull-down
+* ---- trip port: lat through two inverters (lat sees one small gate; trip drives the logic's input) ----
+NTP1p tpb lat vdd vdd pmos_rvt l=20n nfin=2  $ first inverter: 2 fins, a light load on the latch
+NTP1n tpb lat vss vss nmos_rvt l=20n nfin=2  $ first inverter
+NTP2p trip tpb vdd vdd pmos_rvt l=20n nfin=2  $ second inverter: trip high while the latch holds
+NTP2n trip tpb vss vss nmos_rvt l=20n nfin=2  $ second inverter
 * ---- wire load on every local net ----
 Cw01 mux vss {cwire}
 Cw02 qux vss {cwire}
@@ -188,9 +204,12 @@ Cw41 trx vss {cwire}
 Cw42 tex vss {cwire}
 Cw43 lax vss {cwire}
 Cw44 lbx vss {cwire}
-Cw45 trip vss {cwire}
+Cw45 tdet vss {cwire}
 Cw46 tripn vss {cwire}
 Cw47 lat vss {cwire}
 Cw48 latb vss {cwire}
 Cw49 rz vss {cwire}
+Cw50 oux vss {cwire}
+Cw51 odx vss {cwire}
+Cw52 tpb vss {cwire}
 .ends pfd

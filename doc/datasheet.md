@@ -18,7 +18,9 @@ measured say so; the open items are in signoff/pending.
 ## Analog top pins (spice/sucil_ana.sp)
 
 ref; ph0 to ph23; vctrl (observe); band b0 to b3; selection s0 to s4; DCDL d0 to d4; N n0 to n3;
-cp_en, inj_en, lim_en, pre, vpre, rst_n (PFD reset); kick1, kick2; q (sampler); q0 to q23
+cp_en, icp0, icp1 (pump-current code), inj_en, lim_en, pre, pre_sel0, pre_sel1 (preset level, made
+inside the IP by pregen), rst_n (PFD reset), pfd_trip (the PFD limiter's trip); kick1, kick2; q
+(sampler); q0 to q23
 (phase snapshot); fcnt_en, fcnt_q; vdd, vddf, vss. The logic that drives the codes and controls
 is not built yet; the benches drive them as static levels through 1 kohm.
 
@@ -35,6 +37,18 @@ is not built yet; the benches drive them as static levels through 1 kohm.
 
 Kvco at 3.0 GHz: -18.8 GHz/V (tt, code 3), -11.9 (ss, code 1), -18.4 (ff, code 11): scratch
 runs of the oscillator, doc/osc-design.md. Tuning curves: plots/tuning.png.
+
+## Tracking-loop blocks (block benches, schematic; doc/loop-design.md names each run)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| PFD: whole pulse on a limiter trip, worse side (ps; architecture 150) | 108.7 | 140.2 | 83.5 |
+| PFD: detection over the pulse at zero error (ps) | 34.7 | 38.3 | 27.9 |
+| PFD: charge slope near zero over the slope at +-10 ps (no dead zone) | 1.03 | 1.00 | 0.98 |
+| pump: Icp at codes 0 / 1 / 2 / 3 (uA) | 21.4 / 31.5 / 46.3 / 67.9 | 17.9 / 26.3 / 38.6 / 56.0 | 26.6 / 39.2 / 57.6 / 84.4 |
+| preset levels L0 / L1 / L2 / L3 (fractions of vdd) | 0.530 / 0.470 / 0.590 / 0.500 | 0.532 / 0.472 / 0.591 / 0.502 | 0.529 / 0.468 / 0.589 / 0.499 |
+| loop bandwidth at the code the logic sets (MHz; calculation, today's Kv) | 5.15 | 4.56 | 5.45 |
+| phase margin with the sampling lag (deg; calculation) | 59.0 | 59.2 | 58.4 |
 
 ## Loop at 3.0 GHz (loop bench, typical corner)
 

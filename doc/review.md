@@ -13,7 +13,8 @@ the reason. Every figure is from the schematic (transistors) unless it says mode
 | R3 settled transistor loop from model presets | loop bench (`scripts/sucil.py loop`): operating point on transistors (three free runs, then check runs to 1e-4), DCDL timed and the sampler's sign checked on transistors, divider preset, step-halving check, then the settled run | built at tt (operating point 0.344453 V, 2.999966 GHz, step halving 8.5e-5; settled run: drift 0.25 ps, 12 to 12 cycles a reference cycle); at ss and ff the bench stops with an error: the two-run path is not built (pending) |
 | R4 coarse selection by binary search; band-search resolution | one phsnap reading for the coarse choice (phsnap built; the logic that reads it is not); fcnt prescaler for band search; logic cases for every edge placement and a stuck sampler | fcnt built (ratio 4.0004 / 3.9994 / 4.0006 at 3.0 GHz, fcnt bench tt/ss/ff); phsnap built; the logic and its cases: pending |
 | R5 DCDL range at ff and timing limit at ss | DCDL of MOS-gate loads; dcdl bench prints the ff range and the largest ss step; model sweep across every coarse boundary | dcdl built: range 26.3 ps at ff, largest step 1.34 ps at ss, monotonic (dcdl bench, before its last bench edit; tt not rerun); the row `dcdl_range` waits for the model bench; the model sweep: pending (model not built); the half-step option of pgen: not built |
-| R6 reference loss: pump slip and false lock | PFD limiter (pfd bench: trip time, hold until rst_n, reference-loss drift with the pump into the filter); model relock over N and loss start; logic case with ref and fb within +-5 ps | limiter built: whole pulse on a trip 144 / 186 / 110 ps (pfd bench tt/ss/ff; at ss over the 150 ps the architecture plans, pending `limiter_ss`), held until rst_n at every corner, vctrl moves 0.10 to 0.21 mV over an 8 ns loss; model relock and logic case: pending (model, logic not built); second review case 2 (limiter latch after a long loss): pending `limiter_recovery` |
+| R6 reference loss: pump slip and false lock | PFD limiter (pfd bench: whole pulse on a trip, margin of the detection over the normal pulse, no trip at +-20 ps, hold until rst_n, the trip port, reference-loss drift with the pump into the filter); model relock over N and loss start; logic case with ref and fb within +-5 ps | limiter built: whole pulse on a trip 108.7 / 140.2 / 83.5 ps (pfd bench tt/ss/ff, worse side; inside 150 ps at every corner), the pump cut two gates after the detection (13 to 24 ps), detection 27.9 to 38.3 ps longer than the normal pulse and no trip at +-20 ps of error, charge slope near zero 0.98 to 1.03 of the slope at +-10 ps (no dead zone), held until rst_n at every corner, slip on a trip 11 to 15 ps by calculation (doc/loop-design.md); trip port pfd_trip to the logic (second review case 2): high 84 to 142 ps after the long pulse began, held, cleared 21 to 39 ps after rst_n (trip_ok = 1 at tt/ss/ff); model relock and logic case: pending (model, logic not built); the logic's recovery: pending `limiter_recovery` |
 | R7 multi-bit codes and mux switching | pmux select register retimed on the divider side, one position a move; pmux bench moves the select through +1, -1, 23 to 0 and 0 to 23 and counts each divider period; logic cases for a move and an N write | pmux built: period_errors 0 over 26 moves at tt/ss/ff (pmux bench); the sweep of the select change over one output period is not run (pending in `pmux_sweep`); logic cases: pending |
 | R8 simulation plan against CI time | each bench prints its own CPU time (osc, loop: `cpu_s`); the CI log keeps them | built: osc 874 / 733 / 902 s CPU (tt/ss/ff), over its 12 core-minute plan at tt and ff; loop at tt: about 75 minutes of wall time (free runs 8, two check runs 9 and 8, settled run 41 when run alone), over its 20-minute plan; the sign-off command's first 60-minute time-out stopped it |
 | R9 band plan margin on coverage | osc bench prints each band's fine range and the frequency at a fixed capacitance (ff/ss spread across corners) | built: fine range 99.8-103 / 61.1-64.6 / 138-142 % (tt/ss/ff), ff/ss spread 1.54 at fixed C (osc bench `f_fixed_ghz`); doubled wire load not yet rerun by the bench (pending `wire2x`) |
+| R15 tracking bandwidth wanders over the corners | pump current from a resistor-referenced reference (Icp R holds over rscale) with a 2-bit code the logic sets from the gain it counts between two preset levels made inside the IP (pregen); cp bench prints Icp per code at each corner, pregen bench the levels; bandwidth and phase margin per code and corner by calculation (scripts/loopbw.py, with tests); the model bench's loop_bw_mhz row | pump and preset built: Icp 21.4 uA x 1.47^code at tt, Icp0 x rscale / vdd within 1.6 % over tt/ss/ff (cp bench); levels 0.470 / 0.500 / 0.530 / 0.590 vdd within 0.002 vdd over the corners (pregen bench); by calculation, at the code the logic sets, 5.15 / 4.56 / 5.45 MHz and 59.0 / 59.2 / 58.4 degrees with the sampling lag at tt/ss/ff with today's Kv, 4.8 to 5.9 MHz at half of it, but 3.3 MHz at ss at a third (doc/loop-design.md); the model's loop_bw_mhz row: pending (model not built; `loop_bandwidth`) |
