@@ -5,8 +5,9 @@
 *   switch (gb of tro). The 24 ring phases each go through a phase buffer (phbuf) to a kit
 *   fabric driver on its own supply vddf, to the phase multiplexer, and to phsnap. The
 *   multiplexer's output is divided by N (div) and compared with the reference (pfd); the pump
-*   (cp, current mirrored from the replica bias vbn) drives the loop filter (lpf) at vctrl,
-*   which sets the rings' loads, and the replica bias (repbias) turns vctrl into the tails' vbn.
+*   (cp, a resistor-referenced current set by a 2-bit code) drives the loop filter (lpf) at
+*   vctrl, which sets the rings' loads, and the replica bias (repbias) turns vctrl into the tails'
+*   vbn. At start-up the preset generator (pregen) sets vctrl to one of four fractions of vdd.
 *   The sampler reads the sign of the main ring's stage-1 differential output at the
 *   injection pulse's centre (samp); phsnap reads the 24 buffered phases at the same instant.
 * Ports (in this order):
@@ -19,23 +20,28 @@
 *   d0 .. d4          DCDL code (d0 = LSB; 31 = longest delay), full CMOS
 *   n0 .. n3          divider ratio N (8 .. 12, n0 = LSB), full CMOS
 *   cp_en             pump enable (high = on)
+*   icp0 icp1         pump-current code (icp0 = LSB): Icp = about 21 uA x 1.47^code at tt, set by
+*                     the logic from the oscillator gain it measures (design review R15)
 *   inj_en            injection enable (high = pulses reach the ring)
 *   lim_en            PFD limiter enable
-*   pre               preset: shorts vctrl to vpre (high = on)
-*   vpre              preset voltage for vctrl
+*   pre               preset: shorts vctrl to the level pre_sel selects (high = on); the preset
+*                     generator (pregen) makes the levels inside the IP, as fractions of vdd
+*   pre_sel0 pre_sel1 preset level (pre_sel0 = LSB): 0 0.53 vdd (band search), 1 0.47 vdd,
+*                     2 0.59 vdd, 3 0.50 vdd
 *   rst_n             PFD reset, active low
+*   pfd_trip          the PFD limiter's trip (full CMOS, high from a trip until rst_n is pulsed)
 *   kick1 kick2       start-up kick lines into the auxiliary rings (tro's)
 *   q                 sampler decision (high: main ring stage 1 outp above outn at samp)
 *   q0 .. q23         phsnap: which buffered phases are high at samp
 *   fcnt_en fcnt_q    band-search counter enable and its /4 output
 *   vdd vddf vss      IP supply, fabric drivers' supply, ground
 * Internal nets a bench probes (as v(X.net)): refi (buffered reference), dly (DCDL out),
-*   gb (pulse_b), samp, fb (divider out), muxo, up, dn, vbn, r0 .. r23 (ring phases),
-*   bp0 .. bp23 (buffered phases).
+*   gb (pulse_b), samp, fb (divider out), muxo, up, dn, vbn, vpre (preset level), r0 .. r23
+*   (ring phases), bp0 .. bp23 (buffered phases).
 * Budget (architecture, 3.0 GHz, tt): total 6.1 mW from vdd against the 12 mW limit; the fabric
 *   drivers draw from vddf and are not counted.
 .subckt sucil_ana ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 vctrl b0 b1 b2 b3 s0 s1 s2 s3 s4 d0 d1 d2 d3 d4 n0 n1 n2 n3
-+ cp_en inj_en lim_en pre vpre rst_n kick1 kick2 q q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 fcnt_en fcnt_q vdd vddf vss
++ cp_en icp0 icp1 inj_en lim_en pre pre_sel0 pre_sel1 rst_n pfd_trip kick1 kick2 q q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 fcnt_en fcnt_q vdd vddf vss
 * ---- reference input buffer: kit inverters (a gate is just that) ----
 Xrb1 vss vdd ref refa INVx1_ASAP7_75t_R     $ x1: the pin's load stays one small gate
 Xrb2 vss vdd refa refi INVx2_ASAP7_75t_R    $ x2: drives the PFD and the DCDL inputs with sharp edges
@@ -97,9 +103,10 @@ Xfd23 vss vddf bp23 ph23 BUFx4_ASAP7_75t_R
 * ---- frequency-tracking loop: the multiplexer's select register is retimed on fb ----
 Xmux bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bp16 bp17 bp18 bp19 bp20 bp21 bp22 bp23 s0 s1 s2 s3 s4 fb muxo vdd vss pmux
 Xdiv muxo n0 n1 n2 n3 fb vdd vss div
-Xpfd refi fb rst_n lim_en up dn vdd vss pfd
-Xcp up dn cp_en vbn vctrl vdd vss cp
-Xlpf vctrl pre vpre vss lpf
+Xpfd refi fb rst_n lim_en up dn pfd_trip vdd vss pfd
+Xcp up dn cp_en icp0 icp1 vctrl vdd vss cp
+Xpre pre pre_sel0 pre_sel1 vpre pre_lpf vdd vss pregen
+Xlpf vctrl pre_lpf vpre vss lpf
 * ---- injection timing ----
 Xdl refi d0 d1 d2 d3 d4 dly vdd vss dcdl
 Xpg dly inj_en gb samp vdd vss pgen
@@ -117,6 +124,8 @@ Cw_muxo muxo vss {cwire}
 Cw_fb fb vss {cwire}
 Cw_up up vss {cwire}
 Cw_dn dn vss {cwire}
+Cw_vpre vpre vss {cwire}
+Cw_pre_lpf pre_lpf vss {cwire}
 Cw_r0 r0 vss {cwire}
 Cw_r1 r1 vss {cwire}
 Cw_r2 r2 vss {cwire}
