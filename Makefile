@@ -7,7 +7,7 @@ CORNERS := tt ss ff
 BLOCKS  := repbias inj phbuf pmux div fcnt pfd cp pregen pgen dcdl sampler phsnap
 PY      ?= python3
 
-.PHONY: loop test osc blocks signoff wire2x plots clean
+.PHONY: loop test osc blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench
 
 loop:
 	signoff sim $(CONFIG) loop --corner tt --out build/loop_tt
@@ -32,9 +32,41 @@ wire2x:
 	for b in osc loop $(BLOCKS); do for c in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$b --corner $$c --at cwire=0.3e-15 --out build/wire2x_$${b}_$$c || exit 1; done; done
 
+# The logic (rtl/): Yosys reads and synthesises it; any warning, latch or multiple driver fails.
+rtl-check:
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -s rtl/synth.ys > /dev/null
+	@if grep -Ein '^warning:|latch inferred|conflicting driver|multiple driver' build/rtl/yosys.log; then \
+	  echo "rtl-check: FAILED: warnings above (build/rtl/yosys.log)"; exit 1; fi
+	@grep -E ' cells$$|DFF' build/rtl/yosys.log | tail -7
+	@echo "rtl-check: no latch, no multiple driver, no warning"
+
+# The reset test (Icarus) and the logic bench (Verilator), as the benches `reset` and `logic` run them.
+reset-test:
+	bash tb/reset.sh
+
+logic-bench:
+	bash tb/logic.sh
+
 plots:
 	$(PY) scripts/plot_tuning.py
 	$(PY) scripts/plot_lock.py
+
+# The loop model (model/): Verilator builds, with held codes or with the RTL as the logic.
+VERILATOR ?= verilator
+MODEL_SV  := model/sucil_refgen.sv model/sucil_plant.sv model/sucil_model.sv
+MODEL_VFLAGS := --binary --timing -j 2 -Wno-ZERODLY -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND --top-module sucil_model
+
+model-held: build/model/held/vmodel
+model-rtl: build/model/rtl/vmodel
+
+build/model/held/vmodel: $(MODEL_SV)
+	@mkdir -p build/model/held
+	$(VERILATOR) $(MODEL_VFLAGS) -Mdir build/model/held -o vmodel $(MODEL_SV)
+
+build/model/rtl/vmodel: $(MODEL_SV) $(wildcard rtl/*.sv)
+	@mkdir -p build/model/rtl
+	$(VERILATOR) $(MODEL_VFLAGS) +define+SUCIL_RTL -Mdir build/model/rtl -o vmodel $(wildcard rtl/*.sv) $(MODEL_SV)
 
 clean:
 	rm -rf build
