@@ -13,7 +13,7 @@ The loop (doc/loop-design.md, "Loop model and formulas"), continuous time, injec
 R and C are the filter's (spice/lpf.sp) times the corner's rscale and cscale.
 
 The code: cp.sp makes Icp = Icp0 x 1.5^code (code = icp0 + 2 icp1). The logic measures the gain
-between the preset levels L1 and L2 (pregen.sp), divides it by N, and takes the code whose
+between two preset levels (pregen.sp), divides it by N, and takes the code whose
 centre gain lies nearest on a log scale: the thresholds are the geometric means of neighbouring
 centres, K_c = P5 / Icp_c, where P5 is the product Icp Kv that gives 5 MHz at N = 12 with the
 nominal filter, and Icp_c the typical corner's current at code c (benches/cp.sp, tt).
@@ -41,9 +41,9 @@ CODE_STEP = 1.5        # planned ratio of neighbouring codes (cp.sp)
 
 # corner scale factors of the filter (the locked limits' corners)
 CORNERS = {"tt": (1.0, 1.0), "ss": (1.15, 1.10), "ff": (0.85, 0.90)}
-# the corners' supply: the gain the logic reads is a frequency step over 0.12 vdd, taken as
-# 0.12 x 0.7 V, so it reads Kv x vdd / 0.7 (and Icp, a fraction of vdd over a resistor, carries
-# the same factor)
+# the corners' supply: the gain the logic reads is a frequency step between two preset levels,
+# fractions of vdd, taken at their 0.7 V spacing, so it reads Kv x vdd / 0.7 (and Icp, a fraction
+# of vdd over a resistor, carries the same factor)
 VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
 VDD_NOM = 0.70
 
@@ -153,7 +153,7 @@ def _pairs(items, conv):
 
 
 def measured_gain(kv_ghz_v, corner, n=N_ROW):
-    """Kv / N as the logic reads it: the step between L1 and L2 is 0.12 vdd, divided by 0.084 V."""
+    """Kv / N as the logic reads it: a step of a fraction of vdd, divided by that fraction of 0.7 V."""
     return kv_ghz_v * VDD[corner] / VDD_NOM / n
 
 

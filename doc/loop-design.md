@@ -75,25 +75,42 @@ What cp.sp does now:
   current, is the most that two bits can span while neighbouring codes stay within the 4 to 6
   MHz window: a step of 1.5 in Icp moves fc by 1.44 (fc goes as (Icp Kv)^0.9 near the peak
   margin), so a gain half-way between two centres leaves fc 20 % from 5 MHz either way.
-- The supply drops out: the logic reads the gain as the frequency step between the preset
-  levels L1 = 0.47 vdd and L2 = 0.59 vdd (pregen.sp) divided by the nominal 0.084 V, so it reads
-  Kv x vdd / 0.7; Icp carries the same factor.
+- The supply drops out: the logic reads the gain as the frequency step between two preset
+  levels (pregen.sp: L0 and L1 as the logic is built, 0.06 vdd apart) against the step they have
+  at 0.7 V, so it reads Kv x vdd / 0.7; Icp carries the same factor.
 
 ### The rule for the logic (second count, R15, R19)
 
-1. With pre high and the pump off, preset to L1 (pre_sel = 1), wait for the level (benches/
-   pregen.sp: within 1 mV 76 / 100 / 57 ns after the change at tt / ss / ff), count; preset to L2
-   (pre_sel = 2), wait (90 / 118 / 67 ns), count. Both at the band that band search chose.
-2. Read the gain per N: G = (f(L1) - f(L2)) / (N x 0.084 V), in GHz/V. With fcnt's /4 over W
-   reference cycles, f(L1) - f(L2) = 4 (count(L1) - count(L2)) / (W x 4 ns).
-3. Set icp from G against the thresholds (calculation, scripts/loopbw.py from the tt currents
-   above): code 0 if G >= 1.249, 1 if 0.849 <= G < 1.249, 2 if 0.578 <= G < 0.849, 3 below
-   0.578 GHz/V. The thresholds are the geometric means of the codes' centres 1.517 / 1.029 /
-   0.700 / 0.478 GHz/V (the gain per N at which each code gives 5 MHz at tt). At N = 12 and W =
-   32 they are count differences of 40.3, 27.4 and 18.7.
+The logic as built (rtl/sucil_ctrl.sv, state GAIN; "SUCIL logic") counts the chosen band at the
+band-search point L0 (pre_sel 0) and again at L1 (pre_sel 1), each over 32 reference cycles of
+fcnt's /4, and takes G = |count(L1) - count(L0)|; it sets icp = 3 if 12 G < T0 N, 2 if
+12 G < T1 N, 1 if 12 G < T2 N, else 0. With L0 - L1 = 0.06 vdd (pregen bench: 0.0600 vdd at tt,
+ss and ff) a count is f x 32 ns, so G = Kv x 0.042 V x 32 ns = 1.344 counts per GHz/V of the gain
+read, and the thresholds on the gain per N below (calculation, scripts/loopbw.py from the tt
+currents above: the geometric means of the codes' centres 1.517 / 1.029 / 0.700 / 0.478 GHz/V,
+the gain per N at which each code gives 5 MHz at tt) become:
 
-The secant between L1 and L2 is the slope at L0 only if the tuning curve is close to a parabola
-there; the lock point lies within half a band step of L0. The oscillator's own bench does not
+| code boundary | gain read per N (GHz/V) | Kv read at N = 12 (GHz/V) | G at N = 12 | register |
+|---|---|---|---|---|
+| 0 above, 1 below | 1.249 | 14.99 | 20.1 | T2 = 20 |
+| 1 above, 2 below | 0.849 | 10.19 | 13.7 | T1 = 14 |
+| 2 above, 3 below | 0.578 | 6.94 | 9.3 | T0 = 9 |
+
+(The registers' reset values, 12 / 18 / 27, were placeholders.) With today's gains G is about
+25 (tt), 15 (ss) and 26 (ff): codes 0, 1, 0. A count is good to one, so G to two: about 8 % at
+tt, 13 % at ss, against the 47 % between codes; a longer window, or the pair L1 and L2
+(pre_sel 1 and 2, 0.12 vdd apart, twice the counts and the secant centred on L0), halves that.
+
+Waits the logic must leave for the preset (pregen bench, within 1 mV): from power-up to L0 120 /
+158 / 90 ns at tt / ss / ff; from L0 to L1 76 / 100 / 57 ns. The logic as built waits 8 cycles
+(32 ns) in PRESET and 4 cycles (16 ns) before the count at pre_sel 1: at ss vctrl would then be
+about half way to L1 when the count starts, and the gain read about 9 % low (a code too high near
+a boundary). The wait before the gain count needs 28 cycles (112 ns), and the band search's first
+window should start 160 ns or more after pre rises (it starts about 140 ns after, behind the
+kicks and the order check: within 2 mV at ss).
+
+The one-sided secant between L1 and L0 is the slope at about L0 - 0.03 vdd, steeper than at L0
+where the ring's tuning curve bends; the lock point lies within half a band step of L0. The oscillator's own bench does not
 print that secant yet, so the tables below take its Kv at 3.0 GHz as the gain read.
 
 ## Bandwidth and phase margin at each corner, per code (calculation)
@@ -297,7 +314,7 @@ or drives the vctrl port itself.
   simulates it, and the bandwidth figures are a calculation. The model bench's loop_bw_mhz is the
   row (R15).
 - The oscillator's new band plan and Kv (under way): the table above is redone when it lands,
-  and Rref re-centres the codes if need be. The secant gain between L1 and L2 is not measured on
+  and Rref re-centres the codes if need be. The secant gain between the preset levels is not measured on
   the rings yet.
 - Mismatch (sigvt1) runs of the pump and the PFD; the doubled wire load on the new blocks.
 
