@@ -33,7 +33,7 @@
 *      steering node (ns, ps) near the window, so little charge is shared at a switch.
 *   4. The two gates of each steering pair come from one NAND node, one through an inverter and
 *      one through an always-on transmission gate of about the same delay, so they cross together.
-* Power (tt): about 4 I0 + 2 Icp from vdd; benches/cp.sp prints it at each code.
+* Power: 53 uW at code 0, 130 uW at code 3 (tt, benches/cp.sp): the divider, 3 to 4 I0 and 2 Icp.
 .subckt cp up dn en icp0 icp1 vout vdd vss
 * ---- 1. reference: I0 = a vdd / (Rref - Rt||Rb), a = 1/7, Rt||Rb = 10 kOhm: 4.80 uA at tt ----
 Rt   vdd va  {70k*rscale}                        $ divider top: a = Rb/(Rt+Rb) = 1/7, 0.1 V at tt; 70k keeps its current near 9 uA

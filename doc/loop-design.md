@@ -313,9 +313,19 @@ or drives the vctrl port itself.
 - The closed loop on transistors is the loop bench's (scripts/sucil.py loop); nothing here
   simulates it, and the bandwidth figures are a calculation. The model bench's loop_bw_mhz is the
   row (R15).
-- The oscillator's new band plan and Kv (under way): the table above is redone when it lands,
-  and Rref re-centres the codes if need be. The secant gain between the preset levels is not measured on
-  the rings yet.
+- The oscillator's new band plan and Kv (under way on its own branch, not merged into main when
+  this was written; its commit names a Kvco about 2.2 times smaller and a vctrl window of 0.19 to
+  0.49 V). At 2.2 times less gain the logic would set codes 2 / 3 / 2 (tt / ss / ff; the table's
+  half-gain rows: 5.5 / 4.8 / 5.9 MHz), with the pump at 46 to 68 uA and 100 to 130 uW. If that
+  gain holds, the better change is the filter (C1 and C2 down by 2.2, R up by 2.2: the same
+  bandwidth with codes 0 and 1, R's frequency noise 2.2 times lower, and the preset's 136 pF down
+  to 62 pF, so it settles in half the time); the table is redone once the oscillator's figures per
+  corner are merged. The secant gain between the preset levels is not measured on the rings yet.
+- The pump over the new window (scratch run, not committed: benches/cp.sp's deck with vout at
+  0.20, 0.275, 0.35, 0.425 and 0.50 V): at ss Iup at 0.20 V is 3.6 % under its 0.35 V value at
+  code 0 and 9 % at code 3, Idn at 0.50 V 5.7 % and 13.5 % under; at ff under 4 % at every code.
+  The preset levels (0.33 to 0.41 V at tt) sit inside 0.19 to 0.49 V; L0 would then sit 0.03 V
+  above that window's middle.
 - Mismatch (sigvt1) runs of the pump and the PFD; the doubled wire load on the new blocks.
 
 ## Runs behind the figures
