@@ -3,15 +3,16 @@
 * Circuit: benches/inplace.inc: the reference through its driver and the IP's input buffer, the
 *   DCDL, pgen (en low: no pulse; samp keeps running), the sampler on the main ring's stage-1
 *   outputs (r0, r12), phsnap's clock input on samp, the three rings with repbias, phase buffers
-*   and their next stages; near 3.0 GHz (N = 12): tt band 3 at 0.34 V, ss band 1 at 0.30 V, ff
-*   band 11 at 0.33 V (doc/osc-design.md).
+*   and their next stages; near 3.0 GHz (parameter nsel = 12, the default: tt band 3 at 0.34 V,
+*   ss band 1 at 0.30 V, ff band 11 at 0.33 V, doc/osc-design.md) or near 2.0 GHz (nsel = 8: tt
+*   band 9 at 0.34 V, ss band 5 at 0.30 V, ff band 15 at 0.37 V, as the inj bench).
 * Reference rate: each samp edge is made from its own reference edge; here the reference has one
 *   edge every two ring periods (about 1.5 GHz) instead of every twelve, so that the 32 codes take
 *   21 ns, not 128. Every node of the DCDL, pgen and the
 *   sampler has settled long before the next edge (pgen's chain spans about 0.1 ns, the sampler
 *   precharges in tens of ps); the rings run free (injection off) and do not see the rate.
-* Method: run 1 (5.2 ns, codes 0 then 31) measures the ring's period T from the rising zero
-*   crossings of stage 1 (r0 - r12) after 2.8 ns and samp's delay at codes 0 and 31. Run 2 sets
+* Method: run 1 (2.8 ns + 7.2 periods, codes 0 then 31) measures the ring's period T from the
+*   rising zero crossings of stage 1 (r0 - r12) after 2.8 ns and samp's delay at codes 0 and 31. Run 2 sets
 *   the reference period to 2 T, so that every samp edge meets the ring at the same phase but for
 *   the DCDL, and places the reference so that code 16 (by a line through codes 0 and 31) puts
 *   samp on a rising crossing after 3 ns; the code counts 0, 1, .. 31, one a reference cycle,
@@ -36,10 +37,10 @@
 .include spice/dcdl.sp
 .include spice/pgen.sp
 .include spice/sampler.sp
-.param tr=1n tdl=1.5n enh=0 ctr=0 cfix=-1 hh=0
+.param tr=1n tdl=1.5n enh=0 ctr=0 cfix=-1 hh=0 nsel=12
 .param corner={vdd < 0.68 ? 1 : (vdd > 0.72 ? 2 : 0)}
-.param band={corner == 1 ? 1 : (corner == 2 ? 11 : 3)}
-.param vci={corner == 1 ? 0.30 : (corner == 2 ? 0.33 : 0.34)}
+.param band={nsel == 12 ? (corner == 1 ? 1 : (corner == 2 ? 11 : 3)) : (corner == 1 ? 5 : (corner == 2 ? 15 : 9))}
+.param vci={nsel == 12 ? (corner == 1 ? 0.30 : (corner == 2 ? 0.33 : 0.34)) : (corner == 1 ? 0.30 : (corner == 2 ? 0.37 : 0.34))}
 .param cb0={band - 2*floor(band/2)} cb1={floor(band/2) - 2*floor(band/4)}
 .param cb2={floor(band/4) - 2*floor(band/8)} cb3={floor(band/8)}
 * code slot j runs from tcs + j tr to tcs + (j+1) tr; the reference edge sits a quarter into it
@@ -53,6 +54,7 @@
 .param f2={floor(cfix/4) - 2*floor(cfix/8)} f3={floor(cfix/8) - 2*floor(cfix/16)}
 .param f4={floor(cfix/16)}
 .csparam vdd_v={vdd}
+.csparam nsel_v={nsel}
 .include benches/inplace.inc
 Vd0 d0s 0 pulse({hold*f0*vdd} {(hold ? f0 : 1)*vdd} {tcs + m0*tr} 20p 20p {m0*tr - 20p} {2*m0*tr})
 Vd1 d1s 0 pulse({hold*f1*vdd} {(hold ? f1 : 1)*vdd} {tcs + m1*tr} 20p 20p {m1*tr - 20p} {2*m1*tr})
@@ -71,8 +73,8 @@ let nv = 14
 let qw = vector(14)*0
 let xw = vector(14)*0
 * ---- run 1: the ring's period and the samp delay at codes 0 and 31 ----
-let tn = 1/3e9
-let tstep = tn/200
+let tn = 1/(nsel_v*250e6)
+let tstep = 1.667e-12
 set v_tstep = "$&tstep"
 let tp0 = 1.5e-9
 let tr1 = 1e-9
@@ -81,7 +83,8 @@ alterparam cfix = -1
 alterparam tr = $&tr1
 alterparam tdl = $&tp0
 reset
-tran $v_tstep 5.2e-9
+let tend1 = 2.8e-9 + 7.2*tn
+tran $v_tstep $&tend1
 let dph = v(r0) - v(r12)
 let ta = -1
 let tb = -1
@@ -111,7 +114,7 @@ if o1 lt 0 or o2 lt 0 or abs(ph1 - 60) gt 7.5 or abs(ph2 - 120) gt 7.5
   quit 1
 end
 if abs(tper/const.tn - 1) gt 0.08
-  echo "ERROR: the ring's period is more than 8 % from 333 ps"
+  echo "ERROR: the ring's period is more than 8 % from its target"
   quit 1
 end
 let drange = s31 - const.tr1 - s0

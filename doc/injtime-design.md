@@ -117,7 +117,7 @@ no-shift point); negative: the trim leaves the pulse early. Budget 0.7 ps.
 |---|---|---|---|
 | sampler's flip, samp minus crossing (trim bench, N = 12) | -9.49 | -13.64 | -7.21 |
 | N = 12: flip minus no-shift point | +0.69 | -7.11 | -0.76 |
-| N = 8: flip (taken from N = 12) minus no-shift point | +0.89 | -4.42 | +0.77 |
+| N = 8: flip minus no-shift point (flip near 2.0 GHz at tt: -9.44 ps; ss, ff: N = 12's) | +0.94 | -4.42 | +0.77 |
 | as landed (samp at the pulse centre), N = 12 | -3.06 | about -11 | -4.07 |
 
 The row "as landed" is from the same benches with the pgen as landed (tt and ff; ss from the
@@ -174,6 +174,7 @@ is about half of inj and could run outside CI as a make target.
 
 ## Not run / open
 
-- The trim bench runs at N = 12 only; the sampler's flip near 2.0 GHz is not measured.
+- The trim bench runs at N = 12 in CI; near 2.0 GHz (parameter nsel = 8) it was run at tt only,
+  as a scratch run of its own deck: flip -9.44 ps (-9.49 near 3.0 GHz).
 - The blocks in place are run at tt, ss and ff only, not at the crossings of design review R11.
 - phsnap is not rerun at ss and ff (pending `phsnap_aperture`).

@@ -42,5 +42,5 @@ ff, `signoff sim signoff/sucil.toml BENCH --corner C` (doc/injtime-design.md nam
 | finding | what answers it | status |
 |---|---|---|
 | R10 injection timing off by seven times its limit; the sampler not seen working in place | trim bench (benches/trim.sp, the blocks in place with the rings, injection off): one reference edge a code 0 to 31, then a vernier at the flip; prints the decisions and the waveform's sign at samp for every code, fails unless the decision changes exactly once; the 21.6 ps read in a pulse run at the no-shift point (doc/notes/injtime-pulse-width.md) | built: the decision changes once over the 32 codes at tt, ss and ff (first code 7 / 6 / 7), the sampler flipping with samp 9.49 / 13.64 / 7.21 ps before the crossing (its aperture: doc/notes/injtime-sampler-aperture.md); the loop's 21.6 ps is mostly the clamp of stage 1 under the pulse (16.2 ps read at perfect timing, tt); the trim in a running loop and inj_timing at every corner: the loop's (pending) |
-| R16 the trim aims at the crossing, not at the point where a pulse moves nothing | inj bench (benches/inj.sp): pgen's own pulse through the DCDL on gb, beta(offset) over the half period and the no-shift point at N = 12 and N = 8; samp's lead over the pulse built into pgen so that the sampler's flip (trim bench) marks it | built; not met at ss: samp against the no-shift point +0.69 / -7.11 / -0.76 ps at tt / ss / ff (N = 12; +0.89 / -4.42 / +0.77 at N = 8) against 0.7: the no-shift point moves with the corner by about 6 ps (-4.55 / +1.16 / -2.30 ps from the crossing at N = 12), which no delay in pgen follows; three attempts in doc/notes/injtime-noshift.md; pending `noshift_mark` |
+| R16 the trim aims at the crossing, not at the point where a pulse moves nothing | inj bench (benches/inj.sp): pgen's own pulse through the DCDL on gb, beta(offset) over the half period and the no-shift point at N = 12 and N = 8; samp's lead over the pulse built into pgen so that the sampler's flip (trim bench) marks it | built; not met at ss: samp against the no-shift point +0.69 / -7.11 / -0.76 ps at tt / ss / ff (N = 12; +0.94 / -4.42 / +0.77 at N = 8) against 0.7: the no-shift point moves with the corner by about 6 ps (-4.55 / +1.16 / -2.30 ps from the crossing at N = 12), which no delay in pgen follows; three attempts in doc/notes/injtime-noshift.md; pending `noshift_mark` |
 | R20 injection characterised with a pulse the IP never makes | inj bench drives gb with pgen through the DCDL (no PWL pulse), prints the width in place; the pulse measured in the whole deck and in the loop's settled deck; ending the pulse from a ring phase considered | built: width in place 78.6 / 110 / 57.6 ps (tt/ss/ff, at 3.0 and 2.0 GHz), 78.4 to 78.6 ps in the whole deck and the loop's settled deck (tt): the 135 ps was not reproduced (doc/notes/injtime-pulse-width.md); a pulse ended by a ring phase: not done, its costs in doc/injtime-design.md |

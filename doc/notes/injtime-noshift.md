@@ -25,9 +25,9 @@ What each term does (figures below):
 - The no-shift point itself (pulse centre minus the undisturbed crossing) is -4.55 ps at tt,
   +1.16 ps at ss and -2.30 ps at ff at N = 12, and -4.79 / -1.56 / -3.79 ps at N = 8: it moves
   by about 6 ps across the corners and, at ss, by 2.7 ps between N = 12 and N = 8. It depends on
-  the pulse's width (at ss, 76 ps instead of 110 moved it by -1.9 ps; at tt, 66 ps instead of 78
-  by +0.8 ps; at ff, 74 instead of 57 by -0.3 ps: scratch runs with pgen's chain lengthened or
-  shortened) and on the ring and the switch (the injection's strength, beta, is 0.32 at tt, 0.26
+  the pulse's width (at ss, 76 ps instead of 110 moved it by -3.2 ps; at tt, 66 ps instead of 79
+  by +0.5 ps; at ff, 74 instead of 58 by -0.2 ps: scratch runs of the inj deck at N = 12 with
+  pgen's chain shortened or lengthened) and on the ring and the switch (the injection's strength, beta, is 0.32 at tt, 0.26
   at ss). No delay built from inverters follows it: it is latest at ss (slowest), earliest at tt,
   in between at ff.
 
@@ -38,17 +38,19 @@ was not in samp's timing at all.
 Attempt 2 (this cut: samp taken two chain stages earlier, then a fast path through the half-step
 stage; samp leads the pulse centre by 5.4 / 7.6 / 4.0 ps at tt / ss / ff in the pgen bench):
 the lead scales with the aperture. Residual (doc/injtime-design.md, "samp against the no-shift
-point"): +0.69 / -7.11 / -0.76 ps at tt / ss / ff at N = 12, +0.89 / -4.42 / +0.77 ps at N = 8
-(with the sampler's flip from N = 12): at tt and ff within or at the budget, far outside at ss,
+point"): +0.69 / -7.11 / -0.76 ps at tt / ss / ff at N = 12, +0.94 / -4.42 / +0.77 ps at N = 8
+(the sampler's flip near 2.0 GHz measured at tt only, -9.44 ps; at ss and ff N = 12's): at tt and ff within or at the budget, far outside at ss,
 where the no-shift point sits about 6 ps later than at tt. The lead is balanced between tt and ff;
 a larger lead moves ss towards zero only by moving tt and ff out (a lead scaled to bring ss to
 zero leaves about +-3.5 ps at every corner).
 
-Attempt 3 (scratch: the pulse width held near 75 ps at every corner by the chain's length, which
-a corner-stable width circuit would give): the no-shift point at N = 12 came to -4.0 ps (tt,
-66 ps), -2.1 ps (ss, 76 ps), -2.5 ps (ff, 74 ps). With the best lead that scales with device speed
-the residual would still span about +-2.5 ps over the corners (old start of the rings, before
-the runs above; the same runs gave -4.9 ps at tt with the 78 ps pulse).
+Attempt 3 (scratch: the pulse width held near 75 ps at every corner by the chain's length, as
+a corner-stable width circuit would hold it): the no-shift point at N = 12 came to -4.0 ps (tt,
+66 ps), -2.1 ps (ss, 76 ps), -2.5 ps (ff, 74 ps): a spread of 2 ps instead of 6. With the
+sampler's flip as above and the best lead that scales with device speed (7.1 ps at tt), the
+residual would still be +1.6 / -1.6 / +0.5 ps at tt / ss / ff: the budget is missed at tt and ss
+even then, and a width that holds over the corners is a circuit of its own (a delay biased to
+track the reference or the rings), not built.
 
 Why not: the no-shift point moves with the corner for reasons in the ring and the switch (how
 far the stage-1 differential is held off zero while the switch is on, how the next stages and

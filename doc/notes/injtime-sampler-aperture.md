@@ -11,10 +11,11 @@ reference edge for each of the codes 0 to 31, the reference period set to a whol
 periods so that only the DCDL moves samp against the ring.
 
 - The sampler works in place: its decision changes once over the 32 codes (0 up to code 6, 1
-  from code 7 on), and agrees with the waveform at the instant it effectively samples.
+  from code 7 on; once at ss and ff too), and agrees with the waveform at the instant it
+  effectively samples.
 - The waveform's sign at samp's edge (vdd/2) changes once too, but at code 16: nine codes later.
-  A vernier run at code 7 (the reference period 0.15 ps short of two ring periods) puts the
-  decision's flip at samp 9.43 ps before the rising crossing.
+  A vernier run at code 7 puts the decision's flip at samp 9.43 ps before the rising crossing
+  (pgen as landed; 9.49 ps with this cut's pgen, 13.64 ps at ss, 7.21 ps at ff).
 
 Cause: a StrongARM does not decide at its clock's mid-swing. Its tail turns on as samp rises, the
 input pair integrates the input for several picoseconds, and the latch resolves on what it saw
