@@ -124,8 +124,8 @@ The row "as landed" is from the same benches with the pgen as landed (tt and ff;
 coarse sweep of a first trim run, whose vernier did not bracket the flip).
 
 Within the budget at tt at 3.0 GHz (+0.69 ps), 0.06 ps over it at ff, far outside at ss, where
-the no-shift point lies about 6 ps later (against the pulse centre) than at tt. Three attempts and why a static samp
-cannot mark it at every corner: doc/notes/injtime-noshift.md.
+the no-shift point lies about 6 ps later (against the pulse centre) than at tt. Three attempts
+and why a static samp cannot mark it at every corner: doc/notes/injtime-noshift.md.
 
 ## Pulse width (R20): ending the pulse from a ring phase, considered and not done
 
