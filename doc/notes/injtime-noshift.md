@@ -39,11 +39,11 @@ Attempt 2 (this cut: samp taken two chain stages earlier, then a fast path throu
 stage; samp leads the pulse centre by 5.4 / 7.6 / 4.0 ps at tt / ss / ff in the pgen bench):
 samp's lead scales with the aperture. Residual (doc/injtime-design.md, "samp against the no-shift
 point"): +0.69 / -7.11 / -0.76 ps at tt / ss / ff at N = 12, +0.94 / -4.42 / +0.77 ps at N = 8
-(the sampler's flip near 2.0 GHz measured at tt only, -9.44 ps; at ss and ff N = 12's): at tt and ff within or at the budget, far outside at ss,
-where the no-shift point sits about 6 ps later than at tt. samp's lead is balanced between tt
-and ff;
-a larger lead moves ss towards zero only by moving tt and ff out (a lead scaled to bring ss to
-zero leaves about +-3.5 ps at every corner).
+(the sampler's flip near 2.0 GHz measured at tt only, -9.44 ps; at ss and ff N = 12's): at tt
+within the budget, at ff 0.06 ps over it, far outside at ss, where the no-shift point sits about
+6 ps later than at tt. samp's lead is balanced between tt and ff; a larger lead moves ss towards
+zero only by moving tt and ff out (a lead scaled to bring ss to zero leaves about +-3.5 ps at
+every corner).
 
 Attempt 3 (scratch: the pulse width held near 75 ps at every corner by the chain's length, as
 a corner-stable width circuit would hold it): the no-shift point at N = 12 came to -4.0 ps (tt,
