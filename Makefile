@@ -7,7 +7,7 @@ CORNERS := tt ss ff
 BLOCKS  := repbias inj phbuf pmux div fcnt pfd cp pgen dcdl sampler phsnap
 PY      ?= python3
 
-.PHONY: loop test osc blocks signoff wire2x plots clean
+.PHONY: loop test osc blocks signoff wire2x plots clean crossings
 
 loop:
 	signoff sim $(CONFIG) loop --corner tt --out build/loop_tt
@@ -31,6 +31,28 @@ signoff:
 wire2x:
 	for b in osc loop $(BLOCKS); do for c in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$b --corner $$c --at cwire=0.3e-15 --out build/wire2x_$${b}_$$c || exit 1; done; done
+
+# Crossings (design review R11), outside CI: every block bench and the osc bench once at slow and
+# cold (sc: ss, -40 C), fast and hot at low supply (fh: ff, 0.665 V, 125 C), and with the passives at
+# the opposite end to the devices (sp: ss, R x0.85, C x0.9; fp: ff, R x1.15, C x1.1).
+# Figures go to doc/crossings.md from the logs this target leaves in build/xing_*.
+XBENCH   ?= osc $(BLOCKS)
+XINGS    ?= sc fh sp fp
+# sp and fp set only the passives that a bench uses (signoff refuses a parameter a deck never uses);
+# a bench with neither is its corner and is not rerun.
+crossings:
+	mkdir -p build
+	for b in $(XBENCH); do for x in $(XINGS); do \
+	  case $$x in sc) c=ss; a="--at temp=-40";; fh) c=ff; a="--at vdd=0.665 --at temp=125";; \
+	    sp) c=ss; r=0.85; k=0.9;; fp) c=ff; r=1.15; k=1.1;; esac; \
+	  if [ $$x = sp ] || [ $$x = fp ]; then a="--at rscale=$$r --at cscale=$$k"; fi; \
+	  o=build/xing_$${b}_$$x; \
+	  signoff sim $(CONFIG) $$b --corner $$c $$a --out $$o > $$o.txt 2>&1; rc=$$?; \
+	  if [ $$rc != 0 ] && grep -q "never uses {cscale}" $$o.txt; then a="--at rscale=$$r"; \
+	    signoff sim $(CONFIG) $$b --corner $$c $$a --out $$o > $$o.txt 2>&1; rc=$$?; fi; \
+	  if [ $$rc != 0 ] && grep -q "never uses {rscale}" $$o.txt; then a="--at cscale=$$k"; \
+	    signoff sim $(CONFIG) $$b --corner $$c $$a --out $$o > $$o.txt 2>&1; rc=$$?; fi; \
+	  echo "$$b $$x --corner $$c $$a: exit $$rc" >> build/xing_runs.txt; done; done
 
 plots:
 	$(PY) scripts/plot_tuning.py

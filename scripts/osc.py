@@ -57,6 +57,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -527,6 +528,32 @@ def log_problems(text):
     return bad
 
 
+RUN_CPU = {}  # CPU seconds of each ngspice run of this process, by run name (cost notes)
+
+
+def run_ngspice(workdir, sp, log_file, timeout):
+    """Run `ngspice -b sp` in workdir; returns (exit code, CPU seconds of the run). Raises
+    BenchError when it passes timeout seconds of wall time (the run is killed)."""
+    p = subprocess.Popen(["ngspice", "-b", sp], cwd=workdir, stdout=log_file,
+                         stderr=subprocess.STDOUT)
+    expired = threading.Event()
+
+    def kill():
+        expired.set()
+        p.kill()
+
+    timer = threading.Timer(timeout, kill)
+    timer.start()
+    try:
+        _, status, usage = os.wait4(p.pid, 0)
+    finally:
+        timer.cancel()
+    p.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise BenchError(f"{os.path.basename(sp)}: ngspice timed out after {timeout} s")
+    return p.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run_deck(workdir, name, text, timeout=RUN_TIMEOUT_S):
     """Write NAME.sp, run ngspice on it in workdir, check the log; returns the log text."""
     sp = os.path.join(workdir, name + ".sp")
@@ -534,11 +561,8 @@ def run_deck(workdir, name, text, timeout=RUN_TIMEOUT_S):
     with open(sp, "w") as f:
         f.write(text)
     with open(log, "w") as lf:
-        try:
-            rc = subprocess.run(["ngspice", "-b", sp], cwd=workdir, stdout=lf,
-                                stderr=subprocess.STDOUT, timeout=timeout).returncode
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice timed out after {timeout} s") from None
+        rc, cpu = run_ngspice(workdir, sp, lf, timeout)
+    RUN_CPU[name] = cpu
     with open(log) as f:
         text = f.read()
     bad = log_problems(text)
@@ -547,6 +571,17 @@ def run_deck(workdir, name, text, timeout=RUN_TIMEOUT_S):
     if bad:
         raise BenchError(f"{name}: " + "; ".join(bad[:5]) + f" (see {log})")
     return text
+
+
+def cpu_by_kind(run_cpu):
+    """CPU seconds summed by run kind (the name up to its first digit or underscore), sorted by
+    name: the cost note printed at the end."""
+    out = {}
+    for name, cpu in run_cpu.items():
+        kind = re.match(r"[a-z]+", name)
+        kind = kind.group(0) if kind else name
+        out[kind] = out.get(kind, 0.0) + cpu
+    return dict(sorted(out.items()))
 
 
 def read_run(workdir, fname, tstop=None):
@@ -914,6 +949,8 @@ def main():
         failures.append("order_errors: not every adverse start measured")
 
     emit("cpu_s", cpu_seconds(), 4)
+    print("osc: note: CPU seconds by run kind: " + ", ".join(
+        f"{k} {v:.0f}" for k, v in cpu_by_kind(RUN_CPU).items()), flush=True)
     for f in failures:
         print("osc: FAILED: " + failure_text(f), flush=True)
     return 1 if failures else 0
