@@ -76,18 +76,25 @@ TSTEP = 5e-12           # fixed step of the scan (it only sizes windows and chec
                         # 40 points a cycle at 5 GHz
 POINTS_PER_CYCLE = 50   # other runs: a fixed step of 1/50 of the run's fastest cycle (the
                         # frequency rule), from the scan; checked once by halving (fixed point)
-STEP_MAX = 5e-12        # 10 ps steps aborted at ff ("timestep too small" at vctrl)
+STEP_MAX = 5e-12        # cap of the step of the scan, fixed-point and start runs (10 ps aborted
+                        # at ff when the runs started under uic: doc/notes/oscbench-uic-start.md)
+STEP_MAX_TUNE = 10e-12  # cap of a tuning run's step (tune4b at tt: 10 ps against 5 ps moved its
+                        # periods <= 0.2 % and took 41 s of CPU against 74 s, scratch run; 15 ps
+                        # stopped at tt, -40 C with "timestep too small" at vctrl, run osc_tt_B)
 HALF_RUNS = ((0, 8), (8, 16))  # a vctrl point's bands in two runs, each with its own step
-T_INIT = 2.0e-9         # first settle of a run from its .ic state (phase buffers' self-bias;
-                        # 1.5 ns left band 0 at tt's vctrl 0.44 V drifting 1.1 %)
-T_BAND = 0.6e-9         # settle after a band-code change, checked by DRIFT_TOL
+T_INIT = 1.5e-9         # first settle of a run from its .ic state (phase buffers' self-bias;
+                        # with the loads of doc/osc-design.md, 1.2 ns left <= 0.18 % of drift at
+                        # tt, osc bench run osc_tt_A re-read; the first loads drifted 1.1 % at 1.5)
+T_BAND = 0.4e-9         # settle after a band-code change, checked by DRIFT_TOL (0.3 ns left
+                        # <= 0.41 %, 0.6 ns <= 0.10 %, same run)
 T_BAND_SCAN = 1.5e-9    # settle after the scan's jump from code 0 to 15 (0.6 ns left band 15
                         # at ss, vctrl 0.39 V, with a first period 28 % short)
-T_MEAS = 2.4e-9         # scan window at band 0: >= 3 rising crossings down to 1.25 GHz
-T_MEAS_SLOPE = 0.18e-9  # ... plus this a code step: 5.1 ns at code 15 (>= 3 down to 0.6 GHz)
-T_MEAS_MIN = 1.0e-9     # least measuring window of a tuning point
-WINDOW_PERIODS = 3.3    # tuning window: 3.3 periods estimated from the scan (>= 3 needed;
-                        # the estimate errs long)
+T_MEAS = 2.1e-9         # scan window at band 0: 2.6 periods down to 1.25 GHz (point_figures
+                        # needs 2.5 at worst)
+T_MEAS_SLOPE = 0.147e-9 # ... plus this a code step: 4.3 ns at code 15 (2.6 periods down to 0.6 GHz)
+T_MEAS_MIN = 0.5e-9     # least measuring window of a tuning point
+WINDOW_PERIODS = 3.05   # tuning window: 3.05 periods estimated from the scan (point_figures
+                        # needs 5 crossings of ph0, rise and fall: 2.5 periods at worst; 3 kept)
 DRIFT_TOL = 0.01        # the period may drift 1 % across a window (period_drift), else not settled
 T_EDGE = 20e-12         # edge of the bench's PWL code and vctrl steps
 R_SRC = 1e3             # bench source resistance of codes, kick and injection gate
@@ -324,13 +331,13 @@ def schedule(bands, vctrl, meas=None, t_band=None):
     return out
 
 
-def step_for(f_max):
+def step_for(f_max, cap=STEP_MAX):
     """Fixed time step of a run whose fastest band runs at f_max (Hz): POINTS_PER_CYCLE points
-    a cycle, rounded down to 0.1 ps, between 1 ps and STEP_MAX."""
+    a cycle, rounded down to 0.1 ps, between 1 ps and cap."""
     if not f_max > 0:
         raise BenchError("step_for: frequency must be positive")
     step = math.floor(1.0 / (f_max * POINTS_PER_CYCLE) * 1e13) / 1e13
-    return min(max(step, 1e-12), STEP_MAX)
+    return min(max(step, 1e-12), cap)
 
 
 def t_meas(band):
@@ -366,7 +373,9 @@ def bench_core(c, tro, vdd_src, vctrl_src, band_srcs, kick_srcs, cscale=None):
         L.append(f".param cscale={cscale}  $ fixed-capacitance run: overrides the header's")
     L.append(f".include {c['netlist']}")
     L.append(inline_includes("spice/tro.sp", ROOT).rstrip())
-    L.append(".option method=trap")
+    L.append("* noopiter: the operating point goes straight to gmin stepping (a first direct Newton "
+             "step from 0 V gave NaN at -40 C: doc/notes/oscbench-cold-op.md)")
+    L.append(".option method=trap noopiter")
     L.append(f"Vdd vdd 0 {vdd_src}")
     L.append(f"Vvc vcs 0 {vctrl_src}")
     L.append(f"Rvc vcs vctrl {R_VCTRL:g}  $ bench source resistance of vctrl")
@@ -620,19 +629,34 @@ def period_drift(cr):
 
 def point_figures(d, phases, s, vdd):
     """Frequency and checks of one tuning point over [t0, t1]: a dict with f (Hz, or None when
-    the phase buffer's output does not run), drift, swing, qmin, qmax, ok and why (not ok)."""
+    the phase buffer's output does not run), drift, swing, qmin, qmax, ok and why (not ok).
+
+    The frequency comes from the ring node ph0 itself, crossing the middle of its swing in both
+    directions: the whole periods rise to rise and fall to fall (each exact whatever the duty),
+    and the drift from the half-periods in even groups (period_drift): 2.5 periods hold enough
+    edges at worst (WINDOW_PERIODS). The phase buffer's output q0 must switch rail to
+    rail and give one rising edge for each of the ring's (within one, at the window's ends)."""
     t = d["time"]
     tq, q = window_slice(t, d["v(q0)"], s["t0"], s["t1"])
     tp, p = window_slice(t, d["v(%s)" % phases[0].lower()], s["t0"], s["t1"])
     out = {"f": None, "drift": None, "swing": float(p.max() - p.min()),
            "qmin": float(q.min()), "qmax": float(q.max()), "ok": False, "why": ""}
-    cr = measure.crossings(tq, q, vdd / 2, "rise")
-    if cr.size < 3:
-        out["why"] = f"phase buffer output gives {cr.size} rising edges (< 3) in the window"
+    qr = measure.crossings(tq, q, vdd / 2, "rise")
+    if qr.size < 2:
+        out["why"] = f"phase buffer output gives {qr.size} rising edges (< 2) in the window"
         return out
-    out["f"] = measure.frequency_hz(tq, q, vdd / 2)
-    out["drift"] = period_drift(cr)
+    mid = (float(p.max()) + float(p.min())) / 2
+    pr = measure.crossings(tp, p, mid, "rise")
+    pf = measure.crossings(tp, p, mid, "fall")
+    if pr.size < 2 or pf.size < 2 or pr.size + pf.size < 5:
+        out["why"] = (f"ring node gives {pr.size} rising and {pf.size} falling crossings "
+                      f"(need 2, 2 and 5 in all) in the window")
+        return out
+    out["f"] = ((pr.size - 1) + (pf.size - 1)) / ((pr[-1] - pr[0]) + (pf[-1] - pf[0]))
+    out["drift"] = period_drift(np.sort(np.concatenate([pr, pf])))
     why = []
+    if abs(qr.size - pr.size) > 1:
+        why.append(f"phase buffer gives {qr.size} rising edges against the ring's {pr.size}")
     if not (out["qmax"] >= (1 - BUF_RAIL_FRAC) * vdd and out["qmin"] <= BUF_RAIL_FRAC * vdd):
         why.append(f"phase buffer output {out['qmin']:.3f}..{out['qmax']:.3f} V not full swing")
     if out["swing"] < SWING_FRAC * (vdd - s["vctrl"]):
@@ -657,6 +681,39 @@ def swing_window(scan, vlo):
     if hi is None:
         raise BenchError(f"no usable vctrl point at the window's low end {vlo:.3f} V")
     return hi
+
+
+def top_down_window(grid, scan):
+    """Upper end of the usable window from a top-down scan: the highest grid point that passed,
+    provided every grid point above it was run and failed; None while that is not known.
+    grid: scan points in rising order; scan: {vctrl: ok} of the points run so far."""
+    for v in reversed(grid):
+        if v not in scan:
+            return None
+        if scan[v]:
+            return v
+    return None
+
+
+def top_down_next(grid, scan, batch=2):
+    """The next `batch` grid points to run from the top down (those not yet run above the
+    highest one known to pass)."""
+    out = []
+    for v in reversed(grid):
+        if scan.get(v):
+            break
+        if v not in scan:
+            out.append(v)
+            if len(out) == batch:
+                break
+    return out
+
+
+def middle_point(grid, vhi):
+    """The grid point nearest the middle of [grid[0], vhi] (the scan's third point)."""
+    inside = [v for v in grid if v <= vhi + 1e-12]
+    mid = (inside[0] + inside[-1]) / 2
+    return min(inside, key=lambda v: abs(v - mid))
 
 
 def replica_window(d, vdd):
@@ -749,7 +806,7 @@ def plan(c, tro, vpoints, f_at):
             sched = schedule(bands, v, windows[b0:b1])
             name = f"tune{gi}{'ab'[hi_]}"
             text, tstop = deck_tuning(c, tro, sched, f"{name}.txt",
-                                      step_for(band_f(*f_at(v), b0)))
+                                      step_for(band_f(*f_at(v), b0), STEP_MAX_TUNE))
             jobs.append((name, text, {"kind": "tune", "sched": sched, "tstop": tstop,
                                       "out": f"{name}.txt"}))
     step = step_for(f_at(vmid)[0])
@@ -819,30 +876,52 @@ def main():
         return float(np.interp(v, sweep, dc["v(vbn)"]))
 
 
-    # 2. the swing part of the window: bands 0 and 15 at vctrl steps of SCAN_STEP
-    scan_jobs = []
-    for i, v in enumerate(np.arange(vlo, vhi_dc + 1e-9, SCAN_STEP)):
-        sched = schedule([0, N_BANDS - 1], float(v), t_band=T_BAND_SCAN)
-        text, tstop = deck_tuning(c, tro, sched, f"scan{i}.txt")
-        scan_jobs.append((f"scan{i}", text, {"kind": "scan", "sched": sched, "tstop": tstop,
+    # 2. the swing part of the window: bands 0 and 15 on a grid of SCAN_STEP from vlo, run from
+    # the top down until a point passes (its upper end), plus the low end and the middle (they
+    # size the tuning runs); every tuning point is then checked again by the same rules
+    grid = [float(v) for v in np.arange(vlo, vhi_dc + 1e-9, SCAN_STEP)]
+    scan, scan_f, scan_ids = {}, {}, {}
+
+    def run_scan(points):
+        jobs_ = []
+        for v in points:
+            if v in scan_ids:
+                continue
+            i = scan_ids[v] = len(scan_ids)
+            sched = schedule([0, N_BANDS - 1], v, t_band=T_BAND_SCAN)
+            text, tstop = deck_tuning(c, tro, sched, f"scan{i}.txt")
+            jobs_.append((f"scan{i}", text, {"kind": "scan", "sched": sched, "tstop": tstop,
                                              "out": f"scan{i}.txt"}))
-    done, fails = run_all(wd, scan_jobs)
-    if fails:
-        raise BenchError("; ".join(fails))
-    scan, scan_f = {}, {}
-    for name, text, meta in scan_jobs:
-        d = read_run(wd, meta["out"], meta["tstop"])
-        pts = [point_figures(d, phases, s_, vdd) for s_ in meta["sched"]]
-        v = meta["sched"][0]["vctrl"]
-        scan[v] = all(p["ok"] for p in pts)
-        if scan[v]:
-            scan_f[v] = (pts[0]["f"], pts[1]["f"])
-        for s_, p in zip(meta["sched"], pts):
-            rows.append((s_["band"], v, p, "scan"))
-            if not p["ok"]:
-                print(f"osc: note: scan vctrl {v:.3f} V band {s_['band']}: {p['why']}",
-                      flush=True)
-    vhi = swing_window(scan, vlo)
+        done_, fails_ = run_all(wd, jobs_)
+        if fails_:
+            raise BenchError("; ".join(fails_))
+        for name, text, meta in jobs_:
+            d = read_run(wd, meta["out"], meta["tstop"])
+            pts = [point_figures(d, phases, s_, vdd) for s_ in meta["sched"]]
+            v = meta["sched"][0]["vctrl"]
+            scan[v] = all(p["ok"] for p in pts)
+            if scan[v]:
+                scan_f[v] = (pts[0]["f"], pts[1]["f"])
+            for s_, p in zip(meta["sched"], pts):
+                rows.append((s_["band"], v, p, "scan"))
+                if not p["ok"]:
+                    print(f"osc: note: scan vctrl {v:.3f} V band {s_['band']}: {p['why']}",
+                          flush=True)
+
+    todo = top_down_next(grid, scan, 1) + grid[:1]     # the top and the low end side by side
+    vhi = None
+    for _ in range(len(grid)):          # at most one batch a grid point
+        run_scan(todo)
+        vhi = top_down_window(grid, scan)
+        if vhi is not None:
+            break
+        todo = top_down_next(grid, scan, 1)
+        if not todo:
+            break
+    if vhi is None or not scan.get(grid[0]):
+        raise BenchError(f"no usable vctrl point at the window's low end {vlo:.3f} V or above "
+                         f"(scan {', '.join(f'{v:.3f}' for v in sorted(scan))} V)")
+    run_scan([middle_point(grid, vhi)])
     vpoints = [float(v) for v in np.linspace(vlo, vhi, N_VCTRL)]
     sv = sorted(v for v in scan_f if v <= vhi + 1e-9)
 

@@ -23,12 +23,13 @@
 * Budget (architecture): 0.2 mW at tt; benches/repbias.sp gives 0.12 mW at tt, vctrl 0.33 V
 *   (replica ~0.1 mA, master ~30 uA, amplifier and bias ~20 uA).
 .subckt repbias vctrl vbn vdd vss
-* ---- replica half-stage (half of dcell: 16/6/16 fins against 32/12/32) ----
+* ---- replica half-stage (half of dcell: pair 16, loads 3 + 3 + 1, tail 32 against 32, 6 + 6 + 2, 64) ----
 Nri rout vdd rcs vss nmos_slvt l=20n nfin=16   $ replica of the on input device (gate at vdd), half of 32
-Nrd rout rout vdd vdd pmos_slvt l=20n nfin=6   $ replica diode load, half of 12
-Nrc rout vctrl vdd vdd pmos_slvt l=20n nfin=6  $ replica vctrl load, half of 12
-Nrt1 rcs vbn rtl vss nmos_lvt l=20n nfin=16    $ replica tail, upper, half of 32
-Nrt2 rtl vbn vss vss nmos_lvt l=20n nfin=16    $ replica tail, lower, half of 32
+Nrd rout rout vdd vdd pmos_slvt l=20n nfin=3   $ replica diode load, half of 6
+Nrc rout vctrl vdd vdd pmos_slvt l=20n nfin=3  $ replica vctrl load, half of 6
+Nrf rout vss vdd vdd pmos_slvt l=20n nfin=1    $ replica fixed share (gate at vss), half of 2
+Nrt1 rcs vbn rtl vss nmos_lvt l=20n nfin=32    $ replica tail, upper, half of 64
+Nrt2 rtl vbn vss vss nmos_lvt l=20n nfin=32    $ replica tail, lower, half of 64
 * ---- stage 1: PMOS pair, NMOS mirror ----
 Na5 ta pb vdd vdd pmos_lvt l=20n nfin=2        $ pair tail, 2x the bias diode: ~2 Ib
 Na1 x vctrl ta vdd pmos_slvt l=20n nfin=4      $ pair (slvt: source ta stays under vdd-0.1 V at ss with inputs at 0.3 V)
@@ -37,7 +38,7 @@ Na3 x x vss vss nmos_lvt l=20n nfin=1          $ mirror diode, Ib in 1 fin
 Na4 y x vss vss nmos_lvt l=20n nfin=1          $ mirror output, matched to Na3
 * ---- stage 2: PMOS current source into the diode-connected master of the tails ----
 Np2 vbn y vdd vdd pmos_rvt l=20n nfin=8        $ rvt, 8 fins: y sits near 0.3 V (Na2 stays saturated) and still feeds Nd at the ss top current
-Nd1 vbn vbn nd vss nmos_lvt l=20n nfin=4       $ master, upper: 4 of the replica's 16 fins, ~30 uA at tt, gm sets vbn's pole
+Nd1 vbn vbn nd vss nmos_lvt l=20n nfin=4       $ master, upper: 4 of the replica's 32 fins (a tail's current / 16): Np2 keeps its headroom at the window's low end
 Nd2 nd vbn vss vss nmos_lvt l=20n nfin=4       $ master, lower (2-stack like every tail)
 Cy y vdd {500e-15*cscale}                      $ dominant pole: crossover 14 to 124 MHz over corners and window, phase margin >= 84 deg
 * ---- bias: Ib from a copy of the tail current ----

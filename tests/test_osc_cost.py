@@ -62,3 +62,102 @@ def test_cpu_by_kind_sums_by_name_prefix_in_both_orders():
     assert osc.cpu_by_kind(a) == want
     assert osc.cpu_by_kind(b) == want
     assert list(osc.cpu_by_kind(b)) == sorted(want)
+
+
+# ---- the scan's top-down search for the window's upper end ----
+
+GRID = [0.20, 0.23, 0.26, 0.29, 0.32]
+
+
+def test_top_down_window_needs_every_point_above_run_and_failed():
+    assert osc.top_down_window(GRID, {}) is None
+    assert osc.top_down_window(GRID, {0.32: True}) == 0.32
+    assert osc.top_down_window(GRID, {0.32: False, 0.29: True}) == 0.29
+    assert osc.top_down_window(GRID, {0.29: True}) is None          # 0.32 not run yet
+    assert osc.top_down_window(GRID, {0.32: False, 0.29: False, 0.26: True, 0.20: True}) == 0.26
+    assert osc.top_down_window(GRID, {v: False for v in GRID}) is None
+
+
+def test_top_down_window_takes_the_highest_pass_in_either_order():
+    a = {0.32: False, 0.29: True, 0.26: True, 0.20: True}
+    assert osc.top_down_window(GRID, a) == 0.29
+    assert osc.top_down_window(GRID, dict(reversed(list(a.items())))) == 0.29
+
+
+def test_top_down_next_walks_down_two_at_a_time():
+    assert osc.top_down_next(GRID, {}) == [0.32, 0.29]
+    assert osc.top_down_next(GRID, {0.32: False, 0.29: False, 0.20: True}) == [0.26, 0.23]
+    assert osc.top_down_next(GRID, {0.32: False, 0.29: True}) == []
+    assert osc.top_down_next(GRID, {v: False for v in GRID}) == []
+
+
+def test_middle_point_is_the_grid_point_nearest_the_middle():
+    assert osc.middle_point(GRID, 0.32) == 0.26
+    assert osc.middle_point(GRID, 0.26) == 0.23
+    assert osc.middle_point(GRID, 0.20) == 0.20
+
+
+def test_bench_core_skips_the_first_newton_step():
+    tro = osc.load_tro()
+    c = {"corner": "tt", "vdd": 0.7, "header": "h.spice", "netlist": "n.spice"}
+    lines = osc.bench_core(c, tro, "{vdd}", "0.3", ["0"] * 4, {"kick1": "0", "kick2": "0"})
+    opts = [ln for ln in lines if ln.lower().startswith(".option")]
+    assert opts == [".option method=trap noopiter"]
+
+
+def test_step_for_takes_the_tuning_cap():
+    assert osc.step_for(2.0e9, osc.STEP_MAX_TUNE) == pytest.approx(10e-12)
+    assert osc.step_for(0.5e9, osc.STEP_MAX_TUNE) == pytest.approx(osc.STEP_MAX_TUNE)
+    assert osc.step_for(2.0e9) == pytest.approx(osc.STEP_MAX)
+
+
+# ---- point_figures: frequency from the ring node's rising and falling crossings ----
+
+import numpy as np  # noqa: E402
+
+VDD = 0.7
+
+
+def ring_data(f, duty=0.5, t_end=3e-9, q_div=1, chirp=0.0):
+    """ph0 a ring node with the given duty (a clipped, offset sine), q0 its buffered copy (or
+    every q_div-th edge only); known frequency f."""
+    t = np.arange(0.0, t_end, 1e-12)
+    ph = f * t * (1 + chirp * t / t_end)
+    off = np.cos(np.pi * duty)              # sin(2 pi ph) > -off for a share `duty` of a cycle
+    x = np.sin(2 * np.pi * ph) + off
+    ring = 0.5 + 0.1 * np.clip(x, -1, 1)
+    qx = np.sin(2 * np.pi * ph / q_div) + (off if q_div == 1 else 0.0)
+    q = VDD / 2 + VDD / 2 * np.tanh(20 * qx)
+    return {"time": t, "v(ph0)": ring, "v(q0)": q}
+
+
+S = {"band": 0, "vctrl": 0.4, "t0": 0.2e-9, "t1": 0.2e-9 + 2.6 / 2.5e9}
+
+
+def test_point_figures_exact_frequency_whatever_the_duty():
+    for duty in (0.5, 0.4, 0.6):
+        p = osc.point_figures(ring_data(2.5e9, duty), ["ph0"], S, VDD)
+        assert p["ok"], p["why"]
+        assert p["f"] == pytest.approx(2.5e9, rel=2e-3)
+        assert p["drift"] < 2e-3
+
+
+def test_point_figures_refuses_a_buffer_that_drops_edges():
+    p = osc.point_figures(ring_data(2.5e9, q_div=2, t_end=5e-9),
+                          ["ph0"], dict(S, t1=0.2e-9 + 5.2 / 2.5e9), VDD)
+    assert not p["ok"] and "rising edges against the ring" in p["why"]
+
+
+def test_point_figures_needs_five_ring_crossings():
+    # ph0 from cycle 1.025 to 3.04: two rising and two falling crossings; q0 two rising edges
+    s = dict(S, t0=1.025 / 2.5e9, t1=3.04 / 2.5e9)
+    p = osc.point_figures(ring_data(2.5e9), ["ph0"], s, VDD)
+    assert not p["ok"] and p["f"] is None and "crossings" in p["why"]
+    p = osc.point_figures(ring_data(2.5e9), ["ph0"], dict(s, t1=3.6 / 2.5e9), VDD)
+    assert p["ok"] and p["f"] == pytest.approx(2.5e9, rel=2e-3)
+
+
+def test_point_figures_sees_a_drifting_period():
+    p = osc.point_figures(ring_data(2.5e9, chirp=0.5, t_end=4e-9), ["ph0"],
+                          dict(S, t1=3.9e-9), VDD)
+    assert not p["ok"] and "drifts" in p["why"]
