@@ -1,4 +1,4 @@
-* phbuf bench: a ring output at 2.0, 3.0 and 3.6 GHz, vctrl 0.30 to 0.45 V, into phbuf with its
+* phbuf bench: a ring output at 2.0, 3.0 and 3.6 GHz, vctrl 0.20 to 0.46 V, into phbuf with its
 * real loads; prints duty, delay, swing and power (transistors, schematic).
 * Source: a sine from vctrl to vdd (a 4-stage differential ring's output is close to a sine)
 * through 2 kohm (the symmetric load's output resistance) into 3 fF (ring node), so the input
@@ -6,16 +6,16 @@
 * Loads on each phbuf: one kit BUFx4 on its own supply vddf with 10 fF after it (fabric driver),
 * one pmux input (the tristate input pair of spice/pmux.sp: 2+2 fins), one phsnap input (kit
 * INVxp67 plus 2 fF of gate and wire).
-* Cases: 1 = 3.0 GHz, vctrl 0.40 V (nominal; own supply, gives the power figure)
-*        2 = 2.0 GHz, vctrl 0.30 V   3 = 2.0 GHz, vctrl 0.45 V
-*        4 = 3.6 GHz, vctrl 0.30 V   5 = 3.6 GHz, vctrl 0.45 V
+* Cases: 1 = 3.0 GHz, vctrl 0.33 V (near the 3.0 GHz operating point at tt; own supply, gives the power figure)
+*        2 = 2.0 GHz, vctrl 0.20 V   3 = 2.0 GHz, vctrl 0.46 V (the ends of the osc bench's window:
+*        4 = 3.6 GHz, vctrl 0.20 V   5 = 3.6 GHz, vctrl 0.46 V  swing 0.2 to 0.5 V)
 .option method=trap
 .include spice/phbuf.sp
 Vdd vdd 0 {vdd}
 Vdn vdn 0 {vdd}
 Vddf vddf 0 {vdd}
 Vss vss 0 0
-.param f1=3.0e9 vc1=0.40 f2=2.0e9 vc2=0.30 f3=2.0e9 vc3=0.45 f4=3.6e9 vc4=0.30 f5=3.6e9 vc5=0.45
+.param f1=3.0e9 vc1=0.33 f2=2.0e9 vc2=0.20 f3=2.0e9 vc3=0.46 f4=3.6e9 vc4=0.20 f5=3.6e9 vc5=0.46
 .csparam vdd_v={vdd} f1={f1} f2={f2} f3={f3} f4={f4} f5={f5} vc1={vc1} vc2={vc2} vc3={vc3} vc4={vc4} vc5={vc5}
 Vs1 s1 0 sin({(vdd+vc1)/2} {(vdd-vc1)/2} {f1})
 Vs2 s2 0 sin({(vdd+vc2)/2} {(vdd-vc2)/2} {f2})

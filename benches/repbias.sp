@@ -15,7 +15,8 @@
 *   sn_v          start-up sense node at the end (low: the start-up device is off)
 *   i_start_ua    current in the start-up device at the end
 *   p_rings_mw    3 rings (the phbufs draw from Vdb, not counted), p_rep_mw: repbias
-*   vbn_v_X, rep_err_mv_X  DC: vbn and the replica's low level minus vctrl at vctrl = X V
+*   vbn_v_X, rep_err_mv_X  DC: vbn and the replica's low level minus vctrl at vctrl = X V (0.20,
+*                 0.33, 0.45 V: near the ends and the middle of the osc bench's window at tt)
 .option method=trap
 .include spice/tro.sp
 .param vc0=0.33
@@ -140,12 +141,12 @@ let i_start_ua = abs(i_start)*1e6
 let p_rings_mw = -i_rings*vdd_v*1000
 let p_rep_mw = -i_rep*vdd_v*1000
 print t_vbn_ns t_osc_ns f_ghz vbn_fin ring_low_err_mv sn_v i_start_ua p_rings_mw p_rep_mw
-dc Vpre 0.26 0.42 0.01
+dc Vpre 0.18 0.48 0.01
 let rerr = (v(xrep.rout) - v(vctrl))*1000
-meas dc vbn_v_0p28 find v(vbn) at=0.28
+meas dc vbn_v_0p20 find v(vbn) at=0.20
 meas dc vbn_v_0p33 find v(vbn) at=0.33
-meas dc vbn_v_0p38 find v(vbn) at=0.38
-meas dc rep_err_mv_0p28 find rerr at=0.28
+meas dc vbn_v_0p45 find v(vbn) at=0.45
+meas dc rep_err_mv_0p20 find rerr at=0.20
 meas dc rep_err_mv_0p33 find rerr at=0.33
-meas dc rep_err_mv_0p38 find rerr at=0.38
+meas dc rep_err_mv_0p45 find rerr at=0.45
 .endc

@@ -1,6 +1,6 @@
 * phbuf: phase buffer, ring phase (vdd-to-vctrl swing) to full CMOS
 * Ports: in out vdd vss   (architecture order)
-*   in   one ring output; swings from vdd down to vctrl (vctrl about 0.30 to 0.45 V), so its
+*   in   one ring output; swings from vdd down to vctrl (vctrl about 0.19 to 0.49 V), so its
 *        common mode moves with vctrl
 *   out  full-swing CMOS, same polarity as in; drives one fabric driver (kit BUFx4 on its own
 *        supply), one pmux input and one phsnap input

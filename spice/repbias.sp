@@ -34,12 +34,12 @@ Nrt2 rtl vbn vss vss nmos_lvt l=20n nfin=32    $ replica tail, lower, half of 64
 Na5 ta pb vdd vdd pmos_lvt l=20n nfin=2        $ pair tail, 2x the bias diode: ~2 Ib
 Na1 x vctrl ta vdd pmos_slvt l=20n nfin=4      $ pair (slvt: source ta stays under vdd-0.1 V at ss with inputs at 0.3 V)
 Na2 y rout ta vdd pmos_slvt l=20n nfin=4       $ pair, matched to Na1
-Na3 x x vss vss nmos_lvt l=20n nfin=1          $ mirror diode, Ib in 1 fin
-Na4 y x vss vss nmos_lvt l=20n nfin=1          $ mirror output, matched to Na3
+Na3 x x vss vss nmos_lvt l=20n nfin=2          $ mirror diode, 2 fins: x sits low enough that y balances it at 125 C (replica error <= 6 mV mid-window)
+Na4 y x vss vss nmos_lvt l=20n nfin=2          $ mirror output, matched to Na3
 * ---- stage 2: PMOS current source into the diode-connected master of the tails ----
-Np2 vbn y vdd vdd pmos_rvt l=20n nfin=8        $ rvt, 8 fins: y sits near 0.3 V (Na2 stays saturated) and still feeds Nd at the ss top current
-Nd1 vbn vbn nd vss nmos_lvt l=20n nfin=4       $ master, upper: 4 of the replica's 32 fins (a tail's current / 16): Np2 keeps its headroom at the window's low end
-Nd2 nd vbn vss vss nmos_lvt l=20n nfin=4       $ master, lower (2-stack like every tail)
+Np2 vbn y vdd vdd pmos_rvt l=20n nfin=6        $ rvt, 6 fins: y sits near x over the window (small systematic offset) and still feeds Nd at the top current
+Nd1 vbn vbn nd vss nmos_lvt l=20n nfin=8       $ master, upper: 8 of the replica's 32 fins (a tail's current / 8), gm sets vbn's pole
+Nd2 nd vbn vss vss nmos_lvt l=20n nfin=8       $ master, lower (2-stack like every tail)
 Cy y vdd {500e-15*cscale}                      $ dominant pole: crossover 14 to 124 MHz over corners and window, phase margin >= 84 deg
 * ---- bias: Ib from a copy of the tail current ----
 Nb6 pb pb vdd vdd pmos_lvt l=20n nfin=1        $ bias diode (Ib)
