@@ -374,8 +374,9 @@ def bench_core(c, tro, vdd_src, vctrl_src, band_srcs, kick_srcs, cscale=None):
     L.append(f".include {c['netlist']}")
     L.append(inline_includes("spice/tro.sp", ROOT).rstrip())
     L.append("* noopiter: the operating point goes straight to gmin stepping (a first direct Newton "
-             "step from 0 V gave NaN at -40 C: doc/notes/oscbench-cold-op.md)")
-    L.append(".option method=trap noopiter")
+             "step from 0 V gave NaN at -40 C); pivrel=1e-6: the phase buffers' 1 Mohm feedback "
+             "nodes beside mS devices were refused as pivots (doc/notes/oscbench-cold-op.md)")
+    L.append(".option method=trap noopiter pivrel=1e-6")
     L.append(f"Vdd vdd 0 {vdd_src}")
     L.append(f"Vvc vcs 0 {vctrl_src}")
     L.append(f"Rvc vcs vctrl {R_VCTRL:g}  $ bench source resistance of vctrl")

@@ -102,7 +102,7 @@ def test_bench_core_skips_the_first_newton_step():
     c = {"corner": "tt", "vdd": 0.7, "header": "h.spice", "netlist": "n.spice"}
     lines = osc.bench_core(c, tro, "{vdd}", "0.3", ["0"] * 4, {"kick1": "0", "kick2": "0"})
     opts = [ln for ln in lines if ln.lower().startswith(".option")]
-    assert opts == [".option method=trap noopiter"]
+    assert opts == [".option method=trap noopiter pivrel=1e-6"]
 
 
 def test_step_for_takes_the_tuning_cap():

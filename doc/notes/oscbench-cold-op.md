@@ -18,12 +18,27 @@ The same decks find the operating point without the .ic (a plain `op`), and with
 some passed or failed with one more fin in one of the phase buffer's inverters: a marginal
 start, not a circuit with no operating point.
 
-Fix: the bench's decks set `.option noopiter`, which skips the direct iteration and starts with
-gmin stepping. Both failing decks of osc_tt_A (-40 C) and six decks that had passed (tt 25 C scan,
-tuning, fixed and start runs; -40 C scan runs) then found their operating point with no warning
-(scratch reruns of the bench's decks, 10 ps each). Tried first and dropped: `.option rshunt=1e12`
-(passed, with singular-matrix warnings left), `klu` (same), more gmin or source steps and itl1=500
-(failed), one more NMOS fin in the phase buffer's I2 or PMOS fin in I3 (passed some decks and
+First fix, not enough: the bench's decks set `.option noopiter`, which skips the direct
+iteration and starts with gmin stepping. Both failing decks of osc_tt_A then found their operating
+point, and the osc bench ran at tt, ss and ff at both temperature ends (runs osc_tt_D, osc_ss_D,
+osc_ff_D). A scratch deck of the same circuit with the phase buffers on their own supply (ff,
+-40 C, 0.735 V: the power run of doc/osc-design.md) still stopped the same way, with "singular
+matrix: check nodes xpb19.g and vddb#branch"; without noopiter it passed, and with it plus a
+.nodeset of the buffers' inner nodes it passed, while the same .nodeset made two other decks fail:
+the start was marginal, not fixed.
+
+Cause, second look: the phase buffer's input node g has only its 1 Mohm feedback resistor at DC
+(1 uS) in a matrix whose other entries are mS (the ring's and the buffers' devices). During gmin
+stepping the sparse solver refuses such a small entry as a pivot (ngspice's pivrel, 1e-3 by
+default) and reports the matrix singular at g; the step fails and the NaN follows.
+
+Fix: `.option noopiter pivrel=1e-6` in every deck the bench writes (bench_core). Scratch reruns
+(10 ps each) of 75 decks of the bench (tt -40 C, ss -40 C, ff) and the three failing decks above:
+78 of 78 found their operating point (19 with a singular-matrix warning that gmin stepping then
+got past, which the bench's log check accepts only when "stepping completed" follows); with
+pivrel=1e-6 alone 76 of 78, with noopiter alone the power deck failed. Tried and dropped:
+`.option rshunt=1e12` (passed, warnings left), `klu` (same), more gmin or source steps and
+itl1=500 (failed), one more NMOS fin in the buffer's I2 or PMOS fin in I3 (passed some decks,
 failed others: a circuit change for a solver's start is not a fix).
-Other decks that hold the rings with .ic (benches/inj.sp, the loop bench) have the same start;
-their owners were told.
+Other decks that hold the rings with .ic and carry phase buffers (benches/inj.sp, the loop
+bench, the kick runs) have the same start; their owners were told.
