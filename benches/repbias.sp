@@ -10,7 +10,7 @@
 * Prints (each from a measure that must succeed, else the run fails):
 *   t_vbn_ns      from the ramp's start until vbn stays within 2 % of its final value
 *   t_osc_ns      from the ramp's start until ph0 - ph12 first reaches 90 % of its final peak
-*   f_ghz         frequency over the last 5 ns (ph0 - ph12 upward crossings)
+*   f_ghz         frequency over 6 periods from 55 ns (ph0 - ph12 upward crossings; 1.4 GHz at least)
 *   vbn_fin       final vbn; ring_low_err_mv: ph0's low level minus vctrl, in oscillation
 *   sn_v          start-up sense node at the end (low: the start-up device is off)
 *   i_start_ua    current in the start-up device at the end
@@ -126,7 +126,7 @@ meas tran dpk max dph from=55n to=60n
 let dphn = dph/dpk
 meas tran t_osc_at when dphn=0.9 rise=1
 meas tran tc1 when dph=0 rise=1 from=55n
-meas tran tc2 when dph=0 rise=11 from=55n
+meas tran tc2 when dph=0 rise=7 from=55n
 meas tran ph0_low min v(p0) from=55n to=60n
 meas tran vc_fin avg v(vctrl) from=55n to=60n
 meas tran sn_v avg v(xrep.sn) from=55n to=60n
@@ -135,7 +135,7 @@ meas tran i_rings avg i(vdd) from=55n to=60n
 meas tran i_rep avg i(vddr) from=55n to=60n
 let t_vbn_ns = (t_vbn_at - 0.2e-9)*1e9
 let t_osc_ns = (t_osc_at - 0.2e-9)*1e9
-let f_ghz = 10/(tc2 - tc1)/1e9
+let f_ghz = 6/(tc2 - tc1)/1e9
 let ring_low_err_mv = (ph0_low - vc_fin)*1000
 let i_start_ua = abs(i_start)*1e6
 let p_rings_mw = -i_rings*vdd_v*1000

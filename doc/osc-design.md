@@ -1,9 +1,39 @@
-# SUCIL oscillator core: design note (first cut)
+# SUCIL oscillator core: design note
 
-Blocks: `spice/dcell.sp`, `spice/capbank.sp`, `spice/injsw.sp`, `spice/repbias.sp`, and the levels
-above `spice/ring4.sp` and `spice/tro.sp`; benches `benches/repbias.sp` and `benches/inj.sp`.
-Every figure below is from the schematic (transistors, ASAP7 predictive models, no layout) and
-names the run that made it. Design failures met on the way are in doc/notes/osc-*.md.
+Blocks: `spice/dcell.sp`, `spice/capbank.sp`, `spice/injsw.sp`, `spice/repbias.sp`, `spice/phbuf.sp`
+and the levels above `spice/ring4.sp` and `spice/tro.sp`; benches `scripts/osc.py` (bench `osc`),
+`benches/repbias.sp`, `benches/phbuf.sp` (and `benches/inj.sp`, the injection helper's). Every
+figure below is from the schematic (transistors, ASAP7 predictive models, no layout) and names the
+run that made it; "scratch" runs are plain ngspice decks in build/ (not in the repository) made
+from the osc bench's own deck pieces (`osc.bench_core`, `osc.deck_tuning`, `osc.point_figures`)
+with a header like the one signoff writes. Design failures met on the way: doc/notes/osc-*.md and
+doc/notes/oscbench-*.md. The crossings of every block bench: doc/crossings.md.
+
+## Operating points (for the loop, pump, injection and model work)
+
+The band-search point, vctrl at 3.0 GHz, Kvco and power of each corner. Kvco from f at the
+3.0 GHz point and 20 mV either side, same band (scratch runs, 2 ps step, phase buffers on their
+own supply; power = 3 rings and repbias from vdd). The sign: frequency rises as vctrl falls.
+
+| corner | usable window (V) | band-search point vpre (V) | band at 3.0 GHz | vctrl at 3.0 GHz (V) | Kvco (GHz/V) | Kvco / f (1/V) | power at 3.0 GHz (mW) |
+|---|---|---|---|---|---|---|---|
+| tt 0.70 V 25 C | 0.20 to 0.50 | 0.335 | 3 | 0.329 | -9.77 | -3.26 | 1.72 |
+| ss 0.665 V 125 C | 0.21 to 0.45 | 0.300 | 0 | 0.252 | -6.99 | -2.32 | 1.56 |
+| ss 0.665 V -40 C | 0.18 to 0.45 | 0.300 | 0 | 0.259 | -10.31 | -3.44 | 1.54 |
+| ff 0.735 V -40 C | 0.20 to 0.53 | 0.370 | 9 | 0.366 | (run pending) | | |
+
+- Windows from the osc bench (runs osc_tt_D, osc_ss_D, osc_ff_D below). Before this change: tt
+  band 3 at 0.344 V, -18.8 GHz/V, 1.93 mW; ss band 1 at 0.308 V, -11.9 GHz/V; ff band 11 at
+  0.334 V, -18.4 GHz/V. Kvco is now 1.9 (tt) and 1.7 (ss) times smaller.
+- Band-search point: vpre = vdd - 0.365 V (vdd-referenced, so that the supply moves it with the
+  rings' swing; second review case 4 below). At it the band search must accept an end band that
+  misses the target by up to 15.4 % (3.0 GHz at ss, band 0) and 14.9 % (2.0 GHz at ff, band 15):
+  the logic's band_tol needs at least 11/64 (17.2 %, with the count's 1 to 1.6 %) against its reset
+  value 6/64 (9.4 %).
+- vbn is now 0.29 to 0.46 V over the window and corners (was 0.37 to 0.58 V): the tail is an lvt
+  2-stack of 64 fins (was 32). A mirror of the tail carries k/64 of a tail's current per k fins
+  (lvt 2-stack); the pump's Icp, mirrored "3/32 of one tail" before, halves unless its mirror
+  doubles. The loop's Icp R Kv product and the bandwidth follow the new Kvco (R15).
 
 ## Topology and sizes
 
@@ -12,183 +42,164 @@ names the run that made it. Design failures met on the way are in doc/notes/osc-
   1-2 and 2-0 (12 capacitors). The cs nodes carry the second harmonic; the coupling places the
   rings' outputs 60 degrees apart, giving 24 phases 15 degrees apart (after Wang and Dai,
   "A 0.8~1.3 GHz Multi-phase Injection-locked PLL Using Capacitive Coupled Multi-ring
-  Oscillator with Reference Spur Suppression", section III.B).
-- **dcell**: NMOS pair slvt 32 fins; symmetric loads slvt, diode 12 fins in parallel with a
-  vctrl-gated 12 fins on each side; tail lvt 2-stack of 32 fins at vbn. Swing vdd to vctrl;
-  frequency rises as vctrl falls. slvt loads and pair, lvt tail: chosen for headroom at ss.
-- **capbank** (one at each of the 24 outputs): fixed 24 fF plus 3.7 fF x {1,2,4,8}, each
-  switched to vss by an lvt NMOS of 3 fins a unit (3, 6, 12, 24), each unit's node held by a
-  keeper resistor to vss (430, 215, 108, 54 kohm x rscale). Code 0 fastest.
+  Oscillator with Reference Spur Suppression", section III.B). Unchanged.
+- **dcell**: NMOS pair slvt 32 fins; on each side a load of two shares: a symmetric pair (a
+  diode-connected slvt PMOS of 6 fins beside a vctrl-gated one of 6 fins) and a fixed share (an
+  slvt PMOS of 2 fins with its gate at vss); tail lvt 2-stack of 64 fins at vbn. Swing vdd to
+  vctrl; frequency rises as vctrl falls. (Was: symmetric pair of 12 + 12 fins, tail 2 x 32.)
+- **capbank** (one at each of the 24 outputs): fixed 25.5 fF plus 2.6 fF x {1,2,4,8}, each
+  switched to vss by an lvt NMOS of 3 fins a unit, each unit's node held by a keeper resistor
+  (615, 308, 154, 77 kohm x rscale, R x Cu = 1.6 ns). Code 0 fastest. (Was 24 fF + 3.7 fF units.)
 - **injsw** (one at each stage): PMOS lvt 24 fins across outp/outn, gate gb active low; kick
-  NMOS lvt 8 fins from outp to vss, with a gate-off twin on outn so both outputs see the same
-  load. Live: gb at ring 0 stage 1, kick at stage 1 of rings 1 and 2; all others are dummies.
-- **repbias**: half-scale replica half-stage (16/6/6/16 fins); amplifier stage 1 a PMOS pair
-  (slvt 4 fins) with an NMOS mirror, stage 2 a PMOS current source (rvt 8 fins) into a
-  diode-connected lvt 2-stack master of 4 fins, which the tails mirror (vbn low impedance);
-  dominant pole 500 fF on stage 1's output; start-up device pulling the amplifier's bias on
-  while vbn is low (off in steady state, repbias bench).
+  NMOS lvt 8 fins from outp to vss with a gate-off twin on outn. Unchanged.
+- **repbias**: half-scale replica half-stage (pair 16; loads 3 + 3 + fixed 1; tail 2 x 32);
+  amplifier stage 1 a PMOS pair (slvt 4 fins) with an NMOS mirror of 2 fins, stage 2 a PMOS
+  current source (rvt 6 fins) into a diode-connected lvt 2-stack master of 8 fins, which the
+  tails mirror (vbn low impedance); dominant pole 500 fF on stage 1's output; start-up device.
+- **phbuf**: unchanged (AC coupling, self-biased inverter and three inverters).
 
-## Ports (fixed)
+## Load and band plan (design review R9, R11, R15; second review case 4)
 
-- `ring4 o1p o1n o2p o2n o3p o3n o4p o4n cs1 cs2 cs3 cs4 vctrl vbn b0 b1 b2 b3 gb kick vdd vss`
-- `tro ph0 .. ph23 vctrl vbn b0 b1 b2 b3 gb kick1 kick2 vdd vss`. The phase map (ring, stage,
-  polarity of each port), the injected node (ph0 = ring 0 stage 1 outp, ph12 = its outn), the
-  internal node names and the .ic recipe are in tro.sp's header.
+What was wrong (runs of the first cut): at ss and 0.665 V the rings ran about a fifth slower
+at -40 C than at 125 C (R11), and at tt 3.0 GHz needed vctrl 0.33 V at -40 C and 0.37 V at 125 C
+with the band held; Kvco near -19 GHz/V (R15, R18). Both come from the symmetric load working
+near threshold: the load's current at |Vgs| = vdd - vctrl of 0.3 to 0.4 V rises steeply with
+temperature and with vdd - vctrl.
 
-## Runs
+What changed:
+1. A fixed share in each load: a PMOS with its gate at vss works at |Vgs| = vdd, far above the
+   zero-temperature-coefficient point, so its current falls with temperature while the
+   symmetric pair's rises. Sized so that the two cancel near the middle of the window, the fixed
+   share also takes part of the current away from vctrl's control: Kvco / f falls from about
+   -6.1 to -3.3 /V at tt. Scratch DC sweeps of a fully switched stage and the replica (I/Vsw as a
+   frequency proxy, checked against transients within 3 %) compared the symmetric pair alone,
+   gate-at-vss PMOS of 2 to 12 fins (single and 2-stack, slvt, lvt, rvt) and a resistor share
+   (2 to 6 kohm): a resistor dilutes Kvco but leaves the temperature drift in vctrl terms as it
+   was; too strong a PMOS share over-compensates (the 125 C curve then needs vctrl below the
+   window) and makes the supply drift large; 2 fins beside 6 + 6 was the choice.
+2. A tail of 2 x 64 fins (lvt 2-stack, kept for flicker): the tail saturates with less voltage,
+   so the replica holds the low level down to vctrl of 0.18 to 0.21 V (was 0.29 to 0.30 V): the
+   window now reaches the larger swings at which the rings drift least with temperature.
+3. The replica amplifier's balance at 125 C: with the master at 4 fins (a tail / 16) the
+   stage's low level sat up to 32 mV under vctrl in the middle of the window at 125 C, and the
+   osc bench's ss window started at 0.355 V (run osc_ss_C, doc/notes/osc-repbias-hot-offset.md);
+   master 8 fins, mirror 2 fins and Np2 6 fins keep the error within 6 mV there (scratch DC
+   sweeps, 8 conditions).
+4. The band bank: smaller units (2.6 fF, step 7.4 % at code 0 against 12 %), placed so that
+   band 0 at the window's low end passes 3.0 GHz at ss, 125 C (the slowest condition at the low
+   end now) and band 15 at the high end stays under 2.0 GHz at ff.
 
-- **Scratch transients (S)**: plain ngspice-45 decks run by hand, not in the repository: the
-  kit's models and the corner's parameters as `signoff sim` writes them, `spice/tro.sp` with its
-  leaf cells and repbias, a phbuf (driving 2 fF) on each of the 24 phases, vctrl from a source
-  through 1 kohm with 1 pF, band code and gb (at vdd) by sources, cwire on each phase net, the rings started by tro.sp's
-  .ic recipe (vbn left to the operating point), trap, 2 ps maximum step, 6 ns; frequency from
-  the upward crossings of ph0 - ph12 over the last 3 ns; power = vdd's mean current x vdd over
-  the same window (3 rings and repbias; phbufs on their own supply); phase order and spacing
-  from each port's crossing against its complement (port k and k+12). The project's bench for
-  these rows is the osc bench (scripts/osc.py); where it disagrees, it rules.
-- **repbias bench**: `signoff sim signoff/sucil.toml repbias --corner C --out build/sim_osccore/rb_C`.
-- **inj bench**: `signoff sim signoff/sucil.toml inj --corner C --out build/sim_osccore/inj_C`.
-- **Loop-gain run (L)**: scratch AC run of repbias with the loop broken at Np2's gate (1 MH
-  inductor, 1 F coupling), 12 static dcells loading vbn.
+The drift with the band held, from runs (scratch transients at every combination of -40, 25,
+125 C and 0.665, 0.70, 0.735 V, each corner's process and passives, vctrl on a 40 mV grid from
+the replica's low end; the osc bench's checks on every point; build/scr/drift.py):
 
-## Frequency, bands and fine range (runs S)
-
-Band ends over the design window vctrl 0.28 to 0.38 V (f at 0.38 V / f at 0.28 V, GHz), with the
-capbank keepers (doc/notes/osc-capbank-offnode.md):
-
-| code | tt | ss | ff |
-|---|---|---|---|
-| 0 | 3.135 / 5.546 | 2.354 / 3.688 | 4.992 / 8.951 |
-| 1 | 2.825 / 5.033 | 2.111 / 3.333 | 4.525 / 8.175 |
-| 15 | 1.059 / 1.911 | 0.771 / 1.238 | 1.744 / 3.198 |
-
-- Range reached: tt 1.06 to 5.55 GHz, ss 0.77 to 3.69 GHz, ff 1.74 to 8.95 GHz: 2.0 to 3.0 GHz
-  is covered at every corner. Margins: ss reaches 3.69 GHz (23 % over 3.0) at code 0; ff
-  reaches 1.744 GHz (13 % under 2.0) at code 15.
-- Doubled wire load (cwire 0.3 fF, runs S): ss code 0 at 0.28 V 3.591 GHz (from 3.688); ff code
-  15 at 0.38 V 1.738 GHz (from 1.744).
-- Fine range over the window (f(0.28)/f(0.38) - 1) for the codes above: 57 to 61 % at ss, 77
-  to 80 % at tt, 79 to 83 % at ff (limit: 20 %).
-- Overlap of bands 0 and 1 (the largest step, 10 %), share of the narrower span: tt 86 %, ss
-  80 %, ff 87 % (limit 10 %). Every band's fine range is far wider than any band step, so no
-  pair comes near 10 %. Before the keepers, codes 7/8 and 14/15 gave 87 to 94 % at all three
-  corners (runs S); the osc bench runs all 16 codes.
-- The rings oscillate from vctrl 0.24 to 0.42 V at tt, ss and ff with codes 0 and 15 (runs S of
-  the first cut: injsw of 4 fins, repbias Np2 of 4 fins, no phbufs, no keepers); at ss, code 4,
-  0.44 and 0.45 V they run with a steady amplitude (runs S, 12 ns). The design window is 0.28
-  to 0.38 V.
-
-### The osc bench (scripts/osc.py, run unchanged)
-
-`signoff sim signoff/sucil.toml osc --corner tt --out build/sim_osccore/osc_tt` with the final
-cells (all 16 codes, five vctrl points a band, its own window from the replica's accuracy and
-the swing): window 0.29 to 0.44 V, f_low 0.582 GHz, f_high 5.315 GHz, overlap_min 94.3 %, fine
-range (span/centre) 99.8 to 102 % for every band, f_fixed 3.501 GHz, step halving 886 ppm;
-phase_order 24: the right map and the all-in-phase start came out in order, the seven wrong
-maps and the supply ramp did not, with the bench's kicks at fixed times that know nothing of
-the ring phase (see Mode setting below); cpu 897 s.
-
-At ss, final cells (`--out build/sim_osccore/osc_ss2`): window 0.30 to 0.42 V, f_low 0.587 GHz,
-f_high 3.435 GHz, overlap_min 86.6 %, fine range 61 to 64 % for every band, f_fixed 2.854 GHz,
-step halving 490 ppm; phase_order 24 (right map 0; each of the seven wrong maps 16, all in phase
-and the ramp 24, with the fixed-time kicks); cpu 722 s.
-
-At ff, final cells (`--out build/sim_osccore/osc_ff2`): window 0.295 to 0.475 V, f_low 0.506 GHz,
-f_high 8.411 GHz, overlap_min 97.5 %, fine range 138 to 140 %, f_fixed 4.384 GHz, step halving
-817 ppm; phase_order 24 (right map and the seven wrong maps 0, all in phase 24, ramp 16, with
-the fixed-time kicks); cpu 700 s.
-
-So the band rows (range_low, range_high, band_overlap) are met at tt, ss and ff by the osc
-bench, and phase_order is missed at each: its kicks fire at fixed times, which the mode-setting
-results below say cannot work every time.
-
-Before the keepers the bench did not finish its figures at ss (it refused band 4 at 0.45 V as not
-settled, most likely the off-unit creep) nor at ff, where ngspice stopped with "timestep too
-small" at node vctrl in eight of its runs at its 7.5 ps step (the same deck ran through at 2 ps,
-run S); the bench now runs at 5 ps or less.
-
-## 3.0 GHz operating points, Kvco and power (runs S)
-
-| corner | code | vctrl (V) | f (GHz) | Kvco (GHz/V) | power (mW) |
+| corner, band | target | vctrl for the target at 25 C, 0.70 V (V) | f at that vctrl, -40 / 25 / 125 C at 0.70 V (GHz) | f at that vctrl, 0.665 / 0.735 V at 25 C (GHz) | vctrl for the target over all 9 conditions (V) |
 |---|---|---|---|---|---|
-| tt | 3 | 0.34 | 3.084 | -18.8 | 1.93 |
-| ss | 1 | 0.30 | 3.100 | -11.9 | 1.62 |
-| ff | 11 | 0.33 | 3.076 | -18.4 | 3.68 |
+| tt, 4 | 3.0 | 0.307 | 3.056 / 3.000 / 3.040 (-0.5 %) | 2.622 / 3.373 (+28.6 %) | 0.266 to 0.354 |
+| tt, 11 | 2.0 | 0.316 | 2.040 / 2.000 / 2.028 (-0.6 %) | 1.742 / 2.256 (+29.5 %) | 0.274 to 0.363 |
+| ss, 0 | 3.0 | 0.292 | 3.082 / 3.000 / 3.019 (-2.1 %) | 2.640 / 3.351 (+26.9 %) | 0.251 to 0.341 |
+| ss, 5 | 2.0 | 0.313 | 2.048 / 2.000 / 2.024 (-1.2 %) | 1.746 / 2.251 (+28.9 %) | 0.272 to 0.361 |
+| ff, 10 | 3.0 | 0.308 | 3.051 / 3.000 / 3.043 (-0.3 %) | 2.613 / 3.384 (+29.5 %) | 0.267 to 0.355 |
+| ff, 15 | 2.0 | 0.364 | 1.984 / 2.000 / 2.107 (+6.2 %) | 1.711 / 2.302 (+34.6 %) | 0.320 to 0.422 |
 
-- Kvco from the points 0.02 V either side (tt 0.32/0.36 V: 3.460/2.708 GHz; ss 0.28/0.32 V:
-  3.333/2.858 GHz; ff 0.31/0.35 V: 3.428/2.694 GHz). Sign: frequency rises as vctrl falls
-  (UP pulls vctrl down). As a fraction of frequency: -6.1 /V at tt. 3.0 GHz itself falls at
-  vctrl of about 0.345 V (tt, code 3), 0.308 V (ss, code 1), 0.334 V (ff, code 11).
-- At tt, 3.0 GHz sits at code 3, the middle of the window: the bank is linear in capacitance,
-  so at tt, vctrl 0.34 V, 2.0 to 3.0 GHz spans codes 3 to about 9; codes 0 to 2 serve ss and
-  codes 10 to 15 ff.
-- Power, 3 rings and repbias (tt, 3.08 GHz): 1.93 mW against the 2.4 + 0.2 mW budget. The
-  repbias bench (vctrl 0.33 V, code 3, 3.27 GHz) gives rings 1.98 mW and repbias 0.124 mW at
-  tt (0.078 mW ss, 0.216 mW ff).
-- Phase order and spacing: every run above has all 24 ports in order and the spacing within
-  0.05 ps of T/24 near 3 GHz (no mismatch, right-order start).
+So with the band held, temperature moves the vctrl a target needs by 5 to 8 mV over -40 to
+125 C (17 mV for 2.0 GHz at ff; the first cut: 40 to 57 mV), and the supply moves it by 1.15 to
+1.2 times its own change (82 to 88 mV for 0.665 to 0.735 V), most of which the window follows,
+since its upper end is set by the swing (vdd - vctrl).
 
-## Replica bias (repbias bench, L)
+Second review case 4, worked from the same runs (build/scr/case4.py): at every start condition
+(each of the 9) the band search at vpre = vdd - 0.365 V picks the band counted nearest the target
+(any band within two counts of the nearest, the count being 1/96 at 3.0 GHz and 1/64 at 2.0 GHz,
+end bands included); then at every drift condition (each of the 9) the vctrl the target needs in
+that band must lie inside that condition's window (replica low end from the bench's DC rule at
+that condition; upper end vdd - 0.215 V, the largest swing limit the osc bench found). Other
+bands than the two run come from the bench's band ratios at the same vctrl (tuning.csv of
+osc_tt_D, osc_ss_D, osc_ff_D). Smallest margin to a window end, over all 81 start and drift pairs:
 
-| corner | t_vbn_ns | t_osc_ns | vbn at 0.33 V | replica error at 0.28 / 0.33 / 0.38 V (mV) |
-|---|---|---|---|---|
-| tt | 15.3 | 14.4 | 0.444 | 11.2 / 3.3 / -0.8 |
-| ss | 28.9 | 25.6 | 0.418 | 14.1 / 1.9 / -3.5 |
-| ff | 17.5 | 8.8 | 0.479 | 13.2 / 4.5 / 0.5 |
+| corner | 3.0 GHz | 2.0 GHz | worst pair (start -> drift) |
+|---|---|---|---|
+| tt | 61 mV | 70 mV | 125 C 0.735 V -> 125 C 0.665 V (band 4 for 3.0 GHz) |
+| ss | 43 mV | 66 mV | -40 C 0.665 V -> 125 C 0.665 V (band 0: 0.253 V against the low end 0.210 V) |
+| ff | 81 mV | 98 mV | -40 C 0.665 V -> 125 C 0.735 V (band 15: 0.422 V against the high end 0.520 V) |
 
-- Supply ramp from 0 (0.2 to 1.2 ns), vctrl preset rising with it (0.33 V), code 3; the rings
-  start without any kick, at 3.27 GHz (tt), 2.25 GHz (ss), 5.37 GHz (ff). vbn's settling
-  is set by the first stage slewing its 500 fF (doc/notes/osc-ic-vbn.md).
-- Start-up device at the end: sense node 0.045 V (tt), current 4e-5 uA (tt), 8e-4 uA (ss),
-  1.5e-6 uA (ff): off.
-- Loop gain (L), at tt 0.26/0.28/0.34 V, ss 0.26/0.28/0.40 V, ff 0.28/0.38/0.42 V: crossover 14
-  to 124 MHz, phase margin 84 to 102 degrees, DC loop gain 13 to 34 dB (lowest at the window's
-  low end, where the tail stack nears triode). At ff, 0.26 V (outside the window) the DC loop
-  gain is below 1 (-6 dB): the replica no longer holds there.
-- vbn spans 0.37 to 0.58 V over the window and corners: mirrors of the tail (the charge pump's
-  Icp) should use the tail's flavour and stack, lvt 2-stack.
+Case 4 holds with at least 43 mV (14 % of frequency at ss) to spare, given the band-search point
+and band_tol above. With a resistor divider for vpre (vpre = 0.48 vdd) the margins fall to 43 /
+41 mV and the end-band miss grows to 22 %; a fixed vpre does worse. The row band_drift_margin is
+therefore removed from signoff/pending; the check is a scratch analysis (a table of runs), not a
+bench, and its inputs are named above.
 
-## Injection strength (inj bench)
+## The osc bench (scripts/osc.py), corners
 
-| corner | f (GHz) | pulse at gb (ps) | beta | beta late / early | beta after 4 periods | lock offset (ps) |
+`signoff sim signoff/sucil.toml osc --corner C --out build/osc_C_D` (each such run also runs the
+bench at -40 C for the row range_high_cold):
+
+| run | window (V) | f_low (GHz) | f_high (GHz) | overlap_min (%) | fine range (%) | f_fixed (GHz) | step halving (ppm) | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt 25 C (osc_tt_D) | 0.20 to 0.50 | 0.898 | 5.242 | 95.2 | 86 to 88 | | | 760 |
+| tt -40 C (osc_tt_D) | 0.19 to 0.49 | 0.970 | 5.659 | 95.7 | 88 to 91 | | | 827 |
+| ss 125 C (osc_ss_D) | 0.21 to 0.45 | 0.707 | 3.293 | 91.6 | 65 to 66 | | | 726 |
+| ss -40 C (osc_ss_D) | 0.18 to 0.45 | 0.694 | 3.796 | 95.0 | 82 to 84 | | | 790 |
+| ff -40 C (osc_ff_D) | 0.20 to 0.53 | 1.348 | 8.411 | 96.3 | 94 to 97 | | | 802 |
+
+Rows: range_low (<= 2.0 GHz), range_high (>= 3.0 GHz), range_high_cold (>= 3.0 GHz at ss,
+-40 C) and band_overlap (>= 10 %) met in every run; the closest is range_high at ss, 125 C
+(3.293 GHz, 9.8 % over). phase_order is missed (24 ports): the bench's kicks fire at fixed times
+(the kick helper's part, second review case 1).
+
+The doubled wire load and the crossings: doc/crossings.md (and the section below).
+
+## The osc bench's cost (issue item 3)
+
+cpu_s a corner was 1102 s at tt (first run of this work, osc_tt_A: 10 scan runs over the wider
+window) and 874 / 733 / 902 s before it (tt/ss/ff). Changed in the bench's own parts (the kick
+and adverse-start code untouched):
+- the scan runs top-down from the window's upper end and adds only the low end and the middle
+  (3 runs where it ran every 30 mV: 10 at tt);
+- a tuning point's frequency comes from the ring node ph0 crossing the middle of its swing both
+  ways (whole periods rise to rise and fall to fall, exact whatever the duty), and its drift from
+  the half-periods in even groups, so 2.5 periods hold enough edges; the window stays 3.05
+  periods (tests/test_osc.py holds it to 3);
+- a tuning run's step is 1/50 of its fastest cycle up to 10 ps (was capped at 5 ps; 15 ps stopped
+  at -40 C with "timestep too small" at vctrl, run osc_tt_B);
+- T_INIT 1.5 ns (was 2.0), T_BAND 0.4 ns (was 0.6), T_MEAS_MIN 0.5 ns (was 1.0): with the new
+  loads the period drift after 1.2 ns of start and 0.3 ns after a code change stays at or below
+  0.18 % and 0.41 % (run osc_tt_A re-read), against the bench's 1 % check.
+- The bench prints its CPU by run kind as a note. Runs osc_tt_D / osc_ss_D / osc_ff_D:
+
+| run | dc | scan | tune | fixed | start (kick helper's part) | cpu_s |
 |---|---|---|---|---|---|---|
-| tt | 3.085 | 80.8 | 0.323 | 0.436 / 0.198 | 0.316 | -7.5 |
-| ss | 3.100 | 80.9 | 0.277 | 0.331 / 0.192 | 0.279 | -5.9 |
-| ff | 3.076 | 80.6 | 0.298 | 0.473 / 0.157 | 0.274 | -9.2 |
+| tt 25 C | 0 | 100 | 294 | 20 | 345 | 760 |
+| ss 125 C | 0 | 55 | 319 | 23 | 327 | 726 |
+| ss -40 C | 0 | 56 | 367 | 21 | 345 | 790 |
+| ff -40 C | 0 | 93 | 355 | 21 | 333 | 802 |
 
-- beta is taken 14 periods after the pulse, on the whole coupled oscillator, from pulses 16 to
-  30 ps late and 19 ps early (printed by the bench); the lock offset (pulse centre before the crossing at which a pulse moves
-  nothing) is what the DCDL trim absorbs. beta depends on the side (late pulses act more):
-  the model's beta(offset) should be fitted over the half period, as planned.
+The bench stays over its 10 minutes by 2 to 3.5 minutes; the ten adverse starts alone take 327 to
+369 s of it (12 ns each, 38 ns for the supply ramp, at 5 ps steps), the scan, tuning and fixed
+points 400 to 470 s. Keeping the 5 vctrl points of every band, every figure and 50 steps a cycle,
+the tuning runs cannot shrink much further (80 points x (settle + 2.5 to 3 periods) is near their
+floor). Under 10 minutes needs the start runs under about 200 s; at 50 steps a cycle of the 3 GHz
+start band their step would be 6.7 ps (now 5 ps): listed for the kick helper.
 
-## Mode setting with the kicks (runs S without phbufs, 20 ns)
+## Replica bias (repbias bench, loop gain)
 
-Each of the wrong maps (an auxiliary ring inverted, the two swapped, all in phase) is stable
-once reached: started in it, the rings stay (run S, ring 1 inverted, 10 ns, 16 ports wrong). A
-single kick released at a phase that knows nothing of the rings lands in one of four maps.
-A sequence that works at tt, ss and ff near 3 GHz (runs S; T is the period of the moment):
+repbias bench at tt, ss, ff: being rerun (its frequency measure now takes 6 periods, as 10 no longer fit its window at ss).
 
-1. hold kick1 and kick2 high (both auxiliary rings stop; the main ring runs alone);
-2. release kick1 (its falling edge's middle) 0.2 T after an upward crossing of ph0 - ph12;
-3. a few ns later, release kick2 0.47 T after an upward crossing of ph0 - ph12.
+- Loop gain (scratch AC run, loop broken at Np2's gate by 1 MH and 1 F, 12 static dcells on vbn)
+  at -40 and 125 C and vctrl 0.2 / 0.3 / 0.4 V, tt, ss, ff: crossover 17 to 200 MHz, phase margin
+  73 to 109 degrees, DC loop gain 9 dB (ff, 125 C, 0.2 V: the window's low end) to 40 dB.
+- Replica error (stage low level minus vctrl, scratch DC sweeps with the bench's own deck) within
+  6 mV between 0.24 V and the upper end at every condition run; it rises to 10 mV at the
+  window's low end, which the bench's rule sets there.
 
-With the final cells (capbank keepers), the same sequence gave all 24 ports in order at tt, 3.09
-GHz (code 3, 0.34 V) and at tt, 1.89 GHz (code 9, 0.345 V). The window scans below were run before
-the keepers (same sizes otherwise). Windows found at tt (release at p T after the crossing): kick1
-p = 0.05 to 0.30 worked, 0.0 did not; kick2 (kick1 at 0.10) p = 0.27 to 0.47 worked, 0.17 and 0.22
-did not. At ff kick2 at 0.27 and 0.37 did not work and 0.47 did; at ss 0.37 and 0.47 worked. The
-hold stops both auxiliary rings, so the sequence should not depend on the state it starts from;
-with the final cells it also gave all 24 ports in order at tt, 3.09 GHz, started from the swapped map
-and from all rings in phase, and at ss (3.12 GHz) and ff (3.08 GHz) started from the swapped map
-(runs S). The release must be timed from a ring phase (e.g. the kick lines retimed by flip-flops
-clocked from buffered main-ring phases); a release from the reference clock alone lands at random.
+## Injection strength (inj bench, the injection helper's; run, not edited)
+
+Runs at tt, ss, ff in progress.
 
 ## Still open
 
-- The sequence above from the other wrong maps at ss/ff, and after a supply ramp; kick windows
-  with mismatch; the kick release path in the IP (nothing times the release from a ring phase
-  yet).
-- Phase spacing with mismatch (osc_mm bench); the coupling capacitor is a first cut.
-- phase_order in the osc bench: its kicks need the timed release above.
-- The replica's accuracy at the window's low end (11 to 14 mV at 0.28 V) is just outside the osc
-  bench's 10 mV window criterion, which then starts the window at 0.29 to 0.30 V.
+- phase_order: the kicks (kick helper; second review case 1).
+- The inj bench's operating points are those of the first cut (tt code 3 at 0.34 V, ss code 1 at
+  0.30 V, ff code 11 at 0.33 V); the new 3.0 GHz points are in the first table.
+- Phase spacing with mismatch (osc_mm bench, not built).
+- The logic's band_tol (at least 11/64) and the band-search point vpre = vdd - 0.365 V: the
+  logic's and the pump helper's parts.
