@@ -1044,7 +1044,8 @@ def failure_text(msg):
 def write_table(wd, c, rows):
     """tuning.csv in the run folder: one line a point (for scripts/plot_tuning.py)."""
     with open(os.path.join(wd, "tuning.csv"), "w") as f:
-        f.write(f"# osc bench tuning points, corner {c['corner']}, transistors (schematic)\n")
+        f.write(f"# osc bench tuning points, corner {c['corner']}, {c['vdd']:g} V, {c['temp']:g} C, "
+                "transistors (schematic)\n")
         f.write("corner,run,band,vctrl_v,f_ghz,usable\n")
         for b, v, p, run in sorted(rows, key=lambda r: (r[3], r[0], r[1])):
             fg = "" if p["f"] is None else f"{p['f'] / 1e9:.5f}"

@@ -6,14 +6,17 @@
 Each DIR is a folder that `signoff sim signoff/sucil.toml osc --corner C --out DIR` left (default:
 build/osc_ss build/osc_tt build/osc_ff, the folders of `make osc`); the osc
 bench writes tuning.csv into its run folder there (frequency at each band and vctrl point,
-transistors, schematic). Every tuning.csv found under the DIRs is drawn, one panel a corner;
-none found, a corner found twice, or a file without usable points is an error. The picture's
-first line says that it is generated, by this script, from which runs.
+transistors, schematic). Every tuning.csv found under the DIRs is drawn, one panel a run, named
+by its corner and, when its first line gives them, its supply and temperature (a signoff run
+of bench osc also runs the row range_high_cold's -40 C); none found, a panel name found twice,
+or a file without usable points is an error. The picture's first line says that it is
+generated, by this script, from which runs.
 """
 
 import argparse
 import csv
 import os
+import re
 import sys
 
 import matplotlib
@@ -38,6 +41,15 @@ def read_tuning(path):
     return {b: sorted(p) for b, p in sorted(bands.items())}
 
 
+def run_conditions(path):
+    """' 0.665 V -40 C' from a tuning.csv's first line ('# ..., corner ss, 0.665 V, -40 C, ...'),
+    or '' when the line does not give them."""
+    with open(path) as f:
+        first = f.readline()
+    m = re.search(r"corner \w+, ([-\d.]+) V, ([-\d.]+) C", first)
+    return f" {m.group(1)} V {m.group(2)} C" if m else ""
+
+
 def find_tuning(dirs):
     """{corner: path} of the tuning.csv files under the given folders."""
     found = {}
@@ -53,7 +65,7 @@ def find_tuning(dirs):
             corners = {r["corner"] for r in csv.DictReader(rows)}
             if len(corners) != 1:
                 raise SystemExit(f"plot_tuning: {path}: not one corner ({sorted(corners)})")
-            c = corners.pop()
+            c = corners.pop() + run_conditions(path)
             if c in found:
                 raise SystemExit(f"plot_tuning: corner {c} in {found[c]} and {path}")
             found[c] = path
@@ -68,9 +80,10 @@ def main(argv=None):
     ap.add_argument("-o", "--out", default="doc/plots/tuning.png")
     a = ap.parse_args(argv)
     paths = find_tuning(a.dirs)
-    found = [c for c in CORNERS if c in paths] + sorted(c for c in paths if c not in CORNERS)
+    found = sorted(paths, key=lambda c: (CORNERS.index(c.split()[0]) if c.split()[0] in CORNERS
+                                         else len(CORNERS), c))
     data = {c: read_tuning(paths[c]) for c in found}
-    fig, axes = plt.subplots(1, len(found), figsize=(3.2 * len(found), 3.4), sharey=True,
+    fig, axes = plt.subplots(1, len(found), figsize=(2.8 * len(found), 3.4), sharey=True,
                              dpi=100, squeeze=False)
     cmap = plt.get_cmap("viridis")
     for ax, c in zip(axes[0], found):

@@ -161,3 +161,34 @@ def test_point_figures_sees_a_drifting_period():
     p = osc.point_figures(ring_data(2.5e9, chirp=0.5, t_end=4e-9), ["ph0"],
                           dict(S, t1=3.9e-9), VDD)
     assert not p["ok"] and "drifts" in p["why"]
+
+
+# ---- plot_tuning: one panel a run, named by corner, supply and temperature ----
+
+def write_tuning(path, first, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(first + "\ncorner,run,band,vctrl_v,f_ghz,usable\n" + "".join(r + "\n" for r in rows))
+
+
+def test_plot_tuning_names_runs_by_temperature(tmp_path):
+    import plot_tuning
+    rows = ["ss,tune,0,0.30,3.0,1", "ss,tune,0,0.35,2.5,1"]
+    write_tuning(tmp_path / "a" / "ss" / "tuning.csv",
+                 "# osc bench tuning points, corner ss, 0.665 V, 125 C, transistors (schematic)", rows)
+    write_tuning(tmp_path / "a" / "ss_cold" / "tuning.csv",
+                 "# osc bench tuning points, corner ss, 0.665 V, -40 C, transistors (schematic)", rows)
+    found = plot_tuning.find_tuning([str(tmp_path / "a")])
+    assert sorted(found) == ["ss 0.665 V -40 C", "ss 0.665 V 125 C"]
+    out = tmp_path / "t.png"
+    assert plot_tuning.main([str(tmp_path / "a"), "-o", str(out)]) == 0
+
+
+def test_plot_tuning_refuses_the_same_run_twice(tmp_path):
+    import plot_tuning
+    rows = ["tt,tune,0,0.30,3.0,1"]
+    first = "# osc bench tuning points, corner tt, 0.7 V, 25 C, transistors (schematic)"
+    write_tuning(tmp_path / "x" / "tuning.csv", first, rows)
+    write_tuning(tmp_path / "y" / "tuning.csv", first, rows)
+    with pytest.raises(SystemExit):
+        plot_tuning.find_tuning([str(tmp_path / "x"), str(tmp_path / "y")])
+    assert plot_tuning.run_conditions(str(tmp_path / "x" / "tuning.csv")) == " 0.7 V 25 C"
