@@ -42,12 +42,16 @@ def read_tuning(path):
 
 
 def run_conditions(path):
-    """' 0.665 V -40 C' from a tuning.csv's first line ('# ..., corner ss, 0.665 V, -40 C, ...'),
-    or '' when the line does not give them."""
+    """' 0.665 V -40 C' from a tuning.csv's first line ('# ..., corner ss, 0.665 V, -40 C, ...');
+    when the line does not give them, the settings that signoff wrote into the run folder's name
+    ('ss_temp_-40' gives ' temp -40'), else ''."""
     with open(path) as f:
         first = f.readline()
     m = re.search(r"corner \w+, ([-\d.]+) V, ([-\d.]+) C", first)
-    return f" {m.group(1)} V {m.group(2)} C" if m else ""
+    if m:
+        return f" {m.group(1)} V {m.group(2)} C"
+    parts = os.path.basename(os.path.dirname(os.path.abspath(path))).split("_")[1:]
+    return "".join(f" {k} {v}" for k, v in zip(parts[0::2], parts[1::2]))
 
 
 def find_tuning(dirs):

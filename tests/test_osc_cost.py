@@ -192,3 +192,12 @@ def test_plot_tuning_refuses_the_same_run_twice(tmp_path):
     with pytest.raises(SystemExit):
         plot_tuning.find_tuning([str(tmp_path / "x"), str(tmp_path / "y")])
     assert plot_tuning.run_conditions(str(tmp_path / "x" / "tuning.csv")) == " 0.7 V 25 C"
+
+
+def test_plot_tuning_falls_back_on_the_run_folder_name(tmp_path):
+    import plot_tuning
+    rows = ["ss,tune,0,0.30,3.0,1"]
+    first = "# osc bench tuning points, corner ss, transistors (schematic)"
+    write_tuning(tmp_path / "spec" / "osc" / "ss" / "tuning.csv", first, rows)
+    write_tuning(tmp_path / "spec" / "osc" / "ss_temp_-40" / "tuning.csv", first, rows)
+    assert sorted(plot_tuning.find_tuning([str(tmp_path)])) == ["ss", "ss temp -40"]
