@@ -20,11 +20,12 @@ own supply; power = 3 rings and repbias from vdd). The sign: frequency rises as 
 | tt 0.70 V 25 C | 0.20 to 0.50 | 0.335 | 3 | 0.329 | -9.77 | -3.26 | 1.72 |
 | ss 0.665 V 125 C | 0.21 to 0.45 | 0.300 | 0 | 0.252 | -6.99 | -2.32 | 1.56 |
 | ss 0.665 V -40 C | 0.18 to 0.45 | 0.300 | 0 | 0.259 | -10.31 | -3.44 | 1.54 |
-| ff 0.735 V -40 C | 0.20 to 0.53 | 0.370 | 9 | 0.366 | (run pending) | | |
+| ff 0.735 V -40 C | 0.20 to 0.53 | 0.370 | 9 | 0.366 | -11.42 | -3.80 | 2.33 |
 
 - Windows from the osc bench (runs osc_tt_D, osc_ss_D, osc_ff_D below). Before this change: tt
   band 3 at 0.344 V, -18.8 GHz/V, 1.93 mW; ss band 1 at 0.308 V, -11.9 GHz/V; ff band 11 at
-  0.334 V, -18.4 GHz/V. Kvco is now 1.9 (tt) and 1.7 (ss) times smaller.
+  0.334 V, -18.4 GHz/V. Kvco is now 1.9 (tt), 1.7 (ss) and 1.6 (ff) times smaller; power 1.93 -> 1.72 mW at tt (the old
+  runs' 3.68 mW at ff -> 2.33 mW).
 - Band-search point: vpre = vdd - 0.365 V (vdd-referenced, so that the supply moves it with the
   rings' swing; second review case 4 below). At it the band search must accept an end band that
   misses the target by up to 15.4 % (3.0 GHz at ss, band 0) and 14.9 % (2.0 GHz at ff, band 15):
