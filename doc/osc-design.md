@@ -176,7 +176,7 @@ and adverse-start code untouched):
 
 The bench stays over its 10 minutes by 2 to 3.5 minutes; the ten adverse starts alone take 327 to
 369 s of it (12 ns each, 38 ns for the supply ramp, at 5 ps steps), the scan, tuning and fixed
-points 400 to 470 s. Keeping the 5 vctrl points of every band, every figure and 50 steps a cycle,
+points 397 to 469 s. Keeping the 5 vctrl points of every band, every figure and 50 steps a cycle,
 the tuning runs cannot shrink much further (80 points x (settle + 2.5 to 3 periods) is near their
 floor). Under 10 minutes needs the start runs under about 200 s; at 50 steps a cycle of the 3 GHz
 start band their step would be 6.7 ps (now 5 ps): listed for the kick helper.
