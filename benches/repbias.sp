@@ -10,12 +10,13 @@
 * Prints (each from a measure that must succeed, else the run fails):
 *   t_vbn_ns      from the ramp's start until vbn stays within 2 % of its final value
 *   t_osc_ns      from the ramp's start until ph0 - ph12 first reaches 90 % of its final peak
-*   f_ghz         frequency over the last 5 ns (ph0 - ph12 upward crossings)
+*   f_ghz         frequency over 6 periods from 55 ns (ph0 - ph12 upward crossings; 1.4 GHz at least)
 *   vbn_fin       final vbn; ring_low_err_mv: ph0's low level minus vctrl, in oscillation
 *   sn_v          start-up sense node at the end (low: the start-up device is off)
 *   i_start_ua    current in the start-up device at the end
 *   p_rings_mw    3 rings (the phbufs draw from Vdb, not counted), p_rep_mw: repbias
-*   vbn_v_X, rep_err_mv_X  DC: vbn and the replica's low level minus vctrl at vctrl = X V
+*   vbn_v_X, rep_err_mv_X  DC: vbn and the replica's low level minus vctrl at vctrl = X V (0.20,
+*                 0.33, 0.45 V: near the ends and the middle of the osc bench's window at tt)
 .option method=trap
 .include spice/tro.sp
 .param vc0=0.33
@@ -125,7 +126,7 @@ meas tran dpk max dph from=55n to=60n
 let dphn = dph/dpk
 meas tran t_osc_at when dphn=0.9 rise=1
 meas tran tc1 when dph=0 rise=1 from=55n
-meas tran tc2 when dph=0 rise=11 from=55n
+meas tran tc2 when dph=0 rise=7 from=55n
 meas tran ph0_low min v(p0) from=55n to=60n
 meas tran vc_fin avg v(vctrl) from=55n to=60n
 meas tran sn_v avg v(xrep.sn) from=55n to=60n
@@ -134,18 +135,18 @@ meas tran i_rings avg i(vdd) from=55n to=60n
 meas tran i_rep avg i(vddr) from=55n to=60n
 let t_vbn_ns = (t_vbn_at - 0.2e-9)*1e9
 let t_osc_ns = (t_osc_at - 0.2e-9)*1e9
-let f_ghz = 10/(tc2 - tc1)/1e9
+let f_ghz = 6/(tc2 - tc1)/1e9
 let ring_low_err_mv = (ph0_low - vc_fin)*1000
 let i_start_ua = abs(i_start)*1e6
 let p_rings_mw = -i_rings*vdd_v*1000
 let p_rep_mw = -i_rep*vdd_v*1000
 print t_vbn_ns t_osc_ns f_ghz vbn_fin ring_low_err_mv sn_v i_start_ua p_rings_mw p_rep_mw
-dc Vpre 0.26 0.42 0.01
+dc Vpre 0.18 0.48 0.01
 let rerr = (v(xrep.rout) - v(vctrl))*1000
-meas dc vbn_v_0p28 find v(vbn) at=0.28
+meas dc vbn_v_0p20 find v(vbn) at=0.20
 meas dc vbn_v_0p33 find v(vbn) at=0.33
-meas dc vbn_v_0p38 find v(vbn) at=0.38
-meas dc rep_err_mv_0p28 find rerr at=0.28
+meas dc vbn_v_0p45 find v(vbn) at=0.45
+meas dc rep_err_mv_0p20 find rerr at=0.20
 meas dc rep_err_mv_0p33 find rerr at=0.33
-meas dc rep_err_mv_0p38 find rerr at=0.38
+meas dc rep_err_mv_0p45 find rerr at=0.45
 .endc

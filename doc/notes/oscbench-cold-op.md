@@ -1,14 +1,44 @@
-# osc bench: no operating point at tt, -40 C, for one adverse start
+# osc bench: no operating point at -40 C
 
-Seen: `signoff sim signoff/sucil.toml osc --corner tt --at temp=-40,125` (run for the second
-review's case 4, the band held over temperature): at -40 C the start `start_map_s0i10` stopped
-with "Transient op failed, timestep too small" after gmin and source stepping failed, so the bench
-exited non-zero and printed no figure; at 125 C every run went through. The same bench at the ff
-corner (-40 C, fast models) goes through.
+Seen (osc bench, schematic, transistors):
+- `signoff sim signoff/sucil.toml osc --corner tt --at temp=-40,125` (run for the second review's
+  case 4, first loads): at -40 C the start `start_map_s0i10` stopped with "Transient op failed,
+  timestep too small" after gmin and source stepping failed; at 125 C every run went through.
+- Scratch decks of the bench's tuning runs (first loads, tt, -40 C, vctrl 0.28 to 0.40 V): every
+  one failed the same way, each log pointing at a phase buffer's input node ("singular matrix:
+  check node xpb15.g").
+- `signoff sim signoff/sucil.toml osc --corner tt` with the loads of doc/osc-design.md (run
+  osc_tt_A, which also ran the bench at tt, -40 C for the row range_high_cold): scan1 and scan5 at
+  -40 C stopped the same way, so the bench gave no figure there.
 
-Cause: not found; it was not looked into in this session. The other benches met the same kind of
-marginal operating point on these models (injtime-op-convergence.md, loop-start.md), and the
-blocks' benches that start from initial conditions (uic) avoid it.
+Cause: the failing runs' logs end with every node voltage at NaN: the operating point's first
+step, a direct Newton iteration from 0 V on every node with the 24 phase ports held by .ic, drives
+the cold device models to NaN, and gmin and source stepping then start from that state and fail.
+The same decks find the operating point without the .ic (a plain `op`), and with the first loads
+some passed or failed with one more fin in one of the phase buffer's inverters: a marginal
+start, not a circuit with no operating point.
 
-Fix: none yet. Listed as open (band_drift_margin); the corners that the sign-off runs (tt 25 C,
-ss 125 C, ff -40 C) are not affected.
+First fix, not enough: the bench's decks set `.option noopiter`, which skips the direct
+iteration and starts with gmin stepping. Both failing decks of osc_tt_A then found their operating
+point, and the osc bench ran at tt, ss and ff at both temperature ends (runs osc_tt_D, osc_ss_D,
+osc_ff_D). A scratch deck of the same circuit with the phase buffers on their own supply (ff,
+-40 C, 0.735 V: the power run of doc/osc-design.md) still stopped the same way, with "singular
+matrix: check nodes xpb19.g and vddb#branch"; without noopiter it passed, and with it plus a
+.nodeset of the buffers' inner nodes it passed, while the same .nodeset made two other decks fail:
+the start was marginal, not fixed.
+
+Cause, second look: the phase buffer's input node g has only its 1 Mohm feedback resistor at DC
+(1 uS) in a matrix whose other entries are mS (the ring's and the buffers' devices). During gmin
+stepping the sparse solver refuses such a small entry as a pivot (ngspice's pivrel, 1e-3 by
+default) and reports the matrix singular at g; the step fails and the NaN follows.
+
+Fix: `.option noopiter pivrel=1e-6` in every deck the bench writes (bench_core). Scratch reruns
+(10 ps each) of 75 decks of the bench (tt -40 C, ss -40 C, ff) and the three failing decks above:
+78 of 78 found their operating point (19 with a singular-matrix warning that gmin stepping then
+got past, which the bench's log check accepts only when "stepping completed" follows); with
+pivrel=1e-6 alone 76 of 78, with noopiter alone the power deck failed. Tried and dropped:
+`.option rshunt=1e12` (passed, warnings left), `klu` (same), more gmin or source steps and
+itl1=500 (failed), one more NMOS fin in the buffer's I2 or PMOS fin in I3 (passed some decks,
+failed others: a circuit change for a solver's start is not a fix).
+Other decks that hold the rings with .ic and carry phase buffers (benches/inj.sp, the loop
+bench, the kick runs) have the same start; their owners were told.
