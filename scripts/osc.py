@@ -37,13 +37,22 @@ vctrl is held in a run and the run starts at the loop's DC operating point. Ever
 fixed step of 1/POINTS_PER_CYCLE of its fastest cycle (from the scan). Runs go side by side,
 OSC_JOBS at once, one thread each.
 
-Adverse starts (design review R1): each of the seven wrong port maps (auxiliary rings inverted
-and/or swapped), all rings in phase, and a supply ramp from 0; the right map runs as a control
-without kicks. A kick into each auxiliary ring's kick input (held, then released) is fired at
-FIXED times (KICKS) that know nothing of the ring's phase: nothing in the IP can yet time a kick
-to a ring phase, so the bench does not either, and reports the order errors whatever they are.
+Adverse starts (design review R1, R14): each of the seven wrong port maps (auxiliary rings
+inverted and/or swapped), all rings in phase, and a supply ramp from 0; the right map runs as a
+control without requests. The kicks go through the IP's own retimer, spice/kicksync.sp, wired as
+spice/sucil_ana.sp wires it: its clocks are the phase buffers' outputs of the main ring's
+stage-1 and stage-2 outp (KICK_CLOCK_LAGS), its outputs drive the tro's kick1 kick2, and the
+bench drives only its two request inputs, as the logic does (kick_req[1:0], through R_SRC with
+T_EDGE edges): both requests rise at a seeded random time (KICK_SEED, one seed a start, the same
+at every corner), kick_req[0] falls N_HOLD reference periods later and kick_req[1] N_GAP
+periods after that, on the logic's 250 MHz grid; nothing in the bench knows the ring's phase.
+Each start checks that both kicks were held and then released after their requests fell, and
+notes the release instants as fractions of the main ring's period after its stage-1 crossing.
 Phases are taken at the phase buffers' outputs by port index (never sorted) and judged by
 measure.phase_order over the last T_ORDER of each run.
+The map starts begin from the operating point with the 24 phase ports held at the map's
+waveform (.ic) and kicksync's slaves at 'no kick'; start decks carry rshunt = 1e12 ohm (see
+START_OPTIONS), without which the operating point failed at -40 C for some maps.
 
 Every ngspice log is read for errors and aborts, every run must reach its stop time, and any
 figure that cannot be measured ends the script with a non-zero exit, after printing what it did
@@ -98,12 +107,26 @@ SWING_MIN_V = 0.20      # the scan stops at vdd - vctrl = 0.2 V (phbuf's header:
 SWING_FRAC = 0.5        # ring single-ended swing >= half of vdd - vctrl in the transient
 BUF_RAIL_FRAC = 0.1     # phase buffer output within 10 % of vdd of each rail
 DC_STEP = 0.005         # vctrl step of the replica DC sweep
-T_START = 12e-9         # length of an adverse-start run: 6 ns after the last kick's release
 T_ORDER = 2.5e-9        # order is judged over the last T_ORDER of a start run (>= 3 cycles)
-KICKS = ((3.0e-9, "kick1"), (5.0e-9, "kick2"))  # fixed kick times, unrelated to the ring
-T_KICK_HOLD = 1.0e-9    # a kick is held this long (stops its ring), then released
+T_REF = 4.0e-9          # the logic's clock period (250 MHz): request edges fall on its grid
+REQ_FIRST = (0.3e-9, 1.3e-9)  # the requests rise at a random time in this span: it holds at
+                        # least two ring periods at the start band, so the request meets every
+                        # phase of the ring (the retimer's case; the maps themselves are static)
+N_HOLD = 1              # reference periods both requests stay high: the aux rings stop within
+                        # about 0.5 ns (the shortest hold the logic may use)
+N_GAP = 1               # reference periods between the fall of kick_req[0] and of kick_req[1]
+T_SETTLE = 5.5e-9       # after kick_req[1] falls: retiming (two ring periods), the rings'
+                        # settling into the map (2 to 3 ns), then the T_ORDER window
+KICK_SEED = 6014        # seed of the request times; start i uses KICK_SEED + i
+KICK_CLOCK_LAGS = (0.0, 45.0)  # main-ring phases (degrees after ph0) whose buffered outputs
+                        # clock kick1 and kick2 (spice/sucil_ana.sp wires them so)
+START_OPTIONS = ".option rshunt=1e12"  # 1 pA/V from each node: the operating point of a map
+                        # start (24 self-biased phase buffers, ring ports held) failed at -40 C
+                        # without it (doc/notes/kick-cold-op.md); the weakest DC path it parallels
+                        # is phbuf's 1 Mohm, so it moves no voltage by more than 1e-6
+T_CONTROL = 5.0e-9      # length of the right-map control (no requests)
 T_RAMP = 1.0e-9         # supply ramp from 0 for the ramp start
-T_RAMP_WAIT = 26e-9     # ramp start: kicks come this much later (the sequencer's wait after
+T_RAMP_WAIT = 26e-9     # ramp start: requests come this much later (the sequencer's wait after
                         # power-up; the replica bias needs ~21 ns at tt to start the rings)
 FIXED_CODE = 0          # f_fixed: band code 0 (no switched capacitor) ...
 FIXED_CSCALE = 1.0      # ... with capacitors held at their nominal value at every corner
@@ -357,9 +380,11 @@ def code_bit(code, bit):
     return (code >> bit) & 1
 
 
-def bench_core(c, tro, vdd_src, vctrl_src, band_srcs, kick_srcs, cscale=None):
+def bench_core(c, tro, vdd_src, vctrl_src, band_srcs, kick_srcs, cscale=None, req_srcs=None):
     """Netlist of the bench around the tro: sources (each through R_SRC), the repbias block,
-    a phase buffer on each of the 24 phases loaded by C_NEXT, cwire on every net wired here."""
+    a phase buffer on each of the 24 phases loaded by C_NEXT, cwire on every net wired here.
+    kick_srcs: sources on the tro's kick inputs (tuning runs); or, with req_srcs, the kicks come
+    from the kicksync block, whose request inputs these two sources drive."""
     L = [f".include {c['header']}"]
     if cscale is not None:
         L.append(f".param cscale={cscale}  $ fixed-capacitance run: overrides the header's")
@@ -375,9 +400,19 @@ def bench_core(c, tro, vdd_src, vctrl_src, band_srcs, kick_srcs, cscale=None):
         L.append(f"Rb{i} bs{i} b{i} {R_SRC:g}  $ code bit through a source resistance")
     L.append(f"Vgb gbs 0 {vdd_src}  $ injection off: the PMOS switch's gate held at vdd")
     L.append(f"Rgb gbs gb {R_SRC:g}")
-    for name in ("kick1", "kick2"):
-        L.append(f"V{name} {name}s 0 {kick_srcs[name]}")
-        L.append(f"R{name} {name}s {name} {R_SRC:g}  $ kick through a source resistance")
+    if req_srcs is None:
+        for name in ("kick1", "kick2"):
+            L.append(f"V{name} {name}s 0 {kick_srcs[name]}")
+            L.append(f"R{name} {name}s {name} {R_SRC:g}  $ kick through a source resistance")
+    else:
+        k1, k2 = kick_clock_ports(tro)
+        for i in (1, 2):
+            L.append(f"Vkreq{i} kreq{i}s 0 {req_srcs[i - 1]}")
+            L.append(f"Rkreq{i} kreq{i}s kreq{i} {R_SRC:g}  $ the logic's request through a "
+                     "source resistance")
+            L.append(f"Cw_kreq{i} kreq{i} 0 {{cwire}}")
+        L.append(f"Xks q{k1} q{k2} kreq1 kreq2 kick1 kick2 vdd 0 kicksync  $ the kick retimer, "
+                 "clocked by the buffered main-ring phases")
     L.append("Xrb vctrl vbn vdd 0 repbias")
     conn = ["0" if p.lower() == "vss" else p.lower() for p in tro["ports"]]
     L.append("Xtro " + " ".join(conn) + " tro")
@@ -439,40 +474,89 @@ def deck_fixed(c, tro, vctrl, out, step=TSTEP, meas=T_MEAS):
     return "\n".join(L + control(s["t1"], out, tune_vectors(tro), step)) + "\n", s
 
 
+def kick_clock_ports(tro):
+    """Port indices of the phases that clock kicksync: the main ring's (ring 0) outputs that lag
+    its o1p by KICK_CLOCK_LAGS (ph0 and ph3 in the project's map)."""
+    out = []
+    for lag in KICK_CLOCK_LAGS:
+        ks = [k for k in range(N_PH) if tro["ring_of"][k] == 0
+              and abs(tro["lag_of"][k] - lag) < 1e-6]
+        if len(ks) != 1:
+            raise BenchError(f"tro: no single main-ring phase at {lag:g} degrees")
+        out.append(ks[0])
+    return tuple(out)
+
+
+def request_times(index, delay=0.0):
+    """Request edges of start `index`, (t_rise, t_fall1, t_fall2) in seconds: both requests rise
+    at a seeded random time in REQ_FIRST (plus delay); kick_req[0] falls N_HOLD reference
+    periods later, kick_req[1] N_GAP periods after that. Seeded by KICK_SEED + index, so the
+    same start gets the same times at every corner."""
+    if isinstance(index, bool) or not isinstance(index, int) or index < 0:
+        raise BenchError(f"request_times: start index must be an integer >= 0, got {index!r}")
+    rng = np.random.default_rng(KICK_SEED + index)
+    t0 = delay + REQ_FIRST[0] + (REQ_FIRST[1] - REQ_FIRST[0]) * float(rng.random())
+    t1 = t0 + N_HOLD * T_REF
+    return t0, t1, t1 + N_GAP * T_REF
+
+
+def request_pwl(vdd, t_rise, t_fall):
+    """A request: low, high from t_rise to t_fall, then low; T_EDGE edges."""
+    return pwl([(0.0, 0.0), (t_rise, 0.0), (t_rise + T_EDGE, vdd), (t_fall, vdd),
+                (t_fall + T_EDGE, 0.0)])
+
+
+def start_index(kind):
+    """Index of an adverse start in STARTS (its seed); the control has none."""
+    if kind not in STARTS:
+        raise BenchError(f"{kind} is not an adverse start")
+    return STARTS.index(kind)
+
+
+def start_requests(kind):
+    """Request times of a start: None for the right-map control, else request_times()."""
+    if kind == "right":
+        return None
+    return request_times(start_index(kind), T_RAMP_WAIT if kind == "ramp" else 0.0)
+
+
 def start_length(kind):
-    return T_START + (T_RAMP_WAIT if kind == "ramp" else 0.0)
+    """Stop time of a start run: T_SETTLE after kick_req[1] falls; T_CONTROL for the control."""
+    req = start_requests(kind)
+    return T_CONTROL if req is None else req[2] + T_SETTLE
 
 
-def kick_pwl(name, vdd, delay=0.0):
-    """A kick: held high from t to t + T_KICK_HOLD (stops the ring), then released; at the
-    fixed times KICKS (plus delay), whatever the ring's phase."""
-    pts = [(0.0, 0.0)]
-    for t, n in KICKS:
-        t += delay
-        if n == name:
-            pts += [(t, 0.0), (t + T_EDGE, vdd), (t + T_EDGE + T_KICK_HOLD, vdd),
-                    (t + 2 * T_EDGE + T_KICK_HOLD, 0.0)]
-    return pwl(pts)
+KICKSYNC_IC = ("x1_1", "x2_1", "x1_2", "x2_2")   # kicksync's slave nodes (kick value), 0 = no kick
 
 
 def deck_start(c, tro, kind, vctrl, band, out, step=TSTEP):
-    """An adverse start (or the right-map control, with no kick), with fixed-time kicks."""
+    """An adverse start with seeded random kick requests through kicksync, or the right-map
+    control with no request."""
     vdd = c["vdd"]
     bands = [f"{vdd * code_bit(band, i):g}" for i in range(4)]
-    delay = T_RAMP_WAIT if kind == "ramp" else 0.0
-    kicks = {n: (kick_pwl(n, vdd, delay) if kind != "right" else "0") for n in ("kick1", "kick2")}
+    req = start_requests(kind)
+    reqs = (["0", "0"] if req is None else
+            [request_pwl(vdd, req[0], req[1]), request_pwl(vdd, req[0], req[2])])
     L = [f"* osc bench: start {kind}, corner {c['corner']}"]
+    if req is not None:
+        L.append(f"* requests rise at {req[0]:.6g} s; kick_req[0] falls at {req[1]:.6g} s, "
+                 f"kick_req[1] at {req[2]:.6g} s (seed {KICK_SEED + start_index(kind)})")
     vec = [f"v(q{k})" for k in range(N_PH)]
+    vec += [f"v({tro['phases'][0].lower()})", f"v({tro['phases'][12].lower()})", "v(kick1)",
+            "v(kick2)"]
     if kind == "ramp":
         # every node at 0 (uic, no .ic); supply, vctrl and the code bits rise together
         vdd_src = pwl([(0.0, 0.0), (T_RAMP, vdd)])
         vctrl_src = pwl([(0.0, 0.0), (T_RAMP, vctrl)])
         bands = [pwl([(0.0, 0.0), (T_RAMP, float(b))]) for b in bands]
-        L += bench_core(c, tro, vdd_src, vctrl_src, bands, kicks)
+        L += bench_core(c, tro, vdd_src, vctrl_src, bands, None, req_srcs=reqs)
     else:
         phi1, phi2 = tro["maps"][kind]
-        L += bench_core(c, tro, "{vdd}", f"{vctrl:.6g}", bands, kicks)
+        L += bench_core(c, tro, "{vdd}", f"{vctrl:.6g}", bands, None, req_srcs=reqs)
         L += ic_line(c, tro, start_phases(tro["ring_of"], tro["lag_of"], phi1, phi2), vctrl)
+        L.append(".ic " + " ".join(f"v(xks.{n})=0" for n in KICKSYNC_IC)
+                 + "  $ kicksync's slaves hold 'no kick'")
+    L.append(START_OPTIONS)
     return "\n".join(L + control(start_length(kind), out, vec, step, uic=(kind == "ramp"))) + "\n"
 
 
@@ -662,6 +746,42 @@ def order_of_start(d, vdd, t_end, t_order=T_ORDER):
     period = 1.0 / measure.frequency_hz(tk, vk, vdd / 2)
     errors, spacing = measure.phase_order(cross, period)
     return errors, spacing, period
+
+
+def kick_releases(d, vdd, req, ph0, ph12):
+    """Check one start's kicks and time their releases.
+
+    d: the start run's data with v(kick1), v(kick2), v(<ph0>), v(<ph12>) (the main ring's
+    stage-1 outputs); req: (t_rise, t_fall1, t_fall2) of the requests. Each kick must be high
+    (above vdd/2) through the middle of its request's high time, fall after its request falls
+    and stay low to the end. Returns, for kick1 and kick2, (release time in s, release as a
+    fraction of the main ring's period after the last upward crossing of ph0 - ph12 before it).
+    A kick that is not held, not released or released twice raises BenchError.
+    """
+    t = d["time"]
+    diff = d[f"v({ph0})"] - d[f"v({ph12})"]
+    up = measure.crossings(t, diff, 0.0, "rise")
+    out = []
+    for i, t_fall in ((1, req[1]), (2, req[2])):
+        k = d[f"v(kick{i})"]
+        mid = (req[0] + t_fall) / 2
+        if np.interp(mid, t, k) < vdd / 2:
+            raise BenchError(f"kick{i} is not held while its request is high (at {mid:.4g} s)")
+        falls = measure.crossings(t, k, vdd / 2, "fall")
+        falls = falls[falls > t_fall]
+        if falls.size != 1:
+            raise BenchError(f"kick{i}: {falls.size} releases after its request fell "
+                             f"(expected 1)")
+        if k[-1] > vdd / 2:
+            raise BenchError(f"kick{i} is high at the end of the run")
+        t_rel = float(falls[0])
+        before = up[up < t_rel]
+        if before.size < 2:
+            raise BenchError(f"kick{i}: the main ring made under 2 upward crossings before "
+                             "the release")
+        period = float(before[-1] - before[-2])
+        out.append((t_rel, (t_rel - before[-1]) / period))
+    return out
 
 
 def fmt(name, value, unit_digits=4):
@@ -902,6 +1022,17 @@ def main():
         except (BenchError, measure.MeasureError, KeyError) as e:
             failures.append(f"{name}: order not measured: {e}")
             continue
+        req = start_requests(kind)
+        if req is not None:
+            try:
+                rel = kick_releases(d, vdd, req, phases[0].lower(), phases[12].lower())
+                print(f"osc: note: start {kind}: requests rise at {req[0] * 1e9:.3f} ns, "
+                      f"fall at {req[1] * 1e9:.3f} and {req[2] * 1e9:.3f} ns; kick1 released "
+                      f"at {rel[0][0] * 1e9:.3f} ns ({rel[0][1]:.3f} T after the main ring's "
+                      f"crossing), kick2 at {rel[1][0] * 1e9:.3f} ns ({rel[1][1]:.3f} T)",
+                      flush=True)
+            except (BenchError, measure.MeasureError, KeyError) as e:
+                failures.append(f"{name}: kicks: {e}")
         if not math.isfinite(period):
             print(f"osc: note: start {kind}: some buffered phases do not run at the end of the "
                   f"run; all {N_PH} ports counted as order errors", flush=True)

@@ -24,24 +24,33 @@
 *   pre               preset: shorts vctrl to vpre (high = on)
 *   vpre              preset voltage for vctrl
 *   rst_n             PFD reset, active low
-*   kick1 kick2       start-up kick lines into the auxiliary rings (tro's)
+*   kreq1 kreq2       kick requests for auxiliary rings 1 and 2 (the logic's kick_req[0] and
+*                     kick_req[1], reference clock domain): kicksync holds each ring's kick while
+*                     its request is high and releases it at a main-ring phase (R14)
 *   q                 sampler decision (high: main ring stage 1 outp above outn at samp)
 *   q0 .. q23         phsnap: which buffered phases are high at samp
 *   fcnt_en fcnt_q    band-search counter enable and its /4 output
 *   vdd vddf vss      IP supply, fabric drivers' supply, ground
 * Internal nets a bench probes (as v(X.net)): refi (buffered reference), dly (DCDL out),
 *   gb (pulse_b), samp, fb (divider out), muxo, up, dn, vbn, r0 .. r23 (ring phases),
-*   bp0 .. bp23 (buffered phases).
+*   bp0 .. bp23 (buffered phases), kick1 kick2 (kicksync's outputs, the tro's kicks).
+* Start state for runs from initial conditions (uic): kicksync's nodes at 0 V hold 'no kick'
+*   (spice/kicksync.sp); from an operating point with the requests low, .ic
+*   v(X.xks.x1_1) = v(X.xks.x2_1) = v(X.xks.x1_2) = v(X.xks.x2_2) = 0.
 * Budget (architecture, 3.0 GHz, tt): total 6.1 mW from vdd against the 12 mW limit; the fabric
 *   drivers draw from vddf and are not counted.
 .subckt sucil_ana ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 vctrl b0 b1 b2 b3 s0 s1 s2 s3 s4 d0 d1 d2 d3 d4 n0 n1 n2 n3
-+ cp_en inj_en lim_en pre vpre rst_n kick1 kick2 q q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 fcnt_en fcnt_q vdd vddf vss
++ cp_en inj_en lim_en pre vpre rst_n kreq1 kreq2 q q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 fcnt_en fcnt_q vdd vddf vss
 * ---- reference input buffer: kit inverters (a gate is just that) ----
 Xrb1 vss vdd ref refa INVx1_ASAP7_75t_R     $ x1: the pin's load stays one small gate
 Xrb2 vss vdd refa refi INVx2_ASAP7_75t_R    $ x2: drives the PFD and the DCDL inputs with sharp edges
 * ---- oscillator: three coupled 4-stage rings, bands, injection switch ----
 Xtro r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 vctrl vbn b0 b1 b2 b3 gb kick1 kick2 vdd vss tro
 Xrep vctrl vbn vdd vss repbias
+* ---- kick retimer: the requests hold the aux rings' kicks; each release is clocked by a buffered
+* main-ring phase, bp0 (main ring stage 1 outp) for kick1 and bp3 (stage 2 outp, T/8 later) for
+* kick2 (doc/kick-design.md) ----
+Xks bp0 bp3 kreq1 kreq2 kick1 kick2 vdd vss kicksync
 * ---- phase buffers (phbuf: vdd-to-vctrl swing to full CMOS) and fabric drivers ----
 * Each phbuf drives one kit fabric driver (BUFx4, the fabric's own clock driver, on vddf so that
 * its power is not the IP's), one multiplexer input and one phsnap input. Port ph<k> is the
@@ -117,6 +126,8 @@ Cw_muxo muxo vss {cwire}
 Cw_fb fb vss {cwire}
 Cw_up up vss {cwire}
 Cw_dn dn vss {cwire}
+Cw_kick1 kick1 vss {cwire}
+Cw_kick2 kick2 vss {cwire}
 Cw_r0 r0 vss {cwire}
 Cw_r1 r1 vss {cwire}
 Cw_r2 r2 vss {cwire}

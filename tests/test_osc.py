@@ -263,16 +263,84 @@ def test_fixed_deck_overrides_cscale_after_the_header(tmp_path):
     assert s["band"] == osc.FIXED_CODE
 
 
-def test_kicks_fire_at_fixed_times_whatever_the_ring():
-    text = osc.kick_pwl("kick1", 0.7)
-    t0 = osc.KICKS[0][0]
+def test_request_times_are_seeded_and_on_the_reference_grid():
+    a = osc.request_times(3)
+    assert a == osc.request_times(3)                       # fixed seed: the same at every call
+    assert osc.REQ_FIRST[0] <= a[0] < osc.REQ_FIRST[1]
+    assert a[1] - a[0] == pytest.approx(osc.N_HOLD * osc.T_REF)
+    assert a[2] - a[1] == pytest.approx(osc.N_GAP * osc.T_REF)
+    assert osc.request_times(4)[0] != a[0]                 # each start its own time
+    b = osc.request_times(3, delay=26e-9)
+    assert b[0] == pytest.approx(a[0] + 26e-9) and b[2] == pytest.approx(a[2] + 26e-9)
+    for bad in (-1, 1.5, True, "2"):
+        with pytest.raises(osc.BenchError):
+            osc.request_times(bad)
+
+
+def test_every_start_has_its_own_seed_and_the_control_none():
+    seen = set()
+    for kind in osc.STARTS:
+        req = osc.start_requests(kind)
+        assert req is not None and req[0] not in seen
+        seen.add(req[0])
+        assert osc.start_length(kind) == pytest.approx(req[2] + osc.T_SETTLE)
+    assert osc.start_requests("right") is None
+    assert osc.start_length("right") == osc.T_CONTROL
+    assert osc.start_requests("ramp")[0] > osc.T_RAMP_WAIT
+    with pytest.raises(osc.BenchError):
+        osc.start_index("right")
+
+
+def test_request_pwl_is_high_between_its_edges_only():
+    text = osc.request_pwl(0.7, 1e-9, 5e-9)
     pts = [float(x) for x in text[4:-1].split()]
     times, vals = pts[0::2], pts[1::2]
-    assert np.interp(t0 + osc.T_EDGE + osc.T_KICK_HOLD / 2, times, vals) == pytest.approx(0.7)
-    assert np.interp(t0 - 1e-12, times, vals) == 0.0
-    assert np.interp(t0 + osc.T_KICK_HOLD + 3 * osc.T_EDGE, times, vals) == 0.0
-    later = osc.kick_pwl("kick1", 0.7, delay=5e-9)
-    assert f"{t0 + 5e-9:.6g}" in later
+    assert np.interp(0.9e-9, times, vals) == 0.0
+    assert np.interp(3e-9, times, vals) == pytest.approx(0.7)
+    assert np.interp(5e-9 + 2 * osc.T_EDGE, times, vals) == 0.0
+
+
+def test_kick_clock_ports_are_main_ring_stage_1_and_2_outp():
+    t = tro_dict(osc.inline_includes("spice/tro.sp", ROOT))
+    assert osc.kick_clock_ports(t) == (0, 3)
+    # a map whose main ring has no output at 45 degrees (stage 2 moved to another ring) fails
+    bad = [list(r) for r in RING_NETS]
+    bad[0][2], bad[1][2] = bad[1][2], bad[0][2]
+    text = tro_text(bad)
+    ports = osc.subckt_ports(text, "tro")
+    phases = osc.tro_roles(ports)
+    with pytest.raises(osc.BenchError):
+        ring_of, lag_of, right = osc.ring_map(text, phases)
+        osc.kick_clock_ports({"ring_of": ring_of, "lag_of": lag_of})
+
+
+def test_kicksync_ports_and_start_state_nodes_exist():
+    text = open(os.path.join(ROOT, "spice", "kicksync.sp")).read()
+    assert osc.subckt_ports(text, "kicksync") == ["ck1", "ck2", "req1", "req2", "kick1",
+                                                  "kick2", "vdd", "vss"]
+    nets = set()
+    for line in text.splitlines():
+        w = line.split()
+        if w and w[0][0] in "NC":
+            nets.update(w[1:5] if w[0][0] == "N" else w[1:3])
+    assert set(osc.KICKSYNC_IC) <= nets
+
+
+def test_sucil_ana_clocks_kicksync_as_the_bench_does():
+    """The IP top wires kicksync's clocks to the buffered phases the bench uses."""
+    text = open(os.path.join(ROOT, "spice", "sucil_ana.sp")).read()
+    inst = [ln.split() for ln in text.splitlines() if ln.split() and ln.split()[-1] == "kicksync"]
+    assert len(inst) == 1
+    t = tro_dict(osc.inline_includes("spice/tro.sp", ROOT))
+    k1, k2 = osc.kick_clock_ports(t)
+    # sucil_ana: tro's port k is net r<k>, its phase buffer's output bp<k>
+    assert inst[0][1:3] == [f"bp{k1}", f"bp{k2}"]
+    ports = osc.subckt_ports(text, "sucil_ana")
+    assert inst[0][3] in ports and inst[0][4] in ports      # the requests are IP ports
+    tro_inst = next(ln.split() for ln in text.splitlines()
+                    if ln.split() and ln.split()[-1] == "tro")
+    nets = dict(zip([p.lower() for p in t["ports"]], tro_inst[1:-1]))
+    assert [nets["kick1"], nets["kick2"]] == inst[0][5:7]   # kicksync drives the tro's kicks
 
 
 def test_start_decks(tmp_path):
@@ -283,11 +351,66 @@ def test_start_decks(tmp_path):
     assert "Vdd vdd 0 PWL(0 0" in ramp
     assert f"tran {osc.TSTEP:g} {osc.start_length('ramp'):.10g} 0 {osc.TSTEP:g} uic" in ramp
     right = osc.deck_start(c, t, "right", 0.4, 8, "start_right.txt")
-    assert "Vkick1 kick1s 0 0" in right                   # the control has no kick
+    assert "Vkreq1 kreq1s 0 0" in right and "Vkreq2 kreq2s 0 0" in right   # no request
     tran = next(ln for ln in right.splitlines() if ln.startswith("tran "))
     assert not tran.endswith("uic") and ".ic v(ph0)" in right
+    assert ".ic v(xks.x1_1)=0 v(xks.x2_1)=0 v(xks.x1_2)=0 v(xks.x2_2)=0" in right
     wrong = osc.deck_start(c, t, "map_s1i11", 0.4, 8, "x.txt")
-    assert "Vkick1 kick1s 0 PWL" in wrong and "Vkick2 kick2s 0 PWL" in wrong
+    assert "Vkreq1 kreq1s 0 PWL" in wrong and "Vkreq2 kreq2s 0 PWL" in wrong
+    assert "Xks q0 q3 kreq1 kreq2 kick1 kick2 vdd 0 kicksync" in wrong
+    assert "Rkreq1 kreq1s kreq1 1000" in wrong               # through a source resistance
+    assert "Vkick1" not in wrong                            # no source on the kicks themselves
+    assert osc.START_OPTIONS in wrong and osc.START_OPTIONS in ramp
+    assert "v(kick1) v(kick2)" in wrong
+    # the map's phases are in the .ic: ring 1 inverted and swapped differs from the right map
+    assert [ln for ln in wrong.splitlines() if ln.startswith(".ic v(ph")] != \
+        [ln for ln in right.splitlines() if ln.startswith(".ic v(ph")]
+
+
+def kick_data(p1, p2, req, f=3.0e9, t_end=14e-9, held=(True, True), extra_fall=None,
+              stuck=None):
+    """Main ring ph0/ph12 at f (ph0 - ph12 crosses upward at t = n/f) and kicks that rise with
+    the requests and fall p1, p2 periods after such a crossing, some ring periods after their
+    request falls."""
+    t = np.arange(0.0, t_end + 1e-13, 1e-12)
+    d = {"time": t, "v(ph0)": 0.5 + 0.15 * np.sin(2 * np.pi * f * t),
+         "v(ph12)": 0.5 - 0.15 * np.sin(2 * np.pi * f * t)}
+    per = 1.0 / f
+    for i, (p, t_fall) in enumerate(((p1, req[1]), (p2, req[2])), start=1):
+        t_rel = (math.floor(t_fall / per) + 2 + p) * per
+        k = np.where((t >= req[0]) & (t < t_rel), VDD, 0.0) if held[i - 1] else np.zeros_like(t)
+        if extra_fall is not None and extra_fall == i:
+            k = np.where((t >= t_rel + 1e-9) & (t < t_rel + 1.5e-9), VDD, k)
+        if stuck == i:
+            k = np.where(t >= t_end - 1e-9, VDD, k)
+        d[f"v(kick{i})"] = k
+    return d
+
+
+def test_kick_releases_known_answer_both_orders():
+    req = (1.0e-9, 5.0e-9, 9.0e-9)
+    (t1, f1), (t2, f2) = osc.kick_releases(kick_data(0.30, 0.45, req), VDD, req, "ph0", "ph12")
+    assert f1 == pytest.approx(0.30, abs=0.005) and f2 == pytest.approx(0.45, abs=0.005)
+    assert t1 > req[1] and t2 > req[2]
+    (_, g1), (_, g2) = osc.kick_releases(kick_data(0.45, 0.30, req), VDD, req, "ph0", "ph12")
+    assert g1 == pytest.approx(0.45, abs=0.005) and g2 == pytest.approx(0.30, abs=0.005)
+    # the fraction is taken from ph0 - ph12 rising: with the two swapped it moves by half
+    (_, h1), _ = osc.kick_releases(kick_data(0.30, 0.45, req), VDD, req, "ph12", "ph0")
+    assert h1 == pytest.approx(0.80, abs=0.005)
+
+
+def test_kick_releases_refuses_a_kick_not_held_released_twice_or_stuck():
+    req = (1.0e-9, 5.0e-9, 9.0e-9)
+    with pytest.raises(osc.BenchError):
+        osc.kick_releases(kick_data(0.3, 0.45, req, held=(True, False)), VDD, req, "ph0", "ph12")
+    with pytest.raises(osc.BenchError):
+        osc.kick_releases(kick_data(0.3, 0.45, req, extra_fall=1), VDD, req, "ph0", "ph12")
+    with pytest.raises(osc.BenchError):
+        osc.kick_releases(kick_data(0.3, 0.45, req, stuck=2), VDD, req, "ph0", "ph12")
+    d = kick_data(0.3, 0.45, req)
+    del d["v(kick2)"]
+    with pytest.raises(KeyError):
+        osc.kick_releases(d, VDD, req, "ph0", "ph12")
 
 
 def test_dc_deck_sweeps_the_replica(tmp_path):
