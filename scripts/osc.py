@@ -40,8 +40,9 @@ OSC_JOBS at once, one thread each.
 Adverse starts (design review R1, R14): each of the seven wrong port maps (auxiliary rings
 inverted and/or swapped), all rings in phase, and a supply ramp from 0; the right map runs as a
 control without requests. The kicks go through the IP's own retimer, spice/kicksync.sp, wired as
-spice/sucil_ana.sp wires it: its clocks are the phase buffers' outputs of the main ring's
-stage-1 and stage-2 outp (KICK_CLOCK_LAGS), its outputs drive the tro's kick1 kick2, and the
+spice/sucil_ana.sp wires it: its 24 inputs are the phase buffers' outputs by port index, of
+which it clocks kick1 by the main ring's stage-4 outn and kick2 by its stage-1 outp
+(KICK_CLOCK_LAGS, KICKSYNC_CLOCKS), its outputs drive the tro's kick1 kick2, and the
 bench drives only its two request inputs, as the logic does (kick_req[1:0], through R_SRC with
 T_EDGE edges): both requests rise at a seeded random time (KICK_SEED, one seed a start, the same
 at every corner), kick_req[0] falls N_HOLD reference periods later and kick_req[1] N_GAP
@@ -107,7 +108,8 @@ SWING_MIN_V = 0.20      # the scan stops at vdd - vctrl = 0.2 V (phbuf's header:
 SWING_FRAC = 0.5        # ring single-ended swing >= half of vdd - vctrl in the transient
 BUF_RAIL_FRAC = 0.1     # phase buffer output within 10 % of vdd of each rail
 DC_STEP = 0.005         # vctrl step of the replica DC sweep
-T_ORDER = 2.5e-9        # order is judged over the last T_ORDER of a start run (>= 3 cycles)
+T_ORDER = 2.0e-9        # order is judged over the last T_ORDER of a start run (4 cycles
+                        # down to 2 GHz; plan() takes at least WINDOW_PERIODS of the start band)
 T_REF = 4.0e-9          # the logic's clock period (250 MHz): request edges fall on its grid
 REQ_FIRST = (0.3e-9, 1.3e-9)  # the requests rise at a random time in this span: it holds at
                         # least two ring periods at the start band, so the request meets every
@@ -115,15 +117,22 @@ REQ_FIRST = (0.3e-9, 1.3e-9)  # the requests rise at a random time in this span:
 N_HOLD = 1              # reference periods both requests stay high: the aux rings stop within
                         # about 0.5 ns (the shortest hold the logic may use)
 N_GAP = 1               # reference periods between the fall of kick_req[0] and of kick_req[1]
-T_SETTLE = 5.5e-9       # after kick_req[1] falls: retiming (two ring periods), the rings'
-                        # settling into the map (2 to 3 ns), then the T_ORDER window
+T_SETTLE = 7.5e-9       # after kick_req[1] falls: the release (at most about 3 ring periods,
+                        # 1.2 ns), the phase buffers' recovery from the held levels of the
+                        # restarted ring (their AC-coupled inputs; 4.5 ns at ss), then T_ORDER.
+                        # The rings themselves settle into the map within about 1.5 ns.
 KICK_SEED = 6014        # seed of the request times; start i uses KICK_SEED + i
-KICK_CLOCK_LAGS = (0.0, 45.0)  # main-ring phases (degrees after ph0) whose buffered outputs
-                        # clock kick1 and kick2 (spice/sucil_ana.sp wires them so)
-START_OPTIONS = ".option rshunt=1e12"  # 1 pA/V from each node: the operating point of a map
-                        # start (24 self-biased phase buffers, ring ports held) failed at -40 C
-                        # without it (doc/notes/kick-cold-op.md); the weakest DC path it parallels
-                        # is phbuf's 1 Mohm, so it moves no voltage by more than 1e-6
+KICK_CLOCK_LAGS = (315.0, 0.0)  # main-ring phases (degrees after ph0) whose buffered outputs
+                        # clock kick1 and kick2: ph21 (stage 4 outn) and ph0 (stage 1 outp) ...
+KICKSYNC_CLOCKS = (21, 0)  # ... which are kicksync's inputs in21 and in0 (spice/kicksync.sp)
+START_OPTIONS = ".option rshunt=1e12 klu"  # rshunt: 1 pA/V from each node; the operating point
+                        # of a map start (24 self-biased phase buffers, ring ports held) failed at
+                        # -40 C without it (doc/notes/kick-cold-op.md); the weakest DC path it
+                        # parallels is phbuf's 1 Mohm, so it moves no voltage by more than 1e-6.
+                        # klu: the same run in about 15 % less CPU (scratch, tt)
+START_STEP_MAX = 7.5e-12  # start runs: 1/POINTS_PER_CYCLE of the start band's cycle, at most
+                        # this (6.5 ps at 3.06 GHz gave the same order and releases as 5 ps, in
+                        # 23 % less CPU; scratch, tt)
 T_CONTROL = 5.0e-9      # length of the right-map control (no requests)
 T_RAMP = 1.0e-9         # supply ramp from 0 for the ramp start
 T_RAMP_WAIT = 26e-9     # ramp start: requests come this much later (the sequencer's wait after
@@ -355,6 +364,15 @@ def step_for(f_max):
     return min(max(step, 1e-12), STEP_MAX)
 
 
+def start_step(f):
+    """Fixed step of a start run at frequency f (Hz): POINTS_PER_CYCLE points a cycle, rounded
+    down to 0.1 ps, between 1 ps and START_STEP_MAX."""
+    if not f > 0:
+        raise BenchError("start_step: frequency must be positive")
+    step = math.floor(1.0 / (f * POINTS_PER_CYCLE) * 1e13) / 1e13
+    return min(max(step, 1e-12), START_STEP_MAX)
+
+
 def t_meas(band):
     """Measuring window of a band when nothing is known of its period: T_MEAS at code 0,
     growing with the code (the scan's windows: 3 rising crossings down to 0.6 GHz at code 15)."""
@@ -411,8 +429,12 @@ def bench_core(c, tro, vdd_src, vctrl_src, band_srcs, kick_srcs, cscale=None, re
             L.append(f"Rkreq{i} kreq{i}s kreq{i} {R_SRC:g}  $ the logic's request through a "
                      "source resistance")
             L.append(f"Cw_kreq{i} kreq{i} 0 {{cwire}}")
-        L.append(f"Xks q{k1} q{k2} kreq1 kreq2 kick1 kick2 vdd 0 kicksync  $ the kick retimer, "
-                 "clocked by the buffered main-ring phases")
+        if (k1, k2) != KICKSYNC_CLOCKS:
+            raise BenchError(f"tro: the main-ring phases that clock the kicks are ports {k1}, {k2}; "
+                             f"spice/kicksync.sp takes its clocks from inputs {KICKSYNC_CLOCKS}")
+        ins = " ".join(f"q{k}" for k in range(N_PH))
+        L.append(f"Xks {ins} kreq1 kreq2 kick1 kick2 vdd 0 kicksync  $ the kick retimer, on "
+                 "every buffered phase (it uses the main ring's two)")
     L.append("Xrb vctrl vbn vdd 0 repbias")
     conn = ["0" if p.lower() == "vss" else p.lower() for p in tro["ports"]]
     L.append("Xtro " + " ".join(conn) + " tro")
@@ -476,7 +498,7 @@ def deck_fixed(c, tro, vctrl, out, step=TSTEP, meas=T_MEAS):
 
 def kick_clock_ports(tro):
     """Port indices of the phases that clock kicksync: the main ring's (ring 0) outputs that lag
-    its o1p by KICK_CLOCK_LAGS (ph0 and ph3 in the project's map)."""
+    its o1p by KICK_CLOCK_LAGS (ph21 and ph0 in the project's map)."""
     out = []
     for lag in KICK_CLOCK_LAGS:
         ks = [k for k in range(N_PH) if tro["ring_of"][k] == 0
@@ -845,7 +867,7 @@ def plan(c, tro, vpoints, f_at):
                                   "out": f"{name}.txt"}))
     band = start_band(*f_at(vmid))
     f_b = band_f(*f_at(vmid), band)
-    step = step_for(f_b)
+    step = start_step(f_b)
     t_order = max(T_ORDER, WINDOW_PERIODS / f_b)
     for kind in ["right"] + STARTS:
         jobs.append((f"start_{kind}", deck_start(c, tro, kind, vmid, band, f"start_{kind}.txt",

@@ -48,9 +48,9 @@ Xrb2 vss vdd refa refi INVx2_ASAP7_75t_R    $ x2: drives the PFD and the DCDL in
 Xtro r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 vctrl vbn b0 b1 b2 b3 gb kick1 kick2 vdd vss tro
 Xrep vctrl vbn vdd vss repbias
 * ---- kick retimer: the requests hold the aux rings' kicks; each release is clocked by a buffered
-* main-ring phase, bp0 (main ring stage 1 outp) for kick1 and bp3 (stage 2 outp, T/8 later) for
-* kick2 (doc/kick-design.md) ----
-Xks bp0 bp3 kreq1 kreq2 kick1 kick2 vdd vss kicksync
+* main-ring phase, bp21 (main ring stage 4 outn, T/8 before ph0) for kick1 and bp0 (stage 1 outp)
+* for kick2; it takes all 24 buffered phases so that each phase buffer carries the same load ----
+Xks bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bp10 bp11 bp12 bp13 bp14 bp15 bp16 bp17 bp18 bp19 bp20 bp21 bp22 bp23 kreq1 kreq2 kick1 kick2 vdd vss kicksync
 * ---- phase buffers (phbuf: vdd-to-vctrl swing to full CMOS) and fabric drivers ----
 * Each phbuf drives one kit fabric driver (BUFx4, the fabric's own clock driver, on vddf so that
 * its power is not the IP's), one multiplexer input and one phsnap input. Port ph<k> is the

@@ -212,6 +212,14 @@ def test_step_for_gives_50_points_a_cycle():
         osc.step_for(0.0)
 
 
+def test_start_step_gives_50_points_a_cycle_capped():
+    assert osc.start_step(3.0e9) == pytest.approx(6.6e-12)
+    assert osc.start_step(2.0e9) == osc.START_STEP_MAX        # 10 ps capped
+    assert osc.start_step(1e12) == 1e-12
+    with pytest.raises(osc.BenchError):
+        osc.start_step(0.0)
+
+
 def test_start_band_is_nearest_3ghz():
     assert osc.start_band(6e9, 2e9) == min(range(16), key=lambda b: abs(osc.band_f(6e9, 2e9, b)
                                                                        - 3e9))
@@ -300,12 +308,12 @@ def test_request_pwl_is_high_between_its_edges_only():
     assert np.interp(5e-9 + 2 * osc.T_EDGE, times, vals) == 0.0
 
 
-def test_kick_clock_ports_are_main_ring_stage_1_and_2_outp():
+def test_kick_clock_ports_are_main_ring_stage_4_outn_and_stage_1_outp():
     t = tro_dict(osc.inline_includes("spice/tro.sp", ROOT))
-    assert osc.kick_clock_ports(t) == (0, 3)
-    # a map whose main ring has no output at 45 degrees (stage 2 moved to another ring) fails
+    assert osc.kick_clock_ports(t) == (21, 0)
+    # a map whose main ring has no output at 315 degrees (its o4n moved to another ring) fails
     bad = [list(r) for r in RING_NETS]
-    bad[0][2], bad[1][2] = bad[1][2], bad[0][2]
+    bad[0][7], bad[1][7] = bad[1][7], bad[0][7]
     text = tro_text(bad)
     ports = osc.subckt_ports(text, "tro")
     phases = osc.tro_roles(ports)
@@ -316,31 +324,44 @@ def test_kick_clock_ports_are_main_ring_stage_1_and_2_outp():
 
 def test_kicksync_ports_and_start_state_nodes_exist():
     text = open(os.path.join(ROOT, "spice", "kicksync.sp")).read()
-    assert osc.subckt_ports(text, "kicksync") == ["ck1", "ck2", "req1", "req2", "kick1",
-                                                  "kick2", "vdd", "vss"]
-    nets = set()
+    assert osc.subckt_ports(text, "kicksync") == [f"in{k}" for k in range(24)] + [
+        "req1", "req2", "kick1", "kick2", "vdd", "vss"]
+    nets, gates = set(), {}
     for line in text.splitlines():
         w = line.split()
         if w and w[0][0] in "NC":
             nets.update(w[1:5] if w[0][0] == "N" else w[1:3])
+        if w and w[0][0] == "N":
+            gates.setdefault(w[2], []).append(w)
     assert set(osc.KICKSYNC_IC) <= nets
+    # every phase input carries the same gate load: NMOS and PMOS fins on each input
+    def load(k):
+        n = sum(int(x.split("=")[1]) for d in gates[f"in{k}"] for x in d if x.startswith("nfin")
+                and "nmos" in " ".join(d))
+        p = sum(int(x.split("=")[1]) for d in gates[f"in{k}"] for x in d if x.startswith("nfin")
+                and "pmos" in " ".join(d))
+        return n, p
+    assert len({load(k) for k in range(24)}) == 1
+    # the two clocks are the inputs the bench names
+    for k in osc.KICKSYNC_CLOCKS:
+        assert any(d[0].startswith("Ngc") for d in gates[f"in{k}"])
 
 
 def test_sucil_ana_clocks_kicksync_as_the_bench_does():
-    """The IP top wires kicksync's clocks to the buffered phases the bench uses."""
+    """The IP top feeds kicksync every buffered phase by port index, as the bench does."""
     text = open(os.path.join(ROOT, "spice", "sucil_ana.sp")).read()
     inst = [ln.split() for ln in text.splitlines() if ln.split() and ln.split()[-1] == "kicksync"]
     assert len(inst) == 1
     t = tro_dict(osc.inline_includes("spice/tro.sp", ROOT))
-    k1, k2 = osc.kick_clock_ports(t)
+    assert osc.kick_clock_ports(t) == osc.KICKSYNC_CLOCKS
     # sucil_ana: tro's port k is net r<k>, its phase buffer's output bp<k>
-    assert inst[0][1:3] == [f"bp{k1}", f"bp{k2}"]
+    assert inst[0][1:25] == [f"bp{k}" for k in range(24)]
     ports = osc.subckt_ports(text, "sucil_ana")
-    assert inst[0][3] in ports and inst[0][4] in ports      # the requests are IP ports
+    assert inst[0][25] in ports and inst[0][26] in ports    # the requests are IP ports
     tro_inst = next(ln.split() for ln in text.splitlines()
                     if ln.split() and ln.split()[-1] == "tro")
     nets = dict(zip([p.lower() for p in t["ports"]], tro_inst[1:-1]))
-    assert [nets["kick1"], nets["kick2"]] == inst[0][5:7]   # kicksync drives the tro's kicks
+    assert [nets["kick1"], nets["kick2"]] == inst[0][27:29]  # kicksync drives the tro's kicks
 
 
 def test_start_decks(tmp_path):
@@ -357,7 +378,8 @@ def test_start_decks(tmp_path):
     assert ".ic v(xks.x1_1)=0 v(xks.x2_1)=0 v(xks.x1_2)=0 v(xks.x2_2)=0" in right
     wrong = osc.deck_start(c, t, "map_s1i11", 0.4, 8, "x.txt")
     assert "Vkreq1 kreq1s 0 PWL" in wrong and "Vkreq2 kreq2s 0 PWL" in wrong
-    assert "Xks q0 q3 kreq1 kreq2 kick1 kick2 vdd 0 kicksync" in wrong
+    assert "Xks " + " ".join(f"q{k}" for k in range(24)) + " kreq1 kreq2 kick1 kick2 vdd 0 kicksync" \
+        in wrong
     assert "Rkreq1 kreq1s kreq1 1000" in wrong               # through a source resistance
     assert "Vkick1" not in wrong                            # no source on the kicks themselves
     assert osc.START_OPTIONS in wrong and osc.START_OPTIONS in ramp
