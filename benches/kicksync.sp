@@ -1,11 +1,12 @@
 * kicksync bench: release phase of each kick across the start-up frequency range, the hold, and
 * the release's independence of when the request falls (transistors, schematic).
-* Phase inputs: for each case, the main ring's ph0 and ph3 (ph3 lags ph0 by T/8) as sines from
+* Phase inputs: for each case, the main ring's ph21 and ph0 (ph21 leads ph0 by T/8) as sines from
 *   vctrl to vdd (a 4-stage differential ring's output is close to a sine) through 2 kohm (the
 *   symmetric load's output resistance) into 3 fF (ring node), each into a phase buffer (phbuf)
 *   with its other real loads: a kit BUFx4 fabric driver on vddf with 10 fF after it, one pmux
-*   input (2+2 fins), one phsnap input (kit INVxp67 plus 2 fF). kicksync's other 22 inputs
-*   (dummy loads in the block) are held at vss.
+*   input (2+2 fins), one phsnap input (kit INVxp67 plus 2 fF), into kicksync's in21 and in0
+*   (the inputs that clock kick1 and kick2); its other 22 inputs (dummy loads in the block) are
+*   held at vss.
 * Requests: the logic's kick_req[0] and kick_req[1] as PWL sources with 20 ps edges through
 *   1 kohm, asynchronous to the ring. Loads on kick1 kick2: the next stage, an injsw cell (kick
 *   device and clamp) whose outputs sit on stage-like nodes (2 kohm to the ring's mid level).
@@ -17,12 +18,12 @@
 *   B  f = fb (3.0 GHz): a train of NP request pulses on both requests, rising every 2.55 ns
 *      from 8.0 ns (7.65 periods, so each pulse's fall meets the ring at another phase: 0,
 *      0.65, 0.30, 0.95 of a period), high for 1.05 ns.
-* Figures (the release phase p is (release - ring crossing) / T, in periods, where the release
-*   is kick's falling crossing of vdd/2 and the crossing is ph0's ring node rising through its
-*   mid level; kicksync clocks kick1 from ph0 and kick2 from ph3):
+* Figures (the release phase p is (release - ring crossing) / T, in periods, taken in -0.5 to
+*   0.5, where the release is kick's falling crossing of vdd/2 and the crossing is ph0's ring
+*   node rising through its mid level; kicksync clocks kick1 from ph21 and kick2 from ph0):
 *   p1_a p2_a p1_b p2_b p1_c p2_c  release phases at fa, fb (first pulse), fc
 *   dly1_a_ps ... dly2_c_ps        the same as a delay after the clocking phase's own crossing,
-*                                  ps (ph0's for kick1, ph3's = ph0's + T/8 for kick2)
+*                                  ps (ph21's = ph0's - T/8 for kick1, ph0's for kick2)
 *   p_spread_b                     largest difference of a kick's release phase over the NP
 *                                  pulses of case B, periods (a release that hangs on when the
 *                                  request fell, or a metastable retiming, shows here)
@@ -35,7 +36,7 @@
 *                                  fully released)
 *   cases_ok                       cases (A, B, C) whose every check passed
 * A kick that does not rise, release or stay low ends the run with an error (quit 1).
-.option method=trap
+.option method=trap rshunt=1e10
 .include spice/phbuf.sp
 .include spice/kicksync.sp
 .include spice/injsw.sp
@@ -55,18 +56,18 @@ Csn o vss 2f
 Csy sy vss {cwire}
 Cwo o vss {cwire}
 .ends loads
-* ---- a main ring's ph0 and ph3 at frequency f into their phase buffers ----
-.subckt ring2ph b0 b3 r0 vdd vddf vss f=3e9
+* ---- a main ring's ph0 and ph21 (T/8 earlier) at frequency f into their phase buffers ----
+.subckt ring2ph b0 b21 r0 vdd vddf vss f=3e9
 Vs0 s0 vss sin({(vdd+vc)/2} {(vdd-vc)/2} {f} 0)
-Vs3 s3 vss sin({(vdd+vc)/2} {(vdd-vc)/2} {f} {0.125/f})
+Vs21 s21 vss sin({(vdd+vc)/2} {(vdd-vc)/2} {f} {0.875/f})
 Rs0 s0 r0 2k
 Cr0 r0 vss 3f
-Rs3 s3 r3 2k
-Cr3 r3 vss 3f
+Rs21 s21 r21 2k
+Cr21 r21 vss 3f
 Xp0 r0 b0 vdd vss phbuf
-Xp3 r3 b3 vdd vss phbuf
+Xp21 r21 b21 vdd vss phbuf
 Xl0 b0 vdd vddf vss loads
-Xl3 b3 vdd vddf vss loads
+Xl21 b21 vdd vddf vss loads
 .ends ring2ph
 * ---- the kick's next stage: injsw on stage-like outputs ----
 .subckt kload kick vdd vss
@@ -77,8 +78,8 @@ Xi op on vdd kick vdd vss injsw
 Cwk kick vss {cwire}
 .ends kload
 * ---- case A (fa), case C (fc): one hold and release ----
-XrA bA0 bA3 r01 vdd vddf 0 ring2ph f={fa}
-XrC bC0 bC3 r03 vdd vddf 0 ring2ph f={fc}
+XrA bA0 bA21 r01 vdd vddf 0 ring2ph f={fa}
+XrC bC0 bC21 r03 vdd vddf 0 ring2ph f={fc}
 VqA1 qA1s 0 pwl(0 {vdd} 8.99n {vdd} 9.01n 0)
 VqA2 qA2s 0 pwl(0 {vdd} 9.49n {vdd} 9.51n 0)
 VqC1 qC1s 0 pwl(0 {vdd} 8.99n {vdd} 9.01n 0)
@@ -87,18 +88,18 @@ RqA1 qA1s qA1 1k
 RqA2 qA2s qA2 1k
 RqC1 qC1s qC1 1k
 RqC2 qC2s qC2 1k
-XkA bA0 0 0 bA3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 qA1 qA2 k11 k21 vdd 0 kicksync
-XkC bC0 0 0 bC3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 qC1 qC2 k13 k23 vdd 0 kicksync
+XkA bA0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bA21 0 0 qA1 qA2 k11 k21 vdd 0 kicksync
+XkC bC0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bC21 0 0 qC1 qC2 k13 k23 vdd 0 kicksync
 XlA1 k11 vdd 0 kload
 XlA2 k21 vdd 0 kload
 XlC1 k13 vdd 0 kload
 XlC2 k23 vdd 0 kload
 * ---- case B (fb): NP request pulses, the fall sweeping the ring's phase ----
-XrB bB0 bB3 r0B vdd vddf 0 ring2ph f={fb}
+XrB bB0 bB21 r0B vdd vddf 0 ring2ph f={fb}
 VqB qBs 0 pulse(0 {vdd} {tb0-10p} 20p 20p {thb-20p} {tpb} {np})
 RqB1 qBs qB1 1k
 RqB2 qBs qB2 1k
-XkB bB0 0 0 bB3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 qB1 qB2 kB1 kB2 vdd 0 kicksync
+XkB bB0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bB21 0 0 qB1 qB2 kB1 kB2 vdd 0 kicksync
 XlB1 kB1 vdd 0 kload
 XlB2 kB2 vdd 0 kload
 Cwq1 qA1 0 {cwire}
@@ -135,10 +136,10 @@ foreach cs 1 3
   foreach ch 1 2
     if $ch eq 1
       let tf = 9.0n
-      let koff = 0
+      let koff = -0.125
     else
       let tf = 9.5n
-      let koff = 0.125
+      let koff = 0
     end
     let tw = tf - 0.1n
     let kh = -1
@@ -153,7 +154,11 @@ foreach cs 1 3
     let relw = max(relw, rd)
     let x = (tr - tc0)/tp
     let p = x - floor(x)
-    let dly = (p - koff)*tp*1e12
+    if p > 0.5
+      let p = p - 1
+    end
+    let xd = p - koff
+    let dly = (xd - floor(xd))*tp*1e12
     let t1 = tr + 50p
     let t2 = tstop - 10p
     let kl = 99
@@ -205,9 +210,9 @@ if tc0 < 0
 end
 foreach ch 1 2
   if $ch eq 1
-    let koff = 0
+    let koff = -0.125
   else
-    let koff = 0.125
+    let koff = 0
   end
   let pmin = 9
   let pmax = -9
@@ -230,14 +235,18 @@ foreach ch 1 2
     let relw = max(relw, rd)
     let x = (tr - tc0)/tp
     let p = x - floor(x)
+    if p > 0.5
+      let p = p - 1
+    end
+    let xd = p - koff
     if j = 0
       let p0 = p
       if $ch eq 1
         let p1b = p
-        let d1b = (p - koff)*tp*1e12
+        let d1b = (xd - floor(xd))*tp*1e12
       else
         let p2b = p
-        let d2b = (p - koff)*tp*1e12
+        let d2b = (xd - floor(xd))*tp*1e12
       end
     end
     let dp = p - p0

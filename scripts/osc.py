@@ -52,8 +52,8 @@ notes the release instants as fractions of the main ring's period after its stag
 Phases are taken at the phase buffers' outputs by port index (never sorted) and judged by
 measure.phase_order over the last T_ORDER of each run.
 The map starts begin from the operating point with the 24 phase ports held at the map's
-waveform (.ic) and kicksync's slaves at 'no kick'; start decks carry rshunt = 1e12 ohm (see
-START_OPTIONS), without which the operating point failed at -40 C for some maps.
+waveform (.ic) and kicksync's latches at 'no kick'; start decks carry rshunt = 1e10 ohm (see
+START_OPTIONS), without which the operating point failed at -40 C.
 
 Every ngspice log is read for errors and aborts, every run must reach its stop time, and any
 figure that cannot be measured ends the script with a non-zero exit, after printing what it did
@@ -125,14 +125,12 @@ KICK_SEED = 6014        # seed of the request times; start i uses KICK_SEED + i
 KICK_CLOCK_LAGS = (315.0, 0.0)  # main-ring phases (degrees after ph0) whose buffered outputs
                         # clock kick1 and kick2: ph21 (stage 4 outn) and ph0 (stage 1 outp) ...
 KICKSYNC_CLOCKS = (21, 0)  # ... which are kicksync's inputs in21 and in0 (spice/kicksync.sp)
-START_OPTIONS = ".option rshunt=1e12 klu"  # rshunt: 1 pA/V from each node; the operating point
-                        # of a map start (24 self-biased phase buffers, ring ports held) failed at
-                        # -40 C without it (doc/notes/kick-cold-op.md); the weakest DC path it
-                        # parallels is phbuf's 1 Mohm, so it moves no voltage by more than 1e-6.
-                        # klu: the same run in about 15 % less CPU (scratch, tt)
-START_STEP_MAX = 7.5e-12  # start runs: 1/POINTS_PER_CYCLE of the start band's cycle, at most
-                        # this (6.5 ps at 3.06 GHz gave the same order and releases as 5 ps, in
-                        # 23 % less CPU; scratch, tt)
+START_OPTIONS = ".option rshunt=1e10"  # 0.1 nA/V from each node to ground. Without it the
+                        # operating point of the start decks failed at -40 C: the 24 self-biased
+                        # phase buffers (tt, some maps), and at ff the stack nodes of kicksync's
+                        # gates between two off devices, which leakage alone leaves undefined
+                        # there (doc/notes/kick-cold-op.md; 1e12 was too weak for the latter).
+                        # The weakest DC path it parallels is phbuf's 1 Mohm feedback: 1e-4 of it
 T_CONTROL = 5.0e-9      # length of the right-map control (no requests)
 T_RAMP = 1.0e-9         # supply ramp from 0 for the ramp start
 T_RAMP_WAIT = 26e-9     # ramp start: requests come this much later (the sequencer's wait after
@@ -364,15 +362,6 @@ def step_for(f_max):
     return min(max(step, 1e-12), STEP_MAX)
 
 
-def start_step(f):
-    """Fixed step of a start run at frequency f (Hz): POINTS_PER_CYCLE points a cycle, rounded
-    down to 0.1 ps, between 1 ps and START_STEP_MAX."""
-    if not f > 0:
-        raise BenchError("start_step: frequency must be positive")
-    step = math.floor(1.0 / (f * POINTS_PER_CYCLE) * 1e13) / 1e13
-    return min(max(step, 1e-12), START_STEP_MAX)
-
-
 def t_meas(band):
     """Measuring window of a band when nothing is known of its period: T_MEAS at code 0,
     growing with the code (the scan's windows: 3 rising crossings down to 0.6 GHz at code 15)."""
@@ -548,7 +537,12 @@ def start_length(kind):
     return T_CONTROL if req is None else req[2] + T_SETTLE
 
 
-KICKSYNC_IC = ("x1_1", "x2_1", "x1_2", "x2_2")   # kicksync's slave nodes (kick value), 0 = no kick
+# kicksync's storage nodes in its 'no kick' state, as fractions of vdd: the masters hold NOT kick
+# (1), the slaves kick (0); with the tro's kick nets at 0. Held by .ic in the map starts' operating
+# point (requests low, clocks idle): left free, the bistable latches made the operating point
+# fail at ff for one map (doc/notes/kick-cold-op.md).
+KICKSYNC_IC = {"m1_1": 1, "m2_1": 1, "x1_1": 0, "x2_1": 0, "m1_2": 1, "m2_2": 1, "x1_2": 0,
+               "x2_2": 0}
 
 
 def deck_start(c, tro, kind, vctrl, band, out, step=TSTEP):
@@ -576,8 +570,8 @@ def deck_start(c, tro, kind, vctrl, band, out, step=TSTEP):
         phi1, phi2 = tro["maps"][kind]
         L += bench_core(c, tro, "{vdd}", f"{vctrl:.6g}", bands, None, req_srcs=reqs)
         L += ic_line(c, tro, start_phases(tro["ring_of"], tro["lag_of"], phi1, phi2), vctrl)
-        L.append(".ic " + " ".join(f"v(xks.{n})=0" for n in KICKSYNC_IC)
-                 + "  $ kicksync's slaves hold 'no kick'")
+        L.append(".ic " + " ".join(f"v(xks.{n})={vdd * f:.4g}" for n, f in KICKSYNC_IC.items())
+                 + " v(kick1)=0 v(kick2)=0")
     L.append(START_OPTIONS)
     return "\n".join(L + control(start_length(kind), out, vec, step, uic=(kind == "ramp"))) + "\n"
 
@@ -867,7 +861,7 @@ def plan(c, tro, vpoints, f_at):
                                   "out": f"{name}.txt"}))
     band = start_band(*f_at(vmid))
     f_b = band_f(*f_at(vmid), band)
-    step = start_step(f_b)
+    step = step_for(f_b)
     t_order = max(T_ORDER, WINDOW_PERIODS / f_b)
     for kind in ["right"] + STARTS:
         jobs.append((f"start_{kind}", deck_start(c, tro, kind, vmid, band, f"start_{kind}.txt",

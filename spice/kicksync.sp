@@ -34,14 +34,21 @@
 *   the release gate is armed while ck is low and fires only at a rising edge.
 * Flip-flops: static transmission-gate master-slave (the cell of phsnap and the divider), with
 *   an asynchronous set: the master's gate is NAND(m, setn), the slave's NOR(x, set); both
-*   keepers are clocked inverters. The master holds NOT kick, the slave kick, so that with every
-*   node at 0 V (a run from uic) the block settles to 'no kick'.
+*   keepers are clocked inverters. The master holds NOT kick, the slave kick. s1's D is setn
+*   (NOT req), not the rail: a transmission gate with both sides on vdd left the operating point
+*   singular at ff.
 * Release gate: kick is pulled up while y2 (armed) is low; once armed, a 2-device NMOS stack
-*   (y2, cki) discharges it at ck's rising edge; a keeper clocked off by cki holds it high until
-*   then and a keeper enabled by y2 holds it low afterwards, so neither fights a transition.
-* DC state: with a request high every node of its channel is set (one operating point). With the
-*   requests low and the clocks idle, each slave holds what it holds: from an operating point
-*   give .ic v(X.x1_1) = v(X.x2_1) = v(X.x1_2) = v(X.x2_2) = 0 ('no kick').
+*   (y2, the phase) discharges it at the phase's rising edge; a keeper switched off by the phase
+*   holds it high until then and a keeper enabled by y2 holds it low afterwards, so neither
+*   fights a transition.
+* DC state: with a request high every node of its channel is set. With the requests low and the
+*   clocks idle the latches hold what they hold: a deck that starts from an operating point gives
+*   .ic v(X.m1_1) = v(X.m2_1) = v(X.m1_2) = v(X.m2_2) = vdd, v(X.x1_1) = v(X.x2_1) = v(X.x1_2) =
+*   v(X.x2_2) = 0 and 0 on kick1 kick2 ('no kick'). A run from uic with every node at 0 V starts
+*   with a short kick (the pull-up's gate starts low), released at the phase's first rising
+*   edges. At -40 C (ff) the stack nodes between two off devices (a NAND with both inputs low)
+*   have too little leakage for the operating point: decks with kicksync carry .option
+*   rshunt=1e10 (0.1 nA/V) or hold those nodes (doc/notes/kick-cold-op.md).
 * Wire loads: every local net carries {cwire}; the ports get theirs at the level above.
 * Budget: no share in the architecture's table; the input inverters and the clock buffers toggle
 *   at the ring frequency (a few uW at tt, 3.0 GHz); the flip-flops' data and the kicks do not
@@ -56,8 +63,8 @@ Ni2n_1 cki_1 ckn_1 vss vss nmos_rvt l=20n nfin=1   $ 1 fin
 Nrqp_1 setn_1 req1 vdd vdd pmos_rvt l=20n nfin=1   $ 1 fin: drives 2 NAND gates; the set's own delay does not time the release
 Nrqn_1 setn_1 req1 vss vss nmos_rvt l=20n nfin=1   $ 1 fin
 * ---- channel 1: s1, captures at in21's falling edge: master m1 (NOT kick), a1 = NAND(m1, setn) = kick; slave x1 (kick), y1 = NOR(x1, set) ----
-Nm1tn_1 vdd cki_1 m1_1 vss nmos_rvt l=20n nfin=1   $ master TG, D tied to vdd ('no kick'), transparent while in21 is high
-Nm1tp_1 vdd ckn_1 m1_1 vdd pmos_rvt l=20n nfin=1   $ master TG, PMOS half (passes the 1)
+Nm1tn_1 setn_1 cki_1 m1_1 vss nmos_rvt l=20n nfin=1 $ master TG, D = setn: no kick once the request is low (a D tied to the rail left the operating point singular at ff); transparent while in21 is high
+Nm1tp_1 setn_1 ckn_1 m1_1 vdd pmos_rvt l=20n nfin=1 $ master TG, PMOS half (passes the 1)
 Nm1a_1 a1_1 m1_1 vdd vdd pmos_rvt l=20n nfin=1     $ NAND(m1, setn): parallel PMOS, 1 fin
 Nm1b_1 a1_1 setn_1 vdd vdd pmos_rvt l=20n nfin=1   $ NAND parallel PMOS on setn: a1 = 1 (kick) while req1 is high
 Nm1c_1 a1_1 m1_1 w1_1 vss nmos_rvt l=20n nfin=2    $ NAND series NMOS, 2 fins each (two in series act as one)
@@ -144,8 +151,8 @@ Ni2n_2 cki_2 ckn_2 vss vss nmos_rvt l=20n nfin=1   $ as channel 1
 Nrqp_2 setn_2 req2 vdd vdd pmos_rvt l=20n nfin=1   $ as channel 1
 Nrqn_2 setn_2 req2 vss vss nmos_rvt l=20n nfin=1   $ as channel 1
 * ---- channel 2: s1, captures at in0's falling edge: master m1 (NOT kick), a1 = NAND(m1, setn) = kick; slave x1 (kick), y1 = NOR(x1, set) ----
-Nm1tn_2 vdd cki_2 m1_2 vss nmos_rvt l=20n nfin=1   $ as channel 1
-Nm1tp_2 vdd ckn_2 m1_2 vdd pmos_rvt l=20n nfin=1   $ as channel 1
+Nm1tn_2 setn_2 cki_2 m1_2 vss nmos_rvt l=20n nfin=1 $ as channel 1
+Nm1tp_2 setn_2 ckn_2 m1_2 vdd pmos_rvt l=20n nfin=1 $ as channel 1
 Nm1a_2 a1_2 m1_2 vdd vdd pmos_rvt l=20n nfin=1     $ as channel 1
 Nm1b_2 a1_2 setn_2 vdd vdd pmos_rvt l=20n nfin=1   $ as channel 1
 Nm1c_2 a1_2 m1_2 w1_2 vss nmos_rvt l=20n nfin=2    $ as channel 1

@@ -34,9 +34,8 @@
 * Internal nets a bench probes (as v(X.net)): refi (buffered reference), dly (DCDL out),
 *   gb (pulse_b), samp, fb (divider out), muxo, up, dn, vbn, r0 .. r23 (ring phases),
 *   bp0 .. bp23 (buffered phases), kick1 kick2 (kicksync's outputs, the tro's kicks).
-* Start state for runs from initial conditions (uic): kicksync's nodes at 0 V hold 'no kick'
-*   (spice/kicksync.sp); from an operating point with the requests low, .ic
-*   v(X.xks.x1_1) = v(X.xks.x2_1) = v(X.xks.x1_2) = v(X.xks.x2_2) = 0.
+* Start state with the kick requests low: kicksync's latches hold 'no kick' by the .ic recipe in
+*   spice/kicksync.sp's header (on X.xks.m1_1 ... and the nets kick1 kick2 of this level).
 * Budget (architecture, 3.0 GHz, tt): total 6.1 mW from vdd against the 12 mW limit; the fabric
 *   drivers draw from vddf and are not counted.
 .subckt sucil_ana ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 vctrl b0 b1 b2 b3 s0 s1 s2 s3 s4 d0 d1 d2 d3 d4 n0 n1 n2 n3

@@ -212,14 +212,6 @@ def test_step_for_gives_50_points_a_cycle():
         osc.step_for(0.0)
 
 
-def test_start_step_gives_50_points_a_cycle_capped():
-    assert osc.start_step(3.0e9) == pytest.approx(6.6e-12)
-    assert osc.start_step(2.0e9) == osc.START_STEP_MAX        # 10 ps capped
-    assert osc.start_step(1e12) == 1e-12
-    with pytest.raises(osc.BenchError):
-        osc.start_step(0.0)
-
-
 def test_start_band_is_nearest_3ghz():
     assert osc.start_band(6e9, 2e9) == min(range(16), key=lambda b: abs(osc.band_f(6e9, 2e9, b)
                                                                        - 3e9))
@@ -375,7 +367,8 @@ def test_start_decks(tmp_path):
     assert "Vkreq1 kreq1s 0 0" in right and "Vkreq2 kreq2s 0 0" in right   # no request
     tran = next(ln for ln in right.splitlines() if ln.startswith("tran "))
     assert not tran.endswith("uic") and ".ic v(ph0)" in right
-    assert ".ic v(xks.x1_1)=0 v(xks.x2_1)=0 v(xks.x1_2)=0 v(xks.x2_2)=0" in right
+    ic = next(ln for ln in right.splitlines() if ln.startswith(".ic v(xks."))
+    assert "v(xks.m1_1)=0.7 " in ic and "v(xks.x2_2)=0 " in ic and ic.endswith("v(kick1)=0 v(kick2)=0")
     wrong = osc.deck_start(c, t, "map_s1i11", 0.4, 8, "x.txt")
     assert "Vkreq1 kreq1s 0 PWL" in wrong and "Vkreq2 kreq2s 0 PWL" in wrong
     assert "Xks " + " ".join(f"q{k}" for k in range(24)) + " kreq1 kreq2 kick1 kick2 vdd 0 kicksync" \
