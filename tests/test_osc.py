@@ -356,6 +356,16 @@ def test_sucil_ana_clocks_kicksync_as_the_bench_does():
     assert [nets["kick1"], nets["kick2"]] == inst[0][27:29]  # kicksync drives the tro's kicks
 
 
+def test_start_deck_refuses_a_map_whose_kick_clocks_are_not_kicksyncs(tmp_path, monkeypatch):
+    c = corner(tmp_path)
+    t = tro_dict(osc.inline_includes("spice/tro.sp", ROOT))
+    monkeypatch.setattr(osc, "KICKSYNC_CLOCKS", (0, 21))          # swapped against the lags
+    with pytest.raises(osc.BenchError):
+        osc.deck_start(c, t, "map_s1i11", 0.4, 8, "x.txt")
+    # the tuning decks do not use kicksync and still build
+    osc.deck_fixed(c, t, 0.4, "f.txt")
+
+
 def test_start_decks(tmp_path):
     c = corner(tmp_path)
     t = tro_dict(osc.inline_includes("spice/tro.sp", ROOT))
