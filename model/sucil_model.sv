@@ -1,24 +1,25 @@
 // sucil_model: the model bench's top. The reference (sucil_refgen), the analog top's model
-// (sucil_plant) and the logic: either the RTL itself (rtl/sucil_ctrl.sv, built with
-// +define+SUCIL_RTL) or held codes (+logic=held, the loop bench's comparison runs).
+// (sucil_plant) and the logic: the RTL itself (rtl/sucil_ctrl.sv, built with +define+SUCIL_RTL)
+// or held codes (+logic=held).
 //
-// Plusargs (all optional unless said):
-//   +params=FILE     the plant's parameter file (read by sucil_plant)
-//   +logic=held|rtl  held: the codes below, fixed; rtl: the logic acts (needs SUCIL_RTL)
-//   +n=N             divider ratio (8 .. 12); held: also the code ndiv
-//   +band= +sel= +dcdl= +icp=     held codes (decimal)
-//   +cp=0|1 +inj=0|1 +lim=0|1     held enables (default 1, 1, 0)
-//   +vctrl=V         held: start vctrl (V); the ring starts at its PFD balance plus +err=PS
-//   +err=PS          held: the ring's start timing error against the PFD balance (ps, + late)
-//   +seed=S          start phase, port map, divider count (rtl) and planted skews
-//   +order=M         rtl: start port map (0 right .. 7, 8 all in phase); default from seed
-//   +tref=PS +t0=PS  reference period and first edge (default 4000, 2000)
-//   +refstep=PS +refstep_at=NS    a reference phase step of PS ps at NS ns
-//   +loss=NS +loss_at=NS          the reference stops at NS ns (any point in its period) for NS
-//   +fb_extra=PS     delay added to the divider (moves the target: design review R5)
-//   +tstop=NS        end of the run
-//   +trace=1         one line a reference edge: "edge k t_ns err_ps phase_cyc vctrl_v f_ghz
-//                    inj_off_ps pfd_err_ps"
+// Scenarios (+scenario=NAME; every figure printed as "name = value"):
+//   step     the loop from a given start, the logic held (+logic=held: codes and enables from
+//            the plusargs below, the ring +err ps late against its PFD balance at +vctrl) or
+//            acting (+logic=rtl: a cold start to lock first); a reference phase step of
+//            +refstep ps at +refstep_at ns; with +trace=1 one line a reference edge
+//   cold     reset, N written, until locked: cold_start_ns; then the loop in lock:
+//            lock_inj_off_ps (pulse centre minus the no-shift point, mean of 20 pulses, 1 us
+//            after lock), lock_bal_ps (the ring against the PFD balance, the same cycles)
+//   relock   a cold start, then for each start fraction f of +loss_fracs (comma list) a loss
+//            of +loss ns starting f of a reference period after a rising edge, each watched
+//            +watch ns: relock_ns_f<i> (from the reference's return to the last edge at which
+//            the output phase lies over +tol ps from its phase before the loss), and
+//            relock_end_ps_f<i> (the phase at the end of the watch against it)
+//
+// Plusargs: +params=FILE (the plant's); +n=N (8 .. 12); +seed=S (start phase, divider count,
+//   planted skews; +order=M the start port map, default S mod 9); +tref=PS +t0=PS; +inj=0
+//   gates injection off whatever the logic says; +fb_extra=PS (moves the target: R5);
+//   +tstop=NS (step). Held codes: +band= +sel= +dcdl= +icp= +cp= +inj= +lim= +vctrl= +err=.
 `timescale 1ps / 1fs
 
 module sucil_model;
@@ -36,7 +37,6 @@ module sucil_model;
   logic [4:0] sel, dcdl;
   logic [1:0] icp, pre_sel, kick_req;
   logic cp_en, inj_en, lim_en, pre, pfd_rst_n, fcnt_en, samp_half;
-  logic locked, cal_fail;
 
   // ---- bench side of the plant ----
   logic init = 0;
@@ -62,8 +62,9 @@ module sucil_model;
     .obs_ref_tick);
 
   // ---- the logic: held codes, or the RTL ----
-  logic held;
-  int   h_band = 3, h_sel = 0, h_dcdl = 16, h_icp = 0, h_cp = 1, h_inj = 1, h_lim = 0, n = 12;
+  logic held = 1;
+  int   h_band = 3, h_sel = 0, h_dcdl = 16, h_icp = 0, h_cp = 1, h_inj = 1, h_lim = 0;
+  int   n = 12, inj_allow = 1;
   logic rst_n = 0;
   logic reg_we = 0;
   logic [3:0] reg_addr = 0;
@@ -72,7 +73,7 @@ module sucil_model;
   logic [4:0] l_sel, l_dcdl;
   logic [1:0] l_icp, l_pre_sel, l_kick_req;
   logic l_cp_en, l_inj_en, l_lim_en, l_pre, l_pfd_rst_n, l_fcnt_en, l_samp_half;
-  logic l_locked, l_cal_fail;
+  logic locked, cal_fail;
 
 `ifdef SUCIL_RTL
   sucil_ctrl u_ctrl (
@@ -81,11 +82,11 @@ module sucil_model;
     .band(l_band), .sel(l_sel), .dcdl(l_dcdl), .ndiv(l_ndiv), .icp(l_icp),
     .pre_sel(l_pre_sel), .cp_en(l_cp_en), .inj_en(l_inj_en), .lim_en(l_lim_en), .pre(l_pre),
     .pfd_rst_n(l_pfd_rst_n), .fcnt_en(l_fcnt_en), .samp_half(l_samp_half),
-    .kick_req(l_kick_req), .locked(l_locked), .cal_fail(l_cal_fail));
+    .kick_req(l_kick_req), .locked, .cal_fail);
 `else
   assign {l_band, l_ndiv, l_sel, l_dcdl, l_icp, l_pre_sel, l_kick_req} = '0;
   assign {l_cp_en, l_inj_en, l_lim_en, l_pre, l_pfd_rst_n, l_fcnt_en, l_samp_half} = '0;
-  assign {l_locked, l_cal_fail} = '0;
+  assign {locked, cal_fail} = '0;
   assign reg_rdata = '0;
 `endif
 
@@ -97,34 +98,114 @@ module sucil_model;
   assign pre_sel   = held ? 2'd0 : l_pre_sel;
   assign kick_req  = held ? 2'd0 : l_kick_req;
   assign cp_en     = held ? (h_cp != 0) : l_cp_en;
-  assign inj_en    = held ? (h_inj != 0) : l_inj_en;
+  assign inj_en    = (held ? (h_inj != 0) : l_inj_en) && (inj_allow != 0);
   assign lim_en    = held ? (h_lim != 0) : l_lim_en;
   assign pre       = held ? 1'b0 : l_pre;
   assign pfd_rst_n = held ? 1'b1 : l_pfd_rst_n;
   assign fcnt_en   = held ? 1'b0 : l_fcnt_en;
   assign samp_half = held ? 1'b0 : l_samp_half;
-  assign locked    = l_locked;
-  assign cal_fail  = l_cal_fail;
 
-  // ---- trace: one line a reference edge ----
+  // ---- the output phase at each reference pin edge ----
+  // ph_k: the ring's phase at the k-th edge less N k (cycles): constant while the loop holds
+  // its phase against the reference; its changes are the output's phase error.
   int   trace = 0, k_edge = 0;
+  real  ph_now = 0.0;
   always @(obs_ref_tick) if ($realtime > 0) begin
+    ph_now = obs_ref_phase - real'(n) * real'(k_edge);
     if (trace != 0)
-      $display("edge %0d %.6f %.6f %.9f %.7f %.7f %.4f %.4f", k_edge, obs_ref_t * 1e-3,
-               obs_bal_err, obs_ref_phase, obs_vctrl, obs_f_ghz, obs_inj_off, obs_pfd_err);
+      $display("edge %0d %.6f %.6f %.9f %.7f %.7f %.4f %.4f %0d", k_edge, obs_ref_t * 1e-3,
+               obs_bal_err, ph_now, obs_vctrl, obs_f_ghz, obs_inj_off, obs_pfd_err,
+               int'(locked));
     k_edge++;
   end
 
+  function automatic real wrap_half(input real x);          // into [-1/2, 1/2)
+    return x - $floor(x + 0.5);
+  endfunction
+
+  // ---- register port (the logic's clock) ----
+  task automatic reg_write(input logic [3:0] a, input logic [15:0] d);
+    @(negedge clk_ref);
+    reg_we = 1'b1; reg_addr = a; reg_wdata = d;
+    @(negedge clk_ref);
+    reg_we = 1'b0;
+  endtask
+
+  // cold start: the logic reset, N written; the time from the start of calibration to lock
+  task automatic cold_start(output real t_ns, output logic ok);
+    real t_cal;
+    #(3 * tref_ps);
+    rst_n = 1;
+    #(4 * tref_ps);                           // the logic's reset synchroniser has released
+    if (n != 12) reg_write(4'h1, 16'(n));     // a write of N restarts calibration
+    t_cal = $realtime;
+    while (!locked && !cal_fail && ($realtime - t_cal) < 6.0e6) #(tref_ps);
+    t_ns = ($realtime - t_cal) * 1e-3;
+    ok = locked && !cal_fail;
+  endtask
+
+  // mean of obs_inj_off and obs_bal_err over m reference edges
+  task automatic lock_means(input int m, output real inj, output real bal);
+    inj = 0; bal = 0;
+    repeat (m) begin
+      @(obs_ref_tick);
+      #(tref_ps / 2);                         // after this edge's pulse
+      inj += obs_inj_off;
+      bal += obs_bal_err;
+    end
+    inj /= m; bal /= m;
+  endtask
+
+  // the output phase (cycles, wrapped) averaged over m edges
+  task automatic phase_mean(input int m, output real ph);
+    real ref0, s;
+    @(obs_ref_tick);
+    ref0 = ph_now; s = 0;
+    repeat (m) begin
+      @(obs_ref_tick);
+      s += wrap_half(ph_now - ref0);
+    end
+    ph = ref0 + s / m;
+  endtask
+
+  // a loss of the reference: it stops frac of a period after a rising edge, for len_ns; the
+  // phase watched from its return for watch_ns. relock: the last edge whose phase lies over
+  // tol_ps from ph0 (from the return); end: the phase at the end against ph0 (ps)
+  task automatic loss_relock(input real frac, input real len_ns, input real watch_ns,
+                             input real tol_ps, input real ph0, output real relock_ns,
+                             output real end_ps);
+    real t_back, t_last_bad, tp, e;
+    tp = 1e3 / (n * 0.25);                    // output period (ps) at N x 250 MHz
+    @(posedge ref_pin);
+    #(frac * tref_ps);
+    ref_en = 0;
+    #(len_ns * 1e3);
+    ref_en = 1;
+    t_back = $realtime;
+    t_last_bad = t_back;
+    while ($realtime - t_back < watch_ns * 1e3) begin
+      @(obs_ref_tick);
+      e = wrap_half(ph_now - ph0) * tp;
+      if (e > tol_ps || e < -tol_ps) t_last_bad = obs_ref_t;
+    end
+    relock_ns = (t_last_bad - t_back) * 1e-3;
+    if (relock_ns < 0) relock_ns = 0;
+    end_ps = e;
+  endtask
+
   // ---- run ----
   initial begin
-    string lg;
-    real vctrl_s, err_s, tstop_ns, step_ps_s, step_at_ns, loss_ns, loss_at_ns;
-    int order_s;
-    held = 1;
+    string lg, sc, fr;
+    real vctrl_s, err_s, tstop_ns, step_ps_s, step_at_ns, t_ns, inj, bal, ph0, rl, ep;
+    real loss_ns, watch_ns, tol_ps, fracs [$], f;
+    int order_s, b, i;
+    logic ok;
     if ($value$plusargs("logic=%s", lg)) held = (lg == "held");
 `ifndef SUCIL_RTL
     if (!held) $fatal(1, "sucil_model: +logic=rtl needs a build with SUCIL_RTL (the RTL)");
 `endif
+    sc = "step";
+    void'($value$plusargs("scenario=%s", sc));
     void'($value$plusargs("n=%d", n));
     void'($value$plusargs("band=%d", h_band));
     void'($value$plusargs("sel=%d", h_sel));
@@ -138,19 +219,29 @@ module sucil_model;
     void'($value$plusargs("tref=%f", tref_ps));
     void'($value$plusargs("t0=%f", t0_ps));
     void'($value$plusargs("fb_extra=%f", fb_extra_ps));
-    vctrl_s = 0.35; err_s = 0.0; tstop_ns = 1000.0;
-    step_ps_s = 0.0; step_at_ns = -1.0; loss_ns = 0.0; loss_at_ns = -1.0;
+    if (!held) inj_allow = h_inj;
+    vctrl_s = 0.35; err_s = 0.0; tstop_ns = 1000.0; step_ps_s = 0.0; step_at_ns = -1.0;
+    loss_ns = 20.0; watch_ns = 1500.0; tol_ps = 2.0;
     void'($value$plusargs("vctrl=%f", vctrl_s));
     void'($value$plusargs("err=%f", err_s));
     void'($value$plusargs("tstop=%f", tstop_ns));
     void'($value$plusargs("refstep=%f", step_ps_s));
     void'($value$plusargs("refstep_at=%f", step_at_ns));
     void'($value$plusargs("loss=%f", loss_ns));
-    void'($value$plusargs("loss_at=%f", loss_at_ns));
+    void'($value$plusargs("watch=%f", watch_ns));
+    void'($value$plusargs("tol=%f", tol_ps));
+    fr = "0";
+    void'($value$plusargs("loss_fracs=%s", fr));
+    b = 0;
+    for (i = 0; i <= fr.len(); i++)
+      if (i == fr.len() || fr[i] == ",") begin
+        fracs.push_back(fr.substr(b, i - 1).atoreal());
+        b = i + 1;
+      end
     if (n < 8 || n > 12) $fatal(1, "sucil_model: +n=%0d outside 8 .. 12", n);
     init_vctrl = vctrl_s;
     if (held) begin
-      init_mode = 1;                 // at the PFD balance, plus the start error
+      init_mode = 1;                          // at the PFD balance, plus the start error
       init_phase = err_s;
     end else begin
       init_mode = 0;
@@ -163,24 +254,50 @@ module sucil_model;
     #1;
     init = 1;
     ref_run = 1;
-    if (!held) begin
-      #(3 * 4000.0);
-      rst_n = 1;
-    end
-    fork
-      if (step_at_ns >= 0) begin #(step_at_ns * 1e3 - $realtime); shift_ps = step_ps_s; end
-      if (loss_at_ns >= 0) begin
-        #(loss_at_ns * 1e3 - $realtime); ref_en = 0;
-        #(loss_ns * 1e3); ref_en = 1;
+    if (sc == "step") begin
+      if (!held) begin
+        cold_start(t_ns, ok);
+        if (!ok) $fatal(1, "sucil_model: no lock before the step (cal_fail %0d)", cal_fail);
+        $display("cold_start_ns = %.3f", t_ns);
       end
-    join_none
-    #(tstop_ns * 1e3 - $realtime);
+      fork
+        if (step_at_ns >= 0) begin #(step_at_ns * 1e3 - $realtime); shift_ps = step_ps_s; end
+      join_none
+      #(tstop_ns * 1e3 - $realtime);
+    end else if (sc == "cold" || sc == "relock") begin
+      if (held) $fatal(1, "sucil_model: scenario %s needs +logic=rtl", sc);
+      cold_start(t_ns, ok);
+      $display("cold_start_ns = %.3f", t_ns);
+      $display("cold_start_ok = %0d", ok);
+      if (!ok) begin
+        $display("cal_fail = %0d", cal_fail);
+        $finish;
+      end
+      #(1.0e6);
+      lock_means(20, inj, bal);
+      $display("lock_inj_off_ps = %.4f", inj);
+      $display("lock_bal_ps = %.4f", bal);
+      if (sc == "relock") begin
+        #(2.0e6);                             // the pump's integrator settles
+        foreach (fracs[j]) begin
+          phase_mean(10, ph0);
+          loss_relock(fracs[j], loss_ns, watch_ns, tol_ps, ph0, rl, ep);
+          $display("relock_ns_f%0d = %.3f", j, rl);
+          $display("relock_end_ps_f%0d = %.4f", j, ep);
+          $display("relock_locked_f%0d = %0d", j, locked);
+        end
+      end
+    end else $fatal(1, "sucil_model: unknown scenario %s", sc);
     $display("pulses = %0d", obs_pulses);
     $display("sel_unsafe = %0d", obs_sel_unsafe);
     $display("mux_runts = %0d", obs_mux_runts);
     $display("trips = %0d", obs_trips);
     $display("vctrl_end_v = %.7f", obs_vctrl);
     $display("f_end_ghz = %.7f", obs_f_ghz);
+    $display("band_end = %0d", band);
+    $display("sel_end = %0d", sel);
+    $display("dcdl_end = %0d", dcdl);
+    $display("icp_end = %0d", icp);
     $finish;
   end
 endmodule

@@ -597,7 +597,9 @@ module sucil_plant #(
     q = (w > 0.0 && w < 0.5);
     if (samp_force == 2'd2) q = 1'b0;
     if (samp_force == 2'd3) q = 1'b1;
-    for (int k = 0; k < 24; k++) s[k] = (wrap1(frac - phbuf_ps * f - pos[k]) < duty);
+    for (int k = 0; k < 24; k++)
+      s[k] = (k % 3 != 0 && kick_hold[k % 3 - 1]) ? 1'b0            // a held ring stands still
+                                                 : (wrap1(frac - phbuf_ps * f - pos[k]) < duty);
     fork begin automatic logic qq = q; #(samp_cq_ps); samp_q = qq; end join_none
     fork begin automatic logic [23:0] ss = s; #(snap_cq_ps); snap = ss; end join_none
   endtask
@@ -661,12 +663,17 @@ module sucil_plant #(
   always @(icp)     begin advance($realtime); icp_q = icp; end
   always @(sel) t_sel_change = $realtime;
 
-  // ---- kicks: kicksync retimes each request; the ring lands in its right mode kick_ps later
+  // ---- kicks (R1, R14): kick_req[r] high holds auxiliary ring r+1 (its phases stand still);
+  // its fall asks kicksync to release the ring at the chosen main-ring phase, and kick_ps later
+  // the ring runs in its right mode (kick_fail plants a kick that leaves the mode as it was)
+  logic [1:0] kick_hold;
   for (genvar r = 0; r < 2; r++) begin : g_kick
-    always @(posedge kick_req[r]) begin
-      #(kick_ps);
-      if (!kick_fail[r]) begin
-        ring_off[r + 1] = 0.0;
+    always @(kick_req[r]) begin
+      if (started && kick_req[r] === 1'b1) kick_hold[r] = 1'b1;
+      else if (started && kick_req[r] === 1'b0 && kick_hold[r]) begin
+        #(kick_ps);
+        kick_hold[r] = 1'b0;
+        if (!kick_fail[r]) ring_off[r + 1] = 0.0;
         place_ports();
       end
     end
@@ -687,6 +694,7 @@ module sucil_plant #(
     t_last = $realtime;
     band_q = band; cp_en_q = cp_en; pre_q = pre; pre_sel_q = pre_sel; icp_q = icp;
     set_order(init_order);
+    kick_hold = 2'b00;
     duty = (snap_duty > 0) ? snap_duty : phbuf_duty;
     v2 = init_vctrl; v1 = init_vctrl;
     f = ring_f(v2);
@@ -749,7 +757,7 @@ module sucil_plant #(
   endfunction
 
   initial begin
-    loaded = 0; started = 0;
+    loaded = 0; started = 0; kick_hold = 2'b00;
     obs_pulses = 0; obs_sel_unsafe = 0; obs_mux_runts = 0; obs_trips = 0; obs_ref_tick = 0;
     clk_ref = 0; t_sel_change = -1e9; t_refi_last = -1e9; t_fb_last = -1e9;
     cyc = 0; frac = 0; v2 = 0; v1 = 0; pfd_gen = 0; mux_gen = 0;

@@ -8,13 +8,20 @@ This first part holds the parameter file (its one format, model/README.md) and t
 the block measurements and the model runs follow in this file.
 """
 
+import concurrent.futures
 import math
 import os
+import re
+import resource
+import subprocess
 import sys
+import time
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure as M  # noqa: E402  (scripts/measure.py)
 
 
 class ModelError(RuntimeError):
@@ -217,6 +224,1279 @@ def ring_f_hz(params, band, v):
 
 
 # =============================================================================================
+# the corner, the run folder, ngspice
+
+KIT_CDL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "netlist",
+                       "asap7sc7p5t_28_R.cdl")
+OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "osdi",
+                    "bsimcmg.osdi")
+JOBS = 2                                 # ngspice processes at once (one thread each)
+RUN_TIMEOUT_S = 900                      # one ngspice run
+
+
+class Corner:
+    """The corner signoff runs: its files, folder and parameters (from the environment, or
+    given for a test or for another bench that calls the fits at its own corner)."""
+
+    def __init__(self, env=None, **given):
+        env = os.environ if env is None else env
+        if given:
+            self.__dict__.update(given)
+        else:
+            need = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER",
+                    "SIGNOFF_NETLIST", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_CWIRE")
+            missing = [k for k in need if not env.get(k)]
+            if missing:
+                raise ModelError("not run by signoff: missing " + ", ".join(missing))
+            self.name = env["SIGNOFF_CORNER"]
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env.get("SIGNOFF_TEMP", "25"))
+            self.dir = env["SIGNOFF_DIR"]
+            self.header = env["SIGNOFF_HEADER"]
+            self.netlist = env["SIGNOFF_NETLIST"]
+            self.rscale = float(env["SIGNOFF_RSCALE"])
+            self.cscale = float(env["SIGNOFF_CSCALE"])
+            self.cwire = float(env["SIGNOFF_CWIRE"])
+        for k in ("header", "netlist"):
+            if not os.path.isfile(getattr(self, k)):
+                raise ModelError(f"{k} file {getattr(self, k)} does not exist")
+        self.dir = os.path.abspath(self.dir)
+        os.makedirs(self.dir, exist_ok=True)
+        with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
+            f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                    f"osdi {OSDI}\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+        self.kit = os.path.join(self.dir, "kit_cells.spice")
+        with open(self.kit, "w") as f:
+            f.write(kit_cells_cdl(["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R",
+                                   "BUFx4_ASAP7_75t_R"]))
+
+
+def kit_cells_cdl(names, path=KIT_CDL):
+    """Kit cells from the kit's schematic netlist (.cdl: transistors, no layout parasitics), with
+    the port order of its .sp netlist (VSS VDD inputs output) and OSDI instances (N prefix,
+    no W: the fin count sets it)."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such file")
+    text = open(path).read()
+    out = ["* kit cells from " + os.path.basename(path) + " (schematic), ports VSS VDD in out"]
+    for name in names:
+        m = re.search(r"^\.SUBCKT\s+" + re.escape(name) + r"\s+(.*?)\n(.*?)^\.ENDS", text,
+                      re.S | re.M | re.I)
+        if not m:
+            raise ModelError(f"kit cell {name} is not in {path}")
+        pins = m.group(1).split()
+        order = ["VSS", "VDD"] + [p for p in pins if p not in ("VSS", "VDD", "Y")] + ["Y"]
+        if sorted(order) != sorted(pins):
+            raise ModelError(f"{name}: unexpected pins {pins}")
+        body = [f".subckt {name} " + " ".join(order)]
+        for line in m.group(2).splitlines():
+            w = line.split()
+            if not w or w[0].startswith("*"):
+                continue
+            if w[0][0] not in "mM":
+                raise ModelError(f"{name}: unexpected line {line!r}")
+            body.append(" ".join(["N" + w[0]] + [x for x in w[1:]
+                                                  if not x.lower().startswith("w=")]))
+        body.append(f".ends {name}")
+        out.append("\n".join(body))
+    return "\n".join(out) + "\n"
+
+
+SPICE_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+                "p": 1e-12, "f": 1e-15}
+
+
+def spice_value(text, params):
+    """A SPICE value: a number with a suffix, or a {expression} of numbers with suffixes, the
+    corner's parameters, + - * / and parentheses. Anything else raises ModelError."""
+    s = text.strip()
+    if s.startswith("{") and s.endswith("}"):
+        s = s[1:-1]
+    tokens = re.findall(r"\d+\.?\d*(?:e[+-]?\d+)?[a-z]*|\.\d+(?:e[+-]?\d+)?[a-z]*|[a-z_]\w*|"
+                        r"[-+*/()]|\S", s.lower())
+    out = []
+    for t in tokens:
+        if re.fullmatch(r"(\d+\.?\d*|\.\d+)(e[+-]?\d+)?[a-z]*", t):
+            m = re.fullmatch(r"((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", t)
+            num, suf = float(m.group(1)), m.group(2)
+            if suf:
+                key = "meg" if suf.startswith("meg") else suf[0]
+                if key not in SPICE_SUFFIX:
+                    raise ModelError(f"unknown suffix in {text!r}")
+                num *= SPICE_SUFFIX[key]
+            out.append(repr(num))
+        elif re.fullmatch(r"[a-z_]\w*", t):
+            if t not in params:
+                raise ModelError(f"unknown parameter {t!r} in {text!r}")
+            out.append(repr(float(params[t])))
+        elif t in "+-*/()":
+            out.append(t)
+        else:
+            raise ModelError(f"unreadable value {text!r}")
+    try:
+        v = eval("".join(out), {"__builtins__": {}}, {})
+    except Exception:
+        raise ModelError(f"unreadable value {text!r}") from None
+    if not isinstance(v, float) or not math.isfinite(v):
+        raise ModelError(f"value {text!r} is not a finite number")
+    return v
+
+
+def lpf_from_netlist(netlist_text, rscale, cscale, cwire=0.15e-15):
+    """R, C1, C2 of the loop filter (subcircuit lpf: the resistor from vout, the capacitor on
+    its far node, the capacitor on vout), read from the netlist with the corner's scales."""
+    m = re.search(r"^\.subckt\s+lpf\s+(.*?)$(.*?)^\.ends", netlist_text, re.S | re.M | re.I)
+    if not m:
+        raise ModelError("the netlist has no subcircuit lpf")
+    ports = m.group(1).split()
+    if not ports:
+        raise ModelError("lpf has no ports")
+    vout = ports[0].lower()
+    prm = {"rscale": rscale, "cscale": cscale, "cwire": cwire}
+    res, caps = [], []
+    for line in m.group(2).splitlines():
+        w = line.split()
+        if not w or w[0].startswith("*") or w[0].startswith("$"):
+            continue
+        kind = w[0][0].lower()
+        if kind in "rc" and len(w) >= 4:
+            a, b = w[1].lower(), w[2].lower()
+            val = spice_value(w[3], prm)
+            (res if kind == "r" else caps).append((a, b, val))
+    r_out = [r for r in res if vout in (r[0], r[1])]
+    if len(r_out) != 1:
+        raise ModelError(f"lpf: expected one resistor at {vout}, found {len(r_out)}")
+    a, b, r = r_out[0]
+    nz = b if a == vout else a
+    gnd = {"vss", "0", "gnd"}
+    c2 = [c for c in caps if {c[0], c[1]} & {vout} and {c[0], c[1]} & gnd]
+    c1 = [c for c in caps if {c[0], c[1]} & {nz} and {c[0], c[1]} & gnd]
+    big = lambda cs: [c for c in cs if c[2] > 1e-13]          # not the wire loads
+    c2, c1 = big(c2), big(c1)
+    if len(c2) != 1 or len(c1) != 1:
+        raise ModelError(f"lpf: expected one capacitor on {vout} and one on {nz}")
+    return {"lpf_r_ohm": r, "lpf_c1_f": c1[0][2], "lpf_c2_f": c2[0][2]}
+
+
+LOG_BAD = re.compile(r"error|abort|timestep too small|singular matrix|interrupted|cannot|"
+                     r"not found|unknown|fatal|failed|no such", re.I)
+LOG_OK = re.compile(r"^\s*(warning: .*no. of iterations|note: )", re.I)
+# an operating point that ngspice itself recovered: a singular matrix or a failed stepping
+# method, followed by a stepping method that completed
+OP_RETRY = re.compile(r"singular matrix|gmin stepping failed|source stepping failed", re.I)
+OP_DONE = re.compile(r"stepping completed", re.I)
+DONE = "model_run_done = 1"
+
+
+def run_deck(c, name, text):
+    """Write NAME.sp into the run folder, run ngspice on it, check its log (any error line, a
+    missing end marker or a non-zero exit fails). Returns the log's text."""
+    sp = os.path.join(c.dir, name + ".sp")
+    log = os.path.join(c.dir, name + ".log")
+    with open(sp, "w") as f:
+        f.write(text)
+    with open(log, "w") as lf:
+        try:
+            rc = subprocess.run(["ngspice", "-b", sp], cwd=c.dir, stdout=lf,
+                                stderr=subprocess.STDOUT, timeout=RUN_TIMEOUT_S).returncode
+        except subprocess.TimeoutExpired:
+            raise ModelError(f"{name}: ngspice timed out after {RUN_TIMEOUT_S} s") from None
+    with open(log, errors="replace") as f:
+        out = f.read()
+    lines = out.splitlines()
+    bad = []
+    for i, ln in enumerate(lines):
+        if not LOG_BAD.search(ln) or LOG_OK.search(ln):
+            continue
+        if OP_RETRY.search(ln) and any(OP_DONE.search(x) for x in lines[i + 1:]):
+            continue
+        bad.append(ln)
+    if rc != 0:
+        bad.insert(0, f"ngspice exited {rc}")
+    if DONE not in out:
+        bad.append("the run did not reach its end")
+    if bad:
+        raise ModelError(f"{name}: " + " | ".join(bad[:4]) + f" (see {log})")
+    return out
+
+
+def run_decks(c, jobs):
+    """Run [(name, text)] with at most JOBS ngspice at once; {name: log text}."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(JOBS, len(jobs)))) as ex:
+        futs = {name: ex.submit(run_deck, c, name, text) for name, text in jobs}
+        return {name: f.result() for name, f in futs.items()}
+
+
+def read_data(c, fname, tstop):
+    """A wrdata file of the run folder as {column: array}; a transient must reach tstop."""
+    d = M.read_wrdata(os.path.join(c.dir, fname))
+    t = next(iter(d.values()))
+    if t[-1] < tstop * (1 - 1e-6):
+        raise ModelError(f"{fname}: ends at {t[-1]:.4g} s, before {tstop:.4g} s")
+    return d
+
+
+def control(tstop, step, out, vectors, uic=False):
+    return [".control", "set num_threads=1",
+            f"tran {step:.6g} {tstop:.10g} 0 {step:.6g}" + (" uic" if uic else ""),
+            "set wr_vecnames", "set wr_singlescale",
+            f"wrdata {out} " + " ".join(vectors),
+            f'echo "{DONE}"', ".endc", ".end"]
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def pwl_levels(levels, edge=20e-12):
+    """PWL of a stepped signal: levels = [(t, value), ...], first at t = 0."""
+    pts = [(0.0, levels[0][1])]
+    cur = levels[0][1]
+    for t, v in levels[1:]:
+        if v == cur:
+            continue
+        pts += [(t, cur), (t + edge, v)]
+        cur = v
+    return pwl(pts)
+
+
+def pwl_clock(rises, vdd, t_end, high, edge=20e-12):
+    """PWL of a clock rising at each time in rises, high for `high`."""
+    pts = [(0.0, 0.0)]
+    for r in rises:
+        pts += [(r, 0.0), (r + edge, vdd), (r + high, vdd), (r + high + edge, 0.0)]
+    pts.append((max(t_end, pts[-1][0] + edge), 0.0))
+    return pwl(pts)
+
+
+def ring_ic(vdd, vctrl, nets):
+    """tro.sp's start recipe: port k at m - a sin(2 pi k / 24), m = (vdd + vctrl) / 2,
+    a = 0.4 (vdd - vctrl); nets[k] is the bench's net on port k."""
+    m, a = (vdd + vctrl) / 2, 0.4 * (vdd - vctrl)
+    w = [f"v({nets[k]})={m - a * math.sin(2 * math.pi * k / 24):.5f}" for k in range(24)]
+    return [".ic " + " ".join(w[i:i + 8]) for i in range(0, 24, 8)]
+
+
+def cpu_seconds():
+    a = resource.getrusage(resource.RUSAGE_SELF)
+    b = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return a.ru_utime + a.ru_stime + b.ru_utime + b.ru_stime
+
+
+# =============================================================================================
+# injection: the phase shift a pulse gives against its offset from the ring's crossing
+
+def pulse_centres(t, gb, vdd, t_from=0.0):
+    """(centres, widths) of pulse_b's lows at gb: the midpoint of each fall and the next rise at
+    vdd/2 (s)."""
+    falls = M.crossings(t, gb, vdd / 2, "fall")
+    rises = M.crossings(t, gb, vdd / 2, "rise")
+    falls = falls[falls > t_from]
+    cs, ws = [], []
+    for f in falls:
+        r = rises[rises > f]
+        if r.size == 0:
+            break
+        cs.append(0.5 * (f + r[0]))
+        ws.append(r[0] - f)
+    if not cs:
+        raise ModelError("no injection pulse at gb")
+    return np.array(cs), np.array(ws)
+
+
+def inj_samples(zc, centres, widths, skip_periods=2.0, least=3):
+    """Phase shift of each pulse against its offset, from the stage-1 zero crossings zc (both
+    directions, sorted, s) and the pulse centres and widths (s).
+
+    Between pulses the ring runs free: the crossings of each gap, from skip_periods after a
+    pulse's end to a quarter period before the next pulse's start, lie on a line of one slope
+    (half the free period) shared by every gap. The shift of pulse k is the jump of the line
+    across it: d = a_after - a_before at the pulse (positive: later crossings). Its offset is
+    the pulse centre minus the nearest crossing of the line before it. Returns (x, g, half):
+    x = offset / half in [-1/2, 1/2), g = d / half, half = the half period (s)."""
+    zc = np.asarray(zc, dtype=float)
+    centres = np.asarray(centres, dtype=float)
+    if zc.size < 8 or centres.size < 2:
+        raise ModelError("injection: too few crossings or pulses")
+    if np.any(np.diff(zc) <= 0):
+        raise ModelError("injection: crossings not increasing")
+    half0 = float(np.median(np.diff(zc)))
+    # gaps between pulses (and before the first one)
+    edges = [(-np.inf, centres[0] - widths[0] / 2)]
+    for k in range(len(centres) - 1):
+        edges.append((centres[k] + widths[k] / 2 + skip_periods * 2 * half0,
+                      centres[k + 1] - widths[k + 1] / 2 - 0.5 * half0))
+    edges.append((centres[-1] + widths[-1] / 2 + skip_periods * 2 * half0, np.inf))
+    gaps = []
+    for lo, hi in edges:
+        z = zc[(zc > lo) & (zc < hi)]
+        if lo == -np.inf:
+            z = z[-max(least + 2, 6):]          # the free run before the first pulse
+        if z.size < least:
+            raise ModelError(f"injection: a gap between pulses holds {z.size} crossings "
+                             f"(need {least}): the pulses come too close for the ring to settle")
+        gaps.append(z)
+    # common slope: crossing j of gap i at a_i + j half (j counted from the gap's first one)
+    rows, ys = [], []
+    for i, z in enumerate(gaps):
+        j = np.round((z - z[0]) / half0)
+        if np.any(np.abs((z - z[0]) - j * half0) > 0.3 * half0):
+            raise ModelError("injection: crossings of a gap do not follow one period")
+        for jj, zz in zip(j, z):
+            r = np.zeros(len(gaps) + 1)
+            r[i] = 1.0
+            r[-1] = jj
+            rows.append(r)
+            ys.append(zz)
+    sol, *_ = np.linalg.lstsq(np.array(rows), np.array(ys), rcond=None)
+    half = float(sol[-1])
+    a = sol[:-1]
+    resid = np.abs(np.array(rows) @ sol - np.array(ys))
+    xs, gs = [], []
+    for k, tc in enumerate(centres):
+        before, after = a[k], a[k + 1]
+        # the line before, at the pulse: its crossing nearest the centre
+        nb = np.round((tc - before) / half)
+        off = tc - (before + nb * half)
+        # the line after: its crossing nearest the one the line before puts there
+        na = np.round((before + nb * half - after) / half)
+        d = (after + na * half) - (before + nb * half)
+        xs.append(off / half)
+        gs.append(d / half)
+    return np.array(xs), np.array(gs), half, float(resid.max())
+
+
+def fit_g(xs, gs, kmax=3):
+    """Fourier fit of g(x) = sum_k a_k cos 2 pi k x + b_k sin 2 pi k x (k = 0 .. kmax) to the
+    samples, by least squares; the samples must spread over the whole half period (every
+    quarter of it holds one). Returns (a, b, x0, rms): x0 the no-shift point (g = 0 with g
+    rising) nearest the samples' zero; rms the fit's residual."""
+    xs = np.asarray(xs, dtype=float)
+    gs = np.asarray(gs, dtype=float)
+    if xs.size < 2 * kmax + 2:
+        raise ModelError(f"injection: {xs.size} samples for {2 * kmax + 1} coefficients")
+    quarters = set(np.floor((xs + 0.5) * 4).astype(int) % 4)
+    if quarters != {0, 1, 2, 3}:
+        raise ModelError("injection: the samples do not cover the whole half period")
+    cols = [np.ones_like(xs)]
+    for k in range(1, kmax + 1):
+        cols += [np.cos(2 * np.pi * k * xs), np.sin(2 * np.pi * k * xs)]
+    A = np.stack(cols, axis=1)
+    c, *_ = np.linalg.lstsq(A, gs, rcond=None)
+    a = [c[0]] + [c[2 * k - 1] for k in range(1, kmax + 1)]
+    b = [0.0] + [c[2 * k] for k in range(1, kmax + 1)]
+    rms = float(np.sqrt(np.mean((A @ c - gs) ** 2)))
+    x0 = g_zero(a, b)
+    return a, b, x0, rms
+
+
+def g_of(a, b, x):
+    x = np.asarray(x, dtype=float)
+    return sum(a[k] * np.cos(2 * np.pi * k * x) + b[k] * np.sin(2 * np.pi * k * x)
+               for k in range(len(a)))
+
+
+def g_zero(a, b):
+    """The no-shift point: the zero of g in [-1/2, 1/2) where g rises (a late pulse delays the
+    ring, an early one advances it: the ring settles there). Of several, the one with the
+    steepest rise; none raises ModelError."""
+    x = np.linspace(-0.5, 0.5, 2001)
+    g = g_of(a, b, x)
+    best = None
+    for i in range(len(x) - 1):
+        if g[i] <= 0 < g[i + 1]:
+            lo, hi = x[i], x[i + 1]
+            for _ in range(60):
+                mid = 0.5 * (lo + hi)
+                if g_of(a, b, mid) <= 0:
+                    lo = mid
+                else:
+                    hi = mid
+            slope = (g[i + 1] - g[i]) / (x[i + 1] - x[i])
+            if best is None or slope > best[0]:
+                best = (slope, 0.5 * (lo + hi))
+    if best is None:
+        raise ModelError("injection: g(x) has no rising zero: no point where a pulse moves "
+                         "nothing")
+    x0 = best[1]
+    return float(x0 - math.floor(x0 + 0.5))
+
+
+# =============================================================================================
+# decks (each a plain ngspice deck: the corner's header and netlist, the levels above, the kit
+# cells it uses; sources through a real impedance with real edges; every net it wires carries
+# cwire; each block loaded by its next stage)
+
+PH = [f"p{k}" for k in range(24)]            # the bench's nets on tro's ports ph0 .. ph23
+C_NEXT_PHBUF = 1.0e-15                      # a phase buffer's multiplexer and phsnap inputs and
+                                            # their wire (estimate); its fabric driver is a kit
+                                            # BUFx4 on the deck
+R_VCTRL, C_VCTRL = 100.0, "{8e-12*cscale}"  # vctrl held: a source through 100 ohm into the
+                                            # filter's shunt capacitor C2
+
+
+def fabric_load(net, inner):
+    """A phase buffer's fabric driver as its load: the kit BUFx4's first stage (its 2 + 2 fin
+    inverter, what the buffer's output sees) with the output stage's gates (12 + 12 fins) as a
+    capacitor (estimate: 1.2 fF); the output stage itself drives only the fabric and is left
+    out (it made the clock-path deck several times slower). C_NEXT_PHBUF stands for the
+    multiplexer's and phsnap's inputs."""
+    return [f"N{inner}p {inner} {net} vdd vdd pmos_rvt l=20n nfin=2",
+            f"N{inner}n {inner} {net} 0 0 nmos_rvt l=20n nfin=2",
+            f"C{inner} {inner} 0 1.2f", f"Cn_{net} {net} 0 {C_NEXT_PHBUF:g}",
+            f"Cw_{inner} {inner} 0 {{cwire}}"]
+
+
+def deck_head(c, title):
+    return [f"* SUCIL model bench: {title} ({c.name})", f".include {c.header}",
+            f".include {c.netlist}", f".include {c.kit}", ".option method=trap"]
+
+
+def osc_core(c, band, vctrl_src, gb="vdd"):
+    """tro, repbias and the 24 phase buffers (each driving a kit BUFx4 and C_NEXT_PHBUF), vctrl
+    from vctrl_src through R_VCTRL into C_VCTRL, band bits through 1 kohm, gb as given."""
+    L = [".include spice/tro.sp", "Vdd vdd 0 {vdd}", f"Vvc vcs 0 {vctrl_src}",
+         f"Rvc vcs vctrl {R_VCTRL:g}", f"Cvc vctrl 0 {C_VCTRL}"]
+    if isinstance(band, int):
+        band = [f"{{vdd*{(band >> i) & 1}}}" for i in range(4)]
+    for i in range(4):
+        L += [f"Vb{i} b{i}s 0 {band[i]}", f"Rb{i} b{i}s b{i} 1k"]
+    L += ["Vk1 k1s 0 0", "Rk1 k1s kick1 1k", "Vk2 k2s 0 0", "Rk2 k2s kick2 1k",
+          "Xrep vctrl vbn vdd 0 repbias",
+          "Xtro " + " ".join(PH) + f" vctrl vbn b0 b1 b2 b3 {gb} kick1 kick2 vdd 0 tro"]
+    for k in range(24):
+        L += [f"Xpb{k} p{k} q{k} vdd 0 phbuf"] + fabric_load(f"q{k}", f"fo{k}")
+    for n in PH + [f"q{k}" for k in range(24)] + ["vctrl", "vbn", "b0", "b1", "b2", "b3",
+                                                  "kick1", "kick2"]:
+        L.append(f"Cw_{n} {n} 0 {{cwire}}")
+    return L
+
+
+def inj_path(c, code, ref_src):
+    """The injection path as in sucil_ana: reference through the IP's input buffer (two kit
+    inverters) to refi, the DCDL (code through 1 kohm), pgen (en high) driving gb, samp into
+    the sampler on the main ring's stage-1 outputs (p0, p12) and phsnap's clock buffer (an
+    inverter of its 4 + 4 fins)."""
+    L = [f"Vref refs 0 {ref_src}", "Rref refs refp 50",
+         "Xrb1 0 vdd refp refa INVx1_ASAP7_75t_R", "Xrb2 0 vdd refa refi INVx2_ASAP7_75t_R"]
+    for i in range(5):
+        L += [f"Vd{i} d{i}s 0 {{vdd*{(code >> i) & 1}}}", f"Rd{i} d{i}s d{i} 1k"]
+    L += ["Ven ens 0 {vdd}", "Ren ens en 1k",
+          "Xdl refi d0 d1 d2 d3 d4 dly vdd 0 dcdl",
+          "Xpg dly en gb samp vdd 0 pgen",
+          "Xsa samp p0 p12 q vdd 0 sampler",
+          "Nsnp sck samp vdd vdd pmos_rvt l=20n nfin=4",
+          "Nsnn sck samp 0 0 nmos_rvt l=20n nfin=4",
+          "Xql 0 vdd q qo INVx1_ASAP7_75t_R"]
+    for n in ("refp", "refa", "refi", "d0", "d1", "d2", "d3", "d4", "en", "dly", "gb", "samp",
+              "q", "qo", "sck"):
+        L.append(f"Cw_{n} {n} 0 {{cwire}}")
+    return L
+
+
+def deck_inj(c, band, vctrl, code, rises, tstop, step, out):
+    """Injection: pgen's own pulse through the DCDL into gb of the running oscillator, one
+    pulse a reference edge (rises, s), the reference off lock so that the pulse sweeps the
+    ring's half period."""
+    ref_src = pwl_clock(rises, c.vdd, tstop, high=1e-9)
+    L = deck_head(c, f"injection, band {band}, vctrl {vctrl:.5f} V, DCDL code {code}")
+    L += osc_core(c, band, f"{vctrl:.6f}", gb="gb")
+    L += inj_path(c, code, ref_src)
+    L += ring_ic(c.vdd, vctrl, PH)
+    L += control(tstop, step, out, ["v(refp)", "v(refi)", "v(dly)", "v(gb)", "v(samp)",
+                                    "v(p0)", "v(p12)", "v(q)", "v(q0)"])
+    return "\n".join(L) + "\n"
+
+
+# ---- ring tuning ----
+RING_BANDS = (0, 1, 2, 4, 8)                # the basis of the bit-weighted fit
+RING_CHECK_BAND = 15                        # checked against the fit at the middle vctrl point
+RING_T_INIT = 1.5e-9                        # settle from the .ic start (phase buffers' bias)
+RING_T_BAND = 0.5e-9                        # settle after a band change
+RING_PERIODS = 2.5                          # periods measured a band (>= 2 rising crossings)
+RING_STEP = 5e-12                           # 50 points a cycle at 4 GHz (frequency)
+
+
+def ring_schedule(bands, t_period):
+    """[(band, t_set, t0, t1)]: each band set at t_set, measured over [t0, t1]; t_period(band)
+    is an estimate of its period (s)."""
+    out, t = [], RING_T_INIT
+    for k, b in enumerate(bands):
+        t_set = 0.0 if k == 0 else t
+        t0 = (RING_T_INIT if k == 0 else t + RING_T_BAND)
+        t1 = t0 + max(0.8e-9, RING_PERIODS * t_period(b))
+        out.append((b, t_set, t0, t1))
+        t = t1
+    return out
+
+
+def deck_ring(c, vctrl, sched, out):
+    """The oscillator at one vctrl, the band code stepped along sched by PWL bits (each through
+    1 kohm); fcnt (enabled) on buffered phase 0."""
+    bits = [pwl_levels([(ts, c.vdd * ((b >> i) & 1)) for b, ts, _, _ in sched])
+            for i in range(4)]
+    L = deck_head(c, f"ring tuning at vctrl {vctrl:.4f} V, bands "
+                     + " ".join(str(x[0]) for x in sched))
+    L += osc_core(c, bits, f"{vctrl:.6f}", gb="gbh")
+    L += ["Vgb gbs 0 {vdd}", "Rgb gbs gbh 1k", "Cw_gbh gbh 0 {cwire}",
+          "Vfe fes 0 {vdd}", "Rfe fes fen 1k", "Cw_fen fen 0 {cwire}",
+          "Xfc q0 fen fq vdd 0 fcnt", "Cw_fq fq 0 {cwire}", "Xfl 0 vdd fq fql INVx1_ASAP7_75t_R",
+          "Cw_fql fql 0 {cwire}"]
+    L += ring_ic(c.vdd, vctrl, PH)
+    L += control(sched[-1][3], RING_STEP, out, ["v(p0)", "v(p12)", "v(q0)", "v(fq)"])
+    return "\n".join(L) + "\n"
+
+
+def ring_points(d, vdd, sched, vctrl):
+    """[(band, vctrl, f_hz)] from a tuning run: the mean period of the stage-1 differential's
+    rising crossings inside each band's window."""
+    t = d["time"]
+    diff = d["v(p0)"] - d["v(p12)"]
+    r = M.crossings(t, diff, 0.0, "rise")
+    pts = []
+    for b, _, t0, t1 in sched:
+        z = r[(r >= t0) & (r <= t1)]
+        if z.size < 3:
+            raise ModelError(f"ring at vctrl {vctrl:.4f} V, band {b}: {z.size} crossings in its "
+                             "window (the ring does not run, or runs too slowly)")
+        per = np.diff(z)
+        if per.max() / per.min() - 1 > 0.01:
+            raise ModelError(f"ring at vctrl {vctrl:.4f} V, band {b}: period moves "
+                             f"{(per.max() / per.min() - 1) * 100:.2f} % in its window "
+                             "(not settled)")
+        pts.append((b, vctrl, 1.0 / float(np.mean(per))))
+    return pts
+
+
+def buffer_figures(d, vdd, t0, t1):
+    """phbuf (port 0's crossing to buffered phase 0 rising; its duty) and fcnt (its ratio and
+    the delay from buffered phase 0 rising to fcnt's output edge) inside [t0, t1]."""
+    t = d["time"]
+    diff = d["v(p0)"] - d["v(p12)"]
+    zr = M.crossings(t, diff, 0.0, "rise")
+    br = M.crossings(t, d["v(q0)"], vdd / 2, "rise")
+    bf = M.crossings(t, d["v(q0)"], vdd / 2, "fall")
+    fe = np.sort(np.concatenate([M.crossings(t, d["v(fq)"], vdd / 2, "rise"),
+                                 M.crossings(t, d["v(fq)"], vdd / 2, "fall")]))
+    zr, br, fe = (x[(x >= t0) & (x <= t1)] for x in (zr, br, fe))
+    if zr.size < 3 or br.size < 3 or fe.size < 2:
+        raise ModelError("clock figures: too few edges of port 0, buffered phase 0 or fcnt")
+    dl = [b - zr[zr < b][-1] for b in br if np.any(zr < b)]
+    per = float(np.mean(np.diff(br)))
+    highs = [f - b for b in br for f in bf[bf > b][:1]]
+    fdl = [e - br[br < e][-1] for e in fe if np.any(br < e)]
+    ratio = float(np.mean(np.diff(fe))) * 2 / per
+    return {"phbuf_ps": 1e12 * float(np.median(dl)), "phbuf_duty": float(np.median(highs)) / per,
+            "fcnt_ps": 1e12 * float(np.median(fdl)), "fcnt_ratio": ratio}
+
+
+# ---- DCDL and pulse generator ----
+DCDL_TREF = 0.5e-9                          # one code each 0.5 ns (pgen recovers in < 0.3 ns)
+DCDL_STEP = 1e-12                           # 1 ps: the DCDL's step is about 1 ps
+
+
+def deck_dcdl(c, vctrl, out):
+    """Reference pin -> the IP's input buffer -> DCDL -> pgen (en high) -> gb on an injection
+    switch across a ring-like biased pair; samp into the sampler and phsnap's clock buffer. The
+    code steps 0 .. 31, one a reference edge, set half a period before it."""
+    rises = [1e-9 + k * DCDL_TREF for k in range(33)]
+    tstop = rises[-1] + DCDL_TREF
+    ref = pwl_clock(rises, c.vdd, tstop, high=DCDL_TREF / 2)
+    L = deck_head(c, "DCDL and pulse generator, codes 0 .. 31")
+    L += ["Vdd vdd 0 {vdd}", f"Vref refs 0 {ref}", "Rref refs refp 50",
+          "Xrb1 0 vdd refp refa INVx1_ASAP7_75t_R", "Xrb2 0 vdd refa refi INVx2_ASAP7_75t_R"]
+    for i in range(5):
+        lv = [(0.0, 0.0)] + [(rises[k] - DCDL_TREF / 2, c.vdd * ((k >> i) & 1))
+                             for k in range(1, 32)]
+        L += [f"Vd{i} d{i}s 0 {pwl_levels(lv)}", f"Rd{i} d{i}s d{i} 1k"]
+    m = 0.5 * (c.vdd + vctrl)
+    L += ["Ven ens 0 {vdd}", "Ren ens en 1k",
+          "Xdl refi d0 d1 d2 d3 d4 dly vdd 0 dcdl", "Xpg dly en gb samp vdd 0 pgen",
+          f"Vbp bps 0 {m:.4f}", "Rbp bps op 2k", "Rbn bps on 2k",
+          "Xinj op on gb kz vdd 0 injsw", "Vkz kz 0 0",
+          "Xsa samp op on q vdd 0 sampler", "Xql 0 vdd q qo INVx1_ASAP7_75t_R",
+          "Nsnp sck samp vdd vdd pmos_rvt l=20n nfin=4", "Nsnn sck samp 0 0 nmos_rvt l=20n nfin=4"]
+    for n in ("refp", "refa", "refi", "d0", "d1", "d2", "d3", "d4", "en", "dly", "gb", "samp",
+              "op", "on", "q", "qo", "sck"):
+        L.append(f"Cw_{n} {n} 0 {{cwire}}")
+    L += control(tstop, DCDL_STEP, out, ["v(refp)", "v(refi)", "v(dly)", "v(gb)", "v(samp)"])
+    return "\n".join(L) + "\n", rises
+
+
+def dcdl_figures(d, vdd, rises):
+    """Per code: refi - ref pin (refbuf), dly - refi (dcdl), pulse centre - dly, samp - dly,
+    width, all rising edges at vdd/2 (the pulse's centre at gb's falling and rising vdd/2)."""
+    t = d["time"]
+    e = {k: M.crossings(t, d[f"v({k})"], vdd / 2, "rise") for k in ("refp", "refi", "dly", "samp")}
+    gf = M.crossings(t, d["v(gb)"], vdd / 2, "fall")
+    gr = M.crossings(t, d["v(gb)"], vdd / 2, "rise")
+    rows = []
+    for k in range(32):
+        lo, hi = rises[k + 1] - 0.1e-9, rises[k + 1] + 0.4e-9
+        pick = lambda x: x[(x > lo) & (x < hi)]
+        rp, ri, dl, sp, f = (pick(e["refp"]), pick(e["refi"]), pick(e["dly"]), pick(e["samp"]),
+                             pick(gf))
+        if min(rp.size, ri.size, dl.size, sp.size, f.size) < 1:
+            raise ModelError(f"DCDL code {k}: an edge is missing")
+        r = gr[gr > f[0]]
+        if r.size == 0:
+            raise ModelError(f"DCDL code {k}: the pulse does not end")
+        rows.append({"refbuf": ri[0] - rp[0], "dcdl": dl[0] - ri[0],
+                     "centre": 0.5 * (f[0] + r[0]) - dl[0], "samp": sp[0] - dl[0],
+                     "width": r[0] - f[0]})
+    return rows
+
+
+# ---- PFD and pump ----
+PFD_T = 1e-9                                # comparison period of the PFD deck
+PFD_STEP = 1e-12
+
+
+def deck_pfd(c, vctrl, trip_node, out):
+    """PFD (ref and fb each through two kit inverters) driving the pump (vbn from repbias at
+    vctrl, output held at vctrl by a source whose current is the pump's), and the loop filter
+    preset from 0 V. Edges: 3 comparisons at zero offset, one with fb 20 ps late, then lim_en
+    high and one fb edge missing (a trip), rst_n pulsed low, 2 more comparisons."""
+    ref = [1e-9 + k * PFD_T for k in range(9)]
+    fb = [r for k, r in enumerate(ref) if k != 4]
+    fb[3] += 20e-12
+    tstop = ref[-1] + PFD_T
+    L = deck_head(c, "PFD, pump and filter")
+    L += ["Vdd vdd 0 {vdd}",
+          f"Vr rs 0 {pwl_clock(ref, c.vdd, tstop, high=PFD_T / 2)}", "Rr rs rp 50",
+          "Xr1 0 vdd rp ra INVx1_ASAP7_75t_R", "Xr2 0 vdd ra refi INVx2_ASAP7_75t_R",
+          f"Vf fs 0 {pwl_clock(fb, c.vdd, tstop, high=PFD_T / 2)}", "Rf fs fp 50",
+          "Xf1 0 vdd fp fa INVx1_ASAP7_75t_R", "Xf2 0 vdd fa fbi INVx2_ASAP7_75t_R",
+          f"Vle les 0 {pwl_levels([(0, 0), (ref[4] - 0.5e-9, c.vdd)])}", "Rle les lim 1k",
+          f"Vrn rns 0 {pwl_levels([(0, 0), (0.5e-9, c.vdd), (ref[6] - 0.6e-9, 0), (ref[6] - 0.4e-9, c.vdd)])}",
+          "Rrn rns rstn 1k", "Ven ens 0 {vdd}", "Ren ens en 1k",
+          "Xpfd refi fbi rstn lim up dn vdd 0 pfd",
+          f"Vvc vc 0 {vctrl:.5f}", "Xrep vc vbn vdd 0 repbias",
+          "Xcp up dn en vbn vo vdd 0 cp", f"Vo vo 0 {vctrl:.5f}",
+          "Vpre pres 0 {vdd}", "Rpre pres pre 1k", f"Vvp vps 0 {vctrl:.5f}", "Rvp vps vpre 50",
+          "Xlpf lo pre vpre 0 lpf", ".ic v(lo)=0 v(xlpf.nz)=0"]
+    for n in ("rp", "ra", "refi", "fp", "fa", "fbi", "lim", "rstn", "en", "up", "dn", "vbn",
+              "pre", "vpre", "lo"):
+        L.append(f"Cw_{n} {n} 0 {{cwire}}")
+    L += control(tstop, PFD_STEP, out, ["v(refi)", "v(fbi)", "v(up)", "v(dn)", f"v({trip_node})",
+                                        "i(vo)", "v(lo)"])
+    return "\n".join(L) + "\n", ref, fb
+
+
+def pfd_figures(d, vdd, ref, fb, vctrl, trip_low=True, trip_node="xpfd.tripn"):
+    t = d["time"]
+    up_r = M.crossings(t, d["v(up)"], vdd / 2, "rise")
+    up_f = M.crossings(t, d["v(up)"], vdd / 2, "fall")
+    dn_r = M.crossings(t, d["v(dn)"], vdd / 2, "rise")
+    dn_f = M.crossings(t, d["v(dn)"], vdd / 2, "fall")
+
+    def width(rr, ff, lo, hi):
+        a = rr[(rr > lo) & (rr < hi)]
+        if a.size != 1:
+            raise ModelError(f"PFD: {a.size} pulses in [{lo:.3g}, {hi:.3g}] s, expected 1")
+        b = ff[ff > a[0]]
+        if b.size == 0:
+            raise ModelError("PFD: a pulse does not end")
+        return a[0], b[0] - a[0]
+
+    wid = []
+    for k in (1, 2):                                       # zero offset (the first settles)
+        _, wu = width(up_r, up_f, ref[k] - 0.2e-9, ref[k] + 0.5e-9)
+        _, wd = width(dn_r, dn_f, ref[k] - 0.2e-9, ref[k] + 0.5e-9)
+        wid.append(0.5 * (wu + wd))
+    # charge a comparison at zero offset: the pump's current integrated over periods 1 and 2
+    i = -d["i(vo)"]                                        # into the source: sunk from vctrl
+    sel = (t >= ref[1] - 0.3e-9) & (t <= ref[3] - 0.3e-9)
+    q0 = float(np.trapezoid(i[sel], t[sel])) / 2
+    _, wu = width(up_r, up_f, ref[3] - 0.2e-9, ref[3] + 0.5e-9)
+    _, wd = width(dn_r, dn_f, ref[3] - 0.2e-9, ref[3] + 0.5e-9)
+    gain = (wu - wd) / 20e-12                               # 1 for a 20 ps offset
+    t_up, w_trip = width(up_r, up_f, ref[4] - 0.2e-9, ref[4] + 0.9e-9)
+    tr = M.crossings(t, d[f"v({trip_node})"], vdd / 2, "fall" if trip_low else "rise")
+    tr = tr[(tr > t_up) & (tr < t_up + 0.9e-9)]
+    if tr.size == 0:
+        raise ModelError("PFD: the limiter did not trip on a missing fb edge")
+    det = tr[0] - t_up
+    # held: no pulse between the trip and rst_n's pulse; released after it
+    held = not np.any((up_r > t_up + w_trip + 1e-12) & (up_r < ref[6] - 0.6e-9))
+    rel = np.any((up_r > ref[7] - 0.2e-9) & (up_r < ref[7] + 0.3e-9))
+    # preset: vout from 0 V towards vctrl; time constant from the last e-folding
+    lo = d["v(lo)"]
+    k1 = np.argmax(lo > vctrl * (1 - math.exp(-1)))
+    k3 = np.argmax(lo > vctrl * (1 - math.exp(-3)))
+    if k1 == 0 or k3 == 0:
+        raise ModelError("filter preset: vout did not reach vctrl")
+    tau = (t[k3] - t[k1]) / 2
+    return {"pfd_rst_ps": 1e12 * float(np.mean(wid)), "pfd_q0_fc": 1e15 * q0,
+            "pfd_gain": gain, "pfd_det_ps": 1e12 * det, "pfd_own_ps": 1e12 * (w_trip - det),
+            "pfd_trip_ps": 1e12 * w_trip, "pfd_held": int(held), "pfd_released": int(rel),
+            "lpf_pre_tau_ps": 1e12 * tau}
+
+
+CP_V = (0.25, 0.35, 0.45)                   # vctrl at which the pump's currents are measured
+
+
+def deck_cp_dc(c, out_prefix):
+    """The pump's DC currents: vbn from repbias at vctrl = vout, three copies (UP on, DN on, both
+    off with en low), vout swept over CP_V."""
+    L = deck_head(c, "pump currents")
+    L += ["Vdd vdd 0 {vdd}", f"Vo o 0 {CP_V[1]}", "Xrep o vbn vdd 0 repbias",
+          "Vhi hi 0 {vdd}", "Vlo lo 0 0",
+          "Xcu hi lo hi vbn ou vdd 0 cp", "Vmu ou o 0",
+          "Xcd lo hi hi vbn od vdd 0 cp", "Vmd od o 0",
+          "Xcl hi hi lo vbn ol vdd 0 cp", "Vml ol o 0", "Cw_vbn vbn 0 {cwire}"]
+    L += [".control", "set num_threads=1",
+          f"dc Vo {CP_V[0]} {CP_V[-1]} {CP_V[1] - CP_V[0]}",
+          f"print i(vmu) i(vmd) i(vml) > {out_prefix}.txt", f'echo "{DONE}"', ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def read_print_table(path, names):
+    """Rows of an ngspice `print` table: {name: [values]} for the given vector names."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such file")
+    rows = []
+    for line in open(path, errors="replace"):
+        w = line.split()
+        if len(w) == len(names) + 2 and re.fullmatch(r"\d+", w[0]):
+            try:
+                rows.append([float(x) for x in w[2:]])
+            except ValueError:
+                raise ModelError(f"{path}: unreadable row {line.strip()!r}") from None
+    if not rows:
+        raise ModelError(f"{path}: no rows")
+    a = np.array(rows)
+    return {n: a[:, i] for i, n in enumerate(names)}
+
+
+# ---- sampler ----
+SAMP_N = 49                                 # decisions: the clock against the crossing in
+SAMP_D = 0.4e-12                            # steps of 0.4 ps, over +-9.6 ps about SAMP_AIM
+SAMP_AIM = -8e-12                           # clock against crossing where q flips, expected
+                                            # (the sampler decides about 8 ps after its clock)
+SAMP_TC = 1e-9
+
+
+def deck_sampler(c, f_ring, vctrl, out):
+    """The sampler on a ring-like differential sine (the ring's frequency and swing, common mode
+    between vdd and vctrl, each side through 2 kohm), clocked once a nanosecond through pgen's
+    output stage's equal (a 2 + 2 then 4 + 4 fin inverter pair); the input's crossing drifts
+    SAMP_D against the clock each cycle, so the decisions sweep +-5 ps around it."""
+    # input period such that 3 periods (at 3 GHz; round(f Tc) in general) fill Tc + SAMP_D
+    n = max(1, round(f_ring * SAMP_TC))
+    fin = n / (SAMP_TC + SAMP_D)
+    m, a = 0.5 * (c.vdd + vctrl), 0.5 * (c.vdd - vctrl)
+    t_clk0 = 2e-9
+    # the input's rising crossing at the first clock edge + the clock buffer's delay (about
+    # 10 ps) - SAMP_AIM + half the sweep; each clock then meets it SAMP_D later
+    t_x = t_clk0 + 10e-12 - SAMP_AIM - 0.5 * SAMP_N * SAMP_D
+    ph = -360.0 * fin * t_x
+    tstop = t_clk0 + SAMP_N * SAMP_TC + 0.5e-9
+    L = deck_head(c, "sampler")
+    L += ["Vdd vdd 0 {vdd}",
+          f"Vp ps 0 sin({m:.5f} {a:.5f} {fin:.9e} 0 0 {ph:.6f})",
+          f"Vn ns 0 sin({m:.5f} {-a:.5f} {fin:.9e} 0 0 {ph:.6f})",
+          "Rp ps inp 2k", "Rn ns inn 2k",
+          f"Vck cks 0 pulse(0 {{vdd}} {t_clk0 - 20e-12:.6e} 20p 20p 480p {SAMP_TC:.6e})",
+          "Nc1p ckb cks vdd vdd pmos_rvt l=20n nfin=2", "Nc1n ckb cks 0 0 nmos_rvt l=20n nfin=2",
+          "Nc2p clk ckb vdd vdd pmos_rvt l=20n nfin=4", "Nc2n clk ckb 0 0 nmos_rvt l=20n nfin=4",
+          "Xsa clk inp inn q vdd 0 sampler", "Xql 0 vdd q qo INVx1_ASAP7_75t_R",
+          "Nsnp sck clk vdd vdd pmos_rvt l=20n nfin=4", "Nsnn sck clk 0 0 nmos_rvt l=20n nfin=4"]
+    for nn in ("inp", "inn", "ckb", "clk", "q", "qo", "sck"):
+        L.append(f"Cw_{nn} {nn} 0 {{cwire}}")
+    L += control(tstop, 0.5e-12, out, ["v(clk)", "v(inp)", "v(inn)", "v(q)"])
+    return "\n".join(L) + "\n"
+
+
+def sampler_figures(d, vdd):
+    """samp_off_ps: the sampler decides as if sampling the input this much after the clock's
+    rising vdd/2 crossing (the clock against the nearest input crossing where q flips from 0 to
+    1 as the clock moves later; the mean of the last 0 and first 1); samp_cq_ps: clock to q."""
+    t = d["time"]
+    clk = M.crossings(t, d["v(clk)"], vdd / 2, "rise")
+    diff = d["v(inp)"] - d["v(inn)"]
+    zr = M.crossings(t, diff, 0.0, "rise")
+    zf = M.crossings(t, diff, 0.0, "fall")
+    q = d["v(q)"]
+    offs, qs, cqs = [], [], []
+    for k, tc in enumerate(clk[:-1]):
+        # the input's rising crossing nearest the clock
+        j = np.argmin(np.abs(zr - tc))
+        offs.append(tc - zr[j])
+        tq = tc + 0.5 * (clk[k + 1] - tc)
+        qs.append(float(np.interp(tq, t, q)) > vdd / 2)
+        qe = np.sort(np.concatenate([M.crossings(t, q, vdd / 2, "rise"),
+                                     M.crossings(t, q, vdd / 2, "fall")]))
+        qe = qe[(qe > tc) & (qe < tq)]
+        if qe.size:
+            cqs.append(qe[0] - tc)
+    offs, qs = np.array(offs), np.array(qs)
+    order = np.argsort(offs)
+    offs, qs = offs[order], qs[order]
+    flips = [i for i in range(len(qs) - 1) if qs[i] != qs[i + 1]]
+    if len(flips) != 1 or qs[0] or not qs[-1]:
+        raise ModelError(f"sampler: decisions across the crossing are not one flip from 0 to 1 "
+                         f"({''.join('1' if x else '0' for x in qs)})")
+    i = flips[0]
+    flip = 0.5 * (offs[i] + offs[i + 1])             # clock this late after the crossing
+    if not cqs:
+        raise ModelError("sampler: q never changed")
+    return {"samp_off_ps": -1e12 * flip, "samp_cq_ps": 1e12 * float(np.median(cqs)),
+            "samp_res_ps": 1e12 * float(np.median(np.diff(offs)))}
+
+
+# ---- clock path: multiplexer (every selection), divider delay ----
+CLK_F = 3.0e9                               # input frequency of the clock-path decks
+CLK_STEP = 3.333e-12                        # 100 points a 3 GHz cycle
+CLK_DWELL = 2                               # output cycles a selection is held
+RING_R, RING_C = "{2k*rscale}", "{3f*cscale}"   # a ring-like source: sine through 2k into 3 fF
+
+
+def ring_like_sources(c, vctrl, nets, f, lag):
+    """Each net gets a ring-like phase: a sine from vctrl to vdd through 2 kohm into 3 fF, port
+    k lagging by lag(k) cycles."""
+    m, a = 0.5 * (c.vdd + vctrl), 0.5 * (c.vdd - vctrl)
+    L = []
+    for k, n in enumerate(nets):
+        ph = -360.0 * lag(k)
+        L += [f"Vs_{n} s_{n} 0 sin({m:.5f} {a:.5f} {f:.6e} 0 0 {ph:.4f})",
+              f"Rs_{n} s_{n} {n} {RING_R}", f"Cs_{n} {n} 0 {RING_C}"]
+    return L
+
+
+def pmux_ic(x, vdd, code):
+    """pmux.sp's state recipe for select code `code` (its header): rank A as a Gray position and
+    a Johnson group, rank B the one-hot enables; each bit with its complement and master."""
+    b = [(code >> i) & 1 for i in range(5)]
+    a = {"ag1": b[1] ^ b[2], "ag0": b[1] ^ b[0], "aj2": b[4] | (b[3] & b[2]),
+         "aj1": ((1 - b[4]) & b[3]) | (b[4] & (1 - b[2])), "aj0": (1 - b[4]) & (b[3] | b[2])}
+    g = code // 4
+    pos = code % 4 if g % 2 == 0 else 3 - code % 4
+    e = {f"ep{k}": int(k == pos) for k in range(4)}
+    e.update({f"eg{k}": int(k == g) for k in range(6)})
+    w = []
+    for name, v in a.items():
+        w += [f"v({x}.{name})={v * vdd:.4g}", f"v({x}.{name}b)={(1 - v) * vdd:.4g}",
+              f"v({x}.m{name})={v * vdd:.4g}", f"v({x}.m{name}b)={(1 - v) * vdd:.4g}"]
+    for name, v in e.items():
+        w += [f"v({x}.{name})={v * vdd:.4g}", f"v({x}.{name}b)={(1 - v) * vdd:.4g}"]
+    return [".ic " + " ".join(w[k:k + 8]) for k in range(0, len(w), 8)]
+
+
+def div_ic(x, out, vdd, count):
+    """div.sp's state recipe: the count's bits (slaves and masters, with complements) and the
+    output flop (1 when 3 <= count <= N - 1; here count <= 2, so 0)."""
+    w = []
+    for i in range(4):
+        b = (count >> i) & 1
+        w += [f"v({x}.c{i})={b * vdd:.4g}", f"v({x}.c{i}b)={(1 - b) * vdd:.4g}",
+              f"v({x}.m{i})={b * vdd:.4g}"]
+    w += [f"v({out})=0", f"v({x}.outb)={vdd:.4g}", f"v({x}.mo)=0"]
+    return [".ic " + " ".join(w[k:k + 8]) for k in range(0, len(w), 8)]
+
+
+def deck_clkpath(c, vctrl, out):
+    """24 ring-like phases at 3.0 GHz -> 24 phase buffers (each loaded by its fabric driver's
+    input and C_NEXT_PHBUF) -> the multiplexer -> the divider (fb loaded by two kit inverters,
+    the PFD's and the register's clock inputs).
+    Multiplexer: its select register is clocked once an output cycle from muxo through two kit
+    inverters; the selection moves +1 every CLK_DWELL cycles through 0 .. 23, and each code's
+    delay is read on the last rising edge of its dwell.
+    Divider: started at count 1 (div.sp's recipe), so it loads at the first muxo edge; its
+    ratio code steps 8, 9, .., 12, each set in the middle of the output period before the one
+    that takes it, so that each ratio is counted over one whole output period."""
+    T = 1.0 / CLK_F
+    t0 = 3 * T                              # sources settled, phase buffers biased
+    loads = div_loads()
+    ncyc = max(24 * CLK_DWELL + 4, loads[-1] + 4)
+    tstop = t0 + ncyc * T
+    nets = [f"r{k}" for k in range(24)]
+    L = deck_head(c, "clock path: phase buffers, multiplexer, divider")
+    L += ["Vdd vdd 0 {vdd}"]
+    L += ring_like_sources(c, vctrl, nets, CLK_F, lambda k: k / 24.0)
+    for k in range(24):
+        L += [f"Xpb{k} r{k} b{k} vdd 0 phbuf"] + fabric_load(f"b{k}", f"fo{k}")
+    for i in range(5):
+        lv = [(0.0, 0.0)] + [(t0 + (CLK_DWELL * k) * T + k * T / 24 + 0.7 * T,
+                              c.vdd * ((k >> i) & 1)) for k in range(1, 24)]
+        L += [f"Vs{i} s{i}s 0 {pwl_levels(lv)}", f"Rs{i} s{i}s s{i} 1k"]
+    # ratio codes: N_j set half a period before the load that starts its period
+    for i in range(4):
+        lv = [(0.0, c.vdd * ((DIV_NS[0] >> i) & 1))]
+        for j in range(1, len(DIV_NS)):
+            tl = t0 + loads[j] * T - 0.5 * DIV_NS[j - 1] * T
+            lv.append((tl, c.vdd * ((DIV_NS[j] >> i) & 1)))
+        L += [f"Vn{i} n{i}s 0 {pwl_levels(lv)}", f"Rn{i} n{i}s n{i} 1k"]
+    L += ["Xmux " + " ".join(f"b{k}" for k in range(24)) + " s0 s1 s2 s3 s4 ck mo vdd 0 pmux",
+          "Xc1 0 vdd mo cka INVx1_ASAP7_75t_R", "Xc2 0 vdd cka ck INVx1_ASAP7_75t_R",
+          "Xdiv mo n0 n1 n2 n3 fb vdd 0 div",
+          "Xl1 0 vdd fb fl1 INVx1_ASAP7_75t_R", "Xl2 0 vdd fb fl2 INVx1_ASAP7_75t_R"]
+    L += pmux_ic("xmux", c.vdd, 0) + div_ic("xdiv", "fb", c.vdd, 1)
+    for n in nets + [f"b{k}" for k in range(24)] + ["s0", "s1", "s2", "s3", "s4", "mo", "cka",
+                                                    "ck", "n0", "n1", "n2", "n3", "fb", "fl1",
+                                                    "fl2"]:
+        L.append(f"Cw_{n} {n} 0 {{cwire}}")
+    L += control(tstop, CLK_STEP, out, ["v(r0)", "v(b0)", "v(mo)", "v(fb)"]
+                 + [f"v(b{k})" for k in range(1, 24)])
+    return "\n".join(L) + "\n", t0, T
+
+
+def div_loads():
+    """Output cycles (counted from the clock-path deck's t0) at which the divider loads: the
+    first muxo edge, then after each ratio of DIV_NS."""
+    out = [1]
+    for n in DIV_NS:
+        out.append(out[-1] + n)
+    return out
+
+
+def clkpath_figures(d, vdd, vctrl, t0, T):
+    """pmux_ps[k] (buffered phase k rising to muxo rising, last edge of code k's dwell), the
+    phase buffer's delay (ring-like node 0 crossing its mean rising to b0 rising) and duty, and
+    the divider's delay (muxo rising to fb rising)."""
+    t = d["time"]
+    mo = M.crossings(t, d["v(mo)"], vdd / 2, "rise")
+    pm = []
+    for k in range(24):
+        # code k: set 0.7 T into cycle CLK_DWELL k, taken by the register's next clock, passed
+        # from the old phase's next fall: its phase's edges come in the two cycles after
+        te = t0 + (CLK_DWELL * k + CLK_DWELL + 1) * T + k * T / 24
+        b = M.crossings(t, d[f"v(b{k})"], vdd / 2, "rise")
+        bb = b[(b > te - 0.3 * T) & (b < te + 0.7 * T)]
+        if bb.size != 1:
+            raise ModelError(f"clock path: buffered phase {k}: {bb.size} rising edges where one "
+                             "is expected")
+        mm = mo[(mo > bb[0]) & (mo < bb[0] + 0.5 * T)]
+        if mm.size != 1:
+            raise ModelError(f"clock path: selection {k}: no multiplexer edge after its phase")
+        pm.append(mm[0] - bb[0])
+    m = 0.5 * (vdd + vctrl)
+    rr2 = M.crossings(t, d["v(r0)"], m, "rise")
+    b0 = M.crossings(t, d["v(b0)"], vdd / 2, "rise")
+    b0f = M.crossings(t, d["v(b0)"], vdd / 2, "fall")
+    sel = b0 > t0
+    dl = [b - rr2[rr2 < b][-1] for b in b0[sel] if np.any(rr2 < b)]
+    duty = [(b0f[b0f > b][0] - b) / T for b in b0[sel][:-1] if np.any(b0f > b)]
+    fb = M.crossings(t, d["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > t0 + 2 * T]
+    if fb.size < 2 or not dl:
+        raise ModelError("clock path: too few divider or phase-buffer edges")
+    dd = [f - mo[mo < f][-1] for f in fb]
+    return {"pmux_ps": [1e12 * x for x in pm], "phbuf_ps": 1e12 * float(np.median(dl)),
+            "phbuf_duty": float(np.median(duty)), "div_ps": 1e12 * float(np.median(dd))}
+
+
+# ---- divider ratios (in the clock-path deck) ----
+DIV_NS = (8, 9, 10, 11, 12)
+
+
+def div_figures(d, vdd, t0, T):
+    """The ratio the divider divides by in each output period that DIV_NS[j] starts (muxo
+    rising edges from one fb rising edge to the next), and div_ratios_ok: how many of them
+    equal their N."""
+    t = d["time"]
+    mo = M.crossings(t, d["v(mo)"], vdd / 2, "rise")
+    fb = M.crossings(t, d["v(fb)"], vdd / 2, "rise")
+    loads = div_loads()
+    ratios, ok = {}, 0
+    for j, n in enumerate(DIV_NS):
+        # the fb edge of load j follows muxo edge number loads[j] by the divider's delay
+        lo, hi = t0 + (loads[j] - 0.5) * T, t0 + (loads[j] + 0.9) * T
+        f0 = fb[(fb > lo) & (fb < hi)]
+        f1 = fb[fb > (f0[0] + 2.5 * T if f0.size else np.inf)]
+        if f0.size != 1 or f1.size == 0:
+            ratios[n] = 0
+            continue
+        ratios[n] = int(np.count_nonzero((mo > f0[0] - 0.9 * T) & (mo < f1[0] - 0.9 * T) &
+                                         (mo < f1[0])))
+        ok += int(ratios[n] == n)
+    return ratios, ok
+
+
+# =============================================================================================
+# the measurements of a corner (plain functions of the corner; the loop bench calls them too)
+
+F_REF = 250e6
+INJ_STEP = 3.333e-12                        # 100 points a cycle at 3 GHz: 5 ps aborted at the
+                                            # pulse ("timestep too small") at tt
+INJ_T_FIRST = 3e-9                          # first pulse: the ring settled from its start
+INJ_LOCK = 3                                # pulses at the predicted free period (they head
+                                            # for the no-shift point)
+INJ_SWEEP = 9                               # then pulses off lock, sweeping the half period
+INJ_DELTA = -0.13                           # ... each this many half periods early (outside
+                                            # the lock range, which is about -0.05 .. +0.08)
+INJ_SKIP = 5.0                              # periods after a pulse before its gap's crossings
+                                            # count (the rings re-settle in about 5)
+INJ_CODE = 16
+VWIN = (0.29, 0.42)                         # vctrl points of the ring's fit (the window the
+                                            # loop uses; each must run at every corner)
+RING_VPOINTS = 5
+
+
+def measure_ring(c, vpoints=None):
+    """Tuning runs (one a vctrl point, bands stepped), the bit-weighted fit, and the phase
+    buffer and fcnt figures from the run nearest 3 GHz. Returns (ring params, figures)."""
+    vpoints = list(vpoints or np.linspace(VWIN[0], VWIN[1], RING_VPOINTS))
+    # period estimates for the windows: T = (1 + 0.13 b) T0(v), T0 from 3.5 GHz at band 0 and
+    # 0.35 V, scaled as the typed typical corner's curve (only sizes the windows)
+    est = lambda b, v: (1 + 0.13 * b) / 4.0e9 * (1 + 4.0 * (v - 0.35))
+    jobs, scheds = [], {}
+    mid = vpoints[len(vpoints) // 2]
+    for i, v in enumerate(vpoints):
+        bands = list(RING_BANDS) + ([RING_CHECK_BAND] if v == mid else [])
+        sched = ring_schedule(bands, lambda b: est(b, v))
+        scheds[i] = (v, sched)
+        jobs.append((f"ring{i}", deck_ring(c, v, sched, f"ring{i}.txt")))
+    return jobs, scheds
+
+
+def ring_results(c, scheds):
+    pts, check, figs = [], [], None
+    for i, (v, sched) in scheds.items():
+        d = read_data(c, f"ring{i}.txt", sched[-1][3])
+        p = ring_points(d, c.vdd, sched, v)
+        pts += [x for x in p if x[0] in RING_BANDS]
+        check += [x for x in p if x[0] not in RING_BANDS]
+    params, rep = fit_ring(pts, deg=3, weights="bits")
+    chk = [abs(ring_f_hz(params, b, v) / f - 1) for b, v, f in check]
+    rep["check_rel_err"] = max(chk) if chk else float("nan")
+    rep["points"] = pts + check
+    return params, rep
+
+
+def operating_point(ring, f_target, window=VWIN):
+    """(band, vctrl) where the ring makes f_target, in the band that reaches it nearest the
+    middle of the window (the fit's own curve); ModelError if no band does."""
+    vmid = 0.5 * (window[0] + window[1])
+    best = None
+    for b in range(16):
+        lo, hi = window
+        flo, fhi = ring_f_hz(ring, b, lo), ring_f_hz(ring, b, hi)
+        if not min(flo, fhi) <= f_target <= max(flo, fhi):
+            continue
+        for _ in range(60):
+            mid = 0.5 * (lo + hi)
+            if (ring_f_hz(ring, b, mid) > f_target) == (flo > fhi):
+                lo = mid
+            else:
+                hi = mid
+        v = 0.5 * (lo + hi)
+        if best is None or abs(v - vmid) < abs(best[1] - vmid):
+            best = (b, v)
+    if best is None:
+        raise ModelError(f"no band reaches {f_target / 1e9:.3f} GHz inside vctrl {window}")
+    return best
+
+
+def inj_plan(ring, n, t_pulse):
+    """The injection run at N: (band, vctrl, reference rising edges, tstop). t_pulse is the
+    delay from the reference pin to the pulse centre (DCDL deck, INJ_CODE)."""
+    band, v = operating_point(ring, n * F_REF)
+    T0 = 1.0 / ring_f_hz(ring, band, v)
+    half = T0 / 2
+    x_aim = -0.04                              # the typed no-shift point: near it, g is small
+    # the ring starts with port 0 crossing upward at t = 0 (tro.sp's recipe): crossings at
+    # multiples of half; the first pulse's centre at a crossing + x_aim half
+    k = math.ceil((INJ_T_FIRST - t_pulse) / half)
+    tc = k * half + x_aim * half
+    rises = [tc - t_pulse]
+    for i in range(1, INJ_LOCK + INJ_SWEEP):
+        delta = 0.0 if i < INJ_LOCK else INJ_DELTA * half
+        rises.append(rises[-1] + n * T0 + delta)
+    tstop = rises[-1] + n * T0 - 0.05e-9
+    return band, v, rises, tstop
+
+
+def inj_results(c, name, band, v, rises, tstop, n):
+    d = read_data(c, name + ".txt", tstop)
+    t = d["time"]
+    diff = d["v(p0)"] - d["v(p12)"]
+    zc = np.sort(np.concatenate([M.crossings(t, diff, 0.0, "rise"),
+                                 M.crossings(t, diff, 0.0, "fall")]))
+    cs, ws = pulse_centres(t, d["v(gb)"], c.vdd, t_from=rises[0] - 0.1e-9)
+    if cs.size != len(rises):
+        raise ModelError(f"injection N = {n}: {cs.size} pulses at gb for {len(rises)} "
+                         "reference edges")
+    xs, gs, half, resid = inj_samples(zc, cs, ws, skip_periods=INJ_SKIP)
+    a, b, x0, rms = fit_g(xs, gs, kmax=3)
+    x0_line = None
+    # samples either side of the zero: interpolate between the nearest bracketing pair
+    below = [(x, g) for x, g in zip(xs, gs) if g <= 0 and x < x0 + 0.15 and x > x0 - 0.3]
+    above = [(x, g) for x, g in zip(xs, gs) if g > 0 and x > x0 - 0.15 and x < x0 + 0.3]
+    if below and above:
+        xb, gb_ = max(below, key=lambda p: p[0])
+        xa, ga = min(above, key=lambda p: p[0])
+        if xa > xb:
+            x0_line = xb + (xa - xb) * (-gb_) / (ga - gb_)
+    beta = (g_of(a, b, x0 + 1e-3) - g_of(a, b, x0 - 1e-3)) / 2e-3
+    return {"n": n, "band": band, "vctrl": v, "f_hz": 0.5 / half, "a": a, "b": b, "x0": x0,
+            "x0_line": x0_line, "rms": rms, "resid_ps": 1e12 * resid, "beta": beta,
+            "width_ps": 1e12 * float(np.median(ws)), "xs": xs, "gs": gs, "half": half}
+
+
+KICK_PS = 10000.0                           # ESTIMATE: kick request to the ring in its mode
+                                            # (kicksync's hold and release and the rings'
+                                            # settling); no bench of this one measures it
+SNAP_CQ_PS = 40.0                           # ESTIMATE: phsnap's clock to q (not simulated here)
+MODEL_STEP_PS = 10.0
+V_MID = 0.5 * (VWIN[0] + VWIN[1])
+
+
+def read_cells(c):
+    with open(c.netlist) as f:
+        return f.read()
+
+
+def stage1_jobs(c):
+    """The block decks that need nothing from another: ring tuning, DCDL and pgen, PFD and
+    pump, pump currents, sampler, clock path. Returns (jobs, context)."""
+    rj, scheds = measure_ring(c)
+    dcdl_txt, dcdl_rises = deck_dcdl(c, V_MID, "dcdl.txt")
+    pfd_txt, pref, pfb = deck_pfd(c, V_MID, PFD_TRIP_NODE, "pfd.txt")
+    clk_txt, clk_t0, clk_T = deck_clkpath(c, V_MID, "clk.txt")
+    # the longest first, so that two workers end together
+    jobs = [("clk", clk_txt)] + rj + [("dcdl", dcdl_txt), ("pfd", pfd_txt),
+                                      ("samp", deck_sampler(c, 3.0e9, V_MID, "samp.txt")),
+                                      ("cpdc", deck_cp_dc(c, "cpdc"))]
+    ctx = {"scheds": scheds, "dcdl_rises": dcdl_rises, "pfd_ref": pref, "pfd_fb": pfb,
+           "clk_t0": clk_t0, "clk_T": clk_T}
+    return jobs, ctx
+
+
+PFD_TRIP_NODE = "xpfd.tripn"                # the limiter's trip inside the PFD (active low)
+
+
+def stage1_results(c, ctx):
+    """Figures and parameters from the stage-1 decks."""
+    P, F = {}, {}
+    ring, rep = ring_results(c, ctx["scheds"])
+    P.update(ring)
+    F["ring_fit_err_pct"] = 100 * rep["max_rel_err"]
+    F["ring_check_err_pct"] = 100 * rep["check_rel_err"]
+    F["ring_points"] = rep["points"]
+    # fcnt from the ring run nearest 3 GHz
+    best = None
+    for i, (v, sched) in ctx["scheds"].items():
+        for b, _, t0, t1 in sched:
+            f = ring_f_hz(ring, b, v)
+            if best is None or abs(f - 3e9) < abs(best[0] - 3e9):
+                best = (f, i, t0, t1)
+    d = read_data(c, f"ring{best[1]}.txt", ctx["scheds"][best[1]][1][-1][3])
+    bf = buffer_figures(d, c.vdd, best[2], best[3])
+    if abs(bf["fcnt_ratio"] - 4) > 0.01:
+        raise ModelError(f"fcnt divides by {bf['fcnt_ratio']:.4f}, not 4")
+    P["fcnt_ps"] = bf["fcnt_ps"]
+    F["fcnt_ratio"] = bf["fcnt_ratio"]
+    # DCDL and pgen
+    d = read_data(c, "dcdl.txt", ctx["dcdl_rises"][-1])
+    rows = dcdl_figures(d, c.vdd, ctx["dcdl_rises"])
+    dl = [1e12 * r["dcdl"] for r in rows]
+    P["dcdl_ps"] = dl
+    P["refbuf_ps"] = 1e12 * float(np.median([r["refbuf"] for r in rows]))
+    P["pgen_centre_ps"] = 1e12 * float(np.median([r["centre"] for r in rows]))
+    P["pgen_samp_ps"] = 1e12 * float(np.median([r["samp"] for r in rows]))
+    P["pgen_width_ps"] = 1e12 * float(np.median([r["width"] for r in rows]))
+    P["pgen_half_ps"] = 0.0
+    steps = np.diff(dl)
+    F["dcdl_range_ps"] = dl[31] - dl[0]
+    F["dcdl_step_max_ps"] = float(steps.max())
+    F["dcdl_step_min_ps"] = float(steps.min())
+    F["dcdl_monotonic"] = int(np.all(steps > 0))
+    # PFD, pump, filter
+    d = read_data(c, "pfd.txt", ctx["pfd_ref"][-1])
+    pf = pfd_figures(d, c.vdd, ctx["pfd_ref"], ctx["pfd_fb"], V_MID, trip_node=PFD_TRIP_NODE)
+    if not pf["pfd_held"] or not pf["pfd_released"]:
+        raise ModelError("PFD: the limiter did not hold until rst_n, or did not release")
+    for k in ("pfd_rst_ps", "pfd_det_ps", "pfd_own_ps", "pfd_q0_fc", "lpf_pre_tau_ps"):
+        P[k] = pf[k]
+    F["pfd_trip_ps"] = pf["pfd_trip_ps"]
+    F["pfd_gain"] = pf["pfd_gain"]
+    cp = read_print_table(os.path.join(c.dir, "cpdc.txt"), ["i(vmu)", "i(vmd)", "i(vml)"])
+    if len(cp["i(vmu)"]) != len(CP_V):
+        raise ModelError(f"pump currents: {len(cp['i(vmu)'])} points, expected {len(CP_V)}")
+    # current into the pump's output from the source: UP sinks (positive into vout's node from
+    # the source), DN sources (negative)
+    iup = [1e6 * x for x in cp["i(vmu)"]]
+    idn = [-1e6 * x for x in cp["i(vmd)"]]
+    if min(iup) <= 0 or min(idn) <= 0:
+        raise ModelError(f"pump currents of the wrong sign: UP {iup}, DN {idn} uA")
+    P["cp_v_v"] = list(CP_V)
+    P["cp_iup_ua"] = iup * 4
+    P["cp_idn_ua"] = idn * 4
+    P["cp_leak_na"] = -1e9 * float(cp["i(vml)"][1])
+    P.update(lpf_from_netlist(read_cells(c), c.rscale, c.cscale, c.cwire))
+    # sampler
+    d = read_data(c, "samp.txt", 0)
+    sf = sampler_figures(d, c.vdd)
+    P["samp_off_ps"] = sf["samp_off_ps"]
+    P["samp_cq_ps"] = sf["samp_cq_ps"]
+    # clock path and divider
+    T, t0 = ctx["clk_T"], ctx["clk_t0"]
+    d = read_data(c, "clk.txt", 0)
+    cf = clkpath_figures(d, c.vdd, V_MID, t0, T)
+    ratios, ok = div_figures(d, c.vdd, t0, T)
+    P["pmux_ps"] = cf["pmux_ps"]
+    P["phbuf_ps"] = cf["phbuf_ps"]
+    P["phbuf_duty"] = cf["phbuf_duty"]
+    P["div_ps"] = cf["div_ps"]
+    P["div_ratio"] = [ratios.get(n, n) for n in range(16)]
+    F["div_ratios_ok"] = ok
+    F["div_ratios"] = ratios
+    F["pmux_spread_ps"] = max(cf["pmux_ps"]) - min(cf["pmux_ps"])
+    # settings and estimates
+    P["pmux_setup_ps"], P["pmux_hold_ps"] = 150.0, 50.0       # pmux.sp's header (estimates)
+    P["pmux_a_ps"] = P["div_ps"] + 40.0                       # fb, then a flip-flop (estimate)
+    P["pmux_b_ps"] = 30.0                                     # bck and the latch (estimate)
+    P["snap_cq_ps"] = SNAP_CQ_PS
+    P["kick_ps"] = KICK_PS
+    P["step_ps"] = MODEL_STEP_PS
+    P["vpre_v"] = [V_MID] * 4
+    return P, F
+
+
+def stage2_jobs(c, P):
+    """The injection runs at N = 12 and N = 8, at the operating points of the ring's fit."""
+    t_pulse = 1e-12 * (P["refbuf_ps"] + P["dcdl_ps"][INJ_CODE] + P["pgen_centre_ps"])
+    jobs, plans = [], {}
+    for n in (12, 8):
+        band, v, rises, tstop = inj_plan(P, n, t_pulse)
+        name = f"inj{n}"
+        plans[n] = (name, band, v, rises, tstop)
+        jobs.append((name, deck_inj(c, band, v, INJ_CODE, rises, tstop, INJ_STEP,
+                                    name + ".txt")))
+    return jobs, plans
+
+
+def stage2_results(c, P, plans):
+    R = {}
+    for n, (name, band, v, rises, tstop) in plans.items():
+        R[n] = inj_results(c, name, band, v, rises, tstop, n)
+    lo, hi = R[8], R[12]
+    P["inj_f_ghz"] = [lo["f_hz"] / 1e9, hi["f_hz"] / 1e9]
+    P["inj_k"] = 3
+    P["inj_a"] = list(lo["a"]) + [0.0] * (8 - len(lo["a"])) + list(hi["a"]) + \
+        [0.0] * (8 - len(hi["a"]))
+    P["inj_b"] = list(lo["b"]) + [0.0] * (8 - len(lo["b"])) + list(hi["b"]) + \
+        [0.0] * (8 - len(hi["b"]))
+    P["inj_x0"] = [lo["x0"], hi["x0"]]
+    return R
+
+
+def measure_corner(c, log=print):
+    """Every block measurement and fit of the corner: (params, figures, injection results).
+    The loop bench calls this (or the stage functions) at its own corner."""
+    jobs, ctx = stage1_jobs(c)
+    run_decks(c, jobs)
+    P, F = stage1_results(c, ctx)
+    log(f"# stage 1 (blocks) done: cpu {cpu_seconds():.0f} s")
+    jobs, plans = stage2_jobs(c, P)
+    run_decks(c, jobs)
+    R = stage2_results(c, P, plans)
+    log(f"# stage 2 (injection) done: cpu {cpu_seconds():.0f} s")
+    return P, F, R
+
+
+# =============================================================================================
 # typed-in parameters of the typical corner (the first plant, before the bench measured any)
 
 # Each figure is typed from a recorded bench figure in doc/ (the source beside it), or is an
@@ -288,8 +1568,49 @@ def typed_tt():
     return p, header
 
 
+def bench():
+    """The signoff command bench: measure, fit, write the parameter file, run the model."""
+    t_wall = time.time()
+    try:
+        c = Corner()
+        P, F, R = measure_corner(c)
+        path = os.path.join(c.dir, f"params_{c.name}.txt")
+        write_params(path, P, [f"SUCIL model parameters, corner {c.name}: measured by the model "
+                               "bench (scripts/model.py) in this run"])
+    except (ModelError, M.MeasureError) as e:
+        print(f"model bench FAILED: {e}", flush=True)
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return 1
+    out = [f"dcdl_range_ps = {F['dcdl_range_ps']:.4f}",
+           f"dcdl_step_max_ps = {F['dcdl_step_max_ps']:.4f}",
+           f"dcdl_monotonic = {F['dcdl_monotonic']}",
+           f"div_ratios_ok = {F['div_ratios_ok']}",
+           f"pmux_spread_ps = {F['pmux_spread_ps']:.4f}",
+           f"ring_fit_err_pct = {F['ring_fit_err_pct']:.4f}",
+           f"ring_check_err_pct = {F['ring_check_err_pct']:.4f}"]
+    for n in (12, 8):
+        r = R[n]
+        out += [f"inj_n{n}_beta = {r['beta']:.4f}",
+                f"inj_n{n}_x0_ps = {r['x0'] * r['half'] * 1e12:.4f}",
+                f"inj_n{n}_x0_line_ps = {(r['x0_line'] if r['x0_line'] is not None else float('nan')) * r['half'] * 1e12:.4f}",
+                f"inj_n{n}_width_ps = {r['width_ps']:.3f}",
+                f"inj_n{n}_fit_rms = {r['rms']:.5f}"]
+    for line in out:
+        print(line)
+    print(f"wall_s = {time.time() - t_wall:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv == ["bench"] and os.environ.get("SUCIL_PROBE"):
+        for k, v in sorted(os.environ.items()):
+            if k.startswith("SIGNOFF"):
+                print("#", k, v)
+        return 1
+    if argv == ["bench"]:
+        return bench()
     if len(argv) == 2 and argv[0] == "typed":
         p, header = typed_tt()
         write_params(argv[1], p, header)

@@ -63,8 +63,9 @@ Events, each at its exact (real) time:
   pos[k]) under the duty), on snap snap_cq later.
 - fcnt: port 0's buffered edges while fcnt_en, a Johnson count: fcnt_q toggles every second one,
   fcnt later.
-- Kicks: kick_req[r] rising: ring r+1 in its right mode kick_ps later (kicksync times the
-  release; kick_fail plants a kick that does nothing). The ring is not stopped meanwhile.
+- Kicks: kick_req[r] high holds auxiliary ring r+1 (its phases stand still: phsnap reads them
+  0); its fall asks kicksync to release the ring at its main-ring phase, and kick_ps later the
+  ring runs in its right mode (kick_fail plants a kick that leaves the mode as it was).
 
 ## Ports of sucil_plant
 
