@@ -292,6 +292,8 @@ module sucil_model;
     $display("sel_unsafe = %0d", obs_sel_unsafe);
     $display("mux_runts = %0d", obs_mux_runts);
     $display("trips = %0d", obs_trips);
+    $display("bal_end_ps = %.5f", obs_bal_err);
+    $display("inj_off_end_ps = %.5f", obs_inj_off);
     $display("vctrl_end_v = %.7f", obs_vctrl);
     $display("f_end_ghz = %.7f", obs_f_ghz);
     $display("band_end = %0d", band);

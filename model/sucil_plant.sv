@@ -115,8 +115,8 @@ module sucil_plant #(
   real lpf_pre_tau_ps;                   // preset switches' time constant
   real vpre_v [4];                       // preset level for pre_sel
   real ring_vmid_v, ring_vlo_v, ring_vhi_v;
-  real ring_p_ps [5][4];                 // period terms: [0] base, [1+b] band bit b; cubic in
-                                         // (v - vmid), [term][power]
+  real ring_p_ps [6][4];                 // period terms: [0] base, [1+b] band bit b, [5] the
+                                         // cross term; cubic in (v - vmid), [term][power]
   real inj_f_ghz [2];                    // frequency of each injection fit (N = 8, N = 12)
   real inj_a [2][8], inj_b [2][8];       // Fourier coefficients of g(x)
   int  inj_k;                            // highest harmonic used
@@ -193,7 +193,7 @@ module sucil_plant #(
       "ring_vmid_v":    ring_vmid_v = v;
       "ring_vlo_v":     ring_vlo_v = v;
       "ring_vhi_v":     ring_vhi_v = v;
-      "ring_p_ps":      if (i >= 0 && i < 20) ring_p_ps[i / 4][i % 4] = v; else bad(name, i);
+      "ring_p_ps":      if (i >= 0 && i < 24) ring_p_ps[i / 4][i % 4] = v; else bad(name, i);
       "inj_f_ghz":      if (i >= 0 && i < 2) inj_f_ghz[i] = v; else bad(name, i);
       "inj_a":          if (i >= 0 && i < 16) inj_a[i / 8][i % 8] = v; else bad(name, i);
       "inj_b":          if (i >= 0 && i < 16) inj_b[i / 8][i % 8] = v; else bad(name, i);
@@ -209,6 +209,8 @@ module sucil_plant #(
     $fatal(1, "sucil_plant: parameter %s index %0d out of range", name, i);
   endfunction
 
+  localparam real UNSET = -1.0e300;        // a value the file has not given
+
   task automatic load();
     int fd, r, i, n;
     string fname, line, name;
@@ -221,6 +223,8 @@ module sucil_plant #(
     lpf_c1_f = -1; lpf_c2_f = -1; lpf_pre_tau_ps = -1; kick_ps = -1; ring_vmid_v = -1;
     for (i = 0; i < 32; i++) dcdl_ps[i] = -1;
     for (i = 0; i < 24; i++) pmux_ps[i] = -1;
+    for (i = 0; i < 24; i++) ring_p_ps[i / 4][i % 4] = UNSET;
+    for (i = 0; i < 16; i++) begin inj_a[i / 8][i % 8] = 0; inj_b[i / 8][i % 8] = 0; end
     for (i = 0; i < 16; i++) div_ratio[i] = i;     // codes not measured divide by their value
     for (i = 0; i < 4; i++) vpre_v[i] = -1;
     cp_leak_na = 0; pfd_q0_fc = 0; samp_off_ps = 0;
@@ -248,6 +252,8 @@ module sucil_plant #(
     for (i = 0; i < 32; i++) if (dcdl_ps[i] < 0) $fatal(1, "sucil_plant: dcdl_ps %0d missing", i);
     for (i = 0; i < 24; i++) if (pmux_ps[i] < 0) $fatal(1, "sucil_plant: pmux_ps %0d missing", i);
     for (i = 0; i < 4; i++) if (vpre_v[i] < 0) $fatal(1, "sucil_plant: vpre_v %0d missing", i);
+    for (i = 0; i < 24; i++)
+      if (ring_p_ps[i / 4][i % 4] == UNSET) $fatal(1, "sucil_plant: ring_p_ps %0d missing", i);
     if (inj_f_ghz[1] <= inj_f_ghz[0]) $fatal(1, "sucil_plant: inj_f_ghz must rise (N=8, N=12)");
     // an edge is noticed at most one step late; the delays after it must be longer
     if (phbuf_ps <= step_ps) $fatal(1, "sucil_plant: step_ps must be under phbuf_ps");
@@ -267,11 +273,17 @@ module sucil_plant #(
     return p + dp * (v - ve);
   endfunction
 
-  // 1/f = P0(v) + sum_b bit_b(band) Pb(v); f in cycles per ps
+  // 1/f = P0(v) + sum_b bit_b(band) Pb(v) + cross(band) Pq(v); f in cycles per ps. The cross
+  // term, b^2 - sum_b bit_b 4^b, is 0 for a single bit: the bits do not add exactly (the
+  // period grows faster than the capacitance)
   function automatic real ring_f(input real v);
     real t;
+    int  cr;
     t = term_ps(0, v);
     for (int b = 0; b < 4; b++) if (band_q[b]) t += term_ps(b + 1, v);
+    cr = int'(band_q) * int'(band_q);
+    for (int b = 0; b < 4; b++) if (band_q[b]) cr -= (1 << (2 * b));
+    if (cr != 0) t += real'(cr) * term_ps(5, v);
     if (t < 10.0) t = 10.0;          // beyond any fitted point: 100 GHz stands for "very fast"
     return 1.0 / t;
   endfunction

@@ -40,7 +40,7 @@ PARAM_SHAPE = {
     "pfd_rst_ps": 1, "pfd_det_ps": 1, "pfd_own_ps": 1, "pfd_q0_fc": 1, "cp_v_v": 3,
     "cp_iup_ua": 12, "cp_idn_ua": 12, "cp_leak_na": 1, "lpf_r_ohm": 1, "lpf_c1_f": 1,
     "lpf_c2_f": 1, "lpf_pre_tau_ps": 1, "vpre_v": 4, "ring_vmid_v": 1, "ring_vlo_v": 1,
-    "ring_vhi_v": 1, "ring_p_ps": 20, "inj_f_ghz": 2, "inj_a": 16, "inj_b": 16, "inj_k": 1,
+    "ring_vhi_v": 1, "ring_p_ps": 24, "inj_f_ghz": 2, "inj_a": 16, "inj_b": 16, "inj_k": 1,
     "inj_x0": 2, "kick_ps": 1,
 }
 # names that may be left out (the plant then takes the default given)
@@ -134,11 +134,16 @@ def fit_ring(points, deg=3, weights="bits"):
     x = v - vmid
     t_ps = 1e12 / f
     powers = [x ** k for k in range(deg + 1)]
+    cross = np.array([cross_term(int(x)) for x in b], dtype=float)
+    multi = sorted(set(np.round(v[cross > 0], 9)))          # vctrl points with multi-bit codes
+    qdeg = min(len(multi) - 1, deg)                          # the cross term's degree in v
     if weights == "bits":
         cols = [p for p in powers]
         for bit in range(4):
             on = ((b >> bit) & 1).astype(float)
             cols += [on * p for p in powers]
+        if multi:
+            cols += [cross * powers[k] for k in range(qdeg + 1)]
         nterms = 5
     elif weights == "linear":
         cols = [p for p in powers] + [b.astype(float) * p for p in powers]
@@ -152,11 +157,14 @@ def fit_ring(points, deg=3, weights="bits"):
         raise ModelError("fit_ring: the points do not determine every term (too few bands or "
                          "vctrl points)")
     coef, *_ = np.linalg.lstsq(A, t_ps, rcond=None)
+    terms = np.zeros((6, 4))
+    if weights == "bits" and multi:
+        terms[5, :qdeg + 1] = coef[nterms * (deg + 1):]
+        coef = coef[:nterms * (deg + 1)]
     coef = coef.reshape(nterms, deg + 1)
-    terms = np.zeros((5, 4))
     terms[0, :deg + 1] = coef[0]
     if weights == "bits":
-        terms[1:, :deg + 1] = coef[1:]
+        terms[1:5, :deg + 1] = coef[1:]
     else:
         for bit in range(4):
             terms[1 + bit, :deg + 1] = (1 << bit) * coef[1]
@@ -191,7 +199,7 @@ def _fit_ring_scaled(b, v, f, vmid, vlo, vhi, deg):
             lo = m1
     k = 0.5 * (lo + hi)
     c, _ = solve(k)
-    terms = np.zeros((5, 4))
+    terms = np.zeros((6, 4))
     terms[0, :deg + 1] = c
     for bit in range(4):
         terms[1 + bit, :deg + 1] = (1 << bit) * k * c
@@ -201,21 +209,29 @@ def _fit_ring_scaled(b, v, f, vmid, vlo, vhi, deg):
     return params, {"max_rel_err": float(np.max(np.abs(f_fit / f - 1))), "k": k}
 
 
+def cross_term(band):
+    """The band code's departure from additive bits: b^2 - sum_i bit_i 4^i (0 for one bit)."""
+    return band * band - sum(((band >> i) & 1) * 4 ** i for i in range(4))
+
+
 def ring_period_ps(params, band, v):
-    """The plant's period: each term's polynomial inside [vlo, vhi], its tangent outside."""
+    """The plant's period: P0(v) + sum_b bit_b Pb(v) + cross(band) Pq(v), each term's cubic
+    inside [vlo, vhi], its tangent outside."""
     vmid, vlo, vhi = params["ring_vmid_v"], params["ring_vlo_v"], params["ring_vhi_v"]
     vmid, vlo, vhi = (float(np.ravel([a])[0]) for a in (vmid, vlo, vhi))
-    p = np.asarray(params["ring_p_ps"], dtype=float).reshape(5, 4)
+    p = np.asarray(params["ring_p_ps"], dtype=float)
+    p = np.concatenate([p, np.zeros(24 - p.size)]).reshape(6, 4)
     ve = min(max(v, vlo), vhi)
     x = ve - vmid
     t = 0.0
-    for k in range(5):
-        if k > 0 and not (band >> (k - 1)) & 1:
+    for k in range(6):
+        if 1 <= k <= 4 and not (band >> (k - 1)) & 1:
             continue
+        w = cross_term(band) if k == 5 else 1.0
         c = p[k]
         val = c[0] + x * (c[1] + x * (c[2] + x * c[3]))
         der = c[1] + x * (2 * c[2] + x * 3 * c[3])
-        t += val + der * (v - ve)
+        t += w * (val + der * (v - ve))
     return max(t, 10.0)
 
 
@@ -249,6 +265,7 @@ class Corner:
             if missing:
                 raise ModelError("not run by signoff: missing " + ", ".join(missing))
             self.name = env["SIGNOFF_CORNER"]
+            self.process = env.get("SIGNOFF_PROCESS", self.name)
             self.vdd = float(env["SIGNOFF_VDD"])
             self.temp = float(env.get("SIGNOFF_TEMP", "25"))
             self.dir = env["SIGNOFF_DIR"]
@@ -265,10 +282,49 @@ class Corner:
         with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
             f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                     f"osdi {OSDI}\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+        self.ports = subckt_port_lists(open(self.netlist).read())
+        tro = os.path.join(ROOT, "spice", "tro.sp")
+        if not os.path.isfile(tro):
+            raise ModelError(f"{tro}: no such file")
+        self.ports.update(subckt_port_lists(open(tro).read()))
         self.kit = os.path.join(self.dir, "kit_cells.spice")
         with open(self.kit, "w") as f:
             f.write(kit_cells_cdl(["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R",
                                    "BUFx4_ASAP7_75t_R"]))
+
+
+def subckt_port_lists(text):
+    """{subcircuit: [ports]} of every .subckt in a SPICE text (continuation lines joined)."""
+    out = {}
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        w = line.split()
+        if w and w[0].lower() == ".subckt" and len(w) >= 2:
+            ports = w[2:]
+            j = i + 1
+            while j < len(lines) and lines[j].lstrip().startswith("+"):
+                ports += lines[j].lstrip()[1:].split()
+                j += 1
+            out[w[1]] = [p for p in ports if "=" not in p]
+    return out
+
+
+def inst(c, name, cell, conn):
+    """An instance line of cell with its ports connected by name (conn: {port: net}); a port
+    of the cell that conn does not name, or a name that is not a port, fails."""
+    if cell not in c.ports:
+        raise ModelError(f"the netlist has no subcircuit {cell}")
+    ports = c.ports[cell]
+    missing = [p for p in ports if p not in conn]
+    extra = [p for p in conn if p not in ports]
+    if missing or extra:
+        raise ModelError(f"{cell}: ports {missing} not connected, {extra} not its ports "
+                         f"(its ports: {' '.join(ports)})")
+    return f"{name} " + " ".join(conn[p] for p in ports) + f" {cell}"
+
+
+def has_port(c, cell, port):
+    return port in c.ports.get(cell, [])
 
 
 def kit_cells_cdl(names, path=KIT_CDL):
@@ -312,6 +368,8 @@ def spice_value(text, params):
     s = text.strip()
     if s.startswith("{") and s.endswith("}"):
         s = s[1:-1]
+    if "**" in s:
+        raise ModelError(f"unreadable value {text!r}")
     tokens = re.findall(r"\d+\.?\d*(?:e[+-]?\d+)?[a-z]*|\.\d+(?:e[+-]?\d+)?[a-z]*|[a-z_]\w*|"
                         r"[-+*/()]|\S", s.lower())
     out = []
@@ -504,69 +562,78 @@ def pulse_centres(t, gb, vdd, t_from=0.0):
     return np.array(cs), np.array(ws)
 
 
-def inj_samples(zc, centres, widths, skip_periods=2.0, least=3):
+def free_grid(zc, t_end, n_last=8):
+    """(a, half): the free-running ring's crossings before t_end lie at a + j half; a line
+    through the last n_last of them."""
+    z = zc[zc < t_end][-n_last:]
+    if z.size < n_last:
+        raise ModelError(f"injection: {z.size} free-running crossings, need {n_last}")
+    half0 = float(np.median(np.diff(z)))
+    j = np.round((z - z[0]) / half0)
+    if np.any(np.abs((z - z[0]) - j * half0) > 0.2 * half0):
+        raise ModelError("injection: the free-running crossings do not follow one period")
+    half, a = np.polyfit(j, z, 1)
+    return float(a), float(half)
+
+
+def inj_samples(zc, centres, widths, half=None, a0=None, m_last=2):
     """Phase shift of each pulse against its offset, from the stage-1 zero crossings zc (both
     directions, sorted, s) and the pulse centres and widths (s).
 
-    Between pulses the ring runs free: the crossings of each gap, from skip_periods after a
-    pulse's end to a quarter period before the next pulse's start, lie on a line of one slope
-    (half the free period) shared by every gap. The shift of pulse k is the jump of the line
-    across it: d = a_after - a_before at the pulse (positive: later crossings). Its offset is
-    the pulse centre minus the nearest crossing of the line before it. Returns (x, g, half):
-    x = offset / half in [-1/2, 1/2), g = d / half, half = the half period (s)."""
+    The free-running ring's crossings lie on a grid a0 + j half (from the crossings before the
+    first pulse, unless given). Before each pulse, and at the end, the ring's phase is the mean
+    offset from that grid of its last m_last crossings before the pulse starts (less a quarter
+    period): the phase the next pulse meets, after whatever the ring has recovered of the last
+    one. Pulse k's shift d is the change of that phase across it (positive: later crossings);
+    its offset is its centre minus the nearest crossing of the ring's phase before it. Returns
+    (x, g, half): x = offset / half in [-1/2, 1/2), g = d / half."""
     zc = np.asarray(zc, dtype=float)
     centres = np.asarray(centres, dtype=float)
-    if zc.size < 8 or centres.size < 2:
+    widths = np.asarray(widths, dtype=float)
+    if zc.size < 8 or centres.size < 2 or widths.size != centres.size:
         raise ModelError("injection: too few crossings or pulses")
-    if np.any(np.diff(zc) <= 0):
-        raise ModelError("injection: crossings not increasing")
-    half0 = float(np.median(np.diff(zc)))
-    # gaps between pulses (and before the first one)
-    edges = [(-np.inf, centres[0] - widths[0] / 2)]
-    for k in range(len(centres) - 1):
-        edges.append((centres[k] + widths[k] / 2 + skip_periods * 2 * half0,
-                      centres[k + 1] - widths[k + 1] / 2 - 0.5 * half0))
-    edges.append((centres[-1] + widths[-1] / 2 + skip_periods * 2 * half0, np.inf))
-    gaps = []
-    for lo, hi in edges:
-        z = zc[(zc > lo) & (zc < hi)]
-        if lo == -np.inf:
-            z = z[-max(least + 2, 6):]          # the free run before the first pulse
-        if z.size < least:
-            raise ModelError(f"injection: a gap between pulses holds {z.size} crossings "
-                             f"(need {least}): the pulses come too close for the ring to settle")
-        gaps.append(z)
-    # common slope: crossing j of gap i at a_i + j half (j counted from the gap's first one)
-    rows, ys = [], []
-    for i, z in enumerate(gaps):
-        j = np.round((z - z[0]) / half0)
-        if np.any(np.abs((z - z[0]) - j * half0) > 0.3 * half0):
-            raise ModelError("injection: crossings of a gap do not follow one period")
-        for jj, zz in zip(j, z):
-            r = np.zeros(len(gaps) + 1)
-            r[i] = 1.0
-            r[-1] = jj
-            rows.append(r)
-            ys.append(zz)
-    sol, *_ = np.linalg.lstsq(np.array(rows), np.array(ys), rcond=None)
-    half = float(sol[-1])
-    a = sol[:-1]
-    resid = np.abs(np.array(rows) @ sol - np.array(ys))
+    if np.any(np.diff(zc) <= 0) or np.any(np.diff(centres) <= 0):
+        raise ModelError("injection: crossings or pulses not increasing")
+    if half is None or a0 is None:
+        a0, half = free_grid(zc, centres[0] - widths[0] / 2)
+
+    def phase(t_end, t_from):
+        z = zc[(zc < t_end) & (zc > t_from)][-m_last:]
+        if z.size < m_last:
+            raise ModelError("injection: no crossing between two pulses: they come too close")
+        j = np.round((z - a0) / half)
+        return float(np.mean(z - (a0 + j * half)))
+
+    starts = centres - widths / 2
+    ph = [phase(starts[0] - 0.25 * half, -np.inf)]
+    for k in range(len(centres)):
+        t_end = starts[k + 1] - 0.25 * half if k + 1 < len(centres) else np.inf
+        ph.append(phase(t_end, centres[k] + widths[k] / 2))
     xs, gs = [], []
     for k, tc in enumerate(centres):
-        before, after = a[k], a[k + 1]
-        # the line before, at the pulse: its crossing nearest the centre
-        nb = np.round((tc - before) / half)
-        off = tc - (before + nb * half)
-        # the line after: its crossing nearest the one the line before puts there
-        na = np.round((before + nb * half - after) / half)
-        d = (after + na * half) - (before + nb * half)
-        xs.append(off / half)
-        gs.append(d / half)
-    return np.array(xs), np.array(gs), half, float(resid.max())
+        line = a0 + ph[k]
+        nb = np.round((tc - line) / half)
+        xs.append((tc - (line + nb * half)) / half)
+        dph = ph[k + 1] - ph[k]
+        dph -= np.round(dph / half) * half
+        gs.append(dph / half)
+    return np.array(xs), np.array(gs), float(half)
 
 
-def fit_g(xs, gs, kmax=3):
+def local_zero(xs, gs, x_near, width=0.12):
+    """The rising zero of g from the samples within width of x_near: a line through them (at
+    least two, on both sides of the zero); None if they do not bracket one."""
+    xs, gs = np.asarray(xs), np.asarray(gs)
+    sel = np.abs(xs - x_near) < width
+    if np.count_nonzero(sel) < 2 or not (np.any(gs[sel] < 0) and np.any(gs[sel] > 0)):
+        return None
+    k, c = np.polyfit(xs[sel], gs[sel], 1)
+    if k <= 0:
+        return None
+    return float(-c / k)
+
+
+def fit_g(xs, gs, kmax=2, near=0.0):
     """Fourier fit of g(x) = sum_k a_k cos 2 pi k x + b_k sin 2 pi k x (k = 0 .. kmax) to the
     samples, by least squares; the samples must spread over the whole half period (every
     quarter of it holds one). Returns (a, b, x0, rms): x0 the no-shift point (g = 0 with g
@@ -586,7 +653,7 @@ def fit_g(xs, gs, kmax=3):
     a = [c[0]] + [c[2 * k - 1] for k in range(1, kmax + 1)]
     b = [0.0] + [c[2 * k] for k in range(1, kmax + 1)]
     rms = float(np.sqrt(np.mean((A @ c - gs) ** 2)))
-    x0 = g_zero(a, b)
+    x0 = g_zero(a, b, near)
     return a, b, x0, rms
 
 
@@ -596,10 +663,10 @@ def g_of(a, b, x):
                for k in range(len(a)))
 
 
-def g_zero(a, b):
-    """The no-shift point: the zero of g in [-1/2, 1/2) where g rises (a late pulse delays the
-    ring, an early one advances it: the ring settles there). Of several, the one with the
-    steepest rise; none raises ModelError."""
+def g_zero(a, b, near=0.0):
+    """The no-shift point: a zero of g in [-1/2, 1/2) where g rises (a late pulse delays the
+    ring, an early one advances it: the ring settles there). Of several, the one nearest
+    `near` (around the half period); none raises ModelError."""
     x = np.linspace(-0.5, 0.5, 2001)
     g = g_of(a, b, x)
     best = None
@@ -612,15 +679,15 @@ def g_zero(a, b):
                     lo = mid
                 else:
                     hi = mid
-            slope = (g[i + 1] - g[i]) / (x[i + 1] - x[i])
-            if best is None or slope > best[0]:
-                best = (slope, 0.5 * (lo + hi))
+            z = 0.5 * (lo + hi)
+            d = abs((z - near + 0.5) % 1.0 - 0.5)
+            if best is None or d < best[0]:
+                best = (d, z)
     if best is None:
         raise ModelError("injection: g(x) has no rising zero: no point where a pulse moves "
                          "nothing")
     x0 = best[1]
     return float(x0 - math.floor(x0 + 0.5))
-
 
 # =============================================================================================
 # decks (each a plain ngspice deck: the corner's header and netlist, the levels above, the kit
@@ -631,6 +698,9 @@ PH = [f"p{k}" for k in range(24)]            # the bench's nets on tro's ports p
 C_NEXT_PHBUF = 1.0e-15                      # a phase buffer's multiplexer and phsnap inputs and
                                             # their wire (estimate); its fabric driver is a kit
                                             # BUFx4 on the deck
+C_PHBUF_LOAD = 2.0e-15                      # a phase buffer's loads as one capacitor (estimate:
+                                            # fabric driver input 2 + 2 fins, multiplexer and
+                                            # phsnap inputs, wire)
 R_VCTRL, C_VCTRL = 100.0, "{8e-12*cscale}"  # vctrl held: a source through 100 ohm into the
                                             # filter's shunt capacitor C2
 
@@ -645,6 +715,19 @@ def fabric_load(net, inner):
             f"N{inner}n {inner} {net} 0 0 nmos_rvt l=20n nfin=2",
             f"C{inner} {inner} 0 1.2f", f"Cn_{net} {net} 0 {C_NEXT_PHBUF:g}",
             f"Cw_{inner} {inner} 0 {{cwire}}"]
+
+
+VDD, VSS = "vdd", "vss"                     # the supply ports' names in every block
+
+
+def inst_dcdl(c, d_in, d_out):
+    return inst(c, "Xdl", "dcdl", dict({f"d{i}": f"d{i}" for i in range(5)}, **{"in": d_in},
+                                      out=d_out, vdd="vdd", vss="0"))
+
+
+def inst_pgen(c, d_in, pulse_b, samp):
+    return inst(c, "Xpg", "pgen", {"in": d_in, "en": "en", "pulse_b": pulse_b, "samp": samp,
+                                   VDD: "vdd", VSS: "0"})
 
 
 def deck_head(c, title):
@@ -662,10 +745,16 @@ def osc_core(c, band, vctrl_src, gb="vdd"):
     for i in range(4):
         L += [f"Vb{i} b{i}s 0 {band[i]}", f"Rb{i} b{i}s b{i} 1k"]
     L += ["Vk1 k1s 0 0", "Rk1 k1s kick1 1k", "Vk2 k2s 0 0", "Rk2 k2s kick2 1k",
-          "Xrep vctrl vbn vdd 0 repbias",
-          "Xtro " + " ".join(PH) + f" vctrl vbn b0 b1 b2 b3 {gb} kick1 kick2 vdd 0 tro"]
+          inst(c, "Xrep", "repbias", {"vctrl": "vctrl", "vbn": "vbn", VDD: "vdd", VSS: "0"}),
+          inst(c, "Xtro", "tro", dict({f"ph{k}": PH[k] for k in range(24)}, vctrl="vctrl",
+                                      vbn="vbn", b0="b0", b1="b1", b2="b2", b3="b3", gb=gb,
+                                      kick1="kick1", kick2="kick2", vdd="vdd", vss="0"))]
     for k in range(24):
-        L += [f"Xpb{k} p{k} q{k} vdd 0 phbuf"] + fabric_load(f"q{k}", f"fo{k}")
+        # the phase buffer loads the ring; its own load (fabric driver, multiplexer and phsnap
+        # inputs) only shapes its output, which these decks read at buffer 0 alone (fcnt's
+        # clock): a capacitor stands for it here (the clock-path deck has the real ones)
+        L += [inst(c, f"Xpb{k}", "phbuf", {"in": f"p{k}", "out": f"q{k}", VDD: "vdd", VSS: "0"}),
+              f"Cq{k} q{k} 0 {C_PHBUF_LOAD:g}"]
     for n in PH + [f"q{k}" for k in range(24)] + ["vctrl", "vbn", "b0", "b1", "b2", "b3",
                                                   "kick1", "kick2"]:
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
@@ -682,9 +771,9 @@ def inj_path(c, code, ref_src):
     for i in range(5):
         L += [f"Vd{i} d{i}s 0 {{vdd*{(code >> i) & 1}}}", f"Rd{i} d{i}s d{i} 1k"]
     L += ["Ven ens 0 {vdd}", "Ren ens en 1k",
-          "Xdl refi d0 d1 d2 d3 d4 dly vdd 0 dcdl",
-          "Xpg dly en gb samp vdd 0 pgen",
-          "Xsa samp p0 p12 q vdd 0 sampler",
+          inst_dcdl(c, "refi", "dly"), inst_pgen(c, "dly", "gb", "samp"),
+          inst(c, "Xsa", "sampler", {"clk": "samp", "inp": "p0", "inn": "p12", "q": "q",
+                                     VDD: "vdd", VSS: "0"}),
           "Nsnp sck samp vdd vdd pmos_rvt l=20n nfin=4",
           "Nsnn sck samp 0 0 nmos_rvt l=20n nfin=4",
           "Xql 0 vdd q qo INVx1_ASAP7_75t_R"]
@@ -698,7 +787,7 @@ def deck_inj(c, band, vctrl, code, rises, tstop, step, out):
     """Injection: pgen's own pulse through the DCDL into gb of the running oscillator, one
     pulse a reference edge (rises, s), the reference off lock so that the pulse sweeps the
     ring's half period."""
-    ref_src = pwl_clock(rises, c.vdd, tstop, high=1e-9)
+    ref_src = pwl_clock(rises, c.vdd, tstop, high=1e-9) if rises else "0"
     L = deck_head(c, f"injection, band {band}, vctrl {vctrl:.5f} V, DCDL code {code}")
     L += osc_core(c, band, f"{vctrl:.6f}", gb="gb")
     L += inj_path(c, code, ref_src)
@@ -709,12 +798,17 @@ def deck_inj(c, band, vctrl, code, rises, tstop, step, out):
 
 
 # ---- ring tuning ----
-RING_BANDS = (0, 1, 2, 4, 8)                # the basis of the bit-weighted fit
-RING_CHECK_BAND = 15                        # checked against the fit at the middle vctrl point
+RING_BANDS = (0, 1, 2, 4, 8)                # the basis of the bit-weighted fit, every point
+RING_CROSS_BAND = 15                        # all bits at the lowest and middle points: the
+                                            # cross term (bits do not add exactly)
+RING_CHECK_BAND = 3                         # checked against the fit at the middle point
 RING_T_INIT = 1.5e-9                        # settle from the .ic start (phase buffers' bias)
 RING_T_BAND = 0.5e-9                        # settle after a band change
-RING_PERIODS = 2.5                          # periods measured a band (>= 2 rising crossings)
-RING_STEP = 5e-12                           # 50 points a cycle at 4 GHz (frequency)
+RING_PERIODS = 3.0                          # periods measured a band (>= 3 rising crossings
+                                            # while the estimate is not short)
+RING_SLOW = {"tt": 1.0, "ff": 0.8, "ss": 1.6}   # the process's periods against the typical
+RING_STEP = 4e-12                           # 62 points a cycle at 4 GHz (frequency); 5 ps
+                                            # aborted at a band change ("timestep too small")
 
 
 def ring_schedule(bands, t_period):
@@ -740,7 +834,7 @@ def deck_ring(c, vctrl, sched, out):
     L += osc_core(c, bits, f"{vctrl:.6f}", gb="gbh")
     L += ["Vgb gbs 0 {vdd}", "Rgb gbs gbh 1k", "Cw_gbh gbh 0 {cwire}",
           "Vfe fes 0 {vdd}", "Rfe fes fen 1k", "Cw_fen fen 0 {cwire}",
-          "Xfc q0 fen fq vdd 0 fcnt", "Cw_fq fq 0 {cwire}", "Xfl 0 vdd fq fql INVx1_ASAP7_75t_R",
+          inst(c, "Xfc", "fcnt", {"in": "q0", "en": "fen", "q": "fq", VDD: "vdd", VSS: "0"}), "Cw_fq fq 0 {cwire}", "Xfl 0 vdd fq fql INVx1_ASAP7_75t_R",
           "Cw_fql fql 0 {cwire}"]
     L += ring_ic(c.vdd, vctrl, PH)
     L += control(sched[-1][3], RING_STEP, out, ["v(p0)", "v(p12)", "v(q0)", "v(fq)"])
@@ -769,25 +863,20 @@ def ring_points(d, vdd, sched, vctrl):
 
 
 def buffer_figures(d, vdd, t0, t1):
-    """phbuf (port 0's crossing to buffered phase 0 rising; its duty) and fcnt (its ratio and
-    the delay from buffered phase 0 rising to fcnt's output edge) inside [t0, t1]."""
+    """fcnt over [t0, t1] of a tuning run: its ratio (buffered phase 0's rising edges a full
+    period of its output, 4 for a /4) and its delay (buffered phase 0 rising to fcnt's output
+    edge)."""
     t = d["time"]
-    diff = d["v(p0)"] - d["v(p12)"]
-    zr = M.crossings(t, diff, 0.0, "rise")
     br = M.crossings(t, d["v(q0)"], vdd / 2, "rise")
-    bf = M.crossings(t, d["v(q0)"], vdd / 2, "fall")
     fe = np.sort(np.concatenate([M.crossings(t, d["v(fq)"], vdd / 2, "rise"),
                                  M.crossings(t, d["v(fq)"], vdd / 2, "fall")]))
-    zr, br, fe = (x[(x >= t0) & (x <= t1)] for x in (zr, br, fe))
-    if zr.size < 3 or br.size < 3 or fe.size < 2:
-        raise ModelError("clock figures: too few edges of port 0, buffered phase 0 or fcnt")
-    dl = [b - zr[zr < b][-1] for b in br if np.any(zr < b)]
-    per = float(np.mean(np.diff(br)))
-    highs = [f - b for b in br for f in bf[bf > b][:1]]
+    br, fe = (x[(x >= t0) & (x <= t1)] for x in (br, fe))
+    if br.size < 8 or fe.size < 3:
+        raise ModelError("fcnt: too few edges of buffered phase 0 or of fcnt's output")
+    n_in = np.count_nonzero((br > fe[0]) & (br <= fe[-1]))
+    ratio = 2.0 * n_in / (fe.size - 1)
     fdl = [e - br[br < e][-1] for e in fe if np.any(br < e)]
-    ratio = float(np.mean(np.diff(fe))) * 2 / per
-    return {"phbuf_ps": 1e12 * float(np.median(dl)), "phbuf_duty": float(np.median(highs)) / per,
-            "fcnt_ps": 1e12 * float(np.median(fdl)), "fcnt_ratio": ratio}
+    return {"fcnt_ps": 1e12 * float(np.median(fdl)), "fcnt_ratio": ratio}
 
 
 # ---- DCDL and pulse generator ----
@@ -806,15 +895,19 @@ def deck_dcdl(c, vctrl, out):
     L += ["Vdd vdd 0 {vdd}", f"Vref refs 0 {ref}", "Rref refs refp 50",
           "Xrb1 0 vdd refp refa INVx1_ASAP7_75t_R", "Xrb2 0 vdd refa refi INVx2_ASAP7_75t_R"]
     for i in range(5):
-        lv = [(0.0, 0.0)] + [(rises[k] - DCDL_TREF / 2, c.vdd * ((k >> i) & 1))
+        # code k reaches the DCDL half a period before edge k + 1 (edge 0 starts the chain)
+        lv = [(0.0, 0.0)] + [(rises[k + 1] - DCDL_TREF / 2, c.vdd * ((k >> i) & 1))
                              for k in range(1, 32)]
         L += [f"Vd{i} d{i}s 0 {pwl_levels(lv)}", f"Rd{i} d{i}s d{i} 1k"]
     m = 0.5 * (c.vdd + vctrl)
     L += ["Ven ens 0 {vdd}", "Ren ens en 1k",
-          "Xdl refi d0 d1 d2 d3 d4 dly vdd 0 dcdl", "Xpg dly en gb samp vdd 0 pgen",
+          inst_dcdl(c, "refi", "dly"), inst_pgen(c, "dly", "gb", "samp"),
           f"Vbp bps 0 {m:.4f}", "Rbp bps op 2k", "Rbn bps on 2k",
-          "Xinj op on gb kz vdd 0 injsw", "Vkz kz 0 0",
-          "Xsa samp op on q vdd 0 sampler", "Xql 0 vdd q qo INVx1_ASAP7_75t_R",
+          inst(c, "Xinj", "injsw", {"outp": "op", "outn": "on", "gb": "gb", "kick": "kz",
+                                    VDD: "vdd", VSS: "0"}), "Vkz kz 0 0",
+          inst(c, "Xsa", "sampler", {"clk": "samp", "inp": "op", "inn": "on", "q": "q",
+                                     VDD: "vdd", VSS: "0"}),
+          "Xql 0 vdd q qo INVx1_ASAP7_75t_R",
           "Nsnp sck samp vdd vdd pmos_rvt l=20n nfin=4", "Nsnn sck samp 0 0 nmos_rvt l=20n nfin=4"]
     for n in ("refp", "refa", "refi", "d0", "d1", "d2", "d3", "d4", "en", "dly", "gb", "samp",
               "op", "on", "q", "qo", "sck"):
@@ -852,17 +945,44 @@ PFD_T = 1e-9                                # comparison period of the PFD deck
 PFD_STEP = 1e-12
 
 
-def deck_pfd(c, vctrl, trip_node, out):
-    """PFD (ref and fb each through two kit inverters) driving the pump (vbn from repbias at
-    vctrl, output held at vctrl by a source whose current is the pump's), and the loop filter
-    preset from 0 V. Edges: 3 comparisons at zero offset, one with fb 20 ps late, then lim_en
-    high and one fb edge missing (a trip), rst_n pulsed low, 2 more comparisons."""
+def cp_conn(c, up, dn, en, vout, code, vbn="vbn"):
+    """The pump's ports by name: vbn (a pump biased from the replica) and the current code bits
+    icp0, icp1 (a pump with a code) where the cell has them."""
+    conn = {"up": up, "dn": dn, "en": en, "vout": vout, VDD: "vdd", VSS: "0"}
+    if has_port(c, "cp", "vbn"):
+        conn["vbn"] = vbn
+    for i in range(2):
+        if has_port(c, "cp", f"icp{i}"):
+            conn[f"icp{i}"] = "hi" if (code >> i) & 1 else "lo"
+    return conn
+
+
+def pump_codes(c):
+    """The pump's current codes: 0 .. 3 with a code, else one (0)."""
+    return [0, 1, 2, 3] if has_port(c, "cp", "icp0") else [0]
+
+
+def deck_pfd(c, vctrl, out):
+    """PFD (ref and fb each through two kit inverters) driving the pump (code 0; vbn from
+    repbias at vctrl where the pump takes it; output held at vctrl by a source whose current is
+    the pump's), and the loop filter preset from 0 V by the preset generator (level 0) where
+    the netlist has one, else from a stiff source at vctrl. Edges: 3 comparisons at zero
+    offset, one with fb 20 ps late, then lim_en high and one fb edge missing (a trip), rst_n
+    pulsed low, 2 more comparisons. Returns (deck, ref edges, fb edges, trip net, trip
+    polarity)."""
     ref = [1e-9 + k * PFD_T for k in range(9)]
     fb = [r for k, r in enumerate(ref) if k != 4]
     fb[3] += 20e-12
     tstop = ref[-1] + PFD_T
+    pconn = {"ref": "refi", "fb": "fbi", "rst_n": "rstn", "lim_en": "lim", "up": "up",
+             "dn": "dn", VDD: "vdd", VSS: "0"}
+    if has_port(c, "pfd", "trip"):
+        pconn["trip"] = "trip"
+        trip, trip_high = "trip", True
+    else:
+        trip, trip_high = "xpfd.tripn", False        # the limiter's trip inside the PFD
     L = deck_head(c, "PFD, pump and filter")
-    L += ["Vdd vdd 0 {vdd}",
+    L += ["Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
           f"Vr rs 0 {pwl_clock(ref, c.vdd, tstop, high=PFD_T / 2)}", "Rr rs rp 50",
           "Xr1 0 vdd rp ra INVx1_ASAP7_75t_R", "Xr2 0 vdd ra refi INVx2_ASAP7_75t_R",
           f"Vf fs 0 {pwl_clock(fb, c.vdd, tstop, high=PFD_T / 2)}", "Rf fs fp 50",
@@ -870,20 +990,30 @@ def deck_pfd(c, vctrl, trip_node, out):
           f"Vle les 0 {pwl_levels([(0, 0), (ref[4] - 0.5e-9, c.vdd)])}", "Rle les lim 1k",
           f"Vrn rns 0 {pwl_levels([(0, 0), (0.5e-9, c.vdd), (ref[6] - 0.6e-9, 0), (ref[6] - 0.4e-9, c.vdd)])}",
           "Rrn rns rstn 1k", "Ven ens 0 {vdd}", "Ren ens en 1k",
-          "Xpfd refi fbi rstn lim up dn vdd 0 pfd",
-          f"Vvc vc 0 {vctrl:.5f}", "Xrep vc vbn vdd 0 repbias",
-          "Xcp up dn en vbn vo vdd 0 cp", f"Vo vo 0 {vctrl:.5f}",
-          "Vpre pres 0 {vdd}", "Rpre pres pre 1k", f"Vvp vps 0 {vctrl:.5f}", "Rvp vps vpre 50",
-          "Xlpf lo pre vpre 0 lpf", ".ic v(lo)=0 v(xlpf.nz)=0"]
-    for n in ("rp", "ra", "refi", "fp", "fa", "fbi", "lim", "rstn", "en", "up", "dn", "vbn",
-              "pre", "vpre", "lo"):
+          inst(c, "Xpfd", "pfd", pconn),
+          f"Vvc vc 0 {vctrl:.5f}",
+          inst(c, "Xcp", "cp", cp_conn(c, "up", "dn", "en", "vo", 0)), f"Vo vo 0 {vctrl:.5f}",
+          "Vpre pres 0 {vdd}", "Rpre pres pre 1k",
+          inst(c, "Xlpf", "lpf", {"vout": "lo", "pre": "pre", "vpre": "vpre", VSS: "0"}),
+          ".ic v(lo)=0 v(xlpf.nz)=0"]
+    if has_port(c, "cp", "vbn"):
+        L.append(inst(c, "Xrep", "repbias", {"vctrl": "vc", "vbn": "vbn", VDD: "vdd", VSS: "0"}))
+    if "pregen" in c.ports:
+        L.append(inst(c, "Xpg", "pregen", {"pre": "pre", "pre_sel0": "lo", "pre_sel1": "lo",
+                                           "vpre": "vpre", VDD: "vdd", VSS: "0"}))
+    else:
+        L += [f"Vvp vps 0 {vctrl:.5f}", "Rvp vps vpre 1"]
+    nets = ["rp", "ra", "refi", "fp", "fa", "fbi", "lim", "rstn", "en", "up", "dn", "pre",
+            "vpre", "lo"] + (["vbn"] if has_port(c, "cp", "vbn") else []) + \
+        (["trip"] if trip == "trip" else [])
+    for n in nets:
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
-    L += control(tstop, PFD_STEP, out, ["v(refi)", "v(fbi)", "v(up)", "v(dn)", f"v({trip_node})",
+    L += control(tstop, PFD_STEP, out, ["v(refi)", "v(fbi)", "v(up)", "v(dn)", f"v({trip})",
                                         "i(vo)", "v(lo)"])
-    return "\n".join(L) + "\n", ref, fb
+    return "\n".join(L) + "\n", ref, fb, trip, trip_high
 
 
-def pfd_figures(d, vdd, ref, fb, vctrl, trip_low=True, trip_node="xpfd.tripn"):
+def pfd_figures(d, vdd, ref, fb, trip_node, trip_high):
     t = d["time"]
     up_r = M.crossings(t, d["v(up)"], vdd / 2, "rise")
     up_f = M.crossings(t, d["v(up)"], vdd / 2, "fall")
@@ -912,7 +1042,7 @@ def pfd_figures(d, vdd, ref, fb, vctrl, trip_low=True, trip_node="xpfd.tripn"):
     _, wd = width(dn_r, dn_f, ref[3] - 0.2e-9, ref[3] + 0.5e-9)
     gain = (wu - wd) / 20e-12                               # 1 for a 20 ps offset
     t_up, w_trip = width(up_r, up_f, ref[4] - 0.2e-9, ref[4] + 0.9e-9)
-    tr = M.crossings(t, d[f"v({trip_node})"], vdd / 2, "fall" if trip_low else "rise")
+    tr = M.crossings(t, d[f"v({trip_node})"], vdd / 2, "rise" if trip_high else "fall")
     tr = tr[(tr > t_up) & (tr < t_up + 0.9e-9)]
     if tr.size == 0:
         raise ModelError("PFD: the limiter did not trip on a missing fb edge")
@@ -920,12 +1050,16 @@ def pfd_figures(d, vdd, ref, fb, vctrl, trip_low=True, trip_node="xpfd.tripn"):
     # held: no pulse between the trip and rst_n's pulse; released after it
     held = not np.any((up_r > t_up + w_trip + 1e-12) & (up_r < ref[6] - 0.6e-9))
     rel = np.any((up_r > ref[7] - 0.2e-9) & (up_r < ref[7] + 0.3e-9))
-    # preset: vout from 0 V towards vctrl; time constant from the last e-folding
+    # preset: vout from 0 V towards its level (the run's end value, which must have settled);
+    # the time constant from the first to the third e-folding
     lo = d["v(lo)"]
-    k1 = np.argmax(lo > vctrl * (1 - math.exp(-1)))
-    k3 = np.argmax(lo > vctrl * (1 - math.exp(-3)))
+    lv = float(lo[-1])
+    if lv < 0.1 or abs(float(np.interp(t[-1] - 1e-9, t, lo)) - lv) > 1e-3:
+        raise ModelError(f"filter preset: vout did not settle (ends at {lv:.4f} V)")
+    k1 = np.argmax(lo > lv * (1 - math.exp(-1)))
+    k3 = np.argmax(lo > lv * (1 - math.exp(-3)))
     if k1 == 0 or k3 == 0:
-        raise ModelError("filter preset: vout did not reach vctrl")
+        raise ModelError("filter preset: vout did not rise")
     tau = (t[k3] - t[k1]) / 2
     return {"pfd_rst_ps": 1e12 * float(np.mean(wid)), "pfd_q0_fc": 1e15 * q0,
             "pfd_gain": gain, "pfd_det_ps": 1e12 * det, "pfd_own_ps": 1e12 * (w_trip - det),
@@ -937,18 +1071,60 @@ CP_V = (0.25, 0.35, 0.45)                   # vctrl at which the pump's currents
 
 
 def deck_cp_dc(c, out_prefix):
-    """The pump's DC currents: vbn from repbias at vctrl = vout, three copies (UP on, DN on, both
-    off with en low), vout swept over CP_V."""
+    """The pump's DC currents at each of its codes: three copies a code (UP on, DN on, both off
+    with en low), vbn from repbias at vctrl = vout where the pump takes vbn, vout swept over
+    CP_V. Columns i(vu<code>), i(vd<code>), i(vl<code>)."""
     L = deck_head(c, "pump currents")
-    L += ["Vdd vdd 0 {vdd}", f"Vo o 0 {CP_V[1]}", "Xrep o vbn vdd 0 repbias",
-          "Vhi hi 0 {vdd}", "Vlo lo 0 0",
-          "Xcu hi lo hi vbn ou vdd 0 cp", "Vmu ou o 0",
-          "Xcd lo hi hi vbn od vdd 0 cp", "Vmd od o 0",
-          "Xcl hi hi lo vbn ol vdd 0 cp", "Vml ol o 0", "Cw_vbn vbn 0 {cwire}"]
+    L += ["Vdd vdd 0 {vdd}", f"Vo o 0 {CP_V[1]}", "Vhi hi 0 {vdd}", "Vlo lo 0 0"]
+    if has_port(c, "cp", "vbn"):
+        L += [inst(c, "Xrep", "repbias", {"vctrl": "o", "vbn": "vbn", VDD: "vdd", VSS: "0"}),
+              "Cw_vbn vbn 0 {cwire}"]
+    cols = []
+    for code in pump_codes(c):
+        for kind, (u, dd, e) in (("u", ("hi", "lo", "hi")), ("d", ("lo", "hi", "hi")),
+                                 ("l", ("hi", "hi", "lo"))):
+            L += [inst(c, f"Xc{kind}{code}", "cp", cp_conn(c, u, dd, e, f"o{kind}{code}", code)),
+                  f"Vm{kind}{code} o{kind}{code} o 0"]
+            cols.append(f"i(vm{kind}{code})")
     L += [".control", "set num_threads=1",
           f"dc Vo {CP_V[0]} {CP_V[-1]} {CP_V[1] - CP_V[0]}",
-          f"print i(vmu) i(vmd) i(vml) > {out_prefix}.txt", f'echo "{DONE}"', ".endc", ".end"]
-    return "\n".join(L) + "\n"
+          f"print {' '.join(cols)} > {out_prefix}.txt", f'echo "{DONE}"', ".endc", ".end"]
+    return "\n".join(L) + "\n", cols
+
+
+def deck_pregen(c, out):
+    """The preset generator's levels (pre high, each pre_sel code), loaded by the filter."""
+    L = deck_head(c, "preset levels")
+    L += ["Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0"]
+    cols = []
+    for k in range(4):
+        L += [inst(c, f"Xg{k}", "pregen", {"pre": "hi", "pre_sel0": "hi" if k & 1 else "lo",
+                                           "pre_sel1": "hi" if k & 2 else "lo",
+                                           "vpre": f"vp{k}", VDD: "vdd", VSS: "0"}),
+              inst(c, f"Xl{k}", "lpf", {"vout": f"vo{k}", "pre": "hi", "vpre": f"vp{k}",
+                                        VSS: "0"})]
+        cols.append(f"v(vp{k})")
+    L += [".control", "set num_threads=1", "op", f"print {' '.join(cols)} > {out}",
+          f'echo "{DONE}"', ".endc", ".end"]
+    return "\n".join(L) + "\n", cols
+
+
+def read_op_values(path, names):
+    """{name: value} from an ngspice `print` after an operating point ('name = value' lines)."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such file")
+    out = {}
+    for line in open(path, errors="replace"):
+        m = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if m and m.group(1) in names:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise ModelError(f"{path}: unreadable value in {line.strip()!r}") from None
+    missing = [n for n in names if n not in out]
+    if missing:
+        raise ModelError(f"{path}: no value of {missing}")
+    return out
 
 
 def read_print_table(path, names):
@@ -974,7 +1150,7 @@ SAMP_N = 49                                 # decisions: the clock against the c
 SAMP_D = 0.4e-12                            # steps of 0.4 ps, over +-9.6 ps about SAMP_AIM
 SAMP_AIM = -8e-12                           # clock against crossing where q flips, expected
                                             # (the sampler decides about 8 ps after its clock)
-SAMP_TC = 1e-9
+SAMP_TC = 2e-9 / 3                           # two 3 GHz periods a decision
 
 
 def deck_sampler(c, f_ring, vctrl, out):
@@ -997,10 +1173,13 @@ def deck_sampler(c, f_ring, vctrl, out):
           f"Vp ps 0 sin({m:.5f} {a:.5f} {fin:.9e} 0 0 {ph:.6f})",
           f"Vn ns 0 sin({m:.5f} {-a:.5f} {fin:.9e} 0 0 {ph:.6f})",
           "Rp ps inp 2k", "Rn ns inn 2k",
-          f"Vck cks 0 pulse(0 {{vdd}} {t_clk0 - 20e-12:.6e} 20p 20p 480p {SAMP_TC:.6e})",
+          f"Vck cks 0 pulse(0 {{vdd}} {t_clk0 - 20e-12:.6e} 20p 20p {SAMP_TC / 2 - 20e-12:.6e} "
+          f"{SAMP_TC:.6e})",
           "Nc1p ckb cks vdd vdd pmos_rvt l=20n nfin=2", "Nc1n ckb cks 0 0 nmos_rvt l=20n nfin=2",
           "Nc2p clk ckb vdd vdd pmos_rvt l=20n nfin=4", "Nc2n clk ckb 0 0 nmos_rvt l=20n nfin=4",
-          "Xsa clk inp inn q vdd 0 sampler", "Xql 0 vdd q qo INVx1_ASAP7_75t_R",
+          inst(c, "Xsa", "sampler", {"clk": "clk", "inp": "inp", "inn": "inn", "q": "q",
+                                     VDD: "vdd", VSS: "0"}),
+          "Xql 0 vdd q qo INVx1_ASAP7_75t_R",
           "Nsnp sck clk vdd vdd pmos_rvt l=20n nfin=4", "Nsnn sck clk 0 0 nmos_rvt l=20n nfin=4"]
     for nn in ("inp", "inn", "ckb", "clk", "q", "qo", "sck"):
         L.append(f"Cw_{nn} {nn} 0 {{cwire}}")
@@ -1048,7 +1227,7 @@ def sampler_figures(d, vdd):
 # ---- clock path: multiplexer (every selection), divider delay ----
 CLK_F = 3.0e9                               # input frequency of the clock-path decks
 CLK_STEP = 3.333e-12                        # 100 points a 3 GHz cycle
-CLK_DWELL = 2                               # output cycles a selection is held
+CLK_DWELL = 1                               # output cycles a selection is held
 RING_R, RING_C = "{2k*rscale}", "{3f*cscale}"   # a ring-like source: sine through 2k into 3 fF
 
 
@@ -1097,47 +1276,72 @@ def div_ic(x, out, vdd, count):
 
 def deck_clkpath(c, vctrl, out):
     """24 ring-like phases at 3.0 GHz -> 24 phase buffers (each loaded by its fabric driver's
-    input and C_NEXT_PHBUF) -> the multiplexer -> the divider (fb loaded by two kit inverters,
-    the PFD's and the register's clock inputs).
-    Multiplexer: its select register is clocked once an output cycle from muxo through two kit
-    inverters; the selection moves +1 every CLK_DWELL cycles through 0 .. 23, and each code's
-    delay is read on the last rising edge of its dwell.
-    Divider: started at count 1 (div.sp's recipe), so it loads at the first muxo edge; its
-    ratio code steps 8, 9, .., 12, each set in the middle of the output period before the one
-    that takes it, so that each ratio is counted over one whole output period."""
+    input and C_NEXT_PHBUF) -> the multiplexer -> the divider (N = 8; fb loaded by two kit
+    inverters, the PFD's and the register's clock inputs). The select register is clocked
+    once an output cycle from muxo through two kit inverters; the selection moves +1 every
+    CLK_DWELL cycles through 0 .. 23, and each code's delay is read on the last rising edge it
+    passes."""
     T = 1.0 / CLK_F
     t0 = 3 * T                              # sources settled, phase buffers biased
-    loads = div_loads()
-    ncyc = max(24 * CLK_DWELL + 4, loads[-1] + 4)
+    ncyc = 24 * CLK_DWELL + 4
     tstop = t0 + ncyc * T
     nets = [f"r{k}" for k in range(24)]
     L = deck_head(c, "clock path: phase buffers, multiplexer, divider")
     L += ["Vdd vdd 0 {vdd}"]
     L += ring_like_sources(c, vctrl, nets, CLK_F, lambda k: k / 24.0)
     for k in range(24):
-        L += [f"Xpb{k} r{k} b{k} vdd 0 phbuf"] + fabric_load(f"b{k}", f"fo{k}")
+        L += [inst(c, f"Xpb{k}", "phbuf", {"in": f"r{k}", "out": f"b{k}", VDD: "vdd", VSS: "0"})]
+        L += fabric_load(f"b{k}", f"fo{k}")
     for i in range(5):
         lv = [(0.0, 0.0)] + [(t0 + (CLK_DWELL * k) * T + k * T / 24 + 0.7 * T,
                               c.vdd * ((k >> i) & 1)) for k in range(1, 24)]
         L += [f"Vs{i} s{i}s 0 {pwl_levels(lv)}", f"Rs{i} s{i}s s{i} 1k"]
-    # ratio codes: N_j set half a period before the load that starts its period
+    L += [inst(c, "Xmux", "pmux", dict({f"in{k}": f"b{k}" for k in range(24)},
+                                        **{f"s{i}": f"s{i}" for i in range(5)},
+                                        clk="ck", out="mo", vdd="vdd", vss="0")),
+          "Xc1 0 vdd mo cka INVx1_ASAP7_75t_R", "Xc2 0 vdd cka ck INVx1_ASAP7_75t_R",
+          "Vhi hi 0 {vdd}", "Rh hi h 1k", "Vlo lo 0 0", "Rl lo l 1k",
+          inst(c, "Xdiv", "div", {"in": "mo", "n0": "l", "n1": "l", "n2": "l", "n3": "h",
+                                  "out": "fb", VDD: "vdd", VSS: "0"}),
+          "Xl1 0 vdd fb fl1 INVx1_ASAP7_75t_R", "Xl2 0 vdd fb fl2 INVx1_ASAP7_75t_R"]
+    L += pmux_ic("xmux", c.vdd, 0) + div_ic("xdiv", "fb", c.vdd, 1)
+    for n in nets + [f"b{k}" for k in range(24)] + ["s0", "s1", "s2", "s3", "s4", "mo", "cka",
+                                                    "ck", "h", "l", "fb", "fl1", "fl2"]:
+        L.append(f"Cw_{n} {n} 0 {{cwire}}")
+    L += control(tstop, CLK_STEP, out, ["v(r0)", "v(b0)", "v(mo)", "v(fb)"]
+                 + [f"v(b{k})" for k in range(1, 24)])
+    return "\n".join(L) + "\n", t0, T
+
+
+def deck_div(c, vctrl, out):
+    """The divider's ratios: one ring-like 3.0 GHz phase through a phase buffer (with its fabric
+    driver's input as load) into the divider (fb loaded by two kit inverters). Started at count
+    1 (div.sp's recipe), it loads at the first input edge; its ratio code steps 8, 9, .., 12,
+    each set in the middle of the output period before the one that takes it, so that each
+    ratio is counted over one whole output period."""
+    T = 1.0 / CLK_F
+    t0 = -T                                 # the buffered phase rises from the first cycle on:
+                                            # input edge number L comes near (L - 1) T
+    loads = div_loads()
+    tstop = t0 + (loads[-1] + 3) * T
+    L = deck_head(c, "divider ratios 8 .. 12 at 3.0 GHz")
+    L += ["Vdd vdd 0 {vdd}"]
+    L += ring_like_sources(c, vctrl, ["r0"], CLK_F, lambda k: 0.0)
+    L += [inst(c, "Xpb", "phbuf", {"in": "r0", "out": "b0", VDD: "vdd", VSS: "0"})]
+    L += fabric_load("b0", "fo0")
     for i in range(4):
         lv = [(0.0, c.vdd * ((DIV_NS[0] >> i) & 1))]
         for j in range(1, len(DIV_NS)):
             tl = t0 + loads[j] * T - 0.5 * DIV_NS[j - 1] * T
             lv.append((tl, c.vdd * ((DIV_NS[j] >> i) & 1)))
         L += [f"Vn{i} n{i}s 0 {pwl_levels(lv)}", f"Rn{i} n{i}s n{i} 1k"]
-    L += ["Xmux " + " ".join(f"b{k}" for k in range(24)) + " s0 s1 s2 s3 s4 ck mo vdd 0 pmux",
-          "Xc1 0 vdd mo cka INVx1_ASAP7_75t_R", "Xc2 0 vdd cka ck INVx1_ASAP7_75t_R",
-          "Xdiv mo n0 n1 n2 n3 fb vdd 0 div",
+    L += [inst(c, "Xdiv", "div", dict({f"n{i}": f"n{i}" for i in range(4)}, **{"in": "b0"},
+                                      out="fb", vdd="vdd", vss="0")),
           "Xl1 0 vdd fb fl1 INVx1_ASAP7_75t_R", "Xl2 0 vdd fb fl2 INVx1_ASAP7_75t_R"]
-    L += pmux_ic("xmux", c.vdd, 0) + div_ic("xdiv", "fb", c.vdd, 1)
-    for n in nets + [f"b{k}" for k in range(24)] + ["s0", "s1", "s2", "s3", "s4", "mo", "cka",
-                                                    "ck", "n0", "n1", "n2", "n3", "fb", "fl1",
-                                                    "fl2"]:
+    L += div_ic("xdiv", "fb", c.vdd, 1)
+    for n in ("r0", "b0", "n0", "n1", "n2", "n3", "fb", "fl1", "fl2"):
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
-    L += control(tstop, CLK_STEP, out, ["v(r0)", "v(b0)", "v(mo)", "v(fb)"]
-                 + [f"v(b{k})" for k in range(1, 24)])
+    L += control(tstop, CLK_STEP, out, ["v(b0)", "v(fb)"])
     return "\n".join(L) + "\n", t0, T
 
 
@@ -1191,24 +1395,20 @@ DIV_NS = (8, 9, 10, 11, 12)
 
 
 def div_figures(d, vdd, t0, T):
-    """The ratio the divider divides by in each output period that DIV_NS[j] starts (muxo
-    rising edges from one fb rising edge to the next), and div_ratios_ok: how many of them
-    equal their N."""
+    """The ratio the divider divides by in each output period that DIV_NS[j] starts: the input
+    rising edges from one fb rising edge to the next, over the first len(DIV_NS) periods after
+    the first load; div_ratios_ok: how many of them equal their N. A slip moves the later
+    loads, but each period is still counted in turn."""
     t = d["time"]
-    mo = M.crossings(t, d["v(mo)"], vdd / 2, "rise")
+    ins = M.crossings(t, d["v(b0)"], vdd / 2, "rise")
     fb = M.crossings(t, d["v(fb)"], vdd / 2, "rise")
-    loads = div_loads()
     ratios, ok = {}, 0
     for j, n in enumerate(DIV_NS):
-        # the fb edge of load j follows muxo edge number loads[j] by the divider's delay
-        lo, hi = t0 + (loads[j] - 0.5) * T, t0 + (loads[j] + 0.9) * T
-        f0 = fb[(fb > lo) & (fb < hi)]
-        f1 = fb[fb > (f0[0] + 2.5 * T if f0.size else np.inf)]
-        if f0.size != 1 or f1.size == 0:
+        if fb.size < j + 2:
             ratios[n] = 0
             continue
-        ratios[n] = int(np.count_nonzero((mo > f0[0] - 0.9 * T) & (mo < f1[0] - 0.9 * T) &
-                                         (mo < f1[0])))
+        a, b = fb[j], fb[j + 1]
+        ratios[n] = int(np.count_nonzero((ins > a - 0.9 * T) & (ins <= b - 0.9 * T)))
         ok += int(ratios[n] == n)
     return ratios, ok
 
@@ -1219,14 +1419,15 @@ def div_figures(d, vdd, t0, T):
 F_REF = 250e6
 INJ_STEP = 3.333e-12                        # 100 points a cycle at 3 GHz: 5 ps aborted at the
                                             # pulse ("timestep too small") at tt
-INJ_T_FIRST = 3e-9                          # first pulse: the ring settled from its start
-INJ_LOCK = 3                                # pulses at the predicted free period (they head
-                                            # for the no-shift point)
-INJ_SWEEP = 9                               # then pulses off lock, sweeping the half period
-INJ_DELTA = -0.13                           # ... each this many half periods early (outside
-                                            # the lock range, which is about -0.05 .. +0.08)
-INJ_SKIP = 5.0                              # periods after a pulse before its gap's crossings
-                                            # count (the rings re-settle in about 5)
+INJ_T_FIRST = 2.5e-9                        # first pulse: the ring settled from its start
+INJ_X_GUESS = -0.04                         # where the no-shift point is looked for first (the
+                                            # inj bench's 7.5 ps early at 3 GHz, tt)
+# pulse plan: the offset change each pulse is placed to bring (half periods, beside the
+# ring's own response): 3 at the free period from x_guess + 0.07 (heading for the no-shift
+# point from above), a jump of -0.14, 2 at the free period (heading for it from below), then
+# 6 sweeping the half period
+INJ_PLAN = [0.0, 0.0, 0.0, -0.14, 0.0, 0.0] + [-0.15] * 6
+INJ_FIRST_OFF = 0.07
 INJ_CODE = 16
 VWIN = (0.29, 0.42)                         # vctrl points of the ring's fit (the window the
                                             # loop uses; each must run at every corner)
@@ -1237,13 +1438,17 @@ def measure_ring(c, vpoints=None):
     """Tuning runs (one a vctrl point, bands stepped), the bit-weighted fit, and the phase
     buffer and fcnt figures from the run nearest 3 GHz. Returns (ring params, figures)."""
     vpoints = list(vpoints or np.linspace(VWIN[0], VWIN[1], RING_VPOINTS))
-    # period estimates for the windows: T = (1 + 0.13 b) T0(v), T0 from 3.5 GHz at band 0 and
-    # 0.35 V, scaled as the typed typical corner's curve (only sizes the windows)
-    est = lambda b, v: (1 + 0.13 * b) / 4.0e9 * (1 + 4.0 * (v - 0.35))
+    # period estimates that size the windows (no figure depends on them): T = (1 + 0.13 b)
+    # T0(v), T0 drawn above the typical corner's measured band-0 periods (188, 220, 267, 339,
+    # 454 ps at 0.29 .. 0.42 V: model bench, tt), times a slow-process factor
+    slow = RING_SLOW.get(getattr(c, "process", c.name), 1.6)
+    est = lambda b, v: ((1 + 0.13 * b) * 190e-12 * slow
+                        * (1 + 3.0 * (v - 0.29) + 60.0 * (v - 0.29) ** 2))
     jobs, scheds = [], {}
     mid = vpoints[len(vpoints) // 2]
     for i, v in enumerate(vpoints):
-        bands = list(RING_BANDS) + ([RING_CHECK_BAND] if v == mid else [])
+        bands = (list(RING_BANDS) + ([RING_CROSS_BAND] if i in (0, len(vpoints) // 2) else [])
+                 + ([RING_CHECK_BAND] if v == mid else []))
         sched = ring_schedule(bands, lambda b: est(b, v))
         scheds[i] = (v, sched)
         jobs.append((f"ring{i}", deck_ring(c, v, sched, f"ring{i}.txt")))
@@ -1255,8 +1460,8 @@ def ring_results(c, scheds):
     for i, (v, sched) in scheds.items():
         d = read_data(c, f"ring{i}.txt", sched[-1][3])
         p = ring_points(d, c.vdd, sched, v)
-        pts += [x for x in p if x[0] in RING_BANDS]
-        check += [x for x in p if x[0] not in RING_BANDS]
+        pts += [x for x in p if x[0] != RING_CHECK_BAND]
+        check += [x for x in p if x[0] == RING_CHECK_BAND]
     params, rep = fit_ring(pts, deg=3, weights="bits")
     chk = [abs(ring_f_hz(params, b, v) / f - 1) for b, v, f in check]
     rep["check_rel_err"] = max(chk) if chk else float("nan")
@@ -1288,23 +1493,30 @@ def operating_point(ring, f_target, window=VWIN):
     return best
 
 
-def inj_plan(ring, n, t_pulse):
-    """The injection run at N: (band, vctrl, reference rising edges, tstop). t_pulse is the
-    delay from the reference pin to the pulse centre (DCDL deck, INJ_CODE)."""
-    band, v = operating_point(ring, n * F_REF)
-    T0 = 1.0 / ring_f_hz(ring, band, v)
-    half = T0 / 2
-    x_aim = -0.04                              # the typed no-shift point: near it, g is small
-    # the ring starts with port 0 crossing upward at t = 0 (tro.sp's recipe): crossings at
-    # multiples of half; the first pulse's centre at a crossing + x_aim half
-    k = math.ceil((INJ_T_FIRST - t_pulse) / half)
-    tc = k * half + x_aim * half
-    rises = [tc - t_pulse]
-    for i in range(1, INJ_LOCK + INJ_SWEEP):
-        delta = 0.0 if i < INJ_LOCK else INJ_DELTA * half
-        rises.append(rises[-1] + n * T0 + delta)
-    tstop = rises[-1] + n * T0 - 0.05e-9
-    return band, v, rises, tstop
+def inj_point(ring, n):
+    """(band, vctrl) of the injection runs at N: the ring's fit's operating point."""
+    return operating_point(ring, n * F_REF)
+
+
+def deck_inj_free(c, band, v, name):
+    """The injection deck with no reference edge: the free ring's period and phase."""
+    tstop = INJ_T_FIRST
+    return deck_inj(c, band, v, INJ_CODE, [], tstop, INJ_STEP, name + ".txt"), tstop
+
+
+def inj_plan(n, a0, half, t_pulse):
+    """Reference edges of the injection run: pulse centres placed against the free ring's grid
+    of crossings a0 + j half (from the same deck's free run) by INJ_PLAN; t_pulse is the delay
+    from the reference pin to the pulse centre (DCDL deck, INJ_CODE)."""
+    j = math.ceil((INJ_T_FIRST - a0) / half)
+    tc = a0 + j * half + (INJ_X_GUESS + INJ_FIRST_OFF) * half
+    rises = []
+    for k, d in enumerate(INJ_PLAN):
+        if k:
+            tc += 2 * n * half + d * half
+        rises.append(tc - t_pulse)
+    tstop = rises[-1] + 2 * n * half - 0.02e-9
+    return rises, tstop
 
 
 def inj_results(c, name, band, v, rises, tstop, n):
@@ -1317,20 +1529,23 @@ def inj_results(c, name, band, v, rises, tstop, n):
     if cs.size != len(rises):
         raise ModelError(f"injection N = {n}: {cs.size} pulses at gb for {len(rises)} "
                          "reference edges")
-    xs, gs, half, resid = inj_samples(zc, cs, ws, skip_periods=INJ_SKIP)
-    a, b, x0, rms = fit_g(xs, gs, kmax=3)
-    x0_line = None
-    # samples either side of the zero: interpolate between the nearest bracketing pair
-    below = [(x, g) for x, g in zip(xs, gs) if g <= 0 and x < x0 + 0.15 and x > x0 - 0.3]
-    above = [(x, g) for x, g in zip(xs, gs) if g > 0 and x > x0 - 0.15 and x < x0 + 0.3]
-    if below and above:
-        xb, gb_ = max(below, key=lambda p: p[0])
-        xa, ga = min(above, key=lambda p: p[0])
-        if xa > xb:
-            x0_line = xb + (xa - xb) * (-gb_) / (ga - gb_)
-    beta = (g_of(a, b, x0 + 1e-3) - g_of(a, b, x0 - 1e-3)) / 2e-3
-    return {"n": n, "band": band, "vctrl": v, "f_hz": 0.5 / half, "a": a, "b": b, "x0": x0,
-            "x0_line": x0_line, "rms": rms, "resid_ps": 1e12 * resid, "beta": beta,
+    xs, gs, half = inj_samples(zc, cs, ws)
+    # the no-shift point from the samples around it (the first six head for it from both
+    # sides), then the shape over the half period by a Fourier fit, its constant term set so
+    # that it passes through that point
+    x0 = local_zero(xs[:6], gs[:6], INJ_X_GUESS)
+    if x0 is not None:                      # again, from every sample near it
+        x0 = local_zero(xs, gs, x0, width=0.08) or x0
+    a, b, x0_fit, rms = fit_g(xs, gs, kmax=2, near=INJ_X_GUESS if x0 is None else x0)
+    if x0 is None:
+        x0 = x0_fit
+    a = list(a)
+    a[0] -= float(g_of(a, b, x0))
+    beta = float((g_of(a, b, x0 + 1e-3) - g_of(a, b, x0 - 1e-3)) / 2e-3)
+    if beta <= 0:
+        raise ModelError(f"injection N = {n}: the fit does not rise through its no-shift point")
+    return {"n": n, "band": band, "vctrl": v, "f_hz": 0.5 / half, "a": a, "b": list(b),
+            "x0": x0, "x0_fit": x0_fit, "rms": rms, "beta": beta,
             "width_ps": 1e12 * float(np.median(ws)), "xs": xs, "gs": gs, "half": half}
 
 
@@ -1352,18 +1567,25 @@ def stage1_jobs(c):
     pump, pump currents, sampler, clock path. Returns (jobs, context)."""
     rj, scheds = measure_ring(c)
     dcdl_txt, dcdl_rises = deck_dcdl(c, V_MID, "dcdl.txt")
-    pfd_txt, pref, pfb = deck_pfd(c, V_MID, PFD_TRIP_NODE, "pfd.txt")
+    pfd_txt, pref, pfb, trip, trip_high = deck_pfd(c, V_MID, "pfd.txt")
+    cp_txt, cp_cols = deck_cp_dc(c, "cpdc")
     clk_txt, clk_t0, clk_T = deck_clkpath(c, V_MID, "clk.txt")
+    div_txt, div_t0, div_T = deck_div(c, V_MID, "div.txt")
     # the longest first, so that two workers end together
-    jobs = [("clk", clk_txt)] + rj + [("dcdl", dcdl_txt), ("pfd", pfd_txt),
+    jobs = [("clk", clk_txt)] + rj + [("div", div_txt), ("dcdl", dcdl_txt), ("pfd", pfd_txt),
                                       ("samp", deck_sampler(c, 3.0e9, V_MID, "samp.txt")),
-                                      ("cpdc", deck_cp_dc(c, "cpdc"))]
+                                      ("cpdc", cp_txt)]
+    if "pregen" in c.ports:
+        pg_txt, pg_cols = deck_pregen(c, "pregen.txt")
+        jobs.append(("pregen", pg_txt))
+    else:
+        pg_cols = None
     ctx = {"scheds": scheds, "dcdl_rises": dcdl_rises, "pfd_ref": pref, "pfd_fb": pfb,
-           "clk_t0": clk_t0, "clk_T": clk_T}
+           "clk_t0": clk_t0, "clk_T": clk_T, "div_t0": div_t0, "div_T": div_T,
+           "trip": trip, "trip_high": trip_high, "cp_cols": cp_cols, "pg_cols": pg_cols}
     return jobs, ctx
 
 
-PFD_TRIP_NODE = "xpfd.tripn"                # the limiter's trip inside the PFD (active low)
 
 
 def stage1_results(c, ctx):
@@ -1374,15 +1596,11 @@ def stage1_results(c, ctx):
     F["ring_fit_err_pct"] = 100 * rep["max_rel_err"]
     F["ring_check_err_pct"] = 100 * rep["check_rel_err"]
     F["ring_points"] = rep["points"]
-    # fcnt from the ring run nearest 3 GHz
-    best = None
-    for i, (v, sched) in ctx["scheds"].items():
-        for b, _, t0, t1 in sched:
-            f = ring_f_hz(ring, b, v)
-            if best is None or abs(f - 3e9) < abs(best[0] - 3e9):
-                best = (f, i, t0, t1)
-    d = read_data(c, f"ring{best[1]}.txt", ctx["scheds"][best[1]][1][-1][3])
-    bf = buffer_figures(d, c.vdd, best[2], best[3])
+    # fcnt over the whole of the middle vctrl's tuning run (after its start settles)
+    i_mid = len(ctx["scheds"]) // 2
+    sched = ctx["scheds"][i_mid][1]
+    d = read_data(c, f"ring{i_mid}.txt", sched[-1][3])
+    bf = buffer_figures(d, c.vdd, RING_T_INIT, sched[-1][3])
     if abs(bf["fcnt_ratio"] - 4) > 0.01:
         raise ModelError(f"fcnt divides by {bf['fcnt_ratio']:.4f}, not 4")
     P["fcnt_ps"] = bf["fcnt_ps"]
@@ -1404,26 +1622,39 @@ def stage1_results(c, ctx):
     F["dcdl_monotonic"] = int(np.all(steps > 0))
     # PFD, pump, filter
     d = read_data(c, "pfd.txt", ctx["pfd_ref"][-1])
-    pf = pfd_figures(d, c.vdd, ctx["pfd_ref"], ctx["pfd_fb"], V_MID, trip_node=PFD_TRIP_NODE)
+    pf = pfd_figures(d, c.vdd, ctx["pfd_ref"], ctx["pfd_fb"], ctx["trip"], ctx["trip_high"])
     if not pf["pfd_held"] or not pf["pfd_released"]:
         raise ModelError("PFD: the limiter did not hold until rst_n, or did not release")
     for k in ("pfd_rst_ps", "pfd_det_ps", "pfd_own_ps", "pfd_q0_fc", "lpf_pre_tau_ps"):
         P[k] = pf[k]
     F["pfd_trip_ps"] = pf["pfd_trip_ps"]
     F["pfd_gain"] = pf["pfd_gain"]
-    cp = read_print_table(os.path.join(c.dir, "cpdc.txt"), ["i(vmu)", "i(vmd)", "i(vml)"])
-    if len(cp["i(vmu)"]) != len(CP_V):
-        raise ModelError(f"pump currents: {len(cp['i(vmu)'])} points, expected {len(CP_V)}")
-    # current into the pump's output from the source: UP sinks (positive into vout's node from
-    # the source), DN sources (negative)
-    iup = [1e6 * x for x in cp["i(vmu)"]]
-    idn = [-1e6 * x for x in cp["i(vmd)"]]
-    if min(iup) <= 0 or min(idn) <= 0:
-        raise ModelError(f"pump currents of the wrong sign: UP {iup}, DN {idn} uA")
+    cp = read_print_table(os.path.join(c.dir, "cpdc.txt"), ctx["cp_cols"])
+    # ngspice's i(V) flows from the source's + node (the pump's output) to its - node (vctrl):
+    # UP sinks (negative), DN sources (positive); the off pump's leakage raises vctrl if positive
+    iup, idn = [], []
+    codes = pump_codes(c)
+    for k in range(4):
+        code = k if k in codes else codes[0]            # no code: every code the same pump
+        u = [-1e6 * x for x in cp[f"i(vmu{code})"]]
+        dd = [1e6 * x for x in cp[f"i(vmd{code})"]]
+        if len(u) != len(CP_V):
+            raise ModelError(f"pump currents: {len(u)} points, expected {len(CP_V)}")
+        if min(u) <= 0 or min(dd) <= 0:
+            raise ModelError(f"pump code {code}: currents of the wrong sign: UP {u}, DN {dd} uA")
+        iup += u
+        idn += dd
     P["cp_v_v"] = list(CP_V)
-    P["cp_iup_ua"] = iup * 4
-    P["cp_idn_ua"] = idn * 4
-    P["cp_leak_na"] = -1e9 * float(cp["i(vml)"][1])
+    P["cp_iup_ua"] = iup
+    P["cp_idn_ua"] = idn
+    P["cp_leak_na"] = 1e9 * float(cp[f"i(vml{codes[0]})"][1])
+    if ctx["pg_cols"]:
+        pg = read_op_values(os.path.join(c.dir, "pregen.txt"), ctx["pg_cols"])
+        P["vpre_v"] = [pg[col] for col in ctx["pg_cols"]]
+        F["vpre_source"] = "pregen"
+    else:
+        P["vpre_v"] = [V_MID] * 4
+        F["vpre_source"] = "estimate"
     P.update(lpf_from_netlist(read_cells(c), c.rscale, c.cscale, c.cwire))
     # sampler
     d = read_data(c, "samp.txt", 0)
@@ -1434,7 +1665,8 @@ def stage1_results(c, ctx):
     T, t0 = ctx["clk_T"], ctx["clk_t0"]
     d = read_data(c, "clk.txt", 0)
     cf = clkpath_figures(d, c.vdd, V_MID, t0, T)
-    ratios, ok = div_figures(d, c.vdd, t0, T)
+    d = read_data(c, "div.txt", 0)
+    ratios, ok = div_figures(d, c.vdd, ctx["div_t0"], ctx["div_T"])
     P["pmux_ps"] = cf["pmux_ps"]
     P["phbuf_ps"] = cf["phbuf_ps"]
     P["phbuf_duty"] = cf["phbuf_duty"]
@@ -1450,16 +1682,30 @@ def stage1_results(c, ctx):
     P["snap_cq_ps"] = SNAP_CQ_PS
     P["kick_ps"] = KICK_PS
     P["step_ps"] = MODEL_STEP_PS
-    P["vpre_v"] = [V_MID] * 4
     return P, F
 
 
 def stage2_jobs(c, P):
-    """The injection runs at N = 12 and N = 8, at the operating points of the ring's fit."""
+    """The injection runs at N = 12 and N = 8 at the ring fit's operating points: first the
+    decks' free runs (their exact period and phase), then the runs with pulses placed on
+    them."""
     t_pulse = 1e-12 * (P["refbuf_ps"] + P["dcdl_ps"][INJ_CODE] + P["pgen_centre_ps"])
+    free, pts = [], {}
+    for n in (12, 8):
+        band, v = inj_point(P, n)
+        txt, tstop = deck_inj_free(c, band, v, f"free{n}")
+        free.append((f"free{n}", txt))
+        pts[n] = (band, v, tstop)
+    run_decks(c, free)
     jobs, plans = [], {}
     for n in (12, 8):
-        band, v, rises, tstop = inj_plan(P, n, t_pulse)
+        band, v, tstop0 = pts[n]
+        d = read_data(c, f"free{n}.txt", tstop0)
+        diff = d["v(p0)"] - d["v(p12)"]
+        zc = np.sort(np.concatenate([M.crossings(d["time"], diff, 0.0, "rise"),
+                                     M.crossings(d["time"], diff, 0.0, "fall")]))
+        a0, half = free_grid(zc, tstop0)
+        rises, tstop = inj_plan(n, a0, half, t_pulse)
         name = f"inj{n}"
         plans[n] = (name, band, v, rises, tstop)
         jobs.append((name, deck_inj(c, band, v, INJ_CODE, rises, tstop, INJ_STEP,
@@ -1473,11 +1719,10 @@ def stage2_results(c, P, plans):
         R[n] = inj_results(c, name, band, v, rises, tstop, n)
     lo, hi = R[8], R[12]
     P["inj_f_ghz"] = [lo["f_hz"] / 1e9, hi["f_hz"] / 1e9]
-    P["inj_k"] = 3
-    P["inj_a"] = list(lo["a"]) + [0.0] * (8 - len(lo["a"])) + list(hi["a"]) + \
-        [0.0] * (8 - len(hi["a"]))
-    P["inj_b"] = list(lo["b"]) + [0.0] * (8 - len(lo["b"])) + list(hi["b"]) + \
-        [0.0] * (8 - len(hi["b"]))
+    P["inj_k"] = 2
+    pad = lambda v: list(v) + [0.0] * (8 - len(v))
+    P["inj_a"] = pad(lo["a"]) + pad(hi["a"])
+    P["inj_b"] = pad(lo["b"]) + pad(hi["b"])
     P["inj_x0"] = [lo["x0"], hi["x0"]]
     return R
 
@@ -1494,6 +1739,187 @@ def measure_corner(c, log=print):
     R = stage2_results(c, P, plans)
     log(f"# stage 2 (injection) done: cpu {cpu_seconds():.0f} s")
     return P, F, R
+
+
+# =============================================================================================
+# the model runs (the RTL as the logic)
+
+VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                   "--top-module", "sucil_model"]
+MODEL_SV = ["model/sucil_refgen.sv", "model/sucil_plant.sv", "model/sucil_model.sv"]
+COLD_ORDERS = range(9)                      # the right port map, the 7 wrong ones, all in phase
+LOSS_FRACS = [k / 8 for k in range(8)]      # where in the reference period a loss starts
+R5_POINTS = 48                              # target positions over one output period (T / 48)
+MODEL_TIMEOUT_S = 300
+
+
+def rtl_files():
+    d = os.path.join(ROOT, "rtl")
+    files = sorted(f for f in os.listdir(d) if f.endswith(".sv")) if os.path.isdir(d) else []
+    if "sucil_ctrl.sv" not in files:
+        raise ModelError("rtl/sucil_ctrl.sv (the logic) is missing: the model runs need it")
+    return [os.path.join("rtl", f) for f in files]
+
+
+def build_model(c):
+    """Verilator build of the model with the RTL, in the run folder; the binary's path."""
+    obj = os.path.join(c.dir, "vmodel_obj")
+    cmd = (["verilator"] + VERILATOR_FLAGS + ["+define+SUCIL_RTL", "-Mdir", obj, "-o", "vmodel"]
+           + rtl_files() + MODEL_SV)
+    with open(os.path.join(c.dir, "verilator.log"), "w") as lf:
+        try:
+            rc = subprocess.run(cmd, cwd=ROOT, stdout=lf, stderr=subprocess.STDOUT,
+                                timeout=MODEL_TIMEOUT_S).returncode
+        except FileNotFoundError:
+            raise ModelError("verilator is not installed") from None
+    exe = os.path.join(obj, "vmodel")
+    if rc != 0 or not os.path.isfile(exe):
+        raise ModelError(f"the model's Verilator build failed (see {c.dir}/verilator.log)")
+    return exe
+
+
+def run_model(exe, params, args, name, wd):
+    """One model run; {figure: value} of its 'name = value' lines. A run that exits non-zero,
+    prints an error, or leaves a line unread fails."""
+    log = os.path.join(wd, name + ".log")
+    cmd = [exe, f"+params={params}"] + [f"+{a}" for a in args]
+    with open(log, "w") as lf:
+        try:
+            rc = subprocess.run(cmd, cwd=wd, stdout=lf, stderr=subprocess.STDOUT,
+                                timeout=MODEL_TIMEOUT_S).returncode
+        except subprocess.TimeoutExpired:
+            raise ModelError(f"model run {name} timed out") from None
+    text = open(log).read()
+    if rc != 0 or re.search(r"%Error|%Fatal|Assertion failed", text):
+        raise ModelError(f"model run {name} failed (see {log})")
+    return parse_figures(text, log)
+
+
+def parse_figures(text, where):
+    """{name: float} from 'name = value' lines; any other line that is not Verilator's own
+    report ('- ...') or a trace line ('edge ...') fails."""
+    out = {}
+    for line in text.splitlines():
+        s = line.strip()
+        if not s or s.startswith("- ") or s.startswith("edge "):
+            continue
+        m = re.fullmatch(r"([a-z_0-9]+) = (\S+)", s)
+        if not m:
+            raise ModelError(f"{where}: unread line {s!r}")
+        try:
+            out[m.group(1)] = float(m.group(2))
+        except ValueError:
+            raise ModelError(f"{where}: unreadable value in {s!r}") from None
+    return out
+
+
+def run_models(exe, params, runs, wd, jobs=JOBS):
+    """runs: [(name, args)] -> {name: figures}, at most `jobs` at once."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
+        futs = {n: ex.submit(run_model, exe, params, a, n, wd) for n, a in runs}
+        return {n: f.result() for n, f in futs.items()}
+
+
+def worst(values, key=abs):
+    """The value of largest key(value); the list must not be empty."""
+    values = list(values)
+    if not values:
+        raise ModelError("no value to take the worst of")
+    return max(values, key=key)
+
+
+def cold_runs():
+    return [(f"cold_n{n}_o{o}", ["logic=rtl", "scenario=cold", f"n={n}",
+                                 f"seed={1 + 9 * (n - 8) + o}", f"order={o}"])
+            for n in range(8, 13) for o in COLD_ORDERS]
+
+
+def relock_runs():
+    fr = ",".join(f"{f:.4f}" for f in LOSS_FRACS)
+    runs = [(f"relock_n{n}", ["logic=rtl", "scenario=relock", f"n={n}", f"seed={50 + n}",
+                              "loss=20", "watch=1500", f"loss_fracs={fr}"])
+            for n in range(8, 13)]
+    runs.append(("loss1us_n12", ["logic=rtl", "scenario=relock", "n=12", "seed=77",
+                                 "loss=1000", "watch=3000", "loss_fracs=0.3"]))
+    return runs
+
+
+def r5_runs():
+    out = []
+    for n in (8, 12):
+        tp = 1e12 / (n * F_REF)
+        for k in range(R5_POINTS):
+            out.append((f"r5_n{n}_k{k}", ["logic=rtl", "scenario=cold", f"n={n}",
+                                          f"seed={200 + k}", "order=0",
+                                          f"fb_extra={k * tp / R5_POINTS:.4f}"]))
+    return out
+
+
+def cold_figures(res):
+    """cold_start_us: the longest time to lock over the runs (a run that did not lock counts
+    at its time-out); cold_start_fails: runs that did not lock."""
+    ts = [r["cold_start_ns"] for r in res.values()]
+    fails = sum(1 for r in res.values() if r.get("cold_start_ok", 0) != 1)
+    return {"cold_start_us": worst(ts) / 1e3, "cold_start_fails": fails}
+
+
+def relock_figures(res):
+    """relock_ns: the worst over the runs and over where the loss started; a loss after which
+    the phase did not settle within the watch counts at the watch."""
+    vals = []
+    for name, r in res.items():
+        if name.startswith("loss1us"):
+            continue
+        k = [key for key in r if key.startswith("relock_ns_f")]
+        if not k:
+            raise ModelError(f"{name}: no relock figure")
+        vals += [r[x] for x in k]
+    return {"relock_ns": worst(vals)}
+
+
+def loop_bw(P, band, vctrl, code, n=12):
+    """Unity-gain frequency (MHz) and phase margin (degrees) of the pump-only loop with the
+    filter as built (R, C1, C2 of the parameter file), the pump's current for `code` at vctrl
+    (mean of UP and DN) and the ring's gain from the fit at (band, vctrl):
+      L(s) = Icp / (2 pi) * Z(s) * 2 pi Kv / s / N,
+      Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))."""
+    r, c1, c2 = (float(np.ravel([P[k]])[0]) for k in ("lpf_r_ohm", "lpf_c1_f", "lpf_c2_f"))
+    cv = list(P["cp_v_v"])
+    # the plant's quadratic through the three measured points
+    iu = np.polyval(np.polyfit(cv, P["cp_iup_ua"][3 * code:3 * code + 3], 2), vctrl) * 1e-6
+    idn = np.polyval(np.polyfit(cv, P["cp_idn_ua"][3 * code:3 * code + 3], 2), vctrl) * 1e-6
+    icp = 0.5 * (iu + idn)
+    dv = 1e-3
+    kv = abs(ring_f_hz(P, band, vctrl + dv) - ring_f_hz(P, band, vctrl - dv)) / (2 * dv)
+    bw, pm = loop_bw_of(icp, kv, r, c1, c2, n)
+    return bw, pm, icp, kv
+
+
+def loop_bw_of(icp, kv, r, c1, c2, n):
+    """(unity-gain frequency in MHz, phase margin in degrees) of L(s) above; icp in A, kv in
+    Hz/V (a magnitude), r in ohm, c1 and c2 in F."""
+    for name, x in (("icp", icp), ("kv", kv), ("r", r), ("c1", c1), ("c2", c2), ("n", n)):
+        if not (isinstance(x, (int, float, np.floating)) and math.isfinite(x) and x > 0):
+            raise ModelError(f"loop gain: {name} must be a positive number, got {x!r}")
+    cs = c1 * c2 / (c1 + c2)
+
+    def L(w):
+        s = 1j * w
+        z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * cs))
+        return icp / (2 * math.pi) * z * 2 * math.pi * kv / s / n
+
+    lo, hi = 2 * math.pi * 1e4, 2 * math.pi * 1e9
+    if not abs(L(lo)) > 1 > abs(L(hi)):
+        raise ModelError("loop gain: no unity crossing between 10 kHz and 1 GHz")
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if abs(L(mid)) > 1:
+            lo = mid
+        else:
+            hi = mid
+    wc = math.sqrt(lo * hi)
+    pm = 180 + math.degrees(np.angle(L(wc)))
+    return wc / (2 * math.pi) / 1e6, pm
 
 
 # =============================================================================================
@@ -1568,6 +1994,73 @@ def typed_tt():
     return p, header
 
 
+def model_stage(c, P, path, log=print):
+    """The model runs with the RTL: cold starts (N = 8 .. 12, every start port map, seeded
+    start phases), relock after 20 ns losses (N = 8 .. 12, LOSS_FRACS), the 1 us loss of case 2,
+    the R5 sweep (N = 8 and 12), and the loop's bandwidth at N = 12. Returns the figures."""
+    exe = build_model(c)
+    wd = os.path.join(c.dir, "model_runs")
+    os.makedirs(wd, exist_ok=True)
+    F = {}
+    cold = run_models(exe, path, cold_runs(), wd)
+    F.update(cold_figures(cold))
+    rl = run_models(exe, path, relock_runs(), wd)
+    F.update(relock_figures(rl))
+    l1 = rl["loss1us_n12"]
+    F["loss1us_relock_ns"] = l1["relock_ns_f0"]
+    F["loss1us_locked"] = l1["relock_locked_f0"]
+    r5 = run_models(exe, path, r5_runs(), wd)
+    for n in (8, 12):
+        v = [r["lock_inj_off_ps"] for k, r in r5.items() if k.startswith(f"r5_n{n}_")
+             and r.get("cold_start_ok", 0) == 1]
+        F[f"r5_fails_n{n}"] = sum(1 for k, r in r5.items() if k.startswith(f"r5_n{n}_")
+                                  and r.get("cold_start_ok", 0) != 1)
+        F[f"r5_residual_ps_n{n}"] = abs(worst(v))
+    # the loop's bandwidth with the codes that the logic chose at N = 12
+    r12 = [r for k, r in cold.items() if k.startswith("cold_n12_") and r["cold_start_ok"] == 1]
+    if not r12:
+        raise ModelError("no cold start locked at N = 12: no operating point for the bandwidth")
+    r = r12[0]
+    bw, pm, icp, kv = loop_bw(P, int(r["band_end"]), r["vctrl_end_v"], int(r["icp_end"]))
+    F.update({"loop_bw_mhz": bw, "loop_pm_deg": pm, "loop_icp_ua": icp * 1e6,
+              "loop_kv_ghz_v": kv / 1e9, "loop_icp_code": int(r["icp_end"]),
+              "loop_band": int(r["band_end"])})
+    F["lock_inj_off_ps_n12"] = r["lock_inj_off_ps"]
+    F["lock_bal_ps_n12"] = r["lock_bal_ps"]
+    F["sel_unsafe"] = sum(x.get("sel_unsafe", 0) for d in (cold, rl, r5) for x in d.values())
+    F["mux_runts"] = sum(x.get("mux_runts", 0) for d in (cold, rl, r5) for x in d.values())
+    log(f"# stage 3 (model runs: {len(cold) + len(rl) + len(r5)}) done: cpu {cpu_seconds():.0f} s")
+    return F
+
+
+def figure_lines(F, R):
+    out = [f"dcdl_range_ps = {F['dcdl_range_ps']:.4f}",
+           f"dcdl_step_max_ps = {F['dcdl_step_max_ps']:.4f}",
+           f"dcdl_monotonic = {F['dcdl_monotonic']}",
+           f"div_ratios_ok = {F['div_ratios_ok']}",
+           f"pmux_spread_ps = {F['pmux_spread_ps']:.4f}",
+           f"fcnt_ratio = {F['fcnt_ratio']:.5f}",
+           f"ring_fit_err_pct = {F['ring_fit_err_pct']:.4f}",
+           f"ring_check_err_pct = {F['ring_check_err_pct']:.4f}",
+           f"pfd_trip_ps = {F['pfd_trip_ps']:.3f}"]
+    for n in (12, 8):
+        r = R[n]
+        out += [f"inj_n{n}_beta = {r['beta']:.4f}",
+                f"inj_n{n}_x0_ps = {r['x0'] * r['half'] * 1e12:.4f}",
+                f"inj_n{n}_x0_fit_ps = {r['x0_fit'] * r['half'] * 1e12:.4f}",
+                f"inj_n{n}_width_ps = {r['width_ps']:.3f}",
+                f"inj_n{n}_fit_rms = {r['rms']:.5f}"]
+    for k in ("cold_start_us", "cold_start_fails", "relock_ns", "loss1us_relock_ns",
+              "loss1us_locked", "r5_residual_ps_n8", "r5_fails_n8", "r5_residual_ps_n12",
+              "r5_fails_n12", "lock_inj_off_ps_n12", "lock_bal_ps_n12", "loop_bw_mhz",
+              "loop_pm_deg", "loop_icp_ua", "loop_kv_ghz_v", "loop_icp_code", "loop_band",
+              "sel_unsafe", "mux_runts"):
+        if k in F:
+            v = F[k]
+            out.append(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {v}")
+    return out
+
+
 def bench():
     """The signoff command bench: measure, fit, write the parameter file, run the model."""
     t_wall = time.time()
@@ -1576,26 +2069,13 @@ def bench():
         P, F, R = measure_corner(c)
         path = os.path.join(c.dir, f"params_{c.name}.txt")
         write_params(path, P, [f"SUCIL model parameters, corner {c.name}: measured by the model "
-                               "bench (scripts/model.py) in this run"])
+                               "bench (scripts/model.py, bench model) in this run"])
+        F.update(model_stage(c, P, path))
     except (ModelError, M.MeasureError) as e:
         print(f"model bench FAILED: {e}", flush=True)
         print(f"cpu_s = {cpu_seconds():.1f}")
         return 1
-    out = [f"dcdl_range_ps = {F['dcdl_range_ps']:.4f}",
-           f"dcdl_step_max_ps = {F['dcdl_step_max_ps']:.4f}",
-           f"dcdl_monotonic = {F['dcdl_monotonic']}",
-           f"div_ratios_ok = {F['div_ratios_ok']}",
-           f"pmux_spread_ps = {F['pmux_spread_ps']:.4f}",
-           f"ring_fit_err_pct = {F['ring_fit_err_pct']:.4f}",
-           f"ring_check_err_pct = {F['ring_check_err_pct']:.4f}"]
-    for n in (12, 8):
-        r = R[n]
-        out += [f"inj_n{n}_beta = {r['beta']:.4f}",
-                f"inj_n{n}_x0_ps = {r['x0'] * r['half'] * 1e12:.4f}",
-                f"inj_n{n}_x0_line_ps = {(r['x0_line'] if r['x0_line'] is not None else float('nan')) * r['half'] * 1e12:.4f}",
-                f"inj_n{n}_width_ps = {r['width_ps']:.3f}",
-                f"inj_n{n}_fit_rms = {r['rms']:.5f}"]
-    for line in out:
+    for line in figure_lines(F, R):
         print(line)
     print(f"wall_s = {time.time() - t_wall:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -21,7 +21,7 @@ def test_params_round_trip(tmp_path):
     M.write_params(path, p, header)
     q = M.read_params(path)
     assert q["dcdl_ps"][31] == pytest.approx(p["dcdl_ps"][31], rel=1e-9)
-    assert len(q["ring_p_ps"]) == 20
+    assert len(q["ring_p_ps"]) == 24
     assert q["lpf_c1_f"][0] == pytest.approx(128e-12)
 
 
@@ -67,15 +67,22 @@ def test_read_params_missing_file(tmp_path):
 
 # ---- ring fit ----
 
-def _ring_points(c0=200.0, cu=(30.0, 61.0, 119.0, 242.0), slope=900.0, curve=4000.0):
-    """Known-answer ring: T = (c0 + sum bits cu_b) (1 + slope' x + curve' x^2) ps."""
+def _ring_t(b, v, c0=200.0, cu=(30.0, 61.0, 119.0, 242.0), slope=900.0, curve=4000.0,
+            q=0.2):
+    """Known-answer ring: T = (c0 + sum bits cu_b + q (b^2 - sum bits 4^b)) (1 + slope' x +
+    curve' x^2) ps, x = v - 0.35: the bits do not add exactly (q)."""
+    x = v - 0.35
+    g = 1 + slope / c0 * x + curve / c0 * x * x
+    cross = b * b - sum(4 ** k for k in range(4) if (b >> k) & 1)
+    return (c0 + sum(cu[k] for k in range(4) if (b >> k) & 1) + q * cross) * g
+
+
+def _ring_points():
     pts = []
-    for v in np.linspace(0.29, 0.41, 5):
-        x = v - 0.35
-        g = 1 + slope / c0 * x + curve / c0 * x * x
-        for b in (0, 1, 2, 4, 8, 15):
-            t = (c0 + sum(cu[k] for k in range(4) if (b >> k) & 1)) * g
-            pts.append((b, v, 1e12 / t))
+    vs = np.linspace(0.29, 0.41, 5)
+    for i, v in enumerate(vs):
+        for b in (0, 1, 2, 4, 8) + ((15,) if i in (0, 2) else ()):
+            pts.append((b, v, 1e12 / _ring_t(b, v)))
     return pts
 
 
@@ -83,9 +90,11 @@ def test_fit_ring_known_answer():
     pts = _ring_points()
     p, rep = M.fit_ring(pts, deg=3, weights="bits")
     assert rep["max_rel_err"] < 1e-9
-    # band 5 at 0.33 V: (200 + 30 + 119) (1 + 4.5 (-0.02) + 20 (0.0004)) ps
-    t = (200 + 30 + 119) * (1 + 4.5 * -0.02 + 20 * 0.0004)
-    assert M.ring_f_hz(p, 5, 0.33) == pytest.approx(1e12 / t, rel=1e-9)
+    # the cross term varies with v as the rest: exact at the two points it was fitted at, and
+    # close between; band 5 at 0.35 V (a point of the fit) exactly
+    assert M.ring_f_hz(p, 5, 0.35) == pytest.approx(1e12 / _ring_t(5, 0.35), rel=1e-9)
+    assert M.ring_f_hz(p, 5, 0.33) == pytest.approx(1e12 / _ring_t(5, 0.33), rel=2e-4)
+    assert M.cross_term(15) == 140 and M.cross_term(4) == 0 and M.cross_term(3) == 4
     # the fit's band bits are not swapped: band 8 is the slowest single bit
     assert M.ring_f_hz(p, 8, 0.35) < M.ring_f_hz(p, 4, 0.35) < M.ring_f_hz(p, 1, 0.35)
 
@@ -110,3 +119,367 @@ def test_fit_ring_refuses_too_few_and_garbled():
         M.fit_ring([(0, 0.3, -1.0), (0, 0.32, 2e9), (0, 0.34, 2e9)], deg=1)
     with pytest.raises(M.ModelError):
         M.fit_ring([(16, 0.3, 1e9), (0, 0.32, 2e9), (0, 0.34, 2e9)], deg=1)
+
+
+# ---- injection: shift against offset ----
+
+def _inj_case(g_fun, half=166.7e-12, n_half=24, deltas=None, x_first=0.1, skip=5):
+    """Crossings (both directions) of a ring whose crossings jump by g(x) half at each pulse,
+    x the pulse's offset from the nearest crossing in half periods; pulses every n_half half
+    periods plus delta (half periods). Returns (zc, centres, widths, xs, gs) exactly."""
+    deltas = deltas or [-0.13] * 10
+    t_phase = 0.0                      # a crossing of the free ring
+    zc = [t_phase + j * half for j in range(-30, 0)]
+    tc = t_phase + 40 * half + x_first * half
+    centres, xs, gs = [], [], []
+    for d in deltas + [None]:
+        # crossings up to the pulse from the current line
+        j0 = math.ceil((zc[-1] - t_phase) / half + 0.5)
+        j = j0
+        while t_phase + j * half < tc:
+            zc.append(t_phase + j * half)
+            j += 1
+        if d is None:
+            break
+        k = round((tc - t_phase) / half)
+        x = (tc - (t_phase + k * half)) / half
+        g = g_fun(x)
+        centres.append(tc)
+        xs.append(x)
+        gs.append(g)
+        t_phase += g * half
+        tc += (n_half + d) * half
+    # crossings after the last pulse
+    j = math.ceil((zc[-1] - t_phase) / half + 0.5)
+    for jj in range(j, j + 20):
+        zc.append(t_phase + jj * half)
+    widths = [80e-12] * len(centres)
+    return np.array(zc), np.array(centres), np.array(widths), np.array(xs), np.array(gs)
+
+
+def _g_known(x):
+    return 0.06 * math.sin(2 * math.pi * (x + 0.04)) + 0.015 * math.cos(4 * math.pi * x) - 0.01
+
+
+def test_inj_samples_known_answer():
+    zc, cs, ws, xs, gs = _inj_case(_g_known)
+    x, g, half = M.inj_samples(zc, cs, ws)
+    assert half == pytest.approx(166.7e-12, rel=1e-9)
+    assert np.allclose(x, xs, atol=1e-9)
+    assert np.allclose(g, gs, atol=1e-9)
+
+
+def test_inj_samples_sign_of_shift():
+    # a late pulse (x > 0) that delays the ring: g > 0 (crossings later), not swapped
+    zc, cs, ws, xs, gs = _inj_case(lambda x: 0.3 * x, deltas=[0.0] * 4, x_first=0.2)
+    x, g, _ = M.inj_samples(zc, cs, ws)
+    assert x[0] == pytest.approx(0.2, abs=1e-9)
+    assert g[0] == pytest.approx(0.06, abs=1e-9)
+    # and it converges to the no-shift point: each next pulse sees 0.7 of the offset
+    assert x[1] == pytest.approx(0.14, abs=1e-9)
+
+
+def test_fit_g_and_no_shift_point():
+    xs = np.linspace(-0.5, 0.5, 13, endpoint=False) + 0.013
+    gs = np.array([_g_known(x) for x in xs])
+    a, b, x0, rms = M.fit_g(xs, gs, kmax=3)
+    assert rms < 1e-12
+    assert _g_known(x0) == pytest.approx(0.0, abs=1e-9)
+    # rising zero: g < 0 just before, > 0 just after
+    assert _g_known(x0 - 0.01) < 0 < _g_known(x0 + 0.01)
+    # known zero: solve by bisection independently
+    lo, hi = -0.2, 0.1
+    for _ in range(80):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if _g_known(mid) < 0 else (lo, mid)
+    assert x0 == pytest.approx(lo, abs=1e-6)
+
+
+def test_fit_g_refuses_bad_samples():
+    with pytest.raises(M.ModelError):          # too few
+        M.fit_g([0.1, 0.2, 0.3], [0.01, 0.02, 0.03], kmax=3)
+    xs = np.linspace(0.0, 0.45, 12)            # half the half period only
+    with pytest.raises(M.ModelError):
+        M.fit_g(xs, [_g_known(x) for x in xs], kmax=3)
+    with pytest.raises(M.ModelError):          # no rising zero: g > 0 everywhere
+        M.g_zero([0.1, 0.01], [0.0, 0.02])
+
+
+def test_g_zero_takes_the_rising_zero_nearest():
+    # g = sin(4 pi (x - 0.05)) / 10: rising zeros at 0.05 and -0.45, falling at -0.2 and 0.3
+    a = [0.0, 0.0, -0.1 * math.sin(4 * math.pi * 0.05)]
+    b = [0.0, 0.0, 0.1 * math.cos(4 * math.pi * 0.05)]
+    assert M.g_zero(a, b, near=0.0) == pytest.approx(0.05, abs=1e-6)
+    assert M.g_zero(a, b, near=-0.4) == pytest.approx(-0.45, abs=1e-6)
+
+
+def test_local_zero():
+    xs = [-0.2, -0.1, 0.0, 0.1, 0.4]
+    gs = [0.4 * (x + 0.03) for x in xs[:4]] + [-0.01]
+    assert M.local_zero(xs, gs, -0.04) == pytest.approx(-0.03, abs=1e-9)
+    assert M.local_zero([0.0, 0.05], [0.01, 0.02], 0.0) is None     # no bracket
+
+
+def test_inj_samples_refuses_close_pulses_and_garbage():
+    zc, cs, ws, _, _ = _inj_case(_g_known, n_half=1, deltas=[0.3] * 6)
+    with pytest.raises(M.ModelError):          # no crossing between two pulses
+        M.inj_samples(zc, cs, ws)
+    with pytest.raises(M.ModelError):
+        M.inj_samples(zc[:5], cs, ws)
+    zz = zc.copy()
+    zz[10], zz[11] = zz[11], zz[10]
+    with pytest.raises(M.ModelError):
+        M.inj_samples(zz, cs, ws)
+
+
+def test_pulse_centres_known_answer():
+    t = np.linspace(0, 2e-9, 20001)
+    gb = np.full_like(t, 0.7)
+    gb[(t > 0.5e-9) & (t < 0.58e-9)] = 0.0
+    gb[(t > 1.2e-9) & (t < 1.3e-9)] = 0.0
+    c, w = M.pulse_centres(t, gb, 0.7)
+    assert c == pytest.approx([0.54e-9, 1.25e-9], abs=2e-13)
+    assert w == pytest.approx([0.08e-9, 0.1e-9], abs=2e-13)
+    with pytest.raises(M.ModelError):
+        M.pulse_centres(t, np.full_like(t, 0.7), 0.7)
+
+
+# ---- ring points ----
+
+def _sine_run(segments, dt=1e-12):
+    """Stage-1 differential as p0 - p12 with the frequency of each segment [(t0, t1, f)]."""
+    t = np.arange(0, segments[-1][1], dt)
+    ph = np.zeros_like(t)
+    acc = 0.0
+    for i in range(1, len(t)):
+        f = next(f for a, b, f in segments if a <= t[i] < b or b == segments[-1][1])
+        acc += 2 * np.pi * f * dt
+        ph[i] = acc
+    return {"time": t, "v(p0)": 0.5 + 0.1 * np.sin(ph), "v(p12)": 0.5 - 0.1 * np.sin(ph)}
+
+
+def test_ring_points_known_answer():
+    d = _sine_run([(0, 3e-9, 3.0e9), (3e-9, 6e-9, 2.0e9)])
+    sched = [(0, 0.0, 1.0e-9, 3.0e-9), (1, 3.0e-9, 3.5e-9, 6.0e-9)]
+    pts = M.ring_points(d, 0.7, sched, 0.35)
+    assert pts[0][2] == pytest.approx(3.0e9, rel=1e-4)
+    assert pts[1][2] == pytest.approx(2.0e9, rel=1e-4)
+    assert [p[0] for p in pts] == [0, 1]
+
+
+def test_ring_points_refuses_unsettled_and_stopped():
+    d = _sine_run([(0, 3e-9, 3.0e9), (3e-9, 6e-9, 2.0e9)])
+    with pytest.raises(M.ModelError):          # a window across the change: not settled
+        M.ring_points(d, 0.7, [(0, 0.0, 2.0e-9, 4.5e-9)], 0.35)
+    flat = dict(d)
+    flat["v(p0)"] = np.full_like(d["time"], 0.5)
+    flat["v(p12)"] = np.full_like(d["time"], 0.4)
+    with pytest.raises(M.ModelError):
+        M.ring_points(flat, 0.7, [(0, 0.0, 1e-9, 3e-9)], 0.35)
+
+
+# ---- sampler, divider ----
+
+def _sampler_run(flip_ps, vdd=0.7, n=49, d=0.4e-12, aim=-8e-12, tc=2e-9 / 3):
+    """A sine input and a clock whose offset against the crossing sweeps; q = 1 when the clock
+    comes later than flip_ps after the crossing."""
+    dt = 0.1e-12
+    f = 3e9
+    clk_t = 2e-9 + np.arange(n) * tc
+    offs = aim + 0.5 * n * d - np.arange(n) * d          # clock - crossing
+    t = np.arange(0, clk_t[-1] + tc, dt)
+    # input crossings: one rising crossing at clk_t - offs, sine of 3 GHz around it
+    diff = np.zeros_like(t)
+    clk = np.zeros_like(t)
+    q = np.zeros_like(t)
+    for k, (tk, ok) in enumerate(zip(clk_t, offs)):
+        zr = tk - ok
+        sel = (t >= tk - tc / 2) & (t < tk + tc / 2)
+        diff[sel] = np.sin(2 * np.pi * f * (t[sel] - zr))
+        clk[(t >= tk) & (t < tk + tc / 2)] = vdd
+        if ok > flip_ps * 1e-12:
+            q[(t >= tk + 50e-12) & (t < tk + tc + 50e-12)] = vdd
+    return {"time": t, "v(clk)": clk, "v(inp)": 0.5 + 0.1 * diff, "v(inn)": 0.5 - 0.1 * diff,
+            "v(q)": q}
+
+
+def test_sampler_figures_known_answer():
+    r = M.sampler_figures(_sampler_run(-9.6), 0.7)
+    assert r["samp_off_ps"] == pytest.approx(9.6, abs=0.25)
+    assert r["samp_cq_ps"] == pytest.approx(50.0, abs=1.0)
+    r = M.sampler_figures(_sampler_run(-6.0), 0.7)
+    assert r["samp_off_ps"] == pytest.approx(6.0, abs=0.25)
+
+
+def test_sampler_figures_refuses_no_flip():
+    d = _sampler_run(-9.6)
+    d["v(q)"] = np.zeros_like(d["time"])
+    with pytest.raises(M.ModelError):
+        M.sampler_figures(d, 0.7)
+
+
+def _div_run(ratios, T=1 / 3e9, t0=1e-9, dt=1e-12):
+    """Input edges every T from t0 - 3T; fb rising at the loads that the ratios give."""
+    loads = [1]
+    for r in ratios:
+        loads.append(loads[-1] + r)
+    t = np.arange(0, t0 + (loads[-1] + 4) * T, dt)
+    b0 = np.where(((t - (t0 - 3 * T)) % T) < T / 2, 0.7, 0.0)
+    b0[t < t0 - 3 * T] = 0.0
+    fb = np.zeros_like(t)
+    for L in loads:
+        te = t0 + L * T + 40e-12
+        fb[(t >= te) & (t < te + 3 * T)] = 0.7
+    return {"time": t, "v(b0)": b0, "v(fb)": fb}
+
+
+def test_div_figures_known_answer():
+    T = 1 / 3e9
+    # edges counted from t0: load at muxo edge 1 means the edge at t0 + 1 T
+    d = _div_run([8, 9, 10, 11, 12])
+    ratios, ok = M.div_figures(d, 0.7, 1e-9, T)
+    assert ok == 5 and ratios == {8: 8, 9: 9, 10: 10, 11: 11, 12: 12}
+    d = _div_run([8, 9, 11, 11, 12])          # a decode slip: N = 10 divides by 11
+    ratios, ok = M.div_figures(d, 0.7, 1e-9, T)
+    assert ok == 4 and ratios[10] == 11
+
+
+# ---- worst, figures of the model runs, parse ----
+
+def test_worst_both_orders_and_empty():
+    assert M.worst([1.0, -5.0, 3.0]) == -5.0
+    assert M.worst([3.0, -5.0, 1.0]) == -5.0
+    assert M.worst([2.0, 7.0], key=lambda x: x) == 7.0
+    assert M.worst([7.0, 2.0], key=lambda x: x) == 7.0
+    with pytest.raises(M.ModelError):
+        M.worst([])
+
+
+def test_cold_and_relock_figures_pick_the_worst():
+    a = {"x": {"cold_start_ns": 2400.0, "cold_start_ok": 1.0},
+         "y": {"cold_start_ns": 2900.0, "cold_start_ok": 1.0}}
+    b = {"y": a["y"], "x": a["x"]}
+    assert M.cold_figures(a)["cold_start_us"] == pytest.approx(2.9)
+    assert M.cold_figures(b)["cold_start_us"] == pytest.approx(2.9)
+    a["x"]["cold_start_ok"] = 0.0
+    assert M.cold_figures(a)["cold_start_fails"] == 1
+    r = {"relock_n8": {"relock_ns_f0": 60.0, "relock_ns_f1": 150.0},
+         "relock_n12": {"relock_ns_f0": 90.0, "relock_ns_f1": 40.0},
+         "loss1us_n12": {"relock_ns_f0": 900.0}}
+    assert M.relock_figures(r)["relock_ns"] == 150.0
+    r2 = dict(reversed(list(r.items())))
+    assert M.relock_figures(r2)["relock_ns"] == 150.0
+    with pytest.raises(M.ModelError):
+        M.relock_figures({"relock_n8": {"cold_start_ns": 1.0}})
+
+
+def test_parse_figures():
+    f = M.parse_figures("- V e r i l a t i o n\ncold_start_ns = 2476.000\nedge 1 2 3\n", "x")
+    assert f == {"cold_start_ns": 2476.0}
+    with pytest.raises(M.ModelError):
+        M.parse_figures("cold_start_ns = 24x\n", "x")
+    with pytest.raises(M.ModelError):
+        M.parse_figures("something else\n", "x")
+
+
+# ---- loop bandwidth, netlist values ----
+
+def test_loop_bw_known_answer():
+    # the design point of the loop filter (doc/loop-design.md): fc 5.0 MHz, 62.7 degrees
+    bw, pm = M.loop_bw_of(20.76e-6, 18.7e9, 1032.0, 127.2e-12, 7.95e-12, 12)
+    assert bw == pytest.approx(5.0, abs=0.02)
+    assert pm == pytest.approx(62.7, abs=0.2)
+    # twice the pump current: about sqrt(2) .. 2 times the bandwidth, never the same
+    bw2, _ = M.loop_bw_of(2 * 20.76e-6, 18.7e9, 1032.0, 127.2e-12, 7.95e-12, 12)
+    assert 6.5 < bw2 < 10.5
+    with pytest.raises(M.ModelError):
+        M.loop_bw_of(-1e-6, 18.7e9, 1032.0, 127.2e-12, 7.95e-12, 12)
+
+
+def test_spice_value_and_lpf_from_netlist():
+    assert M.spice_value("{1.03k*rscale}", {"rscale": 1.15}) == pytest.approx(1184.5)
+    assert M.spice_value("128p", {}) == pytest.approx(128e-12)
+    assert M.spice_value("{3.7e-15*cscale}", {"cscale": 0.9}) == pytest.approx(3.33e-15)
+    for bad in ("{1k*nokit}", "{1k**2}", "{__import__}", "12q"):
+        with pytest.raises(M.ModelError):
+            M.spice_value(bad, {"rscale": 1.0})
+    net = (".subckt lpf vout pre vpre vss\nR1 vout nz {1.03k*rscale}\nC1 nz vss {128p*cscale}\n"
+           "C2 vout vss {8p*cscale}\nNsv vout pre vpre vss nmos_slvt l=20n nfin=128\n"
+           "Cw1 nz vss {cwire}\n.ends lpf\n")
+    v = M.lpf_from_netlist(net, 0.85, 0.9)
+    assert v == pytest.approx({"lpf_r_ohm": 875.5, "lpf_c1_f": 115.2e-12, "lpf_c2_f": 7.2e-12})
+    with pytest.raises(M.ModelError):
+        M.lpf_from_netlist(net.replace("C2 vout", "C2 other"), 1.0, 1.0)
+    with pytest.raises(M.ModelError):
+        M.lpf_from_netlist("* nothing\n", 1.0, 1.0)
+
+
+def test_read_print_table(tmp_path):
+    p = tmp_path / "t.txt"
+    p.write_text("Index   v-sweep   i(vmu)  i(vmd)\n0\t0.25\t1e-5\t-2e-5\n1\t0.35\t1.1e-5\t-2.1e-5\n")
+    t = M.read_print_table(str(p), ["i(vmu)", "i(vmd)"])
+    assert list(t["i(vmd)"]) == [-2e-5, -2.1e-5]
+    p.write_text("Index v i\n0\t0.25\tx\n")
+    with pytest.raises(M.ModelError):
+        M.read_print_table(str(p), ["i"])
+    with pytest.raises(M.ModelError):
+        M.read_print_table(str(tmp_path / "none.txt"), ["i"])
+
+
+# ---- the plant itself (Verilator build, held codes) ----
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+@pytest.fixture(scope="module")
+def held_model(tmp_path_factory):
+    import shutil
+    import subprocess
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed: the model's tests cannot run")
+    obj = tmp_path_factory.mktemp("vm")
+    cmd = (["verilator"] + M.VERILATOR_FLAGS + ["-Mdir", str(obj), "-o", "vmodel"]
+           + M.MODEL_SV)
+    r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    return str(obj / "vmodel")
+
+
+def _held_run(exe, params, args, tmp_path, name="run"):
+    return M.run_model(exe, os.path.join(ROOT, params), ["logic=held"] + args, name,
+                       str(tmp_path))
+
+
+def _vctrl_3ghz(p, band=3):
+    lo, hi = 0.30, 0.40
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if M.ring_f_hz(p, band, mid) > 3e9 else (lo, mid)
+    return lo
+
+
+def test_plant_pump_alone_locks_with_its_static_offset(held_model, tmp_path):
+    # typed tt: the pump alone pulls a 25 ps late start in; it settles where the PFD's charge
+    # at zero offset (0.085 fC sunk a comparison) and the pump's mismatch balance: fb early
+    p = M.read_params(os.path.join(ROOT, "model/params_tt_typed.txt"))
+    v = _vctrl_3ghz(p)
+    f = _held_run(held_model, "model/params_tt_typed.txt",
+                  ["n=12", "band=3", f"vctrl={v:.6f}", "err=25", "inj=0", "tstop=3000"],
+                  tmp_path)
+    assert f["f_end_ghz"] == pytest.approx(3.0, abs=2e-5)
+    assert f["pulses"] == 0 and f["trips"] == 0
+    # 0.085 fC sunk a comparison (UP side) is balanced by DN lasting longer: fb late by
+    # q0 / Idn plus the mismatch's share; the typed figures give about -3.9 ps (ring early)
+    assert -5.0 < f["bal_end_ps"] < -3.0
+
+
+def test_plant_refuses_a_garbled_parameter_file(held_model, tmp_path):
+    bad = tmp_path / "bad.txt"
+    text = open(os.path.join(ROOT, "model/params_tt_typed.txt")).read()
+    bad.write_text(text.replace("lpf_c2_f 0", "lpf_c2_f zero"))
+    with pytest.raises(M.ModelError):
+        M.run_model(held_model, str(bad), ["logic=held", "tstop=10"], "bad", str(tmp_path))
+    bad.write_text("\n".join(line for line in text.splitlines()
+                             if not line.startswith("pfd_det_ps")))
+    with pytest.raises(M.ModelError):
+        M.run_model(held_model, str(bad), ["logic=held", "tstop=10"], "bad2", str(tmp_path))
