@@ -446,19 +446,33 @@ OP_DONE = re.compile(r"stepping completed", re.I)
 DONE = "model_run_done = 1"
 
 
+RUN_CPU = {}                                # run name -> CPU seconds of its ngspice
+
+
 def run_deck(c, name, text):
     """Write NAME.sp into the run folder, run ngspice on it, check its log (any error line, a
-    missing end marker or a non-zero exit fails). Returns the log's text."""
+    missing end marker or a non-zero exit fails). Returns the log's text; the run's CPU time
+    goes to RUN_CPU."""
     sp = os.path.join(c.dir, name + ".sp")
     log = os.path.join(c.dir, name + ".log")
     with open(sp, "w") as f:
         f.write(text)
     with open(log, "w") as lf:
-        try:
-            rc = subprocess.run(["ngspice", "-b", sp], cwd=c.dir, stdout=lf,
-                                stderr=subprocess.STDOUT, timeout=RUN_TIMEOUT_S).returncode
-        except subprocess.TimeoutExpired:
-            raise ModelError(f"{name}: ngspice timed out after {RUN_TIMEOUT_S} s") from None
+        proc = subprocess.Popen(["ngspice", "-b", sp], cwd=c.dir, stdout=lf,
+                                stderr=subprocess.STDOUT)
+        t0 = time.time()
+        while True:
+            pid, status, ru = os.wait4(proc.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.time() - t0 > RUN_TIMEOUT_S:
+                proc.kill()
+                os.wait4(proc.pid, 0)
+                raise ModelError(f"{name}: ngspice timed out after {RUN_TIMEOUT_S} s")
+            time.sleep(0.2)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        rc = proc.returncode
+    RUN_CPU[name] = ru.ru_utime + ru.ru_stime
     with open(log, errors="replace") as f:
         out = f.read()
     lines = out.splitlines()
@@ -576,12 +590,15 @@ def free_grid(zc, t_end, n_last=8):
     return float(a), float(half)
 
 
-def inj_samples(zc, centres, widths, half=None, a0=None, m_last=2):
+def inj_samples(zc, centres, widths, half=None, a0=None, m_last=2, m_slope=4):
     """Phase shift of each pulse against its offset, from the stage-1 zero crossings zc (both
     directions, sorted, s) and the pulse centres and widths (s).
 
-    The free-running ring's crossings lie on a grid a0 + j half (from the crossings before the
-    first pulse, unless given). Before each pulse, and at the end, the ring's phase is the mean
+    The free-running ring's crossings lie on a grid a0 + j half: half from the last m_slope
+    crossings of every gap after a pulse (one slope shared by the gaps: the settled free
+    period; the crossings before the first pulse still carry the start's settling), a0 the
+    last crossing before the first pulse (unless both are given). Before each pulse, and at
+    the end, the ring's phase is the mean
     offset from that grid of its last m_last crossings before the pulse starts (less a quarter
     period): the phase the next pulse meets, after whatever the ring has recovered of the last
     one. Pulse k's shift d is the change of that phase across it (positive: later crossings);
@@ -594,8 +611,25 @@ def inj_samples(zc, centres, widths, half=None, a0=None, m_last=2):
         raise ModelError("injection: too few crossings or pulses")
     if np.any(np.diff(zc) <= 0) or np.any(np.diff(centres) <= 0):
         raise ModelError("injection: crossings or pulses not increasing")
+    starts = centres - widths / 2
     if half is None or a0 is None:
-        a0, half = free_grid(zc, centres[0] - widths[0] / 2)
+        _, half0 = free_grid(zc, starts[0], n_last=4)
+        rows, ys = [], []
+        for k in range(len(centres)):
+            hi = starts[k + 1] - 0.25 * half0 if k + 1 < len(centres) else np.inf
+            z = zc[(zc > centres[k] + widths[k] / 2) & (zc < hi)][-m_slope:]
+            if z.size < 2:
+                raise ModelError("injection: a gap between pulses holds under two crossings")
+            j = np.round((z - z[0]) / half0)
+            for jj, zz in zip(j, z):
+                r = np.zeros(len(centres) + 1)
+                r[k] = 1.0
+                r[-1] = jj
+                rows.append(r)
+                ys.append(zz)
+        sol, *_ = np.linalg.lstsq(np.array(rows), np.array(ys), rcond=None)
+        half = float(sol[-1])
+        a0 = float(zc[zc < starts[0] - 0.25 * half][-1])
 
     def phase(t_end, t_from):
         z = zc[(zc < t_end) & (zc > t_from)][-m_last:]
@@ -604,7 +638,6 @@ def inj_samples(zc, centres, widths, half=None, a0=None, m_last=2):
         j = np.round((z - a0) / half)
         return float(np.mean(z - (a0 + j * half)))
 
-    starts = centres - widths / 2
     ph = [phase(starts[0] - 0.25 * half, -np.inf)]
     for k in range(len(centres)):
         t_end = starts[k + 1] - 0.25 * half if k + 1 < len(centres) else np.inf
@@ -802,8 +835,8 @@ RING_BANDS = (0, 1, 2, 4, 8)                # the basis of the bit-weighted fit,
 RING_CROSS_BAND = 15                        # all bits at the lowest and middle points: the
                                             # cross term (bits do not add exactly)
 RING_CHECK_BAND = 3                         # checked against the fit at the middle point
-RING_T_INIT = 1.5e-9                        # settle from the .ic start (phase buffers' bias)
-RING_T_BAND = 0.5e-9                        # settle after a band change
+RING_T_INIT = 1.2e-9                        # settle from the .ic start (phase buffers' bias)
+RING_T_BAND = 0.4e-9                        # settle after a band change
 RING_PERIODS = 3.0                          # periods measured a band (>= 3 rising crossings
                                             # while the estimate is not short)
 RING_SLOW = {"tt": 1.0, "ff": 0.8, "ss": 1.6}   # the process's periods against the typical
@@ -994,8 +1027,8 @@ def deck_pfd(c, vctrl, out):
           f"Vvc vc 0 {vctrl:.5f}",
           inst(c, "Xcp", "cp", cp_conn(c, "up", "dn", "en", "vo", 0)), f"Vo vo 0 {vctrl:.5f}",
           "Vpre pres 0 {vdd}", "Rpre pres pre 1k",
-          inst(c, "Xlpf", "lpf", {"vout": "lo", "pre": "pre", "vpre": "vpre", VSS: "0"}),
-          ".ic v(lo)=0 v(xlpf.nz)=0"]
+          inst(c, "Xlpf", "lpf", {"vout": "lfo", "pre": "pre", "vpre": "vpre", VSS: "0"}),
+          ".ic v(lfo)=0 v(xlpf.nz)=0"]
     if has_port(c, "cp", "vbn"):
         L.append(inst(c, "Xrep", "repbias", {"vctrl": "vc", "vbn": "vbn", VDD: "vdd", VSS: "0"}))
     if "pregen" in c.ports:
@@ -1004,12 +1037,12 @@ def deck_pfd(c, vctrl, out):
     else:
         L += [f"Vvp vps 0 {vctrl:.5f}", "Rvp vps vpre 1"]
     nets = ["rp", "ra", "refi", "fp", "fa", "fbi", "lim", "rstn", "en", "up", "dn", "pre",
-            "vpre", "lo"] + (["vbn"] if has_port(c, "cp", "vbn") else []) + \
+            "vpre", "lfo"] + (["vbn"] if has_port(c, "cp", "vbn") else []) + \
         (["trip"] if trip == "trip" else [])
     for n in nets:
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
     L += control(tstop, PFD_STEP, out, ["v(refi)", "v(fbi)", "v(up)", "v(dn)", f"v({trip})",
-                                        "i(vo)", "v(lo)"])
+                                        "i(vo)", "v(lfo)"])
     return "\n".join(L) + "\n", ref, fb, trip, trip_high
 
 
@@ -1052,7 +1085,7 @@ def pfd_figures(d, vdd, ref, fb, trip_node, trip_high):
     rel = np.any((up_r > ref[7] - 0.2e-9) & (up_r < ref[7] + 0.3e-9))
     # preset: vout from 0 V towards its level (the run's end value, which must have settled);
     # the time constant from the first to the third e-folding
-    lo = d["v(lo)"]
+    lo = d["v(lfo)"]
     lv = float(lo[-1])
     if lv < 0.1 or abs(float(np.interp(t[-1] - 1e-9, t, lo)) - lv) > 1e-3:
         raise ModelError(f"filter preset: vout did not settle (ends at {lv:.4f} V)")
@@ -1423,11 +1456,11 @@ INJ_T_FIRST = 2.5e-9                        # first pulse: the ring settled from
 INJ_X_GUESS = -0.04                         # where the no-shift point is looked for first (the
                                             # inj bench's 7.5 ps early at 3 GHz, tt)
 # pulse plan: the offset change each pulse is placed to bring (half periods, beside the
-# ring's own response): 3 at the free period from x_guess + 0.07 (heading for the no-shift
-# point from above), a jump of -0.14, 2 at the free period (heading for it from below), then
-# 6 sweeping the half period
-INJ_PLAN = [0.0, 0.0, 0.0, -0.14, 0.0, 0.0] + [-0.15] * 6
-INJ_FIRST_OFF = 0.07
+# ring's own response): 2 at the free period from x_guess + 0.08 (heading for the no-shift
+# point from above), a jump of -0.16 and 1 at the free period (heading for it from below),
+# then 5 sweeping the half period
+INJ_PLAN = [0.0, 0.0, -0.16, 0.0] + [-0.2] * 5
+INJ_FIRST_OFF = 0.08
 INJ_CODE = 16
 VWIN = (0.29, 0.42)                         # vctrl points of the ring's fit (the window the
                                             # loop uses; each must run at every corner)
@@ -1530,11 +1563,11 @@ def inj_results(c, name, band, v, rises, tstop, n):
         raise ModelError(f"injection N = {n}: {cs.size} pulses at gb for {len(rises)} "
                          "reference edges")
     xs, gs, half = inj_samples(zc, cs, ws)
-    # the no-shift point from the samples around it (the first six head for it from both
+    # the no-shift point from the samples around it (the first four head for it from both
     # sides), then the shape over the half period by a Fourier fit, its constant term set so
     # that it passes through that point
-    x0 = local_zero(xs[:6], gs[:6], INJ_X_GUESS)
-    if x0 is not None:                      # again, from every sample near it
+    x0 = local_zero(xs, gs, INJ_X_GUESS)
+    if x0 is not None:                      # again, from the samples nearest it
         x0 = local_zero(xs, gs, x0, width=0.08) or x0
     a, b, x0_fit, rms = fit_g(xs, gs, kmax=2, near=INJ_X_GUESS if x0 is None else x0)
     if x0 is None:
@@ -1749,7 +1782,8 @@ VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint",
 MODEL_SV = ["model/sucil_refgen.sv", "model/sucil_plant.sv", "model/sucil_model.sv"]
 COLD_ORDERS = range(9)                      # the right port map, the 7 wrong ones, all in phase
 LOSS_FRACS = [k / 8 for k in range(8)]      # where in the reference period a loss starts
-R5_POINTS = 48                              # target positions over one output period (T / 48)
+R5_POINTS = 24                              # target positions over one output period: one in
+                                            # each coarse step, half a step from its edges
 MODEL_TIMEOUT_S = 300
 
 
@@ -1851,7 +1885,7 @@ def r5_runs():
         for k in range(R5_POINTS):
             out.append((f"r5_n{n}_k{k}", ["logic=rtl", "scenario=cold", f"n={n}",
                                           f"seed={200 + k}", "order=0",
-                                          f"fb_extra={k * tp / R5_POINTS:.4f}"]))
+                                          f"fb_extra={(k + 0.5) * tp / R5_POINTS:.4f}"]))
     return out
 
 
@@ -2077,6 +2111,7 @@ def bench():
         return 1
     for line in figure_lines(F, R):
         print(line)
+    print("# ngspice CPU by run (s): " + ", ".join(f"{k} {v:.1f}" for k, v in RUN_CPU.items()))
     print(f"wall_s = {time.time() - t_wall:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
