@@ -1588,6 +1588,9 @@ KICK_PS = 10000.0                           # ESTIMATE: kick request to the ring
 SNAP_CQ_PS = 40.0                           # ESTIMATE: phsnap's clock to q (not simulated here)
 MODEL_STEP_PS = 10.0
 V_MID = 0.5 * (VWIN[0] + VWIN[1])
+# ESTIMATE of the preset levels while the netlist has no preset generator (pregen): its
+# design's fractions of vdd for pre_sel 0 .. 3 (band search, gain low, gain high, between)
+VPRE_FRACTIONS = (0.53, 0.47, 0.59, 0.50)
 
 
 def read_cells(c):
@@ -1686,7 +1689,7 @@ def stage1_results(c, ctx):
         P["vpre_v"] = [pg[col] for col in ctx["pg_cols"]]
         F["vpre_source"] = "pregen"
     else:
-        P["vpre_v"] = [V_MID] * 4
+        P["vpre_v"] = [f * c.vdd for f in VPRE_FRACTIONS]
         F["vpre_source"] = "estimate"
     P.update(lpf_from_netlist(read_cells(c), c.rscale, c.cscale, c.cwire))
     # sampler
@@ -1782,6 +1785,7 @@ VERILATOR_FLAGS = ["--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint",
 MODEL_SV = ["model/sucil_refgen.sv", "model/sucil_plant.sv", "model/sucil_model.sv"]
 COLD_ORDERS = range(9)                      # the right port map, the 7 wrong ones, all in phase
 LOSS_FRACS = [k / 8 for k in range(8)]      # where in the reference period a loss starts
+RELOCK_WATCH_NS = 1500.0                    # a loss's watch: a relock not within it counts at it
 R5_POINTS = 24                              # target positions over one output period: one in
                                             # each coarse step, half a step from its edges
 MODEL_TIMEOUT_S = 300
@@ -1871,7 +1875,7 @@ def cold_runs():
 def relock_runs():
     fr = ",".join(f"{f:.4f}" for f in LOSS_FRACS)
     runs = [(f"relock_n{n}", ["logic=rtl", "scenario=relock", f"n={n}", f"seed={50 + n}",
-                              "loss=20", "watch=1500", f"loss_fracs={fr}"])
+                              "loss=20", f"watch={RELOCK_WATCH_NS:g}", f"loss_fracs={fr}"])
             for n in range(8, 13)]
     runs.append(("loss1us_n12", ["logic=rtl", "scenario=relock", "n=12", "seed=77",
                                  "loss=1000", "watch=3000", "loss_fracs=0.3"]))
@@ -1889,10 +1893,14 @@ def r5_runs():
     return out
 
 
+COLD_TIMEOUT_NS = 6000.0                    # the model top's wait for lock (cold_start)
+
+
 def cold_figures(res):
-    """cold_start_us: the longest time to lock over the runs (a run that did not lock counts
-    at its time-out); cold_start_fails: runs that did not lock."""
-    ts = [r["cold_start_ns"] for r in res.values()]
+    """cold_start_us: the longest time to lock over the runs (a run that did not lock, or ended
+    in cal_fail, counts at the time-out); cold_start_fails: runs that did not lock."""
+    ts = [r["cold_start_ns"] if r.get("cold_start_ok", 0) == 1 else COLD_TIMEOUT_NS
+          for r in res.values()]
     fails = sum(1 for r in res.values() if r.get("cold_start_ok", 0) != 1)
     return {"cold_start_us": worst(ts) / 1e3, "cold_start_fails": fails}
 
@@ -1900,15 +1908,19 @@ def cold_figures(res):
 def relock_figures(res):
     """relock_ns: the worst over the runs and over where the loss started; a loss after which
     the phase did not settle within the watch counts at the watch."""
-    vals = []
+    vals, fails = [], 0
     for name, r in res.items():
         if name.startswith("loss1us"):
             continue
+        if r.get("cold_start_ok", 0) != 1:          # no lock to lose: counts at the watch
+            vals.append(RELOCK_WATCH_NS)
+            fails += 1
+            continue
         k = [key for key in r if key.startswith("relock_ns_f")]
-        if not k:
-            raise ModelError(f"{name}: no relock figure")
+        if len(k) != len(LOSS_FRACS):
+            raise ModelError(f"{name}: {len(k)} relock figures for {len(LOSS_FRACS)} losses")
         vals += [r[x] for x in k]
-    return {"relock_ns": worst(vals)}
+    return {"relock_ns": worst(vals), "relock_fails": fails}
 
 
 def loop_bw(P, band, vctrl, code, n=12):
@@ -2038,11 +2050,13 @@ def model_stage(c, P, path, log=print):
     F = {}
     cold = run_models(exe, path, cold_runs(), wd)
     F.update(cold_figures(cold))
+    F["cold_start_fails_by_n"] = {n: sum(1 for k, r in cold.items() if k.startswith(f"cold_n{n}_")
+                                         and r.get("cold_start_ok", 0) != 1) for n in range(8, 13)}
     rl = run_models(exe, path, relock_runs(), wd)
     F.update(relock_figures(rl))
     l1 = rl["loss1us_n12"]
-    F["loss1us_relock_ns"] = l1["relock_ns_f0"]
-    F["loss1us_locked"] = l1["relock_locked_f0"]
+    F["loss1us_relock_ns"] = l1.get("relock_ns_f0", 3000.0)
+    F["loss1us_locked"] = l1.get("relock_locked_f0", 0)
     r5 = run_models(exe, path, r5_runs(), wd)
     for n in (8, 12):
         v = [r["lock_inj_off_ps"] for k, r in r5.items() if k.startswith(f"r5_n{n}_")
@@ -2088,7 +2102,7 @@ def figure_lines(F, R):
               "loss1us_locked", "r5_residual_ps_n8", "r5_fails_n8", "r5_residual_ps_n12",
               "r5_fails_n12", "lock_inj_off_ps_n12", "lock_bal_ps_n12", "loop_bw_mhz",
               "loop_pm_deg", "loop_icp_ua", "loop_kv_ghz_v", "loop_icp_code", "loop_band",
-              "sel_unsafe", "mux_runts"):
+              "sel_unsafe", "mux_runts", "relock_fails"):
         if k in F:
             v = F[k]
             out.append(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {v}")

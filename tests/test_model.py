@@ -361,16 +361,25 @@ def test_cold_and_relock_figures_pick_the_worst():
     b = {"y": a["y"], "x": a["x"]}
     assert M.cold_figures(a)["cold_start_us"] == pytest.approx(2.9)
     assert M.cold_figures(b)["cold_start_us"] == pytest.approx(2.9)
-    a["x"]["cold_start_ok"] = 0.0
-    assert M.cold_figures(a)["cold_start_fails"] == 1
-    r = {"relock_n8": {"relock_ns_f0": 60.0, "relock_ns_f1": 150.0},
-         "relock_n12": {"relock_ns_f0": 90.0, "relock_ns_f1": 40.0},
-         "loss1us_n12": {"relock_ns_f0": 900.0}}
+    # a run that ended in cal_fail after 1 us counts at the time-out, not at 1 us
+    a["x"] = {"cold_start_ns": 1000.0, "cold_start_ok": 0.0}
+    f = M.cold_figures(a)
+    assert f["cold_start_fails"] == 1
+    assert f["cold_start_us"] == pytest.approx(M.COLD_TIMEOUT_NS / 1e3)
+    nf = len(M.LOSS_FRACS)
+    r = {"relock_n8": dict({f"relock_ns_f{i}": 60.0 for i in range(nf)}, cold_start_ok=1.0),
+         "relock_n12": dict({f"relock_ns_f{i}": 40.0 for i in range(nf)}, cold_start_ok=1.0),
+         "loss1us_n12": {"relock_ns_f0": 900.0, "cold_start_ok": 1.0}}
+    r["relock_n8"]["relock_ns_f3"] = 150.0
     assert M.relock_figures(r)["relock_ns"] == 150.0
     r2 = dict(reversed(list(r.items())))
     assert M.relock_figures(r2)["relock_ns"] == 150.0
-    with pytest.raises(M.ModelError):
-        M.relock_figures({"relock_n8": {"cold_start_ns": 1.0}})
+    # a relock run whose cold start failed counts at the watch
+    r["relock_n12"] = {"cold_start_ns": 1000.0, "cold_start_ok": 0.0}
+    f = M.relock_figures(r)
+    assert f["relock_ns"] == M.RELOCK_WATCH_NS and f["relock_fails"] == 1
+    with pytest.raises(M.ModelError):        # a figure missing
+        M.relock_figures({"relock_n8": {"cold_start_ok": 1.0, "relock_ns_f0": 1.0}})
 
 
 def test_parse_figures():
