@@ -836,7 +836,8 @@ RING_CROSS_BAND = 15                        # all bits at the lowest and middle 
                                             # cross term (bits do not add exactly)
 RING_CHECK_BAND = 3                         # checked against the fit at the middle point
 RING_T_INIT = 1.2e-9                        # settle from the .ic start (phase buffers' bias)
-RING_T_BAND = 0.4e-9                        # settle after a band change
+RING_T_BAND = 0.4e-9                        # settle after a band change (times the process's
+                                            # slowness: 0.4 ns left band 8 moving 1.2 % at ss)
 RING_PERIODS = 3.0                          # periods measured a band (>= 3 rising crossings
                                             # while the estimate is not short)
 RING_SLOW = {"tt": 1.0, "ff": 0.8, "ss": 1.6}   # the process's periods against the typical
@@ -844,13 +845,13 @@ RING_STEP = 4e-12                           # 62 points a cycle at 4 GHz (freque
                                             # aborted at a band change ("timestep too small")
 
 
-def ring_schedule(bands, t_period):
+def ring_schedule(bands, t_period, slow=1.0):
     """[(band, t_set, t0, t1)]: each band set at t_set, measured over [t0, t1]; t_period(band)
-    is an estimate of its period (s)."""
-    out, t = [], RING_T_INIT
+    is an estimate of its period (s); the settling times stretch with the process's slowness."""
+    out, t = [], RING_T_INIT * slow
     for k, b in enumerate(bands):
         t_set = 0.0 if k == 0 else t
-        t0 = (RING_T_INIT if k == 0 else t + RING_T_BAND)
+        t0 = (RING_T_INIT * slow if k == 0 else t + RING_T_BAND * slow)
         t1 = t0 + max(0.8e-9, RING_PERIODS * t_period(b))
         out.append((b, t_set, t0, t1))
         t = t1
@@ -1276,7 +1277,7 @@ def ring_like_sources(c, vctrl, nets, f, lag):
     return L
 
 
-def pmux_ic(x, vdd, code):
+def pmux_ic(x, vdd, code, uic=False):
     """pmux.sp's state recipe for select code `code` (its header): rank A as a Gray position and
     a Johnson group, rank B the one-hot enables; each bit with its complement and master."""
     b = [(code >> i) & 1 for i in range(5)]
@@ -1292,19 +1293,35 @@ def pmux_ic(x, vdd, code):
               f"v({x}.m{name})={v * vdd:.4g}", f"v({x}.m{name}b)={(1 - v) * vdd:.4g}"]
     for name, v in e.items():
         w += [f"v({x}.{name})={v * vdd:.4g}", f"v({x}.{name}b)={(1 - v) * vdd:.4g}"]
+    if uic:                                 # clocks with clk and mx low (pmux.sp's header)
+        w += [f"v({x}.ack)=0", f"v({x}.ackb)={vdd:.4g}", f"v({x}.mx)=0",
+              f"v({x}.mxb)={vdd:.4g}", f"v({x}.bck)={vdd:.4g}", f"v({x}.bckb)=0"]
     return [".ic " + " ".join(w[k:k + 8]) for k in range(0, len(w), 8)]
 
 
-def div_ic(x, out, vdd, count):
+def div_ic(x, out, vdd, count, uic=False):
     """div.sp's state recipe: the count's bits (slaves and masters, with complements) and the
-    output flop (1 when 3 <= count <= N - 1; here count <= 2, so 0)."""
+    output flop (1 when 3 <= count <= N - 1; here count <= 2, so 0); for a start from initial
+    conditions also the masters' complements and the clock with its input low."""
     w = []
     for i in range(4):
         b = (count >> i) & 1
         w += [f"v({x}.c{i})={b * vdd:.4g}", f"v({x}.c{i}b)={(1 - b) * vdd:.4g}",
               f"v({x}.m{i})={b * vdd:.4g}"]
+        if uic:
+            w.append(f"v({x}.m{i}b)={(1 - b) * vdd:.4g}")
     w += [f"v({out})=0", f"v({x}.outb)={vdd:.4g}", f"v({x}.mo)=0"]
+    if uic:
+        w += [f"v({x}.mob)={vdd:.4g}", f"v({x}.ck)=0", f"v({x}.ckb)={vdd:.4g}"]
     return [".ic " + " ".join(w[k:k + 8]) for k in range(0, len(w), 8)]
+
+
+def phbuf_ic(x, net_in, v_in, vdd):
+    """A phase buffer's self-biased start for a run from initial conditions (as div.sp's bench):
+    its input at the source's start value, I1's gate a little under and its output a little
+    over vdd/2, the rest at the levels they settle to."""
+    return [f"v({net_in})={v_in:.4g}", f"v({x}.g)={vdd / 2 - 0.03:.4g}",
+            f"v({x}.a)={vdd / 2 + 0.1:.4g}", f"v({x}.b)=0", f"v({x}.c)={vdd:.4g}"]
 
 
 def deck_clkpath(c, vctrl, out):
@@ -1337,12 +1354,20 @@ def deck_clkpath(c, vctrl, out):
           inst(c, "Xdiv", "div", {"in": "mo", "n0": "l", "n1": "l", "n2": "l", "n3": "h",
                                   "out": "fb", VDD: "vdd", VSS: "0"}),
           "Xl1 0 vdd fb fl1 INVx1_ASAP7_75t_R", "Xl2 0 vdd fb fl2 INVx1_ASAP7_75t_R"]
-    L += pmux_ic("xmux", c.vdd, 0) + div_ic("xdiv", "fb", c.vdd, 1)
+    # from initial conditions (an operating point of the latches failed at ff): every latch's
+    # recipe, the phase buffers' bias, the sources' start values, muxo low
+    m, a = 0.5 * (c.vdd + vctrl), 0.5 * (c.vdd - vctrl)
+    w = []
+    for k in range(24):
+        w += phbuf_ic(f"xpb{k}", f"r{k}", m + a * math.sin(-2 * math.pi * k / 24), c.vdd)
+    w += ["v(mo)=0", f"v(cka)={c.vdd:.4g}", "v(ck)=0", "v(fb)=0"]
+    L += [".ic " + " ".join(w[k:k + 8]) for k in range(0, len(w), 8)]
+    L += pmux_ic("xmux", c.vdd, 0, uic=True) + div_ic("xdiv", "fb", c.vdd, 1, uic=True)
     for n in nets + [f"b{k}" for k in range(24)] + ["s0", "s1", "s2", "s3", "s4", "mo", "cka",
                                                     "ck", "h", "l", "fb", "fl1", "fl2"]:
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
     L += control(tstop, CLK_STEP, out, ["v(r0)", "v(b0)", "v(mo)", "v(fb)"]
-                 + [f"v(b{k})" for k in range(1, 24)])
+                 + [f"v(b{k})" for k in range(1, 24)], uic=True)
     return "\n".join(L) + "\n", t0, T
 
 
@@ -1371,10 +1396,14 @@ def deck_div(c, vctrl, out):
     L += [inst(c, "Xdiv", "div", dict({f"n{i}": f"n{i}" for i in range(4)}, **{"in": "b0"},
                                       out="fb", vdd="vdd", vss="0")),
           "Xl1 0 vdd fb fl1 INVx1_ASAP7_75t_R", "Xl2 0 vdd fb fl2 INVx1_ASAP7_75t_R"]
-    L += div_ic("xdiv", "fb", c.vdd, 1)
+    # from initial conditions (the latches' operating point failed at ff): the divider's
+    # recipe, the phase buffer's bias, the source's start value
+    m = 0.5 * (c.vdd + vctrl)
+    w = phbuf_ic("xpb", "r0", m, c.vdd) + ["v(b0)=0"]
+    L += [".ic " + " ".join(w)] + div_ic("xdiv", "fb", c.vdd, 1, uic=True)
     for n in ("r0", "b0", "n0", "n1", "n2", "n3", "fb", "fl1", "fl2"):
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
-    L += control(tstop, CLK_STEP, out, ["v(b0)", "v(fb)"])
+    L += control(tstop, DIV_STEP, out, ["v(b0)", "v(fb)"], uic=True)
     return "\n".join(L) + "\n", t0, T
 
 
@@ -1425,6 +1454,7 @@ def clkpath_figures(d, vdd, vctrl, t0, T):
 
 # ---- divider ratios (in the clock-path deck) ----
 DIV_NS = (8, 9, 10, 11, 12)
+DIV_STEP = 2e-12                            # from initial conditions 3.33 ps aborted at ff
 
 
 def div_figures(d, vdd, t0, T):
@@ -1482,7 +1512,7 @@ def measure_ring(c, vpoints=None):
     for i, v in enumerate(vpoints):
         bands = (list(RING_BANDS) + ([RING_CROSS_BAND] if i in (0, len(vpoints) // 2) else [])
                  + ([RING_CHECK_BAND] if v == mid else []))
-        sched = ring_schedule(bands, lambda b: est(b, v))
+        sched = ring_schedule(bands, lambda b: est(b, v), slow)
         scheds[i] = (v, sched)
         jobs.append((f"ring{i}", deck_ring(c, v, sched, f"ring{i}.txt")))
     return jobs, scheds

@@ -1,0 +1,118 @@
+# SUCIL loop model and its bench
+
+The model of SUCIL's analog top (model/sucil_plant.sv, SystemVerilog run in Verilator) with the
+logic as itself (rtl/sucil_ctrl.sv) around it, and the bench `model` (scripts/model.py) that
+measures the blocks on transistors at a corner, fits the model's parameters to them and runs the
+model with the RTL. Every figure below names the run that made it and whether it comes from the
+schematic (transistors, ASAP7 models, no layout) or from the model.
+
+## The model's equations
+
+The state is the main ring's phase, a whole-cycle count beside a real fraction (its stage-1
+differential output ph0 - ph12 crosses upwards at fraction 0 and downwards at 1/2), vctrl (the
+filter's C2), the node v1 of C1 behind R, the PFD's up, dn and trip, the divider's count and the
+multiplexer's selection. Between events:
+
+    d phase / dt = f(band, vctrl)
+    1 / f = P0(v) + sum_b bit_b(band) Pb(v) + (band^2 - sum_b bit_b 4^b) Pq(v)      ring
+    C2 d vctrl / dt = Ipump - (vctrl - v1) / R,    C1 d v1 / dt = (vctrl - v1) / R     filter
+    Ipump = cp_en (dn Idn(vctrl) - up Iup(vctrl)) + Ileak                              pump
+    while pre: d vctrl / dt and d v1 / dt gain (vpre[pre_sel] - v) / tau_pre           preset
+
+integrated by Heun's rule in steps of at most 10 ps. Each P term is a cubic in (v - vmid) inside
+the measured vctrl window and its tangent outside. Events come at their exact real times: a ring
+edge is the instant the phase passes a port's position, interpolated inside the step, so no
+figure is quantised by the step.
+
+- Injection: a pulse whose centre lies x half periods after the nearest stage-1 crossing
+  (x in [-1/2, 1/2)) moves the ring's later crossings by g(x) T/2, g(x) = sum_k a_k cos 2 pi k x
+  + b_k sin 2 pi k x: periodic in half an output period, because the switch shorts outp to outn.
+  The no-shift point x0 (g = 0, g rising) is where injection holds the ring. g is fitted at
+  N = 8 and N = 12 and interpolated in frequency.
+- Reference pin edge at t: refi at t + refbuf; the pulse centre at t + refbuf + dcdl[code] +
+  pgen_centre; samp at t + refbuf + dcdl[code] + pgen_samp (+ pgen_half with samp_half).
+- Divider and multiplexer: the selected port's crossing + phbuf + pmux[sel] is a muxo edge; the
+  divider counts N (the ratio the transistor divider divides by for code N) and fb rises div
+  later on the load; the select register takes sel at fb rising (a change inside its window is
+  counted as unsafe), and the multiplexer switches after the old phase's next fall (a switch
+  onto a phase that is high passes an edge at once: a runt, counted).
+- PFD: ref sets up, fb sets dn; both set clear after pfd_rst, and a net charge pfd_q0 leaves
+  vctrl; a pulse longer than pfd_det with lim_en trips: pfd_trip rises, the pump stops pfd_own
+  later, until pfd_rst_n is low.
+- Sampler: q = 1 if ph0 - ph12 > 0 at samp + samp_off, clock to q samp_cq. phsnap: each port's
+  buffered phase at samp (the phase buffers' duty). fcnt: /4 of buffered phase 0 while fcnt_en.
+- Kicks: kick_req high holds an auxiliary ring; its fall releases it into its right mode
+  kick_ps later (an estimate).
+
+model/README.md gives the plant's ports, the parameter file's format and each parameter's name.
+
+## The bench: what it simulates at each corner
+
+Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST of the corner, the levels above
+(spice/tro.sp with ring4) and the kit cells it uses (from the kit's schematic netlist); blocks
+are connected by their port names as the netlist gives them. Clocks come through kit inverters
+or ring-like sources (a sine through 2 kohm into 3 fF); every net the deck wires carries cwire;
+every block drives its next stage. ngspice runs one thread a deck, two decks at once, trap.
+
+| deck | circuit | step | gives |
+|---|---|---|---|
+| ring0 .. ring4 | tro, repbias, 24 phase buffers (a capacitor for each one's loads), fcnt on buffered phase 0; vctrl held at 0.29, 0.3225, 0.355, 0.3875, 0.42 V through 100 ohm into 8 pF; the band code stepped by PWL: bands 0, 1, 2, 4, 8 at every point, 15 at the lowest and middle, 3 at the middle | 4 ps | the ring's period at each point; fcnt's ratio and delay |
+| clk | 24 ring-like phases at 3.0 GHz, 24 phase buffers each loaded by its fabric driver's first stage and 1 fF, the multiplexer (its register clocked from muxo through two kit inverters, the selection moving 0 to 23 one a cycle), the divider (N = 8) | 3.33 ps | pmux_ps by code, the phase buffer's delay and duty, the divider's delay |
+| div | a ring-like 3.0 GHz phase through a phase buffer into the divider; the ratio code stepped 8 .. 12, each counted over one output period | 3.33 ps | div_ratios_ok, div_ratio by code |
+| dcdl | the reference through the IP's input buffer (two kit inverters), the DCDL, pgen driving an injection switch's gate across a ring-like biased pair, samp into the sampler and phsnap's clock buffer; the code stepped 0 .. 31, one a 0.5 ns reference edge | 1 ps | refbuf, dcdl_ps by code (dcdl_range_ps), pgen's pulse centre, samp and width |
+| pfd | the PFD (ref and fb through kit inverters) driving the pump (output held at vctrl), comparisons at zero and +20 ps, a missing fb edge with lim_en (a trip), rst_n pulsed; the filter preset from 0 V | 1 ps | pfd_rst (pulse at zero offset), pfd_q0 (charge a comparison), pfd_det (up rising to the trip), pfd_own, the preset's time constant |
+| cpdc | the pump at each of its codes, UP on, DN on and off, vctrl swept 0.25, 0.35, 0.45 V (vbn from repbias where the pump takes it) | DC | Iup, Idn by code and vctrl; leakage |
+| samp | the sampler on a ring-like differential sine, clocked through an inverter pair like samp, the input's crossing sweeping +-9.6 ps around the expected decision in 0.4 ps steps | 0.5 ps | samp_off (the sampler decides as if sampling this much after samp), samp_cq |
+| free12, free8 | the injection deck with no reference edge, 2.5 ns | 3.33 ps | the free ring's exact period and phase to place the pulses on |
+| inj12, inj8 | tro, repbias, phase buffers, the reference through the input buffer, the DCDL (code 16) and pgen driving gb (pgen's own pulse), samp into the sampler; band and vctrl from the ring's fit for 3.0 GHz (N = 12) and 2.0 GHz (N = 8); nine pulses a reference period apart: four heading for the expected no-shift point from both sides, five sweeping the half period | 3.33 ps | g(x) samples: each pulse's offset against the shift of the phase that the next pulse meets |
+
+Estimates that no deck measures (each named in the parameter file): the select register's
+window (150 ps before, 50 ps after fb rising, pmux.sp's header) and its timing; phsnap's clock to
+q (40 ps); kick_ps (10 ns); the preset levels while the netlist has no preset generator
+(0.53, 0.47, 0.59 and 0.50 of vdd, the generator's design values; measured by the bench once the
+netlist carries the generator).
+
+## The fits
+
+- Ring: least squares of the period over the points, one cubic in (v - vmid) for the base and
+  for each band bit, and a cross term (zero for one bit; linear in v from band 15 at two points)
+  because the bits do not add exactly (doc/notes/model-ring-bits.md). Band 3 at the middle point
+  checks it (ring_check_err_pct).
+- Injection: the free period from the settled late crossings of the gaps between pulses (one
+  slope shared), the phase before each pulse as the mean offset of its last two crossings from
+  that grid, each pulse's shift the change of that phase across it. The no-shift point from a
+  line through the samples within 0.12 (then 0.08) half periods of it; the shape over the half
+  period by a Fourier fit of order 2, its constant term set so that it passes through that
+  point (doc/notes/model-inj-settle.md).
+- Filter: R, C1 and C2 read from the netlist's lpf with the corner's rscale and cscale.
+
+## The model runs (the RTL as the logic)
+
+The bench builds the model with the RTL in Verilator and runs (model/sucil_model.sv):
+
+- cold: for N = 8 .. 12 and each of the 9 start port maps (the right one, the 7 wrong ones,
+  all in phase), a seeded start phase and divider count: reset, N written, until `locked`
+  (cold_start_us: the worst; a run that does not lock counts at the 6 us time-out).
+- relock: for N = 8 .. 12, a cold start, 3 us of lock, then 20 ns losses starting 0, 1/8, ..,
+  7/8 of a reference period after a rising edge, each watched 1.5 us: the time from the
+  reference's return to the last edge whose output phase lies over 2 ps from its phase before
+  the loss (relock_ns: the worst).
+- loss1us: the same at N = 12 with a 1 us loss (second review, case 2): loss1us_relock_ns.
+- r5: for N = 8 and N = 12, the divider's delay lengthened by (k + 1/2) T/24, k = 0 .. 23, so
+  that the target crosses every coarse boundary, 23|0 included; a cold start each; the residual
+  is the pulse's centre against the no-shift point 1 us after lock (r5_residual_ps_nN: the
+  worst).
+- loop_bw_mhz: the pump-only loop's unity-gain frequency at N = 12, from the filter as read, the
+  pump's current at the code the logic chose in the N = 12 cold start, at its vctrl, and the
+  ring's gain there from the fit: L(s) = Icp / (2 pi) Z(s) 2 pi Kv / (s N).
+
+The loop bench uses the same model: `+scenario=step` with `+logic=held` starts the ring at its
+PFD balance plus `+err` ps at `+vctrl`, with the codes and enables given; `+logic=rtl` does a
+cold start to lock first; `+refstep`/`+refstep_at` step the reference; `+inj=0` keeps injection
+off; `+trace=1` prints the ring's phase and vctrl at each reference edge. The fitting functions
+are plain functions of a Corner (scripts/model.py: Corner, measure_corner, stage1_jobs and
+stage1_results, stage2_jobs and stage2_results, write_params, build_model, run_model).
+
+## Figures
+
+FIGURES_PLACEHOLDER
