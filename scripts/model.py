@@ -838,8 +838,8 @@ RING_CHECK_BAND = 3                         # checked against the fit at the mid
 RING_T_INIT = 1.2e-9                        # settle from the .ic start (phase buffers' bias)
 RING_T_BAND = 0.4e-9                        # settle after a band change (times the process's
                                             # slowness: 0.4 ns left band 8 moving 1.2 % at ss)
-RING_PERIODS = 3.0                          # periods measured a band (>= 3 rising crossings
-                                            # while the estimate is not short)
+RING_PERIODS = 2.0                          # periods measured a band (>= 4 crossings of the
+                                            # differential while the estimate is not short)
 RING_SLOW = {"tt": 1.0, "ff": 0.8, "ss": 1.6}   # the process's periods against the typical
 RING_STEP = 4e-12                           # 62 points a cycle at 4 GHz (frequency); 5 ps
                                             # aborted at a band change ("timestep too small")
@@ -876,23 +876,25 @@ def deck_ring(c, vctrl, sched, out):
 
 
 def ring_points(d, vdd, sched, vctrl):
-    """[(band, vctrl, f_hz)] from a tuning run: the mean period of the stage-1 differential's
-    rising crossings inside each band's window."""
+    """[(band, vctrl, f_hz)] from a tuning run: twice the mean spacing of the stage-1
+    differential's zero crossings (both ways) inside each band's window."""
     t = d["time"]
     diff = d["v(p0)"] - d["v(p12)"]
-    r = M.crossings(t, diff, 0.0, "rise")
+    r = np.sort(np.concatenate([M.crossings(t, diff, 0.0, "rise"),
+                                M.crossings(t, diff, 0.0, "fall")]))
     pts = []
     for b, _, t0, t1 in sched:
         z = r[(r >= t0) & (r <= t1)]
-        if z.size < 3:
+        if z.size < 4:
             raise ModelError(f"ring at vctrl {vctrl:.4f} V, band {b}: {z.size} crossings in its "
                              "window (the ring does not run, or runs too slowly)")
-        per = np.diff(z)
+        h = np.diff(z)
+        per = h[:-1] + h[1:]                        # each full period, starting on either edge
         if per.max() / per.min() - 1 > 0.01:
             raise ModelError(f"ring at vctrl {vctrl:.4f} V, band {b}: period moves "
                              f"{(per.max() / per.min() - 1) * 100:.2f} % in its window "
                              "(not settled)")
-        pts.append((b, vctrl, 1.0 / float(np.mean(per))))
+        pts.append((b, vctrl, 1.0 / (2.0 * float(np.mean(h)))))
     return pts
 
 
@@ -1488,19 +1490,31 @@ INJ_X_GUESS = -0.04                         # where the no-shift point is looked
 # pulse plan: the offset change each pulse is placed to bring (half periods, beside the
 # ring's own response): 2 at the free period from x_guess + 0.08 (heading for the no-shift
 # point from above), a jump of -0.16 and 1 at the free period (heading for it from below),
-# then 5 sweeping the half period
-INJ_PLAN = [0.0, 0.0, -0.16, 0.0] + [-0.2] * 5
+# then 4 sweeping the half period
+INJ_PLAN = [0.0, 0.0, -0.16, 0.0] + [-0.25] * 4
 INJ_FIRST_OFF = 0.08
 INJ_CODE = 16
-VWIN = (0.29, 0.42)                         # vctrl points of the ring's fit (the window the
-                                            # loop uses; each must run at every corner)
+# the vctrl window of the ring's fit, by process: where the loop works (the preset levels
+# 0.47 .. 0.59 vdd and the lock points at 2.0 and 3.0 GHz) and the rings run (at ff the replica
+# bias gives out under about 0.295 V: the oscillator bench's window, doc/osc-design.md)
+VWINS = {"tt": (0.29, 0.42), "ss": (0.29, 0.42), "ff": (0.30, 0.45)}
+VWIN = VWINS["tt"]
+
+
+def vwin(c):
+    return VWINS.get(getattr(c, "process", c.name), VWIN)
+
+
+def v_mid(c):
+    lo, hi = vwin(c)
+    return 0.5 * (lo + hi)
 RING_VPOINTS = 5
 
 
 def measure_ring(c, vpoints=None):
     """Tuning runs (one a vctrl point, bands stepped), the bit-weighted fit, and the phase
     buffer and fcnt figures from the run nearest 3 GHz. Returns (ring params, figures)."""
-    vpoints = list(vpoints or np.linspace(VWIN[0], VWIN[1], RING_VPOINTS))
+    vpoints = list(vpoints or np.linspace(vwin(c)[0], vwin(c)[1], RING_VPOINTS))
     # period estimates that size the windows (no figure depends on them): T = (1 + 0.13 b)
     # T0(v), T0 drawn above the typical corner's measured band-0 periods (188, 220, 267, 339,
     # 454 ps at 0.29 .. 0.42 V: model bench, tt), times a slow-process factor
@@ -1532,9 +1546,11 @@ def ring_results(c, scheds):
     return params, rep
 
 
-def operating_point(ring, f_target, window=VWIN):
+def operating_point(ring, f_target, window=None):
     """(band, vctrl) where the ring makes f_target, in the band that reaches it nearest the
-    middle of the window (the fit's own curve); ModelError if no band does."""
+    middle of the window (default: the fit's own vctrl span); ModelError if no band does."""
+    if window is None:
+        window = tuple(float(np.ravel([ring[k]])[0]) for k in ("ring_vlo_v", "ring_vhi_v"))
     vmid = 0.5 * (window[0] + window[1])
     best = None
     for b in range(16):
@@ -1617,7 +1633,6 @@ KICK_PS = 10000.0                           # ESTIMATE: kick request to the ring
                                             # settling); no bench of this one measures it
 SNAP_CQ_PS = 40.0                           # ESTIMATE: phsnap's clock to q (not simulated here)
 MODEL_STEP_PS = 10.0
-V_MID = 0.5 * (VWIN[0] + VWIN[1])
 # ESTIMATE of the preset levels while the netlist has no preset generator (pregen): its
 # design's fractions of vdd for pre_sel 0 .. 3 (band search, gain low, gain high, between)
 VPRE_FRACTIONS = (0.53, 0.47, 0.59, 0.50)
@@ -1632,6 +1647,7 @@ def stage1_jobs(c):
     """The block decks that need nothing from another: ring tuning, DCDL and pgen, PFD and
     pump, pump currents, sampler, clock path. Returns (jobs, context)."""
     rj, scheds = measure_ring(c)
+    V_MID = v_mid(c)
     dcdl_txt, dcdl_rises = deck_dcdl(c, V_MID, "dcdl.txt")
     pfd_txt, pref, pfb, trip, trip_high = deck_pfd(c, V_MID, "pfd.txt")
     cp_txt, cp_cols = deck_cp_dc(c, "cpdc")
@@ -1730,7 +1746,7 @@ def stage1_results(c, ctx):
     # clock path and divider
     T, t0 = ctx["clk_T"], ctx["clk_t0"]
     d = read_data(c, "clk.txt", 0)
-    cf = clkpath_figures(d, c.vdd, V_MID, t0, T)
+    cf = clkpath_figures(d, c.vdd, v_mid(c), t0, T)
     d = read_data(c, "div.txt", 0)
     ratios, ok = div_figures(d, c.vdd, ctx["div_t0"], ctx["div_T"])
     P["pmux_ps"] = cf["pmux_ps"]
