@@ -492,3 +492,18 @@ def test_plant_refuses_a_garbled_parameter_file(held_model, tmp_path):
                              if not line.startswith("pfd_det_ps")))
     with pytest.raises(M.ModelError):
         M.run_model(held_model, str(bad), ["logic=held", "tstop=10"], "bad2", str(tmp_path))
+
+
+def test_operating_point_known_answer():
+    p, _ = M.fit_ring(_ring_points(), deg=3, weights="bits")
+    # the band that reaches 2.5 GHz nearest the window's middle, and its vctrl
+    band, v = M.operating_point(p, 2.5e9)
+    assert M.ring_f_hz(p, band, v) == pytest.approx(2.5e9, rel=1e-9)
+    mids = []
+    for b in range(16):
+        lo, hi = M.ring_f_hz(p, b, 0.41), M.ring_f_hz(p, b, 0.29)
+        if lo <= 2.5e9 <= hi:
+            mids.append(b)
+    assert band in mids
+    with pytest.raises(M.ModelError):              # beyond every band
+        M.operating_point(p, 50e9)
