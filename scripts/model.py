@@ -1267,14 +1267,20 @@ CLK_DWELL = 1                               # output cycles a selection is held
 RING_R, RING_C = "{2k*rscale}", "{3f*cscale}"   # a ring-like source: sine through 2k into 3 fF
 
 
+SRC_TD = 0.3e-9                             # the ring-like sources hold their start value this
+                                            # long (a run from initial conditions settles the
+                                            # phase buffers' bias first; at ff a start with the
+                                            # sines running aborted, "timestep too small")
+
+
 def ring_like_sources(c, vctrl, nets, f, lag):
     """Each net gets a ring-like phase: a sine from vctrl to vdd through 2 kohm into 3 fF, port
-    k lagging by lag(k) cycles."""
+    k lagging by lag(k) cycles; each holds its start value until SRC_TD, then runs."""
     m, a = 0.5 * (c.vdd + vctrl), 0.5 * (c.vdd - vctrl)
     L = []
     for k, n in enumerate(nets):
         ph = -360.0 * lag(k)
-        L += [f"Vs_{n} s_{n} 0 sin({m:.5f} {a:.5f} {f:.6e} 0 0 {ph:.4f})",
+        L += [f"Vs_{n} s_{n} 0 sin({m:.5f} {a:.5f} {f:.6e} {SRC_TD:.4e} 0 {ph:.4f})",
               f"Rs_{n} s_{n} {n} {RING_R}", f"Cs_{n} {n} 0 {RING_C}"]
     return L
 
@@ -1334,7 +1340,7 @@ def deck_clkpath(c, vctrl, out):
     CLK_DWELL cycles through 0 .. 23, and each code's delay is read on the last rising edge it
     passes."""
     T = 1.0 / CLK_F
-    t0 = 3 * T                              # sources settled, phase buffers biased
+    t0 = SRC_TD + 3 * T                     # sources running, phase buffers biased
     ncyc = 24 * CLK_DWELL + 4
     tstop = t0 + ncyc * T
     nets = [f"r{k}" for k in range(24)]
@@ -1380,8 +1386,9 @@ def deck_div(c, vctrl, out):
     each set in the middle of the output period before the one that takes it, so that each
     ratio is counted over one whole output period."""
     T = 1.0 / CLK_F
-    t0 = -T                                 # the buffered phase rises from the first cycle on:
-                                            # input edge number L comes near (L - 1) T
+    t0 = SRC_TD - T                         # the buffered phase rises from the source's first
+                                            # cycle on: input edge number L comes near
+                                            # SRC_TD + (L - 1) T
     loads = div_loads()
     tstop = t0 + (loads[-1] + 3) * T
     L = deck_head(c, "divider ratios 8 .. 12 at 3.0 GHz")
@@ -1401,7 +1408,7 @@ def deck_div(c, vctrl, out):
     # from initial conditions (the latches' operating point failed at ff): the divider's
     # recipe, the phase buffer's bias, the source's start value
     m = 0.5 * (c.vdd + vctrl)
-    w = phbuf_ic("xpb", "r0", m, c.vdd) + ["v(b0)=0"]
+    w = phbuf_ic("xpb", "r0", m, c.vdd) + ["v(b0)=0"]              # the source starts at m
     L += [".ic " + " ".join(w)] + div_ic("xdiv", "fb", c.vdd, 1, uic=True)
     for n in ("r0", "b0", "n0", "n1", "n2", "n3", "fb", "fl1", "fl2"):
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
