@@ -10,10 +10,11 @@
 //   cold     reset, N written, until locked: cold_start_ns; then the loop in lock:
 //            lock_inj_off_ps (pulse centre minus the no-shift point, mean of 20 pulses, 1 us
 //            after lock), lock_bal_ps (the ring against the PFD balance, the same cycles)
-//   relock   a cold start, then for each start fraction f of +loss_fracs (comma list) a loss
-//            of +loss ns starting f of a reference period after a rising edge, each watched
-//            +watch ns: relock_ns_f<i> (from the reference's return to the last edge at which
-//            the output phase lies over +tol ps from its phase before the loss), and
+//   relock   a cold start, then the codes held (the logic's background trim off, CTRL.trim_dis)
+//            and 2 us to settle; then for each start fraction f of +loss_fracs (comma list) a
+//            loss of +loss ns starting f of a reference period after a rising edge, each
+//            watched +watch ns: relock_ns_f<i> (from the reference's return to the last edge at
+//            which the output phase lies over +tol ps from its phase before the loss), and
 //            relock_end_ps_f<i> (the phase at the end of the watch against it)
 //
 // Plusargs: +params=FILE (the plant's); +n=N (8 .. 12); +seed=S (start phase, divider count,
@@ -278,6 +279,7 @@ module sucil_model;
       $display("lock_inj_off_ps = %.4f", inj);
       $display("lock_bal_ps = %.4f", bal);
       if (sc == "relock") begin
+        reg_write(4'h0, 16'h0002);            // codes held: CTRL.trim_dis, no background trim
         #(2.0e6);                             // the pump's integrator settles
         foreach (fracs[j]) begin
           phase_mean(10, ph0);
