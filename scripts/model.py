@@ -2119,15 +2119,21 @@ def model_stage(c, P, path, log=print):
         F[f"r5_residual_ps_n{n}"] = abs(worst(v))
     # the loop's bandwidth with the codes that the logic chose at N = 12
     r12 = [r for k, r in cold.items() if k.startswith("cold_n12_") and r["cold_start_ok"] == 1]
-    if not r12:
-        raise ModelError("no cold start locked at N = 12: no operating point for the bandwidth")
-    r = r12[0]
-    bw, pm, icp, kv = loop_bw(P, int(r["band_end"]), r["vctrl_end_v"], int(r["icp_end"]))
+    if r12:
+        r = r12[0]
+        band, vc, code = int(r["band_end"]), r["vctrl_end_v"], int(r["icp_end"])
+        F["lock_inj_off_ps_n12"] = r["lock_inj_off_ps"]
+        F["lock_bal_ps_n12"] = r["lock_bal_ps"]
+        F["loop_point"] = "the N = 12 cold start's codes"
+    else:
+        # no cold start locked at N = 12: the fit's 3.0 GHz point and pump code 0 (the same
+        # current at every code while the pump has no code), and the bench says so
+        band, vc = operating_point(P, 12 * F_REF)
+        code = 0
+        F["loop_point"] = "the fit's 3.0 GHz point, pump code 0 (no cold start locked at N = 12)"
+    bw, pm, icp, kv = loop_bw(P, band, vc, code)
     F.update({"loop_bw_mhz": bw, "loop_pm_deg": pm, "loop_icp_ua": icp * 1e6,
-              "loop_kv_ghz_v": kv / 1e9, "loop_icp_code": int(r["icp_end"]),
-              "loop_band": int(r["band_end"])})
-    F["lock_inj_off_ps_n12"] = r["lock_inj_off_ps"]
-    F["lock_bal_ps_n12"] = r["lock_bal_ps"]
+              "loop_kv_ghz_v": kv / 1e9, "loop_icp_code": code, "loop_band": band})
     F["sel_unsafe"] = sum(x.get("sel_unsafe", 0) for d in (cold, rl, r5) for x in d.values())
     F["mux_runts"] = sum(x.get("mux_runts", 0) for d in (cold, rl, r5) for x in d.values())
     log(f"# stage 3 (model runs: {len(cold) + len(rl) + len(r5)}) done: cpu {cpu_seconds():.0f} s")
@@ -2178,6 +2184,7 @@ def bench():
         return 1
     for line in figure_lines(F, R):
         print(line)
+    print(f"# loop_bw_mhz at {F['loop_point']}; preset levels: {F['vpre_source']}")
     print("# ngspice CPU by run (s): " + ", ".join(f"{k} {v:.1f}" for k, v in RUN_CPU.items()))
     print(f"wall_s = {time.time() - t_wall:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
