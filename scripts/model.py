@@ -860,18 +860,15 @@ def ring_schedule(bands, t_period, slow=1.0):
 
 def deck_ring(c, vctrl, sched, out):
     """The oscillator at one vctrl, the band code stepped along sched by PWL bits (each through
-    1 kohm); fcnt (enabled) on buffered phase 0."""
+    1 kohm). (fcnt sits in the clock-path deck: with it here the operating point failed at ff.)"""
     bits = [pwl_levels([(ts, c.vdd * ((b >> i) & 1)) for b, ts, _, _ in sched])
             for i in range(4)]
     L = deck_head(c, f"ring tuning at vctrl {vctrl:.4f} V, bands "
                      + " ".join(str(x[0]) for x in sched))
     L += osc_core(c, bits, f"{vctrl:.6f}", gb="gbh")
-    L += ["Vgb gbs 0 {vdd}", "Rgb gbs gbh 1k", "Cw_gbh gbh 0 {cwire}",
-          "Vfe fes 0 {vdd}", "Rfe fes fen 1k", "Cw_fen fen 0 {cwire}",
-          inst(c, "Xfc", "fcnt", {"in": "q0", "en": "fen", "q": "fq", VDD: "vdd", VSS: "0"}), "Cw_fq fq 0 {cwire}", "Xfl 0 vdd fq fql INVx1_ASAP7_75t_R",
-          "Cw_fql fql 0 {cwire}"]
+    L += ["Vgb gbs 0 {vdd}", "Rgb gbs gbh 1k", "Cw_gbh gbh 0 {cwire}"]
     L += ring_ic(c.vdd, vctrl, PH)
-    L += control(sched[-1][3], RING_STEP, out, ["v(p0)", "v(p12)", "v(q0)", "v(fq)"])
+    L += control(sched[-1][3], RING_STEP, out, ["v(p0)", "v(p12)"])
     return "\n".join(L) + "\n"
 
 
@@ -1361,7 +1358,10 @@ def deck_clkpath(c, vctrl, out):
           "Vhi hi 0 {vdd}", "Rh hi h 1k", "Vlo lo 0 0", "Rl lo l 1k",
           inst(c, "Xdiv", "div", {"in": "mo", "n0": "l", "n1": "l", "n2": "l", "n3": "h",
                                   "out": "fb", VDD: "vdd", VSS: "0"}),
-          "Xl1 0 vdd fb fl1 INVx1_ASAP7_75t_R", "Xl2 0 vdd fb fl2 INVx1_ASAP7_75t_R"]
+          "Xl1 0 vdd fb fl1 INVx1_ASAP7_75t_R", "Xl2 0 vdd fb fl2 INVx1_ASAP7_75t_R",
+          "Vfe fes 0 {vdd}", "Rfe fes fen 1k",
+          inst(c, "Xfc", "fcnt", {"in": "b0", "en": "fen", "q": "fq", VDD: "vdd", VSS: "0"}),
+          "Xfl 0 vdd fq fql INVx1_ASAP7_75t_R"]
     # from initial conditions (an operating point of the latches failed at ff): every latch's
     # recipe, the phase buffers' bias, the sources' start values, muxo low
     m, a = 0.5 * (c.vdd + vctrl), 0.5 * (c.vdd - vctrl)
@@ -1369,12 +1369,18 @@ def deck_clkpath(c, vctrl, out):
     for k in range(24):
         w += phbuf_ic(f"xpb{k}", f"r{k}", m + a * math.sin(-2 * math.pi * k / 24), c.vdd)
     w += ["v(mo)=0", f"v(cka)={c.vdd:.4g}", "v(ck)=0", "v(fb)=0"]
+    v = c.vdd                               # fcnt (fcnt.sp's header): q = r = 0, en latched high,
+    w += ["v(fq)=0", f"v(xfc.qn)={v:.4g}", "v(xfc.m1)=0", f"v(xfc.m1b)={v:.4g}", "v(xfc.r)=0",
+          f"v(xfc.rn)={v:.4g}", "v(xfc.m2)=0", f"v(xfc.m2b)={v:.4g}", f"v(xfc.l)={v:.4g}",
+          "v(xfc.lb)=0", f"v(xfc.inb)={v:.4g}", "v(xfc.ind)=0", f"v(xfc.gckb)={v:.4g}",
+          "v(xfc.gck)=0", f"v(fen)={v:.4g}"]      # its clock with b0 low
     L += [".ic " + " ".join(w[k:k + 8]) for k in range(0, len(w), 8)]
     L += pmux_ic("xmux", c.vdd, 0, uic=True) + div_ic("xdiv", "fb", c.vdd, 1, uic=True)
     for n in nets + [f"b{k}" for k in range(24)] + ["s0", "s1", "s2", "s3", "s4", "mo", "cka",
-                                                    "ck", "h", "l", "fb", "fl1", "fl2"]:
+                                                    "ck", "h", "l", "fb", "fl1", "fl2", "fen",
+                                                    "fq", "fql"]:
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
-    L += control(tstop, CLK_STEP, out, ["v(r0)", "v(b0)", "v(mo)", "v(fb)"]
+    L += control(tstop, CLK_STEP, out, ["v(r0)", "v(b0)", "v(mo)", "v(fb)", "v(fq)"]
                  + [f"v(b{k})" for k in range(1, 24)], uic=True)
     return "\n".join(L) + "\n", t0, T
 
@@ -1685,15 +1691,6 @@ def stage1_results(c, ctx):
     F["ring_fit_err_pct"] = 100 * rep["max_rel_err"]
     F["ring_check_err_pct"] = 100 * rep["check_rel_err"]
     F["ring_points"] = rep["points"]
-    # fcnt over the whole of the middle vctrl's tuning run (after its start settles)
-    i_mid = len(ctx["scheds"]) // 2
-    sched = ctx["scheds"][i_mid][1]
-    d = read_data(c, f"ring{i_mid}.txt", sched[-1][3])
-    bf = buffer_figures(d, c.vdd, RING_T_INIT, sched[-1][3])
-    if abs(bf["fcnt_ratio"] - 4) > 0.01:
-        raise ModelError(f"fcnt divides by {bf['fcnt_ratio']:.4f}, not 4")
-    P["fcnt_ps"] = bf["fcnt_ps"]
-    F["fcnt_ratio"] = bf["fcnt_ratio"]
     # DCDL and pgen
     d = read_data(c, "dcdl.txt", ctx["dcdl_rises"][-1])
     rows = dcdl_figures(d, c.vdd, ctx["dcdl_rises"])
@@ -1754,6 +1751,12 @@ def stage1_results(c, ctx):
     T, t0 = ctx["clk_T"], ctx["clk_t0"]
     d = read_data(c, "clk.txt", 0)
     cf = clkpath_figures(d, c.vdd, v_mid(c), t0, T)
+    d["v(q0)"] = d["v(b0)"]                 # fcnt counts buffered phase 0
+    bf = buffer_figures(d, c.vdd, t0, d["time"][-1])
+    if abs(bf["fcnt_ratio"] - 4) > 0.01:
+        raise ModelError(f"fcnt divides by {bf['fcnt_ratio']:.4f}, not 4")
+    P["fcnt_ps"] = bf["fcnt_ps"]
+    F["fcnt_ratio"] = bf["fcnt_ratio"]
     d = read_data(c, "div.txt", 0)
     ratios, ok = div_figures(d, c.vdd, ctx["div_t0"], ctx["div_T"])
     P["pmux_ps"] = cf["pmux_ps"]
