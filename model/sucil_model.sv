@@ -132,6 +132,13 @@ module sucil_model;
     reg_we = 1'b0;
   endtask
 
+  task automatic reg_read(input logic [3:0] a, output logic [15:0] d);
+    @(negedge clk_ref);
+    reg_addr = a;
+    #1;
+    d = reg_rdata;
+  endtask
+
   // cold start: the logic reset, N written; the time from the start of calibration to lock
   task automatic cold_start(output real t_ns, output logic ok);
     real t_cal;
@@ -201,6 +208,7 @@ module sucil_model;
     real loss_ns, watch_ns, tol_ps, fracs [$], f;
     int order_s, b, i;
     logic ok;
+    logic [15:0] info, status;
     if ($value$plusargs("logic=%s", lg)) held = (lg == "held");
 `ifndef SUCIL_RTL
     if (!held) $fatal(1, "sucil_model: +logic=rtl needs a build with SUCIL_RTL (the RTL)");
@@ -270,6 +278,11 @@ module sucil_model;
       cold_start(t_ns, ok);
       $display("cold_start_ns = %.3f", t_ns);
       $display("cold_start_ok = %0d", ok);
+      reg_read(4'hD, info);
+      reg_read(4'h8, status);
+      $display("nudges = %0d", info[12:11]);
+      $display("order_retries = %0d", status[10:9]);
+      $display("fail_cause = %0d", status[13:11]);
       if (!ok) begin
         $display("cal_fail = %0d", cal_fail);
         $finish;

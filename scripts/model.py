@@ -282,7 +282,9 @@ class Corner:
         with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
             f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                     f"osdi {OSDI}\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-        self.ports = subckt_port_lists(open(self.netlist).read())
+        cells = open(self.netlist).read()
+        self.ports = subckt_port_lists(cells)
+        self.nets = subckt_nets(cells)
         tro = os.path.join(ROOT, "spice", "tro.sp")
         if not os.path.isfile(tro):
             raise ModelError(f"{tro}: no such file")
@@ -306,6 +308,24 @@ def subckt_port_lists(text):
                 ports += lines[j].lstrip()[1:].split()
                 j += 1
             out[w[1]] = [p for p in ports if "=" not in p]
+    return out
+
+
+def subckt_nets(text):
+    """{subcircuit: set of the node names its device and instance lines use}."""
+    out, cur = {}, None
+    for line in text.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt" and len(w) >= 2:
+            cur = out.setdefault(w[1], set())
+        elif w[0].lower().startswith(".ends"):
+            cur = None
+        elif cur is not None and w[0][0].lower() in "nmrcxdlv" and len(w) >= 3:
+            n = {"n": 4, "m": 4, "x": len(w) - 2, "r": 2, "c": 2, "l": 2, "d": 2, "v": 2}
+            k = n[w[0][0].lower()]
+            cur.update(x.lower() for x in w[1:1 + k] if "=" not in x)
     return out
 
 
@@ -1031,6 +1051,16 @@ def deck_pfd(c, vctrl, out):
           ".ic v(lfo)=0 v(xlpf.nz)=0"]
     if has_port(c, "cp", "vbn"):
         L.append(inst(c, "Xrep", "repbias", {"vctrl": "vc", "vbn": "vbn", VDD: "vdd", VSS: "0"}))
+    # the PFD's state in reset (rst_n low, ref and fb low), for its nets that the netlist has:
+    # masters holding D = 1, slaves and outputs 0, the limiter's latch clear (the operating
+    # point failed at ff without it)
+    v = c.vdd
+    state = {"mu": v, "md": v, "mbu": v, "mbd": v, "sbu": v, "sbd": v, "qu": 0, "qd": 0,
+             "rst": v, "rstb": 0, "lat": 0, "latb": v}
+    have = c.nets.get("pfd", set())
+    w = [f"v(xpfd.{n})={x:.4g}" for n, x in state.items() if n in have]
+    if w:
+        L.append(".ic " + " ".join(w))
     if "pregen" in c.ports:
         L.append(inst(c, "Xpg", "pregen", {"pre": "pre", "pre_sel0": "lo", "pre_sel1": "lo",
                                            "vpre": "vpre", VDD: "vdd", VSS: "0"}))
@@ -2106,6 +2136,7 @@ def model_stage(c, P, path, log=print):
     F = {}
     cold = run_models(exe, path, cold_runs(), wd)
     F.update(cold_figures(cold))
+    F["cold_nudges_max"] = max(int(r.get("nudges", 0)) for r in cold.values())
     F["cold_start_fails_by_n"] = {n: sum(1 for k, r in cold.items() if k.startswith(f"cold_n{n}_")
                                          and r.get("cold_start_ok", 0) != 1) for n in range(8, 13)}
     rl = run_models(exe, path, relock_runs(), wd)
@@ -2160,7 +2191,7 @@ def figure_lines(F, R):
                 f"inj_n{n}_x0_fit_ps = {r['x0_fit'] * r['half'] * 1e12:.4f}",
                 f"inj_n{n}_width_ps = {r['width_ps']:.3f}",
                 f"inj_n{n}_fit_rms = {r['rms']:.5f}"]
-    for k in ("cold_start_us", "cold_start_fails", "relock_ns", "loss1us_relock_ns",
+    for k in ("cold_start_us", "cold_start_fails", "cold_nudges_max", "relock_ns", "loss1us_relock_ns",
               "loss1us_locked", "r5_residual_ps_n8", "r5_fails_n8", "r5_residual_ps_n12",
               "r5_fails_n12", "lock_inj_off_ps_n12", "lock_bal_ps_n12", "loop_bw_mhz",
               "loop_pm_deg", "loop_icp_ua", "loop_kv_ghz_v", "loop_icp_code", "loop_band",
