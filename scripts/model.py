@@ -1213,18 +1213,23 @@ def read_print_table(path, names):
 
 
 # ---- sampler ----
-SAMP_N = 49                                 # decisions: the clock against the crossing in
-SAMP_D = 0.4e-12                            # steps of 0.4 ps, over +-9.6 ps about SAMP_AIM
-SAMP_AIM = -8e-12                           # clock against crossing where q flips, expected
-                                            # (the sampler decides about 8 ps after its clock)
+# two sweeps of the clock against the input's crossing: a coarse one (25 decisions 2 ps apart
+# around SAMP_AIM: the sampler decides about 8 to 13 ps after its clock; a sweep of +-10 ps
+# missed it at ff), then a fine one (25 decisions 0.25 ps apart around where the coarse one
+# flipped)
+SAMP_COARSE = (25, 2e-12)
+SAMP_FINE = (25, 0.25e-12)
+SAMP_AIM = -8e-12
 SAMP_TC = 2e-9 / 3                           # two 3 GHz periods a decision
 
 
-def deck_sampler(c, f_ring, vctrl, out):
+def deck_sampler(c, f_ring, vctrl, out, aim=SAMP_AIM, sweep=SAMP_COARSE):
     """The sampler on a ring-like differential sine (the ring's frequency and swing, common mode
-    between vdd and vctrl, each side through 2 kohm), clocked once a nanosecond through pgen's
+    between vdd and vctrl, each side through 2 kohm), clocked every two periods through pgen's
     output stage's equal (a 2 + 2 then 4 + 4 fin inverter pair); the input's crossing drifts
-    SAMP_D against the clock each cycle, so the decisions sweep +-5 ps around it."""
+    sweep[1] against the clock each cycle, so sweep[0] decisions sweep the clock against it
+    around aim."""
+    SAMP_N, SAMP_D = sweep
     # input period such that 3 periods (at 3 GHz; round(f Tc) in general) fill Tc + SAMP_D
     n = max(1, round(f_ring * SAMP_TC))
     fin = n / (SAMP_TC + SAMP_D)
@@ -1232,7 +1237,7 @@ def deck_sampler(c, f_ring, vctrl, out):
     t_clk0 = 2e-9
     # the input's rising crossing at the first clock edge + the clock buffer's delay (about
     # 10 ps) - SAMP_AIM + half the sweep; each clock then meets it SAMP_D later
-    t_x = t_clk0 + 10e-12 - SAMP_AIM - 0.5 * SAMP_N * SAMP_D
+    t_x = t_clk0 + 10e-12 - aim - 0.5 * SAMP_N * SAMP_D
     ph = -360.0 * fin * t_x
     tstop = t_clk0 + SAMP_N * SAMP_TC + 0.5e-9
     L = deck_head(c, "sampler")
@@ -1288,7 +1293,8 @@ def sampler_figures(d, vdd):
     if not cqs:
         raise ModelError("sampler: q never changed")
     return {"samp_off_ps": -1e12 * flip, "samp_cq_ps": 1e12 * float(np.median(cqs)),
-            "samp_res_ps": 1e12 * float(np.median(np.diff(offs)))}
+            "samp_res_ps": 1e12 * float(np.median(np.diff(offs))),
+            "samp_centre_ps": 1e12 * float(np.mean(offs))}
 
 
 # ---- clock path: multiplexer (every selection), divider delay ----
@@ -1776,11 +1782,15 @@ def stage1_results(c, ctx):
         P["vpre_v"] = [f * c.vdd for f in VPRE_FRACTIONS]
         F["vpre_source"] = "estimate"
     P.update(lpf_from_netlist(read_cells(c), c.rscale, c.cscale, c.cwire))
-    # sampler
+    # sampler: the coarse sweep (the fine one runs beside the injection decks' free runs)
     d = read_data(c, "samp.txt", 0)
     sf = sampler_figures(d, c.vdd)
     P["samp_off_ps"] = sf["samp_off_ps"]
     P["samp_cq_ps"] = sf["samp_cq_ps"]
+    F["samp_coarse_off_ps"] = sf["samp_off_ps"]
+    # where the sweep really lay against where it was aimed (the clock's and the input's own
+    # delays): the fine sweep is aimed with that correction
+    P["info_samp_aim_bias_ps"] = sf["samp_centre_ps"] - 1e12 * SAMP_AIM
     # clock path and divider
     T, t0 = ctx["clk_T"], ctx["clk_t0"]
     d = read_data(c, "clk.txt", 0)
@@ -1822,7 +1832,13 @@ def stage2_jobs(c, P):
         txt, tstop = deck_inj_free(c, band, v, f"free{n}")
         free.append((f"free{n}", txt))
         pts[n] = (band, v, tstop)
+    # the sampler's fine sweep, around where its coarse sweep flipped
+    aim = -1e-12 * (P["samp_off_ps"] + P["info_samp_aim_bias_ps"])
+    free.append(("sampf", deck_sampler(c, 3.0e9, v_mid(c), "sampf.txt", aim=aim,
+                                       sweep=SAMP_FINE)))
     run_decks(c, free)
+    sf = sampler_figures(read_data(c, "sampf.txt", 0), c.vdd)
+    P["samp_off_ps"] = sf["samp_off_ps"]
     jobs, plans = [], {}
     for n in (12, 8):
         band, v, tstop0 = pts[n]
