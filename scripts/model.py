@@ -512,10 +512,45 @@ def run_deck(c, name, text):
     return out
 
 
+STEP_RETRIES = 2                            # a deck stopped by "timestep too small" runs again
+STEP_SHRINK = 0.75                          # ... at this share of its step (the failure comes and
+                                            # goes with the sixth digit of a source at ff)
+RUN_STEP = {}                               # run name -> the step it ran at, where retried
+
+
+def is_step_failure(e):
+    return "timestep too small" in str(e).lower()
+
+
+def run_deck_retry(c, name, text_fn, step):
+    """run_deck on text_fn(step); on a "timestep too small" failure, again at STEP_SHRINK of
+    the step, at most STEP_RETRIES times. Returns the step it ran at."""
+    for k in range(STEP_RETRIES + 1):
+        try:
+            run_deck(c, name, text_fn(step))
+            if k:
+                RUN_STEP[name] = step
+            return step
+        except ModelError as e:
+            if not is_step_failure(e) or k == STEP_RETRIES:
+                raise
+            step *= STEP_SHRINK
+    raise ModelError(f"{name}: no step ran")
+
+
 def run_decks(c, jobs):
-    """Run [(name, text)] with at most JOBS ngspice at once; {name: log text}."""
+    """Run jobs with at most JOBS ngspice at once: (name, text), or (name, text_fn, step) for a
+    deck that may run again at a smaller step, or (name, fn) for a chain of runs (fn()).
+    Returns {name: result}."""
+    def one(job):
+        if len(job) == 3:
+            return run_deck_retry(c, *job)
+        if callable(job[1]):
+            return job[1]()
+        return run_deck(c, *job)
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(JOBS, len(jobs)))) as ex:
-        futs = {name: ex.submit(run_deck, c, name, text) for name, text in jobs}
+        futs = {job[0]: ex.submit(one, job) for job in jobs}
         return {name: f.result() for name, f in futs.items()}
 
 
@@ -878,7 +913,7 @@ def ring_schedule(bands, t_period, slow=1.0):
     return out
 
 
-def deck_ring(c, vctrl, sched, out):
+def deck_ring(c, vctrl, sched, out, step=RING_STEP):
     """The oscillator at one vctrl, the band code stepped along sched by PWL bits (each through
     1 kohm). (fcnt sits in the clock-path deck: with it here the operating point failed at ff.)"""
     bits = [pwl_levels([(ts, c.vdd * ((b >> i) & 1)) for b, ts, _, _ in sched])
@@ -888,7 +923,7 @@ def deck_ring(c, vctrl, sched, out):
     L += osc_core(c, bits, f"{vctrl:.6f}", gb="gbh")
     L += ["Vgb gbs 0 {vdd}", "Rgb gbs gbh 1k", "Cw_gbh gbh 0 {cwire}"]
     L += ring_ic(c.vdd, vctrl, PH)
-    L += control(sched[-1][3], RING_STEP, out, ["v(p0)", "v(p12)"])
+    L += control(sched[-1][3], step, out, ["v(p0)", "v(p12)"])
     return "\n".join(L) + "\n"
 
 
@@ -1581,7 +1616,8 @@ def measure_ring(c, vpoints=None):
                  + ([RING_CHECK_BAND] if v == mid else []))
         sched = ring_schedule(bands, lambda b: est(b, v), slow)
         scheds[i] = (v, sched)
-        jobs.append((f"ring{i}", deck_ring(c, v, sched, f"ring{i}.txt")))
+        jobs.append((f"ring{i}", lambda st, v=v, sched=sched, i=i:
+                     deck_ring(c, v, sched, f"ring{i}.txt", st), RING_STEP))
     return jobs, scheds
 
 
@@ -1630,10 +1666,10 @@ def inj_point(ring, n):
     return operating_point(ring, n * F_REF)
 
 
-def deck_inj_free(c, band, v, name):
+def deck_inj_free(c, band, v, name, step=INJ_STEP):
     """The injection deck with no reference edge: the free ring's period and phase."""
     tstop = INJ_T_FIRST
-    return deck_inj(c, band, v, INJ_CODE, [], tstop, INJ_STEP, name + ".txt"), tstop
+    return deck_inj(c, band, v, INJ_CODE, [], tstop, step, name + ".txt"), tstop
 
 
 def inj_plan(n, a0, half, t_pulse):
@@ -1821,38 +1857,47 @@ def stage1_results(c, ctx):
     return P, F
 
 
-def stage2_jobs(c, P):
-    """The injection runs at N = 12 and N = 8 at the ring fit's operating points: first the
-    decks' free runs (their exact period and phase), then the runs with pulses placed on
-    them."""
+def inj_chain(c, P, n, t_pulse):
+    """The free run and then the injection run at N, at one step: a "timestep too small" in
+    either runs both again at STEP_SHRINK of the step (the free run's grid must be the
+    injection run's). Returns the plan (name, band, vctrl, rises, tstop)."""
+    band, v = inj_point(P, n)
+    step = INJ_STEP
+    for k in range(STEP_RETRIES + 1):
+        try:
+            txt, tstop0 = deck_inj_free(c, band, v, f"free{n}", step)
+            run_deck(c, f"free{n}", txt)
+            d = read_data(c, f"free{n}.txt", tstop0)
+            diff = d["v(p0)"] - d["v(p12)"]
+            zc = np.sort(np.concatenate([M.crossings(d["time"], diff, 0.0, "rise"),
+                                         M.crossings(d["time"], diff, 0.0, "fall")]))
+            a0, half = free_grid(zc, tstop0)
+            rises, tstop = inj_plan(n, a0, half, t_pulse)
+            name = f"inj{n}"
+            run_deck(c, name, deck_inj(c, band, v, INJ_CODE, rises, tstop, step, name + ".txt"))
+            if k:
+                RUN_STEP[f"inj{n}"] = step
+            return (name, band, v, rises, tstop)
+        except ModelError as e:
+            if not is_step_failure(e) or k == STEP_RETRIES:
+                raise
+            step *= STEP_SHRINK
+    raise ModelError(f"injection at N = {n}: no step ran")
+
+
+def stage2(c, P):
+    """The injection runs at N = 12 and N = 8 at the ring fit's operating points (each a free
+    run of its deck, then the run with pulses placed on it), beside the sampler's fine sweep
+    around where its coarse sweep flipped. Returns the plans."""
     t_pulse = 1e-12 * (P["refbuf_ps"] + P["dcdl_ps"][INJ_CODE] + P["pgen_centre_ps"])
-    free, pts = [], {}
-    for n in (12, 8):
-        band, v = inj_point(P, n)
-        txt, tstop = deck_inj_free(c, band, v, f"free{n}")
-        free.append((f"free{n}", txt))
-        pts[n] = (band, v, tstop)
-    # the sampler's fine sweep, around where its coarse sweep flipped
     aim = -1e-12 * (P["samp_off_ps"] + P["info_samp_aim_bias_ps"])
-    free.append(("sampf", deck_sampler(c, 3.0e9, v_mid(c), "sampf.txt", aim=aim,
-                                       sweep=SAMP_FINE)))
-    run_decks(c, free)
+    res = run_decks(c, [("inj12", lambda: inj_chain(c, P, 12, t_pulse)),
+                        ("inj8", lambda: inj_chain(c, P, 8, t_pulse)),
+                        ("sampf", deck_sampler(c, 3.0e9, v_mid(c), "sampf.txt", aim=aim,
+                                               sweep=SAMP_FINE))])
     sf = sampler_figures(read_data(c, "sampf.txt", 0), c.vdd)
     P["samp_off_ps"] = sf["samp_off_ps"]
-    jobs, plans = [], {}
-    for n in (12, 8):
-        band, v, tstop0 = pts[n]
-        d = read_data(c, f"free{n}.txt", tstop0)
-        diff = d["v(p0)"] - d["v(p12)"]
-        zc = np.sort(np.concatenate([M.crossings(d["time"], diff, 0.0, "rise"),
-                                     M.crossings(d["time"], diff, 0.0, "fall")]))
-        a0, half = free_grid(zc, tstop0)
-        rises, tstop = inj_plan(n, a0, half, t_pulse)
-        name = f"inj{n}"
-        plans[n] = (name, band, v, rises, tstop)
-        jobs.append((name, deck_inj(c, band, v, INJ_CODE, rises, tstop, INJ_STEP,
-                                    name + ".txt")))
-    return jobs, plans
+    return {12: res["inj12"], 8: res["inj8"]}
 
 
 def stage2_results(c, P, plans):
@@ -1876,8 +1921,7 @@ def measure_corner(c, log=print):
     run_decks(c, jobs)
     P, F = stage1_results(c, ctx)
     log(f"# stage 1 (blocks) done: cpu {cpu_seconds():.0f} s")
-    jobs, plans = stage2_jobs(c, P)
-    run_decks(c, jobs)
+    plans = stage2(c, P)
     R = stage2_results(c, P, plans)
     log(f"# stage 2 (injection) done: cpu {cpu_seconds():.0f} s")
     return P, F, R
@@ -2240,6 +2284,9 @@ def bench():
         print(line)
     print(f"# loop_bw_mhz at {F['loop_point']}; preset levels: {F['vpre_source']}")
     print("# ngspice CPU by run (s): " + ", ".join(f"{k} {v:.1f}" for k, v in RUN_CPU.items()))
+    if RUN_STEP:
+        print("# runs again at a smaller step after 'timestep too small': "
+              + ", ".join(f"{k} {1e12 * v:.3f} ps" for k, v in RUN_STEP.items()))
     print(f"wall_s = {time.time() - t_wall:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0

@@ -507,3 +507,25 @@ def test_operating_point_known_answer():
     assert band in mids
     with pytest.raises(M.ModelError):              # beyond every band
         M.operating_point(p, 50e9)
+
+
+def test_run_deck_retry_shrinks_the_step_on_timestep_failures_only(monkeypatch):
+    calls = []
+
+    def fake(c, name, text):
+        calls.append(text)
+        if len(calls) < 3:
+            raise M.ModelError(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 1e-10")
+        return "ok"
+
+    monkeypatch.setattr(M, "run_deck", fake)
+    step = M.run_deck_retry(None, "x", lambda st: f"step {st:.4e}", 4e-12)
+    assert step == pytest.approx(4e-12 * M.STEP_SHRINK ** 2)
+    assert calls == [f"step {4e-12:.4e}", f"step {3e-12:.4e}", f"step {2.25e-12:.4e}"]
+
+    def other(c, name, text):
+        raise M.ModelError(f"{name}: Dynamic gmin stepping failed")
+
+    monkeypatch.setattr(M, "run_deck", other)
+    with pytest.raises(M.ModelError):          # any other failure fails at once
+        M.run_deck_retry(None, "y", lambda st: "t", 4e-12)
