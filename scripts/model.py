@@ -1572,6 +1572,7 @@ def div_figures(d, vdd, t0, T):
 F_REF = 250e6
 INJ_STEP = 3.333e-12                        # 100 points a cycle at 3 GHz: 5 ps aborted at the
                                             # pulse ("timestep too small") at tt
+INJ_STEPS = {"ff": 2.5e-12}                 # at ff 3.33 ps aborted in both injection runs
 INJ_T_FIRST = 2.5e-9                        # first pulse: the ring settled from its start
 INJ_X_GUESS = -0.04                         # where the no-shift point is looked for first (the
                                             # inj bench's 7.5 ps early at 3 GHz, tt)
@@ -1862,7 +1863,7 @@ def inj_chain(c, P, n, t_pulse):
     either runs both again at STEP_SHRINK of the step (the free run's grid must be the
     injection run's). Returns the plan (name, band, vctrl, rises, tstop)."""
     band, v = inj_point(P, n)
-    step = INJ_STEP
+    step = INJ_STEPS.get(getattr(c, "process", c.name), INJ_STEP)
     for k in range(STEP_RETRIES + 1):
         try:
             txt, tstop0 = deck_inj_free(c, band, v, f"free{n}", step)
