@@ -789,8 +789,10 @@ C_NEXT_PHBUF = 1.0e-15                      # a phase buffer's multiplexer and p
 C_PHBUF_LOAD = 2.0e-15                      # a phase buffer's loads as one capacitor (estimate:
                                             # fabric driver input 2 + 2 fins, multiplexer and
                                             # phsnap inputs, wire)
-R_VCTRL, C_VCTRL = 100.0, "{8e-12*cscale}"  # vctrl held: a source through 100 ohm into the
-                                            # filter's shunt capacitor C2
+R_VCTRL, C_VCTRL = 10.0, "{8e-12*cscale}"   # vctrl held: a source through 10 ohm into the
+                                            # filter's shunt capacitor C2 (through 100 ohm a
+                                            # free run at ff aborted at its start, "timestep
+                                            # too small ... vctrl"; through 10 ohm it ran)
 
 
 def fabric_load(net, inner):

@@ -115,4 +115,62 @@ stage1_results, stage2_jobs and stage2_results, write_params, build_model, run_m
 
 ## Figures
 
-FIGURES_PLACEHOLDER
+All from `signoff sim signoff/sucil.toml model --corner C` (the bench `model`, one run a corner
+with the final code of this branch): block figures from the schematic (transistors), the rest
+from the model with the RTL, fitted in the same run. The preset levels are the estimate named
+above in every run (the netlist had no preset generator), and the pump had no current code.
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| dcdl_range_ps (row dcdl_range, >= 20.9) | 31.43 | 40.80 | FF_dcdl | schematic |
+| DCDL largest step (ps) | 1.016 | 1.332 | FF_step | schematic |
+| div_ratios_ok (row divider_ratios, 5) | 5 | 5 | FF_div | schematic |
+| pmux code-to-delay spread (ps) | 0.54 | 0.88 | FF_pmux | schematic |
+| reference buffer, DCDL at code 0, pgen centre (ps) | 10.9, 48.2, 67.3 | 13.0, 67.9, 94.0 | FF_delays | schematic |
+| pulse width at gb in place (ps) | 79.3 | 110.9 | FF_width | schematic |
+| sampler: decides after samp (ps); clock to q (ps) | 9.2; 74 | 12.8; 107 | FF_samp | schematic |
+| PFD reset pulse, limiter detection + own delay (ps) | 51.2, 102.2 + 41.6 | 70.5, 129.3 + 56.4 | FF_pfd | schematic |
+| pump Iup at 0.25 / 0.35 / 0.45 V (uA, vbn from repbias) | 40.5 / 18.9 / 5.9 | 24.4 / 13.2 / 5.1 | FF_cp | schematic |
+| ring fit: largest error; check band 3 (%) | 0.45; 0.02 | 0.14; 0.19 | FF_ring | schematic, fit |
+| injection N = 12: slope at x0, no-shift point (ps) | 0.33, -6.98 | 0.20, -6.51 | FF_inj12 | schematic, fit |
+| injection N = 8: slope at x0, no-shift point (ps) | 0.35, -11.08 | 0.38, -1.51 | FF_inj8 | schematic, fit |
+| cold_start_us (row cold_start, <= 3) | 2.936 | 6 (time-out: 9 of 45 did not lock) | FF_cold | model |
+| largest nudge count of the DCDL search | 1 | 1 | FF_nudge | model |
+| relock_ns (row relock, <= 200) | 128 | 1500 (watch: N = 12 did not lock; N = 8 .. 11: 656 to 1464) | FF_relock | model |
+| 1 us loss (second review case 2): relocked, time (ns) | yes, 1151 | no lock at N = 12 before it | FF_loss | model |
+| R5 worst residual, N = 8 / N = 12 (ps) | 4.16 / 1.62 | 8.03 / 4.87 (20 of 24 at N = 12 did not lock) | FF_r5 | model |
+| pulse against the no-shift point in lock, N = 12 (ps) | -1.13 | (no lock) | FF_inj | model |
+| loop_bw_mhz (row loop_bandwidth, 4 to 6) and phase margin | 4.44, 62.6 deg | 3.03, 61.9 deg | FF_bw | model (calculation on the fit) |
+| Icp, Kv at that point | 15.1 uA, 22.6 GHz/V | 14.9 uA, 13.3 GHz/V | FF_icpkv | schematic, fit |
+| selection changes in the unsafe window; runts | 0; 0 | 0; 0 | FF_unsafe | model |
+| CPU (s), wall (s) of the whole bench | 585, 308 | 591, 309 | FF_cpu | measured (machine shared) |
+
+Runs: build/m14_tt, build/m14_ss and FF_run (build/ is not committed). CPU of each ngspice run
+at tt (s): ring decks 19 to 33 each (five), clk 77, div 26, dcdl 26, pfd 20, sampler 12 + 18,
+free runs 13 + 16, injection runs 150 to 185 each; the model runs (Verilator build and 99 runs)
+about 40. The same work measured 496 to 742 s of CPU in earlier runs of the day: the machine was
+shared by several benches, which lengthens CPU time too.
+
+## What the figures say
+
+- The DCDL and the divider meet their rows at every corner (dcdl_range, divider_ratios).
+- Cold start: 2.47 to 2.51 us without a nudge; the DCDL search nudges the selection once at
+  some N (N = 11 at tt, N = 10 and 11 at ss, N = 8 and 9 at ff), which costs 440 ns and brings
+  the cold start to 2.93 us (tt, ff) and 3.10 us (ss, over the limit). At ss and N = 12 the band
+  search ends in cal_fail (cause 2, no band brackets 3.0 GHz): at the band-search preset level
+  (0.53 vdd = 0.352 V) the fastest band makes 2.74 GHz, 8.9 % under 3.0 GHz, at the edge of the
+  logic's band tolerance (6/64); 3.0 GHz needs band 0 at 0.333 V or lower at ss.
+- Relock with the codes held: 96 to 180 ns at tt. At ss (656 to 1464 ns) and at ff, N = 8
+  (276 to 288 ns) the pulse sits 5 to 7 ps off its no-shift point once trimmed (lock_inj_off at
+  N = 8 to 11), and after a loss the pump's integrator takes 0.3 to 1.5 us to bring the phase
+  back within 2 ps: the trim aims samp at the crossing, the sampler decides 9 to 13 ps after samp,
+  and the no-shift point lies 1.5 to 12 ps before the crossing depending on N and corner
+  (design review R16: the systematic difference belongs in samp's timing).
+- The bandwidth with the first pump (Icp from the ring's bias) is 4.44 MHz at tt, 3.03 at ss and
+  FF_bwtext at ff: the pump with a current code is not in this netlist.
+- R5: the worst residual after trim over 24 target positions across every coarse boundary
+  (23|0 included) is FF_r5n8 ps at N = 8, ff, and 4.87 ps at N = 12, ss (where 20 of the 24 did
+  not lock, for the band search above).
+- R20: pgen's own pulse in place at gb is 79.3 ps wide at tt and 110.9 at ss (FF_w at ff),
+  as in its own bench: the 135 ps seen in the loop was not reproduced in this deck (the IP's
+  injection path with its real loads); the loop bench's own figure is its own.
