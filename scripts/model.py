@@ -1088,7 +1088,7 @@ def deck_pfd(c, vctrl, out):
           f"Vvc vc 0 {vctrl:.5f}",
           inst(c, "Xcp", "cp", cp_conn(c, "up", "dn", "en", "vo", 0)), f"Vo vo 0 {vctrl:.5f}",
           "Vpre pres 0 {vdd}", "Rpre pres pre 1k",
-          inst(c, "Xlpf", "lpf", {"vout": "lfo", "pre": "pre", "vpre": "vpre", VSS: "0"}),
+          inst(c, "Xlpf", "lpf", {"vout": "lfo", "pre": lpf_pre(c), "vpre": "vpre", VSS: "0"}),
           ".ic v(lfo)=0 v(xlpf.nz)=0"]
     if has_port(c, "cp", "vbn"):
         L.append(inst(c, "Xrep", "repbias", {"vctrl": "vc", "vbn": "vbn", VDD: "vdd", VSS: "0"}))
@@ -1103,12 +1103,11 @@ def deck_pfd(c, vctrl, out):
     if w:
         L.append(".ic " + " ".join(w))
     if "pregen" in c.ports:
-        L.append(inst(c, "Xpg", "pregen", {"pre": "pre", "pre_sel0": "lo", "pre_sel1": "lo",
-                                           "vpre": "vpre", VDD: "vdd", VSS: "0"}))
+        L.append(inst(c, "Xpg", "pregen", pregen_conn(c, "pre", "lo", "lo", "vpre")))
     else:
         L += [f"Vvp vps 0 {vctrl:.5f}", "Rvp vps vpre 1"]
     nets = ["rp", "ra", "refi", "fp", "fa", "fbi", "lim", "rstn", "en", "up", "dn", "pre",
-            "vpre", "lfo"] + (["vbn"] if has_port(c, "cp", "vbn") else []) + \
+            "vpre", "lfo"] + (["prel"] if lpf_pre(c) == "prel" else []) + (["vbn"] if has_port(c, "cp", "vbn") else []) + \
         (["trip"] if trip == "trip" else [])
     for n in nets:
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
@@ -1196,16 +1195,28 @@ def deck_cp_dc(c, out_prefix):
     return "\n".join(L) + "\n", cols
 
 
+def lpf_pre(c):
+    """The net that drives lpf's pre: the preset generator's buffered pre where it has one."""
+    return "prel" if has_port(c, "pregen", "pre_lpf") else "pre"
+
+
+def pregen_conn(c, pre, s0, s1, vpre, pre_lpf="prel"):
+    conn = {"pre": pre, "pre_sel0": s0, "pre_sel1": s1, "vpre": vpre, VDD: "vdd", VSS: "0"}
+    if has_port(c, "pregen", "pre_lpf"):
+        conn["pre_lpf"] = pre_lpf
+    return conn
+
+
 def deck_pregen(c, out):
     """The preset generator's levels (pre high, each pre_sel code), loaded by the filter."""
     L = deck_head(c, "preset levels")
     L += ["Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0"]
     cols = []
     for k in range(4):
-        L += [inst(c, f"Xg{k}", "pregen", {"pre": "hi", "pre_sel0": "hi" if k & 1 else "lo",
-                                           "pre_sel1": "hi" if k & 2 else "lo",
-                                           "vpre": f"vp{k}", VDD: "vdd", VSS: "0"}),
-              inst(c, f"Xl{k}", "lpf", {"vout": f"vo{k}", "pre": "hi", "vpre": f"vp{k}",
+        pl = f"pl{k}" if has_port(c, "pregen", "pre_lpf") else "hi"
+        L += [inst(c, f"Xg{k}", "pregen", pregen_conn(c, "hi", "hi" if k & 1 else "lo",
+                                                      "hi" if k & 2 else "lo", f"vp{k}", pl)),
+              inst(c, f"Xl{k}", "lpf", {"vout": f"vo{k}", "pre": pl, "vpre": f"vp{k}",
                                         VSS: "0"})]
         cols.append(f"v(vp{k})")
     L += [".control", "set num_threads=1", "op", f"print {' '.join(cols)} > {out}",
