@@ -821,8 +821,11 @@ def inst_pgen(c, d_in, pulse_b, samp):
 
 
 def deck_head(c, title):
+    # a 1 Gohm shunt on every node (as the dcdl bench has): at ff (-40 C) nodes that only off
+    # devices hold (the DCDL's switched gate loads, latches) left the matrix singular; 0.7 nA
+    # a node against the uA of every switching node
     return [f"* SUCIL model bench: {title} ({c.name})", f".include {c.header}",
-            f".include {c.netlist}", f".include {c.kit}", ".option method=trap"]
+            f".include {c.netlist}", f".include {c.kit}", ".option method=trap rshunt=1e9"]
 
 
 def osc_core(c, band, vctrl_src, gb="vdd"):
@@ -1072,10 +1075,6 @@ def deck_pfd(c, vctrl, out):
     else:
         trip, trip_high = "xpfd.tripn", False        # the limiter's trip inside the PFD
     L = deck_head(c, "PFD, pump and filter")
-    # a 1 Gohm shunt on every node: at ff (-40 C) the operating point of the PFD's latches
-    # found a singular matrix (nodes held only by off devices); 0.7 nA a node, against the
-    # pump's 20 uA and a node's fF over these few ns (the dcdl bench does the same)
-    L.append(".option rshunt=1e9")
     L += ["Vdd vdd 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
           f"Vr rs 0 {pwl_clock(ref, c.vdd, tstop, high=PFD_T / 2)}", "Rr rs rp 50",
           "Xr1 0 vdd rp ra INVx1_ASAP7_75t_R", "Xr2 0 vdd ra refi INVx2_ASAP7_75t_R",

@@ -56,15 +56,19 @@ every block drives its next stage. ngspice runs one thread a deck, two decks at 
 
 | deck | circuit | step | gives |
 |---|---|---|---|
-| ring0 .. ring4 | tro, repbias, 24 phase buffers (a capacitor for each one's loads), fcnt on buffered phase 0; vctrl held at 0.29, 0.3225, 0.355, 0.3875, 0.42 V through 100 ohm into 8 pF; the band code stepped by PWL: bands 0, 1, 2, 4, 8 at every point, 15 at the lowest and middle, 3 at the middle | 4 ps | the ring's period at each point; fcnt's ratio and delay |
-| clk | 24 ring-like phases at 3.0 GHz, 24 phase buffers each loaded by its fabric driver's first stage and 1 fF, the multiplexer (its register clocked from muxo through two kit inverters, the selection moving 0 to 23 one a cycle), the divider (N = 8) | 3.33 ps | pmux_ps by code, the phase buffer's delay and duty, the divider's delay |
-| div | a ring-like 3.0 GHz phase through a phase buffer into the divider; the ratio code stepped 8 .. 12, each counted over one output period | 3.33 ps | div_ratios_ok, div_ratio by code |
+| ring0 .. ring4 | tro, repbias, 24 phase buffers (a capacitor for each one's loads); vctrl held at five points through 10 ohm into 8 pF (0.29 to 0.42 V at tt and ss, 0.30 to 0.45 V at ff); the band code stepped by PWL: bands 0, 1, 2, 4, 8 at every point, 15 at the lowest and middle, 3 at the middle; the period from both crossing directions over two periods a band | 4 ps | the ring's period at each point |
+| clk | 24 ring-like phases at 3.0 GHz (each holding its start value 0.3 ns), 24 phase buffers each loaded by its fabric driver's first stage and 1 fF, the multiplexer (its register clocked from muxo through two kit inverters, the selection moving 0 to 23 one a cycle), the divider (N = 8), fcnt on buffered phase 0; from initial conditions (the latches' recipes) | 3.33 ps | pmux_ps by code, the phase buffer's delay and duty, the divider's delay, fcnt's ratio and delay |
+| div | a ring-like 3.0 GHz phase through a phase buffer into the divider; the ratio code stepped 8 .. 12, each counted over one output period; from initial conditions | 2 ps | div_ratios_ok, div_ratio by code |
 | dcdl | the reference through the IP's input buffer (two kit inverters), the DCDL, pgen driving an injection switch's gate across a ring-like biased pair, samp into the sampler and phsnap's clock buffer; the code stepped 0 .. 31, one a 0.5 ns reference edge | 1 ps | refbuf, dcdl_ps by code (dcdl_range_ps), pgen's pulse centre, samp and width |
-| pfd | the PFD (ref and fb through kit inverters) driving the pump (output held at vctrl), comparisons at zero and +20 ps, a missing fb edge with lim_en (a trip), rst_n pulsed; the filter preset from 0 V | 1 ps | pfd_rst (pulse at zero offset), pfd_q0 (charge a comparison), pfd_det (up rising to the trip), pfd_own, the preset's time constant |
+| pfd | the PFD (ref and fb through kit inverters) driving the pump (output held at vctrl), comparisons at zero and +20 ps, a missing fb edge with lim_en (a trip), rst_n pulsed; the filter preset from 0 V by the preset generator where the netlist has one (else a stiff source); the PFD's reset state as initial conditions and a 1 Gohm shunt on every node (its operating point at ff) | 1 ps | pfd_rst (pulse at zero offset), pfd_q0 (charge a comparison), pfd_det (up rising to the trip port, or the trip node inside), pfd_own, the preset's time constant |
+| pregen | (where the netlist has the preset generator) its four levels, each loading a filter | DC | vpre by pre_sel |
 | cpdc | the pump at each of its codes, UP on, DN on and off, vctrl swept 0.25, 0.35, 0.45 V (vbn from repbias where the pump takes it) | DC | Iup, Idn by code and vctrl; leakage |
-| samp | the sampler on a ring-like differential sine, clocked through an inverter pair like samp, the input's crossing sweeping +-9.6 ps around the expected decision in 0.4 ps steps | 0.5 ps | samp_off (the sampler decides as if sampling this much after samp), samp_cq |
-| free12, free8 | the injection deck with no reference edge, 2.5 ns | 3.33 ps | the free ring's exact period and phase to place the pulses on |
-| inj12, inj8 | tro, repbias, phase buffers, the reference through the input buffer, the DCDL (code 16) and pgen driving gb (pgen's own pulse), samp into the sampler; band and vctrl from the ring's fit for 3.0 GHz (N = 12) and 2.0 GHz (N = 8); nine pulses a reference period apart: four heading for the expected no-shift point from both sides, five sweeping the half period | 3.33 ps | g(x) samples: each pulse's offset against the shift of the phase that the next pulse meets |
+| samp, sampf | the sampler on a ring-like differential sine, clocked through an inverter pair like samp; the input's crossing sweeps the clock against it: first 25 decisions 2 ps apart, then 25 decisions 0.25 ps apart around where the first flipped | 0.5 ps | samp_off (the sampler decides as if sampling this much after samp), samp_cq |
+| free12, free8 | the injection deck with no reference edge, 2.5 ns | 3.33 ps (ff: 2.5 ps) | the free ring's exact period and phase to place the pulses on |
+| inj12, inj8 | tro, repbias, phase buffers, the reference through the input buffer, the DCDL (code 16) and pgen driving gb (pgen's own pulse), samp into the sampler; band and vctrl from the ring's fit for 3.0 GHz (N = 12) and 2.0 GHz (N = 8); eight pulses a reference period apart: four heading for the expected no-shift point from both sides, four sweeping the half period | 3.33 ps (ff: 2.5 ps) | g(x) samples: each pulse's offset against the shift of the phase that the next pulse meets |
+
+A run stopped by "timestep too small" runs again at 3/4 of its step (at most twice; the free and
+injection runs at N together, so that they keep one step); the bench prints which runs did.
 
 Estimates that no deck measures (each named in the parameter file): the select register's
 window (150 ps before, 50 ps after fb rising, pmux.sp's header) and its timing; phsnap's clock to
