@@ -820,12 +820,14 @@ def inst_pgen(c, d_in, pulse_b, samp):
                                    VDD: "vdd", VSS: "0"})
 
 
-def deck_head(c, title):
+def deck_head(c, title, shunt=True):
     # a 1 Gohm shunt on every node (as the dcdl bench has): at ff (-40 C) nodes that only off
     # devices hold (the DCDL's switched gate loads, latches) left the matrix singular; 0.7 nA
-    # a node against the uA of every switching node
+    # a node against the uA of every switching node. Not in the pump's DC deck, which reads
+    # the pump's leakage (pA)
     return [f"* SUCIL model bench: {title} ({c.name})", f".include {c.header}",
-            f".include {c.netlist}", f".include {c.kit}", ".option method=trap rshunt=1e9"]
+            f".include {c.netlist}", f".include {c.kit}",
+            ".option method=trap" + (" rshunt=1e9" if shunt else "")]
 
 
 def osc_core(c, band, vctrl_src, gb="vdd"):
@@ -1176,7 +1178,7 @@ def deck_cp_dc(c, out_prefix):
     """The pump's DC currents at each of its codes: three copies a code (UP on, DN on, both off
     with en low), vbn from repbias at vctrl = vout where the pump takes vbn, vout swept over
     CP_V. Columns i(vu<code>), i(vd<code>), i(vl<code>)."""
-    L = deck_head(c, "pump currents")
+    L = deck_head(c, "pump currents", shunt=False)
     L += ["Vdd vdd 0 {vdd}", f"Vo o 0 {CP_V[1]}", "Vhi hi 0 {vdd}", "Vlo lo 0 0"]
     if has_port(c, "cp", "vbn"):
         L += [inst(c, "Xrep", "repbias", {"vctrl": "o", "vbn": "vbn", VDD: "vdd", VSS: "0"}),
