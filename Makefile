@@ -7,7 +7,7 @@ CORNERS := tt ss ff
 BLOCKS  := repbias inj phbuf pmux div fcnt pfd cp pgen dcdl sampler phsnap
 PY      ?= python3
 
-.PHONY: loop test osc blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench
+.PHONY: loop test osc blocks signoff wire2x plots clean model-held model-rtl model-bench rtl-check reset-test logic-bench
 
 loop:
 	signoff sim $(CONFIG) loop --corner tt --out build/loop_tt
@@ -56,6 +56,11 @@ plots:
 VERILATOR ?= verilator
 MODEL_SV  := model/sucil_refgen.sv model/sucil_plant.sv model/sucil_model.sv
 MODEL_VFLAGS := --binary --timing -j 2 -Wno-ZERODLY -Wno-WIDTHTRUNC -Wno-WIDTHEXPAND --top-module sucil_model
+
+# the model bench at every corner (block decks, fits, model runs with the RTL; about 6 to 13
+# minutes of wall a corner here)
+model-bench:
+	for c in $(CORNERS); do signoff sim $(CONFIG) model --corner $$c --out build/model_$$c || exit 1; done
 
 model-held: build/model/held/vmodel
 model-rtl: build/model/rtl/vmodel
