@@ -1586,7 +1586,8 @@ def div_figures(d, vdd, t0, T):
 F_REF = 250e6
 INJ_STEP = 3.333e-12                        # 100 points a cycle at 3 GHz: 5 ps aborted at the
                                             # pulse ("timestep too small") at tt
-INJ_STEPS = {"ff": 2.5e-12}                 # at ff 3.33 ps aborted in both injection runs
+INJ_STEPS = {"ff": 1.875e-12}               # at ff 3.33 and 2.5 ps aborted in both injection
+                                            # runs (timestep too small at the pulse)
 INJ_T_FIRST = 2.5e-9                        # first pulse: the ring settled from its start
 INJ_X_GUESS = -0.04                         # where the no-shift point is looked for first (the
                                             # inj bench's 7.5 ps early at 3 GHz, tt)
