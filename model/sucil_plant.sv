@@ -219,7 +219,7 @@ module sucil_plant #(
     step_ps = -1; inj_k = -1; n = 0;
     refbuf_ps = -1; pgen_centre_ps = -1; pgen_samp_ps = -1; pgen_half_ps = 0;
     phbuf_ps = -1; phbuf_duty = -1; div_ps = -1; fcnt_ps = -1; samp_cq_ps = -1;
-    snap_cq_ps = -1; pfd_rst_ps = -1; pfd_det_ps = -1; pfd_own_ps = -1; lpf_r_ohm = -1;
+    snap_cq_ps = -1; pfd_rst_ps = -1; pfd_det_ps = -1; pfd_own_ps = -1e9; lpf_r_ohm = -1;
     lpf_c1_f = -1; lpf_c2_f = -1; lpf_pre_tau_ps = -1; kick_ps = -1; ring_vmid_v = -1;
     for (i = 0; i < 32; i++) dcdl_ps[i] = -1;
     for (i = 0; i < 24; i++) pmux_ps[i] = -1;
@@ -245,7 +245,7 @@ module sucil_plant #(
     // every parameter must have come from the file (no silent default for a measured figure)
     if (step_ps <= 0 || refbuf_ps < 0 || pgen_centre_ps < 0 || pgen_samp_ps < 0 ||
         phbuf_ps <= 0 || phbuf_duty <= 0 || div_ps <= 0 || fcnt_ps < 0 || samp_cq_ps < 0 ||
-        snap_cq_ps < 0 || pfd_rst_ps <= 0 || pfd_det_ps <= 0 || pfd_own_ps < 0 ||
+        snap_cq_ps < 0 || pfd_rst_ps <= 0 || pfd_det_ps <= 0 || pfd_det_ps + pfd_own_ps <= 0 ||
         lpf_r_ohm <= 0 || lpf_c1_f <= 0 || lpf_c2_f <= 0 || lpf_pre_tau_ps <= 0 ||
         kick_ps < 0 || ring_vmid_v <= 0 || inj_k < 1 || inj_k > 7)
       $fatal(1, "sucil_plant: %s lacks a scalar parameter (%0d lines read)", fname, n);
@@ -642,16 +642,21 @@ module sucil_plant #(
     end
   endtask
 
+  // the limiter: a pulse still high when the limiter decides (the earlier of the trip flag's
+  // time pfd_det and the pump's stop pfd_det + pfd_own; the two can come in either order: the
+  // trip port may be a latch buffered after the pulse's kill) trips it: the trip flag rises
+  // pfd_det after the pulse began, the pump stops pfd_det + pfd_own after it
   task automatic sched_limit(input logic is_up, input real t);
     fork begin
       automatic int g = pfd_gen;
       automatic logic u = is_up;
-      #(pfd_det_ps);
+      automatic real t_dec = (pfd_own_ps < 0) ? pfd_det_ps + pfd_own_ps : pfd_det_ps;
+      #(t_dec);
       if (g == pfd_gen && lim_en && ((u && up) || (!u && dn))) begin
         trip = 1'b1;
-        pfd_trip = 1'b1;
         obs_trips++;
-        #(pfd_own_ps);
+        fork begin #(pfd_det_ps - t_dec); pfd_trip = 1'b1; end join_none
+        #(pfd_det_ps + pfd_own_ps - t_dec);
         if (g == pfd_gen) begin
           advance($realtime);
           up = 1'b0; dn = 1'b0;

@@ -1088,9 +1088,7 @@ def deck_pfd(c, vctrl, out):
           inst(c, "Xpfd", "pfd", pconn),
           f"Vvc vc 0 {vctrl:.5f}",
           inst(c, "Xcp", "cp", cp_conn(c, "up", "dn", "en", "vo", 0)), f"Vo vo 0 {vctrl:.5f}",
-          "Vpre pres 0 {vdd}", "Rpre pres pre 1k",
-          inst(c, "Xlpf", "lpf", {"vout": "lfo", "pre": lpf_pre(c), "vpre": "vpre", VSS: "0"}),
-          ".ic v(lfo)=0 v(xlpf.nz)=0"]
+          ]
     if has_port(c, "cp", "vbn"):
         L.append(inst(c, "Xrep", "repbias", {"vctrl": "vc", "vbn": "vbn", VDD: "vdd", VSS: "0"}))
     # the PFD's state in reset (rst_n low, ref and fb low), for its nets that the netlist has:
@@ -1103,17 +1101,12 @@ def deck_pfd(c, vctrl, out):
     w = [f"v(xpfd.{n})={x:.4g}" for n, x in state.items() if n in have]
     if w:
         L.append(".ic " + " ".join(w))
-    if "pregen" in c.ports:
-        L.append(inst(c, "Xpg", "pregen", pregen_conn(c, "pre", "lo", "lo", "vpre")))
-    else:
-        L += [f"Vvp vps 0 {vctrl:.5f}", "Rvp vps vpre 1"]
-    nets = ["rp", "ra", "refi", "fp", "fa", "fbi", "lim", "rstn", "en", "up", "dn", "pre",
-            "vpre", "lfo"] + (["prel"] if lpf_pre(c) == "prel" else []) + (["vbn"] if has_port(c, "cp", "vbn") else []) + \
-        (["trip"] if trip == "trip" else [])
+    nets = ["rp", "ra", "refi", "fp", "fa", "fbi", "lim", "rstn", "en", "up", "dn"] + \
+        (["vbn"] if has_port(c, "cp", "vbn") else []) + (["trip"] if trip == "trip" else [])
     for n in nets:
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
     L += control(tstop, PFD_STEP, out, ["v(refi)", "v(fbi)", "v(up)", "v(dn)", f"v({trip})",
-                                        "i(vo)", "v(lfo)"])
+                                        "i(vo)"])
     return "\n".join(L) + "\n", ref, fb, trip, trip_high
 
 
@@ -1154,21 +1147,47 @@ def pfd_figures(d, vdd, ref, fb, trip_node, trip_high):
     # held: no pulse between the trip and rst_n's pulse; released after it
     held = not np.any((up_r > t_up + w_trip + 1e-12) & (up_r < ref[6] - 0.6e-9))
     rel = np.any((up_r > ref[7] - 0.2e-9) & (up_r < ref[7] + 0.3e-9))
-    # preset: vout from 0 V towards its level (the run's end value, which must have settled);
-    # the time constant from the first to the third e-folding
-    lo = d["v(lfo)"]
+    return {"pfd_rst_ps": 1e12 * float(np.mean(wid)), "pfd_q0_fc": 1e15 * q0,
+            "pfd_gain": gain, "pfd_det_ps": 1e12 * det, "pfd_own_ps": 1e12 * (w_trip - det),
+            "pfd_trip_ps": 1e12 * w_trip, "pfd_held": int(held), "pfd_released": int(rel)}
+
+
+PRESET_T = {True: 150e-9, False: 10e-9}     # the preset's run: with the preset generator (its
+                                            # taps' ~150 ohm into the filter's 136 pF) or a stiff
+                                            # source
+
+
+def deck_preset(c, vctrl, out):
+    """The filter preset from 0 V (its two nodes) at level 0: by the preset generator where the
+    netlist has one, else from a stiff source at vctrl."""
+    gen = "pregen" in c.ports
+    tstop = PRESET_T[gen]
+    L = deck_head(c, "filter preset")
+    L += ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vpre pres 0 {vdd}", "Rpre pres pre 1k",
+          inst(c, "Xlpf", "lpf", {"vout": "lfo", "pre": lpf_pre(c), "vpre": "vpre", VSS: "0"}),
+          ".ic v(lfo)=0 v(xlpf.nz)=0"]
+    if gen:
+        L.append(inst(c, "Xpg", "pregen", pregen_conn(c, "pre", "lo", "lo", "vpre")))
+    else:
+        L += [f"Vvp vps 0 {vctrl:.5f}", "Rvp vps vpre 1"]
+    for n in ["pre", "vpre", "lfo"] + (["prel"] if lpf_pre(c) == "prel" else []):
+        L.append(f"Cw_{n} {n} 0 {{cwire}}")
+    L += control(tstop, tstop / 2000, out, ["v(lfo)"])
+    return "\n".join(L) + "\n", tstop
+
+
+def preset_figures(d):
+    """The preset's time constant: vout from 0 V towards its level (the run's end value, which
+    must have settled), from the first to the third e-folding."""
+    t, lo = d["time"], d["v(lfo)"]
     lv = float(lo[-1])
-    if lv < 0.1 or abs(float(np.interp(t[-1] - 1e-9, t, lo)) - lv) > 1e-3:
+    if lv < 0.1 or abs(float(np.interp(t[-1] * 0.9, t, lo)) - lv) > 1e-3:
         raise ModelError(f"filter preset: vout did not settle (ends at {lv:.4f} V)")
     k1 = np.argmax(lo > lv * (1 - math.exp(-1)))
     k3 = np.argmax(lo > lv * (1 - math.exp(-3)))
     if k1 == 0 or k3 == 0:
         raise ModelError("filter preset: vout did not rise")
-    tau = (t[k3] - t[k1]) / 2
-    return {"pfd_rst_ps": 1e12 * float(np.mean(wid)), "pfd_q0_fc": 1e15 * q0,
-            "pfd_gain": gain, "pfd_det_ps": 1e12 * det, "pfd_own_ps": 1e12 * (w_trip - det),
-            "pfd_trip_ps": 1e12 * w_trip, "pfd_held": int(held), "pfd_released": int(rel),
-            "lpf_pre_tau_ps": 1e12 * tau}
+    return {"lpf_pre_tau_ps": 1e12 * (t[k3] - t[k1]) / 2}
 
 
 CP_V = (0.25, 0.35, 0.45)                   # vctrl at which the pump's currents are measured
@@ -1756,12 +1775,13 @@ def stage1_jobs(c):
     dcdl_txt, dcdl_rises = deck_dcdl(c, V_MID, "dcdl.txt")
     pfd_txt, pref, pfb, trip, trip_high = deck_pfd(c, V_MID, "pfd.txt")
     cp_txt, cp_cols = deck_cp_dc(c, "cpdc")
+    pre_txt, pre_tstop = deck_preset(c, V_MID, "preset.txt")
     clk_txt, clk_t0, clk_T = deck_clkpath(c, V_MID, "clk.txt")
     div_txt, div_t0, div_T = deck_div(c, V_MID, "div.txt")
     # the longest first, so that two workers end together
     jobs = [("clk", clk_txt)] + rj + [("div", div_txt), ("dcdl", dcdl_txt), ("pfd", pfd_txt),
                                       ("samp", deck_sampler(c, 3.0e9, V_MID, "samp.txt")),
-                                      ("cpdc", cp_txt)]
+                                      ("cpdc", cp_txt), ("preset", pre_txt)]
     if "pregen" in c.ports:
         pg_txt, pg_cols = deck_pregen(c, "pregen.txt")
         jobs.append(("pregen", pg_txt))
@@ -1769,7 +1789,8 @@ def stage1_jobs(c):
         pg_cols = None
     ctx = {"scheds": scheds, "dcdl_rises": dcdl_rises, "pfd_ref": pref, "pfd_fb": pfb,
            "clk_t0": clk_t0, "clk_T": clk_T, "div_t0": div_t0, "div_T": div_T,
-           "trip": trip, "trip_high": trip_high, "cp_cols": cp_cols, "pg_cols": pg_cols}
+           "trip": trip, "trip_high": trip_high, "cp_cols": cp_cols, "pg_cols": pg_cols,
+           "pre_tstop": pre_tstop}
     return jobs, ctx
 
 
@@ -1803,8 +1824,9 @@ def stage1_results(c, ctx):
     pf = pfd_figures(d, c.vdd, ctx["pfd_ref"], ctx["pfd_fb"], ctx["trip"], ctx["trip_high"])
     if not pf["pfd_held"] or not pf["pfd_released"]:
         raise ModelError("PFD: the limiter did not hold until rst_n, or did not release")
-    for k in ("pfd_rst_ps", "pfd_det_ps", "pfd_own_ps", "pfd_q0_fc", "lpf_pre_tau_ps"):
+    for k in ("pfd_rst_ps", "pfd_det_ps", "pfd_own_ps", "pfd_q0_fc"):
         P[k] = pf[k]
+    P.update(preset_figures(read_data(c, "preset.txt", ctx["pre_tstop"])))
     F["pfd_trip_ps"] = pf["pfd_trip_ps"]
     F["pfd_gain"] = pf["pfd_gain"]
     cp = read_print_table(os.path.join(c.dir, "cpdc.txt"), ctx["cp_cols"])

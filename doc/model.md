@@ -119,62 +119,68 @@ stage1_results, stage2_jobs and stage2_results, write_params, build_model, run_m
 
 ## Figures
 
-All from `signoff sim signoff/sucil.toml model --corner C` (the bench `model`, one run a corner
-with the final code of this branch): block figures from the schematic (transistors), the rest
-from the model with the RTL, fitted in the same run. The preset levels are the estimate named
-above in every run (the netlist had no preset generator), and the pump had no current code.
+All from `signoff sim signoff/sucil.toml model --corner C --out build/m18_C` (the bench `model`,
+one run a corner, this branch's code but for the last setting of the injection step at ff,
+which the ff run reached through its retries; build/ is not committed): block figures from the
+schematic (transistors), the rest from the model with the RTL, fitted in the same run. The
+preset levels are the estimate named above (the netlist had no preset generator), and the pump
+had no current code (Icp from the ring's bias).
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| dcdl_range_ps (row dcdl_range, >= 20.9) | 31.43 | 40.80 | FF_dcdl | schematic |
-| DCDL largest step (ps) | 1.016 | 1.332 | FF_step | schematic |
-| div_ratios_ok (row divider_ratios, 5) | 5 | 5 | FF_div | schematic |
-| pmux code-to-delay spread (ps) | 0.54 | 0.88 | FF_pmux | schematic |
-| reference buffer, DCDL at code 0, pgen centre (ps) | 10.9, 48.2, 67.3 | 13.0, 67.9, 94.0 | FF_delays | schematic |
-| pulse width at gb in place (ps) | 79.3 | 110.9 | FF_width | schematic |
-| sampler: decides after samp (ps); clock to q (ps) | 9.2; 74 | 12.8; 107 | FF_samp | schematic |
-| PFD reset pulse, limiter detection + own delay (ps) | 51.2, 102.2 + 41.6 | 70.5, 129.3 + 56.4 | FF_pfd | schematic |
-| pump Iup at 0.25 / 0.35 / 0.45 V (uA, vbn from repbias) | 40.5 / 18.9 / 5.9 | 24.4 / 13.2 / 5.1 | FF_cp | schematic |
-| ring fit: largest error; check band 3 (%) | 0.45; 0.02 | 0.14; 0.19 | FF_ring | schematic, fit |
-| injection N = 12: slope at x0, no-shift point (ps) | 0.33, -6.98 | 0.20, -6.51 | FF_inj12 | schematic, fit |
-| injection N = 8: slope at x0, no-shift point (ps) | 0.35, -11.08 | 0.38, -1.51 | FF_inj8 | schematic, fit |
-| cold_start_us (row cold_start, <= 3) | 2.936 | 6 (time-out: 9 of 45 did not lock) | FF_cold | model |
-| largest nudge count of the DCDL search | 1 | 1 | FF_nudge | model |
-| relock_ns (row relock, <= 200) | 128 | 1500 (watch: N = 12 did not lock; N = 8 .. 11: 656 to 1464) | FF_relock | model |
-| 1 us loss (second review case 2): relocked, time (ns) | yes, 1151 | no lock at N = 12 before it | FF_loss | model |
-| R5 worst residual, N = 8 / N = 12 (ps) | 4.16 / 1.62 | 8.03 / 4.87 (20 of 24 at N = 12 did not lock) | FF_r5 | model |
-| pulse against the no-shift point in lock, N = 12 (ps) | -1.13 | (no lock) | FF_inj | model |
-| loop_bw_mhz (row loop_bandwidth, 4 to 6) and phase margin | 4.44, 62.6 deg | 3.03, 61.9 deg | FF_bw | model (calculation on the fit) |
-| Icp, Kv at that point | 15.1 uA, 22.6 GHz/V | 14.9 uA, 13.3 GHz/V | FF_icpkv | schematic, fit |
-| selection changes in the unsafe window; runts | 0; 0 | 0; 0 | FF_unsafe | model |
-| CPU (s), wall (s) of the whole bench | 585, 308 | 591, 309 | FF_cpu | measured (machine shared) |
+| dcdl_range_ps (row dcdl_range, >= 20.9) | 31.43 | 40.80 | 26.31 | schematic |
+| DCDL largest step (ps) | 1.016 | 1.332 | 0.855 | schematic |
+| div_ratios_ok (row divider_ratios, 5) | 5 | 5 | 5 | schematic |
+| pmux code-to-delay spread (ps) | 0.54 | 0.87 | 0.64 | schematic |
+| reference buffer; DCDL at code 0; pgen's pulse centre after dly (ps) | 10.9; 48.2; 67.3 | 13.0; 67.9; 94.0 | 9.2; 34.3; 49.4 | schematic |
+| pulse width at gb in place (ps) | 79.3 | 110.8 | 57.5 | schematic |
+| sampler: decides after samp; clock to q (ps) | 9.2; 74 | 12.8; 107 | 6.6; 50 | schematic |
+| PFD reset pulse; limiter detection + own delay (ps) | 51.2; 102.2 + 41.6 | 70.5; 129.3 + 56.4 | 38.4; 78.6 + 31.7 | schematic |
+| pump Iup at 0.25 / 0.35 / 0.45 V (uA, vbn from repbias) | 40.5 / 18.9 / 5.9 | 24.4 / 13.2 / 5.1 | 66.2 / 31.3 / 9.1 | schematic |
+| phase buffer delay, duty; divider delay; fcnt delay (ps) | 42.8, 0.493; 35.0; 44.9 | 55.1, 0.484; 46.5; 61.7 | 32.3, 0.499; 26.7; 33.6 | schematic |
+| ring fit: largest error; check band 3 (%) | 0.45; 0.02 | 0.14; 0.19 | 1.56; 1.19 | schematic, fit |
+| injection N = 12: slope at x0; no-shift point (ps) | 0.33; -6.96 | 0.20; -6.50 | 0.42; -6.95 | schematic, fit |
+| injection N = 8: slope at x0; no-shift point (ps) | 0.35; -11.06 | 0.38; -1.62 | 0.40; -12.41 | schematic, fit |
+| cold_start_us (row cold_start, <= 3) | 2.936 | 6 (time-out: 8 of 9 at N = 12 ended in cal_fail) | 2.932 | model |
+| cold start without a nudge; with one (us) | 2.48 to 2.49; 2.936 (N = 11) | 2.51; 3.10 to 3.11 (N = 10, 11, 12) | 2.47 to 2.48; 2.92 to 2.93 (N = 8, 9) | model |
+| relock_ns (row relock, <= 200) | 168 | 1500 (the watch: N = 12 did not lock; N = 8 .. 11: 632 to 1432) | 296 (N = 8; N = 10 .. 12: 84 to 104) | model |
+| 1 us loss (second review case 2): relocked, time (ns) | yes, 1299 | no lock at N = 12 before it | yes, 615 | model |
+| R5 worst residual, N = 8 / N = 12 (ps) | 4.08 / 1.59 | 7.91 / 4.83 (20 of 24 at N = 12 did not lock) | 7.82 / 1.62 | model |
+| pulse against its no-shift point in lock, N = 12 (ps) | -1.40 | -5.09 | +0.92 | model |
+| loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin | 4.44; 62.6 deg | 3.03; 61.9 deg | 6.46; 62.7 deg | model (calculation on the fit) |
+| Icp; Kv at that point | 15.1 uA; 22.6 GHz/V | 14.9 uA; 13.3 GHz/V | 20.8 uA; 28.4 GHz/V | schematic, fit |
+| selection changes in the unsafe window; runts | 0; 0 | 0; 0 | 0; 0 | model |
+| CPU (s), wall (s) of the whole bench | 545, 282 | 580, 306 | 1151, 623 | measured (machine shared) |
 
-Runs: build/m14_tt, build/m14_ss and FF_run (build/ is not committed). CPU of each ngspice run
-at tt (s): ring decks 19 to 33 each (five), clk 77, div 26, dcdl 26, pfd 20, sampler 12 + 18,
-free runs 13 + 16, injection runs 150 to 185 each; the model runs (Verilator build and 99 runs)
-about 40. The same work measured 496 to 742 s of CPU in earlier runs of the day: the machine was
-shared by several benches, which lengthens CPU time too.
+CPU of each ngspice run at tt (s): ring decks 16 to 24 each (five), clk 66, div 25, dcdl 31,
+pfd 22, sampler 13 + 12, free runs 10 + 10, injection runs 105 + 107; the model runs (Verilator
+build and 99 runs) about 40. At ff the injection runs took 222 + 233 s at 1.875 ps after two
+attempts each at 3.33 and 2.5 ps had stopped ("timestep too small"); the bench now starts them
+at 1.875 ps (about 950 s of CPU at ff in all, not rerun). The same work measured up to 35 %
+more CPU in runs made while the machine was busier: the machine was shared by several benches.
 
 ## What the figures say
 
 - The DCDL and the divider meet their rows at every corner (dcdl_range, divider_ratios).
-- Cold start: 2.47 to 2.51 us without a nudge; the DCDL search nudges the selection once at
-  some N (N = 11 at tt, N = 10 and 11 at ss, N = 8 and 9 at ff), which costs 440 ns and brings
-  the cold start to 2.93 us (tt, ff) and 3.10 us (ss, over the limit). At ss and N = 12 the band
-  search ends in cal_fail (cause 2, no band brackets 3.0 GHz): at the band-search preset level
-  (0.53 vdd = 0.352 V) the fastest band makes 2.74 GHz, 8.9 % under 3.0 GHz, at the edge of the
-  logic's band tolerance (6/64); 3.0 GHz needs band 0 at 0.333 V or lower at ss.
-- Relock with the codes held: 96 to 180 ns at tt. At ss (656 to 1464 ns) and at ff, N = 8
-  (276 to 288 ns) the pulse sits 5 to 7 ps off its no-shift point once trimmed (lock_inj_off at
-  N = 8 to 11), and after a loss the pump's integrator takes 0.3 to 1.5 us to bring the phase
-  back within 2 ps: the trim aims samp at the crossing, the sampler decides 9 to 13 ps after samp,
-  and the no-shift point lies 1.5 to 12 ps before the crossing depending on N and corner
-  (design review R16: the systematic difference belongs in samp's timing).
-- The bandwidth with the first pump (Icp from the ring's bias) is 4.44 MHz at tt, 3.03 at ss and
-  FF_bwtext at ff: the pump with a current code is not in this netlist.
+- Cold start: 2.47 to 2.51 us without a nudge. The DCDL search nudges the selection once at some
+  N (N = 11 at tt, N = 10 to 12 at ss, N = 8 and 9 at ff), which costs 440 ns: 2.93 us at tt and
+  ff, 3.11 us at ss (over the limit). At ss and N = 12, 8 of 9 cold starts end in cal_fail at
+  band search (cause 2, no band brackets 3.0 GHz): at the band-search preset level (0.53 vdd =
+  0.352 V) the fastest band makes 2.74 GHz, 8.9 % under 3.0 GHz, at the edge of the logic's band
+  tolerance (6/64, counts quantised to one in 96); 3.0 GHz needs band 0 at 0.333 V or lower at ss.
+- Relock with the codes held: 93 to 168 ns at tt. At ss (632 to 1432 ns) and at ff with N = 8
+  and 9 (170 to 296 ns) the trimmed pulse sits 4 to 7 ps off its no-shift point (lock_inj_off),
+  and after a loss the pump's integrator takes 0.3 to 1.5 us to bring the phase back within
+  2 ps. The trim puts samp's decision instant on the crossing: the sampler decides 6.6 to 12.8
+  ps after samp and samp leads the pulse centre by 0.8 to 1.8 ps, so the trimmed pulse lies 7
+  to 11 ps before the crossing, while the no-shift point lies 1.6 to 12.4 ps before it,
+  depending on N and corner (design review R16: the systematic difference belongs in samp's
+  timing).
+- The bandwidth with the first pump (Icp from the ring's bias) is 4.44 MHz at tt, 3.03 at ss
+  and 6.46 at ff: the pump with a current code is not in this netlist.
 - R5: the worst residual after trim over 24 target positions across every coarse boundary
-  (23|0 included) is FF_r5n8 ps at N = 8, ff, and 4.87 ps at N = 12, ss (where 20 of the 24 did
-  not lock, for the band search above).
-- R20: pgen's own pulse in place at gb is 79.3 ps wide at tt and 110.9 at ss (FF_w at ff),
-  as in its own bench: the 135 ps seen in the loop was not reproduced in this deck (the IP's
-  injection path with its real loads); the loop bench's own figure is its own.
+  (23|0 included) is 7.82 ps at N = 8, ff, and 4.83 ps at N = 12, ss (where 20 of the 24 did not
+  lock, for the band search above): over the 3 ps of inj_timing, for the reason of R16 above.
+- R20: pgen's own pulse in place at gb is 79.3 ps wide at tt, 110.8 at ss and 57.5 at ff, as in
+  pgen's own bench: the 135 ps seen in the loop was not reproduced in this deck (the IP's
+  injection path with its real loads into the running rings).
