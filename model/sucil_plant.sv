@@ -115,8 +115,8 @@ module sucil_plant #(
   real lpf_pre_tau_ps;                   // preset switches' time constant
   real vpre_v [4];                       // preset level for pre_sel
   real ring_vmid_v, ring_vlo_v, ring_vhi_v;
-  real ring_p_ps [5][4];                 // period terms: [0] base, [1+b] band bit b; cubic in
-                                         // (v - vmid), [term][power]
+  real ring_p_ps [6][4];                 // period terms: [0] base, [1+b] band bit b, [5] the
+                                         // cross term; cubic in (v - vmid), [term][power]
   real inj_f_ghz [2];                    // frequency of each injection fit (N = 8, N = 12)
   real inj_a [2][8], inj_b [2][8];       // Fourier coefficients of g(x)
   int  inj_k;                            // highest harmonic used
@@ -193,7 +193,7 @@ module sucil_plant #(
       "ring_vmid_v":    ring_vmid_v = v;
       "ring_vlo_v":     ring_vlo_v = v;
       "ring_vhi_v":     ring_vhi_v = v;
-      "ring_p_ps":      if (i >= 0 && i < 20) ring_p_ps[i / 4][i % 4] = v; else bad(name, i);
+      "ring_p_ps":      if (i >= 0 && i < 24) ring_p_ps[i / 4][i % 4] = v; else bad(name, i);
       "inj_f_ghz":      if (i >= 0 && i < 2) inj_f_ghz[i] = v; else bad(name, i);
       "inj_a":          if (i >= 0 && i < 16) inj_a[i / 8][i % 8] = v; else bad(name, i);
       "inj_b":          if (i >= 0 && i < 16) inj_b[i / 8][i % 8] = v; else bad(name, i);
@@ -209,6 +209,8 @@ module sucil_plant #(
     $fatal(1, "sucil_plant: parameter %s index %0d out of range", name, i);
   endfunction
 
+  localparam real UNSET = -1.0e300;        // a value the file has not given
+
   task automatic load();
     int fd, r, i, n;
     string fname, line, name;
@@ -217,10 +219,12 @@ module sucil_plant #(
     step_ps = -1; inj_k = -1; n = 0;
     refbuf_ps = -1; pgen_centre_ps = -1; pgen_samp_ps = -1; pgen_half_ps = 0;
     phbuf_ps = -1; phbuf_duty = -1; div_ps = -1; fcnt_ps = -1; samp_cq_ps = -1;
-    snap_cq_ps = -1; pfd_rst_ps = -1; pfd_det_ps = -1; pfd_own_ps = -1; lpf_r_ohm = -1;
+    snap_cq_ps = -1; pfd_rst_ps = -1; pfd_det_ps = -1; pfd_own_ps = -1e9; lpf_r_ohm = -1;
     lpf_c1_f = -1; lpf_c2_f = -1; lpf_pre_tau_ps = -1; kick_ps = -1; ring_vmid_v = -1;
     for (i = 0; i < 32; i++) dcdl_ps[i] = -1;
     for (i = 0; i < 24; i++) pmux_ps[i] = -1;
+    for (i = 0; i < 24; i++) ring_p_ps[i / 4][i % 4] = UNSET;
+    for (i = 0; i < 16; i++) begin inj_a[i / 8][i % 8] = 0; inj_b[i / 8][i % 8] = 0; end
     for (i = 0; i < 16; i++) div_ratio[i] = i;     // codes not measured divide by their value
     for (i = 0; i < 4; i++) vpre_v[i] = -1;
     cp_leak_na = 0; pfd_q0_fc = 0; samp_off_ps = 0;
@@ -241,13 +245,15 @@ module sucil_plant #(
     // every parameter must have come from the file (no silent default for a measured figure)
     if (step_ps <= 0 || refbuf_ps < 0 || pgen_centre_ps < 0 || pgen_samp_ps < 0 ||
         phbuf_ps <= 0 || phbuf_duty <= 0 || div_ps <= 0 || fcnt_ps < 0 || samp_cq_ps < 0 ||
-        snap_cq_ps < 0 || pfd_rst_ps <= 0 || pfd_det_ps <= 0 || pfd_own_ps < 0 ||
+        snap_cq_ps < 0 || pfd_rst_ps <= 0 || pfd_det_ps <= 0 || pfd_det_ps + pfd_own_ps <= 0 ||
         lpf_r_ohm <= 0 || lpf_c1_f <= 0 || lpf_c2_f <= 0 || lpf_pre_tau_ps <= 0 ||
         kick_ps < 0 || ring_vmid_v <= 0 || inj_k < 1 || inj_k > 7)
       $fatal(1, "sucil_plant: %s lacks a scalar parameter (%0d lines read)", fname, n);
     for (i = 0; i < 32; i++) if (dcdl_ps[i] < 0) $fatal(1, "sucil_plant: dcdl_ps %0d missing", i);
     for (i = 0; i < 24; i++) if (pmux_ps[i] < 0) $fatal(1, "sucil_plant: pmux_ps %0d missing", i);
     for (i = 0; i < 4; i++) if (vpre_v[i] < 0) $fatal(1, "sucil_plant: vpre_v %0d missing", i);
+    for (i = 0; i < 24; i++)
+      if (ring_p_ps[i / 4][i % 4] == UNSET) $fatal(1, "sucil_plant: ring_p_ps %0d missing", i);
     if (inj_f_ghz[1] <= inj_f_ghz[0]) $fatal(1, "sucil_plant: inj_f_ghz must rise (N=8, N=12)");
     // an edge is noticed at most one step late; the delays after it must be longer
     if (phbuf_ps <= step_ps) $fatal(1, "sucil_plant: step_ps must be under phbuf_ps");
@@ -267,11 +273,17 @@ module sucil_plant #(
     return p + dp * (v - ve);
   endfunction
 
-  // 1/f = P0(v) + sum_b bit_b(band) Pb(v); f in cycles per ps
+  // 1/f = P0(v) + sum_b bit_b(band) Pb(v) + cross(band) Pq(v); f in cycles per ps. The cross
+  // term, b^2 - sum_b bit_b 4^b, is 0 for a single bit: the bits do not add exactly (the
+  // period grows faster than the capacitance)
   function automatic real ring_f(input real v);
     real t;
+    int  cr;
     t = term_ps(0, v);
     for (int b = 0; b < 4; b++) if (band_q[b]) t += term_ps(b + 1, v);
+    cr = int'(band_q) * int'(band_q);
+    for (int b = 0; b < 4; b++) if (band_q[b]) cr -= (1 << (2 * b));
+    if (cr != 0) t += real'(cr) * term_ps(5, v);
     if (t < 10.0) t = 10.0;          // beyond any fitted point: 100 GHz stands for "very fast"
     return 1.0 / t;
   endfunction
@@ -597,7 +609,9 @@ module sucil_plant #(
     q = (w > 0.0 && w < 0.5);
     if (samp_force == 2'd2) q = 1'b0;
     if (samp_force == 2'd3) q = 1'b1;
-    for (int k = 0; k < 24; k++) s[k] = (wrap1(frac - phbuf_ps * f - pos[k]) < duty);
+    for (int k = 0; k < 24; k++)
+      s[k] = (k % 3 != 0 && kick_hold[k % 3 - 1]) ? 1'b0            // a held ring stands still
+                                                 : (wrap1(frac - phbuf_ps * f - pos[k]) < duty);
     fork begin automatic logic qq = q; #(samp_cq_ps); samp_q = qq; end join_none
     fork begin automatic logic [23:0] ss = s; #(snap_cq_ps); snap = ss; end join_none
   endtask
@@ -628,16 +642,21 @@ module sucil_plant #(
     end
   endtask
 
+  // the limiter: a pulse still high when the limiter decides (the earlier of the trip flag's
+  // time pfd_det and the pump's stop pfd_det + pfd_own; the two can come in either order: the
+  // trip port may be a latch buffered after the pulse's kill) trips it: the trip flag rises
+  // pfd_det after the pulse began, the pump stops pfd_det + pfd_own after it
   task automatic sched_limit(input logic is_up, input real t);
     fork begin
       automatic int g = pfd_gen;
       automatic logic u = is_up;
-      #(pfd_det_ps);
+      automatic real t_dec = (pfd_own_ps < 0) ? pfd_det_ps + pfd_own_ps : pfd_det_ps;
+      #(t_dec);
       if (g == pfd_gen && lim_en && ((u && up) || (!u && dn))) begin
         trip = 1'b1;
-        pfd_trip = 1'b1;
         obs_trips++;
-        #(pfd_own_ps);
+        fork begin #(pfd_det_ps - t_dec); pfd_trip = 1'b1; end join_none
+        #(pfd_det_ps + pfd_own_ps - t_dec);
         if (g == pfd_gen) begin
           advance($realtime);
           up = 1'b0; dn = 1'b0;
@@ -661,12 +680,17 @@ module sucil_plant #(
   always @(icp)     begin advance($realtime); icp_q = icp; end
   always @(sel) t_sel_change = $realtime;
 
-  // ---- kicks: kicksync retimes each request; the ring lands in its right mode kick_ps later
+  // ---- kicks (R1, R14): kick_req[r] high holds auxiliary ring r+1 (its phases stand still);
+  // its fall asks kicksync to release the ring at the chosen main-ring phase, and kick_ps later
+  // the ring runs in its right mode (kick_fail plants a kick that leaves the mode as it was)
+  logic [1:0] kick_hold;
   for (genvar r = 0; r < 2; r++) begin : g_kick
-    always @(posedge kick_req[r]) begin
-      #(kick_ps);
-      if (!kick_fail[r]) begin
-        ring_off[r + 1] = 0.0;
+    always @(kick_req[r]) begin
+      if (started && kick_req[r] === 1'b1) kick_hold[r] = 1'b1;
+      else if (started && kick_req[r] === 1'b0 && kick_hold[r]) begin
+        #(kick_ps);
+        kick_hold[r] = 1'b0;
+        if (!kick_fail[r]) ring_off[r + 1] = 0.0;
         place_ports();
       end
     end
@@ -687,6 +711,7 @@ module sucil_plant #(
     t_last = $realtime;
     band_q = band; cp_en_q = cp_en; pre_q = pre; pre_sel_q = pre_sel; icp_q = icp;
     set_order(init_order);
+    kick_hold = 2'b00;
     duty = (snap_duty > 0) ? snap_duty : phbuf_duty;
     v2 = init_vctrl; v1 = init_vctrl;
     f = ring_f(v2);
@@ -749,7 +774,7 @@ module sucil_plant #(
   endfunction
 
   initial begin
-    loaded = 0; started = 0;
+    loaded = 0; started = 0; kick_hold = 2'b00;
     obs_pulses = 0; obs_sel_unsafe = 0; obs_mux_runts = 0; obs_trips = 0; obs_ref_tick = 0;
     clk_ref = 0; t_sel_change = -1e9; t_refi_last = -1e9; t_fb_last = -1e9;
     cyc = 0; frac = 0; v2 = 0; v1 = 0; pfd_gen = 0; mux_gen = 0;

@@ -1,0 +1,186 @@
+# SUCIL loop model and its bench
+
+The model of SUCIL's analog top (model/sucil_plant.sv, SystemVerilog run in Verilator) with the
+logic as itself (rtl/sucil_ctrl.sv) around it, and the bench `model` (scripts/model.py) that
+measures the blocks on transistors at a corner, fits the model's parameters to them and runs the
+model with the RTL. Every figure below names the run that made it and whether it comes from the
+schematic (transistors, ASAP7 models, no layout) or from the model.
+
+## The model's equations
+
+The state is the main ring's phase, a whole-cycle count beside a real fraction (its stage-1
+differential output ph0 - ph12 crosses upwards at fraction 0 and downwards at 1/2), vctrl (the
+filter's C2), the node v1 of C1 behind R, the PFD's up, dn and trip, the divider's count and the
+multiplexer's selection. Between events:
+
+    d phase / dt = f(band, vctrl)
+    1 / f = P0(v) + sum_b bit_b(band) Pb(v) + (band^2 - sum_b bit_b 4^b) Pq(v)      ring
+    C2 d vctrl / dt = Ipump - (vctrl - v1) / R,    C1 d v1 / dt = (vctrl - v1) / R     filter
+    Ipump = cp_en (dn Idn(vctrl) - up Iup(vctrl)) + Ileak                              pump
+    while pre: d vctrl / dt and d v1 / dt gain (vpre[pre_sel] - v) / tau_pre           preset
+
+integrated by Heun's rule in steps of at most 10 ps. Each P term is a cubic in (v - vmid) inside
+the measured vctrl window and its tangent outside. Events come at their exact real times: a ring
+edge is the instant the phase passes a port's position, interpolated inside the step, so no
+figure is quantised by the step.
+
+- Injection: a pulse whose centre lies x half periods after the nearest stage-1 crossing
+  (x in [-1/2, 1/2)) moves the ring's later crossings by g(x) T/2, g(x) = sum_k a_k cos 2 pi k x
+  + b_k sin 2 pi k x: periodic in half an output period, because the switch shorts outp to outn.
+  The no-shift point x0 (g = 0, g rising) is where injection holds the ring. g is fitted at
+  N = 8 and N = 12 and interpolated in frequency.
+- Reference pin edge at t: refi at t + refbuf; the pulse centre at t + refbuf + dcdl[code] +
+  pgen_centre; samp at t + refbuf + dcdl[code] + pgen_samp (+ pgen_half with samp_half).
+- Divider and multiplexer: the selected port's crossing + phbuf + pmux[sel] is a muxo edge; the
+  divider counts N (the ratio the transistor divider divides by for code N) and fb rises div
+  later on the load; the select register takes sel at fb rising (a change inside its window is
+  counted as unsafe), and the multiplexer switches after the old phase's next fall (a switch
+  onto a phase that is high passes an edge at once: a runt, counted).
+- PFD: ref sets up, fb sets dn; both set clear after pfd_rst, and a net charge pfd_q0 leaves
+  vctrl; a pulse longer than pfd_det with lim_en trips: pfd_trip rises, the pump stops pfd_own
+  later, until pfd_rst_n is low.
+- Sampler: q = 1 if ph0 - ph12 > 0 at samp + samp_off, clock to q samp_cq. phsnap: each port's
+  buffered phase at samp (the phase buffers' duty). fcnt: /4 of buffered phase 0 while fcnt_en.
+- Kicks: kick_req high holds an auxiliary ring; its fall releases it into its right mode
+  kick_ps later (an estimate).
+
+model/README.md gives the plant's ports, the parameter file's format and each parameter's name.
+
+## The bench: what it simulates at each corner
+
+Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST of the corner, the levels above
+(spice/tro.sp with ring4) and the kit cells it uses (from the kit's schematic netlist); blocks
+are connected by their port names as the netlist gives them. Clocks come through kit inverters
+or ring-like sources (a sine through 2 kohm into 3 fF); every net the deck wires carries cwire;
+every block drives its next stage. ngspice runs one thread a deck, two decks at once, trap.
+
+| deck | circuit | step | gives |
+|---|---|---|---|
+| ring0 .. ring4 | tro, repbias, 24 phase buffers (a capacitor for each one's loads); vctrl held at five points through 10 ohm into 8 pF (0.29 to 0.42 V at tt and ss, 0.30 to 0.45 V at ff); the band code stepped by PWL: bands 0, 1, 2, 4, 8 at every point, 15 at the lowest and middle, 3 at the middle; the period from both crossing directions over two periods a band | 4 ps | the ring's period at each point |
+| clk | 24 ring-like phases at 3.0 GHz (each holding its start value 0.3 ns), 24 phase buffers each loaded by its fabric driver's first stage and 1 fF, the multiplexer (its register clocked from muxo through two kit inverters, the selection moving 0 to 23 one a cycle), the divider (N = 8), fcnt on buffered phase 0; from initial conditions (the latches' recipes) | 3.33 ps | pmux_ps by code, the phase buffer's delay and duty, the divider's delay, fcnt's ratio and delay |
+| div | a ring-like 3.0 GHz phase through a phase buffer into the divider; the ratio code stepped 8 .. 12, each counted over one output period; from initial conditions | 2 ps | div_ratios_ok, div_ratio by code |
+| dcdl | the reference through the IP's input buffer (two kit inverters), the DCDL, pgen driving an injection switch's gate across a ring-like biased pair, samp into the sampler and phsnap's clock buffer; the code stepped 0 .. 31, one a 0.5 ns reference edge | 1 ps | refbuf, dcdl_ps by code (dcdl_range_ps), pgen's pulse centre, samp and width |
+| pfd | the PFD (ref and fb through kit inverters) driving the pump (output held at vctrl), comparisons at zero and +20 ps, a missing fb edge with lim_en (a trip), rst_n pulsed; the filter preset from 0 V by the preset generator where the netlist has one (else a stiff source); the PFD's reset state as initial conditions and a 1 Gohm shunt on every node (its operating point at ff) | 1 ps | pfd_rst (pulse at zero offset), pfd_q0 (charge a comparison), pfd_det (up rising to the trip port, or the trip node inside), pfd_own, the preset's time constant |
+| pregen | (where the netlist has the preset generator) its four levels, each loading a filter | DC | vpre by pre_sel |
+| cpdc | the pump at each of its codes, UP on, DN on and off, vctrl swept 0.25, 0.35, 0.45 V (vbn from repbias where the pump takes it) | DC | Iup, Idn by code and vctrl; leakage |
+| samp, sampf | the sampler on a ring-like differential sine, clocked through an inverter pair like samp; the input's crossing sweeps the clock against it: first 25 decisions 2 ps apart, then 25 decisions 0.25 ps apart around where the first flipped | 0.5 ps | samp_off (the sampler decides as if sampling this much after samp), samp_cq |
+| free12, free8 | the injection deck with no reference edge, 2.5 ns | 3.33 ps (ff: 2.5 ps) | the free ring's exact period and phase to place the pulses on |
+| inj12, inj8 | tro, repbias, phase buffers, the reference through the input buffer, the DCDL (code 16) and pgen driving gb (pgen's own pulse), samp into the sampler; band and vctrl from the ring's fit for 3.0 GHz (N = 12) and 2.0 GHz (N = 8); eight pulses a reference period apart: four heading for the expected no-shift point from both sides, four sweeping the half period | 3.33 ps (ff: 2.5 ps) | g(x) samples: each pulse's offset against the shift of the phase that the next pulse meets |
+
+A run stopped by "timestep too small" runs again at 3/4 of its step (at most twice; the free and
+injection runs at N together, so that they keep one step); the bench prints which runs did.
+
+Estimates that no deck measures (each named in the parameter file): the select register's
+window (150 ps before, 50 ps after fb rising, pmux.sp's header) and its timing; phsnap's clock to
+q (40 ps); kick_ps (10 ns); the preset levels while the netlist has no preset generator
+(0.53, 0.47, 0.59 and 0.50 of vdd, the generator's design values; measured by the bench once the
+netlist carries the generator).
+
+## The fits
+
+- Ring: least squares of the period over the points, one cubic in (v - vmid) for the base and
+  for each band bit, and a cross term (zero for one bit; linear in v from band 15 at two points)
+  because the bits do not add exactly (doc/notes/model-ring-bits.md). Band 3 at the middle point
+  checks it (ring_check_err_pct).
+- Injection: the free period from the settled late crossings of the gaps between pulses (one
+  slope shared), the phase before each pulse as the mean offset of its last two crossings from
+  that grid, each pulse's shift the change of that phase across it. The no-shift point from a
+  line through the samples within 0.12 (then 0.08) half periods of it; the shape over the half
+  period by a Fourier fit of order 2, its constant term set so that it passes through that
+  point (doc/notes/model-inj-settle.md).
+- Filter: R, C1 and C2 read from the netlist's lpf with the corner's rscale and cscale.
+
+## The model runs (the RTL as the logic)
+
+The bench builds the model with the RTL in Verilator and runs (model/sucil_model.sv):
+
+- cold: for N = 8 .. 12 and each of the 9 start port maps (the right one, the 7 wrong ones,
+  all in phase), a seeded start phase and divider count: reset, N written, until `locked`
+  (cold_start_us: the worst; a run that does not lock counts at the 6 us time-out).
+- relock: for N = 8 .. 12, a cold start, 3 us of lock, then 20 ns losses starting 0, 1/8, ..,
+  7/8 of a reference period after a rising edge, each watched 1.5 us: the time from the
+  reference's return to the last edge whose output phase lies over 2 ps from its phase before
+  the loss (relock_ns: the worst).
+- loss1us: the same at N = 12 with a 1 us loss (second review, case 2): loss1us_relock_ns.
+- r5: for N = 8 and N = 12, the divider's delay lengthened by (k + 1/2) T/24, k = 0 .. 23, so
+  that the target crosses every coarse boundary, 23|0 included; a cold start each; the residual
+  is the pulse's centre against the no-shift point 1 us after lock (r5_residual_ps_nN: the
+  worst).
+- loop_bw_mhz: the pump-only loop's unity-gain frequency at N = 12, from the filter as read, the
+  pump's current at the code the logic chose in the N = 12 cold start, at its vctrl, and the
+  ring's gain there from the fit: L(s) = Icp / (2 pi) Z(s) 2 pi Kv / (s N).
+
+The loop bench uses the same model: `+scenario=step` with `+logic=held` starts the ring at its
+PFD balance plus `+err` ps at `+vctrl`, with the codes and enables given; `+logic=rtl` does a
+cold start to lock first; `+refstep`/`+refstep_at` step the reference; `+inj=0` keeps injection
+off; `+trace=1` prints the ring's phase and vctrl at each reference edge. The fitting functions
+are plain functions of a Corner (scripts/model.py: Corner, measure_corner, stage1_jobs and
+stage1_results, stage2_jobs and stage2_results, write_params, build_model, run_model).
+
+## Figures
+
+All from `signoff sim signoff/sucil.toml model --corner C --out build/m18_C` (the bench `model`,
+one run a corner, this branch's code but for the last setting of the injection step at ff,
+which the ff run reached through its retries; build/ is not committed): block figures from the
+schematic (transistors), the rest from the model with the RTL, fitted in the same run. The
+preset levels are the estimate named above (the netlist had no preset generator), and the pump
+had no current code (Icp from the ring's bias).
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| dcdl_range_ps (row dcdl_range, >= 20.9) | 31.43 | 40.80 | 26.31 | schematic |
+| DCDL largest step (ps) | 1.016 | 1.332 | 0.855 | schematic |
+| div_ratios_ok (row divider_ratios, 5) | 5 | 5 | 5 | schematic |
+| pmux code-to-delay spread (ps) | 0.54 | 0.87 | 0.64 | schematic |
+| reference buffer; DCDL at code 0; pgen's pulse centre after dly (ps) | 10.9; 48.2; 67.3 | 13.0; 67.9; 94.0 | 9.2; 34.3; 49.4 | schematic |
+| pulse width at gb in place (ps) | 79.3 | 110.8 | 57.5 | schematic |
+| sampler: decides after samp; clock to q (ps) | 9.2; 74 | 12.8; 107 | 6.6; 50 | schematic |
+| PFD reset pulse; limiter detection + own delay (ps) | 51.2; 102.2 + 41.6 | 70.5; 129.3 + 56.4 | 38.4; 78.6 + 31.7 | schematic |
+| pump Iup at 0.25 / 0.35 / 0.45 V (uA, vbn from repbias) | 40.5 / 18.9 / 5.9 | 24.4 / 13.2 / 5.1 | 66.2 / 31.3 / 9.1 | schematic |
+| phase buffer delay, duty; divider delay; fcnt delay (ps) | 42.8, 0.493; 35.0; 44.9 | 55.1, 0.484; 46.5; 61.7 | 32.3, 0.499; 26.7; 33.6 | schematic |
+| ring fit: largest error; check band 3 (%) | 0.45; 0.02 | 0.14; 0.19 | 1.56; 1.19 | schematic, fit |
+| injection N = 12: slope at x0; no-shift point (ps) | 0.33; -6.96 | 0.20; -6.50 | 0.42; -6.95 | schematic, fit |
+| injection N = 8: slope at x0; no-shift point (ps) | 0.35; -11.06 | 0.38; -1.62 | 0.40; -12.41 | schematic, fit |
+| cold_start_us (row cold_start, <= 3) | 2.936 | 6 (time-out: 8 of 9 at N = 12 ended in cal_fail) | 2.932 | model |
+| cold start without a nudge; with one (us) | 2.48 to 2.49; 2.936 (N = 11) | 2.51; 3.10 to 3.11 (N = 10, 11, 12) | 2.47 to 2.48; 2.92 to 2.93 (N = 8, 9) | model |
+| relock_ns (row relock, <= 200) | 168 | 1500 (the watch: N = 12 did not lock; N = 8 .. 11: 632 to 1432) | 296 (N = 8; N = 10 .. 12: 84 to 104) | model |
+| 1 us loss (second review case 2): relocked, time (ns) | yes, 1299 | no lock at N = 12 before it | yes, 615 | model |
+| R5 worst residual, N = 8 / N = 12 (ps) | 4.08 / 1.59 | 7.91 / 4.83 (20 of 24 at N = 12 did not lock) | 7.82 / 1.62 | model |
+| pulse against its no-shift point in lock, N = 12 (ps) | -1.40 | -5.09 | +0.92 | model |
+| loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin | 4.44; 62.6 deg | 3.03; 61.9 deg | 6.46; 62.7 deg | model (calculation on the fit) |
+| Icp; Kv at that point | 15.1 uA; 22.6 GHz/V | 14.9 uA; 13.3 GHz/V | 20.8 uA; 28.4 GHz/V | schematic, fit |
+| selection changes in the unsafe window; runts | 0; 0 | 0; 0 | 0; 0 | model |
+| CPU (s), wall (s) of the whole bench | 545, 282 | 580, 306 | 1151, 623 | measured (machine shared) |
+
+CPU of each ngspice run at tt (s): ring decks 16 to 24 each (five), clk 66, div 25, dcdl 31,
+pfd 22, sampler 13 + 12, free runs 10 + 10, injection runs 105 + 107; the model runs (Verilator
+build and 99 runs) about 40. At ff the injection runs took 222 + 233 s at 1.875 ps after two
+attempts each at 3.33 and 2.5 ps had stopped ("timestep too small"); the bench now starts them
+at 1.875 ps (about 950 s of CPU at ff in all, not rerun). The same work measured up to 35 %
+more CPU in runs made while the machine was busier: the machine was shared by several benches.
+
+## What the figures say
+
+- The DCDL and the divider meet their rows at every corner (dcdl_range, divider_ratios).
+- Cold start: 2.47 to 2.51 us without a nudge. The DCDL search nudges the selection once at some
+  N (N = 11 at tt, N = 10 to 12 at ss, N = 8 and 9 at ff), which costs 440 ns: 2.93 us at tt and
+  ff, 3.11 us at ss (over the limit). At ss and N = 12, 8 of 9 cold starts end in cal_fail at
+  band search (cause 2, no band brackets 3.0 GHz): at the band-search preset level (0.53 vdd =
+  0.352 V) the fastest band makes 2.74 GHz, 8.9 % under 3.0 GHz, at the edge of the logic's band
+  tolerance (6/64, counts quantised to one in 96); 3.0 GHz needs band 0 at 0.333 V or lower at ss.
+- Relock with the codes held: 93 to 168 ns at tt. At ss (632 to 1432 ns) and at ff with N = 8
+  and 9 (170 to 296 ns) the trimmed pulse sits 4 to 7 ps off its no-shift point (lock_inj_off),
+  and after a loss the pump's integrator takes 0.3 to 1.5 us to bring the phase back within
+  2 ps. The trim puts samp's decision instant on the crossing: the sampler decides 6.6 to 12.8
+  ps after samp and samp leads the pulse centre by 0.8 to 1.8 ps, so the trimmed pulse lies 7
+  to 11 ps before the crossing, while the no-shift point lies 1.6 to 12.4 ps before it,
+  depending on N and corner (design review R16: the systematic difference belongs in samp's
+  timing).
+- The bandwidth with the first pump (Icp from the ring's bias) is 4.44 MHz at tt, 3.03 at ss
+  and 6.46 at ff: the pump with a current code is not in this netlist.
+- R5: the worst residual after trim over 24 target positions across every coarse boundary
+  (23|0 included) is 7.82 ps at N = 8, ff, and 4.83 ps at N = 12, ss (where 20 of the 24 did not
+  lock, for the band search above): over the 3 ps of inj_timing, for the reason of R16 above.
+- R20: pgen's own pulse in place at gb is 79.3 ps wide at tt, 110.8 at ss and 57.5 at ff, as in
+  pgen's own bench: the 135 ps seen in the loop was not reproduced in this deck (the IP's
+  injection path with its real loads into the running rings).
