@@ -64,6 +64,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -85,28 +86,27 @@ POINTS = 200                       # points an output cycle where a spur or a ti
 STEP = T_OUT / POINTS              # 1.667 ps: the step of every run that feeds a timing figure
 POINTS_COARSE = 100                # the injection-off step run (no spur read): 50 points a cycle
                                    # fails here ("timestep too small"; doc/notes/loop-50-points.md)
-FREQ_TOL = 2e-5                    # operating point: |f / 3.0 GHz - 1| at the run's own step (R18)
-COARSE_TOL = 5e-5                  # the same at POINTS_COARSE, for the injection-off step run (a
-                                   # ramp of 0.2 ps a reference cycle against a >= 20 ps step; the
-                                   # ring deck's frequency scatters by ~2e-5 at that step)
+FREQ_TOL = 2e-5                    # operating point: |f / 3.0 GHz - 1| at the run's own step,
+                                   # at both steps (issue 6 item 7, design review R18)
+OP_RUNS = 6                        # ring-deck runs allowed to reach it, at each step
+OP_FROM = 1.2e-9                   # each is measured from here (the rings settle within 0.5 ns
+OP_TSTOP = 5.4e-9                  # of a move) over one whole reference period
 HALVING_TOL = 1e-4                 # frequency move allowed when the step is halved
 STEP_HALVING_PS = 1.0              # coarse step run: phase errors move less than this at half the step
 REF_SHIFT = 25e-12                 # reference moved later than its balanced timing (the step)
 N_LAST = 10                        # cycles judged at the end
 N_EDGES = 20                       # reference edges whose phase error is kept (model_agreement)
-# Corners at which this cut runs the loop. At ss and ff the bench stops with an error and says
-# so: the band plan and Kvco change with the oscillator's repairs (issue 6, items 2 and 3), and
-# the two-run path's stand-ins are fitted at tt only so far. Their rows stand in signoff/pending.
-RUN_CORNERS = ("tt",)
-JOBS = int(os.environ.get("SUCIL_JOBS", "2"))   # ngspice processes at once (one thread each)
-# Which settled run: "whole" (the whole-transistor settled run: settle, then settled) or "two"
-# (the specification's two-run path: a settling run with the rings and the divider as stand-ins
-# fitted at the corner, then N_LAST reference cycles on transistors started where it ended).
-# The default stays "whole": at tt the two-run path's settling run ends about 15 ps from the
-# transistors' lock point (the ring stand-in's pulse comes 12 ps late: its gb load is an
-# estimate), so its transistor cycles start off lock and still drift (5.6 ps over 9 cycles,
-# doc/loopbench.md); neither path fits CI's budget yet.
-PATH = os.environ.get("SUCIL_PATH", "whole")
+INJ_MOVE_PS = 0.3                  # the in-lock run fails while inj_err moves more than this (R16)
+JOBS = int(os.environ.get("SUCIL_JOBS", "3"))   # ngspice processes at once (one thread each)
+# Which settled run: "whole" (the whole-transistor settled run), "two" (the specification's
+# two-run path: the settling run with the rings and the divider as stand-ins fitted at the
+# corner, beside ten reference cycles on transistors started in lock: the in-lock run) or
+# "auto" (the default: the whole-transistor run where it is predicted to fit SETTLED_WALL_S of
+# wall, from this bench's own whole-deck runs, else the two-run path).
+PATH = os.environ.get("SUCIL_PATH", "auto")
+SETTLED_WALL_S = 30 * 60           # the specification's rule: 30 minutes of wall a corner
+COARSE_COST_RATIO = 0.65           # wall a simulated ns at POINTS_COARSE against POINTS, the
+                                   # whole deck (13 to 23 against 23 to 34 s: doc/loopbench.md)
 BEHAV_FIT = ("tro_fit", "div_fit")   # benches/behav stand-ins of the two-run path's settling run
 
 LEAF = ["dcell", "capbank", "injsw", "repbias", "phbuf", "pmux", "div", "fcnt", "pfd", "cp",
@@ -124,11 +124,8 @@ MAIN_P, MAIN_N = 0, 12             # tro ports of the main ring's stage-1 outp /
 MAIN_PORT = 0                      # an IP output on the main ring (spur_main)
 AUX_PORT = 4                       # an IP output on an auxiliary ring (spur_aux): ring 1, stage 1
 
-# ---- per-corner starting points (band code and vctrl guess for 3.0 GHz) ----
-# Starting points until the model bench's fit gives them at the corner (scripts/model.py): band
-# code, vctrl guess for 3.0 GHz and the oscillator gain (Hz/V) that the first correction uses.
-GUESS = {"tt": (3, 0.3445, -19e9), "ss": (1, 0.33, -15e9), "ff": (12, 0.34, -25e9)}
-VCTRL_WINDOW = (0.26, 0.42)        # vctrl where the rings run (doc/osc-design.md: 0.24 to 0.42 V)
+VCTRL_WINDOW = (0.12, 0.12)        # vctrl kept this far from vss and from vdd (a guess
+                                   # outside means no band reaches 3.0 GHz)
 
 # The start state. A DC operating point of the whole deck did not converge here (gmin and
 # source stepping and optran all failed; doc/notes/loop-start.md), so each run starts (uic)
@@ -253,7 +250,7 @@ def drop_subckts(text, names):
 # alone; the check runs give the whole deck's frequency at the operating point, and the bench
 # moves vctrl by the whole deck's own error (the ring deck is 1.5e-5 fast at tt: doc/loopbench.md).
 RING_DROP = re.compile(r"^X(fd\d+|mux|div|pfd|ps|fc)\s", re.I)
-RING_TIES = ("up", "dn", "fb", "muxo")
+RING_TIES = ("up", "dn", "fb", "muxo", "pfd_trip")
 
 
 def ring_deck_netlist(ana_text):
@@ -320,6 +317,7 @@ class Setup:
         if missing:
             raise BenchError(f"{self.netlist} lacks the leaf cells {missing}")
         kit = os.path.join(self.dir, "kit_cells.spice")
+        self.kit = kit
         self.includes = [self.header]
         if self.behav:
             filtered = os.path.join(self.dir, "cells_kept.spice")
@@ -421,30 +419,55 @@ SAVE = [("ref", "v(refp)"), ("main", f"v(ph{MAIN_PORT})"), ("aux", f"v(ph{AUX_PO
         ("vctrl", "v(vctrl)"), ("q", "v(q)"), ("idd", "i(vdd)"), ("muxo", "v(xana.muxo)")]
 
 
-FLOAT_V = 0.08                     # settled mean of an off capbank unit's floating node (V)
+FLOAT_V = 0.0                      # mean of an off capbank unit's node (its keeper holds it near 0 V)
 
 
-def capbank_ic(band, vdd, vctrl):
-    """.ic of the floating node under each OFF capbank unit (tro > ring4 > capbank n0..n3).
-
-    An off unit's node hangs on its capacitor and an off switch: the operating point leaves it
-    near 0 V, and in the transient it climbs over microseconds (the switch conducts backwards
-    whenever the node swings below vss) while the ring's frequency creeps by ~3e-4 (free runs at
-    tt, doc/notes/loop-capbank-float.md). Starting it on its settled path (mean FLOAT_V,
-    following its output's start value through the unit's capacitor) keeps the free runs and
-    the settled run on one frequency."""
-    m, a = (vdd + vctrl) / 2, 0.4 * (vdd - vctrl)
-    w = []
+def capbank_nodes():
+    """[(node, ring port of the output it hangs on, bit)] of every capbank unit's node
+    (tro > ring4 > capbank n0..n3): stage st of ring r has outputs at ports (4 r + 3 (st - 1))
+    mod 24 (p) and that + 12 (n)."""
+    out = []
     for r in range(3):
         for st in range(1, 5):
             pp = (4 * r + 3 * (st - 1)) % 24
             for pol, port in (("p", pp), ("n", (pp + 12) % 24)):
-                v0 = m - a * math.sin(2 * math.pi * port / 24)
-                for i, b in enumerate(bits(band, 4)):
-                    if not b:
-                        w.append(f"v(xana.xtro.xr{r}.xb{st}{pol}.n{i})="
-                                 f"{FLOAT_V + 0.9 * (v0 - m):.4f}")
+                for i in range(4):
+                    out.append((f"xana.xtro.xr{r}.xb{st}{pol}.n{i}", port, i))
+    return out
+
+
+def capbank_ic(band, vdd, vctrl):
+    """.ic of the node under each OFF capbank unit: on its settled path (mean FLOAT_V, following
+    its output's start value through the unit's capacitor), so that a run from the start recipe
+    does not spend its first nanoseconds charging it (the keeper settles it in ~2 ns; without
+    a keeper it crept for microseconds: doc/notes/loop-capbank-float.md)."""
+    m, a = (vdd + vctrl) / 2, 0.4 * (vdd - vctrl)
+    w = []
+    for node, port, i in capbank_nodes():
+        if not (band >> i) & 1:
+            v0 = m - a * math.sin(2 * math.pi * port / 24)
+            w.append(f"v({node})={FLOAT_V + 0.9 * (v0 - m):.4f}")
     return [".ic " + " ".join(w[k:k + 8]) for k in range(0, len(w), 8)]
+
+
+def capbank_switch(state, old_band, new_band, vdd, vctrl):
+    """.ic values for a run that continues `state` with another band code: the nodes of the
+    units that the new code turns off start on their settled path from the state's ring
+    outputs (as capbank_ic), the units it turns on at 0 V (their switch holds them there)."""
+    m = (vdd + vctrl) / 2
+    over = {}
+    for node, port, i in capbank_nodes():
+        was, now = (old_band >> i) & 1, (new_band >> i) & 1
+        if was == now:
+            continue
+        if now:
+            over[node] = 0.0
+        else:
+            ring = f"xana.r{port}"
+            if ring not in state:
+                raise BenchError(f"the saved state has no ring node {ring}")
+            over[node] = FLOAT_V + 0.9 * (state[ring] - m)
+    return over
 
 
 def pmux_ic(vdd, code):
@@ -523,24 +546,31 @@ def div_ic(vdd, count=DIV_START, n=N_DIV):
 
 # Nodes of a saved state that a continuing run does not take: nets that a source drives (the
 # source sets them) and the ring deck's ties (they hold the left-out blocks' nets, not theirs).
-SOURCE_NODES = re.compile(r"^(vdd|vddf|vdb|vpre|refs|.*_s)$")
+SOURCE_NODES = re.compile(r"^(vdd|vddf|vdb|refs|.*_s)$")
 RING_ONLY = {f"xana.{n}" for n in RING_TIES} | {f"q{k}" for k in range(24)} | {"fcnt_q"}
 
 
-def deck(setup, title, tstop, *, vpre, band, sel, codes, ref_src, pre, cp_en, inj_en,
-         rst_n, step=STEP, start=None, uic=True, ring=False, ref_high=T_REF / 2,
-         out="out.txt", state="state.ic", op_only=False, ic_over=None, behav_params=None):
+def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en,
+         rst_n, icp=0, pre=((0, 0),), pre_sel=0, step=STEP, start=None, uic=True, ring=False,
+         ref_high=T_REF / 2, out="out.txt", state="state.ic", op_only=False, op_hold=False,
+         ic_over=None, behav_params=None, options=""):
     """The bench around sucil_ana: supplies, reference through kit inverters, codes and
     controls through 1 kohm, 10 fF after each fabric driver; saves SAVE to `out` and every
     node's voltage at the end to `state` (ngspice's wrnodev).
 
-    ref_src: rise times of the reference source (those before t = 0 set its level at 0).
-    codes: [(t, code), ...] for the DCDL (first at t = 0); pre, cp_en, inj_en, rst_n:
-    [(t, 0/1), ...]. start: {node: volts}. uic: start from `start` plus the blocks' recipes
-    without an operating point (the first runs); else `start` is the state of an earlier run,
-    held by .ic through an operating point that settles the devices' inner nodes (a continuing
-    run). ring: the ring deck (ring_deck_netlist). ic_over: .ic values that replace the
-    state's (a new vctrl)."""
+    vctrl: its start value in a run from the start state (uic; the filter's two nodes are set
+    to it). ref_src: rise times of the reference source (those before t = 0 set its level at
+    0). codes: [(t, code), ...] for the DCDL (first at t = 0); pre, cp_en, inj_en, rst_n:
+    [(t, 0/1), ...]. icp, pre_sel: the pump-current and preset-level codes (static). The
+    preset (pregen, inside the IP) stays open in every transient: with pump and preset off,
+    vctrl floats on the filter's capacitors (lpf.sp: under 4 uV in 390 ns), so each run sets it
+    by .ic. start: {node: volts}. uic: start from `start` plus the blocks' recipes without an
+    operating point (the first runs); else `start` is the state of an earlier run, held by .ic
+    through an operating point that settles the devices' inner nodes (a continuing run). ring:
+    the ring deck (ring_deck_netlist). ic_over: .ic values that replace the state's (a new
+    vctrl). op_only: the start-state deck's operating point, with the preset closed (pre high)
+    at level pre_sel, or (op_hold) vctrl held at `vctrl` by a bench source (that deck only
+    gives a start state; no figure reads it). options: extra .option text."""
     vdd = setup.vdd
     L = [f"* SUCIL loop bench: {title} ({setup.corner})"]
     if behav_params is not None:
@@ -564,12 +594,23 @@ def deck(setup, title, tstop, *, vpre, band, sel, codes, ref_src, pre, cp_en, in
     L.append("Cw_refp refp 0 {cwire}")
     L.append("* static codes and controls, each through 1 kohm")
     static = {}
-    for k, b in enumerate(bits(band, 4)):
-        static[f"b{k}"] = b
+    band0 = band_at_start(band)
+    if isinstance(band, int):
+        for k, b in enumerate(bits(band, 4)):
+            static[f"b{k}"] = b
+    else:
+        L.append("* band code stepped: [(t, code), ...] = " + repr(list(band)))
+        for k in range(4):
+            L.append(f"Vb{k} b{k}_s 0 {pwl_logic([(t, (c >> k) & 1) for t, c in band], vdd)}")
+            L.append(f"Rb{k} b{k}_s b{k} 1k")
     for k, b in enumerate(bits(sel, 5)):
         static[f"s{k}"] = b
     for k, b in enumerate(bits(N_DIV, 4)):
         static[f"n{k}"] = b
+    for k, b in enumerate(bits(icp, 2)):
+        static[f"icp{k}"] = b
+    for k, b in enumerate(bits(pre_sel, 2)):
+        static[f"pre_sel{k}"] = b
     static["lim_en"] = 0
     static["kick1"] = 0
     static["kick2"] = 0
@@ -581,27 +622,33 @@ def deck(setup, title, tstop, *, vpre, band, sel, codes, ref_src, pre, cp_en, in
         steps = [(t, (c >> k) & 1) for t, c in codes]
         L.append(f"Vd{k} d{k}_s 0 {pwl_logic(steps, vdd)}")
         L.append(f"Rd{k} d{k}_s d{k} 1k")
+    if op_only:
+        pre = [(0, 0 if op_hold else 1)]
     for name, steps in (("pre", pre), ("cp_en", cp_en), ("inj_en", inj_en), ("rst_n", rst_n)):
-        L.append(f"V{name} {name}_s 0 {pwl_logic(steps, vdd)}")
+        L.append(f"V{name} {name}_s 0 {pwl_logic(list(steps), vdd)}")
         L.append(f"R{name} {name}_s {name} 1k")
-    L.append(f"Vvpre vpre 0 {vpre:.7f}")
+    if op_only and op_hold:
+        L.append("* start-state deck only: vctrl held by the bench while the preset is open")
+        L.append(f"Vhold vctrl 0 {vctrl:.7f}")
     L.append("* loads: 10 fF after each fabric driver; cwire on every net this level wires")
     for k in range(24):
         L.append(f"Cf{k} ph{k} 0 10f")
-    port_nets = (["vctrl", "q", "fcnt_q"] + [f"q{k}" for k in range(24)]
+    port_nets = (["vctrl", "q", "fcnt_q", "pfd_trip"] + [f"q{k}" for k in range(24)]
                  + [f"b{k}" for k in range(4)] + [f"s{k}" for k in range(5)]
                  + [f"d{k}" for k in range(5)] + [f"n{k}" for k in range(4)]
-                 + ["cp_en", "inj_en", "lim_en", "pre", "rst_n", "kick1", "kick2", "fcnt_en"])
+                 + ["cp_en", "icp0", "icp1", "inj_en", "lim_en", "pre", "pre_sel0",
+                    "pre_sel1", "rst_n", "kick1", "kick2", "fcnt_en"])
     for n in port_nets:
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
     ph = " ".join(f"ph{k}" for k in range(24))
     qs = " ".join(f"q{k}" for k in range(24))
     L.append(f"Xana refp {ph} vctrl b0 b1 b2 b3 s0 s1 s2 s3 s4 d0 d1 d2 d3 d4 n0 n1 n2 n3")
-    L.append(f"+ cp_en inj_en lim_en pre vpre rst_n kick1 kick2 q {qs} fcnt_en fcnt_q")
+    L.append(f"+ cp_en icp0 icp1 inj_en lim_en pre pre_sel0 pre_sel1 rst_n pfd_trip kick1 kick2"
+             f" q {qs} fcnt_en fcnt_q")
     L.append("+ vdd vddf 0 sucil_ana")
-    L.append(".option method=trap")
+    L.append(".option method=trap" + (" " + options if options else ""))
     if op_only:
-        L += ic_lines(setup, vpre, band, sel, rings_only=True)
+        L += ic_lines(setup, vctrl, band0, sel, rings_only=True)
         L.append(".control")
         L.append("op")
         L.append(f"print all > {out}")
@@ -620,7 +667,8 @@ def deck(setup, title, tstop, *, vpre, band, sel, codes, ref_src, pre, cp_en, in
     if ring:
         ics = {n: v for n, v in ics.items() if not n.startswith(RING_LEFT_OUT)}
     if uic:
-        ics.update(ic_dict(ic_lines(setup, vpre, band, sel)))
+        ics.update(ic_dict(ic_lines(setup, vctrl, band0, sel)))
+        ics.update({"vctrl": vctrl, "xana.xlpf.nz": vctrl})
     if ic_over:
         ics.update(ic_over)
     items = list(ics.items())
@@ -637,6 +685,28 @@ def deck(setup, title, tstop, *, vpre, band, sel, codes, ref_src, pre, cp_en, in
     L.append(".endc")
     L.append(".end")
     return "\n".join(L) + "\n"
+
+
+def band_at_start(band):
+    """The band code at t = 0 of a static code or of a [(t, code), ...] schedule."""
+    if isinstance(band, int):
+        return band
+    band = list(band)
+    if not band or band[0][0] != 0:
+        raise BenchError("a band schedule starts at t = 0")
+    return int(band[0][1])
+
+
+REPBIAS_NODES = ("xana.xrep.", "xana.vbn")
+
+
+def released(state):
+    """A saved state less the replica bias's nodes and vbn: a run that moves vctrl lets its
+    operating point solve them anew (the replica is a DC circuit, so that is its settled state);
+    held at their old values they settled through the rings for several ns after every move
+    (period still moving 0.6 ps 6 ns after a 0.5 mV move, against flat within 0.5 ns released:
+    scratch runs at tt, doc/loopbench.md)."""
+    return {n: v for n, v in state.items() if not n.startswith(REPBIAS_NODES)}
 
 
 def vctrl_move(state, v_new, vdd):
@@ -673,12 +743,20 @@ RING_LEFT_OUT = tuple(f"xana.{x}." for x in ("xmux", "xdiv", "xpfd", "xps", "xfc
 LOG_BAD = re.compile(r"error|abort|timestep too small|singular matrix|interrupted|"
                      r"cannot|not found|unknown|fatal|failed", re.I)
 LOG_OK = re.compile(r"^\s*(warning: .*no. of iterations|note: )", re.I)
+GMIN_DONE = re.compile(r"^\s*note: .*gmin stepping completed", re.I)
+GMIN_WARN = re.compile(r"^\s*warning: singular matrix:", re.I)
 
 
 def check_log(log_path, tstop, data_path):
     """Raise BenchError if the log shows any error or the data stops short of tstop."""
     text = open(log_path, errors="replace").read()
-    bad = [ln for ln in text.splitlines() if LOG_BAD.search(ln) and not LOG_OK.search(ln)]
+    lines = text.splitlines()
+    # a singular-matrix warning inside a gmin stepping that then completed is ngspice's own
+    # way to the operating point (the replica bias is solved anew in a run that moves vctrl)
+    done = [i for i, ln in enumerate(lines) if GMIN_DONE.search(ln)]
+    last_done = done[-1] if done else -1
+    bad = [ln for i, ln in enumerate(lines) if LOG_BAD.search(ln) and not LOG_OK.search(ln)
+           and not (i < last_done and GMIN_WARN.search(ln))]
     if bad:
         raise BenchError(f"{log_path}: " + " | ".join(bad[:5]))
     data = M.read_wrdata(data_path)
@@ -729,14 +807,31 @@ class Run:
 
 
 COST = []                          # (name, simulated ns, points a cycle, cpu s, wall s)
+SLOTS = threading.BoundedSemaphore(JOBS)   # ngspice processes at once, over every thread
+CANCEL = threading.Event()                 # set when a run fails: no further run starts
 
 
-def run_decks(setup, jobs, at_once=None):
-    """Run [(name, deck text, tstop, t0, step)] with at most JOBS (or at_once) ngspice at
-    once; return {name: Run}. Each run's own CPU time comes from the operating system
-    (wait4)."""
-    def one(job):
-        name, text, tstop, t0, step = job
+def ngspice(setup, name, dpath):
+    """ngspice -b on a written deck in the run folder, inside one of the JOBS slots; (return
+    code, CPU s of that process, wall s)."""
+    log = os.path.join(setup.dir, name + ".log")
+    with SLOTS:
+        if CANCEL.is_set():
+            raise BenchError(f"{name}: not started (an earlier run failed)")
+        w0 = time.time()
+        with open(log, "w") as lf:
+            p = subprocess.Popen(["ngspice", "-b", dpath], cwd=setup.dir, stdout=lf,
+                                 stderr=subprocess.STDOUT)
+            _, status, ru = os.wait4(p.pid, 0)
+        wall = time.time() - w0
+    return os.waitstatus_to_exitcode(status), ru.ru_utime + ru.ru_stime, wall, log
+
+
+def run_one(setup, job):
+    """Run one (name, deck text, tstop, t0, step) job; its Run. Each run's own CPU time comes
+    from the operating system (wait4)."""
+    name, text, tstop, t0, step = job
+    try:
         dpath = os.path.join(setup.dir, name + ".sp")
         out = name + ".txt"
         st = name + ".ic"
@@ -747,17 +842,9 @@ def run_decks(setup, jobs, at_once=None):
         for old in (os.path.join(setup.dir, out), os.path.join(setup.dir, st)):
             if os.path.exists(old):
                 os.remove(old)
-        log = os.path.join(setup.dir, name + ".log")
-        w0 = time.time()
-        with open(log, "w") as lf:
-            p = subprocess.Popen(["ngspice", "-b", dpath], cwd=setup.dir, stdout=lf,
-                                 stderr=subprocess.STDOUT)
-            _, status, ru = os.wait4(p.pid, 0)
-            p.returncode = os.waitstatus_to_exitcode(status)
-        wall = time.time() - w0
-        cpu = ru.ru_utime + ru.ru_stime
-        if p.returncode != 0:
-            raise BenchError(f"ngspice exited {p.returncode} on {dpath}; see {log}")
+        rc, cpu, wall, log = ngspice(setup, name, dpath)
+        if rc != 0:
+            raise BenchError(f"ngspice exited {rc} on {dpath}; see {log}")
         raw = check_log(log, tstop, os.path.join(setup.dir, out))
         cols = list(raw.values())
         if len(cols) != len(SAVE) + 1:
@@ -766,18 +853,22 @@ def run_decks(setup, jobs, at_once=None):
         for (key, _), col in zip(SAVE, cols[1:]):
             data[key] = col
         state = read_state(os.path.join(setup.dir, st))
-        pts = int(round(T_OUT / step))
-        COST.append((name, tstop * 1e9, pts, cpu, wall))
-        print(f"# run {name}: {tstop * 1e9:.1f} ns at {pts} points a cycle, {cpu:.0f} s CPU, "
-              f"{wall:.0f} s wall", flush=True)
-        return name, Run(name, data, state, t0, tstop, step, cpu, wall)
+    except BaseException:
+        CANCEL.set()
+        raise
+    pts = int(round(T_OUT / step))
+    COST.append((name, tstop * 1e9, pts, cpu, wall))
+    print(f"# run {name}: {tstop * 1e9:.2f} ns at {pts} points a cycle, {cpu:.0f} s CPU, "
+          f"{wall:.0f} s wall", flush=True)
+    return Run(name, data, state, t0, tstop, step, cpu, wall)
 
-    results = {}
-    limit = JOBS if at_once is None else at_once
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(limit, len(jobs)))) as ex:
-        for name, r in ex.map(one, jobs):
-            results[name] = r
-    return results
+
+def run_decks(setup, jobs):
+    """Run [(name, deck text, tstop, t0, step)] side by side (at most JOBS ngspice at once
+    over the whole bench); {name: Run}."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(jobs))) as ex:
+        futs = {job[0]: ex.submit(run_one, setup, job) for job in jobs}
+        return {n: f.result() for n, f in futs.items()}
 
 
 # =============================================================================================
@@ -920,6 +1011,20 @@ def phase_transfer(d, vdd, f_ring):
     return np.array(xs), np.array(ps), np.array(ws)
 
 
+def centre_after_samp(d, vdd):
+    """For each injection pulse (pulse_b low), its centre less the samp edge before it (s)."""
+    st, en = pulses(d, vdd, 0.0, d["t"][-1])
+    samp = edges(d, "samp", vdd)
+    out = []
+    for a, b in zip(st, en):
+        s = samp[(samp < (a + b) / 2) & (samp > a - T_OUT)]
+        if s.size:
+            out.append((a + b) / 2 - s[-1])
+    if not out:
+        raise BenchError("no samp edge before an injection pulse")
+    return np.array(out)
+
+
 def fit_transfer(x, P, f_ring):
     """Least-squares fit P(x) = c0 + a1 sin(2 w x) + b1 cos(2 w x) + a2 sin(4 w x)
     + b2 cos(4 w x), w = 2 pi f_ring (periodic in half a period). Returns c0, a1, b1, a2, b2,
@@ -950,39 +1055,254 @@ def fit_transfer(x, P, f_ring):
 
 
 # =============================================================================================
+# the logic's own rules, as the loop bench uses them (rtl/sucil_ctrl.sv, rtl/sucil_regs.sv)
+
+COUNT_WINDOW = 32 * T_REF          # fcnt counts the ring / 4 for 32 reference cycles at the
+COUNT_DIV = 4                      # band-search point: count = f x 32 T_REF / 4
+BAND_TOL = 6                       # band_tol's reset value (1/64 of the target)
+GAIN_T = (12, 18, 27)              # T0 T1 T2 reset values (pump-current thresholds, R15)
+
+
+def logic_count(f):
+    """fcnt's count over the band-search window for a ring at f (whole counts)."""
+    return int(math.floor(f * COUNT_WINDOW / COUNT_DIV))
+
+
+def logic_band(counts, target, tol):
+    """(band, bracketed) as the logic's band search chooses it from the count of each band
+    (counts[b], b = 0 .. 15, falling as b rises): a binary search for the slowest band counted
+    at or above the target, then the nearer of it and the next slower band; an end band that
+    misses the target by more than tol would be cal_fail (bracketed False)."""
+    if len(counts) != 16:
+        raise BenchError("logic_band: need the count of each of the 16 bands")
+    bsar = 0
+    for bit in (3, 2, 1, 0):
+        trial = bsar | (1 << bit)
+        if counts[trial] >= target:
+            bsar = trial
+    if bsar == 15:
+        return 15, counts[15] <= target + tol
+    if bsar == 0 and counts[0] < target:
+        return 0, counts[0] + tol >= target
+    if (target - counts[bsar + 1]) < (counts[bsar] - target):
+        return bsar + 1, True
+    return bsar, True
+
+
+def logic_icp(gain, n=N_DIV, thresholds=GAIN_T):
+    """The pump-current code the logic sets from the gain count G (count at the gain level
+    against the band-search level): 12 G below T0 N gives code 3, below T1 N 2, below T2 N 1,
+    else 0."""
+    g12 = 12 * gain
+    t0, t1, t2 = (t * n for t in thresholds)
+    if g12 < t0:
+        return 3
+    if g12 < t1:
+        return 2
+    if g12 < t2:
+        return 1
+    return 0
+
+
+# the band scan: the ring deck at each preset level, the band code stepped through SCAN_BANDS
+SCAN_BANDS = (0, 3, 6, 9, 12, 15)
+SCAN_FIRST = 2.5e-9                # the first band from the start state (the rings relax)
+SCAN_EACH = 1.6e-9                 # each further band
+SCAN_MEAS = 1.2e-9                 # measured over the end of each band's stretch
+SCAN_POINTS = 100                  # a guess only: the operating point is solved afterwards
+
+
+def scan_schedule(bands=SCAN_BANDS):
+    """[(t, band), ...] of a band scan and its length."""
+    sched = [(0.0, bands[0])]
+    t = SCAN_FIRST
+    for b in bands[1:]:
+        sched.append((t, b))
+        t += SCAN_EACH
+    return sched, t
+
+
+def segment_freq(d, t0, t1):
+    """Frequency of the main ring from its stage-1 zero crossings (both directions) in
+    [t0, t1]: half periods counted over the span."""
+    zc = stage1_zc(d)
+    zc = zc[(zc >= t0) & (zc <= t1)]
+    if zc.size < 3:
+        raise BenchError(f"{zc.size} stage-1 crossings in [{t0:g}, {t1:g}] s, need 3")
+    return (zc.size - 1) / (2 * (zc[-1] - zc[0]))
+
+
+def band_curve(bands, freqs):
+    """The period against the band code, a quadratic fitted to the scanned bands: (f of each
+    band 0 .. 15, largest relative residual)."""
+    b = np.asarray(bands, dtype=float)
+    t = 1 / np.asarray(freqs, dtype=float)
+    if b.size < 4 or b.size != t.size:
+        raise BenchError("band scan: need at least 4 bands")
+    A = np.column_stack([np.ones_like(b), b, b * b])
+    c, *_ = np.linalg.lstsq(A, t, rcond=None)
+    res = float(np.max(np.abs(A @ c / t - 1)))
+    allb = np.arange(16, dtype=float)
+    per = c[0] + c[1] * allb + c[2] * allb ** 2
+    if np.any(per <= 0) or np.any(np.diff(per) <= 0):
+        raise BenchError("band scan: the fitted period does not rise with the band code")
+    return 1 / per, res
+
+
+def balance_deck(setup, vctrl, icp, deltas, step=STEP):
+    """A pump-balance deck (bench only): per delta, one PFD and its pump (the netlist's cells,
+    cp_en high, current code icp), the reference and fb each from a PWL source through two kit
+    inverters (real edges), fb delta later than the reference (positive: UP wider), vout held at
+    vctrl through a 0 V ammeter; started from a supply ramp with rst_n low (the PFD's operating
+    point fails on these models: doc/loop-design.md). Saves each ammeter's current."""
+    L = [f"* SUCIL loop bench: pump balance ({setup.corner}): PFD and pump at fb - ref = "
+         + ", ".join(f"{d * 1e12:+.1f} ps" for d in deltas)]
+    L += [f".include {p}" for p in (setup.header, setup.netlist, setup.kit)]
+    L.append("Vdd vdd 0 PWL(0 0 0.3n {vdd})")
+    L.append("Vss vss 0 0")
+    L.append("Vrst srst 0 PWL(0 0 0.5n 0 0.52n {vdd})")
+    L.append("Xr1 vss vdd srst r1 INVx1_ASAP7_75t_R")
+    L.append("Xr2 vss vdd r1 rstn INVx1_ASAP7_75t_R")
+    L.append("Vhi shi 0 0")
+    L.append("Xh vss vdd shi hi INVx1_ASAP7_75t_R")
+    L.append("Vlo slo 0 PWL(0 0 0.3n {vdd})")
+    L.append("Xl vss vdd slo lo INVx1_ASAP7_75t_R")
+    for k, b in enumerate(bits(icp, 2)):
+        L.append(f"Xi{k} vss vdd {'slo' if b else 'shi'} ic{k} INVx1_ASAP7_75t_R")
+    for n in ("r1", "rstn", "hi", "lo", "ic0", "ic1"):
+        L.append(f"Cw_{n} {n} 0 {{cwire}}")
+    L.append(f"Vo vo 0 {vctrl:.7f}")
+    tstop = 1e-9 + 2 * T_REF + 0.3e-9
+    for i, dl in enumerate(deltas):
+        L.append(f"Vref{i} sref{i} 0 PULSE(0 {{vdd}} 1n 20p 20p {T_REF / 2 - 20e-12:.6e} "
+                 f"{T_REF:.6e})")
+        L.append(f"Vfb{i} sfb{i} 0 PULSE(0 {{vdd}} {1e-9 + dl:.6e} 20p 20p "
+                 f"{T_REF / 2 - 20e-12:.6e} {T_REF:.6e})")
+        L.append(f"Xra{i} vss vdd sref{i} ra{i} INVx1_ASAP7_75t_R")
+        L.append(f"Xrb{i} vss vdd ra{i} ref{i} INVx1_ASAP7_75t_R")
+        L.append(f"Xfa{i} vss vdd sfb{i} fa{i} INVx1_ASAP7_75t_R")
+        L.append(f"Xfb{i} vss vdd fa{i} fb{i} INVx1_ASAP7_75t_R")
+        L.append(f"Xp{i} ref{i} fb{i} rstn lo up{i} dn{i} tr{i} vdd vss pfd")
+        L.append(f"Xc{i} up{i} dn{i} hi ic0 ic1 o{i} vdd vss cp")
+        L.append(f"Vm{i} vo o{i} 0")
+        for n in (f"ra{i}", f"ref{i}", f"fa{i}", f"fb{i}", f"up{i}", f"dn{i}", f"tr{i}"):
+            L.append(f"Cw_{n} {n} 0 {{cwire}}")
+    L.append(".option method=trap")
+    L.append(f".tran {step:.6e} {tstop:.6e} 0 {step:.6e} uic")
+    vecs = " ".join(f"i(vm{i})" for i in range(len(deltas)))
+    L.append(".control")
+    L.append("set wr_vecnames")
+    L.append("set wr_singlescale")
+    L.append("run")
+    L.append(f"wrdata balance.txt {vecs}")
+    L.append(".endc")
+    L.append(".end")
+    return "\n".join(L) + "\n", tstop
+
+
+def balance_from(t, currents, deltas, t0, t1):
+    """(delta at which a comparison delivers no net charge, charge at delta 0 in C, slope in
+    C/s) from each instance's ammeter current (positive: flowing from the held node into the
+    pump, i.e. sunk by UP) integrated over [t0, t1], one comparison."""
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 10:
+        raise BenchError("pump balance: no samples in the comparison's window")
+    q = [float(np.trapezoid(i[sel], t[sel])) for i in currents]
+    A = np.column_stack([np.ones(len(deltas)), np.asarray(deltas, dtype=float)])
+    (q0, k), *_ = np.linalg.lstsq(A, np.array(q), rcond=None)
+    if k <= 0:
+        raise BenchError(f"pump balance: the charge falls as fb comes later (slope {k:.3g})")
+    return float(-q0 / k), float(q0), float(k)
+
+
+def inj_offsets(pulse_starts, pulse_ends, zc, half, guard=0.2e-9, window=1.2e-9):
+    """For each pulse [start, end]: (pulse centre - the ring's own nearest zero crossing), s,
+    signed (positive: the pulse comes after the crossing). The ring's own crossings come from
+    a line t = a + n half fitted to the crossings in the `window` before start - guard, where
+    no pulse acts (a pulse pulls the injected node's two sides together and moves the crossing
+    that the node itself shows: doc/notes/loop-inj-err.md)."""
+    out = []
+    for s, e in zip(pulse_starts, pulse_ends):
+        if e <= s:
+            raise BenchError("a pulse ends before it starts")
+        pre = zc[(zc > s - guard - window) & (zc < s - guard)]
+        if pre.size < 3:
+            raise BenchError(f"{pre.size} crossings before the pulse at {s:g} s, need 3")
+        n = np.round((pre - pre[-1]) / half)
+        if np.any(np.abs((pre - pre[-1]) - n * half) > half / 4):
+            raise BenchError("crossings before a pulse are not half a period apart")
+        a = float(np.mean(pre - n * half))
+        c = (s + e) / 2
+        out.append(float(wrap(c - a, half)))
+    return np.array(out)
+
+
+def pulses(d, vdd, t0, t1):
+    """(starts, ends) of pulse_b's lows (gb) that begin in [t0, t1]."""
+    gf = edges(d, "gb", vdd, "fall")
+    gr = edges(d, "gb", vdd, "rise")
+    gf = gf[(gf >= t0) & (gf <= t1)]
+    ends = []
+    for f in gf:
+        r = gr[gr > f]
+        if r.size == 0 or r[0] - f > T_OUT:
+            raise BenchError("an injection pulse has no end")
+        ends.append(r[0])
+    return gf, np.array(ends)
+
+
+def transfer_at(fit, x, f_ring):
+    """P(x) of a fit_transfer result: the shift (s, later positive) that a pulse centred x
+    from the crossing gives the ring."""
+    w = 2 * math.pi * f_ring
+    return (fit["c0"] + fit["a1"] * math.sin(2 * w * x) + fit["b1"] * math.cos(2 * w * x)
+            + fit["a2"] * math.sin(4 * w * x) + fit["b2"] * math.cos(4 * w * x))
+
+
+# =============================================================================================
 # the bench
 
 class Loop:
     """The flow at one corner (see the module's docstring): each run starts from the end state
-    of an earlier transistor run, except the first two, which start from the stand-in
-    operating point."""
+    of an earlier transistor run, except the band scans and the first whole-deck run, which
+    start from a stand-in operating point."""
 
     def __init__(self, setup):
         self.s = setup
         self.vdd = setup.vdd
-        self.band, self.v_guess, self.kv_guess = GUESS.get(setup.corner, GUESS["tt"])
-        self.timing = {}                       # code -> list of (samp - ref pin) delays
-        self.starts = {}                       # vpre -> start state
-        self.notes = []                        # '# ...' lines for the output
+        self.timing = {}                       # (code, ring deck) -> [samp - ref pin delays]
+        self.starts = {}                       # start states by (band, vctrl, pre_sel)
+        self.job_codes = {}
+        self.run_band = {}                     # run name -> its band code at the end
+        self.first_pin = {}                    # closed run -> local time of its first pin edge
+        self.lines = []                        # '# ...' lines, printed again at the end
+        self.lock = threading.Lock()
 
-    # ---- start state (the first runs only) ----
-    def start_state(self, vpre):
-        """{node: volts} to start a run at this vpre: the operating point of the deck with
-        OP_STANDINS as stand-ins, held at the rings' start, less the stand-ins' inner nodes."""
-        key = round(vpre, 9)
-        if key in self.starts:
-            return self.starts[key]
-        name = f"start{len(self.starts)}"
-        text = deck(self.s, name, 0.0, vpre=vpre, band=self.band, sel=0, codes=[(0.0, 0)],
-                    ref_src=[1e-9], pre=[(0, 1)], cp_en=[(0, 0)], inj_en=[(0, 0)],
-                    rst_n=[(0, 0)], out=name + ".op", op_only=True)
+    def say(self, msg):
+        with self.lock:
+            self.lines.append("# " + msg)
+        print("# " + msg, flush=True)
+
+    # ---- start states (the band scans and the first whole-deck run only) ----
+    def start_state(self, band, vctrl=None, pre_sel=None):
+        """({node: volts}, vctrl) to start a run from: the operating point of the deck with
+        OP_STANDINS as stand-ins, either with the IP's preset closed at level pre_sel (vctrl is
+        then the IP's own preset level) or with vctrl held by the bench, less the stand-ins'
+        inner nodes; the rings and the blocks with a recipe get theirs in the run's deck."""
+        key = (band, None if vctrl is None else round(vctrl, 9), pre_sel)
+        with self.lock:
+            if key in self.starts:
+                return self.starts[key]
+            name = f"start{len(self.starts)}"
+            self.starts[key] = None
+        text = deck(self.s, name, 0.0, vctrl=0.35 if vctrl is None else vctrl, band=band,
+                    sel=0, codes=[(0.0, 0)], ref_src=[1e-9], cp_en=[(0, 0)], inj_en=[(0, 0)],
+                    rst_n=[(0, 0)], pre_sel=pre_sel or 0, out=name + ".op", op_only=True,
+                    op_hold=pre_sel is None)
         path = os.path.join(self.s.dir, name + ".sp")
         with open(path, "w") as f:
             f.write(text)
-        log = os.path.join(self.s.dir, name + ".log")
-        with open(log, "w") as lf:
-            rc = subprocess.run(["ngspice", "-b", path], cwd=self.s.dir, stdout=lf,
-                                stderr=subprocess.STDOUT).returncode
+        rc, _, _, log = ngspice(self.s, name, path)
         if rc != 0:
             raise BenchError(f"ngspice exited {rc} on {path}; see {log}")
         text = open(log, errors="replace").read()
@@ -993,56 +1313,69 @@ class Loop:
         drop = tuple(f"xana.{STANDIN_INSTANCES[b]}." for b in OP_STANDINS)
         state = {n: v for n, v in values.items()
                  if "#" not in n and not n.startswith(drop) and not n.startswith("n.")}
-        if len(state) < 100:
+        if len(state) < 100 or "vctrl" not in state:
             raise BenchError(f"{name}: only {len(state)} node voltages in the operating point")
+        v = state["vctrl"]
         # phbuf's coupling capacitor (Cc from the ring phase to its self-biased gate g): the
         # operating point charges it to (start value - threshold); running, it holds
         # (mean - threshold). Moving g by the phase's start offset from the mean starts it there.
-        m, a = (self.vdd + vpre) / 2, 0.4 * (self.vdd - vpre)
+        a = 0.4 * (self.vdd - v)
         for k in range(24):
             g = f"xana.xpb{k}.g"
             if g not in state:
                 raise BenchError(f"{name}: no node {g} (phbuf's self-biased gate) in the "
                                  "operating point")
-            state[g] += (m - a * math.sin(2 * math.pi * k / 24)) - m
-        self.starts[key] = state
-        return state
+            state[g] -= a * math.sin(2 * math.pi * k / 24)
+        with self.lock:
+            self.starts[key] = (state, v)
+        return state, v
 
-    # ---- free runs (pump and injection off, vctrl held at vpre) ----
-    def free_job(self, name, vpre, *, parent=None, ring=False, sel=0, codes=(0,),
-                 tstop, step=STEP, ref_grid=None, release_at=None):
-        """A free run. parent: the Run whose end state it continues (None: the start state,
-        uic). ring: the ring deck. ref_grid: (first source rise on the bench's time line,
-        period); a DCDL code a reference period.
-        release_at: the preset opens there (to measure the step its release leaves)."""
+    # ---- free runs (pump and injection off, vctrl floating on the filter) ----
+    def free_job(self, name, vctrl, *, band, parent=None, start=None, ring=False, sel=0,
+                 codes=(0,), tstop, step=STEP, ref_grid=None, no_ref=False, sel_state=False):
+        """A free run. parent: the Run whose end state it continues (its band may differ:
+        the units that change start on their settled path); else start: a start state (uic).
+        band: a code or a schedule. ring: the ring deck. ref_grid: (first source rise on the
+        bench's time line, period); a DCDL code a reference period (codes). no_ref: the
+        reference held low. sel_state: the multiplexer's registers set to sel (a run that
+        continues a run at another selection)."""
         t0 = parent.t_end if parent is not None else 0.0
-        period = T_REF
-        if ref_grid is None:
-            ref_grid = (1e-9, period)
-        g0, per = ref_grid
+        g0, per = ref_grid if ref_grid is not None else (t0 + 1e-9, T_REF)
         k0 = math.floor((t0 - per - g0) / per)
         src = [g0 + k * per - t0 for k in range(k0, k0 + int(tstop / per) + 3)]
         src = [r for r in src if r < tstop]
+        if no_ref:
+            src = []
         firsts = [r for r in src if r > 0]
         steps = [(0.0, codes[0])] + [(r + per / 2, c) for r, c in zip(firsts, codes[1:])]
-        pre = [(0, 1)] if release_at is None else [(0, 1), (release_at, 0)]
+        over = None
         if parent is None:
-            start, uic, over = self.start_state(vpre), True, None
+            st, uic = start, True
         else:
-            start, uic = parent.state, False
-            over = vctrl_move(parent.state, vpre, self.vdd)
-        text = deck(self.s, name, tstop, vpre=vpre, band=self.band, sel=sel, codes=steps,
-                    ref_src=src, pre=pre, cp_en=[(0, 0)], inj_en=[(0, 0)], rst_n=[(0, 0)],
-                    step=step, start=start, uic=uic, ring=ring, ref_high=per / 2,
-                    ic_over=over)
-        self.job_codes[name] = (codes, firsts, per, parent is None, ring)
+            st, uic = released(parent.state), False
+            over = vctrl_move(parent.state, vctrl, self.vdd)
+            b_old, b_new = self.run_band[parent.name], band_at_start(band)
+            if b_old != b_new:
+                moved = dict(parent.state)
+                moved.update(over)
+                over.update(capbank_switch(moved, b_old, b_new, self.vdd, vctrl))
+            if sel_state:
+                over.update(ic_dict(pmux_ic(self.vdd, sel)))
+        text = deck(self.s, name, tstop, vctrl=vctrl, band=band, sel=sel, codes=steps,
+                    ref_src=src, cp_en=[(0, 0)], inj_en=[(0, 0)], rst_n=[(0, 0)], step=step,
+                    start=st, uic=uic, ring=ring, ref_high=per / 2, ic_over=over)
+        self.job_codes[name] = (codes, firsts, per, parent is None, ring, step)
+        self.run_band[name] = band if isinstance(band, int) else band[-1][1]
         return (name, text, tstop, t0, step)
 
     def record_timing(self, run):
         """samp edge - reference pin edge for each code a free run stepped (one a reference
         period; in a run from the start state, from its first reference edge after 2 ns, once
-        the start has settled)."""
-        codes, firsts, per, fresh, ring = self.job_codes[run.name]
+        the start has settled). Only runs at STEP time the codes (the table feeds the choice
+        of code, a timing)."""
+        codes, firsts, per, fresh, ring, step = self.job_codes[run.name]
+        if abs(step - STEP) > 1e-18 or not firsts:
+            return
         d = run.data
         ref = edges(d, "ref", self.vdd)
         samp = edges(d, "samp", self.vdd)
@@ -1056,10 +1389,13 @@ class Loop:
             if fresh and rk[0] < 2e-9:
                 continue
             after = samp[samp > rk[0]]
-            if after.size == 0 or after[0] - rk[0] > per / 2:
+            if after.size == 0:
+                continue                              # the run ended before samp
+            if after[0] - rk[0] > per / 2:
                 raise BenchError(f"{run.name}: no samp edge after reference edge {k}")
-            self.timing.setdefault((c, ring), []).append(after[0] - rk[0])
-        if firsts:
+            with self.lock:
+                self.timing.setdefault((c, ring), []).append(after[0] - rk[0])
+        if not ring:
             rk = ref[ref > firsts[0]]
             ai = refi[refi > rk[0]]
             self.d_in = float(ai[0] - rk[0])
@@ -1089,462 +1425,475 @@ class Loop:
             table[c] = meas.get((c, False), float(np.dot([1.0, 0.0] + bits(c, CODE_BITS), w)))
         self.dcdl_fit_res = float(np.max(np.abs(A @ w - y)))
         self.ring_deck_samp = float(w[1])
-        return table, {c: v for (c, ring), v in meas.items() if not ring}
-
-    def choose(self, d, sel_now, table, t_from, current=None, sel_changed=True):
-        """(sel, code, error) that put the pulse centre nearest a stage-1 zero crossing when
-        the PFD is balanced (buffered reference edge on the fb edge), from a whole-deck run at
-        selection sel_now (fb against the ring's crossings, modulo the output period); with
-        current = (sel, code), that choice's own error as a fourth value."""
-        fb = edges(d, "fb", self.vdd)
-        zc = stage1_zc(d)
-        # the multiplexer takes a new selection at an fb edge: the run's first fb edge still
-        # comes from the selection before (a check run continues a run at another selection)
-        if sel_changed:
-            fb = fb[1:]
-        fb = fb[(fb > t_from) & (fb < zc[-1] - T_OUT)]
-        if fb.size == 0:
-            raise BenchError("no fb edge after the start settled")
-        best = None
-        for sel in range(SEL_COUNT):
-            shift = (sel - sel_now) * T_OUT / 24      # a later phase to the divider: fb later
-            for c in range(2 ** CODE_BITS):
-                centre = fb + shift - self.d_in + table[c]
-                err = circular_mean(nearest_offset(centre, zc, T_OUT / 2), T_OUT / 2)
-                score = abs(err) + 1e-3 * abs(c - 15.5) * 1e-12
-                if best is None or score < best[0]:
-                    best = (score, sel, c, err)
-                if current == (sel, c):
-                    err_now = err
-        if current is not None:
-            return best[1], best[2], best[3], err_now
-        return best[1], best[2], best[3]
+        return table
 
     # ---- the flow ----
     def run(self):
         t_start = time.time()
-        self.job_codes = {}
-        v0 = self.v_guess
-        codes = iter([[0, 31, 16], [8, 4], [2, 1], [24, 12], [20, 28], [6, 3], [5, 9],
-                      [17, 10], [22, 14], [26, 11], [19, 7], [13, 21], [25, 27], [29, 30],
-                      [15, 18], [23, 0], [31, 16], [8, 4]])
-        # 1. the first runs, side by side, from the stand-in operating point: the whole deck
-        #    (its end state starts the check run's digital blocks; its fb edge against the
-        #    ring's crossings gives the first choice of selection) beside the ring deck, whose
-        #    rings settle and then find the operating point (step 2).
-        pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-        wjob = pool.submit(run_decks, self.s,
-                           [self.free_job("wrelax", v0, sel=0, codes=next(codes), tstop=6e-9)])
-        rr = run_decks(self.s, [self.free_job("rrelax", v0, ring=True, codes=next(codes),
-                                              tstop=10e-9)])["rrelax"]
-        self.record_timing(rr)
-        f0 = ring_freq(rr.data, 6e-9)
-        pts = [(v0, f0)]
-        print(f"# ring deck, relax: vctrl = {v0:.7f} V, f = {f0 / 1e9:.7f} GHz "
-              f"({f0 / F_OUT - 1:+.2e})", flush=True)
-        # 2. the operating point on the ring deck at the loop's own step: each run continues
-        #    the last and moves vctrl by the correction that the last two points give (the
-        #    guessed gain at first); as the moves shrink, so does what is left of the rings'
-        #    settling after each move (a few ns), until |f/3 GHz - 1| <= FREQ_TOL.
-        self.kv, v, f, last = self.kv_guess, v0, f0, rr
-        for it in range(6):
-            if len(pts) >= 2 and abs(pts[-1][0] - pts[-2][0]) > 2e-6:
-                self.kv = (pts[-1][1] - pts[-2][1]) / (pts[-1][0] - pts[-2][0])
-            v = v - (f - F_OUT) / self.kv
-            if not VCTRL_WINDOW[0] <= v <= VCTRL_WINDOW[1]:
-                raise BenchError(f"3.0 GHz needs vctrl = {v:.4f} V in band {self.band}, "
-                                 f"outside {VCTRL_WINDOW}")
-            name = f"rop{it}"
-            last = run_decks(self.s, [self.free_job(name, v, parent=last, ring=True,
-                                                    codes=next(codes), tstop=6e-9)])[name]
-            self.record_timing(last)
-            f = ring_freq(last.data, 2e-9)
-            pts.append((v, f))
-            ferr = f / F_OUT - 1
-            print(f"# ring deck, {name}: vctrl = {v:.7f} V, f = {f / 1e9:.7f} GHz "
-                  f"({ferr:+.2e})", flush=True)
-            if abs(ferr) <= FREQ_TOL:
-                break
-        else:
-            raise BenchError(f"operating point: |f/3GHz - 1| = {abs(ferr):.2e} after 6 runs "
-                             f"(limit {FREQ_TOL})")
-        vop = v
-        self.vctrl, self.f_ring, self.freq_err = vop, f, ferr
-        self.v_at = {POINTS: vop}
-        # beside the coarse steps' operating points: the same run at half the step (the step
-        # check), and the preset's release with the pump off (the step it leaves on vctrl)
-        res = run_decks(self.s, [
-            self.free_job("half", vop, parent=last, ring=True, codes=next(codes), tstop=6e-9,
-                          step=STEP / 2),
-            self.free_job("release", vop, parent=last, ring=True, codes=[0], tstop=1.5e-9,
-                          release_at=0.5e-9)])
-        self.halving = ring_freq(res["half"].data, 2e-9) / f - 1
-        r = res["release"]
-        vc, t = r.data["vctrl"], r.data["t"]
-        self.release_mv = (float(np.interp(1.45e-9, t, vc))
-                           - float(np.interp(0.45e-9, t, vc))) * 1e3
-        print(f"# preset release (pump off): vctrl moves {self.release_mv:+.4f} mV; step halving"
-              f" {self.halving:+.2e}", flush=True)
-        self.coarse_points(vop, last, codes)
-        wrelax = wjob.result()["wrelax"]
-        pool.shutdown()
-        self.record_timing(wrelax)
-        self.ring_run = last
-        table, meas = self.code_delay()
-        print(f"# DCDL: {len(self.timing)} codes timed on transistors ({len(meas)} on the whole "
-              f"deck), delay {table[0] * 1e12:.2f} to {table[31] * 1e12:.2f} ps from the "
-              f"reference pin to samp; bit-fit residual {self.dcdl_fit_res * 1e12:.2f} ps, ring "
-              f"deck {self.ring_deck_samp * 1e12:+.2f} ps", flush=True)
-        sel, code, err = self.choose(wrelax.data, 0, table, 1.5e-9, sel_changed=False)
-        print(f"# predicted from the whole deck's first run: sel = {sel}, code = {code}, "
-              f"error {err * 1e12:+.2f} ps", flush=True)
-        # 3. check runs on the whole deck at the operating point and the chosen selection,
-        #    started from the ring deck's end state (rings, bias, injection path) and the first
-        #    whole-deck run's (the rest). The frequency there is the whole deck's at vop.
-        merged = dict(wrelax.state)
-        merged.update({n: v for n, v in last.state.items() if n not in RING_ONLY})
-        merged.update({"vctrl": vop, "xana.xlpf.nz": vop})
-        parent = Run("merged", None, merged, 0.0, 0.0, STEP, 0, 0)
-        it = 0
-        while True:
-            lo, hi = max(code - 3, 0), min(code + 3, 31)
-            codes = [lo, hi, code]
-            name = f"check{it}"
-            # the reference first rises 1 ns into the first check run; a later one places it
-            # where the PFD would balance against the last check run's fb edges (moved by the
-            # change of selection), so that samp falls on the crossing the choice aims at and
-            # the sampler's decisions across the codes mean something (three codes timed)
-            if it == 0:
-                grid = (parent.t_end + 1e-9, T_REF)
-            else:
-                g0 = self.balanced_grid(0.0, run=parent)[0] + (sel - sel_prev) * T_OUT / 24
-                grid = (g0 + math.ceil((parent.t_end + 0.8e-9 - g0) / T_REF) * T_REF, T_REF)
-            c = run_decks(self.s, [self.free_job(name, vop, parent=parent, sel=sel,
-                                                 codes=codes, tstop=11e-9,
-                                                 ref_grid=grid)])[name]
-            self.record_timing(c)
-            fw = ring_freq(c.data, 1.5e-9)
-            table, meas = self.code_delay()
-            sel2, code2, err2, err_now = self.choose(c.data, sel, table, 1.5e-9, (sel, code))
-            ferr_w = fw / F_OUT - 1
-            if it == 0:
-                # the ring deck's frequency against the whole deck's at the same vctrl
-                self.ring_deck_err = fw / self.f_ring - 1
-            print(f"# check run {it}: vctrl = {vop:.7f} V, f = {fw / 1e9:.7f} GHz "
-                  f"({ferr_w:+.2e}); sel {sel}, code {code}: error {err_now * 1e12:+.2f} ps; "
-                  f"best sel {sel2}, code {code2}, error {err2 * 1e12:+.2f} ps", flush=True)
-            parent = c
-            # the choice holds while its own error is within 1 ps of the best one's (a
-            # selection step and ~14 codes are the same timing; so are selections 12 apart,
-            # the other zero crossing of the same ring)
-            holds = abs(err_now) <= abs(err2) + 1.0e-12
-            if abs(ferr_w) <= FREQ_TOL and holds:
-                break
-            it += 1
-            if it >= 3:
-                raise BenchError(f"check runs: f {ferr_w:+.2e}, choice error "
-                                 f"{err_now * 1e12:+.2f} ps after {it} runs")
-            if abs(ferr_w) > FREQ_TOL:
-                # the operating point from the whole deck: move vctrl by its own error (the
-                # ring deck's offset from the whole deck applies at every step alike)
-                dv = -(fw - F_OUT) / self.kv
-                vop += dv
-                for p in self.v_at:
-                    self.v_at[p] += dv
-            sel_prev = sel
-            if not holds:
-                sel, code = sel2, code2
-        self.vctrl, self.freq_err = vop, ferr_w
-        self.v_at[POINTS] = vop
-        self.f_op = fw
-        self.sel, self.code, self.pred_err = sel, code, err_now
-        self.check = c
-        self.sampler_check(c.data, codes)
+        self.band_search()                  # 1. band scans: band, pump-current code, vctrl guess
+        self.operating_points()             # 2. ring deck at both steps, first whole-deck run
+        self.trim()                         # 3. whole-deck check, phase transfer, the trim
         self.t_pre = time.time() - t_start
-        self.d_div = self.divider_delay(c)
-        # 4. the settled run (injection and pump on) beside the injection-off step run
-        if PATH == "whole":
-            self.closed_runs()
-        elif PATH == "two":
-            self.two_run()
-        else:
-            raise BenchError(f"SUCIL_PATH={PATH!r}: 'two' or 'whole'")
+        self.closed_runs()                  # 4. settled or settling run, in-lock run, pump runs
         self.wall = time.time() - t_start
 
-    def coarse_points(self, vop, parent, more):
-        """vctrl for 3.0 GHz at POINTS_COARSE (the injection-off step run), solved on the ring
-        deck at that step like the operating point: the trapezoidal step alone moves a ring's
-        frequency (design review R3: ~1e-3 at 50 points a cycle), and each transistor run
-        starts at the operating point of its own step."""
-        self.f_at_vop = {}
-        vs = {POINTS_COARSE: vop}
-        parents = {p: parent for p in vs}
-        pts = {p: [] for p in vs}
-        for it in range(4):
-            jobs = [self.free_job(f"rop{p}_{it}", vs[p], parent=parents[p], ring=True,
-                                  codes=next(more), tstop=6e-9, step=T_OUT / p) for p in vs]
-            res = run_decks(self.s, jobs)
-            done = True
-            for p in list(vs):
-                r = res[f"rop{p}_{it}"]
-                self.record_timing(r)
-                f = ring_freq(r.data, 2e-9)
-                if it == 0:
-                    self.f_at_vop[p] = f
-                pts[p].append((vs[p], f))
-                print(f"# ring deck at {p} points a cycle: vctrl = {vs[p]:.7f} V, f = "
-                      f"{f / 1e9:.7f} GHz ({f / F_OUT - 1:+.2e})", flush=True)
-                if abs(f / F_OUT - 1) <= COARSE_TOL:
-                    self.v_at[p] = vs[p]
-                    self.coarse_err = f / F_OUT - 1
-                    del vs[p]
-                    continue
-                done = False
-                parents[p] = r
-                vs[p] = vs[p] - (f - F_OUT) / self.kv
-            if done:
-                return
-        raise BenchError(f"operating point at {sorted(vs)} points a cycle: not within "
-                         f"{COARSE_TOL} after 4 runs")
+    # 1. ----------------------------------------------------------------------------------
+    def band_search(self):
+        """The band and the pump-current code as the logic chooses them, from the ring deck run
+        at the IP's own preset levels (pre_sel 0: the band-search point; pre_sel 1: the gain
+        point), the band code stepped through SCAN_BANDS; and the vctrl guess for 3.0 GHz."""
+        sched, t_end = scan_schedule()
+        jobs = []
+        self.levels = {}
+        for ps in (0, 1):
+            # the IP's own preset level (an operating point with the preset closed), then the
+            # start state held there by the bench with the preset open, as in the runs
+            _, v = self.start_state(sched[0][1], pre_sel=ps)
+            st, v = self.start_state(sched[0][1], vctrl=v)
+            self.levels[ps] = v
+            jobs.append(self.free_job(f"scan{ps}", v, band=sched, start=st, ring=True,
+                                      tstop=t_end, step=T_OUT / SCAN_POINTS, no_ref=True))
+        res = run_decks(self.s, jobs)
+        self.scans = res
+        f_at = {}
+        for ps in (0, 1):
+            d = res[f"scan{ps}"].data
+            bounds = [t for t, _ in sched[1:]] + [t_end]
+            fs = [segment_freq(d, t1 - SCAN_MEAS, t1) for t1 in bounds]
+            f_at[ps], resid = band_curve(SCAN_BANDS, fs)
+            self.say(f"band scan at pre_sel {ps} (vctrl {self.levels[ps]:.4f} V, ring deck, "
+                     f"{SCAN_POINTS} points a cycle): " + ", ".join(
+                         f"band {b} {f / 1e9:.4f}" for b, f in zip(SCAN_BANDS, fs))
+                     + f" GHz; period fit residual {resid:.1e}")
+        target = 8 * N_DIV
+        counts0 = [logic_count(f) for f in f_at[0]]
+        tol = target * BAND_TOL // 64
+        self.band, self.band_ok = logic_band(counts0, target, tol)
+        c0, c1 = logic_count(f_at[0][self.band]), logic_count(f_at[1][self.band])
+        self.gain_count = abs(c1 - c0)
+        self.icp = logic_icp(self.gain_count)
+        f0, f1 = f_at[0][self.band], f_at[1][self.band]
+        v0, v1 = self.levels[0], self.levels[1]
+        self.kv = (f1 - f0) / (v1 - v0)
+        self.v_guess = v0 + (F_OUT - f0) / self.kv
+        self.say(f"band search as the logic's: counts {counts0} (target {target}, tol {tol}): "
+                 f"band {self.band}{'' if self.band_ok else ' (NOT bracketed: cal_fail)'}; "
+                 f"gain count {self.gain_count}: icp {self.icp}; Kvco {self.kv / 1e9:.2f} "
+                 f"GHz/V between the levels; vctrl guess {self.v_guess:.4f} V")
+        lo, hi = VCTRL_WINDOW[0], self.vdd - VCTRL_WINDOW[1]
+        if not lo <= self.v_guess <= hi:
+            raise BenchError(f"3.0 GHz needs vctrl = {self.v_guess:.4f} V in band {self.band}, "
+                             f"outside {lo:.2f} .. {hi:.2f} V")
 
-    def sampler_check(self, d, codes):
-        """The sampler's decision after each samp edge must match the sign of the stage-1
-        differential at that instant, and flip between the codes either side of the choice."""
+    # 2. ----------------------------------------------------------------------------------
+    def solve(self, tag, parent, v, points, codes):
+        """The ring deck's operating point at `points` a cycle: each run continues the last and
+        moves vctrl by the correction that its last two points give (the band scan's gain at
+        first) until |f/3 GHz - 1| <= FREQ_TOL. Returns (vctrl, f, last run, gain)."""
+        step = T_OUT / points
+        pts, kv, last = [], self.kv, parent
+        for it in range(OP_RUNS):
+            name = f"{tag}_{it}"
+            last = run_one(self.s, self.free_job(name, v, band=self.band, parent=last,
+                                                 ring=True, codes=next(codes), tstop=OP_TSTOP,
+                                                 step=step))
+            self.record_timing(last)
+            f = ring_freq(last.data, OP_FROM)
+            pts.append((v, f))
+            ferr = f / F_OUT - 1
+            self.say(f"ring deck at {points} points a cycle, {name}: vctrl = {v:.7f} V, f = "
+                     f"{f / 1e9:.7f} GHz ({ferr:+.2e})")
+            if abs(ferr) <= FREQ_TOL:
+                return v, f, last, kv
+            if len(pts) >= 2 and abs(pts[-1][0] - pts[-2][0]) > 2e-6:
+                k = (pts[-1][1] - pts[-2][1]) / (pts[-1][0] - pts[-2][0])
+                if k < 0:
+                    kv = k
+            v = v - (f - F_OUT) / kv
+        raise BenchError(f"operating point at {points} points a cycle: |f/3GHz - 1| = "
+                         f"{abs(ferr):.2e} after {OP_RUNS} runs (limit {FREQ_TOL})")
+
+    def operating_points(self):
+        """Side by side: the ring deck's operating point at STEP and at POINTS_COARSE, each
+        continuing the band-search-point scan with the band switched to the chosen one; and the first whole-deck run at the guess (its end state starts the
+        whole-deck runs' digital blocks; its fb edge against the ring's crossings gives the
+        first choice of selection)."""
+        codes = iter([[0, 31], [16, 8], [4, 2], [1, 24], [12, 20], [28, 6], [3, 5], [9, 17],
+                      [10, 22], [14, 26], [11, 19], [7, 13], [21, 25], [27, 29], [30, 15],
+                      [18, 23]])
+        lock = threading.Lock()
+
+        def nxt():
+            with lock:
+                return next(codes)
+
+        class Codes:
+            def __next__(self):
+                return nxt()
+
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as ex:
+            st, _ = self.start_state(self.band, vctrl=self.v_guess)
+            fw = ex.submit(run_one, self.s, self.free_job(
+                "wrelax", self.v_guess, band=self.band, start=st, codes=[16, 16], tstop=6e-9))
+            f200 = ex.submit(self.solve, "rop", self.scans["scan0"], self.v_guess, POINTS,
+                             Codes())
+            f100 = ex.submit(self.solve, f"rop{POINTS_COARSE}", self.scans["scan0"],
+                             self.v_guess, POINTS_COARSE, Codes())
+            self.vop, self.f_ring, self.ring_run, self.kv = f200.result()
+            self.v_at = {POINTS: self.vop}
+            v100, _, _, _ = f100.result()
+            self.v_at[POINTS_COARSE] = v100
+            self.wrelax = fw.result()
+        self.record_timing(self.wrelax)
+
+    # 3. ----------------------------------------------------------------------------------
+    def trim(self):
+        """Side by side: the whole deck's check run (trim_a: the operating point and the chosen
+        selection, pump and injection off: the whole deck's frequency, its fb edges, samp);
+        the ring deck at half the step (step_halving_rel); the injection's phase transfer
+        (xfer, ring deck: the point where a pulse moves nothing); the pump's balance (a PFD
+        and pump deck). Then the trim run (trim_b, from trim_a's end): pump on at that balance,
+        injection off, the DCDL code stepped around the code the timing predicts, one a
+        reference cycle: the sampler's decisions choose the code as the logic's search does."""
+        table = self.code_delay()
+        sel, code, err = self.choose_code(self.wrelax, 0, table, 1.5e-9)
+        self.say(f"from the whole deck's first run: sel {sel}, code {code} (samp "
+                 f"{err * 1e12:+.2f} ps from the falling crossing)")
+        merged = dict(self.wrelax.state)
+        merged.update({n: v for n, v in self.ring_run.state.items() if n not in RING_ONLY})
+        parent = Run("merged", None, merged, 0.0, 0.0, STEP, 0, 0)
+        self.run_band["merged"] = self.band
+        grid = (1e-9, T_REF)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=4) as ex:
+            fa = ex.submit(run_one, self.s, self.free_job(
+                "trim_a", self.vop, band=self.band, parent=parent, sel=sel,
+                codes=[code, min(code + 4, 31)], tstop=6.3e-9, ref_grid=grid, sel_state=True))
+            fh = ex.submit(run_one, self.s, self.free_job(
+                "half", self.vop, band=self.band, parent=self.ring_run, ring=True,
+                codes=[0], tstop=OP_TSTOP, step=STEP / 2))
+            fx = ex.submit(run_one, self.s, self.xfer_job(self.ring_run))
+            fb = ex.submit(self.pump_balance)
+            a = fa.result()
+            self.record_timing(a)
+            table = self.code_delay()
+            # the whole deck's frequency at vop: the ring deck's error is taken out of both
+            # steps' operating points (the offset applies at every step alike)
+            fw = ring_freq(a.data, 1.2e-9)
+            self.ring_deck_err = fw / self.f_ring - 1
+            self.freq_err_check = fw / F_OUT - 1
+            dv = -(fw - F_OUT) / self.kv
+            for p in self.v_at:
+                self.v_at[p] += dv
+            self.vop = self.v_at[POINTS]
+            self.say(f"whole deck (trim_a) at vctrl {self.vop - dv:.7f} V: f = {fw / 1e9:.7f} "
+                     f"GHz ({self.freq_err_check:+.2e}; ring deck {self.ring_deck_err:+.2e} "
+                     f"against it): operating points moved {dv * 1e6:+.2f} uV")
+            self.delta_b, self.q0, self.kpd = fb.result()
+            self.say(f"pump balance (icp {self.icp}): {self.q0 * 1e15:+.4f} fC a comparison at "
+                     f"fb = ref, {self.kpd * 1e6:.2f} uA slope: balanced with fb "
+                     f"{self.delta_b * 1e12:+.2f} ps after refi")
+            # the trim run: the reference where the PFD balances against trim_a's fb edges
+            fbe = edges(a.data, "fb", self.vdd)
+            fbe = fbe[fbe > 1.0e-9]
+            if fbe.size == 0:
+                raise BenchError("trim_a: no fb edge")
+            self.sel = sel
+            fb_next = a.t0 + fbe[-1] + N_DIV / fw            # on the bench's time line
+            pin = fb_next - self.delta_b - self.d_in
+            self.grid = (pin - self.d_drv - 10e-12, T_REF)
+            # the code whose samp falls first after stage 1's falling crossing (the logic's
+            # sign-only search: the first code at which q reads 0)
+            cf = self.code_for_samp(a, table, pin)
+            c_pred = int(min(max(math.ceil(cf), 1), 30))
+            if not 0.5 <= cf <= 30.5:
+                self.say(f"the code the timing predicts ({cf:.2f}) lies outside the DCDL's "
+                         f"range at sel {sel}")
+            codes = [c_pred - 1, c_pred + 1, c_pred]
+            b = run_one(self.s, self.closed_job("trim_b", a, grid=self.grid, inj=False,
+                                                edges_n=3, step=STEP, vctrl=self.vop,
+                                                codes=codes, close=True))
+            self.record_timing(b)
+            self.halving = ring_freq(fh.result().data, OP_FROM) / ring_freq(
+                self.ring_run.data, OP_FROM) - 1
+            xfer = fx.result()
+        self.trim_run = b
+        self.trim_codes = codes
+        self.code_timing = c_pred
+        self.code_timing_frac = cf
+        self.sampler_trim(b, codes)
+        x, P, w = phase_transfer(xfer.data, self.vdd, self.f_ring)
+        cs = centre_after_samp(xfer.data, self.vdd)
+        self.xfer = fit_transfer(x, P, self.f_ring)
+        self.xfer["width"] = float(np.mean(w))
+        self.xfer["centre_vs_samp"] = float(np.mean(cs))
+        self.xfer["points"] = (x, P)
+        self.say(f"injection phase transfer (xfer, ring deck, {len(x)} pulses): no-shift point "
+                 f"{self.xfer['x0'] * 1e12:+.2f} ps from the crossing, slope "
+                 f"{self.xfer['slope']:.3f}, pulse {self.xfer['width'] * 1e12:.1f} ps wide, "
+                 f"centre {self.xfer['centre_vs_samp'] * 1e12:+.2f} ps after samp; fit "
+                 f"residual {self.xfer['res'] * 1e12:.2f} ps")
+
+    def code_for_samp(self, run, table, pin):
+        """The code (fractional, by interpolation of the code table) whose samp, for the
+        reference pin edge at `pin` (bench time line), falls on stage 1's falling crossing
+        (outp falling through outn) predicted from `run`'s last crossings."""
+        d = run.data
+        diff = d["s1p"] - d["s1n"]
+        falls = M.crossings(d["t"], diff, 0.0, "fall") + run.t0
+        up = M.crossings(d["t"], diff, 0.0, "rise") + run.t0
+        per = (up[-1] - up[-4]) / 3
+        n = math.ceil((pin + table[0] - falls[-1]) / per - 0.5)
+        best = None
+        for c in range(2 ** CODE_BITS):
+            s = pin + table[c]
+            k = round((s - falls[-1]) / per)
+            e = s - (falls[-1] + k * per)
+            if best is None or abs(e) < abs(best[1]):
+                best = (c, e)
+        del n
+        # fractional code: along the table's slope near the best code
+        c = best[0]
+        c2 = c + 1 if c < 31 else c - 1
+        slope = (table[c2] - table[c]) / (c2 - c)
+        return c - best[1] / slope
+
+    def sampler_trim(self, run, codes):
+        """The sampler's decision after each samp edge of the trim run, against the sign of the
+        stage-1 differential at that instant; the code chosen as the logic's sign-only search
+        does (the first code at which q reads 0 after a 1), or the timing's code if the
+        decisions do not flip once across the codes."""
+        d = run.data
         samp = edges(d, "samp", self.vdd)
-        samp = samp[samp > 0.2e-9]
+        ref = edges(d, "ref", self.vdd)
+        ref = ref[ref > 0.05e-9]
         diff = d["s1p"] - d["s1n"]
         signs, qs = [], []
-        for ts in samp[:len(codes)]:
-            sign = float(np.interp(ts, d["t"], diff)) > 0
-            tq = ts + T_REF / 4
-            q = float(np.interp(tq, d["t"], d["q"])) > self.vdd / 2
-            signs.append(sign)
-            qs.append(q)
+        for k, c in enumerate(codes):
+            if k >= ref.size:
+                raise BenchError("trim_b: fewer reference edges than codes")
+            s = samp[(samp > ref[k]) & (samp < ref[k] + T_REF / 2)]
+            if s.size == 0:
+                raise BenchError(f"trim_b: no samp edge after reference edge {k}")
+            signs.append(int(float(np.interp(s[0], d["t"], diff)) > 0))
+            tq = s[0] + T_REF / 4
+            if tq > d["t"][-1]:
+                raise BenchError("trim_b: ended before the last decision")
+            qs.append(int(float(np.interp(tq, d["t"], d["q"])) > self.vdd / 2))
+        self.samp_q, self.samp_sign = qs, signs
         self.samp_agree = sum(1 for a, b in zip(signs, qs) if a == b)
-        self.samp_n = len(qs)
-        self.samp_flip = int(len(qs) >= 2 and qs[0] != qs[1])
-        print(f"# sampler: codes {codes[:len(qs)]}: q = {[int(x) for x in qs]}, waveform sign "
-              f"= {[int(x) for x in signs]}", flush=True)
-
-    # ---- closed-loop runs ----
-    def balanced_grid(self, shift, run=None):
-        """(first reference source rise, T_REF) on the bench's time line such that the
-        buffered reference meets the fb edges of the check run (or of `run`: PFD balanced),
-        moved by `shift`."""
-        c = self.check if run is None else run
-        fb = edges(c.data, "fb", self.vdd)
-        fb = fb[fb > 1.5e-9]
-        if fb.size == 0:
-            raise BenchError("check run: no fb edge to place the reference on")
-        pin = c.t0 + fb[-1] - self.d_in + shift
-        return (pin - self.d_drv - 10e-12, T_REF)
-
-    def closed_job(self, name, parent, *, grid, inj, tstop, step, close_at=None,
-                   behav_params=None):
-        """The loop closed (PFD reset lifted, preset open, pump on; injection on if inj) at
-        close_at (None: closed from t = 0, continuing a closed run)."""
-        t0 = parent.t_end
-        g0, per = grid
-        k0 = math.floor((t0 - per - g0) / per)
-        src = [g0 + k * per - t0 for k in range(k0, k0 + int(tstop / per) + 3)]
-        src = [r for r in src if r < tstop]
-        if close_at is None:
-            on = [(0, 1)]
-            pre = [(0, 0)]
+        by = dict(zip(codes, qs))
+        lo, mid, hi = sorted(codes)
+        self.samp_flip = int(by[lo] == 1 and by[hi] == 0)
+        if self.samp_flip:
+            self.code_sampler = mid if by[mid] == 0 else hi
+            self.code = self.code_sampler
         else:
-            on = [(0, 0), (close_at, 1)]
-            pre = [(0, 1), (close_at, 0)]
-        over = None
-        v_step = self.v_at[int(round(T_OUT / step))]
-        if close_at is not None:
-            # preset so that vctrl lands on the operating point of this step once the preset's
-            # release has moved it (the release measured on the ring deck, pump off)
-            vpre = v_step - self.release_mv * 1e-3
-            over = vctrl_move(parent.state, vpre, self.vdd)
-        else:
-            vpre = v_step
-        text = deck(self.s, name, tstop, vpre=vpre, band=self.band, sel=self.sel,
-                    codes=[(0.0, self.code)], ref_src=src, pre=pre, cp_en=on,
-                    inj_en=on if inj else [(0, 0)], rst_n=on, step=step,
-                    start=parent.state, uic=False, ic_over=over, behav_params=behav_params)
-        return (name, text, tstop, t0, step)
+            self.code_sampler = None
+            self.code = self.code_timing
+        self.say(f"trim (trim_b, pump on at the balance, injection off): codes {codes}: q = "
+                 f"{qs}, waveform sign at samp = {signs}; code from the sampler "
+                 f"{self.code_sampler}, from the timing {self.code_timing} "
+                 f"({self.code_timing_frac:.2f}); chosen {self.code}")
 
-    def closed_runs(self):
-        """Settled run (injection on): closes at mid reference period, N_EDGES - N_LAST cycles,
-        then N_LAST cycles more in a second run from its end state, both at STEP. Beside them
-        the injection-off step run (pump alone) at POINTS_COARSE, and its step-halving check
-        over its first 3 reference edges."""
-        grid = self.balanced_grid(REF_SHIFT)
-        close = self.close_time()
-        n1 = N_EDGES - N_LAST
-        t1 = close + n1 * T_REF + T_REF / 4
-        coarse = T_OUT / POINTS_COARSE
-        t_step = close + N_EDGES * T_REF + T_REF / 4
-        t_half = close + 3 * T_REF + T_REF / 4
-        pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-        pumps = pool.submit(run_decks, self.s, [
-            self.closed_job("pump", self.check, grid=grid, inj=False, tstop=t_step,
-                            step=coarse, close_at=close),
-            self.closed_job("pump_half", self.check, grid=grid, inj=False, tstop=t_half,
-                            step=STEP, close_at=close)], 1)
-        self.settle = run_decks(self.s, [
-            self.closed_job("settle", self.check, grid=grid, inj=True, tstop=t1, step=STEP,
-                            close_at=close)])["settle"]
-        t2 = (N_LAST + 1) * T_REF + T_REF / 4     # N_LAST whole periods after an edge
-        self.settled = run_decks(self.s, [
-            self.closed_job("settled", self.settle, grid=grid, inj=True, tstop=t2,
-                            step=STEP)])["settled"]
-        res = pumps.result()
-        pool.shutdown()
-        self.pump, self.pump_half = res["pump"], res["pump_half"]
+    def pump_balance(self):
+        """The fb - ref delay at which the PFD and pump deliver no net charge (balance_deck at
+        the operating point and the chosen current code)."""
+        deltas = (-6e-12, 0.0, 6e-12)
+        text, tstop = balance_deck(self.s, self.v_guess, self.icp, deltas)
+        path = os.path.join(self.s.dir, "balance.sp")
+        with open(path, "w") as f:
+            f.write(text)
+        out = os.path.join(self.s.dir, "balance.txt")
+        if os.path.exists(out):
+            os.remove(out)
+        rc, cpu, wall, log = ngspice(self.s, "balance", path)
+        if rc != 0:
+            raise BenchError(f"ngspice exited {rc} on {path}; see {log}")
+        raw = check_log(log, tstop, out)
+        cols = list(raw.values())
+        if len(cols) != len(deltas) + 1:
+            raise BenchError(f"{out}: {len(cols)} columns, expected {len(deltas) + 1}")
+        with self.lock:
+            COST.append(("balance", tstop * 1e9, POINTS, cpu, wall))
+        print(f"# run balance: {tstop * 1e9:.2f} ns at {POINTS} points a cycle, {cpu:.0f} s "
+              f"CPU, {wall:.0f} s wall", flush=True)
+        # the second comparison (reference edge at 1 ns + T_REF), over one reference period
+        # from half a period before it; the ammeter current runs from vo into the pump
+        t0 = 1e-9 + T_REF / 2
+        return balance_from(cols[0], cols[1:], deltas, t0, t0 + T_REF)
 
-    # ---- the two-run path ----
-    def xfer_job(self, parent, n_pulses=12):
+    def xfer_job(self, parent, n_pulses=11):
         """Ring deck at the operating point, pump off, injection on: one pulse every 2 ns plus
         7/48 of the output period, a step larger than any pulse's pull (a step of a 24th was
-        dragged into lock by the pulses), so that n_pulses pulses sweep the half period about
-        three times; between pulses the ring runs free, which times each pulse's shift."""
+        dragged into lock by the pulses: doc/notes/loop-xfer-sweep.md), so that n_pulses pulses
+        sweep the half period about three times; between pulses the ring runs free, which
+        times each pulse's shift. The DCDL code is stepped a pulse (samp timed on the ring
+        deck: the code table)."""
         t0 = parent.t_end
         gap = 2e-9 + 7 * T_OUT / 48
         src = [1e-9 + k * gap for k in range(n_pulses)]
         tstop = src[-1] + 2e-9
-        over = vctrl_move(parent.state, self.vctrl, self.vdd)
-        text = deck(self.s, "xfer", tstop, vpre=self.vctrl, band=self.band, sel=self.sel,
-                    codes=[(0.0, self.code)], ref_src=src, pre=[(0, 1)], cp_en=[(0, 0)],
-                    inj_en=[(0, 1)], rst_n=[(0, 0)], step=STEP, start=parent.state,
-                    uic=False, ring=True, ref_high=1e-9, ic_over=over)
+        codes = [(5 * k + 2) % 32 for k in range(n_pulses)]
+        steps = [(0.0, codes[0])] + [(r + 1e-9, c) for r, c in zip(src, codes[1:])]
+        over = vctrl_move(parent.state, self.vop, self.vdd)
+        text = deck(self.s, "xfer", tstop, vctrl=self.vop, band=self.band, sel=0,
+                    codes=steps, ref_src=src, cp_en=[(0, 0)], inj_en=[(0, 1)], rst_n=[(0, 0)],
+                    step=STEP, start=released(parent.state), uic=False, ring=True, ref_high=1e-9,
+                    ic_over=over)
+        self.job_codes["xfer"] = (codes, src, gap, False, True, STEP)
+        self.run_band["xfer"] = self.band
         return ("xfer", text, tstop, t0, STEP)
 
-    def two_run(self):
-        """The specification's two-run path: the injection's phase transfer measured on the
-        ring deck; the stand-ins fitted; the settling run (rings and divider stand-ins, every
-        other block transistors) from the check run's end, closed like the settled run; then
-        N_LAST reference cycles on transistors alone from the check run's end, the reference
-        placed where the settling run ended (in lock) and vctrl moved by what it moved. Beside
-        them, the injection-off step run and its halving check, as in closed_runs."""
-        grid = self.balanced_grid(REF_SHIFT)
-        close = self.close_time()
-        coarse = T_OUT / POINTS_COARSE
-        t_b = close + N_LAST * T_REF + T_REF / 4
-        t_step = close + N_EDGES * T_REF + T_REF / 4
-        t_half = close + 3 * T_REF + T_REF / 4
-        # the pump runs (pump, then pump_half) in the background, one ngspice; the path's own
-        # runs (xfer, bsettle, tsettled) one after another beside them
-        pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-        pumps = pool.submit(run_decks, self.s, [
-            self.closed_job("pump", self.check, grid=grid, inj=False, tstop=t_step,
-                            step=coarse, close_at=close),
-            self.closed_job("pump_half", self.check, grid=grid, inj=False, tstop=t_half,
-                            step=STEP, close_at=close)], 1)
-        xfer = run_decks(self.s, [self.xfer_job(self.ring_run)])["xfer"]
-        x, P, w = phase_transfer(xfer.data, self.vdd, self.f_ring)
-        self.xfer = fit_transfer(x, P, self.f_ring)
-        self.xfer["width"] = float(np.mean(w))
-        self.xfer["points"] = (x, P)
-        print(f"# injection phase transfer (ring deck, {len(x)} pulses): no-shift point "
-              f"{self.xfer['x0'] * 1e12:+.2f} ps from the crossing, slope "
-              f"{self.xfer['slope']:.3f}, pulse {self.xfer['width'] * 1e12:.1f} ps wide; fit "
-              f"residual {self.xfer['res'] * 1e12:.2f} ps", flush=True)
-        params = self.standin_params()
-        bstate = self.standin_state(self.check)
-        params["df_i"] = self.div_count
-        # the stand-ins' fb edge against the transistors': a short free run of the settling
-        # deck from the check run's end, to the first fb edge, gives one correction for the
-        # whole path (ring stand-in, phase buffers, multiplexer, divider stand-in)
-        fb = edges(self.check.data, "fb", self.vdd)
-        t_fb = fb[-1] + N_DIV / self.f_op - self.check.tstop
-        start = Run("check", None, bstate, self.check.t0, self.check.tstop, STEP, 0, 0)
-        rel, self.release_mv = self.release_mv, 0.0     # the preset holds the operating point
-        try:
-            cal = run_decks(self.s, [self.closed_job("bcal", start, grid=grid, inj=False,
-                                                     tstop=t_fb + 0.3e-9, step=STEP,
-                                                     close_at=t_fb + 1e-9,
-                                                     behav_params=params)])["bcal"]
-        finally:
-            self.release_mv = rel
-        fbc = edges(cal.data, "fb", self.vdd)
-        if fbc.size == 0:
-            raise BenchError("bcal: the stand-ins gave no fb edge")
-        params["df_d"] += t_fb - fbc[0]
-        print(f"# stand-ins: divider delay {params['df_d'] * 1e12:.2f} ps after a "
-              f"{(t_fb - fbc[0]) * 1e12:+.2f} ps correction (bcal)", flush=True)
-        self.bsettle = run_decks(self.s, [
-            self.closed_job("bsettle", start, grid=grid, inj=True, tstop=t_b, step=STEP,
-                            close_at=close, behav_params=params)])["bsettle"]
-        # where the settling run ended: its output's timing against the reference over its
-        # last cycles, against the balanced timing (REF_SHIFT at the start), and its vctrl
-        # the output's timing against the reference: u_b[0] before the first pulse (the
-        # reference REF_SHIFT later than balanced), the mean of the last 3 in lock; in lock the
-        # reference sits this far from its balanced place against the unmoved ring
-        err_b, u_b = self.step_response(self.bsettle)
-        self.b_shift = float(u_b[0] + REF_SHIFT - np.mean(u_b[-3:]))
-        vb = self.bsettle.data["vctrl"]
-        rs = edges(self.bsettle.data, "ref", self.vdd)
-        rs = rs[rs > close]
-        self.b_dv = float(vb[-1] - np.interp(rs[0] - 20e-12, self.bsettle.data["t"], vb))
-        print(f"# settling run (stand-ins): the reference ends {self.b_shift * 1e12:+.2f} ps "
-              f"from the balanced timing in lock, vctrl moved {self.b_dv * 1e3:+.4f} mV",
-              flush=True)
-        # ten cycles on transistors, started in lock: the check run's end, the reference moved
-        # by what the settling run ends at, vctrl by what it moved
-        grid_l = self.balanced_grid(self.b_shift)
-        self.v_at[POINTS] += self.b_dv
-        t_t = close + (N_LAST + 1) * T_REF + T_REF / 4   # N_LAST whole periods after an edge
-        self.settled = run_decks(self.s, [
-            self.closed_job("tsettled", self.check, grid=grid_l, inj=True, tstop=t_t,
-                            step=STEP, close_at=close)])["tsettled"]
-        self.v_at[POINTS] -= self.b_dv
-        res = pumps.result()
-        pool.shutdown()
-        self.pump, self.pump_half = res["pump"], res["pump_half"]
-
-    def close_time(self):
-        """Where the loop closes in a run that continues the check run: at least 0.2 ns into the
-        run and at least 0.6 ns before a reference edge reaches the pin (mid-period at most)."""
-        grid = self.balanced_grid(REF_SHIFT)
-        t0 = self.check.t_end
-        g0 = grid[0] + 10e-12 + self.d_drv      # pin edges on the bench's time line
-        k = math.ceil((t0 + 0.2e-9 - g0) / T_REF)
-        first_pin = g0 + k * T_REF - t0
-        # as early as the run allows: 0.2 ns in, or mid-period, at least 0.6 ns before a pin edge
-        if first_pin - 0.6e-9 >= 0.2e-9:
-            close = max(0.2e-9, first_pin - T_REF / 2)
+    # 4. ----------------------------------------------------------------------------------
+    def closed_job(self, name, parent, *, grid, inj, edges_n, step, vctrl, codes=None,
+                   close=False, behav_params=None):
+        """The loop closed (pump on; injection on if inj) from parent's end, the reference on
+        `grid` (first source rise on the bench's time line, period), edges_n reference edges,
+        ending 0.25 T_REF after the last so that the next run's first edge comes 0.75 T_REF in.
+        close: the PFD's reset lifts and the pump turns on 0.2 ns in (parent ran with them
+        off); else they are on from t = 0. Injection turns on 0.2 ns in. vctrl: its value at
+        the start (the operating point of this step plus the offsets predicted). codes: the
+        DCDL code a reference edge (default self.code throughout)."""
+        t0 = parent.t_end
+        g0, per = grid
+        pin0 = g0 + 10e-12 + self.d_drv
+        k = math.ceil((t0 + 0.4e-9 - pin0) / per)
+        first_pin = pin0 + k * per - t0                  # local time of the first pin edge
+        tstop = first_pin + (edges_n - 1) * per + 0.25 * per
+        src = [g0 + (k + j) * per - t0 for j in range(-1, edges_n + 1)]
+        src = [r for r in src if r < tstop]
+        on = [(0, 0), (0.2e-9, 1)] if close else [(0, 1)]
+        inj_on = [(0, 0), (0.2e-9, 1)] if inj else [(0, 0)]
+        if codes is None:
+            steps = [(0.0, self.code)]
         else:
-            close = first_pin + T_REF / 2
-        self.close_local = close
-        return close
+            steps = [(0.0, codes[0])] + [(first_pin + j * per + per / 2, c)
+                                         for j, c in enumerate(codes[1:])]
+        over = vctrl_move(parent.state, vctrl, self.vdd)
+        text = deck(self.s, name, tstop, vctrl=vctrl, band=self.band, sel=self.sel,
+                    codes=steps, ref_src=src, cp_en=on, inj_en=inj_on, rst_n=on,
+                    icp=self.icp, step=step, start=released(parent.state), uic=False,
+                    ic_over=over,
+                    behav_params=behav_params)
+        self.run_band[name] = self.band
+        self.first_pin[name] = first_pin
+        return (name, text, tstop, t0, step)
 
+    def equilibrium(self, points):
+        """vctrl at which the loop starts in lock at `points` a cycle: the pulse lands where the
+        code puts it (x_c against the ring's crossing, at the PFD's balance), and there a pulse
+        takes back exactly what the free-running ring drifts in a reference period:
+        P(x_c) = e T_REF, e = f/3 GHz - 1, so vctrl = vop + e 3 GHz / Kvco."""
+        e = transfer_at(self.xfer, self.x_code, self.f_ring) / T_REF
+        return self.v_at[points] + e * F_OUT / self.kv, e
+
+    def closed_runs(self):
+        """Side by side from the trim run's end (pump on at the balance): the settled run
+        (whole-transistor path) or the settling run (two-run path), the in-lock run, the
+        injection-off step run and its step-halving check."""
+        # where the chosen code puts the pulse against the ring's crossing at the balance
+        table = self.code_delay()
+        a = self.trim_run
+        pin = self.grid[0] + 10e-12 + self.d_drv
+        d = a.data
+        diff = d["s1p"] - d["s1n"]
+        zc = np.sort(np.concatenate([M.crossings(d["t"], diff, 0.0, "rise"),
+                                     M.crossings(d["t"], diff, 0.0, "fall")])) + a.t0
+        half = 0.5 / self.f_ring
+        centre = pin + table[self.code] + self.xfer["centre_vs_samp"]
+        k = math.floor((zc[-1] - pin) / T_REF)
+        c_last = centre + k * T_REF                       # the last centre inside trim_b
+        self.x_code = float(wrap(c_last - zc[np.argmin(np.abs(zc - c_last))], half))
+        self.inj_pred = self.x_code - self.xfer["x0"]
+        v200, e200 = self.equilibrium(POINTS)
+        v100, _ = self.equilibrium(POINTS_COARSE)
+        self.say(f"code {self.code} puts the pulse centre {self.x_code * 1e12:+.2f} ps from the "
+                 f"ring's crossing ({self.inj_pred * 1e12:+.2f} ps from the no-shift point): "
+                 f"the loop holds the ring {e200:+.2e} off free-running, vctrl {v200:.7f} V "
+                 f"({POINTS} points), {v100:.7f} V ({POINTS_COARSE})")
+        self.v_eq = {POINTS: v200, POINTS_COARSE: v100}
+        # the reference moved REF_SHIFT later for the step runs
+        step_grid = (self.grid[0] + REF_SHIFT, T_REF)
+        coarse = T_OUT / POINTS_COARSE
+        # which path: the whole-transistor settled run if it fits SETTLED_WALL_S of wall,
+        # judged from the whole deck's own wall time a simulated ns in this bench (trim_a,
+        # trim_b at STEP) and the cost ratio of the two steps measured here (doc/loopbench.md)
+        w_ns = sum(c[4] for c in COST if c[0] in ("trim_a", "trim_b")) / sum(
+            c[1] for c in COST if c[0] in ("trim_a", "trim_b"))
+        settled_ns = (N_EDGES + 0.25) * T_REF * 1e9
+        self.settled_wall_pred = settled_ns * w_ns * COARSE_COST_RATIO
+        path = PATH
+        if path == "auto":
+            path = "whole" if self.settled_wall_pred <= SETTLED_WALL_S else "two"
+        self.path = path
+        self.say(f"path: {path} (the whole-transistor settled run predicted at "
+                 f"{self.settled_wall_pred / 60:.1f} min of wall: {settled_ns:.1f} ns at "
+                 f"{w_ns:.1f} s of wall a ns at {POINTS} points x {COARSE_COST_RATIO} at "
+                 f"{POINTS_COARSE}; limit {SETTLED_WALL_S / 60:.0f} min"
+                 + (f"; SUCIL_PATH={PATH}" if PATH != "auto" else "") + ")")
+        jobs = {}
+        jobs["inlock"] = self.closed_job("inlock", a, grid=self.grid, inj=True,
+                                         edges_n=N_LAST + 1, step=STEP, vctrl=v200)
+        jobs["pump"] = self.closed_job("pump", a, grid=step_grid, inj=False, edges_n=N_EDGES,
+                                       step=coarse, vctrl=self.v_at[POINTS_COARSE])
+        jobs["pump_half"] = self.closed_job("pump_half", a, grid=step_grid, inj=False,
+                                            edges_n=3, step=STEP, vctrl=self.v_at[POINTS])
+        if path == "whole":
+            jobs["settled"] = self.closed_job("settled", a, grid=step_grid, inj=True,
+                                              edges_n=N_EDGES, step=coarse, vctrl=v100)
+        else:
+            params = self.standin_params()
+            jobs["bsettle"] = self.closed_job("bsettle", Run(
+                "trim_b", None, self.standin_state(a), a.t0, a.tstop, STEP, 0, 0),
+                grid=step_grid, inj=True, edges_n=N_EDGES, step=coarse, vctrl=v100,
+                behav_params=params)
+        # longest first: the settled (or settling) and pump runs, then in-lock, then the check
+        order = ["settled" if path == "whole" else "bsettle", "pump", "inlock", "pump_half"]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=4) as ex:
+            futs = {}
+            for n in order:
+                futs[n] = ex.submit(run_one, self.s, jobs[n])
+                time.sleep(0.5)                          # starts in this order
+            res = {n: f.result() for n, f in futs.items()}
+        self.inlock, self.pump, self.pump_half = res["inlock"], res["pump"], res["pump_half"]
+        self.settled = res.get("settled")
+        self.bsettle = res.get("bsettle")
+
+    # ---- the two-run path's stand-ins ----
     def standin_params(self):
         """.param values of benches/behav/tro_fit.sp and div_fit.sp from this corner's
-        transistor runs (these small fits stand until scripts/model.py's fits exist)."""
-        w = 2 * math.pi * self.f_op
+        transistor runs (these small fits stand until scripts/model.py's fits are in this
+        tree)."""
+        w = 2 * math.pi * self.f_ring
         x = self.xfer
-        p = {"tf_f0": self.f_op, "tf_kv": self.kv, "tf_v0": self.vctrl,
-             "tf_num": -(w * STEP) ** 2 / 12, "tf_w": x["width"],
-             "tf_hw": math.pi * self.f_op * x["width"], "tf_c0": x["c0"], "tf_a1": x["a1"],
-             "tf_b1": x["b1"], "tf_a2": x["a2"], "tf_b2": x["b2"],
-             "tf_lam": 0.2 * w, "tf_amp": 0.4, "tf_cg": 5e-15, "tf_cv": 20e-15,
-             "tf_cb": 10e-15, "df_n": N_DIV, "df_d": self.d_div - 5e-12 - STEP / 2,
-             "df_i": 0, "df_vdd": self.vdd, "df_cin": 1e-15}
+        d_div = self.divider_delay(self.trim_run)
+        n = self.standin_count
+        p = {"tf_f0": self.f_ring * (1 + self.ring_deck_err), "tf_kv": self.kv,
+             "tf_v0": self.vop, "tf_num": -(w * T_OUT / POINTS_COARSE) ** 2 / 12,
+             "tf_w": x["width"], "tf_hw": math.pi * self.f_ring * x["width"],
+             "tf_c0": x["c0"], "tf_a1": x["a1"], "tf_b1": x["b1"], "tf_a2": x["a2"],
+             "tf_b2": x["b2"], "tf_lam": 0.2 * w, "tf_amp": 0.4, "tf_cg": 5e-15,
+             "tf_cv": 20e-15, "tf_cb": 10e-15, "df_n": N_DIV,
+             "df_d": d_div - 5e-12 - STEP / 2, "df_i": n, "df_vdd": self.vdd,
+             "df_cin": 1e-15}
         return p
 
     def standin_state(self, run):
-        """The check run's end state with the ring stand-in's phase added (0 at the main ring's
+        """The run's end state with the ring stand-in's phase added (0 at the main ring's
         upward stage-1 crossing); the divider's count since its last output edge goes to
-        self.div_count (the stand-in's initial count, a parameter)."""
+        self.standin_count (the stand-in's initial count, a parameter)."""
         d = run.data
         t_end = d["t"][-1]
         diff = d["s1p"] - d["s1n"]
         up = M.crossings(d["t"], diff, 0.0, "rise")
-        th = 2 * math.pi * self.f_op * (t_end - up[-1])
+        th = 2 * math.pi * self.f_ring * (t_end - up[-1])
         mux = edges(d, "muxo", self.vdd)
         fb = edges(d, "fb", self.vdd)
-        if fb.size < 2 or mux.size < N_DIV:
-            raise BenchError("check run: too few fb or muxo edges for the divider stand-in")
-        # muxo edges since the one that made the last fb edge: the next fb edge comes at the
-        # (N - n)th edge from here, which d_fdiv's initial count N - (N - n - 1) = n + 1 gives
-        n = int(np.sum(mux > fb[-1] - self.d_div + T_OUT / 4))
-        self.div_count = (n + 1) % N_DIV
+        d_div = self.divider_delay(run)
+        if fb.size < 1 or mux.size < N_DIV:
+            raise BenchError(f"{run.name}: too few fb or muxo edges for the divider stand-in")
+        n = int(np.sum(mux > fb[-1] - d_div + T_OUT / 4))
+        self.standin_count = (n + 1) % N_DIV
         st = dict(run.state)
         st.update({"xana.xtro.xs": math.cos(th), "xana.xtro.ys": math.sin(th),
                    "xana.xtro.hx": math.cos(th), "xana.xtro.hy": math.sin(th)})
@@ -1555,172 +1904,204 @@ class Loop:
         d = run.data
         mux = edges(d, "muxo", self.vdd)
         fb = edges(d, "fb", self.vdd)
-        fb = fb[fb > 1.5e-9]
-        dl = []
-        for f in fb:
-            before = mux[mux < f]
-            if before.size:
-                dl.append(f - before[-1])
+        dl = [f - mux[mux < f][-1] for f in fb if np.any(mux < f)]
         if not dl:
-            raise BenchError("check run: no fb edge after a multiplexer edge")
+            raise BenchError(f"{run.name}: no fb edge after a multiplexer edge")
         return float(np.mean(dl))
 
-    # ---- figures ----
-    def step_response(self, run, settled=None, extra=None):
-        """Phase errors (s) at the first N_EDGES reference edges after the loop closes, from
-        `run` (and `extra`, a run continuing it), unwrapped; settled: the timing subtracted
-        (None: the mean of the last N_LAST)."""
+    # ---- the selection ----
+    def choose_code(self, run, sel_now, table, t_from):
+        """(sel, code, error) from a whole-deck run at selection sel_now: for each selection,
+        where the PFD is balanced (refi on the fb edge, fb moved by the change of selection)
+        the code whose samp falls nearest after stage 1's falling crossing (the crossing the
+        logic's search trims to); the selection whose code lies nearest the middle of the
+        range (the most room either way)."""
         d = run.data
-        ref = edges(d, "ref", self.vdd) + run.t0
-        out = edges(d, "main", self.vdd) + run.t0
-        if extra is not None:
-            ref = np.concatenate([ref, edges(extra.data, "ref", self.vdd) + extra.t0])
-            out = np.concatenate([out, edges(extra.data, "main", self.vdd) + extra.t0])
-        return phase_errors(ref, out, run.t0 + self.close_local, N_EDGES if extra is not None
-                            else min(N_EDGES, int((run.tstop - self.close_local) / T_REF)),
-                            settled=settled)
+        fb = edges(d, "fb", self.vdd)
+        fb = fb[fb > t_from]
+        diff = d["s1p"] - d["s1n"]
+        falls = M.crossings(d["t"], diff, 0.0, "fall")
+        if fb.size == 0 or falls.size < 4:
+            raise BenchError(f"{run.name}: no fb edge or too few crossings after the start")
+        fb0 = fb[-1]
+        best = None
+        for sel in range(SEL_COUNT):
+            pin = fb0 + (sel - sel_now) * T_OUT / 24 - self.d_in
+            errs = []
+            for c in range(2 ** CODE_BITS):
+                s = pin + table[c]
+                near = falls[np.argmin(np.abs(falls - s))]
+                k = round((s - near) / T_OUT)
+                errs.append(s - (near + k * T_OUT))
+            errs = np.array(errs)
+            c = int(np.argmin(np.abs(errs)))
+            score = abs(c - 15.5) + abs(errs[c]) / 1e-12
+            if best is None or score < best[0]:
+                best = (score, sel, c, float(errs[c]))
+        return best[1], best[2], best[3]
+
+    # ---- figures ----
+    def step_errors(self, run, settled=None):
+        """Phase errors (s) at the first N_EDGES reference edges of a step run (the reference
+        moved REF_SHIFT later at its start), each timed half a reference period before the
+        edge (phase_errors), against the mean of the last N_LAST (or `settled`)."""
+        d = run.data
+        ref = edges(d, "ref", self.vdd)
+        out = edges(d, "main", self.vdd)
+        n = min(N_EDGES, int(np.sum(ref > self.first_pin[run.name] - 20e-12)))
+        return phase_errors(ref, out, self.first_pin[run.name] - 20e-12, n, settled=settled)
 
     def figures(self):
         vdd = self.vdd
-        d = self.settled.data
-        if PATH == "whole":
-            # injection on: the settle run and the settled run together give N_EDGES edges
-            err_on, u_on = self.step_response(self.settle, extra=self.settled)
-        else:
-            # the settling run with the stand-ins (behavioural) gives the first N_LAST edges
-            err_on, u_on = self.step_response(self.bsettle)
+        F = {}
+        # injection on: the settled run (whole-transistor path) or the settling run with the
+        # fitted stand-ins (two-run path): start error and the first N_EDGES edges
+        srun = self.settled if self.path == "whole" else self.bsettle
+        err_on, u_on = self.step_errors(srun)
+        F["err_on"] = err_on
+        F["start_err"] = abs(err_on[0]) * 1e12
+        judged = self.settled if self.path == "whole" else self.inlock
+        jd = judged.data
+        ref = edges(jd, "ref", vdd)
+        out = edges(jd, "main", vdd)
+        F["drift"] = M.lock_drift_ps(ref, out, N_LAST)
+        F["fewest"], F["most"] = M.cycles_per_ref(ref, out, N_LAST)
+        # the in-lock run (STEP): spurs, injection timing, power
+        d = self.inlock.data
         ref = edges(d, "ref", vdd)
         out = edges(d, "main", vdd)
-        drift = M.lock_drift_ps(ref, out, N_LAST)
-        fewest, most = M.cycles_per_ref(ref, out, N_LAST)
-        start_err = abs(err_on[0]) * 1e12
+        F["inlock_drift"] = M.lock_drift_ps(ref, out, N_LAST)
+        F["inlock_fewest"], F["inlock_most"] = M.cycles_per_ref(ref, out, N_LAST)
         t1 = ref[-1]
         t0 = ref[-1 - N_LAST]
         sel = (d["t"] >= t0 - 2 * STEP) & (d["t"] <= t1 + 2 * STEP)
-        spur_aux = M.spur_dbc(d["t"][sel], d["aux"][sel], F_REF, F_OUT)
-        spur_main = M.spur_dbc(d["t"][sel], d["main"][sel], F_REF, F_OUT)
-        # injection: centre of each pulse_b low against the nearest stage-1 zero crossing
-        gf = edges(d, "gb", vdd, "fall")
-        gr = edges(d, "gb", vdd, "rise")
-        gf = gf[(gf > t0) & (gf < t1)]
-        centres, widths = [], []
-        for f in gf:
-            rr = gr[gr > f]
-            if rr.size == 0 or rr[0] - f > T_OUT:
-                raise BenchError("settled run: an injection pulse has no end")
-            centres.append((f + rr[0]) / 2)
-            widths.append(rr[0] - f)
+        F["spur_aux"] = M.spur_dbc(d["t"][sel], d["aux"][sel], F_REF, F_OUT)
+        F["spur_main"] = M.spur_dbc(d["t"][sel], d["main"][sel], F_REF, F_OUT)
+        st, en = pulses(d, vdd, 0.3e-9, d["t"][-1])
+        if st.size < N_LAST:
+            raise BenchError(f"in-lock run: {st.size} injection pulses, need {N_LAST}")
+        st, en = st[-N_LAST:], en[-N_LAST:]
+        centres = (st + en) / 2
         zc = stage1_zc(d)
-        inj = M.inj_err_ps(np.array(centres), zc)
-        # against the ring's own crossing, extrapolated from the crossings before each pulse
-        # (the pulse itself moves the node's crossing: doc/notes/loop-inj-err.md)
-        starts = np.array([c - wd / 2 for c, wd in zip(centres, widths)])
-        inj_ring = M.inj_err_free_ps(starts, starts + np.array(widths), zc, 0.5 / self.f_op)
-        signed = [float(np.mean(nearest_offset(np.array([c]), zc, T_OUT / 2))) for c in centres]
-        half = len(signed) // 2
-        inj_move = abs(np.mean(signed[half:]) - np.mean(signed[:half])) * 1e12
-        power = M.power_mw(d["t"], -d["idd"], vdd, t0, t1)
+        x = inj_offsets(st, en, zc, 0.5 / F_OUT)
+        F["x"] = x
+        F["inj"] = abs(float(np.mean(x)) - self.xfer["x0"]) * 1e12
+        F["inj_ring"] = abs(float(np.mean(x))) * 1e12
+        F["inj_node"] = M.inj_err_ps(centres, zc)
+        h = x.size // 2
+        F["inj_move"] = abs(float(np.mean(x[h:]) - np.mean(x[:h]))) * 1e12
+        F["pulse_ps"] = float(np.mean(en - st)) * 1e12
         samp = edges(d, "samp", vdd)
-        samp = samp[(samp > t0) & (samp < t1)]
-        samp_vs_centre = float(np.mean(samp[:len(centres)] - np.array(centres))) * 1e12 \
-            if samp.size >= len(centres) else float("nan")
-        # injection off, pump on: phase errors against the balanced timing (the reference was
-        # moved by REF_SHIFT from it), and vctrl's move, which must have the right sign: a
-        # later reference gives DN pulses, which raise vctrl (Kvco < 0), slowing the ring
-        pd = self.pump.data
-        n_pump = N_EDGES
-        _, u_pump = self.step_response(self.pump, settled=0.0)
-        _, u_half = self.step_response(self.pump_half, settled=0.0)
-        # the reference moved REF_SHIFT later: the output, timed against it, starts REF_SHIFT
-        # early and catches up; the error left is REF_SHIFT less what it has caught up
-        u_pump = REF_SHIFT - (u_pump - u_pump[0])
-        u_half = REF_SHIFT - (u_half - u_half[0])
-        halving_ps = float(np.max(np.abs(u_pump[:len(u_half)] - u_half))) * 1e12
-        rp = edges(pd, "ref", vdd)
-        rp = rp[rp > self.close_local]
-        v_first = float(np.interp(rp[0] - 20e-12, pd["t"], pd["vctrl"]))
-        v_last = float(np.interp(rp[min(9, rp.size - 1)], pd["t"], pd["vctrl"]))
-        dv_pump = (v_last - v_first) * 1e3
-        right_way = int(dv_pump * np.sign(REF_SHIFT) > 0)
-        # the transistor run judged (settled, or tsettled on the two-run path): vctrl's move
-        # over it against the PFD's mean error (buffered reference - fb) there: the pump must
-        # move vctrl so as to shrink that error (UP, reference first, pulls vctrl down)
-        rs = edges(d, "ref", vdd)
-        dv_inj = (float(d["vctrl"][-1]) - float(np.interp(rs[0] - 20e-12, d["t"],
-                                                            d["vctrl"]))) * 1e3
+        sv = [samp[(samp > c - T_OUT) & (samp < c + T_OUT)] for c in centres]
+        F["samp_vs_centre"] = float(np.mean([s[0] - c for s, c in zip(sv, centres)
+                                             if s.size])) * 1e12
+        F["power"] = M.power_mw(d["t"], -d["idd"], vdd, t0, t1)
+        rs = ref[ref > 0.3e-9]
+        F["dv_inj"] = (float(d["vctrl"][-1]) - float(np.interp(rs[0] - 20e-12, d["t"],
+                                                                d["vctrl"]))) * 1e3
         refi = edges(d, "refi", vdd)
         fbe = edges(d, "fb", vdd)
-        pe = [r - fbe[np.argmin(np.abs(fbe - r))] for r in refi[refi > rs[0]]]
-        pfd_err = float(np.mean(pe)) * 1e12
-        correction = int(dv_inj * pfd_err > 0) if abs(pfd_err) > 0.05 else 1
-        return dict(drift=drift, fewest=fewest, most=most, start_err=start_err,
-                    spur_aux=spur_aux, spur_main=spur_main, inj=inj, inj_move=inj_move,
-                    inj_ring=inj_ring,
-                    power=power, samp_vs_centre=samp_vs_centre,
-                    pulse_ps=float(np.mean(widths)) * 1e12,
-                    vctrl_end=float(d["vctrl"][-1]), err_on=err_on, u_pump=u_pump,
-                    n_pump=n_pump, pump_halving_ps=halving_ps, dv_pump=dv_pump,
-                    right_way=right_way, dv_inj=dv_inj, pfd_err=pfd_err,
-                    correction=correction)
+        pe = [fbe[np.argmin(np.abs(fbe - r))] - r for r in refi[refi > rs[0]]]
+        F["pfd_err"] = float(np.mean(pe)) * 1e12 - self.delta_b * 1e12
+        # fb later than at the balance gives UP (vctrl falls); earlier gives DN (vctrl rises)
+        F["correction"] = (int(F["dv_inj"] * F["pfd_err"] < 0)
+                           if abs(F["pfd_err"]) > 0.05 else 1)
+        # injection off, pump on: the step less what the output has caught up, and vctrl's
+        # move, which must have the right sign: a later reference gives DN pulses, which raise
+        # vctrl (Kvco < 0), slowing the ring
+        _, u_pump = self.step_errors(self.pump, settled=0.0)
+        _, u_half = self.step_errors(self.pump_half, settled=0.0)
+        u_pump = REF_SHIFT - (u_pump - u_pump[0])
+        u_half = REF_SHIFT - (u_half - u_half[0])
+        F["u_pump"] = u_pump
+        F["pump_halving_ps"] = float(np.max(np.abs(u_pump[:len(u_half)] - u_half))) * 1e12
+        pd = self.pump.data
+        rp = edges(pd, "ref", vdd)
+        rp = rp[rp > 0.3e-9]
+        v_first = float(np.interp(rp[0] - 20e-12, pd["t"], pd["vctrl"]))
+        v_last = float(np.interp(rp[min(9, rp.size - 1)], pd["t"], pd["vctrl"]))
+        F["dv_pump"] = (v_last - v_first) * 1e3
+        F["right_way"] = int(F["dv_pump"] * np.sign(REF_SHIFT) > 0)
+        return F
 
 
-def figure_lines(lp, fig, corner, behav):
+def figure_lines(lp, F, corner, behav):
     """The lines the bench prints, `name = number` (and # comments); cycles_per_ref twice,
     fewest then most."""
     out = []
     if behav:
         out.append(f"# STAND-INS USED (not the IP): {','.join(sorted(behav))}")
-    out.append(f"# corner {corner}: band {lp.band}, N = {N_DIV}, step {STEP * 1e12:.4f} ps")
-    out.append(f"vctrl_op_v = {lp.vctrl:.7f}")
-    out.append(f"f_op_err = {lp.freq_err:.3e}")
+    out.append(f"# corner {corner}: N = {N_DIV}, steps {STEP * 1e12:.4f} ps ({POINTS} points a "
+               f"cycle) and {T_OUT / POINTS_COARSE * 1e12:.4f} ps ({POINTS_COARSE})")
+    out.append(f"band_code = {lp.band}")
+    out.append(f"band_bracketed = {int(lp.band_ok)}")
+    out.append(f"icp_code = {lp.icp}")
+    out.append(f"gain_count = {lp.gain_count}")
+    out.append(f"vctrl_op_v = {lp.v_at[POINTS]:.7f}")
+    out.append(f"vctrl_op_coarse_v = {lp.v_at[POINTS_COARSE]:.7f}")
+    out.append(f"f_op_err = {lp.freq_err_check:.3e}")
     out.append(f"ring_deck_err = {lp.ring_deck_err:.3e}")
     out.append(f"kvco_ghz_per_v = {lp.kv / 1e9:.4g}")
-    out.append(f"preset_release_mv = {lp.release_mv:.4f}")
-    out.append(f"band_code = {lp.band}")
-    out.append(f"sel_code = {lp.sel}")
-    out.append(f"dcdl_code = {lp.code}")
-    out.append(f"div_ratio = {N_DIV}")
     out.append(f"step_halving_rel = {abs(lp.halving):.3e}")
     out.append(f"step_halving_ok = {int(abs(lp.halving) < HALVING_TOL)}")
-    out.append(f"f_coarse_err = {lp.coarse_err:.3e}")
+    out.append(f"pump_balance_ps = {lp.delta_b * 1e12:.4f}")
+    out.append(f"sel_code = {lp.sel}")
+    out.append(f"dcdl_code = {lp.code}")
+    out.append(f"dcdl_code_timing = {lp.code_timing}")
+    out.append(f"dcdl_code_sampler = {-1 if lp.code_sampler is None else lp.code_sampler}")
+    out.append(f"trim_agree = {int(lp.code_sampler is not None and abs(lp.code_sampler - lp.code_timing) <= 1)}")
     out.append(f"sampler_agree = {lp.samp_agree}")
     out.append(f"sampler_flip = {lp.samp_flip}")
-    if PATH == "whole":
-        out.append("# below: the whole-transistor settled run (settle.sp, then settled.sp from its "
-                   "end state); the last 10 reference cycles are settled.sp's; start_err_ps from "
-                   "settle.sp's first edge after the loop closes")
+    out.append(f"inj_x0_ps = {lp.xfer['x0'] * 1e12:.4f}")
+    out.append(f"inj_xfer_slope = {lp.xfer['slope']:.4f}")
+    out.append(f"inj_pred_ps = {lp.inj_pred * 1e12:.4f}")
+    out.append(f"div_ratio = {N_DIV}")
+    if lp.path == "whole":
+        out.append("# below: start_err_ps, the first 20 edges, lock_drift_ps and cycles_per_ref "
+                   "from the whole-transistor settled run (settled.sp, schematic, "
+                   f"{POINTS_COARSE} points a cycle); spurs, injection, power from the in-lock "
+                   f"run (inlock.sp, schematic, {POINTS} points a cycle)")
     else:
-        out.append("# below: the two-run path: start_err_ps and the first 10 edges from the "
+        out.append("# below: the two-run path: start_err_ps and the first 20 edges from the "
                    "settling run with the rings and the divider as fitted stand-ins (bsettle.sp, "
-                   "behavioural); every other figure from the 10 reference cycles on transistors "
-                   "alone started in lock (tsettled.sp, schematic)")
-    out.append(f"start_err_ps = {fmt(fig['start_err'])}")
-    out.append(f"lock_drift_ps = {fmt(fig['drift'])}")
-    out.append(f"cycles_per_ref = {fig['fewest']}")
-    out.append(f"cycles_per_ref = {fig['most']}")
-    out.append(f"spur_aux_dbc = {fmt(fig['spur_aux'])}")
-    out.append(f"spur_main_dbc = {fmt(fig['spur_main'])}")
-    out.append(f"spur_aux_below_main_db = {fmt(fig['spur_main'] - fig['spur_aux'])}")
-    out.append(f"inj_err_ps = {fmt(fig['inj'])}")
-    out.append(f"inj_err_move_ps = {fmt(fig['inj_move'])}")
-    out.append(f"inj_err_ring_ps = {fmt(fig['inj_ring'])}")
-    out.append(f"pulse_width_ps = {fmt(fig['pulse_ps'])}")
-    out.append(f"samp_vs_pulse_centre_ps = {fmt(fig['samp_vs_centre'])}")
-    out.append(f"vctrl_move_inj_mv = {fmt(fig['dv_inj'])}")
-    out.append(f"pfd_err_ps = {fmt(fig['pfd_err'])}")
-    out.append(f"correction_right_sign = {fig['correction']}")
-    out.append(f"power_mw = {fmt(fig['power'])}")
-    out.append("# injection on (" + ("settle.sp + settled.sp" if PATH == "whole" else
+                   "behavioural); every other figure from the ten reference cycles on transistors "
+                   f"alone started in lock (inlock.sp, schematic, {POINTS} points a cycle)")
+    out.append(f"settled_path_whole = {int(lp.path == 'whole')}")
+    out.append(f"settled_wall_pred_min = {lp.settled_wall_pred / 60:.2f}")
+    out.append(f"start_err_ps = {fmt(F['start_err'])}")
+    out.append(f"lock_drift_ps = {fmt(F['drift'])}")
+    out.append(f"cycles_per_ref = {F['fewest']}")
+    out.append(f"cycles_per_ref = {F['most']}")
+    out.append(f"inlock_drift_ps = {fmt(F['inlock_drift'])}")
+    out.append(f"inlock_cycles_fewest = {F['inlock_fewest']}")
+    out.append(f"inlock_cycles_most = {F['inlock_most']}")
+    out.append(f"spur_aux_dbc = {fmt(F['spur_aux'])}")
+    out.append(f"spur_main_dbc = {fmt(F['spur_main'])}")
+    out.append(f"spur_aux_below_main_db = {fmt(F['spur_main'] - F['spur_aux'])}")
+    out.append(f"inj_err_ps = {fmt(F['inj'])}")
+    out.append(f"inj_err_ring_ps = {fmt(F['inj_ring'])}")
+    out.append(f"inj_err_node_ps = {fmt(F['inj_node'])}")
+    out.append(f"inj_err_move_ps = {fmt(F['inj_move'])}")
+    out.append(f"pulse_width_ps = {fmt(F['pulse_ps'])}")
+    out.append(f"samp_vs_pulse_centre_ps = {fmt(F['samp_vs_centre'])}")
+    out.append(f"vctrl_move_inj_mv = {fmt(F['dv_inj'])}")
+    out.append(f"pfd_err_ps = {fmt(F['pfd_err'])}")
+    out.append(f"correction_right_sign = {F['correction']}")
+    out.append(f"power_mw = {fmt(F['power'])}")
+    out.append("# injection on (" + ("settled.sp" if lp.path == "whole" else
                                     "bsettle.sp, behavioural") + "): phase error (ps) at each "
-               "reference edge after the loop closes, against the mean of the last 10")
-    out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in fig["err_on"]))
+               "reference edge, against the mean of the last 10")
+    out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["err_on"]))
+    out.append("# injection: pulse centre against the ring's own crossing at each of the last "
+               "10 pulses of inlock.sp (ps)")
+    out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["x"]))
     out.append(f"# injection off, pump on (pump.sp, {POINTS_COARSE} points a cycle): phase error"
                " (ps) at each reference edge: the step less what the output has caught up")
-    out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in fig["u_pump"]))
-    out.append(f"pump_step_halving_ps = {fmt(fig['pump_halving_ps'])}")
-    out.append(f"pump_step_halving_ok = {int(fig['pump_halving_ps'] < STEP_HALVING_PS)}")
-    out.append(f"vctrl_move_pump_mv = {fmt(fig['dv_pump'])}")
-    out.append(f"vctrl_right_way = {fig['right_way']}")
+    out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["u_pump"]))
+    out.append(f"pump_step_halving_ps = {fmt(F['pump_halving_ps'])}")
+    out.append(f"pump_step_halving_ok = {int(F['pump_halving_ps'] < STEP_HALVING_PS)}")
+    out.append(f"vctrl_move_pump_mv = {fmt(F['dv_pump'])}")
+    out.append(f"vctrl_right_way = {F['right_way']}")
     return out
 
 
@@ -1748,37 +2129,75 @@ def main(argv=None):
     ap.add_argument("--behav", default="", help="blocks replaced by benches/behav stand-ins")
     a = ap.parse_args(argv)
     behav = [b for b in a.behav.split(",") if b]
+    fails = []
     try:
-        if PATH not in ("two", "whole"):
-            raise BenchError(f"SUCIL_PATH={PATH!r}: 'two' (the two-run path) or 'whole'")
+        if PATH not in ("two", "whole", "auto"):
+            raise BenchError(f"SUCIL_PATH={PATH!r}: 'two' (the two-run path), 'whole' or "
+                             "'auto'")
         setup = Setup(behav)
-        if setup.corner not in RUN_CORNERS:
-            raise BenchError(f"corner {setup.corner}: the loop is run at "
-                             f"{', '.join(RUN_CORNERS)} only in this cut (signoff/pending)")
         lp = Loop(setup)
         lp.run()
         fig = lp.figures()
         if not fig["right_way"]:
-            raise BenchError(f"injection-off step: vctrl moved {fig['dv_pump']:+.4f} mV, the "
-                             "wrong way for a later reference")
+            fails.append(f"injection-off step: vctrl moved {fig['dv_pump']:+.4f} mV, the wrong "
+                         "way for a later reference")
+        if fig["inj_move"] > INJ_MOVE_PS:
+            fails.append(f"in-lock run: the injection error still moves "
+                         f"{fig['inj_move']:.3f} ps (limit {INJ_MOVE_PS} ps)")
+        write_steps(setup, lp, fig)
+        model_line = model_agreement(setup, lp, fig)
     except (BenchError, M.MeasureError) as e:
         print(f"loop bench FAILED: {e}", flush=True)
         for line in cost_lines():
             print(line)
         print(f"cpu_s = {fmt(cpu_seconds())}")
         return 1
-    # the phase errors at the first reference edges, for the model comparison in this run
+    for line in figure_lines(lp, fig, setup.corner, behav):
+        print(line)
+    print(model_line)
+    for line in cost_lines():
+        print(line)
+    print(f"# wall: {lp.wall:.0f} s in all, {lp.t_pre:.0f} s before the closed runs")
+    print(f"cpu_s = {fmt(cpu_seconds())}")
+    if fails:
+        for f in fails:
+            print(f"loop bench FAILED: {f}", flush=True)
+        return 1
+    return 0
+
+
+def write_steps(setup, lp, fig):
+    """steps.csv in the run folder: the start of both steps (codes, vctrl, the reference's
+    step) and the phase error at each of the first N_EDGES reference edges, for the model's
+    run of the same steps."""
     with open(os.path.join(setup.dir, "steps.csv"), "w") as f:
+        f.write(f"# corner {setup.corner}: band {lp.band}, sel {lp.sel}, dcdl {lp.code}, icp "
+                f"{lp.icp}, N {N_DIV}; reference stepped {REF_SHIFT * 1e12:.1f} ps later at the "
+                f"start; vctrl at the start {lp.v_eq[POINTS_COARSE]:.7f} V (injection on), "
+                f"{lp.v_at[POINTS_COARSE]:.7f} V (injection off, pump on)\n")
         f.write("edge,inj_on_ps,inj_off_pump_on_ps\n")
         for k in range(N_EDGES):
             on = fig["err_on"][k] * 1e12 if k < len(fig["err_on"]) else float("nan")
             f.write(f"{k},{on:.4f},{fig['u_pump'][k] * 1e12:.4f}\n")
-    for line in figure_lines(lp, fig, setup.corner, behav):
-        print(line)
-    for line in cost_lines():
-        print(line)
-    print(f"cpu_s = {fmt(cpu_seconds())}")
-    return 0
+
+
+def model_agreement(setup, lp, fig):
+    """The model's run of the same two steps from the same start: pending while the model's
+    entry points (scripts/model.py: the block fits at the corner and the model's step run)
+    are not in this tree; the transistor side is in steps.csv. Returns the line to print."""
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    try:
+        import model  # noqa: F401  (scripts/model.py)
+    except ImportError as e:
+        raise BenchError(f"scripts/model.py does not import: {e}") from None
+    need = ("measure_corner", "build_model", "run_model")
+    missing = [n for n in need if not hasattr(model, n)]
+    if missing:
+        return ("# model_agreement: pending: scripts/model.py in this tree has no "
+                + ", ".join(missing) + " (the model's fits and step run); the transistor side "
+                "of both steps is in steps.csv")
+    return ("# model_agreement: pending: the model's entry points are present but this bench "
+            "does not call them yet")
 
 
 if __name__ == "__main__":

@@ -70,8 +70,8 @@ def fake_setup(behav=()):
 
 
 def make_deck(**kw):
-    args = dict(vpre=0.34, band=3, sel=5, codes=[(0.0, 22)], ref_src=[1e-9, 5e-9],
-                pre=[(0, 1), (8e-9, 0)], cp_en=[(0, 0), (8e-9, 1)], inj_en=[(0, 0)],
+    args = dict(vctrl=0.34, band=3, sel=5, codes=[(0.0, 22)], ref_src=[1e-9, 5e-9],
+                cp_en=[(0, 0), (8e-9, 1)], inj_en=[(0, 0)], icp=2, pre_sel=1,
                 rst_n=[(0, 0)], start={"xana.vbn": 0.432, "xana.r0": 0.6})
     args.update(kw)
     return S.deck(fake_setup(), "t", 10e-9, **args)
@@ -213,16 +213,27 @@ def test_check_log_rejects_errors_and_short_runs(tmp_path):
 
 # ---- printed figures -----------------------------------------------------------------------
 
+def fake_loop():
+    xfer = dict(x0=-4e-12, slope=0.3)
+    return types.SimpleNamespace(band=3, band_ok=True, icp=1, gain_count=20,
+                                 v_at={200: 0.341234, 100: 0.3413}, freq_err_check=2e-5,
+                                 ring_deck_err=3e-6, kv=-19e9, halving=3e-5, delta_b=1.5e-12,
+                                 sel=7, code=12, code_timing=13, code_sampler=12,
+                                 samp_agree=3, samp_flip=1, xfer=xfer, inj_pred=0.5e-12,
+                                 path="whole", settled_wall_pred=1500.0)
+
+
+def fake_figures():
+    return dict(drift=0.8, fewest=11, most=13, start_err=24.5, spur_aux=-50.0,
+                spur_main=-40.0, inj=1.2, inj_move=0.1, inj_ring=0.5, inj_node=15.0,
+                power=5.5, samp_vs_centre=0.3, pulse_ps=90.0, err_on=np.zeros(20),
+                x=np.zeros(10), u_pump=np.zeros(20), pump_halving_ps=0.2, dv_pump=0.05,
+                right_way=1, dv_inj=0.01, pfd_err=-1.0, correction=1, inlock_drift=0.3,
+                inlock_fewest=12, inlock_most=12)
+
+
 def test_figure_lines_print_every_row_and_cycles_twice():
-    lp = types.SimpleNamespace(band=3, vctrl=0.341234, freq_err=2e-5, sel=7, code=12,
-                               halving=3e-5, samp_agree=4, samp_n=4, samp_flip=1,
-                               div_start=6, ring_deck_err=3e-6, kv=-19e9, release_mv=-0.16,
-                               coarse_err=3e-5)
-    fig = dict(drift=0.8, fewest=11, most=13, start_err=24.5, spur_aux=-50.0,
-               spur_main=-40.0, inj=1.2, inj_move=0.1, inj_ring=0.5, power=5.5, samp_vs_centre=0.3,
-               pulse_ps=90.0, vctrl_end=0.34, err_on=np.zeros(20), u_pump=np.zeros(20),
-               pump_halving_ps=0.2, dv_pump=0.05, right_way=1, dv_inj=0.01,
-               pfd_err=-1.0, correction=1)
+    lp, fig = fake_loop(), fake_figures()
     lines = S.figure_lines(lp, fig, "tt", [])
     vals = {}
     for ln in lines:
@@ -234,10 +245,17 @@ def test_figure_lines_print_every_row_and_cycles_twice():
     assert vals["spur_aux_below_main_db"] == [10.0]           # main - aux, in dB
     for row in ("lock_drift_ps", "start_err_ps", "spur_aux_dbc", "spur_main_dbc", "inj_err_ps",
                 "power_mw", "step_halving_ok", "ring_deck_err", "pump_step_halving_ok",
-                "vctrl_right_way", "preset_release_mv"):
+                "vctrl_right_way", "sampler_flip", "inj_err_ring_ps", "inj_err_node_ps",
+                "settled_path_whole", "dcdl_code_sampler", "dcdl_code_timing", "trim_agree"):
         assert row in vals
+    assert vals["trim_agree"] == [1.0]
+    assert vals["inj_err_ps"] == [1.2]
     assert not any("STAND-IN" in ln for ln in lines)
     assert any("STAND-IN" in ln for ln in S.figure_lines(lp, fig, "tt", ["tro"]))
+    lp.code_sampler = None                                    # no flip: no sampler code
+    vals2 = dict(ln.split(" = ") for ln in S.figure_lines(lp, fig, "tt", [])
+                 if not ln.startswith("#") and not ln.startswith("cycles_per_ref"))
+    assert vals2["trim_agree"] == "0" and vals2["dcdl_code_sampler"] == "-1"
 
 
 # ---- continuing runs: end states, the ring deck, the reference across runs --------------------
@@ -433,10 +451,136 @@ def test_deck_with_stand_ins_keeps_their_state_and_drops_the_blocks_inner_nodes(
           "xana.xtro.ys": 0.8, "xana.xdiv.c0": 0.7, "xana.xtro.hx": 0.6}
     setup = fake_setup()
     setup.includes_behav = ["/h/header.spice", "/h/behav.spice"]
-    args = dict(vpre=0.34, band=3, sel=5, codes=[(0.0, 22)], ref_src=[1e-9], pre=[(0, 1)],
+    args = dict(vctrl=0.34, band=3, sel=5, codes=[(0.0, 22)], ref_src=[1e-9],
                 cp_en=[(0, 0)], inj_en=[(0, 0)], rst_n=[(0, 0)], start=st, uic=False)
     d = S.deck(setup, "t", 10e-9, behav_params={"tf_f0": 3e9, "df_n": 12}, **args)
     ics = S.ic_dict([ln for ln in d.splitlines() if ln.startswith(".ic")])
     assert set(ics) == {"vctrl", "xana.r0", "xana.xtro.xs", "xana.xtro.ys", "xana.xtro.hx"}
     assert ".param tf_f0=3e+09" in d and ".param df_n=12" in d
     assert ".include /h/behav.spice" in d and "STAND-INS" in d
+
+
+# ---- the logic's rules as the bench uses them ------------------------------------------------
+
+def test_logic_band_takes_the_nearer_of_the_bracketing_bands():
+    counts = [120, 110, 100, 97, 93, 90, 85, 80, 75, 70, 65, 60, 55, 50, 45, 40]
+    assert S.logic_band(counts, 96, 9) == (3, True)          # 97 is 1 above, 93 is 3 below
+    counts[4] = 95.5
+    assert S.logic_band(counts, 96, 9) == (4, True)          # now the slower band is nearer
+    fast = [c + 200 for c in counts]                         # every band too fast
+    assert S.logic_band(fast, 96, 9) == (15, False)
+    slow = [c - 100 for c in counts]                         # every band too slow
+    assert S.logic_band(slow, 96, 9) == (0, False)
+    near = [c - 30 for c in counts]                          # band 0 short by 6, within tol
+    assert S.logic_band(near, 96, 9) == (0, True)
+    with pytest.raises(S.BenchError):
+        S.logic_band(counts[:15], 96, 9)
+
+
+def test_logic_icp_thresholds_at_n12_both_sides():
+    # T0 T1 T2 = 12 18 27 at N = 12: G below 12 gives 3, below 18 gives 2, below 27 gives 1
+    assert [S.logic_icp(g) for g in (11, 12, 17, 18, 26, 27, 40)] == [3, 2, 2, 1, 1, 0, 0]
+    assert S.logic_icp(11, n=8) == 2                         # thresholds scale with N
+    assert S.logic_count(3.0e9) == 96 and S.logic_count(2.99e9) == 95
+
+
+def test_band_curve_recovers_a_known_period_line_and_refuses_a_falling_one():
+    bands = [0, 3, 6, 9, 12, 15]
+    f = [1 / (300e-12 + 35e-12 * b) for b in bands]
+    allf, res = S.band_curve(bands, f)
+    assert res < 1e-9
+    assert abs(allf[5] * (300e-12 + 175e-12) - 1) < 1e-9
+    with pytest.raises(S.BenchError):
+        S.band_curve(bands, f[::-1])                         # faster as the code rises: garbled
+    with pytest.raises(S.BenchError):
+        S.band_curve(bands[:3], f[:3])
+
+
+def test_segment_freq_of_a_known_sine_and_too_few_crossings():
+    t = np.arange(0, 3e-9, 1e-13)
+    d = {"t": t, "s1p": 0.5 + 0.1 * np.sin(2 * np.pi * 2.5e9 * t), "s1n": np.full(t.size, 0.5)}
+    assert abs(S.segment_freq(d, 0.5e-9, 2.9e-9) / 2.5e9 - 1) < 1e-4
+    with pytest.raises(S.BenchError):
+        S.segment_freq(d, 0.5e-9, 0.7e-9)
+
+
+def test_balance_from_finds_the_zero_charge_delay_and_fails_on_a_wrong_slope():
+    t = np.linspace(0, 10e-9, 10001)
+    deltas = (-6e-12, 0.0, 6e-12)
+    q0, k = 0.05e-15, 20e-6                                  # 0.05 fC at 0 ps, 20 uA slope
+    pulse = (t > 3e-9) & (t < 3.1e-9)                        # the charge flows in 100 ps
+    cur = [np.where(pulse, (q0 + k * dl) / 100e-12, 0.0) for dl in deltas]
+    db, qq, kk = S.balance_from(t, cur, deltas, 2e-9, 6e-9)
+    assert abs(db - (-q0 / k)) < 1e-15 and abs(kk / k - 1) < 2e-2   # 1 ps sampling
+    assert abs(db * 1e12 + 2.5) < 1e-3                       # fb 2.5 ps before the reference
+    with pytest.raises(S.BenchError):
+        S.balance_from(t, cur[::-1], deltas, 2e-9, 6e-9)     # swapped order: slope < 0
+    with pytest.raises(S.BenchError):
+        S.balance_from(t, cur, deltas, 20e-9, 30e-9)         # no samples in the window
+
+
+def test_inj_offsets_sign_and_the_ring_crossing_before_the_pulse():
+    half = 0.5 / 3e9
+    zc = np.arange(0, 40) * half + 7e-12                     # the ring's crossings
+    c = zc[20] + 5e-12                                       # a pulse centred 5 ps after one
+    st, en = np.array([c - 40e-12]), np.array([c + 40e-12])
+    # the pulse moves the node's own crossings near it: they must not count
+    zc_moved = zc.copy()
+    zc_moved[20:] += 3e-12
+    x = S.inj_offsets(st, en, zc_moved, half)
+    assert abs(x[0] - 5e-12) < 1e-15
+    x2 = S.inj_offsets(st - 10e-12, en - 10e-12, zc, half)   # 5 ps before the crossing
+    assert abs(x2[0] + 5e-12) < 1e-15
+    with pytest.raises(S.BenchError):
+        S.inj_offsets(np.array([zc[1]]), np.array([zc[1] + 50e-12]), zc, half)
+
+
+def test_capbank_switch_sets_the_units_that_change():
+    st = {f"xana.r{k}": 0.52 for k in range(24)}
+    st["xana.r0"] = 0.60
+    over = S.capbank_switch(st, 0b0011, 0b0110, 0.7, 0.34)   # bit 0 off, bit 2 on, bit 1 kept
+    assert over["xana.xtro.xr0.xb1p.n0"] == pytest.approx(S.FLOAT_V + 0.9 * (0.60 - 0.52))
+    assert over["xana.xtro.xr0.xb1p.n2"] == 0.0
+    assert not any(n.endswith(".n1") or n.endswith(".n3") for n in over)
+    assert len(over) == 2 * 24
+    del st["xana.r0"]
+    with pytest.raises(S.BenchError):
+        S.capbank_switch(st, 0b0011, 0b0110, 0.7, 0.34)
+
+
+def test_released_drops_the_replica_bias_only():
+    st = {"xana.vbn": 0.4, "xana.xrep.x": 0.3, "xana.r0": 0.5, "vctrl": 0.34}
+    assert S.released(st) == {"xana.r0": 0.5, "vctrl": 0.34}
+
+
+def test_check_log_accepts_a_singular_warning_only_inside_a_completed_gmin_stepping(tmp_path):
+    data = tmp_path / "d.txt"
+    data.write_text("time v(a)\n0 0\n1e-9 1\n")
+    ok = tmp_path / "ok.log"
+    ok.write_text("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x"
+                  "\nNote: Dynamic gmin stepping completed\n")
+    S.check_log(str(ok), 1e-9, str(data))
+    bad = tmp_path / "bad.log"
+    bad.write_text("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check x\n")
+    with pytest.raises(S.BenchError):
+        S.check_log(str(bad), 1e-9, str(data))
+
+
+def test_deck_band_schedule_drives_each_bit_by_pwl():
+    d = make_deck(band=[(0.0, 0), (2e-9, 3), (4e-9, 2)])
+    b0 = [ln for ln in d.splitlines() if ln.startswith("Vb0 ")][0]
+    b1 = [ln for ln in d.splitlines() if ln.startswith("Vb1 ")][0]
+    assert "2.000000e-09 0 2.020000e-09 0.7" in b0 and "4.000000e-09 0.7" in b0
+    assert "2.000000e-09 0 2.020000e-09 0.7" in b1 and "4.0" not in b1.split("2.020000e-09")[1]
+    with pytest.raises(S.BenchError):
+        make_deck(band=[(1e-9, 3)])
+
+
+def test_transfer_at_is_zero_at_the_fitted_no_shift_point():
+    f = 3e9
+    x = np.linspace(-80e-12, 80e-12, 12)
+    w = 2 * np.pi * f
+    P = 3e-12 + 10e-12 * np.sin(2 * w * (x - 4e-12))
+    fit = S.fit_transfer(x, P, f)
+    assert abs(S.transfer_at(fit, fit["x0"], f)) < 0.05e-12
+    assert S.transfer_at(fit, fit["x0"] + 10e-12, f) > 0     # later pulse: a later ring
