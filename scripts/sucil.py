@@ -509,6 +509,7 @@ def ic_lines(setup, vctrl, band, sel, rings_only=False):
         lines = [".ic v(xana.xtro.x1)=0.5 v(xana.xtro.x2)=0 v(xana.xtro.x3)=0 v(xana.xtro.x4)=0"]
     else:
         lines = tro_ic(setup.vdd, vctrl) + capbank_ic(band, setup.vdd, vctrl)
+    lines = lines + kicksync_ic(setup.vdd)
     if rings_only:
         return lines
     if "div" not in setup.behav:
@@ -525,6 +526,16 @@ def tro_ic(vdd, vctrl):
     m, a = (vdd + vctrl) / 2, 0.4 * (vdd - vctrl)
     return [".ic " + " ".join(f"v(xana.r{k})={m - a * math.sin(2 * math.pi * k / 24):.5f}"
                               for k in range(24))]
+
+
+def kicksync_ic(vdd):
+    """kicksync.sp's 'no kick' recipe for a deck that starts from an operating point with the
+    requests low: masters (m*) at vdd, slaves (x*) and both kicks at 0."""
+    x = "xana.xks"
+    w = [f"v({x}.{n}_{c})={vdd:.4g}" for c in (1, 2) for n in ("m1", "m2")]
+    w += [f"v({x}.{n}_{c})=0" for c in (1, 2) for n in ("x1", "x2")]
+    w += ["v(xana.kick1)=0", "v(xana.kick2)=0"]
+    return [".ic " + " ".join(w)]
 
 
 DIV_START = 6                      # divider count preset: fb rises at the 7th input edge
@@ -612,8 +623,9 @@ def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en
     for k, b in enumerate(bits(pre_sel, 2)):
         static[f"pre_sel{k}"] = b
     static["lim_en"] = 0
-    static["kick1"] = 0
-    static["kick2"] = 0
+    static["kreq1"] = 0                     # no kick requested: kicksync holds 'no kick'
+    static["kreq2"] = 0
+    static["samp_half"] = 0                 # pgen's half-step option off (the trim's codes are whole)
     static["fcnt_en"] = 0
     for name, b in static.items():
         L.append(f"V{name} {name}_s 0 {b * vdd:.4g}")
@@ -637,14 +649,14 @@ def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en
                  + [f"b{k}" for k in range(4)] + [f"s{k}" for k in range(5)]
                  + [f"d{k}" for k in range(5)] + [f"n{k}" for k in range(4)]
                  + ["cp_en", "icp0", "icp1", "inj_en", "lim_en", "pre", "pre_sel0",
-                    "pre_sel1", "rst_n", "kick1", "kick2", "fcnt_en"])
+                    "pre_sel1", "rst_n", "kreq1", "kreq2", "samp_half", "fcnt_en"])
     for n in port_nets:
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
     ph = " ".join(f"ph{k}" for k in range(24))
     qs = " ".join(f"q{k}" for k in range(24))
     L.append(f"Xana refp {ph} vctrl b0 b1 b2 b3 s0 s1 s2 s3 s4 d0 d1 d2 d3 d4 n0 n1 n2 n3")
-    L.append(f"+ cp_en icp0 icp1 inj_en lim_en pre pre_sel0 pre_sel1 rst_n pfd_trip kick1 kick2"
-             f" q {qs} fcnt_en fcnt_q")
+    L.append(f"+ cp_en icp0 icp1 inj_en lim_en pre pre_sel0 pre_sel1 rst_n pfd_trip kreq1 kreq2"
+             f" samp_half q {qs} fcnt_en fcnt_q")
     L.append("+ vdd vddf 0 sucil_ana")
     L.append(".option method=trap" + (" " + options if options else ""))
     if op_only:
