@@ -6,7 +6,12 @@
 //   step     the loop from a given start, the logic held (+logic=held: codes and enables from
 //            the plusargs below, the ring +err ps late against its PFD balance at +vctrl) or
 //            acting (+logic=rtl: a cold start to lock first); a reference phase step of
-//            +refstep ps at +refstep_at ns; with +trace=1 one line a reference edge
+//            +refstep ps at +refstep_at ns (at or before 0: every edge stepped, from the
+//            first); with +trace=1 one line a reference edge; with +probe=M one line
+//            "probe k t phase vctrl f" at each of M instants half a reference period before
+//            the k-th reference pin edge (the ring's phase in cycles, vctrl in V, the ring's
+//            frequency in GHz there: where the loop bench times the output against the
+//            reference, before that edge's pulse)
 //   cold     reset, N written, until locked: cold_start_ns; then the loop in lock:
 //            lock_inj_off_ps (pulse centre minus the no-shift point, mean of 20 pulses, 1 us
 //            after lock), lock_bal_ps (the ring against the PFD balance, the same cycles)
@@ -20,7 +25,8 @@
 // Plusargs: +params=FILE (the plant's); +n=N (8 .. 12); +seed=S (start phase, divider count,
 //   planted skews; +order=M the start port map, default S mod 9); +tref=PS +t0=PS; +inj=0
 //   gates injection off whatever the logic says; +fb_extra=PS (moves the target: R5);
-//   +tstop=NS (step). Held codes: +band= +sel= +dcdl= +icp= +cp= +inj= +lim= +vctrl= +err=.
+//   +tstop=NS (step). Held codes: +band= +sel= +dcdl= +icp= +cp= +inj= +lim= +vctrl= +err=;
+//   +v1=V starts C1's node there (default: at vctrl).
 `timescale 1ps / 1fs
 
 module sucil_model;
@@ -120,6 +126,21 @@ module sucil_model;
     k_edge++;
   end
 
+  // the ring's phase (cycles) at each of m instants half a reference period before the k-th
+  // reference pin edge (t0 + shift + k tref, the shift already in place): the state brought up
+  // to that instant first
+  task automatic probe_phases(input int m);
+    real tp;
+    for (int k = 0; k < m; k++) begin
+      tp = t0_ps + shift_ps + real'(k) * tref_ps - 0.5 * tref_ps;
+      if (tp < $realtime) $fatal(1, "sucil_model: probe %0d at %.3f ps is past", k, tp);
+      #(tp - $realtime);
+      u_plant.advance($realtime);
+      $display("probe %0d %.4f %.12f %.9f %.9f", k, $realtime, real'(u_plant.cyc) + u_plant.frac,
+               u_plant.v2, 1e3 * u_plant.ring_f(u_plant.v2));
+    end
+  endtask
+
   function automatic real wrap_half(input real x);          // into [-1/2, 1/2)
     return x - $floor(x + 0.5);
   endfunction
@@ -205,8 +226,8 @@ module sucil_model;
   initial begin
     string lg, sc, fr;
     real vctrl_s, err_s, tstop_ns, step_ps_s, step_at_ns, t_ns, inj, bal, ph0, rl, ep;
-    real loss_ns, watch_ns, tol_ps, fracs [$], f;
-    int order_s, b, i;
+    real loss_ns, watch_ns, tol_ps, fracs [$], f, v1_s;
+    int order_s, b, i, n_probe;
     logic ok;
     logic [15:0] info, status;
     if ($value$plusargs("logic=%s", lg)) held = (lg == "held");
@@ -230,7 +251,9 @@ module sucil_model;
     void'($value$plusargs("fb_extra=%f", fb_extra_ps));
     if (!held) inj_allow = h_inj;
     vctrl_s = 0.35; err_s = 0.0; tstop_ns = 1000.0; step_ps_s = 0.0; step_at_ns = -1.0;
-    loss_ns = 20.0; watch_ns = 1500.0; tol_ps = 2.0;
+    loss_ns = 20.0; watch_ns = 1500.0; tol_ps = 2.0; v1_s = -1.0; n_probe = 0;
+    void'($value$plusargs("v1=%f", v1_s));
+    void'($value$plusargs("probe=%d", n_probe));
     void'($value$plusargs("vctrl=%f", vctrl_s));
     void'($value$plusargs("err=%f", err_s));
     void'($value$plusargs("tstop=%f", tstop_ns));
@@ -260,8 +283,17 @@ module sucil_model;
       init_phase = real'((seed * 7919) % 1000) / 1000.0;
       init_divcount = 1 + (seed * 104729) % n;
     end
+    if (held && step_at_ns <= 0 && step_ps_s != 0) begin
+      if (step_ps_s <= -0.5 * tref_ps || step_ps_s >= 0.5 * tref_ps)
+        $fatal(1, "sucil_model: +refstep must lie within half a reference period");
+      shift_ps = step_ps_s;                   // every edge stepped, the first included
+    end
     #1;
     init = 1;
+    if (v1_s >= 0) begin                      // C1's node where the start gives it
+      wait (u_plant.started === 1'b1);
+      u_plant.v1 = v1_s;
+    end
     ref_run = 1;
     if (sc == "step") begin
       if (!held) begin
@@ -270,7 +302,8 @@ module sucil_model;
         $display("cold_start_ns = %.3f", t_ns);
       end
       fork
-        if (step_at_ns >= 0) begin #(step_at_ns * 1e3 - $realtime); shift_ps = step_ps_s; end
+        if (step_at_ns > 0) begin #(step_at_ns * 1e3 - $realtime); shift_ps = step_ps_s; end
+        if (n_probe > 0) probe_phases(n_probe);
       join_none
       #(tstop_ns * 1e3 - $realtime);
     end else if (sc == "cold" || sc == "relock") begin

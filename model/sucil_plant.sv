@@ -727,10 +727,11 @@ module sucil_plant #(
     if (init_mode == 1) begin
       // balance: fb rises at refi, so the divider's load crossing of the multiplexed port comes
       // refbuf - phbuf - pmux - div after the reference pin's edge (plus the error)
-      x = init_ref_t0 + refbuf_ps - phbuf_ps - pmux_ps[mux_pos] - div_ps - fb_extra_ps
+      // (x from now: the start may come a little after t = 0)
+      x = init_ref_t0 - t_last + refbuf_ps - phbuf_ps - pmux_ps[mux_pos] - div_ps - fb_extra_ps
           + init_phase;
       if (x <= 0) $fatal(1, "sucil_plant: init_ref_t0 too early for a balanced start");
-      php = pos[mux_pos] - x * f;                    // ring phase at t = 0: a crossing at x
+      php = pos[mux_pos] - x * f;                    // ring phase now: a crossing x later
       cyc = longint'($floor(php));
       frac = php - $floor(php);
       n_b = int'($ceil(x * f - 1e-9)) - 1;           // crossings strictly between 0 and x

@@ -815,9 +815,13 @@ def inst_dcdl(c, d_in, d_out):
                                       out=d_out, vdd="vdd", vss="0"))
 
 
-def inst_pgen(c, d_in, pulse_b, samp):
-    return inst(c, "Xpg", "pgen", {"in": d_in, "en": "en", "pulse_b": pulse_b, "samp": samp,
-                                   VDD: "vdd", VSS: "0"})
+def inst_pgen(c, d_in, pulse_b, samp, half="half"):
+    """pgen; its half-step input (where the netlist's pgen has one) on the net `half`, which
+    the deck drives (held low where the deck does not step it)."""
+    conn = {"in": d_in, "en": "en", "pulse_b": pulse_b, "samp": samp, VDD: "vdd", VSS: "0"}
+    if has_port(c, "pgen", "half"):
+        conn["half"] = half
+    return inst(c, "Xpg", "pgen", conn)
 
 
 def deck_head(c, title, shunt=True):
@@ -865,7 +869,7 @@ def inj_path(c, code, ref_src):
          "Xrb1 0 vdd refp refa INVx1_ASAP7_75t_R", "Xrb2 0 vdd refa refi INVx2_ASAP7_75t_R"]
     for i in range(5):
         L += [f"Vd{i} d{i}s 0 {{vdd*{(code >> i) & 1}}}", f"Rd{i} d{i}s d{i} 1k"]
-    L += ["Ven ens 0 {vdd}", "Ren ens en 1k",
+    L += ["Ven ens 0 {vdd}", "Ren ens en 1k", "Vhf hfs 0 0", "Rhf hfs half 1k",
           inst_dcdl(c, "refi", "dly"), inst_pgen(c, "dly", "gb", "samp"),
           inst(c, "Xsa", "sampler", {"clk": "samp", "inp": "p0", "inn": "p12", "q": "q",
                                      VDD: "vdd", VSS: "0"}),
@@ -873,7 +877,7 @@ def inj_path(c, code, ref_src):
           "Nsnn sck samp 0 0 nmos_rvt l=20n nfin=4",
           "Xql 0 vdd q qo INVx1_ASAP7_75t_R"]
     for n in ("refp", "refa", "refi", "d0", "d1", "d2", "d3", "d4", "en", "dly", "gb", "samp",
-              "q", "qo", "sck"):
+              "q", "qo", "sck", "half"):
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
     return L
 
@@ -982,8 +986,9 @@ DCDL_STEP = 1e-12                           # 1 ps: the DCDL's step is about 1 p
 def deck_dcdl(c, vctrl, out):
     """Reference pin -> the IP's input buffer -> DCDL -> pgen (en high) -> gb on an injection
     switch across a ring-like biased pair; samp into the sampler and phsnap's clock buffer. The
-    code steps 0 .. 31, one a reference edge, set half a period before it."""
-    rises = [1e-9 + k * DCDL_TREF for k in range(33)]
+    code steps 0 .. 31, one a reference edge, set half a period before it; one edge more at
+    code 31 with pgen's half-step input high (samp's move with samp_half)."""
+    rises = [1e-9 + k * DCDL_TREF for k in range(34)]
     tstop = rises[-1] + DCDL_TREF
     ref = pwl_clock(rises, c.vdd, tstop, high=DCDL_TREF / 2)
     L = deck_head(c, "DCDL and pulse generator, codes 0 .. 31")
@@ -995,7 +1000,8 @@ def deck_dcdl(c, vctrl, out):
                              for k in range(1, 32)]
         L += [f"Vd{i} d{i}s 0 {pwl_levels(lv)}", f"Rd{i} d{i}s d{i} 1k"]
     m = 0.5 * (c.vdd + vctrl)
-    L += ["Ven ens 0 {vdd}", "Ren ens en 1k",
+    hl = pwl_levels([(0.0, 0.0), (rises[33] - DCDL_TREF / 2, c.vdd)])
+    L += ["Ven ens 0 {vdd}", "Ren ens en 1k", f"Vhf hfs 0 {hl}", "Rhf hfs half 1k",
           inst_dcdl(c, "refi", "dly"), inst_pgen(c, "dly", "gb", "samp"),
           f"Vbp bps 0 {m:.4f}", "Rbp bps op 2k", "Rbn bps on 2k",
           inst(c, "Xinj", "injsw", {"outp": "op", "outn": "on", "gb": "gb", "kick": "kz",
@@ -1005,21 +1011,23 @@ def deck_dcdl(c, vctrl, out):
           "Xql 0 vdd q qo INVx1_ASAP7_75t_R",
           "Nsnp sck samp vdd vdd pmos_rvt l=20n nfin=4", "Nsnn sck samp 0 0 nmos_rvt l=20n nfin=4"]
     for n in ("refp", "refa", "refi", "d0", "d1", "d2", "d3", "d4", "en", "dly", "gb", "samp",
-              "op", "on", "q", "qo", "sck"):
+              "op", "on", "q", "qo", "sck", "half"):
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
     L += control(tstop, DCDL_STEP, out, ["v(refp)", "v(refi)", "v(dly)", "v(gb)", "v(samp)"])
     return "\n".join(L) + "\n", rises
 
 
 def dcdl_figures(d, vdd, rises):
-    """Per code: refi - ref pin (refbuf), dly - refi (dcdl), pulse centre - dly, samp - dly,
-    width, all rising edges at vdd/2 (the pulse's centre at gb's falling and rising vdd/2)."""
+    """Per reference edge (codes 0 .. 31, then code 31 with the half-step input high where the
+    deck has that edge): refi - ref pin (refbuf), dly - refi (dcdl), pulse centre - dly,
+    samp - dly, width, all rising edges at vdd/2 (the pulse's centre at gb's falling and rising
+    vdd/2)."""
     t = d["time"]
     e = {k: M.crossings(t, d[f"v({k})"], vdd / 2, "rise") for k in ("refp", "refi", "dly", "samp")}
     gf = M.crossings(t, d["v(gb)"], vdd / 2, "fall")
     gr = M.crossings(t, d["v(gb)"], vdd / 2, "rise")
     rows = []
-    for k in range(32):
+    for k in range(len(rises) - 1):
         lo, hi = rises[k + 1] - 0.1e-9, rises[k + 1] + 0.4e-9
         pick = lambda x: x[(x > lo) & (x < hi)]
         rp, ri, dl, sp, f = (pick(e["refp"]), pick(e["refi"]), pick(e["dly"]), pick(e["samp"]),
@@ -1263,21 +1271,34 @@ def read_op_values(path, names):
 
 
 def read_print_table(path, names):
-    """Rows of an ngspice `print` table: {name: [values]} for the given vector names."""
+    """Rows of an ngspice `print` table: {name: [values]} for the given vector names. ngspice
+    splits a wide table into blocks, each under its own 'Index <sweep> <names>' header: each
+    row's values go to its block's names; every name must come with the same number of rows."""
     if not os.path.isfile(path):
         raise ModelError(f"{path}: no such file")
-    rows = []
+    cols = {}
+    head = None
     for line in open(path, errors="replace"):
         w = line.split()
-        if len(w) == len(names) + 2 and re.fullmatch(r"\d+", w[0]):
+        if w and w[0] == "Index":
+            head = [x.lower() for x in w[2:]]
+            for x in head:
+                cols.setdefault(x, [])
+            continue
+        if head and len(w) == len(head) + 2 and re.fullmatch(r"\d+", w[0]):
             try:
-                rows.append([float(x) for x in w[2:]])
+                vals = [float(x) for x in w[2:]]
             except ValueError:
                 raise ModelError(f"{path}: unreadable row {line.strip()!r}") from None
-    if not rows:
-        raise ModelError(f"{path}: no rows")
-    a = np.array(rows)
-    return {n: a[:, i] for i, n in enumerate(names)}
+            for x, v in zip(head, vals):
+                cols[x].append(v)
+    missing = [n for n in names if not cols.get(n.lower())]
+    if missing:
+        raise ModelError(f"{path}: no rows of " + ", ".join(missing))
+    lens = {len(cols[n.lower()]) for n in names}
+    if len(lens) != 1:
+        raise ModelError(f"{path}: the columns have unequal numbers of rows {sorted(lens)}")
+    return {n: np.array(cols[n.lower()]) for n in names}
 
 
 # ---- sampler ----
@@ -1796,6 +1817,32 @@ def stage1_jobs(c):
 
 
 
+def pump_results(c, cols):
+    """The pump's parameters (cp_v_v, cp_iup_ua, cp_idn_ua by code, cp_leak_na) from the
+    cpdc deck's table."""
+    cp = read_print_table(os.path.join(c.dir, "cpdc.txt"), cols)
+    # ngspice's i(V) flows from the source's + node (the pump's output) to its - node (vctrl):
+    # UP sinks (negative), DN sources (positive); the off pump's leakage raises vctrl if positive
+    iup, idn = [], []
+    codes = pump_codes(c)
+    for k in range(4):
+        code = k if k in codes else codes[0]            # no code: every code the same pump
+        u = [-1e6 * x for x in cp[f"i(vmu{code})"]]
+        dd = [1e6 * x for x in cp[f"i(vmd{code})"]]
+        if len(u) != len(CP_V):
+            raise ModelError(f"pump currents: {len(u)} points, expected {len(CP_V)}")
+        if min(u) <= 0 or min(dd) <= 0:
+            raise ModelError(f"pump code {code}: currents of the wrong sign: UP {u}, DN {dd} uA")
+        iup += u
+        idn += dd
+    P = {}
+    P["cp_v_v"] = list(CP_V)
+    P["cp_iup_ua"] = iup
+    P["cp_idn_ua"] = idn
+    P["cp_leak_na"] = 1e9 * float(cp[f"i(vml{codes[0]})"][1])
+    return P
+
+
 def stage1_results(c, ctx):
     """Figures and parameters from the stage-1 decks."""
     P, F = {}, {}
@@ -1807,13 +1854,18 @@ def stage1_results(c, ctx):
     # DCDL and pgen
     d = read_data(c, "dcdl.txt", ctx["dcdl_rises"][-1])
     rows = dcdl_figures(d, c.vdd, ctx["dcdl_rises"])
+    half_row = rows[32] if len(rows) > 32 else None
+    rows = rows[:32]
     dl = [1e12 * r["dcdl"] for r in rows]
     P["dcdl_ps"] = dl
     P["refbuf_ps"] = 1e12 * float(np.median([r["refbuf"] for r in rows]))
     P["pgen_centre_ps"] = 1e12 * float(np.median([r["centre"] for r in rows]))
     P["pgen_samp_ps"] = 1e12 * float(np.median([r["samp"] for r in rows]))
     P["pgen_width_ps"] = 1e12 * float(np.median([r["width"] for r in rows]))
-    P["pgen_half_ps"] = 0.0
+    # samp's move with the half-step input: the same code (31) with it high against low
+    P["pgen_half_ps"] = (1e12 * (half_row["samp"] - rows[31]["samp"])
+                         if half_row is not None and has_port(c, "pgen", "half") else 0.0)
+    F["pgen_half_ps"] = P["pgen_half_ps"]
     steps = np.diff(dl)
     F["dcdl_range_ps"] = dl[31] - dl[0]
     F["dcdl_step_max_ps"] = float(steps.max())
@@ -1829,25 +1881,7 @@ def stage1_results(c, ctx):
     P.update(preset_figures(read_data(c, "preset.txt", ctx["pre_tstop"])))
     F["pfd_trip_ps"] = pf["pfd_trip_ps"]
     F["pfd_gain"] = pf["pfd_gain"]
-    cp = read_print_table(os.path.join(c.dir, "cpdc.txt"), ctx["cp_cols"])
-    # ngspice's i(V) flows from the source's + node (the pump's output) to its - node (vctrl):
-    # UP sinks (negative), DN sources (positive); the off pump's leakage raises vctrl if positive
-    iup, idn = [], []
-    codes = pump_codes(c)
-    for k in range(4):
-        code = k if k in codes else codes[0]            # no code: every code the same pump
-        u = [-1e6 * x for x in cp[f"i(vmu{code})"]]
-        dd = [1e6 * x for x in cp[f"i(vmd{code})"]]
-        if len(u) != len(CP_V):
-            raise ModelError(f"pump currents: {len(u)} points, expected {len(CP_V)}")
-        if min(u) <= 0 or min(dd) <= 0:
-            raise ModelError(f"pump code {code}: currents of the wrong sign: UP {u}, DN {dd} uA")
-        iup += u
-        idn += dd
-    P["cp_v_v"] = list(CP_V)
-    P["cp_iup_ua"] = iup
-    P["cp_idn_ua"] = idn
-    P["cp_leak_na"] = 1e9 * float(cp[f"i(vml{codes[0]})"][1])
+    P.update(pump_results(c, ctx["cp_cols"]))
     if ctx["pg_cols"]:
         pg = read_op_values(os.path.join(c.dir, "pregen.txt"), ctx["pg_cols"])
         P["vpre_v"] = [pg[col] for col in ctx["pg_cols"]]
@@ -1952,6 +1986,25 @@ def stage2_results(c, P, plans):
     return R
 
 
+def measure_pump_pfd(c):
+    """The pump's and the PFD's parameters at the corner, from two of the bench's own decks
+    (pfd: a transient of the PFD driving the pump; cpdc: the pump's currents by code at three
+    vctrl, DC), and the filter read from the netlist: {pfd_rst_ps, pfd_det_ps, pfd_own_ps,
+    pfd_q0_fc, cp_v_v, cp_iup_ua, cp_idn_ua, cp_leak_na, lpf_r_ohm, lpf_c1_f, lpf_c2_f}, in
+    the parameter file's names (a step_params dict takes them by update). About 25 s of CPU
+    at tt, both decks side by side."""
+    vm = v_mid(c)
+    pfd_txt, pref, pfb, trip, trip_high = deck_pfd(c, vm, "pfd.txt")
+    cp_txt, cp_cols = deck_cp_dc(c, "cpdc")
+    run_decks(c, [("pfd", pfd_txt), ("cpdc", cp_txt)])
+    d = read_data(c, "pfd.txt", pref[-1])
+    pf = pfd_figures(d, c.vdd, pref, pfb, trip, trip_high)
+    P = {k: pf[k] for k in ("pfd_rst_ps", "pfd_det_ps", "pfd_own_ps", "pfd_q0_fc")}
+    P.update(pump_results(c, cp_cols))
+    P.update(lpf_from_netlist(read_cells(c), c.rscale, c.cscale, c.cwire))
+    return P
+
+
 def measure_corner(c, log=print):
     """Every block measurement and fit of the corner: (params, figures, injection results).
     The loop bench calls this (or the stage functions) at its own corner."""
@@ -2023,11 +2076,11 @@ def run_model(exe, params, args, name, wd):
 
 def parse_figures(text, where):
     """{name: float} from 'name = value' lines; any other line that is not Verilator's own
-    report ('- ...') or a trace line ('edge ...') fails."""
+    report ('- ...'), a trace line ('edge ...') or a probe line ('probe ...') fails."""
     out = {}
     for line in text.splitlines():
         s = line.strip()
-        if not s or s.startswith("- ") or s.startswith("edge "):
+        if not s or s.startswith("- ") or s.startswith("edge ") or s.startswith("probe "):
             continue
         m = re.fullmatch(r"([a-z_0-9]+) = (\S+)", s)
         if not m:
@@ -2154,6 +2207,341 @@ def loop_bw_of(icp, kv, r, c1, c2, n):
     wc = math.sqrt(lo * hi)
     pm = 180 + math.degrees(np.angle(L(wc)))
     return wc / (2 * math.pi) / 1e6, pm
+
+
+# =============================================================================================
+# the model's response to a reference phase step from a given start (the loop bench's
+# model_agreement: the same two steps as its transistor runs, from the same start)
+
+STEP_REF_PS = 25.0                          # the loop bench's step: the reference this much later
+STEP_EDGES = 20                             # reference edges whose phase error is compared
+STEP_LAST = 10                              # the settled timing: the mean of the last edges
+STEP_TREF_PS = 1e12 / F_REF
+
+
+def build_step_model(wd):
+    """Verilator build of the model with held codes (no RTL) in wd; the binary's path. About
+    20 s of CPU and 11 s of wall (two compiler jobs)."""
+    obj = os.path.join(os.path.abspath(wd), "vstep_obj")
+    os.makedirs(obj, exist_ok=True)
+    cmd = ["verilator"] + VERILATOR_FLAGS + ["-Mdir", obj, "-o", "vstep"] + MODEL_SV
+    with open(os.path.join(obj, "verilator.log"), "w") as lf:
+        try:
+            rc = subprocess.run(cmd, cwd=ROOT, stdout=lf, stderr=subprocess.STDOUT,
+                                timeout=MODEL_TIMEOUT_S).returncode
+        except FileNotFoundError:
+            raise ModelError("verilator is not installed") from None
+    exe = os.path.join(obj, "vstep")
+    if rc != 0 or not os.path.isfile(exe):
+        raise ModelError(f"the step model's Verilator build failed (see {obj}/verilator.log)")
+    return exe
+
+
+def step_params(n, f_hz, kv_hz_v, v0, xfer, x_bal_s, icp_up_a, icp_dn_a, lpf,
+                pfd_rst_s=50e-12, pfd_q0_c=0.0, leak_a=0.0, kv2_hz_v2=0.0, delays=None):
+    """A parameter file's values for the step runs from figures that a loop bench measures
+    itself at its corner (every one at the operating point of the step, with the codes held):
+
+      n          the divider's ratio (8 .. 12)
+      f_hz       the ring's frequency at vctrl = v0 in the held band (Hz)
+      kv_hz_v    df/dvctrl there (Hz/V, signed: negative where the ring slows as vctrl rises)
+      kv2_hz_v2  d2f/dvctrl2 (Hz/V^2; 0: f linear in vctrl)
+      v0         that vctrl (V)
+      xfer       the injection's phase transfer at f_hz, as scripts/sucil.py's fit_transfer
+                 gives it: {c0, a1, b1, a2, b2, x0} in s, the shift (s, later positive) of a
+                 pulse centred x s after the nearest stage-1 crossing being
+                 c0 + a1 sin 4 pi f x + b1 cos 4 pi f x + a2 sin 8 pi f x + b2 cos 8 pi f x
+      x_bal_s    where the pulse centre lies against the ring's nearest stage-1 crossing when
+                 the ring sits at the PFD's balance (s, positive after), at the held codes
+      icp_up_a, icp_dn_a   the pump's UP and DN currents at the held code (A, magnitudes; a
+                 number, or three values at v0 - 0.1, v0, v0 + 0.1 V)
+      lpf        (R ohm, C1 F, C2 F) as built at the corner (lpf_from_netlist reads them)
+      pfd_rst_s  the PFD's reset pulse (both outputs high at zero offset, s)
+      pfd_q0_c   net charge a comparison at zero offset (C, positive: sunk from vctrl)
+      leak_a     the pump's leakage into vctrl (A)
+      delays     optional {refbuf_ps, dcdl_ps, phbuf_ps, pmux_ps, div_ps}: where the PFD's
+                 comparison lies against the pulse in the reference period (defaults near tt)
+
+    The ring's period is the cubic Taylor series of 1/f(v) at v0 inside v0 +- 50 mV (its
+    tangent outside; the band terms zero: the band is held); g(x) = shift / (T/2) over x in half periods; the pulse
+    centre delay pgen_centre_ps places the pulse x_bal_s after the crossing at the balance with
+    selection 0 and DCDL code 0, the codes that step_response runs these parameters at."""
+    for name, x in (("n", n), ("f_hz", f_hz), ("v0", v0)):
+        if not (isinstance(x, (int, float, np.floating)) and math.isfinite(x) and x > 0):
+            raise ModelError(f"step_params: {name} must be a positive number, got {x!r}")
+    if not 8 <= n <= 12:
+        raise ModelError(f"step_params: n = {n} outside 8 .. 12")
+    for name, x in (("kv_hz_v", kv_hz_v), ("x_bal_s", x_bal_s), ("pfd_q0_c", pfd_q0_c),
+                    ("leak_a", leak_a), ("kv2_hz_v2", kv2_hz_v2)):
+        if not (isinstance(x, (int, float, np.floating)) and math.isfinite(x)):
+            raise ModelError(f"step_params: {name} must be a finite number, got {x!r}")
+    if kv_hz_v == 0:
+        raise ModelError("step_params: kv_hz_v is zero")
+    missing = [k for k in ("c0", "a1", "b1", "a2", "b2", "x0") if k not in xfer]
+    if missing:
+        raise ModelError("step_params: xfer lacks " + ", ".join(missing))
+    r, c1, c2 = lpf
+    if not all(isinstance(x, (int, float, np.floating)) and x > 0 for x in (r, c1, c2)):
+        raise ModelError(f"step_params: lpf must be three positive values, got {lpf!r}")
+    cp_v = [v0 - 0.1, v0, v0 + 0.1]
+
+    def three(i, name):
+        vals = list(np.ravel([i]).astype(float))
+        if len(vals) == 1:
+            vals = vals * 3
+        if len(vals) != 3 or not all(math.isfinite(x) and x >= 0 for x in vals):
+            raise ModelError(f"step_params: {name} must be one or three currents >= 0")
+        return [x * 1e6 for x in vals]
+    iup, idn = three(icp_up_a, "icp_up_a"), three(icp_dn_a, "icp_dn_a")
+    # the ring: 1/f of f(v) = f (1 + a x + b x^2), x = v - v0, a = kv / f, b = kv2 / (2 f),
+    # by its Taylor series to x^3 (f and kv exact at v0)
+    a1, b2 = kv_hz_v / f_hz, 0.5 * kv2_hz_v2 / f_hz
+    if abs(a1) * 0.05 >= 0.5:
+        raise ModelError("step_params: kv_hz_v moves f by half or more within 50 mV of v0")
+    t0 = 1e12 / f_hz
+    ring_p = [t0, -t0 * a1, t0 * (a1 * a1 - b2), t0 * (-a1 ** 3 + 2 * a1 * b2)] + [0.0] * 20
+    # the injection: g(x) = 2 f shift(x / (2 f)), x in half periods
+    k2 = 2 * f_hz
+    a = [k2 * xfer["c0"], k2 * xfer["b1"], k2 * xfer["b2"]] + [0.0] * 5
+    b = [0.0, k2 * xfer["a1"], k2 * xfer["a2"]] + [0.0] * 5
+    x0 = k2 * xfer["x0"]
+    d = {"refbuf_ps": 11.0, "dcdl_ps": 48.0, "phbuf_ps": 43.0, "pmux_ps": 50.0, "div_ps": 35.0}
+    if delays:
+        unknown = set(delays) - set(d)
+        if unknown:
+            raise ModelError("step_params: unknown delays " + ", ".join(sorted(unknown)))
+        d.update(delays)
+    # at the balance port 0 (stage 1's upward crossing, selection 0) crosses
+    # refbuf - phbuf - pmux - div after the reference pin's edge; the pulse centre comes
+    # refbuf + dcdl + pgen_centre after it: pgen_centre places it x_bal after that crossing,
+    # whole half periods later so that it follows the DCDL (>= 20 ps)
+    half_ps = 0.5e12 / f_hz
+    base = d["dcdl_ps"] + d["phbuf_ps"] + d["pmux_ps"] + d["div_ps"]
+    centre = x_bal_s * 1e12 - base
+    centre += half_ps * math.ceil((20.0 - centre) / half_ps)
+    f_ghz = f_hz / 1e9
+    P = {
+        "step_ps": 10.0, "refbuf_ps": d["refbuf_ps"], "dcdl_ps": [d["dcdl_ps"]] * 32,
+        "pgen_centre_ps": centre, "pgen_samp_ps": centre, "pgen_half_ps": 0.0,
+        "pgen_width_ps": 80.0, "phbuf_ps": d["phbuf_ps"], "phbuf_duty": 0.5,
+        "pmux_ps": [d["pmux_ps"]] * 24, "pmux_setup_ps": 150.0, "pmux_hold_ps": 50.0,
+        "pmux_a_ps": 80.0, "pmux_b_ps": 69.0, "div_ps": d["div_ps"],
+        "div_ratio": list(range(16)), "fcnt_ps": 45.0, "samp_off_ps": 0.0,
+        "samp_cq_ps": 70.0, "snap_cq_ps": SNAP_CQ_PS, "pfd_rst_ps": pfd_rst_s * 1e12,
+        "pfd_det_ps": 1e6, "pfd_own_ps": 40.0, "pfd_q0_fc": pfd_q0_c * 1e15,
+        "cp_v_v": cp_v, "cp_iup_ua": iup * 4, "cp_idn_ua": idn * 4, "cp_leak_na": leak_a * 1e9,
+        "lpf_r_ohm": r, "lpf_c1_f": c1, "lpf_c2_f": c2, "lpf_pre_tau_ps": 1000.0,
+        "vpre_v": [v0] * 4, "ring_vmid_v": v0, "ring_vlo_v": v0 - 0.05, "ring_vhi_v": v0 + 0.05,
+        "ring_p_ps": ring_p, "inj_f_ghz": [f_ghz - 0.5, f_ghz + 0.5], "inj_a": a + a,
+        "inj_b": b + b, "inj_k": 2, "inj_x0": [x0, x0], "kick_ps": KICK_PS,
+        "info_step_codes": [0, 0],
+    }
+    return P
+
+
+def _step_args(P, start, inj, refstep_ps, edges):
+    """The model's plusargs for one step run (held codes) and the start as used."""
+    need = ("n", "band", "sel", "dcdl", "icp", "err_ps")
+    st = dict(start)
+    codes = P.get("info_step_codes")
+    if codes is not None:                       # step_params' values: selection 0, code 0
+        for k, v in zip(("sel", "dcdl"), list(np.ravel([codes]))):
+            if st.setdefault(k, int(v)) != int(v):
+                raise ModelError(f"step_response: these parameters run at {k} = {int(v)}, "
+                                 f"the start gives {st[k]}")
+    missing = [k for k in need if k not in st]
+    if "vctrl" not in st and "f_hz" not in st:
+        missing.append("vctrl (or f_hz)")
+    if missing:
+        raise ModelError("step_response: the start lacks " + ", ".join(missing))
+    n = int(st["n"])
+    if not 8 <= n <= 12:
+        raise ModelError(f"step_response: n = {n} outside 8 .. 12")
+    for k in ("band", "sel", "dcdl", "icp"):
+        hi = {"band": 15, "sel": 23, "dcdl": 31, "icp": 3}[k]
+        if not (float(st[k]) == int(st[k]) and 0 <= int(st[k]) <= hi):
+            raise ModelError(f"step_response: {k} = {st[k]!r} outside 0 .. {hi}")
+    if not (math.isfinite(refstep_ps) and 0 < abs(refstep_ps) < STEP_TREF_PS / 4):
+        raise ModelError(f"step_response: refstep_ps = {refstep_ps!r}: a step of a few ps to "
+                         "a quarter of a reference period")
+    if not (isinstance(edges, int) and STEP_LAST < edges <= 200):
+        raise ModelError(f"step_response: edges = {edges!r} ({STEP_LAST + 1} .. 200)")
+    if "vctrl" in st:
+        v = float(st["vctrl"])
+    else:                                        # the vctrl at which the model's ring makes f_hz
+        v = ring_v_for_f(P, int(st["band"]), float(st["f_hz"]))
+    st["vctrl"] = v
+    for k in ("vctrl", "err_ps") + (("v1",) if "v1" in st else ()):
+        if not math.isfinite(float(st[k])):
+            raise ModelError(f"step_response: {k} = {st[k]!r} is not a number")
+    if not abs(float(st["err_ps"])) < 0.5e12 / (n * F_REF):
+        raise ModelError("step_response: err_ps must lie within half an output period")
+    t0 = STEP_TREF_PS
+    args = ["logic=held", "scenario=step", f"n={n}", f"band={int(st['band'])}",
+            f"sel={int(st['sel'])}", f"dcdl={int(st['dcdl'])}", f"icp={int(st['icp'])}",
+            f"cp={int(st.get('cp', 1))}", f"inj={1 if inj else 0}", f"lim={int(st.get('lim', 0))}",
+            f"vctrl={v:.9f}", f"err={float(st['err_ps']):.6f}", f"refstep={refstep_ps:.6f}",
+            "refstep_at=0", f"tref={STEP_TREF_PS:.6f}", f"t0={t0:.6f}", f"probe={edges}",
+            f"tstop={(t0 + refstep_ps + edges * STEP_TREF_PS) * 1e-3 + 1.0:.6f}", "trace=1"]
+    if "v1" in st:
+        args.append(f"v1={float(st['v1']):.9f}")
+    return args, st
+
+
+def ring_v_for_f(P, band, f_hz):
+    """vctrl (V) at which the model's ring makes f_hz in `band`, within 0.1 V of its fit's
+    window (bisection); ModelError if it does not reach it there."""
+    lo = float(np.ravel([P["ring_vlo_v"]])[0]) - 0.1
+    hi = float(np.ravel([P["ring_vhi_v"]])[0]) + 0.1
+    flo, fhi = ring_f_hz(P, band, lo), ring_f_hz(P, band, hi)
+    if not min(flo, fhi) <= f_hz <= max(flo, fhi):
+        raise ModelError(f"step_response: band {band} does not make {f_hz / 1e9:.4f} GHz "
+                         f"between {lo:.3f} and {hi:.3f} V")
+    for _ in range(80):
+        mid = 0.5 * (lo + hi)
+        if (ring_f_hz(P, band, mid) > f_hz) == (flo > fhi):
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def step_figures(probes, n, refstep_ps, f_ref=F_REF):
+    """The loop bench's figures of a step from the model's probes [(k, t_ps, phase_cycles,
+    vctrl_v, f_ghz)] (half a reference period before each reference edge k = 0, 1, ...):
+
+      u_ps          the output's timing against the reference at each edge (ps, positive
+                    later): the wait from the instant to the ring's next crossing, less the
+                    whole output periods (1 / (N f_ref)) counted beyond N a reference period
+                    since edge 0, as scripts/sucil.py's phase_errors counts them
+      settled_ps    u less the mean of its last STEP_LAST (the injection-on form)
+      remaining_ps  the step less what the output has caught up since edge 0, refstep - (u -
+                    u[0]) (the injection-off form)"""
+    if len(probes) <= STEP_LAST:
+        raise ModelError(f"step figures: {len(probes)} probes, need more than {STEP_LAST}")
+    ks = [p[0] for p in probes]
+    if ks != list(range(len(probes))):
+        raise ModelError(f"step figures: probes out of order or missing: {ks}")
+    t_out = 1e12 / (n * f_ref)
+    ph = np.array([p[2] for p in probes], dtype=float)
+    f = np.array([p[4] for p in probes], dtype=float) * 1e-3          # cycles per ps
+    if np.any(~np.isfinite(ph)) or np.any(f <= 0):
+        raise ModelError("step figures: a probe's phase or frequency is not a number")
+    j = np.ceil(ph)                                                     # the next crossing
+    wait = (j - ph) / f
+    u = wait - (j - j[0] - n * np.arange(ph.size)) * t_out
+    return {"u_ps": u - u[0], "settled_ps": u - np.mean(u[-STEP_LAST:]),
+            "remaining_ps": refstep_ps - (u - u[0]),
+            "vctrl_v": np.array([p[3] for p in probes], dtype=float)}
+
+
+PROBE_LINE = re.compile(r"probe (\d+) (\S+) (\S+) (\S+) (\S+)")
+EDGE_LINE = re.compile(r"edge (\d+) " + r" ".join([r"(\S+)"] * 8))
+
+
+def parse_step_log(text, where, edges):
+    """(probes, edges) of a step run's log: every probe line and trace line, each in order;
+    a garbled one, a missing one or a value that is not a number fails."""
+    probes, trace = [], []
+    for line in text.splitlines():
+        s = line.strip()
+        if s.startswith("probe"):
+            m = PROBE_LINE.fullmatch(s)
+            if not m:
+                raise ModelError(f"{where}: unread probe line {s!r}")
+            try:
+                vals = [float(x) for x in m.groups()[1:]]
+            except ValueError:
+                raise ModelError(f"{where}: unreadable probe value in {s!r}") from None
+            if not all(math.isfinite(x) for x in vals):
+                raise ModelError(f"{where}: a probe value is not a number: {s!r}")
+            probes.append((int(m.group(1)), *vals))
+        elif s.startswith("edge"):
+            m = EDGE_LINE.fullmatch(s)
+            if not m:
+                raise ModelError(f"{where}: unread trace line {s!r}")
+            try:
+                trace.append((int(m.group(1)), *[float(x) for x in m.groups()[1:]]))
+            except ValueError:
+                raise ModelError(f"{where}: unreadable trace value in {s!r}") from None
+    if len(probes) != edges:
+        raise ModelError(f"{where}: {len(probes)} probe lines, need {edges}")
+    return probes, trace
+
+
+def step_response(P, start, inj, refstep_ps=STEP_REF_PS, edges=STEP_EDGES, wd=None, exe=None,
+                  name=None):
+    """The model's response to a reference phase step from a given start, the codes held.
+
+    P      the model's parameters: from measure_corner (the block fits of the corner), from
+           step_params (a loop bench's own figures), or read_params(file)
+    start  {n, band, sel, dcdl, icp, vctrl (V) or f_hz (the ring's frequency at the start:
+           the model's vctrl for it is solved), err_ps, v1 (optional, C1's node; default at
+           vctrl), cp (1), lim (0)}; err_ps: the ring's timing against the PFD's balance at the
+           start (ps, positive late: fb after refi); with step_params' values sel and dcdl
+           are 0
+    inj    True: injection and pump on; False: injection off, pump on
+    The reference moves refstep_ps later from its first edge (the ring starts balanced on the
+    unmoved one). Returns step_figures' arrays for the first `edges` edges (u_ps,
+    settled_ps, remaining_ps, vctrl_v) and, per edge from the trace, bal_ps (the ring
+    against the PFD balance at the edge), inj_off_ps (the last pulse against the no-shift
+    point), pfd_err_ps; 'start' (the start as run) and 'log'. exe: a build_step_model binary
+    (built in wd when None); wd: the folder for the parameter file and the log."""
+    wd = os.path.abspath(wd or ".")
+    os.makedirs(wd, exist_ok=True)
+    name = name or ("step_inj_on" if inj else "step_inj_off")
+    args, st = _step_args(P, start, inj, refstep_ps, edges)
+    params = os.path.join(wd, name + "_params.txt")
+    write_params(params, P, [f"SUCIL model parameters of the step run {name} (step_response)"])
+    exe = exe or build_step_model(wd)
+    log = os.path.join(wd, name + ".log")
+    with open(log, "w") as lf:
+        try:
+            rc = subprocess.run([exe, f"+params={params}"] + [f"+{a}" for a in args], cwd=wd,
+                                stdout=lf, stderr=subprocess.STDOUT,
+                                timeout=MODEL_TIMEOUT_S).returncode
+        except subprocess.TimeoutExpired:
+            raise ModelError(f"step run {name} timed out") from None
+    text = open(log).read()
+    if rc != 0 or re.search(r"%Error|%Fatal|%Warning|Assertion failed", text):
+        raise ModelError(f"step run {name} failed (see {log})")
+    figs = parse_figures(text, log)
+    if figs.get("pulses", -1) < 0:
+        raise ModelError(f"step run {name}: no closing figures in {log}")
+    probes, trace = parse_step_log(text, log, edges)
+    out = step_figures(probes, int(st["n"]), refstep_ps)
+    tr = trace[:edges]
+    if len(tr) < edges:
+        raise ModelError(f"step run {name}: {len(tr)} reference edges traced, need {edges}")
+    out["bal_ps"] = np.array([e[2] for e in tr])
+    out["inj_off_ps"] = np.array([e[6] for e in tr])
+    out["pfd_err_ps"] = np.array([e[7] for e in tr])
+    out["start"] = st
+    out["log"] = log
+    return out
+
+
+def step_pair(P, start_on, start_off=None, refstep_ps=STEP_REF_PS, edges=STEP_EDGES, wd=None):
+    """Both steps of the loop bench from one build: {'on': injection and pump on, 'off':
+    injection off, pump on (from start_off, default start_on)}, each step_response's dict."""
+    wd = os.path.abspath(wd or ".")
+    exe = build_step_model(wd)
+    return {"on": step_response(P, start_on, True, refstep_ps, edges, wd, exe),
+            "off": step_response(P, start_off or start_on, False, refstep_ps, edges, wd, exe)}
+
+
+def agreement_pct(model_ps, transistor_ps, start_ps):
+    """Worst difference between the model's and the transistors' phase errors over the edges
+    that both give, as a percentage of the start error |start_ps| (model_agreement's figure)."""
+    m = np.asarray(model_ps, dtype=float)
+    t = np.asarray(transistor_ps, dtype=float)
+    if m.ndim != 1 or m.shape != t.shape or m.size == 0:
+        raise ModelError(f"agreement: {m.size} model and {t.size} transistor edges")
+    if not (np.all(np.isfinite(m)) and np.all(np.isfinite(t))):
+        raise ModelError("agreement: a phase error is not a number")
+    if not (math.isfinite(start_ps) and abs(start_ps) > 0):
+        raise ModelError(f"agreement: start error {start_ps!r} must be a nonzero number")
+    return float(np.max(np.abs(m - t))) / abs(start_ps) * 100.0
 
 
 # =============================================================================================
@@ -2285,7 +2673,8 @@ def figure_lines(F, R):
            f"fcnt_ratio = {F['fcnt_ratio']:.5f}",
            f"ring_fit_err_pct = {F['ring_fit_err_pct']:.4f}",
            f"ring_check_err_pct = {F['ring_check_err_pct']:.4f}",
-           f"pfd_trip_ps = {F['pfd_trip_ps']:.3f}"]
+           f"pfd_trip_ps = {F['pfd_trip_ps']:.3f}",
+           f"pgen_half_ps = {F['pgen_half_ps']:.4f}"]
     for n in (12, 8):
         r = R[n]
         out += [f"inj_n{n}_beta = {r['beta']:.4f}",

@@ -435,6 +435,22 @@ def test_read_print_table(tmp_path):
         M.read_print_table(str(tmp_path / "none.txt"), ["i"])
 
 
+def test_read_print_table_in_blocks(tmp_path):
+    # ngspice splits a wide print into blocks of columns, each under its own header
+    p = tmp_path / "w.txt"
+    blk = ("  * title\n----\nIndex   v-sweep   i(a)  i(b)\n----\n0\t0.25\t1.0\t2.0\n"
+           "1\t0.35\t3.0\t4.0\n\n  * title\n----\nIndex   v-sweep   i(c)\n----\n"
+           "0\t0.25\t5.0\n1\t0.35\t6.0\n")
+    p.write_text(blk)
+    t = M.read_print_table(str(p), ["i(a)", "i(b)", "i(c)"])
+    assert list(t["i(c)"]) == [5.0, 6.0] and list(t["i(b)"]) == [2.0, 4.0]
+    with pytest.raises(M.ModelError):
+        M.read_print_table(str(p), ["i(a)", "i(d)"])           # a column missing
+    p.write_text(blk.replace("1\t0.35\t6.0\n", ""))
+    with pytest.raises(M.ModelError):
+        M.read_print_table(str(p), ["i(a)", "i(c)"])           # a row missing
+
+
 # ---- the plant itself (Verilator build, held codes) ----
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -529,3 +545,155 @@ def test_run_deck_retry_shrinks_the_step_on_timestep_failures_only(monkeypatch):
     monkeypatch.setattr(M, "run_deck", other)
     with pytest.raises(M.ModelError):          # any other failure fails at once
         M.run_deck_retry(None, "y", lambda st: "t", 4e-12)
+
+
+# ---- the step response (the loop bench's model_agreement) ----
+
+def _xfer(f, beta, x0):
+    """fit_transfer's form of shift(x) = beta (T/2) / (2 pi) sin(4 pi f (x - x0)) (s)."""
+    w = 2 * math.pi * f
+    amp = beta * (0.5 / f) / (2 * math.pi)
+    return dict(c0=0.0, a1=amp * math.cos(2 * w * x0), b1=-amp * math.sin(2 * w * x0),
+                a2=0.0, b2=0.0, x0=x0)
+
+
+def _probes(u_ps, n=12, phi0=0.999, f_ghz=3.0):
+    """Probes of a ring at N x 250 MHz whose output timing is u_ps (ps, later positive)."""
+    t_out = 1e3 / (n * 0.25)
+    return [(k, 2000.0 + 4000.0 * k, phi0 + n * k - (u - u_ps[0]) / t_out, 0.35, f_ghz)
+            for k, u in enumerate(u_ps)]
+
+
+def test_step_figures_known_answer():
+    u = [float(k) for k in range(20)]                   # the output 1 ps later each edge
+    r = M.step_figures(_probes(u), 12, 25.0)
+    assert r["u_ps"] == pytest.approx(u, abs=1e-6)
+    assert r["remaining_ps"] == pytest.approx([25.0 - k for k in range(20)], abs=1e-6)
+    assert r["settled_ps"] == pytest.approx([k - 14.5 for k in range(20)], abs=1e-6)
+    # the output earlier each edge: the remaining error grows (a swapped sign shows)
+    r = M.step_figures(_probes([-x for x in u]), 12, 25.0)
+    assert r["remaining_ps"][5] == pytest.approx(30.0, abs=1e-6)
+    # N = 8: the whole periods counted at 8 a reference period (a wrong N is 83 ps off)
+    r = M.step_figures(_probes(u, n=8, f_ghz=2.0), 8, 25.0)
+    assert r["u_ps"] == pytest.approx(u, abs=1e-6)
+
+
+def test_step_figures_refuses_missing_and_garbled():
+    p = _probes([0.0] * 20)
+    with pytest.raises(M.ModelError):
+        M.step_figures(p[:10], 12, 25.0)                 # too few edges
+    with pytest.raises(M.ModelError):
+        M.step_figures(p[:5] + p[6:], 12, 25.0)          # an edge missing
+    q = list(p)
+    q[3] = (3, q[3][1], float("nan"), 0.35, 3.0)
+    with pytest.raises(M.ModelError):
+        M.step_figures(q, 12, 25.0)
+
+
+def test_parse_step_log():
+    text = "\n".join([f"probe {k} {2000 + 4000 * k:.4f} {12 * k:.6f} 0.35 3.0" for k in range(3)]
+                     + ["edge 0 4.0 -24.0 0.4 0.35 3.0 0.0 0.0 0", "pulses = 1"])
+    probes, trace = M.parse_step_log(text, "t", 3)
+    assert probes[2][2] == pytest.approx(24.0) and trace[0][2] == pytest.approx(-24.0)
+    with pytest.raises(M.ModelError):
+        M.parse_step_log(text, "t", 4)                   # a probe missing
+    with pytest.raises(M.ModelError):
+        M.parse_step_log(text.replace("probe 1 6000.0000 12.000000", "probe 1 6000.0000 x"),
+                         "t", 3)
+    with pytest.raises(M.ModelError):
+        M.parse_step_log(text.replace("edge 0 4.0", "edge 0 4.0 5.0 6.0"), "t", 3)
+
+
+def test_agreement_pct_known_answer_both_orders_and_garbage():
+    m = [-25.0, -15.0, -8.0, -4.0]
+    t = [-25.0, -16.0, -4.0, -4.5]
+    assert M.agreement_pct(m, t, -25.0) == pytest.approx(16.0)
+    assert M.agreement_pct(t, m, 25.0) == pytest.approx(16.0)
+    assert M.agreement_pct(m[::-1], t[::-1], 25.0) == pytest.approx(16.0)
+    for bad in ((m, t[:3], 25.0), (m, t, 0.0), (m, [1.0, float("nan"), 0, 0], 25.0), ([], [], 1)):
+        with pytest.raises(M.ModelError):
+            M.agreement_pct(*bad)
+
+
+def test_step_params_ring_and_injection():
+    f, x0 = 3.0e9, -4.5e-12
+    P = M.step_params(12, f, -9.8e9, 0.34, _xfer(f, 0.33, x0), x0, 21e-6, 20e-6,
+                      (1030.0, 128e-12, 8e-12))
+    assert M.ring_f_hz(P, 3, 0.34) == pytest.approx(f, rel=1e-9)
+    kv = (M.ring_f_hz(P, 3, 0.341) - M.ring_f_hz(P, 3, 0.339)) / 0.002
+    assert kv == pytest.approx(-9.8e9, rel=1e-3)        # sign kept
+    # g(x) = shift / (T/2): zero at x0, rising with slope 2 pi beta / (2 pi) = beta per half
+    # period of offset over a half period of shift
+    half = 0.5 / f
+
+    def g(xh):
+        a, b = P["inj_a"], P["inj_b"]
+        return sum(a[k] * math.cos(2 * math.pi * k * xh) + b[k] * math.sin(2 * math.pi * k * xh)
+                   for k in range(3))
+    xh0 = x0 / half
+    assert P["inj_x0"][1] == pytest.approx(xh0)
+    assert g(xh0) == pytest.approx(0.0, abs=1e-12)
+    assert (g(xh0 + 1e-4) - g(xh0 - 1e-4)) / 2e-4 == pytest.approx(0.33, rel=1e-4)
+    assert g(xh0 + 0.25) == pytest.approx(0.33 / (2 * math.pi), rel=1e-6)   # later: positive
+    # the pulse placed x0 after port 0's crossing at the balance, after the DCDL
+    d = P["dcdl_ps"][0] + P["phbuf_ps"] + P["pmux_ps"][0] + P["div_ps"]
+    off = (P["pgen_centre_ps"] + d - x0 * 1e12) / (half * 1e12)
+    assert off == pytest.approx(round(off), abs=1e-9) and P["pgen_centre_ps"] >= 20.0
+    assert P["cp_iup_ua"][:3] == pytest.approx([21.0] * 3)
+    assert P["cp_idn_ua"][9:12] == pytest.approx([20.0] * 3)
+
+
+def test_step_params_and_start_refuse_garbage():
+    f = 3.0e9
+    args = [12, f, -9.8e9, 0.34, _xfer(f, 0.33, 0.0), 0.0, 21e-6, 21e-6, (1030.0, 128e-12, 8e-12)]
+    for i, bad in ((0, 13), (2, 0.0), (3, float("nan")), (4, {"c0": 0.0}), (6, [1e-6, 2e-6]),
+                   (8, (1030.0, -1.0, 8e-12))):
+        a = list(args)
+        a[i] = bad
+        with pytest.raises(M.ModelError):
+            M.step_params(*a)
+    P = M.step_params(*args)
+    good = {"n": 12, "band": 3, "icp": 0, "vctrl": 0.34, "err_ps": 0.0}
+    for change in ({"err_ps": None}, {"n": 7}, {"sel": 5}, {"band": 16}, {"err_ps": 200.0}):
+        st = dict(good)
+        for k, v in change.items():
+            if v is None:
+                del st[k]
+            else:
+                st[k] = v
+        with pytest.raises(M.ModelError):
+            M._step_args(P, st, True, 25.0, 20)
+    with pytest.raises(M.ModelError):
+        M._step_args(P, good, True, 0.0, 20)             # no step
+    args, st = M._step_args(P, dict(good, vctrl=None, f_hz=f) if False else
+                            {k: v for k, v in dict(good, f_hz=f).items() if k != "vctrl"},
+                            True, 25.0, 20)
+    assert st["vctrl"] == pytest.approx(0.34, abs=1e-6)  # solved from f_hz on the model's ring
+
+
+def test_step_response_injection_alone_known_answer(held_model, tmp_path):
+    # the ring at N x 250 MHz, the pulse at the no-shift point at the balance, the pump off:
+    # each pulse moves the ring by the transfer at the error, e -> e - beta h / (2 pi)
+    # sin(2 pi e / h), h = T/2 (about (1 - beta) e for a small error), from e = -25 ps
+    f, x0, beta = 3.0e9, -4.5e-12, 0.33
+    P = M.step_params(12, f, -9.8e9, 0.34, _xfer(f, beta, x0), x0, 21e-6, 21e-6,
+                      (1030.0, 128e-12, 8e-12))
+    st = {"n": 12, "band": 3, "icp": 0, "vctrl": 0.34, "err_ps": 0.0, "cp": 0}
+    r = M.step_response(P, st, True, wd=str(tmp_path), exe=held_model)
+    h = 0.5e12 / f
+    e = [-25.0]
+    for _ in range(19):
+        e.append(e[-1] - beta * h / (2 * math.pi) * math.sin(2 * math.pi * e[-1] / h))
+    want = np.array(e) - np.mean(e[-10:])
+    assert r["settled_ps"] == pytest.approx(want, abs=0.01)
+    assert r["u_ps"][1] == pytest.approx(e[1] + 25.0, abs=0.01)
+    assert r["pfd_err_ps"][1] == pytest.approx(-25.0, abs=0.05)   # fb 25 ps before refi
+    # injection off, pump off: nothing corrects the step
+    r = M.step_response(P, st, False, wd=str(tmp_path), exe=held_model)
+    assert r["remaining_ps"] == pytest.approx([25.0] * 20, abs=0.02)
+    # injection off, pump on: DN first (fb early), vctrl rises, the ring slows, the output
+    # catches up (the remaining error falls)
+    r = M.step_response(P, dict(st, cp=1), False, wd=str(tmp_path), exe=held_model)
+    assert r["vctrl_v"][5] > r["vctrl_v"][0] + 1e-5
+    assert r["remaining_ps"][19] < 24.0
+    assert np.all(np.diff(r["remaining_ps"][2:]) < 0)

@@ -87,6 +87,9 @@ bench's side, taken at each rising edge of init:
 | snap_duty, snap_spread_ps, seed | duty of the buffered phases (<= 0: the fitted one); each port's timing error, uniform within +-spread, seeded |
 | fb_extra_ps | added to the divider's delay (moves the injection target: the R5 sweep) |
 
+With init_mode 1 the ring is placed from the instant of init's edge (the bench raises init 1 ps
+after t = 0), so a start err_ps of 0 is the balance exactly.
+
 Observation outputs: obs_vctrl, obs_f_ghz, and at each reference pin edge obs_ref_phase (the
 ring's phase, cycles), obs_ref_t, obs_bal_err (the ring's timing against the PFD balance, ps,
 within half a period); obs_pfd_err (fb - refi of the last comparison), obs_inj_off (the last
@@ -121,3 +124,16 @@ Names carry their units. The model bench writes one file a corner in its run fol
 | inj_f_ghz[2], inj_a[16], inj_b[16], inj_k, inj_x0[2] | g(x) at N = 8 ([0..7]) and N = 12 ([8..15]) | injection deck: pgen's own pulse through the DCDL into gb, the reference off lock |
 | kick_ps | a kick's release to the ring in its right mode | estimate (kicksync) |
 | info_* | notes for a reader (ignored) | |
+
+## The step response (scripts/model.py: step_params, step_response, step_pair)
+
+The loop bench's model_agreement runs the model's response to a reference phase step from a
+start it gives (codes held, the ring err_ps off the PFD balance, vctrl and C1's node where it
+says), with injection on or off: `+scenario=step +logic=held +refstep=PS +refstep_at=0 +probe=M`.
+The top then prints the ring's phase, vctrl and frequency half a reference period before each of
+the first M reference edges (reading the plant's state through its hierarchy, after bringing it
+up to that instant), which scripts/model.py turns into the output's timing against the
+reference as the loop bench measures it on transistors. step_params builds a parameter file's
+values from the figures a loop bench measures itself (the ring's f and signed Kv at the
+operating point, the injection's transfer fit, the pulse's place at the balance, the pump's
+currents, the filter, the PFD's reset and charge).
