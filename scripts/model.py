@@ -1641,7 +1641,11 @@ INJ_CODE = 16
 # the vctrl window of the ring's fit, by process: where the loop works (the preset levels
 # 0.47 .. 0.59 vdd and the lock points at 2.0 and 3.0 GHz) and the rings run (at ff the replica
 # bias gives out under about 0.295 V: the oscillator bench's window, doc/osc-design.md)
-VWINS = {"tt": (0.29, 0.42), "ss": (0.29, 0.42), "ff": (0.30, 0.45)}
+# the ring decks' vctrl span at each corner: inside the osc bench's usable window (tt 0.20 to
+# 0.50, ss 0.21 to 0.45, ff 0.20 to 0.53 V), around where the loop runs: 3.0 GHz (tt band 3 at
+# 0.33 V, ss band 0 at 0.25 V, ff band 9 at 0.37 V), 2.0 GHz and the band-search points (0.335,
+# 0.300, 0.370 V); doc/osc-design.md, "Frequency, bands and fine range"
+VWINS = {"tt": (0.29, 0.42), "ss": (0.23, 0.40), "ff": (0.30, 0.48)}
 VWIN = VWINS["tt"]
 
 
@@ -1659,12 +1663,13 @@ def measure_ring(c, vpoints=None):
     """Tuning runs (one a vctrl point, bands stepped), the bit-weighted fit, and the phase
     buffer and fcnt figures from the run nearest 3 GHz. Returns (ring params, figures)."""
     vpoints = list(vpoints or np.linspace(vwin(c)[0], vwin(c)[1], RING_VPOINTS))
-    # period estimates that size the windows (no figure depends on them): T = (1 + 0.13 b)
-    # T0(v), T0 drawn above the typical corner's measured band-0 periods (188, 220, 267, 339,
-    # 454 ps at 0.29 .. 0.42 V: model bench, tt), times a slow-process factor
+    # period estimates that size the windows (no figure depends on them): T = (1 + 0.10 b)
+    # T0(v), T0 drawn at or above the typical corner's band-0 periods (241, 266, 297, 333, 376
+    # ps at 0.29 .. 0.42 V; band 15 2.29 times band 0: model bench, tt, run s3c_tt), times a
+    # slow-process factor
     slow = RING_SLOW.get(getattr(c, "process", c.name), 1.6)
-    est = lambda b, v: ((1 + 0.13 * b) * 190e-12 * slow
-                        * (1 + 3.0 * (v - 0.29) + 60.0 * (v - 0.29) ** 2))
+    est = lambda b, v: ((1 + 0.10 * b) * 245e-12 * slow
+                        * (1 + 2.6 * (v - 0.29) + 12.0 * (v - 0.29) ** 2))
     jobs, scheds = [], {}
     mid = vpoints[len(vpoints) // 2]
     for i, v in enumerate(vpoints):

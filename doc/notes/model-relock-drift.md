@@ -1,0 +1,28 @@
+# model: relock after a 20 ns loss takes 300 to 440 ns at N = 8 (tt)
+
+Seen (model bench, `signoff sim signoff/sucil.toml model --corner tt --out build/s3d_tt`, the
+merged netlists; model with the RTL as its logic): relock_ns 93 to 144 ns at N = 9 to 12 but 303
+to 440 ns at N = 8, against the row's 200 ns. The 1 us loss relocks in 547 ns.
+
+Cause, from a traced rerun of the N = 8 relock run (`+trace=1`, loss starting 1/8 of a period
+after a rising edge):
+1. In lock the pulse sits 7.7 ps (N = 8) and 3.5 ps (N = 12) after the point where a pulse moves
+   nothing (lock_inj_off_ps). Each pulse then moves the ring by g(x) T/2, about 2.8 ps a
+   reference period at N = 8, and the pump's integrator settles where the free-running ring is
+   off by the same amount (about 700 ppm): the two loops agree on an equilibrium that has a
+   frequency offset. The trim puts samp's decision on the ring's crossing and samp leads the
+   pulse centre by the sampler's aperture, so the pulse lands near the crossing, while the
+   no-shift point lies 7.5 ps (N = 12) and 10.8 ps (N = 8) before it (injection runs inj12,
+   inj8 of the same bench run): design review R16, the systematic difference that samp's
+   timing has to carry.
+2. After the reference returns, 18 reference cycles (72 ns) pass with the pump and injection
+   both off (the logic's loss recovery: the loss flag, then two clean edges, then the PFD reset
+   at mid-period). With the offset of (1) the ring drifts 2.8 ps a cycle, 50 ps in all, and
+   the pump alone then pulls it back at the loop's bandwidth before injection returns.
+
+Not the model's to mend: the offset of (1) belongs in samp's timing against the pulse (pgen,
+R16: it moves with N and corner, so a fixed delay does not hold it), or in a trim target the
+logic offsets by the band code; (2) is the logic's recovery timing. The model's own part: its
+no-shift point comes from the injection runs' samples near it, which lie 9 to 20 ps apart
+there (x0 by a local line -7.5 ps, by the order-2 Fourier fit -2.9 ps at N = 12): a finer
+placement of the pulses around the no-shift point would tighten it.
