@@ -314,6 +314,9 @@ module sucil_model;
       reg_read(4'hD, info);
       reg_read(4'h8, status);
       $display("nudges = %0d", info[12:11]);
+`ifdef SUCIL_RTL
+      $display("gain_g = %0d", u_ctrl.gain_g);          // the count difference R15 reads
+`endif
       $display("order_retries = %0d", status[10:9]);
       $display("fail_cause = %0d", status[13:11]);
       if (!ok) begin

@@ -1458,7 +1458,7 @@ def phbuf_ic(x, net_in, v_in, vdd):
             f"v({x}.a)={vdd / 2 + 0.1:.4g}", f"v({x}.b)=0", f"v({x}.c)={vdd:.4g}"]
 
 
-def deck_clkpath(c, vctrl, out):
+def deck_clkpath(c, vctrl, out, step=None):
     """24 ring-like phases at 3.0 GHz -> 24 phase buffers (each loaded by its fabric driver's
     input and C_NEXT_PHBUF) -> the multiplexer -> the divider (N = 8; fb loaded by two kit
     inverters, the PFD's and the register's clock inputs). The select register is clocked
@@ -1509,12 +1509,12 @@ def deck_clkpath(c, vctrl, out):
                                                     "ck", "h", "l", "fb", "fl1", "fl2", "fen",
                                                     "fq", "fql"]:
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
-    L += control(tstop, CLK_STEP, out, ["v(r0)", "v(b0)", "v(mo)", "v(fb)", "v(fq)"]
+    L += control(tstop, step or CLK_STEP, out, ["v(r0)", "v(b0)", "v(mo)", "v(fb)", "v(fq)"]
                  + [f"v(b{k})" for k in range(1, 24)], uic=True)
     return "\n".join(L) + "\n", t0, T
 
 
-def deck_div(c, vctrl, out):
+def deck_div(c, vctrl, out, step=None):
     """The divider's ratios: one ring-like 3.0 GHz phase through a phase buffer (with its fabric
     driver's input as load) into the divider (fb loaded by two kit inverters). Started at count
     1 (div.sp's recipe), it loads at the first input edge; its ratio code steps 8, 9, .., 12,
@@ -1547,7 +1547,7 @@ def deck_div(c, vctrl, out):
     L += [".ic " + " ".join(w)] + div_ic("xdiv", "fb", c.vdd, 1, uic=True)
     for n in ("r0", "b0", "n0", "n1", "n2", "n3", "fb", "fl1", "fl2"):
         L.append(f"Cw_{n} {n} 0 {{cwire}}")
-    L += control(tstop, DIV_STEP, out, ["v(b0)", "v(fb)"], uic=True)
+    L += control(tstop, step or DIV_STEP, out, ["v(b0)", "v(fb)"], uic=True)
     return "\n".join(L) + "\n", t0, T
 
 
@@ -1805,7 +1805,11 @@ def stage1_jobs(c):
     clk_txt, clk_t0, clk_T = deck_clkpath(c, V_MID, "clk.txt")
     div_txt, div_t0, div_T = deck_div(c, V_MID, "div.txt")
     # the longest first, so that two workers end together
-    jobs = [("clk", clk_txt)] + rj + [("div", div_txt), ("dcdl", dcdl_txt), ("pfd", pfd_txt),
+    # the transient decks run again at a smaller step after "timestep too small" (the clock
+    # path stopped at ff, -40 C, in a phase buffer's inner node: run s3d_ff)
+    clk_job = ("clk", lambda st: deck_clkpath(c, V_MID, "clk.txt", st)[0], CLK_STEP)
+    div_job = ("div", lambda st: deck_div(c, V_MID, "div.txt", st)[0], DIV_STEP)
+    jobs = [clk_job] + rj + [div_job, ("dcdl", dcdl_txt), ("pfd", pfd_txt),
                                       ("samp", deck_sampler(c, 3.0e9, V_MID, "samp.txt")),
                                       ("cpdc", cp_txt), ("preset", pre_txt)]
     if "pregen" in c.ports:
@@ -2645,7 +2649,8 @@ def model_stage(c, P, path, log=print):
              and r.get("cold_start_ok", 0) == 1]
         F[f"r5_fails_n{n}"] = sum(1 for k, r in r5.items() if k.startswith(f"r5_n{n}_")
                                   and r.get("cold_start_ok", 0) != 1)
-        F[f"r5_residual_ps_n{n}"] = abs(worst(v))
+        if v:                                # none locked: the fails count says so
+            F[f"r5_residual_ps_n{n}"] = abs(worst(v))
     # the loop's bandwidth with the codes that the logic chose at N = 12
     r12 = [r for k, r in cold.items() if k.startswith("cold_n12_") and r["cold_start_ok"] == 1]
     if r12:
@@ -2653,6 +2658,8 @@ def model_stage(c, P, path, log=print):
         band, vc, code = int(r["band_end"]), r["vctrl_end_v"], int(r["icp_end"])
         F["lock_inj_off_ps_n12"] = r["lock_inj_off_ps"]
         F["lock_bal_ps_n12"] = r["lock_bal_ps"]
+        if "gain_g" in r:
+            F["loop_gain_g"] = int(r["gain_g"])          # the count difference R15 read
         F["loop_point"] = "the N = 12 cold start's codes"
     else:
         # no cold start locked at N = 12: the fit's 3.0 GHz point and pump code 0 (the same
@@ -2690,7 +2697,8 @@ def figure_lines(F, R):
     for k in ("cold_start_us", "cold_start_fails", "cold_nudges_max", "relock_ns", "loss1us_relock_ns",
               "loss1us_locked", "r5_residual_ps_n8", "r5_fails_n8", "r5_residual_ps_n12",
               "r5_fails_n12", "lock_inj_off_ps_n12", "lock_bal_ps_n12", "loop_bw_mhz",
-              "loop_pm_deg", "loop_icp_ua", "loop_kv_ghz_v", "loop_icp_code", "loop_band",
+              "loop_pm_deg", "loop_icp_ua", "loop_kv_ghz_v", "loop_icp_code", "loop_gain_g",
+              "loop_band",
               "sel_unsafe", "mux_runts", "relock_fails"):
         if k in F:
             v = F[k]

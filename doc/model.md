@@ -110,12 +110,46 @@ The bench builds the model with the RTL in Verilator and runs (model/sucil_model
   pump's current at the code the logic chose in the N = 12 cold start, at its vctrl, and the
   ring's gain there from the fit: L(s) = Icp / (2 pi) Z(s) 2 pi Kv / (s N).
 
-The loop bench uses the same model: `+scenario=step` with `+logic=held` starts the ring at its
-PFD balance plus `+err` ps at `+vctrl`, with the codes and enables given; `+logic=rtl` does a
-cold start to lock first; `+refstep`/`+refstep_at` step the reference; `+inj=0` keeps injection
-off; `+trace=1` prints the ring's phase and vctrl at each reference edge. The fitting functions
-are plain functions of a Corner (scripts/model.py: Corner, measure_corner, stage1_jobs and
-stage1_results, stage2_jobs and stage2_results, write_params, build_model, run_model).
+## The step response for the loop bench (model_agreement)
+
+The loop bench compares its transistor steps (a reference 25 ps later, injection on; injection
+off and the pump on) with the model's, from the same start (design review R12; issue 6 item 7).
+scripts/model.py gives it:
+
+- `step_response(P, start, inj, refstep_ps=25, edges=20, wd, exe)`: the model with the codes
+  held (`+scenario=step +logic=held +refstep=PS +refstep_at=0 +probe=M`), the ring started
+  err_ps off the PFD's balance at vctrl (or at the vctrl where the model's ring makes a given
+  frequency), C1's node where given; the reference moved refstep_ps later from its first edge.
+  The top prints the ring's phase, vctrl and frequency half a reference period before each
+  reference edge (the plant's state brought up to that instant, read through its hierarchy);
+  `step_figures` turns them into the output's timing against the reference as the loop bench's
+  phase_errors does on transistors (the wait to the next crossing, less whole output periods
+  counted beyond N a reference period): `settled_ps` (against the mean of the last 10, the
+  injection-on form), `remaining_ps` (the step less what the output has caught up, the
+  injection-off form), with vctrl, the PFD's error and the pulse against its no-shift point
+  at each edge. `step_pair` runs both steps from one Verilator build (about 20 s of CPU in
+  all; each run under 0.1 s).
+- `step_params(...)`: a parameter file's values from figures a loop bench measures itself at
+  its corner: the ring's frequency and signed Kv at the operating point (a cubic Taylor series
+  of the period), its injection transfer fit (converted to g(x) over half periods), where the
+  pulse lies against the crossing at the PFD's balance, the pump's currents, the filter, the
+  PFD's reset pulse and charge. `measure_pump_pfd(c)` measures the pump and PFD on transistors
+  at the corner instead (two decks, about 25 s of CPU).
+- `agreement_pct(model, transistor, start)`: the worst difference over the edges as a
+  percentage of the start error.
+
+Its tests (tests/test_model.py): known answers of step_figures (a drift of
+1 ps a cycle, the sign swapped, N = 8), the injection alone against the exact map
+e -> e - beta h / (2 pi) sin(2 pi e / h) within 0.01 ps, injection and pump off (the step stays),
+the pump alone (vctrl rises, the error falls), agreement_pct in both orders and on garbage.
+
+The held start (init_mode 1) places the ring from the instant the bench raises init (1 ps
+after t = 0); before this change it was placed as if at t = 0, so every held start began 1 ps
+late (found by the injection-alone test above: the first edge saw 24 ps of a 25 ps step).
+
+The fitting functions are plain functions of a Corner (scripts/model.py: Corner,
+measure_corner, stage1_jobs and stage1_results, stage2 and stage2_results, write_params,
+build_model, run_model).
 
 ## Figures
 

@@ -1,0 +1,23 @@
+# model: cold starts at ss end in cal_fail at N = 10 to 12 (band search)
+
+Seen (model bench, `signoff sim signoff/sucil.toml model --corner ss --out build/s3d_ss`, the
+merged netlists with the preset generator; its model stage rerun on that run's parameter file
+after the bench stopped on the R5 figure, below): 21 of 45 cold starts end in cal_fail, cause 2
+(no band brackets N x 250 MHz): all 9 at N = 12 and N = 11, 3 of 9 at N = 10; a locked N = 10
+start took 3.12 us. Every relock and R5 run at N = 11 and 12 then had no lock to start from.
+
+Cause: the band search counts at the preset generator's level 0, 0.53 vdd = 0.353 V at ss
+(0.665 V, 125 C; pregen level measured in the same run). There the fastest band (0) makes 2.305
+GHz, 23 % under 3.0 GHz and 8 % under 2.5 GHz (the ring fit of the same run), beyond the logic's
+band tolerance (band_tol 6/64, 9.4 %). The oscillator's band plan puts the band-search point at
+vdd - 0.365 V (0.300 V at ss, where band 0 makes 2.665 GHz, 11 % under 3.0 GHz) and asks for a
+band_tol of at least 11/64 (doc/osc-design.md, "Frequency, bands and fine range").
+
+Not the model's to mend: the preset generator's level 0 (pregen, the pump's block) and the
+logic's band tolerance (its reset value) follow the band plan. The model bench measures both
+from the netlist and the RTL as they are.
+
+The bench itself stopped at ss: with no N = 12 start locked, the R5 residual had no value to
+take the worst of and the bench exited with an error before printing. Fixed: the R5 residual is
+printed only where a start locked (its fails count says how many did not); the rows' figures
+print whatever the R5 runs give.
