@@ -745,6 +745,45 @@ def fit_g(xs, gs, kmax=2, near=0.0):
     return a, b, x0, rms
 
 
+def fit_g_through(xs, gs, x0, kmax):
+    """Least-squares Fourier fit of g (order kmax) to the samples under the constraint
+    g(x0) = 0 (the no-shift point stays where the samples around it put it; the error spreads
+    over the fit rather than into its constant term). Returns (a, b, largest residual)."""
+    xs = np.asarray(xs, dtype=float)
+    gs = np.asarray(gs, dtype=float)
+    if xs.size != gs.size or xs.size < 2 * kmax + 2:
+        raise ModelError(f"injection: {xs.size} samples for {2 * kmax + 1} coefficients and "
+                         "one constraint")
+    if not (np.all(np.isfinite(xs)) and np.all(np.isfinite(gs)) and math.isfinite(x0)):
+        raise ModelError("injection: a sample or the no-shift point is not a number")
+    cols, row = [np.ones_like(xs)], [1.0]
+    for k in range(1, kmax + 1):
+        cols += [np.cos(2 * np.pi * k * xs), np.sin(2 * np.pi * k * xs)]
+        row += [math.cos(2 * math.pi * k * x0), math.sin(2 * math.pi * k * x0)]
+    A = np.stack(cols, axis=1)
+    r = np.array(row)
+    m = A.shape[1]
+    K = np.zeros((m + 1, m + 1))
+    K[:m, :m] = 2 * A.T @ A
+    K[:m, m] = r
+    K[m, :m] = r
+    try:
+        c = np.linalg.solve(K, np.concatenate([2 * A.T @ gs, [0.0]]))[:m]
+    except np.linalg.LinAlgError:
+        raise ModelError("injection: the samples do not fix the constrained fit") from None
+    a = [c[0]] + [c[2 * k - 1] for k in range(1, kmax + 1)]
+    b = [0.0] + [c[2 * k] for k in range(1, kmax + 1)]
+    return a, b, float(np.max(np.abs(A @ c - gs)))
+
+
+def rising_zeros(a, b, n=4000):
+    """The rising zeros of g over the half period [-1/2, 1/2) (on a grid of n points)."""
+    x = np.linspace(-0.5, 0.5, n + 1)
+    v = g_of(a, b, x)
+    i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return [float(x[j] - v[j] * (x[j + 1] - x[j]) / (v[j + 1] - v[j])) for j in i]
+
+
 def g_of(a, b, x):
     x = np.asarray(x, dtype=float)
     return sum(a[k] * np.cos(2 * np.pi * k * x) + b[k] * np.sin(2 * np.pi * k * x)
@@ -1389,6 +1428,8 @@ def sampler_figures(d, vdd):
 # ---- clock path: multiplexer (every selection), divider delay ----
 CLK_F = 3.0e9                               # input frequency of the clock-path decks
 CLK_STEP = 3.333e-12                        # 100 points a 3 GHz cycle
+CLK_STEPS = {"ff": 2.5e-12}                 # at ff (-40 C) 3.33 ps stopped in a phase buffer
+                                            # (run s3d_ff); 2.5 ps ran (run s3e_ff)
 CLK_DWELL = 1                               # output cycles a selection is held
 RING_R, RING_C = "{2k*rscale}", "{3f*cscale}"   # a ring-like source: sine through 2k into 3 fF
 
@@ -1624,8 +1665,9 @@ def div_figures(d, vdd, t0, T):
 # the measurements of a corner (plain functions of the corner; the loop bench calls them too)
 
 F_REF = 250e6
-INJ_STEP = 3.333e-12                        # 100 points a cycle at 3 GHz: 5 ps aborted at the
-                                            # pulse ("timestep too small") at tt
+INJ_STEP = 4e-12                            # 83 points a cycle at 3 GHz: 5 ps aborted at the
+                                            # pulse ("timestep too small") at tt; 3.33 ps ran
+                                            # (runs s3d_tt, s3d_ss) at 17 % more CPU
 INJ_STEPS = {"ff": 1.875e-12}               # at ff 3.33 and 2.5 ps aborted in both injection
                                             # runs (timestep too small at the pulse)
 INJ_T_FIRST = 2.5e-9                        # first pulse: the ring settled from its start
@@ -1768,13 +1810,22 @@ def inj_results(c, name, band, v, rises, tstop, n):
     a, b, x0_fit, rms = fit_g(xs, gs, kmax=2, near=INJ_X_GUESS if x0 is None else x0)
     if x0 is None:
         x0 = x0_fit
-    a = list(a)
-    a[0] -= float(g_of(a, b, x0))
+    # the shape through the no-shift point: order 3 where it keeps a single rising zero (one
+    # lock point a half period, as every run so far shows), else order 2 (doc/notes/
+    # model-inj-fit-order.md)
+    for k in (3, 2):
+        a, b, resid = fit_g_through(xs, gs, x0, k)
+        if len(rising_zeros(a, b)) == 1:
+            break
+    else:
+        raise ModelError(f"injection N = {n}: no fit through the no-shift point keeps one "
+                         "lock point a half period")
+    a, b = list(a), list(b)
     beta = float((g_of(a, b, x0 + 1e-3) - g_of(a, b, x0 - 1e-3)) / 2e-3)
     if beta <= 0:
         raise ModelError(f"injection N = {n}: the fit does not rise through its no-shift point")
     return {"n": n, "band": band, "vctrl": v, "f_hz": 0.5 / half, "a": a, "b": list(b),
-            "x0": x0, "x0_fit": x0_fit, "rms": rms, "beta": beta,
+            "x0": x0, "x0_fit": x0_fit, "rms": rms, "beta": beta, "order": k, "resid": resid,
             "width_ps": 1e12 * float(np.median(ws)), "xs": xs, "gs": gs, "half": half}
 
 
@@ -1807,7 +1858,8 @@ def stage1_jobs(c):
     # the longest first, so that two workers end together
     # the transient decks run again at a smaller step after "timestep too small" (the clock
     # path stopped at ff, -40 C, in a phase buffer's inner node: run s3d_ff)
-    clk_job = ("clk", lambda st: deck_clkpath(c, V_MID, "clk.txt", st)[0], CLK_STEP)
+    clk_job = ("clk", lambda st: deck_clkpath(c, V_MID, "clk.txt", st)[0],
+               CLK_STEPS.get(getattr(c, "process", c.name), CLK_STEP))
     div_job = ("div", lambda st: deck_div(c, V_MID, "div.txt", st)[0], DIV_STEP)
     jobs = [clk_job] + rj + [div_job, ("dcdl", dcdl_txt), ("pfd", pfd_txt),
                                       ("samp", deck_sampler(c, 3.0e9, V_MID, "samp.txt")),
@@ -1987,7 +2039,7 @@ def stage2_results(c, P, plans):
         R[n] = inj_results(c, name, band, v, rises, tstop, n)
     lo, hi = R[8], R[12]
     P["inj_f_ghz"] = [lo["f_hz"] / 1e9, hi["f_hz"] / 1e9]
-    P["inj_k"] = 2
+    P["inj_k"] = max(len(lo["a"]), len(hi["a"])) - 1
     pad = lambda v: list(v) + [0.0] * (8 - len(v))
     P["inj_a"] = pad(lo["a"]) + pad(hi["a"])
     P["inj_b"] = pad(lo["b"]) + pad(hi["b"])
@@ -2693,7 +2745,9 @@ def figure_lines(F, R):
                 f"inj_n{n}_x0_ps = {r['x0'] * r['half'] * 1e12:.4f}",
                 f"inj_n{n}_x0_fit_ps = {r['x0_fit'] * r['half'] * 1e12:.4f}",
                 f"inj_n{n}_width_ps = {r['width_ps']:.3f}",
-                f"inj_n{n}_fit_rms = {r['rms']:.5f}"]
+                f"inj_n{n}_fit_rms = {r['rms']:.5f}",
+                f"inj_n{n}_fit_order = {r['order']}",
+                f"inj_n{n}_fit_resid_ps = {r['resid'] * r['half'] * 1e12:.3f}"]
     for k in ("cold_start_us", "cold_start_fails", "cold_nudges_max", "relock_ns", "loss1us_relock_ns",
               "loss1us_locked", "r5_residual_ps_n8", "r5_fails_n8", "r5_residual_ps_n12",
               "r5_fails_n12", "lock_inj_off_ps_n12", "lock_bal_ps_n12", "loop_bw_mhz",

@@ -697,3 +697,30 @@ def test_step_response_injection_alone_known_answer(held_model, tmp_path):
     assert r["vctrl_v"][5] > r["vctrl_v"][0] + 1e-5
     assert r["remaining_ps"][19] < 24.0
     assert np.all(np.diff(r["remaining_ps"][2:]) < 0)
+
+
+def test_fit_g_through_known_answer_and_constraint():
+    # an order-3 shape with its rising zero at x0: recovered, and g(x0) = 0 holds exactly
+    x0 = -0.045
+    a_t = [0.01, -0.02, 0.015, -0.005]
+    b_t = [0.0, 0.05, 0.01, 0.004]
+    a_t[0] -= float(M.g_of(a_t, b_t, x0))
+    xs = np.array([-0.30, -0.11, -0.08, -0.056, 0.069, 0.11, 0.28, 0.49])
+    gs = M.g_of(a_t, b_t, xs)
+    a, b, resid = M.fit_g_through(xs, gs, x0, 3)
+    assert resid < 1e-12
+    assert a == pytest.approx(a_t, abs=1e-9) and b == pytest.approx(b_t, abs=1e-9)
+    # noisy samples: the constraint still holds exactly
+    a, b, resid = M.fit_g_through(xs, gs + 0.002 * np.cos(7 * xs), x0, 2)
+    assert float(M.g_of(a, b, x0)) == pytest.approx(0.0, abs=1e-12) and resid > 0
+    assert M.rising_zeros(a_t, b_t) == pytest.approx([x0], abs=1e-4)
+
+
+def test_fit_g_through_refuses_garbage():
+    xs = np.linspace(-0.4, 0.4, 8)
+    with pytest.raises(M.ModelError):
+        M.fit_g_through(xs[:6], xs[:6], 0.0, 3)          # 6 samples for 7 coefficients
+    with pytest.raises(M.ModelError):
+        M.fit_g_through(xs, np.where(xs > 0, np.nan, xs), 0.0, 2)
+    with pytest.raises(M.ModelError):
+        M.fit_g_through(xs, xs[:7], 0.0, 2)
