@@ -106,14 +106,22 @@ module sucil_ctrl (
   output logic        cal_fail
 );
   // ---------------- step lengths (reference cycles) ----------------
-  localparam int PRESET_N = 8;    // vctrl preset settles in 5 ns (lpf); vbn steady in 15 to 29 ns
+  localparam int PRESET_N = 12;   // pregen takes vctrl from 0 V to L0 within 1 mV in 120 / 158 /
+                                  // 90 ns (tt / ss / ff): 12 cycles here, the kicks and the
+                                  // order check put the first band count 168 ns after pre rises
   localparam int KHOLD_N  = 4;    // a held ring's nodes settle
   localparam int KREL_N   = 3;    // ring 1 released, then ring 2 "a few ns later"
   localparam int MODE_N   = 12;   // the coupled rings settle into their mode
   localparam int READS_N  = 8;    // order check readings (the free-running ring moves between them)
   localparam int ATTEMPTS = 3;    // kicks before cal_fail
   localparam int BANDW_N  = 2;    // band switched: the ring's frequency settles
-  localparam int PRESW_N  = 4;    // preset level changed: vctrl settles (lpf: 2 to 5 ns)
+  localparam int PRESW_N  = 16;   // preset level changed L0 -> L1 (42 mV): pregen's time constant
+                                  // is 20 / 27 / 15 ns (tt / ss / ff; within 1 mV in 76 / 100 /
+                                  // 57 ns); after 64 ns vctrl is 3.9 mV off at ss, which the
+                                  // 128 ns count averages to 0.8 mV: G read 2 % low (a count
+                                  // is 7 to 13 %)
+  localparam int PREBK_N  = 4;    // back to L0 before acquisition (the pump takes vctrl from
+                                  // wherever the preset leaves it)
   localparam int STABLE_N = 8;    // readings that show the pump holding the phase
   localparam int LOCK_N   = 16;   // readings that show the lock holding
   localparam int LOCK_TO  = 256;  // lock detect time-out
@@ -478,7 +486,7 @@ module sucil_ctrl (
               default: begin
                 icp_i <= c_ovr_icp ? c_icp_ovr : icp_pick;
                 cnt <= cnt + 12'd1;
-                if (cnt == 12'(PRESW_N - 1)) begin
+                if (cnt == 12'(PREBK_N - 1)) begin
                   cnt <= '0; sub <= '0; st <= ST_ACQ;
                 end
               end

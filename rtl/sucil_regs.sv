@@ -15,9 +15,12 @@
 //                   Tref/1536 = 2.604 ps (phase buffer and phsnap's clock; 18 = 46.9 ps)
 //  0x4 ACQ      rw  [11:0] reference cycles of frequency acquisition before the check [160]
 //  0x5 SETTLE   rw  [11:0] reference cycles the loop settles after a selection move [128]
-//  0x6 GAINT01  rw  [7:0] T0 [12]  [15:8] T1 [18]   pump-current thresholds (R15), see ctrl
-//  0x7 GAINT2   rw  [7:0] T2 [27]  [13:8] band_tol [6]: how far, in 1/64 of the target
-//                   count, the end bands may miss it and still count as bracketing
+//  0x6 GAINT01  rw  [7:0] T0 [9]  [15:8] T1 [14]   pump-current thresholds (R15), see ctrl;
+//                   reset values: the pump's code table at tt (design notes of the loop,
+//                   "The rule for the logic": G at N = 12 where each code gives 5 MHz)
+//  0x7 GAINT2   rw  [7:0] T2 [20]  [13:8] band_tol [12]: how far, in 1/64 of the target
+//                   count, the end bands may miss it and still count as bracketing (the
+//                   oscillator's band plan: the end bands miss by up to 15.4 %, plus a count)
 //  0x8 STATUS   ro  [4:0] state [5] locked [6] cal_fail [7] loss_seen [8] trip_seen
 //                   [10:9] order attempts [13:11] fail cause [14] recovering [15] bad_write
 //  0x9 CODES    ro  [3:0] band [8:4] sel [13:9] dcdl [15:14] icp
@@ -85,10 +88,10 @@ module sucil_regs (
       snap_lag   <= 6'd18;
       acq_cyc    <= 12'd160;
       settle_cyc <= 12'd128;
-      gain_t0    <= 8'd12;
-      gain_t1    <= 8'd18;
-      gain_t2    <= 8'd27;
-      band_tol   <= 6'd6;
+      gain_t0    <= 8'd9;      // 12 G < 9 N: code 3 (gain read under 0.578 GHz/V per N)
+      gain_t1    <= 8'd14;     // 12 G < 14 N: code 2 (under 0.849 GHz/V per N)
+      gain_t2    <= 8'd20;     // 12 G < 20 N: code 1 (under 1.249 GHz/V per N); else code 0
+      band_tol   <= 6'd12;     // 18.75 %: an end band 15.4 % off plus the count's 1.6 %
       restart    <= 1'b0;
       bad_write  <= 1'b0;
     end else begin

@@ -5,15 +5,14 @@
 # "FAIL case: ..." for each failed check) and cpu_s (this bench's CPU time: build and run).
 # Exits non-zero when the build or the run fails or the bench prints no figure; failed checks
 # are figures (logic.failures), not an error of the bench.
-# Runs in $SIGNOFF_DIR when signoff starts it, else in build/logic. The plant's parameters: the
-# model's typical-corner file (model/params_tt.txt once the model bench writes it, else the
-# typed-in model/params_tt_typed.txt; the bench prints which), or the file LOGIC_PARAMS names.
+# Runs in $SIGNOFF_DIR when signoff starts it, else in build/logic. The plant's parameters:
+# tb/params_tt.txt (typical corner, typed in from the block benches' runs of the design as
+# merged by tb/params_tt.py, which names each run), or the file LOGIC_PARAMS names; the bench
+# prints which.
 # LOGIC_JOBS: compile jobs (default 2).
 set -u
 out="${SIGNOFF_DIR:-build/logic}"
-if [ -n "${LOGIC_PARAMS:-}" ]; then params="$LOGIC_PARAMS"
-elif [ -f model/params_tt.txt ]; then params=model/params_tt.txt
-else params=model/params_tt_typed.txt; fi
+params="${LOGIC_PARAMS:-tb/params_tt.txt}"
 echo "logic: note: plant parameters $params"
 jobs="${LOGIC_JOBS:-2}"
 mkdir -p "$out"

@@ -57,7 +57,7 @@ module logic_tb;
   logic        obs_ref_tick;
 
   string params_file;
-  initial if (!$value$plusargs("params=%s", params_file)) params_file = "model/params_tt.txt";
+  initial if (!$value$plusargs("params=%s", params_file)) params_file = "tb/params_tt.txt";
 
   sucil_plant u_plant (
     .ref_pin, .clk_ref, .samp_q, .snap, .fcnt_q, .fb, .pfd_trip,
@@ -332,12 +332,15 @@ module logic_tb;
                  case_name, t_lock * 1e-3, search_err_ps);
         check(ndiv == 4'(n), $sformatf("ndiv %0d", ndiv));
         // R15: icp from the gain G that the two counts gave (COUNTS), by the rule and the
-        // thresholds' reset values (T0 12, T1 18, T2 27): 3 if 12 G < T0 N, 2 if < T1 N, ...
+        // thresholds the registers hold (GAINT01, GAINT2): 3 if 12 G < T0 N, 2 if < T1 N, ...
         begin
-          int g, want_icp;
+          int g, want_icp, t0, t1, t2;
+          logic [15:0] rt;
+          reg_read(4'h6, rt); t0 = int'(rt[7:0]); t1 = int'(rt[15:8]);
+          reg_read(4'h7, rt); t2 = int'(rt[7:0]);
           reg_read(4'hA, r);
           g = int'(r[15:9]);
-          want_icp = (12 * g < 12 * n) ? 3 : (12 * g < 18 * n) ? 2 : (12 * g < 27 * n) ? 1 : 0;
+          want_icp = (12 * g < t0 * n) ? 3 : (12 * g < t1 * n) ? 2 : (12 * g < t2 * n) ? 1 : 0;
           check(g < 127 && int'(icp) == want_icp,
                 $sformatf("icp %0d with G = %0d at N = %0d (%0d by the rule)", icp, g, n, want_icp));
           $display("  %s: band count %0d (target %0d), gain G = %0d, icp %0d", case_name,
@@ -444,9 +447,13 @@ module logic_tb;
       defaults();
       kick_fail = 2'b11;
       start_case("order_retry", 12, 5, 4'd3, 4000.0);
-      @(posedge kick_req[0]);
+      // kicksync's behaviour (the plant's stand-in): a ring is held while its request is high
+      // and released at its main-ring phase after the request falls; the plant judges the
+      // kick kick_ps after the release. The first kicks (both rings) are planted to fail;
+      // the retry's kicks take
+      @(negedge kick_req[1]);
       #(u_plant.kick_ps + 4000.0);
-      kick_fail = 2'b00;                  // the second kick takes
+      kick_fail = 2'b00;
       wait_done(6000.0, t_ns);
       check(locked, "no lock after a retried kick");
       reg_read(4'h8, r);
@@ -602,8 +609,12 @@ module logic_tb;
       reg_read(4'h1, r); check(r == 16'd12, $sformatf("NDIV reset %0d", r));
       reg_read(4'h4, r); check(r == 16'd160, $sformatf("ACQ reset %0d", r));
       reg_read(4'h3, r); check(r == 16'h1200, $sformatf("SELOVR reset %h", r));
+      // the pump-current thresholds of the pump's code table (T0 9, T1 14, T2 20) and the
+      // band plan's end-band tolerance (12/64)
+      reg_read(4'h6, r); check(r == 16'h0E09, $sformatf("GAINT01 reset %h", r));
+      reg_read(4'h7, r); check(r == 16'h0C14, $sformatf("GAINT2 reset %h", r));
       reg_write(4'h6, 16'h2A15); reg_read(4'h6, r); check(r == 16'h2A15, "GAINT01 read back");
-      reg_write(4'h6, 16'h120C);
+      reg_write(4'h6, 16'h0E09);
       reg_write(4'h1, 16'd13);
       reg_read(4'h1, r); check(r == 16'd12, "a write of N = 13 was taken");
       reg_read(4'h8, r); check(r[15], "a write of N = 13 did not set bad_write");
