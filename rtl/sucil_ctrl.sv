@@ -7,16 +7,17 @@
 //
 //   PRESET    pre high (vctrl held at the band-search point, pre_sel 0), pump and injection
 //             off, PFD held in reset
+//   BAND      binary search over the 16 bands on the fcnt count in a 32-cycle window (target
+//             8 N counts); the band counted nearest the target of the two that bracket it.
+//             No band brackets N x 250 MHz (the end bands miss it by more than band_tol):
+//             cal_fail (cause 2). The band search comes before the kicks, so that kicksync
+//             retimes them with the main ring inside 2.0 to 3.0 GHz (the kick's design notes)
 //   KHOLD     both kick requests high: the auxiliary rings are held (kicksync)
 //   KREL1/2   kick_req[0], then kick_req[1] fall: kicksync releases each ring at its chosen
 //             main-ring phase; the mode settles
 //   ORDER     8 phsnap readings, each must hold one contiguous run of 10 to 14 ones around the
 //             24 ports (case 5); any other word is a wrong order: kick again, at most 3 kicks
 //             in all, then cal_fail (cause 1)
-//   BAND      binary search over the 16 bands on the fcnt count in a 32-cycle window (target
-//             8 N counts); the band counted nearest the target of the two that bracket it.
-//             No band brackets N x 250 MHz (the end bands miss it by more than band_tol):
-//             cal_fail (cause 2)
 //   GAIN      a second count of the chosen band at the second preset level (pre_sel 1): the
 //             difference G is the oscillator's gain; icp is chosen from 12 G against T N (R15)
 //   ACQ       preset released, PFD released at mid-period, pump on (injection off): frequency
@@ -106,12 +107,15 @@ module sucil_ctrl (
   output logic        cal_fail
 );
   // ---------------- step lengths (reference cycles) ----------------
-  localparam int PRESET_N = 12;   // pregen takes vctrl from 0 V to L0 within 1 mV in 120 / 158 /
-                                  // 90 ns (tt / ss / ff): 12 cycles here, the kicks and the
-                                  // order check put the first band count 168 ns after pre rises
+  localparam int PRESET_N = 32;   // pregen takes vctrl from 0 V to L0 (time constant 20 / 27 /
+                                  // 15 ns at tt / ss / ff; within 1 mV in 120 / 158 / 90 ns):
+                                  // the first band count starts 148 ns after pre rises, vctrl
+                                  // then within 0.3 mV of L0 at tt and 1.5 mV at ss
   localparam int KHOLD_N  = 4;    // a held ring's nodes settle
   localparam int KREL_N   = 3;    // ring 1 released, then ring 2 "a few ns later"
   localparam int MODE_N   = 12;   // the coupled rings settle into their mode
+  localparam int KSET_N   = 2;    // kicksync has released ring 2 (one to three ring periods
+                                  // after the request falls): the preset may move to L1
   localparam int READS_N  = 8;    // order check readings (the free-running ring moves between them)
   localparam int ATTEMPTS = 3;    // kicks before cal_fail
   localparam int BANDW_N  = 2;    // band switched: the ring's frequency settles
@@ -381,14 +385,20 @@ module sucil_ctrl (
             ndiv_i <= c_ndiv;
             if (!c_hold) cnt <= cnt + 12'd1;
             if (!c_hold && cnt == 12'(PRESET_N - 1)) begin
-              cnt <= '0; st <= ST_KHOLD;
+              cnt <= '0; st <= ST_BAND; sub <= '0; bsar <= '0; bbit <= 2'd3; bfinal <= 1'b0;
             end
           end
           // -------- mode set: kick requests, then the order check --------
+          // The kicks are timed at L0 (pre_sel 0), where the band search put the ring inside
+          // 2.0 to 3.0 GHz; once both rings are released, vctrl moves to L1 (pre_sel 1) while
+          // the mode settles and phsnap checks it, so that the gain count can start when the
+          // order is right. A retry holds the rings until vctrl is back at L0.
           ST_KHOLD: begin
-            kick_i <= 2'b11;
+            kick_i <= 2'b11; pre_sel_i <= 2'd0;
             cnt <= cnt + 12'd1;
-            if (cnt == 12'(KHOLD_N - 1)) begin cnt <= '0; st <= ST_KREL1; end
+            if (cnt >= 12'((attempts == 2'd0) ? KHOLD_N - 1 : PRESW_N - 1)) begin
+              cnt <= '0; st <= ST_KREL1;
+            end
           end
           ST_KREL1: begin
             kick_i <= 2'b10;
@@ -397,6 +407,7 @@ module sucil_ctrl (
           end
           ST_KREL2: begin
             kick_i <= 2'b00;
+            if (cnt == 12'(KSET_N - 1)) pre_sel_i <= 2'd1;
             cnt <= cnt + 12'd1;
             if (cnt == 12'(MODE_N - 1)) begin
               cnt <= '0; rcnt <= '0; order_bad <= 1'b0; st <= ST_ORDER;
@@ -414,7 +425,8 @@ module sucil_ctrl (
                   attempts <= attempts + 2'd1; st <= ST_KHOLD;
                 end
               end else begin
-                st <= ST_BAND; sub <= '0; bsar <= '0; bbit <= 2'd3; bfinal <= 1'b0;
+                // vctrl has been on its way to L1 since KSET_N cycles into KREL2
+                st <= ST_GAIN; sub <= '0; cnt <= 12'(MODE_N + READS_N - KSET_N);
               end
             end
           end
@@ -448,27 +460,27 @@ module sucil_ctrl (
               default: begin
                 // choose: bsar is the slowest band at or above the target; bsar + 1 is below
                 if (c_ovr_band) begin
-                  st <= ST_GAIN; sub <= '0; cnt <= '0;
+                  st <= ST_KHOLD; sub <= '0; cnt <= '0;
                 end else if (bsar == 4'd15) begin
                   if (btab[15] > target + tol) begin
                     fail_cause <= FC_BAND; st <= ST_FAIL;
                   end else begin
                     count0 <= btab[15]; band_i <= 4'd15;
-                    st <= ST_GAIN; sub <= '0; cnt <= '0;
+                    st <= ST_KHOLD; sub <= '0; cnt <= '0;
                   end
                 end else if (bsar == 4'd0 && btab[0] < target) begin
                   if (btab[0] + tol < target) begin
                     fail_cause <= FC_BAND; st <= ST_FAIL;
                   end else begin
                     count0 <= btab[0]; band_i <= 4'd0;
-                    st <= ST_GAIN; sub <= '0; cnt <= '0;
+                    st <= ST_KHOLD; sub <= '0; cnt <= '0;
                   end
                 end else if ((target - btab[bsar + 4'd1]) < (btab[bsar] - target)) begin
                   count0 <= btab[bsar + 4'd1]; band_i <= bsar + 4'd1;
-                  st <= ST_GAIN; sub <= '0; cnt <= '0;
+                  st <= ST_KHOLD; sub <= '0; cnt <= '0;
                 end else begin
                   count0 <= btab[bsar]; band_i <= bsar;
-                  st <= ST_GAIN; sub <= '0; cnt <= '0;
+                  st <= ST_KHOLD; sub <= '0; cnt <= '0;
                 end
               end
             endcase
@@ -478,7 +490,7 @@ module sucil_ctrl (
             case (sub)
               3'd0: begin
                 pre_sel_i <= 2'd1; cnt <= cnt + 12'd1;
-                if (cnt == 12'(PRESW_N - 1)) begin cnt_start <= 1'b1; sub <= 3'd1; end
+                if (cnt >= 12'(PRESW_N - 1)) begin cnt_start <= 1'b1; sub <= 3'd1; end
               end
               3'd1: if (cnt_done) begin
                 gain_g <= gdiff; pre_sel_i <= 2'd0; cnt <= '0; sub <= 3'd2;

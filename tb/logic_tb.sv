@@ -123,6 +123,20 @@ module logic_tb;
     pfd_rel_bad++;
   always @(posedge locked) locked_once = 1'b1;
 
+  // kicksync times each release from a main-ring phase, with the main ring inside 2.0 to 3.0
+  // GHz (the kick's design notes): every fall of a kick request must find the ring within the
+  // band search's tolerance (12/64) of N x fref
+  int kicks = 0, kicks_off = 0;
+  always @(negedge kick_req[0] or negedge kick_req[1]) if (rst_n) begin
+    real ft;
+    ft = real'(ndiv) * 1.0e3 / tref_ps;             // GHz
+    kicks++;
+    if (obs_f_ghz < ft * (1.0 - 12.0 / 64.0) || obs_f_ghz > ft * (1.0 + 12.0 / 64.0)) begin
+      kicks_off++;
+      if (trace != 0) $display("  kick released at %.3f GHz, target %.3f GHz", obs_f_ghz, ft);
+    end
+  end
+
   // +trace=1: one line at each change of state or of a code
   int trace = 0;
   initial void'($value$plusargs("trace=%d", trace));
@@ -205,6 +219,7 @@ module logic_tb;
     rst_n = 1'b1;
     #(4 * tp);                               // the logic's reset synchroniser has released
     pulses0 = obs_pulses; unsafe0 = obs_sel_unsafe; runts0 = obs_mux_runts; trips0 = obs_trips;
+    kicks_off0 = kicks_off;
     locked_once = 1'b0; pfd_resets = 0; pfd_rel_bad = 0;
     if (n != 12) reg_write(4'h1, 16'(n));
     t_rst = $realtime;
@@ -270,7 +285,11 @@ module logic_tb;
              sel, icp, obs_f_ghz);
   endtask
 
+  int kicks_off0 = 0;
   task automatic check_common(input string tag);
+    check(kicks_off == kicks_off0, $sformatf("%s: %0d kick releases with the ring off N x fref by more than 12/64",
+                                             tag, kicks_off - kicks_off0));
+    kicks_off0 = kicks_off;
     check(obs_sel_unsafe == unsafe0, $sformatf("%s: %0d selection changes in the select register's unsafe window",
                                               tag, obs_sel_unsafe - unsafe0));
     check(obs_mux_runts == runts0, $sformatf("%s: %0d multiplexer switches onto a high phase",
