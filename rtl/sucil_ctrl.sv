@@ -34,8 +34,10 @@
 //             that is cal_fail (cause 4); signs the wrong way round are cal_fail (cause 5)
 //   SAR       5 decisions, each at half a step (samp_half 1): round to nearest
 //   INJ       injection on; lock when 16 readings agree within one step (else cause 6)
-//   LOCKED    lim_en on; background trim: samples half a step either side of the code
-//             (samp_half 0 and 1) move it only when 4 pairs in a row agree, so it never dithers
+//   LOCKED    lim_en on; background trim: samples at the code's point and half a step later
+//             (samp_half 0 and 1) move it one step only when 8 pairs in a row agree; a pair
+//             that disagrees holds it (pgen's half step is one-sided, so a crossing in the
+//             other half of a step moves the code one step and back, at most once in 512 ns)
 //   (a loss of reference from COARSE to INJ, once the pump holds fb on the reference, starts
 //   calibration again; the loss flag holds the pump and injection off meanwhile)
 //   RECOVER   on a PFD limiter trip, a loss of reference or a lost lock (case 2): injection

@@ -15,26 +15,27 @@ fixes them) and the blocks it instantiates, one a file:
 Everything runs on the reference clock (250 MHz) except the counter side of sucil_fcnt (clock
 fcnt_q, up to 900 MHz) and the divider side of sucil_loss (clock fb). `make rtl-check` reads the
 RTL into Yosys (read_slang), synthesises it (generic cells) and fails on any Yosys warning, on a
-latch and on a multiple or conflicting driver (`check -assert`). Run here: no warning, no latch,
-5029 generic cells, 561 flip-flops.
+latch and on a multiple or conflicting driver (`check -assert`). Run here (`make rtl-check`, last
+commit of this work): no warning, no latch, 5008 generic cells, 562 flip-flops.
 
 ## Sequence and the timing of each step
 
 The sequence follows the architecture ("Logic") with the fixes of design review R4, R6, R7, R15,
 R19 and second review cases 2 and 5. Times are in reference cycles (4 ns); the durations
-measured are from the logic bench on the model (`bash tb/logic.sh`, model/params_tt_typed.txt:
-typical-corner parameters typed in from bench figures, not yet measured by the model bench),
-case cold_n12 (N = 12, a seeded start phase, a wrong port map at start).
+measured are from the logic bench on the model (`signoff sim signoff/sucil.toml logic --corner
+tt`, plant parameters tb/params_tt.txt: typical-corner figures typed in from the block benches'
+runs of the design as merged, each run named in tb/params_tt.py), case cold_n12 (N = 12, a
+seeded start phase, a wrong port map at start).
 
 | state | what the logic does | length | measured (model, N = 12) |
 |---|---|---|---|
-| PRESET | pre high at pre_sel 0 (vctrl held at the band-search point), pump, injection and limiter off, PFD held in reset, band 8, DCDL code 16 | 8 cycles (the filter settles in 5 ns; the replica bias in 15 to 29 ns) | 32 ns |
-| KHOLD, KREL1, KREL2 | kick_req 11 (both auxiliary rings held), then kick_req[0] falls, 3 cycles later kick_req[1]: kicksync releases each ring at its main-ring phase; 12 cycles for the mode to settle | 4 + 3 + 12 | 76 ns |
-| ORDER | 8 phsnap readings, one a cycle, the ring free-running: every word must hold one contiguous run of 10 to 14 ones around the 24 ports (second review, case 5). Any other word: kick again; the third failed check is cal_fail (cause 1) | 8 | 32 ns |
-| BAND | binary search over the 16 bands on the fcnt count in a 32-cycle window (target 8 N counts, +-1 count is +-1 % at N = 12); band 0 is counted only if every trial was too slow; of the two bands that bracket the target the one counted nearer it. No band brackets N x 250 MHz (the slowest band above the target, or the fastest below it, by more than band_tol/64 of it): cal_fail (cause 2). A ring that gives no count reads 0 | 4 or 5 windows of 44 cycles (2 band settle, 3 prescaler start, 32 window, about 7 for the handover) | 700 ns |
-| GAIN | pre_sel 1 (the second preset level); the chosen band counted again: G = the difference of the two counts, the oscillator's gain over the two levels (R15). icp = 3 if 12 G < T0 N, 2 if < T1 N, 1 if < T2 N, else 0 (thresholds in registers, to be set from the pump's code table and the two preset levels); back to pre_sel 0 | 4 + 44 + 4 | 192 ns |
+| PRESET | pre high at pre_sel 0 (vctrl held at L0, the band-search point), pump, injection and limiter off, PFD held in reset, band 8, DCDL code 16 | 32 cycles: pregen takes vctrl from 0 V to L0 with a time constant of 20 / 27 / 15 ns (tt / ss / ff; within 1 mV in 120 / 158 / 90 ns, pregen bench), so at the first band count, 148 ns after pre rises, vctrl is within 0.3 mV of L0 at tt and 1.5 mV at ss | 128 ns |
+| BAND | binary search over the 16 bands on the fcnt count in a 32-cycle window (target 8 N counts, +-1 count is +-1 % at N = 12); band 0 is counted only if every trial was too slow; of the two bands that bracket the target the one counted nearer it. No band brackets N x 250 MHz (the slowest band above the target, or the fastest below it, by more than band_tol/64 of it): cal_fail (cause 2). A ring that gives no count reads 0 | 4 or 5 windows of 44 cycles (2 band settle, 3 prescaler start, 32 window, about 7 for the handover) | 876 ns (5 windows; 704 ns at N = 8, 4 windows) |
+| KHOLD, KREL1, KREL2 | after the band search, so that the main ring runs inside 2.0 to 3.0 GHz when kicksync retimes the kicks (the kick's design notes, "Sequence"): kick_req 11 (both auxiliary rings held) for 4 cycles, then kick_req[0] falls, 3 cycles later kick_req[1]; 2 cycles after that pre_sel goes to 1 (L1), so vctrl settles at the gain level while the mode settles (12 cycles) and is checked | 4 + 3 + 12 | 76 ns |
+| ORDER | 8 phsnap readings, one a cycle, the ring free-running: every word must hold one contiguous run of 10 to 14 ones around the 24 ports (second review, case 5). Any other word: kick again (pre_sel back to 0, the rings held 16 cycles while vctrl returns to L0); the third failed check is cal_fail (cause 1) | 8 | 32 ns |
+| GAIN | the chosen band counted again at L1 (pre_sel 1, on its way there since KREL2): G = the difference of the two counts, the oscillator's gain over the two levels (R15). The count starts once pre_sel has been 1 for 16 cycles (64 ns: 3.9 mV from L1 at ss, which the 128 ns count averages to 0.8 mV, G 2 % low against a count's 7 to 13 %). icp = 3 if 12 G < T0 N, 2 if < T1 N, 1 if < T2 N, else 0 (thresholds in registers, reset to the pump's code table); back to pre_sel 0 | 44 + 4 after the order check | 180 ns |
 | ACQ, ACQCHK | pre low, PFD reset released at mid-period, pump on, injection off: frequency acquisition for ACQ cycles, then 8 readings in a row within one step of each other (the pump holds the phase); none in 4 ACQ periods: cal_fail (cause 3) | ACQ (160) + 8 | 676 ns |
-| COARSE, MOVE, SETTLE | one phsnap reading (R4) gives the crossing of phase 0 against samp; the selection that brings the nearer crossing (phase 0 rising or falling) to the middle of the DCDL's range is chosen; the selection moves one position a cycle (at most 6); the loop settles once | 1 + up to 6 + SETTLE (128) | 544 ns (6 moves) |
+| COARSE, MOVE, SETTLE | one phsnap reading (R4) gives the crossing of phase 0 against samp; the selection that brings the nearer crossing (phase 0 rising or falling) to the middle of the DCDL's range is chosen; the selection moves one position a cycle (at most 6); the loop settles once | 1 + up to 6 + SETTLE (128) | 544 ns (5 moves) |
 | DLO, DHI | the sampler read at both ends of the DCDL's range (code 0, samp_half 0; code 31, samp_half 1). A flip lies between them: search. No flip: the crossing lies outside, or the sampler is stuck (R19); the selection is nudged one step the way the sign points and the loop settles 3/4 of SETTLE; two nudges in one direction with no flip, or a change of direction, is cal_fail (cause 4); a sign the wrong way round at both ends is cal_fail (cause 5) | 2 decisions of 6 cycles | 48 ns |
 | SAR | 5 decisions, each at samp_half 1: successive approximation to the nearest code | 5 x 6 | 120 ns |
 | INJ | injection on; lock when 16 readings in a row agree within one step (else cal_fail, cause 6, after 256 cycles) | 16 | 64 ns |
@@ -42,33 +43,39 @@ case cold_n12 (N = 12, a seeded start phase, a wrong port map at start).
 | RECOVER | see "Loss, trip and recovery" | | |
 | FAIL | cal_fail: pump, injection and limiter off, pre high, PFD in reset, until a restart or a reset | | |
 
-Cold start, reset (or a write of N) to lock, from the register LOCKTIME: 2.472 to 2.480 us at
-N = 8 to 12 (`signoff sim signoff/sucil.toml logic`: the logic bench on the model, typed tt
-parameters; printed as lock_us_n8 .. n12), and at most 2.505 us over 96 placements of the
-crossing (case coarse_sweep, from the start of the case, 4 cycles longer than LOCKTIME). No start in those runs
-needed a nudge. A nudge costs one move, 96 cycles of settling and two decisions, about 0.44 us
-(estimate from the step lengths); the case nudge, forced two steps off, locked 3.36 us after its
-restart with two nudges.
+Cold start, reset (or a write of N) to lock, from the register LOCKTIME: 2.556 to 2.740 us at
+N = 8 to 12 (`signoff sim signoff/sucil.toml logic --corner tt`: the logic bench on the model,
+tb/params_tt.txt; printed as lock_us_n8 .. n12; N = 12 takes a fifth band window because 3.0 GHz
+lies between bands 0 and 1 at L0), and at most 2.736 us over 96 placements of the crossing
+(case coarse_sweep, from the start of the case). No start in those runs needed a nudge. A nudge
+costs one move, 96 cycles of settling and two decisions, about 0.44 us (estimate from the step
+lengths); the case nudge, forced two steps off, locked 3.177 us after its restart with one
+nudge.
 
 ### The cold-start budget
 
 | step | architecture's plan (ns) | this RTL, model run at N = 12 (ns) |
 |---|---|---|
-| reset, preset, mode set and check | 150 | 140 |
-| band search (4 x 36 cycles) | 580 | 700 |
-| gain count (R15, R19) | 144 | 192 |
+| reset and preset | 150 | 128 |
+| band search (5 windows at N = 12, 4 at N = 8) | 580 | 876 |
+| mode set and order check (the gain level settling meanwhile) | (in the first row) | 108 |
+| gain count (R15, R19) | 144 | 180 |
 | frequency acquisition | 650 | 676 |
 | coarse choice, moves, one settle | 520 | 544 |
 | DCDL search (R19: two end checks and 5 decisions) | 100 | 168 |
 | injection on, lock detect | 200 | 64 |
-| total | 2344 (limit 3000, target 2500) | 2480 (LOCKTIME; the steps above from the same case's state changes) |
+| total | 2344 (limit 3000, target 2500) | 2740 (LOCKTIME; the steps above from the same case's state changes, trace of `+case=cold_n12 +trace=1`) |
 
-ACQ and SETTLE are registers: they were sized on the model's typed parameters, whose loop runs
-with icp 3 and the model's typed pump currents. At a 4 MHz bandwidth, the low end that R15's
-row allows, both stretch by 5/4 (an estimate: the loop's settling scales with 1/bandwidth): about
-2.77 us without a nudge and about 3.2 us with one, over the 3 us limit. An order retry adds 27
-cycles (108 ns). The worst cold start over N, start phases, port maps and corners is the model
-bench's row cold_start (model helper), which runs this RTL.
+The waits for pregen (PRESET 32 cycles, 16 cycles at L1 before the gain count) cost 64 ns
+against the first cut's (which waited 4 cycles for a preset that settled in 5 ns); the kicks,
+now after the band search, overlap the wait for L1. ACQ and SETTLE are registers sized on the
+model: with the pump code that the gain sets (icp 1 in every cold start here) the loop
+settles the coarse move's phase step (up to 6 positions) to within about 0.2 ps of its end in
+SETTLE. At a 4 MHz bandwidth, the low end that R15's row allows, both would stretch by 5/4 (an
+estimate: the loop's settling scales with 1/bandwidth): about 3.04 us at N = 12 without a
+nudge, over the 3 us limit. An order retry adds 31 cycles (124 ns). The worst cold start over
+N, start phases, port maps and corners is the model bench's row cold_start (model helper),
+which runs this RTL.
 
 ## Coarse choice and DCDL search
 
@@ -102,19 +109,23 @@ re-centres it (failure note "logic: the background trim chased the ring to the e
 range"). It is frozen outside LOCKED, and off with
 CTRL.trim_dis or a forced DCDL code. A move past an end of the DCDL range sets INFO.trim_end.
 
-The trim never dithers only if the two sampling instants lie a whole DCDL step apart, half a
-step either side of the point the code stands for: samp_half 0 half a step early, samp_half 1
-half a step late. That is the interface the logic assumes of pgen's half-step option (then the
-search's decisions at samp_half 1 round to nearest, too). With both instants at one point (the
-typed parameters have pgen_half_ps = 0) the trim moves one step back and forth, at most once a
-512 ns. And the trim aims samp at the crossing: injection holds the ring where a pulse moves
-nothing, so samp must be timed from the pulse centre to that point (design review R16, pgen's
-timing). With the typed parameters (samp at the pulse centre, the no-shift point 7.5 ps away)
-the trim follows the ring some 3 to 5 ps (5 at N = 8) and at N = 8 reaches the end of the range
-(case cold_n8, the bench's one miss). With a parameter file that places samp 7.5 ps after the
-pulse centre and half-steps of +-0.5 DCDL step (build/params_r16.txt, a scratch copy of the
-typed file, not committed) every case of the bench passes and the code holds still in lock
-(run of `LOGIC_PARAMS=build/params_r16.txt bash tb/logic.sh`, model).
+pgen as merged moves samp by half a DCDL step with samp_half high (0.522 ps of a 1.013 ps
+step, pgen bench tt) and never the pulse; samp_half 0 samples at the point the code stands for,
+samp_half 1 half a step later. The successive approximation, made at samp_half 1, therefore
+rounds to the nearest code. In lock a pair that disagrees (the crossing within that half step)
+holds the code; a crossing in the other half of the step makes the trim move one step and
+back, at most once in 512 ns (1 ps of pulse timing; the bench's lock checks allow 3 steps). It
+would hold still at every crossing only with the two instants a whole step apart, half a step
+either side of the code's point, which pgen's one-sided half step cannot give.
+
+The trim aims the sampler's decision at the crossing; injection holds the ring where a pulse
+moves nothing, so samp must lead that point by the sampler's aperture (design review R16).
+pgen's samp now leads the pulse centre by 5.6 ps in place and the sampler decides 9.49 ps after
+samp's edge (trim bench tt): the decision falls 0.69 ps (N = 12) and 0.93 ps (N = 8) before the
+crossing at the no-shift point (inj bench tt; tb/params_tt.txt). In the last bench run the pulse
+stood 0.02 to 0.90 ps from the no-shift point in every lock check, and the code moved by at
+most one step in 1 us. At ss the no-shift point lies about 7 ps from the sampler's flip
+(doc/injtime-design.md, pending `noshift_mark`): this bench runs the typical corner only.
 
 ## Loss, trip and recovery (design review R6; second review case 2)
 
@@ -123,7 +134,7 @@ typed file, not committed) every case of the bench passes and the code holds sti
   clocked by fb, synchronises it and flags a loss when an fb period passes without a toggle, 8
   to 12 ns after the first missing edge. In lock, with ref and fb within a few ps, the toggle
   moves 2 ns before each fb edge, so no loss is flagged by chance (case no_false_loss: fb and
-  refi at most 4.46 ps apart over 4 us, no loss). It is armed from the coarse choice on, once
+  refi at most 1.79 ps apart over 4 us, no loss). It is armed from the coarse choice on, once
   the pump holds fb on the reference (during acquisition fb runs at another rate); a loss seen
   from then until lock starts calibration again (case loss_calibrating).
 - While the reference is gone the logic has no clock, so the flag itself forces inj_en, cp_en
@@ -139,13 +150,13 @@ typed file, not committed) every case of the bench passes and the code holds sti
   A second loss restarts the recovery; no relock in 2047 cycles, or an fb that does not run,
   restarts calibration.
 
-Bench, model, typed tt parameters, N = 12: after 20 ns losses starting at 0.15, 0.45 and 0.75 of
-the reference period the logic was locked again 155 to 189 ns after the reference returned,
-after a 1 us loss 194 ns, after a 250 ps reference step (a trip with no missing edge) 106 ns.
-The ring's phase, measured against where it stands 1.2 us later, came within 2 ps in 175 to 930
-ns: the typed parameters hold a standing injection offset (the pulse about 10 ps from its
-no-shift point, R16), which the pump's integrator takes 0.3 to 1 us to remove after injection
-has been off. The relock row (200 ns, phase within 2 ps) is the model bench's figure.
+Logic bench on the model (`signoff sim signoff/sucil.toml logic --corner tt`, tb/params_tt.txt),
+N = 12: after 20 ns losses starting at 0.15, 0.45 and 0.75 of the reference period the logic was
+locked again 153.0 to 155.4 ns after the reference returned, after a 1 us loss 185.6 ns, after a
+250 ps reference step (a trip with no missing edge) 110.2 ns. The ring's phase, measured against
+where it stands 1.2 us later, came within 2 ps 98 to 103 ns after the 20 ns losses, 126 ns after
+the 1 us loss and 714 ns after the 250 ps step (the pump moves the ring's phase by the whole step).
+The relock row (200 ns, phase within 2 ps) is the model bench's figure.
 
 ## Registers (reference clock; 4-bit address, 16-bit data)
 
@@ -157,8 +168,8 @@ has been off. The relock row (200 ns, phase within 2 ps) is the model bench's fi
 | 0x3 | SELOVR | rw | [4:0] sel [0] (24 to 31 stored as 23); [13:8] snap_lag [18] |
 | 0x4 | ACQ | rw | [11:0] cycles of frequency acquisition [160] |
 | 0x5 | SETTLE | rw | [11:0] cycles the loop settles after the coarse move [128] |
-| 0x6 | GAINT01 | rw | [7:0] T0 [12]; [15:8] T1 [18] |
-| 0x7 | GAINT2 | rw | [7:0] T2 [27]; [13:8] band_tol in 1/64 of the target count [6] |
+| 0x6 | GAINT01 | rw | [7:0] T0 [9]; [15:8] T1 [14] |
+| 0x7 | GAINT2 | rw | [7:0] T2 [20]; [13:8] band_tol in 1/64 of the target count [12] |
 | 0x8 | STATUS | ro | [4:0] state; [5] locked; [6] cal_fail; [7] loss_seen; [8] trip_seen; [10:9] order retries; [13:11] cal_fail cause (1 order, 2 band, 3 acquisition, 4 no flip, 5 sign, 6 lock); [14] recovering; [15] bad_write |
 | 0x9 | CODES | ro | [3:0] band; [8:4] sel; [13:9] dcdl; [15:14] icp |
 | 0xA | COUNTS | ro | [8:0] count of the chosen band at pre_sel 0; [15:9] gain G (saturated at 127) |
@@ -168,10 +179,14 @@ has been off. The relock row (200 ns, phase within 2 ps) is the model bench's fi
 
 The state codes: 1 PRESET, 2 KHOLD, 3 KREL1, 4 KREL2, 5 ORDER, 6 BAND, 7 GAIN, 8 ACQ, 9 ACQCHK,
 10 COARSE, 11 MOVE, 12 SETTLE, 13 DLO, 14 DHI, 15 SAR, 16 INJ, 17 LOCKED, 18 RECOVER, 19 FAIL.
-The gain thresholds' defaults are placeholders until the pump's current codes and the second
-preset level exist: with the typed parameters both preset levels are 0.35 V, so the bench's cold
-starts read G = 0 or 1 (one count of quantisation) and icp = 3; the band search's counts came
-within 4 of the targets 8 N (62 for 64 at N = 8, 92 for 96 at N = 12).
+The gain thresholds' reset values are the pump's code table (the loop's design notes, "The rule
+for the logic": with L0 - L1 = 0.06 vdd a count window reads 1.344 counts per GHz/V of gain, and
+T0 / T1 / T2 = 9 / 14 / 20 are the gains per N, times 12, at which codes 3 / 2 / 1 give 5 MHz at
+tt, by calculation). band_tol resets to 12/64 (18.75 %): the oscillator's band plan needs the
+band search to accept an end band that misses the target by up to 15.4 % (3.0 GHz at ss, band 0)
+plus a count of 1 to 1.6 % (the oscillator's design notes, "Operating points"). In the last bench
+run the cold starts read G = 10 to 15 at N = 8 to 12 and set icp 1; the band search's counts
+came within 2 of the targets 8 N (94 for 96 at N = 12).
 
 ## Clock domains and codes
 
@@ -203,16 +218,22 @@ on any unknown. `signoff sim signoff/sucil.toml reset`: unknown_bits = 0 over 80
 tb/logic.sh builds the RTL with the model's plant (model/sucil_plant.sv) and the bench's own
 reference source, runs every case in one simulation and prints failures, cases,
 cal_fail_flagged and lock_us_nN. Each failed check prints "FAIL case: what". The plant's
-parameters: model/params_tt.txt when the model bench has written it, else the typed-in
-model/params_tt_typed.txt. Cases (21):
+parameters: tb/params_tt.txt, the typical corner typed in from the block benches' runs of the
+design as merged (generated by tb/params_tt.py, which names the run behind each figure: the
+rings from the osc bench's tuning points, pgen, the sampler in place, injection, PFD, pump with
+its current code, preset generator; blocks unchanged since the model bench's own tt run are
+copied from model/params_tt.txt). The model's committed model/params_tt.txt was measured before
+the new rings, pgen's samp timing, the pump code and the preset generator were merged, and the
+bench does not read it directly (failure note "logic: the bench ran on parameters older than the
+design"). Another file can be given with LOGIC_PARAMS. Cases (21):
 
 | case | what it plants | what it checks |
 |---|---|---|
-| cold_n8 .. cold_n12 | cold start at each N from a seeded start phase and divider count and a wrong port map, N written by the register | lock within 3 us (LOCKTIME), N at ndiv, icp as the R15 rule gives it from G (COUNTS), the DCDL search leaves samp within 1.5 DCDL steps of the crossing, lock held 3 us, then over 1 us: N output cycles every reference cycle, drift under 2 ps over 10 cycles, the sampler reads both signs, the code within 3 steps and off the range's ends, injection pulses, no selection change in the unsafe window, no runt |
+| cold_n8 .. cold_n12 | cold start at each N from a seeded start phase and divider count and a wrong port map, N written by the register | lock within 3 us (LOCKTIME), N at ndiv, icp as the R15 rule gives it from G (COUNTS) and the thresholds the registers hold, every kick request released with the ring within 12/64 of N x fref (kicksync's start-up range), the DCDL search leaves samp within 1.5 DCDL steps of the crossing, lock held 3 us, then over 1 us: N output cycles every reference cycle, drift under 2 ps over 10 cycles, the sampler reads both signs, the code within 3 steps and off the range's ends, injection pulses, no selection change in the unsafe window, no runt |
 | coarse_sweep | the divider's delay lengthened by k T/48, k = 0 .. 47, at N = 8 and N = 12 (every selection, both polarities, the wrap 23|0) | lock within 3 us, at most one nudge, the search within 1.5 steps of the crossing, no unsafe selection change |
 | nudge | after a lock, the selection forced two steps off (SELOVR) the way that puts the crossing outside the DCDL's range | the search nudges, locks, samp within 1.5 steps |
 | cal_fail_high, cal_fail_low | a 500 MHz reference at N = 12 (6.0 GHz), a 62.5 MHz one at N = 8 (0.5 GHz): no band brackets N x fref | cal_fail, cause 2, pump, injection and limiter off and pre high, and still so 400 ns later |
-| order_retry | a wrong map that the first kick leaves as it is | one retry, lock, lock quality |
+| order_retry | a wrong map that the first kicks leave as it is (the plant's kick stand-in, like kicksync, holds a ring while its request is high and releases it after the request falls; the planted failure is cleared once both first releases have been judged) | one retry, lock, lock quality |
 | order_wrong_maps | each of the 8 wrong maps (aux rings inverted, swapped, all in phase), no kick taking | cal_fail, cause 1, pump and injection off |
 | order_duty_spacing | phsnap sees duty 0.45, 0.55, 0.52 and each port +-3 ps off (seeded) | lock with no order retry |
 | stuck_sampler_0, _1 | the sampler's q stuck at 0, at 1 | cal_fail (cause 4 or 5), pump and injection off |
@@ -222,21 +243,22 @@ model/params_tt_typed.txt. Cases (21):
 | pfd_long_pulse | the reference's phase steps by 250 ps: an over-long PFD pulse with no missing edge | the limiter trips, lock and lim_en drop, recovery as above, STATUS trip_seen and not loss_seen |
 | n_write | in lock at N = 12, N = 10 written | calibration restarts (pre high, pump and injection off), locks at N = 10 within 3 us, lock quality |
 | no_false_loss | in lock at N = 12 for 4 us | fb and refi within 5 ps (the case's condition), no loss or trip flagged |
-| registers | reset values, a read-back, a refused N = 13, then the codes of a lock forced through OVR and SELOVR with the searches skipped | values, bad_write, lock with exactly the forced codes, the forced code never moves |
+| registers | reset values (GAINT01 and GAINT2 among them), a read-back, a refused N = 13, then the codes of a lock forced through OVR and SELOVR with the searches skipped | values, bad_write, lock with exactly the forced codes, the forced code never moves |
 
-`signoff sim signoff/sucil.toml logic` (model, typed tt parameters): cases = 21, failures = 1,
-cal_fail_flagged = 1, lock_us_n8 .. n12 = 2.472, 2.472, 2.480, 2.480, 2.480, cpu_s 38.8 (the
-Verilator build about 19 s of it; about 31 s of wall in all). The one failure: cold_n8, the trim at the end of the DCDL range 3 us after
-lock (code 30 to 31), for the reason under "Background trim" (R16, pgen's timing in the typed
-parameters). Rows: logic_cases and cal_fail_flagged met, logic_bench missed (pending).
+`signoff sim signoff/sucil.toml logic --corner tt` (model, tb/params_tt.txt; last commit of
+this work): cases = 21, failures = 0, cal_fail_flagged = 1, lock_us_n8 .. n12 = 2.556, 2.556,
+2.564, 2.564, 2.740, cpu_s 38.0 (the Verilator build about 20 s of it; 28.8 s of wall). Rows
+logic_bench, logic_cases and cal_fail_flagged met. The check of the kick releases, applied to
+the RTL of the commit before the band search moved ahead of the kicks, failed in cold_n10 ..
+cold_n12 and coarse_sweep at N = 12 (two releases each at band 8, 1.91 GHz, against 2.5 to
+3.0 GHz targets; scratch run of the bench with that RTL).
 
 ## The logic fault
 
 tests/faults/logic_loss_keeps_injection.patch (a [[fault]] with fails = "spec:logic_bench"): the
-loss flag no longer gates inj_en, so injection stays on through a loss. Checked by applying the
-patch to a copy of the project (with the model) and running `bash tb/logic.sh` there: failures
-rose from 1 to 5, the new ones in loss_20ns (three losses) and loss_1us ("inj_en 1 ... 1 ns
-before the reference returns"). `signoff run --only faults` was started once: its clean baseline
-ran the whole configuration (the oscillator and loop benches too) and stopped after 11 minutes
-without a verdict, so it was not used again. While logic_bench misses on the clean copy (the
-cold_n8 case above), signoff's faults check cannot count this fault as caught.
+loss flag no longer gates inj_en, so injection stays on through a loss. Applied to a copy of
+the worktree as committed and run there with `signoff sim signoff/sucil.toml logic --corner tt`:
+failures = 4 (clean copy: 0), all four "inj_en 1 cp_en 0 lim_en 0 1 ns before the reference
+returns" in loss_20ns (three losses) and loss_1us; row logic_bench missed. The clean copy
+passing and the patched copy missing is what signoff's faults check counts as a catch;
+`signoff run` itself was not run here.
