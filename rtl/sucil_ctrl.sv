@@ -544,8 +544,11 @@ module sucil_ctrl (
               sel_i <= (sel_i == 5'd0) ? 5'd23 : sel_i - 5'd1; delta <= delta + 5'sd1;
             end else begin
               cnt <= '0; st <= ST_SETTLE;
-              // a nudge moves one step: a quarter of the coarse move's settle less
-              settle_n <= (nudges != 2'd0) ? c_settle - {2'b00, c_settle[11:2]} : c_settle;
+              // a nudge moves one position (a sixth of the largest coarse move): half the
+              // coarse move's settle (on the model at tt the loop's tail after a one-position
+              // step is then within about 1.5 ps, and settles on through the end checks and
+              // the SAR)
+              settle_n <= (nudges != 2'd0) ? {1'b0, c_settle[11:1]} : c_settle;
             end
           end
           ST_SETTLE: begin

@@ -36,7 +36,7 @@ seeded start phase, a wrong port map at start).
 | GAIN | the chosen band counted again at L1 (pre_sel 1, on its way there since KREL2): G = the difference of the two counts, the oscillator's gain over the two levels (R15). The count starts once pre_sel has been 1 for 16 cycles (64 ns: 3.9 mV from L1 at ss, which the 128 ns count averages to 0.8 mV, G 2 % low against a count's 7 to 13 %). icp = 3 if 12 G < T0 N, 2 if < T1 N, 1 if < T2 N, else 0 (thresholds in registers, reset to the pump's code table); back to pre_sel 0 | 44 + 4 after the order check | 180 ns |
 | ACQ, ACQCHK | pre low, PFD reset released at mid-period, pump on, injection off: frequency acquisition for ACQ cycles, then 8 readings in a row within one step of each other (the pump holds the phase); none in 4 ACQ periods: cal_fail (cause 3) | ACQ (160) + 8 | 676 ns |
 | COARSE, MOVE, SETTLE | one phsnap reading (R4) gives the crossing of phase 0 against samp; the selection that brings the nearer crossing (phase 0 rising or falling) to the middle of the DCDL's range is chosen; the selection moves one position a cycle (at most 6); the loop settles once | 1 + up to 6 + SETTLE (128) | 544 ns (5 moves) |
-| DLO, DHI | the sampler read at both ends of the DCDL's range (code 0, samp_half 0; code 31, samp_half 1). A flip lies between them: search. No flip: the crossing lies outside, or the sampler is stuck (R19); the selection is nudged one step the way the sign points and the loop settles 3/4 of SETTLE; two nudges in one direction with no flip, or a change of direction, is cal_fail (cause 4); a sign the wrong way round at both ends is cal_fail (cause 5) | 2 decisions of 6 cycles | 48 ns |
+| DLO, DHI | the sampler read at both ends of the DCDL's range (code 0, samp_half 0; code 31, samp_half 1). A flip lies between them: search. No flip: the crossing lies outside, or the sampler is stuck (R19); the selection is nudged one step the way the sign points and the loop settles half of SETTLE; two nudges in one direction with no flip, or a change of direction, is cal_fail (cause 4); a sign the wrong way round at both ends is cal_fail (cause 5) | 2 decisions of 6 cycles | 48 ns |
 | SAR | 5 decisions, each at samp_half 1: successive approximation to the nearest code | 5 x 6 | 120 ns |
 | INJ | injection on; lock when 16 readings in a row agree within one step (else cal_fail, cause 6, after 256 cycles) | 16 | 64 ns |
 | LOCKED | lim_en on; background trim; loss, trip and lock monitors | | |
@@ -48,9 +48,10 @@ N = 8 to 12 (`signoff sim signoff/sucil.toml logic --corner tt`: the logic bench
 tb/params_tt.txt; printed as lock_us_n8 .. n12; N = 12 takes a fifth band window because 3.0 GHz
 lies between bands 0 and 1 at L0), and at most 2.736 us over 96 placements of the crossing
 (case coarse_sweep, from the start of the case). No start in those runs needed a nudge. A nudge
-costs one move, 96 cycles of settling and two decisions, about 0.44 us (estimate from the step
-lengths); the case nudge, forced two steps off, locked 3.177 us after its restart with one
-nudge.
+costs one move, 64 cycles of settling and two decisions, about 0.31 us (estimate from the step
+lengths); the case nudge, forced two steps off, locked 3.049 us after its restart with one
+nudge. At ss and ff a start may need a nudge, since snap_lag (below) is the typical corner's
+value (failure note "logic: the coarse choice's phsnap lag is the typical corner's").
 
 ### The cold-start budget
 

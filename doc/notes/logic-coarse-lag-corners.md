@@ -1,0 +1,36 @@
+# logic: the coarse choice's phsnap lag is the typical corner's; at ss and ff starts need a nudge
+
+Seen: scratch runs of the logic bench (this RTL, built by tb/logic.sh) with the plant parameter
+files that the model bench wrote at ss and ff in its own earlier runs (`signoff sim
+signoff/sucil.toml model --corner ss|ff`, before the new rings, pgen's samp timing and the pump
+code were merged; their figures are the old design's, so these runs show a tendency, not the
+design's corner figures). With SELOVR.snap_lag at its reset value 18 (46.9 ps): coarse_sweep at
+ss, N = 12, 25 of 48 placements needed a nudge; at ff, N = 8, 41 of 48; cold starts at ss,
+N = 10 to 12, and at ff, N = 8 and 9, each needed one nudge and took 3.0 to 3.19 us (nudge
+settle 3/4 of SETTLE). Sweeping the register's reset value (coarse_sweep, placements that
+needed a nudge, N = 8 / N = 12):
+
+| snap_lag | tt (tb/params_tt.txt) | ss (model bench's ss file) | ff (model bench's ff file) |
+|---|---|---|---|
+| 14 (36.5 ps) | 24 / 24 | 26 / 48 | 0 / 0 |
+| 18 (46.9 ps) | 0 / 0 | 0 / 25 | 41 / 0 |
+| 22 (57.3 ps) | not read | 0 / 3 | 48 / 2 |
+| 26 (67.7 ps) | not read | 0 / 0 | 48 / 24 |
+
+Cause: phsnap reads the buffered phases, the sampler the ring's stage 1 with its own aperture;
+the lag between the two (the phase buffer's delay, 32 / 42.5 / 55 ps at ff / tt / ss in those
+files, against the sampler's aperture) scales with the gate delay. The register holds one
+value; the DCDL range (26 to 41 ps) less a selection step (14 to 21 ps) leaves 5 to 10 ps for
+the lag's error, and ss and ff each lie 10 to 20 ps from tt. No single value serves the three
+corners without a nudge.
+
+Fix, in part: a nudge settles half of SETTLE (64 cycles) instead of three quarters (the loop's
+tail after a one-position step is within about 1.5 ps by then on the model at tt; every search
+in the bench still lands within 0.5 ps): a nudge now costs about 0.31 us, and the same scratch
+runs gave cold starts of 3.04 to 3.06 us at ss (N = 10 to 12) and 2.87 us at ff (N = 8, 9).
+Not fixed: a start that needs a nudge at ss stays about 50 ns over 3 us in those files. What
+would fix it: a lag that follows the corner, either measured in place (the phsnap reading at
+the sampler's flip, kept from the first lock: it helps restarts and relocks, not the first
+cold start) or a phsnap clocked from a replica of the sampler's decision point; both are for the
+clock-path and injection-timing blocks and were not built. The model bench's cold_start row at
+ss and ff, on the design as merged, is the figure that judges it.
