@@ -16,7 +16,7 @@ Everything runs on the reference clock (250 MHz) except the counter side of suci
 fcnt_q, up to 900 MHz) and the divider side of sucil_loss (clock fb). `make rtl-check` reads the
 RTL into Yosys (read_slang), synthesises it (generic cells) and fails on any Yosys warning, on a
 latch and on a multiple or conflicting driver (`check -assert`). Run here (`make rtl-check`, last
-commit of this work): no warning, no latch, 5008 generic cells, 562 flip-flops.
+commit of this work): no warning, no latch, 4948 generic cells, 562 flip-flops.
 
 ## Sequence and the timing of each step
 
@@ -210,7 +210,7 @@ rst_n low from time 0 with the reference clock running and every analog input an
 data unknown: each output bit must be 0 or 1 after the reset edge, after falling and rising
 clock edges in reset, and for 400 cycles after release with the inputs idle and every register
 read. It prints unknown_bits (distinct output bits ever unknown) and checks, and exits non-zero
-on any unknown. `signoff sim signoff/sucil.toml reset`: unknown_bits = 0 over 809 checks, cpu_s
+on any unknown. `signoff sim signoff/sucil.toml reset --corner tt`: unknown_bits = 0 over 809 checks, cpu_s
 0.08 (row reset_known met). A copy with one output flip-flop's reset removed gave unknown_bits =
 1 and a non-zero exit.
 
@@ -248,7 +248,8 @@ design"). Another file can be given with LOGIC_PARAMS. Cases (21):
 
 `signoff sim signoff/sucil.toml logic --corner tt` (model, tb/params_tt.txt; last commit of
 this work): cases = 21, failures = 0, cal_fail_flagged = 1, lock_us_n8 .. n12 = 2.556, 2.556,
-2.564, 2.564, 2.740, cpu_s 38.0 (the Verilator build about 20 s of it; 28.8 s of wall). Rows
+2.564, 2.564, 2.740, cpu_s 45.8 (the Verilator build about 20 s of it; 32.2 s of wall, one
+run beside other helpers' simulations; 38.0 to 51.7 s of CPU over the runs of this work). Rows
 logic_bench, logic_cases and cal_fail_flagged met. The check of the kick releases, applied to
 the RTL of the commit before the band search moved ahead of the kicks, failed in cold_n10 ..
 cold_n12 and coarse_sweep at N = 12 (two releases each at band 8, 1.91 GHz, against 2.5 to
