@@ -9,7 +9,7 @@ The logic bench runs the RTL around the model's plant (model/sucil_plant.sv); it
 simulation itself, so its plant's figures are typed in here, each beside the run it comes from
 (the command and corner; every run is of the schematic at tt: 0.70 V, 25 C, rscale = cscale = 1).
 Blocks that have not changed since the model bench's typical-corner run (its committed
-model/params_tt.txt) are copied from that file; blocks changed since (the rings, pgen, the PFD,
+model/params_tt.txt) take that run's figures, typed below; blocks changed since (the rings, pgen, the PFD,
 the pump with its current code, the preset generator) are typed from their own benches.
 Format and meaning of each name: model/README.md. The writer and the reader are the model
 bench's (scripts/model.py: write checks, read_params reads the result back)."""
@@ -84,17 +84,46 @@ LPF = {"lpf_r_ohm": 1030.0, "lpf_c1_f": 128e-12, "lpf_c2_f": 8e-12}
 # the request falls, 1.5 ns to settle, the held rings' phase buffers 4.5 ns to recover: about
 # 7 ns at 3.0 GHz; 10 ns taken
 KICK_PS = 10000.0
-# ---- copied from the model bench's typical-corner file (model/params_tt.txt, written by
-# `signoff sim signoff/sucil.toml model --corner tt`): blocks unchanged since that run
-COPIED = ("refbuf_ps", "dcdl_ps", "phbuf_ps", "phbuf_duty", "pmux_ps", "pmux_setup_ps",
-          "pmux_hold_ps", "pmux_a_ps", "pmux_b_ps", "div_ps", "div_ratio", "fcnt_ps",
-          "samp_cq_ps", "snap_cq_ps")
+# ---- copied from the model bench's typical-corner file (model/params_tt.txt as committed at
+# 5e8e962, written by `signoff sim signoff/sucil.toml model --corner tt`): the blocks unchanged
+# since that run (the IP's reference buffer, DCDL, phase buffer, pmux, divider, fcnt, sampler's
+# clock to q, phsnap's clock to q); typed here so that a later model run does not change the
+# logic bench's plant unseen
+MODEL_TT = {
+    'refbuf_ps': 10.94112729,
+    'dcdl_ps': [
+        48.1647904, 49.17809643, 50.19303436, 51.20671144, 52.22248976, 53.23621533,
+        54.25097265, 55.26477347, 56.28067892, 57.29445903, 58.30901503, 59.32281188,
+        60.33782096, 61.35159482, 62.36595784, 63.37969526, 64.39482547, 65.40843665,
+        66.42250737, 67.43601783, 68.45023627, 69.46356492, 70.47718298, 71.49025434,
+        72.5040889, 73.5167777, 74.52962749, 75.54215376, 76.55551157, 77.5680171, 78.58040636,
+        79.59410686
+    ],
+    'phbuf_ps': 42.51513237,
+    'phbuf_duty': 0.4936749439,
+    'pmux_ps': [
+        49.99157492, 49.77276574, 49.59584023, 49.7077853, 49.94333844, 49.80172569,
+        49.59487582, 49.72250077, 49.94654354, 49.79496755, 49.65100599, 49.77342312,
+        50.01913711, 49.81783008, 49.61600229, 49.75945661, 50.01818778, 49.81876214,
+        49.61276986, 49.75700648, 50.02040287, 49.81692823, 49.60489481, 49.74832618
+    ],
+    'pmux_setup_ps': 150.0,
+    'pmux_hold_ps': 50.0,
+    'pmux_a_ps': 74.98901218,
+    'pmux_b_ps': 30.0,
+    'div_ps': 34.98901218,
+    'div_ratio': [
+        0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0, 12.0, 13.0, 14.0, 15.0
+    ],
+    'fcnt_ps': 46.86207911,
+    'samp_cq_ps': 79.18243994,
+    'snap_cq_ps': 40.0,
+}
 
 
 def params():
     """(params, header) of the logic bench's typical corner."""
-    src = M.read_params(os.path.join(ROOT, "model", "params_tt.txt"))
-    p = {name: (src[name] if len(src[name]) > 1 else src[name][0]) for name in COPIED}
+    p = {name: (list(v) if isinstance(v, list) else v) for name, v in MODEL_TT.items()}
     pts = [(b, v, f * 1e9) for b, fs in TUNE_F.items() for v, f in zip(TUNE_V, fs)]
     ring, rep = M.fit_ring(pts, deg=3, weights="bits")
     p.update(ring)
@@ -140,7 +169,7 @@ def params():
         "(no-shift point -4.55 / -4.79 ps from the crossing, beta 0.315 / 0.310 at N = 12 / 8);",
         "PFD: pfd bench tt; pump: cp bench tt (codes 0 .. 3); preset: pregen bench tt;",
         "kick_ps: ESTIMATE; refbuf, DCDL, phase buffer, pmux, divider, fcnt, sampler clock to q,",
-        "phsnap: copied from model/params_tt.txt (model bench tt; blocks unchanged since).",
+        "phsnap: the model bench's tt run (model/params_tt.txt at 5e8e962; blocks unchanged since).",
         "format: model/README.md",
     ]
     return p, header
