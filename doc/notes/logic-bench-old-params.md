@@ -16,8 +16,8 @@ the bench cleared its planted kick failure 14 ns after the kick requests rose, b
 first kicks already took.
 
 Fix: the bench reads tb/params_tt.txt, typed in from the block benches' runs of the design as
-merged (tb/params_tt.py names each run; blocks unchanged since the model bench's run are copied
-from its file); order_retry clears the planted failure after the second request falls and the
+merged (tb/params_tt.py names each run; blocks unchanged since the model bench's run take that
+run's figures, typed into the generator); order_retry clears the planted failure after the second request falls and the
 release has been judged. A test checks that tb/params_tt.txt is what its generator writes, and
 a known-answer test that the sampler's decision sits where the trim and inj benches put it
 (0.685 ps before the no-shift crossing at N = 12). Result: failures = 0.
