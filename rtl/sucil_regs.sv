@@ -11,8 +11,9 @@
 //                   any other value is refused (N kept, STATUS.bad_write set)
 //  0x2 OVR      rw  [3:0] band [8]  [5:4] icp [1]  [12:8] dcdl [16]
 //  0x3 SELOVR   rw  [4:0] sel [0] (24..31 stored as 23)
-//                   [13:8] snap_lag [18]: phsnap's lag behind the sampler, in units of
-//                   Tref/1536 = 2.604 ps (phase buffer and phsnap's clock; 18 = 46.9 ps)
+//                   [13:8] snap_lag [22]: phsnap's lag behind the sampler, in units of
+//                   Tref/1536 = 2.604 ps (22 = 57.3 ps: on the model the coarse choice needs
+//                   no nudge at tt from 18 to 24; 22 also serves ss, see the logic's notes)
 //  0x4 ACQ      rw  [11:0] reference cycles of frequency acquisition before the check [160]
 //  0x5 SETTLE   rw  [11:0] reference cycles the loop settles after a selection move [128]
 //  0x6 GAINT01  rw  [7:0] T0 [9]  [15:8] T1 [14]   pump-current thresholds (R15), see ctrl;
@@ -85,7 +86,7 @@ module sucil_regs (
       icp_ovr    <= 2'd1;
       dcdl_ovr   <= 5'd16;
       sel_ovr    <= 5'd0;
-      snap_lag   <= 6'd18;
+      snap_lag   <= 6'd22;
       acq_cyc    <= 12'd160;
       settle_cyc <= 12'd128;
       gain_t0    <= 8'd9;      // 12 G < 9 N: code 3 (gain read under 0.578 GHz/V per N)

@@ -431,7 +431,7 @@ module logic_tb;
       // a selection one step up moves the crossing one step earlier against samp (lower codes)
       if (codes[13:9] < 5'd16) sel2 = (sel0 >= 5'd22) ? sel0 - 5'd22 : sel0 + 5'd2;
       else                     sel2 = (sel0 <= 5'd1) ? sel0 + 5'd22 : sel0 - 5'd2;
-      reg_write(4'h3, {2'd0, 6'd18, 3'd0, sel2});
+      reg_write(4'h3, {2'd0, 6'd22, 3'd0, sel2});
       reg_write(4'h0, 16'h8008);           // ovr_sel, restart
       t_rst = $realtime;
       #(20000.0);
@@ -627,7 +627,7 @@ module logic_tb;
       start_case("registers", 12, 15, 4'd0, 4000.0);
       reg_read(4'h1, r); check(r == 16'd12, $sformatf("NDIV reset %0d", r));
       reg_read(4'h4, r); check(r == 16'd160, $sformatf("ACQ reset %0d", r));
-      reg_read(4'h3, r); check(r == 16'h1200, $sformatf("SELOVR reset %h", r));
+      reg_read(4'h3, r); check(r == 16'h1600, $sformatf("SELOVR reset %h", r));
       // the pump-current thresholds of the pump's code table (T0 9, T1 14, T2 20) and the
       // band plan's end-band tolerance (12/64)
       reg_read(4'h6, r); check(r == 16'h0E09, $sformatf("GAINT01 reset %h", r));
@@ -642,7 +642,7 @@ module logic_tb;
       reg_read(4'h9, codes);
       // the same codes forced: band, selection, DCDL from OVR/SELOVR, the searches skipped
       reg_write(4'h2, {3'd0, codes[13:9], 2'd0, codes[15:14], codes[3:0]});
-      reg_write(4'h3, {2'd0, 6'd18, 3'd0, codes[8:4]});
+      reg_write(4'h3, {2'd0, 6'd22, 3'd0, codes[8:4]});
       reg_write(4'h0, 16'h803C);       // ovr_band, ovr_sel, ovr_dcdl, ovr_icp, restart
       #(20000.0);
       wait_done(6000.0, t_ns);

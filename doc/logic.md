@@ -50,8 +50,10 @@ lies between bands 0 and 1 at L0), and at most 2.736 us over 96 placements of th
 (case coarse_sweep, from the start of the case). No start in those runs needed a nudge. A nudge
 costs one move, 64 cycles of settling and two decisions, about 0.31 us (estimate from the step
 lengths); the case nudge, forced two steps off, locked 3.049 us after its restart with one
-nudge. At ss and ff a start may need a nudge, since snap_lag (below) is the typical corner's
-value (failure note "logic: the coarse choice's phsnap lag is the typical corner's").
+nudge. At ss and ff a start may need a nudge, since snap_lag (below) is one value for every
+corner (failure note "logic: the coarse choice's phsnap lag is the typical corner's": with the
+model bench's earlier ss and ff parameter files, scratch runs of this bench gave cold starts of
+2.58 to 2.74 us at ss and 2.87 us at ff, the latter with a nudge).
 
 ### The cold-start budget
 
@@ -83,8 +85,10 @@ which runs this RTL.
 The phsnap word, read at samp, holds a run of ones; the run's last riser and last faller give
 the crossing position p2 in half steps (rtl/sucil_snapdec.sv). phsnap reads the buffered
 phases, which lag the ring by the phase buffer's delay, so the logic compares p2 with a target
-shifted by snap_lag (register SELOVR[13:8], in units of Tref/1536 = 2.604 ps; 18 = 46.9 ps, the
-phase buffer's delay at tt, 48.6 ps in the model's parameters) converted to half steps at N:
+shifted by snap_lag (register SELOVR[13:8], in units of Tref/1536 = 2.604 ps; reset 22 = 57.3
+ps: on the model at tt every placement locks without a nudge for 18 to 24, and 22 also serves
+the model bench's earlier ss file; failure note "logic: the coarse choice's phsnap lag is the
+typical corner's") converted to half steps at N:
 m2 = (snap_lag N + 16) / 32. The run's ends are the last edges before the sampling instant, on
 average half a step early, so the crossing is taken half a step later than p2 (failure note
 "logic: the coarse choice landed a step off and cost a nudge"). A selection one position up makes the divider take a later phase, so in
@@ -166,7 +170,7 @@ The relock row (200 ns, phase within 2 ps) is the model bench's figure.
 | 0x0 | CTRL | rw | [0] hold: stay in preset [0]; [1] trim_dis [0]; [2] ovr_band, [3] ovr_sel, [4] ovr_dcdl, [5] ovr_icp [0]: take the code from OVR/SELOVR instead of searching; [15] restart (write 1; reads 0) |
 | 0x1 | NDIV | rw | [3:0] N, 8 to 12 [12]; a write of 8 to 12 restarts calibration (R7); any other value is refused (N kept, STATUS.bad_write) |
 | 0x2 | OVR | rw | [3:0] band [8]; [5:4] icp [1]; [12:8] dcdl [16] |
-| 0x3 | SELOVR | rw | [4:0] sel [0] (24 to 31 stored as 23); [13:8] snap_lag [18] |
+| 0x3 | SELOVR | rw | [4:0] sel [0] (24 to 31 stored as 23); [13:8] snap_lag [22] |
 | 0x4 | ACQ | rw | [11:0] cycles of frequency acquisition [160] |
 | 0x5 | SETTLE | rw | [11:0] cycles the loop settles after the coarse move [128] |
 | 0x6 | GAINT01 | rw | [7:0] T0 [9]; [15:8] T1 [14] |

@@ -13,9 +13,12 @@ needed a nudge, N = 8 / N = 12):
 | snap_lag | tt (tb/params_tt.txt) | ss (model bench's ss file) | ff (model bench's ff file) |
 |---|---|---|---|
 | 14 (36.5 ps) | 24 / 24 | 26 / 48 | 0 / 0 |
+| 16 (41.7 ps) | 0 / 0, but cold_n8 and cold_n10 locked with the code at 0 to 1 (no room for the trim) | not run | not run |
 | 18 (46.9 ps) | 0 / 0 | 0 / 25 | 41 / 0 |
-| 22 (57.3 ps) | not read | 0 / 3 | 48 / 2 |
-| 26 (67.7 ps) | not read | 0 / 0 | 48 / 24 |
+| 20 (52.1 ps) | 0 / 0 | not run | not run |
+| 22 (57.3 ps) | 0 / 0 | 0 / 3 | 48 / 2 |
+| 24 (62.5 ps) | 0 / 0 | not run | not run |
+| 26 (67.7 ps) | 0 / 24 | 0 / 0 | 48 / 24 |
 
 Cause: phsnap reads the buffered phases, the sampler the ring's stage 1 with its own aperture;
 the lag between the two (the phase buffer's delay, 32 / 42.5 / 55 ps at ff / tt / ss in those
@@ -24,13 +27,16 @@ value; the DCDL range (26 to 41 ps) less a selection step (14 to 21 ps) leaves 5
 the lag's error, and ss and ff each lie 10 to 20 ps from tt. No single value serves the three
 corners without a nudge.
 
-Fix, in part: a nudge settles half of SETTLE (64 cycles) instead of three quarters (the loop's
-tail after a one-position step is within about 1.5 ps by then on the model at tt; every search
-in the bench still lands within 0.5 ps): a nudge now costs about 0.31 us, and the same scratch
-runs gave cold starts of 3.04 to 3.06 us at ss (N = 10 to 12) and 2.87 us at ff (N = 8, 9).
-Not fixed: a start that needs a nudge at ss stays about 50 ns over 3 us in those files. What
-would fix it: a lag that follows the corner, either measured in place (the phsnap reading at
-the sampler's flip, kept from the first lock: it helps restarts and relocks, not the first
-cold start) or a phsnap clocked from a replica of the sampler's decision point; both are for the
+Fix, in part: (1) a nudge settles half of SETTLE (64 cycles) instead of three quarters (the
+loop's tail after a one-position step is within about 1.5 ps by then on the model at tt; every
+search in the bench still lands within 0.5 ps at tt and 1.3 ps at ss): a nudge costs about
+0.31 us. (2) snap_lag resets to 22 instead of 18, inside the typical corner's nudge-free span
+(18 to 24) and at the slow corner's lower edge. The same scratch runs then gave cold starts
+(cold_n8 .. cold_n12) of 2.58 to 2.74 us at ss with no nudge (3.04 to 3.06 us with the old
+value), 2.87 us at ff with one nudge each, and 2.56 to 2.74 us at tt; coarse_sweep at ss, N = 12,
+still needs a nudge at 3 of 48 placements (3.05 us).
+Not fixed: a lag that follows the corner, either measured in place (the phsnap reading at the
+sampler's flip, kept from the first lock: it helps restarts and relocks, not the first cold
+start) or a phsnap clocked from a replica of the sampler's decision point; both are for the
 clock-path and injection-timing blocks and were not built. The model bench's cold_start row at
 ss and ff, on the design as merged, is the figure that judges it.
