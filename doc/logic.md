@@ -252,7 +252,7 @@ design"). Another file can be given with LOGIC_PARAMS. Cases (21):
 
 `signoff sim signoff/sucil.toml logic --corner tt` (model, tb/params_tt.txt; last commit of
 this work): cases = 21, failures = 0, cal_fail_flagged = 1, lock_us_n8 .. n12 = 2.556, 2.556,
-2.564, 2.564, 2.740, cpu_s 45.8 (the Verilator build about 20 s of it; 32.2 s of wall, one
+2.564, 2.568, 2.740, cpu_s 47.9 (the Verilator build about 20 s of it; 33.7 s of wall, one
 run beside other helpers' simulations; 38.0 to 51.7 s of CPU over the runs of this work). Rows
 logic_bench, logic_cases and cal_fail_flagged met. The check of the kick releases, applied to
 the RTL of the commit before the band search moved ahead of the kicks, failed in cold_n10 ..
