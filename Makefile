@@ -4,8 +4,9 @@
 #   make test   the project's own tests (pytest), which .ci/run calls
 # Every simulation goes through the project's sign-off command `signoff`; runs land in build/.
 CONFIG  := signoff/sucil.toml
+BCONFIG := benches/blocks.toml   # the sign-off configuration plus the block benches (not in CI)
 CORNERS := tt ss ff
-BLOCKS  := repbias inj trim phbuf pmux div fcnt pfd cp pregen pgen dcdl sampler phsnap
+BLOCKS  := repbias inj trim phbuf pmux div fcnt pfd cp pregen pgen dcdl sampler phsnap kicksync
 PY      ?= python3
 
 .PHONY: loop test osc blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench model-bench crossings
@@ -22,7 +23,7 @@ osc:
 # Block benches at every corner (their figures feed the datasheet; no row reads them).
 blocks:
 	for b in $(BLOCKS); do for c in $(CORNERS); do \
-	  signoff sim $(CONFIG) $$b --corner $$c --out build/blk_$${b}_$$c || exit 1; done; done
+	  signoff sim $(BCONFIG) $$b --corner $$c --out build/blk_$${b}_$$c || exit 1; done; done
 
 signoff:
 	signoff run $(CONFIG)
@@ -31,7 +32,7 @@ signoff:
 # doc/ only from the logs this target leaves in build/wire2x_*.
 wire2x:
 	for b in osc loop $(BLOCKS); do for c in $(CORNERS); do \
-	  signoff sim $(CONFIG) $$b --corner $$c --at cwire=0.3e-15 --out build/wire2x_$${b}_$$c || exit 1; done; done
+	  signoff sim $(BCONFIG) $$b --corner $$c --at cwire=0.3e-15 --out build/wire2x_$${b}_$$c || exit 1; done; done
 
 # The logic (rtl/): Yosys reads and synthesises it; any warning, latch or multiple driver fails.
 rtl-check:
@@ -64,11 +65,11 @@ crossings:
 	    sp) c=ss; r=0.85; k=0.9;; fp) c=ff; r=1.15; k=1.1;; esac; \
 	  if [ $$x = sp ] || [ $$x = fp ]; then a="--at rscale=$$r --at cscale=$$k"; fi; \
 	  o=build/xing_$${b}_$$x; \
-	  signoff sim $(CONFIG) $$b --corner $$c $$a --out $$o > $$o.txt 2>&1; rc=$$?; \
+	  signoff sim $(BCONFIG) $$b --corner $$c $$a --out $$o > $$o.txt 2>&1; rc=$$?; \
 	  if [ $$rc != 0 ] && grep -q "never uses {cscale}" $$o.txt; then a="--at rscale=$$r"; \
-	    signoff sim $(CONFIG) $$b --corner $$c $$a --out $$o > $$o.txt 2>&1; rc=$$?; fi; \
+	    signoff sim $(BCONFIG) $$b --corner $$c $$a --out $$o > $$o.txt 2>&1; rc=$$?; fi; \
 	  if [ $$rc != 0 ] && grep -q "never uses {rscale}" $$o.txt; then a="--at cscale=$$k"; \
-	    signoff sim $(CONFIG) $$b --corner $$c $$a --out $$o > $$o.txt 2>&1; rc=$$?; fi; \
+	    signoff sim $(BCONFIG) $$b --corner $$c $$a --out $$o > $$o.txt 2>&1; rc=$$?; fi; \
 	  echo "$$b $$x --corner $$c $$a: exit $$rc" >> build/xing_runs.txt; done; done
 
 plots:
