@@ -25,10 +25,13 @@ move; user CPU, seconds):
 | phbuf | 26 | 27 |
 | pmux | 1010 | 1012 |
 
-These five alone take 39 CPU-minutes at one corner, about two hours over three corners; the
-other ten (div, fcnt, pfd, cp, pregen, pgen, dcdl, sampler, phsnap, kicksync) were not timed here
-(the measuring run was stopped to leave the cores to the loop's runs; the pfd bench took about 12
-CPU-minutes a corner when its design note was written).
+These five alone take 39 CPU-minutes at one corner. The blocks' design notes give the others
+from their own runs (one thread, beside other runs): pfd 832 / 690 / 789 s, cp 136 / 129 / 117 s,
+pregen 170 / 163 / 142 s at tt / ss / ff (the pump's design note, "SUCIL loop design"); pgen 73 /
+58 / 50 s, dcdl 20 / 25 / 33 s, sampler 439 / 122 / 164 s (the injection timing note); div about
+6 to 7 minutes and fcnt about 20 s a corner (the clock path note). phsnap and kicksync were not
+timed. In all the block benches take well over an hour of CPU a corner, three to four hours over
+the three corners: more than CI's whole budget.
 
 ## The sign-off run
 
