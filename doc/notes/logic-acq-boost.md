@@ -11,7 +11,7 @@ nudges at 5 of 48 placements (N = 8) and 15 of 48 (N = 12), cold_n12 locked with
 code 0; with ACQ kept at 160, the boost alone made cold_n10 at tt nudge (2.884 us against 2.564
 without it).
 
-Cause: the wider loop rings (less phase margin at the higher code), and the step back to the
+Cause (the likely one; the runs did not separate the two effects): the wider loop rings (less phase margin at the higher code), and the step back to the
 chosen code at the coarse choice moves the pump's static phase offset (its up and down
 mismatch grows from 0.5 % at code 1 to 2.5 % at code 3, cp bench tt): the coarse choice reads a
 phase a few ps from where the loop settles, and the lag margin of the coarse choice (see
