@@ -7,16 +7,17 @@
 //
 //   PRESET    pre high (vctrl held at the band-search point, pre_sel 0), pump and injection
 //             off, PFD held in reset
+//   BAND      binary search over the 16 bands on the fcnt count in a 32-cycle window (target
+//             8 N counts); the band counted nearest the target of the two that bracket it.
+//             No band brackets N x 250 MHz (the end bands miss it by more than band_tol):
+//             cal_fail (cause 2). The band search comes before the kicks, so that kicksync
+//             retimes them with the main ring inside 2.0 to 3.0 GHz (the kick's design notes)
 //   KHOLD     both kick requests high: the auxiliary rings are held (kicksync)
 //   KREL1/2   kick_req[0], then kick_req[1] fall: kicksync releases each ring at its chosen
 //             main-ring phase; the mode settles
 //   ORDER     8 phsnap readings, each must hold one contiguous run of 10 to 14 ones around the
 //             24 ports (case 5); any other word is a wrong order: kick again, at most 3 kicks
 //             in all, then cal_fail (cause 1)
-//   BAND      binary search over the 16 bands on the fcnt count in a 32-cycle window (target
-//             8 N counts); the band counted nearest the target of the two that bracket it.
-//             No band brackets N x 250 MHz (the end bands miss it by more than band_tol):
-//             cal_fail (cause 2)
 //   GAIN      a second count of the chosen band at the second preset level (pre_sel 1): the
 //             difference G is the oscillator's gain; icp is chosen from 12 G against T N (R15)
 //   ACQ       preset released, PFD released at mid-period, pump on (injection off): frequency
@@ -33,8 +34,10 @@
 //             that is cal_fail (cause 4); signs the wrong way round are cal_fail (cause 5)
 //   SAR       5 decisions, each at half a step (samp_half 1): round to nearest
 //   INJ       injection on; lock when 16 readings agree within one step (else cause 6)
-//   LOCKED    lim_en on; background trim: samples half a step either side of the code
-//             (samp_half 0 and 1) move it only when 4 pairs in a row agree, so it never dithers
+//   LOCKED    lim_en on; background trim: samples at the code's point and half a step later
+//             (samp_half 0 and 1) move it one step only when 8 pairs in a row agree; a pair
+//             that disagrees holds it (pgen's half step is one-sided, so a crossing in the
+//             other half of a step moves the code one step and back, at most once in 512 ns)
 //   (a loss of reference from COARSE to INJ, once the pump holds fb on the reference, starts
 //   calibration again; the loss flag holds the pump and injection off meanwhile)
 //   RECOVER   on a PFD limiter trip, a loss of reference or a lost lock (case 2): injection
@@ -106,14 +109,25 @@ module sucil_ctrl (
   output logic        cal_fail
 );
   // ---------------- step lengths (reference cycles) ----------------
-  localparam int PRESET_N = 8;    // vctrl preset settles in 5 ns (lpf); vbn steady in 15 to 29 ns
+  localparam int PRESET_N = 32;   // pregen takes vctrl from 0 V to L0 (time constant 20 / 27 /
+                                  // 15 ns at tt / ss / ff; within 1 mV in 120 / 158 / 90 ns):
+                                  // the first band count starts 148 ns after pre rises, vctrl
+                                  // then within 0.3 mV of L0 at tt and 1.5 mV at ss
   localparam int KHOLD_N  = 4;    // a held ring's nodes settle
   localparam int KREL_N   = 3;    // ring 1 released, then ring 2 "a few ns later"
   localparam int MODE_N   = 12;   // the coupled rings settle into their mode
+  localparam int KSET_N   = 2;    // kicksync has released ring 2 (one to three ring periods
+                                  // after the request falls): the preset may move to L1
   localparam int READS_N  = 8;    // order check readings (the free-running ring moves between them)
   localparam int ATTEMPTS = 3;    // kicks before cal_fail
   localparam int BANDW_N  = 2;    // band switched: the ring's frequency settles
-  localparam int PRESW_N  = 4;    // preset level changed: vctrl settles (lpf: 2 to 5 ns)
+  localparam int PRESW_N  = 16;   // preset level changed L0 -> L1 (42 mV): pregen's time constant
+                                  // is 20 / 27 / 15 ns (tt / ss / ff; within 1 mV in 76 / 100 /
+                                  // 57 ns); after 64 ns vctrl is 3.9 mV off at ss, which the
+                                  // 128 ns count averages to 0.8 mV: G read 2 % low (a count
+                                  // is 7 to 13 %)
+  localparam int PREBK_N  = 4;    // back to L0 before acquisition (the pump takes vctrl from
+                                  // wherever the preset leaves it)
   localparam int STABLE_N = 8;    // readings that show the pump holding the phase
   localparam int LOCK_N   = 16;   // readings that show the lock holding
   localparam int LOCK_TO  = 256;  // lock detect time-out
@@ -373,14 +387,20 @@ module sucil_ctrl (
             ndiv_i <= c_ndiv;
             if (!c_hold) cnt <= cnt + 12'd1;
             if (!c_hold && cnt == 12'(PRESET_N - 1)) begin
-              cnt <= '0; st <= ST_KHOLD;
+              cnt <= '0; st <= ST_BAND; sub <= '0; bsar <= '0; bbit <= 2'd3; bfinal <= 1'b0;
             end
           end
           // -------- mode set: kick requests, then the order check --------
+          // The kicks are timed at L0 (pre_sel 0), where the band search put the ring inside
+          // 2.0 to 3.0 GHz; once both rings are released, vctrl moves to L1 (pre_sel 1) while
+          // the mode settles and phsnap checks it, so that the gain count can start when the
+          // order is right. A retry holds the rings until vctrl is back at L0.
           ST_KHOLD: begin
-            kick_i <= 2'b11;
+            kick_i <= 2'b11; pre_sel_i <= 2'd0;
             cnt <= cnt + 12'd1;
-            if (cnt == 12'(KHOLD_N - 1)) begin cnt <= '0; st <= ST_KREL1; end
+            if (cnt >= 12'((attempts == 2'd0) ? KHOLD_N - 1 : PRESW_N - 1)) begin
+              cnt <= '0; st <= ST_KREL1;
+            end
           end
           ST_KREL1: begin
             kick_i <= 2'b10;
@@ -389,6 +409,7 @@ module sucil_ctrl (
           end
           ST_KREL2: begin
             kick_i <= 2'b00;
+            if (cnt == 12'(KSET_N - 1)) pre_sel_i <= 2'd1;
             cnt <= cnt + 12'd1;
             if (cnt == 12'(MODE_N - 1)) begin
               cnt <= '0; rcnt <= '0; order_bad <= 1'b0; st <= ST_ORDER;
@@ -406,7 +427,8 @@ module sucil_ctrl (
                   attempts <= attempts + 2'd1; st <= ST_KHOLD;
                 end
               end else begin
-                st <= ST_BAND; sub <= '0; bsar <= '0; bbit <= 2'd3; bfinal <= 1'b0;
+                // vctrl has been on its way to L1 since KSET_N cycles into KREL2
+                st <= ST_GAIN; sub <= '0; cnt <= 12'(MODE_N + READS_N - KSET_N);
               end
             end
           end
@@ -440,27 +462,27 @@ module sucil_ctrl (
               default: begin
                 // choose: bsar is the slowest band at or above the target; bsar + 1 is below
                 if (c_ovr_band) begin
-                  st <= ST_GAIN; sub <= '0; cnt <= '0;
+                  st <= ST_KHOLD; sub <= '0; cnt <= '0;
                 end else if (bsar == 4'd15) begin
                   if (btab[15] > target + tol) begin
                     fail_cause <= FC_BAND; st <= ST_FAIL;
                   end else begin
                     count0 <= btab[15]; band_i <= 4'd15;
-                    st <= ST_GAIN; sub <= '0; cnt <= '0;
+                    st <= ST_KHOLD; sub <= '0; cnt <= '0;
                   end
                 end else if (bsar == 4'd0 && btab[0] < target) begin
                   if (btab[0] + tol < target) begin
                     fail_cause <= FC_BAND; st <= ST_FAIL;
                   end else begin
                     count0 <= btab[0]; band_i <= 4'd0;
-                    st <= ST_GAIN; sub <= '0; cnt <= '0;
+                    st <= ST_KHOLD; sub <= '0; cnt <= '0;
                   end
                 end else if ((target - btab[bsar + 4'd1]) < (btab[bsar] - target)) begin
                   count0 <= btab[bsar + 4'd1]; band_i <= bsar + 4'd1;
-                  st <= ST_GAIN; sub <= '0; cnt <= '0;
+                  st <= ST_KHOLD; sub <= '0; cnt <= '0;
                 end else begin
                   count0 <= btab[bsar]; band_i <= bsar;
-                  st <= ST_GAIN; sub <= '0; cnt <= '0;
+                  st <= ST_KHOLD; sub <= '0; cnt <= '0;
                 end
               end
             endcase
@@ -470,7 +492,7 @@ module sucil_ctrl (
             case (sub)
               3'd0: begin
                 pre_sel_i <= 2'd1; cnt <= cnt + 12'd1;
-                if (cnt == 12'(PRESW_N - 1)) begin cnt_start <= 1'b1; sub <= 3'd1; end
+                if (cnt >= 12'(PRESW_N - 1)) begin cnt_start <= 1'b1; sub <= 3'd1; end
               end
               3'd1: if (cnt_done) begin
                 gain_g <= gdiff; pre_sel_i <= 2'd0; cnt <= '0; sub <= 3'd2;
@@ -478,7 +500,7 @@ module sucil_ctrl (
               default: begin
                 icp_i <= c_ovr_icp ? c_icp_ovr : icp_pick;
                 cnt <= cnt + 12'd1;
-                if (cnt == 12'(PRESW_N - 1)) begin
+                if (cnt == 12'(PREBK_N - 1)) begin
                   cnt <= '0; sub <= '0; st <= ST_ACQ;
                 end
               end
@@ -522,8 +544,11 @@ module sucil_ctrl (
               sel_i <= (sel_i == 5'd0) ? 5'd23 : sel_i - 5'd1; delta <= delta + 5'sd1;
             end else begin
               cnt <= '0; st <= ST_SETTLE;
-              // a nudge moves one step: a quarter of the coarse move's settle less
-              settle_n <= (nudges != 2'd0) ? c_settle - {2'b00, c_settle[11:2]} : c_settle;
+              // a nudge moves one position (a sixth of the largest coarse move): half the
+              // coarse move's settle (on the model at tt the loop's tail after a one-position
+              // step is then within about 1.5 ps, and settles on through the end checks and
+              // the SAR)
+              settle_n <= (nudges != 2'd0) ? {1'b0, c_settle[11:1]} : c_settle;
             end
           end
           ST_SETTLE: begin

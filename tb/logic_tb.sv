@@ -57,7 +57,7 @@ module logic_tb;
   logic        obs_ref_tick;
 
   string params_file;
-  initial if (!$value$plusargs("params=%s", params_file)) params_file = "model/params_tt.txt";
+  initial if (!$value$plusargs("params=%s", params_file)) params_file = "tb/params_tt.txt";
 
   sucil_plant u_plant (
     .ref_pin, .clk_ref, .samp_q, .snap, .fcnt_q, .fb, .pfd_trip,
@@ -122,6 +122,20 @@ module logic_tb;
   always @(posedge pfd_rst_n) if (rst_n && locked_once && ($realtime - t_refi_fall > 200.0))
     pfd_rel_bad++;
   always @(posedge locked) locked_once = 1'b1;
+
+  // kicksync times each release from a main-ring phase, with the main ring inside 2.0 to 3.0
+  // GHz (the kick's design notes): every fall of a kick request must find the ring within the
+  // band search's tolerance (12/64) of N x fref
+  int kicks = 0, kicks_off = 0;
+  always @(negedge kick_req[0] or negedge kick_req[1]) if (rst_n) begin
+    real ft;
+    ft = real'(ndiv) * 1.0e3 / tref_ps;             // GHz
+    kicks++;
+    if (obs_f_ghz < ft * (1.0 - 12.0 / 64.0) || obs_f_ghz > ft * (1.0 + 12.0 / 64.0)) begin
+      kicks_off++;
+      if (trace != 0) $display("  kick released at %.3f GHz, target %.3f GHz", obs_f_ghz, ft);
+    end
+  end
 
   // +trace=1: one line at each change of state or of a code
   int trace = 0;
@@ -205,6 +219,7 @@ module logic_tb;
     rst_n = 1'b1;
     #(4 * tp);                               // the logic's reset synchroniser has released
     pulses0 = obs_pulses; unsafe0 = obs_sel_unsafe; runts0 = obs_mux_runts; trips0 = obs_trips;
+    kicks_off0 = kicks_off;
     locked_once = 1'b0; pfd_resets = 0; pfd_rel_bad = 0;
     if (n != 12) reg_write(4'h1, 16'(n));
     t_rst = $realtime;
@@ -270,7 +285,11 @@ module logic_tb;
              sel, icp, obs_f_ghz);
   endtask
 
+  int kicks_off0 = 0;
   task automatic check_common(input string tag);
+    check(kicks_off == kicks_off0, $sformatf("%s: %0d kick releases with the ring off N x fref by more than 12/64",
+                                             tag, kicks_off - kicks_off0));
+    kicks_off0 = kicks_off;
     check(obs_sel_unsafe == unsafe0, $sformatf("%s: %0d selection changes in the select register's unsafe window",
                                               tag, obs_sel_unsafe - unsafe0));
     check(obs_mux_runts == runts0, $sformatf("%s: %0d multiplexer switches onto a high phase",
@@ -332,12 +351,15 @@ module logic_tb;
                  case_name, t_lock * 1e-3, search_err_ps);
         check(ndiv == 4'(n), $sformatf("ndiv %0d", ndiv));
         // R15: icp from the gain G that the two counts gave (COUNTS), by the rule and the
-        // thresholds' reset values (T0 12, T1 18, T2 27): 3 if 12 G < T0 N, 2 if < T1 N, ...
+        // thresholds the registers hold (GAINT01, GAINT2): 3 if 12 G < T0 N, 2 if < T1 N, ...
         begin
-          int g, want_icp;
+          int g, want_icp, t0, t1, t2;
+          logic [15:0] rt;
+          reg_read(4'h6, rt); t0 = int'(rt[7:0]); t1 = int'(rt[15:8]);
+          reg_read(4'h7, rt); t2 = int'(rt[7:0]);
           reg_read(4'hA, r);
           g = int'(r[15:9]);
-          want_icp = (12 * g < 12 * n) ? 3 : (12 * g < 18 * n) ? 2 : (12 * g < 27 * n) ? 1 : 0;
+          want_icp = (12 * g < t0 * n) ? 3 : (12 * g < t1 * n) ? 2 : (12 * g < t2 * n) ? 1 : 0;
           check(g < 127 && int'(icp) == want_icp,
                 $sformatf("icp %0d with G = %0d at N = %0d (%0d by the rule)", icp, g, n, want_icp));
           $display("  %s: band count %0d (target %0d), gain G = %0d, icp %0d", case_name,
@@ -409,7 +431,7 @@ module logic_tb;
       // a selection one step up moves the crossing one step earlier against samp (lower codes)
       if (codes[13:9] < 5'd16) sel2 = (sel0 >= 5'd22) ? sel0 - 5'd22 : sel0 + 5'd2;
       else                     sel2 = (sel0 <= 5'd1) ? sel0 + 5'd22 : sel0 - 5'd2;
-      reg_write(4'h3, {2'd0, 6'd18, 3'd0, sel2});
+      reg_write(4'h3, {2'd0, 6'd22, 3'd0, sel2});
       reg_write(4'h0, 16'h8008);           // ovr_sel, restart
       t_rst = $realtime;
       #(20000.0);
@@ -444,9 +466,13 @@ module logic_tb;
       defaults();
       kick_fail = 2'b11;
       start_case("order_retry", 12, 5, 4'd3, 4000.0);
-      @(posedge kick_req[0]);
+      // kicksync's behaviour (the plant's stand-in): a ring is held while its request is high
+      // and released at its main-ring phase after the request falls; the plant judges the
+      // kick kick_ps after the release. The first kicks (both rings) are planted to fail;
+      // the retry's kicks take
+      @(negedge kick_req[1]);
       #(u_plant.kick_ps + 4000.0);
-      kick_fail = 2'b00;                  // the second kick takes
+      kick_fail = 2'b00;
       wait_done(6000.0, t_ns);
       check(locked, "no lock after a retried kick");
       reg_read(4'h8, r);
@@ -601,9 +627,13 @@ module logic_tb;
       start_case("registers", 12, 15, 4'd0, 4000.0);
       reg_read(4'h1, r); check(r == 16'd12, $sformatf("NDIV reset %0d", r));
       reg_read(4'h4, r); check(r == 16'd160, $sformatf("ACQ reset %0d", r));
-      reg_read(4'h3, r); check(r == 16'h1200, $sformatf("SELOVR reset %h", r));
+      reg_read(4'h3, r); check(r == 16'h1600, $sformatf("SELOVR reset %h", r));
+      // the pump-current thresholds of the pump's code table (T0 9, T1 14, T2 20) and the
+      // band plan's end-band tolerance (12/64)
+      reg_read(4'h6, r); check(r == 16'h0E09, $sformatf("GAINT01 reset %h", r));
+      reg_read(4'h7, r); check(r == 16'h0C14, $sformatf("GAINT2 reset %h", r));
       reg_write(4'h6, 16'h2A15); reg_read(4'h6, r); check(r == 16'h2A15, "GAINT01 read back");
-      reg_write(4'h6, 16'h120C);
+      reg_write(4'h6, 16'h0E09);
       reg_write(4'h1, 16'd13);
       reg_read(4'h1, r); check(r == 16'd12, "a write of N = 13 was taken");
       reg_read(4'h8, r); check(r[15], "a write of N = 13 did not set bad_write");
@@ -612,7 +642,7 @@ module logic_tb;
       reg_read(4'h9, codes);
       // the same codes forced: band, selection, DCDL from OVR/SELOVR, the searches skipped
       reg_write(4'h2, {3'd0, codes[13:9], 2'd0, codes[15:14], codes[3:0]});
-      reg_write(4'h3, {2'd0, 6'd18, 3'd0, codes[8:4]});
+      reg_write(4'h3, {2'd0, 6'd22, 3'd0, codes[8:4]});
       reg_write(4'h0, 16'h803C);       // ovr_band, ovr_sel, ovr_dcdl, ovr_icp, restart
       #(20000.0);
       wait_done(6000.0, t_ns);

@@ -1,0 +1,38 @@
+# SUCIL: what each run costs, and what CI runs
+
+CI (`.ci/run`) runs the project's tests and then `signoff run signoff/sucil.toml -j $(nproc)`:
+every bench of that configuration at every corner, side by side, and every [[fault]]'s reruns.
+It must end within 60 minutes of wall and 360 core-minutes of CPU on this 8-core machine (CI
+stops at 120 minutes; a later machine may have fewer cores).
+
+## Block benches: out of CI
+
+The block benches (one plain ngspice deck a block: repbias, inj, trim, phbuf, pmux, div, fcnt,
+pfd, cp, pregen, pgen, dcdl, sampler, phsnap, kicksync) feed the datasheet and the blocks'
+design notes; no row of the specification reads them (the two rows that rest on blocks,
+dcdl_range and divider_ratios, are measured inside the model bench at every corner, through the
+same netlists). They live in benches/blocks.toml (the sign-off configuration plus these benches)
+and run by `make blocks` at every corner; their figures are recorded in each block's design note.
+They left `signoff run` because of their cost, measured at tt, one bench at a time beside the
+helpers' other runs (`/usr/bin/time signoff sim signoff/sucil.toml B --corner tt`, before the
+move; user CPU, seconds):
+
+| bench | CPU (s) | wall (s) |
+|---|---|---|
+| repbias | 240 | 240 |
+| inj | 694 | 698 |
+| trim | 385 | 386 |
+| phbuf | 26 | 27 |
+| pmux | 1010 | 1012 |
+
+These five alone take 39 CPU-minutes at one corner. The blocks' design notes give the others
+from their own runs (one thread, beside other runs): pfd 832 / 690 / 789 s, cp 136 / 129 / 117 s,
+pregen 170 / 163 / 142 s at tt / ss / ff (the pump's design note, "SUCIL loop design"); pgen 73 /
+58 / 50 s, dcdl 20 / 25 / 33 s, sampler 439 / 122 / 164 s (the injection timing note); div about
+6 to 7 minutes and fcnt about 20 s a corner (the clock path note). phsnap and kicksync were not
+timed. In all the block benches take well over an hour of CPU a corner, three to four hours over
+the three corners: more than CI's whole budget.
+
+## The sign-off run
+
+CI_TABLE
