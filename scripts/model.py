@@ -784,6 +784,14 @@ def rising_zeros(a, b, n=4000):
     return [float(x[j] - v[j] * (x[j + 1] - x[j]) / (v[j + 1] - v[j])) for j in i]
 
 
+def sample_rising_changes(xs, gs):
+    """Rising sign changes of the samples taken in order of x around the half period (the last
+    sample followed by the first): how many rising zeros the samples themselves show."""
+    order = np.argsort(np.asarray(xs, dtype=float))
+    g = np.asarray(gs, dtype=float)[order]
+    return int(np.sum((g < 0) & (np.roll(g, -1) >= 0)))
+
+
 def g_of(a, b, x):
     x = np.asarray(x, dtype=float)
     return sum(a[k] * np.cos(2 * np.pi * k * x) + b[k] * np.sin(2 * np.pi * k * x)
@@ -1810,22 +1818,21 @@ def inj_results(c, name, band, v, rises, tstop, n):
     a, b, x0_fit, rms = fit_g(xs, gs, kmax=2, near=INJ_X_GUESS if x0 is None else x0)
     if x0 is None:
         x0 = x0_fit
-    # the shape through the no-shift point: order 3 where it keeps a single rising zero (one
-    # lock point a half period, as every run so far shows), else order 2 (doc/notes/
-    # model-inj-fit-order.md)
-    for k in (3, 2):
-        a, b, resid = fit_g_through(xs, gs, x0, k)
-        if len(rising_zeros(a, b)) == 1:
-            break
-    else:
-        raise ModelError(f"injection N = {n}: no fit through the no-shift point keeps one "
-                         "lock point a half period")
+    # the shape through the no-shift point: order 3 where its rising zeros (the lock points a
+    # half period) are as many as the samples show, else order 2 if that holds, else order 3
+    # with both counts printed (doc/notes/model-inj-fit-order.md)
+    zs = sample_rising_changes(xs, gs)
+    fits = {k: fit_g_through(xs, gs, x0, k) for k in (3, 2)}
+    k = next((k for k in (3, 2) if len(rising_zeros(*fits[k][:2])) == zs), 3)
+    a, b, resid = fits[k]
     a, b = list(a), list(b)
+    zf = len(rising_zeros(a, b))
     beta = float((g_of(a, b, x0 + 1e-3) - g_of(a, b, x0 - 1e-3)) / 2e-3)
     if beta <= 0:
         raise ModelError(f"injection N = {n}: the fit does not rise through its no-shift point")
     return {"n": n, "band": band, "vctrl": v, "f_hz": 0.5 / half, "a": a, "b": list(b),
             "x0": x0, "x0_fit": x0_fit, "rms": rms, "beta": beta, "order": k, "resid": resid,
+            "zeros_fit": zf, "zeros_samples": zs,
             "width_ps": 1e12 * float(np.median(ws)), "xs": xs, "gs": gs, "half": half}
 
 
@@ -2747,7 +2754,9 @@ def figure_lines(F, R):
                 f"inj_n{n}_width_ps = {r['width_ps']:.3f}",
                 f"inj_n{n}_fit_rms = {r['rms']:.5f}",
                 f"inj_n{n}_fit_order = {r['order']}",
-                f"inj_n{n}_fit_resid_ps = {r['resid'] * r['half'] * 1e12:.3f}"]
+                f"inj_n{n}_fit_resid_ps = {r['resid'] * r['half'] * 1e12:.3f}",
+                f"inj_n{n}_lock_points = {r['zeros_fit']}",
+                f"inj_n{n}_lock_points_samples = {r['zeros_samples']}"]
     for k in ("cold_start_us", "cold_start_fails", "cold_nudges_max", "relock_ns", "loss1us_relock_ns",
               "loss1us_locked", "r5_residual_ps_n8", "r5_fails_n8", "r5_residual_ps_n12",
               "r5_fails_n12", "lock_inj_off_ps_n12", "lock_bal_ps_n12", "loop_bw_mhz",

@@ -724,3 +724,10 @@ def test_fit_g_through_refuses_garbage():
         M.fit_g_through(xs, np.where(xs > 0, np.nan, xs), 0.0, 2)
     with pytest.raises(M.ModelError):
         M.fit_g_through(xs, xs[:7], 0.0, 2)
+
+
+def test_sample_rising_changes_counts_around_the_half_period():
+    xs = [-0.3, -0.1, 0.06, 0.2, 0.44]
+    assert M.sample_rising_changes(xs, [0.01, -0.02, 0.03, 0.08, -0.01]) == 2   # one across the wrap
+    assert M.sample_rising_changes(xs[::-1], [-0.01, 0.08, 0.03, -0.02, 0.01]) == 2  # any order
+    assert M.sample_rising_changes(xs, [-0.03, -0.02, 0.03, 0.08, 0.01]) == 1

@@ -1,4 +1,4 @@
-# model: relock after a 20 ns loss takes 300 to 440 ns at N = 8 (tt)
+# model: relock after a 20 ns loss takes 200 to 900 ns at N = 8 (pulse off its no-shift point)
 
 Seen (model bench, `signoff sim signoff/sucil.toml model --corner tt --out build/s3d_tt`, the
 merged netlists; model with the RTL as its logic): relock_ns 93 to 144 ns at N = 9 to 12 but 303
@@ -26,3 +26,9 @@ logic offsets by the band code; (2) is the logic's recovery timing. The model's 
 no-shift point comes from the injection runs' samples near it, which lie 9 to 20 ps apart
 there (x0 by a local line -7.5 ps, by the order-2 Fourier fit -2.9 ps at N = 12): a finer
 placement of the pulses around the no-shift point would tighten it.
+
+Since then (the fit through the no-shift point of doc/notes/model-inj-fit-order.md, and the
+logic's final RTL with its pump-code thresholds 9 / 14 / 20): relock at N = 8 is 187 to 204 ns
+at tt (lock_inj_off 7.2 ps; runs s3f_tt's parameter file with the merged RTL, then s3g_tt),
+788 to 908 ns at ss (lock_inj_off 16.8 ps, run s3f_ss), against 72 to 160 ns at N = 9 to 12 at
+tt. The order of the figures follows the pulse's distance from its no-shift point, as (1) says.
