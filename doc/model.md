@@ -56,25 +56,25 @@ every block drives its next stage. ngspice runs one thread a deck, two decks at 
 
 | deck | circuit | step | gives |
 |---|---|---|---|
-| ring0 .. ring4 | tro, repbias, 24 phase buffers (a capacitor for each one's loads); vctrl held at five points through 10 ohm into 8 pF (0.29 to 0.42 V at tt and ss, 0.30 to 0.45 V at ff); the band code stepped by PWL: bands 0, 1, 2, 4, 8 at every point, 15 at the lowest and middle, 3 at the middle; the period from both crossing directions over two periods a band | 4 ps | the ring's period at each point |
-| clk | 24 ring-like phases at 3.0 GHz (each holding its start value 0.3 ns), 24 phase buffers each loaded by its fabric driver's first stage and 1 fF, the multiplexer (its register clocked from muxo through two kit inverters, the selection moving 0 to 23 one a cycle), the divider (N = 8), fcnt on buffered phase 0; from initial conditions (the latches' recipes) | 3.33 ps | pmux_ps by code, the phase buffer's delay and duty, the divider's delay, fcnt's ratio and delay |
+| ring0 .. ring4 | tro, repbias, 24 phase buffers (a capacitor for each one's loads); vctrl held at five points through 10 ohm into 8 pF (0.29 to 0.42 V at tt, 0.23 to 0.40 V at ss, 0.30 to 0.48 V at ff: inside the oscillator's usable window, around 3.0 GHz, 2.0 GHz and the band-search points of each corner); the band code stepped by PWL: bands 0, 1, 2, 4, 8 at every point, 15 at the lowest and middle, 3 at the middle; the period from both crossing directions over two periods a band | 4 ps | the ring's period at each point |
+| clk | 24 ring-like phases at 3.0 GHz (each holding its start value 0.3 ns), 24 phase buffers each loaded by its fabric driver's first stage and 1 fF, the multiplexer (its register clocked from muxo through two kit inverters, the selection moving 0 to 23 one a cycle), the divider (N = 8), fcnt on buffered phase 0; from initial conditions (the latches' recipes) | 3.33 ps (ff: 2.5 ps) | pmux_ps by code, the phase buffer's delay and duty, the divider's delay, fcnt's ratio and delay |
 | div | a ring-like 3.0 GHz phase through a phase buffer into the divider; the ratio code stepped 8 .. 12, each counted over one output period; from initial conditions | 2 ps | div_ratios_ok, div_ratio by code |
-| dcdl | the reference through the IP's input buffer (two kit inverters), the DCDL, pgen driving an injection switch's gate across a ring-like biased pair, samp into the sampler and phsnap's clock buffer; the code stepped 0 .. 31, one a 0.5 ns reference edge | 1 ps | refbuf, dcdl_ps by code (dcdl_range_ps), pgen's pulse centre, samp and width |
+| dcdl | the reference through the IP's input buffer (two kit inverters), the DCDL, pgen driving an injection switch's gate across a ring-like biased pair, samp into the sampler and phsnap's clock buffer; the code stepped 0 .. 31, one a 0.5 ns reference edge, then one edge more at code 31 with pgen's half-step input high | 1 ps | refbuf, dcdl_ps by code (dcdl_range_ps), pgen's pulse centre, samp and width, samp's move with samp_half (pgen_half_ps) |
 | pfd | the PFD (ref and fb through kit inverters) driving the pump (output held at vctrl), comparisons at zero and +20 ps, a missing fb edge with lim_en (a trip), rst_n pulsed; the filter preset from 0 V by the preset generator where the netlist has one (else a stiff source); the PFD's reset state as initial conditions and a 1 Gohm shunt on every node (its operating point at ff) | 1 ps | pfd_rst (pulse at zero offset), pfd_q0 (charge a comparison), pfd_det (up rising to the trip port, or the trip node inside), pfd_own, the preset's time constant |
 | pregen | (where the netlist has the preset generator) its four levels, each loading a filter | DC | vpre by pre_sel |
 | cpdc | the pump at each of its codes, UP on, DN on and off, vctrl swept 0.25, 0.35, 0.45 V (vbn from repbias where the pump takes it) | DC | Iup, Idn by code and vctrl; leakage |
 | samp, sampf | the sampler on a ring-like differential sine, clocked through an inverter pair like samp; the input's crossing sweeps the clock against it: first 25 decisions 2 ps apart, then 25 decisions 0.25 ps apart around where the first flipped | 0.5 ps | samp_off (the sampler decides as if sampling this much after samp), samp_cq |
-| free12, free8 | the injection deck with no reference edge, 2.5 ns | 3.33 ps (ff: 2.5 ps) | the free ring's exact period and phase to place the pulses on |
-| inj12, inj8 | tro, repbias, phase buffers, the reference through the input buffer, the DCDL (code 16) and pgen driving gb (pgen's own pulse), samp into the sampler; band and vctrl from the ring's fit for 3.0 GHz (N = 12) and 2.0 GHz (N = 8); eight pulses a reference period apart: four heading for the expected no-shift point from both sides, four sweeping the half period | 3.33 ps (ff: 2.5 ps) | g(x) samples: each pulse's offset against the shift of the phase that the next pulse meets |
+| free12, free8 | the injection deck with no reference edge, 2.5 ns | 4 ps (ff: 1.875 ps) | the free ring's exact period and phase to place the pulses on |
+| inj12, inj8 | tro, repbias, phase buffers, the reference through the input buffer, the DCDL (code 16) and pgen driving gb (pgen's own pulse), samp into the sampler; band and vctrl from the ring's fit for 3.0 GHz (N = 12) and 2.0 GHz (N = 8); eight pulses a reference period apart: four heading for the expected no-shift point from both sides, four sweeping the half period | 4 ps (ff: 1.875 ps) | g(x) samples: each pulse's offset against the shift of the phase that the next pulse meets |
 
 A run stopped by "timestep too small" runs again at 3/4 of its step (at most twice; the free and
 injection runs at N together, so that they keep one step); the bench prints which runs did.
 
 Estimates that no deck measures (each named in the parameter file): the select register's
 window (150 ps before, 50 ps after fb rising, pmux.sp's header) and its timing; phsnap's clock to
-q (40 ps); kick_ps (10 ns); the preset levels while the netlist has no preset generator
-(0.53, 0.47, 0.59 and 0.50 of vdd, the generator's design values; measured by the bench once the
-netlist carries the generator).
+q (40 ps); kick_ps (10 ns). The preset levels are measured (the pregen deck) now that the
+bench's cells include the preset generator; without it they would be its design values (0.53,
+0.47, 0.59, 0.50 of vdd) and the bench says so.
 
 ## The fits
 
@@ -85,9 +85,10 @@ netlist carries the generator).
 - Injection: the free period from the settled late crossings of the gaps between pulses (one
   slope shared), the phase before each pulse as the mean offset of its last two crossings from
   that grid, each pulse's shift the change of that phase across it. The no-shift point from a
-  line through the samples within 0.12 (then 0.08) half periods of it; the shape over the half
-  period by a Fourier fit of order 2, its constant term set so that it passes through that
-  point (doc/notes/model-inj-settle.md).
+  line through the samples within 0.12 (then 0.08) half periods of it (doc/notes/
+  model-inj-settle.md); the shape over the half period by a least-squares Fourier fit under
+  the constraint g(x0) = 0, of order 3 where its rising zeros are as many as the samples show
+  around the half period, else order 2 (doc/notes/model-inj-fit-order.md).
 - Filter: R, C1 and C2 read from the netlist's lpf with the corner's rscale and cscale.
 
 ## The model runs (the RTL as the logic)
@@ -108,7 +109,10 @@ The bench builds the model with the RTL in Verilator and runs (model/sucil_model
   worst).
 - loop_bw_mhz: the pump-only loop's unity-gain frequency at N = 12, from the filter as read, the
   pump's current at the code the logic chose in the N = 12 cold start, at its vctrl, and the
-  ring's gain there from the fit: L(s) = Icp / (2 pi) Z(s) 2 pi Kv / (s N).
+  ring's gain there from the fit: L(s) = Icp / (2 pi) Z(s) 2 pi Kv / (s N). The gain G that the
+  logic read (its R15 count difference) is printed beside it (loop_gain_g). Where no N = 12
+  cold start locks, the figure is taken at the fit's 3.0 GHz point and pump code 0, and the
+  bench says so.
 
 ## The step response for the loop bench (model_agreement)
 
@@ -153,68 +157,79 @@ build_model, run_model).
 
 ## Figures
 
-All from `signoff sim signoff/sucil.toml model --corner C --out build/m18_C` (the bench `model`,
-one run a corner, this branch's code but for the last setting of the injection step at ff,
-which the ff run reached through its retries; build/ is not committed): block figures from the
-schematic (transistors), the rest from the model with the RTL, fitted in the same run. The
-preset levels are the estimate named above (the netlist had no preset generator), and the pump
-had no current code (Icp from the ring's bias).
+All from `signoff sim signoff/sucil.toml model --corner C --out build/s3g_C` (the bench `model`
+as committed, on the merged netlists: the pump with its current code, the preset generator,
+pgen with its half-step input and samp timing, the new oscillator, kicksync; the logic's final
+RTL; one run a corner; build/ is not committed): block figures from the schematic
+(transistors), the rest from the model with the RTL, fitted in the same run.
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| dcdl_range_ps (row dcdl_range, >= 20.9) | 31.43 | 40.80 | 26.31 | schematic |
-| DCDL largest step (ps) | 1.016 | 1.332 | 0.855 | schematic |
+| dcdl_range_ps (row dcdl_range, >= 20.9) | 31.42 | 40.73 | 26.30 | schematic |
+| DCDL largest step (ps) | 1.016 | 1.330 | 0.852 | schematic |
 | div_ratios_ok (row divider_ratios, 5) | 5 | 5 | 5 | schematic |
-| pmux code-to-delay spread (ps) | 0.54 | 0.87 | 0.64 | schematic |
-| reference buffer; DCDL at code 0; pgen's pulse centre after dly (ps) | 10.9; 48.2; 67.3 | 13.0; 67.9; 94.0 | 9.2; 34.3; 49.4 | schematic |
-| pulse width at gb in place (ps) | 79.3 | 110.8 | 57.5 | schematic |
-| sampler: decides after samp; clock to q (ps) | 9.2; 74 | 12.8; 107 | 6.6; 50 | schematic |
-| PFD reset pulse; limiter detection + own delay (ps) | 51.2; 102.2 + 41.6 | 70.5; 129.3 + 56.4 | 38.4; 78.6 + 31.7 | schematic |
-| pump Iup at 0.25 / 0.35 / 0.45 V (uA, vbn from repbias) | 40.5 / 18.9 / 5.9 | 24.4 / 13.2 / 5.1 | 66.2 / 31.3 / 9.1 | schematic |
-| phase buffer delay, duty; divider delay; fcnt delay (ps) | 42.8, 0.493; 35.0; 44.9 | 55.1, 0.484; 46.5; 61.7 | 32.3, 0.499; 26.7; 33.6 | schematic |
-| ring fit: largest error; check band 3 (%) | 0.45; 0.02 | 0.14; 0.19 | 1.56; 1.19 | schematic, fit |
-| injection N = 12: slope at x0; no-shift point (ps) | 0.33; -6.96 | 0.20; -6.50 | 0.42; -6.95 | schematic, fit |
-| injection N = 8: slope at x0; no-shift point (ps) | 0.35; -11.06 | 0.38; -1.62 | 0.40; -12.41 | schematic, fit |
-| cold_start_us (row cold_start, <= 3) | 2.936 | 6 (time-out: 8 of 9 at N = 12 ended in cal_fail) | 2.932 | model |
-| cold start without a nudge; with one (us) | 2.48 to 2.49; 2.936 (N = 11) | 2.51; 3.10 to 3.11 (N = 10, 11, 12) | 2.47 to 2.48; 2.92 to 2.93 (N = 8, 9) | model |
-| relock_ns (row relock, <= 200) | 168 | 1500 (the watch: N = 12 did not lock; N = 8 .. 11: 632 to 1432) | 296 (N = 8; N = 10 .. 12: 84 to 104) | model |
-| 1 us loss (second review case 2): relocked, time (ns) | yes, 1299 | no lock at N = 12 before it | yes, 615 | model |
-| R5 worst residual, N = 8 / N = 12 (ps) | 4.08 / 1.59 | 7.91 / 4.83 (20 of 24 at N = 12 did not lock) | 7.82 / 1.62 | model |
-| pulse against its no-shift point in lock, N = 12 (ps) | -1.40 | -5.09 | +0.92 | model |
-| loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin | 4.44; 62.6 deg | 3.03; 61.9 deg | 6.46; 62.7 deg | model (calculation on the fit) |
-| Icp; Kv at that point | 15.1 uA; 22.6 GHz/V | 14.9 uA; 13.3 GHz/V | 20.8 uA; 28.4 GHz/V | schematic, fit |
+| pmux code-to-delay spread (ps) | 0.54 | 0.92 | 0.47 | schematic |
+| reference buffer; DCDL at code 0; pgen's pulse centre; samp after dly (ps) | 10.9; 46.9; 68.4; 63.0 | 13.0; 66.2; 95.3; 88.0 | 9.2; 33.3; 50.3; 46.3 | schematic |
+| samp's move with samp_half (ps) | 0.528 | 0.671 | 0.414 | schematic |
+| pulse width at gb in place, N = 12 (ps) | 80.5 | 111.0 | 57.9 | schematic |
+| sampler: decides after samp; clock to q (ps) | 9.2; 74 | 13.9; 101 | 6.4; 50 | schematic |
+| PFD reset pulse; limiter detection; pump stop after trip flag (ps) | 54.0; 107.3; -1.3 | 74.3; 138.1; -1.9 | 40.5; 82.3; -0.7 | schematic |
+| pump Iup at 0.35 V by code 0 / 1 / 2 / 3 (uA) | 21.3 / 31.6 / 46.7 / 68.7 | 17.8 / 26.4 / 38.9 / 56.8 | 26.4 / 39.2 / 57.9 / 85.3 | schematic |
+| preset levels by pre_sel 0 / 1 / 2 / 3 (V); preset time constant (ns) | 0.371 / 0.329 / 0.413 / 0.350; 20.2 | 0.353 / 0.314 / 0.393 / 0.334; 25.9 | 0.389 / 0.344 / 0.433 / 0.366; 15.0 | schematic |
+| phase buffer delay, duty; divider delay; fcnt delay (ps) | 42.8, 0.493; 35.0; 44.9 | 53.5, 0.485; 46.6; 61.7 | 32.5, 0.499; 26.5; 33.4 | schematic |
+| ring fit: largest error; check band 3 (%) | 0.21; 0.17 | 0.10; 0.38 | 0.41; 0.40 | schematic, fit |
+| injection N = 12: no-shift point (ps); slope there; fit order, largest miss (ps); lock points | -7.39; 0.316; 3, 0.30; 1 | 3.24; 0.252; 3, 0.24; nan | -6.96; 0.356; 3, 0.24; 2 | schematic, fit |
+| injection N = 8: no-shift point (ps); slope there; fit order, largest miss (ps); lock points | -10.64; 0.276; 3, 0.33; 1 | -22.54; 0.304; 3, 0.35; nan | -7.72; 0.295; 3, 0.37; 1 | schematic, fit |
+| cold_start_us (row cold_start, <= 3); starts that did not lock | 2.736; 0 | 6.000; 9 | 2.876; 0 | model |
+| relock_ns (row relock, <= 200) | 204.0 | 1500.0 | 188.0 | model |
+| 1 us loss (second review case 2): relocked, time (ns) | yes, 1230.8 | no, 3000.0 | yes, 1042.8 | model |
+| R5 worst residual, N = 8 / N = 12 (ps) | 7.83 / 4.26 | 17.45 / none (24 of 24 did not lock) | 6.35 / 5.58 | model |
+| pulse against its no-shift point in lock, N = 12; ring against the PFD balance (ps) | 3.76; -0.99 | no lock | 5.45; -1.23 | model |
+| loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin (deg) | 4.35; 62.5 | 2.03; 57.7 | 5.17; 62.1 | model (calculation on the fit) |
+| pump code the logic chose (gain G it read); Icp; Kv there | 1 (14); 31.5 uA; 10.59 GHz/V | 0 (nan); 17.9 uA; 6.99 GHz/V | 1 (17); 39.1 uA; 11.79 GHz/V | schematic, fit |
 | selection changes in the unsafe window; runts | 0; 0 | 0; 0 | 0; 0 | model |
-| CPU (s), wall (s) of the whole bench | 545, 282 | 580, 306 | 1151, 623 | measured (machine shared) |
+| CPU (s), wall (s) of the whole bench | 539, 288 | 647, 380 | 900, 472 | measured (machine shared) |
 
-CPU of each ngspice run at tt (s): ring decks 16 to 24 each (five), clk 66, div 25, dcdl 31,
-pfd 22, sampler 13 + 12, free runs 10 + 10, injection runs 105 + 107; the model runs (Verilator
-build and 99 runs) about 40. At ff the injection runs took 222 + 233 s at 1.875 ps after two
-attempts each at 3.33 and 2.5 ps had stopped ("timestep too small"); the bench now starts them
-at 1.875 ps (about 950 s of CPU at ff in all, not rerun). The same work measured up to 35 %
-more CPU in runs made while the machine was busier: the machine was shared by several benches.
+CPU of each ngspice run at tt (s, run s3g_tt): ring decks 17 to 27 each (five), clk 63, div 22,
+dcdl 26, pfd 16, sampler 11 + 11, pump and preset decks 4, free runs 10 + 10, injection runs 106
++ 109; the model runs (Verilator build and 99 runs) about 48. At ff (run s3g_ff) the injection
+runs take 250 + 254 s at 1.875 ps and the clock path 92 s at 2.5 ps. The same work measured up to
+25 % more CPU in runs made while the machine was busier (s3f_tt: 670 s at tt): the machine was
+shared by several benches. The circuit fault (circuit_div_load_bit) on a patched copy at tt
+(run fault_tt): div_ratios_ok 3 (N = 9 divides by 11, N = 10 by 8), 5 of 45 cold starts without
+lock; 562 s of CPU, 298 s of wall.
 
 ## What the figures say
 
 - The DCDL and the divider meet their rows at every corner (dcdl_range, divider_ratios).
-- Cold start: 2.47 to 2.51 us without a nudge. The DCDL search nudges the selection once at some
-  N (N = 11 at tt, N = 10 to 12 at ss, N = 8 and 9 at ff), which costs 440 ns: 2.93 us at tt and
-  ff, 3.11 us at ss (over the limit). At ss and N = 12, 8 of 9 cold starts end in cal_fail at
-  band search (cause 2, no band brackets 3.0 GHz): at the band-search preset level (0.53 vdd =
-  0.352 V) the fastest band makes 2.74 GHz, 8.9 % under 3.0 GHz, at the edge of the logic's band
-  tolerance (6/64, counts quantised to one in 96); 3.0 GHz needs band 0 at 0.333 V or lower at ss.
-- Relock with the codes held: 93 to 168 ns at tt. At ss (632 to 1432 ns) and at ff with N = 8
-  and 9 (170 to 296 ns) the trimmed pulse sits 4 to 7 ps off its no-shift point (lock_inj_off),
-  and after a loss the pump's integrator takes 0.3 to 1.5 us to bring the phase back within
-  2 ps. The trim puts samp's decision instant on the crossing: the sampler decides 6.6 to 12.8
-  ps after samp and samp leads the pulse centre by 0.8 to 1.8 ps, so the trimmed pulse lies 7
-  to 11 ps before the crossing, while the no-shift point lies 1.6 to 12.4 ps before it,
-  depending on N and corner (design review R16: the systematic difference belongs in samp's
-  timing).
-- The bandwidth with the first pump (Icp from the ring's bias) is 4.44 MHz at tt, 3.03 at ss
-  and 6.46 at ff: the pump with a current code is not in this netlist.
+- Cold start: 2.74 us at tt and 2.88 us at ff (a DCDL-search nudge at one N). At ss every N = 12
+  start ends in cal_fail at band search (cause 2): the search counts at the preset generator's
+  level 0, 0.53 vdd = 0.353 V, where the fastest band makes 2.305 GHz, 23 % under 3.0 GHz and
+  beyond the logic's band_tol of 12/64; the oscillator's band plan puts the band-search point
+  at vdd - 0.365 V (0.300 V at ss, 2.665 GHz there). The N = 10 and 11 starts lock in 3.08 and
+  3.39 us, over 3 us (doc/notes/model-ss-band-search.md). The levels are the preset
+  generator's as built (pregen deck of the same run).
+- Relock with the codes held: 100 to 204 ns at tt, 136 to 188 ns at ff; at ss 108 to 908 ns at
+  N = 8 to 11 and no lock at N = 12. The worst is always N = 8, where the trimmed pulse lies
+  farthest from its no-shift point (7.2 ps tt, 16.8 ps ss): the pump's integrator then settles
+  where the free ring is off frequency by what each pulse takes back, and after the loss the
+  ring drifts by that much a cycle until the logic's recovery restores the pump and injection
+  (doc/notes/model-relock-drift.md; design review R16).
+- The 1 us loss of second review case 2 relocks at tt (1231 ns) and ff (1043 ns).
+- loop_bw_mhz: 4.35 MHz at tt and 5.17 MHz at ff, at the code the logic chose from the gain it
+  counted (code 1 at both; G 14 and 17 at N = 12). At ss no N = 12 start locks, so the figure
+  is the fit's 3.0 GHz point at code 0 (2.03 MHz), not a choice of the logic.
 - R5: the worst residual after trim over 24 target positions across every coarse boundary
-  (23|0 included) is 7.82 ps at N = 8, ff, and 4.83 ps at N = 12, ss (where 20 of the 24 did not
-  lock, for the band search above): over the 3 ps of inj_timing, for the reason of R16 above.
-- R20: pgen's own pulse in place at gb is 79.3 ps wide at tt, 110.8 at ss and 57.5 at ff, as in
-  pgen's own bench: the 135 ps seen in the loop was not reproduced in this deck (the IP's
-  injection path with its real loads into the running rings).
+  (23|0 included) is 7.8 / 17.5 / 6.4 ps at N = 8 and 4.3 / none / 5.6 ps at N = 12 (tt / ss /
+  ff; at ss no N = 12 start locks): over the 3 ps of inj_timing for the reason of R16 above.
+- R20: pgen's own pulse in place at gb is 80.5 / 111.0 / 57.9 ps wide (tt / ss / ff), as in
+  pgen's own bench: the 135 ps seen in the loop was not reproduced in this deck.
+- The injection: at N = 12 the no-shift point lies 7.4 ps before the crossing at tt, 3.2 ps
+  after it at ss and 7.0 ps before it at ff; at N = 8 10.6, 22.5 and 7.7 ps before it. At ff and
+  N = 12 a second, weak lock point shows near the middle between crossings.
+- Cost: 560 to 670 s of CPU at tt and ss, 900 s at ff (its injection runs at 1.875 ps), each
+  measured with other benches of the machine running beside it; over the 10 CPU-minutes of
+  issue 6 item 5 at every corner. The injection runs are about half of it (two runs of 34.5 ns
+  with the oscillator, its 24 phase buffers and the injection path); halving their pulse
+  spacing changed the measured shifts at N = 8 (doc/notes/model-inj-fit-order.md), so it was
+  not taken.
