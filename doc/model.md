@@ -178,8 +178,8 @@ RTL; one run a corner; build/ is not committed): block figures from the schemati
 | preset levels by pre_sel 0 / 1 / 2 / 3 (V); preset time constant (ns) | 0.371 / 0.329 / 0.413 / 0.350; 20.2 | 0.353 / 0.314 / 0.393 / 0.334; 25.9 | 0.389 / 0.344 / 0.433 / 0.366; 15.0 | schematic |
 | phase buffer delay, duty; divider delay; fcnt delay (ps) | 42.8, 0.493; 35.0; 44.9 | 53.5, 0.485; 46.6; 61.7 | 32.5, 0.499; 26.5; 33.4 | schematic |
 | ring fit: largest error; check band 3 (%) | 0.21; 0.17 | 0.10; 0.38 | 0.41; 0.40 | schematic, fit |
-| injection N = 12: no-shift point (ps); slope there; fit order, largest miss (ps); lock points | -7.39; 0.316; 3, 0.30; 1 | 3.24; 0.252; 3, 0.24; nan | -6.96; 0.356; 3, 0.24; 2 | schematic, fit |
-| injection N = 8: no-shift point (ps); slope there; fit order, largest miss (ps); lock points | -10.64; 0.276; 3, 0.33; 1 | -22.54; 0.304; 3, 0.35; nan | -7.72; 0.295; 3, 0.37; 1 | schematic, fit |
+| injection N = 12: no-shift point (ps); slope there; fit order, largest miss (ps); lock points | -7.39; 0.316; 3, 0.30; 1 | 3.24; 0.252; 3, 0.24; 1 | -6.96; 0.356; 3, 0.24; 2 | schematic, fit |
+| injection N = 8: no-shift point (ps); slope there; fit order, largest miss (ps); lock points | -10.64; 0.276; 3, 0.33; 1 | -22.54; 0.304; 3, 0.35; 1 | -7.72; 0.295; 3, 0.37; 1 | schematic, fit |
 | cold_start_us (row cold_start, <= 3); starts that did not lock | 2.736; 0 | 6.000; 9 | 2.876; 0 | model |
 | relock_ns (row relock, <= 200) | 204.0 | 1500.0 | 188.0 | model |
 | 1 us loss (second review case 2): relocked, time (ns) | yes, 1230.8 | no, 3000.0 | yes, 1042.8 | model |
@@ -188,7 +188,7 @@ RTL; one run a corner; build/ is not committed): block figures from the schemati
 | loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin (deg) | 4.35; 62.5 | 2.03; 57.7 | 5.17; 62.1 | model (calculation on the fit) |
 | pump code the logic chose (gain G it read); Icp; Kv there | 1 (14); 31.5 uA; 10.59 GHz/V | 0 (nan); 17.9 uA; 6.99 GHz/V | 1 (17); 39.1 uA; 11.79 GHz/V | schematic, fit |
 | selection changes in the unsafe window; runts | 0; 0 | 0; 0 | 0; 0 | model |
-| CPU (s), wall (s) of the whole bench | 539, 288 | 647, 380 | 900, 472 | measured (machine shared) |
+| CPU (s), wall (s) of the whole bench | 539, 288 | 756, 413 | 900, 472 | measured (machine shared) |
 
 CPU of each ngspice run at tt (s, run s3g_tt): ring decks 17 to 27 each (five), clk 63, div 22,
 dcdl 26, pfd 16, sampler 11 + 11, pump and preset decks 4, free runs 10 + 10, injection runs 106
@@ -227,9 +227,10 @@ lock; 562 s of CPU, 298 s of wall.
 - The injection: at N = 12 the no-shift point lies 7.4 ps before the crossing at tt, 3.2 ps
   after it at ss and 7.0 ps before it at ff; at N = 8 10.6, 22.5 and 7.7 ps before it. At ff and
   N = 12 a second, weak lock point shows near the middle between crossings.
-- Cost: 560 to 670 s of CPU at tt and ss, 900 s at ff (its injection runs at 1.875 ps), each
-  measured with other benches of the machine running beside it; over the 10 CPU-minutes of
-  issue 6 item 5 at every corner. The injection runs are about half of it (two runs of 34.5 ns
-  with the oscillator, its 24 phase buffers and the injection path); halving their pulse
-  spacing changed the measured shifts at N = 8 (doc/notes/model-inj-fit-order.md), so it was
-  not taken.
+- Cost: 539 s of CPU at tt, 756 s at ss (647 s in run s3f_ss, the same work on a less busy
+  machine), 900 s at ff (its injection runs at 1.875 ps), each measured with other benches of
+  the machine running beside it (not with the three corners side by side: this work ran at most
+  two ngspice processes at once); inside the 10 CPU-minutes of issue 6 item 5 at tt only.
+  The injection runs are about half of it (two runs of 34.5 ns with the oscillator, its 24
+  phase buffers and the injection path); halving their pulse spacing changed the measured
+  shifts at N = 8 (doc/notes/model-inj-fit-order.md), so it was not taken.

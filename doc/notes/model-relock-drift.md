@@ -32,3 +32,8 @@ logic's final RTL with its pump-code thresholds 9 / 14 / 20): relock at N = 8 is
 at tt (lock_inj_off 7.2 ps; runs s3f_tt's parameter file with the merged RTL, then s3g_tt),
 788 to 908 ns at ss (lock_inj_off 16.8 ps, run s3f_ss), against 72 to 160 ns at N = 9 to 12 at
 tt. The order of the figures follows the pulse's distance from its no-shift point, as (1) says.
+With the final RTL (run s3g_tt's model, N = 8, traced rerun of its relock run, loss at the
+rising edge): after the reference returns, 17 reference cycles (68 ns) pass with the pump and
+injection both off; the ring drifts 1.9 ps a cycle, 34 ps in all; then the pump runs 5 cycles
+before injection returns, and the phase is back within 2 ps 204 ns after the return. A recovery
+that restarts the pump two or three cycles after the return would hold the drift to a few ps.
