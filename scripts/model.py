@@ -1676,8 +1676,11 @@ F_REF = 250e6
 INJ_STEP = 4e-12                            # 83 points a cycle at 3 GHz: 5 ps aborted at the
                                             # pulse ("timestep too small") at tt; 3.33 ps ran
                                             # (runs s3d_tt, s3d_ss) at 17 % more CPU
-INJ_STEPS = {"ff": 1.875e-12}               # at ff 3.33 and 2.5 ps aborted in both injection
-                                            # runs (timestep too small at the pulse)
+INJ_STEPS = {"ff": 2.5e-12}                 # at ff 3.33 ps aborted (timestep too small at the
+                                            # pulse) with the first oscillator; 2.5 ps runs with
+                                            # today's (scratch rerun of run s3g_ff's decks: the
+                                            # shifts within 0.3 ps of 1.875 ps's where the
+                                            # pulses landed alike, 16 % less CPU)
 INJ_T_FIRST = 2.5e-9                        # first pulse: the ring settled from its start
 INJ_X_GUESS = -0.04                         # where the no-shift point is looked for first (the
                                             # inj bench's 7.5 ps early at 3 GHz, tt)
