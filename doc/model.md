@@ -64,8 +64,8 @@ every block drives its next stage. ngspice runs one thread a deck, two decks at 
 | pregen | (where the netlist has the preset generator) its four levels, each loading a filter | DC | vpre by pre_sel |
 | cpdc | the pump at each of its codes, UP on, DN on and off, vctrl swept 0.25, 0.35, 0.45 V (vbn from repbias where the pump takes it) | DC | Iup, Idn by code and vctrl; leakage |
 | samp, sampf | the sampler on a ring-like differential sine, clocked through an inverter pair like samp; the input's crossing sweeps the clock against it: first 25 decisions 2 ps apart, then 25 decisions 0.25 ps apart around where the first flipped | 0.5 ps | samp_off (the sampler decides as if sampling this much after samp), samp_cq |
-| free12, free8 | the injection deck with no reference edge, 2.5 ns | 4 ps (ff: 1.875 ps) | the free ring's exact period and phase to place the pulses on |
-| inj12, inj8 | tro, repbias, phase buffers, the reference through the input buffer, the DCDL (code 16) and pgen driving gb (pgen's own pulse), samp into the sampler; band and vctrl from the ring's fit for 3.0 GHz (N = 12) and 2.0 GHz (N = 8); eight pulses a reference period apart: four heading for the expected no-shift point from both sides, four sweeping the half period | 4 ps (ff: 1.875 ps) | g(x) samples: each pulse's offset against the shift of the phase that the next pulse meets |
+| free12, free8 | the injection deck with no reference edge, 2.5 ns | 4 ps (ff: 2.5 ps) | the free ring's exact period and phase to place the pulses on |
+| inj12, inj8 | tro, repbias, phase buffers, the reference through the input buffer, the DCDL (code 16) and pgen driving gb (pgen's own pulse), samp into the sampler; band and vctrl from the ring's fit for 3.0 GHz (N = 12) and 2.0 GHz (N = 8); eight pulses a reference period apart: four heading for the expected no-shift point from both sides, four sweeping the half period | 4 ps (ff: 2.5 ps) | g(x) samples: each pulse's offset against the shift of the phase that the next pulse meets |
 
 A run stopped by "timestep too small" runs again at 3/4 of its step (at most twice; the free and
 injection runs at N together, so that they keep one step); the bench prints which runs did.
@@ -157,8 +157,8 @@ build_model, run_model).
 
 ## Figures
 
-All from `signoff sim signoff/sucil.toml model --corner C --out build/s3g_C` (the bench `model`
-as committed, on the merged netlists: the pump with its current code, the preset generator,
+From `signoff sim signoff/sucil.toml model --corner C --out build/RUN` with RUN s3g_tt, s3g_ss and
+s3h_ff (the bench `model` as committed, on the merged netlists: the pump with its current code, the preset generator,
 pgen with its half-step input and samp timing, the new oscillator, kicksync; the logic's final
 RTL; one run a corner; build/ is not committed): block figures from the schematic
 (transistors), the rest from the model with the RTL, fitted in the same run.
@@ -171,29 +171,30 @@ RTL; one run a corner; build/ is not committed): block figures from the schemati
 | pmux code-to-delay spread (ps) | 0.54 | 0.92 | 0.47 | schematic |
 | reference buffer; DCDL at code 0; pgen's pulse centre; samp after dly (ps) | 10.9; 46.9; 68.4; 63.0 | 13.0; 66.2; 95.3; 88.0 | 9.2; 33.3; 50.3; 46.3 | schematic |
 | samp's move with samp_half (ps) | 0.528 | 0.671 | 0.414 | schematic |
-| pulse width at gb in place, N = 12 (ps) | 80.5 | 111.0 | 57.9 | schematic |
+| pulse width at gb in place, N = 12 (ps) | 80.5 | 111.0 | 58.5 | schematic |
 | sampler: decides after samp; clock to q (ps) | 9.2; 74 | 13.9; 101 | 6.4; 50 | schematic |
 | PFD reset pulse; limiter detection; pump stop after trip flag (ps) | 54.0; 107.3; -1.3 | 74.3; 138.1; -1.9 | 40.5; 82.3; -0.7 | schematic |
 | pump Iup at 0.35 V by code 0 / 1 / 2 / 3 (uA) | 21.3 / 31.6 / 46.7 / 68.7 | 17.8 / 26.4 / 38.9 / 56.8 | 26.4 / 39.2 / 57.9 / 85.3 | schematic |
 | preset levels by pre_sel 0 / 1 / 2 / 3 (V); preset time constant (ns) | 0.371 / 0.329 / 0.413 / 0.350; 20.2 | 0.353 / 0.314 / 0.393 / 0.334; 25.9 | 0.389 / 0.344 / 0.433 / 0.366; 15.0 | schematic |
 | phase buffer delay, duty; divider delay; fcnt delay (ps) | 42.8, 0.493; 35.0; 44.9 | 53.5, 0.485; 46.6; 61.7 | 32.5, 0.499; 26.5; 33.4 | schematic |
 | ring fit: largest error; check band 3 (%) | 0.21; 0.17 | 0.10; 0.38 | 0.41; 0.40 | schematic, fit |
-| injection N = 12: no-shift point (ps); slope there; fit order, largest miss (ps); lock points | -7.39; 0.316; 3, 0.30; 1 | 3.24; 0.252; 3, 0.24; 1 | -6.96; 0.356; 3, 0.24; 2 | schematic, fit |
-| injection N = 8: no-shift point (ps); slope there; fit order, largest miss (ps); lock points | -10.64; 0.276; 3, 0.33; 1 | -22.54; 0.304; 3, 0.35; 1 | -7.72; 0.295; 3, 0.37; 1 | schematic, fit |
+| injection N = 12: no-shift point (ps); slope there; fit order, largest miss (ps); lock points | -7.39; 0.316; 3, 0.30; 1 | 3.24; 0.252; 3, 0.24; 1 | -7.00; 0.357; 3, 0.24; 2 | schematic, fit |
+| injection N = 8: no-shift point (ps); slope there; fit order, largest miss (ps); lock points | -10.64; 0.276; 3, 0.33; 1 | -22.54; 0.304; 3, 0.35; 1 | -7.70; 0.297; 3, 0.38; 1 | schematic, fit |
 | cold_start_us (row cold_start, <= 3); starts that did not lock | 2.736; 0 | 6.000; 9 | 2.876; 0 | model |
 | relock_ns (row relock, <= 200) | 204.0 | 1500.0 | 188.0 | model |
-| 1 us loss (second review case 2): relocked, time (ns) | yes, 1230.8 | no, 3000.0 | yes, 1042.8 | model |
-| R5 worst residual, N = 8 / N = 12 (ps) | 7.83 / 4.26 | 17.45 / none (24 of 24 did not lock) | 6.35 / 5.58 | model |
-| pulse against its no-shift point in lock, N = 12; ring against the PFD balance (ps) | 3.76; -0.99 | no lock | 5.45; -1.23 | model |
+| 1 us loss (second review case 2): relocked, time (ns) | yes, 1230.8 | no, 3000.0 | yes, 670.8 | model |
+| R5 worst residual, N = 8 / N = 12 (ps) | 7.83 / 4.26 | 17.45 / none (24 of 24 did not lock) | 6.32 / 5.62 | model |
+| pulse against its no-shift point in lock, N = 12; ring against the PFD balance (ps) | 3.76; -0.99 | no lock | 5.48; -1.23 | model |
 | loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin (deg) | 4.35; 62.5 | 2.03; 57.7 | 5.17; 62.1 | model (calculation on the fit) |
 | pump code the logic chose (gain G it read); Icp; Kv there | 1 (14); 31.5 uA; 10.59 GHz/V | 0 (nan); 17.9 uA; 6.99 GHz/V | 1 (17); 39.1 uA; 11.79 GHz/V | schematic, fit |
 | selection changes in the unsafe window; runts | 0; 0 | 0; 0 | 0; 0 | model |
-| CPU (s), wall (s) of the whole bench | 539, 288 | 756, 413 | 900, 472 | measured (machine shared) |
+| CPU (s), wall (s) of the whole bench | 539, 288 | 756, 413 | 720, 376 | measured (machine shared) |
 
 CPU of each ngspice run at tt (s, run s3g_tt): ring decks 17 to 27 each (five), clk 63, div 22,
 dcdl 26, pfd 16, sampler 11 + 11, pump and preset decks 4, free runs 10 + 10, injection runs 106
-+ 109; the model runs (Verilator build and 99 runs) about 48. At ff (run s3g_ff) the injection
-runs take 250 + 254 s at 1.875 ps and the clock path 92 s at 2.5 ps. The same work measured up to
++ 109; the model runs (Verilator build and 99 runs) about 48. At ff (run s3h_ff) the injection
+runs take 166 + 170 s at 2.5 ps (250 + 254 s at 1.875 ps in run s3g_ff) and the clock path 103 s
+at 2.5 ps. The same work measured up to
 25 % more CPU in runs made while the machine was busier (s3f_tt: 670 s at tt): the machine was
 shared by several benches. The circuit fault (circuit_div_load_bit) on a patched copy at tt
 (run fault_tt): div_ratios_ok 3 (N = 9 divides by 11, N = 10 by 8), 5 of 45 cold starts without
@@ -209,28 +210,29 @@ lock; 562 s of CPU, 298 s of wall.
   at vdd - 0.365 V (0.300 V at ss, 2.665 GHz there). The N = 10 and 11 starts lock in 3.08 and
   3.39 us, over 3 us (doc/notes/model-ss-band-search.md). The levels are the preset
   generator's as built (pregen deck of the same run).
-- Relock with the codes held: 100 to 204 ns at tt, 136 to 188 ns at ff; at ss 108 to 908 ns at
-  N = 8 to 11 and no lock at N = 12. The worst is always N = 8, where the trimmed pulse lies
-  farthest from its no-shift point (7.2 ps tt, 16.8 ps ss): the pump's integrator then settles
+- Relock with the codes held: 100 to 204 ns at tt, 148 to 188 ns at ff; at ss 108 to 908 ns at
+  N = 8 to 11 and no lock at N = 12. The worst at tt and ss is N = 8, where the trimmed pulse
+  lies farthest from its no-shift point (7.2 ps tt, 16.8 ps ss): the pump's integrator then settles
   where the free ring is off frequency by what each pulse takes back, and after the loss the
   ring drifts by that much a cycle until the logic's recovery restores the pump and injection
   (doc/notes/model-relock-drift.md; design review R16).
-- The 1 us loss of second review case 2 relocks at tt (1231 ns) and ff (1043 ns).
+- The 1 us loss of second review case 2 relocks at tt (1231 ns) and ff (671 ns).
 - loop_bw_mhz: 4.35 MHz at tt and 5.17 MHz at ff, at the code the logic chose from the gain it
   counted (code 1 at both; G 14 and 17 at N = 12). At ss no N = 12 start locks, so the figure
   is the fit's 3.0 GHz point at code 0 (2.03 MHz), not a choice of the logic.
 - R5: the worst residual after trim over 24 target positions across every coarse boundary
-  (23|0 included) is 7.8 / 17.5 / 6.4 ps at N = 8 and 4.3 / none / 5.6 ps at N = 12 (tt / ss /
+  (23|0 included) is 7.8 / 17.5 / 6.3 ps at N = 8 and 4.3 / none / 5.6 ps at N = 12 (tt / ss /
   ff; at ss no N = 12 start locks): over the 3 ps of inj_timing for the reason of R16 above.
-- R20: pgen's own pulse in place at gb is 80.5 / 111.0 / 57.9 ps wide (tt / ss / ff), as in
+- R20: pgen's own pulse in place at gb is 80.5 / 111.0 / 58.5 ps wide (tt / ss / ff), as in
   pgen's own bench: the 135 ps seen in the loop was not reproduced in this deck.
 - The injection: at N = 12 the no-shift point lies 7.4 ps before the crossing at tt, 3.2 ps
   after it at ss and 7.0 ps before it at ff; at N = 8 10.6, 22.5 and 7.7 ps before it. At ff and
   N = 12 a second, weak lock point shows near the middle between crossings.
 - Cost: 539 s of CPU at tt, 756 s at ss (647 s in run s3f_ss, the same work on a less busy
-  machine), 900 s at ff (its injection runs at 1.875 ps), each measured with other benches of
-  the machine running beside it (not with the three corners side by side: this work ran at most
-  two ngspice processes at once); inside the 10 CPU-minutes of issue 6 item 5 at tt only.
+  machine), 720 s at ff (900 s in run s3g_ff with the injection runs at 1.875 ps), each
+  measured with other benches of the machine running beside it (not with the three corners
+  side by side: this work ran at most two ngspice processes at once); inside the 10
+  CPU-minutes of issue 6 item 5 at tt only.
   The injection runs are about half of it (two runs of 34.5 ns with the oscillator, its 24
   phase buffers and the injection path); halving their pulse spacing changed the measured
   shifts at N = 8 (doc/notes/model-inj-fit-order.md), so it was not taken.

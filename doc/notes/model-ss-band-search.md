@@ -21,3 +21,7 @@ The bench itself stopped at ss: with no N = 12 start locked, the R5 residual had
 take the worst of and the bench exited with an error before printing. Fixed: the R5 residual is
 printed only where a start locked (its fails count says how many did not); the rows' figures
 print whatever the R5 runs give.
+
+With the logic's final RTL (band_tol 12/64; run s3g_ss): every N = 12 start still ends in
+cal_fail at band search (23 % is beyond 18.8 %); N = 8 to 11 lock, N = 10 in 3.08 us and N = 11
+in 3.39 us (over the row's 3 us).
