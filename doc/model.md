@@ -180,13 +180,13 @@ RTL; one run a corner; build/ is not committed): block figures from the schemati
 | ring fit: largest error; check band 3 (%) | 0.21; 0.17 | 0.10; 0.38 | 0.41; 0.40 | schematic, fit |
 | injection N = 12: no-shift point (ps); slope there; fit order, largest miss (ps); lock points | -7.39; 0.316; 3, 0.30; 1 | 3.24; 0.252; 3, 0.24; 1 | -7.00; 0.357; 3, 0.24; 2 | schematic, fit |
 | injection N = 8: no-shift point (ps); slope there; fit order, largest miss (ps); lock points | -10.64; 0.276; 3, 0.33; 1 | -22.54; 0.304; 3, 0.35; 1 | -7.70; 0.297; 3, 0.38; 1 | schematic, fit |
-| cold_start_us (row cold_start, <= 3); starts that did not lock | 2.736; 0 | 6.000; 9 | 2.876; 0 | model |
-| relock_ns (row relock, <= 200) | 204.0 | 1500.0 | 188.0 | model |
-| 1 us loss (second review case 2): relocked, time (ns) | yes, 1230.8 | no, 3000.0 | yes, 670.8 | model |
+| cold_start_us (row cold_start, <= 3); starts that did not lock | 2.736; 0 | 6.000 (the time-out); 9 (every N = 12 start: cal_fail, band search) | 2.876; 0 | model |
+| relock_ns (row relock, <= 200) | 204.0 (N = 8) | 1500 (the watch: no N = 12 lock; N = 8 908, N = 9 to 11 108 to 268) | 188.0 (N = 10) | model |
+| 1 us loss (second review case 2): relocked, time (ns) | yes, 1230.8 | no N = 12 lock to lose (counted at the 3000 ns watch) | yes, 670.8 | model |
 | R5 worst residual, N = 8 / N = 12 (ps) | 7.83 / 4.26 | 17.45 / none (24 of 24 did not lock) | 6.32 / 5.62 | model |
 | pulse against its no-shift point in lock, N = 12; ring against the PFD balance (ps) | 3.76; -0.99 | no lock | 5.48; -1.23 | model |
-| loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin (deg) | 4.35; 62.5 | 2.03; 57.7 | 5.17; 62.1 | model (calculation on the fit) |
-| pump code the logic chose (gain G it read); Icp; Kv there | 1 (14); 31.5 uA; 10.59 GHz/V | 0 (nan); 17.9 uA; 6.99 GHz/V | 1 (17); 39.1 uA; 11.79 GHz/V | schematic, fit |
+| loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin (deg) | 4.35; 62.5 | 2.03; 57.7 (at the fit's 3.0 GHz point, code 0) | 5.17; 62.1 | model (calculation on the fit) |
+| pump code the logic chose (gain G it read); Icp; Kv there | 1 (14); 31.5 uA; 10.59 GHz/V | none (no N = 12 lock): code 0 at the fit's 3.0 GHz point; 17.9 uA; 6.99 GHz/V | 1 (17); 39.1 uA; 11.79 GHz/V | schematic, fit |
 | selection changes in the unsafe window; runts | 0; 0 | 0; 0 | 0; 0 | model |
 | CPU (s), wall (s) of the whole bench | 539, 288 | 756, 413 | 720, 376 | measured (machine shared) |
 
@@ -194,11 +194,10 @@ CPU of each ngspice run at tt (s, run s3g_tt): ring decks 17 to 27 each (five), 
 dcdl 26, pfd 16, sampler 11 + 11, pump and preset decks 4, free runs 10 + 10, injection runs 106
 + 109; the model runs (Verilator build and 99 runs) about 48. At ff (run s3h_ff) the injection
 runs take 166 + 170 s at 2.5 ps (250 + 254 s at 1.875 ps in run s3g_ff) and the clock path 103 s
-at 2.5 ps. The same work measured up to
-25 % more CPU in runs made while the machine was busier (s3f_tt: 670 s at tt): the machine was
-shared by several benches. The circuit fault (circuit_div_load_bit) on a patched copy at tt
-(run fault_tt): div_ratios_ok 3 (N = 9 divides by 11, N = 10 by 8), 5 of 45 cold starts without
-lock; 562 s of CPU, 298 s of wall.
+at 2.5 ps. The same work measured up to 25 % more CPU in runs made while the machine was busier
+(s3f_tt: 670 s at tt): the machine was shared by several benches. The circuit fault
+(circuit_div_load_bit) on a patched copy at tt (run fault_tt): div_ratios_ok 3 (N = 9 divides by
+11, N = 10 by 8), 5 of 45 cold starts without lock; 562 s of CPU, 298 s of wall.
 
 ## What the figures say
 
