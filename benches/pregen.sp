@@ -9,7 +9,7 @@
 *   2 ns pre rises, level 0; 602 ns level 1; 1002 ns level 2; 1402 ns level 3; 1802 ns pre falls;
 *   run ends at 2202 ns.
 * Figures: each level on vctrl at the end of its window (lvlK_v, and as a fraction of the supply,
-*   lvlK_frac); the gain-reading step L2 - L1 (step21_mv; as a fraction of vdd, step21_frac); the
+*   lvlK_frac); the gain-reading step L1 - L0 (step10_mv; as a fraction of vdd, step10_frac); the
 *   time to come within 1 mV of each level (t_pre0_ns from 0 V, t_sel1_ns, t_sel2_ns, t_sel3_ns
 *   from the change of pre_sel); the string's current while pre is high (i_pre_ua) and pregen's
 *   supply current after pre has fallen (i_off_na); the step on vctrl when pre falls
@@ -144,16 +144,17 @@ let lvl0_frac = l0 / vsup
 let lvl1_frac = l1 / vsup
 let lvl2_frac = l2 / vsup
 let lvl3_frac = l3 / vsup
-let step21_mv = 1e3 * (l2 - l1)
-let step21_frac = (l2 - l1) / vsup
-* the levels must come in their order (L1 < L3 < L0 < L2), or a select line is swapped
-if l1 >= l3 or l3 >= l0 or l0 >= l2
+let step10_mv = 1e3 * (l1 - l0)
+let step10_frac = (l1 - l0) / vsup
+* the levels must come in their order (L0 < L3 < L1 < L2), or a select line is swapped
+if l0 >= l3 or l3 >= l1 or l1 >= l2
   echo "ERROR: preset levels out of order"
   quit 1
 end
-* ---- settling: last entry into +-1 mV of the level (rising steps from below, falling from above) ----
+* ---- settling: last entry into +-1 mV of the level (rising steps from below, falling from above;
+*      0 V to L0, L0 to L1 and L1 to L2 rise, L2 to L3 falls) ----
 let b0 = l0 - 1e-3
-let b1 = l1 + 1e-3
+let b1 = l1 - 1e-3
 let b2 = l2 - 1e-3
 let b3 = l3 + 1e-3
 meas tran e0 when v(vc)=$&b0 cross=last from=2n to=602n
@@ -187,7 +188,7 @@ end
 let release_mv = 1e3 * (vrel - l3)
 let drift_mv = 1e3 * (vend - vrel)
 print lvl0_v lvl1_v lvl2_v lvl3_v
-print lvl0_frac lvl1_frac lvl2_frac lvl3_frac step21_mv step21_frac
+print lvl0_frac lvl1_frac lvl2_frac lvl3_frac step10_mv step10_frac
 print t_pre0_ns t_sel1_ns t_sel2_ns t_sel3_ns
 print i_pre_ua i_off_na release_mv drift_mv
 .endc

@@ -3,16 +3,19 @@
 *   pre        from the logic, full CMOS, active high: the string draws current and the selected tap
 *              drives vpre (the logic holds it high with the pump off)
 *   pre_sel0 pre_sel1  level code (full CMOS, pre_sel0 = LSB), read while pre is high:
-*              0: L0 = 0.53 vdd, the band-search point (the middle of the rings' vctrl window at
-*                 tt, ss and ff)
-*              1: L1 = 0.47 vdd and 2: L2 = 0.59 vdd, the pair between which the logic counts the
-*                 oscillator gain (0.06 vdd either side of L0, so the secant is the slope at L0)
-*              3: L3 = 0.50 vdd, between L1 and L0 (a one-sided gain reading of half the step)
+*              0: L0 = 0.45 vdd, the band-search point: the oscillator's band plan puts it at
+*                 vdd - 0.365 V (0.300 V at ss, where 3.0 GHz needs band 0 at 0.252 V); 0.45 vdd
+*                 is 0.299 V at ss, 0.315 V at tt, 0.331 V at ff. At 0.53 vdd (the first cut)
+*                 the fastest band made 2.3 GHz at ss, beyond the logic's band tolerance, and every
+*                 N = 12 cold start ended in cal_fail (model bench, ss)
+*              1: L1 = 0.51 vdd, where the logic counts the chosen band a second time: the
+*                 oscillator gain over 0.06 vdd above L0 (R15), the step of the first cut
+*              2: L2 = 0.59 vdd and 3: L3 = 0.48 vdd, not used by the logic (spare levels)
 *   vpre       to lpf's vpre port; floats (held by lpf's off switches) while pre is low
 *   pre_lpf    pre buffered, to lpf's pre port: lpf's preset switches (2176 fins) load this
 *              buffer, not the logic's output
 * Why fractions of vdd: the pump's current (cp.sp) is a fraction of vdd over a resistor, so the
-*   gain that the logic measures between L1 and L2 (a frequency step over 0.12 vdd) and the pump
+*   gain that the logic measures between L0 and L1 (a frequency step over 0.06 vdd) and the pump
 *   current it sets from it carry vdd alike, and the bandwidth does not move with the supply.
 * String: 500 Ohm in all (x rscale; the taps are ratios, so rscale does not move them), 1.4 mA
 *   at tt while pre is high, none while pre is low (the footer opens and the taps rise to vdd).
@@ -26,12 +29,12 @@
 *   near mid-rail at ss), each enabled by a decode of pre and pre_sel (rvt gates).
 * Budget: 1 mW at tt while pre is high (start-up only); leakage while pre is low.
 .subckt pregen pre pre_sel0 pre_sel1 vpre pre_lpf vdd vss
-* ---- string: vdd - R5 - t2 - R4 - t0 - R3 - t3 - R2 - t1 - R1 - nf - footer - vss ----
+* ---- string: vdd - R5 - t2 - R4 - t1 - R3 - t3 - R2 - t0 - R1 - nf - footer - vss ----
 R5  vdd t2  {205*rscale}                         $ 0.41 of 500 Ohm: t2 = 0.59 vdd
-R4  t2  t0  {30*rscale}                          $ 0.06: t0 = 0.53 vdd
-R3  t0  t3  {15*rscale}                          $ 0.03: t3 = 0.50 vdd
-R2  t3  t1  {15*rscale}                          $ 0.03: t1 = 0.47 vdd
-R1  t1  nf  {227*rscale}                         $ 0.47 of 500 Ohm less the footer's 8 Ohm at tt
+R4  t2  t1  {40*rscale}                          $ 0.08: t1 = 0.51 vdd
+R3  t1  t3  {15*rscale}                          $ 0.03: t3 = 0.48 vdd
+R2  t3  t0  {15*rscale}                          $ 0.03: t0 = 0.45 vdd
+R1  t0  nf  {217*rscale}                         $ 0.45 of 500 Ohm less the footer's 8 Ohm at tt
 Nft nf  prd vss vss nmos_rvt l=20n nfin=768      $ footer: 768 fins (96 fingers of 8), 7.6 Ohm at tt; off, 0.25 uA at ss 125 C
 * ---- pre buffered: prb, prd (footer, decode) and pre_lpf (the filter's switches) ----
 Nb1p prb  pre vdd vdd pmos_rvt l=20n nfin=4      $ pre's only load here: one 4-fin inverter
