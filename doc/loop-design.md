@@ -273,6 +273,17 @@ Window 0.25 to 0.45 V. Each pump makes its own current from a supply ramp.
 
 pregen drives lpf and an idle pump from 0 V; pre_sel steps 0, 1, 2, 3 every 400 ns.
 
+The levels moved after the table below was made: L0 (band search) is now 0.45 vdd and L1 (the
+gain count) 0.51 vdd, 0.06 vdd above it; L2 0.59 and L3 0.48 vdd are spare. At 0.53 vdd the
+fastest band made 2.3 GHz at ss, beyond the logic's band tolerance, and every N = 12 cold start
+of the model bench ended in cal_fail at band search; the oscillator's band plan puts the
+band-search point at vdd - 0.365 V, 0.300 V at ss. Run pregen_tt_L045 (`signoff sim
+benches/blocks.toml pregen --corner tt`, schematic): L0 / L1 / L2 / L3 = 0.3147 / 0.3567 /
+0.4128 / 0.3357 V (0.4496 / 0.5096 / 0.5897 / 0.4796 vdd), L1 - L0 42.0 mV, within 1 mV of L0
+115.6 ns from 0 V and of L1 76.4 ns after the change. The table below is the first cut's (ss and
+ff not rerun with the new levels; the model bench measures the levels at every corner). The
+gain-rule figures of this note were worked for the first cut's levels, 0.04 vdd higher.
+
 | figure | tt | ss | ff |
 |---|---|---|---|
 | L0 / L1 / L2 / L3 on vctrl (V) | 0.3707 / 0.3287 / 0.4128 / 0.3497 | 0.3535 / 0.3137 / 0.3933 / 0.3336 | 0.3885 / 0.3443 / 0.4328 / 0.3664 |
