@@ -157,8 +157,9 @@ build_model, run_model).
 
 ## Figures
 
-From `signoff sim signoff/sucil.toml model --corner C --out build/RUN` with RUN s3g_tt, s3g_ss and
-s3h_ff (the bench `model` as committed, on the merged netlists: the pump with its current code, the preset generator,
+From `signoff sim signoff/sucil.toml model --corner C --out build/s3i_C` (the bench `model` as
+committed, on the merged netlists: the pump with its current code, the preset generator with its
+levels of main c83b43b (band search at 0.45 vdd, gain count at 0.51 vdd),
 pgen with its half-step input and samp timing, the new oscillator, kicksync; the logic's final
 RTL; one run a corner; build/ is not committed): block figures from the schematic
 (transistors), the rest from the model with the RTL, fitted in the same run.
@@ -175,61 +176,65 @@ RTL; one run a corner; build/ is not committed): block figures from the schemati
 | sampler: decides after samp; clock to q (ps) | 9.2; 74 | 13.9; 101 | 6.4; 50 | schematic |
 | PFD reset pulse; limiter detection; pump stop after trip flag (ps) | 54.0; 107.3; -1.3 | 74.3; 138.1; -1.9 | 40.5; 82.3; -0.7 | schematic |
 | pump Iup at 0.35 V by code 0 / 1 / 2 / 3 (uA) | 21.3 / 31.6 / 46.7 / 68.7 | 17.8 / 26.4 / 38.9 / 56.8 | 26.4 / 39.2 / 57.9 / 85.3 | schematic |
-| preset levels by pre_sel 0 / 1 / 2 / 3 (V); preset time constant (ns) | 0.371 / 0.329 / 0.413 / 0.350; 20.2 | 0.353 / 0.314 / 0.393 / 0.334; 25.9 | 0.389 / 0.344 / 0.433 / 0.366; 15.0 | schematic |
+| preset levels by pre_sel 0 / 1 / 2 / 3 (V); preset time constant (ns) | 0.315 / 0.357 / 0.413 / 0.336; 20.0 | 0.300 / 0.340 / 0.393 / 0.320; 25.7 | 0.330 / 0.374 / 0.433 / 0.352; 14.9 | schematic |
 | phase buffer delay, duty; divider delay; fcnt delay (ps) | 42.8, 0.493; 35.0; 44.9 | 53.5, 0.485; 46.6; 61.7 | 32.5, 0.499; 26.5; 33.4 | schematic |
 | ring fit: largest error; check band 3 (%) | 0.21; 0.17 | 0.10; 0.38 | 0.41; 0.40 | schematic, fit |
 | injection N = 12: no-shift point (ps); slope there; fit order, largest miss (ps); lock points | -7.39; 0.316; 3, 0.30; 1 | 3.24; 0.252; 3, 0.24; 1 | -7.00; 0.357; 3, 0.24; 2 | schematic, fit |
 | injection N = 8: no-shift point (ps); slope there; fit order, largest miss (ps); lock points | -10.64; 0.276; 3, 0.33; 1 | -22.54; 0.304; 3, 0.35; 1 | -7.70; 0.297; 3, 0.38; 1 | schematic, fit |
-| cold_start_us (row cold_start, <= 3); starts that did not lock | 2.736; 0 | 6.000 (the time-out); 9 (every N = 12 start: cal_fail, band search) | 2.876; 0 | model |
-| relock_ns (row relock, <= 200) | 204.0 (N = 8) | 1500 (the watch: no N = 12 lock; N = 8 908, N = 9 to 11 108 to 268) | 188.0 (N = 10) | model |
-| 1 us loss (second review case 2): relocked, time (ns) | yes, 1230.8 | no N = 12 lock to lose (counted at the 3000 ns watch) | yes, 670.8 | model |
-| R5 worst residual, N = 8 / N = 12 (ps) | 7.83 / 4.26 | 17.45 / none (24 of 24 did not lock) | 6.32 / 5.62 | model |
-| pulse against its no-shift point in lock, N = 12; ring against the PFD balance (ps) | 3.76; -0.99 | no lock | 5.48; -1.23 | model |
-| loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin (deg) | 4.35; 62.5 | 2.03; 57.7 (at the fit's 3.0 GHz point, code 0) | 5.17; 62.1 | model (calculation on the fit) |
-| pump code the logic chose (gain G it read); Icp; Kv there | 1 (14); 31.5 uA; 10.59 GHz/V | none (no N = 12 lock): code 0 at the fit's 3.0 GHz point; 17.9 uA; 6.99 GHz/V | 1 (17); 39.1 uA; 11.79 GHz/V | schematic, fit |
+| cold_start_us (row cold_start, <= 3); starts that did not lock | 2.588; 0 | 6.000 (the time-out); 9 (every N = 12 start: cal_fail in the DCDL search, no flip after two nudges) | 6.000 (the time-out); 9 (every N = 8 start: cal_fail at band search) | model |
+| relock_ns (row relock, <= 200) | 188.0 (N = 8) | 1500 (the watch: no N = 12 lock; N = 8 1012, N = 9 to 11 104 to 284) | 1500 (the watch: no N = 8 lock; N = 9 to 12 132 to 200) | model |
+| 1 us loss (second review case 2): relocked, time (ns) | yes, 862.8 | no N = 12 lock to lose (counted at the 3000 ns watch) | yes, 1114.8 | model |
+| R5 worst residual, N = 8 / N = 12 (ps) | 8.04 / 4.33 | 16.91 / none (24 of 24 did not lock) | none (24 of 24 did not lock) / 5.68 | model |
+| pulse against its no-shift point in lock, N = 12; ring against the PFD balance (ps) | 3.63; -0.86 | no lock | 4.55; -0.31 | model |
+| loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin (deg) | 5.70; 62.5 | 2.03; 57.7 (at the fit's 3.0 GHz point, code 0) | 4.63; 61.4 | model (calculation on the fit) |
+| pump code the logic chose (gain G it read); Icp; Kv there | 2 (13); 46.4 uA; 9.71 GHz/V | none (no N = 12 lock): code 0 at the fit's 3.0 GHz point; 17.9 uA; 6.99 GHz/V | 1 (14); 39.2 uA; 10.37 GHz/V | schematic, fit |
 | selection changes in the unsafe window; runts | 0; 0 | 0; 0 | 0; 0 | model |
-| CPU (s), wall (s) of the whole bench | 539, 288 | 756, 413 | 720, 376 | measured (machine shared) |
+| CPU (s), wall (s) of the whole bench | 597, 318 | 621, 321 | 781, 409 | measured (machine shared) |
 
-CPU of each ngspice run at tt (s, run s3g_tt): ring decks 17 to 27 each (five), clk 63, div 22,
-dcdl 26, pfd 16, sampler 11 + 11, pump and preset decks 4, free runs 10 + 10, injection runs 106
-+ 109; the model runs (Verilator build and 99 runs) about 48. At ff (run s3h_ff) the injection
-runs take 166 + 170 s at 2.5 ps (250 + 254 s at 1.875 ps in run s3g_ff) and the clock path 103 s
-at 2.5 ps. The same work measured up to 25 % more CPU in runs made while the machine was busier
-(s3f_tt: 670 s at tt): the machine was shared by several benches. The circuit fault
-(circuit_div_load_bit) on a patched copy at tt (run fault_tt): div_ratios_ok 3 (N = 9 divides by
-11, N = 10 by 8), 5 of 45 cold starts without lock; 562 s of CPU, 298 s of wall.
+CPU of each ngspice run at tt (s, run s3i_tt): ring decks 17 to 27 each (five), clk 63 to 68,
+div 22, dcdl 26, pfd 16, sampler 11 + 11, pump and preset decks 4, free runs 10 + 10, injection
+runs 106 to 161 each; the model runs (Verilator build and 99 runs) about 45 to 50. At ff the
+injection runs take 166 + 170 s at 2.5 ps (250 + 254 s at 1.875 ps in run s3g_ff, before that
+change) and the clock path about 100 s at 2.5 ps. The same work measured up to 25 % more CPU in
+runs made while the machine was busier: the machine was shared by several benches. Before
+pregen's new levels (runs s3g_tt, s3g_ss, s3h_ff, the preset generator at 0.53 / 0.47 vdd) tt
+gave cold start 2.736 us, relock 204 ns, 4.35 MHz (code 1); ss failed every N = 12 start at band
+search; ff met cold start (2.876 us), relock (188 ns) and 5.17 MHz. The circuit fault
+(circuit_div_load_bit) on a patched copy at tt (run fault_tt, before pregen's new levels):
+div_ratios_ok 3 (N = 9 divides by 11, N = 10 by 8), 5 of 45 cold starts without lock; 562 s of
+CPU, 298 s of wall.
 
 ## What the figures say
 
 - The DCDL and the divider meet their rows at every corner (dcdl_range, divider_ratios).
-- Cold start: 2.74 us at tt and 2.88 us at ff (a DCDL-search nudge at one N). At ss every N = 12
-  start ends in cal_fail at band search (cause 2): the search counts at the preset generator's
-  level 0, 0.53 vdd = 0.353 V, where the fastest band makes 2.305 GHz, 23 % under 3.0 GHz and
-  beyond the logic's band_tol of 12/64; the oscillator's band plan puts the band-search point
-  at vdd - 0.365 V (0.300 V at ss, 2.665 GHz there). The N = 10 and 11 starts lock in 3.08 and
-  3.39 us, over 3 us (doc/notes/model-ss-band-search.md). The levels are the preset
-  generator's as built (pregen deck of the same run).
-- Relock with the codes held: 100 to 204 ns at tt, 148 to 188 ns at ff; at ss 108 to 908 ns at
-  N = 8 to 11 and no lock at N = 12. The worst at tt and ss is N = 8, where the trimmed pulse
-  lies farthest from its no-shift point (7.2 ps tt, 16.8 ps ss): the pump's integrator then settles
-  where the free ring is off frequency by what each pulse takes back, and after the loss the
-  ring drifts by that much a cycle until the logic's recovery restores the pump and injection
-  (doc/notes/model-relock-drift.md; design review R16).
-- The 1 us loss of second review case 2 relocks at tt (1231 ns) and ff (671 ns).
-- loop_bw_mhz: 4.35 MHz at tt and 5.17 MHz at ff, at the code the logic chose from the gain it
-  counted (code 1 at both; G 14 and 17 at N = 12). At ss no N = 12 start locks, so the figure
-  is the fit's 3.0 GHz point at code 0 (2.03 MHz), not a choice of the logic.
+- Cold start: 2.59 us at tt. At ss every N = 12 start ends in cal_fail in the DCDL search
+  (cause 4: no flip after two nudges): band search passes now (the preset generator's level 0
+  at 0.45 vdd = 0.300 V, where band 0 makes 2.662 GHz) but the coarse choice from phsnap lands
+  beyond what two nudges reach (the logic's phsnap lag, doc/notes/logic-coarse-lag-corners.md);
+  N = 10 to 12 lock or stop after 3.06 to 3.28 us. At ff every N = 8 start ends in cal_fail at
+  band search (cause 2): at level 0, 0.45 vdd = 0.331 V, the slowest band makes 2.623 GHz, 31 %
+  over 2.0 GHz; the oscillator's band plan asks for the band-search point at vdd - 0.365 V,
+  0.370 V at ff (doc/notes/model-ss-band-search.md).
+- Relock with the codes held: 96 to 188 ns at tt; 132 to 200 ns at ff (N = 9 to 12; no N = 8
+  lock); at ss 104 to 1012 ns at N = 8 to 11 and no lock at N = 12. The worst at tt and ss is
+  N = 8, where the trimmed pulse lies farthest from its no-shift point (7.5 ps tt, 16.1 ps ss):
+  the pump's integrator then settles where the free ring is off frequency by what each pulse
+  takes back, and after the loss the ring drifts by that much a cycle until the logic's
+  recovery restores the pump and injection (doc/notes/model-relock-drift.md; design review R16).
+- The 1 us loss of second review case 2 relocks at tt (863 ns) and ff (1115 ns).
+- loop_bw_mhz: 5.70 MHz at tt (code 2, G 13, Kv 9.7 GHz/V in band 3) and 4.63 MHz at ff (code
+  1, G 14), at the code the logic chose from the gain it counted. At ss no N = 12 start locks,
+  so the figure is the fit's 3.0 GHz point at code 0 (2.03 MHz), not a choice of the logic.
 - R5: the worst residual after trim over 24 target positions across every coarse boundary
-  (23|0 included) is 7.8 / 17.5 / 6.3 ps at N = 8 and 4.3 / none / 5.6 ps at N = 12 (tt / ss /
-  ff; at ss no N = 12 start locks): over the 3 ps of inj_timing for the reason of R16 above.
+  (23|0 included) is 8.0 / 16.9 / none ps at N = 8 and 4.3 / none / 5.7 ps at N = 12 (tt / ss /
+  ff; where none, no start locked): over the 3 ps of inj_timing for the reason of R16 above.
 - R20: pgen's own pulse in place at gb is 80.5 / 111.0 / 58.5 ps wide (tt / ss / ff), as in
   pgen's own bench: the 135 ps seen in the loop was not reproduced in this deck.
 - The injection: at N = 12 the no-shift point lies 7.4 ps before the crossing at tt, 3.2 ps
   after it at ss and 7.0 ps before it at ff; at N = 8 10.6, 22.5 and 7.7 ps before it. At ff and
   N = 12 a second, weak lock point shows near the middle between crossings.
-- Cost: 539 s of CPU at tt, 756 s at ss (647 s in run s3f_ss, the same work on a less busy
-  machine), 720 s at ff (900 s in run s3g_ff with the injection runs at 1.875 ps), each
-  measured with other benches of the machine running beside it (not with the three corners
+- Cost: 597 / 621 / 781 s of CPU at tt / ss / ff (runs s3i_C; 539 / 756 / 720 s in runs s3g_tt,
+  s3g_ss, s3h_ff, the same work on a machine more or less busy), each measured with other benches of the machine running beside it (not with the three corners
   side by side: this work ran at most two ngspice processes at once); inside the 10
   CPU-minutes of issue 6 item 5 at tt only.
   The injection runs are about half of it (two runs of 34.5 ns with the oscillator, its 24

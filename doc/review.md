@@ -53,9 +53,9 @@ blocks' transistor runs at each corner, doc/model.md names each run).
 
 | finding | what answers it | status |
 |---|---|---|
-| R15 (model) bands carry little; tracking bandwidth wanders | model bench prints loop_bw_mhz at N = 12 from the pump as built (its current at the code the logic chose, at that vctrl), the filter read from the netlist and the ring's gain from its fit, with the gain G the logic read (loop_gain_g); row loop_bandwidth (4 to 6 MHz) in signoff/sucil.toml | merged netlists (pump with its current code, preset generator) and the logic's final RTL: 4.35 MHz at tt (code 1, G 14, Kv 10.6 GHz/V; run s3g_tt), 5.17 MHz at ff (code 1, G 17, Kv 11.8; run s3h_ff), phase margin 62 degrees; at ss no N = 12 cold start locks (band search, see cold start below), so the figure (2.03 MHz) is at the fit's 3.0 GHz point and code 0, not the logic's choice: the row stays pending at ss. With the RTL before its final thresholds, tt chose code 2 at G 14 and 6.15 MHz (doc/notes/model-loop-bw-code.md) |
-| R20 (model) injection characterised with a pulse the IP never makes | model bench: pgen's own pulse through the DCDL into gb of the oscillator with its phase buffers, a free run first, then 8 pulses placed on it (4 heading for the no-shift point from both sides, 4 sweeping the half period), at N = 12 and N = 8, every corner; g(x) fitted over the half period through the no-shift point (least squares under g(x0) = 0, order 3 where its lock points are as many as the samples show; doc/notes/model-inj-fit-order.md) | built: pulse width in place 80.5 / 111.0 / 58.5 ps (tt / ss / ff, N = 12; the loop's 135 ps not reproduced in this deck); no-shift point at N = 12 -7.39 / +3.24 / -7.00 ps, at N = 8 -10.64 / -22.54 / -7.70 ps from the crossing, slope there 0.32 / 0.25 / 0.36 (N = 12); the fits miss their samples by at most 0.24 to 0.38 ps of shift; at ff, N = 12 the samples show a second lock point near x = +-1/2 (runs s3g_tt, s3g_ss, s3h_ff; schematic, fit) |
+| R15 (model) bands carry little; tracking bandwidth wanders | model bench prints loop_bw_mhz at N = 12 from the pump as built (its current at the code the logic chose, at that vctrl), the filter read from the netlist and the ring's gain from its fit, with the gain G the logic read (loop_gain_g); row loop_bandwidth (4 to 6 MHz) in signoff/sucil.toml | merged netlists (pump with its current code, preset generator at main c83b43b's levels) and the logic's final RTL: 5.70 MHz at tt (code 2, G 13, Kv 9.7 GHz/V; run s3i_tt), 4.63 MHz at ff (code 1, G 14, Kv 10.4; run s3i_ff), phase margin 61 to 62 degrees; at ss no N = 12 cold start locks (band search, see cold start below), so the figure (2.03 MHz) is at the fit's 3.0 GHz point and code 0, not the logic's choice: the row stays pending at ss. With the RTL before its final thresholds, tt chose code 2 at G 14 and 6.15 MHz (doc/notes/model-loop-bw-code.md) |
+| R20 (model) injection characterised with a pulse the IP never makes | model bench: pgen's own pulse through the DCDL into gb of the oscillator with its phase buffers, a free run first, then 8 pulses placed on it (4 heading for the no-shift point from both sides, 4 sweeping the half period), at N = 12 and N = 8, every corner; g(x) fitted over the half period through the no-shift point (least squares under g(x0) = 0, order 3 where its lock points are as many as the samples show; doc/notes/model-inj-fit-order.md) | built: pulse width in place 80.5 / 111.0 / 58.5 ps (tt / ss / ff, N = 12; the loop's 135 ps not reproduced in this deck); no-shift point at N = 12 -7.39 / +3.24 / -7.00 ps, at N = 8 -10.64 / -22.54 / -7.70 ps from the crossing, slope there 0.32 / 0.25 / 0.36 (N = 12); the fits miss their samples by at most 0.24 to 0.38 ps of shift; at ff, N = 12 the samples show a second lock point near x = +-1/2 (runs s3i_tt, s3i_ss, s3i_ff; schematic, fit) |
 | R12 (model) the model runs the same steps as the transistor loop | scripts/model.py step_response / step_pair (held codes, the reference 25 ps later, injection on, and injection off with the pump on), from the start the loop bench measures (err_ps against the PFD balance, vctrl, C1's node), with parameters from the loop bench's own figures (step_params) or the bench's pump and PFD decks (measure_pump_pfd); the output timed half a reference period before each edge as the loop bench's phase_errors times it; agreement_pct | built and tested (tests/test_model.py: known answers, the injection-alone step against its exact map within 0.01 ps, the pump-alone step's direction); the loop bench calls it (its model_agreement figure is the loop bench's) |
-| R16 (model) the pulse against the point where it moves nothing, in lock | model bench prints lock_inj_off_ps_n12 (the pulse against its no-shift point 1 us after lock) and the R5 sweep's worst over 24 target positions at N = 8 and 12 | the trimmed pulse sits 3.8 ps (tt, N = 12), 5.5 ps (ff) after the no-shift point, 7.2 ps at N = 8 tt, 16.8 ps at N = 8 ss; R5 worst 7.8 / 17.5 / 6.3 ps at N = 8 (tt / ss / ff): the trim puts samp's decision on the crossing while the no-shift point lies -22.5 to +3.2 ps from it; relock at N = 8 follows (doc/notes/model-relock-drift.md); samp's timing does not yet carry the difference (pending `noshift_mark`) |
-| second review case 2 (model) a 1 us loss | model bench: at N = 12 a cold start, the codes held, a 1 us loss, the phase watched 3 us (loss1us_relock_ns, loss1us_locked) | relocks after 1231 ns at tt and 671 ns at ff (runs s3g_tt, s3h_ff); at ss no N = 12 cold start locks to lose (band search) |
-| issue 6 item 8 circuit fault | [[fault]] circuit_div_load_bit (tests/faults/circuit_div_load_bit.patch: the divider's load decode for count bit 1 takes ratio bit n0), aimed at divider_ratios | caught on a patched copy at tt: div_ratios_ok 3 (N = 9 divides by 11, N = 10 by 8), row divider_ratios missed; the same run's cold starts at those N fail (5 of 45) (`signoff sim signoff/sucil.toml model --corner tt` in the copy, run fault_tt: 562 s of CPU, 298 s of wall) |
+| R16 (model) the pulse against the point where it moves nothing, in lock | model bench prints lock_inj_off_ps_n12 (the pulse against its no-shift point 1 us after lock) and the R5 sweep's worst over 24 target positions at N = 8 and 12 | the trimmed pulse sits 3.6 ps (tt, N = 12), 4.6 ps (ff) after the no-shift point, 7.5 ps at N = 8 tt, 16.1 ps at N = 8 ss; R5 worst 8.0 / 16.9 ps at N = 8 (tt / ss; ff no N = 8 lock) (runs s3i_tt, s3i_ss, s3i_ff): the trim puts samp's decision on the crossing while the no-shift point lies -22.5 to +3.2 ps from it; relock at N = 8 follows (doc/notes/model-relock-drift.md); samp's timing does not yet carry the difference (pending `noshift_mark`) |
+| second review case 2 (model) a 1 us loss | model bench: at N = 12 a cold start, the codes held, a 1 us loss, the phase watched 3 us (loss1us_relock_ns, loss1us_locked) | relocks after 863 ns at tt and 1115 ns at ff (runs s3i_tt, s3i_ff); at ss no N = 12 cold start locks to lose (band search) |
+| issue 6 item 8 circuit fault | [[fault]] circuit_div_load_bit (tests/faults/circuit_div_load_bit.patch: the divider's load decode for count bit 1 takes ratio bit n0), aimed at divider_ratios | caught on a patched copy at tt (before pregen's new levels): div_ratios_ok 3 (N = 9 divides by 11, N = 10 by 8), row divider_ratios missed; the same run's cold starts at those N fail (5 of 45) (`signoff sim signoff/sucil.toml model --corner tt` in the copy, run fault_tt: 562 s of CPU, 298 s of wall) |

@@ -16,3 +16,7 @@ below about Kv 10.3 GHz/V, G about 13.6 at N = 12). The count's quantisation (on
 Not the model's to mend: the thresholds (the logic's gain_t0 .. gain_t2, reset 12 / 18 / 27)
 or a finer pump code (the pump). The bench now prints loop_gain_g (the G the logic read in the
 N = 12 cold start) beside the code and Kv.
+
+With the logic's final thresholds (9 / 14 / 20) and pregen's levels of main c83b43b: 5.70 MHz at
+tt (code 2, G 13, band 3, Kv 9.7 GHz/V; run s3i_tt) and 4.63 MHz at ff (code 1, G 14; run
+s3i_ff): inside the row at both.

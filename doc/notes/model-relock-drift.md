@@ -37,3 +37,6 @@ rising edge): after the reference returns, 17 reference cycles (68 ns) pass with
 injection both off; the ring drifts 1.9 ps a cycle, 34 ps in all; then the pump runs 5 cycles
 before injection returns, and the phase is back within 2 ps 204 ns after the return. A recovery
 that restarts the pump two or three cycles after the return would hold the drift to a few ps.
+
+With pregen's levels of main c83b43b (runs s3i_tt, s3i_ss, s3i_ff): relock at N = 8 188 ns at tt
+(lock_inj_off 7.5 ps), 1012 ns at ss (16.1 ps); at ff 132 to 200 ns at N = 9 to 12.

@@ -25,3 +25,11 @@ print whatever the R5 runs give.
 With the logic's final RTL (band_tol 12/64; run s3g_ss): every N = 12 start still ends in
 cal_fail at band search (23 % is beyond 18.8 %); N = 8 to 11 lock, N = 10 in 3.08 us and N = 11
 in 3.39 us (over the row's 3 us).
+
+With the preset generator's levels of main c83b43b (level 0 at 0.45 vdd; runs s3i_ss, s3i_ff):
+at ss band search passes at N = 12 (0.300 V, band 0 2.662 GHz), and the starts now stop in the
+DCDL search (cause 4, no flip after two nudges: the logic's coarse choice from phsnap, doc/notes/
+logic-coarse-lag-corners.md). At ff every N = 8 start now ends at band search (cause 2): level 0
+is 0.331 V there, where the slowest band makes 2.623 GHz, 31 % over 2.0 GHz. A level of
+vdd - 0.365 V (0.300 / 0.335 / 0.370 V at ss / tt / ff, the oscillator's band plan) serves both
+ends; 0.45 vdd is 0.300 / 0.315 / 0.331 V.
