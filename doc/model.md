@@ -159,9 +159,8 @@ build_model, run_model).
 
 From `signoff sim signoff/sucil.toml model --corner C --out build/s3i_C` (the bench `model` as
 committed, on the merged netlists: the pump with its current code, the preset generator with its
-levels of main c83b43b (band search at 0.45 vdd, gain count at 0.51 vdd),
-pgen with its half-step input and samp timing, the new oscillator, kicksync; the logic's final
-RTL; one run a corner; build/ is not committed): block figures from the schematic
+levels of main c83b43b (band search at 0.45 vdd, gain count at 0.51 vdd), pgen with its
+half-step input and samp timing, the new oscillator, kicksync; the logic's final RTL; one run a corner; build/ is not committed): block figures from the schematic
 (transistors), the rest from the model with the RTL, fitted in the same run.
 
 | figure | tt | ss | ff | source |
@@ -234,9 +233,9 @@ CPU, 298 s of wall.
   after it at ss and 7.0 ps before it at ff; at N = 8 10.6, 22.5 and 7.7 ps before it. At ff and
   N = 12 a second, weak lock point shows near the middle between crossings.
 - Cost: 597 / 621 / 781 s of CPU at tt / ss / ff (runs s3i_C; 539 / 756 / 720 s in runs s3g_tt,
-  s3g_ss, s3h_ff, the same work on a machine more or less busy), each measured with other benches of the machine running beside it (not with the three corners
-  side by side: this work ran at most two ngspice processes at once); inside the 10
-  CPU-minutes of issue 6 item 5 at tt only.
-  The injection runs are about half of it (two runs of 34.5 ns with the oscillator, its 24
-  phase buffers and the injection path); halving their pulse spacing changed the measured
-  shifts at N = 8 (doc/notes/model-inj-fit-order.md), so it was not taken.
+  s3g_ss, s3h_ff, the same work on a machine more or less busy), each measured with other
+  benches of the machine running beside it (not with the three corners side by side: this work
+  ran at most two ngspice processes at once); inside the 10 CPU-minutes of issue 6 item 5 at tt
+  only. The injection runs are about half of it (two runs of 34.5 ns with the oscillator, its 24
+  phase buffers and the injection path); halving their pulse spacing changed the measured shifts
+  at N = 8 (doc/notes/model-inj-fit-order.md), so it was not taken.
