@@ -69,7 +69,11 @@
 // Outputs:
 //   band sel dcdl ndiv    codes to the analog top (binary, LSB bit 0)
 //   icp        pump-current code chosen from G (0 until GAIN; override ovr_icp)
-//   pre_sel    preset level while pre is high: 0 band-search point, 1 the gain point
+//   pre_sel    preset level while pre is high: the band-search point (level 0, 0.45 vdd, for
+//              N >= 11; level 1, 0.51 vdd, for N <= 10) and the gain point 0.06 vdd above it
+//              (level 1 or level 2): pregen's levels, set so that the band search counts where
+//              the oscillator's band plan puts it at both ends of the range (model bench: at
+//              0.45 vdd alone the slowest band made 2.62 GHz at ff, beyond 2.0 GHz's tolerance)
 //   cp_en inj_en lim_en   pump, injection and limiter enables; each is also forced low by the
 //              loss detector's flag while the reference is gone
 //   pre        vctrl preset; pfd_rst_n PFD reset (active low)
@@ -216,6 +220,9 @@ module sucil_ctrl (
   logic [3:0]  band_i, trial;
   logic [4:0]  sel_i, dcdl_i;
   logic [3:0]  ndiv_i;
+  logic [1:0]  lvl_band, lvl_gain;   // preset levels of the band search and of the gain count
+  assign lvl_band = (ndiv_i >= 4'd11) ? 2'd0 : 2'd1;
+  assign lvl_gain = lvl_band + 2'd1;
   logic [1:0]  icp_i, pre_sel_i, kick_i;
   logic        cp_en_i, inj_en_i, lim_en_i, pre_i, pfd_rst_n_i, half_i;
   logic        locked_r, cal_fail_r;
@@ -382,7 +389,7 @@ module sucil_ctrl (
         case (st)
           // -------- reset and preset: pre high, pump, injection, limiter off --------
           ST_PRESET: begin
-            pre_i <= 1'b1; pre_sel_i <= '0; cp_en_i <= 1'b0; inj_en_i <= 1'b0;
+            pre_i <= 1'b1; pre_sel_i <= lvl_band; cp_en_i <= 1'b0; inj_en_i <= 1'b0;
             lim_en_i <= 1'b0; pfd_rst_n_i <= 1'b0; kick_i <= '0; arm <= 1'b0;
             ndiv_i <= c_ndiv;
             if (!c_hold) cnt <= cnt + 12'd1;
@@ -396,7 +403,7 @@ module sucil_ctrl (
           // the mode settles and phsnap checks it, so that the gain count can start when the
           // order is right. A retry holds the rings until vctrl is back at L0.
           ST_KHOLD: begin
-            kick_i <= 2'b11; pre_sel_i <= 2'd0;
+            kick_i <= 2'b11; pre_sel_i <= lvl_band;
             cnt <= cnt + 12'd1;
             if (cnt >= 12'((attempts == 2'd0) ? KHOLD_N - 1 : PRESW_N - 1)) begin
               cnt <= '0; st <= ST_KREL1;
@@ -409,7 +416,7 @@ module sucil_ctrl (
           end
           ST_KREL2: begin
             kick_i <= 2'b00;
-            if (cnt == 12'(KSET_N - 1)) pre_sel_i <= 2'd1;
+            if (cnt == 12'(KSET_N - 1)) pre_sel_i <= lvl_gain;
             cnt <= cnt + 12'd1;
             if (cnt == 12'(MODE_N - 1)) begin
               cnt <= '0; rcnt <= '0; order_bad <= 1'b0; st <= ST_ORDER;
@@ -491,11 +498,11 @@ module sucil_ctrl (
           ST_GAIN: begin
             case (sub)
               3'd0: begin
-                pre_sel_i <= 2'd1; cnt <= cnt + 12'd1;
+                pre_sel_i <= lvl_gain; cnt <= cnt + 12'd1;
                 if (cnt >= 12'(PRESW_N - 1)) begin cnt_start <= 1'b1; sub <= 3'd1; end
               end
               3'd1: if (cnt_done) begin
-                gain_g <= gdiff; pre_sel_i <= 2'd0; cnt <= '0; sub <= 3'd2;
+                gain_g <= gdiff; pre_sel_i <= lvl_band; cnt <= '0; sub <= 3'd2;
               end
               default: begin
                 icp_i <= c_ovr_icp ? c_icp_ovr : icp_pick;

@@ -8,9 +8,14 @@
 *                 is 0.299 V at ss, 0.315 V at tt, 0.331 V at ff. At 0.53 vdd (the first cut)
 *                 the fastest band made 2.3 GHz at ss, beyond the logic's band tolerance, and every
 *                 N = 12 cold start ended in cal_fail (model bench, ss)
-*              1: L1 = 0.51 vdd, where the logic counts the chosen band a second time: the
-*                 oscillator gain over 0.06 vdd above L0 (R15), the step of the first cut
-*              2: L2 = 0.59 vdd and 3: L3 = 0.48 vdd, not used by the logic (spare levels)
+*                 (the logic's band-search level for N >= 11)
+*              1: L1 = 0.51 vdd: the band-search level for N <= 10 (0.375 V at ff, where the
+*                 plan's point is 0.370 V; at 0.45 vdd the slowest band made 2.62 GHz at ff),
+*                 and the gain level for N >= 11
+*              2: L2 = 0.57 vdd: the gain level for N <= 10
+*                 The logic counts the chosen band a second time 0.06 vdd above its band-search
+*                 level (R15): the oscillator gain over the step of the first cut
+*              3: L3 = 0.48 vdd, not used by the logic (a spare level)
 *   vpre       to lpf's vpre port; floats (held by lpf's off switches) while pre is low
 *   pre_lpf    pre buffered, to lpf's pre port: lpf's preset switches (2176 fins) load this
 *              buffer, not the logic's output
@@ -30,8 +35,8 @@
 * Budget: 1 mW at tt while pre is high (start-up only); leakage while pre is low.
 .subckt pregen pre pre_sel0 pre_sel1 vpre pre_lpf vdd vss
 * ---- string: vdd - R5 - t2 - R4 - t1 - R3 - t3 - R2 - t0 - R1 - nf - footer - vss ----
-R5  vdd t2  {205*rscale}                         $ 0.41 of 500 Ohm: t2 = 0.59 vdd
-R4  t2  t1  {40*rscale}                          $ 0.08: t1 = 0.51 vdd
+R5  vdd t2  {215*rscale}                         $ 0.43 of 500 Ohm: t2 = 0.57 vdd
+R4  t2  t1  {30*rscale}                          $ 0.06: t1 = 0.51 vdd
 R3  t1  t3  {15*rscale}                          $ 0.03: t3 = 0.48 vdd
 R2  t3  t0  {15*rscale}                          $ 0.03: t0 = 0.45 vdd
 R1  t0  nf  {217*rscale}                         $ 0.45 of 500 Ohm less the footer's 8 Ohm at tt

@@ -74,10 +74,10 @@ CP_IDN = {0: (21.82378, 21.41573, 20.88878), 1: (31.95509, 31.42968, 30.69037),
           2: (46.67707, 46.00493, 44.93446), 3: (67.91068, 67.03318, 65.36077)}
 CP_LEAK_NA = 0.022
 # ---- preset: `signoff sim benches/blocks.toml pregen --corner tt` (pregen bench, run
-# pregen_tt_L045, the band-search level L0 at 0.45 vdd): L0 .. L3 on vctrl, and the settling
+# pregen_tt_L2: L0 0.45, L1 0.51, L2 0.57, L3 0.48 vdd): L0 .. L3 on vctrl, and the settling
 # within 1 mV after the step L0 -> L1 (76.4 ns for 42.0 mV): a first-order time constant of
 # 76.4 ns / ln(42.0)
-VPRE_V = (0.31471, 0.35674, 0.41278, 0.33572)
+VPRE_V = (0.31471, 0.35674, 0.39877, 0.33572)
 PRE_TAU_PS = 76424.0 / math.log((0.35674 - 0.31471) / 1e-3)
 # ---- filter: spice/lpf.sp at tt (R 1.03 kOhm, C1 128 pF, C2 8 pF; rscale = cscale = 1)
 LPF = {"lpf_r_ohm": 1030.0, "lpf_c1_f": 128e-12, "lpf_c2_f": 8e-12}
