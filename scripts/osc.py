@@ -86,8 +86,12 @@ TSTEP = 5e-12           # fixed step of the scan (it only sizes windows and chec
                         # 40 points a cycle at 5 GHz
 POINTS_PER_CYCLE = 50   # other runs: a fixed step of 1/50 of the run's fastest cycle (the
                         # frequency rule), from the scan; checked once by halving (fixed point)
-STEP_MAX = 5e-12        # cap of the step of the scan, fixed-point and start runs (10 ps aborted
+STEP_MAX = 5e-12        # cap of the step of the scan and fixed-point runs (10 ps aborted
                         # at ff when the runs started under uic: doc/notes/oscbench-uic-start.md)
+STEP_MAX_START = 10e-12 # cap of the start runs' step, which is otherwise 1/50 of the start band's
+                        # cycle (6.6 ps near 3.0 GHz; they read the order, not a spur or a
+                        # timing). The supply-ramp start under uic ran its first 6 ns at ff at
+                        # 6.5 ps (scratch); 5 ps before: doc/notes/oscbench-start-cost.md
 STEP_MAX_TUNE = 10e-12  # cap of a tuning run's step (tune4b at tt: 10 ps against 5 ps moved its
                         # periods <= 0.2 % and took 41 s of CPU against 74 s, scratch run; 15 ps
                         # stopped at tt, -40 C with "timestep too small" at vctrl, run osc_tt_B)
@@ -408,7 +412,7 @@ def bench_core(c, tro, vdd_src, vctrl_src, band_srcs, kick_srcs, cscale=None, re
     L.append("* noopiter: the operating point goes straight to gmin stepping (a first direct Newton "
              "step from 0 V gave NaN at -40 C); pivrel=1e-6: the phase buffers' 1 Mohm feedback "
              "nodes beside mS devices were refused as pivots (doc/notes/oscbench-cold-op.md)")
-    L.append(".option method=trap noopiter pivrel=1e-6")
+    L.append(OP_FIRST)
     L.append(f"Vdd vdd 0 {vdd_src}")
     L.append(f"Vvc vcs 0 {vctrl_src}")
     L.append(f"Rvc vcs vctrl {R_VCTRL:g}  $ bench source resistance of vctrl")
@@ -664,8 +668,28 @@ def run_ngspice(workdir, sp, log_file, timeout):
     return p.returncode, usage.ru_utime + usage.ru_stime
 
 
-def run_deck(workdir, name, text, timeout=RUN_TIMEOUT_S):
-    """Write NAME.sp, run ngspice on it in workdir, check the log; returns the log text."""
+OP_FAILED = re.compile(r"transient op failed|operating point could not be simulated", re.I)
+OP_FIRST = ".option method=trap noopiter pivrel=1e-6"
+OP_SECOND = ".option method=trap pivrel=1e-6"
+
+
+def op_alternative(text):
+    """The same deck with its operating point started the other way: a first direct Newton
+    step (no noopiter) instead of going straight to gmin stepping. Neither start finds every
+    start deck's operating point at every corner (tt at -40 C needs the direct step, some maps
+    at ff near the window's middle need gmin stepping: doc/notes/oscbench-start-op.md); the
+    circuit, the options that bear on the transient and the checks stay the same."""
+    if OP_FIRST not in text:
+        raise BenchError("op_alternative: the deck has no operating-point options to change")
+    return text.replace(OP_FIRST, OP_SECOND)
+
+
+def run_deck(workdir, name, text, timeout=RUN_TIMEOUT_S, alt=None):
+    """Write NAME.sp, run ngspice on it in workdir, check the log; returns the log text.
+
+    alt: a second text of the same deck (op_alternative) run only when the first found no
+    operating point (OP_FAILED in its log); the first attempt's deck and log are kept as
+    NAME_op1.sp and NAME_op1.log, both runs' CPU counted, and the second is checked as any run."""
     sp = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
     with open(sp, "w") as f:
@@ -674,13 +698,20 @@ def run_deck(workdir, name, text, timeout=RUN_TIMEOUT_S):
         rc, cpu = run_ngspice(workdir, sp, lf, timeout)
     RUN_CPU[name] = cpu
     with open(log) as f:
-        text = f.read()
-    bad = log_problems(text)
+        out = f.read()
+    if alt is not None and OP_FAILED.search(out):
+        os.replace(sp, os.path.join(workdir, name + "_op1.sp"))
+        os.replace(log, os.path.join(workdir, name + "_op1.log"))
+        try:
+            return run_deck(workdir, name, alt, timeout)
+        finally:
+            RUN_CPU[name] = RUN_CPU.get(name, 0.0) + cpu
+    bad = log_problems(out)
     if rc != 0:
         bad.insert(0, f"ngspice exit code {rc}")
     if bad:
         raise BenchError(f"{name}: " + "; ".join(bad[:5]) + f" (see {log})")
-    return text
+    return out
 
 
 def cpu_by_kind(run_cpu):
@@ -954,13 +985,13 @@ def plan(c, tro, vpoints, f_at):
                                   "out": f"{name}.txt"}))
     band = start_band(*f_at(vmid))
     f_b = band_f(*f_at(vmid), band)
-    step = step_for(f_b)
+    step = step_for(f_b, STEP_MAX_START)
     t_order = max(T_ORDER, WINDOW_PERIODS / f_b)
     for kind in ["right"] + STARTS:
-        jobs.append((f"start_{kind}", deck_start(c, tro, kind, vmid, band, f"start_{kind}.txt",
-                                                 step),
+        text = deck_start(c, tro, kind, vmid, band, f"start_{kind}.txt", step)
+        jobs.append((f"start_{kind}", text,
                      {"kind": "start", "start": kind, "tstop": start_length(kind),
-                      "band": band, "t_order": t_order,
+                      "band": band, "t_order": t_order, "alt": op_alternative(text),
                       "out": f"start_{kind}.txt"}))
     # longest first, so that the side-by-side runs end together
     jobs.sort(key=lambda j: -j[2]["tstop"])
@@ -971,7 +1002,8 @@ def run_all(wd, jobs, jobs_at_once=JOBS):
     """Run the decks side by side; returns ({name: meta} of runs that passed, [failures])."""
     done, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_at_once) as ex:
-        futs = {ex.submit(run_deck, wd, name, text): (name, meta) for name, text, meta in jobs}
+        futs = {ex.submit(run_deck, wd, name, text, alt=meta.get("alt")): (name, meta)
+                for name, text, meta in jobs}
         for fu in concurrent.futures.as_completed(futs):
             name, meta = futs[fu]
             try:

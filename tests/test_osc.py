@@ -630,3 +630,21 @@ def test_log_accepts_source_stepping_after_failed_gmin_stepping():
     bad = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
            "Warning: source stepping failed\nError: Transient op failed\n" + done)
     assert osc.log_problems(bad)
+
+
+def test_plan_start_runs_take_their_step_and_a_second_op_start(tmp_path):
+    c = corner(tmp_path)
+    t = osc.load_tro()
+    f_at = lambda v: (5.0e9, 1.0e9)          # noqa: E731  band 0 and band 15 at any vctrl
+    jobs = osc.plan(c, t, [0.30, 0.33, 0.36, 0.39, 0.42], f_at)
+    starts = [j for j in jobs if j[2]["kind"] == "start"]
+    assert sorted(j[2]["start"] for j in starts) == sorted(["right"] + osc.STARTS)
+    f_b = osc.band_f(5.0e9, 1.0e9, starts[0][2]["band"])
+    step = osc.step_for(f_b, osc.STEP_MAX_START)
+    assert step > osc.STEP_MAX                                   # above the old 5 ps cap
+    for name, text, meta in starts:
+        tran = next(ln for ln in text.splitlines() if ln.startswith("tran "))
+        assert tran.startswith(f"tran {step:g} ") and f" 0 {step:g}" in tran
+        assert meta["alt"] == osc.op_alternative(text) and osc.OP_FIRST not in meta["alt"]
+    # the other runs keep one operating-point start (no second text)
+    assert all("alt" not in j[2] for j in jobs if j[2]["kind"] != "start")

@@ -64,6 +64,61 @@ def test_cpu_by_kind_sums_by_name_prefix_in_both_orders():
     assert list(osc.cpu_by_kind(b)) == sorted(want)
 
 
+# ---- the start decks' second operating-point attempt (op_alternative) ----
+
+# a stand-in that finds no operating point when the deck skips the first Newton step
+OP_PICKY = ("if grep -q noopiter \"$2\"; then echo 'Error: Transient op failed, timestep too small';"
+            " exit 1; fi\n" + BURN.format(s=0.1) + "\necho 'osc_run_done = 1'")
+
+
+def start_text():
+    return "* deck\n" + osc.OP_FIRST + "\n.end\n"
+
+
+def test_op_alternative_changes_only_the_operating_point_start():
+    alt = osc.op_alternative(start_text())
+    assert "noopiter" not in alt and "pivrel=1e-6" in alt and "method=trap" in alt
+    assert alt.replace(osc.OP_SECOND, osc.OP_FIRST) == start_text()
+    with pytest.raises(osc.BenchError):
+        osc.op_alternative("* deck with no options\n.end\n")
+
+
+def test_run_deck_takes_the_second_start_only_when_the_first_finds_no_op(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, OP_PICKY)
+    osc.RUN_CPU.clear()
+    text = start_text()
+    assert "osc_run_done = 1" in osc.run_deck(str(tmp_path), "start_right", text,
+                                              alt=osc.op_alternative(text))
+    assert (tmp_path / "start_right_op1.log").read_text().startswith("Error: Transient op failed")
+    assert "noopiter" in (tmp_path / "start_right_op1.sp").read_text()
+    assert "noopiter" not in (tmp_path / "start_right.sp").read_text()
+    assert 0.05 < osc.RUN_CPU["start_right"] < 0.4        # both attempts counted
+    # without a second text the same failure is a failure
+    with pytest.raises(osc.BenchError, match="op failed"):
+        osc.run_deck(str(tmp_path), "start_x", text)
+
+
+def test_run_deck_second_start_failing_too_is_a_failure(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: Transient op failed, timestep too small'; exit 1")
+    text = start_text()
+    with pytest.raises(osc.BenchError, match="op failed"):
+        osc.run_deck(str(tmp_path), "start_y", text, alt=osc.op_alternative(text))
+
+
+def test_run_deck_other_failures_get_no_second_start(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: no such vector v(q0)'; exit 1")
+    text = start_text()
+    with pytest.raises(osc.BenchError, match="no such vector"):
+        osc.run_deck(str(tmp_path), "start_z", text, alt=osc.op_alternative(text))
+    assert not (tmp_path / "start_z_op1.log").exists()
+
+
+def test_start_runs_take_50_points_a_cycle_of_the_start_band():
+    assert osc.step_for(3.0e9, osc.STEP_MAX_START) == pytest.approx(6.6e-12)
+    assert osc.step_for(1.5e9, osc.STEP_MAX_START) == pytest.approx(osc.STEP_MAX_START)
+    assert osc.STEP_MAX_START <= osc.STEP_MAX_TUNE
+
+
 # ---- the scan's top-down search for the window's upper end ----
 
 GRID = [0.20, 0.23, 0.26, 0.29, 0.32]
