@@ -54,6 +54,10 @@ measure.phase_order over the last T_ORDER of each run.
 The map starts begin from the operating point with the 24 phase ports held at the map's
 waveform (.ic) and kicksync's latches at 'no kick'; start decks carry rshunt = 1e10 ohm (see
 START_OPTIONS), without which the operating point failed at -40 C.
+Runs start from an operating point, which on these decks is a marginal start: a deck whose
+operating point is not found is run again with the point sought in other ways (the first Newton
+step direct, rshunt added or taken away: op_alternatives), each attempt's log kept; the
+circuit, the step and the checks stay the same (doc/notes/oscbench-start-op.md).
 
 Every ngspice log is read for errors and aborts, every run must reach its stop time, and any
 figure that cannot be measured ends the script with a non-zero exit, after printing what it did
@@ -142,7 +146,9 @@ START_OPTIONS = ".option rshunt=1e10"  # 0.1 nA/V from each node to ground. With
                         # phase buffers (tt, some maps), and at ff the stack nodes of kicksync's
                         # gates between two off devices, which leakage alone leaves undefined
                         # there (doc/notes/kick-cold-op.md; 1e12 was too weak for the latter).
-                        # The weakest DC path it parallels is phbuf's 1 Mohm feedback: 1e-4 of it
+                        # The weakest DC path it parallels is phbuf's 1 Mohm feedback: 1e-4 of it.
+                        # The start decks carry it as written; every deck may also take it, or
+                        # lose it, in its other operating-point attempts (op_alternatives)
 T_CONTROL = 5.0e-9      # length of the right-map control (no requests)
 T_RAMP = 1.0e-9         # supply ramp from 0 for the ramp start
 T_RAMP_WAIT = 26e-9     # ramp start: requests come this much later (the sequencer's wait after
@@ -673,39 +679,59 @@ OP_FIRST = ".option method=trap noopiter pivrel=1e-6"
 OP_SECOND = ".option method=trap pivrel=1e-6"
 
 
-def op_alternative(text):
-    """The same deck with its operating point started the other way: a first direct Newton
-    step (no noopiter) instead of going straight to gmin stepping. Neither start finds every
-    start deck's operating point at every corner (tt at -40 C needs the direct step, some maps
-    at ff near the window's middle need gmin stepping: doc/notes/oscbench-start-op.md); the
-    circuit, the options that bear on the transient and the checks stay the same."""
-    if OP_FIRST not in text:
-        raise BenchError("op_alternative: the deck has no operating-point options to change")
-    return text.replace(OP_FIRST, OP_SECOND)
+def op_alternatives(text):
+    """The same deck with its operating point sought in the other ways, in the order tried:
+    the first Newton step direct (no noopiter) instead of gmin stepping first; rshunt
+    (START_OPTIONS, 1e10 ohm from every node) added where the deck has none, or taken away
+    where it has it; both. No one of these finds every deck's operating point at every corner
+    (doc/notes/oscbench-start-op.md: the start decks at tt, -40 C need the direct step; at ss,
+    -40 C one tuning deck needs rshunt and another fails with it); each failing one stops at its
+    operating point, within seconds. The circuit's devices, the step and every check stay the
+    same. Every transient deck of the bench carries them."""
+    if text.count(OP_FIRST) != 1:
+        raise BenchError("op_alternatives: the deck has no single operating-point option line")
+    lines = text.split("\n")
+    has_rsh = START_OPTIONS in lines
+
+    def variant(direct, toggle_rsh):
+        out = []
+        for ln in lines:
+            if toggle_rsh and has_rsh and ln == START_OPTIONS:
+                continue
+            if ln == OP_FIRST:
+                out.append(OP_SECOND if direct else OP_FIRST)
+                if toggle_rsh and not has_rsh:
+                    out.append(START_OPTIONS)
+                continue
+            out.append(ln)
+        return "\n".join(out)
+
+    return [variant(True, False), variant(False, True), variant(True, True)]
 
 
 def run_deck(workdir, name, text, timeout=RUN_TIMEOUT_S, alt=None):
     """Write NAME.sp, run ngspice on it in workdir, check the log; returns the log text.
 
-    alt: a second text of the same deck (op_alternative) run only when the first found no
-    operating point (OP_FAILED in its log); the first attempt's deck and log are kept as
-    NAME_op1.sp and NAME_op1.log, both runs' CPU counted, and the second is checked as any run."""
+    alt: other texts of the same deck (op_alternatives), each run in turn only while the one
+    before found no operating point (OP_FAILED in its log); each failed attempt's deck and log
+    are kept as NAME_opK.sp and NAME_opK.log (K = 1, 2, ...), every attempt's CPU is counted,
+    and the run that goes on is checked as any run. Any other failure is final."""
     sp = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
     with open(sp, "w") as f:
         f.write(text)
     with open(log, "w") as lf:
         rc, cpu = run_ngspice(workdir, sp, lf, timeout)
-    RUN_CPU[name] = cpu
+    RUN_CPU[name] = RUN_CPU.get(name, 0.0) + cpu
     with open(log) as f:
         out = f.read()
-    if alt is not None and OP_FAILED.search(out):
-        os.replace(sp, os.path.join(workdir, name + "_op1.sp"))
-        os.replace(log, os.path.join(workdir, name + "_op1.log"))
-        try:
-            return run_deck(workdir, name, alt, timeout)
-        finally:
-            RUN_CPU[name] = RUN_CPU.get(name, 0.0) + cpu
+    if alt and OP_FAILED.search(out):
+        k = 1
+        while os.path.exists(os.path.join(workdir, f"{name}_op{k}.log")):
+            k += 1
+        os.replace(sp, os.path.join(workdir, f"{name}_op{k}.sp"))
+        os.replace(log, os.path.join(workdir, f"{name}_op{k}.log"))
+        return run_deck(workdir, name, alt[0], timeout, alt[1:])
     bad = log_problems(out)
     if rc != 0:
         bad.insert(0, f"ngspice exit code {rc}")
@@ -976,13 +1002,13 @@ def plan(c, tro, vpoints, f_at):
             text, tstop = deck_tuning(c, tro, sched, f"{name}.txt",
                                       step_for(band_f(*f_at(v), b0), STEP_MAX_TUNE))
             jobs.append((name, text, {"kind": "tune", "sched": sched, "tstop": tstop,
-                                      "out": f"{name}.txt"}))
+                                      "alt": op_alternatives(text), "out": f"{name}.txt"}))
     step = step_for(f_at(vmid)[0])
     for name, step in (("fixed", step), ("fixed_half", step / 2)):
         text, fs = deck_fixed(c, tro, vmid, f"{name}.txt", step,
                               windows_from_scan(*f_at(vmid), bands=[FIXED_CODE])[0])
         jobs.append((name, text, {"kind": "fixed", "sched": [fs], "tstop": fs["t1"],
-                                  "out": f"{name}.txt"}))
+                                  "alt": op_alternatives(text), "out": f"{name}.txt"}))
     band = start_band(*f_at(vmid))
     f_b = band_f(*f_at(vmid), band)
     step = step_for(f_b, STEP_MAX_START)
@@ -991,7 +1017,7 @@ def plan(c, tro, vpoints, f_at):
         text = deck_start(c, tro, kind, vmid, band, f"start_{kind}.txt", step)
         jobs.append((f"start_{kind}", text,
                      {"kind": "start", "start": kind, "tstop": start_length(kind),
-                      "band": band, "t_order": t_order, "alt": op_alternative(text),
+                      "band": band, "t_order": t_order, "alt": op_alternatives(text),
                       "out": f"start_{kind}.txt"}))
     # longest first, so that the side-by-side runs end together
     jobs.sort(key=lambda j: -j[2]["tstop"])
@@ -1060,6 +1086,7 @@ def main():
             sched = schedule([0, N_BANDS - 1], v, t_band=T_BAND_SCAN)
             text, tstop = deck_tuning(c, tro, sched, f"scan{i}.txt")
             jobs_.append((f"scan{i}", text, {"kind": "scan", "sched": sched, "tstop": tstop,
+                                             "alt": op_alternatives(text),
                                              "out": f"scan{i}.txt"}))
         done_, fails_ = run_all(wd, jobs_)
         if fails_:

@@ -645,6 +645,7 @@ def test_plan_start_runs_take_their_step_and_a_second_op_start(tmp_path):
     for name, text, meta in starts:
         tran = next(ln for ln in text.splitlines() if ln.startswith("tran "))
         assert tran.startswith(f"tran {step:g} ") and f" 0 {step:g}" in tran
-        assert meta["alt"] == osc.op_alternative(text) and osc.OP_FIRST not in meta["alt"]
-    # the other runs keep one operating-point start (no second text)
-    assert all("alt" not in j[2] for j in jobs if j[2]["kind"] != "start")
+        assert meta["alt"] == osc.op_alternatives(text)
+    # every other transient deck has its second start too
+    for name, text, meta in jobs:
+        assert meta["alt"] == osc.op_alternatives(text), name

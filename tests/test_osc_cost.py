@@ -64,52 +64,66 @@ def test_cpu_by_kind_sums_by_name_prefix_in_both_orders():
     assert list(osc.cpu_by_kind(b)) == sorted(want)
 
 
-# ---- the start decks' second operating-point attempt (op_alternative) ----
+# ---- the decks' other operating-point attempts (op_alternatives) ----
 
-# a stand-in that finds no operating point when the deck skips the first Newton step
-OP_PICKY = ("if grep -q noopiter \"$2\"; then echo 'Error: Transient op failed, timestep too small';"
-            " exit 1; fi\n" + BURN.format(s=0.1) + "\necho 'osc_run_done = 1'")
-
-
-def start_text():
-    return "* deck\n" + osc.OP_FIRST + "\n.end\n"
+# a stand-in that finds an operating point only with a direct first Newton step and rshunt
+OP_PICKY = ("if grep -q noopiter \"$2\" || ! grep -q rshunt \"$2\"; then "
+            "echo 'Error: Transient op failed, timestep too small'; exit 1; fi\n"
+            + BURN.format(s=0.1) + "\necho 'osc_run_done = 1'")
 
 
-def test_op_alternative_changes_only_the_operating_point_start():
-    alt = osc.op_alternative(start_text())
-    assert "noopiter" not in alt and "pivrel=1e-6" in alt and "method=trap" in alt
-    assert alt.replace(osc.OP_SECOND, osc.OP_FIRST) == start_text()
+def deck_text(rsh=False):
+    return "* deck\n" + osc.OP_FIRST + "\n" + (osc.START_OPTIONS + "\n" if rsh else "") + ".end\n"
+
+
+def test_op_alternatives_change_only_the_operating_point_options():
+    for rsh in (False, True):
+        text = deck_text(rsh)
+        alts = osc.op_alternatives(text)
+        assert len(alts) == 3 and len(set(alts + [text])) == 4
+        direct, shunt, both = alts
+        assert osc.OP_SECOND in direct and osc.OP_FIRST not in direct
+        assert (osc.START_OPTIONS in direct) == rsh                 # rshunt as written
+        assert osc.OP_FIRST in shunt and (osc.START_OPTIONS in shunt) != rsh
+        assert osc.OP_SECOND in both and (osc.START_OPTIONS in both) != rsh
+        for a in alts:                                               # nothing else moves
+            rest = [ln for ln in a.split("\n") if "option" not in ln]
+            assert rest == [ln for ln in text.split("\n") if "option" not in ln]
     with pytest.raises(osc.BenchError):
-        osc.op_alternative("* deck with no options\n.end\n")
+        osc.op_alternatives("* deck with no options\n.end\n")
 
 
-def test_run_deck_takes_the_second_start_only_when_the_first_finds_no_op(tmp_path, monkeypatch):
+def test_run_deck_tries_the_other_starts_only_while_no_op_is_found(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, OP_PICKY)
     osc.RUN_CPU.clear()
-    text = start_text()
-    assert "osc_run_done = 1" in osc.run_deck(str(tmp_path), "start_right", text,
-                                              alt=osc.op_alternative(text))
-    assert (tmp_path / "start_right_op1.log").read_text().startswith("Error: Transient op failed")
-    assert "noopiter" in (tmp_path / "start_right_op1.sp").read_text()
-    assert "noopiter" not in (tmp_path / "start_right.sp").read_text()
-    assert 0.05 < osc.RUN_CPU["start_right"] < 0.4        # both attempts counted
-    # without a second text the same failure is a failure
+    text = deck_text()
+    alts = osc.op_alternatives(text)
+    assert "osc_run_done = 1" in osc.run_deck(str(tmp_path), "tune2a", text, alt=alts)
+    # deck as written, direct step, rshunt: three failed, the fourth (both) ran
+    for k in (1, 2, 3):
+        assert (tmp_path / f"tune2a_op{k}.log").read_text().startswith("Error: Transient op failed")
+    assert not (tmp_path / "tune2a_op4.log").exists()
+    assert (tmp_path / "tune2a.sp").read_text() == alts[2]
+    assert (tmp_path / "tune2a_op1.sp").read_text() == text
+    assert 0.05 < osc.RUN_CPU["tune2a"] < 0.4              # every attempt counted
+    # without the other texts the same failure is a failure
     with pytest.raises(osc.BenchError, match="op failed"):
-        osc.run_deck(str(tmp_path), "start_x", text)
+        osc.run_deck(str(tmp_path), "tune2b", text)
 
 
-def test_run_deck_second_start_failing_too_is_a_failure(tmp_path, monkeypatch):
+def test_run_deck_every_start_failing_is_a_failure(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'Error: Transient op failed, timestep too small'; exit 1")
-    text = start_text()
+    text = deck_text(True)
     with pytest.raises(osc.BenchError, match="op failed"):
-        osc.run_deck(str(tmp_path), "start_y", text, alt=osc.op_alternative(text))
+        osc.run_deck(str(tmp_path), "start_y", text, alt=osc.op_alternatives(text))
+    assert (tmp_path / "start_y_op3.log").exists() and not (tmp_path / "start_y_op4.log").exists()
 
 
 def test_run_deck_other_failures_get_no_second_start(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'Error: no such vector v(q0)'; exit 1")
-    text = start_text()
+    text = deck_text()
     with pytest.raises(osc.BenchError, match="no such vector"):
-        osc.run_deck(str(tmp_path), "start_z", text, alt=osc.op_alternative(text))
+        osc.run_deck(str(tmp_path), "start_z", text, alt=osc.op_alternatives(text))
     assert not (tmp_path / "start_z_op1.log").exists()
 
 
