@@ -12,8 +12,10 @@
 *   device and clamp) whose outputs sit on stage-like nodes (2 kohm to the ring's mid level).
 * Cases (all start from uic at t = 0; the phase buffers' self-bias settles by about 6 ns;
 *   cases 1 and 3 are named A and C in the text, 1 and 3 in the node names):
-*   A  f = fa (slowest start-up frequency): requests high from t = 0 (kicks held while the
-*      phase buffers settle), req1 falls at 9.0 ns, req2 at 9.5 ns;
+*   A  f = fa (slowest start-up frequency: 1.5 GHz, under the logic's kick point at ss, band 8
+*      at the band-search preset, 1.57 GHz in osc bench run osc_ss_E's tuning points; fb and fc
+*      reach the start band of the osc bench near 3.0 GHz and beyond): requests high from t = 0
+*      (kicks held while the phase buffers settle), req1 falls at 9.0 ns, req2 at 9.5 ns;
 *   C  f = fc (fastest): the same;
 *   B  f = fb (3.0 GHz): a train of NP request pulses on both requests, rising every 2.55 ns
 *      from 8.0 ns (7.65 periods, so each pulse's fall meets the ring at another phase: 0,
@@ -42,7 +44,7 @@
 .include spice/injsw.sp
 Vdd vdd 0 {vdd}
 Vddf vddf 0 {vdd}
-.param vc=0.36 fa=2.0e9 fb=3.0e9 fc=4.0e9 np=4 tpb=2.55e-9 thb=1.05e-9 tb0=8.0e-9
+.param vc=0.36 fa=1.5e9 fb=3.0e9 fc=4.0e9 np=4 tpb=2.55e-9 thb=1.05e-9 tb0=8.0e-9
 .csparam vdd_v={vdd} vc_v={vc} fa={fa} fb={fb} fc={fc} np_v={np} tpb={tpb} thb={thb} tb0={tb0}
 * ---- the next stages of a phase buffer (as in the phbuf bench) ----
 .subckt loads o vdd vddf vss

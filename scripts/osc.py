@@ -124,8 +124,9 @@ SWING_MIN_V = 0.20      # the scan stops at vdd - vctrl = 0.2 V (phbuf's header:
 SWING_FRAC = 0.5        # ring single-ended swing >= half of vdd - vctrl in the transient
 BUF_RAIL_FRAC = 0.1     # phase buffer output within 10 % of vdd of each rail
 DC_STEP = 0.005         # vctrl step of the replica DC sweep
-T_ORDER = 2.0e-9        # order is judged over the last T_ORDER of a start run (4 cycles
-                        # down to 2 GHz; plan() takes at least WINDOW_PERIODS of the start band)
+T_ORDER = 1.0e-9        # order is judged over the last T_ORDER of a start run, or over
+                        # WINDOW_PERIODS of the start band where that is longer (plan(): 1.26 ns
+                        # at 2.42 GHz, ss -40 C): 3 or more crossings of every port
 T_REF = 4.0e-9          # the logic's clock period (250 MHz): request edges fall on its grid
 REQ_FIRST = (0.3e-9, 1.3e-9)  # the requests rise at a random time in this span: it holds at
                         # least two ring periods at the start band, so the request meets every
@@ -133,10 +134,13 @@ REQ_FIRST = (0.3e-9, 1.3e-9)  # the requests rise at a random time in this span:
 N_HOLD = 1              # reference periods both requests stay high: the aux rings stop within
                         # about 0.5 ns (the shortest hold the logic may use)
 N_GAP = 1               # reference periods between the fall of kick_req[0] and of kick_req[1]
-T_SETTLE = 7.5e-9       # after kick_req[1] falls: the release (at most about 3 ring periods,
+T_SETTLE = 8.5e-9       # after kick_req[1] falls: the release (at most about 3 ring periods,
                         # 1.2 ns), the phase buffers' recovery from the held levels of the
-                        # restarted ring (their AC-coupled inputs; 4.5 ns at ss), then T_ORDER.
-                        # The rings themselves settle into the map within about 1.5 ns.
+                        # restarted ring (their AC-coupled inputs), then the order window. At
+                        # ss, -40 C the buffered spacing error falls about 0.6 times a ns and
+                        # was still 0.51 step 5.5 ns after kick_req[1] fell (7.5 ns here then:
+                        # doc/notes/oscbench-order-cold.md). The rings themselves settle into the
+                        # map within about 1.5 ns.
 KICK_SEED = 6014        # seed of the request times; start i uses KICK_SEED + i
 KICK_CLOCK_LAGS = (315.0, 0.0)  # main-ring phases (degrees after ph0) whose buffered outputs
                         # clock kick1 and kick2: ph21 (stage 4 outn) and ph0 (stage 1 outp) ...
@@ -416,8 +420,9 @@ def bench_core(c, tro, vdd_src, vctrl_src, band_srcs, kick_srcs, cscale=None, re
     L.append(f".include {c['netlist']}")
     L.append(inline_includes("spice/tro.sp", ROOT).rstrip())
     L.append("* noopiter: the operating point goes straight to gmin stepping (a first direct Newton "
-             "step from 0 V gave NaN at -40 C); pivrel=1e-6: the phase buffers' 1 Mohm feedback "
-             "nodes beside mS devices were refused as pivots (doc/notes/oscbench-cold-op.md)")
+             "step from 0 V gave NaN at -40 C: doc/notes/oscbench-cold-op.md); where it finds "
+             "none, the bench runs the deck again with the point sought other ways "
+             "(op_alternatives: doc/notes/oscbench-start-op.md)")
     L.append(OP_FIRST)
     L.append(f"Vdd vdd 0 {vdd_src}")
     L.append(f"Vvc vcs 0 {vctrl_src}")
@@ -675,38 +680,48 @@ def run_ngspice(workdir, sp, log_file, timeout):
 
 
 OP_FAILED = re.compile(r"transient op failed|operating point could not be simulated", re.I)
-OP_FIRST = ".option method=trap noopiter pivrel=1e-6"
-OP_SECOND = ".option method=trap pivrel=1e-6"
+OP_FIRST = ".option method=trap noopiter"
+
+
+def op_option(direct=False, pivrel=False):
+    """The deck's option line: trapezoidal integration; noopiter (the operating point starts with
+    gmin stepping) unless direct; pivrel = 1e-6 (the sparse solver takes smaller pivots) if
+    pivrel."""
+    return (".option method=trap" + ("" if direct else " noopiter")
+            + (" pivrel=1e-6" if pivrel else ""))
 
 
 def op_alternatives(text):
     """The same deck with its operating point sought in the other ways, in the order tried:
-    the first Newton step direct (no noopiter) instead of gmin stepping first; rshunt
-    (START_OPTIONS, 1e10 ohm from every node) added where the deck has none, or taken away
-    where it has it; both. No one of these finds every deck's operating point at every corner
-    (doc/notes/oscbench-start-op.md: the start decks at tt, -40 C need the direct step; at ss,
-    -40 C one tuning deck needs rshunt and another fails with it); each failing one stops at its
-    operating point, within seconds. The circuit's devices, the step and every check stay the
-    same. Every transient deck of the bench carries them."""
-    if text.count(OP_FIRST) != 1:
+    each combination of a direct first Newton step (no noopiter), pivrel = 1e-6, and rshunt
+    (START_OPTIONS, 1e10 ohm from every node) added where the deck has none or taken away where
+    it has it; the deck as written (noopiter alone) comes first. No one of them finds every
+    deck's operating point at every corner, and pivrel, which the phase buffers' feedback
+    nodes needed at -40 C, stopped transients at ff with 'timestep too small'
+    (doc/notes/oscbench-start-op.md); each failing operating point stops within about 11 s of
+    CPU. The circuit's devices, the step and every check stay the same. Every transient deck of
+    the bench carries them."""
+    if text.count(OP_FIRST + "\n") != 1:
         raise BenchError("op_alternatives: the deck has no single operating-point option line")
     lines = text.split("\n")
     has_rsh = START_OPTIONS in lines
 
-    def variant(direct, toggle_rsh):
+    def variant(direct, piv, toggle_rsh):
         out = []
         for ln in lines:
             if toggle_rsh and has_rsh and ln == START_OPTIONS:
                 continue
             if ln == OP_FIRST:
-                out.append(OP_SECOND if direct else OP_FIRST)
+                out.append(op_option(direct, piv))
                 if toggle_rsh and not has_rsh:
                     out.append(START_OPTIONS)
                 continue
             out.append(ln)
         return "\n".join(out)
 
-    return [variant(True, False), variant(False, True), variant(True, True)]
+    order = [(True, False, False), (False, True, False), (True, True, False),
+             (False, False, True), (True, False, True), (False, True, True), (True, True, True)]
+    return [variant(*o) for o in order]
 
 
 def run_deck(workdir, name, text, timeout=RUN_TIMEOUT_S, alt=None):

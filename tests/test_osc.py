@@ -495,17 +495,18 @@ def start_data(phases_deg, f=2.0e9, t_end=12e-9, dead=()):
 
 
 def test_order_of_start_right_order_is_clean():
-    e, spacing, period = osc.order_of_start(start_data([15 * k for k in range(24)]), VDD, 12e-9)
+    e, spacing, period = osc.order_of_start(start_data([15 * k for k in range(24)]), VDD, 12e-9,
+                                            2e-9)
     assert e == 0 and spacing < 0.5e-12 and period == pytest.approx(0.5e-9, rel=1e-4)
 
 
 def test_order_of_start_reads_ports_by_index_never_sorted():
     deg = [15 * k for k in range(24)]
     deg[5], deg[6] = deg[6], deg[5]                        # ports 5 and 6 carry swapped phases
-    e, _, _ = osc.order_of_start(start_data(deg), VDD, 12e-9)
+    e, _, _ = osc.order_of_start(start_data(deg), VDD, 12e-9, 2e-9)
     assert e == 3                                          # 4->5, 5->6, 6->7 are wrong
     rev = [-15 * k for k in range(24)]                     # reversed ring
-    assert osc.order_of_start(start_data(rev), VDD, 12e-9)[0] == 24
+    assert osc.order_of_start(start_data(rev), VDD, 12e-9, 2e-9)[0] == 24
 
 
 def test_order_of_start_dead_phase_counts_every_port():
