@@ -92,10 +92,10 @@ POINTS_PER_CYCLE = 50   # other runs: a fixed step of 1/50 of the run's fastest 
                         # frequency rule), from the scan; checked once by halving (fixed point)
 STEP_MAX = 5e-12        # cap of the step of the scan and fixed-point runs (10 ps aborted
                         # at ff when the runs started under uic: doc/notes/oscbench-uic-start.md)
-STEP_MAX_START = 10e-12 # cap of the start runs' step, which is otherwise 1/50 of the start band's
-                        # cycle (6.6 ps near 3.0 GHz; they read the order, not a spur or a
-                        # timing). The supply-ramp start under uic ran its first 6 ns at ff at
-                        # 6.5 ps (scratch); 5 ps before: doc/notes/oscbench-start-cost.md
+STEP_MAX_START = STEP_MAX  # cap of the start runs' step (1/50 of the start band's cycle below
+                        # it): at 6.5 ps three map starts at ff stopped with 'timestep too small'
+                        # at vctrl as a kick was released (run osc_ff_G), where 5 ps ran
+                        # (doc/notes/oscbench-start-cost.md)
 STEP_MAX_TUNE = 10e-12  # cap of a tuning run's step (tune4b at tt: 10 ps against 5 ps moved its
                         # periods <= 0.2 % and took 41 s of CPU against 74 s, scratch run; 15 ps
                         # stopped at tt, -40 C with "timestep too small" at vctrl, run osc_tt_B)

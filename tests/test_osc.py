@@ -642,7 +642,7 @@ def test_plan_start_runs_take_their_step_and_a_second_op_start(tmp_path):
     assert sorted(j[2]["start"] for j in starts) == sorted(["right"] + osc.STARTS)
     f_b = osc.band_f(5.0e9, 1.0e9, starts[0][2]["band"])
     step = osc.step_for(f_b, osc.STEP_MAX_START)
-    assert step > osc.STEP_MAX                                   # above the old 5 ps cap
+    assert step == pytest.approx(osc.STEP_MAX)                   # the 5 ps cap
     for name, text, meta in starts:
         tran = next(ln for ln in text.splitlines() if ln.startswith("tran "))
         assert tran.startswith(f"tran {step:g} ") and f" 0 {step:g}" in tran

@@ -130,10 +130,11 @@ def test_run_deck_other_failures_get_no_second_start(tmp_path, monkeypatch):
     assert not (tmp_path / "start_z_op1.log").exists()
 
 
-def test_start_runs_take_50_points_a_cycle_of_the_start_band():
-    assert osc.step_for(3.0e9, osc.STEP_MAX_START) == pytest.approx(6.6e-12)
-    assert osc.step_for(1.5e9, osc.STEP_MAX_START) == pytest.approx(osc.STEP_MAX_START)
-    assert osc.STEP_MAX_START <= osc.STEP_MAX_TUNE
+def test_start_runs_keep_the_5ps_cap():
+    # 6.5 ps stopped map starts at ff (run osc_ff_G); 50 points a cycle only above 4 GHz
+    assert osc.STEP_MAX_START == pytest.approx(5e-12)
+    assert osc.step_for(3.0e9, osc.STEP_MAX_START) == pytest.approx(5e-12)
+    assert osc.step_for(5.0e9, osc.STEP_MAX_START) == pytest.approx(4e-12)
 
 
 # ---- the scan's top-down search for the window's upper end ----
