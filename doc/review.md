@@ -8,15 +8,17 @@ the reason. Every figure is from the schematic (transistors) unless it says mode
 
 | finding | what answers it | status |
 |---|---|---|
-| R1 wrong phase order; replica-bias dead state | osc bench (`scripts/osc.py`): starts from each of the 7 wrong port maps, all rings in phase and a supply ramp from 0, phases by port index; measurement tests on a deliberately swapped and a reversed port set (tests/test_measure.py, tests/test_osc.py); repbias bench: time to steady vbn and to oscillation from a supply ramp; start-up device in repbias; kick device in injsw | built; `phase_order` missed at every corner (order_errors 24, osc bench tt/ss/ff): the bench's kicks fire at fixed times, and no block times a kick to a ring phase yet (second review, case 1; pending `kicksync`). repbias: vbn steady in 15.3 / 28.9 / 17.5 ns, oscillation at 14.4 / 25.6 / 8.8 ns (tt/ss/ff). Logic cases for a wrong order: pending (logic not built) |
+| R1 wrong phase order; replica-bias dead state | osc bench (`scripts/osc.py`): starts from each of the 7 wrong port maps, all rings in phase and a supply ramp from 0, phases by port index; measurement tests on a deliberately swapped and a reversed port set (tests/test_measure.py, tests/test_osc.py); repbias bench: time to steady vbn and to oscillation from a supply ramp; start-up device in repbias; kick device in injsw | built; `phase_order` met at tt, ss (125 and -40 C) and ff: 0 ports in every start, the kicks requested through kicksync at seeded random times (osc bench runs osc_tt_H, osc_ss_H, osc_ff_H; doc/kick-design.md). repbias: vbn steady in 15.3 / 28.9 / 17.5 ns, oscillation at 14.4 / 25.6 / 8.8 ns (tt/ss/ff). Logic cases for a wrong order: the logic's (rtl/, logic bench) |
 | R2 mux, divider, injection switch on reduced-swing nodes | injsw is a PMOS driven low with PMOS dummies; inj bench prints beta at every corner; pmux, div, fcnt and phsnap take the phbuf outputs; div bench runs from a phbuf | built: beta 0.323 / 0.277 / 0.298 (inj bench tt/ss/ff); div divides 8 to 12 right at 3.0 and 3.6 GHz at every corner (div bench) |
 | R3 settled transistor loop from model presets | loop bench (`scripts/sucil.py loop`): operating point on transistors (three free runs, then check runs to 1e-4), DCDL timed and the sampler's sign checked on transistors, divider preset, step-halving check, then the settled run | built at tt (operating point 0.344453 V, 2.999966 GHz, step halving 8.5e-5; settled run: drift 0.25 ps, 12 to 12 cycles a reference cycle); at ss and ff the bench stops with an error: the two-run path is not built (pending) |
 | R4 coarse selection by binary search; band-search resolution | one phsnap reading for the coarse choice, then one selection step a reference cycle and one settle (rtl/sucil_ctrl.sv); fcnt prescaler counted in its own clock domain for band search; logic bench cases for every edge placement (coarse_sweep: the crossing moved by k T/48, k = 0 to 47, at N = 8 and 12: every selection, both polarities, the wrap 23|0) and for a sampler stuck at 0 and at 1 (stuck_sampler_0, _1) | fcnt built (ratio 4.0004 / 3.9994 / 4.0006 at 3.0 GHz, fcnt bench tt/ss/ff); phsnap built; logic built: coarse_sweep locked every placement in at most 2.505 us with no nudge, the DCDL search leaving samp at most 1.02 ps from the crossing; both stuck samplers end in cal_fail with pump and injection off; cold start 2.472 to 2.480 us at N = 8 to 12 (logic bench, `signoff sim signoff/sucil.toml logic`, model with typed tt parameters) |
 | R5 DCDL range at ff and timing limit at ss | DCDL of MOS-gate loads; dcdl bench prints the ff range, the largest ss step and monotonicity; pgen's half-step input (`half`, top port `samp_half`) moves samp by half a DCDL step, pgen bench prints it against one step; model sweep across every coarse boundary | built: range 26.29 ps at ff (31.45 tt, 40.79 ss), largest step 1.329 ps at ss (1.017 tt, 0.854 ff), monotonic at tt/ss/ff (dcdl bench); half step 0.522 / 0.675 / 0.446 ps = 0.515 / 0.513 / 0.519 of a step at samp, the pulse unmoved (pgen bench tt/ss/ff): half a step at ss 0.66 ps against 0.8; the row `dcdl_range` waits for the model bench; the model sweep: pending (model) |
 | R6 reference loss: pump slip and false lock | PFD limiter (pfd bench: whole pulse on a trip, margin of the detection over the normal pulse, no trip at +-20 ps, hold until rst_n, the trip port, reference-loss drift with the pump into the filter); model relock over N and loss start; logic case with ref and fb within +-5 ps | limiter built: whole pulse on a trip 108.7 / 140.2 / 83.5 ps (pfd bench tt/ss/ff, worse side; inside 150 ps at every corner), the pump cut two gates after the detection (13 to 24 ps), detection 27.9 to 38.3 ps longer than the normal pulse and no trip at +-20 ps of error, charge slope near zero 0.98 to 1.03 of the slope at +-10 ps (no dead zone), held until rst_n at every corner, slip on a trip 11 to 15 ps by calculation (doc/loop-design.md); trip port pfd_trip to the logic (second review case 2): high 84 to 142 ps after the long pulse began, held, cleared 21 to 39 ps after rst_n (trip_ok = 1 at tt/ss/ff); logic: loss detector on fb sampling a toggle made half a reference period from the compared edges; the loss flag gates injection, pump and lim_en while the reference is gone; case no_false_loss: fb and refi at most 4.46 ps apart over 4 us in lock, no loss flagged; cases loss_20ns (three starting points) and loss_1us: injection, pump and lim_en off before the return, PFD reset at mid-period, locked again 155 to 194 ns after the return (logic bench on the model, typed tt parameters); model relock row: the model bench; second review case 2: see its own line |
 | R7 multi-bit codes and mux switching | pmux select register retimed on the divider side, one position a move; pmux bench moves the select through +1, -1, 23 to 0 and 0 to 23 and counts each divider period; logic cases for a move and an N write | pmux built: period_errors 0 over 26 moves at tt/ss/ff (pmux bench); the sweep of the select change over one output period is not run (pending in `pmux_sweep`); logic: codes change at mid-period (falling-edge output register), the selection one position a move, the fcnt count by hold and toggle, N only in preset; case n_write: a write of N = 10 in lock restarts calibration, locked at N = 10 2.461 us later; no selection change inside the select register's unsafe window and no runt in any case of the logic bench (model) |
-| R8 simulation plan against CI time | each bench prints its own CPU time (osc, loop: `cpu_s`); the CI log keeps them | built: osc 760 / 726 / 802 s CPU (tt/ss/ff, runs osc_tt_D, osc_ss_D, osc_ff_D; 790 and 827 s for the -40 C runs at ss and tt), over its 10-minute target: the ten adverse starts take 327 to 369 s of it (pending `osc_cost`); loop at tt: about 75 minutes of wall time (free runs 8, two check runs 9 and 8, settled run 41 when run alone), over its 20-minute plan; the sign-off command's first 60-minute time-out stopped it |
+| R8 simulation plan against CI time | each bench prints its own CPU time (osc, loop: `cpu_s`); the CI log keeps them | built: osc 1089 / 871 / 1189 s CPU (tt/ss/ff, runs osc_tt_H, osc_ss_H, osc_ff_H; 939 s at ss -40 C), over its 10-minute target: the ten adverse starts with kicks through kicksync take 505 to 741 s of it (pending `osc_cost`, doc/notes/oscbench-start-cost.md); loop at tt: about 75 minutes of wall time (free runs 8, two check runs 9 and 8, settled run 41 when run alone), over its 20-minute plan; the sign-off command's first 60-minute time-out stopped it |
 | R9 band plan margin on coverage | osc bench prints each band's fine range, its ends and the frequency at a fixed capacitance; the bench at tt, ss (125 and -40 C), ff, at the crossings (doc/crossings.md) and with 0.3 fF of wire (ss, ff) | built: fine range 86-88 / 65-66 (ss 125 C) / 82-84 (ss -40 C) / 94-97 % (tt / ss / ss / ff, runs osc_tt_D, osc_ss_D, osc_ff_D); closest row range_high at ss 125 C, 3.293 GHz (9.8 % over 3.0); with 0.3 fF: see doc/crossings.md |
+| R14 kicks not timed to the ring | kicksync (spice/kicksync.sp, transistors): each kick held at once on its request and released at a rising edge of a buffered main-ring phase (kick1 ph21, kick2 ph0), the logic only requesting; kicksync bench (benches/kicksync.sp): release phase at 1.5, 3.0 and 4.0 GHz, a train of requests meeting the ring at four phases, hold and release checks; osc bench requests both kicks through it at seeded random times from every adverse start | built; order 0 ports at tt, ss (125 and -40 C) and ff (runs osc_tt_H, osc_ss_H, osc_ff_H); release phases and margins in doc/kick-design.md; windows of runs W measured with the rings before the load repair (listed there) |
+| second review case 1: kick released at fixed times | as R14: the release timed by kicksync from the main ring's phase at any start-up frequency (kicksync bench 1.5 to 4.0 GHz); the logic's sequence in doc/kick-design.md (hold one reference period, release ring 1, then ring 2, order check after the buffers recover) | built; met in the osc bench at every corner (as R14); the logic kicks at band 8 at vpre (1.6 to 3.1 GHz), the osc bench at the band nearest 3.0 GHz: listed in doc/kick-design.md, Still open |
 | R11 rings slowest cold at ss (temperature inversion) | row range_high_cold (osc bench at ss, -40 C, run by every `signoff sim ... osc --corner ss`); every block bench once at the crossings (slow and cold, fast and hot at 0.665 V, passives against devices): doc/crossings.md; loads with a fixed share that cancels the rings' temperature drift (doc/osc-design.md) | built: range_high_cold 3.796 GHz (osc_ss_D, ss -40 C); the rings now drift -2.1 to +6.2 % over -40 to 125 C at fixed vctrl and band (was about a fifth at ss); crossing table: doc/crossings.md, with the blocks that stop or miss there |
 | R15 tracking bandwidth wanders over the corners | pump current from a resistor-referenced reference (Icp R holds over rscale) with a 2-bit code the logic sets from the gain it counts between two preset levels made inside the IP (pregen); cp bench prints Icp per code at each corner, pregen bench the levels; bandwidth and phase margin per code and corner by calculation (scripts/loopbw.py, with tests); the model bench's loop_bw_mhz row | pump and preset built: Icp 21.4 uA x 1.47^code at tt, Icp0 x rscale / vdd within 1.6 % over tt/ss/ff (cp bench); levels 0.470 / 0.500 / 0.530 / 0.590 vdd within 0.002 vdd over the corners (pregen bench); by calculation, at the code the logic sets, 5.15 / 4.56 / 5.45 MHz and 59.0 / 59.2 / 58.4 degrees with the sampling lag at tt/ss/ff with today's Kv, 4.8 to 5.9 MHz at half of it, but 3.3 MHz at ss at a third (doc/loop-design.md); the model's loop_bw_mhz row: pending (model not built; `loop_bandwidth`) |
 | R15 (oscillator) bands carry little of the range; Kvco about -19 GHz/V | loads whose vctrl-controlled share is smaller (doc/osc-design.md, "Load and band plan"); Kvco at 3.0 GHz from runs 20 mV either side | built: Kvco -9.8 / -7.0 / -11.4 GHz/V at tt / ss / ff (was -18.8 / -11.9 / -18.4), band step 7.4 % at code 0; the bandwidth row (loop_bw_mhz) and the pump's current code: the model and pump helpers |
