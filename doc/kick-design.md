@@ -118,8 +118,8 @@ there). Windows: runs W (rings before the load repair): kick1 -0.15 to 0.30 (tt,
 | ss, osc bench start (band 0, 0.330 V) | 2.46 | 0.057 to 0.059 | 0.183 to 0.184 | osc_ss_H, in place | right map, all 9 |
 | ss -40 C, osc bench start (band 0, 0.315 V) | 2.43 | 0.071 to 0.073 | 0.194 to 0.195 | osc_ss_H, in place | right map, all 9 |
 | ff, osc bench start (band 8, 0.365 V) = logic's point | 3.16 | 0.002 to 0.003 | 0.130 | osc_ff_H, in place | right map, all 9 |
-| tt, logic's point (band 8, 0.335 V) | 2.18 | 0.005 | 0.130 | ks_tt_H delay, interpolated | not run on the rings |
-| ss, logic's point (band 8, 0.300 V) | 1.56 | 0.005 | 0.129 | ks_ss_H delay | not run on the rings |
+| tt, logic's point (band 8, 0.335 V) | 2.18 | 0.005 | 0.130 | ks_tt_H delay, interpolated | right map with p2 = 0.13 (runs W on today's rings, below; not through kicksync) |
+| ss, logic's point (band 8, 0.300 V) | 1.56 | 0.005 | 0.129 | ks_ss_H delay | right map with p2 = 0.13 (as above) |
 
 Kick1 lands 0.15 T or more inside its window everywhere (its lower edge, -0.15 at tt, was not
 measured at the other points). Kick2 lands 0.03 T above the lower edge of the windows measured
@@ -128,10 +128,21 @@ ff 0.334 V band 11 (0.15): at ff today's rings took 0.130 at the logic's own poi
 the right map in every start, but at tt and ss the logic's point (0.13) sits at the low side of
 what the bench's starts (0.165 to 0.195) showed. In place, at the same frequency, releases fall
 0.015 to 0.02 T earlier than the bench's sine stand-in gives (tt, 3.0 GHz: 0.039 against 0.056).
-A kick2 window run on today's rings at the logic's points (tt 2.18 GHz, ss 1.56 GHz) is the
-next check (Still open); if the window's lower edge there sits above 0.13, kick2 can take a
-later phase (ph1 or ph2, 15 or 30 degrees later, +0.04 or +0.08 T) at the cost of the margin at
-ff's upper side.
+Runs W on today's rings at the logic's points (scratch, the same method as runs W: tro,
+repbias and 24 phase buffers, kick1 released by a PWL source at p = 0.01, kick2 at p2 about
+4.5 ns later, map read from the rings' differential outputs over the last 1.5 ns of a 9.5 ns
+run, step 2 ps; tt 0.335 V band 8, 2.07 GHz before the kicks and 2.17 GHz after; ss 125 C,
+0.300 V band 8, 1.51 and 1.57 GHz):
+
+| point | kick2 p2 = 0.05 | 0.13 | 0.20 |
+|---|---|---|---|
+| tt, band 8, 0.335 V | wrong (rings 1 and 2 swapped) | right | right |
+| ss 125 C, band 8, 0.300 V | wrong (ring 2 at 0.388 T, not settled) | right (rings at 0.153 and 0.324 T, within 0.03 of 1/6 and 1/3, still settling) | right |
+
+So the release the kicksync bench gives there (0.13) is right at both, with the window's lower
+edge somewhere between 0.05 and 0.13: the margin on that side is under 0.08 T and not measured
+closer. If it proves thin, kick2 can take a later phase (ph1 or ph2, 15 or 30 degrees later,
++0.04 or +0.08 T) at the cost of the margin on ff's upper side.
 
 ## The osc bench with the retimer
 
@@ -191,14 +202,12 @@ The kicksync bench (one deck, three kicksync instances, 18.4 ns at 2 ps):
 
 - osc_cost: the osc bench takes 871 to 1189 s of CPU a run against 10 minutes (Cost, above).
 - The windows of runs W were measured with the rings before the load and band repair; they were
-  not run again with today's rings. Today's rings were run with the retimer only at the osc
-  bench's start points (all nine starts right at tt, ss, ss -40 C and ff). At the logic's own
-  kick points at tt and ss (band 8 at vpre: 2.2 and 1.6 GHz) the kicksync bench gives where the
-  releases fall (Margins), but no run of the rings has been made there; at ff the osc bench's
-  start is that point.
-- Kick2's margin at the logic's kick points: 0.13 T there against the 0.165 to 0.195 T at which
-  the osc bench's starts were right at tt and ss (Margins); a kick2 window on today's rings at
-  band 8 and vpre (tt 2.18 GHz, ss 1.56 GHz) has not been run.
+  not run again in full with today's rings. Today's rings were run with the retimer only at the
+  osc bench's start points (all nine starts right at tt, ss, ss -40 C and ff), and kick2 alone at
+  three phases at the logic's points at tt and ss (Margins).
+- Kick2's margin at the logic's kick points: 0.13 T there is right on today's rings at tt and ss
+  (three scratch runs each, Margins), with the window's lower edge between 0.05 and 0.13 T, not
+  measured closer; the kicks there were not run through kicksync in the osc bench.
 - The osc bench kicks at the band nearest 3.0 GHz at the window's middle; the logic kicks at band 8
   at vpre before band search. Either the bench follows the logic's point (a change of F_START and
   the start vctrl in scripts/osc.py, four runs) or the logic kicks after band search; the logic's
