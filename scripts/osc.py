@@ -54,6 +54,10 @@ measure.phase_order over the last T_ORDER of each run.
 The map starts begin from the operating point with the 24 phase ports held at the map's
 waveform (.ic) and kicksync's latches at 'no kick'; start decks carry rshunt = 1e10 ohm (see
 START_OPTIONS), without which the operating point failed at -40 C.
+Runs start from an operating point, which on these decks is a marginal start: a deck whose
+operating point is not found is run again with the point sought in other ways (the first Newton
+step direct, rshunt added or taken away: op_alternatives), each attempt's log kept; the
+circuit, the step and the checks stay the same (doc/notes/oscbench-start-op.md).
 
 Every ngspice log is read for errors and aborts, every run must reach its stop time, and any
 figure that cannot be measured ends the script with a non-zero exit, after printing what it did
@@ -86,8 +90,12 @@ TSTEP = 5e-12           # fixed step of the scan (it only sizes windows and chec
                         # 40 points a cycle at 5 GHz
 POINTS_PER_CYCLE = 50   # other runs: a fixed step of 1/50 of the run's fastest cycle (the
                         # frequency rule), from the scan; checked once by halving (fixed point)
-STEP_MAX = 5e-12        # cap of the step of the scan, fixed-point and start runs (10 ps aborted
+STEP_MAX = 5e-12        # cap of the step of the scan and fixed-point runs (10 ps aborted
                         # at ff when the runs started under uic: doc/notes/oscbench-uic-start.md)
+STEP_MAX_START = STEP_MAX  # cap of the start runs' step (1/50 of the start band's cycle below
+                        # it): at 6.5 ps three map starts at ff stopped with 'timestep too small'
+                        # at vctrl as a kick was released (run osc_ff_G), where 5 ps ran
+                        # (doc/notes/oscbench-start-cost.md)
 STEP_MAX_TUNE = 10e-12  # cap of a tuning run's step (tune4b at tt: 10 ps against 5 ps moved its
                         # periods <= 0.2 % and took 41 s of CPU against 74 s, scratch run; 15 ps
                         # stopped at tt, -40 C with "timestep too small" at vctrl, run osc_tt_B)
@@ -116,8 +124,9 @@ SWING_MIN_V = 0.20      # the scan stops at vdd - vctrl = 0.2 V (phbuf's header:
 SWING_FRAC = 0.5        # ring single-ended swing >= half of vdd - vctrl in the transient
 BUF_RAIL_FRAC = 0.1     # phase buffer output within 10 % of vdd of each rail
 DC_STEP = 0.005         # vctrl step of the replica DC sweep
-T_ORDER = 2.0e-9        # order is judged over the last T_ORDER of a start run (4 cycles
-                        # down to 2 GHz; plan() takes at least WINDOW_PERIODS of the start band)
+T_ORDER = 1.0e-9        # order is judged over the last T_ORDER of a start run, or over
+                        # WINDOW_PERIODS of the start band where that is longer (plan(): 1.26 ns
+                        # at 2.42 GHz, ss -40 C): 3 or more crossings of every port
 T_REF = 4.0e-9          # the logic's clock period (250 MHz): request edges fall on its grid
 REQ_FIRST = (0.3e-9, 1.3e-9)  # the requests rise at a random time in this span: it holds at
                         # least two ring periods at the start band, so the request meets every
@@ -125,10 +134,13 @@ REQ_FIRST = (0.3e-9, 1.3e-9)  # the requests rise at a random time in this span:
 N_HOLD = 1              # reference periods both requests stay high: the aux rings stop within
                         # about 0.5 ns (the shortest hold the logic may use)
 N_GAP = 1               # reference periods between the fall of kick_req[0] and of kick_req[1]
-T_SETTLE = 7.5e-9       # after kick_req[1] falls: the release (at most about 3 ring periods,
+T_SETTLE = 8.5e-9       # after kick_req[1] falls: the release (at most about 3 ring periods,
                         # 1.2 ns), the phase buffers' recovery from the held levels of the
-                        # restarted ring (their AC-coupled inputs; 4.5 ns at ss), then T_ORDER.
-                        # The rings themselves settle into the map within about 1.5 ns.
+                        # restarted ring (their AC-coupled inputs), then the order window. At
+                        # ss, -40 C the buffered spacing error falls about 0.6 times a ns and
+                        # was still 0.51 step 5.5 ns after kick_req[1] fell (7.5 ns here then:
+                        # doc/notes/oscbench-order-cold.md). The rings themselves settle into the
+                        # map within about 1.5 ns.
 KICK_SEED = 6014        # seed of the request times; start i uses KICK_SEED + i
 KICK_CLOCK_LAGS = (315.0, 0.0)  # main-ring phases (degrees after ph0) whose buffered outputs
                         # clock kick1 and kick2: ph21 (stage 4 outn) and ph0 (stage 1 outp) ...
@@ -138,7 +150,9 @@ START_OPTIONS = ".option rshunt=1e10"  # 0.1 nA/V from each node to ground. With
                         # phase buffers (tt, some maps), and at ff the stack nodes of kicksync's
                         # gates between two off devices, which leakage alone leaves undefined
                         # there (doc/notes/kick-cold-op.md; 1e12 was too weak for the latter).
-                        # The weakest DC path it parallels is phbuf's 1 Mohm feedback: 1e-4 of it
+                        # The weakest DC path it parallels is phbuf's 1 Mohm feedback: 1e-4 of it.
+                        # The start decks carry it as written; every deck may also take it, or
+                        # lose it, in its other operating-point attempts (op_alternatives)
 T_CONTROL = 5.0e-9      # length of the right-map control (no requests)
 T_RAMP = 1.0e-9         # supply ramp from 0 for the ramp start
 T_RAMP_WAIT = 26e-9     # ramp start: requests come this much later (the sequencer's wait after
@@ -406,9 +420,10 @@ def bench_core(c, tro, vdd_src, vctrl_src, band_srcs, kick_srcs, cscale=None, re
     L.append(f".include {c['netlist']}")
     L.append(inline_includes("spice/tro.sp", ROOT).rstrip())
     L.append("* noopiter: the operating point goes straight to gmin stepping (a first direct Newton "
-             "step from 0 V gave NaN at -40 C); pivrel=1e-6: the phase buffers' 1 Mohm feedback "
-             "nodes beside mS devices were refused as pivots (doc/notes/oscbench-cold-op.md)")
-    L.append(".option method=trap noopiter pivrel=1e-6")
+             "step from 0 V gave NaN at -40 C: doc/notes/oscbench-cold-op.md); where it finds "
+             "none, the bench runs the deck again with the point sought other ways "
+             "(op_alternatives: doc/notes/oscbench-start-op.md)")
+    L.append(OP_FIRST)
     L.append(f"Vdd vdd 0 {vdd_src}")
     L.append(f"Vvc vcs 0 {vctrl_src}")
     L.append(f"Rvc vcs vctrl {R_VCTRL:g}  $ bench source resistance of vctrl")
@@ -664,23 +679,80 @@ def run_ngspice(workdir, sp, log_file, timeout):
     return p.returncode, usage.ru_utime + usage.ru_stime
 
 
-def run_deck(workdir, name, text, timeout=RUN_TIMEOUT_S):
-    """Write NAME.sp, run ngspice on it in workdir, check the log; returns the log text."""
+OP_FAILED = re.compile(r"transient op failed|operating point could not be simulated", re.I)
+OP_FIRST = ".option method=trap noopiter"
+
+
+def op_option(direct=False, pivrel=False):
+    """The deck's option line: trapezoidal integration; noopiter (the operating point starts with
+    gmin stepping) unless direct; pivrel = 1e-6 (the sparse solver takes smaller pivots) if
+    pivrel."""
+    return (".option method=trap" + ("" if direct else " noopiter")
+            + (" pivrel=1e-6" if pivrel else ""))
+
+
+def op_alternatives(text):
+    """The same deck with its operating point sought in the other ways, in the order tried:
+    each combination of a direct first Newton step (no noopiter), pivrel = 1e-6, and rshunt
+    (START_OPTIONS, 1e10 ohm from every node) added where the deck has none or taken away where
+    it has it; the deck as written (noopiter alone) comes first. No one of them finds every
+    deck's operating point at every corner, and pivrel, which the phase buffers' feedback
+    nodes needed at -40 C, stopped transients at ff with 'timestep too small'
+    (doc/notes/oscbench-start-op.md); each failing operating point stops within about 11 s of
+    CPU. The circuit's devices, the step and every check stay the same. Every transient deck of
+    the bench carries them."""
+    if text.count(OP_FIRST + "\n") != 1:
+        raise BenchError("op_alternatives: the deck has no single operating-point option line")
+    lines = text.split("\n")
+    has_rsh = START_OPTIONS in lines
+
+    def variant(direct, piv, toggle_rsh):
+        out = []
+        for ln in lines:
+            if toggle_rsh and has_rsh and ln == START_OPTIONS:
+                continue
+            if ln == OP_FIRST:
+                out.append(op_option(direct, piv))
+                if toggle_rsh and not has_rsh:
+                    out.append(START_OPTIONS)
+                continue
+            out.append(ln)
+        return "\n".join(out)
+
+    order = [(True, False, False), (False, True, False), (True, True, False),
+             (False, False, True), (True, False, True), (False, True, True), (True, True, True)]
+    return [variant(*o) for o in order]
+
+
+def run_deck(workdir, name, text, timeout=RUN_TIMEOUT_S, alt=None):
+    """Write NAME.sp, run ngspice on it in workdir, check the log; returns the log text.
+
+    alt: other texts of the same deck (op_alternatives), each run in turn only while the one
+    before found no operating point (OP_FAILED in its log); each failed attempt's deck and log
+    are kept as NAME_opK.sp and NAME_opK.log (K = 1, 2, ...), every attempt's CPU is counted,
+    and the run that goes on is checked as any run. Any other failure is final."""
     sp = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
     with open(sp, "w") as f:
         f.write(text)
     with open(log, "w") as lf:
         rc, cpu = run_ngspice(workdir, sp, lf, timeout)
-    RUN_CPU[name] = cpu
+    RUN_CPU[name] = RUN_CPU.get(name, 0.0) + cpu
     with open(log) as f:
-        text = f.read()
-    bad = log_problems(text)
+        out = f.read()
+    if alt and OP_FAILED.search(out):
+        k = 1
+        while os.path.exists(os.path.join(workdir, f"{name}_op{k}.log")):
+            k += 1
+        os.replace(sp, os.path.join(workdir, f"{name}_op{k}.sp"))
+        os.replace(log, os.path.join(workdir, f"{name}_op{k}.log"))
+        return run_deck(workdir, name, alt[0], timeout, alt[1:])
+    bad = log_problems(out)
     if rc != 0:
         bad.insert(0, f"ngspice exit code {rc}")
     if bad:
         raise BenchError(f"{name}: " + "; ".join(bad[:5]) + f" (see {log})")
-    return text
+    return out
 
 
 def cpu_by_kind(run_cpu):
@@ -945,22 +1017,22 @@ def plan(c, tro, vpoints, f_at):
             text, tstop = deck_tuning(c, tro, sched, f"{name}.txt",
                                       step_for(band_f(*f_at(v), b0), STEP_MAX_TUNE))
             jobs.append((name, text, {"kind": "tune", "sched": sched, "tstop": tstop,
-                                      "out": f"{name}.txt"}))
+                                      "alt": op_alternatives(text), "out": f"{name}.txt"}))
     step = step_for(f_at(vmid)[0])
     for name, step in (("fixed", step), ("fixed_half", step / 2)):
         text, fs = deck_fixed(c, tro, vmid, f"{name}.txt", step,
                               windows_from_scan(*f_at(vmid), bands=[FIXED_CODE])[0])
         jobs.append((name, text, {"kind": "fixed", "sched": [fs], "tstop": fs["t1"],
-                                  "out": f"{name}.txt"}))
+                                  "alt": op_alternatives(text), "out": f"{name}.txt"}))
     band = start_band(*f_at(vmid))
     f_b = band_f(*f_at(vmid), band)
-    step = step_for(f_b)
+    step = step_for(f_b, STEP_MAX_START)
     t_order = max(T_ORDER, WINDOW_PERIODS / f_b)
     for kind in ["right"] + STARTS:
-        jobs.append((f"start_{kind}", deck_start(c, tro, kind, vmid, band, f"start_{kind}.txt",
-                                                 step),
+        text = deck_start(c, tro, kind, vmid, band, f"start_{kind}.txt", step)
+        jobs.append((f"start_{kind}", text,
                      {"kind": "start", "start": kind, "tstop": start_length(kind),
-                      "band": band, "t_order": t_order,
+                      "band": band, "t_order": t_order, "alt": op_alternatives(text),
                       "out": f"start_{kind}.txt"}))
     # longest first, so that the side-by-side runs end together
     jobs.sort(key=lambda j: -j[2]["tstop"])
@@ -971,7 +1043,8 @@ def run_all(wd, jobs, jobs_at_once=JOBS):
     """Run the decks side by side; returns ({name: meta} of runs that passed, [failures])."""
     done, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_at_once) as ex:
-        futs = {ex.submit(run_deck, wd, name, text): (name, meta) for name, text, meta in jobs}
+        futs = {ex.submit(run_deck, wd, name, text, alt=meta.get("alt")): (name, meta)
+                for name, text, meta in jobs}
         for fu in concurrent.futures.as_completed(futs):
             name, meta = futs[fu]
             try:
@@ -1028,6 +1101,7 @@ def main():
             sched = schedule([0, N_BANDS - 1], v, t_band=T_BAND_SCAN)
             text, tstop = deck_tuning(c, tro, sched, f"scan{i}.txt")
             jobs_.append((f"scan{i}", text, {"kind": "scan", "sched": sched, "tstop": tstop,
+                                             "alt": op_alternatives(text),
                                              "out": f"scan{i}.txt"}))
         done_, fails_ = run_all(wd, jobs_)
         if fails_:

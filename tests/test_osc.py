@@ -495,17 +495,18 @@ def start_data(phases_deg, f=2.0e9, t_end=12e-9, dead=()):
 
 
 def test_order_of_start_right_order_is_clean():
-    e, spacing, period = osc.order_of_start(start_data([15 * k for k in range(24)]), VDD, 12e-9)
+    e, spacing, period = osc.order_of_start(start_data([15 * k for k in range(24)]), VDD, 12e-9,
+                                            2e-9)
     assert e == 0 and spacing < 0.5e-12 and period == pytest.approx(0.5e-9, rel=1e-4)
 
 
 def test_order_of_start_reads_ports_by_index_never_sorted():
     deg = [15 * k for k in range(24)]
     deg[5], deg[6] = deg[6], deg[5]                        # ports 5 and 6 carry swapped phases
-    e, _, _ = osc.order_of_start(start_data(deg), VDD, 12e-9)
+    e, _, _ = osc.order_of_start(start_data(deg), VDD, 12e-9, 2e-9)
     assert e == 3                                          # 4->5, 5->6, 6->7 are wrong
     rev = [-15 * k for k in range(24)]                     # reversed ring
-    assert osc.order_of_start(start_data(rev), VDD, 12e-9)[0] == 24
+    assert osc.order_of_start(start_data(rev), VDD, 12e-9, 2e-9)[0] == 24
 
 
 def test_order_of_start_dead_phase_counts_every_port():
@@ -630,3 +631,22 @@ def test_log_accepts_source_stepping_after_failed_gmin_stepping():
     bad = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
            "Warning: source stepping failed\nError: Transient op failed\n" + done)
     assert osc.log_problems(bad)
+
+
+def test_plan_start_runs_take_their_step_and_a_second_op_start(tmp_path):
+    c = corner(tmp_path)
+    t = osc.load_tro()
+    f_at = lambda v: (5.0e9, 1.0e9)          # noqa: E731  band 0 and band 15 at any vctrl
+    jobs = osc.plan(c, t, [0.30, 0.33, 0.36, 0.39, 0.42], f_at)
+    starts = [j for j in jobs if j[2]["kind"] == "start"]
+    assert sorted(j[2]["start"] for j in starts) == sorted(["right"] + osc.STARTS)
+    f_b = osc.band_f(5.0e9, 1.0e9, starts[0][2]["band"])
+    step = osc.step_for(f_b, osc.STEP_MAX_START)
+    assert step == pytest.approx(osc.STEP_MAX)                   # the 5 ps cap
+    for name, text, meta in starts:
+        tran = next(ln for ln in text.splitlines() if ln.startswith("tran "))
+        assert tran.startswith(f"tran {step:g} ") and f" 0 {step:g}" in tran
+        assert meta["alt"] == osc.op_alternatives(text)
+    # every other transient deck has its second start too
+    for name, text, meta in jobs:
+        assert meta["alt"] == osc.op_alternatives(text), name
