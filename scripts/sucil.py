@@ -140,6 +140,12 @@ CODE_BITS = 5
 SEL_COUNT = 24
 
 
+# rshunt of the start-state deck: at 10 Gohm its operating point failed (gmin and source
+# stepping, then "timestep too small" in the transient operating point) with vctrl held at the
+# band-search preset (tt); at 1 Gohm it converges at once (doc/notes/loop-kicksync-op.md)
+START_RSHUNT = 1e9
+
+
 class BenchError(RuntimeError):
     """A simulation failed or a figure could not be measured: the bench exits non-zero."""
 
@@ -564,7 +570,7 @@ RING_ONLY = {f"xana.{n}" for n in RING_TIES} | {f"q{k}" for k in range(24)} | {"
 def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en,
          rst_n, icp=0, pre=((0, 0),), pre_sel=0, step=STEP, start=None, uic=True, ring=False,
          ref_high=T_REF / 2, out="out.txt", state="state.ic", op_only=False, op_hold=False,
-         ic_over=None, behav_params=None, options=""):
+         ic_over=None, behav_params=None, options="", rshunt=1e10):
     """The bench around sucil_ana: supplies, reference through kit inverters, codes and
     controls through 1 kohm, 10 fF after each fabric driver; saves SAVE to `out` and every
     node's voltage at the end to `state` (ngspice's wrnodev).
@@ -658,7 +664,10 @@ def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en
     L.append(f"+ cp_en icp0 icp1 inj_en lim_en pre pre_sel0 pre_sel1 rst_n pfd_trip kreq1 kreq2"
              f" samp_half q {qs} fcnt_en fcnt_q")
     L.append("+ vdd vddf 0 sucil_ana")
-    L.append(".option method=trap" + (" " + options if options else ""))
+    # rshunt: a resistor from every node to ground: kicksync's stack nodes between two off
+    # devices leave the operating point singular without one (spice/kicksync.sp's header); the
+    # start-state deck needs 1 Gohm (doc/notes/loop-kicksync-op.md), every other deck 10 Gohm
+    L.append(f".option method=trap rshunt={rshunt:g}" + (" " + options if options else ""))
     if op_only:
         L += ic_lines(setup, vctrl, band0, sel, rings_only=True)
         L.append(".control")
@@ -1310,7 +1319,7 @@ class Loop:
         text = deck(self.s, name, 0.0, vctrl=0.35 if vctrl is None else vctrl, band=band,
                     sel=0, codes=[(0.0, 0)], ref_src=[1e-9], cp_en=[(0, 0)], inj_en=[(0, 0)],
                     rst_n=[(0, 0)], pre_sel=pre_sel or 0, out=name + ".op", op_only=True,
-                    op_hold=pre_sel is None)
+                    op_hold=pre_sel is None, rshunt=START_RSHUNT)
         path = os.path.join(self.s.dir, name + ".sp")
         with open(path, "w") as f:
             f.write(text)
