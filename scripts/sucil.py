@@ -1046,6 +1046,12 @@ def centre_after_samp(d, vdd):
     return np.array(out)
 
 
+XFER_OUTLIER = 5e-12               # a pulse whose shift lies this far (and 4x the median
+XFER_DROP_MAX = 1                  # residual) off the fit is dropped, at most one: at tt
+                                   # one pulse of 11 read -51.6 ps where its neighbours gave -4
+                                   # to -6 (doc/notes/loop-xfer-outlier.md)
+
+
 def fit_transfer(x, P, f_ring):
     """Least-squares fit P(x) = c0 + a1 sin(2 w x) + b1 cos(2 w x) + a2 sin(4 w x)
     + b2 cos(4 w x), w = 2 pi f_ring (periodic in half a period). Returns c0, a1, b1, a2, b2,
@@ -1059,9 +1065,27 @@ def fit_transfer(x, P, f_ring):
         raise BenchError("phase transfer fit: need at least 6 points of x and P")
     A = np.column_stack([np.ones_like(x), np.sin(2 * w * x), np.cos(2 * w * x),
                          np.sin(4 * w * x), np.cos(4 * w * x)])
-    coef, *_ = np.linalg.lstsq(A, P, rcond=None)
+    keep = np.ones(x.size, dtype=bool)
+    dropped = 0
+    while dropped < XFER_DROP_MAX and keep.sum() > 6:
+        # each pulse against the fit of the others (leave one out): the worst one is dropped
+        # if it lies over XFER_OUTLIER and 4x the others' median residual off that fit
+        worst, worst_r, worst_med = None, 0.0, 0.0
+        for i in np.nonzero(keep)[0]:
+            k = keep.copy()
+            k[i] = False
+            cf, *_ = np.linalg.lstsq(A[k], P[k], rcond=None)
+            ri = abs(float(A[i] @ cf - P[i]))
+            if ri > worst_r:
+                worst, worst_r = i, ri
+                worst_med = float(np.median(np.abs(A[k] @ cf - P[k])))
+        if worst is None or worst_r <= XFER_OUTLIER or worst_r <= 4 * worst_med:
+            break
+        keep[worst] = False
+        dropped += 1
+    coef, *_ = np.linalg.lstsq(A[keep], P[keep], rcond=None)
     c0, a1, b1, a2, b2 = (float(v) for v in coef)
-    res = float(np.max(np.abs(A @ coef - P)))
+    res = float(np.max(np.abs(A[keep] @ coef - P[keep])))
     grid = np.linspace(-0.25 / f_ring, 0.25 / f_ring, 4001)
     Pg = np.column_stack([np.ones_like(grid), np.sin(2 * w * grid), np.cos(2 * w * grid),
                           np.sin(4 * w * grid), np.cos(4 * w * grid)]) @ coef
@@ -1072,7 +1096,8 @@ def fit_transfer(x, P, f_ring):
     i = up[np.argmin(np.abs(grid[up]))]
     x0 = float(grid[i] - Pg[i] * (grid[i + 1] - grid[i]) / (Pg[i + 1] - Pg[i]))
     slope = float((Pg[i + 1] - Pg[i]) / (grid[i + 1] - grid[i]))
-    return dict(c0=c0, a1=a1, b1=b1, a2=a2, b2=b2, x0=x0, slope=slope, res=res)
+    return dict(c0=c0, a1=a1, b1=b1, a2=a2, b2=b2, x0=x0, slope=slope, res=res,
+                dropped=dropped)
 
 
 # =============================================================================================
@@ -1539,33 +1564,60 @@ class Loop:
         continuing the band-search-point scan with the band switched to the chosen one; and the first whole-deck run at the guess (its end state starts the
         whole-deck runs' digital blocks; its fb edge against the ring's crossings gives the
         first choice of selection)."""
-        codes = iter([[0, 31], [16, 8], [4, 2], [1, 24], [12, 20], [28, 6], [3, 5], [9, 17],
-                      [10, 22], [14, 26], [11, 19], [7, 13], [21, 25], [27, 29], [30, 15],
-                      [18, 23]])
-        lock = threading.Lock()
-
-        def nxt():
-            with lock:
-                return next(codes)
-
-        class Codes:
-            def __next__(self):
-                return nxt()
-
-        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as ex:
+        # the DCDL codes each run steps (one a reference period): a fixed list for each search,
+        # so that every run's deck is the same whatever order the threads take (only the runs
+        # at STEP time the codes: record_timing)
+        codes200 = iter([[0, 31], [1, 24], [3, 5], [9, 17], [10, 22], [14, 26]])
+        codes100 = iter([[16, 8], [4, 2], [12, 20], [28, 6], [11, 19], [7, 13]])
+        with concurrent.futures.ThreadPoolExecutor(max_workers=4) as ex:
+            fa = ex.submit(self.sampler_aperture)
             st, _ = self.start_state(self.band, vctrl=self.v_guess)
             fw = ex.submit(run_one, self.s, self.free_job(
                 "wrelax", self.v_guess, band=self.band, start=st, codes=[16, 16], tstop=6e-9))
             f200 = ex.submit(self.solve, "rop", self.scans["scan0"], self.v_guess, POINTS,
-                             Codes())
+                             codes200)
             f100 = ex.submit(self.solve, f"rop{POINTS_COARSE}", self.scans["scan0"],
-                             self.v_guess, POINTS_COARSE, Codes())
+                             self.v_guess, POINTS_COARSE, codes100)
             self.vop, self.f_ring, self.ring_run, self.kv = f200.result()
             self.v_at = {POINTS: self.vop}
             v100, _, _, _ = f100.result()
             self.v_at[POINTS_COARSE] = v100
             self.wrelax = fw.result()
+            fa.result()
         self.record_timing(self.wrelax)
+
+    def sampler_aperture(self):
+        """The sampler's aperture (s): it decides as if it sampled its input this long after
+        samp crosses vdd/2. From the model's own sampler decks (scripts/model.py deck_sampler:
+        the sampler alone on a ring-like differential sine at 3.0 GHz, the clock swept 2 ps a
+        decision, then 0.25 ps around the flip), run here at this corner inside one of this
+        bench's ngspice slots (benches share no results)."""
+        try:
+            import model  # scripts/model.py
+            c = model.Corner(env=dict(os.environ, SIGNOFF_DIR=os.path.join(self.s.dir, "samp")))
+            model.JOBS = 1                       # one deck at a time, in one of our slots
+            with SLOTS:
+                if CANCEL.is_set():
+                    raise BenchError("sampler aperture: not started (an earlier run failed)")
+                t0 = time.time()
+                model.run_decks(c, [("samp", model.deck_sampler(c, F_OUT, self.v_guess,
+                                                                "samp.txt"))])
+                sf = model.sampler_figures(model.read_data(c, "samp.txt", 0), c.vdd)
+                # the fine sweep aimed as the model bench aims it (its stage2)
+                aim = -1e-12 * (sf["samp_off_ps"] + sf["samp_centre_ps"]
+                                - 1e12 * model.SAMP_AIM)
+                model.run_decks(c, [("sampf", model.deck_sampler(
+                    c, F_OUT, self.v_guess, "sampf.txt", aim=aim, sweep=model.SAMP_FINE))])
+                sf = model.sampler_figures(model.read_data(c, "sampf.txt", 0), c.vdd)
+                wall = time.time() - t0
+        except model.ModelError as e:
+            raise BenchError(f"sampler aperture: {e}") from None
+        self.aperture = sf["samp_off_ps"] * 1e-12
+        with self.lock:
+            COST.append(("sampler (model decks samp, sampf)", 2 * 17.2, 0, float("nan"), wall))
+        self.say(f"sampler aperture (scripts/model.py's sampler decks at this corner): "
+                 f"{sf['samp_off_ps']:.2f} ps after samp, clock to q {sf['samp_cq_ps']:.1f} ps")
+        return self.aperture
 
     # 3. ----------------------------------------------------------------------------------
     def trim(self):
@@ -1633,7 +1685,6 @@ class Loop:
             b = run_one(self.s, self.closed_job("trim_b", a, grid=self.grid, inj=False,
                                                 edges_n=3, step=STEP, vctrl=self.vop,
                                                 codes=codes, close=True))
-            self.record_timing(b)
             self.halving = ring_freq(fh.result().data, OP_FROM) / ring_freq(
                 self.ring_run.data, OP_FROM) - 1
             xfer = fx.result()
@@ -1655,9 +1706,10 @@ class Loop:
                  f"residual {self.xfer['res'] * 1e12:.2f} ps")
 
     def code_for_samp(self, run, table, pin):
-        """The code (fractional, by interpolation of the code table) whose samp, for the
-        reference pin edge at `pin` (bench time line), falls on stage 1's falling crossing
-        (outp falling through outn) predicted from `run`'s last crossings."""
+        """The code (fractional, by interpolation of the code table) whose decision instant
+        (samp plus the sampler's aperture), for the reference pin edge at `pin` (bench time
+        line), falls on stage 1's falling crossing (outp falling through outn) predicted from
+        `run`'s last crossings."""
         d = run.data
         diff = d["s1p"] - d["s1n"]
         falls = M.crossings(d["t"], diff, 0.0, "fall") + run.t0
@@ -1666,7 +1718,7 @@ class Loop:
         n = math.ceil((pin + table[0] - falls[-1]) / per - 0.5)
         best = None
         for c in range(2 ** CODE_BITS):
-            s = pin + table[c]
+            s = pin + table[c] + self.aperture          # where the sampler decides
             k = round((s - falls[-1]) / per)
             e = s - (falls[-1] + k * per)
             if best is None or abs(e) < abs(best[1]):
@@ -1695,8 +1747,9 @@ class Loop:
             s = samp[(samp > ref[k]) & (samp < ref[k] + T_REF / 2)]
             if s.size == 0:
                 raise BenchError(f"trim_b: no samp edge after reference edge {k}")
-            signs.append(int(float(np.interp(s[0], d["t"], diff)) > 0))
-            tq = s[0] + T_REF / 4
+            # the waveform's sign where the sampler decides (its aperture after samp)
+            signs.append(int(float(np.interp(s[0] + self.aperture, d["t"], diff)) > 0))
+            tq = s[0] + T_REF / 8            # the decision is out within 0.1 ns of samp
             if tq > d["t"][-1]:
                 raise BenchError("trim_b: ended before the last decision")
             qs.append(int(float(np.interp(tq, d["t"], d["q"])) > self.vdd / 2))
@@ -1712,7 +1765,7 @@ class Loop:
             self.code_sampler = None
             self.code = self.code_timing
         self.say(f"trim (trim_b, pump on at the balance, injection off): codes {codes}: q = "
-                 f"{qs}, waveform sign at samp = {signs}; code from the sampler "
+                 f"{qs}, waveform sign an aperture after samp = {signs}; code from the sampler "
                  f"{self.code_sampler}, from the timing {self.code_timing} "
                  f"({self.code_timing_frac:.2f}); chosen {self.code}")
 
@@ -1826,6 +1879,14 @@ class Loop:
         c_last = centre + k * T_REF                       # the last centre inside trim_b
         self.x_code = float(wrap(c_last - zc[np.argmin(np.abs(zc - c_last))], half))
         self.inj_pred = self.x_code - self.xfer["x0"]
+        # fb - refi over trim_b's comparisons (the start of every step run): the model's step
+        # starts from it (scripts/model.py step_response's err_ps)
+        refi = edges(d, "refi", self.vdd)
+        fbe = edges(d, "fb", self.vdd)
+        pe = [fbe[np.argmin(np.abs(fbe - r))] - r for r in refi[refi > 0.3e-9]]
+        if not pe:
+            raise BenchError("trim_b: no reference comparison")
+        self.e_trim = float(np.mean(pe))
         v200, e200 = self.equilibrium(POINTS)
         v100, _ = self.equilibrium(POINTS_COARSE)
         self.say(f"code {self.code} puts the pulse centre {self.x_code * 1e12:+.2f} ps from the "
@@ -1950,7 +2011,7 @@ class Loop:
             pin = fb0 + (sel - sel_now) * T_OUT / 24 - self.d_in
             errs = []
             for c in range(2 ** CODE_BITS):
-                s = pin + table[c]
+                s = pin + table[c] + self.aperture      # where the sampler decides
                 near = falls[np.argmin(np.abs(falls - s))]
                 k = round((s - near) / T_OUT)
                 errs.append(s - (near + k * T_OUT))
@@ -2165,8 +2226,8 @@ def main(argv=None):
         if fig["inj_move"] > INJ_MOVE_PS:
             fails.append(f"in-lock run: the injection error still moves "
                          f"{fig['inj_move']:.3f} ps (limit {INJ_MOVE_PS} ps)")
+        model_lines = model_agreement(setup, lp, fig)
         write_steps(setup, lp, fig)
-        model_line = model_agreement(setup, lp, fig)
     except (BenchError, M.MeasureError) as e:
         print(f"loop bench FAILED: {e}", flush=True)
         for line in cost_lines():
@@ -2175,7 +2236,8 @@ def main(argv=None):
         return 1
     for line in figure_lines(lp, fig, setup.corner, behav):
         print(line)
-    print(model_line)
+    for line in model_lines:
+        print(line)
     for line in cost_lines():
         print(line)
     print(f"# wall: {lp.wall:.0f} s in all, {lp.t_pre:.0f} s before the closed runs")
@@ -2196,29 +2258,60 @@ def write_steps(setup, lp, fig):
                 f"{lp.icp}, N {N_DIV}; reference stepped {REF_SHIFT * 1e12:.1f} ps later at the "
                 f"start; vctrl at the start {lp.v_eq[POINTS_COARSE]:.7f} V (injection on), "
                 f"{lp.v_at[POINTS_COARSE]:.7f} V (injection off, pump on)\n")
-        f.write("edge,inj_on_ps,inj_off_pump_on_ps\n")
+        f.write("edge,inj_on_ps,inj_off_pump_on_ps,model_inj_on_ps,model_inj_off_ps\n")
         for k in range(N_EDGES):
             on = fig["err_on"][k] * 1e12 if k < len(fig["err_on"]) else float("nan")
-            f.write(f"{k},{on:.4f},{fig['u_pump'][k] * 1e12:.4f}\n")
+            off = fig["u_pump"][k] * 1e12 if k < len(fig["u_pump"]) else float("nan")
+            f.write(f"{k},{on:.4f},{off:.4f},{fig['model_on'][k]:.4f},"
+                    f"{fig['model_off'][k]:.4f}\n")
 
 
 def model_agreement(setup, lp, fig):
-    """The model's run of the same two steps from the same start: pending while the model's
-    entry points (scripts/model.py: the block fits at the corner and the model's step run)
-    are not in this tree; the transistor side is in steps.csv. Returns the line to print."""
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    """The model's run of the same two steps from the same start (scripts/model.py: its
+    step_params, measure_pump_pfd and step_pair, run here at this corner; nothing is read from
+    the model bench): the worse of the injection-on and the injection-off step, each the
+    largest difference over the first N_EDGES edges as a share of that step's start error.
+    Returns the lines to print; the model's figures go to steps.csv beside the transistors'."""
     try:
-        import model  # noqa: F401  (scripts/model.py)
+        import model  # scripts/model.py
     except ImportError as e:
         raise BenchError(f"scripts/model.py does not import: {e}") from None
-    need = ("measure_corner", "build_model", "run_model")
-    missing = [n for n in need if not hasattr(model, n)]
-    if missing:
-        return ("# model_agreement: pending: scripts/model.py in this tree has no "
-                + ", ".join(missing) + " (the model's fits and step run); the transistor side "
-                "of both steps is in steps.csv")
-    return ("# model_agreement: pending: the model's entry points are present but this bench "
-            "does not call them yet")
+    try:
+        wd = os.path.join(setup.dir, "model")
+        c = model.Corner(env=dict(os.environ, SIGNOFF_DIR=wd))
+        model.JOBS = 1                           # its two decks in turn, in one of our slots
+        with SLOTS:
+            pp = model.measure_pump_pfd(c)
+        lpf = (pp["lpf_r_ohm"], pp["lpf_c1_f"], pp["lpf_c2_f"])
+        # the ring at the step runs' own step (POINTS_COARSE): 3.0 GHz at v_at[POINTS_COARSE]
+        # on the whole deck (the check run's correction is in it), the gain from the ring deck
+        x = dict(lp.xfer)
+        P = model.step_params(N_DIV, F_OUT, lp.kv, lp.v_at[POINTS_COARSE], x,
+                              lp.x_code + lp.e_trim, 21e-6, 21e-6, lpf)
+        P.update(pp)
+        err_ps = lp.e_trim * 1e12
+        on = {"n": N_DIV, "band": lp.band, "icp": lp.icp, "err_ps": err_ps,
+              "vctrl": lp.v_eq[POINTS_COARSE]}
+        off = dict(on, vctrl=lp.v_at[POINTS_COARSE])
+        r = model.step_pair(P, on, off, refstep_ps=REF_SHIFT * 1e12, edges=N_EDGES, wd=wd)
+        t_on = np.asarray(fig["err_on"]) * 1e12
+        t_off = np.asarray(fig["u_pump"]) * 1e12
+        n_on, n_off = min(N_EDGES, t_on.size), min(N_EDGES, t_off.size)
+        a_on = model.agreement_pct(r["on"]["settled_ps"][:n_on], t_on[:n_on], t_on[0])
+        a_off = model.agreement_pct(r["off"]["remaining_ps"][:n_off], t_off[:n_off],
+                                    REF_SHIFT * 1e12)
+    except model.ModelError as e:
+        raise BenchError(f"model step runs: {e}") from None
+    fig["model_on"] = r["on"]["settled_ps"]
+    fig["model_off"] = r["off"]["remaining_ps"]
+    fig["model_vctrl_off"] = r["off"]["vctrl_v"]
+    return [f"model_err_on_pct = {fmt(a_on)}", f"model_err_off_pct = {fmt(a_off)}",
+            f"model_err_pct = {fmt(max(a_on, a_off))}",
+            "# model (scripts/model.py step_pair at this corner's own fits) against the "
+            "transistor steps: steps.csv in the run folder",
+            "# model, injection on (ps): " + " ".join(f"{v:.2f}" for v in r["on"]["settled_ps"]),
+            "# model, injection off, pump on (ps): " + " ".join(
+                f"{v:.2f}" for v in r["off"]["remaining_ps"])]
 
 
 if __name__ == "__main__":

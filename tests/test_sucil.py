@@ -584,3 +584,24 @@ def test_transfer_at_is_zero_at_the_fitted_no_shift_point():
     fit = S.fit_transfer(x, P, f)
     assert abs(S.transfer_at(fit, fit["x0"], f)) < 0.05e-12
     assert S.transfer_at(fit, fit["x0"] + 10e-12, f) > 0     # later pulse: a later ring
+
+
+def test_fit_transfer_drops_one_misread_pulse_and_keeps_a_clean_set():
+    f = 3.0e9
+    w = 2 * np.pi * f
+    x = np.linspace(-80e-12, 80e-12, 11)
+    P = 4e-12 * np.sin(2 * w * (x + 6e-12)) + 0.5e-12
+    want = -6e-12 + np.arcsin(-0.5 / 4) / (2 * w)
+    clean = S.fit_transfer(x, P, f)
+    assert clean["dropped"] == 0
+    assert clean["x0"] == pytest.approx(want, abs=0.1e-12)
+    bad = P.copy()
+    bad[2] = -50e-12                                     # one pulse read 50 ps wrong
+    fit = S.fit_transfer(x, bad, f)
+    assert fit["dropped"] == 1
+    assert fit["x0"] == pytest.approx(want, abs=0.2e-12)
+    assert fit["res"] < 0.1e-12
+    bad[7] = +40e-12                                     # a second one is not dropped
+    fit = S.fit_transfer(x, bad, f)
+    assert fit["dropped"] == 1
+    assert fit["res"] > 5e-12
