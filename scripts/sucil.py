@@ -140,10 +140,11 @@ CODE_BITS = 5
 SEL_COUNT = 24
 
 
-# rshunt of the start-state deck: at 10 Gohm its operating point failed (gmin and source
-# stepping, then "timestep too small" in the transient operating point) with vctrl held at the
-# band-search preset (tt); at 1 Gohm it converges at once (doc/notes/loop-kicksync-op.md)
-START_RSHUNT = 1e9
+# rshunt of the start-state deck, tried in turn: at 10 Gohm its operating point failed (gmin
+# and source stepping, then "timestep too small" in the transient operating point) with vctrl
+# held at the band-search preset (tt); 1 Gohm converged at tt and failed at ss (vctrl at the
+# guess) and ff (preset closed); 0.1 Gohm converged at both (doc/notes/loop-kicksync-op.md)
+START_RSHUNT = (1e9, 1e8)
 
 
 class BenchError(RuntimeError):
@@ -1168,11 +1169,15 @@ def scan_schedule(bands=SCAN_BANDS):
     return sched, t
 
 
-def segment_freq(d, t0, t1):
+def segment_freq(d, t0, t1, t_wide=None):
     """Frequency of the main ring from its stage-1 zero crossings (both directions) in
-    [t0, t1]: half periods counted over the span."""
+    [t0, t1]: half periods counted over the span; over [t_wide, t1] where [t0, t1] holds fewer
+    than 3 (a slow band: at ss band 15 ran under 1.25 GHz)."""
     zc = stage1_zc(d)
-    zc = zc[(zc >= t0) & (zc <= t1)]
+    zs = zc[(zc >= t0) & (zc <= t1)]
+    if zs.size < 3 and t_wide is not None:
+        zs = zc[(zc >= t_wide) & (zc <= t1)]
+    zc = zs
     if zc.size < 3:
         raise BenchError(f"{zc.size} stage-1 crossings in [{t0:g}, {t1:g}] s, need 3")
     return (zc.size - 1) / (2 * (zc[-1] - zc[0]))
@@ -1341,20 +1346,28 @@ class Loop:
                 return self.starts[key]
             name = f"start{len(self.starts)}"
             self.starts[key] = None
-        text = deck(self.s, name, 0.0, vctrl=0.35 if vctrl is None else vctrl, band=band,
-                    sel=0, codes=[(0.0, 0)], ref_src=[1e-9], cp_en=[(0, 0)], inj_en=[(0, 0)],
-                    rst_n=[(0, 0)], pre_sel=pre_sel or 0, out=name + ".op", op_only=True,
-                    op_hold=pre_sel is None, rshunt=START_RSHUNT)
-        path = os.path.join(self.s.dir, name + ".sp")
-        with open(path, "w") as f:
-            f.write(text)
-        rc, _, _, log = ngspice(self.s, name, path)
-        if rc != 0:
-            raise BenchError(f"ngspice exited {rc} on {path}; see {log}")
-        text = open(log, errors="replace").read()
-        if re.search(r"gmin stepping failed|source stepping failed|Transient op|"
-                     r"could not be simulated|error", text, re.I):
-            raise BenchError(f"start-state operating point failed; see {log}")
+        for attempt, rsh in enumerate(START_RSHUNT):
+            if attempt:
+                name = f"{name.split('_')[0]}_r{attempt}"
+            text = deck(self.s, name, 0.0, vctrl=0.35 if vctrl is None else vctrl, band=band,
+                        sel=0, codes=[(0.0, 0)], ref_src=[1e-9], cp_en=[(0, 0)],
+                        inj_en=[(0, 0)], rst_n=[(0, 0)], pre_sel=pre_sel or 0,
+                        out=name + ".op", op_only=True, op_hold=pre_sel is None, rshunt=rsh)
+            path = os.path.join(self.s.dir, name + ".sp")
+            with open(path, "w") as f:
+                f.write(text)
+            rc, _, _, log = ngspice(self.s, name, path)
+            text = open(log, errors="replace").read()
+            failed = rc != 0 or re.search(r"gmin stepping failed|source stepping failed|"
+                                          r"Transient op|could not be simulated|error",
+                                          text, re.I)
+            if not failed:
+                break
+            self.say(f"{name}: the start-state operating point failed at rshunt {rsh:g} ohm "
+                     f"(ngspice exit {rc}; see {log})")
+        else:
+            raise BenchError(f"start-state operating point failed at every rshunt "
+                             f"{START_RSHUNT}; see {log}")
         values = parse_print_all(os.path.join(self.s.dir, name + ".op"))
         drop = tuple(f"xana.{STANDIN_INSTANCES[b]}." for b in OP_STANDINS)
         state = {n: v for n, v in values.items()
@@ -1505,7 +1518,8 @@ class Loop:
         for ps in (0, 1):
             d = res[f"scan{ps}"].data
             bounds = [t for t, _ in sched[1:]] + [t_end]
-            fs = [segment_freq(d, t1 - SCAN_MEAS, t1) for t1 in bounds]
+            fs = [segment_freq(d, t1 - SCAN_MEAS, t1, t1 - SCAN_EACH + 0.3e-9)
+                  for t1 in bounds]
             f_at[ps], resid = band_curve(SCAN_BANDS, fs)
             self.say(f"band scan at pre_sel {ps} (vctrl {self.levels[ps]:.4f} V, ring deck, "
                      f"{SCAN_POINTS} points a cycle): " + ", ".join(

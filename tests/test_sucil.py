@@ -502,6 +502,10 @@ def test_segment_freq_of_a_known_sine_and_too_few_crossings():
     assert abs(S.segment_freq(d, 0.5e-9, 2.9e-9) / 2.5e9 - 1) < 1e-4
     with pytest.raises(S.BenchError):
         S.segment_freq(d, 0.5e-9, 0.7e-9)
+    # too few crossings in the window: the wider span is used when given
+    assert abs(S.segment_freq(d, 0.5e-9, 0.7e-9, 0.1e-9) / 2.5e9 - 1) < 1e-3
+    with pytest.raises(S.BenchError):
+        S.segment_freq(d, 0.5e-9, 0.7e-9, 0.4e-9)
 
 
 def test_balance_from_finds_the_zero_charge_delay_and_fails_on_a_wrong_slope():
