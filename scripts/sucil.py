@@ -1938,9 +1938,10 @@ class Loop:
             jobs["settled"] = self.closed_job("settled", a, grid=step_grid, inj=True,
                                               edges_n=N_EDGES, step=coarse, vctrl=v100)
         else:
+            start = self.standin_state(a)               # sets the divider stand-in's count
             params = self.standin_params()
             jobs["bsettle"] = self.closed_job("bsettle", Run(
-                "trim_b", None, self.standin_state(a), a.t0, a.tstop, STEP, 0, 0),
+                "trim_b", None, start, a.t0, a.tstop, STEP, 0, 0),
                 grid=step_grid, inj=True, edges_n=N_EDGES, step=coarse, vctrl=v100,
                 behav_params=params)
         # longest first: the settled (or settling) and pump runs, then in-lock, then the check

@@ -609,3 +609,10 @@ def test_fit_transfer_drops_one_misread_pulse_and_keeps_a_clean_set():
     fit = S.fit_transfer(x, bad, f)
     assert fit["dropped"] == 1
     assert fit["res"] > 5e-12
+
+
+def test_plot_lock_load_fails_on_a_folder_without_a_settled_run(tmp_path):
+    import measure
+    import plot_lock
+    with pytest.raises(measure.MeasureError):
+        plot_lock.load(str(tmp_path))
