@@ -4,52 +4,54 @@
     python3 scripts/sucil.py loop [--behav NAME,NAME...]
 
 Run by signoff once a corner, in the project's root, with SIGNOFF_HEADER (models, corner
-parameters), SIGNOFF_NETLIST (the 15 leaf cells), SIGNOFF_DIR (its run folder) and
+parameters), SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (its run folder) and
 SIGNOFF_CORNER / _VDD set. Every deck it writes includes those two files, the levels above
 (spice/ring4.sp, spice/tro.sp, spice/sucil_ana.sp) and the kit cells that this level and the
 bench use; ngspice runs in SIGNOFF_DIR with this script's own .spiceinit, one thread, trap, at
 most JOBS at once. doc/loopbench.md gives each run's cost and the plan per corner.
 
-Every run but the first two continues an earlier transistor run: ngspice writes every node's
+Every run but the band scans and wrelax continues an earlier transistor run: ngspice writes every node's
 voltage at the end of a run (wrnodev), and the next run holds them by .ic through an operating
 point (no uic), which settles only the devices' inner nodes; the rings do not relax again.
 (ngspice's snapshot commands, snsave and snload, were tried and do not continue these decks
 faithfully: doc/loopbench.md.)
 
-Steps, at N = 12 (250 MHz reference, 3.0 GHz output):
- 1. Side by side, from the operating point of a stand-in deck held at the rings' start (uic):
-    wrelax, the whole deck for 6 ns (its end state starts the check run's digital blocks; its
-    fb edge against the ring's crossings gives the first choice of selection), and rrelax, the
-    ring deck (the rings with every block that loads them, ring_deck_netlist) for 10 ns at the
-    guessed vctrl. Every free run steps the DCDL code once a reference period, which times the
-    codes on transistors (samp against the reference pin).
- 2. Operating point on the ring deck at STEP, beside wrelax: each run continues the last and
-    moves vctrl by the correction that its last two points give (the guessed gain at first),
-    until |f/3 GHz - 1| <= FREQ_TOL; the frequency is taken over whole reference periods after
-    the rings have settled 2 ns from the move. Then, side by side: the last run again at half
-    the step (step_halving_rel), the preset's release with the pump off (the step it leaves
-    on vctrl), and the operating point at POINTS_COARSE, the same way (the injection-off step
-    run runs there; its halving check at STEP uses the operating point above).
- 3. Check runs on the whole deck at the operating point and the chosen selection, from the
-    ring deck's end state (rings, bias, injection path) and wrelax's (the rest): the whole
-    deck's frequency there (printed against the ring deck's: ring_deck_err; the check runs
-    move vctrl by the whole deck's own error until within FREQ_TOL), fb edges and crossings,
-    samp for the codes either side of the choice and the choice, the sampler's decisions.
-    Check runs repeat until the choice holds.
- 4. From the check run's end, side by side: settle (200 points a cycle; the reference placed
-    to balance the PFD against the check run's fb edges, moved REF_SHIFT later; the preset
-    opens and pump and injection turn on between reference edges (close_time), 10 reference
-    cycles) then
-    settled (10 reference cycles more from settle's end: every figure of the last 10 cycles);
-    and, one after the other beside them, pump (the same start with injection off, 20
-    reference edges at POINTS_COARSE) and pump_half (its first 3 edges at 200 points a cycle:
-    the step-halving check of pump). On the two-run path (SUCIL_PATH=two) settle and
-    settled give way to xfer (the injection's phase transfer on the ring deck), bsettle (the
-    settling run with the rings and the divider as stand-ins fitted from the runs above:
-    benches/behav/tro_fit.sp, div_fit.sp) and tsettled (N_LAST reference cycles on transistors
-    from the check run's end, the reference and vctrl moved by what bsettle ended at).
-    The preset is set so that vctrl lands on the operating point of the run's own step once the
-    release has moved it. A pump run whose vctrl moves the wrong way fails the bench.
+Steps, at N = 12 (250 MHz reference, 3.0 GHz output); doc/loopbench.md gives each run's cost:
+ 1. Band search (band_search): the ring deck (the rings with every block that loads them,
+    ring_deck_netlist) from the start state at the IP's two preset levels (pregen's pre_sel 0
+    and 1), the band code stepped through SCAN_BANDS; the band and the pump-current code chosen
+    from the counts as the logic chooses them (rtl/: band tolerance, R15's thresholds); the
+    vctrl guess for 3.0 GHz. A band that no count brackets is printed (band_bracketed = 0) and
+    the nearest is kept.
+ 2. Operating points (operating_points), side by side: the ring deck at STEP and at
+    POINTS_COARSE, each run continuing the last and moving vctrl until |f/3 GHz - 1| <=
+    FREQ_TOL; wrelax, the whole deck for 6 ns from the start state (its fb edge gives the
+    first choice of selection); the sampler's aperture from the model's own sampler decks
+    (scripts/model.py deck_sampler) at this corner. Every free run steps the DCDL code once a
+    reference period, which times the codes (samp against the reference pin).
+ 3. Trim (trim), side by side: trim_a, the whole deck at the operating point and the chosen
+    selection (its frequency corrects both operating points); half, the ring deck at half the
+    step (step_halving_rel); xfer, the injection's phase transfer on the ring deck (11
+    isolated pulses across the half period: the point where a pulse moves nothing); balance,
+    the PFD and pump's zero-charge delay. Then trim_b from trim_a's end: pump on with the
+    reference at that balance, injection off, three DCDL codes around the code that puts the
+    sampler's decision (samp plus its aperture) on stage 1's falling crossing, one a reference
+    cycle; the sampler's decisions choose the code as the logic's sign search does.
+ 4. Closed runs (closed_runs), side by side from trim_b's end, each starting at the vctrl of
+    its own step plus the offset that the transfer predicts at the chosen code: inlock (N_LAST
+    + 1 reference cycles at STEP with injection on, started at the equilibrium: spurs,
+    injection timing, power), pump (the reference REF_SHIFT later, injection off, N_EDGES
+    edges at POINTS_COARSE) and pump_half (its first 3 edges at STEP: its step-halving
+    check), and either settled (the whole-transistor path: the reference REF_SHIFT later,
+    injection on, N_EDGES edges at POINTS_COARSE: start error, the first edges, lock drift and
+    count over the last N_LAST) or, on the two-run path, bsettle (the same with the rings and
+    the divider as stand-ins fitted from the runs above: benches/behav/tro_fit.sp,
+    div_fit.sp; lock drift and count then from inlock). PATH chooses (SUCIL_PATH: auto, whole
+    or two).
+ 5. The model's same two steps from the same start (model_agreement: scripts/model.py
+    step_params, measure_pump_pfd, step_pair); model_err_pct the worse of the two.
+ A pump run whose vctrl moves the wrong way, or an in-lock run whose injection error still
+ moves more than INJ_MOVE_PS, fails the bench.
 
 Figures are printed as `name = number`. Any failed simulation, an error in a log, or a figure
 that can't be measured ends the script with a non-zero exit after saying why. Each run's
@@ -1755,12 +1757,14 @@ class Loop:
         ref = ref[ref > 0.05e-9]
         diff = d["s1p"] - d["s1n"]
         signs, qs = [], []
+        self.samp_times = []
         for k, c in enumerate(codes):
             if k >= ref.size:
                 raise BenchError("trim_b: fewer reference edges than codes")
             s = samp[(samp > ref[k]) & (samp < ref[k] + T_REF / 2)]
             if s.size == 0:
                 raise BenchError(f"trim_b: no samp edge after reference edge {k}")
+            self.samp_times.append(float(s[0]))
             # the waveform's sign where the sampler decides (its aperture after samp)
             signs.append(int(float(np.interp(s[0] + self.aperture, d["t"], diff)) > 0))
             tq = s[0] + T_REF / 8            # the decision is out within 0.1 ns of samp
@@ -1888,9 +1892,16 @@ class Loop:
         zc = np.sort(np.concatenate([M.crossings(d["t"], diff, 0.0, "rise"),
                                      M.crossings(d["t"], diff, 0.0, "fall")])) + a.t0
         half = 0.5 / self.f_ring
-        centre = pin + table[self.code] + self.xfer["centre_vs_samp"]
-        k = math.floor((zc[-1] - pin) / T_REF)
-        c_last = centre + k * T_REF                       # the last centre inside trim_b
+        # the pulse centre from trim_b's own samp edge at the chosen code (the sampler's trim
+        # ran it), else from the code table (at ff the table's bit fit put it 43 ps off where
+        # the sampler's flip said: doc/notes/loop-xcode-table.md)
+        if self.code in self.trim_codes:
+            j = len(self.trim_codes) - 1 - self.trim_codes[::-1].index(self.code)
+            c_last = self.samp_times[j] + a.t0 + self.xfer["centre_vs_samp"]
+        else:
+            centre = pin + table[self.code] + self.xfer["centre_vs_samp"]
+            k = math.floor((zc[-1] - pin) / T_REF)
+            c_last = centre + k * T_REF                   # the last centre inside trim_b
         self.x_code = float(wrap(c_last - zc[np.argmin(np.abs(zc - c_last))], half))
         self.inj_pred = self.x_code - self.xfer["x0"]
         # fb - refi over trim_b's comparisons (the start of every step run): the model's step

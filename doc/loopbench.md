@@ -253,3 +253,117 @@ residual, and pulse_b fell 116.3 ps after the reference edge against 104.3 ps in
 transistor deck: the stand-in loads gb with 5 fF (tf_cg, an estimate of the injection switch's
 gate), which delays pgen's pulse by 12 ps. Next step: fit tf_cg from the xfer run's pulse timing
 (the ring deck has the real switch), then rerun.
+
+## 7. This session: the bench end to end at tt; ff; ss stopped after the band scans
+
+What changed in scripts/sucil.py (each failure has its note in doc/notes/):
+- the merged analog top: the start-state deck carries rshunt 1 Gohm, retried at 0.1 Gohm
+  (ss, ff), every transient 10 Gohm (kicksync; doc/notes/loop-kicksync-op.md); the pgen
+  stand-in takes the half-step input;
+- the trim aims the sampler's decision (samp plus its aperture, measured at the corner with
+  the model's own sampler decks) at stage 1's falling crossing; the sampler's three decisions
+  in the trim run choose the code as the logic's sign search does, and each is judged against
+  the waveform an aperture after samp (doc/notes/loop-sampler-aperture.md);
+- the injection's phase-transfer fit drops one misread pulse (doc/notes/loop-xfer-outlier.md);
+- fixed code lists for the two operating-point searches (the decks no longer depend on which
+  thread runs first); slow bands measured over the band's whole stretch (ss); the two-run
+  path's stand-in count set before its parameters (a crash found by reading, not yet run);
+- model_agreement runs the model's step pair (scripts/model.py step_params,
+  measure_pump_pfd, step_pair at this corner, in one of the bench's slots).
+
+How the runs were made: `signoff sim signoff/sucil.toml loop --corner tt --out
+build/s3_tt2` ran the bench as far as the trim run (it then crashed on the trim run, fixed
+since); the rest ran as `python3 scripts/sucil.py loop` with the environment that signoff gives
+a command bench at that corner (its header and netlist), through a development wrapper that
+is not committed: it reuses an earlier run's output where the deck text is the same, byte
+for byte, and shares 4 ngspice slots between the corners (the brief's limit). So: tt in run
+folder build/d3_tt (SUCIL_PATH=whole; scans, operating-point runs, wrelax, balance, half and
+xfer reused from build/s3_tt2, whose costs are given), ff in build/d7_ff (auto path; the
+pre-stage reused from earlier ff folders of the same code), ss in build/d5_ss (stopped after
+the band scans and the first operating-point runs to leave the cores to tt and ff). The bench
+has not run in one piece under `signoff sim` at any corner. Load average 8.5 to 11 throughout
+(five helpers' simulations; this bench's ngspice at nice 5).
+
+### Runs at tt and what each cost (schematic, tt 0.70 V 25 C)
+
+| run | deck | simulated | points a cycle | CPU s | wall s | run folder |
+|---|---|---|---|---|---|---|
+| start0 .. start4 (start-state operating points) | stand-ins | op | | about 5 to 80 each | | s3_tt2 |
+| scan0, scan1 (band scans at the two preset levels, side by side) | ring | 10.5 ns each | 100 | 76, 74 | 96, 96 | s3_tt2 |
+| rop_0 .. rop_3 (operating point, converged at the 4th: +1.8e-6) | ring | 5.4 ns each | 200 | 82, 77, 61, 68 | 183, 100, 61, 68 | s3_tt2 |
+| rop100_0 .. rop100_3 (the coarse step's point: -7.5e-6) | ring | 5.4 ns each | 100 | 47, 55, 44, 39 | 103, 115, 50, 40 | s3_tt2 |
+| wrelax | whole | 6 ns | 200 | 200 | 319 | s3_tt2 |
+| sampler (the model's sampler decks, 2 sweeps) | sampler alone | 2 x 17.2 ns | 0.5 ps step | about 25 | 29 to 73 | d3_tt |
+| balance (PFD and pump) | 3 x PFD + pump | 9.3 ns | 200 | 57 | 133 | s3_tt2 |
+| half (step halving) | ring | 5.4 ns | 400 | 124 | 273 | s3_tt2 |
+| xfer (phase transfer, 11 pulses) | ring | 23.5 ns | 200 | 311 | 477 | s3_tt2 |
+| trim_a (check run) | whole | 6.3 ns | 200 | 273 | 275 | d3_tt |
+| trim_b (trim run on the sampler) | whole | 10.9 ns | 200 | 478 | 653 | d3_tt |
+| settled (the step with injection on: 20 edges) | whole | 80.0 ns | 100 | 1564 | 2167 | d3_tt |
+| inlock (10 cycles started at the equilibrium) | whole | 44.0 ns | 200 | 1504 | 2025 | d3_tt |
+| pump (the step, injection off, pump on: 20 edges) | whole | 80.0 ns | 100 | 1630 | 2050 | d3_tt |
+| pump_half (its halving check, 3 edges) | whole | 12.0 ns | 200 | 462 | 577 | d3_tt |
+| model (measure_pump_pfd, Verilator build, two step runs) | | | | about 60 | about 90 | d3_tt |
+| the corner in all | | | | about 7500 (125 min) | about 80 min | |
+
+The whole-deck runs cost 25 to 45 s of CPU a simulated ns at 200 points a cycle and 20 s at
+100 in these runs, more than section 4's 17 to 31 s: the load was higher. The closed runs are
+70 % of the corner (5160 s); the pre-stage about 2300 s.
+
+So the bench is over its budget by about 2.5 times in CPU (brief: about 50 CPU-minutes a
+corner) and over the 35 minutes of wall a corner: CI at three corners would need about 375
+CPU-minutes for this bench alone, more than the whole run's 360. Not mended this session.
+The levers, largest first (figures from the table):
+- the injection-off step (pump, 1630 s) and the injection-on step (settled, 1564 s) each take
+  80 ns at 100 points a cycle: 50 points a cycle (doc/notes/loop-50-points.md) would halve
+  both if the whole deck ran there;
+- inlock (1504 s) repeats 10 cycles at 200 points a cycle only for the spurs and the
+  injection's timing: 4 cycles would read both (the spur at 250 MHz needs one reference
+  period) and save about 900 s, if lock drift and the count stay with the settled run;
+- the two-run path's settling run keeps phsnap and pmux on transistors (43 % of the whole
+  deck's devices): with their stand-ins as well (neither acts while the loop settles: the
+  selection is held, phsnap is not read) it would cost about a quarter of the settled run;
+- trim_b (478 s) waits up to a reference period for its first edge: a grid placed just after
+  trim_a's end saves about a third of it.
+
+### What the bench gave at tt (build/d3_tt, whole-transistor path, schematic)
+
+| figure | value | row |
+|---|---|---|
+| band, pump code (as the logic chooses them) | band 1 (counts 101 / 94 against 96 +- 9), icp 2 (gain count 14) | |
+| operating point | vctrl 0.3682601 V, whole deck +4.5e-6 from 3.0 GHz (trim_a); Kvco -13.1 GHz/V (ring deck, last two points) | |
+| sampler's aperture (model's sampler decks) | 9.00 ps after samp | |
+| selection, code from the sampler / from the timing | 18, 3 / 3 (2.13): trim_agree 1; decisions 1, 0, 0 at codes 2, 4, 3 | |
+| sampler against the waveform an aperture after samp | 2 of 3 agree (code 2: q = 1, waveform 0) | |
+| injection phase transfer (xfer) | no-shift point -8.66 ps, slope 0.240, residual 2.67 ps (one pulse dropped); pulse 79.0 ps wide, centre 6.86 ps after samp | |
+| start error | 27.2 ps | start_error (min 20): met |
+| lock drift, last 10 cycles | 0.68 ps (in-lock run: 0.70 ps) | lock_typical, lock_corners (max 2): met |
+| cycles a reference cycle | 12 and 12 (in-lock run: 12 and 12) | count_typical, count_corners: met |
+| spur, auxiliary / main | -50.9 / -42.7 dBc, 8.24 dB apart | spur_aux (max -35): met; spur_aux_below_main (stretch, min 8): met |
+| injection error against the no-shift point / the ring's crossing / the node's crossing | 6.92 / 1.74 / 20.9 ps; moving 0.20 ps over the last cycles (limit 0.3) | inj_timing (max 3): missed |
+| power from vdd | 1.65 mW | power (max 12): met |
+| step halving (ring deck, 400 against 200 points) | 1.27e-4 (limit 1e-4: step_halving_ok 0) | |
+| injection-off step: vctrl's move, first ten edges; halving check | +0.104 mV (the right way); 0.22 ps over 3 edges | |
+| in-lock run: PFD error against the balance, vctrl's move | -0.44 ps, -0.015 mV (correction_right_sign 0: the move is the integrator settling from the start, not the PFD's 0.4 ps) | |
+| model against transistors, injection on / off | 5.0 % / 25.5 % of the start error | model_agreement (max 20): missed |
+
+Phase error at the first 20 edges (ps), injection on (settled run, against its final phase):
+-27.24 -16.57 -8.96 -4.19 -1.40 0.22 0.79 0.89 0.79 0.61 0.42 0.25 0.12 0.02 -0.05 -0.10
+-0.13 -0.15 -0.17 -0.19; the model from the same start: -26.90 -16.99 -10.14 -5.57 -2.64 -0.90
+0.02 0.41 0.50 0.43 0.31 0.18 0.07 -0.01 -0.06 -0.09 -0.10 -0.10 -0.10 -0.09.
+Injection off, pump on (the step less what the output has caught up): 25.00 24.45 22.95 20.40
+17.49 14.62 11.81 9.28 6.76 4.60 3.06 1.56 0.49 -0.26 -0.90 -1.44 -1.79 -1.99 -2.09 -2.13; the
+model: 25.00 23.67 20.76 17.06 13.14 9.34 5.89 2.89 0.38 -1.65 -3.24 -4.44 -5.31 -5.91 -6.28
+-6.49 -6.57 -6.56 -6.48 -6.36. vctrl rose the same in both over ten edges (+0.104 / +0.105 mV),
+but the model's first edges catch up about 2.4 times as fast: its proportional path (Icp R
+Kvco) is stronger than the transistors' (repbias's pole between vctrl and the rings' bias, or
+the pump's charge for a short PFD pulse, are the candidates; asked of the model's owner).
+doc/plots/lock.png is this run's settled run (generated by scripts/plot_lock.py from build/d3_tt,
+not from a `signoff sim` folder).
+
+Why inj_timing misses: the sampler's flip puts its decision (samp + 9.0 ps) on the crossing,
+which puts the pulse centre at samp + 6.86 ps = 2.1 ps before the crossing (0.45 ps before it
+at the chosen code's step); the in-place transfer's no-shift point lies 8.66 ps before it. pgen
+builds samp's lead for a no-shift point at -4.55 ps (inj bench), itself 4 ps from this fit,
+whose zero is poorly fixed (slope 0.24: 1 ps of one pulse's shift moves it 4 ps). The attempts
+are in doc/notes/loop-inj-err.md.

@@ -31,12 +31,12 @@ own code with signoff's environment (doc/loopbench.md names each run).
 
 | finding | what answers it | status |
 |---|---|---|
-| R10 injection timing 7x its limit; nothing trims in the running loop | cause found and kept in doc/notes/loop-inj-err.md: the figure reads the injected node's crossing, which the pulse itself moves (about 15.7 ps), plus the preset's release step (-0.164 mV, about 3 ps; now put back at every closed run's start); inj_err_ring_ps prints the error against the ring's own crossing; the pulse is 78.4 ps wide in place | built at tt: inj_err_ps 18.1 ps, inj_err_ring_ps 1.45 ps (whole-transistor settled run); the sampler-based trim is not built: the sampler does not yet follow the waveform in place (codes 9, 15, 12 at the PFD's balance: waveform signs 0, 1, 1, decisions 1, 1, 1); pending inj_timing |
-| R12 lock shown by injection alone; pump barely exercised | the pump run (injection off, pump on, reference 25 ps later, 20 edges at 100 points a cycle, its own halving check at 200); vctrl moving the wrong way fails the bench; phase errors at the first 20 edges of both steps kept (steps.csv) | built at tt: vctrl_right_way 1 (+0.044 mV), the PFD's error 23.2 to 3.8 ps over 20 edges, pump_step_halving_ps 0.38; the model comparison waits for the model; ss and ff not run |
-| R13 the loop's cost leaves no room for the corners | every run continues an earlier run's end state (wrnodev, .ic through an operating point; snsave/snload tried and unfaithful); operating point on the ring deck, confirmed by the whole deck's check run; step check on the ring deck; runs side by side; costs in doc/loopbench.md | built: about 80 CPU minutes and 60 minutes of wall a corner on the two-run path at tt (first cut: over 95 minutes at tt alone); still over the brief's 150 to 200 core-minutes and 45 minutes for three corners: levers listed in doc/loopbench.md |
-| R16 trim aims at the crossing; injection holds where a pulse moves nothing | the injection's phase transfer in place (xfer run: pgen's pulse through the DCDL on the ring deck at the operating point, 12 pulses across the half period); no-shift point and slope printed | measured at tt: the transfer is nearly flat from 12 to 3 ps before the crossing, the fit's no-shift point -4.0 ps, slope 0.30; the trim still aims at the crossing (the sampler-based trim is not built) |
-| R17 a trim in a running loop and R12's steps cost hours | the injection-off step at 100 points a cycle (50 fails: doc/notes/loop-50-points.md) from its own operating point, with a 200-point check on 3 edges; no run relaxes the rings again | built at tt: pump run 81 to 85 ns, 22 to 25 CPU minutes |
-| R18 offset per millivolt ten times the plan's | FREQ_TOL 2e-5 on the whole deck at the run's own step (check runs move vctrl by the whole deck's error); every closed run starts from that point plus the measured preset release; the coarse step's own operating point; inj_err_move_ps printed | built at tt: -7.3e-6 (check1); ring deck 1.5e-5 fast against the whole deck; inj_err_move_ps 0.21 ps (the bench does not yet fail on it) |
+| R10 injection timing 7x its limit; nothing trims in the running loop | the trim runs on the transistor sampler in place (trim_b: pump on at the balance, injection off, three codes one a reference cycle; the code chosen by the decisions as the logic's sign search does, confirmed against the timing's prediction); each decision judged against the waveform an aperture after samp (the aperture from the model's sampler decks at the corner; doc/notes/loop-sampler-aperture.md: the sampler's '0s' were the bench reading the waveform at samp); inj_err_ps now against the fitted no-shift point | run at tt (d3_tt) and ff (d8_ff): at tt the sampler chose code 3 as the timing did (decisions 1, 0, 0 at codes 2, 4, 3); inj_err_ps 6.92 ps at tt (1.74 ps against the ring's crossing); pending inj_timing (doc/notes/loop-inj-err.md) |
+| R12 lock shown by injection alone; pump barely exercised | the pump run (injection off, pump on, reference 25 ps later, 20 edges at 100 points a cycle, its own halving check at 200); vctrl moving the wrong way fails the bench; both steps' phase errors against the model's same steps (model_agreement) | run at tt (d3_tt): vctrl +0.104 mV over ten edges (the right way), the error 25.0 to -2.1 ps over 20 edges, halving 0.22 ps; the model 25.5 % off on this step (5.0 % with injection on); pending model_agreement |
+| R13 the loop's cost leaves no room for the corners | every run continues an earlier run's end state; operating point on the ring deck; runs side by side; costs in doc/loopbench.md | not met: about 125 CPU-minutes and 80 minutes of wall a corner at tt (d3_tt with s3_tt2's pre-stage, doc/loopbench.md section 7), 2.5 times the brief's; pending loop_cost with the levers |
+| R16 trim aims at the crossing; injection holds where a pulse moves nothing | the injection's phase transfer in place (xfer: 11 pulses across the half period, one misread pulse dropped: doc/notes/loop-xfer-outlier.md); inj_err_ps measured against its no-shift point | measured: no-shift point -8.66 ps at tt (slope 0.24, residual 2.7 ps), -14.2 ps at ff (residual 12.7 ps: pulses near the waveform's peaks misread); the trim aims the sampler's flip, pgen's lead sets where the pulse lands (noshift_mark) |
+| R17 a trim in a running loop and R12's steps cost hours | the injection-off step at 100 points a cycle (50 fails: doc/notes/loop-50-points.md) from its own operating point, with a 200-point check on 3 edges | run at tt: pump run 80 ns, 1630 s of CPU (d3_tt); the trim run 10.9 ns, 478 s |
+| R18 offset per millivolt ten times the plan's | FREQ_TOL 2e-5 on the whole deck at the run's own step; closed runs start at the predicted equilibrium; the bench fails while inj_err moves over 0.3 ps | run at tt: +4.5e-6 (trim_a, whole deck), inj_err_move_ps 0.20 ps (d3_tt) |
 
 Findings of the same review that the injection timing blocks answer (dcdl, pgen, sampler; the
 inj and trim benches with the blocks in place, benches/inplace.inc). Figures: schematic, tt / ss /

@@ -68,3 +68,23 @@ point where a pulse moves nothing and build the difference into samp's timing), 
 offset of item 4 is not in it: both wait for the sampler-based trim (R10), whose sampler does
 not yet follow the waveform in place (check run of build/flow6, reference placed at the PFD's
 balance: codes 9, 15, 12 put samp at waveform signs 0, 1, 1; the sampler said 1, 1, 1).
+
+## Attempts against inj_timing (the figure now: the pulse centre against the point where a pulse moves nothing)
+
+Since this session inj_err_ps is |mean pulse centre - x0| over the in-lock run's last 10 pulses,
+x0 being the no-shift point of the injection's phase transfer fitted in place (run xfer); the
+ring's and the node's crossings are printed beside it (inj_err_ring_ps, inj_err_node_ps).
+
+1. Trim by timing, aimed at the crossing (phase 2, build/flow5, tt): 18.1 ps against the node's
+   crossing, 1.45 ps against the ring's; x0 was not the target.
+2. Trim on the transistor sampler, its decision aimed at the crossing (this session, run d3_tt of
+   doc/loopbench.md section 7, tt, whole-transistor path): the sampler chose code 3 as the
+   timing did; 6.92 ps against x0 = -8.66 ps (1.74 ps against the ring's crossing, 20.9 ps against
+   the node's), steady to 0.20 ps. pgen builds samp's lead for the inj bench's no-shift point
+   (-4.55 ps at tt); in place the fit puts it at -8.66 ps, and pgen's centre sits 6.86 ps after
+   samp against the aperture's 9.00 ps.
+3. Not made this session: aiming the trim at x0 itself (choosing the code that puts the pulse
+   centre on the fitted x0, then confirming with the sampler) would move the loop's own
+   target off the sampler's flip, which the logic cannot do; the mend belongs in pgen's lead
+   (noshift_mark, signoff/pending) or in a samp offset code the logic sets per corner.
+The row stays pending with 6.92 ps at tt (ff: doc/loopbench.md section 7).
