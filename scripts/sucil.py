@@ -1646,8 +1646,8 @@ class Loop:
         reference cycle: the sampler's decisions choose the code as the logic's search does."""
         table = self.code_delay()
         sel, code, err = self.choose_code(self.wrelax, 0, table, 1.5e-9)
-        self.say(f"from the whole deck's first run: sel {sel}, code {code} (samp "
-                 f"{err * 1e12:+.2f} ps from the falling crossing)")
+        self.say(f"from the whole deck's first run: sel {sel}, code {code} (the sampler's "
+                 f"decision {err * 1e12:+.2f} ps from the falling crossing)")
         merged = dict(self.wrelax.state)
         merged.update({n: v for n, v in self.ring_run.state.items() if n not in RING_ONLY})
         parent = Run("merged", None, merged, 0.0, 0.0, STEP, 0, 0)

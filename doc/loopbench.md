@@ -367,3 +367,50 @@ at the chosen code's step); the in-place transfer's no-shift point lies 8.66 ps 
 builds samp's lead for a no-shift point at -4.55 ps (inj bench), itself 4 ps from this fit,
 whose zero is poorly fixed (slope 0.24: 1 ps of one pulse's shift moves it 4 ps). The attempts
 are in doc/notes/loop-inj-err.md.
+
+### The two-run path: its settling run alone, 4 edges (tt)
+
+Under the load of these runs the auto rule predicts the whole-transistor settled run at 47
+minutes of wall at tt (trim_a and trim_b's wall a ns), over the specification's 30: in CI the
+bench will take the two-run path at every corner. That path has not run in one piece this
+session. Its settling run was run alone (scratch run d9_bs: the tt pre-stage of d3_tt, then
+bsettle with N_EDGES = 4 through a development wrapper that skips the other closed runs): it ran
+16.0 ns at 100 points a cycle in 277 s of CPU, 17 s a ns against the whole deck's 20 (phsnap
+and pmux stay transistors: doc/loopbench.md section 2), and its phase errors against its own
+last edge were -24.9, -13.8, -5.0, 0 ps (the whole-transistor settled run's first edges: -27.2,
+-16.6, -9.0, -4.2 against its final phase). The crash it would have hit (the divider stand-in's
+count read before it was set) was found by reading and mended before this run.
+
+### What the bench gave at ff (build/d8_ff, 0.735 V, -40 C; whole-transistor path, schematic)
+
+The pre-stage reused ff runs of the same code (d4_ff, d7_ff; their costs: scans 77 and 80 s,
+rop runs 50 to 88 s each, wrelax 211 s, trim_a 301 s, half 147 s, xfer 319 s, balance 52 s);
+the path came out "whole" because the development wrapper reports a reused run's wall as 0,
+which the auto rule read (trim_a's own 390 s for 6.3 ns would have chosen the two-run path).
+The closed runs cost: settled 1657 s of CPU (2050 s wall), inlock 1522 s (1922), pump 1681 s
+(2062), pump_half 479 s (704); the corner about 7200 s of CPU in all.
+
+| figure | value | row |
+|---|---|---|
+| band, pump code | band 7 (counts 102 / 97), icp 1 (gain count 18); Kvco -12.6 GHz/V between the levels, -11.8 at the point | |
+| operating point | vctrl 0.3932479 V, whole deck -1.8e-5 (trim_a) | |
+| sampler's aperture; code from the sampler / from the timing | 6.39 ps; 14 / 14 (decisions 1, 0, 0 at codes 13, 15, 14; 2 of 3 agree with the waveform) | |
+| injection phase transfer | no-shift point -14.2 ps, slope 0.19, residual 12.7 ps (pulses near the waveform's peaks, x = -74 and -61 ps, read -28.7 and +15.2 ps); pulse 57.7 ps | |
+| start error; lock drift; cycles | 27.2 ps; 0.057 ps (in-lock run 0.094 ps); 12 and 12 | start_error, lock_corners, count_corners: met |
+| spur, auxiliary / main | -58.8 / -44.1 dBc (14.7 dB apart) | spur_aux: met |
+| injection error against the fitted no-shift point / the ring's crossing | 13.5 / 0.64 ps, moving 0.12 ps | inj_timing: missed (the fit's zero is not to be trusted at ff) |
+| power | 2.27 mW | |
+| injection-off step: vctrl; halving | +0.099 mV (the right way); 0.08 ps | |
+| model against transistors, injection on / off | 29.2 % / 15.9 % | model_agreement: missed |
+
+Injection on (transistors): -27.21 -15.69 -7.85 -3.47 -1.05 -0.07 0.30 0.36 0.31 0.22 0.15
+0.09 0.04 0.01 -0.01 -0.03 -0.04 -0.06 -0.07 -0.09; the model: -28.44 -20.63 -15.27 -11.41
+-8.51 -6.32 -4.64 -3.35 -2.36 -1.61 -1.04 -0.61 -0.29 -0.05 0.12 0.25 0.34 0.40 0.44 0.46 (the
+model's injection pulls in slower: its transfer is the bench's fit, whose slope near the zero
+is 0.19 and whose residual is 12.7 ps). Injection off: 25.00 24.23 22.28 19.78 17.23 14.59
+12.06 9.60 7.53 5.51 3.72 2.18 0.88 -0.30 -1.08 -1.79 -2.32 -2.74 -3.08 -3.31; the model:
+25.00 23.89 21.58 18.73 15.73 12.79 10.01 7.46 5.15 3.09 1.26 -0.35 -1.76 -2.98 -4.03 -4.93
+-5.69 -6.32 -6.85 -7.28.
+
+ss was not run past its band scans (build/d5_ss; doc/notes/loop-ss-band-search.md): the cores
+went to tt and ff. Its closed-loop rows stay pending.

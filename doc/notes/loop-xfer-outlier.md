@@ -21,3 +21,8 @@ a second. On the same run: no-shift point -8.6 ps, slope 0.24, residual 2.7 ps (
 build/s3_tt2's xfer waveform). The slope near the zero is small (a pulse moves the ring little
 between about -12 and -3 ps), so 1 ps of error in one pulse's shift moves the fitted zero by
 about 4 ps: the no-shift point itself is known to a few ps only (design review R16, R18).
+
+At ff (run d8_ff, doc/loopbench.md section 7) two pulses misread (x = -74 and -61 ps, near the
+waveform's peak between crossings: -28.7 and +15.2 ps): the fit drops one and keeps a 12.7 ps
+residual, and its zero (-14.2 ps) is not to be trusted. Open: fit only the pulses within about
++-50 ps of the crossing, where the lock point lies, or place the xfer pulses there.
