@@ -4,52 +4,54 @@
     python3 scripts/sucil.py loop [--behav NAME,NAME...]
 
 Run by signoff once a corner, in the project's root, with SIGNOFF_HEADER (models, corner
-parameters), SIGNOFF_NETLIST (the 15 leaf cells), SIGNOFF_DIR (its run folder) and
+parameters), SIGNOFF_NETLIST (the leaf cells), SIGNOFF_DIR (its run folder) and
 SIGNOFF_CORNER / _VDD set. Every deck it writes includes those two files, the levels above
 (spice/ring4.sp, spice/tro.sp, spice/sucil_ana.sp) and the kit cells that this level and the
 bench use; ngspice runs in SIGNOFF_DIR with this script's own .spiceinit, one thread, trap, at
 most JOBS at once. doc/loopbench.md gives each run's cost and the plan per corner.
 
-Every run but the first two continues an earlier transistor run: ngspice writes every node's
+Every run but the band scans and wrelax continues an earlier transistor run: ngspice writes every node's
 voltage at the end of a run (wrnodev), and the next run holds them by .ic through an operating
 point (no uic), which settles only the devices' inner nodes; the rings do not relax again.
 (ngspice's snapshot commands, snsave and snload, were tried and do not continue these decks
 faithfully: doc/loopbench.md.)
 
-Steps, at N = 12 (250 MHz reference, 3.0 GHz output):
- 1. Side by side, from the operating point of a stand-in deck held at the rings' start (uic):
-    wrelax, the whole deck for 6 ns (its end state starts the check run's digital blocks; its
-    fb edge against the ring's crossings gives the first choice of selection), and rrelax, the
-    ring deck (the rings with every block that loads them, ring_deck_netlist) for 10 ns at the
-    guessed vctrl. Every free run steps the DCDL code once a reference period, which times the
-    codes on transistors (samp against the reference pin).
- 2. Operating point on the ring deck at STEP, beside wrelax: each run continues the last and
-    moves vctrl by the correction that its last two points give (the guessed gain at first),
-    until |f/3 GHz - 1| <= FREQ_TOL; the frequency is taken over whole reference periods after
-    the rings have settled 2 ns from the move. Then, side by side: the last run again at half
-    the step (step_halving_rel), the preset's release with the pump off (the step it leaves
-    on vctrl), and the operating point at POINTS_COARSE, the same way (the injection-off step
-    run runs there; its halving check at STEP uses the operating point above).
- 3. Check runs on the whole deck at the operating point and the chosen selection, from the
-    ring deck's end state (rings, bias, injection path) and wrelax's (the rest): the whole
-    deck's frequency there (printed against the ring deck's: ring_deck_err; the check runs
-    move vctrl by the whole deck's own error until within FREQ_TOL), fb edges and crossings,
-    samp for the codes either side of the choice and the choice, the sampler's decisions.
-    Check runs repeat until the choice holds.
- 4. From the check run's end, side by side: settle (200 points a cycle; the reference placed
-    to balance the PFD against the check run's fb edges, moved REF_SHIFT later; the preset
-    opens and pump and injection turn on between reference edges (close_time), 10 reference
-    cycles) then
-    settled (10 reference cycles more from settle's end: every figure of the last 10 cycles);
-    and, one after the other beside them, pump (the same start with injection off, 20
-    reference edges at POINTS_COARSE) and pump_half (its first 3 edges at 200 points a cycle:
-    the step-halving check of pump). On the two-run path (SUCIL_PATH=two) settle and
-    settled give way to xfer (the injection's phase transfer on the ring deck), bsettle (the
-    settling run with the rings and the divider as stand-ins fitted from the runs above:
-    benches/behav/tro_fit.sp, div_fit.sp) and tsettled (N_LAST reference cycles on transistors
-    from the check run's end, the reference and vctrl moved by what bsettle ended at).
-    The preset is set so that vctrl lands on the operating point of the run's own step once the
-    release has moved it. A pump run whose vctrl moves the wrong way fails the bench.
+Steps, at N = 12 (250 MHz reference, 3.0 GHz output); doc/loopbench.md gives each run's cost:
+ 1. Band search (band_search): the ring deck (the rings with every block that loads them,
+    ring_deck_netlist) from the start state at the IP's two preset levels (pregen's pre_sel 0
+    and 1), the band code stepped through SCAN_BANDS; the band and the pump-current code chosen
+    from the counts as the logic chooses them (rtl/: band tolerance, R15's thresholds); the
+    vctrl guess for 3.0 GHz. A band that no count brackets is printed (band_bracketed = 0) and
+    the nearest is kept.
+ 2. Operating points (operating_points), side by side: the ring deck at STEP and at
+    POINTS_COARSE, each run continuing the last and moving vctrl until |f/3 GHz - 1| <=
+    FREQ_TOL; wrelax, the whole deck for 6 ns from the start state (its fb edge gives the
+    first choice of selection); the sampler's aperture from the model's own sampler decks
+    (scripts/model.py deck_sampler) at this corner. Every free run steps the DCDL code once a
+    reference period, which times the codes (samp against the reference pin).
+ 3. Trim (trim), side by side: trim_a, the whole deck at the operating point and the chosen
+    selection (its frequency corrects both operating points); half, the ring deck at half the
+    step (step_halving_rel); xfer, the injection's phase transfer on the ring deck (11
+    isolated pulses across the half period: the point where a pulse moves nothing); balance,
+    the PFD and pump's zero-charge delay. Then trim_b from trim_a's end: pump on with the
+    reference at that balance, injection off, three DCDL codes around the code that puts the
+    sampler's decision (samp plus its aperture) on stage 1's falling crossing, one a reference
+    cycle; the sampler's decisions choose the code as the logic's sign search does.
+ 4. Closed runs (closed_runs), side by side from trim_b's end, each starting at the vctrl of
+    its own step plus the offset that the transfer predicts at the chosen code: inlock (N_LAST
+    + 1 reference cycles at STEP with injection on, started at the equilibrium: spurs,
+    injection timing, power), pump (the reference REF_SHIFT later, injection off, N_EDGES
+    edges at POINTS_COARSE) and pump_half (its first 3 edges at STEP: its step-halving
+    check), and either settled (the whole-transistor path: the reference REF_SHIFT later,
+    injection on, N_EDGES edges at POINTS_COARSE: start error, the first edges, lock drift and
+    count over the last N_LAST) or, on the two-run path, bsettle (the same with the rings and
+    the divider as stand-ins fitted from the runs above: benches/behav/tro_fit.sp,
+    div_fit.sp; lock drift and count then from inlock). PATH chooses (SUCIL_PATH: auto, whole
+    or two).
+ 5. The model's same two steps from the same start (model_agreement: scripts/model.py
+    step_params, measure_pump_pfd, step_pair); model_err_pct the worse of the two.
+ A pump run whose vctrl moves the wrong way, or an in-lock run whose injection error still
+ moves more than INJ_MOVE_PS, fails the bench.
 
 Figures are printed as `name = number`. Any failed simulation, an error in a log, or a figure
 that can't be measured ends the script with a non-zero exit after saying why. Each run's
@@ -138,6 +140,13 @@ STANDIN_INSTANCES = {"dcdl": "xdl", "pgen": "xpg", "sampler": "xsa", "pmux": "xm
 
 CODE_BITS = 5
 SEL_COUNT = 24
+
+
+# rshunt of the start-state deck, tried in turn: at 10 Gohm its operating point failed (gmin
+# and source stepping, then "timestep too small" in the transient operating point) with vctrl
+# held at the band-search preset (tt); 1 Gohm converged at tt and failed at ss (vctrl at the
+# guess) and ff (preset closed); 0.1 Gohm converged at both (doc/notes/loop-kicksync-op.md)
+START_RSHUNT = (1e9, 1e8)
 
 
 class BenchError(RuntimeError):
@@ -564,7 +573,7 @@ RING_ONLY = {f"xana.{n}" for n in RING_TIES} | {f"q{k}" for k in range(24)} | {"
 def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en,
          rst_n, icp=0, pre=((0, 0),), pre_sel=0, step=STEP, start=None, uic=True, ring=False,
          ref_high=T_REF / 2, out="out.txt", state="state.ic", op_only=False, op_hold=False,
-         ic_over=None, behav_params=None, options=""):
+         ic_over=None, behav_params=None, options="", rshunt=1e10):
     """The bench around sucil_ana: supplies, reference through kit inverters, codes and
     controls through 1 kohm, 10 fF after each fabric driver; saves SAVE to `out` and every
     node's voltage at the end to `state` (ngspice's wrnodev).
@@ -658,7 +667,10 @@ def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en
     L.append(f"+ cp_en icp0 icp1 inj_en lim_en pre pre_sel0 pre_sel1 rst_n pfd_trip kreq1 kreq2"
              f" samp_half q {qs} fcnt_en fcnt_q")
     L.append("+ vdd vddf 0 sucil_ana")
-    L.append(".option method=trap" + (" " + options if options else ""))
+    # rshunt: a resistor from every node to ground: kicksync's stack nodes between two off
+    # devices leave the operating point singular without one (spice/kicksync.sp's header); the
+    # start-state deck needs 1 Gohm (doc/notes/loop-kicksync-op.md), every other deck 10 Gohm
+    L.append(f".option method=trap rshunt={rshunt:g}" + (" " + options if options else ""))
     if op_only:
         L += ic_lines(setup, vctrl, band0, sel, rings_only=True)
         L.append(".control")
@@ -1037,6 +1049,12 @@ def centre_after_samp(d, vdd):
     return np.array(out)
 
 
+XFER_OUTLIER = 5e-12               # a pulse whose shift lies this far (and 4x the median
+XFER_DROP_MAX = 1                  # residual) off the fit is dropped, at most one: at tt
+                                   # one pulse of 11 read -51.6 ps where its neighbours gave -4
+                                   # to -6 (doc/notes/loop-xfer-outlier.md)
+
+
 def fit_transfer(x, P, f_ring):
     """Least-squares fit P(x) = c0 + a1 sin(2 w x) + b1 cos(2 w x) + a2 sin(4 w x)
     + b2 cos(4 w x), w = 2 pi f_ring (periodic in half a period). Returns c0, a1, b1, a2, b2,
@@ -1050,9 +1068,27 @@ def fit_transfer(x, P, f_ring):
         raise BenchError("phase transfer fit: need at least 6 points of x and P")
     A = np.column_stack([np.ones_like(x), np.sin(2 * w * x), np.cos(2 * w * x),
                          np.sin(4 * w * x), np.cos(4 * w * x)])
-    coef, *_ = np.linalg.lstsq(A, P, rcond=None)
+    keep = np.ones(x.size, dtype=bool)
+    dropped = 0
+    while dropped < XFER_DROP_MAX and keep.sum() > 6:
+        # each pulse against the fit of the others (leave one out): the worst one is dropped
+        # if it lies over XFER_OUTLIER and 4x the others' median residual off that fit
+        worst, worst_r, worst_med = None, 0.0, 0.0
+        for i in np.nonzero(keep)[0]:
+            k = keep.copy()
+            k[i] = False
+            cf, *_ = np.linalg.lstsq(A[k], P[k], rcond=None)
+            ri = abs(float(A[i] @ cf - P[i]))
+            if ri > worst_r:
+                worst, worst_r = i, ri
+                worst_med = float(np.median(np.abs(A[k] @ cf - P[k])))
+        if worst is None or worst_r <= XFER_OUTLIER or worst_r <= 4 * worst_med:
+            break
+        keep[worst] = False
+        dropped += 1
+    coef, *_ = np.linalg.lstsq(A[keep], P[keep], rcond=None)
     c0, a1, b1, a2, b2 = (float(v) for v in coef)
-    res = float(np.max(np.abs(A @ coef - P)))
+    res = float(np.max(np.abs(A[keep] @ coef - P[keep])))
     grid = np.linspace(-0.25 / f_ring, 0.25 / f_ring, 4001)
     Pg = np.column_stack([np.ones_like(grid), np.sin(2 * w * grid), np.cos(2 * w * grid),
                           np.sin(4 * w * grid), np.cos(4 * w * grid)]) @ coef
@@ -1063,7 +1099,8 @@ def fit_transfer(x, P, f_ring):
     i = up[np.argmin(np.abs(grid[up]))]
     x0 = float(grid[i] - Pg[i] * (grid[i + 1] - grid[i]) / (Pg[i + 1] - Pg[i]))
     slope = float((Pg[i + 1] - Pg[i]) / (grid[i + 1] - grid[i]))
-    return dict(c0=c0, a1=a1, b1=b1, a2=a2, b2=b2, x0=x0, slope=slope, res=res)
+    return dict(c0=c0, a1=a1, b1=b1, a2=a2, b2=b2, x0=x0, slope=slope, res=res,
+                dropped=dropped)
 
 
 # =============================================================================================
@@ -1134,11 +1171,15 @@ def scan_schedule(bands=SCAN_BANDS):
     return sched, t
 
 
-def segment_freq(d, t0, t1):
+def segment_freq(d, t0, t1, t_wide=None):
     """Frequency of the main ring from its stage-1 zero crossings (both directions) in
-    [t0, t1]: half periods counted over the span."""
+    [t0, t1]: half periods counted over the span; over [t_wide, t1] where [t0, t1] holds fewer
+    than 3 (a slow band: at ss band 15 ran under 1.25 GHz)."""
     zc = stage1_zc(d)
-    zc = zc[(zc >= t0) & (zc <= t1)]
+    zs = zc[(zc >= t0) & (zc <= t1)]
+    if zs.size < 3 and t_wide is not None:
+        zs = zc[(zc >= t_wide) & (zc <= t1)]
+    zc = zs
     if zc.size < 3:
         raise BenchError(f"{zc.size} stage-1 crossings in [{t0:g}, {t1:g}] s, need 3")
     return (zc.size - 1) / (2 * (zc[-1] - zc[0]))
@@ -1307,20 +1348,28 @@ class Loop:
                 return self.starts[key]
             name = f"start{len(self.starts)}"
             self.starts[key] = None
-        text = deck(self.s, name, 0.0, vctrl=0.35 if vctrl is None else vctrl, band=band,
-                    sel=0, codes=[(0.0, 0)], ref_src=[1e-9], cp_en=[(0, 0)], inj_en=[(0, 0)],
-                    rst_n=[(0, 0)], pre_sel=pre_sel or 0, out=name + ".op", op_only=True,
-                    op_hold=pre_sel is None)
-        path = os.path.join(self.s.dir, name + ".sp")
-        with open(path, "w") as f:
-            f.write(text)
-        rc, _, _, log = ngspice(self.s, name, path)
-        if rc != 0:
-            raise BenchError(f"ngspice exited {rc} on {path}; see {log}")
-        text = open(log, errors="replace").read()
-        if re.search(r"gmin stepping failed|source stepping failed|Transient op|"
-                     r"could not be simulated|error", text, re.I):
-            raise BenchError(f"start-state operating point failed; see {log}")
+        for attempt, rsh in enumerate(START_RSHUNT):
+            if attempt:
+                name = f"{name.split('_')[0]}_r{attempt}"
+            text = deck(self.s, name, 0.0, vctrl=0.35 if vctrl is None else vctrl, band=band,
+                        sel=0, codes=[(0.0, 0)], ref_src=[1e-9], cp_en=[(0, 0)],
+                        inj_en=[(0, 0)], rst_n=[(0, 0)], pre_sel=pre_sel or 0,
+                        out=name + ".op", op_only=True, op_hold=pre_sel is None, rshunt=rsh)
+            path = os.path.join(self.s.dir, name + ".sp")
+            with open(path, "w") as f:
+                f.write(text)
+            rc, _, _, log = ngspice(self.s, name, path)
+            text = open(log, errors="replace").read()
+            failed = rc != 0 or re.search(r"gmin stepping failed|source stepping failed|"
+                                          r"Transient op|could not be simulated|error",
+                                          text, re.I)
+            if not failed:
+                break
+            self.say(f"{name}: the start-state operating point failed at rshunt {rsh:g} ohm "
+                     f"(ngspice exit {rc}; see {log})")
+        else:
+            raise BenchError(f"start-state operating point failed at every rshunt "
+                             f"{START_RSHUNT}; see {log}")
         values = parse_print_all(os.path.join(self.s.dir, name + ".op"))
         drop = tuple(f"xana.{STANDIN_INSTANCES[b]}." for b in OP_STANDINS)
         state = {n: v for n, v in values.items()
@@ -1471,7 +1520,8 @@ class Loop:
         for ps in (0, 1):
             d = res[f"scan{ps}"].data
             bounds = [t for t, _ in sched[1:]] + [t_end]
-            fs = [segment_freq(d, t1 - SCAN_MEAS, t1) for t1 in bounds]
+            fs = [segment_freq(d, t1 - SCAN_MEAS, t1, t1 - SCAN_EACH + 0.3e-9)
+                  for t1 in bounds]
             f_at[ps], resid = band_curve(SCAN_BANDS, fs)
             self.say(f"band scan at pre_sel {ps} (vctrl {self.levels[ps]:.4f} V, ring deck, "
                      f"{SCAN_POINTS} points a cycle): " + ", ".join(
@@ -1530,33 +1580,60 @@ class Loop:
         continuing the band-search-point scan with the band switched to the chosen one; and the first whole-deck run at the guess (its end state starts the
         whole-deck runs' digital blocks; its fb edge against the ring's crossings gives the
         first choice of selection)."""
-        codes = iter([[0, 31], [16, 8], [4, 2], [1, 24], [12, 20], [28, 6], [3, 5], [9, 17],
-                      [10, 22], [14, 26], [11, 19], [7, 13], [21, 25], [27, 29], [30, 15],
-                      [18, 23]])
-        lock = threading.Lock()
-
-        def nxt():
-            with lock:
-                return next(codes)
-
-        class Codes:
-            def __next__(self):
-                return nxt()
-
-        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as ex:
+        # the DCDL codes each run steps (one a reference period): a fixed list for each search,
+        # so that every run's deck is the same whatever order the threads take (only the runs
+        # at STEP time the codes: record_timing)
+        codes200 = iter([[0, 31], [1, 24], [3, 5], [9, 17], [10, 22], [14, 26]])
+        codes100 = iter([[16, 8], [4, 2], [12, 20], [28, 6], [11, 19], [7, 13]])
+        with concurrent.futures.ThreadPoolExecutor(max_workers=4) as ex:
+            fa = ex.submit(self.sampler_aperture)
             st, _ = self.start_state(self.band, vctrl=self.v_guess)
             fw = ex.submit(run_one, self.s, self.free_job(
                 "wrelax", self.v_guess, band=self.band, start=st, codes=[16, 16], tstop=6e-9))
             f200 = ex.submit(self.solve, "rop", self.scans["scan0"], self.v_guess, POINTS,
-                             Codes())
+                             codes200)
             f100 = ex.submit(self.solve, f"rop{POINTS_COARSE}", self.scans["scan0"],
-                             self.v_guess, POINTS_COARSE, Codes())
+                             self.v_guess, POINTS_COARSE, codes100)
             self.vop, self.f_ring, self.ring_run, self.kv = f200.result()
             self.v_at = {POINTS: self.vop}
             v100, _, _, _ = f100.result()
             self.v_at[POINTS_COARSE] = v100
             self.wrelax = fw.result()
+            fa.result()
         self.record_timing(self.wrelax)
+
+    def sampler_aperture(self):
+        """The sampler's aperture (s): it decides as if it sampled its input this long after
+        samp crosses vdd/2. From the model's own sampler decks (scripts/model.py deck_sampler:
+        the sampler alone on a ring-like differential sine at 3.0 GHz, the clock swept 2 ps a
+        decision, then 0.25 ps around the flip), run here at this corner inside one of this
+        bench's ngspice slots (benches share no results)."""
+        try:
+            import model  # scripts/model.py
+            c = model.Corner(env=dict(os.environ, SIGNOFF_DIR=os.path.join(self.s.dir, "samp")))
+            model.JOBS = 1                       # one deck at a time, in one of our slots
+            with SLOTS:
+                if CANCEL.is_set():
+                    raise BenchError("sampler aperture: not started (an earlier run failed)")
+                t0 = time.time()
+                model.run_decks(c, [("samp", model.deck_sampler(c, F_OUT, self.v_guess,
+                                                                "samp.txt"))])
+                sf = model.sampler_figures(model.read_data(c, "samp.txt", 0), c.vdd)
+                # the fine sweep aimed as the model bench aims it (its stage2)
+                aim = -1e-12 * (sf["samp_off_ps"] + sf["samp_centre_ps"]
+                                - 1e12 * model.SAMP_AIM)
+                model.run_decks(c, [("sampf", model.deck_sampler(
+                    c, F_OUT, self.v_guess, "sampf.txt", aim=aim, sweep=model.SAMP_FINE))])
+                sf = model.sampler_figures(model.read_data(c, "sampf.txt", 0), c.vdd)
+                wall = time.time() - t0
+        except model.ModelError as e:
+            raise BenchError(f"sampler aperture: {e}") from None
+        self.aperture = sf["samp_off_ps"] * 1e-12
+        with self.lock:
+            COST.append(("sampler (model decks samp, sampf)", 2 * 17.2, 0, float("nan"), wall))
+        self.say(f"sampler aperture (scripts/model.py's sampler decks at this corner): "
+                 f"{sf['samp_off_ps']:.2f} ps after samp, clock to q {sf['samp_cq_ps']:.1f} ps")
+        return self.aperture
 
     # 3. ----------------------------------------------------------------------------------
     def trim(self):
@@ -1569,8 +1646,8 @@ class Loop:
         reference cycle: the sampler's decisions choose the code as the logic's search does."""
         table = self.code_delay()
         sel, code, err = self.choose_code(self.wrelax, 0, table, 1.5e-9)
-        self.say(f"from the whole deck's first run: sel {sel}, code {code} (samp "
-                 f"{err * 1e12:+.2f} ps from the falling crossing)")
+        self.say(f"from the whole deck's first run: sel {sel}, code {code} (the sampler's "
+                 f"decision {err * 1e12:+.2f} ps from the falling crossing)")
         merged = dict(self.wrelax.state)
         merged.update({n: v for n, v in self.ring_run.state.items() if n not in RING_ONLY})
         parent = Run("merged", None, merged, 0.0, 0.0, STEP, 0, 0)
@@ -1624,7 +1701,6 @@ class Loop:
             b = run_one(self.s, self.closed_job("trim_b", a, grid=self.grid, inj=False,
                                                 edges_n=3, step=STEP, vctrl=self.vop,
                                                 codes=codes, close=True))
-            self.record_timing(b)
             self.halving = ring_freq(fh.result().data, OP_FROM) / ring_freq(
                 self.ring_run.data, OP_FROM) - 1
             xfer = fx.result()
@@ -1646,9 +1722,10 @@ class Loop:
                  f"residual {self.xfer['res'] * 1e12:.2f} ps")
 
     def code_for_samp(self, run, table, pin):
-        """The code (fractional, by interpolation of the code table) whose samp, for the
-        reference pin edge at `pin` (bench time line), falls on stage 1's falling crossing
-        (outp falling through outn) predicted from `run`'s last crossings."""
+        """The code (fractional, by interpolation of the code table) whose decision instant
+        (samp plus the sampler's aperture), for the reference pin edge at `pin` (bench time
+        line), falls on stage 1's falling crossing (outp falling through outn) predicted from
+        `run`'s last crossings."""
         d = run.data
         diff = d["s1p"] - d["s1n"]
         falls = M.crossings(d["t"], diff, 0.0, "fall") + run.t0
@@ -1657,7 +1734,7 @@ class Loop:
         n = math.ceil((pin + table[0] - falls[-1]) / per - 0.5)
         best = None
         for c in range(2 ** CODE_BITS):
-            s = pin + table[c]
+            s = pin + table[c] + self.aperture          # where the sampler decides
             k = round((s - falls[-1]) / per)
             e = s - (falls[-1] + k * per)
             if best is None or abs(e) < abs(best[1]):
@@ -1680,14 +1757,17 @@ class Loop:
         ref = ref[ref > 0.05e-9]
         diff = d["s1p"] - d["s1n"]
         signs, qs = [], []
+        self.samp_times = []
         for k, c in enumerate(codes):
             if k >= ref.size:
                 raise BenchError("trim_b: fewer reference edges than codes")
             s = samp[(samp > ref[k]) & (samp < ref[k] + T_REF / 2)]
             if s.size == 0:
                 raise BenchError(f"trim_b: no samp edge after reference edge {k}")
-            signs.append(int(float(np.interp(s[0], d["t"], diff)) > 0))
-            tq = s[0] + T_REF / 4
+            self.samp_times.append(float(s[0]))
+            # the waveform's sign where the sampler decides (its aperture after samp)
+            signs.append(int(float(np.interp(s[0] + self.aperture, d["t"], diff)) > 0))
+            tq = s[0] + T_REF / 8            # the decision is out within 0.1 ns of samp
             if tq > d["t"][-1]:
                 raise BenchError("trim_b: ended before the last decision")
             qs.append(int(float(np.interp(tq, d["t"], d["q"])) > self.vdd / 2))
@@ -1703,7 +1783,7 @@ class Loop:
             self.code_sampler = None
             self.code = self.code_timing
         self.say(f"trim (trim_b, pump on at the balance, injection off): codes {codes}: q = "
-                 f"{qs}, waveform sign at samp = {signs}; code from the sampler "
+                 f"{qs}, waveform sign an aperture after samp = {signs}; code from the sampler "
                  f"{self.code_sampler}, from the timing {self.code_timing} "
                  f"({self.code_timing_frac:.2f}); chosen {self.code}")
 
@@ -1812,11 +1892,26 @@ class Loop:
         zc = np.sort(np.concatenate([M.crossings(d["t"], diff, 0.0, "rise"),
                                      M.crossings(d["t"], diff, 0.0, "fall")])) + a.t0
         half = 0.5 / self.f_ring
-        centre = pin + table[self.code] + self.xfer["centre_vs_samp"]
-        k = math.floor((zc[-1] - pin) / T_REF)
-        c_last = centre + k * T_REF                       # the last centre inside trim_b
+        # the pulse centre from trim_b's own samp edge at the chosen code (the sampler's trim
+        # ran it), else from the code table (at ff the table's bit fit put it 43 ps off where
+        # the sampler's flip said: doc/notes/loop-xcode-table.md)
+        if self.code in self.trim_codes:
+            j = len(self.trim_codes) - 1 - self.trim_codes[::-1].index(self.code)
+            c_last = self.samp_times[j] + a.t0 + self.xfer["centre_vs_samp"]
+        else:
+            centre = pin + table[self.code] + self.xfer["centre_vs_samp"]
+            k = math.floor((zc[-1] - pin) / T_REF)
+            c_last = centre + k * T_REF                   # the last centre inside trim_b
         self.x_code = float(wrap(c_last - zc[np.argmin(np.abs(zc - c_last))], half))
         self.inj_pred = self.x_code - self.xfer["x0"]
+        # fb - refi over trim_b's comparisons (the start of every step run): the model's step
+        # starts from it (scripts/model.py step_response's err_ps)
+        refi = edges(d, "refi", self.vdd)
+        fbe = edges(d, "fb", self.vdd)
+        pe = [fbe[np.argmin(np.abs(fbe - r))] - r for r in refi[refi > 0.3e-9]]
+        if not pe:
+            raise BenchError("trim_b: no reference comparison")
+        self.e_trim = float(np.mean(pe))
         v200, e200 = self.equilibrium(POINTS)
         v100, _ = self.equilibrium(POINTS_COARSE)
         self.say(f"code {self.code} puts the pulse centre {self.x_code * 1e12:+.2f} ps from the "
@@ -1854,9 +1949,10 @@ class Loop:
             jobs["settled"] = self.closed_job("settled", a, grid=step_grid, inj=True,
                                               edges_n=N_EDGES, step=coarse, vctrl=v100)
         else:
+            start = self.standin_state(a)               # sets the divider stand-in's count
             params = self.standin_params()
             jobs["bsettle"] = self.closed_job("bsettle", Run(
-                "trim_b", None, self.standin_state(a), a.t0, a.tstop, STEP, 0, 0),
+                "trim_b", None, start, a.t0, a.tstop, STEP, 0, 0),
                 grid=step_grid, inj=True, edges_n=N_EDGES, step=coarse, vctrl=v100,
                 behav_params=params)
         # longest first: the settled (or settling) and pump runs, then in-lock, then the check
@@ -1941,7 +2037,7 @@ class Loop:
             pin = fb0 + (sel - sel_now) * T_OUT / 24 - self.d_in
             errs = []
             for c in range(2 ** CODE_BITS):
-                s = pin + table[c]
+                s = pin + table[c] + self.aperture      # where the sampler decides
                 near = falls[np.argmin(np.abs(falls - s))]
                 k = round((s - near) / T_OUT)
                 errs.append(s - (near + k * T_OUT))
@@ -2156,8 +2252,8 @@ def main(argv=None):
         if fig["inj_move"] > INJ_MOVE_PS:
             fails.append(f"in-lock run: the injection error still moves "
                          f"{fig['inj_move']:.3f} ps (limit {INJ_MOVE_PS} ps)")
+        model_lines = model_agreement(setup, lp, fig)
         write_steps(setup, lp, fig)
-        model_line = model_agreement(setup, lp, fig)
     except (BenchError, M.MeasureError) as e:
         print(f"loop bench FAILED: {e}", flush=True)
         for line in cost_lines():
@@ -2166,7 +2262,8 @@ def main(argv=None):
         return 1
     for line in figure_lines(lp, fig, setup.corner, behav):
         print(line)
-    print(model_line)
+    for line in model_lines:
+        print(line)
     for line in cost_lines():
         print(line)
     print(f"# wall: {lp.wall:.0f} s in all, {lp.t_pre:.0f} s before the closed runs")
@@ -2187,29 +2284,60 @@ def write_steps(setup, lp, fig):
                 f"{lp.icp}, N {N_DIV}; reference stepped {REF_SHIFT * 1e12:.1f} ps later at the "
                 f"start; vctrl at the start {lp.v_eq[POINTS_COARSE]:.7f} V (injection on), "
                 f"{lp.v_at[POINTS_COARSE]:.7f} V (injection off, pump on)\n")
-        f.write("edge,inj_on_ps,inj_off_pump_on_ps\n")
+        f.write("edge,inj_on_ps,inj_off_pump_on_ps,model_inj_on_ps,model_inj_off_ps\n")
         for k in range(N_EDGES):
             on = fig["err_on"][k] * 1e12 if k < len(fig["err_on"]) else float("nan")
-            f.write(f"{k},{on:.4f},{fig['u_pump'][k] * 1e12:.4f}\n")
+            off = fig["u_pump"][k] * 1e12 if k < len(fig["u_pump"]) else float("nan")
+            f.write(f"{k},{on:.4f},{off:.4f},{fig['model_on'][k]:.4f},"
+                    f"{fig['model_off'][k]:.4f}\n")
 
 
 def model_agreement(setup, lp, fig):
-    """The model's run of the same two steps from the same start: pending while the model's
-    entry points (scripts/model.py: the block fits at the corner and the model's step run)
-    are not in this tree; the transistor side is in steps.csv. Returns the line to print."""
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    """The model's run of the same two steps from the same start (scripts/model.py: its
+    step_params, measure_pump_pfd and step_pair, run here at this corner; nothing is read from
+    the model bench): the worse of the injection-on and the injection-off step, each the
+    largest difference over the first N_EDGES edges as a share of that step's start error.
+    Returns the lines to print; the model's figures go to steps.csv beside the transistors'."""
     try:
-        import model  # noqa: F401  (scripts/model.py)
+        import model  # scripts/model.py
     except ImportError as e:
         raise BenchError(f"scripts/model.py does not import: {e}") from None
-    need = ("measure_corner", "build_model", "run_model")
-    missing = [n for n in need if not hasattr(model, n)]
-    if missing:
-        return ("# model_agreement: pending: scripts/model.py in this tree has no "
-                + ", ".join(missing) + " (the model's fits and step run); the transistor side "
-                "of both steps is in steps.csv")
-    return ("# model_agreement: pending: the model's entry points are present but this bench "
-            "does not call them yet")
+    try:
+        wd = os.path.join(setup.dir, "model")
+        c = model.Corner(env=dict(os.environ, SIGNOFF_DIR=wd))
+        model.JOBS = 1                           # its two decks in turn, in one of our slots
+        with SLOTS:
+            pp = model.measure_pump_pfd(c)
+        lpf = (pp["lpf_r_ohm"], pp["lpf_c1_f"], pp["lpf_c2_f"])
+        # the ring at the step runs' own step (POINTS_COARSE): 3.0 GHz at v_at[POINTS_COARSE]
+        # on the whole deck (the check run's correction is in it), the gain from the ring deck
+        x = dict(lp.xfer)
+        P = model.step_params(N_DIV, F_OUT, lp.kv, lp.v_at[POINTS_COARSE], x,
+                              lp.x_code + lp.e_trim, 21e-6, 21e-6, lpf)
+        P.update(pp)
+        err_ps = lp.e_trim * 1e12
+        on = {"n": N_DIV, "band": lp.band, "icp": lp.icp, "err_ps": err_ps,
+              "vctrl": lp.v_eq[POINTS_COARSE]}
+        off = dict(on, vctrl=lp.v_at[POINTS_COARSE])
+        r = model.step_pair(P, on, off, refstep_ps=REF_SHIFT * 1e12, edges=N_EDGES, wd=wd)
+        t_on = np.asarray(fig["err_on"]) * 1e12
+        t_off = np.asarray(fig["u_pump"]) * 1e12
+        n_on, n_off = min(N_EDGES, t_on.size), min(N_EDGES, t_off.size)
+        a_on = model.agreement_pct(r["on"]["settled_ps"][:n_on], t_on[:n_on], t_on[0])
+        a_off = model.agreement_pct(r["off"]["remaining_ps"][:n_off], t_off[:n_off],
+                                    REF_SHIFT * 1e12)
+    except model.ModelError as e:
+        raise BenchError(f"model step runs: {e}") from None
+    fig["model_on"] = r["on"]["settled_ps"]
+    fig["model_off"] = r["off"]["remaining_ps"]
+    fig["model_vctrl_off"] = r["off"]["vctrl_v"]
+    return [f"model_err_on_pct = {fmt(a_on)}", f"model_err_off_pct = {fmt(a_off)}",
+            f"model_err_pct = {fmt(max(a_on, a_off))}",
+            "# model (scripts/model.py step_pair at this corner's own fits) against the "
+            "transistor steps: steps.csv in the run folder",
+            "# model, injection on (ps): " + " ".join(f"{v:.2f}" for v in r["on"]["settled_ps"]),
+            "# model, injection off, pump on (ps): " + " ".join(
+                f"{v:.2f}" for v in r["off"]["remaining_ps"])]
 
 
 if __name__ == "__main__":

@@ -502,6 +502,10 @@ def test_segment_freq_of_a_known_sine_and_too_few_crossings():
     assert abs(S.segment_freq(d, 0.5e-9, 2.9e-9) / 2.5e9 - 1) < 1e-4
     with pytest.raises(S.BenchError):
         S.segment_freq(d, 0.5e-9, 0.7e-9)
+    # too few crossings in the window: the wider span is used when given
+    assert abs(S.segment_freq(d, 0.5e-9, 0.7e-9, 0.1e-9) / 2.5e9 - 1) < 1e-3
+    with pytest.raises(S.BenchError):
+        S.segment_freq(d, 0.5e-9, 0.7e-9, 0.4e-9)
 
 
 def test_balance_from_finds_the_zero_charge_delay_and_fails_on_a_wrong_slope():
@@ -584,3 +588,31 @@ def test_transfer_at_is_zero_at_the_fitted_no_shift_point():
     fit = S.fit_transfer(x, P, f)
     assert abs(S.transfer_at(fit, fit["x0"], f)) < 0.05e-12
     assert S.transfer_at(fit, fit["x0"] + 10e-12, f) > 0     # later pulse: a later ring
+
+
+def test_fit_transfer_drops_one_misread_pulse_and_keeps_a_clean_set():
+    f = 3.0e9
+    w = 2 * np.pi * f
+    x = np.linspace(-80e-12, 80e-12, 11)
+    P = 4e-12 * np.sin(2 * w * (x + 6e-12)) + 0.5e-12
+    want = -6e-12 + np.arcsin(-0.5 / 4) / (2 * w)
+    clean = S.fit_transfer(x, P, f)
+    assert clean["dropped"] == 0
+    assert clean["x0"] == pytest.approx(want, abs=0.1e-12)
+    bad = P.copy()
+    bad[2] = -50e-12                                     # one pulse read 50 ps wrong
+    fit = S.fit_transfer(x, bad, f)
+    assert fit["dropped"] == 1
+    assert fit["x0"] == pytest.approx(want, abs=0.2e-12)
+    assert fit["res"] < 0.1e-12
+    bad[7] = +40e-12                                     # a second one is not dropped
+    fit = S.fit_transfer(x, bad, f)
+    assert fit["dropped"] == 1
+    assert fit["res"] > 5e-12
+
+
+def test_plot_lock_load_fails_on_a_folder_without_a_settled_run(tmp_path):
+    import measure
+    import plot_lock
+    with pytest.raises(measure.MeasureError):
+        plot_lock.load(str(tmp_path))
