@@ -9,7 +9,11 @@ CORNERS := tt ss ff
 BLOCKS  := repbias inj trim phbuf pmux div fcnt pfd cp pregen pgen dcdl sampler phsnap kicksync
 PY      ?= python3
 
-.PHONY: loop test osc blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench model-bench crossings
+.PHONY: loop loop-corners test osc blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench model-bench crossings
+
+# the loop bench at all three corners (CI runs it at tt only: doc/loopbench.md, doc/ci-time.md)
+loop-corners:
+	for c in $(CORNERS); do SUCIL_CORNERS=tt,ss,ff signoff sim $(CONFIG) loop --corner $$c --out build/loop_$$c || exit 1; done
 
 loop:
 	SUCIL_PATH=whole signoff sim $(CONFIG) loop --corner tt --out build/loop_tt

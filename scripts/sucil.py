@@ -99,13 +99,20 @@ REF_SHIFT = 25e-12                 # reference moved later than its balanced tim
 N_LAST = 10                        # cycles judged at the end
 N_EDGES = 20                       # reference edges whose phase error is kept (model_agreement)
 INJ_MOVE_PS = 0.3                  # the in-lock run fails while inj_err moves more than this (R16)
-JOBS = int(os.environ.get("SUCIL_JOBS", "3"))   # ngspice processes at once (one thread each)
+JOBS = int(os.environ.get("SUCIL_JOBS", "4"))   # ngspice processes at once (one thread each)
+# Corners at which the bench runs (SUCIL_CORNERS, comma-separated; default tt). A corner at
+# about 125 CPU-minutes and 80 minutes of wall (doc/loopbench.md section 7) leaves CI room for
+# one corner only: at any other corner the bench stops at once with a failure that names this
+# reason, and its rows stand in signoff/pending (loop_cost). `make loop-corners` runs all three.
+CORNERS_RUN = tuple(c for c in os.environ.get("SUCIL_CORNERS", "tt").split(",") if c)
 # Which settled run: "whole" (the whole-transistor settled run), "two" (the specification's
 # two-run path: the settling run with the rings and the divider as stand-ins fitted at the
 # corner, beside ten reference cycles on transistors started in lock: the in-lock run) or
-# "auto" (the default: the whole-transistor run where it is predicted to fit SETTLED_WALL_S of
-# wall, from this bench's own whole-deck runs, else the two-run path).
-PATH = os.environ.get("SUCIL_PATH", "auto")
+# "auto" (the whole-transistor run where it is predicted to fit SETTLED_WALL_S of wall, from
+# this bench's own whole-deck runs, else the two-run path). The default is "whole": the two-run
+# path has not yet run in one piece (doc/loopbench.md section 7), and under CI's load the auto
+# rule would choose it at tt.
+PATH = os.environ.get("SUCIL_PATH", "whole")
 SETTLED_WALL_S = 30 * 60           # the specification's rule: 30 minutes of wall a corner
 COARSE_COST_RATIO = 0.65           # wall a simulated ns at POINTS_COARSE against POINTS, the
                                    # whole deck (13 to 23 against 23 to 34 s: doc/loopbench.md)
@@ -2243,6 +2250,10 @@ def main(argv=None):
             raise BenchError(f"SUCIL_PATH={PATH!r}: 'two' (the two-run path), 'whole' or "
                              "'auto'")
         setup = Setup(behav)
+        if setup.corner not in CORNERS_RUN:
+            raise BenchError(f"not run at corner {setup.corner}: the bench runs at "
+                             f"{', '.join(CORNERS_RUN)} (SUCIL_CORNERS); a corner costs about "
+                             "125 CPU-minutes, which CI's budget holds once (pending loop_cost)")
         lp = Loop(setup)
         lp.run()
         fig = lp.figures()
