@@ -1,7 +1,7 @@
 * phbuf bench: a ring output at 2.0, 3.0 and 3.6 GHz, vctrl 0.20 to 0.46 V, into phbuf with its
 * real loads; prints duty, delay, swing and power (transistors, schematic).
 * Source: a sine from vctrl to vdd (a 4-stage differential ring's output is close to a sine)
-* through 2 kohm (the symmetric load's output resistance) into 3 fF (ring node), so the input
+* through 2 kohm x rscale (the symmetric load's output resistance) into 3 fF x cscale (ring node), so the input
 * has a real source impedance and slope.
 * Loads on each phbuf: one kit BUFx4 on its own supply vddf with 10 fF after it (fabric driver),
 * one pmux input (the tristate input pair of spice/pmux.sp: 2+2 fins), one phsnap input (kit
@@ -23,17 +23,17 @@ Vs3 s3 0 sin({(vdd+vc3)/2} {(vdd-vc3)/2} {f3})
 Vs4 s4 0 sin({(vdd+vc4)/2} {(vdd-vc4)/2} {f4})
 Vs5 s5 0 sin({(vdd+vc5)/2} {(vdd-vc5)/2} {f5})
 .subckt ringnode s r
-Rs s r 2k
-Cr r 0 3f
+Rs s r {2k*rscale}
+Cr r 0 {3f*cscale}
 .ends ringnode
 .subckt loads o vdd vddf vss
 Xfab vss vddf o fy BUFx4_ASAP7_75t_R
-Cfy fy 0 10f
+Cfy fy 0 {10f*cscale}
 Nmp x o vdd vdd pmos_rvt l=20n nfin=2
 Nmn x o vss vss nmos_rvt l=20n nfin=2
 Cx x 0 {cwire}
 Xsn vss vdd o sy INVxp67_ASAP7_75t_R
-Csn o 0 2f
+Csn o 0 {2f*cscale}
 Csy sy 0 {cwire}
 Cwo o 0 {cwire}
 .ends loads

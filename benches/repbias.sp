@@ -2,7 +2,7 @@
 * then the replica's low level and vbn against vctrl (transistors, schematic).
 * Circuit: spice/tro.sp (3 rings) biased by repbias; every phase loaded by its next stage, a
 *   phbuf whose output drives 2 fF; vbn also loads a charge-pump-like mirror (4-stack, 2 fins).
-*   vctrl comes from the loop filter's preset path: vpre through 2 kohm into 2 pF, vpre rising
+*   vctrl comes from the loop filter's preset path: vpre through 2 kohm x rscale into 2 pF x cscale, vpre rising
 *   with the supply (the filter's preset switch is on at power-up). Band code 3 (b0 = b1 = 1),
 *   gb at vdd (no injection), kicks at 0: nothing breaks the rings' symmetry but the circuit.
 * Supply: 0 V until 0.2 ns, ramp to vdd by 1.2 ns (the DC values serve the DC sweep only).
@@ -25,8 +25,8 @@ Vdd vdd 0 dc {vdd} pwl(0 0 0.2n 0 1.2n {vdd})
 Vddr vddr 0 dc {vdd} pwl(0 0 0.2n 0 1.2n {vdd})
 Vdb vdb 0 dc {vdd} pwl(0 0 0.2n 0 1.2n {vdd})
 Vpre vpre 0 dc {vc0} pwl(0 0 0.2n 0 1.2n {vc0})
-Rpre vpre vctrl 2k
-Cf vctrl 0 2p
+Rpre vpre vctrl {2k*rscale}
+Cf vctrl 0 {2p*cscale}
 Xrep vctrl vbn vddr 0 repbias
 Xtro p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23
 + vctrl vbn vdd vdd 0 0 vdd 0 0 vdd 0 tro

@@ -407,8 +407,12 @@ def bench_core(c, tro, vdd_src, vctrl_src, band_srcs, kick_srcs, cscale=None, re
     L.append(inline_includes("spice/tro.sp", ROOT).rstrip())
     L.append("* noopiter: the operating point goes straight to gmin stepping (a first direct Newton "
              "step from 0 V gave NaN at -40 C); pivrel=1e-6: the phase buffers' 1 Mohm feedback "
-             "nodes beside mS devices were refused as pivots (doc/notes/oscbench-cold-op.md)")
-    L.append(".option method=trap noopiter pivrel=1e-6")
+             "nodes beside mS devices were refused as pivots; rshunt=1e12: 1 pA/V from each node "
+             "to ground, 1e-6 of that feedback's conductance, without which a tuning run's operating "
+             "point failed again at ss, -40 C once injsw carried its kick inverter "
+             "(doc/notes/oscbench-cold-op.md); a run that still stops at its operating point is run "
+             "once more with KLU (run_deck)")
+    L.append(BENCH_OPTIONS)
     L.append(f"Vdd vdd 0 {vdd_src}")
     L.append(f"Vvc vcs 0 {vctrl_src}")
     L.append(f"Rvc vcs vctrl {R_VCTRL:g}  $ bench source resistance of vctrl")
@@ -664,8 +668,37 @@ def run_ngspice(workdir, sp, log_file, timeout):
     return p.returncode, usage.ru_utime + usage.ru_stime
 
 
+BENCH_OPTIONS = ".option method=trap noopiter pivrel=1e-6 rshunt=1e12"  # every deck (bench_core)
+OP_FALLBACK = ".option method=trap noopiter pivrel=1e-6 rshunt=1e12 klu"  # see op_failed
+OP_FAILED = re.compile(r"Transient op failed|source stepping failed")
+
+
+def op_failed(log_text):
+    """True when a run stopped at its operating point: gmin and source stepping both failed
+    ("source stepping failed", the last of ngspice's starts) or the transient's operating point
+    failed. Then, and only then, run_deck runs the same deck once more with OP_FALLBACK (the
+    KLU solver, whose pivoting found the operating points that the sparse solver refused at
+    -40 C: doc/notes/oscbench-cold-op.md). Any other problem is not retried."""
+    if not isinstance(log_text, str):
+        raise BenchError("op_failed: log text expected")
+    return bool(OP_FAILED.search(log_text))
+
+
+def with_op_fallback(deck_text):
+    """The deck with its bench option line (BENCH_OPTIONS, exactly once) replaced by
+    OP_FALLBACK; a deck without that line, or with it twice, is an error."""
+    lines = deck_text.split("\n")
+    hits = [i for i, ln in enumerate(lines) if ln.strip() == BENCH_OPTIONS]
+    if len(hits) != 1:
+        raise BenchError(f"deck has {len(hits)} bench option lines (expected 1)")
+    lines[hits[0]] = OP_FALLBACK
+    return "\n".join(lines)
+
+
 def run_deck(workdir, name, text, timeout=RUN_TIMEOUT_S):
-    """Write NAME.sp, run ngspice on it in workdir, check the log; returns the log text."""
+    """Write NAME.sp, run ngspice on it in workdir, check the log; returns the log text. A run
+    that stops at its operating point (op_failed) is run once more with OP_FALLBACK, its first
+    log kept as NAME.op1.log and a note printed; the second run is checked like any run."""
     sp = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
     with open(sp, "w") as f:
@@ -673,6 +706,17 @@ def run_deck(workdir, name, text, timeout=RUN_TIMEOUT_S):
     with open(log, "w") as lf:
         rc, cpu = run_ngspice(workdir, sp, lf, timeout)
     RUN_CPU[name] = cpu
+    with open(log) as f:
+        first = f.read()
+    if op_failed(first):
+        os.replace(log, os.path.join(workdir, name + ".op1.log"))
+        with open(sp, "w") as f:
+            f.write(with_op_fallback(text))
+        print(f"osc: note: {name}: no operating point with the sparse solver; rerun with KLU "
+              f"(first log {name}.op1.log)", flush=True)
+        with open(log, "w") as lf:
+            rc, cpu2 = run_ngspice(workdir, sp, lf, timeout)
+        RUN_CPU[name] = cpu + cpu2
     with open(log) as f:
         text = f.read()
     bad = log_problems(text)

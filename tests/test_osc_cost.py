@@ -102,7 +102,7 @@ def test_bench_core_skips_the_first_newton_step():
     c = {"corner": "tt", "vdd": 0.7, "header": "h.spice", "netlist": "n.spice"}
     lines = osc.bench_core(c, tro, "{vdd}", "0.3", ["0"] * 4, {"kick1": "0", "kick2": "0"})
     opts = [ln for ln in lines if ln.lower().startswith(".option")]
-    assert opts == [".option method=trap noopiter pivrel=1e-6"]
+    assert opts == [".option method=trap noopiter pivrel=1e-6 rshunt=1e12"]
 
 
 def test_step_for_takes_the_tuning_cap():
@@ -201,3 +201,52 @@ def test_plot_tuning_falls_back_on_the_run_folder_name(tmp_path):
     write_tuning(tmp_path / "spec" / "osc" / "ss" / "tuning.csv", first, rows)
     write_tuning(tmp_path / "spec" / "osc" / "ss_temp_-40" / "tuning.csv", first, rows)
     assert sorted(plot_tuning.find_tuning([str(tmp_path)])) == ["ss", "ss temp -40"]
+
+
+def test_op_failed_reads_only_a_stopped_operating_point():
+    stopped = ("Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+               "Note: Starting source stepping\nWarning: source stepping failed\n")
+    assert osc.op_failed(stopped)
+    assert osc.op_failed("Error: Transient op failed, timestep too small\n")
+    recovered = ("Warning: singular matrix:  check nodes xpb19.g and vdd#branch\n"
+                 "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
+                 "osc_run_done = 1\n")
+    assert not osc.op_failed(recovered)
+    assert not osc.op_failed("Error: no such vector v(ph0)\n")  # not an operating point: no rerun
+    with pytest.raises(osc.BenchError):
+        osc.op_failed(None)
+
+
+def test_op_fallback_swaps_the_bench_option_line_once():
+    tro = osc.load_tro()
+    c = {"corner": "tt", "vdd": 0.7, "header": "h.spice", "netlist": "n.spice"}
+    deck = "\n".join(osc.bench_core(c, tro, "{vdd}", "0.3", ["0"] * 4, {"kick1": "0", "kick2": "0"}))
+    out = osc.with_op_fallback(deck)
+    assert out.count(osc.OP_FALLBACK) == 1 and osc.BENCH_OPTIONS not in out.split("\n")
+    assert out.replace(osc.OP_FALLBACK, osc.BENCH_OPTIONS) == deck  # nothing else changes
+    with pytest.raises(osc.BenchError):
+        osc.with_op_fallback(deck.replace(osc.BENCH_OPTIONS, ".option method=trap"))
+    with pytest.raises(osc.BenchError):
+        osc.with_op_fallback(deck + "\n" + osc.BENCH_OPTIONS)
+
+
+# the stand-in passes only a deck that carries the fallback's klu option ($2 is the deck's path)
+OP_ONLY_WITH_KLU = ("if grep -q ' klu' \"$2\"; then echo 'osc_run_done = 1'; else "
+                    "echo 'Warning: source stepping failed'; echo 'Error: Transient op failed'; fi")
+
+
+def test_run_deck_reruns_a_stopped_operating_point_once_with_klu(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, OP_ONLY_WITH_KLU)
+    deck = "* deck\n" + osc.BENCH_OPTIONS + "\n.end\n"
+    assert "osc_run_done = 1" in osc.run_deck(str(tmp_path), "tune3b", deck)
+    assert (tmp_path / "tune3b.op1.log").read_text().count("source stepping failed") == 1
+    assert osc.OP_FALLBACK in (tmp_path / "tune3b.sp").read_text()
+    assert "tune3b: no operating point" in capsys.readouterr().out
+
+
+def test_run_deck_fails_when_the_rerun_also_stops(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Warning: source stepping failed'; "
+                 "echo 'Error: Transient op failed'")
+    deck = "* deck\n" + osc.BENCH_OPTIONS + "\n.end\n"
+    with pytest.raises(osc.BenchError, match="Transient op failed"):
+        osc.run_deck(str(tmp_path), "tune3a", deck)

@@ -42,3 +42,33 @@ itl1=500 (failed), one more NMOS fin in the buffer's I2 or PMOS fin in I3 (passe
 failed others: a circuit change for a solver's start is not a fix).
 Other decks that hold the rings with .ic and carry phase buffers (benches/inj.sp, the loop
 bench, the kick runs) have the same start; their owners were told.
+
+Third look (after the merge that gave injsw its kick inverter and PMOS clamp, 24 cells in the rings):
+- Seen: `signoff sim signoff/sucil.toml osc --corner ss` (run osc_ss_E0, the bench's decks with
+  `.option method=trap noopiter pivrel=1e-6`): at -40 C the tuning run tune3a (bands 0 to 7 at
+  vctrl 0.3825 V) stopped with "Transient op failed, timestep too small" after gmin and source
+  stepping failed, every node at NaN; so bands 0 to 7 had 4 of 5 vctrl points, f_high_ghz was not
+  printed and the row range_high_cold gave no value. The 125 C half passed.
+- Scratch reruns of that run's decks (operating point and 20 ps each): with nothing added, tune3a
+  failed and 5 of 6 other decks printed "singular matrix" before gmin stepping got past it; with
+  rshunt=1e10 (the start decks' option) tune3a passed but scan1, tune0a and tune1b failed, each at
+  "singular matrix: check nodes xtro.xr0.xi3.kb and vdd#branch" (the new inverter's output); with
+  rshunt=1e12, and separately with klu, all 6 passed with no singular warning.
+- Cause: the same marginal start as above (gmin stepping from a NaN-prone cold first point), now
+  with 24 more nodes (kb) whose only DC path at the first gmin step is a one-fin device.
+- First fix of this look, not enough: `.option method=trap noopiter pivrel=1e-6 rshunt=1e12` in
+  every deck the bench writes (bench_core; 1 pA/V from each node, 1e-6 of the phase buffers'
+  feedback conductance). Scratch reruns of all 26 decks of osc_ss_E0's -40 C point passed
+  (build/scr/opfail, m40c), and the bench at ss passed at both ends (run osc_ss_F) and at tt
+  (osc_tt_F); at ff, -40 C (run osc_ff_F) the tuning run tune3b then stopped the same way, at
+  "singular matrix: check nodes xpb19.g and vdd#branch". Each option moves which deck of some
+  thirty fails: the start is marginal, and a deck that fails fails every time (the runs are
+  deterministic).
+- Fix: keep rshunt=1e12, and run a deck that stops at its operating point (gmin and source
+  stepping failed, or "Transient op failed") once more with the KLU solver added to the same
+  option line (run_deck, op_failed, with_op_fallback in scripts/osc.py; its first log kept as
+  NAME.op1.log and a note printed). Scratch runs: KLU with rshunt=1e12 found ff -40 C tune3b's operating
+  point with no singular warning (KLU alone passed it with one), and KLU alone passed the six ss
+  -40 C decks tried above, tune3a among them. Only the operating point is retried: any other error, or a second failure, fails the
+  bench as before (tests/test_osc_cost.py). Runs that pass first time are the same decks as
+  before, so osc_tt_F and osc_ss_F stand; ff was rerun with it (osc_ff_G).
