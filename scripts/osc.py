@@ -684,6 +684,32 @@ def op_failed(log_text):
     return bool(OP_FAILED.search(log_text))
 
 
+STEP_FAILED = re.compile(r"TRAN:\s+Timestep too small; time : ")
+TRAN_LINE = re.compile(r"^tran (\S+) (\S+) 0 (\S+)(.*)$")
+
+
+def step_failed(log_text):
+    """True when a transient stopped after its operating point with "Timestep too small" at a
+    time point (ngspice's 'TRAN: Timestep too small; time : ...'); run_deck then runs the deck
+    once more with half the step (with_half_step). An operating-point failure is op_failed's."""
+    if not isinstance(log_text, str):
+        raise BenchError("step_failed: log text expected")
+    return bool(STEP_FAILED.search(log_text)) and not op_failed(log_text)
+
+
+def with_half_step(deck_text):
+    """The deck with its one `tran STEP TSTOP 0 STEP` line at half the step (print and maximum
+    step alike); a deck with no such line, or two, is an error."""
+    lines = deck_text.split("\n")
+    hits = [i for i, ln in enumerate(lines) if TRAN_LINE.match(ln.strip())]
+    if len(hits) != 1:
+        raise BenchError(f"deck has {len(hits)} tran lines (expected 1)")
+    m = TRAN_LINE.match(lines[hits[0]].strip())
+    step, tstop, tmax, rest = float(m.group(1)), m.group(2), float(m.group(3)), m.group(4)
+    lines[hits[0]] = f"tran {step / 2:g} {tstop} 0 {tmax / 2:g}{rest}"
+    return "\n".join(lines)
+
+
 def with_op_fallback(deck_text):
     """The deck with its bench option line (BENCH_OPTIONS, exactly once) replaced by
     OP_FALLBACK; a deck without that line, or with it twice, is an error."""
@@ -697,8 +723,9 @@ def with_op_fallback(deck_text):
 
 def run_deck(workdir, name, text, timeout=RUN_TIMEOUT_S):
     """Write NAME.sp, run ngspice on it in workdir, check the log; returns the log text. A run
-    that stops at its operating point (op_failed) is run once more with OP_FALLBACK, its first
-    log kept as NAME.op1.log and a note printed; the second run is checked like any run."""
+    that stops at its operating point (op_failed) is run once more with OP_FALLBACK, one that
+    stops later with "Timestep too small" (step_failed) once more at half the step; the first
+    log is kept as NAME.op1.log, a note printed, and the second run is checked like any run."""
     sp = os.path.join(workdir, name + ".sp")
     log = os.path.join(workdir, name + ".log")
     with open(sp, "w") as f:
@@ -708,12 +735,16 @@ def run_deck(workdir, name, text, timeout=RUN_TIMEOUT_S):
     RUN_CPU[name] = cpu
     with open(log) as f:
         first = f.read()
+    rerun = None
     if op_failed(first):
+        rerun = (with_op_fallback(text), "no operating point with the sparse solver; rerun with KLU")
+    elif step_failed(first):
+        rerun = (with_half_step(text), "timestep too small; rerun at half the step")
+    if rerun is not None:
         os.replace(log, os.path.join(workdir, name + ".op1.log"))
         with open(sp, "w") as f:
-            f.write(with_op_fallback(text))
-        print(f"osc: note: {name}: no operating point with the sparse solver; rerun with KLU "
-              f"(first log {name}.op1.log)", flush=True)
+            f.write(rerun[0])
+        print(f"osc: note: {name}: {rerun[1]} (first log {name}.op1.log)", flush=True)
         with open(log, "w") as lf:
             rc, cpu2 = run_ngspice(workdir, sp, lf, timeout)
         RUN_CPU[name] = cpu + cpu2

@@ -250,3 +250,37 @@ def test_run_deck_fails_when_the_rerun_also_stops(tmp_path, monkeypatch):
     deck = "* deck\n" + osc.BENCH_OPTIONS + "\n.end\n"
     with pytest.raises(osc.BenchError, match="Transient op failed"):
         osc.run_deck(str(tmp_path), "tune3a", deck)
+
+
+def test_step_failed_reads_a_stopped_transient_not_an_operating_point():
+    late = ("Initial Transient Solution\ndoAnalyses: TRAN:  Timestep too small; time : "
+            "5.96771e-09, timestep : 1.25e-23: trouble with node \"vctrl\"\n")
+    assert osc.step_failed(late)
+    assert not osc.step_failed("Warning: source stepping failed\nError: Transient op failed, "
+                               "timestep too small\n")  # the operating point's: op_failed's
+    assert not osc.step_failed("osc_run_done = 1\n")
+    with pytest.raises(osc.BenchError):
+        osc.step_failed(None)
+
+
+def test_with_half_step_halves_the_one_tran_line():
+    deck = "* d\n.control\ntran 1e-11 2.348961215e-08 0 1e-11\n.endc\n"
+    assert osc.with_half_step(deck) == "* d\n.control\ntran 5e-12 2.348961215e-08 0 5e-12\n.endc\n"
+    uic = "tran 4e-12 1.2e-08 0 4e-12 uic"
+    assert osc.with_half_step(uic) == "tran 2e-12 1.2e-08 0 2e-12 uic"
+    with pytest.raises(osc.BenchError):
+        osc.with_half_step("* no transient\n")
+    with pytest.raises(osc.BenchError):
+        osc.with_half_step(deck + deck)
+
+
+STEP_ONLY_AT_HALF = ("if grep -q '^tran 5e-12 ' \"$2\"; then echo 'osc_run_done = 1'; else "
+                     "echo 'doAnalyses: TRAN:  Timestep too small; time : 5.9e-09, timestep : 1e-23'; fi")
+
+
+def test_run_deck_reruns_a_stopped_transient_once_at_half_the_step(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, STEP_ONLY_AT_HALF)
+    deck = "* deck\n" + osc.BENCH_OPTIONS + "\ntran 1e-11 2e-08 0 1e-11\n.end\n"
+    assert "osc_run_done = 1" in osc.run_deck(str(tmp_path), "tune4b", deck)
+    assert "tran 5e-12 2e-08 0 5e-12" in (tmp_path / "tune4b.sp").read_text()
+    assert "Timestep too small" in (tmp_path / "tune4b.op1.log").read_text()
