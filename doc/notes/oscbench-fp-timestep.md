@@ -10,9 +10,10 @@ there. The same run had found tune3b's operating point only with the KLU rerun.
 
 Cause: the same as in run osc_tt_B (doc/osc-design.md, "cost"): the tuning runs' step is 1/50 of
 their fastest cycle, capped at 10 ps; at the slowest bands and the largest swing the step stands
-at the cap, and the solver's step control at vctrl (1 kohm source beside 1 pF, every tail's gate
-load through repbias) gives up at one edge. Not a circuit fault: the same deck at the other
-crossings and corners ran through.
+at the cap, and there ngspice's step control gave up at vctrl (the bench's 100 ohm source into
+1 pF, which repbias and every tail load) at one edge. Taken as numerical, not a circuit fault:
+the same decks at the other crossings and corners ran through, and the rerun at half the step
+must pass every check of the bench.
 
 Fix: run_deck runs a deck that stops this way once more at half the step (step_failed,
 with_half_step in scripts/osc.py; the first log kept as NAME.op1.log and a note printed); the
