@@ -684,7 +684,7 @@ def op_failed(log_text):
     return bool(OP_FAILED.search(log_text))
 
 
-STEP_FAILED = re.compile(r"TRAN:\s+Timestep too small; time : ")
+STEP_FAILED = re.compile(r"TRAN:\s+Timestep too small; time\s*[:=]\s*\d")
 TRAN_LINE = re.compile(r"^tran (\S+) (\S+) 0 (\S+)(.*)$")
 
 

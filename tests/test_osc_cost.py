@@ -256,6 +256,7 @@ def test_step_failed_reads_a_stopped_transient_not_an_operating_point():
     late = ("Initial Transient Solution\ndoAnalyses: TRAN:  Timestep too small; time : "
             "5.96771e-09, timestep : 1.25e-23: trouble with node \"vctrl\"\n")
     assert osc.step_failed(late)
+    assert osc.step_failed(late.replace("time : 5.96771e-09, timestep : ", "time = 5.96771e-09, timestep = "))  # ngspice's own form
     assert not osc.step_failed("Warning: source stepping failed\nError: Transient op failed, "
                                "timestep too small\n")  # the operating point's: op_failed's
     assert not osc.step_failed("osc_run_done = 1\n")
@@ -275,7 +276,7 @@ def test_with_half_step_halves_the_one_tran_line():
 
 
 STEP_ONLY_AT_HALF = ("if grep -q '^tran 5e-12 ' \"$2\"; then echo 'osc_run_done = 1'; else "
-                     "echo 'doAnalyses: TRAN:  Timestep too small; time : 5.9e-09, timestep : 1e-23'; fi")
+                     "echo 'doAnalyses: TRAN:  Timestep too small; time = 5.9e-09, timestep = 1e-23'; fi")
 
 
 def test_run_deck_reruns_a_stopped_transient_once_at_half_the_step(tmp_path, monkeypatch):
