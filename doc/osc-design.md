@@ -11,21 +11,31 @@ doc/notes/oscbench-*.md. The crossings of every block bench: doc/crossings.md.
 
 ## Operating points (for the loop, pump, injection and model work)
 
-The band-search point, vctrl at 3.0 GHz, Kvco and power of each corner. Kvco from f at the
-3.0 GHz point and 20 mV either side, same band (scratch runs, 2 ps step, phase buffers on their
-own supply; power = 3 rings and repbias from vdd). The sign: frequency rises as vctrl falls.
+The band-search point, band, vctrl and Kvco at 3.0 GHz of each corner, from the osc bench's own
+tuning points (tuning.csv of each run: 5 vctrl points a band across the usable window): a quadratic
+through the three points of a band nearest 3.0 GHz gives vctrl there and Kvco as its slope (scratch
+analysis of the runs' files, build/scr/optab.py); the band is the one whose 3.0 GHz vctrl lies
+nearest the band-search point. Runs: `OSC_JOBS=1 signoff sim -j 1 signoff/sucil.toml osc --corner
+C [--at temp=T] --out build/osc_C_F` (osc_ff_G at ff), schematic, with injsw's kick devices and
+kicksync in the netlist. The sign: frequency rises as vctrl falls.
 
-| corner | usable window (V) | band-search point vpre (V) | band at 3.0 GHz | vctrl at 3.0 GHz (V) | Kvco (GHz/V) | Kvco / f (1/V) | power at 3.0 GHz (mW) |
+| corner | usable window (V) | band-search point vpre (V) | band at 3.0 GHz | vctrl at 3.0 GHz (V) | Kvco (GHz/V) | Kvco / f (1/V) | run |
 |---|---|---|---|---|---|---|---|
-| tt 0.70 V 25 C | 0.20 to 0.50 | 0.335 | 3 | 0.329 | -9.77 | -3.26 | 1.72 |
-| ss 0.665 V 125 C | 0.21 to 0.45 | 0.300 | 0 | 0.252 | -6.99 | -2.32 | 1.56 |
-| ss 0.665 V -40 C | 0.18 to 0.45 | 0.300 | 0 | 0.259 | -10.31 | -3.44 | 1.54 |
-| ff 0.735 V -40 C | 0.20 to 0.53 | 0.370 | 9 | 0.366 | -11.42 | -3.80 | 2.33 |
+| tt 0.70 V 25 C | 0.20 to 0.50 | 0.335 | 3 | 0.328 | -9.60 | -3.20 | osc_tt_F (`--corner tt --at temp=25`) |
+| ss 0.665 V 125 C | 0.21 to 0.45 | 0.300 | 0 | 0.251 | -6.92 | -2.31 | osc_ss_F (`--corner ss`) |
+| ss 0.665 V -40 C | 0.18 to 0.45 | 0.300 | 0 | 0.258 | -10.09 | -3.36 | osc_ss_F (`--corner ss`) |
+| ff 0.735 V -40 C | 0.20 to 0.53 | 0.370 | 9 | 0.366 | -10.85 | -3.62 | osc_ff_G (`--corner ff --at temp=-40`) |
 
-- Windows from the osc bench (runs osc_tt_D, osc_ss_D, osc_ff_D below). Before this change: tt
-  band 3 at 0.344 V, -18.8 GHz/V, 1.93 mW; ss band 1 at 0.308 V, -11.9 GHz/V; ff band 11 at
-  0.334 V, -18.4 GHz/V. Kvco is now 1.9 (tt), 1.7 (ss) and 1.6 (ff) times smaller; power 1.93 -> 1.72 mW at tt (the old
-  runs' 3.68 mW at ff -> 2.33 mW).
+- The runs before injsw carried its kick devices (osc_tt_D, osc_ss_D, osc_ff_D, same method) gave
+  band 3 at 0.328 V and -9.62 GHz/V at tt, band 0 at 0.252 V and -6.94 GHz/V at ss 125 C, band 0
+  at 0.258 V and -10.11 GHz/V at ss -40 C, band 9 at 0.366 V and -10.87 GHz/V at ff: the kick
+  devices moved vctrl by at most 1 mV and Kvco by under 0.3 %. The scratch runs of the first
+  version of this table (f at the 3.0 GHz point and 20 mV either side, 2 ps step, before the kick
+  devices) gave -9.77 / -6.99 / -10.31 / -11.42 GHz/V, and power at 3.0 GHz (3 rings and repbias
+  from vdd, phase buffers on their own supply) of 1.72 / 1.56 / 1.54 / 2.33 mW at tt / ss 125 C /
+  ss -40 C / ff; power was not rerun with the kick devices (they are off in a running ring).
+- Before the load change: tt band 3 at 0.344 V, -18.8 GHz/V, 1.93 mW; ss band 1 at 0.308 V,
+  -11.9 GHz/V; ff band 11 at 0.334 V, -18.4 GHz/V (scratch runs).
 - Band-search point: vpre = vdd - 0.365 V (vdd-referenced, so that the supply moves it with the
   rings' swing; second review case 4 below). At it the band search must accept an end band that
   misses the target by up to 15.4 % (3.0 GHz at ss, band 0) and 14.9 % (2.0 GHz at ff, band 15):
@@ -52,7 +62,10 @@ own supply; power = 3 rings and repbias from vdd). The sign: frequency rises as 
   switched to vss by an lvt NMOS of 3 fins a unit, each unit's node held by a keeper resistor
   (615, 308, 154, 77 kohm x rscale, R x Cu = 1.6 ns). Code 0 fastest. (Was 24 fF + 3.7 fF units.)
 - **injsw** (one at each stage): PMOS lvt 24 fins across outp/outn, gate gb active low; kick
-  NMOS lvt 8 fins from outp to vss with a gate-off twin on outn. Unchanged.
+  NMOS lvt 8 fins from outp to vss with a gate-off twin on outn, and (the kick helper's change,
+  merged after the load change) a PMOS lvt of 8 fins pulling outn up while the kick is held, its
+  gate-off twin on outp and a 1-fin inverter driving its gate; in the cells whose kick is tied to
+  vss (all but stage 1 of rings 1 and 2) they are off.
 - **repbias**: half-scale replica half-stage (pair 16; loads 3 + 3 + fixed 1; tail 2 x 32);
   amplifier stage 1 a PMOS pair (slvt 4 fins) with an NMOS mirror of 2 fins, stage 2 a PMOS
   current source (rvt 6 fins) into a diode-connected lvt 2-stack master of 8 fins, which the
@@ -131,23 +144,25 @@ bench, and its inputs are named above.
 
 ## The osc bench (scripts/osc.py), corners
 
-`signoff sim signoff/sucil.toml osc --corner C --out build/osc_C_D` (each such run also runs the
-bench at -40 C for the row range_high_cold):
+`OSC_JOBS=1 signoff sim -j 1 signoff/sucil.toml osc --corner C [--at temp=T] --out build/osc_C_F`
+(`--corner ss` runs both 125 C and -40 C, the latter for the row range_high_cold; at tt and ff one
+point each; osc_ff_G at ff, after the bench's KLU rerun of a failed operating point):
 
-| run | window (V) | f_low (GHz) | f_high (GHz) | overlap_min (%) | fine range (%) | f_fixed (GHz) | step halving (ppm) | cpu_s |
-|---|---|---|---|---|---|---|---|---|
-| tt 25 C (osc_tt_D) | 0.20 to 0.50 | 0.898 | 5.242 | 95.2 | 86 to 88 | | | 760 |
-| tt -40 C (osc_tt_D) | 0.19 to 0.49 | 0.970 | 5.659 | 95.7 | 88 to 91 | | | 827 |
-| ss 125 C (osc_ss_D) | 0.21 to 0.45 | 0.707 | 3.293 | 91.6 | 65 to 66 | | | 726 |
-| ss -40 C (osc_ss_D) | 0.18 to 0.45 | 0.694 | 3.796 | 95.0 | 82 to 84 | | | 790 |
-| ff -40 C (osc_ff_D) | 0.20 to 0.53 | 1.348 | 8.411 | 96.3 | 94 to 97 | | | 802 |
+| run | window (V) | f_low (GHz) | f_high (GHz) | overlap_min (%) | fine range (%) | order errors (ports) | cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt 25 C (osc_tt_F) | 0.20 to 0.50 | 0.897 | 5.226 | 95.2 | 87 to 88 | 0 | 1019 |
+| ss 125 C (osc_ss_F) | 0.21 to 0.45 | 0.706 | 3.285 | 91.6 | 65 to 66 | 0 | 910 |
+| ss -40 C (osc_ss_F) | 0.18 to 0.45 | 0.694 | 3.786 | 95.0 | 80 to 84 | 1 | 972 |
+| ff -40 C (osc_ff_G) | 0.20 to 0.53 | 1.346 | 8.381 | 96.3 | 95 to 97 | 0 | 1075 |
 
 Rows: range_low (<= 2.0 GHz), range_high (>= 3.0 GHz), range_high_cold (>= 3.0 GHz at ss,
 -40 C) and band_overlap (>= 10 %) met in every run; the closest is range_high at ss, 125 C
-(3.293 GHz, 9.8 % over). phase_order is missed (24 ports): the bench's kicks fire at fixed times
-(the kick helper's part, second review case 1).
+(3.285 GHz, 9.5 % over). phase_order (kicks through kicksync, the kick helper's part) is met at
+tt, ss and ff; at ss and -40 C one port is still settling when the order window opens (row
+phase_order_cold, pending; doc/crossings.md). The runs before the kick devices (osc_tt_D,
+osc_ss_D, osc_ff_D: f_high 5.242 / 3.293 / 3.796 / 8.411 GHz) differ by under 0.4 %.
 
-The doubled wire load and the crossings: doc/crossings.md (and the section below).
+The doubled wire load and the crossings: doc/crossings.md.
 
 ## The osc bench's cost (issue item 3)
 
@@ -165,40 +180,53 @@ and adverse-start code untouched):
 - T_INIT 1.5 ns (was 2.0), T_BAND 0.4 ns (was 0.6), T_MEAS_MIN 0.5 ns (was 1.0): with the new
   loads the period drift after 1.2 ns of start and 0.3 ns after a code change stays at or below
   0.18 % and 0.41 % (run osc_tt_A re-read), against the bench's 1 % check.
-- The bench prints its CPU by run kind as a note. Runs osc_tt_D / osc_ss_D / osc_ff_D:
+- The bench prints its CPU by run kind as a note. Runs osc_tt_D / osc_ss_D / osc_ff_D (before
+  kicksync) and osc_tt_F / osc_ss_F / osc_ff_G (kicks through kicksync):
 
 | run | dc | scan | tune | fixed | start (kick helper's part) | cpu_s |
 |---|---|---|---|---|---|---|
-| tt 25 C | 0 | 100 | 294 | 20 | 345 | 760 |
-| ss 125 C | 0 | 55 | 319 | 23 | 327 | 726 |
-| ss -40 C | 0 | 56 | 367 | 21 | 345 | 790 |
-| ff -40 C | 0 | 93 | 355 | 21 | 333 | 802 |
+| tt 25 C (D) | 0 | 100 | 294 | 20 | 345 | 760 |
+| ss 125 C (D) | 0 | 55 | 319 | 23 | 327 | 726 |
+| ss -40 C (D) | 0 | 56 | 367 | 21 | 345 | 790 |
+| ff -40 C (D) | 0 | 93 | 355 | 21 | 333 | 802 |
+| tt 25 C (F) | 0 | 78 | 336 | 22 | 581 | 1019 |
+| ss 125 C (F) | 0 | 73 | 333 | 16 | 487 | 910 |
+| ss -40 C (F) | 0 | 70 | 303 | 19 | 579 | 972 |
+| ff -40 C (G) | 0 | 97 | 362 | 19 | 596 | 1075 |
 
-The bench stays over its 10 minutes by 2 to 3.5 minutes; the ten adverse starts alone take 327 to
-369 s of it (12 ns each, 38 ns for the supply ramp, at 5 ps steps), the scan, tuning and fixed
-points 397 to 469 s. Keeping the 5 vctrl points of every band, every figure and 50 steps a cycle,
-the tuning runs cannot shrink much further (80 points x (settle + 2.5 to 3 periods) is near their
-floor). Under 10 minutes needs the start runs under about 200 s; at 50 steps a cycle of the 3 GHz
-start band their step would be 6.7 ps (now 5 ps): listed for the kick helper.
+The scan, tuning and fixed points take 392 to 478 s a point (ff: with one KLU rerun); the ten
+adverse starts through kicksync 487 to 596 s (327 to 369 s before kicksync: its 24 gates and latches sit in every start
+deck). Keeping the 5 vctrl points of every band, every figure and 50 steps a cycle, the tuning runs
+cannot shrink much further (80 points x (settle + 2.5 to 3 periods) is near their floor). Under 10
+minutes a point needs the start runs under about 200 s: listed for the kick helper (key osc_cost).
 
 ## Replica bias (repbias bench, loop gain)
 
-repbias bench at tt, ss, ff: being rerun (its frequency measure now takes 6 periods, as 10 no longer fit its window at ss).
+repbias bench at the crossings (doc/crossings.md, runs xing_repbias_sc, _fh, _sp, _fp, today's
+netlists; the bench's preset resistor and capacitor now carry rscale and cscale): every measure
+succeeds; t_osc 8.5 to 17.1 ns; replica error outside the 6 mV below at fh (-6.9 / -8.5 mV at
+0.33 / 0.45 V) and at sp and the ss corner (-6.6 mV at 0.45 V): listed (key xing_repbias).
+The repbias bench at tt, ss and ff was not rerun after injsw's kick devices (its runs in this
+worktree, blk_repbias_*, predate them and are not quoted).
 
 - Loop gain (scratch AC run, loop broken at Np2's gate by 1 MH and 1 F, 12 static dcells on vbn)
   at -40 and 125 C and vctrl 0.2 / 0.3 / 0.4 V, tt, ss, ff: crossover 17 to 200 MHz, phase margin
   73 to 109 degrees, DC loop gain 9 dB (ff, 125 C, 0.2 V: the window's low end) to 40 dB.
 - Replica error (stage low level minus vctrl, scratch DC sweeps with the bench's own deck) within
-  6 mV between 0.24 V and the upper end at every condition run; it rises to 10 mV at the
-  window's low end, which the bench's rule sets there.
+  6 mV between 0.24 V and the upper end at every condition of those sweeps; it rises to 10 mV at
+  the window's low end, which the bench's rule sets there. The crossing runs above found it
+  outside at hot, low supply on fast devices (fh), which the sweeps had not run.
 
 ## Injection strength (inj bench, the injection helper's; run, not edited)
 
-Runs at tt, ss, ff in progress.
+The inj bench's figures are the injection helper's (doc/injtime-design.md); its runs in this
+worktree (blk_inj_tt, _ss, _ff) predate injsw's kick devices and are not quoted here.
 
 ## Still open
 
-- phase_order: the kicks (kick helper; second review case 1).
+- phase_order at ss and -40 C (the sc crossing): 1 port still settling when the order window
+  opens (row phase_order_cold, pending; the start runs' timing is the kick helper's part).
+- The replica error at fh (-8.5 mV at the window's upper end; key xing_repbias).
 - The inj bench's operating points are those of the first cut (tt code 3 at 0.34 V, ss code 1 at
   0.30 V, ff code 11 at 0.33 V); the new 3.0 GHz points are in the first table.
 - Phase spacing with mismatch (osc_mm bench, not built).
