@@ -155,7 +155,11 @@ runs), so the rows above hold with it. Listed (key xing_repbias) with the figure
 ss --at cwire=0.3e-15 --at temp=125` (run wire2x_osc_ss): f_high 3.202 GHz (3.285 at 0.15 fF,
 -2.5 %; range_high 6.7 % over 3.0 GHz), f_low 0.704 GHz, overlap 92.0 %, window 0.21 to 0.45 V,
 band 0 reaching 3.0 GHz at vctrl 0.240 V (30 mV above the window's low end; 0.251 V at 0.15 fF),
-order errors 0; cpu_s 795. The -40 C point (run wire2x_osc_sc) was running at this commit.
+order errors 0; cpu_s 795. At -40 C (`... --at cwire=0.3e-15 --at temp=-40`, run wire2x_osc_sc):
+f_high 3.691 GHz (3.786 at 0.15 fF, -2.5 %; range_high_cold 23 % over 3.0 GHz), f_low 0.692 GHz,
+overlap 95.0 %, window 0.18 to 0.45 V, band 0 reaching 3.0 GHz at 0.250 V (70 mV above the low
+end), order errors 0 at every start; cpu_s 909. The range rows keep their margin with the doubled
+wire at the slowest conditions (the ss corner and sc).
 
 ## Runs and cost
 

@@ -16,7 +16,7 @@ the reason. Every figure is from the schematic (transistors) unless it says mode
 | R6 reference loss: pump slip and false lock | PFD limiter (pfd bench: whole pulse on a trip, margin of the detection over the normal pulse, no trip at +-20 ps, hold until rst_n, the trip port, reference-loss drift with the pump into the filter); model relock over N and loss start; logic case with ref and fb within +-5 ps | limiter built: whole pulse on a trip 108.7 / 140.2 / 83.5 ps (pfd bench tt/ss/ff, worse side; inside 150 ps at every corner), the pump cut two gates after the detection (13 to 24 ps), detection 27.9 to 38.3 ps longer than the normal pulse and no trip at +-20 ps of error, charge slope near zero 0.98 to 1.03 of the slope at +-10 ps (no dead zone), held until rst_n at every corner, slip on a trip 11 to 15 ps by calculation (doc/loop-design.md); trip port pfd_trip to the logic (second review case 2): high 84 to 142 ps after the long pulse began, held, cleared 21 to 39 ps after rst_n (trip_ok = 1 at tt/ss/ff); logic: loss detector on fb sampling a toggle made half a reference period from the compared edges; the loss flag gates injection, pump and lim_en while the reference is gone; case no_false_loss: fb and refi at most 4.46 ps apart over 4 us in lock, no loss flagged; cases loss_20ns (three starting points) and loss_1us: injection, pump and lim_en off before the return, PFD reset at mid-period, locked again 155 to 194 ns after the return (logic bench on the model, typed tt parameters); model relock row: the model bench; second review case 2: see its own line |
 | R7 multi-bit codes and mux switching | pmux select register retimed on the divider side, one position a move; pmux bench moves the select through +1, -1, 23 to 0 and 0 to 23 and counts each divider period; logic cases for a move and an N write | pmux built: period_errors 0 over 26 moves at tt/ss/ff (pmux bench); the sweep of the select change over one output period is not run (pending in `pmux_sweep`); logic: codes change at mid-period (falling-edge output register), the selection one position a move, the fcnt count by hold and toggle, N only in preset; case n_write: a write of N = 10 in lock restarts calibration, locked at N = 10 2.461 us later; no selection change inside the select register's unsafe window and no runt in any case of the logic bench (model) |
 | R8 simulation plan against CI time | each bench prints its own CPU time (osc, loop: `cpu_s`); the CI log keeps them | built: osc 760 / 726 / 802 s CPU (tt/ss/ff, runs osc_tt_D, osc_ss_D, osc_ff_D; 790 and 827 s for the -40 C runs at ss and tt), over its 10-minute target: the ten adverse starts take 327 to 369 s of it (pending `osc_cost`); loop at tt: about 75 minutes of wall time (free runs 8, two check runs 9 and 8, settled run 41 when run alone), over its 20-minute plan; the sign-off command's first 60-minute time-out stopped it |
-| R9 band plan margin on coverage | osc bench prints each band's fine range, its ends and the frequency at a fixed capacitance; the bench at tt, ss (125 and -40 C), ff, at the crossings and with 0.3 fF of wire at ss (125 and -40 C) (doc/crossings.md) | built: fine range 87-88 / 65-66 (ss 125 C) / 80-84 (ss -40 C) / 95-97 % (tt / ss / ss / ff, runs osc_tt_F, osc_ss_F, osc_ff_G); closest row range_high at ss 125 C, 3.285 GHz (9.5 % over 3.0); at every crossing the four range rows hold; with 0.3 fF at ss 125 C range_high 3.202 GHz (run wire2x_osc_ss, -2.5 %) |
+| R9 band plan margin on coverage | osc bench prints each band's fine range, its ends and the frequency at a fixed capacitance; the bench at tt, ss (125 and -40 C), ff, at the crossings and with 0.3 fF of wire at ss (125 and -40 C) (doc/crossings.md) | built: fine range 87-88 / 65-66 (ss 125 C) / 80-84 (ss -40 C) / 95-97 % (tt / ss / ss / ff, runs osc_tt_F, osc_ss_F, osc_ff_G); closest row range_high at ss 125 C, 3.285 GHz (9.5 % over 3.0); at every crossing the four range rows hold; with 0.3 fF range_high 3.202 GHz at ss 125 C and 3.691 GHz at ss -40 C (runs wire2x_osc_ss, wire2x_osc_sc; -2.5 % each) |
 | R11 rings slowest cold at ss (temperature inversion) | row range_high_cold (osc bench at ss, -40 C, run by every `signoff sim ... osc --corner ss`); every block bench once at the crossings (slow and cold, fast and hot at 0.665 V, passives against devices): doc/crossings.md, which names each run and whether it is of today's netlists; row phase_order_cold (osc bench at ss, -40 C, no extra run); loads with a fixed share that cancels the rings' temperature drift (doc/osc-design.md) | built: range_high_cold 3.786 GHz (osc_ss_F, ss -40 C); osc, repbias and phbuf rerun at sc, fh, sp, fp on today's netlists: the range rows hold at every crossing; phase_order_cold 1 port (a spacing still settling after the kicks; pending, kick helper's timing); repbias's replica error -8.5 mV at fh against its 6 mV plan (listed); the bench's cold operating point mended (doc/notes/oscbench-cold-op.md); other owners' blocks that stop, miss or ran on older netlists are listed (phsnap, pfd, cp, pgen, dcdl, sampler; inj, pregen, trim, kicksync not run; signoff/pending xing_*) |
 | R15 tracking bandwidth wanders over the corners | pump current from a resistor-referenced reference (Icp R holds over rscale) with a 2-bit code the logic sets from the gain it counts between two preset levels made inside the IP (pregen); cp bench prints Icp per code at each corner, pregen bench the levels; bandwidth and phase margin per code and corner by calculation (scripts/loopbw.py, with tests); the model bench's loop_bw_mhz row | pump and preset built: Icp 21.4 uA x 1.47^code at tt, Icp0 x rscale / vdd within 1.6 % over tt/ss/ff (cp bench); levels 0.470 / 0.500 / 0.530 / 0.590 vdd within 0.002 vdd over the corners (pregen bench); by calculation, at the code the logic sets, 5.15 / 4.56 / 5.45 MHz and 59.0 / 59.2 / 58.4 degrees with the sampling lag at tt/ss/ff with today's Kv, 4.8 to 5.9 MHz at half of it, but 3.3 MHz at ss at a third (doc/loop-design.md); the model's loop_bw_mhz row: pending (model not built; `loop_bandwidth`) |
 | R15 (oscillator) bands carry little of the range; Kvco about -19 GHz/V | loads whose vctrl-controlled share is smaller (doc/osc-design.md, "Load and band plan"); Kvco at 3.0 GHz from the osc bench's own tuning points | built: Kvco -9.60 / -6.92 / -10.85 GHz/V at tt / ss / ff (-10.09 at ss -40 C; runs osc_tt_F, osc_ss_F, osc_ff_G; was -18.8 / -11.9 / -18.4), band step 7.4 % at code 0; the bandwidth row (loop_bw_mhz) and the pump's current code: the model and pump helpers |
