@@ -14,7 +14,7 @@ dcdl_range and divider_ratios, are measured inside the model bench at every corn
 same netlists). They live in benches/blocks.toml (the sign-off configuration plus these benches)
 and run by `make blocks` at every corner; their figures are recorded in each block's design note.
 They left `signoff run` because of their cost, measured at tt, one bench at a time beside the
-helpers' other runs (`/usr/bin/time signoff sim signoff/sucil.toml B --corner tt`, before the
+other runs (`/usr/bin/time signoff sim signoff/sucil.toml B --corner tt`, before the
 move; user CPU, seconds):
 
 | bench | CPU (s) | wall (s) |

@@ -44,10 +44,10 @@ or the block's own plan (named in the cell).
 
 The runs were made over the day while the blocks changed. Each run folder keeps the netlists and
 the deck that signoff wrote; these were compared, comments aside, with today's spice/ and benches/
-files (branch h-osc at the merge of every helper's branch, main 2982e4b). Commits that changed the
+files (branch h-osc at the merge of every branch, main 2982e4b). Commits that changed the
 oscillator's loads after the first crossing runs: 6cd3aa0 (rings: fixed load share, wider tails,
 17:51 UTC), afa8546 (repbias, 18:26 UTC) and 872a031 (injsw's kick inverter and PMOS clamp on
-every ring stage, the kick helper's, 19:14 UTC, merged 20:43 UTC).
+every ring stage, the kick retimer's change, 19:14 UTC, merged 20:43 UTC).
 
 - Current: every run of osc, repbias and phbuf in the table (made from 20:49 UTC on, after the
   merge); div, fcnt, pmux and phsnap at every crossing they ran.
@@ -75,7 +75,7 @@ the named file (see above).
 
 | bench (owner) | figures shown | sc | fh | sp | fp | netlists |
 |---|---|---|---|---|---|---|
-| osc (this part; its kick and start code: the kick helper) | usable vctrl window (V); f_low / f_high over all bands (GHz; rows range_low <= 2.0, range_high and range_high_cold >= 3.0); smallest band overlap (%; row >= 10); phase order errors (ports; row 0) | 0.18 to 0.45; 0.694 / 3.786; 95.0; **1 miss** (osc_ss_F, its -40 C half) | 0.21 to 0.45; 1.372 / 6.330; 92.5; 0 (xing_osc_fh) | 0.21 to 0.45; 0.855 / 3.929; 91.7; 0 (xing_osc_sp, its 125 C point) | **stop**: tuning run tune4b, "timestep too small" at vctrl (xing_osc_fp0); mended in the bench; rerun (xing_osc_fp, tune4b rerun at half the step): 0.20 to 0.53; 1.111 / 7.065; 96.4; 0 | current |
+| osc (this part; its kick and start code: the kick retimer's part) | usable vctrl window (V); f_low / f_high over all bands (GHz; rows range_low <= 2.0, range_high and range_high_cold >= 3.0); smallest band overlap (%; row >= 10); phase order errors (ports; row 0) | 0.18 to 0.45; 0.694 / 3.786; 95.0; **1 miss** (osc_ss_F, its -40 C half) | 0.21 to 0.45; 1.372 / 6.330; 92.5; 0 (xing_osc_fh) | 0.21 to 0.45; 0.855 / 3.929; 91.7; 0 (xing_osc_sp, its 125 C point) | **stop**: tuning run tune4b, "timestep too small" at vctrl (xing_osc_fp0); mended in the bench; rerun (xing_osc_fp, tune4b rerun at half the step): 0.20 to 0.53; 1.111 / 7.065; 96.4; 0 | current |
 | repbias (this part) | t_vbn / t_osc (ns); f at band 3, vctrl 0.33 V (GHz); replica error at vctrl 0.20 / 0.33 / 0.45 V (mV; plan: within 6 mV from 0.24 V to the window's upper end) | 16.3 / 17.0; 1.861; 7.3 / 1.3 / -1.0 (xing_repbias_sc) | 8.8 / 9.5; 3.814; 10.7 / **-6.9 / -8.5 miss** (xing_repbias_fh) | 17.0 / 17.1; 2.382; 10.6 / -5.4 / **-6.6 miss** (xing_repbias_sp) | 17.4 / 8.5; 4.005; 9.3 / -0.1 / -2.3 (xing_repbias_fp) | current |
 | phbuf (this part) | duty, worst of 5 cases (%); delay (ps); cases within the bench's checks (of 5) | 48.8 to 49.4; 66.4; 5 (xing_phbuf_sc) | 48.5 to 49.2; 40.9; 5 (xing_phbuf_fh) | 47.6 to 48.6; 58.0; 5 (xing_phbuf_sp) | 49.7 to 49.9; 36.4; 5 (xing_phbuf_fp) | current |
 | pgen (injection timing) | pulse width; pulse centre error; delay (ps); pulse gated off (1) | 96.5; -1.58; 82.1; 1 (xing_pgen_sc) | 75.2; -1.51; 65.5; 1 (xing_pgen_fh) | 110.6; -2.06; 94.3; 1 (xing_pgen_sp, rscale only) | 57.0; -0.67; 49.4; 1 (xing_pgen_fp, rscale only) | older (pgen.sp) |
@@ -142,7 +142,7 @@ crossing: low passives (sp) speed the rings up (3.929 GHz), the fast devices hot
   is kept as the row phase_order_cold of signoff/sucil.toml (figure osc.order_errors at ss and
   -40 C, which the bench already runs for range_high_cold, so it costs no run), pending with its
   best figure: the time the start runs allow before the order window (T_SETTLE) and the kick
-  timing are the kick helper's part. At tt, ss 125 C, fh and sp every start gives 0.
+  timing are the kick retimer's part. At tt, ss 125 C, fh and sp every start gives 0.
 - The sp run also ran its -40 C point (signoff combines `--at rscale --at cscale` with
   range_high_cold's temperature): window 0.18 to 0.45 V, f_low 0.842 GHz, f_high 4.528 GHz, overlap 94.9 %, and order errors 0 at every start: with low passives the slow devices cold settle in time.
 
@@ -176,5 +176,5 @@ CPU of each osc run (cpu_s printed by the bench, one temperature point): osc_tt_
 osc_ss_F 910 s (125 C) and 972 s (-40 C), xing_osc_fh 1008 s, xing_osc_sp 904 s (125 C) and
 941 s (-40 C), xing_osc_fp 1051 s (with its half-step rerun), osc_ff_G 1075 s,
 wire2x_osc_ss 795 s, wire2x_osc_sc 909 s; wall 1000 to 1100 s a point at
-`OSC_JOBS=1` beside the other helpers' runs (load 9 to 10 on 8 cores). The repbias runs took 4 to
+`OSC_JOBS=1` beside other simulations (load 9 to 10 on 8 cores). The repbias runs took 4 to
 6 minutes each, the phbuf runs under a minute. None of these runs is part of CI.

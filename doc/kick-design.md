@@ -147,7 +147,7 @@ closer. If it proves thin, kick2 can take a later phase (ph1 or ph2, 15 or 30 de
 ## The osc bench with the retimer
 
 Runs of the osc bench as committed (`signoff sim signoff/sucil.toml osc --corner C [--at
-temp=T] --out build/osc_C_H`, OSC_JOBS=1, beside the other helpers' runs), transistors,
+temp=T] --out build/osc_C_H`, OSC_JOBS=1, beside other simulations), transistors,
 schematic. Each adverse start requests both kicks at a seeded random time, drops kick_req[0] one
 reference period later and kick_req[1] one period after that; the releases are kicksync's. The
 release phases are periods after the main ring's stage-1 upward crossing, over the nine starts
@@ -177,7 +177,7 @@ at 8.4 ps with the longer settle).
 
 ## Cost
 
-The osc bench a run (cpu_s of the runs above, each beside the other helpers' runs): tt 1089 s,
+The osc bench a run (cpu_s of the runs above, each beside other simulations): tt 1089 s,
 ss 871 s, ss -40 C 939 s, ff 1189 s; by run kind (dc, fixed, scan, start, tune): tt 0 / 19 / 60 /
 646 / 363, ss 0 / 24 / 55 / 505 / 286, ss -40 C 0 / 18 / 59 / 541 / 320, ff 0 / 16 / 70 / 741 / 361.
 That is over the 10 CPU-minutes a corner of issue 6 by 4.5 to 10 minutes (pending osc_cost). The
@@ -196,7 +196,7 @@ ss, ss -40 C, ff) hold every row; the runs above used `--at` to run each conditi
 
 The kicksync bench (one deck, three kicksync instances, 18.4 ns at 2 ps):
 137.6 / 128.3 / 129.3 s of CPU (user) at tt / ss / ff, 130 to 143 s of wall, run by
-`/usr/bin/time` around `signoff sim` beside the other helpers' runs.
+`/usr/bin/time` around `signoff sim` beside other simulations.
 
 ## Still open
 
@@ -211,6 +211,6 @@ The kicksync bench (one deck, three kicksync instances, 18.4 ns at 2 ps):
 - The osc bench kicks at the band nearest 3.0 GHz at the window's middle; the logic kicks at band 8
   at vpre before band search. Either the bench follows the logic's point (a change of F_START and
   the start vctrl in scripts/osc.py, four runs) or the logic kicks after band search; the logic's
-  and the lead's call.
+  and an open choice.
 - In `signoff sim`, the row range_high_cold's at = {temp = -40} runs the osc bench at every
   corner at -40 C (Cost); whether `signoff run` does the same was not checked here.

@@ -77,7 +77,7 @@ settles the coarse move's phase step (up to 6 positions) to within about 0.2 ps 
 SETTLE. At a 4 MHz bandwidth, the low end that R15's row allows, both would stretch by 5/4 (an
 estimate: the loop's settling scales with 1/bandwidth): about 3.04 us at N = 12 without a
 nudge, over the 3 us limit. An order retry adds 31 cycles (124 ns). The worst cold start over
-N, start phases, port maps and corners is the model bench's row cold_start (model helper),
+N, start phases, port maps and corners is the model bench's row cold_start (the model's part),
 which runs this RTL.
 
 ## Coarse choice and DCDL search
@@ -253,7 +253,7 @@ design"). Another file can be given with LOGIC_PARAMS. Cases (21):
 `signoff sim signoff/sucil.toml logic --corner tt` (model, tb/params_tt.txt; last commit of
 this work): cases = 21, failures = 0, cal_fail_flagged = 1, lock_us_n8 .. n12 = 2.556, 2.556,
 2.564, 2.568, 2.740, cpu_s 47.9 (the Verilator build about 20 s of it; 33.7 s of wall, one
-run beside other helpers' simulations; 38.0 to 51.7 s of CPU over the runs of this work). Rows
+run beside other simulations; 38.0 to 51.7 s of CPU over the runs of this work). Rows
 logic_bench, logic_cases and cal_fail_flagged met. The check of the kick releases, applied to
 the RTL of the commit before the band search moved ahead of the kicks, failed in cold_n10 ..
 cold_n12 and coarse_sweep at N = 12 (two releases each at band 8, 1.91 GHz, against 2.5 to

@@ -346,7 +346,7 @@ or drives the vctrl port itself.
     signoff sim signoff/sucil.toml pregen --corner tt|ss|ff --out build/runs/pregen_C
     python3 scripts/loopbw.py table ...   (the command above; a calculation)
 
-CPU of these runs (user time, one thread, beside other helpers' runs on the same 8 cores):
+CPU of these runs (user time, one thread, beside other simulations on the same 8 cores):
 pfd 832 / 690 / 789 s, cp 136 / 129 / 117 s, pregen 170 / 163 / 142 s at tt / ss / ff; about
 51 core-minutes for the three benches at three corners, 41 of them the PFD bench (twelve PFDs,
 each with its pump, for 22 ns at a 1 ps step).

@@ -29,7 +29,7 @@ step-halving run (a check run again at 400 points a cycle, 22 ns).
 
 The wall times "run alone" are the first cut's own log (README, datasheet); "beside the other
 benches" are the review's rerun in a clean clone (design review R13). Those runs were not
-repeated here (the brief allows the whole 75-minute bench once, and its per-run costs follow
+repeated here (the plan allows the whole 75-minute bench once, and its per-run costs follow
 from the per-ns figures below: 22 ns x 25 to 34 s = 9 to 12.5 CPU minutes a free or check run,
 87 ns x 25 to 34 s = 36 to 49 CPU minutes for the settled run).
 
@@ -107,8 +107,8 @@ therefore makes each move smaller than the last.
 See the docstring of scripts/sucil.py for the steps. The runs at tt, and what each cost, from
 `python3 scripts/sucil.py loop` run at tt with the environment that signoff gives a command
 bench (SIGNOFF_HEADER and SIGNOFF_NETLIST from a `signoff sim` of this branch), outside `signoff
-sim` itself, in run folders build/flow3 to build/flow8 (load average 6 to 11 beside the other
-helpers' simulations):
+sim` itself, in run folders build/flow3 to build/flow8 (load average 6 to 11 beside other
+simulations):
 
 | run | deck | simulated | points a cycle | CPU | wall | what reads it |
 |---|---|---|---|---|---|---|
@@ -150,7 +150,7 @@ What changed against the first cut, and what each change saved at tt:
   at 400 points a cycle (23 minutes beside the other benches);
 - the injection-off step run runs at 100 points a cycle from its own operating point (50
   points a cycle fails: doc/notes/loop-50-points.md), with a short check at 200;
-- runs go side by side in pairs (JOBS = 2 here, the brief's limit; CI may set SUCIL_JOBS).
+- runs go side by side in pairs (JOBS = 2 here, the plan's limit; CI may set SUCIL_JOBS).
 
 ## 5. Plan per corner (CPU and wall)
 
@@ -168,7 +168,7 @@ planned at the same cost, which the first ss and ff runs must confirm.
 | corner, two-run path | | 85 | 60 to 63 |
 | corner, whole-transistor path | | 97 | 68 to 72 |
 
-So the flow does not yet fit the brief's budget (150 to 200 core-minutes and 45 minutes of wall
+So the flow does not yet fit the plan's budget (150 to 200 core-minutes and 45 minutes of wall
 for the three corners): at three corners side by side it needs 255 to 290 core-minutes and over
 an hour of wall. The two-run path saves little here (section 6), and at tt its transistor cycles
 start off lock, so the bench's default stays the whole-transistor path. What each remaining lever is worth, from the same figures:
@@ -276,13 +276,13 @@ build/s3_tt2` ran the bench as far as the trim run (it then crashed on the trim 
 since); the rest ran as `python3 scripts/sucil.py loop` with the environment that signoff gives
 a command bench at that corner (its header and netlist), through a development wrapper that
 is not committed: it reuses an earlier run's output where the deck text is the same, byte
-for byte, and shares 4 ngspice slots between the corners (the brief's limit). So: tt in run
+for byte, and shares 4 ngspice slots between the corners (the plan's limit). So: tt in run
 folder build/d3_tt (SUCIL_PATH=whole; scans, operating-point runs, wrelax, balance, half and
 xfer reused from build/s3_tt2, whose costs are given), ff in build/d7_ff (auto path; the
 pre-stage reused from earlier ff folders of the same code), ss in build/d5_ss (stopped after
 the band scans and the first operating-point runs to leave the cores to tt and ff). The bench
 has not run in one piece under `signoff sim` at any corner. Load average 8.5 to 11 throughout
-(five helpers' simulations; this bench's ngspice at nice 5).
+(other simulations; this bench's ngspice at nice 5).
 
 ### Runs at tt and what each cost (schematic, tt 0.70 V 25 C)
 

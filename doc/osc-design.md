@@ -2,7 +2,7 @@
 
 Blocks: `spice/dcell.sp`, `spice/capbank.sp`, `spice/injsw.sp`, `spice/repbias.sp`, `spice/phbuf.sp`
 and the levels above `spice/ring4.sp` and `spice/tro.sp`; benches `scripts/osc.py` (bench `osc`),
-`benches/repbias.sp`, `benches/phbuf.sp` (and `benches/inj.sp`, the injection helper's). Every
+`benches/repbias.sp`, `benches/phbuf.sp` (and `benches/inj.sp`, the injection timing part's). Every
 figure below is from the schematic (transistors, ASAP7 predictive models, no layout) and names the
 run that made it; "scratch" runs are plain ngspice decks in build/ (not in the repository) made
 from the osc bench's own deck pieces (`osc.bench_core`, `osc.deck_tuning`, `osc.point_figures`)
@@ -62,7 +62,7 @@ kicksync in the netlist. The sign: frequency rises as vctrl falls.
   switched to vss by an lvt NMOS of 3 fins a unit, each unit's node held by a keeper resistor
   (615, 308, 154, 77 kohm x rscale, R x Cu = 1.6 ns). Code 0 fastest. (Was 24 fF + 3.7 fF units.)
 - **injsw** (one at each stage): PMOS lvt 24 fins across outp/outn, gate gb active low; kick
-  NMOS lvt 8 fins from outp to vss with a gate-off twin on outn, and (the kick helper's change,
+  NMOS lvt 8 fins from outp to vss with a gate-off twin on outn, and (the kick retimer's change,
   merged after the load change) a PMOS lvt of 8 fins pulling outn up while the kick is held, its
   gate-off twin on outp and a 1-fin inverter driving its gate; in the cells whose kick is tied to
   vss (all but stage 1 of rings 1 and 2) they are off.
@@ -157,7 +157,7 @@ point each; osc_ff_G at ff, after the bench's KLU rerun of a failed operating po
 
 Rows: range_low (<= 2.0 GHz), range_high (>= 3.0 GHz), range_high_cold (>= 3.0 GHz at ss,
 -40 C) and band_overlap (>= 10 %) met in every run; the closest is range_high at ss, 125 C
-(3.285 GHz, 9.5 % over). phase_order (kicks through kicksync, the kick helper's part) is met at
+(3.285 GHz, 9.5 % over). phase_order (kicks through kicksync, the kick retimer's part) is met at
 tt, ss and ff; at ss and -40 C one port is still settling when the order window opens (row
 phase_order_cold, pending; doc/crossings.md). The runs before the kick devices (osc_tt_D,
 osc_ss_D, osc_ff_D: f_high 5.242 / 3.293 / 3.796 / 8.411 GHz) differ by under 0.4 %.
@@ -183,7 +183,7 @@ and adverse-start code untouched):
 - The bench prints its CPU by run kind as a note. Runs osc_tt_D / osc_ss_D / osc_ff_D (before
   kicksync) and osc_tt_F / osc_ss_F / osc_ff_G (kicks through kicksync):
 
-| run | dc | scan | tune | fixed | start (kick helper's part) | cpu_s |
+| run | dc | scan | tune | fixed | start (kick retimer's part) | cpu_s |
 |---|---|---|---|---|---|---|
 | tt 25 C (D) | 0 | 100 | 294 | 20 | 345 | 760 |
 | ss 125 C (D) | 0 | 55 | 319 | 23 | 327 | 726 |
@@ -198,7 +198,7 @@ The scan, tuning and fixed points take 392 to 478 s a point (ff: with one KLU re
 adverse starts through kicksync 487 to 596 s (327 to 369 s before kicksync: its 24 gates and latches sit in every start
 deck). Keeping the 5 vctrl points of every band, every figure and 50 steps a cycle, the tuning runs
 cannot shrink much further (80 points x (settle + 2.5 to 3 periods) is near their floor). Under 10
-minutes a point needs the start runs under about 200 s: listed for the kick helper (key osc_cost).
+minutes a point needs the start runs under about 200 s: listed for the kick retimer's part (key osc_cost).
 
 ## Replica bias (repbias bench, loop gain)
 
@@ -217,18 +217,18 @@ worktree, blk_repbias_*, predate them and are not quoted).
   the window's low end, which the bench's rule sets there. The crossing runs above found it
   outside at hot, low supply on fast devices (fh), which the sweeps had not run.
 
-## Injection strength (inj bench, the injection helper's; run, not edited)
+## Injection strength (inj bench, the injection timing part's; run, not edited)
 
-The inj bench's figures are the injection helper's (doc/injtime-design.md); its runs in this
+The inj bench's figures are the injection timing part's (doc/injtime-design.md); its runs in this
 worktree (blk_inj_tt, _ss, _ff) predate injsw's kick devices and are not quoted here.
 
 ## Still open
 
 - phase_order at ss and -40 C (the sc crossing): 1 port still settling when the order window
-  opens (row phase_order_cold, pending; the start runs' timing is the kick helper's part).
+  opens (row phase_order_cold, pending; the start runs' timing is the kick retimer's part).
 - The replica error at fh (-8.5 mV at the window's upper end; key xing_repbias).
 - The inj bench's operating points are those of the first cut (tt code 3 at 0.34 V, ss code 1 at
   0.30 V, ff code 11 at 0.33 V); the new 3.0 GHz points are in the first table.
 - Phase spacing with mismatch (osc_mm bench, not built).
 - The logic's band_tol (at least 11/64) and the band-search point vpre = vdd - 0.365 V: the
-  logic's and the pump helper's parts.
+  logic's and the pump's parts.
