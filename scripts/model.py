@@ -2111,21 +2111,28 @@ def rtl_files():
     return [os.path.join("rtl", f) for f in files]
 
 
-def build_model(c):
-    """Verilator build of the model with the RTL, in the run folder; the binary's path."""
-    obj = os.path.join(c.dir, "vmodel_obj")
-    cmd = (["verilator"] + VERILATOR_FLAGS + ["+define+SUCIL_RTL", "-Mdir", obj, "-o", "vmodel"]
-           + rtl_files() + MODEL_SV)
-    with open(os.path.join(c.dir, "verilator.log"), "w") as lf:
+def verilator_build(obj, name, args, log, what):
+    """Run Verilator (VERILATOR_FLAGS, then args) into the folder obj, making the binary `name`;
+    its output goes to the file log. Returns the binary's path; a missing Verilator, a failed
+    build or a missing binary raises ModelError naming `what`."""
+    cmd = ["verilator"] + VERILATOR_FLAGS + ["-Mdir", obj, "-o", name] + args
+    with open(log, "w") as lf:
         try:
             rc = subprocess.run(cmd, cwd=ROOT, stdout=lf, stderr=subprocess.STDOUT,
                                 timeout=MODEL_TIMEOUT_S).returncode
         except FileNotFoundError:
             raise ModelError("verilator is not installed") from None
-    exe = os.path.join(obj, "vmodel")
+    exe = os.path.join(obj, name)
     if rc != 0 or not os.path.isfile(exe):
-        raise ModelError(f"the model's Verilator build failed (see {c.dir}/verilator.log)")
+        raise ModelError(f"{what}'s Verilator build failed (see {log})")
     return exe
+
+
+def build_model(c):
+    """Verilator build of the model with the RTL, in the run folder; the binary's path."""
+    return verilator_build(os.path.join(c.dir, "vmodel_obj"), "vmodel",
+                           ["+define+SUCIL_RTL"] + rtl_files() + MODEL_SV,
+                           os.path.join(c.dir, "verilator.log"), "the model")
 
 
 def run_model(exe, params, args, name, wd):
@@ -2295,17 +2302,8 @@ def build_step_model(wd):
     20 s of CPU and 11 s of wall (two compiler jobs)."""
     obj = os.path.join(os.path.abspath(wd), "vstep_obj")
     os.makedirs(obj, exist_ok=True)
-    cmd = ["verilator"] + VERILATOR_FLAGS + ["-Mdir", obj, "-o", "vstep"] + MODEL_SV
-    with open(os.path.join(obj, "verilator.log"), "w") as lf:
-        try:
-            rc = subprocess.run(cmd, cwd=ROOT, stdout=lf, stderr=subprocess.STDOUT,
-                                timeout=MODEL_TIMEOUT_S).returncode
-        except FileNotFoundError:
-            raise ModelError("verilator is not installed") from None
-    exe = os.path.join(obj, "vstep")
-    if rc != 0 or not os.path.isfile(exe):
-        raise ModelError(f"the step model's Verilator build failed (see {obj}/verilator.log)")
-    return exe
+    return verilator_build(obj, "vstep", list(MODEL_SV), os.path.join(obj, "verilator.log"),
+                           "the step model")
 
 
 def step_params(n, f_hz, kv_hz_v, v0, xfer, x_bal_s, icp_up_a, icp_dn_a, lpf,
