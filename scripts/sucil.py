@@ -98,6 +98,7 @@ STEP_HALVING_PS = 1.0              # coarse step run: phase errors move less tha
 REF_SHIFT = 25e-12                 # reference moved later than its balanced timing (the step)
 N_LAST = 10                        # cycles judged at the end
 N_EDGES = 20                       # reference edges whose phase error is kept (model_agreement)
+SEL_RECHECKS = 2                   # new choices of the selection from the check run (trim)
 INJ_MOVE_PS = 0.3                  # the in-lock run fails while inj_err moves more than this (R16)
 JOBS = int(os.environ.get("SUCIL_JOBS", "4"))   # ngspice processes at once (one thread each)
 # Corners at which the bench runs (SUCIL_CORNERS, comma-separated; default tt). A corner at
@@ -1700,10 +1701,40 @@ class Loop:
             # the code whose samp falls first after stage 1's falling crossing (the logic's
             # sign-only search: the first code at which q reads 0)
             cf = self.code_for_samp(a, table, pin)
-            c_pred = int(min(max(math.ceil(cf), 1), 30))
-            if not 0.5 <= cf <= 30.5:
+            # a selection chosen from wrelax (run at the guessed vctrl, its multiplexer not yet
+            # set by the bench) can leave the crossing outside the DCDL's range: choose again
+            # from the check run itself, at its own selection, and run the check again there,
+            # as the logic moves the selection (at most SEL_RECHECKS times)
+            for again in range(SEL_RECHECKS):
+                if 0.5 <= cf <= 30.5:
+                    break
+                sel2, code2, e2 = self.choose_code(a, sel, table, 1.0e-9)
                 self.say(f"the code the timing predicts ({cf:.2f}) lies outside the DCDL's "
-                         f"range at sel {sel}")
+                         f"range at sel {sel}: the check run again at sel {sel2}, code "
+                         f"{code2} ({e2 * 1e12:+.2f} ps from the crossing)")
+                if sel2 == sel:
+                    break
+                sel = sel2
+                a = run_one(self.s, self.free_job(
+                    f"trim_a{again + 2}", self.vop, band=self.band, parent=a, sel=sel,
+                    codes=[code2, min(code2 + 4, 31)], tstop=6.3e-9, ref_grid=grid,
+                    sel_state=True))
+                self.record_timing(a)
+                table = self.code_delay()
+                fbe = edges(a.data, "fb", self.vdd)
+                fbe = fbe[fbe > 1.0e-9]
+                if fbe.size == 0:
+                    raise BenchError(f"{a.name}: no fb edge")
+                self.sel = sel
+                fb_next = a.t0 + fbe[-1] + N_DIV / fw
+                pin = fb_next - self.delta_b - self.d_in
+                self.grid = (pin - self.d_drv - 10e-12, T_REF)
+                cf = self.code_for_samp(a, table, pin)
+            if not 0.5 <= cf <= 30.5:
+                raise BenchError(f"the code the timing predicts ({cf:.2f}) lies outside the "
+                                 f"DCDL's range at sel {sel} after {SEL_RECHECKS} new choices "
+                                 "of the selection")
+            c_pred = int(min(max(math.ceil(cf), 1), 30))
             codes = [c_pred - 1, c_pred + 1, c_pred]
             b = run_one(self.s, self.closed_job("trim_b", a, grid=self.grid, inj=False,
                                                 edges_n=3, step=STEP, vctrl=self.vop,
