@@ -35,4 +35,30 @@ the three corners: more than CI's whole budget.
 
 ## The sign-off run
 
-CI_TABLE
+Measured in one whole run of `.ci/run` in a clean clone with an empty HOME (commit 3e302cd, 8
+cores, nothing else running; `time bash .ci/run`): 57 minutes 18 s of wall in all and 257.6
+minutes of user CPU (plus 0.7 of system). signoff's spec check took 3045 s and its faults check
+370 s; the tests, the installs and signoff's other checks the rest. Each bench's run (folder
+build/signoff/sucil/spec/BENCH/CORNER; CPU as the bench prints it in cpu_s, wall from its
+folder's first and last file):
+
+| bench | corner | CPU (s) | wall (min) | what it printed |
+|---|---|---|---|---|
+| osc | tt | 1058 | 16 | every row met |
+| osc | ss (125 C) | 977 | 15 | every row met |
+| osc | ss (-40 C, rows range_high_cold and phase_order_cold) | 1041 | 16 | every row met |
+| osc | ff | 1135 | 17 | every row met |
+| model | tt | 649 | 10 | every row met |
+| model | ss | 682 | 11 | cold_start, relock, loop_bandwidth missed (pending) |
+| model | ff | 824 | 13 | every row met |
+| loop | tt | 7090 | 50 | failed: the loop did not lock (the selection left the crossing 54 ps outside the DCDL's range; mended since, below) |
+| loop | ss, ff | 0.3 each | 0 | stops at once by design (SUCIL_CORNERS; pending loop_cost) |
+| logic | (no corner) | 50.5 | 1 | 21 cases, 0 failures |
+| reset | (no corner) | 0.1 | 0 | unknown_bits 0 |
+| faults (circuit_div_load_bit: the model bench at three corners; logic_loss_keeps_injection: the logic bench) | | | 6 (370 s) | both caught |
+
+The loop bench at tt is the longest run and sets the whole run's wall: everything else ends
+within 17 minutes. Its cost by run is in doc/loopbench.md; in this CI run its closed runs took
+1527 to 1558 s each (settled, pump, inlock, side by side) after a 24-minute pre-stage. The
+mended bench adds one check run (trim_a2, about 6 minutes) where the first selection misses the
+DCDL's range, as it does at tt: LT1_TEXT

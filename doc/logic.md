@@ -16,9 +16,18 @@ Everything runs on the reference clock (250 MHz) except the counter side of suci
 fcnt_q, up to 900 MHz) and the divider side of sucil_loss (clock fb). `make rtl-check` reads the
 RTL into Yosys (read_slang), synthesises it (generic cells) and fails on any Yosys warning, on a
 latch and on a multiple or conflicting driver (`check -assert`). Run here (`make rtl-check`, last
-commit of this work): no warning, no latch, 4948 generic cells, 562 flip-flops.
+commit of this work): no warning, no latch, 4948 generic cells, 562 flip-flops (4982 and 564 after
+the band-search level by N below).
 
 ## Sequence and the timing of each step
+
+The band search's preset level follows N (a change made after the runs of this note): level 0
+(L0 = 0.45 vdd) for N >= 11 and level 1 (0.51 vdd) for N <= 10, and the gain count 0.06 vdd above
+it (level 1 or level 2, 0.57 vdd); "L0" and "L1" below are those two levels of the N in use. The
+model bench found that a single level at 0.53 vdd left no band near 3.0 GHz at ss, and a single
+level at 0.45 vdd none near 2.0 GHz at ff (the oscillator's band plan puts the band-search point
+at vdd - 0.365 V: 0.300 V at ss, 0.370 V at ff). The logic bench passes with it (21 cases, 0
+failures; `signoff sim signoff/sucil.toml logic --corner tt`, run logic_L2).
 
 The sequence follows the architecture ("Logic") with the fixes of design review R4, R6, R7, R15,
 R19 and second review cases 2 and 5. Times are in reference cycles (4 ns); the durations
