@@ -7,96 +7,120 @@ replica-biased symmetric loads, coupled by capacitors at their common-source nod
 is injected into the main ring only, so the auxiliary rings carry a lower reference spur. This
 follows "A 0.8~1.3 GHz Multi-phase Injection-locked PLL Using Capacitive Coupled Multi-ring
 Oscillator with Reference Spur Suppression" (R. Wang and F. F. Dai), sections II and III. A
-charge-pump loop tracks frequency; a DCDL and a 24:1 phase multiplexer time the injection. It is a
-pre-layout design on the kit's predictive models: every figure here is from the schematic
-(transistors), and nothing is drawn.
-
-This is a first cut: every analog block is transistors, the loop has been closed on transistors
-at the typical corner, and much of the specification is still open (the list is
-`signoff/pending`; see "Status" below).
+charge-pump loop tracks frequency; a DCDL and a 24:1 phase multiplexer time the injection, which
+the sampler trims; a logic block on the reference clock calibrates and supervises the loop. It is
+a pre-layout design on the kit's predictive models: every circuit figure here is from the
+schematic (transistors) or from the loop model fitted to it, and nothing analog is drawn.
 
 ## Block diagram
 
 ```
- ref 250M ─┬─────────────────────────────► PFD(limiter) ─► CP ─► LPF ──┬── vctrl ──► TRO loads
-           │                                ▲ fb            (en)  (pre) └─► REPBIAS ─ vbn ─► TRO tails
-           └─► DCDL(5b) ─► PGEN ─ pulse_b ─► INJSW (PMOS, main ring stage 1; PMOS dummies elsewhere)
-                             └─ samp ─┬─► SAMPLER ◄── main ring stage-1 outputs (the injected node)
-                                      └─► PHSNAP  ◄── 24 buffered phases (order check, coarse choice)
- TRO: 3 rings x 4 diff stages, CS-coupled, band[3:0] ─► CAPBANK at all 24 outputs
-   24 ring phases ─► PHBUF x24 ─┬─► fabric drivers (kit BUFx4 on their own supply)
+ ref 250M ─┬───────────────────────────────► PFD (limiter, trip) ─► CP (Icp code) ─► LPF ──┬── vctrl ─► TRO loads
+           │                                  ▲ fb                                 PREGEN ┘  └► REPBIAS ─ vbn ─► TRO tails
+           └─► DCDL (5 b) ─► PGEN ─ pulse_b ─► INJSW (PMOS, main ring stage 1; PMOS dummies elsewhere)
+                  (half step) └─ samp ─┬─► SAMPLER ◄── main ring stage-1 outputs (the injected node)
+                                       └─► PHSNAP  ◄── 24 buffered phases (order check, coarse choice)
+ TRO: 3 rings x 4 differential stages, CS-coupled, band[3:0] ─► CAPBANK at all 24 outputs
+   24 ring phases ─► PHBUF x24 ─┬─► fabric drivers (kit BUFx4 on their own supply) ─► ph0..ph23
                                 ├─► PMUX 24:1 (retimed select) ─► DIV /N ─► fb
-                                └─► (one phase) FCNT prescaler ─► band-search count
- LOGIC (ref clock): sequencer, mode check, band search, coarse choice, DCDL trim, lock and loss
-   detect, registers ──► band, sel, dcdl, N, cp_en, inj_en, lim_en, pre, kick   (not built yet)
+                                ├─► FCNT prescaler (one phase) ─► band-search count
+                                └─► KICKSYNC (ph21, ph0) ─► kick1, kick2 (auxiliary rings' start-up kicks)
+ LOGIC (rtl/, reference clock): sequence, band search, order check, gain count and Icp code, coarse
+   choice, DCDL search and background trim, lock and loss detection, recovery, registers
+   ──► band, sel, dcdl, N, icp, pre_sel, cp_en, inj_en, lim_en, pre, pfd_rst_n, kick_req, samp_half
 ```
 
 ## Results
 
-Each figure names the run that made it; all are from the schematic (transistors, ASAP7 models,
-0.15 fF on every local net, no layout). "loop" figures come from one run of the loop bench at the
-typical corner, `signoff sim signoff/sucil.toml loop --corner tt` (the settled run that `signoff sim signoff/sucil.toml loop --corner tt` wrote and started (operating point vctrl 0.344453 V at 2.999966 GHz free-running, band 3, selection 18, DCDL code 13, divider preset 6, step-halving check 8.5e-5). The sign-off command stopped that bench at its 60-minute time-out during the settled run; the same deck (settled.sp) was then run to its end by ngspice alone, and its figures computed by the bench's own code. The bench's time-out is now set to 95 minutes; the whole bench has not yet run to its end in one piece).
+Figures of the CI run (`.ci/run` in a clean clone: `signoff run signoff/sucil.toml`, commit
+3e302cd, run folders build/signoff/sucil/spec/BENCH/CORNER) unless the row names another run. The
+loop rows come from run lt1 (`signoff sim signoff/sucil.toml loop --corner tt`, commit 32fc744):
+in the CI run the loop bench at tt held a selection that left the crossing outside the DCDL's
+range and never locked (doc/notes/loop-sel-recheck.md); lt1 is the mended bench. In `signoff
+run` the loop bench runs at tt only (its cost, doc/ci-time.md); at ss and ff its rows are pending.
+"schematic" means transistors (ASAP7 predictive models, 0.15 fF on every local net, no layout),
+"model" the loop model fitted to the schematic in the same run. Corners: tt 0.70 V 25 C; ss
+0.665 V 125 C (and -40 C where named), R +15 %, C +10 %; ff 0.735 V -40 C, R -15 %, C -10 %.
 
-| figure | limit | value | run (schematic, transistors) | status |
-|---|---|---|---|---|
-| lowest frequency reached (GHz) | <= 2.0 | 0.582 / 0.587 / 0.506 | osc bench, tt / ss / ff | met |
-| highest frequency reached (GHz) | >= 3.0 | 5.315 / 3.435 / 8.411 | osc bench, tt / ss / ff | met |
-| smallest band overlap (%) | >= 10 | 94.3 / 86.6 / 97.5 | osc bench, tt / ss / ff | met |
-| ports out of order after adverse starts | 0 | 24 / 24 / 24 | osc bench, tt / ss / ff | missed (no kick retimer yet) |
-| lock drift over the last 10 reference cycles (ps) | <= 2 | 0.25 | loop settled run, tt | met |
-| output cycles per reference cycle, fewest / most | 12 / 12 | 12 / 12 | loop settled run, tt | met |
-| start error (ps) | >= 20 | 20.7 | loop settled run, tt | met |
-| reference spur, auxiliary ring (dBc) | <= -35 | -45.5 | loop settled run, tt | met |
-| reference spur, main ring (dBc) |  | -44.7 | loop settled run, tt |  |
-| injection timing error (ps) | <= 3 | 21.6 | loop settled run, tt | missed |
-| power from the IP supply (mW) | <= 12 | 2.06 | loop settled run, tt | met |
-| loop at ss and ff |  | not run | loop bench | open (two-run path not built) |
-| phase spacing with mismatch, cold start, relock, jitter, logic, flow |  | not built |  | open |
+| row | limit | tt | ss | ff | source | status |
+|---|---|---|---|---|---|---|
+| range_low: lowest frequency reached (GHz) | <= 2.0 | 0.897 | 0.706 | 1.346 | schematic, osc bench | met |
+| range_high: highest frequency reached (GHz) | >= 3.0 | 5.226 | 3.285 | 8.381 | schematic, osc bench | met |
+| range_high_cold: the same at ss, -40 C (GHz) | >= 3.0 | | 3.786 | | schematic, osc bench | met |
+| band_overlap (%) | >= 10 | 95.2 | 91.6 | 96.3 | schematic, osc bench | met |
+| phase_order: ports out of order after the adverse starts | 0 | 0 | 0 (0 at -40 C) | 0 | schematic, osc bench (kicks through kicksync) | met |
+| dcdl_range (ps) | >= 20.9 | 31.4 | 40.7 | 26.3 | schematic, model bench | met |
+| divider_ratios (of 8 to 12) | 5 | 5 | 5 | 5 | schematic, model bench | met |
+| cold_start (us) | <= 3 | 2.588 | 6 (no N = 12 lock) | 2.884 | model (RTL as the logic) | missed at ss, pending |
+| relock after 20 ns (ns) | <= 200 | 168 | 1500 (no lock) | 176 | model | missed at ss, pending |
+| loop_bandwidth (own row, MHz) | 4 to 6 | 5.70 | 2.03 | 4.63 | model | missed at ss, pending |
+| logic_bench failures; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 21; 1 | | | logic bench (RTL in Verilator around the model) | met |
+| reset_known: unknown output bits | 0 | 0 | | | reset test (Icarus) | met |
+| lock drift over the last 10 reference cycles (ps; lock_typical, lock_corners) | <= 2 | 1.05 | not run in CI | not run in CI | schematic, loop bench run lt1 | met at tt; ss, ff pending (cost) |
+| output cycles a reference cycle (count_typical, count_corners) | 12 | 12 and 12 | not run | not run | schematic, run lt1 | met at tt |
+| start error of the settled run (ps) | >= 20 | 28.4 | not run | not run | schematic, run lt1 | met at tt |
+| reference spur, auxiliary ring (dBc); main ring | <= -35 | -41.2; -37.2 | not run | not run | schematic, run lt1 | met at tt |
+| injection timing error (ps) | <= 3 | 5.50 | not run | not run | schematic, run lt1 | missed, pending |
+| power from the IP supply at 3.0 GHz (mW) | <= 12 | 2.02 | | | schematic, run lt1 | met |
+| model against transistors on a 25 ps reference step (% of the start error) | <= 20 | 14.4 | not run | not run | model and schematic, run lt1 | met at tt |
+| phase_spacing, jitter, flow rows | | | | | not built | pending |
 
-Block figures (block benches, `make blocks`; each block's design note in doc/ gives its run):
-DCDL range 40.8 ps at ss and 26.3 ps at ff, largest step 1.34 ps at ss (dcdl bench);
-divider ratios 8 to 12 right at 3.0 and 3.6 GHz at every corner (div bench); multiplexer
-code-to-delay spread 0.33 / 0.45 / 0.25 ps at tt / ss / ff (pmux bench); PFD reset pulse 54 ps,
-no dead zone, whole pulse on a limiter trip 109 / 140 / 84 ps at tt / ss / ff (pfd bench); pump
-current 21.4 uA at code 0, x1.47 a code, at tt (cp bench); preset levels 0.47 to 0.59 vdd (pregen
-bench);
-injection strength beta 0.32 / 0.28 / 0.30 at tt / ss / ff (inj bench); replica-bias start-up
-15 ns at tt (repbias bench). Tuning curves: doc/plots/tuning.png (generated by
-scripts/plot_tuning.py from the osc runs); lock transient: doc/plots/lock.png (generated by
-scripts/plot_lock.py from the loop run).
+Faults: a divider decode slip (tests/faults/circuit_div_load_bit.patch) moves divider_ratios in
+the model bench, and a loss that leaves injection on (tests/faults/logic_loss_keeps_injection.patch)
+fails the logic bench: both caught in the CI run (signoff's faults check, 370 s).
+
+Each bench's wall time in the CI run: osc 15 to 17 minutes a corner (four runs side by side),
+model 10 / 11 / 13 minutes (tt / ss / ff), loop 50 minutes at tt (0 at ss and ff, where it stops by
+design), logic 1 minute, reset under a second, faults 6 minutes; the whole `.ci/run` 57 minutes
+18 s of wall and 258 CPU-minutes (doc/ci-time.md). The mended loop bench took 46 minutes of wall
+and 113 CPU-minutes alone (run lt1), one check run more than in the CI run.
+
+Plots: doc/plots/tuning.png (tuning curves at every corner; scripts/plot_tuning.py from the osc
+bench's runs), doc/plots/lock.png (the lock transient; scripts/plot_lock.py from run lt1's settled run),
+doc/plots/inj_shift.png (injection phase shift; scripts/plot_inj.py).
 
 ## Two commands
 
-    make loop     # the main job: the whole transistor loop at the typical corner (about an hour)
+    make loop     # the main job: the whole transistor loop at the typical corner (80 minutes here)
     make test     # the project's own tests (pytest); .ci/run calls this
 
-`make osc`, `make blocks` and `make wire2x` run the oscillator bench, the block benches and the
-doubled-wire-load rerun at every corner; `make signoff` runs the sign-off below.
+Other targets: `make signoff` (the sign-off below), `make osc` and `make model-bench` (the
+oscillator and model benches at every corner), `make loop-corners` (the loop bench at tt, ss
+and ff; CI runs it at tt only), `make blocks` (the block benches, benches/blocks.toml, not in
+CI), `make logic-bench`, `make reset-test`, `make rtl-check`, `make crossings`, `make wire2x`.
 
 ## Sign-off
 
 The project needs the sign-off command `signoff` (installed on the design machines; `signoff
 help`). `signoff run signoff/sucil.toml` runs the project's benches at the typical, slow and fast
 corners and holds each figure to the specification's limits, which live in
-`signoff/sucil.limits.toml`, an unchanged copy of the locked limits. Its last line is the verdict:
-only **SIGNOFF PASS** is signed off. Today the run ends **SIGNOFF OPEN**: everything that fails
-stands in `signoff/pending` with its reason, and CI (`.ci/run`) prints that list.
+`signoff/sucil.limits.toml`, an unchanged copy of the locked limits; the project's own rows add
+to them in signoff/sucil.toml. Its last line is the verdict: only **SIGNOFF PASS** is signed off.
+Today the run ends **SIGNOFF OPEN**: everything that fails stands in `signoff/pending` with its
+reason, and CI (`.ci/run`) prints that list. It is not a release: rows of the specification are
+still missed (the slow corner's cold start and relock, the injection timing, the model against
+the transistors, the loop at ss and ff) or not built (mismatch, jitter, the logic's flow).
 
 ## Status
 
 Built: every analog leaf block as transistors (spice/), the levels above (ring4, tro, sucil_ana),
-the oscillator bench (`osc`), the loop bench (`loop`, typical corner), block benches, the
-project's measurement code with its tests. Not built yet (each stands in `signoff/pending`):
-the loop model and its bench, the jitter budget, the mismatch bench, the logic with its bench,
-reset test and flow, the four faults, the loop at the slow and fast corners (two-run path), a
-kick retimer for start-up, the doubled-wire-load report. The design review's findings and what
-answers each: doc/review.md; the second review's cases: doc/design_review.rst. Design failures
-met on the way, each with its cause and fix: doc/notes/.
+the kick retimer (kicksync), the preset generator and the pump's current code; the logic (rtl/,
+SystemVerilog, Yosys-clean) with its self-checking bench and reset test (tb/); the loop model
+(model/, SystemVerilog in Verilator) and its bench, which measures the blocks through the
+netlists at each corner and runs the model with the RTL as its logic; the oscillator bench; the
+loop bench on the whole transistor deck (typical corner in CI); two faults (a divider decode slip
+caught by the model bench, a loss that leaves injection on caught by the logic bench). Not built
+(each stands in `signoff/pending`): the mismatch bench, the jitter budget, the logic's OpenROAD
+flow and its fault, a second circuit fault, the doubled-wire-load report. The design review's
+findings and what answers each: doc/review.md; the second review's cases: doc/design_review.rst;
+the crossings of every block bench: doc/crossings.md; what each run costs and what CI runs:
+doc/ci-time.md. Design failures met on the way, each with its cause and fix: doc/notes/.
 
 ## Repository
 
-spice/ blocks and levels above; benches/ block benches (plain ngspice decks) and the
-behavioural stand-ins used while the loop was closed (benches/behav/, not part of the IP);
-scripts/ the oscillator and loop benches, the measurement code and plot generators;
-signoff/ the sign-off configuration, the limits copy and the open items; tests/ pytest;
-doc/ design notes, plots, failure notes and the review table.
+spice/ blocks and levels above; benches/ block benches (plain ngspice decks, benches/blocks.toml)
+and the behavioural stand-ins used while the loop is closed (benches/behav/, not part of the IP);
+rtl/ the logic; tb/ its bench and reset test; model/ the loop model; scripts/ the oscillator,
+model and loop benches, the measurement code and plot generators; signoff/ the sign-off
+configuration, the limits copy and the open items; tests/ pytest (tests/faults/: the planted
+faults' patches); doc/ datasheet, design notes, plots, failure notes and the review table.

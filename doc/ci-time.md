@@ -61,4 +61,9 @@ The loop bench at tt is the longest run and sets the whole run's wall: everythin
 within 17 minutes. Its cost by run is in doc/loopbench.md; in this CI run its closed runs took
 1527 to 1558 s each (settled, pump, inlock, side by side) after a 24-minute pre-stage. The
 mended bench adds one check run (trim_a2, about 6 minutes) where the first selection misses the
-DCDL's range, as it does at tt: LT1_TEXT
+DCDL's range, as it does at tt: run lt1 (`signoff sim signoff/sucil.toml loop --corner tt`,
+commit 32fc744, the machine otherwise idle) took 6781 s of CPU and 2734 s of wall (1283 s before
+the closed runs, trim_a2 264 s of it), and met lock_typical, count_typical, power, spur_aux,
+start_error and model_agreement at tt. A whole `.ci/run` with the mended bench was not run here
+(the session's time ran out); by the figures above it takes about 57 to 63 minutes of wall and
+about 255 CPU-minutes, the loop at tt setting the wall.

@@ -1,8 +1,12 @@
-# SUCIL datasheet (first cut, schematic)
+# SUCIL datasheet (schematic and model; not drawn)
 
-Every figure names its run and is from the schematic (transistors, ASAP7 predictive models,
-0.15 fF on every local net, no layout). Limits are the specification's. Figures not yet
-measured say so; the open items are in signoff/pending.
+SUCIL: a 24-phase injection-locked ring PLL, 2.0 to 3.0 GHz from a 250 MHz reference, on ASAP7
+at 0.7 V. Every figure names its run and says whether it comes from the schematic (transistors,
+ASAP7 predictive models, 0.15 fF on every local net, no layout), from the loop model (model/,
+fitted to the schematic in the same run) or from a calculation. "CI run" is `signoff run
+signoff/sucil.toml` as `.ci/run` runs it in a clean clone, at commit 3e302cd (run folder
+build/signoff/sucil/spec/BENCH/CORNER). Limits are the specification's; the open items are in
+signoff/pending. This is not a release: see "Open" at the end.
 
 ## Operating conditions
 
@@ -13,58 +17,114 @@ measured say so; the open items are in signoff/pending.
 | reference | 250 MHz, full CMOS, through the IP's own input buffer |
 | N | 8 to 12 (output 2.0 to 3.0 GHz in 250 MHz steps) |
 | outputs | 24 phases, 15 degrees apart, each from a kit BUFx4 fabric driver |
-| corners run | tt 0.70 V 25 C; ss 0.665 V 125 C, R +15 %, C +10 %; ff 0.735 V -40 C, R -15 %, C -10 % |
+| corners run | tt 0.70 V 25 C; ss 0.665 V 125 C (and -40 C for range_high_cold and phase_order_cold), R +15 %, C +10 %; ff 0.735 V -40 C, R -15 %, C -10 % |
 
-## Analog top pins (spice/sucil_ana.sp)
+## Ports
 
-ref; ph0 to ph23; vctrl (observe); band b0 to b3; selection s0 to s4; DCDL d0 to d4; N n0 to n3;
-cp_en, icp0, icp1 (pump-current code), inj_en, lim_en, pre, pre_sel0, pre_sel1 (preset level, made
-inside the IP by pregen), rst_n (PFD reset), pfd_trip (the PFD limiter's trip); kick1, kick2; q
-(sampler); q0 to q23
-(phase snapshot); fcnt_en, fcnt_q; vdd, vddf, vss. The logic that drives the codes and controls
-is not built yet; the benches drive them as static levels through 1 kohm.
+Analog top (spice/sucil_ana.sp): ref; ph0 to ph23; vctrl (observe); band b0 to b3; selection s0
+to s4; DCDL d0 to d4; N n0 to n3; cp_en, icp0, icp1 (pump-current code); inj_en; lim_en; pre,
+pre_sel0, pre_sel1 (preset level, made inside the IP by pregen); rst_n (PFD reset); pfd_trip (the
+PFD limiter's trip); kreq1, kreq2 (kick requests, retimed inside by kicksync); samp_half (pgen's
+half step); q (sampler); q0 to q23 (phase snapshot); fcnt_en, fcnt_q; vdd, vddf, vss.
 
-## Oscillator (osc bench, `signoff sim signoff/sucil.toml osc --corner C`)
+Logic (rtl/sucil_ctrl.sv, reference clock): clk_ref, rst_n, a register port (reg_we, reg_addr,
+reg_wdata, reg_rdata), samp_q, snap[23:0], fcnt_q, fb, pfd_trip in; the codes and controls above
+out, with locked and cal_fail. Registers, sequence and timing: doc/logic.md.
 
-| figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| lowest frequency reached (GHz) | <= 2.0 | 0.582 | 0.587 | 0.506 |
-| highest frequency reached (GHz) | >= 3.0 | 5.315 | 3.435 | 8.411 |
-| smallest overlap of adjacent bands (%) | >= 10 | 94.3 | 86.6 | 97.5 |
-| fine range of a band (%) | | 99.8 to 103 | 61.1 to 64.6 | 138 to 142 |
-| usable vctrl window (V) | | 0.29 to 0.44 | 0.30 to 0.42 | 0.295 to 0.475 |
-| ports out of order after the adverse starts | 0 | 24 | 24 | 24 |
+## Modes
 
-Kvco at 3.0 GHz: -18.8 GHz/V (tt, code 3), -11.9 (ss, code 1), -18.4 (ff, code 11): scratch
-runs of the oscillator, doc/osc-design.md. Tuning curves: plots/tuning.png.
+Reset and preset; band search (at 0.45 vdd for N >= 11 and 0.51 vdd for N <= 10); kicks through
+kicksync and the order check; the oscillator's gain and the pump-current code; frequency
+acquisition on the pump; coarse phase choice from one phsnap reading; DCDL search on the
+sampler; injection on, then background trim; lock; on a loss of the reference or a limiter trip,
+recovery (injection and limiter off, PFD reset when the reference is back, pump, then injection
+and limiter). cal_fail with pump and injection off when no band brackets N x 250 MHz, the order
+stays wrong after three kicks, or the sampler never flips. Overrides for every code by register.
 
-## Tracking-loop blocks (block benches, schematic; doc/loop-design.md names each run)
+## Oscillator (osc bench, schematic; CI run)
 
-| figure | tt | ss | ff |
+| figure | limit | tt | ss 125 C | ss -40 C | ff |
+|---|---|---|---|---|---|
+| lowest frequency reached (GHz) | <= 2.0 | 0.897 | 0.706 | 0.694 | 1.346 |
+| highest frequency reached (GHz) | >= 3.0 | 5.226 | 3.285 | 3.786 | 8.381 |
+| smallest overlap of adjacent bands (%) | >= 10 | 95.2 | 91.6 | 95.0 | 96.3 |
+| fine range of a band (%) | | 86.9 to 87.9 | 64.9 to 65.7 | 80.1 to 84.1 | 94.7 to 96.9 |
+| usable vctrl window (V) | | 0.20 to 0.50 | 0.21 to 0.45 | 0.18 to 0.45 | 0.20 to 0.53 |
+| ports out of order after the ten adverse starts (kicks through kicksync) | 0 | 0 | 0 | 0 | 0 |
+| CPU of the bench (s) | | 1058 | 977 | 1041 | 1135 |
+
+Kvco at 3.0 GHz: -9.60 (tt, band 3), -6.92 (ss, band 0), -10.09 (ss -40 C, band 0), -10.85 GHz/V
+(ff, band 9), from the osc bench's tuning points (doc/osc-design.md names the runs). The
+crossings (slow and cold, fast and hot at low supply, passives against devices): doc/crossings.md.
+
+## Blocks and the loop model (model bench: schematic block decks, then the model; CI run)
+
+| figure | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| DCDL range, code 0 to 31 (ps) | >= 20.9 | 31.42 | 40.73 | 26.30 | schematic |
+| DCDL largest step (ps); monotonic | | 1.016; yes | 1.330; yes | 0.852; yes | schematic |
+| samp's move with samp_half (ps) | | 0.528 | 0.671 | 0.414 | schematic |
+| divider: ratios 8 to 12 right at 3.0 GHz | 5 | 5 | 5 | 5 | schematic |
+| multiplexer code-to-delay spread (ps) | | 0.54 | 0.92 | 0.47 | schematic |
+| PFD limiter: whole pulse on a trip (ps) | | 106.0 | 136.2 | 81.5 | schematic |
+| injection at N = 12: beta; no-shift point against the crossing (ps); pulse width (ps) | | 0.316; -7.39; 80.5 | 0.252; +3.24; 111.0 | 0.357; -7.00; 58.5 | schematic, fit |
+| band the logic chose at N = 12; pump code; Icp (uA); Kv (GHz/V) | | 3; 2; 46.4; 9.71 | 0; 0; 17.9; 6.99 | 12; 1; 39.2; 10.37 | model with the RTL; schematic figures |
+| tracking-loop bandwidth (MHz; own row 4 to 6); phase margin (deg) | | 5.70; 62.5 | 2.03; 57.7 | 4.63; 61.4 | calculation on the fit |
+| cold start, worst over N = 8 to 12, start phases and port maps (us) | <= 3 | 2.588 | 6 (9 starts in cal_fail) | 2.884 | model with the RTL |
+| relock after a 20 ns loss, codes held (ns) | <= 200 | 168 | 1500 (no lock) | 176 | model with the RTL |
+| relock after a 1 us loss (second review case 2; ns) | | 863 | no lock before it | 1115 | model with the RTL |
+| selection changes in the multiplexer's unsafe window; runts | 0 | 0; 0 | 0; 0 | 0; 0 | model |
+| CPU of the bench (s) | | 649 | 682 | 824 | |
+
+## Logic (rtl/; CI run and `make rtl-check`)
+
+| figure | limit | value | run |
 |---|---|---|---|
-| PFD: whole pulse on a limiter trip, worse side (ps; architecture 150) | 108.7 | 140.2 | 83.5 |
-| PFD: detection over the pulse at zero error (ps) | 34.7 | 38.3 | 27.9 |
-| PFD: charge slope near zero over the slope at +-10 ps (no dead zone) | 1.03 | 1.00 | 0.98 |
-| pump: Icp at codes 0 / 1 / 2 / 3 (uA) | 21.4 / 31.5 / 46.3 / 67.9 | 17.9 / 26.3 / 38.6 / 56.0 | 26.6 / 39.2 / 57.6 / 84.4 |
-| preset levels L0 / L1 / L2 / L3 (fractions of vdd) | 0.530 / 0.470 / 0.590 / 0.500 | 0.532 / 0.472 / 0.591 / 0.502 | 0.529 / 0.468 / 0.589 / 0.499 |
-| loop bandwidth at the code the logic sets (MHz; calculation, today's Kv) | 5.15 | 4.56 | 5.45 |
-| phase margin with the sampling lag (deg; calculation) | 59.0 | 59.2 | 58.4 |
+| logic bench: failed checks; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 21; 1 | logic bench (Verilator, around the model at tt's typed parameters, tb/params_tt.txt) |
+| reset test: unknown output bits | 0 | 0 | reset test (Icarus) |
+| Yosys: latches, multiple drivers, warnings; generic cells; flip-flops | 0 | 0; 4982; 564 | `make rtl-check` at the commit of this datasheet |
+| area and power of the routed logic | | not yet (the OpenROAD flow is not built) | |
 
-## Loop at 3.0 GHz (loop bench, typical corner)
+## Loop at 3.0 GHz, N = 12 (loop bench, whole transistor deck, schematic)
 
-| figure | limit | value |
+Run lt1: `signoff sim signoff/sucil.toml loop --corner tt` at commit 32fc744 (the CI run's loop
+at tt did not lock: doc/notes/loop-sel-recheck.md). In `signoff run` the bench runs at tt only
+(doc/ci-time.md); ss and ff are pending.
+
+| figure | limit | tt |
 |---|---|---|
-| lock drift, last 10 reference cycles (ps) | <= 2 | 0.25 |
-| output cycles per reference cycle | 12 | 12 to 12 |
-| start error (ps) | >= 20 | 20.7 |
-| spur, auxiliary ring (dBc) | <= -35 | -45.5 |
-| spur, main ring (dBc) | | -44.7 |
-| injection timing error (ps) | <= 3 | 21.6 |
-| power, IP supply (mW) | <= 12 | 2.06 |
+| band; pump code (from the gain count 13); selection; DCDL code (the transistor sampler's choice) | | 3; 2; 17; 19 |
+| operating point: vctrl (V); whole deck against 3.0 GHz | | 0.32826; +9.2e-7 |
+| start error (ps) | >= 20 | 28.4 |
+| lock drift over the last 10 reference cycles (ps); in-lock run | <= 2 | 1.05; 1.22 |
+| output cycles a reference cycle, fewest and most | 12 | 12, 12 |
+| reference spur, auxiliary ring; main ring (dBc) | <= -35 | -41.2; -37.2 |
+| injection timing error against the no-shift point (ps); against the ring's own crossing | <= 3 | 5.50; 5.34 (missed) |
+| pulse width in place (ps) | | 78.7 |
+| injection-off step: vctrl's move over ten edges (mV, the right way); step-halving check (ps) | | +0.109; 0.07 |
+| model against transistors, injection on; injection off (% of the start error) | <= 20 | 14.4; 10.1 |
+| power from the IP supply (mW) | <= 12 | 2.02 |
+| the bench's CPU; wall (alone) | | 6781 s; 2734 s |
 
-From the settled run that `signoff sim signoff/sucil.toml loop --corner tt` wrote and started (operating point vctrl 0.344453 V at 2.999966 GHz free-running, band 3, selection 18, DCDL code 13, divider preset 6, step-halving check 8.5e-5). The sign-off command stopped that bench at its 60-minute time-out during the settled run; the same deck (settled.sp) was then run to its end by ngspice alone, and its figures computed by the bench's own code. The bench's time-out is now set to 95 minutes; the whole bench has not yet run to its end in one piece. Not run at ss and ff (two-run path not built).
+ff, in a development run before the band-search level by N (run d8_ff, doc/loopbench.md
+section 7): lock drift 0.057 ps, 12 and 12 cycles, start error 27.2 ps, auxiliary spur -58.8 dBc,
+injection error 13.5 ps, model 29.2 %, power 2.27 mW. ss: not run past its band scans.
 
-## Blocks
+## Plots
 
-See doc/osc-design.md, doc/clkpath-design.md, doc/loop-design.md and doc/injtime-design.md:
-each block's topology, sizes and bench figures at the corners run.
+- doc/plots/tuning.png: tuning curves (every band) at ss (125 and -40 C), tt and ff, generated by
+  scripts/plot_tuning.py from the osc bench's runs (doc/osc-design.md names them).
+- doc/plots/lock.png: the lock transient (phase error against the reference, vctrl), generated by
+  scripts/plot_lock.py from run lt1's settled run.
+- doc/plots/inj_shift.png: the injection's phase shift against the pulse's offset, generated by
+  scripts/plot_inj.py from the inj bench (doc/injtime-design.md).
+- Not yet made: phase noise by source (the jitter budget is not built), the model against the
+  transistors on the phase step (its figures are in doc/loopbench.md, section 7).
+
+## Open
+
+signoff/pending lists every open item with its reason; the main ones: the slow corner's cold
+start and relock (the coarse choice's fixed lag at ss), the injection timing (5.5 ps at tt against
+3 ps), the loop at ss and ff in `signoff run` (its cost), the loop bench's cost (113 CPU-minutes a
+corner), the oscillator and model benches' cost, the mismatch bench, the jitter budget, the
+logic's OpenROAD flow, a second circuit fault, the doubled-wire-load report.

@@ -414,3 +414,30 @@ is 0.19 and whose residual is 12.7 ps). Injection off: 25.00 24.23 22.28 19.78 1
 
 ss was not run past its band scans (build/d5_ss; doc/notes/loop-ss-band-search.md): the cores
 went to tt and ff. Its closed-loop rows stay pending.
+
+## 8. The CI run at tt and the mended bench (run lt1)
+
+In the CI run of commit 3e302cd the bench ran at tt only (SUCIL_CORNERS, since its cost holds
+CI's budget once; ss and ff stop at once) and its whole course took 7090 s of CPU and 50 minutes
+of wall, but the loop did not lock: the selection chosen from wrelax left the crossing 54 ps
+outside the DCDL's range (doc/notes/loop-sel-recheck.md). The mended bench chooses the selection
+again from the check run and repeats it there. Run lt1 (`signoff sim signoff/sucil.toml loop
+--corner tt --out build/lt1`, commit 32fc744, schematic, the machine otherwise idle; 6781 s of
+CPU, 2734 s of wall):
+
+| figure | value | row |
+|---|---|---|
+| band, pump code, selection, code (sampler; timing) | 3, 2, 17 (after 22), 19 (19; 18) | |
+| start error | 28.4 ps | start_error: met |
+| lock drift, last 10 cycles; in-lock run | 1.05 ps; 1.22 ps | lock_typical, lock_corners: met at tt |
+| cycles a reference cycle | 12 and 12 | count_typical, count_corners: met at tt |
+| spur, auxiliary / main | -41.2 / -37.2 dBc (3.97 dB apart) | spur_aux: met at tt; spur_aux_below_main (stretch): missed |
+| injection error against the no-shift point / the ring's crossing; its movement | 5.50 / 5.34 ps; 0.11 ps | inj_timing: missed |
+| power | 2.02 mW | power: met |
+| injection-off step: vctrl's move; halving check | +0.109 mV; 0.07 ps | |
+| model against transistors, injection on / off | 14.4 % / 10.1 % | model_agreement: met at tt |
+
+Costs by run (s of CPU = wall): scans 71 and 74, operating-point runs 36 to 66 each, wrelax 173,
+half 91, xfer 231, trim_a 245, trim_a2 264, trim_b 486, pump_half 427, and the closed runs
+settled 1418, pump 1422 and inlock 1449 side by side (command.log of the run lists
+every run).
