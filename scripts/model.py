@@ -1749,6 +1749,19 @@ def ring_results(c, scheds):
     return params, rep
 
 
+def bisect_ring_v(ring, band, f_hz, lo, hi, steps):
+    """vctrl between lo and hi where the fitted ring makes f_hz in `band`, by `steps` halvings
+    (the caller has checked that f_hz lies between the frequencies at lo and hi)."""
+    falls = ring_f_hz(ring, band, lo) > ring_f_hz(ring, band, hi)
+    for _ in range(steps):
+        mid = 0.5 * (lo + hi)
+        if (ring_f_hz(ring, band, mid) > f_hz) == falls:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
 def operating_point(ring, f_target, window=None):
     """(band, vctrl) where the ring makes f_target, in the band that reaches it nearest the
     middle of the window (default: the fit's own vctrl span); ModelError if no band does."""
@@ -1761,13 +1774,7 @@ def operating_point(ring, f_target, window=None):
         flo, fhi = ring_f_hz(ring, b, lo), ring_f_hz(ring, b, hi)
         if not min(flo, fhi) <= f_target <= max(flo, fhi):
             continue
-        for _ in range(60):
-            mid = 0.5 * (lo + hi)
-            if (ring_f_hz(ring, b, mid) > f_target) == (flo > fhi):
-                lo = mid
-            else:
-                hi = mid
-        v = 0.5 * (lo + hi)
+        v = bisect_ring_v(ring, b, f_target, lo, hi, 60)
         if best is None or abs(v - vmid) < abs(best[1] - vmid):
             best = (b, v)
     if best is None:
@@ -2466,13 +2473,7 @@ def ring_v_for_f(P, band, f_hz):
     if not min(flo, fhi) <= f_hz <= max(flo, fhi):
         raise ModelError(f"step_response: band {band} does not make {f_hz / 1e9:.4f} GHz "
                          f"between {lo:.3f} and {hi:.3f} V")
-    for _ in range(80):
-        mid = 0.5 * (lo + hi)
-        if (ring_f_hz(P, band, mid) > f_hz) == (flo > fhi):
-            lo = mid
-        else:
-            hi = mid
-    return 0.5 * (lo + hi)
+    return bisect_ring_v(P, band, f_hz, lo, hi, 80)
 
 
 def step_figures(probes, n, refstep_ps, f_ref=F_REF):
