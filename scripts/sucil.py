@@ -677,8 +677,12 @@ def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en
     L.append("+ vdd vddf 0 sucil_ana")
     # rshunt: a resistor from every node to ground: kicksync's stack nodes between two off
     # devices leave the operating point singular without one (spice/kicksync.sp's header); the
-    # start-state deck needs 1 Gohm (doc/notes/loop-kicksync-op.md), every other deck 10 Gohm
-    L.append(f".option method=trap rshunt={rshunt:g}" + (" " + options if options else ""))
+    # start-state deck needs 1 Gohm (doc/notes/loop-kicksync-op.md), every other deck 10 Gohm.
+    # klu noopiter: the KLU solver and the operating point straight into gmin stepping (the
+    # direct Newton attempt before it never converges on these decks): the same operating
+    # point, about a third of its CPU, and the transient about 30 % faster (doc/notes/loop-klu.md)
+    L.append(f".option method=trap klu noopiter rshunt={rshunt:g}"
+             + (" " + options if options else ""))
     if op_only:
         L += ic_lines(setup, vctrl, band0, sel, rings_only=True)
         L.append(".control")
@@ -1248,7 +1252,7 @@ def balance_deck(setup, vctrl, icp, deltas, step=STEP):
         L.append(f"Vm{i} vo o{i} 0")
         for n in (f"ra{i}", f"ref{i}", f"fa{i}", f"fb{i}", f"up{i}", f"dn{i}", f"tr{i}"):
             L.append(f"Cw_{n} {n} 0 {{cwire}}")
-    L.append(".option method=trap")
+    L.append(".option method=trap klu")
     L.append(f".tran {step:.6e} {tstop:.6e} 0 {step:.6e} uic")
     vecs = " ".join(f"i(vm{i})" for i in range(len(deltas)))
     L.append(".control")
