@@ -38,9 +38,10 @@ Steps, at N = 12 (250 MHz reference, 3.0 GHz output); doc/loopbench.md gives eac
     sampler's decision (samp plus its aperture) on stage 1's falling crossing, one a reference
     cycle; the sampler's decisions choose the code as the logic's sign search does.
  4. Closed runs (closed_runs), side by side from trim_b's end, each starting at the vctrl of
-    its own step plus the offset that the transfer predicts at the chosen code: inlock (N_LAST
+    its own step plus the offset that the transfer predicts at the chosen code: inlock (N_INLOCK
     + 1 reference cycles at STEP with injection on, started at the equilibrium: spurs,
-    injection timing, power), pump (the reference REF_SHIFT later, injection off, N_EDGES
+    injection timing, power; N_LAST + 1 on the two-run path, where it also gives lock drift
+    and count), pump (the reference REF_SHIFT later, injection off, N_EDGES
     edges at POINTS_COARSE) and pump_half (its first 3 edges at STEP: its step-halving
     check), and either settled (the whole-transistor path: the reference REF_SHIFT later,
     injection on, N_EDGES edges at POINTS_COARSE: start error, the first edges, lock drift and
@@ -97,6 +98,10 @@ HALVING_TOL = 1e-4                 # frequency move allowed when the step is hal
 STEP_HALVING_PS = 1.0              # coarse step run: phase errors move less than this at half the step
 REF_SHIFT = 25e-12                 # reference moved later than its balanced timing (the step)
 N_LAST = 10                        # cycles judged at the end
+N_INLOCK = 4                       # cycles the in-lock run judges on the whole-transistor path
+                                   # (spurs, injection timing, power: one reference period
+                                   # reads the spur; lock drift and count come from the
+                                   # settled run there); the two-run path judges N_LAST
 N_EDGES = 20                       # reference edges whose phase error is kept (model_agreement)
 SEL_RECHECKS = 2                   # new choices of the selection from the check run (trim)
 INJ_MOVE_PS = 0.3                  # the in-lock run fails while inj_err moves more than this (R16)
@@ -1981,8 +1986,9 @@ class Loop:
                  f"{POINTS_COARSE}; limit {SETTLED_WALL_S / 60:.0f} min"
                  + (f"; SUCIL_PATH={PATH}" if PATH != "auto" else "") + ")")
         jobs = {}
+        self.n_inlock = N_INLOCK if path == "whole" else N_LAST
         jobs["inlock"] = self.closed_job("inlock", a, grid=self.grid, inj=True,
-                                         edges_n=N_LAST + 1, step=STEP, vctrl=v200)
+                                         edges_n=self.n_inlock + 1, step=STEP, vctrl=v200)
         jobs["pump"] = self.closed_job("pump", a, grid=step_grid, inj=False, edges_n=N_EDGES,
                                        step=coarse, vctrl=self.v_at[POINTS_COARSE])
         jobs["pump_half"] = self.closed_job("pump_half", a, grid=step_grid, inj=False,
@@ -2120,17 +2126,18 @@ class Loop:
         d = self.inlock.data
         ref = edges(d, "ref", vdd)
         out = edges(d, "main", vdd)
-        F["inlock_drift"] = M.lock_drift_ps(ref, out, N_LAST)
-        F["inlock_fewest"], F["inlock_most"] = M.cycles_per_ref(ref, out, N_LAST)
+        n_in = self.n_inlock
+        F["inlock_drift"] = M.lock_drift_ps(ref, out, n_in)
+        F["inlock_fewest"], F["inlock_most"] = M.cycles_per_ref(ref, out, n_in)
         t1 = ref[-1]
-        t0 = ref[-1 - N_LAST]
+        t0 = ref[-1 - n_in]
         sel = (d["t"] >= t0 - 2 * STEP) & (d["t"] <= t1 + 2 * STEP)
         F["spur_aux"] = M.spur_dbc(d["t"][sel], d["aux"][sel], F_REF, F_OUT)
         F["spur_main"] = M.spur_dbc(d["t"][sel], d["main"][sel], F_REF, F_OUT)
         st, en = pulses(d, vdd, 0.3e-9, d["t"][-1])
-        if st.size < N_LAST:
-            raise BenchError(f"in-lock run: {st.size} injection pulses, need {N_LAST}")
-        st, en = st[-N_LAST:], en[-N_LAST:]
+        if st.size < n_in:
+            raise BenchError(f"in-lock run: {st.size} injection pulses, need {n_in}")
+        st, en = st[-n_in:], en[-n_in:]
         centres = (st + en) / 2
         zc = stage1_zc(d)
         x = inj_offsets(st, en, zc, 0.5 / F_OUT)
@@ -2209,8 +2216,9 @@ def figure_lines(lp, F, corner, behav):
     if lp.path == "whole":
         out.append("# below: start_err_ps, the first 20 edges, lock_drift_ps and cycles_per_ref "
                    "from the whole-transistor settled run (settled.sp, schematic, "
-                   f"{POINTS_COARSE} points a cycle); spurs, injection, power from the in-lock "
-                   f"run (inlock.sp, schematic, {POINTS} points a cycle)")
+                   f"{POINTS_COARSE} points a cycle); spurs, injection, power from the last "
+                   f"{lp.n_inlock} reference cycles of the in-lock run (inlock.sp, schematic, "
+                   f"{POINTS} points a cycle)")
     else:
         out.append("# below: the two-run path: start_err_ps and the first 20 edges from the "
                    "settling run with the rings and the divider as fitted stand-ins (bsettle.sp, "
@@ -2243,7 +2251,7 @@ def figure_lines(lp, F, corner, behav):
                "reference edge, against the mean of the last 10")
     out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["err_on"]))
     out.append("# injection: pulse centre against the ring's own crossing at each of the last "
-               "10 pulses of inlock.sp (ps)")
+               f"{lp.n_inlock} pulses of inlock.sp (ps)")
     out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["x"]))
     out.append(f"# injection off, pump on (pump.sp, {POINTS_COARSE} points a cycle): phase error"
                " (ps) at each reference edge: the step less what the output has caught up")

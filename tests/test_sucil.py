@@ -220,14 +220,14 @@ def fake_loop():
                                  ring_deck_err=3e-6, kv=-19e9, halving=3e-5, delta_b=1.5e-12,
                                  sel=7, code=12, code_timing=13, code_sampler=12,
                                  samp_agree=3, samp_flip=1, xfer=xfer, inj_pred=0.5e-12,
-                                 path="whole", settled_wall_pred=1500.0)
+                                 path="whole", settled_wall_pred=1500.0, n_inlock=4)
 
 
 def fake_figures():
     return dict(drift=0.8, fewest=11, most=13, start_err=24.5, spur_aux=-50.0,
                 spur_main=-40.0, inj=1.2, inj_move=0.1, inj_ring=0.5, inj_node=15.0,
                 power=5.5, samp_vs_centre=0.3, pulse_ps=90.0, err_on=np.zeros(20),
-                x=np.zeros(10), u_pump=np.zeros(20), pump_halving_ps=0.2, dv_pump=0.05,
+                x=np.zeros(4), u_pump=np.zeros(20), pump_halving_ps=0.2, dv_pump=0.05,
                 right_way=1, dv_inj=0.01, pfd_err=-1.0, correction=1, inlock_drift=0.3,
                 inlock_fewest=12, inlock_most=12)
 
