@@ -1,0 +1,32 @@
+# loop: every continued run spent about 100 s of CPU in its operating point
+
+Seen (tt, scratch copies of run lt1's pump deck, `signoff sim signoff/sucil.toml loop --corner
+tt`, one thread each, four side by side, the machine otherwise idle but for them): the deck
+that starts from trim_b's end state (.ic on all 1324 nodes, operating point, no uic) spent 99 s
+of its 101 s in the operating point for 0.1 ns of transient. ngspice's log: "Using SPARSE 1.3
+as Direct Linear Solver", "Starting dynamic gmin stepping", 251 iterations for the operating
+point. Every continued run of the loop bench (operating-point runs, trim runs, the closed runs)
+did the same; the bench ran about eight whole-deck operating points a corner.
+
+| deck (0.1 ns, or 8 ns, of pump.sp) | CPU s | of it, transient s | iterations |
+|---|---|---|---|
+| as written (sparse), 0.1 ns | 101.0 | 2.7 | 367 |
+| .option klu, 0.1 ns | 67.4 | 2.2 | 367 |
+| .option klu itl1=15, 0.1 ns | 37.1 | 1.8 | 367 |
+| .option klu noopiter, 0.1 ns | 29.5 | 2.1 | 266 |
+| .nodeset of the same values beside .ic (sparse), 0.1 ns | 172.3 | 1.6 | 368 |
+| as written (sparse), 8 ns at 100 points a cycle | 311.5 | 210.8 | 10732 |
+| .option klu, 8 ns at 100 points a cycle | 186.4 | 143.0 | 10732 |
+
+The operating point's node voltages (the "Initial Transient Solution" table, 1383 entries) are
+the same in all four 0.1 ns decks to 7e-13 V. The direct Newton attempt before gmin stepping
+never converges on these decks (the devices' inner nodes start at zero; the .nodeset did not
+help), so noopiter loses nothing.
+
+Cause: the default sparse solver, and an operating point that first spends 100 iterations on a
+direct attempt that fails.
+
+Fix: every transient deck of the loop bench carries `.option klu noopiter`, the balance deck
+(uic, no operating point) `klu`; the model bench's decks `klu`. Still open: at 50 points a cycle
+both solvers stop with "Timestep too small" (8 ns runs: sparse at 2.03 ns, klu at 2.72 ns on
+the reference driver's inner node), so doc/notes/loop-50-points.md stands.
