@@ -683,10 +683,13 @@ def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en
     # rshunt: a resistor from every node to ground: kicksync's stack nodes between two off
     # devices leave the operating point singular without one (spice/kicksync.sp's header); the
     # start-state deck needs 1 Gohm (doc/notes/loop-kicksync-op.md), every other deck 10 Gohm.
-    # klu noopiter: the KLU solver and the operating point straight into gmin stepping (the
-    # direct Newton attempt before it never converges on these decks): the same operating
-    # point, about a third of its CPU, and the transient about 30 % faster (doc/notes/loop-klu.md)
-    L.append(f".option method=trap klu noopiter rshunt={rshunt:g}"
+    # klu noopiter (transient decks): the KLU solver and the operating point straight into gmin
+    # stepping (the direct Newton attempt before it never converges on these decks): the same
+    # operating point, about a third of its CPU, and the transient about 30 % faster. The
+    # start-state deck (an operating point from nothing, with the stand-ins) keeps the sparse
+    # solver: with klu noopiter it ended in NaN at tt (doc/notes/loop-klu.md)
+    solver = "" if op_only else " klu noopiter"
+    L.append(f".option method=trap{solver} rshunt={rshunt:g}"
              + (" " + options if options else ""))
     if op_only:
         L += ic_lines(setup, vctrl, band0, sel, rings_only=True)

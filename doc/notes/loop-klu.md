@@ -30,3 +30,9 @@ Fix: every transient deck of the loop bench carries `.option klu noopiter`, the 
 (uic, no operating point) `klu`; the model bench's decks `klu`. Still open: at 50 points a cycle
 both solvers stop with "Timestep too small" (8 ns runs: sparse at 2.03 ns, klu at 2.72 ns on
 the reference driver's inner node), so doc/notes/loop-50-points.md stands.
+
+Then seen (run ltt2, `signoff sim signoff/sucil.toml loop --corner tt`, with klu noopiter in
+every deck): the start-state deck (an operating point from nothing, the stand-ins' XSPICE
+bridges in place) ended with NaN on the supplies and "Timestep too small" at both of its
+shunts, and the bench stopped. That deck keeps the sparse solver and its direct first attempt;
+only the transient decks (which start from an earlier run's state) carry klu noopiter.
