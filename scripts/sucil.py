@@ -91,7 +91,10 @@ POINTS_COARSE = 100                # the injection-off step run (no spur read): 
                                    # fails here ("timestep too small"; doc/notes/loop-50-points.md)
 FREQ_TOL = 2e-5                    # operating point: |f / 3.0 GHz - 1| at the run's own step,
                                    # at both steps (issue 6 item 7, design review R18)
-OP_RUNS = 6                        # ring-deck runs allowed to reach it, at each step
+OP_RUNS = 9                        # ring-deck runs allowed to reach it, at each step
+KV_MIN_DV = 1e-4                   # the last two points give the gain only this far apart: at
+                                   # ss the frequency read from a run moves by about 2e-5 from
+                                   # run to run at the same vctrl (doc/notes/loop-op-noise.md)
 OP_FROM = 1.2e-9                   # each is measured from here (the rings settle within 0.5 ns
 OP_TSTOP = 5.4e-9                  # of a move) over one whole reference period
 HALVING_TOL = 1e-4                 # frequency move allowed when the step is halved
@@ -1587,7 +1590,7 @@ class Loop:
                      f"{f / 1e9:.7f} GHz ({ferr:+.2e})")
             if abs(ferr) <= FREQ_TOL:
                 return v, f, last, kv
-            if len(pts) >= 2 and abs(pts[-1][0] - pts[-2][0]) > 2e-6:
+            if len(pts) >= 2 and abs(pts[-1][0] - pts[-2][0]) > KV_MIN_DV:
                 k = (pts[-1][1] - pts[-2][1]) / (pts[-1][0] - pts[-2][0])
                 if k < 0:
                     kv = k
@@ -1603,8 +1606,10 @@ class Loop:
         # the DCDL codes each run steps (one a reference period): a fixed list for each search,
         # so that every run's deck is the same whatever order the threads take (only the runs
         # at STEP time the codes: record_timing)
-        codes200 = iter([[0, 31], [1, 24], [3, 5], [9, 17], [10, 22], [14, 26]])
-        codes100 = iter([[16, 8], [4, 2], [12, 20], [28, 6], [11, 19], [7, 13]])
+        codes200 = iter([[0, 31], [1, 24], [3, 5], [9, 17], [10, 22], [14, 26], [2, 29],
+                         [18, 7], [25, 15]])
+        codes100 = iter([[16, 8], [4, 2], [12, 20], [28, 6], [11, 19], [7, 13], [21, 27],
+                         [30, 23], [5, 14]])
         with concurrent.futures.ThreadPoolExecutor(max_workers=4) as ex:
             fa = ex.submit(self.sampler_aperture)
             st, _ = self.start_state(self.band, vctrl=self.v_guess)
