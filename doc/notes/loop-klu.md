@@ -36,3 +36,8 @@ every deck): the start-state deck (an operating point from nothing, the stand-in
 bridges in place) ended with NaN on the supplies and "Timestep too small" at both of its
 shunts, and the bench stopped. That deck keeps the sparse solver and its direct first attempt;
 only the transient decks (which start from an earlier run's state) carry klu noopiter.
+
+And in the model bench (run mk_tt, `signoff sim signoff/sucil.toml model --corner tt`, klu on
+every deck): the pump's DC deck, which carries no shunt (it reads the pump's leakage), reported
+"singular matrix" on the pump's inner nodes, which the bench counts as a failure; that deck
+keeps the sparse solver.
