@@ -247,7 +247,12 @@ KIT_CDL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "netlist
 OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "osdi",
                     "bsimcmg.osdi")
 JOBS = 2                                 # ngspice processes at once (one thread each)
-RUN_TIMEOUT_S = 900                      # one ngspice run
+RUN_TIMEOUT_S = 3600                     # one ngspice run (a hung run; at nice 5 beside the
+                                         # loop bench a run takes several times its CPU)
+NICE = 5                                 # ngspice at nice 5: in `signoff run` the loop bench's
+                                         # runs set the wall, this bench gives way to them
+                                         # (doc/ci-time.md); the loop bench sets 0 for the
+                                         # decks of this file that it runs itself
 
 
 class Corner:
@@ -478,8 +483,9 @@ def run_deck(c, name, text):
     with open(sp, "w") as f:
         f.write(text)
     with open(log, "w") as lf:
+        nice = NICE
         proc = subprocess.Popen(["ngspice", "-b", sp], cwd=c.dir, stdout=lf,
-                                stderr=subprocess.STDOUT)
+                                stderr=subprocess.STDOUT, preexec_fn=lambda: os.nice(nice))
         t0 = time.time()
         while True:
             pid, status, ru = os.wait4(proc.pid, os.WNOHANG)

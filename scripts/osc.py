@@ -163,7 +163,10 @@ F_START = 3.0e9         # start runs use the band nearest this frequency at the 
 DC_FROM = 0.05          # the DC sweep runs from 0.05 V to vdd - 0.05 V
 SCAN_STEP = 0.03        # vctrl step of the scan for the window's upper end
 JOBS = int(os.environ.get("OSC_JOBS", "2"))  # ngspice processes at once (one thread each)
-RUN_TIMEOUT_S = 1500    # one ngspice run
+RUN_TIMEOUT_S = 3600    # one ngspice run (a hung run; at nice 5 beside the loop bench a run
+                        # takes several times its CPU)
+NICE = 5                # ngspice at nice 5: in `signoff run` the loop bench's runs set the
+                        # wall, this bench gives way to them (doc/ci-time.md)
 
 
 class BenchError(RuntimeError):
@@ -660,7 +663,7 @@ def run_ngspice(workdir, sp, log_file, timeout):
     """Run `ngspice -b sp` in workdir; returns (exit code, CPU seconds of the run). Raises
     BenchError when it passes timeout seconds of wall time (the run is killed)."""
     p = subprocess.Popen(["ngspice", "-b", sp], cwd=workdir, stdout=log_file,
-                         stderr=subprocess.STDOUT)
+                         stderr=subprocess.STDOUT, preexec_fn=lambda: os.nice(NICE))
     expired = threading.Event()
 
     def kill():

@@ -1635,6 +1635,7 @@ class Loop:
         bench's ngspice slots (benches share no results)."""
         try:
             import model  # scripts/model.py
+            model.NICE = 0                       # the loop's own runs do not give way
             c = model.Corner(env=dict(os.environ, SIGNOFF_DIR=os.path.join(self.s.dir, "samp")))
             model.JOBS = 1                       # one deck at a time, in one of our slots
             with SLOTS:
@@ -2362,6 +2363,7 @@ def model_agreement(setup, lp, fig):
     Returns the lines to print; the model's figures go to steps.csv beside the transistors'."""
     try:
         import model  # scripts/model.py
+        model.NICE = 0                           # the loop's own runs do not give way
     except ImportError as e:
         raise BenchError(f"scripts/model.py does not import: {e}") from None
     try:
