@@ -1455,10 +1455,12 @@ class Loop:
     def record_timing(self, run):
         """samp edge - reference pin edge for each code a free run stepped (one a reference
         period; in a run from the start state, from its first reference edge after 2 ns, once
-        the start has settled). Only runs at STEP time the codes (the table feeds the choice
-        of code, a timing)."""
+        the start has settled). The ring-deck runs at POINTS_COARSE time their codes as well:
+        at ff the search at STEP reached its operating point in two runs, and the bit fit then
+        had five codes for its seven terms (doc/notes/loop-dcdl-codes.md); an edge is timed by
+        interpolation between points, well inside a code's step at either step."""
         codes, firsts, per, fresh, ring, step = self.job_codes[run.name]
-        if abs(step - STEP) > 1e-18 or not firsts:
+        if not firsts:
             return
         d = run.data
         ref = edges(d, "ref", self.vdd)
@@ -1604,8 +1606,8 @@ class Loop:
         whole-deck runs' digital blocks; its fb edge against the ring's crossings gives the
         first choice of selection)."""
         # the DCDL codes each run steps (one a reference period): a fixed list for each search,
-        # so that every run's deck is the same whatever order the threads take (only the runs
-        # at STEP time the codes: record_timing)
+        # so that every run's deck is the same whatever order the threads take (the runs at
+        # both steps time the codes: record_timing)
         codes200 = iter([[0, 31], [1, 24], [3, 5], [9, 17], [10, 22], [14, 26], [2, 29],
                          [18, 7], [25, 15]])
         codes100 = iter([[16, 8], [4, 2], [12, 20], [28, 6], [11, 19], [7, 13], [21, 27],
