@@ -216,7 +216,7 @@ def test_check_log_rejects_errors_and_short_runs(tmp_path):
 def fake_loop():
     xfer = dict(x0=-4e-12, slope=0.3)
     return types.SimpleNamespace(band=3, band_ok=True, icp=1, gain_count=20,
-                                 v_at={200: 0.341234, 100: 0.3413}, freq_err_check=2e-5,
+                                 v_at={S.POINTS: 0.341234, S.POINTS_COARSE: 0.3413}, freq_err_check=2e-5,
                                  ring_deck_err=3e-6, kv=-19e9, halving=3e-5, delta_b=1.5e-12,
                                  sel=7, code=12, code_timing=13, code_sampler=12,
                                  samp_agree=3, samp_flip=1, xfer=xfer, inj_pred=0.5e-12,

@@ -27,3 +27,10 @@ Fix: the loop bench's coarse step is 100 points a cycle (POINTS_COARSE) wherever
 timing is read, with its own operating point solved on the ring deck at that step and a check at
 200 points a cycle; the cost of that choice is in doc/loopbench.md. Open: 50 points a cycle would
 halve the injection-off step run's cost.
+
+Later (scratch copies of run lt1's pump deck, 8 ns, with the bench's klu noopiter,
+doc/notes/loop-klu.md): 50 points a cycle still stopped ("Timestep too small" at 2.72 ns on the
+reference driver's inner node); 67 points a cycle (4.98 ps) ran the 8 ns in 99 s of transient
+against 143 s at 100 points, and 80 points in 107 s. The step runs (settled, pump) and their
+operating point now run at 67 points a cycle (POINTS_COARSE); the pump run's step-halving check
+(its first three edges again at 200 points a cycle) judges that step in every run.
