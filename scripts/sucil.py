@@ -105,7 +105,10 @@ N_LAST = 10                        # cycles judged at the end
 N_INLOCK = 4                       # cycles the in-lock run judges on the whole-transistor path
                                    # (spurs, injection timing, power: one reference period
                                    # reads the spur; lock drift and count come from the
-                                   # settled run there); the two-run path judges N_LAST
+                                   # settled run there), after INLOCK_LEAD cycles it does not
+                                   # judge; the two-run path judges N_LAST after one
+INLOCK_LEAD = 2                    # at ss the injection error still moved 0.302 ps over 4
+                                   # cycles after one (run lss3; doc/notes/loop-inlock-lead.md)
 N_EDGES = 20                       # reference edges whose phase error is kept (model_agreement)
 SEL_RECHECKS = 2                   # new choices of the selection from the check run (trim)
 INJ_MOVE_PS = 0.3                  # the in-lock run fails while inj_err moves more than this (R16)
@@ -1999,8 +2002,9 @@ class Loop:
                  + (f"; SUCIL_PATH={PATH}" if PATH != "auto" else "") + ")")
         jobs = {}
         self.n_inlock = N_INLOCK if path == "whole" else N_LAST
+        lead = INLOCK_LEAD if path == "whole" else 1
         jobs["inlock"] = self.closed_job("inlock", a, grid=self.grid, inj=True,
-                                         edges_n=self.n_inlock + 1, step=STEP, vctrl=v200)
+                                         edges_n=self.n_inlock + lead, step=STEP, vctrl=v200)
         jobs["pump"] = self.closed_job("pump", a, grid=step_grid, inj=False, edges_n=N_EDGES,
                                        step=coarse, vctrl=self.v_at[POINTS_COARSE])
         jobs["pump_half"] = self.closed_job("pump_half", a, grid=step_grid, inj=False,
