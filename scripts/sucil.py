@@ -113,11 +113,12 @@ N_EDGES = 20                       # reference edges whose phase error is kept (
 SEL_RECHECKS = 2                   # new choices of the selection from the check run (trim)
 INJ_MOVE_PS = 0.3                  # the in-lock run fails while inj_err moves more than this (R16)
 JOBS = int(os.environ.get("SUCIL_JOBS", "4"))   # ngspice processes at once (one thread each)
-# Corners at which the bench runs (SUCIL_CORNERS, comma-separated; default tt). A corner at
-# about 125 CPU-minutes and 80 minutes of wall (doc/loopbench.md section 7) leaves CI room for
-# one corner only: at any other corner the bench stops at once with a failure that names this
-# reason, and its rows stand in signoff/pending (loop_cost). `make loop-corners` runs all three.
-CORNERS_RUN = tuple(c for c in os.environ.get("SUCIL_CORNERS", "tt").split(",") if c)
+# Corners at which the bench runs (SUCIL_CORNERS, comma-separated; default tt and ff). A corner
+# at about 80 CPU-minutes (doc/loopbench.md section 9) leaves CI's 360 room for two corners
+# beside the other benches and the faults: at ss the bench stops at once with a failure that
+# names this reason, and its rows there stand in signoff/pending (loop_cost). `make
+# loop-corners` runs all three.
+CORNERS_RUN = tuple(c for c in os.environ.get("SUCIL_CORNERS", "tt,ff").split(",") if c)
 # Which settled run: "whole" (the whole-transistor settled run), "two" (the specification's
 # two-run path: the settling run with the rings and the divider as stand-ins fitted at the
 # corner, beside ten reference cycles on transistors started in lock: the in-lock run) or
@@ -2312,7 +2313,7 @@ def main(argv=None):
         if setup.corner not in CORNERS_RUN:
             raise BenchError(f"not run at corner {setup.corner}: the bench runs at "
                              f"{', '.join(CORNERS_RUN)} (SUCIL_CORNERS); a corner costs about "
-                             "125 CPU-minutes, which CI's budget holds once (pending loop_cost)")
+                             "80 CPU-minutes, which CI's budget holds twice (pending loop_cost)")
         lp = Loop(setup)
         lp.run()
         fig = lp.figures()
