@@ -87,9 +87,9 @@ T_REF = 1 / F_REF
 T_OUT = 1 / F_OUT
 POINTS = 200                       # points an output cycle where a spur or a timing is read
 STEP = T_OUT / POINTS              # 1.667 ps: the step of every run that feeds a timing figure
-POINTS_COARSE = 67                 # the step runs (settled, pump) and their operating point:
-                                   # 50 points a cycle fails here ("timestep too small"), 67
-                                   # ran (doc/notes/loop-50-points.md); 100 cost a third more
+POINTS_COARSE = 100                # the step runs (settled, pump) and their operating point:
+                                   # 50 and 67 points a cycle stop here ("timestep too small"
+                                   # at ff; doc/notes/loop-50-points.md)
 FREQ_TOL = 2e-5                    # operating point: |f / 3.0 GHz - 1| at the run's own step,
                                    # at both steps (issue 6 item 7, design review R18)
 OP_RUNS = 9                        # ring-deck runs allowed to reach it, at each step

@@ -34,3 +34,10 @@ reference driver's inner node); 67 points a cycle (4.98 ps) ran the 8 ns in 99 s
 against 143 s at 100 points, and 80 points in 107 s. The step runs (settled, pump) and their
 operating point now run at 67 points a cycle (POINTS_COARSE); the pump run's step-halving check
 (its first three edges again at 200 points a cycle) judges that step in every run.
+
+Then seen (run lff5, `signoff sim signoff/sucil.toml loop --corner ff`, POINTS_COARSE = 67): the
+ring deck's first operating-point run at 67 points a cycle stopped at 1.12 ns with "Timestep too
+small", ngspice naming node b0 (a static band bit, 1 kohm from its source), as the 50-point
+runs did at tt. The coarse step is back at 100 points a cycle. A guess not tried: the static
+code lines and the kit cells' extracted inner nodes are stiff against a 5 ps step (a time
+constant of picoseconds), where the trapezoidal rule rings without damping.
