@@ -132,16 +132,22 @@ module sucil_ctrl (
                                   // is 7 to 13 %)
   localparam int PREBK_N  = 4;    // back to L0 before acquisition (the pump takes vctrl from
                                   // wherever the preset leaves it)
-  localparam int STABLE_N = 8;    // readings that show the pump holding the phase
+  localparam int ACQW_N   = 32;   // readings (128 ns) within ACQ_TOL that show the phase at
+                                  // rest after frequency acquisition
+  localparam int ACQ_TO   = 768;  // acquisition check time-out (3.07 us): cal_fail, cause 3
   localparam int LOCK_N   = 16;   // readings that show the lock holding
   localparam int LOCK_TO  = 256;  // lock detect time-out
   localparam int SMALL_N  = 4;    // readings under an eighth of a cycle before injection returns
   localparam int UNLOCK_N = 4;    // readings away from the lock point before recovery
   localparam int TRIM_N   = 8;    // agreeing pairs before the background trim moves
   localparam int RECOV_TO = 2047; // recovery time-out: calibration restarts
-  localparam int NUDGE_MAX = 2;   // selection nudges of the DCDL search
+  localparam int NUDGE_MAX = 3;   // selection nudges of the DCDL search: the phsnap lag's
+                                  // error over the corners (snap_lag is one value: 39 to
+                                  // 67 ps from ff to ss on the model) and the coarse
+                                  // choice's rounding need at most two; one more for margin
   localparam logic [5:0] SMALL_TOL  = 6'd4;  // half steps: two steps, under T/8 = three
   localparam logic [5:0] STABLE_TOL = 6'd2;  // half steps: one step
+  localparam logic [5:0] ACQ_TOL    = 6'd1;  // half steps: the readings' own quantisation
   localparam logic [5:0] UNLOCK_TOL = 6'd6;  // half steps: three steps, T/8
 
   // ---------------- states ----------------
@@ -243,6 +249,9 @@ module sucil_ctrl (
   logic [2:0]  sar_b;
   logic [1:0]  nudges;
   logic        nudge_dir;    // 1: +1
+  logic [2:0]  moved;        // positions moved since the last settle
+  logic        early;        // the end checks of this settle are the early ones
+  logic        flipped;      // the early end checks saw the flip: no end checks after it
   logic [11:0] settle_n;     // cycles of the settle under way
   logic [5:0]  p2_ref, p2_lock;
   logic [3:0]  tf;           // trim frame cycle
@@ -362,7 +371,8 @@ module sucil_ctrl (
       bsar <= '0; bbit <= '0; bfinal <= 1'b0;
       count0 <= '0; gain_g <= '0; fall <= 1'b0; delta <= '0;
       dj <= '0; ones <= '0; up_lo <= 1'b0; sar_acc <= '0; sar_b <= '0;
-      nudges <= '0; nudge_dir <= 1'b0; settle_n <= '0; p2_ref <= '0; p2_lock <= '0;
+      nudges <= '0; nudge_dir <= 1'b0; settle_n <= '0; moved <= '0; early <= 1'b0;
+      flipped <= 1'b0; p2_ref <= '0; p2_lock <= '0;
       tf <= '0; tup0 <= 1'b0; tup <= '0; tdn <= '0; trim_end <= 1'b0; rc <= '0;
       loss_seen <= 1'b0; trip_seen <= 1'b0; n_events <= '0; n_recov <= '0;
       timer <= '0; lock_time <= '0; arm <= 1'b0; cnt_start <= 1'b0; self_restart <= 1'b0;
@@ -519,18 +529,24 @@ module sucil_ctrl (
             cnt <= cnt + 12'd1;
             if (cnt >= c_acq) begin cnt <= '0; rcnt <= '0; st <= ST_ACQCHK; end
           end
+          // the phase must have come to rest, not merely slowed: ACQW_N readings in a row
+          // within one half step of the window's first. The loop's tail after the slips
+          // decays with about the filter's zero (R C1: 100 to 170 ns, ff to ss), so a window
+          // of 128 ns passes with the phase within a few ps of the balance; one step over 8
+          // readings (the first cut) passed at ss with it still 70 ps away (failure note
+          // "logic: at ss the coarse choice read a phase the pump had not yet brought home")
           ST_ACQCHK: begin
             cnt <= cnt + 12'd1;
-            if (!sv || rcnt == '0 || abs7(err_ref) > STABLE_TOL) begin
+            if (!sv || rcnt == '0 || abs7(err_ref) > ACQ_TOL) begin
               p2_ref <= p2; rcnt <= sv ? 5'd1 : 5'd0;
             end else begin
               rcnt <= rcnt + 5'd1;
-              if (rcnt == 5'(STABLE_N - 1)) begin
+              if (rcnt == 5'(ACQW_N - 1)) begin
                 // the pump holds fb on the reference: the loss detector can watch from here
                 rcnt <= '0; cnt <= '0; st <= ST_COARSE; arm <= 1'b1;
               end
             end
-            if (cnt == 12'hFFF || cnt >= {c_acq[9:0], 2'b00}) begin
+            if (cnt == 12'(ACQ_TO)) begin
               fail_cause <= FC_ACQ; st <= ST_FAIL;
             end
           end
@@ -538,33 +554,48 @@ module sucil_ctrl (
           ST_COARSE: begin
             cnt <= cnt + 12'd1;
             if (sv) begin
-              fall <= fall_pick; delta <= delta_pick; nudges <= '0;
+              fall <= fall_pick; delta <= delta_pick; nudges <= '0; moved <= '0;
               st <= ST_MOVE; cnt <= '0;
             end else if (cnt == 12'd15) begin
               fail_cause <= FC_ACQ; st <= ST_FAIL;
             end
           end
           ST_MOVE: begin
+            if (delta != 0 && moved != 3'd7) moved <= moved + 3'd1;
             if (delta > 0) begin
               sel_i <= (sel_i == 5'd23) ? 5'd0 : sel_i + 5'd1; delta <= delta - 5'sd1;
             end else if (delta < 0) begin
               sel_i <= (sel_i == 5'd0) ? 5'd23 : sel_i - 5'd1; delta <= delta + 5'sd1;
             end else begin
-              cnt <= '0; st <= ST_SETTLE;
-              // a nudge moves one position (a sixth of the largest coarse move): half the
-              // coarse move's settle (on the model at tt the loop's tail after a one-position
-              // step is then within about 1.5 ps, and settles on through the end checks and
-              // the SAR)
-              settle_n <= (nudges != 2'd0) ? {1'b0, c_settle[11:1]} : c_settle;
+              cnt <= '0; st <= ST_SETTLE; early <= 1'b0; flipped <= 1'b0;
+              // the settle follows the phase step the moves made: none (the phase is at
+              // rest since the acquisition check), an eighth of SETTLE; one position (a
+              // nudge, or a coarse move of one), half of it (on the model at tt the loop's
+              // tail after a one-position step is then within about 1.5 ps, and settles on
+              // through the SAR); more, the whole of it
+              settle_n <= (moved == 3'd0) ? {3'b0, c_settle[11:3]} :
+                          (moved == 3'd1) ? {1'b0, c_settle[11:1]} : c_settle;
             end
           end
+          // Half-way through the settle the sampler is read at both ends of the range (the
+          // early end checks; the DCDL only moves samp, so the loop settles on meanwhile).
+          // The phase is then within a few ps of its end, and the range (26 to 41 ps) is
+          // longer than a step, so a nudge decided there is never wrong by more than one
+          // step: no flip nudges at once, instead of after the whole settle; a flip lets the
+          // settle finish and the SAR follow without checking the ends again.
           ST_SETTLE: begin
             cnt <= cnt + 12'd1;
-            if (cnt >= settle_n) begin
+            if (!early && !c_ovr_dcdl && cnt >= {1'b0, settle_n[11:1]}) begin
+              early <= 1'b1; dj <= '0; ones <= '0; st <= ST_DLO;
+            end else if (cnt >= settle_n) begin
               cnt <= '0; dj <= '0; ones <= '0;
               if (c_ovr_dcdl) begin
                 dcdl_i <= c_dcdl_ovr; st <= ST_INJ; rcnt <= '0;
-              end else st <= ST_DLO;
+              end else if (flipped) begin
+                st <= ST_SAR; sar_acc <= '0; sar_b <= 3'd4;
+              end else begin
+                early <= 1'b0; st <= ST_DLO;        // the end checks that decide
+              end
             end
           end
           // -------- DCDL search on the sampler, injection off (R19: no flip is cal_fail) ----
@@ -578,6 +609,7 @@ module sucil_ctrl (
               else begin dcdl_i <= (sar_acc | (5'd1 << sar_b)) - 5'd1; half_i <= 1'b1; end
             end
             dj <= dj + 3'd1;
+            if (early && st != ST_SAR) cnt <= cnt + 12'd1;   // the settle goes on meanwhile
             if (dj == 3'd3 || dj == 3'd4) ones <= ones + {1'b0, up};
             if (dj == 3'd5) begin
               dj <= '0; ones <= '0;
@@ -585,15 +617,25 @@ module sucil_ctrl (
                 up_lo <= (ones + {1'b0, up}) >= 2'd2;
                 st <= ST_DHI;
               end else if (st == ST_DHI) begin
+                dcdl_i <= 5'd16; half_i <= 1'b0;
                 if (up_lo && !((ones + {1'b0, up}) >= 2'd2)) begin
-                  st <= ST_SAR; sar_acc <= '0; sar_b <= 3'd4;        // flips inside
+                  // flips inside: the SAR, at once or after the rest of the settle
+                  if (early) begin
+                    flipped <= 1'b1; st <= ST_SETTLE;
+                  end else begin
+                    st <= ST_SAR; sar_acc <= '0; sar_b <= 3'd4;
+                  end
                 end else if (!up_lo && ((ones + {1'b0, up}) >= 2'd2)) begin
-                  fail_cause <= FC_SIGN; st <= ST_FAIL;             // signs the wrong way
+                  // signs the wrong way: judged only at the end of the settle
+                  if (early) st <= ST_SETTLE;
+                  else begin fail_cause <= FC_SIGN; st <= ST_FAIL; end
                 end else if (nudges == 2'(NUDGE_MAX) || (nudges != 2'd0 && nudge_dir != up_lo)) begin
-                  fail_cause <= FC_NOFLIP; st <= ST_FAIL;           // stuck, or no crossing
+                  // stuck, or no crossing: judged only at the end of the settle
+                  if (early) st <= ST_SETTLE;
+                  else begin fail_cause <= FC_NOFLIP; st <= ST_FAIL; end
                 end else begin
                   // crossing later than the whole range: move the ring earlier (selection +1)
-                  nudges <= nudges + 2'd1; nudge_dir <= up_lo;
+                  nudges <= nudges + 2'd1; nudge_dir <= up_lo; moved <= '0;
                   delta <= up_lo ? 5'sd1 : -5'sd1; dcdl_i <= 5'd16; half_i <= 1'b0;
                   st <= ST_MOVE;
                 end

@@ -16,7 +16,7 @@
 //                   no nudge at tt from 18 to 24; 22 also serves ss, see the logic's notes)
 //  0x4 ACQ      rw  [11:0] reference cycles of frequency acquisition before the check [160]
 //  0x5 SETTLE   rw  [11:0] reference cycles the loop settles after a selection move [128]
-//  0x6 GAINT01  rw  [7:0] T0 [9]  [15:8] T1 [14]   pump-current thresholds (R15), see ctrl;
+//  0x6 GAINT01  rw  [7:0] T0 [10] [15:8] T1 [14]   pump-current thresholds (R15), see ctrl;
 //                   reset values: the pump's code table at tt (design notes of the loop,
 //                   "The rule for the logic": G at N = 12 where each code gives 5 MHz)
 //  0x7 GAINT2   rw  [7:0] T2 [20]  [13:8] band_tol [12]: how far, in 1/64 of the target
@@ -86,10 +86,10 @@ module sucil_regs (
       icp_ovr    <= 2'd1;
       dcdl_ovr   <= 5'd16;
       sel_ovr    <= 5'd0;
-      snap_lag   <= 6'd22;
-      acq_cyc    <= 12'd160;
-      settle_cyc <= 12'd128;
-      gain_t0    <= 8'd9;      // 12 G < 9 N: code 3 (gain read under 0.578 GHz/V per N)
+      snap_lag   <= 6'd24;
+      acq_cyc    <= 12'd96;
+      settle_cyc <= 12'd96;
+      gain_t0    <= 8'd10;     // 12 G < 10 N: code 3 (gain read under 0.642 GHz/V per N)
       gain_t1    <= 8'd14;     // 12 G < 14 N: code 2 (under 0.849 GHz/V per N)
       gain_t2    <= 8'd20;     // 12 G < 20 N: code 1 (under 1.249 GHz/V per N); else code 0
       band_tol   <= 6'd12;     // 18.75 %: an end band 15.4 % off plus the count's 1.6 %

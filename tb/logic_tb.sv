@@ -431,7 +431,7 @@ module logic_tb;
       // a selection one step up moves the crossing one step earlier against samp (lower codes)
       if (codes[13:9] < 5'd16) sel2 = (sel0 >= 5'd22) ? sel0 - 5'd22 : sel0 + 5'd2;
       else                     sel2 = (sel0 <= 5'd1) ? sel0 + 5'd22 : sel0 - 5'd2;
-      reg_write(4'h3, {2'd0, 6'd22, 3'd0, sel2});
+      reg_write(4'h3, {2'd0, 6'd24, 3'd0, sel2});
       reg_write(4'h0, 16'h8008);           // ovr_sel, restart
       t_rst = $realtime;
       #(20000.0);
@@ -445,6 +445,34 @@ module logic_tb;
       $display("  nudge: selection %0d forced (coarse choice %0d, code %0d): %0d nudges to %0d, locked %.3f us after the restart, samp %.2f ps from the crossing",
                sel2, sel0, codes[13:9], r[12:11], sel, t_lock * 1e-3, search_err_ps);
       reg_write(4'h0, 16'h0000);
+    end
+
+    // The slow corner's phsnap lag: phsnap lags the sampler by the phase buffer's delay and
+    // the sampler's aperture, which grow with the gate delay (about 52 ps on this plant, 67 ps
+    // in the model bench's ss file), while the coarse choice assumes SELOVR.snap_lag. A cold
+    // start at N = 12 with snap_lag written 9 (23.4 ps, about two steps short of the plant's
+    // lag, the way a slow corner stands against the reset value) makes the coarse choice land
+    // past the DCDL's range: the early end checks nudge the selection the way the sampler
+    // points, as often as needed (at most three), and the start locks within 3 us with samp
+    // on the crossing
+    if (want("lag_slow")) begin
+      defaults();
+      start_case("lag_slow", 12, 21, 4'd0, 4000.0);
+      reg_write(4'h3, {2'd0, 6'd9, 3'd0, 5'd0});
+      reg_write(4'h0, 16'h8000);           // restart with the short lag
+      t_rst = $realtime;
+      wait_done(6000.0, t_ns);
+      t_lock = ($realtime - t_rst) * 1e-3;
+      check(locked, "no lock with snap_lag 9");
+      check(t_lock <= 3000.0, $sformatf("lock %.3f us after the restart (3 us)", t_lock * 1e-3));
+      reg_read(4'hD, r);
+      check(r[12:11] != 2'd0, "no nudge: the coarse choice did not land past the range");
+      check(search_err_ps <= 1.5 * search_step_ps && -search_err_ps <= 1.5 * search_step_ps,
+            $sformatf("the search left samp %.2f ps from the crossing", search_err_ps));
+      $display("  lag_slow: snap_lag 9: %0d nudges to selection %0d, locked %.3f us after the restart, samp %.2f ps from the crossing",
+               r[12:11], sel, t_lock * 1e-3, search_err_ps);
+      if (locked) begin #(3000000.0); check_lock_quality(12, "lag_slow"); check_common("lag_slow"); end
+      reg_write(4'h3, {2'd0, 6'd24, 3'd0, 5'd0});
     end
 
     // 6-7. a calibration that can't succeed: no band brackets N x fref
@@ -626,14 +654,14 @@ module logic_tb;
       defaults();
       start_case("registers", 12, 15, 4'd0, 4000.0);
       reg_read(4'h1, r); check(r == 16'd12, $sformatf("NDIV reset %0d", r));
-      reg_read(4'h4, r); check(r == 16'd160, $sformatf("ACQ reset %0d", r));
-      reg_read(4'h3, r); check(r == 16'h1600, $sformatf("SELOVR reset %h", r));
+      reg_read(4'h4, r); check(r == 16'd96, $sformatf("ACQ reset %0d", r));
+      reg_read(4'h3, r); check(r == 16'h1800, $sformatf("SELOVR reset %h", r));
       // the pump-current thresholds of the pump's code table (T0 9, T1 14, T2 20) and the
       // band plan's end-band tolerance (12/64)
-      reg_read(4'h6, r); check(r == 16'h0E09, $sformatf("GAINT01 reset %h", r));
+      reg_read(4'h6, r); check(r == 16'h0E0A, $sformatf("GAINT01 reset %h", r));
       reg_read(4'h7, r); check(r == 16'h0C14, $sformatf("GAINT2 reset %h", r));
       reg_write(4'h6, 16'h2A15); reg_read(4'h6, r); check(r == 16'h2A15, "GAINT01 read back");
-      reg_write(4'h6, 16'h0E09);
+      reg_write(4'h6, 16'h0E0A);
       reg_write(4'h1, 16'd13);
       reg_read(4'h1, r); check(r == 16'd12, "a write of N = 13 was taken");
       reg_read(4'h8, r); check(r[15], "a write of N = 13 did not set bad_write");
@@ -642,7 +670,7 @@ module logic_tb;
       reg_read(4'h9, codes);
       // the same codes forced: band, selection, DCDL from OVR/SELOVR, the searches skipped
       reg_write(4'h2, {3'd0, codes[13:9], 2'd0, codes[15:14], codes[3:0]});
-      reg_write(4'h3, {2'd0, 6'd22, 3'd0, codes[8:4]});
+      reg_write(4'h3, {2'd0, 6'd24, 3'd0, codes[8:4]});
       reg_write(4'h0, 16'h803C);       // ovr_band, ovr_sel, ovr_dcdl, ovr_icp, restart
       #(20000.0);
       wait_done(6000.0, t_ns);
