@@ -21,17 +21,26 @@
 //   GAIN      a second count of the chosen band at the second preset level (pre_sel 1): the
 //             difference G is the oscillator's gain; icp is chosen from 12 G against T N (R15)
 //   ACQ       preset released, PFD released at mid-period, pump on (injection off): frequency
-//             acquisition for ACQ cycles; then 8 readings of phsnap must agree within one step
-//             (the pump holds the phase), else cal_fail after 4 ACQ periods (cause 3)
+//             acquisition for at least ACQ cycles; then 32 readings of phsnap in a row must lie
+//             within one half step of the first (the phase has come to rest, not merely slowed:
+//             the loop's tail decays with about the filter's zero, 100 to 170 ns), else
+//             cal_fail after ACQ_TO cycles of checking (cause 3)
 //   COARSE    one phsnap reading gives the crossing of phase 0 against samp; the selection
 //             that brings the nearer crossing (rising or falling) to samp is chosen (R4)
 //   MOVE      the selection moves one position a reference cycle to it (R4, R7)
-//   SETTLE    the loop settles once (SETTLE cycles)
+//   SETTLE    the loop settles once: SETTLE cycles after a move of two positions or more,
+//             half of it after one (a nudge), an eighth after none
 //   DLO/DHI   the sampler is read at both ends of the DCDL's range. A working sampler flips
 //             across it (the range is a phase step plus the mux's spread): no flip means the
-//             crossing lies outside, or a stuck sampler (R19). The selection is nudged one
-//             step the way the sign points, at most twice in one direction; no flip after
-//             that is cal_fail (cause 4); signs the wrong way round are cal_fail (cause 5)
+//             crossing lies outside, or a stuck sampler (R19). The ends are first read half-way
+//             through the settle (the early end checks; the DCDL moves only samp, so the loop
+//             settles on): no flip there nudges the selection one step the way the sign points
+//             at once, a flip lets the settle end and the SAR follow. phsnap's lag behind the
+//             sampler (snap_lag, one value) grows with the gate delay, so at the slow and fast
+//             corners the coarse choice may land past the range: the nudges follow the lag
+//             there, at most three in one direction; no flip at the end of a settle after
+//             that, or a change of direction, is cal_fail (cause 4); signs the wrong way round
+//             there are cal_fail (cause 5)
 //   SAR       5 decisions, each at half a step (samp_half 1): round to nearest
 //   INJ       injection on; lock when 16 readings agree within one step (else cause 6)
 //   LOCKED    lim_en on; background trim: samples at the code's point and half a step later

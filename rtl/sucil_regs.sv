@@ -11,11 +11,16 @@
 //                   any other value is refused (N kept, STATUS.bad_write set)
 //  0x2 OVR      rw  [3:0] band [8]  [5:4] icp [1]  [12:8] dcdl [16]
 //  0x3 SELOVR   rw  [4:0] sel [0] (24..31 stored as 23)
-//                   [13:8] snap_lag [22]: phsnap's lag behind the sampler, in units of
-//                   Tref/1536 = 2.604 ps (22 = 57.3 ps: on the model the coarse choice needs
-//                   no nudge at tt from 18 to 24; 22 also serves ss, see the logic's notes)
-//  0x4 ACQ      rw  [11:0] reference cycles of frequency acquisition before the check [160]
-//  0x5 SETTLE   rw  [11:0] reference cycles the loop settles after a selection move [128]
+//                   [13:8] snap_lag [24]: phsnap's lag behind the sampler, in units of
+//                   Tref/1536 = 2.604 ps (24 = 62.5 ps). The lag is the phase buffer's delay
+//                   and the sampler's aperture: 39 / 52 / 67 ps at ff / tt / ss in the model
+//                   bench's files. No value serves every corner; where it misses, the DCDL
+//                   search's nudges follow the lag (the logic's notes). 24 lies toward the
+//                   slow corner, where the cold start has the least time to spare
+//  0x4 ACQ      rw  [11:0] reference cycles of frequency acquisition before the check [96]
+//                   (the check itself then waits until the phase has come to rest)
+//  0x5 SETTLE   rw  [11:0] reference cycles the loop settles after a selection move of two
+//                   positions or more [96]; half of it after one, an eighth after none
 //  0x6 GAINT01  rw  [7:0] T0 [10] [15:8] T1 [14]   pump-current thresholds (R15), see ctrl;
 //                   reset values: the pump's code table at tt (design notes of the loop,
 //                   "The rule for the logic": G at N = 12 where each code gives 5 MHz)

@@ -16,8 +16,8 @@ Everything runs on the reference clock (250 MHz) except the counter side of suci
 fcnt_q, up to 900 MHz) and the divider side of sucil_loss (clock fb). `make rtl-check` reads the
 RTL into Yosys (read_slang), synthesises it (generic cells) and fails on any Yosys warning, on a
 latch and on a multiple or conflicting driver (`check -assert`). Run here (`make rtl-check`, last
-commit of this work): no warning, no latch, 4948 generic cells, 562 flip-flops (4982 and 564 after
-the band-search level by N below).
+commit of this work): no warning, no latch, 5137 generic cells, 569 flip-flops (with the
+acquisition check and early end checks below; 4982 and 564 before them).
 
 ## Sequence and the timing of each step
 
@@ -39,13 +39,13 @@ seeded start phase, a wrong port map at start).
 | state | what the logic does | length | measured (model, N = 12) |
 |---|---|---|---|
 | PRESET | pre high at pre_sel 0 (vctrl held at L0, the band-search point), pump, injection and limiter off, PFD held in reset, band 8, DCDL code 16 | 32 cycles: pregen takes vctrl from 0 V to L0 with a time constant of 20 / 27 / 15 ns (tt / ss / ff; within 1 mV in 120 / 158 / 90 ns, pregen bench), so at the first band count, 148 ns after pre rises, vctrl is within 0.3 mV of L0 at tt and 1.5 mV at ss | 128 ns |
-| BAND | binary search over the 16 bands on the fcnt count in a 32-cycle window (target 8 N counts, +-1 count is +-1 % at N = 12); band 0 is counted only if every trial was too slow; of the two bands that bracket the target the one counted nearer it. No band brackets N x 250 MHz (the slowest band above the target, or the fastest below it, by more than band_tol/64 of it): cal_fail (cause 2). A ring that gives no count reads 0 | 4 or 5 windows of 44 cycles (2 band settle, 3 prescaler start, 32 window, about 7 for the handover) | 876 ns (5 windows; 704 ns at N = 8, 4 windows) |
+| BAND | binary search over the 16 bands on the fcnt count in a 32-cycle window (target 8 N counts, +-1 count is +-1 % at N = 12); band 0 is counted only if every trial was too slow; of the two bands that bracket the target the one counted nearer it. No band brackets N x 250 MHz (the slowest band above the target, or the fastest below it, by more than band_tol/64 of it): cal_fail (cause 2). A ring that gives no count reads 0 | 4 or 5 windows of 44 cycles (2 band settle, 3 prescaler start, 32 window, about 7 for the handover) | 696 ns (4 windows; 700 ns at N = 8) |
 | KHOLD, KREL1, KREL2 | after the band search, so that the main ring runs inside 2.0 to 3.0 GHz when kicksync retimes the kicks (the kick's design notes, "Sequence"): kick_req 11 (both auxiliary rings held) for 4 cycles, then kick_req[0] falls, 3 cycles later kick_req[1]; 2 cycles after that pre_sel goes to 1 (L1), so vctrl settles at the gain level while the mode settles (12 cycles) and is checked | 4 + 3 + 12 | 76 ns |
 | ORDER | 8 phsnap readings, one a cycle, the ring free-running: every word must hold one contiguous run of 10 to 14 ones around the 24 ports (second review, case 5). Any other word: kick again (pre_sel back to 0, the rings held 16 cycles while vctrl returns to L0); the third failed check is cal_fail (cause 1) | 8 | 32 ns |
 | GAIN | the chosen band counted again at L1 (pre_sel 1, on its way there since KREL2): G = the difference of the two counts, the oscillator's gain over the two levels (R15). The count starts once pre_sel has been 1 for 16 cycles (64 ns: 3.9 mV from L1 at ss, which the 128 ns count averages to 0.8 mV, G 2 % low against a count's 7 to 13 %). icp = 3 if 12 G < T0 N, 2 if < T1 N, 1 if < T2 N, else 0 (thresholds in registers, reset to the pump's code table); back to pre_sel 0 | 44 + 4 after the order check | 180 ns |
-| ACQ, ACQCHK | pre low, PFD reset released at mid-period, pump on, injection off: frequency acquisition for ACQ cycles, then 8 readings in a row within one step of each other (the pump holds the phase); none in 4 ACQ periods: cal_fail (cause 3) | ACQ (160) + 8 | 676 ns |
-| COARSE, MOVE, SETTLE | one phsnap reading (R4) gives the crossing of phase 0 against samp; the selection that brings the nearer crossing (phase 0 rising or falling) to the middle of the DCDL's range is chosen; the selection moves one position a cycle (at most 6); the loop settles once | 1 + up to 6 + SETTLE (128) | 544 ns (5 moves) |
-| DLO, DHI | the sampler read at both ends of the DCDL's range (code 0, samp_half 0; code 31, samp_half 1). A flip lies between them: search. No flip: the crossing lies outside, or the sampler is stuck (R19); the selection is nudged one step the way the sign points and the loop settles half of SETTLE; two nudges in one direction with no flip, or a change of direction, is cal_fail (cause 4); a sign the wrong way round at both ends is cal_fail (cause 5) | 2 decisions of 6 cycles | 48 ns |
+| ACQ, ACQCHK | pre low, PFD reset released at mid-period, pump on, injection off: frequency acquisition for at least ACQ cycles (96), then 32 readings in a row (128 ns) within one half step of the window's first: the phase has come to rest, not merely slowed (the loop's tail after the slips decays with about the filter's zero R C1, 100 to 170 ns from ff to ss; the first cut's 8 readings within one step passed at ss with the ring still 70 ps off, failure note "logic: at ss the coarse choice read a phase the pump had not yet brought home"); no such window in 768 cycles of checking: cal_fail (cause 3) | at least 96 + 32 | 388 + 128 ns |
+| COARSE, MOVE, SETTLE | one phsnap reading (R4) gives the crossing of phase 0 against samp; the selection that brings the nearer crossing (phase 0 rising or falling) to the middle of the DCDL's range is chosen; the selection moves one position a cycle (at most 6); the loop settles once: SETTLE (96) after two positions or more, half of it after one, an eighth after none | 1 + up to 6 + SETTLE | 24 + 388 ns (5 moves; the early end checks inside the settle) |
+| DLO, DHI | the sampler read at both ends of the DCDL's range (code 0, samp_half 0; code 31, samp_half 1), first half-way through each settle (the early end checks: the DCDL moves only samp, so the loop settles on meanwhile), then at its end unless the early checks saw the flip. A flip lies between them: the SAR follows the settle. No flip: the crossing lies outside (the phsnap lag that snap_lag stands for is off at this corner, or the coarse choice rounded the other way), or the sampler is stuck (R19); the selection is nudged one step the way the sign points at once and settles half of SETTLE, with its own early checks; the range (26 to 41 ps) is longer than a step, so a nudge decided half-way is never wrong by more than a step. At most three nudges in one direction: no flip at the end of a settle after three, or a change of direction there, is cal_fail (cause 4); a sign the wrong way round at both ends there is cal_fail (cause 5) | 2 decisions of 6 cycles | 48 ns, inside the settle |
 | SAR | 5 decisions, each at samp_half 1: successive approximation to the nearest code | 5 x 6 | 120 ns |
 | INJ | injection on; lock when 16 readings in a row agree within one step (else cal_fail, cause 6, after 256 cycles) | 16 | 64 ns |
 | LOCKED | lim_en on; background trim; loss, trip and lock monitors | | |

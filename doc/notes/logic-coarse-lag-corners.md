@@ -40,3 +40,14 @@ sampler's flip, kept from the first lock: it helps restarts and relocks, not the
 start) or a phsnap clocked from a replica of the sampler's decision point; both are for the
 clock-path and injection-timing blocks and were not built. The model bench's cold_start row at
 ss and ff, on the design as merged, is the figure that judges it.
+
+Since then (the design as merged at main 03f02f0, the model bench's runs mL2_tt, mL2_ss,
+mL2_ff): every N = 12 start at ss ended in cal_fail after two nudges. The first cause there was
+not the lag but an acquisition check that passed with the ring five steps from its balance
+(failure note "logic: at ss the coarse choice read a phase the pump had not yet brought home").
+With the phase at rest the lag still needs a nudge at ss (67.3 ps against 57.3) or at ff (38.9
+ps) for any one reset value. The search now follows the lag instead of a register set by
+corner: its end checks run half-way through each settle, a nudge follows at once, up to three
+nudges in one direction; snap_lag resets to 24 (62.5 ps), toward the slow corner, where the cold
+start has least time; the fast corner nudges once at 36 of its 45 starts. A lag measured in place
+(from the sampler's flip at the first lock, for restarts and writes of N) was not built.
