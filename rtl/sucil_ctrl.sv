@@ -146,7 +146,7 @@ module sucil_ctrl (
   localparam int ACQ_TO   = 768;  // acquisition check time-out (3.07 us): cal_fail, cause 3
   localparam int LOCK_N   = 16;   // readings that show the lock holding
   localparam int LOCK_TO  = 256;  // lock detect time-out
-  localparam int SMALL_N  = 4;    // readings under an eighth of a cycle before injection returns
+  localparam int SMALL_N  = 2;    // readings under an eighth of a cycle before injection returns
   localparam int UNLOCK_N = 4;    // readings away from the lock point before recovery
   localparam int TRIM_N   = 8;    // agreeing pairs before the background trim moves
   localparam int RECOV_TO = 2047; // recovery time-out: calibration restarts
@@ -154,7 +154,9 @@ module sucil_ctrl (
                                   // error over the corners (snap_lag is one value: 39 to
                                   // 67 ps from ff to ss on the model) and the coarse
                                   // choice's rounding need at most two; one more for margin
-  localparam logic [5:0] SMALL_TOL  = 6'd4;  // half steps: two steps, under T/8 = three
+  localparam logic [5:0] SMALL_TOL  = 6'd5;  // half steps: two and a half steps, under T/8
+                                             // = three (injection pulls the right way
+                                             // from within T/4, six steps)
   localparam logic [5:0] STABLE_TOL = 6'd2;  // half steps: one step
   localparam logic [5:0] ACQ_TOL    = 6'd1;  // half steps: the readings' own quantisation
   localparam logic [5:0] UNLOCK_TOL = 6'd6;  // half steps: three steps, T/8
@@ -717,17 +719,25 @@ module sucil_ctrl (
           ST_RECOVER: begin
             cnt <= cnt + 12'd1;
             case (rc)
-              3'd0: begin   // flag cleared on the divider side
+              // The ring drifts while pump and injection are both off (at ss, N = 8, 4.5 ps a
+              // cycle: the pulse stands 17 ps from its no-shift point, design review R16), and
+              // the pump then integrates that error into vctrl, which the locked loop gives
+              // back only slowly: the PFD is reset while the flag clears (at least 3 cycles,
+              // from mid-period), and the pump starts as soon as it has cleared, the re-armed
+              // detector watching from then on (a second loss starts the recovery again; the
+              // first cut waited 8 more cycles for two clean edges: failure note "logic:
+              // relock at ss was slow after the recovery's wait")
+              3'd0: begin   // flag cleared on the divider side, PFD held in reset meanwhile
                 arm <= 1'b0; cp_en_i <= 1'b0; inj_en_i <= 1'b0; lim_en_i <= 1'b0;
-                if (!loss_s && cnt >= 12'd3) begin arm <= 1'b1; rc <= 3'd1; cnt <= '0; end
+                pfd_rst_n_i <= 1'b0;
+                if (!loss_s && cnt >= 12'd3) begin arm <= 1'b1; rc <= 3'd2; cnt <= '0; end
                 else if (cnt == 12'd63) self_restart <= 1'b1;  // fb does not run: start again
               end
-              3'd1: begin   // two clean edges with the detector watching
+              3'd2: begin   // PFD released at mid-period, pump on, detector re-armed
                 if (loss_s) begin rc <= 3'd0; cnt <= '0; end
-                else if (cnt == 12'd8) begin rc <= 3'd2; pfd_rst_n_i <= 1'b0; end
-              end
-              3'd2: begin   // PFD reset: low for one period, mid-period to mid-period
-                pfd_rst_n_i <= 1'b1; cp_en_i <= 1'b1; rc <= 3'd3; cnt <= '0; rcnt <= '0;
+                else begin
+                  pfd_rst_n_i <= 1'b1; cp_en_i <= 1'b1; rc <= 3'd3; cnt <= '0; rcnt <= '0;
+                end
               end
               3'd3: begin   // pump alone until the error is under an eighth of a cycle
                 if (loss_s) begin rc <= 3'd0; cnt <= '0; end
