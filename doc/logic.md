@@ -52,52 +52,91 @@ seeded start phase, a wrong port map at start).
 | RECOVER | see "Loss, trip and recovery" | | |
 | FAIL | cal_fail: pump, injection and limiter off, pre high, PFD in reset, until a restart or a reset | | |
 
-Cold start, reset (or a write of N) to lock, from the register LOCKTIME: 2.556 to 2.740 us at
-N = 8 to 12 (`signoff sim signoff/sucil.toml logic --corner tt`: the logic bench on the model,
-tb/params_tt.txt; printed as lock_us_n8 .. n12; N = 12 takes a fifth band window because 3.0 GHz
-lies between bands 0 and 1 at L0), and at most 2.736 us over 96 placements of the crossing
-(case coarse_sweep, from the start of the case). No start in those runs needed a nudge. A nudge
-costs one move, 64 cycles of settling and two decisions, about 0.31 us (estimate from the step
-lengths); the case nudge, forced two steps off, locked 3.049 us after its restart with one
-nudge. At ss and ff a start may need a nudge, since snap_lag (below) is one value for every
-corner (failure note "logic: the coarse choice's phsnap lag is the typical corner's": with the
-model bench's earlier ss and ff parameter files, scratch runs of this bench gave cold starts of
-2.58 to 2.74 us at ss and 2.87 us at ff, the latter with a nudge).
+Cold start, reset (or a write of N) to lock, from the register LOCKTIME: 2.096 to 2.380 us at
+N = 8 to 12 (`signoff sim signoff/sucil.toml logic --corner tt --out build/lT_tt`: the logic
+bench on the model, tb/params_tt.txt; printed as lock_us_n8 .. n12), and at most 2.461 us over
+96 placements of the crossing (case coarse_sweep, from the start of the case). No start in
+those runs needed a nudge. A nudge costs one move, half of SETTLE and the end checks inside it,
+about 0.2 us; the case nudge, forced two steps off, locked 2.437 us after its restart with two
+nudges, and the case lag_slow (snap_lag written 9, about two steps short of the plant's lag)
+2.297 us with one. At ss and ff a start may need a nudge, since snap_lag (below) is one value
+for every corner (failure notes "logic: the coarse choice's phsnap lag is the typical corner's"
+and "logic: at ss the coarse choice read a phase the pump had not yet brought home"). The model
+bench, with the plant measured at each corner and this RTL, 45 cold starts a corner (N = 8 to
+12, seeded start phases, every start port map; runs mT_tt, mT_ss, mT_ff): see "Model bench at
+the three corners" below.
 
 ### The cold-start budget
 
 | step | architecture's plan (ns) | this RTL, model run at N = 12 (ns) |
 |---|---|---|
 | reset and preset | 150 | 128 |
-| band search (5 windows at N = 12, 4 at N = 8) | 580 | 876 |
+| band search (4 windows at N = 12 and at N = 8 here) | 580 | 696 |
 | mode set and order check (the gain level settling meanwhile) | (in the first row) | 108 |
 | gain count (R15, R19) | 144 | 180 |
-| frequency acquisition | 650 | 676 |
-| coarse choice, moves, one settle | 520 | 544 |
-| DCDL search (R19: two end checks and 5 decisions) | 100 | 168 |
+| frequency acquisition (ACQ 96 cycles, then the check's 32 readings) | 650 | 516 |
+| coarse choice, moves, one settle (the early end checks inside it) | 520 | 412 |
+| DCDL search (R19: 5 decisions; the end checks ran inside the settle) | 100 | 120 |
 | injection on, lock detect | 200 | 64 |
-| total | 2344 (limit 3000, target 2500) | 2740 (LOCKTIME; the steps above from the same case's state changes, trace of `+case=cold_n12 +trace=1`) |
+| total | 2344 (limit 3000, target 2500) | 2220 (LOCKTIME; the steps above from the same case's state changes, trace of `+case=cold_n12 +trace=1`) |
 
 The waits for pregen (PRESET 32 cycles, 16 cycles at L1 before the gain count) cost 64 ns
 against the first cut's (which waited 4 cycles for a preset that settled in 5 ns); the kicks,
 now after the band search, overlap the wait for L1. ACQ and SETTLE are registers sized on the
-model: with the pump code that the gain sets (icp 1 in every cold start here) the loop
-settles the coarse move's phase step (up to 6 positions) to within about 0.2 ps of its end in
-SETTLE. At a 4 MHz bandwidth, the low end that R15's row allows, both would stretch by 5/4 (an
-estimate: the loop's settling scales with 1/bandwidth): about 3.04 us at N = 12 without a
-nudge, over the 3 us limit. An order retry adds 31 cycles (124 ns). The worst cold start over
-N, start phases, port maps and corners is the model bench's row cold_start (the model's part),
-which runs this RTL.
+model. ACQ is the earliest start of the acquisition check, which then waits until the phase has
+come to rest: at tt and ff the slips end and the phase settles within ACQ, while at ss and N = 12
+the pump slews vctrl 48 mV below the band-search level and the tail takes the check to about
+1.0 us (model bench ss). SETTLE (96 cycles, 384 ns): in a traced scratch run of this bench on the model
+bench's ss file (N = 12), the ring, 96 ps from its balance after a coarse move of 4 positions,
+was within 0.3 ps of its end 348 ns later; the SAR at samp_half 1 rounds to the nearest code; the background trim takes up what is left (every search in the logic bench
+within 0.6 ps of the crossing). An order retry adds 31 cycles (124 ns). The worst cold start
+over N, start phases, port maps and corners is the model bench's row cold_start (the model's
+part), which runs this RTL.
+
+### Model bench at the three corners
+
+`signoff sim signoff/sucil.toml model --corner C --out build/mT_C` (the bench as committed, the
+merged netlists, this RTL; the plant measured on the schematic in the same run; the figures are
+the model's):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| cold_start_us (row cold_start, <= 3): worst over 45 starts; by N = 8 / 9 / 10 / 11 / 12 (us) | 2.416: 2.228 / 2.416 / 2.344 / 2.392 / 2.224 | 2.804: 2.456 / 2.760 / 2.804 / 2.748 / 2.732 | 2.284: 2.236 / 2.120 / 2.196 / 2.284 / 2.280 |
+| starts without lock; starts with one nudge (none needed two) | 0; 0 | 0; 2 | 0; 36 |
+| relock_ns (row relock, <= 200): worst over 8 loss starts, by N = 8 / 9 / 10 / 11 / 12 (ns) | 60: 56 / 56 / 60 / 40 / 44 | 356: 192 / 96 / 68 / 100 / 356 | 60: 60 / 60 / 56 / 60 / 60 |
+| 1 us loss (second review case 2), N = 12: relocked, time (ns) | yes, 882.8 | yes, 1414.8 | yes, 1066.8 |
+| loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin (deg) | 5.70; 62.5 | 5.52; 61.4 | 4.63; 61.4 |
+| pump code the logic chose (gain G it read) at the N = 12 start; Icp; Kv there | 2 (13); 46.4 uA; 9.71 GHz/V | 3 (9); 55.6 uA; 6.99 GHz/V | 1 (14); 39.2 uA; 10.37 GHz/V |
+| pulse against its no-shift point, N = 12, 1 us after lock (ps) | 3.90 | -10.35 | 4.55 |
+| R5 worst residual after trim, N = 8 / N = 12 (ps); starts without lock | 8.13 / 4.15; 0 | 19.09 / 11.80; 0 | 5.90 / 5.44; 0 |
+| dcdl_range (ps); div_ratios_ok | 31.42; 5 | 40.73; 5 | 26.30; 5 |
+| CPU (s), wall (s) of the whole bench | 695, 665 | 731, 673 | 828, 464 |
+
+The rows cold_start, loop_bandwidth, dcdl_range and divider_ratios are met at the three
+corners, relock at tt and ff; at ss relock misses at N = 12 (356 ns) and just holds at N = 8 (192
+ns): the trimmed pulse stands 10 to 17 ps from its no-shift point there (design review R16,
+pending noshift_mark), so the ring drifts 3 to 4.5 ps a cycle while pump and injection are off,
+and the pump's share of the recovery leaves vctrl off, which the locked loop gives back slowly
+(failure note "logic: relock at ss was slow after the recovery's wait", with three attempts).
+Before this work's changes (runs mL2_C on main at 03f02f0): cold start 2.588 / 6.0 (every N = 12
+start ended in cal_fail) / 2.884 us, relock 168 / 1500 / 176 ns, loop bandwidth 5.70 / 2.03 (the
+fit's point at code 0) / 4.63 MHz at tt / ss / ff.
 
 ## Coarse choice and DCDL search
 
 The phsnap word, read at samp, holds a run of ones; the run's last riser and last faller give
 the crossing position p2 in half steps (rtl/sucil_snapdec.sv). phsnap reads the buffered
 phases, which lag the ring by the phase buffer's delay, so the logic compares p2 with a target
-shifted by snap_lag (register SELOVR[13:8], in units of Tref/1536 = 2.604 ps; reset 22 = 57.3
-ps: on the model at tt every placement locks without a nudge for 18 to 24, and 22 also serves
-the model bench's earlier ss file; failure note "logic: the coarse choice's phsnap lag is the
-typical corner's") converted to half steps at N:
+shifted by snap_lag (register SELOVR[13:8], in units of Tref/1536 = 2.604 ps; reset 24 = 62.5
+ps) converted to half steps at N. The lag is the phase buffer's delay and the sampler's
+aperture: 38.9 / 52.1 / 67.3 ps at ff / tt / ss in the model bench's parameter files (runs
+mL2_ff, mL2_tt, mL2_ss), so no one value serves every corner; where it misses, the DCDL search's
+nudges follow it (at most three). Scratch runs of the model bench's 45 cold starts a corner on
+those files, with this RTL's acquisition check and early end checks (ACQ 160, SETTLE 128 then):
+snap_lag 20 / 22 / 24 nudged 38 / 15 / 0 starts at ss and 13 / 22 /
+36 at ff, none at tt; 24 lies toward the slow corner, where the cold start has least time to
+spare (failure notes "logic: the coarse choice's phsnap lag is the typical corner's" and "logic:
+at ss the coarse choice read a phase the pump had not yet brought home"):
 m2 = (snap_lag N + 16) / 32. The run's ends are the last edges before the sampling instant, on
 average half a step early, so the crossing is taken half a step later than p2 (failure note
 "logic: the coarse choice landed a step off and cost a nudge"). A selection one position up makes the divider take a later phase, so in
@@ -156,21 +195,26 @@ most one step in 1 us. At ss the no-shift point lies about 7 ps from the sampler
   into a ring that has drifted. The PFD's limiter has already cut the pump within 150 ps.
 - On a loss seen once the reference is back, on a PFD limiter trip (pfd_trip, synchronised), or
   on 4 readings in a row more than 3 steps (T/8) from the lock point, the logic goes to RECOVER:
-  injection, lim_en and the pump off, trim frozen; the loss flag is cleared and the detector
-  re-armed; after 8 cycles without a loss (two clean edges and the detector's own latency) the
-  PFD is reset for one reference period, from mid-period to mid-period; the pump runs with the
-  limiter off until 4 readings in a row lie within 2 steps of the lock point (under an eighth of
-  an output cycle); injection comes back; after 16 readings within one step, lim_en and locked.
-  A second loss restarts the recovery; no relock in 2047 cycles, or an fb that does not run,
-  restarts calibration.
+  injection, lim_en and the pump off, trim frozen; the PFD is held in reset (from mid-period)
+  while the loss flag is cleared on the divider side (at least 3 cycles); once it has cleared
+  the PFD is released at mid-period, the pump runs with the limiter off and the detector is
+  re-armed; when 2 readings in a row lie within two and a half steps of the lock point (under
+  an eighth of an output cycle; injection pulls the right way from within a quarter), injection
+  comes back; after 16 readings within one step, lim_en and locked. A second loss restarts the
+  recovery; no relock in 2047 cycles, or an fb that does not run, restarts calibration. The
+  first cut waited 8 more cycles (two clean edges) before resetting the PFD and 4 readings
+  before injection: at ss the ring drifted meanwhile (the pulse stands off its no-shift point
+  there, design review R16) and the pump's share of the recovery left vctrl off, so relock took
+  908 ns (failure note "logic: relock at ss was slow after the recovery's wait").
 
-Logic bench on the model (`signoff sim signoff/sucil.toml logic --corner tt`, tb/params_tt.txt),
-N = 12: after 20 ns losses starting at 0.15, 0.45 and 0.75 of the reference period the logic was
-locked again 153.0 to 155.4 ns after the reference returned, after a 1 us loss 185.6 ns, after a
-250 ps reference step (a trip with no missing edge) 110.2 ns. The ring's phase, measured against
-where it stands 1.2 us later, came within 2 ps 98 to 103 ns after the 20 ns losses, 126 ns after
-the 1 us loss and 714 ns after the 250 ps step (the pump moves the ring's phase by the whole step).
-The relock row (200 ns, phase within 2 ps) is the model bench's figure.
+Logic bench on the model (`signoff sim signoff/sucil.toml logic --corner tt`, tb/params_tt.txt,
+run lT_tt), N = 12: after 20 ns losses starting at 0.15, 0.45 and 0.75 of the reference period
+the logic was locked again 109.0 to 111.4 ns after the reference returned, after a 1 us loss
+153.6 ns, after a 250 ps reference step (a trip with no missing edge) 74.2 ns. The ring's phase,
+measured against where it stands 1.2 us later, came within 2 ps 57.0 to 59.4 ns after the 20 ns
+losses, 129.6 ns after the 1 us loss and 694.2 ns after the 250 ps step (the pump moves the
+ring's phase by the whole step). The relock row (200 ns, phase within 2 ps) is the model
+bench's figure.
 
 ## Registers (reference clock; 4-bit address, 16-bit data)
 
@@ -179,10 +223,10 @@ The relock row (200 ns, phase within 2 ps) is the model bench's figure.
 | 0x0 | CTRL | rw | [0] hold: stay in preset [0]; [1] trim_dis [0]; [2] ovr_band, [3] ovr_sel, [4] ovr_dcdl, [5] ovr_icp [0]: take the code from OVR/SELOVR instead of searching; [15] restart (write 1; reads 0) |
 | 0x1 | NDIV | rw | [3:0] N, 8 to 12 [12]; a write of 8 to 12 restarts calibration (R7); any other value is refused (N kept, STATUS.bad_write) |
 | 0x2 | OVR | rw | [3:0] band [8]; [5:4] icp [1]; [12:8] dcdl [16] |
-| 0x3 | SELOVR | rw | [4:0] sel [0] (24 to 31 stored as 23); [13:8] snap_lag [22] |
-| 0x4 | ACQ | rw | [11:0] cycles of frequency acquisition [160] |
-| 0x5 | SETTLE | rw | [11:0] cycles the loop settles after the coarse move [128] |
-| 0x6 | GAINT01 | rw | [7:0] T0 [9]; [15:8] T1 [14] |
+| 0x3 | SELOVR | rw | [4:0] sel [0] (24 to 31 stored as 23); [13:8] snap_lag [24] |
+| 0x4 | ACQ | rw | [11:0] cycles of frequency acquisition before the check [96] |
+| 0x5 | SETTLE | rw | [11:0] cycles the loop settles after a move of two positions or more [96]; half after one, an eighth after none |
+| 0x6 | GAINT01 | rw | [7:0] T0 [10]; [15:8] T1 [14] |
 | 0x7 | GAINT2 | rw | [7:0] T2 [20]; [13:8] band_tol in 1/64 of the target count [12] |
 | 0x8 | STATUS | ro | [4:0] state; [5] locked; [6] cal_fail; [7] loss_seen; [8] trip_seen; [10:9] order retries; [13:11] cal_fail cause (1 order, 2 band, 3 acquisition, 4 no flip, 5 sign, 6 lock); [14] recovering; [15] bad_write |
 | 0x9 | CODES | ro | [3:0] band; [8:4] sel; [13:9] dcdl; [15:14] icp |
@@ -195,12 +239,17 @@ The state codes: 1 PRESET, 2 KHOLD, 3 KREL1, 4 KREL2, 5 ORDER, 6 BAND, 7 GAIN, 8
 10 COARSE, 11 MOVE, 12 SETTLE, 13 DLO, 14 DHI, 15 SAR, 16 INJ, 17 LOCKED, 18 RECOVER, 19 FAIL.
 The gain thresholds' reset values are the pump's code table (the loop's design notes, "The rule
 for the logic": with L0 - L1 = 0.06 vdd a count window reads 1.344 counts per GHz/V of gain, and
-T0 / T1 / T2 = 9 / 14 / 20 are the gains per N, times 12, at which codes 3 / 2 / 1 give 5 MHz at
-tt, by calculation). band_tol resets to 12/64 (18.75 %): the oscillator's band plan needs the
+T0 / T1 / T2 = 9 / 14 / 20 were the gains per N, times 12, at which codes 3 / 2 / 1 give 5 MHz at
+tt, by calculation). T0 now resets to 10: at ss the N = 12 starts read G = 9 (Kv 6.99 GHz/V at
+the lock point by the ring fit), where code 2 gives 3.97 MHz, under the row's 4 MHz (scripts/model.py's loop_bw on run
+mL2_ss's parameter file at that start's codes; scratch), and code 3 5.52 MHz (model bench runs
+mS_ss and mT_ss, loop_bw_mhz at the code the logic chose); code 2
+reaches 4 MHz only above about Kv 7.0 GHz/V, G 9.5 at N = 12, so code 3 belongs to G = 9. The
+loop bench mirrors this rule (scripts/sucil.py, logic_icp, not changed here: its T0 must follow). band_tol resets to 12/64 (18.75 %): the oscillator's band plan needs the
 band search to accept an end band that misses the target by up to 15.4 % (3.0 GHz at ss, band 0)
 plus a count of 1 to 1.6 % (the oscillator's design notes, "Operating points"). In the last bench
-run the cold starts read G = 10 to 15 at N = 8 to 12 and set icp 1; the band search's counts
-came within 2 of the targets 8 N (94 for 96 at N = 12).
+run (tb/params_tt.txt) the cold starts read G = 8 to 13 at N = 8 to 12 and set icp 2, 2, 2, 1,
+2; the band search's counts came within 3 of the targets 8 N (99 for 96 at N = 12).
 
 ## Clock domains and codes
 
@@ -223,8 +272,8 @@ rst_n low from time 0 with the reference clock running and every analog input an
 data unknown: each output bit must be 0 or 1 after the reset edge, after falling and rising
 clock edges in reset, and for 400 cycles after release with the inputs idle and every register
 read. It prints unknown_bits (distinct output bits ever unknown) and checks, and exits non-zero
-on any unknown. `signoff sim signoff/sucil.toml reset --corner tt`: unknown_bits = 0 over 809 checks, cpu_s
-0.08 (row reset_known met). A copy with one output flip-flop's reset removed gave unknown_bits =
+on any unknown. `signoff sim signoff/sucil.toml reset --corner tt --out build/rT_tt` (commit 4149ff1):
+unknown_bits = 0 over 809 checks, cpu_s 0.14 (row reset_known met). A copy with one output flip-flop's reset removed gave unknown_bits =
 1 and a non-zero exit.
 
 ## Logic bench (bench `logic`, tb/logic_tb.sv in Verilator)
@@ -239,7 +288,7 @@ its current code, preset generator; blocks unchanged since the model bench's own
 that run's figures, typed into the generator from model/params_tt.txt as committed at 5e8e962).
 That file was measured before the new rings, pgen's samp timing, the pump code and the preset
 generator were merged, and the bench does not read it (failure note "logic: the bench ran on parameters older than the
-design"). Another file can be given with LOGIC_PARAMS. Cases (21):
+design"). Another file can be given with LOGIC_PARAMS. Cases (22):
 
 | case | what it plants | what it checks |
 |---|---|---|
@@ -250,7 +299,8 @@ design"). Another file can be given with LOGIC_PARAMS. Cases (21):
 | order_retry | a wrong map that the first kicks leave as it is (the plant's kick stand-in, like kicksync, holds a ring while its request is high and releases it after the request falls; the planted failure is cleared once both first releases have been judged) | one retry, lock, lock quality |
 | order_wrong_maps | each of the 8 wrong maps (aux rings inverted, swapped, all in phase), no kick taking | cal_fail, cause 1, pump and injection off |
 | order_duty_spacing | phsnap sees duty 0.45, 0.55, 0.52 and each port +-3 ps off (seeded) | lock with no order retry |
-| stuck_sampler_0, _1 | the sampler's q stuck at 0, at 1 | cal_fail (cause 4 or 5), pump and injection off |
+| stuck_sampler_0, _1 | the sampler's q stuck at 0, at 1 | cal_fail (cause 4 or 5, after three nudges), pump and injection off |
+| lag_slow | a cold start at N = 12 with SELOVR.snap_lag written 9 (23.4 ps, about two steps short of the plant's lag, the way the slow corner's longer lag stands against the reset value): the coarse choice lands past the DCDL's range | at least one nudge, lock within 3 us of the restart, samp within 1.5 DCDL steps of the crossing, lock quality |
 | loss_20ns | 20 ns reference losses in lock starting at 0.15, 0.45, 0.75 of the period | 1 ns before the return inj_en, cp_en, lim_en low; locked again with lim_en, injection and pump on within 3 us; a recovery counted; a PFD reset after the return, released at mid-period; lock quality |
 | loss_1us | a 1 us loss (second review, case 2) | the same |
 | loss_calibrating | a 20 ns loss while the loop settles after the coarse move | pump and injection off 1 ns before the return, calibration starts again, lock within 3 us of the restart |
@@ -259,10 +309,11 @@ design"). Another file can be given with LOGIC_PARAMS. Cases (21):
 | no_false_loss | in lock at N = 12 for 4 us | fb and refi within 5 ps (the case's condition), no loss or trip flagged |
 | registers | reset values (GAINT01 and GAINT2 among them), a read-back, a refused N = 13, then the codes of a lock forced through OVR and SELOVR with the searches skipped | values, bad_write, lock with exactly the forced codes, the forced code never moves |
 
-`signoff sim signoff/sucil.toml logic --corner tt` (model, tb/params_tt.txt; last commit of
-this work): cases = 21, failures = 0, cal_fail_flagged = 1, lock_us_n8 .. n12 = 2.556, 2.556,
-2.564, 2.568, 2.740, cpu_s 47.9 (the Verilator build about 20 s of it; 33.7 s of wall, one
-run beside other simulations; 38.0 to 51.7 s of CPU over the runs of this work). Rows
+`signoff sim signoff/sucil.toml logic --corner tt --out build/lT_tt` (model, tb/params_tt.txt;
+commit 4149ff1): cases = 22, failures = 0, cal_fail_flagged = 1, lock_us_n8 .. n12 = 2.096,
+2.360, 2.380, 2.292, 2.220, cpu_s 62.3 (the Verilator build about 20 s of it; the run beside a
+model bench run; 49.2 to 62.3 s of CPU over this work's runs of the 22 cases, 38.7 s for the 21
+before lag_slow, the machine shared). Rows
 logic_bench, logic_cases and cal_fail_flagged met. The check of the kick releases, applied to
 the RTL of the commit before the band search moved ahead of the kicks, failed in cold_n10 ..
 cold_n12 and coarse_sweep at N = 12 (two releases each at band 8, 1.91 GHz, against 2.5 to
