@@ -154,9 +154,9 @@ module sucil_ctrl (
                                   // error over the corners (snap_lag is one value: 39 to
                                   // 67 ps from ff to ss on the model) and the coarse
                                   // choice's rounding need at most two; one more for margin
-  localparam logic [5:0] SMALL_TOL  = 6'd5;  // half steps: two and a half steps, under T/8
-                                             // = three (injection pulls the right way
-                                             // from within T/4, six steps)
+  localparam logic [5:0] SMALL_TOL  = 6'd6;  // half steps: three steps, an eighth of a
+                                             // cycle (injection pulls the right way from
+                                             // within a quarter, six steps)
   localparam logic [5:0] STABLE_TOL = 6'd2;  // half steps: one step
   localparam logic [5:0] ACQ_TOL    = 6'd1;  // half steps: the readings' own quantisation
   localparam logic [5:0] UNLOCK_TOL = 6'd6;  // half steps: three steps, T/8
@@ -722,22 +722,22 @@ module sucil_ctrl (
               // The ring drifts while pump and injection are both off (at ss, N = 8, 4.5 ps a
               // cycle: the pulse stands 17 ps from its no-shift point, design review R16), and
               // the pump then integrates that error into vctrl, which the locked loop gives
-              // back only slowly: the PFD is reset while the flag clears (at least 3 cycles,
-              // from mid-period), and the pump starts as soon as it has cleared, the re-armed
-              // detector watching from then on (a second loss starts the recovery again; the
-              // first cut waited 8 more cycles for two clean edges: failure note "logic:
-              // relock at ss was slow after the recovery's wait")
-              3'd0: begin   // flag cleared on the divider side, PFD held in reset meanwhile
-                arm <= 1'b0; cp_en_i <= 1'b0; inj_en_i <= 1'b0; lim_en_i <= 1'b0;
-                pfd_rst_n_i <= 1'b0;
-                if (!loss_s && cnt >= 12'd3) begin arm <= 1'b1; rc <= 3'd2; cnt <= '0; end
-                else if (cnt == 12'd63) self_restart <= 1'b1;  // fb does not run: start again
-              end
-              3'd2: begin   // PFD released at mid-period, pump on, detector re-armed
-                if (loss_s) begin rc <= 3'd0; cnt <= '0; end
-                else begin
-                  pfd_rst_n_i <= 1'b1; cp_en_i <= 1'b1; rc <= 3'd3; cnt <= '0; rcnt <= '0;
-                end
+              // back only slowly. So the PFD is reset for one period (mid-period to
+              // mid-period) at once, and the pump is enabled after it: while the loss flag is
+              // set it gates the pump off, so the pump starts when the divider side has
+              // cleared the flag (the same gate that stopped it when the flag rose); the
+              // detector is re-armed once the flag is seen clear, and a second loss starts the
+              // recovery again. After a trip with no loss the pump starts one period after the
+              // reset. The first cut waited 8 more cycles for two clean edges and a cycle for
+              // the reset (failure note "logic: relock at ss was slow after the recovery's
+              // wait")
+              3'd0: begin   // PFD reset one period, then the pump waits for the flag to clear
+                arm <= 1'b0; inj_en_i <= 1'b0; lim_en_i <= 1'b0;
+                if (cnt == 12'd0) begin pfd_rst_n_i <= 1'b0; cp_en_i <= 1'b0; end
+                else begin pfd_rst_n_i <= 1'b1; cp_en_i <= 1'b1; end
+                if (!loss_s && cnt >= 12'd3) begin
+                  arm <= 1'b1; rc <= 3'd3; cnt <= '0; rcnt <= '0;
+                end else if (cnt == 12'd63) self_restart <= 1'b1;  // fb does not run: start again
               end
               3'd3: begin   // pump alone until the error is under an eighth of a cycle
                 if (loss_s) begin rc <= 3'd0; cnt <= '0; end
