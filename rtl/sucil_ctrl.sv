@@ -51,10 +51,11 @@
 //   calibration again; the loss flag holds the pump and injection off meanwhile)
 //   RECOVER   on a PFD limiter trip, a loss of reference or a lost lock (case 2): injection
 //             and lim_en off at once (the loss flag also gates them, and the pump, while the
-//             reference is gone); once the reference is back and two clean edges have passed,
-//             the PFD is reset at mid-period and the pump runs; when phsnap shows the phase
-//             back within two steps (under an eighth of an output cycle) four times in a row,
-//             injection comes back, and lim_en once the lock holds again
+//             reference is gone); once the reference is back the PFD is reset for one period
+//             (mid-period to mid-period) and the pump runs as soon as the divider side has
+//             cleared the loss flag; when phsnap shows the phase back within three steps (an
+//             eighth of an output cycle) twice in a row, injection comes back, and lim_en once
+//             the lock holds again
 //   FAIL      cal_fail: pump and injection off, pre high; left by a restart or a reset
 //
 // Timing of the analog-facing outputs: every code and enable, and locked and cal_fail with them
