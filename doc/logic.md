@@ -53,7 +53,7 @@ seeded start phase, a wrong port map at start).
 | FAIL | cal_fail: pump, injection and limiter off, pre high, PFD in reset, until a restart or a reset | | |
 
 Cold start, reset (or a write of N) to lock, from the register LOCKTIME: 2.096 to 2.380 us at
-N = 8 to 12 (`signoff sim signoff/sucil.toml logic --corner tt --out build/lT_tt`: the logic
+N = 8 to 12 (`signoff sim signoff/sucil.toml logic --corner tt --out build/lU_tt`: the logic
 bench on the model, tb/params_tt.txt; printed as lock_us_n8 .. n12), and at most 2.461 us over
 96 placements of the crossing (case coarse_sweep, from the start of the case). No start in
 those runs needed a nudge. A nudge costs one move, half of SETTLE and the end checks inside it,
@@ -63,7 +63,7 @@ nudges, and the case lag_slow (snap_lag written 9, about two steps short of the 
 for every corner (failure notes "logic: the coarse choice's phsnap lag is the typical corner's"
 and "logic: at ss the coarse choice read a phase the pump had not yet brought home"). The model
 bench, with the plant measured at each corner and this RTL, 45 cold starts a corner (N = 8 to
-12, seeded start phases, every start port map; runs mT_tt, mT_ss, mT_ff): see "Model bench at
+12, seeded start phases, every start port map; runs mU_tt, mU_ss, mU_ff): see "Model bench at
 the three corners" below.
 
 ### The cold-start budget
@@ -95,29 +95,30 @@ part), which runs this RTL.
 
 ### Model bench at the three corners
 
-`signoff sim signoff/sucil.toml model --corner C --out build/mT_C` (the bench as committed, the
-merged netlists, this RTL; the plant measured on the schematic in the same run; the figures are
+`signoff sim signoff/sucil.toml model --corner C --out build/mU_C` (the bench as committed, the
+merged netlists, this RTL at commit 946fc36; the plant measured on the schematic in the same run; the figures are
 the model's):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | cold_start_us (row cold_start, <= 3): worst over 45 starts; by N = 8 / 9 / 10 / 11 / 12 (us) | 2.416: 2.228 / 2.416 / 2.344 / 2.392 / 2.224 | 2.804: 2.456 / 2.760 / 2.804 / 2.748 / 2.732 | 2.284: 2.236 / 2.120 / 2.196 / 2.284 / 2.280 |
 | starts without lock; starts with one nudge (none needed two) | 0; 0 | 0; 2 | 0; 36 |
-| relock_ns (row relock, <= 200): worst over 8 loss starts, by N = 8 / 9 / 10 / 11 / 12 (ns) | 60: 56 / 56 / 60 / 40 / 44 | 356: 192 / 96 / 68 / 100 / 356 | 60: 60 / 60 / 56 / 60 / 60 |
-| 1 us loss (second review case 2), N = 12: relocked, time (ns) | yes, 882.8 | yes, 1414.8 | yes, 1066.8 |
+| relock_ns (row relock, <= 200): worst over 8 loss starts, by N = 8 / 9 / 10 / 11 / 12 (ns) | 56: 52 / 52 / 56 / 36 / 36 | 264: 264 / 88 / 56 / 88 / 172 | 52: 52 / 52 / 52 / 52 / 52 |
+| 1 us loss (second review case 2), N = 12: relocked, time (ns) | yes, 862.8 | yes, 1342.8 | yes, 1046.8 |
 | loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin (deg) | 5.70; 62.5 | 5.52; 61.4 | 4.63; 61.4 |
 | pump code the logic chose (gain G it read) at the N = 12 start; Icp; Kv there | 2 (13); 46.4 uA; 9.71 GHz/V | 3 (9); 55.6 uA; 6.99 GHz/V | 1 (14); 39.2 uA; 10.37 GHz/V |
 | pulse against its no-shift point, N = 12, 1 us after lock (ps) | 3.90 | -10.35 | 4.55 |
 | R5 worst residual after trim, N = 8 / N = 12 (ps); starts without lock | 8.13 / 4.15; 0 | 19.09 / 11.80; 0 | 5.90 / 5.44; 0 |
 | dcdl_range (ps); div_ratios_ok | 31.42; 5 | 40.73; 5 | 26.30; 5 |
-| CPU (s), wall (s) of the whole bench | 695, 665 | 731, 673 | 828, 464 |
+| CPU (s), wall (s) of the whole bench | 585, 460 | 614, 476 | 864, 501 |
 
 The rows cold_start, loop_bandwidth, dcdl_range and divider_ratios are met at the three
-corners, relock at tt and ff; at ss relock misses at N = 12 (356 ns) and just holds at N = 8 (192
-ns): the trimmed pulse stands 10 to 17 ps from its no-shift point there (design review R16,
+corners, relock at tt and ff; at ss relock misses at N = 8 (264 ns; N = 12 172 ns): the trimmed
+pulse stands 10 to 17 ps from its no-shift point there (design review R16,
 pending noshift_mark), so the ring drifts 3 to 4.5 ps a cycle while pump and injection are off,
 and the pump's share of the recovery leaves vctrl off, which the locked loop gives back slowly
-(failure note "logic: relock at ss was slow after the recovery's wait", with three attempts).
+(failure note "logic: relock at ss was slow after the recovery's wait", with four attempts; with
+the third, run mT_ss gave 356 ns at N = 12).
 Before this work's changes (runs mL2_C on main at 03f02f0): cold start 2.588 / 6.0 (every N = 12
 start ended in cal_fail) / 2.884 us, relock 168 / 1500 / 176 ns, loop bandwidth 5.70 / 2.03 (the
 fit's point at code 0) / 4.63 MHz at tt / ss / ff.
@@ -195,25 +196,27 @@ most one step in 1 us. At ss the no-shift point lies about 7 ps from the sampler
   into a ring that has drifted. The PFD's limiter has already cut the pump within 150 ps.
 - On a loss seen once the reference is back, on a PFD limiter trip (pfd_trip, synchronised), or
   on 4 readings in a row more than 3 steps (T/8) from the lock point, the logic goes to RECOVER:
-  injection, lim_en and the pump off, trim frozen; the PFD is held in reset (from mid-period)
-  while the loss flag is cleared on the divider side (at least 3 cycles); once it has cleared
-  the PFD is released at mid-period, the pump runs with the limiter off and the detector is
-  re-armed; when 2 readings in a row lie within two and a half steps of the lock point (under
-  an eighth of an output cycle; injection pulls the right way from within a quarter), injection
-  comes back; after 16 readings within one step, lim_en and locked. A second loss restarts the
-  recovery; no relock in 2047 cycles, or an fb that does not run, restarts calibration. The
-  first cut waited 8 more cycles (two clean edges) before resetting the PFD and 4 readings
-  before injection: at ss the ring drifted meanwhile (the pulse stands off its no-shift point
-  there, design review R16) and the pump's share of the recovery left vctrl off, so relock took
-  908 ns (failure note "logic: relock at ss was slow after the recovery's wait").
+  injection, lim_en and the pump off, trim frozen; the PFD is reset for one reference period
+  at once (mid-period to mid-period) and the pump enabled after it, so that it starts when the
+  divider side has cleared the loss flag (the flag gates the pump, as it did when it rose; after
+  a trip with no loss the pump starts one period after the reset); the detector is re-armed
+  once the flag is seen clear; the pump runs with the limiter off until 2 readings in a row lie
+  within three steps of the lock point (an eighth of an output cycle; injection pulls the right
+  way from within a quarter); injection comes back; after 16 readings within one step, lim_en
+  and locked. A second loss restarts the recovery; no relock in 2047 cycles, or an fb that does
+  not run, restarts calibration. The first cut waited 8 more cycles (two clean edges) and a
+  cycle more before the PFD reset, and 4 readings within two steps before injection: at ss the
+  ring drifted meanwhile (the pulse stands off its no-shift point there, design review R16) and
+  the pump's share of the recovery left vctrl off, so relock took 908 ns (failure note "logic:
+  relock at ss was slow after the recovery's wait", four attempts).
 
 Logic bench on the model (`signoff sim signoff/sucil.toml logic --corner tt`, tb/params_tt.txt,
-run lT_tt), N = 12: after 20 ns losses starting at 0.15, 0.45 and 0.75 of the reference period
-the logic was locked again 109.0 to 111.4 ns after the reference returned, after a 1 us loss
-153.6 ns, after a 250 ps reference step (a trip with no missing edge) 74.2 ns. The ring's phase,
-measured against where it stands 1.2 us later, came within 2 ps 57.0 to 59.4 ns after the 20 ns
-losses, 129.6 ns after the 1 us loss and 694.2 ns after the 250 ps step (the pump moves the
-ring's phase by the whole step). The relock row (200 ns, phase within 2 ps) is the model
+run lU_tt, commit 50773b9), N = 12: after 20 ns losses starting at 0.15, 0.45 and 0.75 of the
+reference period the logic was locked again 105.0 to 107.4 ns after the reference returned,
+after a 1 us loss 133.6 ns, after a 250 ps reference step (a trip with no missing edge) 38.2 ns.
+The ring's phase, measured against where it stands 1.2 us later, came within 2 ps 49.0 to 51.4
+ns after the 20 ns losses, 101.6 ns after the 1 us loss and 686.2 ns after the 250 ps step (the
+pump moves the ring's phase by the whole step). The relock row (200 ns, phase within 2 ps) is the model
 bench's figure.
 
 ## Registers (reference clock; 4-bit address, 16-bit data)
@@ -272,8 +275,8 @@ rst_n low from time 0 with the reference clock running and every analog input an
 data unknown: each output bit must be 0 or 1 after the reset edge, after falling and rising
 clock edges in reset, and for 400 cycles after release with the inputs idle and every register
 read. It prints unknown_bits (distinct output bits ever unknown) and checks, and exits non-zero
-on any unknown. `signoff sim signoff/sucil.toml reset --corner tt --out build/rT_tt` (commit 4149ff1):
-unknown_bits = 0 over 809 checks, cpu_s 0.14 (row reset_known met). A copy with one output flip-flop's reset removed gave unknown_bits =
+on any unknown. `signoff sim signoff/sucil.toml reset --corner tt --out build/rU_tt` (commit 50773b9):
+unknown_bits = 0 over 809 checks, cpu_s 0.09 (row reset_known met). A copy with one output flip-flop's reset removed gave unknown_bits =
 1 and a non-zero exit.
 
 ## Logic bench (bench `logic`, tb/logic_tb.sv in Verilator)
@@ -309,11 +312,11 @@ design"). Another file can be given with LOGIC_PARAMS. Cases (22):
 | no_false_loss | in lock at N = 12 for 4 us | fb and refi within 5 ps (the case's condition), no loss or trip flagged |
 | registers | reset values (GAINT01 and GAINT2 among them), a read-back, a refused N = 13, then the codes of a lock forced through OVR and SELOVR with the searches skipped | values, bad_write, lock with exactly the forced codes, the forced code never moves |
 
-`signoff sim signoff/sucil.toml logic --corner tt --out build/lT_tt` (model, tb/params_tt.txt;
-commit 4149ff1): cases = 22, failures = 0, cal_fail_flagged = 1, lock_us_n8 .. n12 = 2.096,
-2.360, 2.380, 2.292, 2.220, cpu_s 62.3 (the Verilator build about 20 s of it; the run beside a
-model bench run; 49.2 to 62.3 s of CPU over this work's runs of the 22 cases, 38.7 s for the 21
-before lag_slow, the machine shared). Rows
+`signoff sim signoff/sucil.toml logic --corner tt --out build/lU_tt` (model, tb/params_tt.txt;
+commit 50773b9): cases = 22, failures = 0, cal_fail_flagged = 1, lock_us_n8 .. n12 = 2.096,
+2.360, 2.380, 2.292, 2.220, cpu_s 47.6 (the Verilator build about 20 s of it; the run beside a
+model bench run; 40.0 to 62.3 s of CPU over this work's runs of the 22 cases, the machine
+shared). Rows
 logic_bench, logic_cases and cal_fail_flagged met. The check of the kick releases, applied to
 the RTL of the commit before the band search moved ahead of the kicks, failed in cold_n10 ..
 cold_n12 and coarse_sweep at N = 12 (two releases each at band 8, 1.91 GHz, against 2.5 to

@@ -203,48 +203,48 @@ search; ff met cold start (2.876 us), relock (188 ns) and 5.17 MHz. The circuit 
 div_ratios_ok 3 (N = 9 divides by 11, N = 10 by 8), 5 of 45 cold starts without lock; 562 s of
 CPU, 298 s of wall.
 
-### The model runs with the logic's repairs (runs mT_tt, mT_ss, mT_ff)
+### The model runs with the logic's repairs (runs mU_tt, mU_ss, mU_ff)
 
-`signoff sim signoff/sucil.toml model --corner C --out build/mT_C` on commit 4149ff1 (the logic's
+`signoff sim signoff/sucil.toml model --corner C --out build/mU_C` on commit 946fc36 (the logic's
 acquisition check that waits for the phase to rest, the DCDL search's early end checks with up
-to three nudges, snap_lag 24, T0 10, and the recovery that resets the PFD while the loss flag
-clears; doc/logic.md; the bench and the netlists as above). The block figures are as in the
+to three nudges, snap_lag 24, T0 10, and the recovery that starts the pump as soon as the loss
+flag has cleared; doc/logic.md; the bench and the netlists as above). The block figures are as in the
 table above; the model's figures with the RTL:
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
 | cold_start_us (row cold_start, <= 3); starts without lock; starts with a nudge | 2.416; 0; 0 | 2.804; 0; 2 | 2.284; 0; 36 | model |
-| relock_ns (row relock, <= 200), worst N | 60 (N = 10) | 356 (N = 12; N = 8 192, N = 9 to 11 68 to 100) | 60 | model |
-| 1 us loss (second review case 2): relocked, time (ns) | yes, 882.8 | yes, 1414.8 | yes, 1066.8 | model |
+| relock_ns (row relock, <= 200), worst N | 56 (N = 10) | 264 (N = 8; N = 12 172, N = 9 to 11 56 to 88) | 52 | model |
+| 1 us loss (second review case 2): relocked, time (ns) | yes, 862.8 | yes, 1342.8 | yes, 1046.8 | model |
 | R5 worst residual, N = 8 / N = 12 (ps); starts without lock | 8.13 / 4.15; 0 | 19.09 / 11.80; 0 | 5.90 / 5.44; 0 | model |
 | pulse against its no-shift point in lock, N = 12; ring against the PFD balance (ps) | 3.90; -0.69 | -10.35; 1.37 | 4.55; -0.31 | model |
 | loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin (deg) | 5.70; 62.5 | 5.52; 61.4 | 4.63; 61.4 | model (calculation on the fit) |
 | pump code the logic chose (gain G it read); Icp; Kv there | 2 (13); 46.4 uA; 9.71 GHz/V | 3 (9); 55.6 uA; 6.99 GHz/V | 1 (14); 39.2 uA; 10.37 GHz/V | schematic, fit |
 | selection changes in the unsafe window; runts | 0; 0 | 0; 0 | 0; 0 | model |
-| CPU (s), wall (s) of the whole bench | 695, 665 | 731, 673 | 828, 464 | measured (two runs side by side) |
+| CPU (s), wall (s) of the whole bench | 585, 460 | 614, 476 | 864, 501 | measured (tt and ss side by side, ff beside a logic bench run) |
 
 ## What the figures say
 
 - The DCDL and the divider meet their rows at every corner (dcdl_range, divider_ratios).
-- Cold start (runs mT_C): 2.42 / 2.80 / 2.28 us at tt / ss / ff, every start locked. Before
+- Cold start (runs mU_C): 2.42 / 2.80 / 2.28 us at tt / ss / ff, every start locked. Before
   the logic's repairs (runs s3i_C and mL2_C) every N = 12 start at ss ended in cal_fail in the
   DCDL search: the acquisition check passed with the ring still five steps from its balance
   (failure note "logic: at ss the coarse choice read a phase the pump had not yet brought
   home"). At ff, in runs s3i_C, every N = 8 start ended at band search (cause 2), mended by the
   band-search level by N (doc/notes/model-ss-band-search.md).
-- Relock with the codes held (runs mT_C): 40 to 60 ns at tt and ff; at ss 68 to 192 ns at N = 8
-  to 11 and 356 ns at N = 12. The worst at ss follow the trimmed pulse's distance from its
+- Relock with the codes held (runs mU_C): 36 to 56 ns at tt and ff; at ss 56 to 172 ns at N = 9
+  to 12 and 264 ns at N = 8. The worst at ss follow the trimmed pulse's distance from its
   no-shift point (16.8 ps at N = 8, -10.4 ps at N = 12): the pump's integrator settles where the
   free ring is off frequency by what each pulse takes back, the ring drifts by that much a cycle
   while the recovery has pump and injection off, and the pump's share of the recovery leaves
   vctrl off (doc/notes/model-relock-drift.md, doc/notes/logic-relock-ss.md; design review R16).
-- The 1 us loss of second review case 2 relocks at tt (883 ns), ss (1415 ns) and ff (1067 ns).
+- The 1 us loss of second review case 2 relocks at tt (863 ns), ss (1343 ns) and ff (1047 ns).
 - loop_bw_mhz at the code the logic chose from the gain it counted: 5.70 MHz at tt (code 2, G
   13), 5.52 MHz at ss (code 3, G 9; code 2, which the threshold T0 chose at 9, gives 3.97 MHz by the
   same calculation on run mL2_ss's parameter file) and 4.63 MHz at ff (code 1, G 14).
 - R5: the worst residual after trim over 24 target positions across every coarse boundary
   (23|0 included) is 8.1 / 19.1 / 5.9 ps at N = 8 and 4.1 / 11.8 / 5.4 ps at N = 12 (tt / ss /
-  ff, runs mT_C; every start locked): over the 3 ps of inj_timing for the reason of R16 above.
+  ff, runs mU_C; every start locked): over the 3 ps of inj_timing for the reason of R16 above.
 - R20: pgen's own pulse in place at gb is 80.5 / 111.0 / 58.5 ps wide (tt / ss / ff), as in
   pgen's own bench: the 135 ps seen in the loop was not reproduced in this deck.
 - The injection: at N = 12 the no-shift point lies 7.4 ps before the crossing at tt, 3.2 ps

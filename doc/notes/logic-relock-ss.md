@@ -31,12 +31,20 @@ starts):
    before).
 3. As 2, with the readings' tolerance for injection's return widened from two steps to two and
    a half (under T/8; injection pulls the right way from within T/4): N = 12 356 ns, the others
-   as in 2. Kept (rtl/sucil_ctrl.sv). With 4 readings instead of 2: N = 8 324 ns, N = 12 384 ns.
+   as in 2 (model bench run mT_ss, commit 4149ff1: relock_ns 356). With 4 readings instead of 2:
+   N = 8 324 ns, N = 12 384 ns.
+4. The PFD reset for one period at once (mid-period to mid-period) and the pump enabled after it,
+   so that it starts when the divider side clears the loss flag (the flag gates it, as it did
+   when it rose) instead of two cycles later when the logic sees the flag clear; injection back
+   within three steps (T/8): N = 8 264 ns, N = 12 172 ns, N = 9 to 11 56 to 88 ns; tt 36 to 56
+   ns, ff 52 ns (the same in the model bench's runs mU_ss, mU_tt, mU_ff of commit 946fc36:
+   relock_ns 264, 56, 52); with two and a half or two steps N = 12 248 or 288 ns. Kept
+   (rtl/sucil_ctrl.sv): the worst at ss is now N = 8, where the pump's share leaves vctrl 0.45 mV
+   high and the phase overshoots by 4.5 ps before the slow mode brings it back.
 
-What is left: at ss, N = 12, about 9 cycles pass from the reference's return until the loss flag
-has cleared and the pump starts (the flag's round trip through the divider's clock domain), the
-ring drifts 57 ps meanwhile, and the pump's share of bringing it back leaves vctrl 0.56 mV low,
-which the locked loop gives back in about 300 ns. Second review case 2 orders the pump before
+What is left: at ss the ring still drifts 30 to 40 ps before the pump starts (the 20 ns loss
+itself, then the flag's round trip through the divider's clock domain), and the pump's share of
+bringing it back leaves vctrl off, which the locked loop gives back in 150 to 250 ns. Second review case 2 orders the pump before
 injection, so vctrl is disturbed in every recovery; the drift that sets its size is the pulse's
 distance from its no-shift point (R16), which is injection timing, not the logic. The model
 bench's figures with the kept recovery are in doc/logic.md and signoff/pending.
