@@ -1136,8 +1136,10 @@ def fit_transfer(x, P, f_ring):
 
 COUNT_WINDOW = 32 * T_REF          # fcnt counts the ring / 4 for 32 reference cycles at the
 COUNT_DIV = 4                      # band-search point: count = f x 32 T_REF / 4
-BAND_TOL = 6                       # band_tol's reset value (1/64 of the target)
-GAIN_T = (12, 18, 27)              # T0 T1 T2 reset values (pump-current thresholds, R15)
+BAND_TOL = 12                      # band_tol's reset value (1/64 of the target; rtl/sucil_regs.sv)
+GAIN_T = (10, 14, 20)              # T0 T1 T2 reset values (pump-current thresholds, R15;
+                                   # rtl/sucil_regs.sv: the bench held 12 18 27 while the RTL
+                                   # had moved, doc/notes/loop-logic-mirror.md)
 
 
 def logic_count(f):

@@ -478,9 +478,11 @@ def test_logic_band_takes_the_nearer_of_the_bracketing_bands():
 
 
 def test_logic_icp_thresholds_at_n12_both_sides():
-    # T0 T1 T2 = 12 18 27 at N = 12: G below 12 gives 3, below 18 gives 2, below 27 gives 1
-    assert [S.logic_icp(g) for g in (11, 12, 17, 18, 26, 27, 40)] == [3, 2, 2, 1, 1, 0, 0]
-    assert S.logic_icp(11, n=8) == 2                         # thresholds scale with N
+    # T0 T1 T2 = 10 14 20 at N = 12 (the RTL's reset values): G below 10 gives 3, below 14
+    # gives 2, below 20 gives 1
+    assert S.GAIN_T == (10, 14, 20) and S.BAND_TOL == 12
+    assert [S.logic_icp(g) for g in (9, 10, 13, 14, 19, 20, 40)] == [3, 2, 2, 1, 1, 0, 0]
+    assert S.logic_icp(6, n=8) == 3 and S.logic_icp(7, n=8) == 2   # thresholds scale with N
     assert S.logic_count(3.0e9) == 96 and S.logic_count(2.99e9) == 95
 
 
