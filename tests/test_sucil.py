@@ -3,6 +3,7 @@ operating-point solver on a known function, the timing helpers and the printed f
 Nothing here runs ngspice."""
 
 import math
+import os
 import types
 
 import numpy as np
@@ -618,3 +619,17 @@ def test_plot_lock_load_fails_on_a_folder_without_a_settled_run(tmp_path):
     import plot_lock
     with pytest.raises(measure.MeasureError):
         plot_lock.load(str(tmp_path))
+
+
+def test_logic_mirror_matches_the_rtl_reset_values():
+    # the bench chooses the pump code and the band as the logic does: its copies of the
+    # logic's reset values must be the RTL's (doc/notes/loop-logic-mirror.md)
+    import re
+    text = open(os.path.join(S.ROOT, "rtl", "sucil_regs.sv")).read()
+
+    def reset(name):
+        m = re.findall(rf"\b{name}\s*<=\s*\d+'d(\d+)\s*;", text)
+        assert m, f"{name}: no reset value in rtl/sucil_regs.sv"
+        return int(m[0])
+    assert (reset("gain_t0"), reset("gain_t1"), reset("gain_t2")) == S.GAIN_T
+    assert reset("band_tol") == S.BAND_TOL
