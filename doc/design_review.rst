@@ -33,21 +33,24 @@ In lock with the limiter enabled, a free-running ring slips a few ps per referen
 plan never orders; injection waits for an error that the pump can no longer remove. A single
 long pulse without any missing edge does the same, since no loss is detected then.
 
-Status: the logic's part is built; the case stays listed (``limiter_recovery``) for the parts
-outside the logic. The PFD bench shows the latch itself: with lim_en high, a trip holds UP and
+Status: built. The PFD bench shows the latch itself: with lim_en high, a trip holds UP and
 DN low through 9 ns of edges until rst_n is pulsed, at tt, ss and ff (``signoff sim
-signoff/sucil.toml pfd``, ``lim_held = 1``). The logic (rtl/sucil_ctrl.sv; "SUCIL logic", section "Loss, trip and recovery") takes
-the PFD's trip as the input pfd_trip; on a trip, a loss of reference or a lost lock it clears
-injection and lim_en at once (while the reference is gone the loss flag gates them, and the
-pump, itself), resets the PFD once the reference is back and two clean edges have passed (a
-pulse from mid-period to mid-period), runs the pump with the limiter off until phsnap shows the
-phase within two steps (under an eighth of an output cycle) four times in a row, restores
-injection, and sets lim_en once the lock holds again. The logic bench runs it around the model
-(``signoff sim signoff/sucil.toml logic``, typed tt parameters): after 20 ns losses starting at
-three points of the period and after a 1 us loss the logic was locked again 155 to 194 ns after
-the reference returned; a 250 ps phase step of the reference (an over-long PFD pulse, no
-missing edge) tripped the limiter and was locked again in 106 ns. Still open: the trip as a port
-of the PFD netlist and the analog top, and the model bench's relock figure after a 1 us loss.
+signoff/sucil.toml pfd``, ``lim_held = 1``); the trip is a port of the PFD netlist and of the
+analog top (pfd_trip). The logic (rtl/sucil_ctrl.sv; "SUCIL logic", section "Loss, trip and
+recovery") takes the PFD's trip as the input pfd_trip; on a trip, a loss of reference or a lost
+lock it clears injection and lim_en at once (while the reference is gone the loss flag gates
+them, and the pump, itself), resets the PFD for one reference period at once once the
+reference is back, runs the pump with the limiter off from when the loss flag clears until two
+phsnap readings in a row lie within three steps of the lock point (an eighth of an output
+cycle), restores injection, and sets lim_en once the lock holds again. The logic bench runs it
+around the model (``signoff sim signoff/sucil.toml logic``, typed tt parameters, run lU_tt,
+commit 50773b9): after 20 ns losses starting at three points of the period the logic was locked
+again 105.0 to 107.4 ns after the reference returned, 133.6 ns after a 1 us loss, and 38.2 ns
+after a 250 ps phase step of the reference (an over-long PFD pulse, no missing edge), which
+tripped the limiter. The model bench (``signoff sim signoff/sucil.toml model --corner C``, runs
+mU_tt, mU_ss, mU_ff, commit 946fc36) relocked after the 1 us loss in 862.8 / 1342.8 / 1046.8 ns
+at tt / ss / ff; its relock row after 20 ns is met at tt and ff and missed at ss (264 ns at
+N = 8: the trimmed pulse stands off its no-shift point there, design review R16; pending).
 
 3. The transistor loop rows would pass with a dead charge pump
 --------------------------------------------------------------
