@@ -39,7 +39,7 @@ signoff/sucil.toml pfd``, ``lim_held = 1``); the trip is a port of the PFD netli
 analog top (pfd_trip). The logic (rtl/sucil_ctrl.sv; "SUCIL logic", section "Loss, trip and
 recovery") takes the PFD's trip as the input pfd_trip; on a trip, a loss of reference or a lost
 lock it clears injection and lim_en at once (while the reference is gone the loss flag gates
-them, and the pump, itself), resets the PFD for one reference period at once once the
+them, and the pump, itself), resets the PFD for one reference period as soon as the
 reference is back, runs the pump with the limiter off from when the loss flag clears until two
 phsnap readings in a row lie within three steps of the lock point (an eighth of an output
 cycle), restores injection, and sets lim_en once the lock holds again. The logic bench runs it
