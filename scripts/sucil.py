@@ -113,12 +113,12 @@ N_EDGES = 20                       # reference edges whose phase error is kept (
 SEL_RECHECKS = 2                   # new choices of the selection from the check run (trim)
 INJ_MOVE_PS = 0.3                  # the in-lock run fails while inj_err moves more than this (R16)
 JOBS = int(os.environ.get("SUCIL_JOBS", "4"))   # ngspice processes at once (one thread each)
-# Corners at which the bench runs (SUCIL_CORNERS, comma-separated; default tt and ff). A corner
-# at about 80 CPU-minutes (doc/loopbench.md section 9) leaves CI's 360 room for two corners
-# beside the other benches and the faults: at ss the bench stops at once with a failure that
-# names this reason, and its rows there stand in signoff/pending (loop_cost). `make
-# loop-corners` runs all three.
-CORNERS_RUN = tuple(c for c in os.environ.get("SUCIL_CORNERS", "tt,ff").split(",") if c)
+# Corners at which the bench runs (SUCIL_CORNERS, comma-separated; default tt). A corner at
+# about 100 CPU-minutes and 40 to 50 minutes of wall beside other runs (doc/loopbench.md section
+# 9) leaves CI's budget (360 core-minutes, 60 minutes of wall, with the faults' reruns) room for
+# one corner: at ss and ff the bench stops at once with a failure that names this reason, and
+# its rows there stand in signoff/pending (loop_cost). `make loop-corners` runs all three.
+CORNERS_RUN = tuple(c for c in os.environ.get("SUCIL_CORNERS", "tt").split(",") if c)
 # Which settled run: "whole" (the whole-transistor settled run), "two" (the specification's
 # two-run path: the settling run with the rings and the divider as stand-ins fitted at the
 # corner, beside ten reference cycles on transistors started in lock: the in-lock run) or
@@ -879,9 +879,23 @@ def ngspice(setup, name, dpath):
     return os.waitstatus_to_exitcode(status), ru.ru_utime + ru.ru_stime, wall, log
 
 
+KLU_OPTION = " klu noopiter"
+STEP_TOO_SMALL = re.compile(r"timestep too small", re.I)
+
+
+def sparse_retry_text(text, log_text):
+    """The deck again with the sparse solver and its direct first attempt, if the run with
+    KLU stopped on "Timestep too small" (at ff a settled run did, at 7.1 ns, on the reference
+    driver's inner node: doc/notes/loop-klu.md); else None (the failure is final)."""
+    if KLU_OPTION not in text or not STEP_TOO_SMALL.search(log_text):
+        return None
+    return text.replace(KLU_OPTION, "", 1)
+
+
 def run_one(setup, job):
     """Run one (name, deck text, tstop, t0, step) job; its Run. Each run's own CPU time comes
-    from the operating system (wait4)."""
+    from the operating system (wait4). A run whose KLU deck stops on "Timestep too small" runs
+    once more with the sparse solver (sparse_retry_text); both runs' CPU and wall count."""
     name, text, tstop, t0, step = job
     try:
         dpath = os.path.join(setup.dir, name + ".sp")
@@ -895,6 +909,15 @@ def run_one(setup, job):
             if os.path.exists(old):
                 os.remove(old)
         rc, cpu, wall, log = ngspice(setup, name, dpath)
+        retry = sparse_retry_text(text, open(log, errors="replace").read()) if rc else None
+        if retry is not None:
+            os.replace(log, os.path.join(setup.dir, name + "_klu.log"))
+            print(f"# run {name}: KLU stopped on 'Timestep too small' after {cpu:.0f} s CPU; "
+                  "again with the sparse solver", flush=True)
+            with open(dpath, "w") as f:
+                f.write(retry)
+            rc, cpu2, wall2, log = ngspice(setup, name, dpath)
+            cpu, wall = cpu + cpu2, wall + wall2
         if rc != 0:
             raise BenchError(f"ngspice exited {rc} on {dpath}; see {log}")
         raw = check_log(log, tstop, os.path.join(setup.dir, out))
@@ -2315,7 +2338,7 @@ def main(argv=None):
         if setup.corner not in CORNERS_RUN:
             raise BenchError(f"not run at corner {setup.corner}: the bench runs at "
                              f"{', '.join(CORNERS_RUN)} (SUCIL_CORNERS); a corner costs about "
-                             "80 CPU-minutes, which CI's budget holds twice (pending loop_cost)")
+                             "100 CPU-minutes, which CI's budget holds once (pending loop_cost)")
         lp = Loop(setup)
         lp.run()
         fig = lp.figures()

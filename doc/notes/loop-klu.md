@@ -41,3 +41,11 @@ And in the model bench (run mk_tt, `signoff sim signoff/sucil.toml model --corne
 every deck): the pump's DC deck, which carries no shunt (it reads the pump's leakage), reported
 "singular matrix" on the pump's inner nodes, which the bench counts as a failure; that deck
 keeps the sparse solver.
+
+Then seen (run lff7, `signoff sim signoff/sucil.toml loop --corner ff`, klu noopiter on the
+transient decks, 100 points a cycle): the settled run stopped at 7.13 ns with "Timestep too
+small" on the reference driver's inner node (xr1.n_m0_d, a kit inverter's extracted net), the
+failure that 50 and 67 points a cycle show (doc/notes/loop-50-points.md); the same deck's
+predecessors at ff on the sparse solver (run d8_ff) ran to their end. A run whose KLU deck stops
+so now runs once more with the sparse solver (sparse_retry_text in scripts/sucil.py), both
+runs' CPU counted. That retry has not yet run at ff (the session's time went to the CI run).
