@@ -881,12 +881,12 @@ def deck_head(c, title, shunt=True):
     # a 1 Gohm shunt on every node (as the dcdl bench has): at ff (-40 C) nodes that only off
     # devices hold (the DCDL's switched gate loads, latches) left the matrix singular; 0.7 nA
     # a node against the uA of every switching node. Not in the pump's DC deck, which reads
-    # the pump's leakage (pA). klu: the KLU solver, about 30 % faster than the default sparse
-    # solver on these decks (doc/notes/loop-klu.md); not in the pump's DC deck, where it
-    # reported a singular matrix (run mk_tt)
+    # the pump's leakage (pA). The default sparse solver: KLU gave the same figures at tt (run
+    # mk_tt2) but no CPU saved beside other runs, and was not run at ss and ff
+    # (doc/notes/loop-klu.md)
     return [f"* SUCIL model bench: {title} ({c.name})", f".include {c.header}",
             f".include {c.netlist}", f".include {c.kit}",
-            ".option method=trap" + (" klu rshunt=1e9" if shunt else "")]
+            ".option method=trap" + (" rshunt=1e9" if shunt else "")]
 
 
 def osc_core(c, band, vctrl_src, gb="vdd"):

@@ -683,26 +683,22 @@ def run_ngspice(workdir, sp, log_file, timeout):
 
 
 OP_FAILED = re.compile(r"transient op failed|operating point could not be simulated", re.I)
-OP_FIRST = ".option method=trap klu noopiter"   # the KLU solver: about 30 % less CPU than the
-                        # default sparse solver on the loop's decks, the same operating point
-                        # (doc/notes/loop-klu.md); the other attempts keep the sparse solver,
-                        # with which every one of them was found
+OP_FIRST = ".option method=trap noopiter"
 
 
 def op_option(direct=False, pivrel=False):
-    """An other attempt's option line (sparse solver): trapezoidal integration; noopiter (the
-    operating point starts with gmin stepping) unless direct; pivrel = 1e-6 (the sparse solver
-    takes smaller pivots) if pivrel."""
+    """The deck's option line: trapezoidal integration; noopiter (the operating point starts with
+    gmin stepping) unless direct; pivrel = 1e-6 (the sparse solver takes smaller pivots) if
+    pivrel."""
     return (".option method=trap" + ("" if direct else " noopiter")
             + (" pivrel=1e-6" if pivrel else ""))
 
 
 def op_alternatives(text):
     """The same deck with its operating point sought in the other ways, in the order tried:
-    the deck as written with the sparse solver, then each combination of a direct first Newton
-    step (no noopiter), pivrel = 1e-6, and rshunt (START_OPTIONS, 1e10 ohm from every node)
-    added where the deck has none or taken away where it has it, all with the sparse solver;
-    the deck as written (KLU, noopiter) comes first of all. No one of them finds every
+    each combination of a direct first Newton step (no noopiter), pivrel = 1e-6, and rshunt
+    (START_OPTIONS, 1e10 ohm from every node) added where the deck has none or taken away where
+    it has it; the deck as written (noopiter alone) comes first. No one of them finds every
     deck's operating point at every corner, and pivrel, which the phase buffers' feedback
     nodes needed at -40 C, stopped transients at ff with 'timestep too small'
     (doc/notes/oscbench-start-op.md); each failing operating point stops within about 11 s of
@@ -726,7 +722,7 @@ def op_alternatives(text):
             out.append(ln)
         return "\n".join(out)
 
-    order = [(False, False, False), (True, False, False), (False, True, False), (True, True, False),
+    order = [(True, False, False), (False, True, False), (True, True, False),
              (False, False, True), (True, False, True), (False, True, True), (True, True, True)]
     return [variant(*o) for o in order]
 

@@ -107,8 +107,9 @@ N_INLOCK = 4                       # cycles the in-lock run judges on the whole-
                                    # reads the spur; lock drift and count come from the
                                    # settled run there), after INLOCK_LEAD cycles it does not
                                    # judge; the two-run path judges N_LAST after one
-INLOCK_LEAD = 2                    # at ss the injection error still moved 0.302 ps over 4
-                                   # cycles after one (run lss3; doc/notes/loop-inlock-lead.md)
+INLOCK_LEAD = 4                    # at ss the injection error still moved 0.302 ps over 4
+                                   # cycles after one (run lss3), at tt 0.433 ps after two (run
+                                   # ltt7; doc/notes/loop-inlock-lead.md)
 N_EDGES = 20                       # reference edges whose phase error is kept (model_agreement)
 SEL_RECHECKS = 2                   # new choices of the selection from the check run (trim)
 INJ_MOVE_PS = 0.3                  # the in-lock run fails while inj_err moves more than this (R16)

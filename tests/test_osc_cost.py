@@ -80,21 +80,18 @@ def test_op_alternatives_change_only_the_operating_point_options():
     for rsh in (False, True):
         text = deck_text(rsh)
         alts = osc.op_alternatives(text)
-        assert len(alts) == 8 and len(set(alts + [text])) == 9         # every combination once
+        assert len(alts) == 7 and len(set(alts + [text])) == 8         # every combination once
         seen = set()
         for a in alts:
             opt = next(ln for ln in a.split("\n") if ln.startswith(".option method"))
             key = ("noopiter" not in opt, "pivrel=1e-6" in opt, (osc.START_OPTIONS in a) != rsh)
-            assert "method=trap" in opt and "klu" not in opt       # the others: sparse solver
+            assert "method=trap" in opt
             seen.add(key)
             rest = [ln for ln in a.split("\n") if "option" not in ln]   # nothing else moves
             assert rest == [ln for ln in text.split("\n") if "option" not in ln]
-        assert seen == {(d, p, r) for d in (0, 1) for p in (0, 1) for r in (0, 1)}
-        # the deck as written, on the sparse solver, is tried first, then the direct first step
-        # alone; rshunt's change last
-        assert osc.op_option() + "\n" in alts[0] and (osc.START_OPTIONS in alts[0]) == rsh
-        assert osc.op_option(direct=True) + "\n" in alts[1] and (osc.START_OPTIONS in alts[1]) == rsh
-        assert "klu" in text
+        assert seen == {(d, p, r) for d in (0, 1) for p in (0, 1) for r in (0, 1)} - {(0, 0, 0)}
+        # the direct first step alone is tried first, rshunt's change last
+        assert osc.op_option(direct=True) + "\n" in alts[0] and (osc.START_OPTIONS in alts[0]) == rsh
     with pytest.raises(osc.BenchError):
         osc.op_alternatives("* deck with no options\n.end\n")
 
@@ -105,11 +102,11 @@ def test_run_deck_tries_the_other_starts_only_while_no_op_is_found(tmp_path, mon
     text = deck_text()
     alts = osc.op_alternatives(text)
     assert "osc_run_done = 1" in osc.run_deck(str(tmp_path), "tune2a", text, alt=alts)
-    # the deck as written and the next five failed; the sixth (direct, rshunt, no pivrel) ran
-    for k in (1, 2, 3, 4, 5, 6):
+    # the deck as written and the next four failed; the fifth (direct, rshunt, no pivrel) ran
+    for k in (1, 2, 3, 4, 5):
         assert (tmp_path / f"tune2a_op{k}.log").read_text().startswith("Error: Transient op failed")
-    assert not (tmp_path / "tune2a_op7.log").exists()
-    assert (tmp_path / "tune2a.sp").read_text() == alts[5]
+    assert not (tmp_path / "tune2a_op6.log").exists()
+    assert (tmp_path / "tune2a.sp").read_text() == alts[4]
     assert (tmp_path / "tune2a_op1.sp").read_text() == text
     assert 0.05 < osc.RUN_CPU["tune2a"] < 0.4              # every attempt counted
     # without the other texts the same failure is a failure
@@ -122,7 +119,7 @@ def test_run_deck_every_start_failing_is_a_failure(tmp_path, monkeypatch):
     text = deck_text(True)
     with pytest.raises(osc.BenchError, match="op failed"):
         osc.run_deck(str(tmp_path), "start_y", text, alt=osc.op_alternatives(text))
-    assert (tmp_path / "start_y_op8.log").exists() and not (tmp_path / "start_y_op9.log").exists()
+    assert (tmp_path / "start_y_op7.log").exists() and not (tmp_path / "start_y_op8.log").exists()
 
 
 def test_run_deck_other_failures_get_no_second_start(tmp_path, monkeypatch):
@@ -178,7 +175,7 @@ def test_bench_core_skips_the_first_newton_step():
     c = {"corner": "tt", "vdd": 0.7, "header": "h.spice", "netlist": "n.spice"}
     lines = osc.bench_core(c, tro, "{vdd}", "0.3", ["0"] * 4, {"kick1": "0", "kick2": "0"})
     opts = [ln for ln in lines if ln.lower().startswith(".option")]
-    assert opts == [".option method=trap klu noopiter"] == [osc.OP_FIRST]
+    assert opts == [".option method=trap noopiter"] == [osc.OP_FIRST]
 
 
 def test_step_for_takes_the_tuning_cap():

@@ -12,6 +12,14 @@ the first cycles weighed less.
 Cause: four judged cycles begin one cycle after a start that is only as close to the
 equilibrium as the transfer fit allows.
 
-Fix: the in-lock run runs two cycles before the four it judges (INLOCK_LEAD); the limit of
-0.3 ps on the movement stays, and so does the rule that the bench fails while it is exceeded.
+Then seen (run ltt7, `signoff sim signoff/sucil.toml loop --corner tt`, two cycles before the
+four judged): 0.433 ps at tt, the four pulses' offsets against the ring's crossing -6.46, -6.16,
+-5.95, -5.81 ps: a geometric approach (each step about 0.68 of the one before) to about -5.5 ps,
+the start about 1 ps from it.
+
+Fix: the in-lock run runs four cycles before the four it judges (INLOCK_LEAD = 4; by that
+approach the movement falls to about 0.1 ps at tt); the limit of 0.3 ps on the movement stays,
+and so does the rule that the bench fails while it is exceeded. The in-lock run's 32 ns stay
+shorter than the settled and pump runs beside it (80 ns at half the points a cycle), so the
+bench's wall does not move; its CPU grows by about 300 s a corner.
 Not fixed: the injection's timing at ss itself (inj_timing, noshift_mark in signoff/pending).

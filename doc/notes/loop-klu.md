@@ -27,7 +27,10 @@ Cause: the default sparse solver, and an operating point that first spends 100 i
 direct attempt that fails.
 
 Fix: every transient deck of the loop bench carries `.option klu noopiter`, the balance deck
-(uic, no operating point) `klu`; the model bench's decks `klu`. Still open: at 50 points a cycle
+(uic, no operating point) `klu`. The model and osc benches tried KLU too (runs mk_tt2 and ok_tt
+at tt: the same figures, and no CPU saved beside the loop runs: model 657 s against 649 s in the
+CI run of commit 3e302cd, osc 1041 / 1096 s at tt / tt -40 C against 1058 s); they were not run
+at ss and ff with it, and went back to the sparse solver before the CI run. Still open: at 50 points a cycle
 both solvers stop with "Timestep too small" (8 ns runs: sparse at 2.03 ns, klu at 2.72 ns on
 the reference driver's inner node), so doc/notes/loop-50-points.md stands.
 
