@@ -441,3 +441,62 @@ Costs by run (s of CPU = wall): scans 71 and 74, operating-point runs 36 to 66 e
 half 91, xfer 231, trim_a 245, trim_a2 264, trim_b 486, pump_half 427, and the closed runs
 settled 1418, pump 1422 and inlock 1449 side by side (command.log of the run lists
 every run).
+
+## 9. This session: cheaper runs, the logic's own pump code, the three corners
+
+What changed in scripts/sucil.py (each failure has its note in doc/notes/):
+- every transient deck carries `.option klu noopiter`: the operating point that each continued
+  run solves went from about 100 s to about 30 s of CPU, the transient about 30 % faster on an
+  idle machine (doc/notes/loop-klu.md); the start-state deck keeps the sparse solver (NaN at
+  tt), and a KLU run that stops on "Timestep too small" runs again on the sparse solver (ff);
+- the in-lock run judges 4 reference cycles instead of 10 (spurs, injection timing, power; lock
+  drift and count come from the settled run on this path), after 4 lead cycles that it does not
+  judge (doc/notes/loop-inlock-lead.md): 32 ns instead of 44;
+- the operating-point search takes its gain only from points 1e-4 V apart and may use nine runs
+  (ss: doc/notes/loop-op-noise.md); the runs at 100 points a cycle time their DCDL codes too (ff:
+  doc/notes/loop-dcdl-codes.md);
+- the band and pump-code rules use the RTL's reset values (T0 T1 T2 = 10 14 20, band_tol 12;
+  doc/notes/loop-logic-mirror.md), held to rtl/sucil_regs.sv by a test;
+- 67 points a cycle for the step runs was tried and stopped at ff (doc/notes/loop-50-points.md):
+  the coarse step stays at 100.
+
+Runs (`signoff sim signoff/sucil.toml loop --corner C --out build/NAME` with SUCIL_CORNERS=C,
+schematic; run side by side with each other and with model and osc runs, load 7 to 13 on the 8
+cores, so every CPU figure here is inflated against an idle machine):
+
+| run | commit | corner | how it ended | CPU s | wall s |
+|---|---|---|---|---|---|
+| ltt3 | 7eef71a | tt | every transient ran; the model's step decks then stopped (the model's pump DC deck on KLU: singular matrix; that deck is on the sparse solver since) | 6010 | about 3100 |
+| lss3 | 150b5a3 | ss | figures printed, then failed: the in-lock injection error moved 0.302 ps over 4 cycles after 1 | 5825 | |
+| lff5 | ef3772c | ff | stopped: 67 points a cycle, "Timestep too small" in the first operating-point run | | |
+| ltt7 | c7c982f | tt | figures printed, then failed: the in-lock injection error moved 0.433 ps over 4 cycles after 2 | 5923 | 2442 |
+| lss6 | 8fdddc0 | ss | figures printed, then failed: moved 0.434 ps over 4 cycles after 2 | 5600 | |
+| lff7 | c7c982f | ff | stopped: the settled run on KLU, "Timestep too small" at 7.1 ns (no sparse retry then) | 3480 before it | |
+
+What the runs gave (the figures that the bench printed before it failed on the in-lock
+movement; the rows are judged in the CI run, README):
+
+| figure | tt (ltt7) | ss (lss6) |
+|---|---|---|
+| band, pump code (gain count), selection, code (sampler; timing) | 4, 2 (12), 17, 16 (no flip over the three codes; 16) | 0, 3 (9), 10, 26 (no flip; 26) |
+| start error (ps) | 24.6 | 25.8 |
+| lock drift over the last 10 cycles (ps); cycles a reference cycle | 0.49; 12 and 12 | 1.89; 12 and 12 |
+| spur, auxiliary / main (dBc) | -40.1 / -36.2 | -33.3 / -30.3 |
+| injection error against the no-shift point / the ring's crossing (ps) | 3.06 / 6.09 | 13.8 / 6.77 |
+| power (mW) | 2.24 | 1.84 |
+| model against transistors, injection on / off (%) | 8.9 / 7.3 | 14.1 / 4.3 |
+| injection-off step: vctrl's move (mV); halving check (ps) | +0.118; 0.16 | +0.142; 0.24 |
+
+At ss the settled run's phase error swings back through zero to -0.84 ps at the 20th edge (the
+pump's slow tail) and the in-lock pulses move the other way, -7.02, -6.95, -6.72, -6.39 ps: there
+the movement is the loop's own tail, not the injection's pull, so more lead cycles may not
+serve; ss stays out of CI for its cost in any case, and its spur (-33.3 dBc) and injection timing
+miss their rows (the pulse stands off its no-shift point there: noshift_mark, design review
+R16).
+
+Costs by run at tt (ltt7, s of CPU / wall): scans 61 and 61, operating-point runs 35 to 104
+each, wrelax 216, balance 41, half 95, trim_a 183, xfer 242, trim_b 360; then side by side
+inlock 856 (24 ns; 32 ns now, about 300 s more), pump_half 406, settled 1461, pump 1452. Against
+run lt1 (section 8, idle machine, sparse solver): the pre-stage 898 s of wall instead of 1283,
+the closed runs about as long (the load), the whole 2442 s of wall instead of 2734 and 5923 s of
+CPU instead of 6781.
