@@ -32,15 +32,14 @@ schematic (transistors) or from the loop model fitted to it, and nothing analog 
 
 ## Results
 
-Figures of the CI run (`.ci/run` in a clean clone: `signoff run signoff/sucil.toml`, commit
-3e302cd, run folders build/signoff/sucil/spec/BENCH/CORNER) unless the row names another run. The
-loop rows come from run lt1 (`signoff sim signoff/sucil.toml loop --corner tt`, commit 32fc744):
-in the CI run the loop bench at tt held a selection that left the crossing outside the DCDL's
-range and never locked (doc/notes/loop-sel-recheck.md); lt1 is the mended bench. In `signoff
-run` the loop bench runs at tt only (its cost, doc/ci-time.md); at ss and ff its rows are pending.
-"schematic" means transistors (ASAP7 predictive models, 0.15 fF on every local net, no layout),
-"model" the loop model fitted to the schematic in the same run. Corners: tt 0.70 V 25 C; ss
-0.665 V 125 C (and -40 C where named), R +15 %, C +10 %; ff 0.735 V -40 C, R -15 %, C -10 %.
+Figures of the CI run (`.ci/run` in a clean clone with an empty HOME: `signoff run
+signoff/sucil.toml`, commit 15df341, run folders build/signoff/sucil/spec/BENCH/CORNER) unless the
+row names another run. In `signoff run` the loop bench runs at tt only (its cost, doc/ci-time.md);
+at ss and ff it stops at once and its rows there are pending; its development runs at ss and ff
+are named in the row. "schematic" means transistors (ASAP7 predictive models, 0.15 fF on every
+local net, no layout), "model" the loop model fitted to the schematic in the same run. Corners:
+tt 0.70 V 25 C; ss 0.665 V 125 C (and -40 C where named), R +15 %, C +10 %; ff 0.735 V -40 C,
+R -15 %, C -10 %.
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -51,37 +50,43 @@ run` the loop bench runs at tt only (its cost, doc/ci-time.md); at ss and ff its
 | phase_order: ports out of order after the adverse starts | 0 | 0 | 0 (0 at -40 C) | 0 | schematic, osc bench (kicks through kicksync) | met |
 | dcdl_range (ps) | >= 20.9 | 31.4 | 40.7 | 26.3 | schematic, model bench | met |
 | divider_ratios (of 8 to 12) | 5 | 5 | 5 | 5 | schematic, model bench | met |
-| cold_start (us) | <= 3 | 2.588 | 6 (no N = 12 lock) | 2.884 | model (RTL as the logic) | missed at ss, pending |
-| relock after 20 ns (ns) | <= 200 | 168 | 1500 (no lock) | 176 | model | missed at ss, pending |
-| loop_bandwidth (own row, MHz) | 4 to 6 | 5.70 | 2.03 | 4.63 | model | missed at ss, pending |
-| logic_bench failures; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 21; 1 | | | logic bench (RTL in Verilator around the model) | met |
+| cold_start (us) | <= 3 | 2.416 | 2.804 | 2.284 | model (RTL as the logic) | met |
+| relock after 20 ns (ns) | <= 200 | 56 | 264 (N = 8) | 52 | model | missed at ss, pending |
+| loop_bandwidth (own row, MHz) | 4 to 6 | 5.70 | 5.52 | 4.63 | model | met |
+| logic_bench failures; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 22; 1 | | | logic bench (RTL in Verilator around the model) | met |
 | reset_known: unknown output bits | 0 | 0 | | | reset test (Icarus) | met |
-| lock drift over the last 10 reference cycles (ps; lock_typical, lock_corners) | <= 2 | 1.05 | not run in CI | not run in CI | schematic, loop bench run lt1 | met at tt; ss, ff pending (cost) |
-| output cycles a reference cycle (count_typical, count_corners) | 12 | 12 and 12 | not run | not run | schematic, run lt1 | met at tt |
-| start error of the settled run (ps) | >= 20 | 28.4 | not run | not run | schematic, run lt1 | met at tt |
-| reference spur, auxiliary ring (dBc); main ring | <= -35 | -41.2; -37.2 | not run | not run | schematic, run lt1 | met at tt |
-| injection timing error (ps) | <= 3 | 5.50 | not run | not run | schematic, run lt1 | missed, pending |
-| power from the IP supply at 3.0 GHz (mW) | <= 12 | 2.02 | | | schematic, run lt1 | met |
-| model against transistors on a 25 ps reference step (% of the start error) | <= 20 | 14.4 | not run | not run | model and schematic, run lt1 | met at tt |
+| lock drift over the last 10 reference cycles (ps; lock_typical, lock_corners) | <= 2 | 0.49 | 1.89 (run lss6) | not measured (run lff7 stopped) | schematic, loop bench | met at tt; ss, ff pending (cost) |
+| output cycles a reference cycle (count_typical, count_corners) | 12 | 12 and 12 | 12 and 12 (lss6) | | schematic, loop bench | met at tt |
+| start error of the settled run (ps) | >= 20 | 24.6 | 25.8 (lss6) | | schematic, loop bench | met at tt |
+| reference spur, auxiliary ring (dBc); main ring | <= -35 | -40.1; -36.3 | -33.3; -30.3 (lss6) | | schematic, loop bench | met at tt; missed at ss (lss6) |
+| injection timing error (ps) | <= 3 | 2.76 | 13.8 (lss6) | | schematic, loop bench | met at tt; missed at ss, pending |
+| power from the IP supply at 3.0 GHz (mW) | <= 12 | 2.24 | | | schematic, loop bench | met |
+| model against transistors on a 25 ps reference step (% of the start error) | <= 20 | 8.9 | 14.1 (lss6) | | model and schematic, loop bench | met at tt |
 | phase_spacing, jitter, flow rows | | | | | not built | pending |
+
+The ss column of the loop rows is development run lss6 (`SUCIL_CORNERS=ss signoff sim
+signoff/sucil.toml loop --corner ss`, commit 8fdddc0, schematic), which printed its figures and
+then failed: its in-lock run's injection error still moved 0.434 ps (limit 0.3). At ff the
+development run lff7 (commit c7c982f) stopped in its settled run ("Timestep too small" on the KLU
+solver; a sparse retry is built since, doc/notes/loop-klu.md). doc/loopbench.md section 9 has
+these runs.
 
 Faults: a divider decode slip (tests/faults/circuit_div_load_bit.patch) moves divider_ratios in
 the model bench, and a loss that leaves injection on (tests/faults/logic_loss_keeps_injection.patch)
-fails the logic bench: both caught in the CI run (signoff's faults check, 370 s).
+fails the logic bench: both caught in the CI run (signoff's faults check, 472 s).
 
-Each bench's wall time in the CI run: osc 15 to 17 minutes a corner (four runs side by side),
-model 10 / 11 / 13 minutes (tt / ss / ff), loop 50 minutes at tt (0 at ss and ff, where it stops by
-design), logic 1 minute, reset under a second, faults 6 minutes; the whole `.ci/run` 57 minutes
-18 s of wall and 258 CPU-minutes (doc/ci-time.md). The mended loop bench took 46 minutes of wall
-and 113 CPU-minutes alone (run lt1), one check run more than in the CI run.
+Each bench's wall time in the CI run: osc 19 to 21 minutes a corner (four runs side by side, at
+nice 5), model 12.5 / 13 / 15 minutes (tt / ss / ff, nice 5), loop 38 minutes at tt (0 at ss
+and ff, where it stops by design), logic and reset about a minute, faults 8 minutes; the whole
+`.ci/run` 46 minutes 37 s of wall and 251 CPU-minutes (doc/ci-time.md).
 
 Plots: doc/plots/tuning.png (tuning curves at every corner; scripts/plot_tuning.py from the osc
-bench's runs), doc/plots/lock.png (the lock transient; scripts/plot_lock.py from run lt1's settled run),
-doc/plots/inj_shift.png (injection phase shift; scripts/plot_inj.py).
+bench's runs), doc/plots/lock.png (the lock transient; scripts/plot_lock.py from the CI run's
+settled run at tt), doc/plots/inj_shift.png (injection phase shift; scripts/plot_inj.py).
 
 ## Two commands
 
-    make loop     # the main job: the whole transistor loop at the typical corner (80 minutes here)
+    make loop     # the main job: the whole transistor loop at the typical corner (about 40 minutes here)
     make test     # the project's own tests (pytest); .ci/run calls this
 
 Other targets: `make signoff` (the sign-off below), `make osc` and `make model-bench` (the
@@ -98,8 +103,8 @@ corners and holds each figure to the specification's limits, which live in
 to them in signoff/sucil.toml. Its last line is the verdict: only **SIGNOFF PASS** is signed off.
 Today the run ends **SIGNOFF OPEN**: everything that fails stands in `signoff/pending` with its
 reason, and CI (`.ci/run`) prints that list. It is not a release: rows of the specification are
-still missed (the slow corner's cold start and relock, the injection timing, the model against
-the transistors, the loop at ss and ff) or not built (mismatch, jitter, the logic's flow).
+still missed (the slow corner's relock, spur and injection timing; the loop at ss and ff in
+`signoff run`) or not built (mismatch, jitter, the logic's flow).
 
 ## Status
 
@@ -108,7 +113,7 @@ the kick retimer (kicksync), the preset generator and the pump's current code; t
 SystemVerilog, Yosys-clean) with its self-checking bench and reset test (tb/); the loop model
 (model/, SystemVerilog in Verilator) and its bench, which measures the blocks through the
 netlists at each corner and runs the model with the RTL as its logic; the oscillator bench; the
-loop bench on the whole transistor deck (typical corner in CI); two faults (a divider decode slip
+loop bench on the whole transistor deck (typical corner in CI, ss and ff by `make loop-corners`); two faults (a divider decode slip
 caught by the model bench, a loss that leaves injection on caught by the logic bench). Not built
 (each stands in `signoff/pending`): the mismatch bench, the jitter budget, the logic's OpenROAD
 flow and its fault, a second circuit fault, the doubled-wire-load report. The design review's
