@@ -35,6 +35,40 @@ the three corners: more than CI's whole budget.
 
 ## The sign-off run
 
+Measured in one whole run of `.ci/run` in a clean clone with an empty HOME (commit 15df341, 8
+cores, nothing else running; `/usr/bin/time -v bash .ci/run`): 46 minutes 37 s of wall in all and
+250.4 minutes of user CPU (plus 0.8 of system). signoff's spec check took 2300 s and its faults
+check 472 s; the tests (328, 19 s), the installs and signoff's other checks the rest. Each
+bench's run (folder build/signoff/sucil/spec/BENCH/CORNER; CPU as the bench prints it in cpu_s,
+wall from the run's start to its folder's last file):
+
+| bench | corner | CPU (s) | wall (min) | what it printed |
+|---|---|---|---|---|
+| osc | tt | 1104 | 19.7 | every row met |
+| osc | ss (125 C) | 1012 | 18.8 | every row met |
+| osc | ss (-40 C, rows range_high_cold and phase_order_cold) | 1089 | 19.7 | every row met |
+| osc | ff | 1212 | 20.6 | every row met |
+| model | tt | 657 | 12.5 | every row met |
+| model | ss | 692 | 13.1 | relock missed (264 ns; pending) |
+| model | ff | 811 | 14.7 | every row met |
+| loop | tt | 5884 | 38.3 | every row met at tt (inj_timing 2.76 ps) |
+| loop | ss, ff | 0.3 each | 0 | stops at once by design (SUCIL_CORNERS; pending loop_cost) |
+| logic, reset | (no corner) | about 50 | about 1 | 22 cases, 0 failures; unknown_bits 0 |
+| faults (circuit_div_load_bit: the model bench at three corners; logic_loss_keeps_injection: the logic bench) | | | 7.9 (472 s) | both caught |
+
+The osc and model benches run their ngspice at nice 5 (scripts/osc.py, scripts/model.py NICE):
+the loop bench sets the wall, and they give way to it. The loop bench at tt took 881 s before
+its closed runs and then 1382 s (settled, pump, in-lock and pump_half side by side); its costs by
+run are in doc/loopbench.md section 9. Against the CI run of commit 3e302cd below: the loop's
+wall 38 instead of 50 minutes (KLU and the operating point straight into gmin stepping, four
+in-lock cycles judged instead of ten), the whole run 46.6 instead of 57.3 minutes.
+
+What a second loop corner would add: about 100 CPU-minutes (the run above: 98) to the 250, near
+the 360, and a second chain of about 40 minutes beside the first; not tried in a whole run, and
+the ff development run stopped (doc/notes/loop-klu.md), so CI runs the loop at tt only.
+
+### The CI run of commit 3e302cd (the session before)
+
 Measured in one whole run of `.ci/run` in a clean clone with an empty HOME (commit 3e302cd, 8
 cores, nothing else running; `time bash .ci/run`): 57 minutes 18 s of wall in all and 257.6
 minutes of user CPU (plus 0.7 of system). signoff's spec check took 3045 s and its faults check
