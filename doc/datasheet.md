@@ -4,7 +4,7 @@ SUCIL: a 24-phase injection-locked ring PLL, 2.0 to 3.0 GHz from a 250 MHz refer
 at 0.7 V. Every figure names its run and says whether it comes from the schematic (transistors,
 ASAP7 predictive models, 0.15 fF on every local net, no layout), from the loop model (model/,
 fitted to the schematic in the same run) or from a calculation. "CI run" is `signoff run
-signoff/sucil.toml` as `.ci/run` runs it in a clean clone, at commit 3e302cd (run folder
+signoff/sucil.toml` as `.ci/run` runs it in a clean clone, at commit 15df341 (run folder
 build/signoff/sucil/spec/BENCH/CORNER). Limits are the specification's; the open items are in
 signoff/pending. This is not a release: see "Open" at the end.
 
@@ -68,63 +68,60 @@ crossings (slow and cold, fast and hot at low supply, passives against devices):
 | multiplexer code-to-delay spread (ps) | | 0.54 | 0.92 | 0.47 | schematic |
 | PFD limiter: whole pulse on a trip (ps) | | 106.0 | 136.2 | 81.5 | schematic |
 | injection at N = 12: beta; no-shift point against the crossing (ps); pulse width (ps) | | 0.316; -7.39; 80.5 | 0.252; +3.24; 111.0 | 0.357; -7.00; 58.5 | schematic, fit |
-| band the logic chose at N = 12; pump code; Icp (uA); Kv (GHz/V) | | 3; 2; 46.4; 9.71 | 0; 0; 17.9; 6.99 | 12; 1; 39.2; 10.37 | model with the RTL; schematic figures |
-| tracking-loop bandwidth (MHz; own row 4 to 6); phase margin (deg) | | 5.70; 62.5 | 2.03; 57.7 | 4.63; 61.4 | calculation on the fit |
-| cold start, worst over N = 8 to 12, start phases and port maps (us) | <= 3 | 2.588 | 6 (9 starts in cal_fail) | 2.884 | model with the RTL |
-| relock after a 20 ns loss, codes held (ns) | <= 200 | 168 | 1500 (no lock) | 176 | model with the RTL |
-| relock after a 1 us loss (second review case 2; ns) | | 863 | no lock before it | 1115 | model with the RTL |
+| band the logic chose at N = 12; pump code; Icp (uA); Kv (GHz/V) | | 3; 2; 46.4; 9.71 | 0; 3; 55.6; 6.99 | 12; 1; 39.2; 10.37 | model with the RTL; schematic figures |
+| tracking-loop bandwidth (MHz; own row 4 to 6); phase margin (deg) | | 5.70; 62.5 | 5.52; 61.4 | 4.63; 61.4 | calculation on the fit |
+| cold start, worst over N = 8 to 12, start phases and port maps (us) | <= 3 | 2.416 | 2.804 | 2.284 | model with the RTL |
+| relock after a 20 ns loss, codes held (ns) | <= 200 | 56 | 264 (missed, N = 8) | 52 | model with the RTL |
+| relock after a 1 us loss (second review case 2; ns) | | 863 | 1343 | 1047 | model with the RTL |
 | selection changes in the multiplexer's unsafe window; runts | 0 | 0; 0 | 0; 0 | 0; 0 | model |
-| CPU of the bench (s) | | 649 | 682 | 824 | |
+| CPU of the bench (s) | | 657 | 692 | 811 | |
 
 ## Logic (rtl/; CI run and `make rtl-check`)
 
 | figure | limit | value | run |
 |---|---|---|---|
-| logic bench: failed checks; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 21; 1 | logic bench (Verilator, around the model at tt's typed parameters, tb/params_tt.txt) |
+| logic bench: failed checks; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 22; 1 | logic bench (Verilator, around the model at tt's typed parameters, tb/params_tt.txt) |
 | reset test: unknown output bits | 0 | 0 | reset test (Icarus) |
 | Yosys: latches, multiple drivers, warnings; generic cells; flip-flops | 0 | 0; 4982; 564 | `make rtl-check` at the commit of this datasheet |
 | area and power of the routed logic | | not yet (the OpenROAD flow is not built) | |
 
 ## Loop at 3.0 GHz, N = 12 (loop bench, whole transistor deck, schematic)
 
-Run lt1: `signoff sim signoff/sucil.toml loop --corner tt` at commit 32fc744 (the CI run's loop
-at tt did not lock: doc/notes/loop-sel-recheck.md). In `signoff run` the bench runs at tt only
-(doc/ci-time.md); ss and ff are pending.
+tt: the CI run. In `signoff run` the bench runs at tt only (doc/ci-time.md); ss is development
+run lss6 (`SUCIL_CORNERS=ss signoff sim signoff/sucil.toml loop --corner ss`, commit 8fdddc0),
+which printed these figures and then failed on its in-lock movement (0.434 ps against 0.3); at
+ff development run lff7 (commit c7c982f) stopped in its settled run (doc/loopbench.md section 9).
 
-| figure | limit | tt |
-|---|---|---|
-| band; pump code (from the gain count 13); selection; DCDL code (the transistor sampler's choice) | | 3; 2; 17; 19 |
-| operating point: vctrl (V); whole deck against 3.0 GHz | | 0.32826; +9.2e-7 |
-| start error (ps) | >= 20 | 28.4 |
-| lock drift over the last 10 reference cycles (ps); in-lock run | <= 2 | 1.05; 1.22 |
-| output cycles a reference cycle, fewest and most | 12 | 12, 12 |
-| reference spur, auxiliary ring; main ring (dBc) | <= -35 | -41.2; -37.2 |
-| injection timing error against the no-shift point (ps); against the ring's own crossing | <= 3 | 5.50; 5.34 (missed) |
-| pulse width in place (ps) | | 78.7 |
-| injection-off step: vctrl's move over ten edges (mV, the right way); step-halving check (ps) | | +0.109; 0.07 |
-| model against transistors, injection on; injection off (% of the start error) | <= 20 | 14.4; 10.1 |
-| power from the IP supply (mW) | <= 12 | 2.02 |
-| the bench's CPU; wall (alone) | | 6781 s; 2734 s |
-
-ff, in a development run before the band-search level by N (run d8_ff, doc/loopbench.md
-section 7): lock drift 0.057 ps, 12 and 12 cycles, start error 27.2 ps, auxiliary spur -58.8 dBc,
-injection error 13.5 ps, model 29.2 %, power 2.27 mW. ss: not run past its band scans.
+| figure | limit | tt (CI run) | ss (run lss6) |
+|---|---|---|---|
+| band; pump code (gain count); selection; DCDL code | | 4; 2 (12); 17; 16 (from the timing: the sampler did not flip over its three codes) | 0; 3 (9); 10; 26 (from the timing) |
+| operating point: vctrl (V); whole deck against 3.0 GHz | | 0.30641; -4.2e-5 | 0.25205; -1.9e-5 |
+| start error (ps) | >= 20 | 24.6 | 25.8 |
+| lock drift over the last 10 reference cycles (ps); in-lock run (4 cycles) | <= 2 | 0.49; 0.26 | 1.89; 0.73 |
+| output cycles a reference cycle, fewest and most | 12 | 12, 12 | 12, 12 |
+| reference spur, auxiliary ring; main ring (dBc) | <= -35 | -40.1; -36.3 | -33.3; -30.3 (missed) |
+| injection timing error against the no-shift point (ps); against the ring's own crossing | <= 3 | 2.76; 5.79 | 13.8; 6.77 (missed) |
+| pulse width in place (ps) | | 78.6 | 109.9 |
+| injection-off step: vctrl's move over ten edges (mV, the right way); step-halving check (ps) | | +0.118; 0.16 | +0.142; 0.24 |
+| model against transistors, injection on; injection off (% of the start error) | <= 20 | 8.9; 7.3 | 14.1; 4.3 |
+| power from the IP supply (mW) | <= 12 | 2.24 | 1.84 |
+| the bench's CPU; wall | | 5884 s; 2300 s (beside the other benches) | 5600 s (beside other runs) |
 
 ## Plots
 
 - doc/plots/tuning.png: tuning curves (every band) at ss (125 and -40 C), tt and ff, generated by
   scripts/plot_tuning.py from the osc bench's runs (doc/osc-design.md names them).
 - doc/plots/lock.png: the lock transient (phase error against the reference, vctrl), generated by
-  scripts/plot_lock.py from run lt1's settled run.
+  scripts/plot_lock.py from the CI run's settled run at tt.
 - doc/plots/inj_shift.png: the injection's phase shift against the pulse's offset, generated by
   scripts/plot_inj.py from the inj bench (doc/injtime-design.md).
 - Not yet made: phase noise by source (the jitter budget is not built), the model against the
-  transistors on the phase step (its figures are in doc/loopbench.md, section 7).
+  transistors on the phase step (its figures are in doc/loopbench.md, sections 7 to 9).
 
 ## Open
 
-signoff/pending lists every open item with its reason; the main ones: the slow corner's cold
-start and relock (the coarse choice's fixed lag at ss), the injection timing (5.5 ps at tt against
-3 ps), the loop at ss and ff in `signoff run` (its cost), the loop bench's cost (113 CPU-minutes a
-corner), the oscillator and model benches' cost, the mismatch bench, the jitter budget, the
+signoff/pending lists every open item with its reason; the main ones: the slow corner's relock
+(264 ns at N = 8), spur and injection timing (the pulse off its no-shift point there), the loop
+at ss and ff in `signoff run` (its cost), the trim's sampler that did not flip over its three
+codes, the oscillator and model benches' cost, the mismatch bench, the jitter budget, the
 logic's OpenROAD flow, a second circuit fault, the doubled-wire-load report.
