@@ -82,7 +82,7 @@ crossings (slow and cold, fast and hot at low supply, passives against devices):
 |---|---|---|---|
 | logic bench: failed checks; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 22; 1 | logic bench (Verilator, around the model at tt's typed parameters, tb/params_tt.txt) |
 | reset test: unknown output bits | 0 | 0 | reset test (Icarus) |
-| Yosys: latches, multiple drivers, warnings; generic cells; flip-flops | 0 | 0; 4982; 564 | `make rtl-check` at the commit of this datasheet |
+| Yosys: latches, multiple drivers, warnings; generic cells; flip-flops | 0 | 0; 5145; 567 | `make rtl-check` at commit 15df341 (the RTL of the CI run) |
 | area and power of the routed logic | | not yet (the OpenROAD flow is not built) | |
 
 ## Loop at 3.0 GHz, N = 12 (loop bench, whole transistor deck, schematic)
