@@ -38,10 +38,10 @@ Steps, at N = 12 (250 MHz reference, 3.0 GHz output); doc/loopbench.md gives eac
     sampler's decision (samp plus its aperture) on stage 1's falling crossing, one a reference
     cycle; the sampler's decisions choose the code as the logic's sign search does.
  4. Closed runs (closed_runs), side by side from trim_b's end, each starting at the vctrl of
-    its own step plus the offset that the transfer predicts at the chosen code: inlock (N_INLOCK
-    + 1 reference cycles at STEP with injection on, started at the equilibrium: spurs,
-    injection timing, power; N_LAST + 1 on the two-run path, where it also gives lock drift
-    and count), pump (the reference REF_SHIFT later, injection off, N_EDGES
+    its own step plus the offset that the transfer predicts at the chosen code: inlock (INLOCK_LEAD
+    + N_INLOCK reference cycles at STEP with injection on, started at the equilibrium, the
+    last N_INLOCK judged: spurs, injection timing, power; 1 + N_LAST on the two-run path,
+    where it also gives lock drift and count), pump (the reference REF_SHIFT later, injection off, N_EDGES
     edges at POINTS_COARSE) and pump_half (its first 3 edges at STEP: its step-halving
     check), and either settled (the whole-transistor path: the reference REF_SHIFT later,
     injection on, N_EDGES edges at POINTS_COARSE: start error, the first edges, lock drift and
