@@ -52,3 +52,13 @@ failure that 50 and 67 points a cycle show (doc/notes/loop-50-points.md); the sa
 predecessors at ff on the sparse solver (run d8_ff) ran to their end. A run whose KLU deck stops
 so now runs once more with the sparse solver (sparse_retry_text in scripts/sucil.py), both
 runs' CPU counted. That retry has not yet run at ff (the session's time went to the CI run).
+
+Seen after the CI run of commit 15df341 (reading its band scans at tt against run lt1's, the
+same netlists and scan decks but for the solver): at the band-search level the scans read band 0
+at 3.9712 GHz on KLU against 3.8091 GHz on the sparse solver (+4.3 %), band 3 at 3.1678 against
+3.1153 (+1.7 %), band 15 at 1.6796 against 1.6790 (+0.04 %); the band the logic's rule chose
+moved from 3 to 4 (counts 101 and 94 about the target 96 in both). The scans run at 100 points
+a 3 GHz cycle, fewer at the fast bands (75 at 4 GHz), and no step-halving check judges them; the
+operating point is solved afterwards at 200 points (halving check 5.7e-5) and the whole deck
+checked (trim_a, -4.2e-5), so the loop's figures do not rest on the scans' accuracy, but the band
+choice does. Not mended: pending scan_step.
