@@ -692,12 +692,12 @@ def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en
     # rshunt: a resistor from every node to ground: kicksync's stack nodes between two off
     # devices leave the operating point singular without one (spice/kicksync.sp's header); the
     # start-state deck needs 1 Gohm (doc/notes/loop-kicksync-op.md), every other deck 10 Gohm.
-    # klu noopiter (transient decks): the KLU solver and the operating point straight into gmin
-    # stepping (the direct Newton attempt before it never converges on these decks): the same
-    # operating point, about a third of its CPU, and the transient about 30 % faster. The
-    # start-state deck (an operating point from nothing, with the stand-ins) keeps the sparse
-    # solver: with klu noopiter it ended in NaN at tt (doc/notes/loop-klu.md)
-    solver = "" if op_only else " klu noopiter"
+    # noopiter (transient decks, which start from an earlier run's state): the operating point
+    # goes straight into gmin stepping (the direct Newton attempt before it never converges on
+    # these decks). The default sparse solver, as every other bench of the project: KLU read
+    # the rings up to 4.3 % faster on the same deck at any step or tolerance
+    # (doc/notes/loop-klu.md)
+    solver = "" if op_only else " noopiter"
     L.append(f".option method=trap{solver} rshunt={rshunt:g}"
              + (" " + options if options else ""))
     if op_only:
@@ -880,23 +880,9 @@ def ngspice(setup, name, dpath):
     return os.waitstatus_to_exitcode(status), ru.ru_utime + ru.ru_stime, wall, log
 
 
-KLU_OPTION = " klu noopiter"
-STEP_TOO_SMALL = re.compile(r"timestep too small", re.I)
-
-
-def sparse_retry_text(text, log_text):
-    """The deck again with the sparse solver and its direct first attempt, if the run with
-    KLU stopped on "Timestep too small" (at ff a settled run did, at 7.1 ns, on the reference
-    driver's inner node: doc/notes/loop-klu.md); else None (the failure is final)."""
-    if KLU_OPTION not in text or not STEP_TOO_SMALL.search(log_text):
-        return None
-    return text.replace(KLU_OPTION, "", 1)
-
-
 def run_one(setup, job):
     """Run one (name, deck text, tstop, t0, step) job; its Run. Each run's own CPU time comes
-    from the operating system (wait4). A run whose KLU deck stops on "Timestep too small" runs
-    once more with the sparse solver (sparse_retry_text); both runs' CPU and wall count."""
+    from the operating system (wait4)."""
     name, text, tstop, t0, step = job
     try:
         dpath = os.path.join(setup.dir, name + ".sp")
@@ -910,15 +896,6 @@ def run_one(setup, job):
             if os.path.exists(old):
                 os.remove(old)
         rc, cpu, wall, log = ngspice(setup, name, dpath)
-        retry = sparse_retry_text(text, open(log, errors="replace").read()) if rc else None
-        if retry is not None:
-            os.replace(log, os.path.join(setup.dir, name + "_klu.log"))
-            print(f"# run {name}: KLU stopped on 'Timestep too small' after {cpu:.0f} s CPU; "
-                  "again with the sparse solver", flush=True)
-            with open(dpath, "w") as f:
-                f.write(retry)
-            rc, cpu2, wall2, log = ngspice(setup, name, dpath)
-            cpu, wall = cpu + cpu2, wall + wall2
         if rc != 0:
             raise BenchError(f"ngspice exited {rc} on {dpath}; see {log}")
         raw = check_log(log, tstop, os.path.join(setup.dir, out))
@@ -1294,7 +1271,7 @@ def balance_deck(setup, vctrl, icp, deltas, step=STEP):
         L.append(f"Vm{i} vo o{i} 0")
         for n in (f"ra{i}", f"ref{i}", f"fa{i}", f"fb{i}", f"up{i}", f"dn{i}", f"tr{i}"):
             L.append(f"Cw_{n} {n} 0 {{cwire}}")
-    L.append(".option method=trap klu")
+    L.append(".option method=trap")
     L.append(f".tran {step:.6e} {tstop:.6e} 0 {step:.6e} uic")
     vecs = " ".join(f"i(vm{i})" for i in range(len(deltas)))
     L.append(".control")

@@ -62,3 +62,26 @@ a 3 GHz cycle, fewer at the fast bands (75 at 4 GHz), and no step-halving check 
 operating point is solved afterwards at 200 points (halving check 5.7e-5) and the whole deck
 checked (trim_a, -4.2e-5), so the loop's figures do not rest on the scans' accuracy, but the band
 choice does. Not mended: pending scan_step.
+
+Then (scratch copies of the CI run's scan deck at tt, `ngspice -b`, the option line alone
+changed): the band scan read on each solver, at each step and tolerance (GHz, bands 0, 3, 6, 9,
+12, 15):
+
+| solver, points a cycle, reltol | band frequencies |
+|---|---|
+| KLU, 100, default | 3.9712 3.1678 2.6093 2.2077 1.9073 1.6796 |
+| KLU, 200, default | 3.9739 3.1691 2.6100 2.2081 1.9077 1.6797 |
+| KLU, 100, 1e-4 | 3.9712 3.1678 2.6093 2.2077 1.9073 1.6796 |
+| sparse, 100, default | 3.8091 3.1153 2.5928 2.2024 1.9050 1.6790 |
+| sparse, 200, default | 3.8113 3.1165 2.5934 2.2028 1.9054 1.6792 |
+| sparse, 100, 1e-4 | 3.8092 3.1153 2.5928 2.2024 1.9050 1.6790 |
+
+Neither the step nor the tolerance moves either solver's figures by more than 0.07 %, but the
+two solvers differ by 4.3 % at band 0: they solve the same deck to different answers, which no
+accuracy setting explains (a difference in how the matrix is assembled for one of them is the
+likely kind; not found which). Every other bench of the project, and the model's fits, run on
+the sparse solver. So the loop bench went back to the sparse solver, keeping noopiter on its
+transient decks (sparse with noopiter: the same operating point to 5e-13 V, 50 s of CPU against
+101 s for the 0.1 ns deck above); the KLU runs of this session (ltt3, lss3, lff5, ltt7, lss6,
+lff7 and the CI run of commit 15df341) simulated with the solver that disagrees, and their
+figures stand only as the history of that choice.
