@@ -445,10 +445,13 @@ every run).
 ## 9. This session: cheaper runs, the logic's own pump code, the three corners
 
 What changed in scripts/sucil.py (each failure has its note in doc/notes/):
-- every transient deck carries `.option klu noopiter`: the operating point that each continued
-  run solves went from about 100 s to about 30 s of CPU, the transient about 30 % faster on an
-  idle machine (doc/notes/loop-klu.md); the start-state deck keeps the sparse solver (NaN at
-  tt), and a KLU run that stops on "Timestep too small" runs again on the sparse solver (ff);
+- every transient deck carried `.option klu noopiter` for most of the session: the operating
+  point that each continued run solves went from about 100 s to about 30 s of CPU, the transient
+  about 30 % faster on an idle machine; then the KLU solver was found to read the rings up to
+  4.3 % faster than the sparse solver on the same deck, at any step or tolerance
+  (doc/notes/loop-klu.md), and the bench went back to the sparse solver, keeping noopiter (the
+  operating point in about half its CPU). Every run in the tables below except the last CI run
+  (README, doc/ci-time.md) is a KLU run: its figures are the history of that choice;
 - the in-lock run judges 4 reference cycles instead of 10 (spurs, injection timing, power; lock
   drift and count come from the settled run on this path), after 4 lead cycles that it does not
   judge (doc/notes/loop-inlock-lead.md): 32 ns instead of 44;

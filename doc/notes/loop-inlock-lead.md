@@ -12,8 +12,8 @@ the first cycles weighed less.
 Cause: four judged cycles begin one cycle after a start that is only as close to the
 equilibrium as the transfer fit allows.
 
-Then seen (run ltt7, `signoff sim signoff/sucil.toml loop --corner tt`, two cycles before the
-four judged): 0.433 ps at tt, the four pulses' offsets against the ring's crossing -6.46, -6.16,
+Then seen (run ltt7, `signoff sim signoff/sucil.toml loop --corner tt`, on the KLU solver that the
+bench has left since (doc/notes/loop-klu.md), two cycles before the four judged): 0.433 ps at tt, the four pulses' offsets against the ring's crossing -6.46, -6.16,
 -5.95, -5.81 ps: a geometric approach (each step about 0.68 of the one before) to about -5.5 ps,
 the start about 1 ps from it.
 
