@@ -694,9 +694,9 @@ def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en
     # start-state deck needs 1 Gohm (doc/notes/loop-kicksync-op.md), every other deck 10 Gohm.
     # noopiter (transient decks, which start from an earlier run's state): the operating point
     # goes straight into gmin stepping (the direct Newton attempt before it never converges on
-    # these decks). The default sparse solver, as every other bench of the project: KLU read
-    # the rings up to 4.3 % faster on the same deck at any step or tolerance
-    # (doc/notes/loop-klu.md)
+    # these decks). The default sparse solver, as every other bench of the project
+    # (doc/notes/loop-klu.md: KLU ran faster; it was left on a wrong belief, and at ff a
+    # settled run stopped on it with "Timestep too small")
     solver = "" if op_only else " noopiter"
     L.append(f".option method=trap{solver} rshunt={rshunt:g}"
              + (" " + options if options else ""))

@@ -447,11 +447,11 @@ every run).
 What changed in scripts/sucil.py (each failure has its note in doc/notes/):
 - every transient deck carried `.option klu noopiter` for most of the session: the operating
   point that each continued run solves went from about 100 s to about 30 s of CPU, the transient
-  about 30 % faster on an idle machine; then the KLU solver was found to read the rings up to
-  4.3 % faster than the sparse solver on the same deck, at any step or tolerance
-  (doc/notes/loop-klu.md), and the bench went back to the sparse solver, keeping noopiter (the
-  operating point in about half its CPU). Every run in the tables below except the last CI run
-  (README, doc/ci-time.md) is a KLU run: its figures are the history of that choice;
+  about 30 % faster on an idle machine; the bench went back to the sparse solver, keeping
+  noopiter (the operating point in about half its CPU), on the belief that KLU read the rings
+  4.3 % faster; the cause was noopiter itself on the uic scan decks (the start, not the solver:
+  doc/notes/loop-klu.md, pending scan_start). Every run in the tables below except the last CI
+  run (README, doc/ci-time.md) is a KLU run;
 - the in-lock run judges 4 reference cycles instead of 10 (spurs, injection timing, power; lock
   drift and count come from the settled run on this path), after 4 lead cycles that it does not
   judge (doc/notes/loop-inlock-lead.md): 32 ns instead of 44;

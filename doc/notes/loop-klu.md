@@ -64,24 +64,28 @@ checked (trim_a, -4.2e-5), so the loop's figures do not rest on the scans' accur
 choice does. Not mended: pending scan_step.
 
 Then (scratch copies of the CI run's scan deck at tt, `ngspice -b`, the option line alone
-changed): the band scan read on each solver, at each step and tolerance (GHz, bands 0, 3, 6, 9,
-12, 15):
+changed): the band scan read on each option line, at each step and tolerance (GHz, bands 0, 3,
+6, 9, 12, 15):
 
-| solver, points a cycle, reltol | band frequencies |
+| options, points a cycle, reltol | band frequencies |
 |---|---|
-| KLU, 100, default | 3.9712 3.1678 2.6093 2.2077 1.9073 1.6796 |
-| KLU, 200, default | 3.9739 3.1691 2.6100 2.2081 1.9077 1.6797 |
-| KLU, 100, 1e-4 | 3.9712 3.1678 2.6093 2.2077 1.9073 1.6796 |
+| klu noopiter, 100, default | 3.9712 3.1678 2.6093 2.2077 1.9073 1.6796 |
+| klu noopiter, 200, default | 3.9739 3.1691 2.6100 2.2081 1.9077 1.6797 |
+| klu noopiter, 100, 1e-4 | 3.9712 3.1678 2.6093 2.2077 1.9073 1.6796 |
 | sparse, 100, default | 3.8091 3.1153 2.5928 2.2024 1.9050 1.6790 |
 | sparse, 200, default | 3.8113 3.1165 2.5934 2.2028 1.9054 1.6792 |
 | sparse, 100, 1e-4 | 3.8092 3.1153 2.5928 2.2024 1.9050 1.6790 |
+| sparse noopiter, 100, default | 3.9712 3.1678 2.6093 2.2077 1.9073 1.6796 |
+| klu (no noopiter), 100, default | 3.8091 3.1153 2.5928 2.2024 1.9050 1.6790 |
 
-Neither the step nor the tolerance moves either solver's figures by more than 0.07 %, but the
-two solvers differ by 4.3 % at band 0: they solve the same deck to different answers, which no
-accuracy setting explains (a difference in how the matrix is assembled for one of them is the
-likely kind; not found which). Every other bench of the project, and the model's fits, run on
-the sparse solver. So the loop bench went back to the sparse solver, keeping noopiter on its
-transient decks (sparse with noopiter: the same operating point to 5e-13 V, 50 s of CPU against
-101 s for the 0.1 ns deck above); the KLU runs of this session (ltt3, lss3, lff5, ltt7, lss6,
-lff7 and the CI run of commit 15df341) simulated with the solver that disagrees, and their
-figures stand only as the history of that choice.
+Neither the step nor the tolerance moves a figure by more than 0.07 %, and the solver moves
+none: noopiter does, by 4.3 % at band 0, 1.7 % at band 3 and 0.04 % at band 15, the bands read
+in that order from the start. The scan deck starts with uic from the start state; with noopiter
+the first point of the transient is solved another way, and the rings come out of the start on
+another path. That the difference fades band by band says the scan reads the first bands before
+the rings have settled from their start (SCAN_FIRST 2.5 ns), so the band the logic's rule
+chooses (3 or 4 at tt, counts 101 and 94 about the target 96) rests on the start (pending
+scan_start). Found only after the bench had gone back to the sparse solver on the belief that
+KLU was the cause (commit ca1568a); the bench keeps the sparse solver (the default of every
+other bench) and noopiter, so the KLU speed-up is given up, and the runs of this session on KLU
+with noopiter read the same scans as the bench does now.
