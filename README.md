@@ -33,7 +33,7 @@ schematic (transistors) or from the loop model fitted to it, and nothing analog 
 ## Results
 
 Figures of the CI run (`.ci/run` in a clean clone with an empty HOME: `signoff run
-signoff/sucil.toml`, commit 15df341, run folders build/signoff/sucil/spec/BENCH/CORNER) unless the
+signoff/sucil.toml`, commit ca1568a, run folders build/signoff/sucil/spec/BENCH/CORNER) unless the
 row names another run. In `signoff run` the loop bench runs at tt only (its cost, doc/ci-time.md);
 at ss and ff it stops at once and its rows there are pending; its development runs at ss and ff
 are named in the row. "schematic" means transistors (ASAP7 predictive models, 0.15 fF on every
@@ -75,14 +75,16 @@ Faults: a divider decode slip (tests/faults/circuit_div_load_bit.patch) moves di
 the model bench, and a loss that leaves injection on (tests/faults/logic_loss_keeps_injection.patch)
 fails the logic bench: both caught in the CI run (signoff's faults check, 472 s).
 
-Each bench's wall time in the CI run: osc 19 to 21 minutes a corner (four runs side by side, at
-nice 5), model 12.5 / 13 / 15 minutes (tt / ss / ff, nice 5), loop 38 minutes at tt (0 at ss
-and ff, where it stops by design), logic and reset about a minute, faults 8 minutes; the whole
-`.ci/run` 46 minutes 37 s of wall and 251 CPU-minutes (doc/ci-time.md).
+Each bench's wall time in the CI run: osc 20 to 22 minutes a corner (four runs side by side, at
+nice 5), model 14.6 / 15.6 / 17.2 minutes (tt / ss / ff, nice 5), loop 49 minutes at tt (0 at ss
+and ff, where it stops by design), logic and reset about a minute, faults 7 minutes; the whole
+`.ci/run` 56 minutes 49 s of wall and 291 CPU-minutes (doc/ci-time.md). The loop's figures at
+tt are the same to the digits printed as in the CI run of commit 15df341, whose loop ran on the
+KLU solver (38 minutes, 98 CPU-minutes; doc/notes/loop-klu.md).
 
 Plots: doc/plots/tuning.png (tuning curves at every corner; scripts/plot_tuning.py from the osc
-bench's runs), doc/plots/lock.png (the lock transient; scripts/plot_lock.py from the CI run's
-settled run at tt), doc/plots/inj_shift.png (injection phase shift; scripts/plot_inj.py).
+bench's runs), doc/plots/lock.png (the lock transient; scripts/plot_lock.py from the settled run
+at tt of the CI run of commit 15df341, the same figures as the last CI run's), doc/plots/inj_shift.png (injection phase shift; scripts/plot_inj.py).
 
 ## Two commands
 

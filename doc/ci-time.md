@@ -35,37 +35,40 @@ the three corners: more than CI's whole budget.
 
 ## The sign-off run
 
-Measured in one whole run of `.ci/run` in a clean clone with an empty HOME (commit 15df341, 8
-cores, nothing else running; `/usr/bin/time -v bash .ci/run`): 46 minutes 37 s of wall in all and
-250.4 minutes of user CPU (plus 0.8 of system). signoff's spec check took 2300 s and its faults
-check 472 s; the tests (328, 19 s), the installs and signoff's other checks the rest. Each
-bench's run (folder build/signoff/sucil/spec/BENCH/CORNER; CPU as the bench prints it in cpu_s,
-wall from the run's start to its folder's last file):
+Measured in one whole run of `.ci/run` in a clean clone with an empty HOME (commit ca1568a, 8
+cores, nothing else running; `/usr/bin/time -v bash .ci/run`): 56 minutes 49 s of wall in all
+and 290.1 minutes of user CPU (plus 0.8 of system). signoff's spec check took 2971 s and its
+faults check 409 s; the tests (327, 23 s), the installs and signoff's other checks the rest.
+Each bench's run (folder build/signoff/sucil/spec/BENCH/CORNER; CPU as the bench prints it in
+cpu_s, wall from the run's start to its folder's last file):
 
 | bench | corner | CPU (s) | wall (min) | what it printed |
 |---|---|---|---|---|
-| osc | tt | 1104 | 19.7 | every row met |
-| osc | ss (125 C) | 1012 | 18.8 | every row met |
-| osc | ss (-40 C, rows range_high_cold and phase_order_cold) | 1089 | 19.7 | every row met |
-| osc | ff | 1212 | 20.6 | every row met |
-| model | tt | 657 | 12.5 | every row met |
-| model | ss | 692 | 13.1 | relock missed (264 ns; pending) |
-| model | ff | 811 | 14.7 | every row met |
-| loop | tt | 5884 | 38.3 | every row met at tt (inj_timing 2.76 ps) |
-| loop | ss, ff | 0.3 each | 0 | stops at once by design (SUCIL_CORNERS; pending loop_cost) |
+| osc | tt | 1287 | 21.0 | every row met |
+| osc | ss (125 C) | 1171 | 19.7 | every row met |
+| osc | ss (-40 C, rows range_high_cold and phase_order_cold) | 1273 | 21.0 | every row met |
+| osc | ff | 1399 | 22.1 | every row met |
+| model | tt | 794 | 14.6 | every row met |
+| model | ss | 850 | 15.6 | relock missed (264 ns; pending) |
+| model | ff | 960 | 17.2 | every row met |
+| loop | tt | 7400 | 48.8 | every row met at tt (inj_timing 2.76 ps) |
+| loop | ss, ff | under 1 each | 0 | stops at once by design (SUCIL_CORNERS; pending loop_cost) |
 | logic, reset | (no corner) | about 50 | about 1 | 22 cases, 0 failures; unknown_bits 0 |
-| faults (circuit_div_load_bit: the model bench at three corners; logic_loss_keeps_injection: the logic bench) | | | 7.9 (472 s) | both caught |
+| faults (circuit_div_load_bit: the model bench at three corners; logic_loss_keeps_injection: the logic bench) | | | 6.8 (409 s) | both caught |
 
 The osc and model benches run their ngspice at nice 5 (scripts/osc.py, scripts/model.py NICE):
-the loop bench sets the wall, and they give way to it. The loop bench at tt took 881 s before
-its closed runs and then 1382 s (settled, pump, in-lock and pump_half side by side); its costs by
-run are in doc/loopbench.md section 9. Against the CI run of commit 3e302cd below: the loop's
-wall 38 instead of 50 minutes (KLU and the operating point straight into gmin stepping, four
-in-lock cycles judged instead of ten), the whole run 46.6 instead of 57.3 minutes.
+the loop bench sets the wall, and they give way to it. The loop bench at tt took 1203 s before
+its closed runs and 1726 s for them (settled, pump, in-lock and pump_half side by side).
 
-What a second loop corner would add: about 100 CPU-minutes (the run above: 98) to the 250, near
-the 360, and a second chain of about 40 minutes beside the first; not tried in a whole run, and
-the ff development run stopped (doc/notes/loop-klu.md), so CI runs the loop at tt only.
+### The CI run of commit 15df341 (the loop on the KLU solver)
+
+46 minutes 37 s of wall and 250.4 minutes of user CPU: osc 1104 / 1012 / 1089 / 1212 s (tt, ss,
+ss -40 C, ff), model 657 / 692 / 811 s, loop 5884 s and 38.3 minutes at tt with the same figures,
+faults 472 s. The loop bench left KLU afterwards on a belief shown wrong since
+(doc/notes/loop-klu.md); its speed is the lever to take back.
+
+What a second loop corner would add: about 120 CPU-minutes (sparse) to the 290 and a second chain
+of about 50 minutes beside the first: over the budget, so CI runs the loop at tt only.
 
 ### The CI run of commit 3e302cd (the session before)
 
