@@ -2091,13 +2091,26 @@ def measure_pump_pfd(c):
     return P
 
 
+class DividerStop(Exception):
+    """The divider does not divide by every ratio of 8 to 12: the block stage's figures (F)."""
+
+    def __init__(self, F):
+        super().__init__("divider ratios " + ", ".join(f"{n}: {r}" for n, r in F["div_ratios"].items()))
+        self.F = F
+
+
 def measure_corner(c, log=print):
     """Every block measurement and fit of the corner: (params, figures, injection results).
-    The loop bench calls this (or the stage functions) at its own corner."""
+    The loop bench calls this (or the stage functions) at its own corner. Raises DividerStop
+    after the block stage when the divider misses a ratio of 8 to 12: the injection fits and
+    the model's runs rest on the loop dividing by N, so nothing after it would describe this
+    loop (the row divider_ratios fails on the figure printed)."""
     jobs, ctx = stage1_jobs(c)
     run_decks(c, jobs)
     P, F = stage1_results(c, ctx)
     log(f"# stage 1 (blocks) done: cpu {cpu_seconds():.0f} s")
+    if F["div_ratios_ok"] < len(DIV_NS):
+        raise DividerStop(F)
     plans = stage2(c, P)
     R = stage2_results(c, P, plans)
     log(f"# stage 2 (injection) done: cpu {cpu_seconds():.0f} s")
@@ -2745,8 +2758,9 @@ def model_stage(c, P, path, log=print):
     return F
 
 
-def figure_lines(F, R):
-    out = [f"dcdl_range_ps = {F['dcdl_range_ps']:.4f}",
+def block_lines(F):
+    """The block stage's figures, as the bench prints them."""
+    return [f"dcdl_range_ps = {F['dcdl_range_ps']:.4f}",
            f"dcdl_step_max_ps = {F['dcdl_step_max_ps']:.4f}",
            f"dcdl_monotonic = {F['dcdl_monotonic']}",
            f"div_ratios_ok = {F['div_ratios_ok']}",
@@ -2756,6 +2770,10 @@ def figure_lines(F, R):
            f"ring_check_err_pct = {F['ring_check_err_pct']:.4f}",
            f"pfd_trip_ps = {F['pfd_trip_ps']:.3f}",
            f"pgen_half_ps = {F['pgen_half_ps']:.4f}"]
+
+
+def figure_lines(F, R):
+    out = block_lines(F)
     for n in (12, 8):
         r = R[n]
         out += [f"inj_n{n}_beta = {r['beta']:.4f}",
@@ -2789,6 +2807,15 @@ def bench():
         write_params(path, P, [f"SUCIL model parameters, corner {c.name}: measured by the model "
                                "bench (scripts/model.py, bench model) in this run"])
         F.update(model_stage(c, P, path))
+    except DividerStop as e:
+        # the block stage's figures stand (divider_ratios fails on its own figure); the rows
+        # of the later stages print no value, and signoff fails them for that
+        for line in block_lines(e.F):
+            print(line)
+        print(f"# model bench stopped after its block stage: {e}; the injection fits and the "
+              "model's runs (cold start, relock, bandwidth) were not run", flush=True)
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return 0
     except (ModelError, M.MeasureError) as e:
         print(f"model bench FAILED: {e}", flush=True)
         print(f"cpu_s = {cpu_seconds():.1f}")

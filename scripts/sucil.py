@@ -692,12 +692,14 @@ def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en
     # rshunt: a resistor from every node to ground: kicksync's stack nodes between two off
     # devices leave the operating point singular without one (spice/kicksync.sp's header); the
     # start-state deck needs 1 Gohm (doc/notes/loop-kicksync-op.md), every other deck 10 Gohm.
-    # noopiter (transient decks, which start from an earlier run's state): the operating point
-    # goes straight into gmin stepping (the direct Newton attempt before it never converges on
-    # these decks). The default sparse solver, as every other bench of the project
-    # (doc/notes/loop-klu.md: KLU ran faster; it was left on a wrong belief, and at ff a
-    # settled run stopped on it with "Timestep too small")
-    solver = "" if op_only else " noopiter"
+    # klu noopiter (transient decks, which start from an earlier run's state): the KLU solver
+    # and the operating point straight into gmin stepping (the direct Newton attempt before it
+    # never converges on these decks): the same operating point, about a third of its CPU, and
+    # the transient about 30 % faster (doc/notes/loop-klu.md). The start-state deck (an
+    # operating point from nothing, with the stand-ins) keeps the sparse solver: with klu
+    # noopiter it ended in NaN at tt. A KLU run that stops on "Timestep too small" runs once
+    # more on the sparse solver (sparse_retry_text)
+    solver = "" if op_only else KLU_OPTION
     L.append(f".option method=trap{solver} rshunt={rshunt:g}"
              + (" " + options if options else ""))
     if op_only:
@@ -880,9 +882,23 @@ def ngspice(setup, name, dpath):
     return os.waitstatus_to_exitcode(status), ru.ru_utime + ru.ru_stime, wall, log
 
 
+KLU_OPTION = " klu noopiter"
+STEP_TOO_SMALL = re.compile(r"timestep too small", re.I)
+
+
+def sparse_retry_text(text, log_text):
+    """The deck again on the sparse solver (noopiter kept), if the run on KLU stopped on
+    "Timestep too small" (at ff a settled run did, at 7.1 ns, on the reference driver's inner
+    node: doc/notes/loop-klu.md); else None (the failure is final)."""
+    if KLU_OPTION not in text or not STEP_TOO_SMALL.search(log_text):
+        return None
+    return text.replace(KLU_OPTION, " noopiter", 1)
+
+
 def run_one(setup, job):
     """Run one (name, deck text, tstop, t0, step) job; its Run. Each run's own CPU time comes
-    from the operating system (wait4)."""
+    from the operating system (wait4). A run whose KLU deck stops on "Timestep too small" runs
+    once more on the sparse solver (sparse_retry_text); both runs' CPU and wall count."""
     name, text, tstop, t0, step = job
     try:
         dpath = os.path.join(setup.dir, name + ".sp")
@@ -896,6 +912,15 @@ def run_one(setup, job):
             if os.path.exists(old):
                 os.remove(old)
         rc, cpu, wall, log = ngspice(setup, name, dpath)
+        retry = sparse_retry_text(text, open(log, errors="replace").read())
+        if retry is not None:
+            os.replace(log, os.path.join(setup.dir, name + "_klu.log"))
+            print(f"# run {name}: KLU stopped on 'Timestep too small' after {cpu:.0f} s CPU; "
+                  "again on the sparse solver", flush=True)
+            with open(dpath, "w") as f:
+                f.write(retry)
+            rc, cpu2, wall2, log = ngspice(setup, name, dpath)
+            cpu, wall = cpu + cpu2, wall + wall2
         if rc != 0:
             raise BenchError(f"ngspice exited {rc} on {dpath}; see {log}")
         raw = check_log(log, tstop, os.path.join(setup.dir, out))

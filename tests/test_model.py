@@ -731,3 +731,40 @@ def test_sample_rising_changes_counts_around_the_half_period():
     assert M.sample_rising_changes(xs, [0.01, -0.02, 0.03, 0.08, -0.01]) == 2   # one across the wrap
     assert M.sample_rising_changes(xs[::-1], [-0.01, 0.08, 0.03, -0.02, 0.01]) == 2  # any order
     assert M.sample_rising_changes(xs, [-0.03, -0.02, 0.03, 0.08, 0.01]) == 1
+
+
+def _stage1_figures(ok):
+    ratios = {8: 8, 9: 11, 10: 8, 11: 11, 12: 12} if ok < 5 else {n: n for n in (8, 9, 10, 11, 12)}
+    F = {"dcdl_range_ps": 30.0, "dcdl_step_max_ps": 1.2, "dcdl_monotonic": 1,
+         "div_ratios_ok": ok, "div_ratios": ratios, "pmux_spread_ps": 1.0, "fcnt_ratio": 1.0,
+         "ring_fit_err_pct": 0.1, "ring_check_err_pct": 0.1, "pfd_trip_ps": 150.0,
+         "pgen_half_ps": 40.0}
+    return F
+
+
+@pytest.mark.parametrize("ok, stops", [(3, True), (5, False)])
+def test_measure_corner_stops_on_a_divider_that_misses_a_ratio(monkeypatch, ok, stops):
+    later = []
+    monkeypatch.setattr(M, "stage1_jobs", lambda c: ([], {}))
+    monkeypatch.setattr(M, "run_decks", lambda c, jobs: {})
+    monkeypatch.setattr(M, "stage1_results", lambda c, ctx: ({}, _stage1_figures(ok)))
+    monkeypatch.setattr(M, "stage2", lambda c, P: later.append("stage2") or {})
+    monkeypatch.setattr(M, "stage2_results", lambda c, P, plans: {})
+    if stops:
+        with pytest.raises(M.DividerStop, match="9: 11, 10: 8"):
+            M.measure_corner(None, log=lambda s: None)
+        assert later == []
+    else:
+        M.measure_corner(None, log=lambda s: None)
+        assert later == ["stage2"]
+
+
+def test_bench_prints_the_block_figures_and_stops_on_a_divider_slip(monkeypatch, capsys):
+    monkeypatch.setattr(M, "Corner", lambda: None)
+    monkeypatch.setattr(M, "measure_corner",
+                        lambda c: (_ for _ in ()).throw(M.DividerStop(_stage1_figures(3))))
+    monkeypatch.setattr(M, "model_stage", lambda *a: pytest.fail("the model ran"))
+    assert M.bench() == 0
+    out = capsys.readouterr().out
+    assert "div_ratios_ok = 3" in out and "dcdl_range_ps = 30.0000" in out
+    assert "cold_start_us" not in out and "stopped after its block stage" in out

@@ -634,3 +634,14 @@ def test_logic_mirror_matches_the_rtl_reset_values():
     assert (reset("gain_t0"), reset("gain_t1"), reset("gain_t2")) == S.GAIN_T
     assert reset("band_tol") == S.BAND_TOL
 
+
+
+def test_sparse_retry_only_for_a_klu_deck_that_stopped_on_its_step():
+    deck = "* d\n.option method=trap klu noopiter rshunt=1e+10\n.tran 1p 1n\n.end\n"
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 7.1e-09\nrun simulation(s) aborted\n"
+    again = S.sparse_retry_text(deck, stop)
+    assert again == deck.replace(" klu noopiter", " noopiter")
+    assert "klu" not in again and "rshunt=1e+10" in again and ".tran 1p 1n" in again
+    assert S.sparse_retry_text(deck, "Error: no such vector v(q)\n") is None    # other failures
+    assert S.sparse_retry_text(again, stop) is None                            # one retry only
+    assert S.sparse_retry_text(deck, "") is None                               # nothing read
