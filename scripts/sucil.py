@@ -1379,7 +1379,7 @@ class Loop:
     def __init__(self, setup):
         self.s = setup
         self.vdd = setup.vdd
-        self.timing = {}                       # (code, ring deck) -> [samp - ref pin delays]
+        self.timing = {}                       # (code, ring deck, coarse step) -> [samp - ref pin delays]
         self.starts = {}                       # start states by (band, vctrl, pre_sel)
         self.job_codes = {}
         self.run_band = {}                     # run name -> its band code at the end
@@ -1513,7 +1513,8 @@ class Loop:
             if after[0] - rk[0] > per / 2:
                 raise BenchError(f"{run.name}: no samp edge after reference edge {k}")
             with self.lock:
-                self.timing.setdefault((c, ring), []).append(after[0] - rk[0])
+                self.timing.setdefault((c, ring, step > STEP * 1.001), []).append(
+                    after[0] - rk[0])
         if not ring:
             rk = ref[ref > firsts[0]]
             ai = refi[refi > rk[0]]
@@ -1522,26 +1523,32 @@ class Loop:
             self.d_drv = float(ref[ref > mid][0] - mid)
 
     def code_delay(self):
-        """samp delay (from the reference pin) of the whole deck for every code: the mean of its
-        own measurements where the whole deck timed the code, else a least-squares fit on the
-        code's bits (binary-weighted line) over every code timed, with one more constant for
-        the codes that the ring deck timed (its reference input and samp carry fewer loads:
-        the PFD and phsnap are left out)."""
+        """samp delay (from the reference pin) of the whole deck at STEP for every code: the
+        mean of its own measurements where the whole deck timed the code at STEP, else a
+        least-squares fit on the code's bits (binary-weighted line) over every code timed, with
+        one more constant for the codes that the ring deck timed (its reference input and samp
+        carry fewer loads: the PFD and phsnap are left out) and one for the codes timed at the
+        coarse step (samp comes about 1 ps later there: code 16 143.48 ps at 100 points a
+        cycle against 142.05 at 200 on the whole deck, CI run of commit ca1568a; without this
+        constant the coarse runs' mostly even codes took the offset into the LSB's weight and
+        the trim's codes missed the sampler's flip: doc/notes/loop-trim-sampler.md)."""
         meas = {}
-        for (c, ring), v in self.timing.items():
-            meas[(c, ring)] = float(np.mean(v))
+        for (c, ring, coarse), v in self.timing.items():
+            meas[(c, ring, coarse)] = float(np.mean(v))
         keys = sorted(meas)
-        if len(keys) < CODE_BITS + 2:
+        if len(keys) < CODE_BITS + 3:
             raise BenchError(f"DCDL: {len(keys)} codes timed, the bit fit needs "
-                             f"{CODE_BITS + 2}")
-        if not any(not ring for _, ring in keys):
-            raise BenchError("DCDL: no code timed on the whole deck")
-        A = np.array([[1.0, float(ring)] + bits(c, CODE_BITS) for c, ring in keys])
+                             f"{CODE_BITS + 3}")
+        if not any(not ring and not coarse for _, ring, coarse in keys):
+            raise BenchError("DCDL: no code timed on the whole deck at the fine step")
+        A = np.array([[1.0, float(ring), float(coarse)] + bits(c, CODE_BITS)
+                      for c, ring, coarse in keys])
         y = np.array([meas[k] for k in keys])
         w, *_ = np.linalg.lstsq(A, y, rcond=None)
         table = {}
         for c in range(2 ** CODE_BITS):
-            table[c] = meas.get((c, False), float(np.dot([1.0, 0.0] + bits(c, CODE_BITS), w)))
+            table[c] = meas.get((c, False, False),
+                                float(np.dot([1.0, 0.0, 0.0] + bits(c, CODE_BITS), w)))
         self.dcdl_fit_res = float(np.max(np.abs(A @ w - y)))
         self.ring_deck_samp = float(w[1])
         return table
@@ -1812,17 +1819,19 @@ class Loop:
                  f"centre {self.xfer['centre_vs_samp'] * 1e12:+.2f} ps after samp; fit "
                  f"residual {self.xfer['res'] * 1e12:.2f} ps")
 
-    def code_for_samp(self, run, table, pin):
+    def code_for_samp(self, run, table, pin, per=T_OUT):
         """The code (fractional, by interpolation of the code table) whose decision instant
         (samp plus the sampler's aperture), for the reference pin edge at `pin` (bench time
         line), falls on stage 1's falling crossing (outp falling through outn) predicted from
-        `run`'s last crossings."""
+        `run`'s last crossing, `per` a period on (the trim run runs at the operating point
+        corrected to 3.0 GHz: T_OUT; the last three periods of the check run, used before,
+        swing by 0.05 ps with the reference period's activity and put the crossing 0.7 ps
+        off over nine periods at tt: doc/notes/loop-trim-sampler.md)."""
         d = run.data
         diff = d["s1p"] - d["s1n"]
         falls = M.crossings(d["t"], diff, 0.0, "fall") + run.t0
-        up = M.crossings(d["t"], diff, 0.0, "rise") + run.t0
-        per = (up[-1] - up[-4]) / 3
-        n = math.ceil((pin + table[0] - falls[-1]) / per - 0.5)
+        if falls.size == 0:
+            raise BenchError(f"{run.name}: no falling crossing of stage 1")
         best = None
         for c in range(2 ** CODE_BITS):
             s = pin + table[c] + self.aperture          # where the sampler decides
@@ -1830,7 +1839,6 @@ class Loop:
             e = s - (falls[-1] + k * per)
             if best is None or abs(e) < abs(best[1]):
                 best = (c, e)
-        del n
         # fractional code: along the table's slope near the best code
         c = best[0]
         c2 = c + 1 if c < 31 else c - 1

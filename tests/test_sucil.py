@@ -645,3 +645,106 @@ def test_sparse_retry_only_for_a_klu_deck_that_stopped_on_its_step():
     assert S.sparse_retry_text(deck, "Error: no such vector v(q)\n") is None    # other failures
     assert S.sparse_retry_text(again, stop) is None                            # one retry only
     assert S.sparse_retry_text(deck, "") is None                               # nothing read
+
+
+# ---- the DCDL code table and the trim's code (doc/notes/loop-trim-sampler.md) ---------------
+
+def _samp_delay(c, ring, coarse):
+    """A DCDL with unequal bit weights (ps): 120 + weights . bits, the ring deck 2.9 ps
+    earlier, the coarse step 1.4 ps later."""
+    wts = (1.1, 1.9, 4.2, 7.8, 16.3)
+    return 1e-12 * (120.0 + sum(w for k, w in enumerate(wts) if c >> k & 1)
+                    - 2.9 * ring + 1.4 * coarse)
+
+
+def _loop_with_timings(entries):
+    lp = S.Loop.__new__(S.Loop)
+    lp.timing = {}
+    for c, ring, coarse in entries:
+        lp.timing[(c, ring, coarse)] = [_samp_delay(c, ring, coarse)]
+    return lp
+
+
+# the CI run of commit ca1568a's codes at tt: ring deck at 200 and 100 points, whole deck at 200
+CI_CODES = ([(c, True, False) for c in (0, 31, 1, 24, 3, 5)]
+            + [(c, True, True) for c in (16, 8, 4, 2, 12, 20)]
+            + [(c, False, False) for c in (16, 14, 18)])
+
+
+def test_code_delay_takes_the_ring_deck_and_the_coarse_step_apart():
+    lp = _loop_with_timings(CI_CODES)
+    table = lp.code_delay()
+    for c in range(32):
+        assert table[c] == pytest.approx(_samp_delay(c, False, False), abs=1e-15)
+    assert lp.dcdl_fit_res < 1e-15
+    # a code timed on the whole deck at the fine step is taken as measured
+    lp.timing[(16, False, False)] = [_samp_delay(16, False, False) + 0.3e-12]
+    assert lp.code_delay()[16] == pytest.approx(_samp_delay(16, False, False) + 0.3e-12)
+
+
+def test_code_delay_of_the_ci_codes_without_the_coarse_constant_was_wrong():
+    # the same timings fitted as one population (the bench before this change) miss code 15
+    # by more than half a code: the fault this constant mends
+    lp = _loop_with_timings(CI_CODES)
+    merged = {(c, ring, False): v for (c, ring, coarse), v in lp.timing.items()}
+    lp.timing = merged
+    assert abs(lp.code_delay()[15] - _samp_delay(15, False, False)) > 0.5e-12
+
+
+def test_code_delay_refuses_too_few_codes_and_no_fine_whole_deck_code():
+    with pytest.raises(S.BenchError, match="codes timed"):
+        _loop_with_timings(CI_CODES[:7]).code_delay()
+    with pytest.raises(S.BenchError, match="whole deck at the fine step"):
+        _loop_with_timings(CI_CODES[:12] + [(16, False, True)]).code_delay()
+
+
+def _ring_run(t_fall0, per, n=12, t0=0.0):
+    """A run whose stage-1 differential is a sine falling through zero at t_fall0 + k per."""
+    t = np.arange(0.0, n * per, per / 400)
+    diff = -np.sin(2 * np.pi * (t - t_fall0) / per)
+    d = {"t": t, "s1p": diff / 2, "s1n": -diff / 2}
+    return S.Run("trim_a", d, {}, t0, t[-1], S.STEP, 0, 0)
+
+
+@pytest.mark.parametrize("target", [7.0, 18.0, 25.0])
+def test_code_for_samp_finds_the_code_whose_decision_meets_the_crossing(target):
+    lp = _loop_with_timings(CI_CODES)
+    lp.aperture = 10.35e-12
+    table = lp.code_delay()
+    run = _ring_run(0.1e-9, S.T_OUT, t0=1e-9)
+    pin = 9.0e-9
+    # put a falling crossing exactly where code `target` decides: shift the ring
+    want = pin + table[int(target)] + lp.aperture
+    k = math.floor((want - run.t0 - 0.1e-9) / S.T_OUT)
+    run = _ring_run(want - run.t0 - k * S.T_OUT, S.T_OUT, t0=1e-9)
+    assert lp.code_for_samp(run, table, pin) == pytest.approx(target, abs=0.05)
+    # half a code later in the ring: the fraction follows, the right way (between the two
+    # codes; the interpolation takes one neighbour's step, and these steps are unequal)
+    step = table[int(target) + 1] - table[int(target)]
+    later = _ring_run(want - run.t0 - k * S.T_OUT + step / 2, S.T_OUT, t0=1e-9)
+    assert target + 0.2 < lp.code_for_samp(later, table, pin) < target + 0.8
+
+
+def test_code_for_samp_extrapolates_at_the_period_given():
+    # the check run's own periods are 0.2 % long; the crossing the trim meets lies 20 periods
+    # of T_OUT after the run's last one: extrapolated at T_OUT the code is right, at the run's
+    # own period it would be 13 ps (more than ten codes) off
+    lp = _loop_with_timings(CI_CODES)
+    lp.aperture = 10.35e-12
+    table = lp.code_delay()
+    per_run = S.T_OUT * 1.002
+    run = _ring_run(0.05e-9, per_run, n=4, t0=1e-9)
+    last = float(S.M.crossings(run.data["t"], run.data["s1p"] - run.data["s1n"], 0.0,
+                               "fall")[-1]) + run.t0
+    pin = last + 20 * S.T_OUT - table[18] - lp.aperture
+    assert lp.code_for_samp(run, table, pin) == pytest.approx(18.0, abs=0.05)
+    assert abs(lp.code_for_samp(run, table, pin, per=per_run) - 18.0) > 5
+
+
+def test_code_for_samp_refuses_a_run_without_a_crossing():
+    lp = _loop_with_timings(CI_CODES)
+    lp.aperture = 10.35e-12
+    t = np.linspace(0, 1e-9, 100)
+    run = S.Run("trim_a", {"t": t, "s1p": 0 * t + 0.1, "s1n": 0 * t}, {}, 0.0, 1e-9, S.STEP, 0, 0)
+    with pytest.raises(S.BenchError, match="no falling crossing"):
+        lp.code_for_samp(run, lp.code_delay(), 9e-9)
