@@ -1211,7 +1211,12 @@ def logic_icp(gain, n=N_DIV, thresholds=GAIN_T):
 
 # the band scan: the ring deck at each preset level, the band code stepped through SCAN_BANDS
 SCAN_BANDS = (0, 3, 6, 9, 12, 15)
-SCAN_FIRST = 2.5e-9                # the first band from the start state (the rings relax)
+SCAN_FIRST = 8e-9                  # the first band from the start state: the rings settle
+                                   # from the start with a time constant of about 2.5 ns
+                                   # (band 0 at tt read 3.9712 / 3.8091 GHz after 2.5 ns from
+                                   # two starts, 3.8599 / 3.8522 after 8 ns, settled 3.855;
+                                   # doc/notes/loop-scan-start.md)
+SCAN_SETTLE_PCT = 1.0              # the first band's last two windows may differ this much
 SCAN_EACH = 1.6e-9                 # each further band
 SCAN_MEAS = 1.2e-9                 # measured over the end of each band's stretch
 SCAN_POINTS = 100                  # a guess only: the operating point is solved afterwards
@@ -1239,6 +1244,15 @@ def segment_freq(d, t0, t1, t_wide=None):
     if zc.size < 3:
         raise BenchError(f"{zc.size} stage-1 crossings in [{t0:g}, {t1:g}] s, need 3")
     return (zc.size - 1) / (2 * (zc[-1] - zc[0]))
+
+
+def settle_pct(d, t1):
+    """How far the first band still moves at its end (t1): the main ring's frequency over
+    the last SCAN_MEAS against the SCAN_MEAS before, in per cent (a count of the logic's band
+    search is about 1 %)."""
+    early = segment_freq(d, t1 - 2 * SCAN_MEAS, t1 - SCAN_MEAS)
+    late = segment_freq(d, t1 - SCAN_MEAS, t1)
+    return abs(late / early - 1) * 100
 
 
 def band_curve(bands, freqs):
@@ -1582,12 +1596,18 @@ class Loop:
         res = run_decks(self.s, jobs)
         self.scans = res
         f_at = {}
+        self.scan_settle_pct = 0.0
         for ps in (0, 1):
             d = res[f"scan{ps}"].data
+            self.scan_settle_pct = max(self.scan_settle_pct, settle_pct(d, sched[1][0]))
             bounds = [t for t, _ in sched[1:]] + [t_end]
             fs = [segment_freq(d, t1 - SCAN_MEAS, t1, t1 - SCAN_EACH + 0.3e-9)
                   for t1 in bounds]
             f_at[ps], resid = band_curve(SCAN_BANDS, fs)
+            if self.scan_settle_pct > SCAN_SETTLE_PCT:
+                raise BenchError(f"band scan at pre_sel {ps}: band {SCAN_BANDS[0]} still moved "
+                                 f"{self.scan_settle_pct:.2f} % between its last two "
+                                 f"{SCAN_MEAS * 1e9:.1f} ns windows (limit {SCAN_SETTLE_PCT} %)")
             self.say(f"band scan at pre_sel {ps} (vctrl {self.levels[ps]:.4f} V, ring deck, "
                      f"{SCAN_POINTS} points a cycle): " + ", ".join(
                          f"band {b} {f / 1e9:.4f}" for b, f in zip(SCAN_BANDS, fs))
@@ -2245,6 +2265,7 @@ def figure_lines(lp, F, corner, behav):
                f"cycle) and {T_OUT / POINTS_COARSE * 1e12:.4f} ps ({POINTS_COARSE})")
     out.append(f"band_code = {lp.band}")
     out.append(f"band_bracketed = {int(lp.band_ok)}")
+    out.append(f"scan_settle_pct = {lp.scan_settle_pct:.4f}")
     out.append(f"icp_code = {lp.icp}")
     out.append(f"gain_count = {lp.gain_count}")
     out.append(f"vctrl_op_v = {lp.v_at[POINTS]:.7f}")

@@ -221,7 +221,8 @@ def fake_loop():
                                  ring_deck_err=3e-6, kv=-19e9, halving=3e-5, delta_b=1.5e-12,
                                  sel=7, code=12, code_timing=13, code_sampler=12,
                                  samp_agree=3, samp_flip=1, xfer=xfer, inj_pred=0.5e-12,
-                                 path="whole", settled_wall_pred=1500.0, n_inlock=4)
+                                 path="whole", settled_wall_pred=1500.0, n_inlock=4,
+                                 scan_settle_pct=0.15)
 
 
 def fake_figures():
@@ -748,3 +749,28 @@ def test_code_for_samp_refuses_a_run_without_a_crossing():
     run = S.Run("trim_a", {"t": t, "s1p": 0 * t + 0.1, "s1n": 0 * t}, {}, 0.0, 1e-9, S.STEP, 0, 0)
     with pytest.raises(S.BenchError, match="no falling crossing"):
         lp.code_for_samp(run, lp.code_delay(), 9e-9)
+
+
+def _stage1_chirp(f_of_t, t_end=8e-9, dt=0.5e-12):
+    t = np.arange(0.0, t_end, dt)
+    phase = 2 * np.pi * np.cumsum(f_of_t(t)) * dt
+    v = np.sin(phase)
+    return {"t": t, "s1p": v / 2, "s1n": -v / 2}
+
+
+def test_settle_pct_known_answers():
+    t1 = 8e-9
+    flat = _stage1_chirp(lambda t: np.full_like(t, 3.855e9))
+    assert S.settle_pct(flat, t1) < 0.01
+    # 2 % faster over the last window than over the one before
+    step = _stage1_chirp(lambda t: np.where(t < t1 - S.SCAN_MEAS, 3.855e9, 3.855e9 * 1.02))
+    assert S.settle_pct(step, t1) == pytest.approx(2.0, abs=0.15)
+    # slower at the end: the same size
+    down = _stage1_chirp(lambda t: np.where(t < t1 - S.SCAN_MEAS, 3.855e9, 3.855e9 / 1.02))
+    assert S.settle_pct(down, t1) == pytest.approx(2.0, abs=0.15)
+
+
+def test_settle_pct_refuses_a_flat_waveform():
+    t = np.linspace(0, 8e-9, 1000)
+    with pytest.raises(S.BenchError, match="crossings"):
+        S.settle_pct({"t": t, "s1p": 0 * t + 0.1, "s1n": 0 * t}, 8e-9)
