@@ -151,6 +151,9 @@ module sucil_ctrl (
   localparam int UNLOCK_N = 4;    // readings away from the lock point before recovery
   localparam int TRIM_N   = 8;    // agreeing pairs before the background trim moves
   localparam int RECOV_TO = 2047; // recovery time-out: calibration restarts
+  localparam logic [2:0] RC_RESET = 3'd0;  // recovery: PFD reset, pump waits for the loss flag
+  localparam logic [2:0] RC_PUMP  = 3'd1;  // recovery: pump alone until the error is small
+  localparam logic [2:0] RC_INJ   = 3'd2;  // recovery: injection back, lim_en once locked
   localparam int NUDGE_MAX = 3;   // selection nudges of the DCDL search: the phsnap lag's
                                   // error over the corners (snap_lag is one value: 39 to
                                   // 67 ps from ff to ss on the model) and the coarse
@@ -385,7 +388,7 @@ module sucil_ctrl (
       dj <= '0; ones <= '0; up_lo <= 1'b0; sar_acc <= '0; sar_b <= '0;
       nudges <= '0; nudge_dir <= 1'b0; settle_n <= '0; moved <= '0; early <= 1'b0;
       flipped <= 1'b0; p2_ref <= '0; p2_lock <= '0;
-      tf <= '0; tup0 <= 1'b0; tup <= '0; tdn <= '0; trim_end <= 1'b0; rc <= '0;
+      tf <= '0; tup0 <= 1'b0; tup <= '0; tdn <= '0; trim_end <= 1'b0; rc <= RC_RESET;
       loss_seen <= 1'b0; trip_seen <= 1'b0; n_events <= '0; n_recov <= '0;
       timer <= '0; lock_time <= '0; arm <= 1'b0; cnt_start <= 1'b0; self_restart <= 1'b0;
       for (int i = 0; i < 16; i++) btab[i] <= '0;
@@ -685,7 +688,7 @@ module sucil_ctrl (
               if (trip_s) trip_seen <= 1'b1;
               if (n_events != 8'hFF) n_events <= n_events + 8'd1;
               inj_en_i <= 1'b0; lim_en_i <= 1'b0; cp_en_i <= 1'b0; locked_r <= 1'b0;
-              arm <= 1'b0; half_i <= 1'b0; rc <= '0; cnt <= '0; rcnt <= '0;
+              arm <= 1'b0; half_i <= 1'b0; rc <= RC_RESET; cnt <= '0; rcnt <= '0;
               st <= ST_RECOVER;
             end else begin
               // lock monitor: readings away from the lock point by T/8 or more
@@ -732,26 +735,26 @@ module sucil_ctrl (
               // reset. The first cut waited 8 more cycles for two clean edges and a cycle for
               // the reset (failure note "logic: relock at ss was slow after the recovery's
               // wait")
-              3'd0: begin   // PFD reset one period, then the pump waits for the flag to clear
+              RC_RESET: begin   // PFD reset one period, then the pump waits for the flag to clear
                 arm <= 1'b0; inj_en_i <= 1'b0; lim_en_i <= 1'b0;
                 if (cnt == 12'd0) begin pfd_rst_n_i <= 1'b0; cp_en_i <= 1'b0; end
                 else begin pfd_rst_n_i <= 1'b1; cp_en_i <= 1'b1; end
                 if (!loss_s && cnt >= 12'd3) begin
-                  arm <= 1'b1; rc <= 3'd3; cnt <= '0; rcnt <= '0;
+                  arm <= 1'b1; rc <= RC_PUMP; cnt <= '0; rcnt <= '0;
                 end else if (cnt == 12'd63) self_restart <= 1'b1;  // fb does not run: start again
               end
-              3'd3: begin   // pump alone until the error is under an eighth of a cycle
-                if (loss_s) begin rc <= 3'd0; cnt <= '0; end
+              RC_PUMP: begin   // pump alone until the error is under an eighth of a cycle
+                if (loss_s) begin rc <= RC_RESET; cnt <= '0; end
                 else if (sv && abs7(err_lock) <= SMALL_TOL) begin
                   rcnt <= rcnt + 5'd1;
                   if (rcnt == 5'(SMALL_N - 1)) begin
-                    inj_en_i <= 1'b1; rc <= 3'd4; rcnt <= '0; cnt <= '0;
+                    inj_en_i <= 1'b1; rc <= RC_INJ; rcnt <= '0; cnt <= '0;
                   end
                 end else rcnt <= '0;
                 if (cnt == 12'(RECOV_TO)) self_restart <= 1'b1;
               end
-              default: begin   // injection back; lim_en once the lock holds again
-                if (loss_s) begin rc <= 3'd0; cnt <= '0; inj_en_i <= 1'b0; end
+              default: begin   // RC_INJ: injection back; lim_en once the lock holds again
+                if (loss_s) begin rc <= RC_RESET; cnt <= '0; inj_en_i <= 1'b0; end
                 else if (sv && abs7(err_lock) <= STABLE_TOL) begin
                   rcnt <= rcnt + 5'd1;
                   if (rcnt == 5'(LOCK_N - 1)) begin
