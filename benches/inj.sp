@@ -7,7 +7,7 @@
 *   edge, hence one pulse, falls in each run.
 * Frequencies: N = 12 (near 3.0 GHz) and N = 8 (near 2.0 GHz), band and vctrl from the corner's
 *   supply: 3.0 GHz tt band 3 at 0.34 V, ss band 1 at 0.30 V, ff band 11 at 0.33 V
-*   (doc/osc-design.md); 2.0 GHz tt band 9 at 0.34 V, ss band 5 at 0.30 V, ff band 15 at 0.37 V.
+*   (doc/osc-design.md); 2.0 GHz tt band 9 at 0.34 V, ss band 5 at 0.27 V, ff band 15 at 0.395 V.
 *   The bench fails if the ring runs more than 8 % from 3.0 or 2.0 GHz or out of order.
 * Method, for each frequency: run R has injection off (en low) and gives the ring's undisturbed
 *   rising zero crossings of stage 1 (r0 - r12), its period T and the samp edge. Each further run
@@ -37,7 +37,7 @@
 .param nsel=12 tdl=1.5n tr=4n enh=0 hh=0
 .param corner={vdd < 0.68 ? 1 : (vdd > 0.72 ? 2 : 0)}
 .param band={nsel == 12 ? (corner == 1 ? 1 : (corner == 2 ? 11 : 3)) : (corner == 1 ? 5 : (corner == 2 ? 15 : 9))}
-.param vci={nsel == 12 ? (corner == 1 ? 0.30 : (corner == 2 ? 0.33 : 0.34)) : (corner == 1 ? 0.30 : (corner == 2 ? 0.37 : 0.34))}
+.param vci={nsel == 12 ? (corner == 1 ? 0.30 : (corner == 2 ? 0.33 : 0.34)) : (corner == 1 ? 0.27 : (corner == 2 ? 0.395 : 0.34))}
 .param cb0={band - 2*floor(band/2)} cb1={floor(band/2) - 2*floor(band/4)}
 .param cb2={floor(band/4) - 2*floor(band/8)} cb3={floor(band/8)}
 .csparam vdd_v={vdd}

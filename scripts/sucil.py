@@ -592,10 +592,30 @@ SOURCE_NODES = re.compile(r"^(vdd|vddf|vdb|refs|.*_s)$")
 RING_ONLY = {f"xana.{n}" for n in RING_TIES} | {f"q{k}" for k in range(24)} | {"fcnt_q"}
 
 
+BREAK_LEAD = 3e-12                 # a closed run's time point this long before each samp edge
+
+
+def step_breaks(times):
+    """Deck lines that make ngspice take a time point at each of `times` (s) and restart its
+    step small there: a 1 mV bump, 1 ps long, on a node of its own (1 kohm to ground), which
+    nothing else touches. A simulation aid, no part of the IP or of the bench's drives: at ff
+    the closed runs at 100 points a cycle stopped on "Timestep too small" a few ps after samp,
+    in the sampler's decision, which a step of 3.3 ps entered from its full length
+    (doc/notes/loop-ff-sampler-step.md)."""
+    ts = sorted(t for t in times if t > 2e-12)
+    if not ts:
+        return []
+    pts = " ".join(f"{t - 1e-12:.6e} 0 {t:.6e} 1m {t + 1e-12:.6e} 0" for t in ts)
+    if any(b - a < 3e-12 for a, b in zip(ts, ts[1:])):
+        raise BenchError("step breaks closer than 3 ps")
+    return ["* step breaks (simulation aid, not the IP): a time point before each samp edge",
+            f"Vbp bpn 0 PWL(0 0 {pts})", "Rbp bpn 0 1k"]
+
+
 def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en,
          rst_n, icp=0, pre=((0, 0),), pre_sel=0, step=STEP, start=None, uic=True, ring=False,
          ref_high=T_REF / 2, out="out.txt", state="state.ic", op_only=False, op_hold=False,
-         ic_over=None, behav_params=None, options="", rshunt=1e10):
+         ic_over=None, behav_params=None, options="", rshunt=1e10, breaks=()):
     """The bench around sucil_ana: supplies, reference through kit inverters, codes and
     controls through 1 kohm, 10 fF after each fabric driver; saves SAVE to `out` and every
     node's voltage at the end to `state` (ngspice's wrnodev).
@@ -612,7 +632,8 @@ def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en
     the ring deck (ring_deck_netlist). ic_over: .ic values that replace the state's (a new
     vctrl). op_only: the start-state deck's operating point, with the preset closed (pre high)
     at level pre_sel, or (op_hold) vctrl held at `vctrl` by a bench source (that deck only
-    gives a start state; no figure reads it). options: extra .option text."""
+    gives a start state; no figure reads it). options: extra .option text. breaks: times at
+    which ngspice must take a time point (step_breaks)."""
     vdd = setup.vdd
     L = [f"* SUCIL loop bench: {title} ({setup.corner})"]
     if behav_params is not None:
@@ -628,6 +649,7 @@ def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en
     L.append("Vdd vdd 0 {vdd}")
     L.append("Vddf vddf 0 {vdd}")
     L.append("Vdb vdb 0 {vdd}")
+    L += step_breaks(breaks)
     L.append("* reference: PWL source, then two kit inverters on the bench supply (real edges)")
     L.append(f"Vref refs 0 {pwl_clock(ref_src, vdd, tstop, high=ref_high)}")
     L.append("Xr1 0 vdb refs ra INVx1_ASAP7_75t_R")
@@ -1981,11 +2003,17 @@ class Loop:
             steps = [(0.0, codes[0])] + [(first_pin + j * per + per / 2, c)
                                          for j, c in enumerate(codes[1:])]
         over = vctrl_move(parent.state, vctrl, self.vdd)
+        # a time point just before each samp edge (the sampler's decision: step_breaks)
+        table = self.code_delay()
+        edge_codes = [self.code] * edges_n if codes is None else (
+            list(codes) + [codes[-1]] * max(0, edges_n - len(codes)))
+        breaks = [first_pin + j * per + table[c] - BREAK_LEAD
+                  for j, c in enumerate(edge_codes[:edges_n])]
         text = deck(self.s, name, tstop, vctrl=vctrl, band=self.band, sel=self.sel,
                     codes=steps, ref_src=src, cp_en=on, inj_en=inj_on, rst_n=on,
                     icp=self.icp, step=step, start=released(parent.state), uic=False,
                     ic_over=over,
-                    behav_params=behav_params)
+                    behav_params=behav_params, breaks=breaks)
         self.run_band[name] = self.band
         self.first_pin[name] = first_pin
         return (name, text, tstop, t0, step)

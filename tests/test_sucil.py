@@ -774,3 +774,17 @@ def test_settle_pct_refuses_a_flat_waveform():
     t = np.linspace(0, 8e-9, 1000)
     with pytest.raises(S.BenchError, match="crossings"):
         S.settle_pct({"t": t, "s1p": 0 * t + 0.1, "s1n": 0 * t}, 8e-9)
+
+
+def test_step_breaks_put_a_time_point_at_each_time_in_order():
+    lines = S.step_breaks([7.13e-9, 3.13e-9, 1e-12])
+    assert lines[1].startswith("Vbp bpn 0 PWL(0 0 ") and lines[2] == "Rbp bpn 0 1k"
+    vals = [float(x) for x in lines[1][len("Vbp bpn 0 PWL("):-1].replace("1m", "1e-3").split()]
+    t, v = vals[0::2], vals[1::2]
+    assert t == sorted(t)                                   # in order, the early one dropped
+    assert t[2] == pytest.approx(3.13e-9) and v[2] == pytest.approx(1e-3)
+    assert t[5] == pytest.approx(7.13e-9) and v[5] == pytest.approx(1e-3)
+    assert max(v) == pytest.approx(1e-3) and len(t) == 7
+    assert S.step_breaks([]) == [] and S.step_breaks([1e-12]) == []
+    with pytest.raises(S.BenchError, match="closer"):
+        S.step_breaks([3.13e-9, 3.131e-9])

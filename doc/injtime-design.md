@@ -120,6 +120,15 @@ no-shift point); negative: the trim leaves the pulse early. Budget 0.7 ps.
 | N = 8: flip minus no-shift point (flip near 2.0 GHz at tt: -9.44 ps; ss, ff: N = 12's) | +0.94 | -4.42 | +0.77 |
 | as landed (samp at the pulse centre), N = 12 | -3.06 | about -11 | -4.07 |
 
+The trim bench near 2.0 GHz at ss and ff, run since with the bench's vctrl moved to the band
+plan of doc/osc-design.md (0.27 and 0.395 V; the old 0.30 and 0.37 V ran the ring out of the
+bench's 8 %): flip -14.23 ps at ss (2.03 GHz; `signoff sim benches/blocks.toml trim --corner ss
+--at nsel=8`, run trim8b_ss) and -5.74 ps at ff (2.05 GHz, run trim8c_ff), against N = 12's
+-13.64 and -7.21. The N = 8 row above takes N = 12's flip at ss and ff; with these flips its
+entries would move by -0.59 and +1.47 ps, if the no-shift points stand: those were measured by
+the inj bench under the earlier band plan, and the inj bench has not been run at N = 8 at ss
+and ff since (at ss it now stops earlier, at N = 12: signoff/pending inj_ss_order).
+
 The row "as landed" is from the same benches with the pgen as landed (tt and ff; ss from the
 coarse sweep of a first trim run, whose vernier did not bracket the flip).
 
@@ -174,7 +183,8 @@ is about half of inj and could run outside CI as a make target.
 
 ## Not run / open
 
-- The trim bench runs at N = 12 in CI; near 2.0 GHz (parameter nsel = 8) it was run at tt only,
-  as a scratch run of its own deck: flip -9.44 ps (-9.49 near 3.0 GHz).
+- The trim bench runs at N = 12; near 2.0 GHz (parameter nsel = 8) it was run at tt as a
+  scratch run of its own deck (flip -9.44 ps; -9.49 near 3.0 GHz) and at ss and ff by `--at
+  nsel=8` (runs trim8b_ss, trim8c_ff: -14.23 and -5.74 ps; above).
 - The blocks in place are run at tt, ss and ff only, not at the crossings of design review R11.
 - phsnap is not rerun at ss and ff (pending `phsnap_aperture`).

@@ -503,3 +503,75 @@ inlock 856 (24 ns; 32 ns now, about 300 s more), pump_half 406, settled 1461, pu
 run lt1 (section 8, idle machine, sparse solver): the pre-stage 898 s of wall instead of 1283,
 the closed runs about as long (the load), the whole 2442 s of wall instead of 2734 and 5923 s of
 CPU instead of 6781.
+
+## 10. The trim's code table, the scans' first band, KLU again, and ff's sampler step
+
+What changed in scripts/sucil.py (each with its note in doc/notes/):
+- the transient decks are back on `.option klu noopiter`; a deck that stops on "Timestep too
+  small" is run once more on the sparse solver (noopiter kept), whatever its exit code
+  (doc/notes/loop-klu.md);
+- the code table's fit takes the coarse (100 points a cycle) runs' constant offset apart from the
+  LSB's weight, and the crossing is carried to the trim run's decision at the 3.0 GHz period, so
+  the trim run's three codes bracket the sampler's flip (doc/notes/loop-trim-sampler.md);
+- the band scans hold their first band 8 ns and fail if its frequency still moves over 1 % in
+  its last two windows (scan_settle_pct; doc/notes/loop-scan-start.md);
+- the model bench stops after its block stage when the divider misses a ratio, printing that
+  stage's figures (the divider fault then costs one stage, not three whole model runs).
+
+Runs (`SUCIL_CORNERS=C signoff sim signoff/sucil.toml loop --corner C --out build/NAME`, commit
+dd034fc, before the scan change; KLU; SUCIL_JOBS 2 to 3; run side by side with each other and with
+helpers' runs, load 8 to 12 on the 8 cores, so the CPU figures are inflated against an idle
+machine; schematic):
+
+| run | corner | how it ended | CPU s | wall s |
+|---|---|---|---|---|
+| ltt10 | tt | passed | 6844 | 4120 (1130 before the closed runs) |
+| lss10 | ss | figures printed, then failed: the in-lock injection error moved 0.762 ps over its 4 cycles (pulses -7.57 to -6.43 ps) | 6507 | |
+| lff10 | ff | stopped: the settled and pump runs stopped on "Timestep too small" on KLU (7.13 and 11.13 ns) and again on the sparse retry | 5400 | |
+
+| figure | tt (ltt10) | ss (lss10) |
+|---|---|---|
+| trim codes (sampler q) → code chosen | 18, 20, 19 (1, 0, 0) → 19, by the sampler's flip (timing 18.73) | flip at 25 |
+| band, pump code | 4, 2 | 0, 3 |
+| start error (ps) | 25.9 | 25.2 |
+| lock drift over the last 10 cycles (ps); cycles a reference cycle | 0.46; 12 and 12 | 1.80; 12 |
+| spur, auxiliary / main (dBc) | -42.36 / -37.58 (4.78 dB under) | -33.35 |
+| injection error against the no-shift point (ps); in-lock movement (ps) | 0.67; 0.108 | 14.0; 0.762 |
+| power (mW) | 2.24 | 1.84 |
+| model against transistors, injection on / off (%) | 4.97 / 7.25 | 12.37 / 4.28 |
+| injection-off step: vctrl's move (mV); halving check (ps) | +0.118; 0.165 | +0.142; 0.239 |
+
+At ff (lff10) the sampler chose code 17 by its flip (the sampler at code 16 disagreed with the
+waveform), band 12, pump code 1, transfer slope 0.812; the in-lock (32 ns) and pump_half runs
+ran.
+
+With a time point placed 3 ps before each samp edge (step_breaks; doc/notes/loop-ff-sampler-step.md)
+every run ran at ff: run lff11 (commit 67ee454 with that change, ff, 10603 s of CPU, 4059 s of
+wall; settled 2786, pump 2797, in-lock 1962, pump_half 679 s). It then failed on the in-lock
+movement (13.8 ps), and its figures show the loop at ff does not yet hold the injection:
+
+| figure | ff (lff11) |
+|---|---|
+| band, pump code, selection, code (sampler; timing) | 12, 1, 22, 17 (17; 17) |
+| no-shift point from the crossing; transfer slope; pulse from the no-shift point (ps) | +9.09; 1.051; -10.46 |
+| settled run, phase error at the reference edges (ps) | -108.4, -89.1, -80.0, ... -31.0 at the 10th, then 0.9 to -1.8 |
+| start error; lock drift (ps); cycles a reference cycle | 108.4; 5.93; 12 |
+| in-lock run: pulse centre against the ring's crossing at its last 4 pulses (ps) | -32.4, -37.5, -43.9, -53.6 |
+| spur, auxiliary / main (dBc) | -25.6 / -23.2 |
+| injection error (ps); power (mW) | 51.0; 3.29 |
+| model against transistors, injection on / off (%) | 81.2 / 6.6 |
+| injection-off step: vctrl's move (mV); halving check (ps) | +0.107; 0.177 |
+
+The injection-off step (pump alone) agrees with the model within 6.6 % and its halving check
+holds; with injection on, the ring takes ten reference cycles to pull in from 108 ps (the model
+expects one), and in the in-lock run the pulses walk away from the crossing by 5 to 10 ps a
+cycle. The pulse stands 10.5 ps before its no-shift point at ff (design review R16, pending
+noshift_mark, as at ss), where the injection's pull is weak. Not mended in this session.
+
+With the sampler's own code the injection error at tt fell from 2.76 ps (CI run of commit
+ca1568a) to 0.67 ps. At ss the pulse stands -12.1 ps from its no-shift point (design review R16,
+pending noshift_mark), and the in-lock pulses still move (the loop's own tail, section 9).
+
+Cost at tt (ltt10, s of CPU): settled 1681, pump 1591, in-lock 1233, pump_half 503, trim_b 375,
+xfer 346, trim_a 238. About 87 CPU-minutes a corner even on KLU: three corners do not fit CI's
+360 (pending loop_cost); `make loop-corners` runs them.
