@@ -566,7 +566,13 @@ The injection-off step (pump alone) agrees with the model within 6.6 % and its h
 holds; with injection on, the ring takes ten reference cycles to pull in from 108 ps (the model
 expects one), and in the in-lock run the pulses walk away from the crossing by 5 to 10 ps a
 cycle. The pulse stands 10.5 ps before its no-shift point at ff (design review R16, pending
-noshift_mark, as at ss), where the injection's pull is weak. Not mended in this session.
+noshift_mark, as at ss), where the injection's pull is weak. The start error, 108 ps against
+the step's 25, says more: the injection moved the ring about 83 ps from where the pump had
+balanced it in the trim run, so at ff the selection and code that choose_code predicted (sel 22,
+code 17, the sampler's decision +0.30 ps from the falling crossing) put the PFD's balance point
+far from the point where the injection holds the ring, and in the in-lock run, with both on, the
+two pull apart. Why the prediction misses at ff by so much was not found (read: this run's
+command log and figures only; no run made to find it). Not mended in this session.
 
 With the sampler's own code the injection error at tt fell from 2.76 ps (CI run of commit
 ca1568a) to 0.67 ps. At ss the pulse stands -12.1 ps from its no-shift point (design review R16,
