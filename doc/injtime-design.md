@@ -127,7 +127,14 @@ bench's 8 %): flip -14.23 ps at ss (2.03 GHz; `signoff sim benches/blocks.toml t
 -13.64 and -7.21. The N = 8 row above takes N = 12's flip at ss and ff; with these flips its
 entries would move by -0.59 and +1.47 ps, if the no-shift points stand: those were measured by
 the inj bench under the earlier band plan, and the inj bench has not been run at N = 8 at ss
-and ff since (at ss it now stops earlier, at N = 12: signoff/pending inj_ss_order).
+and ff since, except as follows. The inj bench with the same vctrl (`signoff sim
+benches/blocks.toml inj --corner C`, runs inj8_ss and inj8_ff, schematic): at ff samp minus the
+crossing at the no-shift point is -7.38 ps at N = 12 and -8.97 ps at N = 8, so with the flips
+-7.21 (N = 12, the earlier trim run) and -5.74 ps (N = 8, trim8c_ff) the residual at ff is
++0.17 ps near 3.0 GHz and +3.23 ps near 2.0 GHz, the latter over the 0.7 ps budget. At ss the
+inj bench stopped in its first run, at N = 12 (band 1 at 0.30 V, which these changes did not
+touch): the rings out of order, ring 1 at 74.9 and ring 2 at 149.6 degrees at 1.29 ns against
+60 and 120 within 7.5 (signoff/pending inj_ss_order); not mended here.
 
 The row "as landed" is from the same benches with the pgen as landed (tt and ff; ss from the
 coarse sweep of a first trim run, whose vernier did not bracket the flip).
