@@ -1239,7 +1239,10 @@ SCAN_FIRST = 8e-9                  # the first band from the start state: the ri
                                    # two starts, 3.8599 / 3.8522 after 8 ns, settled 3.855;
                                    # doc/notes/loop-scan-start.md)
 SCAN_SETTLE_PCT = 1.0              # the first band's last two windows may differ this much
-SCAN_EACH = 1.6e-9                 # each further band
+SCAN_EACH = 2.0e-9                 # each further band: at ss the slowest band (15 at the
+                                   # upper level, 1.01 GHz, 494 ps a half period) held two
+                                   # stage-1 crossings in 1.3 ns (run lss11); three need up
+                                   # to 1.5 ns (doc/notes/loop-scan-start.md)
 SCAN_MEAS = 1.2e-9                 # measured over the end of each band's stretch
 SCAN_POINTS = 100                  # a guess only: the operating point is solved afterwards
 

@@ -30,3 +30,15 @@ within 0.2 %; bands held alone for 10.5 ns settled at 3.1325 (band 3, sF), 2.205
 and 1.6796 GHz (band 15, sG). The cost: 5.5 ns more of the ring deck in each of the two scans
 (about 40 s of CPU each at tt). Not run at ss and ff as scratch decks; the bench's runs there
 print scan_settle_pct.
+
+Then (run lss11, `SUCIL_JOBS=3 SUCIL_CORNERS=ss signoff sim signoff/sucil.toml loop --corner ss
+--out build/lss11`, commit c465fca, schematic): the bench stopped after its scans, "2 stage-1
+crossings in [1.48e-08, 1.6e-08] s, need 3": at ss band 15 at the upper preset level ran at
+1.01 GHz (half periods 487 to 494 ps, read from that run's scan1.txt), and the 1.3 ns window
+that the slowest bands fall back to held two crossings. Three crossings need up to three half
+periods, 1.48 ns. Read from the same file, each band after a switch still settles within its
+1.6 ns stretch (band 12's half periods 349.6, 369.3, 374.1 ps), as the first band does from the
+start. Fix: each further band is held 2.0 ns (SCAN_EACH; the fallback window 1.7 ns), the scan
+18 ns instead of 16 (about 20 s more CPU a scan). The later bands' readings still carry some of
+their settling; only the band choice near 3.0 GHz rests on them, and the operating point is
+solved afterwards on the whole deck.
