@@ -9,7 +9,7 @@ CORNERS := tt ss ff
 BLOCKS  := repbias inj trim phbuf pmux div fcnt pfd cp pregen pgen dcdl sampler phsnap kicksync
 PY      ?= python3
 
-.PHONY: loop loop-corners test osc blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench model-bench crossings
+.PHONY: loop loop-corners test osc osc-mm osc-mm-64 blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench model-bench crossings
 
 # the loop bench at all three corners (CI runs it at tt only: doc/loopbench.md, doc/ci-time.md)
 loop-corners:
@@ -23,6 +23,16 @@ test:
 
 osc:
 	for c in $(CORNERS); do signoff sim $(CONFIG) osc --corner $$c --out build/osc_$$c || exit 1; done
+
+# The oscillator mismatch bench (scripts/oscmm.py) at every corner, as CI runs it (8 seeds), and
+# with 64 seeds a corner and the half-step check (outside CI: about 100 CPU-minutes a corner;
+# MM_CORNERS picks the corners; doc/osc-mm.md records its runs).
+MM_CORNERS ?= tt
+osc-mm:
+	for c in $(CORNERS); do signoff sim $(CONFIG) osc_mm --corner $$c --out build/mm_$$c || exit 1; done
+
+osc-mm-64:
+	for c in $(MM_CORNERS); do OSCMM_SEEDS=64 OSCMM_STEP_CHECK=1 signoff sim $(CONFIG) osc_mm --corner $$c --out build/mm64_$$c || exit 1; done
 
 # Block benches at every corner (their figures feed the datasheet; no row reads them).
 blocks:
