@@ -86,11 +86,15 @@ T_SETTLE = 3.5e-9       # seed runs: settle from the nominal state before the sp
                         # settle_ps checks it)
 T_MEAS = 3.0e-9         # seed runs: the spacing window, 9 periods at 3.0 GHz (the 5 ps grid's
                         # phase against the period comes round every 3 periods there)
+T_NOM_SETTLE = 0.5e-9   # the nominal run starts at the settled nominal state itself (no seed shift
+                        # to settle): 0.5 ns, then the spacing window (cut from 3.5 ns for the
+                        # bench's CPU, doc/notes/oscmm-cpu.md; settle_ps checks it)
 SETTLE_TOL_PS = 0.3     # the two halves of the window may differ by this much on any port
 STEP_TOL_PS = 0.3       # the half-step run may move the seed's worst error by this much
 N_SEEDS = int(os.environ.get("OSCMM_SEEDS", "8"))
 SEED_BASE = 7001        # seeds SEED_BASE .. SEED_BASE + N_SEEDS - 1 (fixed; numpy default_rng)
-JOBS = int(os.environ.get("OSCMM_JOBS", "3"))  # ngspice processes at once, one thread each
+JOBS = int(os.environ.get("OSCMM_JOBS", "2"))  # ngspice processes at once, one thread each
+                        # (at most 2: the machine's 8 cores are shared with other benches)
 STEP_CHECK = os.environ.get("OSCMM_STEP_CHECK", "0") == "1"  # rerun the first seed at STEP / 2
                         # (make osc-mm-64 and the recorded runs; off in CI for its cost)
 NICE = 10               # ngspice at nice 10: the bench gives way to the loop bench's runs in
@@ -494,7 +498,10 @@ def kit_text():
 
 
 def vectors(tro):
-    return [f"v({tro['phases'][0].lower()})"] + [f"v(q{k})" for k in range(N_PH)]
+    """The ring's 24 phase nodes (by port index), the 24 buffered phases and the buffers'
+    coupling nodes (the settling check's)."""
+    return ([f"v({p.lower()})" for p in tro["phases"]] + [f"v(q{k})" for k in range(N_PH)]
+            + [f"v(xpb{k}.g)" for k in range(N_PH)])
 
 
 def control(tstop, out, vecs, step, uic=False, tstart=0.0, wr_all=False):
@@ -750,18 +757,61 @@ def crossings_cubic(t, v, level):
     return out
 
 
+def mean_crossings(t, v, t0, t1, name):
+    """Rising crossings of a smooth periodic node of its own mean, the mean taken over whole
+    periods inside [t0, t1] (first to last rising crossing of the midpoint of its range)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    m = (t >= t0) & (t <= t1)
+    if np.count_nonzero(m) < 4 or not np.all(np.isfinite(v[m])):
+        raise measure.MeasureError(f"{name}: no finite samples in the window")
+    mid = (float(np.max(v[m])) + float(np.min(v[m]))) / 2
+    c = measure.crossings(t, v, mid, "rise")
+    c = c[(c >= t0) & (c <= t1)]
+    if c.size < 3:
+        raise measure.MeasureError(f"{name}: {c.size} rising edges in the window")
+    w = (t >= c[0]) & (t <= c[-1])
+    level = float(np.trapezoid(v[w], t[w]) / (t[w][-1] - t[w][0]))
+    return measure.crossings(t, v, level, "rise")
+
+
 def seed_figures(d, vdd, t_end):
-    """Spacing errors (s, by port), settling change (s), duty errors (s) and period of a run."""
+    """Spacing errors (s, by port), settling change (s), duty errors (s) and period of a run.
+
+    The errors and duty come from the buffered phases q0..q23 over the last T_MEAS. The
+    settling change comes from the buffers' coupling nodes xpbK.g, each crossed at one level
+    (its mean over the window) in each half of the window: the spacing of the phases that the
+    buffers slice, half against half. These nodes hold every slow state of the path (the ring's
+    phases and each buffer's self-bias); the buffered edges, 12 ps long on the 5 ps step, carry
+    a timing error of about 0.2 ps an edge that follows the step grid's phase, which in a
+    seed whose period lies near a whole number of steps differed half against half by up to
+    0.66 ps with nothing settling (doc/notes/oscmm-settle-grid.md).
+    """
     t = d["time"]
     t0 = t_end - T_MEAS
     cross = [crossings_cubic(t, d[f"v(q{k})"], vdd / 2) for k in range(N_PH)]
     errs, period = spacing_errors(cross, t0, t_end)
     half = t0 + T_MEAS / 2
-    e1, _ = spacing_errors(cross, t0, half + period)
-    e2, _ = spacing_errors(cross, half, t_end)
+    cg = [mean_crossings(t, d[f"v(xpb{k}.g)"], t0, t_end, f"xpb{k}.g") for k in range(N_PH)]
+    e1, _ = spacing_errors(cg, t0, half + period)
+    e2, _ = spacing_errors(cg, half, t_end)
     settle = float(np.max(np.abs(e1 - e2)))
     duty = duty_errors(t, [d[f"v(q{k})"] for k in range(N_PH)], vdd / 2, t0, t_end, period)
     return errs, settle, duty, period
+
+
+def ring_errors(d, phases, t_end):
+    """Spacing errors (s, by port index) of the ring's own phase nodes, the phase buffers'
+    inputs, over the same window as seed_figures: each node's rising crossings of its own mean
+    (mean_crossings), since the buffer slices the AC-coupled ring waveform at its mean. The
+    buffered errors minus these are the phase buffers' share. phases: the ring's phase nets
+    by port index."""
+    t = d["time"]
+    t0 = t_end - T_MEAS
+    cross = [mean_crossings(t, d[f"v({p.lower()})"], t0, t_end, f"ring node {p}")
+             for p in phases]
+    errs, _ = spacing_errors(cross, t0, t_end)
+    return errs
 
 
 def sigvt1_env():
@@ -927,7 +977,8 @@ def main():
     bias = {s: b[0] for s, b in bias.items()}
     t_end = T_SETTLE + T_MEAS
     jobs = []
-    text, _ = deck_seed(flat, state, {}, t_end, "nom.txt", STEP, tro)
+    t_end_nom = T_NOM_SETTLE + T_MEAS
+    text, _ = deck_seed(flat, state, {}, t_end_nom, "nom.txt", STEP, tro)
     jobs.append(("nom", text))
     n_dev = None
     for s in seeds:
@@ -947,28 +998,35 @@ def main():
     failures += fails
 
     # 6. figures
-    worst, worst_duty, worst_settle = None, None, None
+    worst, worst_duty, worst_settle, worst_ring, worst_buf = None, None, None, None, None
     per_seed = {}
     for name in ["nom"] + [f"s{s}" for s in seeds] + ([f"h{seeds[0]}"] if STEP_CHECK else []):
         if name not in done:
             failures.append(f"{name}: no run")
             continue
         try:
-            d = osc.read_run(wd, f"{name}.txt", t_end)
-            errs, settle, duty, period = seed_figures(d, vdd, t_end)
+            te = t_end_nom if name == "nom" else t_end
+            d = osc.read_run(wd, f"{name}.txt", te)
+            errs, settle, duty, period = seed_figures(d, vdd, te)
+            ring = ring_errors(d, tro["phases"], te)
         except (osc.BenchError, measure.MeasureError, KeyError) as e:
             failures.append(f"{name}: {e}")
             continue
         k, e = worst_port(errs)
         print("osc_mm: note: " + name + " errors by port (ps): "
               + " ".join(f"{x * 1e12:+.2f}" for x in errs), flush=True)
+        print("osc_mm: note: " + name + " ring-node errors by port (ps): "
+              + " ".join(f"{x * 1e12:+.2f}" for x in ring), flush=True)
         per_seed[name] = (k, e, settle, float(duty.max()), period, errs)
+        e_ring = float(np.max(np.abs(ring)))
+        e_buf = float(np.max(np.abs(errs - ring)))
         if settle > SETTLE_TOL_PS * 1e-12:
             failures.append(f"{name}: the two halves of the window differ by "
                             f"{settle * 1e12:.2f} ps (not settled; tolerance {SETTLE_TOL_PS} ps)")
         if name == "nom":
             emit("spacing_err_nominal_ps", e * 1e12)
             emit("worst_port_nominal", k)
+            emit("ring_err_nominal_ps", e_ring * 1e12)
             emit("f_nom_ghz", 1e-9 / period, 5)
             if abs(1 / period - F_TARGET) > F_CHECK * F_TARGET:
                 failures.append(f"the whole deck runs at {1e-9 / period:.4f} GHz, over "
@@ -979,6 +1037,10 @@ def main():
         tag = name[1:]
         emit(f"spacing_err_ps_s{tag}", e * 1e12)
         emit(f"worst_port_s{tag}", k)
+        emit(f"ring_err_ps_s{tag}", e_ring * 1e12)
+        emit(f"buffer_err_ps_s{tag}", e_buf * 1e12)
+        worst_ring = e_ring if worst_ring is None else max(worst_ring, e_ring)
+        worst_buf = e_buf if worst_buf is None else max(worst_buf, e_buf)
         emit(f"f_s{tag}_ghz", 1e-9 / period, 5)
         worst = e if worst is None else max(worst, e)
         worst_duty = duty.max() if worst_duty is None else max(worst_duty, duty.max())
@@ -999,6 +1061,8 @@ def main():
     if n_ok == len(seeds) and worst is not None:
         emit("duty_err_ps", worst_duty * 1e12)
         emit("settle_ps", worst_settle * 1e12, 3)
+        emit("ring_err_ps", worst_ring * 1e12)
+        emit("buffer_err_ps", worst_buf * 1e12)
         emit("spacing_err_ps", worst * 1e12)
     else:
         failures.append(f"spacing_err_ps: {n_ok} of {len(seeds)} seeds measured")

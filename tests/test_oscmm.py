@@ -143,6 +143,9 @@ def waves(offsets, duty_off=None, t_end=5.4e-9, dt=5e-12, period=T):
         x = np.mod(t - k * period / 24 - offsets[k], period)
         v = np.clip(x / edge, 0, 1) * (x < hi) + np.clip(1 - (x - hi) / edge, 0, 1) * (x >= hi)
         d[f"v(q{k})"] = 0.7 * v
+        # the coupling node: a sine about the buffer's self-bias point, in step with the port
+        d[f"v(xpb{k}.g)"] = 0.35 + 0.14 * np.sin(2 * np.pi * (t - k * period / 24 - offsets[k])
+                                                 / period)
     return d
 
 
@@ -180,18 +183,39 @@ def test_seed_figures_missing_port_fails():
     del w["v(q20)"]
     with pytest.raises(KeyError):
         oscmm.seed_figures(w, 0.7, 5.4e-9)
+    w = waves(np.zeros(24))
+    del w["v(xpb20.g)"]
+    with pytest.raises(KeyError):
+        oscmm.seed_figures(w, 0.7, 5.4e-9)
+    w = waves(np.zeros(24))
+    w["v(xpb3.g)"] = np.full_like(w["time"], 0.35)    # a coupling node that stopped
+    with pytest.raises(measure.MeasureError):
+        oscmm.seed_figures(w, 0.7, 5.4e-9)
 
 
 def test_settling_is_seen():
-    # port 2's place drifts by 1 ps over the run: the two halves of the window differ
+    # port 2's coupling node drifts (its self-bias settling): 1 ps of phase over the run, so
+    # the two halves of the window differ by about a third of it
     w = waves(np.zeros(24))
     t = w["time"]
-    x = np.mod(t - 2 * T / 24 - 1e-12 * t / 5.4e-9, T)
-    edge = 10e-12
-    w["v(q2)"] = 0.7 * (np.clip(x / edge, 0, 1) * (x < T / 2)
-                        + np.clip(1 - (x - T / 2) / edge, 0, 1) * (x >= T / 2))
+    w["v(xpb2.g)"] = 0.35 + 0.14 * np.sin(2 * np.pi * (t - 2 * T / 24 - 1e-12 * t / 5.4e-9) / T)
     _, settle, _, _ = oscmm.seed_figures(w, 0.7, 5.4e-9)
-    assert settle > 0.15e-12
+    assert 0.15e-12 < settle < 0.5e-12
+
+
+def test_settling_sees_a_drifting_mean():
+    # a coupling node whose mean creeps 6 mV over the run (a self-bias point still settling):
+    # the phase it slices moves by dv / slope, about 2 ps at 0.14 V amplitude and 3.0 GHz
+    w = waves(np.zeros(24))
+    t = w["time"]
+    w["v(xpb11.g)"] = w["v(xpb11.g)"] + 6e-3 * t / 5.4e-9
+    _, settle, _, _ = oscmm.seed_figures(w, 0.7, 5.4e-9)
+    assert settle > 0.3e-12
+
+
+def test_settled_run_reads_settled():
+    _, settle, _, _ = oscmm.seed_figures(waves(np.zeros(24)), 0.7, 5.4e-9)
+    assert settle < 0.02e-12
 
 
 def test_garbled_file_fails(tmp_path):
@@ -434,3 +458,47 @@ def test_cubic_crossing_beats_linear_on_a_sharp_edge(phase):
 def test_cubic_crossing_garbled_fails():
     with pytest.raises(measure.MeasureError):
         oscmm.crossings_cubic([0, 1e-12, 2e-12], [0, np.nan, 0.7], 0.35)
+
+
+# ---------------------------------------------------------------------------------------------
+# the ring's own phases (the buffers' inputs), sliced at each node's own mean
+
+
+def ring_waves(offsets, means=None, t_end=6.5e-9, dt=5e-12, period=T):
+    """Ring phase nodes as sines (0.15 V amplitude) about their own means, node k delayed by
+    k T/24 + offsets[k]; named as the bench's vectors are (v(phK))."""
+    t = np.arange(0.0, t_end + dt / 2, dt)
+    d = {"time": t}
+    for k in range(24):
+        m = 0.52 if means is None else means[k]
+        d[f"v(ph{k})"] = m + 0.15 * np.sin(2 * np.pi * (t - k * period / 24 - offsets[k]) / period)
+    return d
+
+
+@pytest.mark.parametrize("d", [2.0e-12, -2.0e-12])
+def test_ring_errors_one_phase_moved_both_ways(d):
+    off = np.zeros(24)
+    off[9] = d
+    errs = oscmm.ring_errors(ring_waves(off), [f"ph{k}" for k in range(24)], 6.5e-9)
+    assert errs[8] == pytest.approx(d, abs=0.02e-12)
+    assert errs[9] == pytest.approx(-d, abs=0.02e-12)
+    assert np.max(np.abs(np.delete(errs, [8, 9]))) < 0.02e-12
+
+
+def test_ring_errors_slice_each_node_at_its_own_mean():
+    # unequal means (a 20 mV spread) move no crossing of the node's own mean
+    means = 0.52 + 0.02 * np.sin(np.arange(24))
+    errs = oscmm.ring_errors(ring_waves(np.zeros(24), means), [f"ph{k}" for k in range(24)],
+                             6.5e-9)
+    assert np.max(np.abs(errs)) < 0.02e-12
+
+
+def test_ring_errors_missing_or_flat_node_fails():
+    w = ring_waves(np.zeros(24))
+    del w["v(ph5)"]
+    with pytest.raises(KeyError):
+        oscmm.ring_errors(w, [f"ph{k}" for k in range(24)], 6.5e-9)
+    w = ring_waves(np.zeros(24))
+    w["v(ph5)"] = np.full_like(w["time"], 0.5)
+    with pytest.raises(measure.MeasureError):
+        oscmm.ring_errors(w, [f"ph{k}" for k in range(24)], 6.5e-9)

@@ -23,15 +23,19 @@ functions (band 2 or 3, vctrl near 0.33 to 0.35 V, 5 ps step, transistors, schem
    loop's dominant pole on Cy); with the coupling nodes moved by each buffer's DC self-bias shift
    (an operating point of the buffers alone), their means still drifted by up to 5.5 mV over 4 ns
    (xpb9.g 351.5 to 357.0 mV) with about 1.3 ns: under a large signal the self-bias point is not
-   the DC one, and the seed's spacing errors moved by up to 2 ps over that time. Fix: a helper run
-   (bias_deck) of the replica bias and the 24 buffers alone, with the seed's devices, each buffer
-   driven as benches/phbuf.sp drives one, 8 ns: the coupling node's mean over its last 1 ns and
-   the replica bias's nodes at the end; the seed starts from the nominal state moved by the
-   helper's seed-minus-nominal difference of these nodes (the drive's own error cancels).
+   the DC one, and the seed's spacing errors moved by up to 2 ps over that time. Planned fix, not
+   built: a driven helper run of the replica bias and the 24 buffers alone (each buffer driven
+   as benches/phbuf.sp drives one, the coupling node's mean over its last nanosecond). As built
+   (scripts/oscmm.py, bias_deck): the helper is an operating point of the replica bias and the
+   24 buffers alone with the seed's devices (inputs held at the ring's mean), and the seed starts
+   from the nominal state moved by the helper's seed-minus-nominal difference of the coupling
+   nodes and the replica bias's nodes; what the large signal moves beyond that settles inside
+   the run's first T_SETTLE = 3.5 ns, and settle_ps checks it (run mm_tt2, doc/osc-mm.md).
 4. **Without rshunt the runs stopped with 'timestep too small' at vctrl** (mm_dev3's two runs;
    st/s7002L at 4.2 ns). The state run carries `.option rshunt=1e10` (osc.START_OPTIONS); the seed
    decks now keep it, so they are the state's circuit. One 10 ns scratch run (st/s7002M) with it
    still stopped at 8.84 ns; a run that stops so is run again once at half the step (run_retry).
 
-The settling check of every run (settle_ps: the two halves of the spacing window, per port) says
+The settling check of every run (settle_ps: the spacing carried by the buffers' coupling nodes,
+the two halves of the window against each other, per port; doc/notes/oscmm-settle-grid.md) says
 whether a seed was settled; the figures of doc/osc-mm.md name their runs.
