@@ -74,7 +74,8 @@ T_INIT_SEARCH = 1.2e-9  # settle of a search run before its frequency window (os
                         # left <= 0.18 % of drift at tt)
 T_WIN_SEARCH = 1.4e-9   # frequency window of a search run: 4.2 periods at 3.0 GHz
 T_BAND_SCAN = 0.6e-9    # settle after each code change of the scan
-T_WIN_SCAN = 1.4e-9     # frequency window of each scanned code: 2.8 periods down to 2.0 GHz
+T_WIN_SCAN = 2.4e-9     # frequency window of each scanned code: 2 periods down to 0.83 GHz (1.4 ns
+                        # held one rising edge of code 10 at ss, doc/notes/oscmm-ss-scan.md)
 KVCO_GUESS = -10e9      # Hz/V: the first step of the search, the order of Kvco at every corner
                         # (doc/osc-design.md); later steps use the slope seen
 T_STATE = 8.0e-9        # the nominal state run: the phase buffers' AC-coupled nodes settle with
