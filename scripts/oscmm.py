@@ -81,9 +81,10 @@ KVCO_GUESS = -10e9      # Hz/V: the first step of the search, the order of Kvco 
 T_STATE = 8.0e-9        # the nominal state run: the phase buffers' AC-coupled nodes settle with
                         # about 1.5 ns (doc/osc-mm.md); 8 ns leaves under 0.1 ps of their start
 F_CHECK = 0.01          # the whole deck's nominal frequency within 1 % of the frequency deck's
-T_SETTLE = 3.5e-9       # seed runs: settle from the nominal state before the spacing window:
+T_SETTLE = 4.5e-9       # seed runs: settle from the nominal state before the spacing window:
                         # the coupling nodes' large-signal self-bias moves a few mV from the DC
-                        # shift and settles with about 1.3 ns (doc/notes/oscmm-state-start.md;
+                        # shift and settles with 1.3 to 1.7 ns (doc/notes/oscmm-state-start.md);
+                        # 3.5 ns left two ss seeds at 0.30 and 0.38 ps (doc/notes/oscmm-ss-settle.md;
                         # settle_ps checks it)
 T_MEAS = 3.0e-9         # seed runs: the spacing window, 9 periods at 3.0 GHz (the 5 ps grid's
                         # phase against the period comes round every 3 periods there)
