@@ -25,8 +25,9 @@ osc:
 	for c in $(CORNERS); do signoff sim $(CONFIG) osc --corner $$c --out build/osc_$$c || exit 1; done
 
 # The oscillator mismatch bench (scripts/oscmm.py) at every corner, as CI runs it (8 seeds), and
-# with 64 seeds a corner and the half-step check (outside CI: about 100 CPU-minutes a corner;
-# MM_CORNERS picks the corners; doc/osc-mm.md records its runs).
+# with 64 seeds a corner and the half-step check (outside CI: eight times a corner's 8-seed CPU,
+# about 2 to 4.5 CPU-hours at the rates of doc/osc-mm.md; MM_CORNERS picks the corners;
+# doc/osc-mm.md records its runs).
 MM_CORNERS ?= tt
 osc-mm:
 	for c in $(CORNERS); do signoff sim $(CONFIG) osc_mm --corner $$c --out build/mm_$$c || exit 1; done

@@ -691,12 +691,16 @@ def bias_shift(seed_bias, nom_bias, state):
 # runs
 
 
-def run_retry(wd, name, text):
+def run_retry(wd, name, text, with_alt=False):
     """osc.run_deck, and once more at half the step when ngspice stopped with 'timestep too
-    small' (seen at vctrl in two 10 ns scratch runs at 5 ps, doc/notes/oscmm-state-start.md):
-    the retry's deck and log are NAME_half.*, the first attempt's log is kept; its CPU counts."""
+    small' (seen at vctrl in seed runs and in the state run at ff, doc/notes/oscmm-timestep.md,
+    doc/notes/oscmm-ff-state.md): the retry's deck and log are NAME_half.*, the first attempt's
+    log is kept; its CPU counts. with_alt: a deck that seeks its operating point from the start
+    recipe, run with osc.op_alternatives (each attempt)."""
+    def run(n, t):
+        return osc.run_deck(wd, n, t, alt=osc.op_alternatives(t) if with_alt else None)
     try:
-        return osc.run_deck(wd, name, text)
+        return run(name, text)
     except osc.BenchError as e:
         if "too small" not in str(e):
             raise
@@ -706,7 +710,7 @@ def run_retry(wd, name, text):
         step = float(m.group(1)) / 2
         print(f"osc_mm: note: {name}: timestep too small; run again at {step:g} s", flush=True)
         text2 = text.replace(m.group(0), f"tran {step:g} {m.group(2)} {m.group(3)} {step:g}")
-        return osc.run_deck(wd, name + "_half", text2)
+        return run(name + "_half", text2)
 
 
 def run_many(wd, jobs):
@@ -952,7 +956,7 @@ def main():
     flat = flat_deck(c, tro, kit, "the whole deck", band, vctrl)
     text = "\n".join(flat + control(T_STATE, "state.txt", [], STEP,
                                      tstart=T_STATE - 4 * STEP, wr_all=True)) + "\n"
-    osc.run_deck(wd, "state", text, alt=osc.op_alternatives(text))
+    run_retry(wd, "state", text, with_alt=True)
     state = read_state(os.path.join(wd, "state.txt"))
 
     # 5. each seed's devices, and its own DC state of the nodes that keep one over nanoseconds

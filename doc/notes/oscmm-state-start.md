@@ -30,7 +30,8 @@ functions (band 2 or 3, vctrl near 0.33 to 0.35 V, 5 ps step, transistors, schem
    24 buffers alone with the seed's devices (inputs held at the ring's mean), and the seed starts
    from the nominal state moved by the helper's seed-minus-nominal difference of the coupling
    nodes and the replica bias's nodes; what the large signal moves beyond that settles inside
-   the run's first T_SETTLE = 3.5 ns, and settle_ps checks it (run mm_tt2, doc/osc-mm.md).
+   the run's first T_SETTLE (3.5 ns, 4.5 ns since the ss runs: doc/notes/oscmm-ss-settle.md),
+   and settle_ps checks it (doc/osc-mm.md).
 4. **Without rshunt the runs stopped with 'timestep too small' at vctrl** (mm_dev3's two runs;
    st/s7002L at 4.2 ns). The state run carries `.option rshunt=1e10` (osc.START_OPTIONS); the seed
    decks now keep it, so they are the state's circuit. One 10 ns scratch run (st/s7002M) with it
