@@ -967,7 +967,17 @@ def main():
     def bias_of(name, lines, nodeset=None):
         L = bias_deck(lines, ring_nets, vdd, vctrl, m, nodeset)
         L[1] = f".include {c['header']}"
-        log = osc.run_deck(wd, name, "\n".join(L) + "\n")
+        try:
+            log = osc.run_deck(wd, name, "\n".join(L) + "\n")
+        except osc.BenchError as e:
+            if nodeset is None:
+                raise
+            # the nominal point as first guess left gmin and source stepping without a point for
+            # seed 7004 at ff; mid-supply on the buffers' self-biased pairs found it
+            # (doc/notes/oscmm-ff-bias.md)
+            print(f"osc_mm: note: {name}: no operating point from the nominal guess "
+                  f"({osc.failure_text(e)[:80]}); again from mid-supply", flush=True)
+            return bias_of(name + "_mid", lines, None)
         return read_bias(log), read_nodes(log)
 
     base = without_ic(flat)
