@@ -87,9 +87,12 @@ crossings:
 	    signoff sim $(BCONFIG) $$b --corner $$c $$a --out $$o > $$o.txt 2>&1; rc=$$?; fi; \
 	  echo "$$b $$x --corner $$c $$a: exit $$rc" >> build/xing_runs.txt; done; done
 
+# MM_RUNS: the osc_mm runs that doc/osc-mm.md records (one folder a corner)
+MM_RUNS ?= build/mm_tt2 build/mm_ss3 build/mm_ff3
 plots:
 	$(PY) scripts/plot_tuning.py
 	$(PY) scripts/plot_lock.py
+	$(PY) scripts/plot_oscmm.py $(MM_RUNS)
 
 # The loop model (model/): Verilator builds, with held codes or with the RTL as the logic.
 VERILATOR ?= verilator

@@ -1,0 +1,196 @@
+# SUCIL oscillator mismatch bench (osc_mm)
+
+Bench `osc_mm` (`scripts/oscmm.py`, a command bench of the sign-off configuration) gives the locked
+row phase_spacing (the worst untrimmed spacing error among the 24 phases at 3.0 GHz, 3 ps) and the
+project's row phase_spacing_nominal (the same with nominal devices, 1 ps). Every figure below is
+from the schematic (transistors, ASAP7 predictive models, no layout) and names the run that made
+it. Design failures met on the way: doc/notes/oscmm-*.md.
+
+## What it simulates
+
+The oscillator as the IP wires it, flattened so that every device of every instance is its own
+line (1613 devices), each with its own `delvtrand`:
+
+```
+  vcs --Rvc 100 ohm--+-- vctrl ---------------------------------+------------------+
+                     |                                          |                  |
+                  Cvc 1 pF                              Xrb repbias -> vbn (tails) |
+  b0..b3: band code through R_SRC                               |                  |
+  +-------------------------------------------------------------v------------------v--+
+  | Xtro: three coupled 4-stage differential rings (ring4 of dcell, capbank, injsw;   |
+  |   20 fF between the common-source nodes of equal stages); injection off (gb=vdd)  |
+  |   24 phase ports ph_k, port index k = phase k (15 degrees apart)                  |
+  +----+-----------------------------------------------------+------------------------+
+       | ph_k, k = 0..23                                     | ph0, ph12 (main ring stage 1)
+       v                                                     v
+  Xpb_k (phbuf):                                          Xsa sampler (samp held low)
+    ph_k --Cc 3 fF--> g --I1--> a --I2--> b --I3--> c --I4--> q_k
+                      +--Rf 1 Mohm--+
+  q_k --> Xfd_k kit BUFx4 on vddf --> f_k -- 10 fF (the fabric)
+      --> Xmux pmux input k (select code 0: port 0's path on; clock held low)
+      --> Xps phsnap input k (samp held low: masters transparent)
+      --> Xks kicksync input k (requests low; it uses q21 and q0)
+      --> k = 0 only: Xfc fcnt prescaler (enable low)
+  every net wired here carries cwire; the kit cell comes from the kit's schematic netlist (.cdl)
+  measured: q_k rising edges by port index (the figure); ph_k at its own mean (the ring's share);
+            g_k at one level per window half (the settling check)
+```
+
+## Method
+
+1. The vctrl window: the replica bias's end from the osc bench's DC sweep, and vdd - 0.2 V (the
+   phase buffer's smallest input).
+2. A band scan at the window's middle (codes 0 and 10 stepped by PWL in one run, nominal devices,
+   the buffers loaded by estimates): the band whose interpolated frequency is nearest 3.0 GHz.
+3. vctrl for 3.0 GHz on that band by false position (Illinois), at most 8 runs, to 0.3 %; a band
+   move when the window gives no bracket.
+4. The settled nominal state: the whole deck from the start recipe of spice/tro.sp, 8 ns (the
+   buffers' coupling nodes settle with about 1.5 ns), every node written at its end.
+5. Each seed (7001 to 7000 + N, numpy default_rng(seed)): delvtrand = a normal draw of sigma
+   sigvt1 / sqrt(nfin) on every device line. An operating point of the replica bias and the 24
+   buffers alone gives the seed's shift of the nodes that keep a DC state (the coupling nodes,
+   the replica bias, vbn); the seed's run starts from the nominal state moved by that shift
+   (every node held by .ic, a direct Newton step), settles 4.5 ns (3.5 ns in the tt run below)
+   and is measured over 3.0 ns (9 periods) at a 5 ps step. A seed whose bias deck finds no
+   point from the nominal point as first guess tries mid-supply (doc/notes/oscmm-ff-bias.md). A nominal run from the state itself (0.5 ns, then the window)
+   gives the nominal figures. Two ngspice runs at once, one thread each.
+6. Figures: for port k, the mean delay from each rising edge of q_k to the next rising edge of
+   q_k+1 (q_0 after q_23, one period on), minus T/24, by port index, never sorted; the worst
+   |error| over ports and seeds is spacing_err_ps. The same on the ring nodes ph_k (each crossed
+   at its own mean over whole periods, as the AC-coupled buffer slices it) is ring_err_ps, and
+   the difference buffered minus ring, buffer_err_ps, is the phase buffers' share.
+   Checks: a run that fails, a figure not measured, a nominal frequency over 1 % from the
+   search's, or settle_ps over 0.3 ps (the spacing carried by the coupling nodes, half window
+   against half window, doc/notes/oscmm-settle-grid.md) ends the bench with a non-zero exit.
+   A run (a seed's, the nominal, or the state run) that stops with 'timestep too small' is
+   run again once at 2.5 ps (doc/notes/oscmm-timestep.md, doc/notes/oscmm-ff-state.md).
+
+The bench prints spacing_err_ps, spacing_err_ps_sNNNN and worst_port_sNNNN for each seed,
+ring_err_ps(_sNNNN), buffer_err_ps(_sNNNN), spacing_err_nominal_ps, duty_err_ps, settle_ps,
+band, vctrl_v, f_nom_ghz, f_sNNNN_ghz, n_seeds and cpu_s.
+
+## Results
+
+All runs: schematic, 8 seeds (7001 to 7008), 5 ps step, two ngspice runs at once beside other
+workers' runs on the same 8 cores. Seeds that stopped with 'timestep too small' were rerun at
+2.5 ps by the bench itself (doc/notes/oscmm-timestep.md); the table names them.
+
+### tt (0.70 V, 25 C): run mm_tt2
+
+`signoff sim signoff/sucil.toml osc_mm --corner tt --out build/mm_tt2`, commit 71b57ec (seeds
+settling 3.5 ns, scan window 1.4 ns a code), band 2, vctrl 0.34726 V; seeds 7001, 7002 and 7006
+stopped with 'timestep too small' and were rerun at 2.5 ps. settle_ps 0.266, duty_err_ps 11.07,
+cpu_s 1964. The first run mm_tt (`... --out build/mm_tt`, commit e1a222c) gave the same
+spacing figures to the digit and failed on its settling check as then built
+(doc/notes/oscmm-settle-grid.md).
+
+| seed | f (GHz) | spacing_err (ps) | worst port | ring_err (ps) | buffer_err (ps) |
+|---|---|---|---|---|---|
+| nominal | 3.001 | 0.411 | 0 | 0.1042 | - |
+| 7001 | 2.9914 | 10.4 | 13 | 6.269 | 6.35 |
+| 7002 | 3.0263 | 6.393 | 9 | 4.129 | 6.107 |
+| 7003 | 2.9596 | 12.2 | 0 | 2.72 | 12.78 |
+| 7004 | 3.0414 | 9.263 | 4 | 3.25 | 10.19 |
+| 7005 | 3.0499 | 8.653 | 7 | 3.774 | 5.321 |
+| 7006 | 2.9946 | 12.4 | 1 | 4.962 | 9.145 |
+| 7007 | 2.9445 | 8.014 | 8 | 6.183 | 10.79 |
+| 7008 | 2.9713 | 6.379 | 13 | 4.002 | 4.988 |
+
+### ss (0.665 V, 125 C, R +15 %, C +10 %): run mm_ss3
+
+`OSCMM_JOBS=1 signoff sim signoff/sucil.toml osc_mm --corner ss --out build/mm_ss3`, commit
+85ac0dc (seeds settling 4.5 ns, scan window 2.4 ns), band 0, vctrl 0.2518 V; no seed stopped.
+settle_ps 0.212, duty_err_ps 14.15, cpu_s 1149. Before it: mm_ss (commit 24db042) stopped in
+its band scan (doc/notes/oscmm-ss-scan.md); mm_ss2 (commit dd61d67, seeds settling 3.5 ns)
+measured every seed (13.2 ps) and failed its settling check at 0.375 ps
+(doc/notes/oscmm-ss-settle.md).
+
+| seed | f (GHz) | spacing_err (ps) | worst port | ring_err (ps) | buffer_err (ps) |
+|---|---|---|---|---|---|
+| nominal | 2.9994 | 0.5297 | 23 | 0.1686 | - |
+| 7001 | 2.9829 | 10.82 | 13 | 6.439 | 5.655 |
+| 7002 | 3.0072 | 6.797 | 9 | 3.325 | 5.91 |
+| 7003 | 2.9533 | 12.99 | 0 | 3.554 | 11.84 |
+| 7004 | 3.0301 | 9.023 | 4 | 2.541 | 9.283 |
+| 7005 | 3.0349 | 8.846 | 7 | 4.57 | 4.923 |
+| 7006 | 2.9849 | 13.22 | 1 | 6.231 | 8.315 |
+| 7007 | 2.9549 | 7.591 | 8 | 5.385 | 9.325 |
+| 7008 | 2.9775 | 6.969 | 13 | 4.185 | 4.602 |
+
+FF_TABLE
+
+### By corner
+
+CORNER_SUMMARY
+
+phase_spacing (3 ps) is missed at every corner measured, by a factor of about four: the bench
+is built and measures, the design does not meet the row. signoff/pending carries the row
+sucil:spec:phase_spacing with these figures.
+
+### Where the error comes from (tt, run mm_tt2)
+
+The ring's share (ring_err, the phase nodes sliced at their own means) and the buffers' share
+(buffer_err, buffered minus ring, port by port) are of the same order, the buffers' larger.
+Taking each port's phase deviation (the running sum of its spacing errors, mean removed) and
+splitting it into the mean of its ring's eight ports and the rest (scratch analysis of the
+errors by port that run mm_tt2 printed):
+
+- the ring: the three rings sit apart as wholes, per-ring offsets up to 2.4 ps (seeds 7001,
+  7006, 7007), while inside a ring the ports deviate by 0.55 to 0.99 ps rms. The inter-ring
+  offset is the rings' frequency mismatch pulled against the coupling, so the 20 fF coupling
+  capacitors between the common-source nodes set it: they are to be sized up first.
+- the buffers: each buffer moves its port on its own, 1.8 to 2.6 ps rms a seed, with small
+  per-ring means. The likely place is the 2-fin first two inverters of spice/phbuf.sp (I1
+  self-biased through Rf, I2 slicing I1's output), where a threshold offset becomes time; no run
+  has yet split the buffers' share by device. Halving a device's share takes four times its
+  fins (sigma goes as 1/sqrt(nfin)); four times I1's fins asks for about four times the 3 fF
+  coupling capacitor to keep about 90 % of the ring swing at g.
+
+Neither change is made here: each moves the rings' load, the bands and every other bench's
+figures, and no run of a resized buffer or coupling was made (signoff/pending, phase_spacing).
+
+## CPU
+
+cpu_s is the bench's own CPU (its process and the ngspice runs it waited for), printed by
+every run; the issue asks for under 20 core-minutes (1200 s) a corner.
+
+| corner | run | cpu_s | of which: stopped attempts + their 2.5 ps reruns | seeds that stopped |
+|---|---|---|---|---|
+| tt | mm_tt2 | 1964 | 344 + 616 | 7001, 7002, 7006 |
+| ss | mm_ss3 | 1149 | 0 | none |
+| ff | mm_ff3 | FF_CPU | FF_STOPS |
+
+Over at tt and ff, under at ss. The stops ('timestep too small', cause not found,
+doc/notes/oscmm-timestep.md) cost half of tt's CPU. Cut: the nominal run from 6.5 to 3.5 ns.
+Not cut, and why: doc/notes/oscmm-cpu.md. The tt run settled its seeds 3.5 ns; since the ss
+runs they settle 4.5 ns, about 160 s more at tt. The runs shared the 8 cores with other
+workers' runs (load average 6 to 7): the same decks took 30 to 45 % more CPU in mm_tt2 than in
+mm_tt. In CI the bench runs at the three corners, and the fault circuit_tro_cc_wrong_stage
+runs it at three more.
+
+## Checks and tests
+
+- tests/test_oscmm.py (run by `make test`): a known-answer spacing with one phase moved 2 ps
+  late and then 2 ps early (the two neighbouring intervals move by +d and -d, nothing else);
+  the same on sampled waveforms and on sine ring nodes; port 23 to port 0 one period on; a
+  worst picked from unequal values in both orders; two ports swapped on the wires (not sorted
+  away: 22 steps late); a reversed ring; short, missing-edge, NaN, non-increasing, 23-port and
+  empty-window inputs, a flat port, a missing port, a stopped coupling node, a garbled file,
+  all of which must fail; delvtrand's sigma by fin count, fixed and differing seeds; the
+  flattener; the settled-state reader and the bias decks; the settling check seeing a phase
+  drift and a creeping mean and reading a settled run as settled.
+- The fault tests/faults/circuit_tro_cc_wrong_stage.patch (a deliberate test bug: the
+  coupling capacitor Cc12_3 of spice/tro.sp from stage 3 of ring 1 to stage 4 of ring 2 instead
+  of stage 3) is the project's [[fault]] circuit_tro_cc_wrong_stage, aimed at the row
+  phase_spacing_nominal. Checked by signoff at tt only:
+  `OSCMM_SEEDS=2 OSCMM_JOBS=1 signoff run build/scr/fault_only.toml --only faults -j 1 --out
+  build/fault_tt`, where build/scr/fault_only.toml (a scratch file, not committed) is
+  signoff/sucil.toml with the other two faults left out and this row limited to tt, and two
+  seeds in place of eight, to fit the session's time. Signoff patched a copy of the project and
+  ran the row there: phase_spacing_nominal failed, 6.304 ps (at most 1) at tt (folder
+  build/fault_tt/faults/circuit_tro_cc_wrong_stage/run: band 2, 3.001 GHz; ring_err_nominal
+  7.16 ps; one of the two seeds read 320 ps, a port out of order). Signoff's clean side
+  (build/fault_tt/faults/clean-spec) runs every row of the configuration, the osc and loop
+  benches too; it was stopped after 4 minutes, unfinished. The clean figures are the runs above
+  (0.411 ps at tt, 0.530 ps at ss, FF_NOM at ff). Not run: the fault at ss and ff, and the
+  faults check's own verdict.
