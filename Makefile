@@ -88,7 +88,7 @@ crossings:
 	  echo "$$b $$x --corner $$c $$a: exit $$rc" >> build/xing_runs.txt; done; done
 
 # MM_RUNS: the osc_mm runs that doc/osc-mm.md records (one folder a corner)
-MM_RUNS ?= build/mm_tt2 build/mm_ss3 build/mm_ff3
+MM_RUNS ?= build/mm_tt2 build/mm_ss3
 plots:
 	$(PY) scripts/plot_tuning.py
 	$(PY) scripts/plot_lock.py

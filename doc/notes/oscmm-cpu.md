@@ -27,3 +27,7 @@ Open (signoff/pending, osc_mm_cost): split each seed's run at the end of its set
 settled part written whole, as the state run is) so that a stop costs only its own segment and
 only that segment is rerun at 2.5 ps (about 600 s less at mm_tt2's stops, estimated from its
 run times), or find the stops' cause.
+
+Later runs: ss 1149 s (run mm_ss3, seeds settling 4.5 ns, no stop: under the 20 minutes); ff
+not printed (run mm_ff3 passed the bench's 40 minutes of wall with one ngspice run at a time:
+nearly every run stopped and was rerun at 2.5 ps, doc/notes/oscmm-ff-timeout.md).
