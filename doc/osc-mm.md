@@ -52,8 +52,9 @@ line (1613 devices), each with its own `delvtrand`:
    the replica bias, vbn); the seed's run starts from the nominal state moved by that shift
    (every node held by .ic, a direct Newton step), settles 4.5 ns (3.5 ns in the tt run below)
    and is measured over 3.0 ns (9 periods) at a 5 ps step. A seed whose bias deck finds no
-   point from the nominal point as first guess tries mid-supply (doc/notes/oscmm-ff-bias.md). A nominal run from the state itself (0.5 ns, then the window)
-   gives the nominal figures. Two ngspice runs at once, one thread each.
+   point from the nominal point as first guess tries mid-supply (doc/notes/oscmm-ff-bias.md).
+   A nominal run from the state itself (0.5 ns, then the window) gives the nominal figures.
+   Two ngspice runs at once, one thread each (OSCMM_JOBS; the ss and ff runs below took one).
 6. Figures: for port k, the mean delay from each rising edge of q_k to the next rising edge of
    q_k+1 (q_0 after q_23, one period on), minus T/24, by port index, never sorted; the worst
    |error| over ports and seeds is spacing_err_ps. The same on the ring nodes ph_k (each crossed
@@ -166,8 +167,9 @@ errors by port that run mm_tt2 printed):
 
 - the ring: the three rings sit apart as wholes, per-ring offsets up to 2.4 ps (seeds 7001,
   7006, 7007), while inside a ring the ports deviate by 0.55 to 0.99 ps rms. The inter-ring
-  offset is the rings' frequency mismatch pulled against the coupling, so the 20 fF coupling
-  capacitors between the common-source nodes set it: they are to be sized up first.
+  offset is the rings' frequency mismatch pulled against the coupling (reasoning, not yet
+  a run), so the 20 fF coupling capacitors between the common-source nodes set it: they are
+  the first to size up.
 - the buffers: each buffer moves its port on its own, 1.8 to 2.6 ps rms a seed, with small
   per-ring means. The likely place is the 2-fin first two inverters of spice/phbuf.sp (I1
   self-biased through Rf, I2 slicing I1's output), where a threshold offset becomes time; no run
@@ -196,7 +198,7 @@ every run; the issue asks for under 20 core-minutes (1200 s) a corner.
 | ss | mm_ss3 | 1149 | 0 | none |
 | ff | mm_ff3 | not printed: stopped by signoff after 40 minutes of wall, one ngspice run at a time | nearly all | state, nominal, 7001 to 7007 |
 
-Over at tt and ff, under at ss. The stops ('timestep too small', cause not found,
+Over at tt, under at ss; at ff the run passed 40 minutes of wall and printed none. The stops ('timestep too small', cause not found,
 doc/notes/oscmm-timestep.md) cost half of tt's CPU. Cut: the nominal run from 6.5 to 3.5 ns.
 Not cut, and why: doc/notes/oscmm-cpu.md. The tt run settled its seeds 3.5 ns; since the ss
 runs they settle 4.5 ns, about 160 s more at tt. The runs shared the 8 cores with other
