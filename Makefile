@@ -24,16 +24,17 @@ test:
 osc:
 	for c in $(CORNERS); do signoff sim $(CONFIG) osc --corner $$c --out build/osc_$$c || exit 1; done
 
-# The oscillator mismatch bench (scripts/oscmm.py) at every corner, as CI runs it (8 seeds), and
+# The oscillator mismatch bench (scripts/oscmm.py) at every corner (8 seeds; CI runs it at tt only,
+# OSCMM_CORNERS), and
 # with 64 seeds a corner and the half-step check (outside CI: eight times a corner's 8-seed CPU,
 # about 2 to 4.5 CPU-hours at the rates of doc/osc-mm.md; MM_CORNERS picks the corners;
 # doc/osc-mm.md records its runs).
 MM_CORNERS ?= tt
 osc-mm:
-	for c in $(CORNERS); do signoff sim $(CONFIG) osc_mm --corner $$c --out build/mm_$$c || exit 1; done
+	for c in $(CORNERS); do OSCMM_CORNERS=tt,ss,ff signoff sim $(CONFIG) osc_mm --corner $$c --out build/mm_$$c || exit 1; done
 
 osc-mm-64:
-	for c in $(MM_CORNERS); do OSCMM_SEEDS=64 OSCMM_STEP_CHECK=1 signoff sim $(CONFIG) osc_mm --corner $$c --out build/mm64_$$c || exit 1; done
+	for c in $(MM_CORNERS); do OSCMM_CORNERS=tt,ss,ff OSCMM_SEEDS=64 OSCMM_STEP_CHECK=1 signoff sim $(CONFIG) osc_mm --corner $$c --out build/mm64_$$c || exit 1; done
 
 # Block benches at every corner (their figures feed the datasheet; no row reads them).
 blocks:
