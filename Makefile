@@ -9,7 +9,7 @@ CORNERS := tt ss ff
 BLOCKS  := repbias inj trim phbuf pmux div fcnt pfd cp pregen pgen dcdl sampler phsnap kicksync
 PY      ?= python3
 
-.PHONY: loop loop-corners test osc osc-mm osc-mm-64 blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench model-bench crossings
+.PHONY: loop loop-corners test osc osc-mm osc-mm-64 blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench model-bench crossings jitter jitter-plot
 
 # the loop bench at all three corners (CI runs it at tt only: doc/loopbench.md, doc/ci-time.md)
 loop-corners:
@@ -104,6 +104,14 @@ MODEL_VFLAGS := --binary --timing -j 2 -Wno-ZERODLY -Wno-WIDTHTRUNC -Wno-WIDTHEX
 # minutes of wall a corner here)
 model-bench:
 	for c in $(CORNERS); do signoff sim $(CONFIG) model --corner $$c --out build/model_$$c || exit 1; done
+
+# the random-jitter budget (an estimate) at every corner, then its plot from the ss run
+jitter:
+	for c in $(CORNERS); do signoff sim $(CONFIG) jitter --corner $$c --out build/jit_$$c || exit 1; done
+
+jitter-plot:
+	python3 budget/plot_phase_noise.py build/jit_ss/spec/jitter/ss/phase_noise.csv doc/plots/phase_noise.png \
+	  "signoff sim signoff/sucil.toml jitter --corner ss (schematic, ESTIMATE)"
 
 model-held: build/model/held/vmodel
 model-rtl: build/model/rtl/vmodel

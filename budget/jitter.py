@@ -13,7 +13,8 @@ At the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), on transis
     stage-1 outp (ph0), KICK_SPACING periods plus 1/N_KICK of a period apart, so the kicks walk
     once across the cycle. Each kick's timing shift s_k is the step in the mean crossing time of
     the three rings' stage-1 differentials, fitted over all crossings (crossings within
-    SETTLE_PERIODS after a kick are left out); Gamma(x_k) = s_k / Q_KICK, in s/C, positive for a
+    SETTLE_PERIODS after a kick are left out), against the same deck run without kicks (which
+    takes out the ring's own slow settling); Gamma(x_k) = s_k / Q_KICK, in s/C, positive for a
     later edge. Between samples Gamma is interpolated linearly round the cycle.
  3. Ring device noise: a .noise deck of one stage (dcell with its capbanks, injection-switch
     dummy, phase buffers, coupling capacitors to AC ground) copied at the N_KICK bias points of the
@@ -85,8 +86,8 @@ KICK_W = 6e-12                 # triangular kick, 6 ps base: short against the 3
 KICK_SPACING = 3               # whole periods between kicks (plus 1/N_KICK of a period)
 SETTLE_PERIODS = 2.0           # crossings this long after a kick are left out (amplitude settles)
 T_FIRST = 2.5e-9               # first kick: the ring settled from its .ic start
-ISF_STEP = 2.5e-12             # 133 points a cycle at 3 GHz (known.md asks 200 for jitter; the
-                               # cost at ss: doc/jitter.md)
+ISF_STEP = 3.0e-12             # 111 points a cycle at 3 GHz (known.md asks 200 for jitter; the
+                               # kicked and the reference run share it; cost: doc/jitter.md)
 STAGE_GROUPS = 4               # the stage's bias points in this many decks (a .noise solves the
                                # whole deck: 24 copies in one took 67 s at tt, 6 a deck ~4 s)
 KVCO_TOL = 0.35                # |K_isf / K_fit - 1| allowed (a unit slip in Gamma is a factor
@@ -198,38 +199,46 @@ def transfers(f, p):
 # =============================================================================================
 # the ISF from the kicked transient
 
-def isf_from_crossings(rings, kicks, q, settle):
-    """Gamma at each kick (s/C) from the zero crossings of the three rings' stage-1
-    differentials (rings: list of increasing arrays of crossing times, both directions) and the
-    kick centres (s). Each ring r: t_rn = a_r + n T/2 + c n^2 + sum_k s_k [t_rn > t_k];
-    crossings within `settle` (s) after a kick are left out; one least-squares solve for the
-    a_r, T, c and the common shifts s_k. Returns (s_k / q, T)."""
+def isf_from_crossings(rings, kicks, q, settle, ref_rings):
+    """Gamma at each kick (s/C) and the period T (s) from the zero crossings of the three rings'
+    stage-1 differentials (rings: list of increasing arrays of crossing times, both directions)
+    in the kicked run and in the same deck without kicks (ref_rings), and the kick centres (s).
+    The difference of the two runs, crossing by crossing, takes out whatever the ring still
+    drifts from its start: for ring r, t_rn - tref_rn = a_r + sum_k s_k [t_rn > t_k]; crossings
+    within `settle` (s) after a kick are left out; one least-squares solve for the a_r and the
+    common shifts s_k. T is the mean spacing of the reference run's crossings. Returns
+    (s_k / q, T)."""
     kicks = np.asarray(kicks, dtype=float)
     if kicks.size < 1 or np.any(np.diff(kicks) <= 0):
         raise JitterError("isf: kick times must rise")
-    rows, rhs = [], []
+    if len(rings) != len(ref_rings):
+        raise JitterError("isf: the kicked and the reference run have different rings")
+    rows, rhs, per = [], [], []
     nr, nk = len(rings), kicks.size
-    for r, tc in enumerate(rings):
-        tc = np.asarray(tc, dtype=float)
-        if tc.size < 2 * nk + 4:
-            raise JitterError(f"isf: ring {r} has {tc.size} crossings for {nk} kicks")
-        n = np.arange(tc.size, dtype=float)
-        for i, t in enumerate(tc):
+    for r, (tc, tr) in enumerate(zip(rings, ref_rings)):
+        tc, tr = np.asarray(tc, dtype=float), np.asarray(tr, dtype=float)
+        if tc.size < 2 * nk + 4 or abs(tc.size - tr.size) > 1:
+            raise JitterError(f"isf: ring {r} has {tc.size} crossings kicked, {tr.size} without, "
+                              f"for {nk} kicks")
+        m = min(tc.size, tr.size)
+        tc, tr = tc[:m], tr[:m]
+        if np.max(np.abs(tc - tr)) > 0.25 * np.mean(np.diff(tr)):
+            raise JitterError(f"isf: ring {r}'s crossings moved over a quarter of their spacing")
+        per.append(2 * (tr[-1] - tr[0]) / (m - 1))
+        for t, t0 in zip(tc, tr):
             after = t - kicks
             if np.any((after > 0) & (after <= settle)):
                 continue
-            row = np.zeros(nr + 2 + nk)
+            row = np.zeros(nr + nk)
             row[r] = 1.0
-            row[nr] = n[i] / 2
-            row[nr + 1] = (n[i] / tc.size) ** 2
-            row[nr + 2:] = (after > 0).astype(float)
+            row[nr:] = (after > 0).astype(float)
             rows.append(row)
-            rhs.append(t)
+            rhs.append(t - t0)
     a = np.array(rows)
     if a.shape[0] < a.shape[1] + 3 or np.linalg.matrix_rank(a) < a.shape[1]:
         raise JitterError("isf: the crossings do not determine every kick's shift")
     sol, *_ = np.linalg.lstsq(a, np.array(rhs), rcond=None)
-    return sol[nr + 2:] / q, sol[nr]
+    return sol[nr:] / q, float(np.mean(per))
 
 
 def periodic_interp(xs, gs, x):
@@ -326,15 +335,15 @@ def head(c, title):
             f".include {c.netlist}", f".include {c.kit}", ".option method=trap sparse"]
 
 
-def deck_isf(c, band, vctrl, kicks, tstop, out):
+def deck_isf(c, band, vctrl, kicks, tstop, out, q=Q_KICK):
     """The oscillator (model.osc_core: tro, repbias, 24 phase buffers) at band and vctrl, the
     injection gate held off through 1 kohm, and a current source kicking Q_KICK into ph0 at
     each time in kicks (triangles KICK_W wide, centred there)."""
-    pk = 2 * Q_KICK / KICK_W
+    pk = 2 * q / KICK_W
     pts = [(0.0, 0.0)]
     for t in kicks:
         pts += [(t - KICK_W / 2, 0.0), (t, pk), (t + KICK_W / 2, 0.0)]
-    L = head(c, f"ISF: {len(kicks)} kicks of {Q_KICK * 1e15:.2f} fC into ph0, band {band}, "
+    L = head(c, f"ISF: {len(kicks)} kicks of {q * 1e15:.2f} fC into ph0, band {band}, "
                 f"vctrl {vctrl:.5f} V")
     L += MD.osc_core(c, band, f"{vctrl:.6f}", gb="gbh")
     L += ["Vgb gbs 0 {vdd}", "Rgb gbs gbh 1k", "Cw_gbh gbh 0 {cwire}",
@@ -582,6 +591,7 @@ def bench():
         raise JitterError(f"injection path: {cs_.size} pulses for {len(path_rises)} edges")
     t_pulse = float(cs_[-1] - path_rises[-1])          # reference pin to the pulse's centre
     res = MD.run_decks(c, [("isf", deck_isf(c, band, vctrl, kicks, tstop, "isf.txt")),
+                           ("isfref", deck_isf(c, band, vctrl, kicks, tstop, "isfref.txt", 0.0)),
                            ("inj", lambda: MD.inj_chain(c, P, N_DIV, t_pulse)),
                            ("bias", deck_bias(c, band, vctrl)),
                            ("pump", deck_pump(c, vctrl, code))])
@@ -596,7 +606,10 @@ def bench():
     t = d["time"]
     rings = [diff_crossings(t, d[f"v(p{4 * r})"], d[f"v(p{4 * r + 12})"]) for r in range(3)]
     up0 = M.crossings(t, d["v(p0)"] - d["v(p12)"], 0.0, "rise")
-    gam, T_isf = isf_from_crossings(rings, kicks, Q_KICK, SETTLE_PERIODS * T0)
+    dr = MD.read_data(c, "isfref.txt", tstop)
+    refr = [diff_crossings(dr["time"], dr[f"v(p{4 * r})"], dr[f"v(p{4 * r + 12})"])
+            for r in range(3)]
+    gam, T_isf = isf_from_crossings(rings, kicks, Q_KICK, SETTLE_PERIODS * T0, refr)
     x_k = np.array([((k - up0[up0 < k][-1]) / T_isf) % 1.0 for k in kicks])
     emit("isf_f_ghz", 1e-9 / T_isf, "{:.5f}", "free-running, the ISF run")
     emit("isf_rms_ps_fc", 1e-3 * float(np.sqrt(np.mean(gam ** 2))), "{:.4f}", "Gamma, ps/fC")

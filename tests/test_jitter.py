@@ -146,14 +146,15 @@ def test_sine_isf_known_phase_noise():
     assert s12[0] / s_y[0] == pytest.approx(12.0)
 
 
-def synthetic_rings(gamma, q, T=1 / 3e9, n_kick=24, spacing=4, t_first=2.5e-9):
+def synthetic_rings(gamma, q, T=1 / 3e9, n_kick=24, spacing=3, t_first=2.5e-9):
     """Zero crossings of three rings (60 degrees apart) with each kick shifting all of them by
     gamma(x) q after it (x: the kick's phase after ring 0's upward crossing)."""
     kicks = [t_first + k * (spacing + 1 / n_kick) * T for k in range(n_kick)]
     rings = []
     for r in range(3):
         n = np.arange(int((kicks[-1] + 6 * T) / (T / 2)))
-        t = r * T / 6 + n * T / 2 + 1e-12 * (n / n.size) ** 2
+        # a slow settling that both runs share (the reference run has q = 0)
+        t = r * T / 6 + n * T / 2 + 3e-12 * np.sqrt(n / n.size) * (1 + r)
         for k in kicks:
             x = (k / T) % 1.0
             t = t + np.where(t > k, gamma(x) * q, 0.0)
@@ -165,7 +166,8 @@ def test_isf_from_crossings_sine():
     A, q, T = 3.0e3, 0.2e-15, 1 / 3e9
     gamma = lambda x: A * np.sin(2 * math.pi * x) + 0.2 * A
     rings, kicks = synthetic_rings(gamma, q)
-    g, period = J.isf_from_crossings(rings, kicks, q, 2 * T)
+    ref, _ = synthetic_rings(gamma, 0.0)
+    g, period = J.isf_from_crossings(rings, kicks, q, 2 * T, ref)
     x = np.array([(k / T) % 1.0 for k in kicks])
     assert period == pytest.approx(T, rel=1e-6)
     assert np.allclose(g, gamma(x), atol=1e-3 * A)
@@ -186,14 +188,19 @@ def test_isf_sign_later_edge_positive():
     # a kick that delays every later crossing by 1 ps gives Gamma = +1 ps / q, not minus
     q, T = 0.2e-15, 1 / 3e9
     rings, kicks = synthetic_rings(lambda x: 1e-12 / q + 0 * x, q)
-    g, _ = J.isf_from_crossings(rings, kicks, q, 2 * T)
+    ref, _ = synthetic_rings(lambda x: 0 * x, q)
+    g, _ = J.isf_from_crossings(rings, kicks, q, 2 * T, ref)
     assert np.allclose(g, 1e-12 / q, rtol=1e-4)
 
 
-def test_isf_refuses_too_few_crossings():
+def test_isf_refuses_too_few_crossings_and_a_missing_ring():
+    k = [1e-10, 2e-10, 3e-10, 4e-10, 5e-10, 6e-10]
     with pytest.raises(J.JitterError):
-        J.isf_from_crossings([np.arange(10) * 1e-10] * 3, [1e-10, 2e-10, 3e-10, 4e-10,
-                                                              5e-10, 6e-10], 1e-16, 1e-10)
+        J.isf_from_crossings([np.arange(10) * 1e-10] * 3, k, 1e-16, 1e-10,
+                             [np.arange(10) * 1e-10] * 3)
+    with pytest.raises(J.JitterError):
+        J.isf_from_crossings([np.arange(40) * 1e-10] * 3, k, 1e-16, 1e-10,
+                             [np.arange(40) * 1e-10] * 2)
 
 
 def test_kv_from_isf():
