@@ -80,12 +80,13 @@ F_LO, F_HI = 1e4, 40e6         # integration band (specification)
 REF_DBC = -150.0               # reference phase noise, flat, at 250 MHz (architecture)
 BW_AIM = 5e6                   # the tracking bandwidth the pump code holds (architecture, R15)
 N_STAGES = 12                  # 3 rings x 4 stages, equal by symmetry (mean-phase ISF)
-N_KICK = 24                    # kicks across one period (20 to 50: known.md)
+N_KICK = 20                    # kicks across one period (20 to 50: known.md; 24 cost 40 s more)
 Q_KICK = 0.2e-15               # 0.2 fC: ~1.5 % of a ring node's charge swing (~35 fF x 0.4 V)
 KICK_W = 6e-12                 # triangular kick, 6 ps base: short against the 333 ps period
 KICK_SPACING = 3               # whole periods between kicks (plus 1/N_KICK of a period)
 SETTLE_PERIODS = 2.0           # crossings this long after a kick are left out (amplitude settles)
-T_FIRST = 2.5e-9               # first kick: the ring settled from its .ic start
+T_FIRST = 2.0e-9               # first kick: the ring's start settled (what still drifts, the
+                               # run without kicks takes out)
 ISF_STEP = 3.0e-12             # 111 points a cycle at 3 GHz (known.md asks 200 for jitter; the
                                # kicked and the reference run share it; cost: doc/jitter.md)
 STAGE_GROUPS = 4               # the stage's bias points in this many decks (a .noise solves the
@@ -99,7 +100,7 @@ INJ_CODE = MD.INJ_CODE         # DCDL code of the injection path's runs (mid-ran
 PATH_STEP = 1e-12              # the path's transient (the DCDL step is about 1 ps)
 PATH_T = 4e-9                  # reference period of the path's transient (250 MHz)
 RING_VPOINTS = 3               # ring fit: 3 vctrl points (degree 2) around the 3 GHz point
-ISF_JOBS = 2                   # ngspice processes at once (brief: 2, one thread each)
+ISF_JOBS = int(os.environ.get("JITTER_JOBS", "2"))  # ngspice processes at once, one thread each
 NICE = 10                      # ngspice at nice 10 (beside the lead's loop runs)
 
 
@@ -479,7 +480,7 @@ def deck_path_tran(c, out):
 
 def deck_path_noise(c):
     """The path's two static states (reference low, high): each node's noise integrated from
-    1 kHz to 10 THz (its whole kT/C)."""
+    1 kHz to 10 THz (its whole kT/C; 2 points a decade, integrated log-log by ngspice)."""
     nodes = PATH_PRE + PATH_START + PATH_END + PATH_BOTH
     L = head(c, "injection path node noise, both static states")
     L += path_core(c, "dc 0 ac 1")
@@ -487,7 +488,7 @@ def deck_path_noise(c):
     for state, lvl in (("lo", 0.0), ("hi", c.vdd)):
         L.append(f"alter @Vref[dc]={lvl:g}")
         for n in nodes:
-            L += [f"noise v({n}) Vref dec 4 1e3 1e13",
+            L += [f"noise v({n}) Vref dec 2 1e3 1e13",
                   f"print onoise_total > nzp_{state}_{n.replace('.', '_')}.txt"]
     L += [f'echo "{MD.DONE}"', ".endc", ".end"]
     return "\n".join(L) + "\n", nodes
