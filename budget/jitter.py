@@ -386,6 +386,10 @@ def deck_stage(c, band, vctrl, vbn, points, gps, gns, first, g):
     """Copies first .. first + len(points) - 1 of the stage (deck g): .ac to vctrl and to vbn,
     then each copy's .noise."""
     L = head(c, f"ring stage at bias points {first} .. {first + len(points) - 1} of the cycle")
+    # 1 Gohm from every node: at ff, -40 C the phase buffers' AC-coupled inputs and the dummy
+    # switches' gate nodes left the operating point singular (doc/notes/jitter-ff-op.md); its
+    # noise, 4 k T / 1 Gohm = 1.6e-29 A^2/Hz a node, is six decades under the devices'
+    L[-1] += " rshunt=1e9"
     L += ["Vdd vdd 0 {vdd}", f"Vvc vctrl 0 dc {vctrl:.6f} ac 1",
           f"Vbn vbn 0 dc {vbn:.6f} ac 0"]
     for i in range(4):

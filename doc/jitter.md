@@ -70,29 +70,34 @@ empty, garbled, non-finite or wrong-column noise output fails.
 
 Runs: `signoff sim signoff/sucil.toml jitter --corner C --out build/jit_C` (schematic, ESTIMATE),
 at the commit named. Runs jit_ss and jit_tt ran side by side
-(`JITTER_JOBS=1`, one ngspice each) with the code of commit 6a5db5a; jit_ff after them (two
-ngspice). The ss row is the binding one.
+(`JITTER_JOBS=1`, one ngspice each) with the code of commit 6a5db5a. The ss row is the binding
+one. At ff the run jit_ff (same commit) stopped in a stage deck's operating point at -40 C
+(doc/notes/jitter-ff-op.md) after printing the figures before it: band 7 at 0.3929 V, Kvco
+-11.39 GHz/V (fit), pump code 1, 39.1 uA, 5.02 MHz, 62.0 degrees, beta 0.345 (16.8 MHz),
+Gamma rms / mean / peak 0.690 / -0.142 / 1.283 ps/fC, 936 s of CPU; the stage decks now carry
+rshunt = 1e9 ohm, with which the failed deck completed when run again by hand; ff was not run
+again, so jitter_stretch has no ff figure yet.
 
 | figure | tt (jit_tt) | ss (jit_ss) | ff (jit_ff) |
 |---|---|---|---|
-| band, vctrl at 3.0 GHz (V) | 2, 0.3476 | 0, 0.2533 | FF_BAND |
-| Kvco from the fit / from the ISF (GHz/V) | -10.37 / -10.46 | -6.82 / -7.68 | FF_KV |
-| K_vbn (GHz/V, ISF and .ac) | 10.58 | 10.82 | FF_KVBN |
-| pump code, Icp (uA), bandwidth (MHz), margin (deg) | 1, 31.5, 4.27, 62.5 | 3, 55.6, 5.40, 61.6 | FF_LOOP |
-| beta at N = 12, injection bandwidth w_i / 2 pi (MHz) | 0.336, 16.3 | 0.251, 11.5 | FF_BETA |
-| Gamma rms / mean / peak (ps/fC) | 0.781 / -0.069 / 1.358 | 0.734 / 0.160 / 1.354 | FF_ISF |
-| free-running ring L(1 MHz) (dBc/Hz) | -84.3 | -85.4 | FF_LFREE |
-| output L(1 MHz) (dBc/Hz) | -106.3 | -102.7 | FF_LOUT |
-| PFD reset overlap (ps); injection path sigma a reference edge (fs) | 54.0; 241 | 74.3; 440 | FF_PATH |
-| ring (after injection and loop), ps rms (% of variance) | 0.814 (30.7) | 0.873 (14.3) | FF_RING |
-| replica bias (vbn) | 1.125 (58.7) | 2.083 (81.7) | FF_VBN |
-| filter resistor | 0.433 (8.7) | 0.401 (3.0) | FF_FR |
-| charge pump | 0.123 (0.7) | 0.140 (0.4) | FF_PUMP |
-| injection path (DCDL, pulse generator) | 0.087 (0.4) | 0.133 (0.3) | FF_INJ |
-| reference (-150 dBc/Hz assumed), apart | 0.136 (0.9) | 0.128 (0.3) | FF_REF |
-| **rj_ps, 10 kHz to 40 MHz (all sources)** | **1.468** | **2.306** | FF_RJ |
-| rj without the reference (the IP alone) | 1.462 | 2.302 | FF_RJN |
-| cpu_s | 590 | 640 | FF_CPU |
+| band, vctrl at 3.0 GHz (V) | 2, 0.3476 | 0, 0.2533 | not measured |
+| Kvco from the fit / from the ISF (GHz/V) | -10.37 / -10.46 | -6.82 / -7.68 | not measured |
+| K_vbn (GHz/V, ISF and .ac) | 10.58 | 10.82 | not measured |
+| pump code, Icp (uA), bandwidth (MHz), margin (deg) | 1, 31.5, 4.27, 62.5 | 3, 55.6, 5.40, 61.6 | not measured |
+| beta at N = 12, injection bandwidth w_i / 2 pi (MHz) | 0.336, 16.3 | 0.251, 11.5 | not measured |
+| Gamma rms / mean / peak (ps/fC) | 0.781 / -0.069 / 1.358 | 0.734 / 0.160 / 1.354 | not measured |
+| free-running ring L(1 MHz) (dBc/Hz) | -84.3 | -85.4 | not measured |
+| output L(1 MHz) (dBc/Hz) | -106.3 | -102.7 | not measured |
+| PFD reset overlap (ps); injection path sigma a reference edge (fs) | 54.0; 241 | 74.3; 440 | not measured |
+| ring (after injection and loop), ps rms (% of variance) | 0.814 (30.7) | 0.873 (14.3) | not measured |
+| replica bias (vbn) | 1.125 (58.7) | 2.083 (81.7) | not measured |
+| filter resistor | 0.433 (8.7) | 0.401 (3.0) | not measured |
+| charge pump | 0.123 (0.7) | 0.140 (0.4) | not measured |
+| injection path (DCDL, pulse generator) | 0.087 (0.4) | 0.133 (0.3) | not measured |
+| reference (-150 dBc/Hz assumed), apart | 0.136 (0.9) | 0.128 (0.3) | not measured |
+| **rj_ps, 10 kHz to 40 MHz (all sources)** | **1.468** | **2.306** | not measured |
+| rj without the reference (the IP alone) | 1.462 | 2.302 | not measured |
+| cpu_s | 590 | 640 | not measured |
 
 Row `jitter` (4 ps at ss): met, 2.31 ps; `jitter_stretch` (3 ps): met at tt and ss. An earlier ss
 run with 24 kicks from 2.5 ns (jit_ss2, commit bbf11c2 plus the 24-kick settings) gave 2.34 ps
