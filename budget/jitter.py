@@ -89,8 +89,10 @@ T_FIRST = 2.0e-9               # first kick: the ring's start settled (what stil
                                # run without kicks takes out)
 ISF_STEP = 3.0e-12             # 111 points a cycle at 3 GHz (known.md asks 200 for jitter; the
                                # kicked and the reference run share it; cost: doc/jitter.md)
-STAGE_GROUPS = 4               # the stage's bias points in this many decks (a .noise solves the
-                               # whole deck: 24 copies in one took 67 s at tt, 6 a deck ~4 s)
+STAGE_GROUPS = N_KICK          # one stage copy a deck: several copies' operating point together
+                               # failed at ff, -40 C (each alone converges), and a copy alone
+                               # costs 0.2 s of CPU against 13 s for 5 in one deck (a .noise
+                               # solves the whole deck; doc/notes/jitter-ff-op.md)
 KVCO_TOL = 0.35                # |K_isf / K_fit - 1| allowed (a unit slip in Gamma is a factor
                                # of 2 pi, 2 or 1e3 and fails it)
 NZ_PTS = 2                     # .noise points a decade, 10 kHz to 40 MHz (white and 1/f:
@@ -743,6 +745,8 @@ def main():
         rc = bench()
     except (JitterError, MD.ModelError, M.MeasureError, KeyError, IndexError, ValueError) as e:
         print(f"jitter bench FAILED: {type(e).__name__}: {e}", flush=True)
+        print("# ngspice CPU by run (s): "
+              + ", ".join(f"{k} {v:.1f}" for k, v in MD.RUN_CPU.items()), flush=True)
         rc = 1
     print(f"cpu_s = {MD.cpu_seconds():.1f}", flush=True)
     return rc
