@@ -83,12 +83,17 @@ N_STAGES = 12                  # 3 rings x 4 stages, equal by symmetry (mean-pha
 N_KICK = 20                    # kicks across one period (20 to 50: known.md; 24 cost 40 s more)
 Q_KICK = 0.2e-15               # 0.2 fC: ~1.5 % of a ring node's charge swing (~35 fF x 0.4 V)
 KICK_W = 6e-12                 # triangular kick, 6 ps base: short against the 333 ps period
-KICK_SPACING = 3               # whole periods between kicks (plus 1/N_KICK of a period)
-SETTLE_PERIODS = 2.0           # crossings this long after a kick are left out (amplitude settles)
+KICK_SPACING = 2               # whole periods between kicks (plus 1/N_KICK of a period); 3
+                               # before (cost and effect: doc/jitter.md)
+SETTLE_PERIODS = 1.5           # crossings this long after a kick are left out: the three rings'
+                               # mean phase settles within 1.5 to 2 periods of a kick (ff run
+                               # jit_ff2, difference against the run without kicks)
 T_FIRST = 2.0e-9               # first kick: the ring's start settled (what still drifts, the
                                # run without kicks takes out)
 ISF_STEP = 3.0e-12             # 111 points a cycle at 3 GHz (known.md asks 200 for jitter; the
                                # kicked and the reference run share it; cost: doc/jitter.md)
+if os.environ.get("JITTER_ISF_HALF") == "1":
+    ISF_STEP /= 2              # the halving check (make jitter-isf-half), outside CI
 STAGE_GROUPS = N_KICK          # one stage copy a deck: several copies' operating point together
                                # failed at ff, -40 C (each alone converges), and a copy alone
                                # costs 0.2 s of CPU against 13 s for 5 in one deck (a .noise
@@ -622,6 +627,7 @@ def bench():
     emit("isf_rms_ps_fc", 1e-3 * float(np.sqrt(np.mean(gam ** 2))), "{:.4f}", "Gamma, ps/fC")
     emit("isf_dc_ps_fc", 1e-3 * float(np.mean(gam)), "{:.4f}", "the mean of Gamma")
     emit("isf_peak_ps_fc", 1e-3 * float(np.max(np.abs(gam))), "{:.4f}")
+    emit("isf_step_ps", 1e12 * ISF_STEP, "{:.2f}", "the ISF runs' time step")
 
     # ---- 3. the stage at the kicks' phases, over one cycle before the first kick ----
     t_a = up0[(up0 < kicks[0] - 1.2 * T_isf)][-1]
