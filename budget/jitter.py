@@ -107,6 +107,9 @@ INJ_CODE = MD.INJ_CODE         # DCDL code of the injection path's runs (mid-ran
 PATH_STEP = 1e-12              # the path's transient (the DCDL step is about 1 ps)
 PATH_T = 4e-9                  # reference period of the path's transient (250 MHz)
 RING_VPOINTS = 3               # ring fit: 3 vctrl points (degree 2) around the 3 GHz point
+INJ_GAP = 4                    # free-ring periods between the injection run's pulses (model.py's
+                               # runs place them N = 12 apart; a pulse's shift is read from the
+                               # last crossings before the next: cost and effect, doc/jitter.md)
 ISF_JOBS = int(os.environ.get("JITTER_JOBS", "2"))  # ngspice processes at once, one thread each
 NICE = 10                      # ngspice at nice 10 (beside the lead's loop runs)
 
@@ -548,6 +551,31 @@ def pump_code(P, band, vctrl):
     return best
 
 
+def inj_chain(c, P, t_pulse):
+    """model.py's free run and injection run at the 3.0 GHz point (N = 12), with the pulses
+    INJ_GAP free-ring periods apart (model.py's plan places them N apart); a "timestep too
+    small" in either runs both again at model.py's shrunk step. Returns (name, band, vctrl,
+    rises, tstop)."""
+    band, v = MD.inj_point(P, N_DIV)
+    step = MD.INJ_STEPS.get(getattr(c, "process", c.name), MD.INJ_STEP)
+    for k in range(MD.STEP_RETRIES + 1):
+        try:
+            txt, tstop0 = MD.deck_inj_free(c, band, v, "free", step)
+            MD.run_deck(c, "free", txt)
+            d = MD.read_data(c, "free.txt", tstop0)
+            zc = diff_crossings(d["time"], d["v(p0)"], d["v(p12)"])
+            a0, half = MD.free_grid(zc, tstop0)
+            rises, tstop = MD.inj_plan(INJ_GAP, a0, half, t_pulse)
+            MD.run_deck(c, "inj", MD.deck_inj(c, band, v, MD.INJ_CODE, rises, tstop, step,
+                                              "inj.txt"))
+            return ("inj", band, v, rises, tstop)
+        except MD.ModelError as e:
+            if not MD.is_step_failure(e) or k == MD.STEP_RETRIES:
+                raise
+            step *= MD.STEP_SHRINK
+    raise JitterError("injection run: no step ran")
+
+
 def diff_crossings(t, a, b):
     d = a - b
     return np.sort(np.concatenate([M.crossings(t, d, 0.0, "rise"), M.crossings(t, d, 0.0, "fall")]))
@@ -604,15 +632,16 @@ def bench():
     t_pulse = float(cs_[-1] - path_rises[-1])          # reference pin to the pulse's centre
     res = MD.run_decks(c, [("isf", deck_isf(c, band, vctrl, kicks, tstop, "isf.txt")),
                            ("isfref", deck_isf(c, band, vctrl, kicks, tstop, "isfref.txt", 0.0)),
-                           ("inj", lambda: MD.inj_chain(c, P, N_DIV, t_pulse)),
+                           ("inj", lambda: inj_chain(c, P, t_pulse)),
                            ("bias", deck_bias(c, band, vctrl)),
                            ("pump", deck_pump(c, vctrl, code))])
     name, b_i, v_i, rises, t_i = res["inj"]
     R = MD.inj_results(c, name, b_i, v_i, rises, t_i, N_DIV)
     beta = R["beta"]
     w_i = omega_inj(beta)
-    emit("inj_beta", beta, "{:.4f}", "N = 12, model.py's injection fit")
+    emit("inj_beta", beta, "{:.4f}", "model.py's injection fit, pulses INJ_GAP periods apart")
     emit("inj_bw_mhz", w_i / (2 * math.pi) / 1e6, "{:.3f}", "w_i / 2 pi")
+    emit("inj_gap_periods", INJ_GAP, "{:d}", "free-ring periods between the run's pulses")
 
     d = MD.read_data(c, "isf.txt", tstop)
     t = d["time"]
