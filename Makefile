@@ -9,7 +9,7 @@ CORNERS := tt ss ff
 BLOCKS  := repbias inj trim phbuf pmux div fcnt pfd cp pregen pgen dcdl sampler phsnap kicksync
 PY      ?= python3
 
-.PHONY: loop loop-corners test osc osc-mm osc-mm-64 blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench model-bench crossings jitter jitter-plot
+.PHONY: loop loop-corners test osc osc-mm osc-mm-64 blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench model-bench crossings jitter jitter-plot jitter-isf-half
 
 # the loop bench at all three corners (CI runs it at tt only: doc/loopbench.md, doc/ci-time.md)
 loop-corners:
@@ -108,6 +108,10 @@ model-bench:
 # the random-jitter budget (an estimate) at every corner, then its plot from the ss run
 jitter:
 	for c in $(CORNERS); do signoff sim $(CONFIG) jitter --corner $$c --out build/jit_$$c || exit 1; done
+
+# the ISF's halving check (outside CI): the ss run with the ISF runs at half the step
+jitter-isf-half:
+	JITTER_ISF_HALF=1 signoff sim $(CONFIG) jitter --corner ss --out build/jit_ss_half
 
 jitter-plot:
 	python3 budget/plot_phase_noise.py build/jit_ss/spec/jitter/ss/phase_noise.csv doc/plots/phase_noise.png \

@@ -7,12 +7,16 @@ device noise; it is never the jitter of a noiseless run.
 
 At the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), on transistors:
 
- 1. Ring fit (scripts/model.py's decks and fit): band and vctrl at 3.0 GHz, Kvco there.
+ 1. Ring, in two passes (scripts/model.py's tuning decks): pass 1 steps the bands of RING_BASIS
+    at the middle vctrl, and the bit-weighted terms there give every band's frequency; the
+    band nearest 3.0 GHz is chosen; pass 2 runs that band at three vctrl points, and the
+    quadratic through them gives vctrl at 3.0 GHz and Kvco there.
  2. Impulse sensitivity function (ISF) of the oscillator (tro, repbias, 24 phase buffers) at
-    that point: one transient with N_KICK small charge kicks Q_KICK into the main ring's
-    stage-1 outp (ph0), KICK_SPACING periods plus 1/N_KICK of a period apart, so the kicks walk
-    once across the cycle. Each kick's timing shift s_k is the step in the mean crossing time of
-    the three rings' stage-1 differentials, fitted over all crossings (crossings within
+    that point: one transient (step ISF_STEP) with N_KICK small charge kicks Q_KICK into the
+    main ring's stage-1 outp (ph0), KICK_SPACING periods plus 1/N_KICK of a period apart, so
+    the kicks walk once across the cycle. Each kick's timing shift s_k is the step in the mean
+    crossing time of the three rings' stage-1 differentials, fitted over all crossings (crossings
+    within
     SETTLE_PERIODS after a kick are left out), against the same deck run without kicks (which
     takes out the ring's own slow settling); Gamma(x_k) = s_k / Q_KICK, in s/C, positive for a
     later edge. Between samples Gamma is interpolated linearly round the cycle.
@@ -39,8 +43,10 @@ At the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), on transis
     sampled noise sigma_v^2 (.noise integrated, mean of the path's two static states) over its
     slew at vdd/2 in the path's own transient gives the pulse centre's timing variance per
     reference edge, sigma_c^2; white at fref: S_tau = 2 sigma_c^2 / fref.
- 6. Injection strength beta at N = 12 (model.py's injection decks and fit): the injection
-    removes beta of the phase error a reference period, a rate w_i = -ln(1 - beta) fref.
+ 6. Injection strength beta at N = 12 (model.py's injection decks, the first INJ_PULSES
+    pulses of its plan and its samples; beta the slope of a line through them at the
+    no-shift point): the injection removes beta of the phase error a reference period, a
+    rate w_i = -ln(1 - beta) fref.
  7. Reference: -150 dBc/Hz flat at 250 MHz (architecture), times N^2 at the output; printed
     apart.
 
@@ -106,10 +112,12 @@ C_CS_AC = 40e-15               # a stage's cs node: two 20 fF Cc to other rings'
 INJ_CODE = MD.INJ_CODE         # DCDL code of the injection path's runs (mid-range)
 PATH_STEP = 1e-12              # the path's transient (the DCDL step is about 1 ps)
 PATH_T = 4e-9                  # reference period of the path's transient (250 MHz)
-RING_VPOINTS = 3               # ring fit: 3 vctrl points (degree 2) around the 3 GHz point
-INJ_GAP = 4                    # free-ring periods between the injection run's pulses (model.py's
-                               # runs place them N = 12 apart; a pulse's shift is read from the
-                               # last crossings before the next: cost and effect, doc/jitter.md)
+RING_VPOINTS = 3               # ring pass 2: the chosen band at 3 vctrl points (a quadratic)
+INJ_PULSES = 4                 # the injection run's pulses: model.py's plan's first four, 12
+                               # periods apart (two heading for the no-shift point from above,
+                               # two from below); the plan's other four sweep the half period
+                               # for the model's shape fit, which the slope at the no-shift
+                               # point does not need (cost and effect: doc/jitter.md)
 ISF_JOBS = int(os.environ.get("JITTER_JOBS", "2"))  # ngspice processes at once, one thread each
 NICE = 10                      # ngspice at nice 10 (beside the lead's loop runs)
 
@@ -519,26 +527,121 @@ def corner():
     return c
 
 
-def ring_jobs(c):
-    """Tuning decks at RING_VPOINTS vctrl points (model.py's decks: bands 0, 1, 2, 4, 8, with
-    15 at two points and 3 at the middle)."""
-    lo, hi = MD.vwin(c)
-    return MD.measure_ring(c, list(np.linspace(lo, hi, RING_VPOINTS)))
+RING_BASIS = (0, 1, 2, 4, 8, 15)   # pass 1's bands at the middle vctrl: the four bits alone,
+                                  # none and all (the cross term: bits do not add exactly)
 
 
-def ring_fit(c, scheds):
-    """The degree-2 bit-weighted fit of the tuning runs (three points a term: it passes through
-    them); (params, the relative error at the check point, band 3 at the middle vctrl)."""
-    pts, check = [], []
-    for i, (v, sched) in scheds.items():
-        d = MD.read_data(c, f"ring{i}.txt", sched[-1][3])
-        for p in MD.ring_points(d, c.vdd, sched, v):
-            (check if p[0] == MD.RING_CHECK_BAND else pts).append(p)
-    params, rep = MD.fit_ring(pts, deg=2, weights="bits")
-    if not check:
-        raise JitterError("ring fit: no check point (band 3 at the middle vctrl)")
-    err = max(abs(MD.ring_f_hz(params, b, v) / f - 1) for b, v, f in check)
-    return params, err
+def ring_period_est(c):
+    """model.py's period estimate that sizes the tuning windows (no figure depends on it):
+    T = (1 + 0.10 b) 245 ps slow (1 + 2.6 (v - 0.29) + 12 (v - 0.29)^2)."""
+    slow = MD.RING_SLOW.get(getattr(c, "process", c.name), 1.6)
+    return slow, lambda b, v: ((1 + 0.10 * b) * 245e-12 * slow
+                               * (1 + 2.6 * (v - 0.29) + 12.0 * (v - 0.29) ** 2))
+
+
+def ring_deck(c, name, v, bands):
+    """A tuning deck (model.py's) at vctrl v with the bands stepped in turn: (job, schedule)."""
+    slow, est = ring_period_est(c)
+    sched = MD.ring_schedule(list(bands), lambda b: est(b, v), slow)
+    return (name, lambda st: MD.deck_ring(c, v, sched, f"{name}.txt", st), MD.RING_STEP), sched
+
+
+def band_periods(points):
+    """Every band's period (ps, 16 values) at one vctrl from the bands of RING_BASIS measured
+    there, points [(band, f_hz)]: T(b) = t0 + sum_i bit_i(b) t_i + cross(b) t_q (model.py's
+    bit-weighted terms at one vctrl; six points, six terms)."""
+    got = {}
+    for b, f in points:
+        if not (math.isfinite(f) and f > 0) or b in got:
+            raise JitterError(f"ring pass 1: band {b} at {f!r} Hz (twice or not a frequency)")
+        got[int(b)] = float(f)
+    if sorted(got) != sorted(RING_BASIS):
+        raise JitterError(f"ring pass 1: bands {sorted(got)}, need {list(RING_BASIS)}")
+    row = lambda b: [1.0] + [float((b >> i) & 1) for i in range(4)] + [float(MD.cross_term(b))]
+    a = np.array([row(b) for b in RING_BASIS])
+    t = np.array([1e12 / got[b] for b in RING_BASIS])
+    coef = np.linalg.solve(a, t)
+    return np.array([np.dot(row(b), coef) for b in range(16)])
+
+
+def choose_band(periods_ps, f_target=F0):
+    """The band whose frequency at the middle vctrl is nearest f_target (the band that reaches
+    it nearest the middle of the window, as the ring's slope is alike in every band)."""
+    f = 1e12 / np.asarray(periods_ps, dtype=float)
+    if f.shape != (16,) or np.any(~np.isfinite(f)) or np.any(f <= 0):
+        raise JitterError("ring pass 1: need 16 positive band periods")
+    return int(np.argmin(np.abs(f - f_target)))
+
+
+def ring_curve(points, vlo, vhi):
+    """Band b*'s period as the quadratic through its three measured points [(v, f_hz)] in
+    (v - vmid), as model.py's ring parameters (term 0 only: MD.ring_f_hz(params, b, v) gives
+    this band's curve whatever b; the bench uses it at b* only)."""
+    if len(points) != 3:
+        raise JitterError(f"ring pass 2: {len(points)} points, need 3")
+    v = np.array([p[0] for p in points], dtype=float)
+    f = np.array([p[1] for p in points], dtype=float)
+    if np.any(~np.isfinite(v)) or np.any(~np.isfinite(f)) or np.any(f <= 0):
+        raise JitterError("ring pass 2: a point is not a positive frequency")
+    if np.min(np.diff(np.sort(v))) <= 1e-4:
+        raise JitterError("ring pass 2: two points at one vctrl")
+    vmid = 0.5 * (vlo + vhi)
+    c2, c1, c0 = np.polyfit(v - vmid, 1e12 / f, 2)
+    terms = np.zeros((6, 4))
+    terms[0, :3] = [c0, c1, c2]
+    return {"ring_vmid_v": vmid, "ring_vlo_v": float(vlo), "ring_vhi_v": float(vhi),
+            "ring_p_ps": terms.reshape(-1).tolist()}
+
+
+def ring_point(ring, band, lo, hi, f_target=F0):
+    """vctrl in [lo, hi] where band's curve makes f_target; JitterError if it does not reach it."""
+    flo, fhi = MD.ring_f_hz(ring, band, lo), MD.ring_f_hz(ring, band, hi)
+    if not min(flo, fhi) <= f_target <= max(flo, fhi):
+        raise JitterError(f"band {band} spans {flo / 1e9:.3f} to {fhi / 1e9:.3f} GHz over vctrl "
+                          f"{lo:.3f} to {hi:.3f} V: not {f_target / 1e9:.3f} GHz")
+    return MD.bisect_ring_v(ring, band, f_target, lo, hi, 60)
+
+
+PFD_LAST = 3                   # model.py's PFD deck run to its reference edge 3: the reset
+                               # overlap is read at the zero-offset edges 1 and 2 (edge 0
+                               # settles); its later edges (offset, limiter trip, reset) are the
+                               # model bench's
+
+
+def deck_pfd_short(c, vctrl, out):
+    """model.py's PFD deck (PFD, pump at code 0, filter) stopped at reference edge PFD_LAST:
+    (deck, ref edges, tstop)."""
+    txt, ref, _, _, _ = MD.deck_pfd(c, vctrl, out)
+    tstop = ref[PFD_LAST]
+    lines = txt.splitlines()
+    k = [i for i, ln in enumerate(lines) if ln.startswith("tran ")]
+    if len(k) != 1:
+        raise JitterError("PFD deck: expected one tran line")
+    w = lines[k[0]].split()
+    w[2] = f"{tstop:.10g}"
+    lines[k[0]] = " ".join(w)
+    return "\n".join(lines) + "\n", ref, tstop
+
+
+def pfd_reset_ps(d, vdd, ref):
+    """The PFD's reset overlap (ps): the mean width of UP's and DN's pulses (at vdd/2) at the
+    zero-offset reference edges 1 and 2, each the one pulse rising within -0.2 .. +0.5 ns of
+    its edge (as model.py's pfd_figures reads it)."""
+    t = d["time"]
+    wid = []
+    for k in (1, 2):
+        for n in ("v(up)", "v(dn)"):
+            r = M.crossings(t, d[n], vdd / 2, "rise")
+            f = M.crossings(t, d[n], vdd / 2, "fall")
+            a = r[(r > ref[k] - 0.2e-9) & (r < ref[k] + 0.5e-9)]
+            if a.size != 1:
+                raise JitterError(f"PFD: {a.size} pulses of {n} at reference edge {k}, "
+                                  "expected 1")
+            e = f[f > a[0]]
+            if e.size == 0:
+                raise JitterError(f"PFD: the pulse of {n} at reference edge {k} does not end")
+            wid.append(e[0] - a[0])
+    return 1e12 * float(np.mean(wid))
 
 
 def pump_code(P, band, vctrl):
@@ -551,12 +654,10 @@ def pump_code(P, band, vctrl):
     return best
 
 
-def inj_chain(c, P, t_pulse):
-    """model.py's free run and injection run at the 3.0 GHz point (N = 12), with the pulses
-    INJ_GAP free-ring periods apart (model.py's plan places them N apart); a "timestep too
-    small" in either runs both again at model.py's shrunk step. Returns (name, band, vctrl,
-    rises, tstop)."""
-    band, v = MD.inj_point(P, N_DIV)
+def inj_chain(c, band, v, t_pulse):
+    """model.py's free run and then its injection run at the 3.0 GHz point (N = 12) with the
+    first INJ_PULSES pulses of its plan; a "timestep too small" in either runs both again at
+    model.py's shrunk step. Returns (name, band, vctrl, rises, tstop)."""
     step = MD.INJ_STEPS.get(getattr(c, "process", c.name), MD.INJ_STEP)
     for k in range(MD.STEP_RETRIES + 1):
         try:
@@ -565,7 +666,9 @@ def inj_chain(c, P, t_pulse):
             d = MD.read_data(c, "free.txt", tstop0)
             zc = diff_crossings(d["time"], d["v(p0)"], d["v(p12)"])
             a0, half = MD.free_grid(zc, tstop0)
-            rises, tstop = MD.inj_plan(INJ_GAP, a0, half, t_pulse)
+            rises, _ = MD.inj_plan(N_DIV, a0, half, t_pulse)
+            rises = rises[:INJ_PULSES]
+            tstop = rises[-1] + 2 * N_DIV * half - 0.02e-9      # as model.py's plan ends
             MD.run_deck(c, "inj", MD.deck_inj(c, band, v, MD.INJ_CODE, rises, tstop, step,
                                               "inj.txt"))
             return ("inj", band, v, rises, tstop)
@@ -574,6 +677,25 @@ def inj_chain(c, P, t_pulse):
                 raise
             step *= MD.STEP_SHRINK
     raise JitterError("injection run: no step ran")
+
+
+def inj_beta(xs, gs):
+    """(beta, x0): the line g = beta (x - x0) through the injection samples (x: a pulse's
+    offset from the ring's crossing, g: the shift it gave, both in half periods, as model.py's
+    inj_samples gives them), which must lie on both sides of its zero; beta is the fraction of
+    an offset that one pulse removes."""
+    x = np.asarray(xs, dtype=float)
+    g = np.asarray(gs, dtype=float)
+    if x.size < 3 or x.shape != g.shape or np.any(~np.isfinite(x)) or np.any(~np.isfinite(g)):
+        raise JitterError(f"injection: {x.size} samples, need 3 or more finite ones")
+    slope, icpt = np.polyfit(x, g, 1)
+    if not slope > 0:
+        raise JitterError(f"injection: the shift does not rise through zero (slope {slope:.3g})")
+    x0 = -icpt / slope
+    if not (np.sum(x < x0) >= 1 and np.sum(x > x0) >= 1 and np.sum(g < 0) >= 1
+            and np.sum(g > 0) >= 1):
+        raise JitterError("injection: the samples do not bracket the no-shift point")
+    return float(slope), float(x0)
 
 
 def diff_crossings(t, a, b):
@@ -596,26 +718,39 @@ def bench():
     print(f"# jitter bench at {c.name}: every figure an ESTIMATE (ISF and .noise, no noisy "
           "transient)", flush=True)
 
-    # ---- 1. ring fit, pump and PFD, the path's transient (side by side) ----
+    # ---- 1. ring pass 1 (every band at the middle vctrl), pump and PFD, the path's transient
+    # (side by side); pass 2: the chosen band at three vctrl points ----
     path_txt, path_rises = deck_path_tran(c, "path.txt")
-    rj, scheds = ring_jobs(c)
+    lo, hi = MD.vwin(c)
     vm = MD.v_mid(c)
-    pfd_txt, pref, pfb, trip, trip_high = MD.deck_pfd(c, vm, "pfd.txt")
+    rjob, sched1 = ring_deck(c, "ringb", vm, RING_BASIS)
+    pfd_txt, pref, pfd_t = deck_pfd_short(c, vm, "pfd.txt")
     cp_txt, cp_cols = MD.deck_cp_dc(c, "cpdc")
-    MD.run_decks(c, rj + [("pfd", pfd_txt), ("cpdc", cp_txt), ("path", path_txt)])
-    ring, fit_err = ring_fit(c, scheds)
+    MD.run_decks(c, [rjob, ("pfd", pfd_txt), ("cpdc", cp_txt), ("path", path_txt)])
+    d1 = MD.read_data(c, "ringb.txt", sched1[-1][3])
+    per = band_periods([(b, f) for b, _, f in MD.ring_points(d1, c.vdd, sched1, vm)])
+    band = choose_band(per)
+    vps = list(np.linspace(lo, hi, RING_VPOINTS))
+    jobs2 = [ring_deck(c, f"ringv{i}", v, [band]) for i, v in enumerate(vps)]
+    MD.run_decks(c, [j for j, _ in jobs2])
+    pts2 = []
+    for i, (v, (_, sch)) in enumerate(zip(vps, jobs2)):
+        d2 = MD.read_data(c, f"ringv{i}.txt", sch[-1][3])
+        pts2 += [(v, f) for _, _, f in MD.ring_points(d2, c.vdd, sch, v)]
+    ring = ring_curve(pts2, lo, hi)
+    vctrl = ring_point(ring, band, lo, hi)
+    fit_err = MD.ring_f_hz(ring, band, vm) * per[band] * 1e-12 - 1
     P = dict(ring)
-    pf = MD.pfd_figures(MD.read_data(c, "pfd.txt", pref[-1]), c.vdd, pref, pfb, trip, trip_high)
-    P["pfd_rst_ps"] = pf["pfd_rst_ps"]
+    P["pfd_rst_ps"] = pfd_reset_ps(MD.read_data(c, "pfd.txt", pfd_t), c.vdd, pref)
     P.update(MD.pump_results(c, cp_cols))
     P.update(MD.lpf_from_netlist(MD.read_cells(c), c.rscale, c.cscale, c.cwire))
-    band, vctrl = MD.operating_point(ring, F0)
     kv_fit = (MD.ring_f_hz(ring, band, vctrl + 1e-3) - MD.ring_f_hz(ring, band, vctrl - 1e-3)) / 2e-3
     T0 = 1.0 / F0
     code, bw, pm, icp, kv = pump_code(P, band, vctrl)
     emit("band", band, "{:d}")
     emit("vctrl_v", vctrl, "{:.5f}")
-    emit("ring_check_err_pct", 100 * fit_err, "{:.3f}", "band 3 against the fit")
+    emit("ring_check_err_pct", 100 * fit_err, "{:.3f}",
+         "the band at the middle vctrl, pass 2's curve against pass 1's bit terms")
     emit("kvco_fit_ghz_v", kv_fit / 1e9, "{:.4f}")
     emit("icp_code", code, "{:d}")
     emit("icp_ua", icp * 1e6, "{:.3f}")
@@ -632,16 +767,21 @@ def bench():
     t_pulse = float(cs_[-1] - path_rises[-1])          # reference pin to the pulse's centre
     res = MD.run_decks(c, [("isf", deck_isf(c, band, vctrl, kicks, tstop, "isf.txt")),
                            ("isfref", deck_isf(c, band, vctrl, kicks, tstop, "isfref.txt", 0.0)),
-                           ("inj", lambda: inj_chain(c, P, t_pulse)),
+                           ("inj", lambda: inj_chain(c, band, vctrl, t_pulse)),
                            ("bias", deck_bias(c, band, vctrl)),
                            ("pump", deck_pump(c, vctrl, code))])
     name, b_i, v_i, rises, t_i = res["inj"]
-    R = MD.inj_results(c, name, b_i, v_i, rises, t_i, N_DIV)
-    beta = R["beta"]
+    di = MD.read_data(c, name + ".txt", t_i)
+    zi = diff_crossings(di["time"], di["v(p0)"], di["v(p12)"])
+    ci, wi = MD.pulse_centres(di["time"], di["v(gb)"], c.vdd, t_from=rises[0] - 0.1e-9)
+    if ci.size != len(rises):
+        raise JitterError(f"injection: {ci.size} pulses at gb for {len(rises)} reference edges")
+    xs_i, gs_i, _ = MD.inj_samples(zi, ci, wi)
+    beta, x0_i = inj_beta(xs_i, gs_i)
     w_i = omega_inj(beta)
-    emit("inj_beta", beta, "{:.4f}", "model.py's injection fit, pulses INJ_GAP periods apart")
+    emit("inj_beta", beta, "{:.4f}", "N = 12, the line through the run's samples")
+    emit("inj_x0", x0_i, "{:.4f}", "the no-shift point, half periods")
     emit("inj_bw_mhz", w_i / (2 * math.pi) / 1e6, "{:.3f}", "w_i / 2 pi")
-    emit("inj_gap_periods", INJ_GAP, "{:d}", "free-ring periods between the run's pulses")
 
     d = MD.read_data(c, "isf.txt", tstop)
     t = d["time"]

@@ -265,3 +265,128 @@ def test_read_totals(tmp_path):
             J.read_totals(q, ["onoise_total"])
     with pytest.raises(J.JitterError):
         J.read_totals(str(tmp_path / "none.txt"), ["onoise_total"])
+
+
+# ---- the ring's two passes (band choice from the bit terms, the chosen band's curve) ----
+
+def _bit_periods(b):
+    # a known ring: 300 ps, bits 20 / 38 / 70 / 130 ps, cross term 0.05 ps
+    return (300 + 20 * (b & 1) + 38 * (b >> 1 & 1) + 70 * (b >> 2 & 1) + 130 * (b >> 3 & 1)
+            + 0.05 * J.MD.cross_term(b))
+
+
+def test_band_periods_known_answer_and_order():
+    pts = [(b, 1e12 / _bit_periods(b)) for b in J.RING_BASIS]
+    want = np.array([_bit_periods(b) for b in range(16)])
+    assert np.allclose(J.band_periods(pts), want, rtol=1e-12)
+    # the same points in the opposite order give the same periods
+    assert np.allclose(J.band_periods(pts[::-1]), want, rtol=1e-12)
+    # band 7 = bits 0..2 plus its cross term (49 - 21 = 28): 300 + 128 + 1.4 ps
+    assert J.band_periods(pts)[7] == pytest.approx(429.4, rel=1e-12)
+
+
+def test_band_periods_refuses_bad_points():
+    pts = [(b, 1e12 / _bit_periods(b)) for b in J.RING_BASIS]
+    with pytest.raises(J.JitterError):
+        J.band_periods(pts[:-1])                              # band 15 missing
+    with pytest.raises(J.JitterError):
+        J.band_periods(pts + [pts[0]])                        # a band twice
+    with pytest.raises(J.JitterError):
+        J.band_periods([(b, float("nan") if b == 4 else f) for b, f in pts])
+
+
+def test_choose_band_nearest_either_side():
+    per = np.array([_bit_periods(b) for b in range(16)])
+    # 1 / 3.0 GHz = 333.3 ps: band 2 (338 ps) is nearer than band 1 (320 ps)
+    assert J.choose_band(per, 3.0e9) == 2
+    # a target just above band 1's frequency picks band 1, not band 2
+    assert J.choose_band(per, 1e12 / 319.0) == 1
+    with pytest.raises(J.JitterError):
+        J.choose_band(per[:15])
+
+
+def test_ring_curve_and_point():
+    # T(v) = 330 + 900 (v - 0.35) + 2000 (v - 0.35)^2 ps: frequency falls as vctrl rises
+    tv = lambda v: 330 + 900 * (v - 0.35) + 2000 * (v - 0.35) ** 2
+    vs = [0.29, 0.355, 0.42]
+    pts = [(v, 1e12 / tv(v)) for v in vs]
+    ring = J.ring_curve(pts, 0.29, 0.42)
+    for v in (0.30, 0.37, 0.41):
+        assert J.MD.ring_f_hz(ring, 5, v) == pytest.approx(1e12 / tv(v), rel=1e-9)
+    v3 = J.ring_point(ring, 5, 0.29, 0.42, 1e12 / tv(0.33))
+    assert v3 == pytest.approx(0.33, abs=1e-9)
+    kv = (J.MD.ring_f_hz(ring, 5, v3 + 1e-3) - J.MD.ring_f_hz(ring, 5, v3 - 1e-3)) / 2e-3
+    # dT/dv = 900 + 4000 (-0.02) = 820 ps/V at 0.33 V: df/dv = -f^2 dT/dv
+    assert kv == pytest.approx(-(1e12 / tv(0.33)) ** 2 * 820e-12, rel=1e-4)
+    # the same points in another order give the same curve
+    ring2 = J.ring_curve(pts[::-1], 0.29, 0.42)
+    assert J.MD.ring_f_hz(ring2, 5, 0.40) == pytest.approx(J.MD.ring_f_hz(ring, 5, 0.40), rel=1e-12)
+
+
+def test_ring_curve_refuses_bad_points():
+    with pytest.raises(J.JitterError):
+        J.ring_curve([(0.3, 3e9), (0.35, 2.9e9)], 0.3, 0.4)              # two points
+    with pytest.raises(J.JitterError):
+        J.ring_curve([(0.3, 3e9), (0.3, 2.9e9), (0.4, 2.8e9)], 0.3, 0.4)  # one vctrl twice
+    with pytest.raises(J.JitterError):
+        J.ring_curve([(0.3, 3e9), (0.35, -1.0), (0.4, 2.8e9)], 0.3, 0.4)
+    ring = J.ring_curve([(0.3, 3.2e9), (0.35, 3.1e9), (0.4, 3.05e9)], 0.3, 0.4)
+    with pytest.raises(J.JitterError):
+        J.ring_point(ring, 0, 0.3, 0.4, 3.0e9)                            # not reached
+
+
+# ---- the PFD's reset overlap from the short PFD run ----
+
+def _pfd_wave(widths_up, widths_dn, ref, vdd=0.7, drop=None):
+    t = np.arange(0, ref[-1] + 1e-9, 1e-12)
+    up, dn = np.zeros_like(t), np.zeros_like(t)
+    for k, r in enumerate(ref):
+        for w, v in ((widths_up[k], up), (widths_dn[k], dn)):
+            if drop == (k, id(v)) or w is None:
+                continue
+            v[(t >= r + 10e-12) & (t < r + 10e-12 + w)] = vdd
+    return {"time": t, "v(up)": up, "v(dn)": dn}
+
+
+def test_pfd_reset_known_answer():
+    ref = [1e-9 + k * 1e-9 for k in range(4)]
+    # edge 0 (settling) is left out: 200 ps there must not enter the mean
+    d = _pfd_wave([200e-12, 40e-12, 44e-12, 0], [200e-12, 50e-12, 46e-12, 0], ref)
+    assert J.pfd_reset_ps(d, 0.7, ref) == pytest.approx(45.0, abs=0.5)   # 1 ps samples
+
+
+def test_pfd_reset_refuses_missing_pulse():
+    ref = [1e-9 + k * 1e-9 for k in range(4)]
+    d = _pfd_wave([40e-12, 40e-12, None, 0], [40e-12, 40e-12, 40e-12, 0], ref)
+    with pytest.raises(J.JitterError):
+        J.pfd_reset_ps(d, 0.7, ref)
+    # a pulse that does not end before the run's end
+    d = _pfd_wave([40e-12] * 4, [40e-12] * 4, ref)
+    d["v(dn)"][d["time"] > ref[2]] = 0.7
+    with pytest.raises(J.JitterError):
+        J.pfd_reset_ps(d, 0.7, ref)
+
+
+# ---- the injection's strength from the run's four samples ----
+
+def test_inj_beta_known_answer_and_order():
+    xs = [0.05, 0.03, -0.15, -0.11]
+    gs = [0.3 * (x + 0.04) for x in xs]
+    b, x0 = J.inj_beta(xs, gs)
+    assert b == pytest.approx(0.3, rel=1e-9)          # not 0.6, not 0.15
+    assert x0 == pytest.approx(-0.04, abs=1e-9)
+    b2, x02 = J.inj_beta(xs[::-1], gs[::-1])
+    assert (b2, x02) == pytest.approx((b, x0), rel=1e-9)
+    # its rate: -ln(0.7) 250 MHz
+    assert J.omega_inj(b) == pytest.approx(-math.log(0.7) * 250e6, rel=1e-9)
+
+
+def test_inj_beta_refuses_bad_samples():
+    with pytest.raises(J.JitterError):
+        J.inj_beta([0.05, 0.03, 0.01], [0.03, 0.02, 0.01])        # all on one side
+    with pytest.raises(J.JitterError):
+        J.inj_beta([0.05, -0.1, -0.15], [-0.03, 0.02, 0.04])      # falls through zero
+    with pytest.raises(J.JitterError):
+        J.inj_beta([0.05, float("nan"), -0.15, -0.1], [0.03, 0.0, -0.03, -0.02])
+    with pytest.raises(J.JitterError):
+        J.inj_beta([0.05, -0.15], [0.03, -0.03])                  # two samples
