@@ -12,9 +12,10 @@ At the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), on transis
     band nearest 3.0 GHz is chosen; pass 2 runs that band at three vctrl points, and the
     quadratic through them gives vctrl at 3.0 GHz and Kvco there.
  2. Impulse sensitivity function (ISF) of the oscillator (tro, repbias, 24 phase buffers) at
-    that point: one transient (step ISF_STEP) with N_KICK small charge kicks Q_KICK into the
-    main ring's stage-1 outp (ph0), KICK_SPACING periods plus 1/N_KICK of a period apart, so
-    the kicks walk once across the cycle. Each kick's timing shift s_k is the step in the mean
+    that point: the deck without kicks runs first; then one transient (both at ISF_STEP) with
+    N_KICK small charge kicks Q_KICK into the main ring's stage-1 outp (ph0), kick k at phase
+    (k + 1/2) / N_KICK of every KICK_SPACING-th period of the first run (kick_times), so the
+    kicks sit evenly round the ring's own cycle. Each kick's timing shift s_k is the step in the mean
     crossing time of the three rings' stage-1 differentials, fitted over all crossings (crossings
     within
     SETTLE_PERIODS after a kick are left out), against the same deck run without kicks (which
@@ -43,9 +44,8 @@ At the corner that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), on transis
     sampled noise sigma_v^2 (.noise integrated, mean of the path's two static states) over its
     slew at vdd/2 in the path's own transient gives the pulse centre's timing variance per
     reference edge, sigma_c^2; white at fref: S_tau = 2 sigma_c^2 / fref.
- 6. Injection strength beta at N = 12 (model.py's injection decks, the first INJ_PULSES
-    pulses of its plan and its samples; beta the slope of a line through them at the
-    no-shift point): the injection removes beta of the phase error a reference period, a
+ 6. Injection strength beta at N = 12 (model.py's injection decks, plan and fit, at the band
+    and vctrl of step 1): the injection removes beta of the phase error a reference period, a
     rate w_i = -ln(1 - beta) fref.
  7. Reference: -150 dBc/Hz flat at 250 MHz (architecture), times N^2 at the output; printed
     apart.
@@ -113,11 +113,6 @@ INJ_CODE = MD.INJ_CODE         # DCDL code of the injection path's runs (mid-ran
 PATH_STEP = 1e-12              # the path's transient (the DCDL step is about 1 ps)
 PATH_T = 4e-9                  # reference period of the path's transient (250 MHz)
 RING_VPOINTS = 3               # ring pass 2: the chosen band at 3 vctrl points (a quadratic)
-INJ_PULSES = 4                 # the injection run's pulses: model.py's plan's first four, 12
-                               # periods apart (two heading for the no-shift point from above,
-                               # two from below); the plan's other four sweep the half period
-                               # for the model's shape fit, which the slope at the no-shift
-                               # point does not need (cost and effect: doc/jitter.md)
 ISF_JOBS = int(os.environ.get("JITTER_JOBS", "2"))  # ngspice processes at once, one thread each
 NICE = 10                      # ngspice at nice 10 (beside the lead's loop runs)
 
@@ -362,6 +357,8 @@ def deck_isf(c, band, vctrl, kicks, tstop, out, q=Q_KICK):
     pts = [(0.0, 0.0)]
     for t in kicks:
         pts += [(t - KICK_W / 2, 0.0), (t, pk), (t + KICK_W / 2, 0.0)]
+    if not kicks:
+        pts.append((tstop, 0.0))                         # the run without kicks
     L = head(c, f"ISF: {len(kicks)} kicks of {q * 1e15:.2f} fC into ph0, band {band}, "
                 f"vctrl {vctrl:.5f} V")
     L += MD.osc_core(c, band, f"{vctrl:.6f}", gb="gbh")
@@ -655,23 +652,23 @@ def pump_code(P, band, vctrl):
 
 
 def inj_chain(c, band, v, t_pulse):
-    """model.py's free run and then its injection run at the 3.0 GHz point (N = 12) with the
-    first INJ_PULSES pulses of its plan; a "timestep too small" in either runs both again at
-    model.py's shrunk step. Returns (name, band, vctrl, rises, tstop)."""
+    """model.py's free run and then its injection run at the 3.0 GHz point (N = 12, its plan's
+    eight pulses) at the band and vctrl given (model.py's own chain takes the operating point
+    from its bit-weighted fit, which this bench does not make); a "timestep too small" in
+    either runs both again at model.py's shrunk step. Returns (name, band, vctrl, rises,
+    tstop)."""
     step = MD.INJ_STEPS.get(getattr(c, "process", c.name), MD.INJ_STEP)
     for k in range(MD.STEP_RETRIES + 1):
         try:
-            txt, tstop0 = MD.deck_inj_free(c, band, v, "free", step)
-            MD.run_deck(c, "free", txt)
-            d = MD.read_data(c, "free.txt", tstop0)
+            txt, tstop0 = MD.deck_inj_free(c, band, v, "free12", step)
+            MD.run_deck(c, "free12", txt)
+            d = MD.read_data(c, "free12.txt", tstop0)
             zc = diff_crossings(d["time"], d["v(p0)"], d["v(p12)"])
             a0, half = MD.free_grid(zc, tstop0)
-            rises, _ = MD.inj_plan(N_DIV, a0, half, t_pulse)
-            rises = rises[:INJ_PULSES]
-            tstop = rises[-1] + 2 * N_DIV * half - 0.02e-9      # as model.py's plan ends
-            MD.run_deck(c, "inj", MD.deck_inj(c, band, v, MD.INJ_CODE, rises, tstop, step,
-                                              "inj.txt"))
-            return ("inj", band, v, rises, tstop)
+            rises, tstop = MD.inj_plan(N_DIV, a0, half, t_pulse)
+            MD.run_deck(c, "inj12", MD.deck_inj(c, band, v, MD.INJ_CODE, rises, tstop, step,
+                                                "inj12.txt"))
+            return ("inj12", band, v, rises, tstop)
         except MD.ModelError as e:
             if not MD.is_step_failure(e) or k == MD.STEP_RETRIES:
                 raise
@@ -679,23 +676,25 @@ def inj_chain(c, band, v, t_pulse):
     raise JitterError("injection run: no step ran")
 
 
-def inj_beta(xs, gs):
-    """(beta, x0): the line g = beta (x - x0) through the injection samples (x: a pulse's
-    offset from the ring's crossing, g: the shift it gave, both in half periods, as model.py's
-    inj_samples gives them), which must lie on both sides of its zero; beta is the fraction of
-    an offset that one pulse removes."""
-    x = np.asarray(xs, dtype=float)
-    g = np.asarray(gs, dtype=float)
-    if x.size < 3 or x.shape != g.shape or np.any(~np.isfinite(x)) or np.any(~np.isfinite(g)):
-        raise JitterError(f"injection: {x.size} samples, need 3 or more finite ones")
-    slope, icpt = np.polyfit(x, g, 1)
-    if not slope > 0:
-        raise JitterError(f"injection: the shift does not rise through zero (slope {slope:.3g})")
-    x0 = -icpt / slope
-    if not (np.sum(x < x0) >= 1 and np.sum(x > x0) >= 1 and np.sum(g < 0) >= 1
-            and np.sum(g > 0) >= 1):
-        raise JitterError("injection: the samples do not bracket the no-shift point")
-    return float(slope), float(x0)
+def kick_times(up, t_first, n_kick=N_KICK, spacing=KICK_SPACING):
+    """Kick k at phase (k + 1/2) / n_kick of the period that starts at rising crossing
+    i0 + k spacing of ph0's differential in the run without kicks (i0: the first crossing
+    after t_first), so that the kicks sit evenly round the ring's own cycle whatever its
+    frequency (kicks placed by the nominal 3.0 GHz period walked 0.77 to 0.83 of the cycle at
+    ss, where the ring ran 0.27 % slow: doc/notes/jitter-isf-phases.md)."""
+    up = np.asarray(up, dtype=float)
+    if up.ndim != 1 or np.any(np.diff(up) <= 0):
+        raise JitterError("kick times: the crossings must rise")
+    i0 = int(np.searchsorted(up, t_first))
+    last = i0 + (n_kick - 1) * spacing + 1
+    if last >= up.size:
+        raise JitterError(f"kick times: {up.size - i0} crossings after {t_first:.3g} s, need "
+                          f"{last - i0 + 1}")
+    out = []
+    for k in range(n_kick):
+        m = i0 + k * spacing
+        out.append(up[m] + (k + 0.5) / n_kick * (up[m + 1] - up[m]))
+    return out
 
 
 def diff_crossings(t, a, b):
@@ -757,37 +756,33 @@ def bench():
     emit("loop_bw_mhz", bw, "{:.3f}", "injection off, N = 12")
     emit("loop_pm_deg", pm, "{:.2f}")
 
-    # ---- 2. ISF transient and the injection runs (side by side) ----
-    kicks = [T_FIRST + k * (KICK_SPACING + 1.0 / N_KICK) * T0 for k in range(N_KICK)]
-    tstop = kicks[-1] + (KICK_SPACING + 1) * T0
+    # ---- 2. the ISF's run without kicks beside the injection runs; then the kicked run (its
+    # kicks placed on the first run's crossings) beside the bias and pump decks ----
+    tstop = T_FIRST + (N_KICK * (KICK_SPACING + 1.0 / N_KICK) + KICK_SPACING + 2) * T0
     dp = MD.read_data(c, "path.txt", path_rises[-1] + 0.9e-9)
     cs_, _ = MD.pulse_centres(dp["time"], dp["v(gb)"], c.vdd)
     if cs_.size != len(path_rises):
         raise JitterError(f"injection path: {cs_.size} pulses for {len(path_rises)} edges")
     t_pulse = float(cs_[-1] - path_rises[-1])          # reference pin to the pulse's centre
-    res = MD.run_decks(c, [("isf", deck_isf(c, band, vctrl, kicks, tstop, "isf.txt")),
-                           ("isfref", deck_isf(c, band, vctrl, kicks, tstop, "isfref.txt", 0.0)),
-                           ("inj", lambda: inj_chain(c, band, vctrl, t_pulse)),
-                           ("bias", deck_bias(c, band, vctrl)),
-                           ("pump", deck_pump(c, vctrl, code))])
+    res = MD.run_decks(c, [("isfref", deck_isf(c, band, vctrl, [], tstop, "isfref.txt")),
+                           ("inj", lambda: inj_chain(c, band, vctrl, t_pulse))])
+    dr = MD.read_data(c, "isfref.txt", tstop)
+    kicks = kick_times(M.crossings(dr["time"], dr["v(p0)"] - dr["v(p12)"], 0.0, "rise"), T_FIRST)
+    if kicks[-1] + (SETTLE_PERIODS + 1) * T0 > tstop:
+        raise JitterError("ISF: the last kick leaves under a period of crossings to read")
+    MD.run_decks(c, [("isf", deck_isf(c, band, vctrl, kicks, tstop, "isf.txt")),
+                     ("bias", deck_bias(c, band, vctrl)), ("pump", deck_pump(c, vctrl, code))])
     name, b_i, v_i, rises, t_i = res["inj"]
-    di = MD.read_data(c, name + ".txt", t_i)
-    zi = diff_crossings(di["time"], di["v(p0)"], di["v(p12)"])
-    ci, wi = MD.pulse_centres(di["time"], di["v(gb)"], c.vdd, t_from=rises[0] - 0.1e-9)
-    if ci.size != len(rises):
-        raise JitterError(f"injection: {ci.size} pulses at gb for {len(rises)} reference edges")
-    xs_i, gs_i, _ = MD.inj_samples(zi, ci, wi)
-    beta, x0_i = inj_beta(xs_i, gs_i)
+    R = MD.inj_results(c, name, b_i, v_i, rises, t_i, N_DIV)
+    beta = R["beta"]
     w_i = omega_inj(beta)
-    emit("inj_beta", beta, "{:.4f}", "N = 12, the line through the run's samples")
-    emit("inj_x0", x0_i, "{:.4f}", "the no-shift point, half periods")
+    emit("inj_beta", beta, "{:.4f}", "N = 12, model.py's injection fit")
     emit("inj_bw_mhz", w_i / (2 * math.pi) / 1e6, "{:.3f}", "w_i / 2 pi")
 
     d = MD.read_data(c, "isf.txt", tstop)
     t = d["time"]
     rings = [diff_crossings(t, d[f"v(p{4 * r})"], d[f"v(p{4 * r + 12})"]) for r in range(3)]
     up0 = M.crossings(t, d["v(p0)"] - d["v(p12)"], 0.0, "rise")
-    dr = MD.read_data(c, "isfref.txt", tstop)
     refr = [diff_crossings(dr["time"], dr[f"v(p{4 * r})"], dr[f"v(p{4 * r + 12})"])
             for r in range(3)]
     gam, T_isf = isf_from_crossings(rings, kicks, Q_KICK, SETTLE_PERIODS * T0, refr)

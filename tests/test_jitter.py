@@ -367,26 +367,25 @@ def test_pfd_reset_refuses_missing_pulse():
         J.pfd_reset_ps(d, 0.7, ref)
 
 
-# ---- the injection's strength from the run's four samples ----
+# ---- the kicks placed on the run without kicks ----
 
-def test_inj_beta_known_answer_and_order():
-    xs = [0.05, 0.03, -0.15, -0.11]
-    gs = [0.3 * (x + 0.04) for x in xs]
-    b, x0 = J.inj_beta(xs, gs)
-    assert b == pytest.approx(0.3, rel=1e-9)          # not 0.6, not 0.15
-    assert x0 == pytest.approx(-0.04, abs=1e-9)
-    b2, x02 = J.inj_beta(xs[::-1], gs[::-1])
-    assert (b2, x02) == pytest.approx((b, x0), rel=1e-9)
-    # its rate: -ln(0.7) 250 MHz
-    assert J.omega_inj(b) == pytest.approx(-math.log(0.7) * 250e6, rel=1e-9)
+def test_kick_times_even_round_the_cycle():
+    # a ring at 2.992 GHz (0.27 % slow, as at ss): rising crossings every 334.2 ps from 0.1 ns
+    T = 1 / 2.992e9
+    up = 0.1e-9 + T * np.arange(60)
+    ks = J.kick_times(up, 2.0e-9, 20, 2)
+    assert len(ks) == 20
+    ph = np.array([((k - up[up <= k][-1]) / T) for k in ks])
+    assert np.allclose(ph, (np.arange(20) + 0.5) / 20, atol=1e-9)   # every 1/20 of the cycle
+    # two periods plus 1/20 apart, the first after 2 ns
+    assert np.allclose(np.diff(ks), 2.05 * T, rtol=1e-9)
+    assert 2.0e-9 < ks[0] < 2.0e-9 + T
 
 
-def test_inj_beta_refuses_bad_samples():
+def test_kick_times_refuses_short_or_garbled_runs():
+    T = 1 / 3e9
+    up = 0.1e-9 + T * np.arange(30)
     with pytest.raises(J.JitterError):
-        J.inj_beta([0.05, 0.03, 0.01], [0.03, 0.02, 0.01])        # all on one side
+        J.kick_times(up, 2.0e-9, 20, 2)                      # too few crossings after 2 ns
     with pytest.raises(J.JitterError):
-        J.inj_beta([0.05, -0.1, -0.15], [-0.03, 0.02, 0.04])      # falls through zero
-    with pytest.raises(J.JitterError):
-        J.inj_beta([0.05, float("nan"), -0.15, -0.1], [0.03, 0.0, -0.03, -0.02])
-    with pytest.raises(J.JitterError):
-        J.inj_beta([0.05, -0.15], [0.03, -0.03])                  # two samples
+        J.kick_times(up[::-1], 0.0, 5, 2)                    # not rising
