@@ -101,9 +101,9 @@ ISF_STEP = 3.0e-12             # 111 points a cycle at 3 GHz (known.md asks 200 
 if os.environ.get("JITTER_ISF_HALF") == "1":
     ISF_STEP /= 2              # the halving check (make jitter-isf-half), outside CI
 STAGE_GROUPS = N_KICK          # one stage copy a deck: several copies' operating point together
-                               # failed at ff, -40 C (each alone converges), and a copy alone
-                               # costs 0.2 s of CPU against 13 s for 5 in one deck (a .noise
-                               # solves the whole deck; doc/notes/jitter-ff-op.md)
+                               # failed at ff, -40 C (each alone converges); a copy alone
+                               # costs 0.2 to 0.4 s of CPU, five in one deck 1.4 to 2 s at ss
+                               # (doc/notes/jitter-ff-op.md)
 KVCO_TOL = 0.35                # |K_isf / K_fit - 1| allowed (a unit slip in Gamma is a factor
                                # of 2 pi, 2 or 1e3 and fails it)
 NZ_PTS = 2                     # .noise points a decade, 10 kHz to 40 MHz (white and 1/f:

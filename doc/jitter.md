@@ -17,21 +17,29 @@ rings and of injection locking): the free-running rings' noise is high-passed by
 and the reference's and the injection path's timing pass to the output inside the injection's
 bandwidth. At the corner signoff gives, the bench simulates on transistors:
 
-1. **Operating point.** Three tuning runs (scripts/model.py's ring decks) and a degree-2
-   bit-weighted fit: the band and vctrl at 3.0 GHz and Kvco there; band 3 at the middle vctrl is
-   held against the fit (ring_check_err_pct).
-2. **ISF.** The oscillator (tro, repbias, 24 phase buffers) at that point, 20 charge kicks of
-   0.2 fC (6 ps triangles) into the main ring's stage-1 outp (ph0), three periods plus 1/20 of a
-   period apart, so they walk once across the cycle; the same deck without kicks runs beside it.
+1. **Operating point.** scripts/model.py's ring tuning decks in two passes. Pass 1: bands 0, 1,
+   2, 4, 8 and 15 stepped at the middle vctrl of the corner's window; the bit-weighted terms
+   there (the four bits, none, and the cross term of band 15) give every band's frequency, and
+   the band nearest 3.0 GHz is chosen. Pass 2: that band alone at the window's low, middle and
+   high vctrl; the quadratic through the three points gives vctrl at 3.0 GHz and Kvco there.
+   Pass 2's curve at the middle vctrl against pass 1's bit terms for the band is printed
+   (ring_check_err_pct).
+2. **ISF.** The oscillator (tro, repbias, 24 phase buffers) at that point runs first without
+   kicks; then the same deck with 20 charge kicks of 0.2 fC (6 ps triangles) into the main
+   ring's stage-1 outp (ph0), kick k at phase (k + 1/2)/20 of every second period of the first
+   run (from ph0's rising differential crossings after 2 ns), so that they sit evenly round the
+   ring's own cycle (doc/notes/jitter-isf-phases.md); both at a 3 ps step (111 points a cycle;
+   halving check below).
    Each kick's shift is the step, crossing by crossing, in the difference between the two runs,
    of the three rings' stage-1 differential crossings (their mean: the coupled rings' common
-   phase), crossings within two periods after a kick left out. Gamma = shift / charge, s/C,
+   phase), crossings within 1.5 periods after a kick left out. Gamma = shift / charge, s/C,
    positive for a later edge.
 3. **Ring device noise.** One stage (dcell, its two capbanks at the band, the injection-switch
    dummy, two phase buffers with their loads, 40 fF of coupling to AC ground at cs) copied at the
    20 kicks' phases, inputs and outputs held at the run's voltages one cycle before the first
-   kick. Each copy's output is y = Gamma_p i(outp) + Gamma_n i(outn) (noiseless controlled
-   sources), Gamma_n(x) = Gamma_p(x + 1/2); .noise (sparse solver: KLU breaks .noise) gives
+   kick, one copy a deck (doc/notes/jitter-ff-op.md). Each copy's output is y = Gamma_p i(outp)
+   + Gamma_n i(outn) (noiseless controlled sources), Gamma_n(x) = Gamma_p(x + 1/2); .noise
+   (sparse solver: KLU breaks .noise) gives
    |y(f)|; S_y = 12 mean |y|^2 over the cycle (the 12 stages are equal by symmetry), and the free
    ring's S_phi = (2 pi f0)^2 S_y / (2 pi f)^2. This is exact for white noise; for flicker the
    mean of squares bounds the squared mean that sets its upconversion, so the ring's flicker
@@ -44,14 +52,18 @@ bandwidth. At the corner signoff gives, the bench simulates on transistors:
    bandwidth is nearest 5 MHz at N = 12), times its duty (the PFD's measured reset overlap a
    reference period); the filter resistor's 4 k T R (R from the netlist, with rscale, at the
    corner's temperature); the replica bias's noise at vbn (.noise, 12 tails on vbn). Icp, R, C1,
-   C2 from scripts/model.py's pump deck and filter reader in the same run.
+   C2 from scripts/model.py's pump deck and filter reader in the same run; the reset overlap from
+   scripts/model.py's PFD deck run to its reference edge 3 (read at edges 1 and 2).
 6. **Injection path.** The reference buffer, the DCDL at code 16 and the pulse generator: each
    node's noise (.noise integrated to 10 THz, the mean of the path's two static states) over its
    slew at vdd/2 in the path's own transient, summed with weight 1 before the pulse generator
    splits the edge and 1/4 on each of the edges that start and end the pulse (the pulse's centre
    is their mean): sigma_c a reference edge, white, S_tau = 2 sigma_c^2 / fref.
-7. **Injection strength.** beta at N = 12 from scripts/model.py's injection decks and fit (pgen's
-   own pulse through the DCDL into the running oscillator); rate w_i = -ln(1 - beta) fref.
+7. **Injection strength.** beta at N = 12 from scripts/model.py's injection decks (pgen's own
+   pulse through the DCDL into the running oscillator): the first four pulses of its plan, 12
+   periods apart (two heading for the no-shift point from above, two from below), its samples
+   (shift against offset), and beta the slope of the line through the four; rate
+   w_i = -ln(1 - beta) fref.
 8. **Reference.** -150 dBc/Hz flat at 250 MHz (architecture), times N^2; printed apart.
 
 With G(s) = Icp Z(s) Kv / (N s) and D(s) = s (1 + G) + w_i, the output phase takes: the ring
@@ -64,63 +76,156 @@ alone against a / fi (atan(f2/fi) - atan(f1/fi)); a flat phase noise; a sinusoid
 A^2/2 S_i and its L(1 MHz); the ISF recovered from synthetic crossings with a slow settling in
 both runs, and its sign (a later edge is positive); each conversion (dBc/Hz and S_phi, rad and s,
 the edge jitter's density, beta's rate) with a slip of 2, 2 pi or 10 log caught; a missing,
-empty, garbled, non-finite or wrong-column noise output fails.
+empty, garbled, non-finite or wrong-column noise output fails; the band terms from pass 1's six
+bands (either order; a band missing, twice or not a number fails) and the band chosen on either
+side of 3.0 GHz; pass 2's quadratic, its vctrl at a frequency and its Kvco (a point short, two
+at one vctrl, a band that does not reach the frequency fail); beta and the no-shift point from
+four samples (either order; samples on one side, a falling line, a non-number fail); the PFD's
+reset overlap from synthetic UP and DN pulses (edge 0 left out; a missing or unended pulse
+fails).
 
 ## Figures
 
-Runs: `signoff sim signoff/sucil.toml jitter --corner C --out build/jit_C` (schematic, ESTIMATE),
-at the commit named. Runs jit_ss and jit_tt ran side by side
-(`JITTER_JOBS=1`, one ngspice each) with the code of commit 6a5db5a. The ss row is the binding
-one. At ff the run jit_ff (same commit) stopped in a stage deck's operating point at -40 C
-(doc/notes/jitter-ff-op.md) after printing the figures before it: band 7 at 0.3929 V, Kvco
--11.39 GHz/V (fit), pump code 1, 39.1 uA, 5.02 MHz, 62.0 degrees, beta 0.345 (16.8 MHz),
-Gamma rms / mean / peak 0.690 / -0.142 / 1.283 ps/fC, 936 s of CPU; the stage decks now carry
-rshunt = 1e9 ohm, with which the failed deck completed when run again by hand; ff was not run
-again, so jitter_stretch has no ff figure yet.
+Final runs, with the code of commit 7cf7f84 (schematic, ESTIMATE), each with `JITTER_JOBS=1`
+(one ngspice at a time), two side by side, beside other workers' runs on the 8 cores:
 
-| figure | tt (jit_tt) | ss (jit_ss) | ff (jit_ff) |
+- jit_tt_g: `JITTER_JOBS=1 signoff sim signoff/sucil.toml jitter --corner tt --out build/jit_tt_g`
+- jit_ss_g: `JITTER_JOBS=1 signoff sim signoff/sucil.toml jitter --corner ss --out build/jit_ss_g`
+  (beside jit_tt_g)
+- jit_ff_g: `JITTER_JOBS=1 signoff sim signoff/sucil.toml jitter --corner ff --out build/jit_ff_g`
+  (beside the halving check, jit_ss_half)
+
+| figure | tt (jit_tt_g) | ss (jit_ss_g) | ff (jit_ff_g) |
 |---|---|---|---|
-| band, vctrl at 3.0 GHz (V) | 2, 0.3476 | 0, 0.2533 | not measured |
-| Kvco from the fit / from the ISF (GHz/V) | -10.37 / -10.46 | -6.82 / -7.68 | not measured |
-| K_vbn (GHz/V, ISF and .ac) | 10.58 | 10.82 | not measured |
-| pump code, Icp (uA), bandwidth (MHz), margin (deg) | 1, 31.5, 4.27, 62.5 | 3, 55.6, 5.40, 61.6 | not measured |
-| beta at N = 12, injection bandwidth w_i / 2 pi (MHz) | 0.336, 16.3 | 0.251, 11.5 | not measured |
-| Gamma rms / mean / peak (ps/fC) | 0.781 / -0.069 / 1.358 | 0.734 / 0.160 / 1.354 | not measured |
-| free-running ring L(1 MHz) (dBc/Hz) | -84.3 | -85.4 | not measured |
-| output L(1 MHz) (dBc/Hz) | -106.3 | -102.7 | not measured |
-| PFD reset overlap (ps); injection path sigma a reference edge (fs) | 54.0; 241 | 74.3; 440 | not measured |
-| ring (after injection and loop), ps rms (% of variance) | 0.814 (30.7) | 0.873 (14.3) | not measured |
-| replica bias (vbn) | 1.125 (58.7) | 2.083 (81.7) | not measured |
-| filter resistor | 0.433 (8.7) | 0.401 (3.0) | not measured |
-| charge pump | 0.123 (0.7) | 0.140 (0.4) | not measured |
-| injection path (DCDL, pulse generator) | 0.087 (0.4) | 0.133 (0.3) | not measured |
-| reference (-150 dBc/Hz assumed), apart | 0.136 (0.9) | 0.128 (0.3) | not measured |
-| **rj_ps, 10 kHz to 40 MHz (all sources)** | **1.468** | **2.306** | not measured |
-| rj without the reference (the IP alone) | 1.462 | 2.302 | not measured |
-| cpu_s | 590 | 640 | not measured |
+| band, vctrl at 3.0 GHz (V) | 2, 0.3467 | 0, 0.2533 | 7, 0.3930 |
+| Kvco from the fit / from the ISF (GHz/V) | -10.51 / -10.30 | -6.82 / -7.57 | -11.34 / -11.86 |
+| K_vbn (GHz/V, ISF and .ac) | 9.27 | 7.91 | 7.69 |
+| pump code, Icp (uA), bandwidth (MHz), margin (deg) | 1, 31.5, 4.33, 62.5 | 3, 55.6, 5.40, 61.6 | 1, 39.1, 5.00, 61.9 |
+| beta at N = 12, injection bandwidth w_i / 2 pi (MHz) | 0.335, 16.2 | 0.251, 11.5 | 0.345, 16.9 |
+| ISF run's frequency (GHz) | 3.0093 | 2.9919 | 3.0032 |
+| Gamma rms / mean / peak (ps/fC) | 0.785 / -0.094 / 1.348 | 0.803 / -0.058 / 1.350 | 0.669 / -0.099 / 1.136 |
+| free-running ring L(1 MHz) (dBc/Hz) | -84.2 | -83.8 | -84.4 |
+| output L(1 MHz) (dBc/Hz) | -106.8 | -104.1 | -109.2 |
+| PFD reset overlap (ps); injection path sigma a reference edge (fs) | 54.0; 241 | 74.3; 440 | 40.5; 142 |
+| ring (after injection and loop), ps rms (% of variance) | 0.819 (35.8) | 1.053 (30.4) | 0.719 (52.6) |
+| replica bias (vbn) | 0.984 (51.7) | 1.524 (63.7) | 0.529 (28.5) |
+| filter resistor | 0.439 (10.3) | 0.401 (4.4) | 0.389 (15.4) |
+| charge pump | 0.124 (0.8) | 0.140 (0.5) | 0.108 (1.2) |
+| injection path (DCDL, pulse generator) | 0.087 (0.4) | 0.133 (0.5) | 0.051 (0.3) |
+| reference (-150 dBc/Hz assumed), apart | 0.136 (1.0) | 0.128 (0.5) | 0.140 (2.0) |
+| **rj_ps, 10 kHz to 40 MHz (all sources)** | **1.369** | **1.909** | **0.991** |
+| rj without the reference (the IP alone) | 1.362 | 1.905 | 0.981 |
+| cpu_s (beside the runs named above) | 582 | 603 | 615 |
 
-Row `jitter` (4 ps at ss): met, 2.31 ps; `jitter_stretch` (3 ps): met at tt and ss. An earlier ss
-run with 24 kicks from 2.5 ns (jit_ss2, commit bbf11c2 plus the 24-kick settings) gave 2.34 ps
-and 641 s of CPU. The plot doc/plots/phase_noise.png is jit_ss's phase_noise.csv
-(`make jitter-plot`, budget/plot_phase_noise.py).
+Row `jitter` (4 ps at ss): met, 1.91 ps; `jitter_stretch` (3 ps): met at tt, ss and ff
+(0.99 ps). The plot doc/plots/phase_noise.png is jit_ss_g's phase_noise.csv
+(budget/plot_phase_noise.py, as `make jitter-plot` runs it on build/jit_ss).
+
+Earlier figures (commit 6a5db5a, runs jit_ss and jit_tt, kicks placed by the nominal period):
+2.306 ps at ss and 1.468 at tt. The final figures are lower mainly because the kicks now sit
+evenly round the ring's own cycle: placed by the nominal 3.0 GHz period they covered only 0.77
+of the cycle at ss, leaving out the stretch before ph0's rising crossing where Gamma is most
+negative, so the mean of Gamma, and with it K_vbn and the replica bias's share, came out too
+large (doc/notes/jitter-isf-phases.md). At ss, with the same beta (0.2511), the old code's run
+jit_ss_old gives 2.305 ps and K_vbn 10.82 GHz/V, the final code 1.909 ps and 7.91 GHz/V; at ff
+run jit_ff3 (commit 45107eb, the kicks by the nominal period, which there walked past the whole
+cycle) gave 1.124 ps and K_vbn 11.06 GHz/V, the final code 0.991 ps and 7.69 GHz/V, with the
+ISF's Kvco 5 % from the fit's against 14 %.
+
+## Cost: what was cut, and what it moved
+
+The brief's bound is about 400 s of CPU a corner: the last measured CI run took 290.1
+CPU-minutes without this bench ("SUCIL: what each run costs, and what CI runs", section "The
+sign-off run", commit ca1568a) against 360,
+and three corners at 400 s add 20 CPU-minutes. The bench's CPU moves with the machine's load by
+a quarter or more: the same injection deck at ss took 173 s of CPU in run jit_ss_old and 218 s
+in run jit_ss_g. So each cut is given by what it shortens (simulated time, which does not depend
+on the load) and by runs side by side.
+
+| run | before (ns simulated, ff) | after | CPU before / after (s) |
+|---|---|---|---|
+| ring tuning | 3 decks, 24.0 ns (18 band windows) | 4 decks, 14.0 ns (pass 1: 6 bands; pass 2: 3 x 1) | ss 171 / 105 (jit_ss_old / jit_ss_f, side by side) |
+| ISF, kicked and without kicks | 2 x 22.65 ns | 2 x 17.0 ns | ss 265 / 213 (jit_ss_old / jit_ss_g, not side by side) |
+| PFD deck | 10 ns | 4 ns | ss 40 / 21 (jit_ss_old / jit_ss_f) |
+| stage .noise decks | 4 decks of 5 copies | 20 decks of 1 | ss 6.5 / 5.2 (jit_ss_old / jit_ss_f) |
+| injection (free 2.5 ns + 8 pulses) | 36.8 ns at 2.5 ps | unchanged | ff 336 (jit_ff3) |
+
+Whole bench at ss side by side: 710 s before (jit_ss_old: the code of commit 535009a, run from
+a copy of that commit's tree, `JITTER_JOBS=1 signoff sim signoff/sucil.toml jitter --corner ss
+--out build/jit_ss_old`) against 526 s with commit 00e367d (jit_ss_f, beside it; that commit's
+four-pulse injection run since taken back, which saved about 50 s of the old run's 193). The final runs
+took 582 (tt), 603 (ss) and 615 (ff) s, beside other runs: over the 400 s bound at every
+corner (signoff/pending, jitter_cost). What is left is the ISF's two runs (about 200 s at ss)
+and the injection runs (190 to 240 s at ss, 340 s at ff at their 2.5 ps step), which no cut
+tried here could shorten without moving beta or Gamma (below).
+
+What each change moved (ff unless named; the same corner, seed and setup, one change at a time):
+
+- **Stage copies, one a deck** (commit 45107eb; also the ff fix, doc/notes/jitter-ff-op.md):
+  nothing: a copy alone gave the same .noise spectrum and .ac responses as in a five-copy deck
+  to 10 digits (scratch deck of run jit_ff2's copy 6).
+- **Kicks two periods apart, crossings 1.5 periods after a kick left out** (three and 2 before;
+  commit 81bb7f3): at ff, rj_ps 1.1238 (jit_ff3) to 1.1362 (jit_ff4), +1.1 %; Gamma rms 0.690
+  to 0.686 ps/fC, its peak 1.283 to 1.138. At ss with the kicks evenly placed (final code, and the
+  same code with three periods and 2 run from a copy of its tree: run jit_ss_sp3, `signoff sim
+  signoff/sucil.toml jitter --corner ss --out build/jit_ss_sp3`): rj_ps 1.8876 (three periods)
+  to 1.9089 (jit_ss_g), +1.1 %; K_vbn 7.85 to 7.91 GHz/V, Gamma rms 0.793 to 0.803 ps/fC; the
+  two ISF runs 2 x 24.0 ns to 2 x 17.0 ns, 256 s to 213 s of CPU (not side by side).
+- **Ring in two passes** (commit 00e367d): at ff band 7 both, vctrl 0.39288 to 0.39298 V, Kvco
+  -11.394 to -11.337 GHz/V; rj_ps 1.1362 (jit_ff4) to 1.1368 (the budget worked again by a
+  scratch script from jit_ff6's files with jit_ff4's beta put back; the same script gives each
+  run's own printed figure to 1e-4 ps), +0.05 %. At ss pass 2 measured band 0 at the same three vctrl points as before: Kvco -6.8240
+  GHz/V both, nothing moved.
+- **PFD deck to its edge 3** (commit 00e367d): the reset overlap 40.5172 ps from the short deck
+  and from the whole deck's file (ff, scratch run of the short deck beside jit_ff3's file); pump_on
+  40.52 ps in every ff run.
+- **Taken back:** injection pulses 4 periods apart (beta 0.345 to 0.501, rj -26 % at ff); the
+  injection run's first four pulses with beta from a line through them (beta 0.251 to 0.153 at
+  ss); both in doc/notes/jitter-inj-gap.md. The path's noise at 1 point a decade instead of 2
+  saved nothing (20.1 s in a scratch run against 20 to 24 s in the runs: each of its 48
+  analyses' operating point costs, not the points).
+
+## Halving check of the ISF step
+
+`make jitter-isf-half` (JITTER_ISF_HALF=1: both ISF runs at 1.5 ps, 222 points a cycle, the rest
+as in CI) at ss, run jit_ss_half (commit 7cf7f84; `JITTER_JOBS=1 make jitter-isf-half`), against
+jit_ss_g at 3 ps (beside each other's ff run jit_ff_g):
+
+| figure at ss | 3 ps (jit_ss_g) | 1.5 ps (jit_ss_half) |
+|---|---|---|
+| ISF run's frequency (GHz) | 2.99193 | 2.99270 |
+| Gamma rms / mean / peak (ps/fC) | 0.803 / -0.058 / 1.350 | 0.800 / -0.043 / 1.330 |
+| K_vbn (GHz/V); the ISF's Kvco over the fit's | 7.91; 1.110 | 8.93; 1.150 |
+| ring share (ps rms) | 1.053 | 1.050 |
+| replica bias share (ps rms) | 1.524 | 1.719 |
+| **rj_ps** | **1.909** | **2.067** (+8.3 %) |
+| CPU of the two ISF runs; the whole run (s) | 213; 603 | 268; 596 |
+
+The ring's own share and Gamma's rms hold to 0.3 %; Gamma's mean does not (-0.058 against
+-0.043 ps/fC), and K_vbn, which rests on it (a small difference of Gamma's positive and negative
+stretches), moves 13 %, and the replica bias's share with it: at 3 ps the ss figure is about 8 %
+low. The row's margin is far larger (4 ps against 2.07), so the bench keeps the 3 ps step in CI
+and this check stands as its error; a 0.75 ps run was not made, so whether 1.5 ps has settled
+is not known. The halved step cost the two ISF runs a quarter more CPU (268 against 213 s,
+both beside other runs), not twice as much.
 
 ## What the budget shows
 
-- The replica bias is the largest source at every corner run (59 % of the variance at tt, 82 % at
-  ss): vbn feeds all 12 tails at once, so its noise moves the frequency coherently with a gain
-  of about 10.8 GHz/V, larger than Kvco itself, and the loop and the injection remove it only
-  below their bandwidths. Without it the ss figure would be about 1.0 ps, the architecture's
-  target. A filter on vbn inside the replica bias (an RC after the master device, well below
+- The replica bias is the largest source at tt and ss (52 % and 64 % of the variance; 29 % at
+  ff, where the ring's own noise is 53 %): vbn feeds all 12 tails at once, so its noise moves
+  the frequency coherently with a gain of 7.7 to 9.3 GHz/V (K_vbn), about as large as Kvco, and
+  the loop and the injection remove it only below their bandwidths. Without it the ss figure would be about
+  1.15 ps. A filter on vbn inside the replica bias (an RC after the master device, well below
   the replica loop's crossover) is the cheapest cure; it belongs to the oscillator's owner
   (spice/repbias.sp) and is not built here.
-- The ISF's Kvco agrees with the fit's within 1 % at tt and 13 % at ss: the ISF's scale holds.
-  Its peak (1.35 ps/fC, just after ph0's falling crossing) is about a third of a hand estimate
-  of 1/(C slew) for one ring node (about 4 ps/fC, not simulated): the three coupled rings share a
-  kick's shift.
+- The ISF's Kvco agrees with the fit's within 2 % at tt, 11 % at ss and 5 % at ff: the
+  ISF's scale holds. Its peak (1.35 ps/fC at tt and ss, just after ph0's falling crossing) is
+  about a third of a hand estimate of 1/(C slew) for one ring node (about 4 ps/fC, not
+  simulated): the three coupled rings share a kick's shift.
 - The injection path's sigma (240 fs at tt, 440 fs at ss a reference edge) is larger than the
   architecture's first cut assumed, but it reaches the output only below the injection's
   bandwidth: 0.09 to 0.13 ps.
-- The pump's share is small because it is on only for the PFD's reset overlap (54 to 74 ps of
+- The pump's share is small because it is on only for the PFD's reset overlap (40 to 74 ps of
   4 ns).
 
 ## What is not in it (open)
@@ -131,15 +236,19 @@ and 641 s of CPU. The plot doc/plots/phase_noise.png is jit_ss's phase_noise.csv
 - The injection as a continuous correction rate: right well below fref / 2 = 125 MHz; the band
   ends at 40 MHz.
 - The ISF resolved to 1/20 of a period: its peak after ph0's falling crossing is narrow
-  (doc/notes/jitter-isf-peak.md); the ISF run at 111 points a cycle (3 ps), under the 200 that
-  known.md asks for jitter, for the bench's cost; the kicked and the reference runs share the
-  step, so the step's own error cancels in their difference; a halving check was not run.
+  (doc/notes/jitter-isf-peak.md); the ISF runs at 111 points a cycle (3 ps), under the 200 that
+  "Known on this machine" (section ngspice) asks for jitter, for the bench's cost; the halving
+  check above is run outside CI (`make jitter-isf-half`), at ss only: the ring's share holds,
+  but Gamma's mean, K_vbn and the replica bias's share move 13 % and rj_ps 8 % (1.909 against
+  2.067 ps) with the step halved.
 - The injection path's node noise is each node's sampled kT/C-like noise at rest over its slew,
   not the switching devices' noise during the edge.
 - The ring's flicker share is an upper bound (mean of squares).
 - The pump code is the one nearest 5 MHz at this operating point, which can differ from the
-  logic's choice from its gain count (tt: code 1, 4.27 MHz here; the model bench's logic chose
+  logic's choice from its gain count (tt: code 1, 4.33 MHz here; the model bench's logic chose
   code 2).
 - The doubled wire load (0.3 fF) was not run.
+- The cost: over the 400 s bound at every corner (section Cost above; signoff/pending,
+  jitter_cost).
 
 Design failures met on the way: doc/notes/jitter-*.md.

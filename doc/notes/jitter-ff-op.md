@@ -17,11 +17,12 @@ way ("singular matrix: check nodes xqp_2.g and vdd#branch", dynamic and true gmi
 source stepping failed, "Transient op failed, timestep too small"), after 784 s of CPU for the
 run; the failing deck alone took about 175 s, the failed operating point being tried again for
 each analysis. Cause: the operating point of several copies solved together. Each of copies 0 to
-4 alone (scratch decks cut from the failed one, build/scr/ff) found its operating point by
+4 alone (scratch decks cut from the failed one) found its operating point by
 dynamic gmin stepping and completed; neither a `.nodeset` of every phase buffer's g and a at
 vdd/2 nor `gmin=1e-10` made the five-copy deck converge. A copy alone gave the same .noise
 spectrum and .ac responses as inside the five-copy deck of run jit_ff2 (copy 6: equal to 10
-digits) and costs 0.2 s of CPU, where a five-copy deck cost about 13 s at ss (a .noise solves
-the whole deck at each frequency, once for each copy's output).
+digits) and costs 0.2 to 0.4 s of CPU, where a five-copy deck cost 1.4 to 2.0 s at ss (run
+jit_ss_old, the code of commit 535009a; a .noise solves the whole deck at each frequency, once
+for each copy's output).
 Fix (commit 45107eb): one stage copy a deck (STAGE_GROUPS = N_KICK); rshunt kept. Run jit_ff3
 (doc/jitter.md) completed at ff.

@@ -5,7 +5,7 @@ signoff/sucil.toml jitter --corner ss --out build/...`, the code of commits 5350
 with the kicks two periods apart instead of three, K_vbn (the oscillator's gain from vbn through
 the ISF) fell from 10.82 to 8.09 GHz/V and the mean of Gamma from 0.160 to 0.119 ps/fC, and
 rj_ps with the old run's beta from 2.305 to 1.852 ps. Reading the old run's crossings again with
-the new run's window (crossings 1.5 to 2.05 periods after each kick, build/scr/isf_settle.py)
+the new run's window (crossings 1.5 to 2.05 periods after each kick; a scratch script)
 left the mean of Gamma at 0.160, so the window was not the cause.
 Cause: the kicks were (KICK_SPACING + 1/20) nominal 3.0 GHz periods apart, but the ISF run's
 ring ran at 2.992 GHz at the fit's vctrl for 3.0 GHz (0.27 % slow; the tuning decks run at a
