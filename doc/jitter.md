@@ -39,8 +39,7 @@ bandwidth. At the corner signoff gives, the bench simulates on transistors:
    20 kicks' phases, inputs and outputs held at the run's voltages one cycle before the first
    kick, one copy a deck (doc/notes/jitter-ff-op.md). Each copy's output is y = Gamma_p i(outp)
    + Gamma_n i(outn) (noiseless controlled sources), Gamma_n(x) = Gamma_p(x + 1/2); .noise
-   (sparse solver: KLU breaks .noise) gives
-   |y(f)|; S_y = 12 mean |y|^2 over the cycle (the 12 stages are equal by symmetry), and the free
+   (sparse solver: KLU breaks .noise) gives |y(f)|; S_y = 12 mean |y|^2 over the cycle (the 12 stages are equal by symmetry), and the free
    ring's S_phi = (2 pi f0)^2 S_y / (2 pi f)^2. This is exact for white noise; for flicker the
    mean of squares bounds the squared mean that sets its upconversion, so the ring's flicker
    share is an upper bound.
@@ -59,11 +58,10 @@ bandwidth. At the corner signoff gives, the bench simulates on transistors:
    slew at vdd/2 in the path's own transient, summed with weight 1 before the pulse generator
    splits the edge and 1/4 on each of the edges that start and end the pulse (the pulse's centre
    is their mean): sigma_c a reference edge, white, S_tau = 2 sigma_c^2 / fref.
-7. **Injection strength.** beta at N = 12 from scripts/model.py's injection decks (pgen's own
-   pulse through the DCDL into the running oscillator): the first four pulses of its plan, 12
-   periods apart (two heading for the no-shift point from above, two from below), its samples
-   (shift against offset), and beta the slope of the line through the four; rate
-   w_i = -ln(1 - beta) fref.
+7. **Injection strength.** beta at N = 12 from scripts/model.py's injection decks, plan and fit
+   (pgen's own pulse through the DCDL into the running oscillator, eight pulses 12 periods
+   apart), at the band and vctrl of item 1; rate w_i = -ln(1 - beta) fref. Two shorter
+   injection runs were tried and taken back (doc/notes/jitter-inj-gap.md).
 8. **Reference.** -150 dBc/Hz flat at 250 MHz (architecture), times N^2; printed apart.
 
 With G(s) = Icp Z(s) Kv / (N s) and D(s) = s (1 + G) + w_i, the output phase takes: the ring
@@ -79,8 +77,9 @@ the edge jitter's density, beta's rate) with a slip of 2, 2 pi or 10 log caught;
 empty, garbled, non-finite or wrong-column noise output fails; the band terms from pass 1's six
 bands (either order; a band missing, twice or not a number fails) and the band chosen on either
 side of 3.0 GHz; pass 2's quadratic, its vctrl at a frequency and its Kvco (a point short, two
-at one vctrl, a band that does not reach the frequency fail); beta and the no-shift point from
-four samples (either order; samples on one side, a falling line, a non-number fail); the PFD's
+at one vctrl, a band that does not reach the frequency fail); the kicks' times on a ring 0.27 %
+slow (every (k + 1/2)/20 of the cycle, 2.05 periods apart; too few or falling crossings fail);
+the PFD's
 reset overlap from synthetic UP and DN pulses (edge 0 left out; a missing or unended pulse
 fails).
 
