@@ -85,20 +85,23 @@ fails).
 
 ## Figures
 
-Final runs, with the code of commit 647eade (schematic, ESTIMATE), each with `JITTER_JOBS=1`
-(one ngspice at a time), two side by side, beside other workers' runs on the 8 cores. Every run
-on this page was made on the branch before its rebase onto main, at the commits of the same
-subjects (647eade was 7cf7f84 then); main's five commits in between change benches/inj.sp,
-benches/trim.sp, scripts/sucil.py, their tests, docs and pending rows, none of which the
-jitter bench reads, and the commits after 647eade change only comments and docs.
+Final runs, from commit 282fa5f (the branch rebased onto main; schematic, ESTIMATE):
 
-- jit_tt_g: `JITTER_JOBS=1 signoff sim signoff/sucil.toml jitter --corner tt --out build/jit_tt_g`
-- jit_ss_g: `JITTER_JOBS=1 signoff sim signoff/sucil.toml jitter --corner ss --out build/jit_ss_g`
-  (beside jit_tt_g)
-- jit_ff_g: `JITTER_JOBS=1 signoff sim signoff/sucil.toml jitter --corner ff --out build/jit_ff_g`
-  (beside the halving check, jit_ss_half)
+- jit_tt_h and jit_ss_h side by side, each with `JITTER_JOBS=1` (one ngspice at a time):
+  `JITTER_JOBS=1 signoff sim signoff/sucil.toml jitter --corner tt --out build/jit_tt_h`, and the
+  same with `--corner ss --out build/jit_ss_h`; then jit_ff_h alone (two ngspice at a time):
+  `signoff sim signoff/sucil.toml jitter --corner ff --out build/jit_ff_h`.
 
-| figure | tt (jit_tt_g) | ss (jit_ss_g) | ff (jit_ff_g) |
+They printed every figure of the table below to its last digit as the runs jit_tt_g, jit_ss_g
+and jit_ff_g had (made the same way, with `JITTER_JOBS=1`, before the rebase, at commit 7cf7f84,
+which is 647eade after it: main's five commits in between change benches/inj.sp,
+benches/trim.sp, scripts/sucil.py, their tests, docs and pending rows, none of which the jitter
+bench reads; the commits after 647eade change only comments and docs). Only their CPU differs,
+with the machine's load (other workers' runs on the 8 cores): 751 / 801 / 1064 s (tt / ss / ff,
+runs _h) against 582 / 603 / 615 s (runs _g). Every other run on this page was made before the
+rebase, at the commit named by its hash after it.
+
+| figure | tt (jit_tt_h, jit_tt_g) | ss (jit_ss_h, jit_ss_g) | ff (jit_ff_h, jit_ff_g) |
 |---|---|---|---|
 | band, vctrl at 3.0 GHz (V) | 2, 0.3467 | 0, 0.2533 | 7, 0.3930 |
 | Kvco from the fit / from the ISF (GHz/V) | -10.51 / -10.30 | -6.82 / -7.57 | -11.34 / -11.86 |
@@ -118,7 +121,7 @@ jitter bench reads, and the commits after 647eade change only comments and docs.
 | reference (-150 dBc/Hz assumed), apart | 0.136 (1.0) | 0.128 (0.5) | 0.140 (2.0) |
 | **rj_ps, 10 kHz to 40 MHz (all sources)** | **1.369** | **1.909** | **0.991** |
 | rj without the reference (the IP alone) | 1.362 | 1.905 | 0.981 |
-| cpu_s (beside the runs named above) | 582 | 603 | 615 |
+| cpu_s, runs _g (_h) | 582 (751) | 603 (801) | 615 (1064) |
 
 Row `jitter` (4 ps at ss): met, 1.91 ps; `jitter_stretch` (3 ps): met at tt, ss and ff
 (0.99 ps). The plot doc/plots/phase_noise.png is jit_ss_g's phase_noise.csv
@@ -157,10 +160,11 @@ Whole bench at ss side by side: 710 s before (jit_ss_old: the code of commit 3cb
 a copy of that commit's tree, `JITTER_JOBS=1 signoff sim signoff/sucil.toml jitter --corner ss
 --out build/jit_ss_old`) against 526 s with commit 3c85c62 (jit_ss_f, beside it; that commit's
 four-pulse injection run since taken back, which saved about 50 s of the old run's 193). The final runs
-took 582 (tt), 603 (ss) and 615 (ff) s, beside other runs: over the 400 s bound at every
-corner (signoff/pending, jitter_cost). What is left is the ISF's two runs (about 200 s at ss)
-and the injection runs (190 to 240 s at ss, 340 s at ff at their 2.5 ps step), which no cut
-tried here could shorten without moving beta or Gamma (below).
+took 582 (tt), 603 (ss) and 615 (ff) s (runs _g), and 751, 801 and 1064 s (runs _h, the same
+code), beside other runs: over the 400 s bound at every corner (signoff/pending, jitter_cost).
+What is left is the ISF's two runs (213 to 288 s at ss) and the injection runs (190 to 305 s at
+ss, 279 to 496 s at ff at their 2.5 ps step), which no cut tried here could shorten without
+moving beta or Gamma (below).
 
 What each change moved (ff unless named; the same corner, seed and setup, one change at a time):
 
@@ -192,7 +196,7 @@ What each change moved (ff unless named; the same corner, seed and setup, one ch
 
 `make jitter-isf-half` (JITTER_ISF_HALF=1: both ISF runs at 1.5 ps, 222 points a cycle, the rest
 as in CI) at ss, run jit_ss_half (commit 647eade; `JITTER_JOBS=1 make jitter-isf-half`), against
-jit_ss_g at 3 ps (beside each other's ff run jit_ff_g):
+jit_ss_g at 3 ps (jit_ss_half ran beside jit_ff_g, jit_ss_g beside jit_tt_g):
 
 | figure at ss | 3 ps (jit_ss_g) | 1.5 ps (jit_ss_half) |
 |---|---|---|
@@ -204,7 +208,7 @@ jit_ss_g at 3 ps (beside each other's ff run jit_ff_g):
 | **rj_ps** | **1.909** | **2.067** (+8.3 %) |
 | CPU of the two ISF runs; the whole run (s) | 213; 603 | 268; 596 |
 
-The ring's own share and Gamma's rms hold to 0.3 %; Gamma's mean does not (-0.058 against
+The ring's own share and Gamma's rms hold to 0.4 %; Gamma's mean does not (-0.058 against
 -0.043 ps/fC), and K_vbn, which rests on it (a small difference of Gamma's positive and negative
 stretches), moves 13 %, and the replica bias's share with it: at 3 ps the ss figure is about 8 %
 low. The row's margin is far larger (4 ps against 2.07), so the bench keeps the 3 ps step in CI
