@@ -85,7 +85,13 @@ fails).
 
 ## Figures
 
-Final runs, from commit 282fa5f (the branch rebased onto main; schematic, ESTIMATE):
+Final runs (schematic, ESTIMATE), at commit 4238d5a, the last of the bench's code and
+figures' sources (the branch was rebased onto main twice; every commit on this page is named by
+its hash on the branch as it stands, and every run was made at the commit of the same subject
+before the last rebase; main's commits brought in by the rebases change benches/inj.sp,
+benches/trim.sp, scripts/sucil.py, the osc_mm bench (scripts/oscmm.py, its plot, tests and
+fault), the Makefile's osc-mm targets, signoff/sucil.toml's osc_mm entries, docs and pending
+rows, none of which the jitter bench reads):
 
 - jit_tt_h and jit_ss_h side by side, each with `JITTER_JOBS=1` (one ngspice at a time):
   `JITTER_JOBS=1 signoff sim signoff/sucil.toml jitter --corner tt --out build/jit_tt_h`, and the
@@ -93,13 +99,10 @@ Final runs, from commit 282fa5f (the branch rebased onto main; schematic, ESTIMA
   `signoff sim signoff/sucil.toml jitter --corner ff --out build/jit_ff_h`.
 
 They printed every figure of the table below to its last digit as the runs jit_tt_g, jit_ss_g
-and jit_ff_g had (made the same way, with `JITTER_JOBS=1`, before the rebase, at commit 7cf7f84,
-which is 647eade after it: main's five commits in between change benches/inj.sp,
-benches/trim.sp, scripts/sucil.py, their tests, docs and pending rows, none of which the jitter
-bench reads; the commits after 647eade change only comments and docs). Only their CPU differs,
-with the machine's load (other workers' runs on the 8 cores): 751 / 801 / 1064 s (tt / ss / ff,
-runs _h) against 582 / 603 / 615 s (runs _g). Every other run on this page was made before the
-rebase, at the commit named by its hash after it.
+and jit_ff_g had (made the same way, with `JITTER_JOBS=1`, at commit a267a08; the commits after
+it change only comments and docs). Only their CPU differs, with the machine's load (other
+workers' runs on the 8 cores): 751 / 801 / 1064 s (tt / ss / ff, runs _h) against 582 / 603 /
+615 s (runs _g).
 
 | figure | tt (jit_tt_h, jit_tt_g) | ss (jit_ss_h, jit_ss_g) | ff (jit_ff_h, jit_ff_g) |
 |---|---|---|---|
@@ -127,14 +130,14 @@ Row `jitter` (4 ps at ss): met, 1.91 ps; `jitter_stretch` (3 ps): met at tt, ss 
 (0.99 ps). The plot doc/plots/phase_noise.png is jit_ss_g's phase_noise.csv
 (budget/plot_phase_noise.py, as `make jitter-plot` runs it on build/jit_ss).
 
-Earlier figures (commit bc54b70, runs jit_ss and jit_tt, kicks placed by the nominal period):
+Earlier figures (commit 9cfd1dd, runs jit_ss and jit_tt, kicks placed by the nominal period):
 2.306 ps at ss and 1.468 at tt. The final figures are lower mainly because the kicks now sit
 evenly round the ring's own cycle: placed by the nominal 3.0 GHz period they covered only 0.77
 of the cycle at ss, leaving out the stretch before ph0's rising crossing where Gamma is most
 negative, so the mean of Gamma, and with it K_vbn and the replica bias's share, came out too
 large (doc/notes/jitter-isf-phases.md). At ss, with the same beta (0.2511), the old code's run
 jit_ss_old gives 2.305 ps and K_vbn 10.82 GHz/V, the final code 1.909 ps and 7.91 GHz/V; at ff
-run jit_ff3 (commit 2b8f1f8, the kicks by the nominal period, which there walked past the whole
+run jit_ff3 (commit ca63c50, the kicks by the nominal period, which there walked past the whole
 cycle) gave 1.124 ps and K_vbn 11.06 GHz/V, the final code 0.991 ps and 7.69 GHz/V, with the
 ISF's Kvco 5 % from the fit's against 14 %.
 
@@ -156,9 +159,9 @@ on the load) and by runs side by side.
 | stage .noise decks | 4 decks of 5 copies | 20 decks of 1 | ss 6.5 / 5.2 (jit_ss_old / jit_ss_f) |
 | injection (free 2.5 ns + 8 pulses) | 36.8 ns at 2.5 ps | unchanged | ff 336 (jit_ff3) |
 
-Whole bench at ss side by side: 710 s before (jit_ss_old: the code of commit 3cbf8bf, run from
+Whole bench at ss side by side: 710 s before (jit_ss_old: the code of commit aed015a, run from
 a copy of that commit's tree, `JITTER_JOBS=1 signoff sim signoff/sucil.toml jitter --corner ss
---out build/jit_ss_old`) against 526 s with commit 3c85c62 (jit_ss_f, beside it; that commit's
+--out build/jit_ss_old`) against 526 s with commit 1cda8d8 (jit_ss_f, beside it; that commit's
 four-pulse injection run since taken back, which saved about 50 s of the old run's 193). The final runs
 took 582 (tt), 603 (ss) and 615 (ff) s (runs _g), and 751, 801 and 1064 s (runs _h, the same
 code), beside other runs: over the 400 s bound at every corner (signoff/pending, jitter_cost).
@@ -168,22 +171,22 @@ moving beta or Gamma (below).
 
 What each change moved (ff unless named; the same corner, seed and setup, one change at a time):
 
-- **Stage copies, one a deck** (commit 2b8f1f8; also the ff fix, doc/notes/jitter-ff-op.md):
+- **Stage copies, one a deck** (commit ca63c50; also the ff fix, doc/notes/jitter-ff-op.md):
   nothing: a copy alone gave the same .noise spectrum and .ac responses as in a five-copy deck
   to 10 digits (scratch deck of run jit_ff2's copy 6).
 - **Kicks two periods apart, crossings 1.5 periods after a kick left out** (three and 2 before;
-  commit 78cba39): at ff, rj_ps 1.1238 (jit_ff3) to 1.1362 (jit_ff4), +1.1 %; Gamma rms 0.690
+  commit aca19d1): at ff, rj_ps 1.1238 (jit_ff3) to 1.1362 (jit_ff4), +1.1 %; Gamma rms 0.690
   to 0.686 ps/fC, its peak 1.283 to 1.138. At ss with the kicks evenly placed (final code, and the
   same code with three periods and 2 run from a copy of its tree: run jit_ss_sp3, `signoff sim
   signoff/sucil.toml jitter --corner ss --out build/jit_ss_sp3`): rj_ps 1.8876 (three periods)
   to 1.9089 (jit_ss_g), +1.1 %; K_vbn 7.85 to 7.91 GHz/V, Gamma rms 0.793 to 0.803 ps/fC; the
   two ISF runs 2 x 24.0 ns to 2 x 17.0 ns, 256 s to 213 s of CPU (not side by side).
-- **Ring in two passes** (commit 3c85c62): at ff band 7 both, vctrl 0.39288 to 0.39298 V, Kvco
+- **Ring in two passes** (commit 1cda8d8): at ff band 7 both, vctrl 0.39288 to 0.39298 V, Kvco
   -11.394 to -11.337 GHz/V; rj_ps 1.1362 (jit_ff4) to 1.1368 (the budget worked again by a
   scratch script from jit_ff6's files with jit_ff4's beta put back; the same script gives each
   run's own printed figure to 1e-4 ps), +0.05 %. At ss pass 2 measured band 0 at the same three vctrl points as before: Kvco -6.8240
   GHz/V both, nothing moved.
-- **PFD deck to its edge 3** (commit 3c85c62): the reset overlap 40.5172 ps from the short deck
+- **PFD deck to its edge 3** (commit 1cda8d8): the reset overlap 40.5172 ps from the short deck
   and from the whole deck's file (ff, scratch run of the short deck beside jit_ff3's file); pump_on
   40.52 ps in every ff run.
 - **Taken back:** injection pulses 4 periods apart (beta 0.345 to 0.501, rj -26 % at ff); the
@@ -195,7 +198,7 @@ What each change moved (ff unless named; the same corner, seed and setup, one ch
 ## Halving check of the ISF step
 
 `make jitter-isf-half` (JITTER_ISF_HALF=1: both ISF runs at 1.5 ps, 222 points a cycle, the rest
-as in CI) at ss, run jit_ss_half (commit 647eade; `JITTER_JOBS=1 make jitter-isf-half`), against
+as in CI) at ss, run jit_ss_half (commit a267a08; `JITTER_JOBS=1 make jitter-isf-half`), against
 jit_ss_g at 3 ps (jit_ss_half ran beside jit_ff_g, jit_ss_g beside jit_tt_g):
 
 | figure at ss | 3 ps (jit_ss_g) | 1.5 ps (jit_ss_half) |

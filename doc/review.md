@@ -62,4 +62,4 @@ blocks' transistor runs at each corner, doc/model.md names each run).
 | R16 (model) the pulse against the point where it moves nothing, in lock | model bench prints lock_inj_off_ps_n12 (the pulse against its no-shift point 1 us after lock) and the R5 sweep's worst over 24 target positions at N = 8 and 12 | the trimmed pulse sits 3.6 ps (tt, N = 12), 4.6 ps (ff) after the no-shift point, 7.5 ps at N = 8 tt, 16.1 ps at N = 8 ss; R5 worst 8.0 / 16.9 ps at N = 8 (tt / ss; ff no N = 8 lock) (runs s3i_tt, s3i_ss, s3i_ff): the trim puts samp's decision on the crossing while the no-shift point lies -22.5 to +3.2 ps from it; relock at N = 8 follows (doc/notes/model-relock-drift.md); samp's timing does not yet carry the difference (pending `noshift_mark`) |
 | second review case 2 (model) a 1 us loss | model bench: at N = 12 a cold start, the codes held, a 1 us loss, the phase watched 3 us (loss1us_relock_ns, loss1us_locked) | relocks after 863 ns at tt, 1343 ns at ss and 1047 ns at ff (runs mU_tt, mU_ss, mU_ff; model) |
 | issue 6 item 8 circuit fault | [[fault]] circuit_div_load_bit (tests/faults/circuit_div_load_bit.patch: the divider's load decode for count bit 1 takes ratio bit n0), aimed at divider_ratios | caught on a patched copy at tt (before pregen's new levels): div_ratios_ok 3 (N = 9 divides by 11, N = 10 by 8), row divider_ratios missed; the same run's cold starts at those N fail (5 of 45) (`signoff sim signoff/sucil.toml model --corner tt` in the copy, run fault_tt: 562 s of CPU, 298 s of wall) |
-| issue 7 item 2 (and R15: the share of filter, pump and bias noise) random jitter at 3.0 GHz | jitter bench (budget/jitter.py, bench `jitter`): ISF from 20 charge kicks in one transient, placed evenly round the ring's own cycle from the same deck run first without kicks, against that run; .noise of a ring stage at the kicks' phases, the ISF's Kvco checked against the fit's (35 %), pump, filter resistor and replica-bias noise through the loop and injection transfers with Icp, filter, Kvco and beta measured in the same run, the injection path's timing noise, the reference apart; known-answer tests (tests/test_jitter.py); doc/jitter.md | built, ESTIMATE: rj 1.91 ps at ss (row jitter met, 4 ps), 1.37 ps at tt, 0.99 ps at ff (jitter_stretch met, 3 ps); the replica bias's vbn noise is 64 % of the variance at ss, 52 % at tt, 29 % at ff (runs jit_tt_h, jit_ss_h, jit_ff_h, `signoff sim signoff/sucil.toml jitter --corner C`, commit 282fa5f, the same figures as runs jit_*_g of commit 647eade; schematic); halving the ISF step moves the ss figure +8 % (run jit_ss_half); cost 582 / 603 / 615 s of CPU (runs _g; 751 / 801 / 1064 s in runs _h, under a heavier load) against about 400 (pending `jitter_cost`) |
+| issue 7 item 2 (and R15: the share of filter, pump and bias noise) random jitter at 3.0 GHz | jitter bench (budget/jitter.py, bench `jitter`): ISF from 20 charge kicks in one transient, placed evenly round the ring's own cycle from the same deck run first without kicks, against that run; .noise of a ring stage at the kicks' phases, the ISF's Kvco checked against the fit's (35 %), pump, filter resistor and replica-bias noise through the loop and injection transfers with Icp, filter, Kvco and beta measured in the same run, the injection path's timing noise, the reference apart; known-answer tests (tests/test_jitter.py); doc/jitter.md | built, ESTIMATE: rj 1.91 ps at ss (row jitter met, 4 ps), 1.37 ps at tt, 0.99 ps at ff (jitter_stretch met, 3 ps); the replica bias's vbn noise is 64 % of the variance at ss, 52 % at tt, 29 % at ff (runs jit_tt_h, jit_ss_h, jit_ff_h, `signoff sim signoff/sucil.toml jitter --corner C`, commit 4238d5a, the same figures as runs jit_*_g of commit a267a08; schematic); halving the ISF step moves the ss figure +8 % (run jit_ss_half); cost 582 / 603 / 615 s of CPU (runs _g; 751 / 801 / 1064 s in runs _h, under a heavier load) against about 400 (pending `jitter_cost`) |

@@ -1,7 +1,7 @@
 # jitter: the ISF's kicks did not walk the whole cycle (placed by the nominal 3.0 GHz period)
 
 Seen (ss, runs jit_ss_old and jit_ss_f side by side, `JITTER_JOBS=1 signoff sim
-signoff/sucil.toml jitter --corner ss --out build/...`, the code of commits 3cbf8bf and 3c85c62):
+signoff/sucil.toml jitter --corner ss --out build/...`, the code of commits aed015a and 1cda8d8):
 with the kicks two periods apart instead of three, K_vbn (the oscillator's gain from vbn through
 the ISF) fell from 10.82 to 8.09 GHz/V and the mean of Gamma from 0.160 to 0.119 ps/fC, and
 rj_ps with the old run's beta from 2.305 to 1.852 ps. Reading the old run's crossings again with
@@ -16,7 +16,7 @@ ph0's rising crossing where Gamma is steepest, to linear interpolation, and samp
 peak after the falling crossing at different points in the two runs (1.07 and 1.21 ps/fC about
 it in one, 1.44 and 0.47 in the other). The bench's means over the bias points (S_y, K, and so
 the replica bias's share, 70 to 80 % of the variance at ss) take the points as evenly spread.
-Fix (commit 647eade): the run without kicks runs first, and kick k sits at phase
+Fix (commit a267a08): the run without kicks runs first, and kick k sits at phase
 (k + 1/2) / 20 of the period that starts at ph0's rising crossing number i0 + 2k of that run
 (kick_times): the kicks sit evenly round the ring's own cycle whatever its frequency. The kicked
 run is the same deck with the kicks added, so their phases hold to the kicks' own shifts

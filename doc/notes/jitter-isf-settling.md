@@ -1,6 +1,6 @@
 # jitter: the rings' own settling entered the kicks' shifts (ISF 17 times too strong)
 
-Seen (ss, run jit_ss1, `signoff sim signoff/sucil.toml jitter --corner ss`, commit d7ac106): the
+Seen (ss, run jit_ss1, `signoff sim signoff/sucil.toml jitter --corner ss`, commit b6deed8): the
 ISF's Kvco came out -119 GHz/V against the fit's -6.8 (ratio 17.5), and the bench stopped on its
 own check; Gamma's mean was 1.56 ps/fC and its peak 12.7 ps/fC. The crossings of rings 1 and 2
 still drifted by about 0.1 ps a crossing 2.5 to 6 ns after the start (the coupled rings' phases

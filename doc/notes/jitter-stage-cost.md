@@ -8,5 +8,5 @@ of the copies. The first tt run had already spent 635 s of CPU before this deck 
 Fix: the copies in 4 decks of 6, run two at a time (a sixteenth of the solve work), 2 points a
 decade (the spectra are white plus 1/f and are interpolated log-log); the ISF run at 2.5 ps with
 3 periods between kicks (26.8 ns against 36.5 ns at 2 ps). Cost at ss: doc/jitter.md.
-Since commit 2b8f1f8 the copies run one a deck (doc/notes/jitter-ff-op.md): each alone costs 0.2
+Since commit ca63c50 the copies run one a deck (doc/notes/jitter-ff-op.md): each alone costs 0.2
 to 0.4 s of CPU.
