@@ -146,7 +146,8 @@ ISF's Kvco 5 % from the fit's against 14 %.
 The brief's bound is about 400 s of CPU a corner: the last measured CI run took 290.1
 CPU-minutes without this bench ("SUCIL: what each run costs, and what CI runs", section "The
 sign-off run", commit ca1568a) against 360,
-and three corners at 400 s add 20 CPU-minutes. The bench's CPU moves with the machine's load by
+and three corners at 400 s add 20 CPU-minutes; the osc_mm bench merged into main since adds
+about 33 more at tt (1964 s, its own pending row osc_mm_cost), which leaves less room, not more. The bench's CPU moves with the machine's load by
 a quarter or more: the same injection deck at ss took 173 s of CPU in run jit_ss_old and 218 s
 in run jit_ss_g. So each cut is given by what it shortens (simulated time, which does not depend
 on the load) and by runs side by side.
