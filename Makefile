@@ -107,7 +107,7 @@ model-bench:
 
 # the random-jitter budget (an estimate) at every corner, then its plot from the ss run
 jitter:
-	for c in $(CORNERS); do signoff sim $(CONFIG) jitter --corner $$c --out build/jit_$$c || exit 1; done
+	for c in $(CORNERS); do JITTER_CORNERS=tt,ss,ff signoff sim $(CONFIG) jitter --corner $$c --out build/jit_$$c || exit 1; done
 
 # the ISF's halving check (outside CI): the ss run with the ISF runs at half the step
 jitter-isf-half:
