@@ -219,8 +219,10 @@ runs it at three more.
   drift and a creeping mean and reading a settled run as settled.
 - The fault tests/faults/circuit_tro_cc_wrong_stage.patch (a deliberate test bug: the
   coupling capacitor Cc12_3 of spice/tro.sp from stage 3 of ring 1 to stage 4 of ring 2 instead
-  of stage 3) is the project's [[fault]] circuit_tro_cc_wrong_stage, aimed at the row
-  phase_spacing_nominal. Checked by signoff at tt only:
+  of stage 3) is aimed at the row phase_spacing_nominal. It is not a [[fault]] of
+  signoff/sucil.toml yet: signoff reruns a fault's bench after its spec check, and this bench's
+  rerun at tt (about 15 minutes of wall) after the loop bench's 50 would take CI past its 60
+  minutes (signoff/pending fault_circuit). Checked by signoff at tt only, while it was one:
   `OSCMM_SEEDS=2 OSCMM_JOBS=1 signoff run build/scr/fault_only.toml --only faults -j 1 --out
   build/fault_tt`, where build/scr/fault_only.toml (a scratch file, not committed) is
   signoff/sucil.toml with the other two faults left out and this row limited to tt, and two
