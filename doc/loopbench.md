@@ -581,3 +581,9 @@ pending noshift_mark), and the in-lock pulses still move (the loop's own tail, s
 Cost at tt (ltt10, s of CPU): settled 1681, pump 1591, in-lock 1233, pump_half 503, trim_b 375,
 xfer 346, trim_a 238. About 87 CPU-minutes a corner even on KLU: three corners do not fit CI's
 360 (pending loop_cost); `make loop-corners` runs them.
+
+Two more ss runs: lss11 (commit c465fca) stopped after its band scans on too few crossings in
+the slowest band's window (doc/notes/loop-scan-start.md; each further band is held 2.0 ns
+since); lss12 (commit 2342097, the same command) ran its scans (band 0, pump code 3, the
+sampler's flip at code 25, the pulse -8.13 ps from its no-shift point) and was stopped in its
+closed runs to leave the machine to the CI run; it gave no loop figures.
