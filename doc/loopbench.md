@@ -584,6 +584,7 @@ xfer 346, trim_a 238. About 87 CPU-minutes a corner even on KLU: three corners d
 
 Two more ss runs: lss11 (commit c465fca) stopped after its band scans on too few crossings in
 the slowest band's window (doc/notes/loop-scan-start.md; each further band is held 2.0 ns
-since); lss12 (commit 2342097, the same command) ran its scans (band 0, pump code 3, the
-sampler's flip at code 25, the pulse -8.13 ps from its no-shift point) and was stopped in its
+since); lss12 (commit 2342097, the same command) ran its scans and pre-stage (band 0, pump code 3; the trim's sampler read 1, 1, 0 at codes 24,
+26, 25, each agreeing with the waveform's sign an aperture after samp, so no single flip, and the
+code came from the timing, 25 (24.95); the pulse -8.13 ps from its no-shift point) and was stopped in its
 closed runs to leave the machine to the CI run; it gave no loop figures.
