@@ -115,12 +115,9 @@ PATH_T = 4e-9                  # reference period of the path's transient (250 M
 RING_VPOINTS = 3               # ring pass 2: the chosen band at 3 vctrl points (a quadratic)
 ISF_JOBS = int(os.environ.get("JITTER_JOBS", "2"))  # ngspice processes at once, one thread each
 NICE = 10                      # ngspice at nice 10 (beside the lead's loop runs)
-# Corners at which the bench runs (JITTER_CORNERS, comma-separated; default ss, the corner of the
-# row jitter). 600 to 1060 s of CPU a corner (doc/jitter.md): CI's budget (360 core-minutes
-# beside the loop, osc, model and osc_mm benches and the faults) holds ss; at tt and ff the bench
-# stops at once with a failure that names this reason, and jitter_stretch there stands in
-# signoff/pending (jitter_cost). `make jitter` runs all three.
-CORNERS_RUN = tuple(c for c in os.environ.get("JITTER_CORNERS", "ss").split(",") if c)
+# Corners at which the bench runs (JITTER_CORNERS, comma-separated; default all three): a run
+# limited to some corners stops at once at the others with a failure that says so.
+CORNERS_RUN = tuple(c for c in os.environ.get("JITTER_CORNERS", "tt,ss,ff").split(",") if c)
 
 
 class JitterError(RuntimeError):
@@ -722,8 +719,7 @@ def bench():
     c = corner()
     if c.name not in CORNERS_RUN:
         raise JitterError(f"not run at corner {c.name}: the bench runs at "
-                          f"{', '.join(CORNERS_RUN)} (JITTER_CORNERS); a corner costs 600 to "
-                          "1060 s of CPU, which CI's budget holds once (pending jitter_cost)")
+                          f"{', '.join(CORNERS_RUN)} (JITTER_CORNERS)")
     print(f"# jitter bench at {c.name}: every figure an ESTIMATE (ISF and .noise, no noisy "
           "transient)", flush=True)
 

@@ -94,13 +94,9 @@ T_NOM_SETTLE = 0.5e-9   # the nominal run starts at the settled nominal state it
 SETTLE_TOL_PS = 0.3     # the two halves of the window may differ by this much on any port
 STEP_TOL_PS = 0.3       # the half-step run may move the seed's worst error by this much
 N_SEEDS = int(os.environ.get("OSCMM_SEEDS", "8"))
-# Corners at which the bench runs (OSCMM_CORNERS, comma-separated; default tt). About 33
-# CPU-minutes a corner (runs mm_tt2, mm_ss3; ff passed 40 minutes of wall in run mm_ff3), and
-# the circuit fault reruns it: CI's budget (360 core-minutes beside the loop, osc, model and
-# jitter benches) holds tt once with its fault; at ss and ff the bench stops at once with a
-# failure that names this reason, and its rows there stand in signoff/pending (osc_mm_cost).
-# `make osc-mm` runs all three.
-CORNERS_RUN = tuple(c for c in os.environ.get("OSCMM_CORNERS", "tt").split(",") if c)
+# Corners at which the bench runs (OSCMM_CORNERS, comma-separated; default all three): a
+# run limited to some corners stops at once at the others with a failure that says so.
+CORNERS_RUN = tuple(c for c in os.environ.get("OSCMM_CORNERS", "tt,ss,ff").split(",") if c)
 SEED_BASE = 7001        # seeds SEED_BASE .. SEED_BASE + N_SEEDS - 1 (fixed; numpy default_rng)
 JOBS = int(os.environ.get("OSCMM_JOBS", "2"))  # ngspice processes at once, one thread each
                         # (at most 2: the machine's 8 cores are shared with other benches)
@@ -874,9 +870,7 @@ def main():
     c = osc.corner_env()
     if c["corner"] not in CORNERS_RUN:
         raise BenchError(f"not run at corner {c['corner']}: the bench runs at "
-                         f"{', '.join(CORNERS_RUN)} (OSCMM_CORNERS); a corner costs about 33 "
-                         "CPU-minutes and the circuit fault reruns it, which CI's budget holds "
-                         "once (pending osc_mm_cost)")
+                         f"{', '.join(CORNERS_RUN)} (OSCMM_CORNERS)")
     sig = sigvt1_env()
     osc.NICE = NICE
     if N_SEEDS < 1:

@@ -63,5 +63,5 @@ blocks' transistor runs at each corner, doc/model.md names each run).
 | second review case 2 (model) a 1 us loss | model bench: at N = 12 a cold start, the codes held, a 1 us loss, the phase watched 3 us (loss1us_relock_ns, loss1us_locked) | relocks after 863 ns at tt, 1343 ns at ss and 1047 ns at ff (runs mU_tt, mU_ss, mU_ff; model) |
 | issue 6 item 8 circuit fault | [[fault]] circuit_div_load_bit (tests/faults/circuit_div_load_bit.patch: the divider's load decode for count bit 1 takes ratio bit n0), aimed at divider_ratios | caught on a patched copy at tt (before pregen's new levels): div_ratios_ok 3 (N = 9 divides by 11, N = 10 by 8), row divider_ratios missed; the same run's cold starts at those N fail (5 of 45) (`signoff sim signoff/sucil.toml model --corner tt` in the copy, run fault_tt: 562 s of CPU, 298 s of wall) |
 | issue 7 item 2 (and R15: the share of filter, pump and bias noise) random jitter at 3.0 GHz | jitter bench (budget/jitter.py, bench `jitter`): ISF from 20 charge kicks in one transient, placed evenly round the ring's own cycle from the same deck run first without kicks, against that run; .noise of a ring stage at the kicks' phases, the ISF's Kvco checked against the fit's (35 %), pump, filter resistor and replica-bias noise through the loop and injection transfers with Icp, filter, Kvco and beta measured in the same run, the injection path's timing noise, the reference apart; known-answer tests (tests/test_jitter.py); doc/jitter.md | built, ESTIMATE: rj 1.91 ps at ss (row jitter met, 4 ps), 1.37 ps at tt, 0.99 ps at ff (jitter_stretch met, 3 ps); the replica bias's vbn noise is 64 % of the variance at ss, 52 % at tt, 29 % at ff (runs jit_tt_h, jit_ss_h, jit_ff_h, `signoff sim signoff/sucil.toml jitter --corner C`, commit 4238d5a, the same figures as runs jit_*_g of commit a267a08; schematic); halving the ISF step moves the ss figure +8 % (run jit_ss_half); cost 582 / 603 / 615 s of CPU (runs _g; 751 / 801 / 1064 s in runs _h, under a heavier load) against about 400 (pending `jitter_cost`) |
-| issue 7 item 1 phases' mismatch at 3.0 GHz | osc_mm bench (scripts/oscmm.py): the oscillator with its 24 phase buffers and their next stages, every device with delvtrand of sigvt1/sqrt(nfin), 8 fixed seeds, worst spacing error by port index from the buffers' outputs; rows phase_spacing (3 ps, the specification's) and phase_spacing_nominal (1 ps, the project's); tests/test_oscmm.py | missed: 12.4 ps at tt (run mm_tt2), 13.22 ps at ss (mm_ss3), 12.05 ps at ff from 6 of 8 seeds (mm_ff3, stopped at 40 minutes), schematic; nominal 0.41 / 0.53 ps; the buffers' share up to about 12 ps, the rings' up to 6.5 ps; nothing resized yet (doc/osc-mm.md); in CI at tt only (pending osc_mm_cost) |
-| issue 7 item 4 a second circuit fault | [[fault]] circuit_tro_cc_wrong_stage (tests/faults/circuit_tro_cc_wrong_stage.patch: the coupling capacitor Cc12_3 of spice/tro.sp from stage 3 of ring 1 to stage 4 of ring 2), aimed at phase_spacing_nominal | caught at tt in a scratch signoff run of the row alone, 2 seeds: 6.304 ps against 1 (build/fault_tt, doc/osc-mm.md); not yet a [[fault]] of the sign-off configuration: its rerun after the spec check would take CI past 60 minutes of wall (pending fault_circuit) |
+| issue 7 item 1 phases' mismatch at 3.0 GHz | osc_mm bench (scripts/oscmm.py): the oscillator with its 24 phase buffers and their next stages, every device with delvtrand of sigvt1/sqrt(nfin), 8 fixed seeds, worst spacing error by port index from the buffers' outputs; rows phase_spacing (3 ps, the specification's) and phase_spacing_nominal (1 ps, the project's); tests/test_oscmm.py | missed: 12.4 ps at tt (run mm_tt2), 13.22 ps at ss (mm_ss3), 12.05 ps at ff from 6 of 8 seeds (mm_ff3, stopped at 40 minutes), schematic; nominal 0.41 / 0.53 ps; the buffers' share up to about 12 ps, the rings' up to 6.5 ps; nothing resized yet (doc/osc-mm.md); not in CI (benches/long.toml, pending osc_mm_cost) |
+| issue 7 item 4 a second circuit fault | [[fault]] circuit_tro_cc_wrong_stage (tests/faults/circuit_tro_cc_wrong_stage.patch: the coupling capacitor Cc12_3 of spice/tro.sp from stage 3 of ring 1 to stage 4 of ring 2), aimed at phase_spacing_nominal | caught at tt in a scratch signoff run of the row alone, 2 seeds: 6.304 ps against 1 (build/fault_tt, doc/osc-mm.md); a [[fault]] of benches/long.toml (osc_mm and jitter, outside CI for its wall: pending osc_mm_cost, fault_circuit) |
