@@ -203,8 +203,10 @@ doc/notes/oscmm-timestep.md) cost half of tt's CPU. Cut: the nominal run from 6.
 Not cut, and why: doc/notes/oscmm-cpu.md. The tt run settled its seeds 3.5 ns; since the ss
 runs they settle 4.5 ns, about 160 s more at tt. The runs shared the 8 cores with other
 workers' runs (load average 6 to 7): the same decks took 30 to 45 % more CPU in mm_tt2 than in
-mm_tt. In CI the bench runs at the three corners, and the fault circuit_tro_cc_wrong_stage
-runs it at three more.
+mm_tt. The bench is not in `signoff run signoff/sucil.toml`: it and the jitter bench live in
+benches/long.toml (`make osc-mm`), because beside them the loop bench's chain, which sets CI's
+wall, passed 60 minutes (doc/ci-time.md; signoff/pending osc_mm_cost). The runs above were made
+when the bench stood in signoff/sucil.toml, with the same bench files.
 
 ## Checks and tests
 
@@ -219,10 +221,8 @@ runs it at three more.
   drift and a creeping mean and reading a settled run as settled.
 - The fault tests/faults/circuit_tro_cc_wrong_stage.patch (a deliberate test bug: the
   coupling capacitor Cc12_3 of spice/tro.sp from stage 3 of ring 1 to stage 4 of ring 2 instead
-  of stage 3) is aimed at the row phase_spacing_nominal. It is not a [[fault]] of
-  signoff/sucil.toml yet: signoff reruns a fault's bench after its spec check, and this bench's
-  rerun at tt (about 15 minutes of wall) after the loop bench's 50 would take CI past its 60
-  minutes (signoff/pending fault_circuit). Checked by signoff at tt only, while it was one:
+  of stage 3) is aimed at the row phase_spacing_nominal: a [[fault]] of benches/long.toml,
+  outside CI with its bench (signoff/pending fault_circuit). Checked by signoff at tt only:
   `OSCMM_SEEDS=2 OSCMM_JOBS=1 signoff run build/scr/fault_only.toml --only faults -j 1 --out
   build/fault_tt`, where build/scr/fault_only.toml (a scratch file, not committed) is
   signoff/sucil.toml with the other two faults left out and this row limited to tt, and two
