@@ -55,25 +55,34 @@ R -15 %, C -10 %.
 | loop_bandwidth (own row, MHz) | 4 to 6 | 5.70 | 5.52 | 4.63 | model | met |
 | logic_bench failures; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 22; 1 | | | logic bench (RTL in Verilator around the model) | met |
 | reset_known: unknown output bits | 0 | 0 | | | reset test (Icarus) | met |
-| lock drift over the last 10 reference cycles (ps; lock_typical, lock_corners) | <= 2 | 0.49 | 1.89 (run lss6) | not measured (run lff7 stopped) | schematic, loop bench | met at tt; ss, ff pending (cost) |
-| output cycles a reference cycle (count_typical, count_corners) | 12 | 12 and 12 | 12 and 12 (lss6) | | schematic, loop bench | met at tt |
-| start error of the settled run (ps) | >= 20 | 24.6 | 25.8 (lss6) | | schematic, loop bench | met at tt |
-| reference spur, auxiliary ring (dBc); main ring | <= -35 | -40.1; -36.3 | -33.3; -30.3 (lss6) | | schematic, loop bench | met at tt; missed at ss (lss6) |
-| injection timing error (ps) | <= 3 | 2.76 | 13.8 (lss6) | | schematic, loop bench | met at tt; missed at ss, pending |
+| lock drift over the last 10 reference cycles (ps; lock_typical, lock_corners) | <= 2 | 0.49 | 1.80 (run lss10) | 5.93 (run lff11) | schematic, loop bench | met at tt; missed at ff; ss, ff pending |
+| output cycles a reference cycle (count_typical, count_corners) | 12 | 12 and 12 | 12 (lss10) | 12 and 12 (lff11) | schematic, loop bench | met at tt |
+| start error of the settled run (ps) | >= 20 | 24.6 | 25.2 (lss10) | 108.4 (lff11) | schematic, loop bench | met at tt |
+| reference spur, auxiliary ring (dBc); main ring | <= -35 | -40.1; -36.3 | -33.35 (lss10) | -25.6; -23.2 (lff11) | schematic, loop bench | met at tt; missed at ss and ff |
+| injection timing error (ps) | <= 3 | 2.76 (0.67 in run ltt10, the sampler's own code) | 14.0 (lss10) | 51.0 (lff11) | schematic, loop bench | met at tt; missed at ss and ff, pending |
 | power from the IP supply at 3.0 GHz (mW) | <= 12 | 2.24 | | | schematic, loop bench | met |
-| model against transistors on a 25 ps reference step (% of the start error) | <= 20 | 8.9 | 14.1 (lss6) | | model and schematic, loop bench | met at tt |
-| phase_spacing, jitter, flow rows | | | | | not built | pending |
+| model against transistors on a 25 ps reference step (% of the start error) | <= 20 | 8.9 | 12.4 (lss10) | 81.2 (lff11) | model and schematic, loop bench | met at tt; missed at ff |
+| phase_spacing: worst spacing error among the 24 phases, 8 seeds (ps) | <= 3 | 12.4 (run mm_tt2) | 13.22 (mm_ss3) | 12.05, 6 of 8 seeds (mm_ff3, unfinished) | schematic, osc_mm bench (benches/long.toml, outside CI) | missed, pending |
+| phase_spacing_nominal (own row, nominal devices; ps) | <= 1 | 0.411 (mm_tt2) | 0.530 (mm_ss3) | 0.32 (mm_ff3, read from its files) | schematic, osc_mm bench (outside CI) | met at tt and ss |
+| jitter: random jitter 10 kHz to 40 MHz at 3.0 GHz (ps; row at ss; jitter_stretch 3 ps every corner) | <= 4 | 1.369 (run jit_tt_h) | 1.909 (jit_ss_h) | 0.991 (jit_ff_h) | ESTIMATE (ISF and .noise on the schematic), jitter bench (benches/long.toml, outside CI) | met in development runs; pending in CI |
+| flow rows | | | | | not built | pending |
 
-The ss column of the loop rows is development run lss6 (`SUCIL_CORNERS=ss signoff sim
-signoff/sucil.toml loop --corner ss`, commit 8fdddc0, schematic), which printed its figures and
-then failed: its in-lock run's injection error still moved 0.434 ps (limit 0.3). At ff the
-development run lff7 (commit c7c982f) stopped in its settled run ("Timestep too small" on the KLU
-solver; a sparse retry is built since, doc/notes/loop-klu.md). doc/loopbench.md section 9 has
-these runs.
+The ss and ff columns of the loop rows are development runs (`SUCIL_CORNERS=C signoff sim
+signoff/sucil.toml loop --corner C`, schematic): lss10 (ss, commit dd034fc) printed its figures
+and then failed on its in-lock movement (0.762 ps against 0.3); lff11 (ff, commit 67ee454 with
+the step breaks of doc/notes/loop-ff-sampler-step.md) ran every run for the first time at ff and
+then failed on the in-lock movement (13.8 ps): at ff the loop does not yet hold the injection
+(the pulse 10.5 ps before its no-shift point, the start error 108 ps; doc/loopbench.md section
+10). The osc_mm and jitter rows come from development runs of benches that live outside `signoff
+run` (benches/long.toml; doc/osc-mm.md, doc/jitter.md): beside the loop bench they took CI past
+its 60 minutes of wall (doc/ci-time.md).
 
 Faults: a divider decode slip (tests/faults/circuit_div_load_bit.patch) moves divider_ratios in
 the model bench, and a loss that leaves injection on (tests/faults/logic_loss_keeps_injection.patch)
-fails the logic bench: both caught in the CI run (signoff's faults check, 472 s).
+fails the logic bench: both caught in the CI run (signoff's faults check, 472 s). A ring
+coupling capacitor between the wrong stages (tests/faults/circuit_tro_cc_wrong_stage.patch) is
+aimed at phase_spacing_nominal: caught at tt in a scratch signoff run of that row (6.304 ps
+against 1); it is a [[fault]] of benches/long.toml, outside CI with its bench.
 
 Each bench's wall time in the CI run: osc 20 to 22 minutes a corner (four runs side by side, at
 nice 5), model 14.6 / 15.6 / 17.2 minutes (tt / ss / ff, nice 5), loop 49 minutes at tt (0 at ss
@@ -84,7 +93,9 @@ KLU solver (38 minutes, 98 CPU-minutes; doc/notes/loop-klu.md).
 
 Plots: doc/plots/tuning.png (tuning curves at every corner; scripts/plot_tuning.py from the osc
 bench's runs), doc/plots/lock.png (the lock transient; scripts/plot_lock.py from the settled run
-at tt of the CI run of commit 15df341, the same figures as the last CI run's), doc/plots/inj_shift.png (injection phase shift; scripts/plot_inj.py).
+at tt of the CI run of commit 15df341, the same figures as the last CI run's), doc/plots/inj_shift.png (injection phase shift; scripts/plot_inj.py), doc/plots/osc_mm.png (spacing error by port at each seed; scripts/plot_oscmm.py
+from runs mm_tt2 and mm_ss3), doc/plots/phase_noise.png (phase noise by source at ss, an
+estimate; budget/plot_phase_noise.py from run jit_ss_g).
 
 ## Two commands
 
@@ -94,6 +105,7 @@ at tt of the CI run of commit 15df341, the same figures as the last CI run's), d
 Other targets: `make signoff` (the sign-off below), `make osc` and `make model-bench` (the
 oscillator and model benches at every corner), `make loop-corners` (the loop bench at tt, ss
 and ff; CI runs it at tt only), `make blocks` (the block benches, benches/blocks.toml, not in
+CI), `make osc-mm` and `make jitter` (the mismatch and jitter benches, benches/long.toml, not in
 CI), `make logic-bench`, `make reset-test`, `make rtl-check`, `make crossings`, `make wire2x`.
 
 ## Sign-off
@@ -105,8 +117,9 @@ corners and holds each figure to the specification's limits, which live in
 to them in signoff/sucil.toml. Its last line is the verdict: only **SIGNOFF PASS** is signed off.
 Today the run ends **SIGNOFF OPEN**: everything that fails stands in `signoff/pending` with its
 reason, and CI (`.ci/run`) prints that list. It is not a release: rows of the specification are
-still missed (the slow corner's relock, spur and injection timing; the loop at ss and ff in
-`signoff run`) or not built (mismatch, jitter, the logic's flow).
+still missed (the slow corner's relock, spur and injection timing; the loop at ff; the phases'
+mismatch; the loop, mismatch and jitter benches at every corner in `signoff run`) or not built
+(the logic's flow, the doubled wire load).
 
 ## Status
 
@@ -116,9 +129,11 @@ SystemVerilog, Yosys-clean) with its self-checking bench and reset test (tb/); t
 (model/, SystemVerilog in Verilator) and its bench, which measures the blocks through the
 netlists at each corner and runs the model with the RTL as its logic; the oscillator bench; the
 loop bench on the whole transistor deck (typical corner in CI, ss and ff by `make loop-corners`); two faults (a divider decode slip
-caught by the model bench, a loss that leaves injection on caught by the logic bench). Not built
-(each stands in `signoff/pending`): the mismatch bench, the jitter budget, the logic's OpenROAD
-flow and its fault, a second circuit fault, the doubled-wire-load report. The design review's
+caught by the model bench, a loss that leaves injection on caught by the logic bench); the
+oscillator mismatch bench (osc_mm) and the random-jitter budget (budget/, bench jitter), both in
+benches/long.toml outside CI, and a second circuit fault aimed at the former. Not built (each
+stands in `signoff/pending`): the logic's OpenROAD flow and its fault, the doubled-wire-load
+report. The design review's
 findings and what answers each: doc/review.md; the second review's cases: doc/design_review.rst;
 the crossings of every block bench: doc/crossings.md; what each run costs and what CI runs:
 doc/ci-time.md. Design failures met on the way, each with its cause and fix: doc/notes/.

@@ -60,6 +60,23 @@ The osc and model benches run their ngspice at nice 5 (scripts/osc.py, scripts/m
 the loop bench sets the wall, and they give way to it. The loop bench at tt took 1203 s before
 its closed runs and 1726 s for them (settled, pump, in-lock and pump_half side by side).
 
+### Two CI runs stopped by hand (this session)
+
+- Commit 5ce478e: the osc_mm bench (at tt, 8 seeds), the jitter bench (at ss) and the osc_mm
+  circuit fault in signoff/sucil.toml, `-j 8`. signoff starts the bench runs in the order of the
+  rows they serve (the locked limits: osc, osc_mm, model, then the loop's rows), so osc (four
+  runs), osc_mm at tt and model (three) held the eight slots, and after 17 minutes the loop bench,
+  whose chain sets the wall, had not started. Stopped.
+- Commit 92607ca: the same with `-j 9` and the fault left out (signoff reruns a fault's bench
+  after its spec check: osc_mm's rerun would have come after the loop's 50 minutes). The loop
+  started at once, but beside osc, model (nice 5), osc_mm and jitter (nice 10), load average 15 to
+  19 on the 8 cores, its pre-stage had not ended after 33 minutes (19 to 20 minutes in run ltt10
+  and in the CI run of commit ca1568a). Stopped at 35 minutes.
+
+So the osc_mm and jitter benches live in benches/long.toml (`make osc-mm`, `make jitter`),
+outside `signoff run`, until the loop's cost or theirs is cut (signoff/pending osc_mm_cost,
+jitter_cost).
+
 ### The CI run of commit 15df341 (the loop on the KLU solver)
 
 46 minutes 37 s of wall and 250.4 minutes of user CPU: osc 1104 / 1012 / 1089 / 1212 s (tt, ss,

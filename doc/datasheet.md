@@ -87,26 +87,61 @@ crossings (slow and cold, fast and hot at low supply, passives against devices):
 
 ## Loop at 3.0 GHz, N = 12 (loop bench, whole transistor deck, schematic)
 
-tt: the CI run. In `signoff run` the bench runs at tt only (doc/ci-time.md); ss is development
-run lss6 (`SUCIL_CORNERS=ss signoff sim signoff/sucil.toml loop --corner ss`, commit 8fdddc0),
-on the KLU solver, which printed these figures and then failed on its in-lock movement (0.434 ps
-against 0.3); at
-ff development run lff7 (commit c7c982f) stopped in its settled run (doc/loopbench.md section 9).
+tt: the CI run. In `signoff run` the bench runs at tt only (doc/ci-time.md); ss and ff are
+development runs on the KLU solver (`SUCIL_CORNERS=C signoff sim signoff/sucil.toml loop --corner
+C`): lss10 (ss, commit dd034fc), which printed these figures and then failed on its in-lock
+movement (0.762 ps against 0.3), and lff11 (ff, commit 67ee454 with the step breaks), which ran
+every run and then failed on its in-lock movement (13.8 ps): at ff the loop does not yet hold the
+injection (doc/loopbench.md section 10). Development run ltt10 (tt, commit dd034fc) is given
+where the trim's change moved a figure.
 
-| figure | limit | tt (CI run) | ss (run lss6) |
-|---|---|---|---|
-| band; pump code (gain count); selection; DCDL code | | 4; 2 (12); 17; 16 (from the timing: the sampler did not flip over its three codes) | 0; 3 (9); 10; 26 (from the timing) |
-| operating point: vctrl (V); whole deck against 3.0 GHz | | 0.30641; -4.2e-5 | 0.25205; -1.9e-5 |
-| start error (ps) | >= 20 | 24.6 | 25.8 |
-| lock drift over the last 10 reference cycles (ps); in-lock run (4 cycles) | <= 2 | 0.49; 0.26 | 1.89; 0.73 |
-| output cycles a reference cycle, fewest and most | 12 | 12, 12 | 12, 12 |
-| reference spur, auxiliary ring; main ring (dBc) | <= -35 | -40.1; -36.3 | -33.3; -30.3 (missed) |
-| injection timing error against the no-shift point (ps); against the ring's own crossing | <= 3 | 2.76; 5.79 | 13.8; 6.77 (missed) |
-| pulse width in place (ps) | | 78.6 | 109.9 |
-| injection-off step: vctrl's move over ten edges (mV, the right way); step-halving check (ps) | | +0.118; 0.16 | +0.142; 0.24 |
-| model against transistors, injection on; injection off (% of the start error) | <= 20 | 8.9; 7.3 | 14.1; 4.3 |
-| power from the IP supply (mW) | <= 12 | 2.24 | 1.84 |
-| the bench's CPU; wall | | 7400 s; 2930 s (beside the other benches) | 5600 s (beside other runs, KLU solver) |
+| figure | limit | tt (CI run) | ss (run lss10) | ff (run lff11) |
+|---|---|---|---|---|
+| band; pump code; selection; DCDL code | | 4; 2; 17; 16 (from the timing: the sampler did not flip over its three codes; run ltt10: 19, by the sampler's flip) | 0; 3; not kept; 25 (the sampler's flip) | 12; 1; 22; 17 (the sampler's flip) |
+| start error (ps) | >= 20 | 24.6 | 25.2 | 108.4 |
+| lock drift over the last 10 reference cycles (ps) | <= 2 | 0.49 | 1.80 | 5.93 (missed) |
+| output cycles a reference cycle | 12 | 12, 12 | 12 | 12, 12 |
+| reference spur, auxiliary ring; main ring (dBc) | <= -35 | -40.1; -36.3 (ltt10: -42.36; -37.58) | -33.35 (missed) | -25.6; -23.2 (missed) |
+| injection timing error against the no-shift point (ps) | <= 3 | 2.76 (ltt10: 0.67) | 14.0 (missed) | 51.0 (missed) |
+| injection-off step: vctrl's move over ten edges (mV, the right way); step-halving check (ps) | | +0.118; 0.16 | +0.142; 0.239 | +0.107; 0.177 |
+| model against transistors, injection on; injection off (% of the start error) | <= 20 | 8.9; 7.3 (ltt10: 4.97; 7.25) | 12.37; 4.28 | 81.2 (missed); 6.6 |
+| power from the IP supply (mW) | <= 12 | 2.24 | 1.84 | 3.29 |
+| the bench's CPU (s) | | 7400 (beside the other benches) | 6507 (beside other runs, KLU) | 10603 (beside other runs, KLU) |
+
+## Phases' mismatch (osc_mm bench, schematic; development runs, benches/long.toml)
+
+The oscillator with its 24 phase buffers and their next stages at 3.0 GHz, every device with
+delvtrand of sigvt1/sqrt(nfin), 8 fixed seeds (7001 to 7008), the spacing error taken by port
+index from the buffers' outputs (doc/osc-mm.md; `signoff sim benches/long.toml osc_mm --corner
+C`; the runs below were made with the same bench files when it stood in signoff/sucil.toml).
+
+| figure | limit | tt (run mm_tt2) | ss (run mm_ss3) | ff (run mm_ff3, unfinished) |
+|---|---|---|---|---|
+| worst spacing error, 8 seeds (ps) | <= 3 | 12.4 (missed) | 13.22 (missed) | 12.05, 6 of 8 seeds (missed) |
+| the same, nominal devices (own row phase_spacing_nominal, ps) | <= 1 | 0.411 | 0.530 | 0.32 (from its files) |
+| the rings' share; the buffers' share, worst seed (ps) | | 6.3; 12.8 | 6.4; 11.8 | 6.5; 11.9 |
+| the bench's CPU (s) | | 1964 | 1149 | over 40 minutes of wall (stopped) |
+
+The rings sit offset as wholes by up to 3.3 ps (the 20 fF coupling capacitors), and each phase
+buffer moves its port by 1.7 to 2.6 ps rms (its 2-fin inverters); neither is resized yet.
+
+## Random jitter (jitter bench, ESTIMATE; development runs, benches/long.toml)
+
+An estimate, never the jitter of a noisy transient: the ring's impulse sensitivity function from
+20 charge kicks on transistors, device noise from .noise at the cycle's bias points, the tracking
+loop's and the injection path's noise through the loop and injection transfer functions, the
+reference assumed flat at -150 dBc/Hz (doc/jitter.md; runs jit_tt_h, jit_ss_h, jit_ff_h, at
+commit 4238d5a's bench files).
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| random jitter 10 kHz to 40 MHz at 3.0 GHz (ps rms; row jitter at ss, jitter_stretch every corner) | <= 4 at ss; 3 (stretch) | 1.369 | 1.909 | 0.991 |
+| output L(1 MHz) (dBc/Hz) | | -106.8 | -104.1 | -109.2 |
+| largest share | | replica bias 51.7 % | replica bias 63.7 % | ring 52.6 % |
+| the bench's CPU (s) | | 751 | 801 | 1064 |
+
+The ISF's halving check at ss (1.5 ps against 3 ps) raised the figure 8.3 % (2.067 ps, run
+jit_ss_half).
 
 ## Plots
 
@@ -117,13 +152,18 @@ ff development run lff7 (commit c7c982f) stopped in its settled run (doc/loopben
   figures as the CI run of commit ca1568a).
 - doc/plots/inj_shift.png: the injection's phase shift against the pulse's offset, generated by
   scripts/plot_inj.py from the inj bench (doc/injtime-design.md).
-- Not yet made: phase noise by source (the jitter budget is not built), the model against the
-  transistors on the phase step (its figures are in doc/loopbench.md, sections 7 to 9).
+- doc/plots/phase_noise.png: phase noise by source at ss (an estimate), generated by
+  budget/plot_phase_noise.py from run jit_ss_g (`make jitter-plot`).
+- doc/plots/osc_mm.png: the spacing error by port at each seed, generated by
+  scripts/plot_oscmm.py from runs mm_tt2 and mm_ss3.
+- Not yet made: the model against the transistors on the phase step (its figures are in
+  doc/loopbench.md, sections 7 to 10).
 
 ## Open
 
 signoff/pending lists every open item with its reason; the main ones: the slow corner's relock
-(264 ns at N = 8), spur and injection timing (the pulse off its no-shift point there), the loop
-at ss and ff in `signoff run` (its cost), the trim's sampler that did not flip over its three
-codes, the oscillator and model benches' cost, the mismatch bench, the jitter budget, the
-logic's OpenROAD flow, a second circuit fault, the doubled-wire-load report.
+(264 ns at N = 8), the loop at ss and ff (spur and injection timing: the pulse off its no-shift
+point there; at ff the loop does not hold the injection) and its cost, which keeps it to tt in
+`signoff run`; the phases' mismatch (about four times its limit); the mismatch and jitter benches
+outside `signoff run` for CI's wall; the oscillator and model benches' cost; the logic's
+OpenROAD flow; the doubled-wire-load report.
