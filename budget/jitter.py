@@ -114,7 +114,7 @@ PATH_STEP = 1e-12              # the path's transient (the DCDL step is about 1 
 PATH_T = 4e-9                  # reference period of the path's transient (250 MHz)
 RING_VPOINTS = 3               # ring pass 2: the chosen band at 3 vctrl points (a quadratic)
 ISF_JOBS = int(os.environ.get("JITTER_JOBS", "2"))  # ngspice processes at once, one thread each
-NICE = 10                      # ngspice at nice 10 (beside the lead's loop runs)
+NICE = 10                      # ngspice at nice 10 (beside the loop bench's runs)
 # Corners at which the bench runs (JITTER_CORNERS, comma-separated; default all three): a run
 # limited to some corners stops at once at the others with a failure that says so.
 CORNERS_RUN = tuple(c for c in os.environ.get("JITTER_CORNERS", "tt,ss,ff").split(",") if c)

@@ -145,7 +145,7 @@ ISF's Kvco 5 % from the fit's against 14 %.
 
 ## Cost: what was cut, and what it moved
 
-The brief's bound is about 400 s of CPU a corner: the last measured CI run took 290.1
+The bound set for this bench is about 400 s of CPU a corner: the last measured CI run took 290.1
 CPU-minutes without this bench ("SUCIL: what each run costs, and what CI runs", section "The
 sign-off run", commit ca1568a) against 360,
 and three corners at 400 s add 20 CPU-minutes; the osc_mm bench merged into main since adds
