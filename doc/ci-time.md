@@ -73,6 +73,15 @@ its closed runs and 1726 s for them (settled, pump, in-lock and pump_half side b
   19 on the 8 cores, its pre-stage had not ended after 33 minutes (19 to 20 minutes in run ltt10
   and in the CI run of commit ca1568a). Stopped at 35 minutes.
 
+- Commit d5ad88a (osc_mm and jitter outside, `-j 8`, the benches as in the CI run of commit
+  ca1568a but for the loop bench's changes of this session): started at 12:53 UTC. At 37 minutes
+  the osc bench's four runs were still in their tuning runs (19.7 to 22.1 minutes whole in the CI
+  run of commit ca1568a; scripts/osc.py and the oscillator's netlists unchanged since) and the
+  loop bench was still in its pre-stage (trim_b; 1203 s for the whole pre-stage then): the same
+  work ran about 1.7 times slower than in that run, beside the same neighbours, so this machine
+  was slower that day, and the loop's runs cost more CPU too (xfer 627 s against 346 s in run
+  ltt10). The run was still going at the session's end; its result is not recorded here.
+
 So the osc_mm and jitter benches live in benches/long.toml (`make osc-mm`, `make jitter`),
 outside `signoff run`, until the loop's cost or theirs is cut (signoff/pending osc_mm_cost,
 jitter_cost).
