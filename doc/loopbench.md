@@ -572,7 +572,10 @@ balanced it in the trim run, so at ff the selection and code that choose_code pr
 code 17, the sampler's decision +0.30 ps from the falling crossing) put the PFD's balance point
 far from the point where the injection holds the ring, and in the in-lock run, with both on, the
 two pull apart. Why the prediction misses at ff by so much was not found (read: this run's
-command log and figures only; no run made to find it). Not mended in this session.
+command log, figures and the selection lines of its trim_b, settled and in-lock decks, which all
+hold sel 22; no run made to find it). One clue for the next run: 83 ps is a quarter of the
+ring's period (333 ps), that is six selection steps or two stage delays. Not mended in this
+session.
 
 With the sampler's own code the injection error at tt fell from 2.76 ps (CI run of commit
 ca1568a) to 0.67 ps. At ss the pulse stands -12.1 ps from its no-shift point (design review R16,
