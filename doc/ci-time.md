@@ -82,8 +82,8 @@ its closed runs and 1726 s for them (settled, pump, in-lock and pump_half side b
   was slower that day. The osc runs ended after 36 to 40 minutes with 2454 / 2237 / 2414 / 2662 s
   of CPU (tt, ss, ss -40 C, ff) against 1287 / 1171 / 1273 / 1399 s in the CI run of commit
   ca1568a, the same bench files; the loop's pre-stage took 40 minutes (trim_b 913 s of CPU,
-  375 s in run ltt10; xfer 627 s, 346 s there). The run was still going at the session's end
-  (the loop's closed runs); its result is not recorded here.
+  375 s in run ltt10; xfer 627 s, 346 s there). The run was stopped at 70 minutes with the
+  loop's closed runs (started at 40 minutes) still going: no result.
 
 So the osc_mm and jitter benches live in benches/long.toml (`make osc-mm`, `make jitter`),
 outside `signoff run`, until the loop's cost or theirs is cut (signoff/pending osc_mm_cost,
