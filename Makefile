@@ -105,7 +105,7 @@ MODEL_VFLAGS := --binary --timing -j 2 -Wno-ZERODLY -Wno-WIDTHTRUNC -Wno-WIDTHEX
 model-bench:
 	for c in $(CORNERS); do signoff sim $(CONFIG) model --corner $$c --out build/model_$$c || exit 1; done
 
-# the random-jitter budget (an estimate) at every corner, then its plot from the ss run
+# the random-jitter budget (an estimate) at every corner; jitter-plot draws the ss run's
 jitter:
 	for c in $(CORNERS); do signoff sim $(LCONFIG) jitter --corner $$c --out build/jit_$$c || exit 1; done
 
@@ -114,7 +114,7 @@ jitter-isf-half:
 	JITTER_ISF_HALF=1 signoff sim $(LCONFIG) jitter --corner ss --out build/jit_ss_half
 
 jitter-plot:
-	python3 budget/plot_phase_noise.py build/jit_ss/spec/jitter/ss/phase_noise.csv doc/plots/phase_noise.png \
+	$(PY) budget/plot_phase_noise.py build/jit_ss/spec/jitter/ss/phase_noise.csv doc/plots/phase_noise.png \
 	  "signoff sim benches/long.toml jitter --corner ss (schematic, ESTIMATE)"
 
 model-held: build/model/held/vmodel

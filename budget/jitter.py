@@ -115,9 +115,6 @@ PATH_T = 4e-9                  # reference period of the path's transient (250 M
 RING_VPOINTS = 3               # ring pass 2: the chosen band at 3 vctrl points (a quadratic)
 ISF_JOBS = int(os.environ.get("JITTER_JOBS", "2"))  # ngspice processes at once, one thread each
 NICE = 10                      # ngspice at nice 10 (beside the loop bench's runs)
-# Corners at which the bench runs (JITTER_CORNERS, comma-separated; default all three): a run
-# limited to some corners stops at once at the others with a failure that says so.
-CORNERS_RUN = tuple(c for c in os.environ.get("JITTER_CORNERS", "tt,ss,ff").split(",") if c)
 
 
 class JitterError(RuntimeError):
@@ -717,9 +714,6 @@ def bench():
     MD.NICE = NICE
     MD.JOBS = ISF_JOBS
     c = corner()
-    if c.name not in CORNERS_RUN:
-        raise JitterError(f"not run at corner {c.name}: the bench runs at "
-                          f"{', '.join(CORNERS_RUN)} (JITTER_CORNERS)")
     print(f"# jitter bench at {c.name}: every figure an ESTIMATE (ISF and .noise, no noisy "
           "transient)", flush=True)
 

@@ -94,9 +94,6 @@ T_NOM_SETTLE = 0.5e-9   # the nominal run starts at the settled nominal state it
 SETTLE_TOL_PS = 0.3     # the two halves of the window may differ by this much on any port
 STEP_TOL_PS = 0.3       # the half-step run may move the seed's worst error by this much
 N_SEEDS = int(os.environ.get("OSCMM_SEEDS", "8"))
-# Corners at which the bench runs (OSCMM_CORNERS, comma-separated; default all three): a
-# run limited to some corners stops at once at the others with a failure that says so.
-CORNERS_RUN = tuple(c for c in os.environ.get("OSCMM_CORNERS", "tt,ss,ff").split(",") if c)
 SEED_BASE = 7001        # seeds SEED_BASE .. SEED_BASE + N_SEEDS - 1 (fixed; numpy default_rng)
 JOBS = int(os.environ.get("OSCMM_JOBS", "2"))  # ngspice processes at once, one thread each
                         # (at most 2: the machine's 8 cores are shared with other benches)
@@ -868,9 +865,6 @@ def main():
             failures.append(str(e))
 
     c = osc.corner_env()
-    if c["corner"] not in CORNERS_RUN:
-        raise BenchError(f"not run at corner {c['corner']}: the bench runs at "
-                         f"{', '.join(CORNERS_RUN)} (OSCMM_CORNERS)")
     sig = sigvt1_env()
     osc.NICE = NICE
     if N_SEEDS < 1:

@@ -389,22 +389,3 @@ def test_kick_times_refuses_short_or_garbled_runs():
         J.kick_times(up, 2.0e-9, 20, 2)                      # too few crossings after 2 ns
     with pytest.raises(J.JitterError):
         J.kick_times(up[::-1], 0.0, 5, 2)                    # not rising
-
-
-def test_bench_stops_at_once_at_a_corner_it_does_not_run(tmp_path):
-    """At a corner outside JITTER_CORNERS the bench fails at once, naming the reason."""
-    import subprocess
-    import sys
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    hdr, net = tmp_path / "h.spice", tmp_path / "n.spice"
-    hdr.write_text("* header\n")
-    net.write_text("* netlist\n")
-    env = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_VDD="0.7", SIGNOFF_TEMP="25",
-               SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(hdr),
-               SIGNOFF_NETLIST=str(net), SIGNOFF_RSCALE="1", SIGNOFF_CSCALE="1",
-               SIGNOFF_CWIRE="0.15e-15", JITTER_CORNERS="ss")
-    r = subprocess.run([sys.executable, "budget/jitter.py"], cwd=root, env=env,
-                       capture_output=True, text=True, timeout=60)
-    assert r.returncode == 1
-    assert "not run at corner tt" in r.stdout and "JITTER_CORNERS" in r.stdout
-    assert "FAILED" in r.stdout

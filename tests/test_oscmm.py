@@ -502,20 +502,3 @@ def test_ring_errors_missing_or_flat_node_fails():
     w["v(ph5)"] = np.full_like(w["time"], 0.5)
     with pytest.raises(measure.MeasureError):
         oscmm.ring_errors(w, [f"ph{k}" for k in range(24)], 6.5e-9)
-
-
-def test_bench_stops_at_once_at_a_corner_it_does_not_run(tmp_path):
-    """At a corner outside OSCMM_CORNERS the bench fails at once, naming the reason."""
-    import subprocess
-    import sys
-    hdr, net = tmp_path / "h.spice", tmp_path / "n.spice"
-    hdr.write_text("* header\n")
-    net.write_text("* netlist\n")
-    env = dict(os.environ, SIGNOFF_CORNER="ss", SIGNOFF_VDD="0.665", SIGNOFF_TEMP="125",
-               SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(hdr),
-               SIGNOFF_NETLIST=str(net), OSCMM_CORNERS="tt")
-    r = subprocess.run([sys.executable, "scripts/oscmm.py"], cwd=ROOT, env=env,
-                       capture_output=True, text=True, timeout=60)
-    assert r.returncode == 1
-    assert "not run at corner ss" in r.stdout and "OSCMM_CORNERS" in r.stdout
-    assert not (tmp_path / "run").exists()                  # nothing simulated
