@@ -246,10 +246,12 @@ KIT_CDL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "netlist
                        "asap7sc7p5t_28_R.cdl")
 OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "models", "osdi",
                     "bsimcmg.osdi")
-JOBS = 2                                 # ngspice processes at once (one thread each)
-RUN_TIMEOUT_S = 3600                     # one ngspice run (a hung run; at nice 5 beside the
+JOBS = 3                                 # ngspice processes at once (one thread each); 3 since
+                                         # the CI run of commit d5ad88a, where at 2 the tt run
+                                         # passed its time-out (doc/ci-time.md)
+RUN_TIMEOUT_S = 3600                     # one ngspice run (a hung run; at nice 10 beside the
                                          # loop bench a run takes several times its CPU)
-NICE = 5                                 # ngspice at nice 5: in `signoff run` the loop bench's
+NICE = 10                                # ngspice at nice 10: in `signoff run` the loop bench's
                                          # runs set the wall, this bench gives way to them
                                          # (doc/ci-time.md); the loop bench sets 0 for the
                                          # decks of this file that it runs itself

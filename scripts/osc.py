@@ -163,10 +163,11 @@ F_START = 3.0e9         # start runs use the band nearest this frequency at the 
 DC_FROM = 0.05          # the DC sweep runs from 0.05 V to vdd - 0.05 V
 SCAN_STEP = 0.03        # vctrl step of the scan for the window's upper end
 JOBS = int(os.environ.get("OSC_JOBS", "2"))  # ngspice processes at once (one thread each)
-RUN_TIMEOUT_S = 3600    # one ngspice run (a hung run; at nice 5 beside the loop bench a run
+RUN_TIMEOUT_S = 3600    # one ngspice run (a hung run; at nice 10 beside the loop bench a run
                         # takes several times its CPU)
-NICE = 5                # ngspice at nice 5: in `signoff run` the loop bench's runs set the
-                        # wall, this bench gives way to them (doc/ci-time.md)
+NICE = 10               # ngspice at nice 10: in `signoff run` the loop bench's runs set the
+                        # wall, this bench gives way to them (doc/ci-time.md; nice 5 until the
+                        # CI run of commit d5ad88a, where the loop's chain ran 1.7 times slower)
 
 
 class BenchError(RuntimeError):

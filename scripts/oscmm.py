@@ -100,7 +100,7 @@ JOBS = int(os.environ.get("OSCMM_JOBS", "2"))  # ngspice processes at once, one 
 STEP_CHECK = os.environ.get("OSCMM_STEP_CHECK", "0") == "1"  # rerun the first seed at STEP / 2
                         # (make osc-mm-64 and the recorded runs; off in CI for its cost)
 NICE = 10               # ngspice at nice 10: the bench gives way to the loop bench's runs in
-                        # `signoff run` (the osc bench's runs take nice 5)
+                        # `signoff run` (the osc and model benches' runs take nice 10 too)
 SEL_CODE = 0            # the multiplexer's select code: phase 0 on (one input of 24 sees the
                         # enabled path's load, as in the IP at any code)
 C_FABRIC = "{10e-15*cscale}"  # the fabric's load on each fabric driver (sucil_ana's header)
