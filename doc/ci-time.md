@@ -89,6 +89,30 @@ So the osc_mm and jitter benches live in benches/long.toml (`make osc-mm`, `make
 outside `signoff run`, until the loop's cost or theirs is cut (signoff/pending osc_mm_cost,
 jitter_cost).
 
+### The landing CI run of commit a9d450f: failed after 103.5 minutes
+
+The CI that ran on landing commit a9d450f (the configuration of commit d5ad88a above, the later
+commits changing docs and the benches outside CI) failed after 6210 s: `signoff run` ended
+SIGNOFF FAIL with the spec check failed and the faults check failed on circuit_div_load_bit,
+"spec:divider_ratios fails without the fault too", so divider_ratios gave no passing figure in
+the spec check. The part of that run's output that was read here does not name the failed rows
+or the corner. In the CI run of commit d5ad88a on the day before (stopped by hand, above) the
+model bench at tt was stopped by signoff at its 25-minute time-out while its injection run
+inj12 was still going (its run folder's last file at 24 minutes 50 s; inj12 alone took 12
+minutes of wall there against 106 to 161 s of CPU on a quieter machine), and the osc runs ended
+after 36 to 40 minutes against their 40-minute time-out: a slower day of this machine (the
+same bench files took 1.7 to 1.9 times the CPU of the CI run of commit ca1568a) puts both
+benches at or past their time-outs.
+
+What changed for it (commit 858a3ad): the osc and model benches' ngspice run at nice 10 instead
+of 5, so that the loop bench's chain, which sets the wall, takes more of the machine; the model
+bench's block stage runs three decks at once instead of two (its injection runs, which wait for
+the free runs, stay two); and the time-outs, which guard a hung run, are 60 minutes for osc
+and 40 for model (40 and 25 before), each with its reason in signoff/sucil.toml. No limit, row or
+bench check changed. On a day as slow as that one the whole `signoff run` still takes well over
+60 minutes: the loop bench's chain alone (pre-stage, then its closed runs side by side) took 40
+minutes before its closed runs there, against 20 in the CI run of commit ca1568a.
+
 ### The CI run of commit 15df341 (the loop on the KLU solver)
 
 46 minutes 37 s of wall and 250.4 minutes of user CPU: osc 1104 / 1012 / 1089 / 1212 s (tt, ss,
