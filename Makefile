@@ -120,11 +120,11 @@ jitter-plot:
 model-held: build/model/held/vmodel
 model-rtl: build/model/rtl/vmodel
 
-build/model/held/vmodel: $(MODEL_SV)
+build/model/held/vmodel: $(MODEL_SV) model/sucil_regport.svh
 	@mkdir -p build/model/held
 	$(VERILATOR) $(MODEL_VFLAGS) -Mdir build/model/held -o vmodel $(MODEL_SV)
 
-build/model/rtl/vmodel: $(MODEL_SV) $(wildcard rtl/*.sv)
+build/model/rtl/vmodel: $(MODEL_SV) model/sucil_regport.svh $(wildcard rtl/*.sv)
 	@mkdir -p build/model/rtl
 	$(VERILATOR) $(MODEL_VFLAGS) +define+SUCIL_RTL -Mdir build/model/rtl -o vmodel $(wildcard rtl/*.sv) $(MODEL_SV)
 

@@ -146,19 +146,7 @@ module sucil_model;
   endfunction
 
   // ---- register port (the logic's clock) ----
-  task automatic reg_write(input logic [3:0] a, input logic [15:0] d);
-    @(negedge clk_ref);
-    reg_we = 1'b1; reg_addr = a; reg_wdata = d;
-    @(negedge clk_ref);
-    reg_we = 1'b0;
-  endtask
-
-  task automatic reg_read(input logic [3:0] a, output logic [15:0] d);
-    @(negedge clk_ref);
-    reg_addr = a;
-    #1;
-    d = reg_rdata;
-  endtask
+  `include "model/sucil_regport.svh"
 
   // cold start: the logic reset, N written; the time from the start of calibration to lock
   task automatic cold_start(output real t_ns, output logic ok);

@@ -18,7 +18,7 @@ jobs="${LOGIC_JOBS:-2}"
 mkdir -p "$out"
 RTL="rtl/sucil_sync.sv rtl/sucil_rstsync.sv rtl/sucil_snapdec.sv rtl/sucil_fcnt.sv
      rtl/sucil_loss.sv rtl/sucil_regs.sv rtl/sucil_ctrl.sv"
-for f in model/sucil_plant.sv "$params" tb/logic_tb.sv $RTL; do
+for f in model/sucil_plant.sv model/sucil_regport.svh "$params" tb/logic_tb.sv $RTL; do
   if [ ! -f "$f" ]; then echo "logic: FAILED: $f is missing"; echo "cpu_s = 0"; exit 1; fi
 done
 exec 3>&1

@@ -171,19 +171,7 @@ module logic_tb;
   end
 
   // ---------------- register port ----------------
-  task automatic reg_write(input logic [3:0] a, input logic [15:0] d);
-    @(negedge clk_ref);
-    reg_we = 1'b1; reg_addr = a; reg_wdata = d;
-    @(negedge clk_ref);
-    reg_we = 1'b0;
-  endtask
-
-  task automatic reg_read(input logic [3:0] a, output logic [15:0] d);
-    @(negedge clk_ref);
-    reg_addr = a;
-    #1;
-    d = reg_rdata;
-  endtask
+  `include "model/sucil_regport.svh"
 
   // ---------------- case start and waits ----------------
   // the plant's planted conditions back to none (a case sets its own after this)
