@@ -1128,29 +1128,41 @@ def centre_after_samp(d, vdd):
 XFER_OUTLIER = 5e-12               # a pulse whose shift lies this far (and 4x the median
 XFER_DROP_MAX = 1                  # residual) off the fit is dropped, at most one: at tt
                                    # one pulse of 11 read -51.6 ps where its neighbours gave -4
-                                   # to -6 (doc/notes/loop-xfer-outlier.md)
+                                   # to -6 (doc/notes/loop-xfer-outlier.md); and only if it also
+                                   # lies this far outside the range of its two neighbours'
+                                   # shifts: at ff the only pulse in a 52 ps gap round the
+                                   # crossing read -2.4 ps between its neighbours' -2.8 and +7.1,
+                                   # the fit without it swung to -16.5 ps there, and dropping it
+                                   # started the closed runs 0.78 mV off (doc/notes/loop-ff-start.md)
 
 
 def fit_transfer(x, P, f_ring):
     """Least-squares fit P(x) = c0 + a1 sin(2 w x) + b1 cos(2 w x) + a2 sin(4 w x)
     + b2 cos(4 w x), w = 2 pi f_ring (periodic in half a period). Returns c0, a1, b1, a2, b2,
     the no-shift point x0 (P = 0 with positive slope: a pulse there moves nothing and the
-    lock is stable), the slope dP/dx there, and the largest residual. These small fits stand in
-    until scripts/model.py's (the model bench's) exist."""
+    lock is stable), the slope dP/dx there, the largest residual, how many pulses were dropped
+    as misread (XFER_OUTLIER) and which were kept. These small fits stand in until
+    scripts/model.py's (the model bench's) exist."""
     w = 2 * math.pi * f_ring
     x = np.asarray(x, dtype=float)
     P = np.asarray(P, dtype=float)
-    if x.size < 6 or x.size != P.size:
+    if x.ndim != 1 or x.size < 6 or x.size != P.shape[0] or P.ndim != 1:
         raise BenchError("phase transfer fit: need at least 6 points of x and P")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(P))):
+        raise BenchError("phase transfer fit: a pulse's offset or shift is not a number")
     A = np.column_stack([np.ones_like(x), np.sin(2 * w * x), np.cos(2 * w * x),
                          np.sin(4 * w * x), np.cos(4 * w * x)])
     keep = np.ones(x.size, dtype=bool)
     dropped = 0
     while dropped < XFER_DROP_MAX and keep.sum() > 6:
         # each pulse against the fit of the others (leave one out): the worst one is dropped
-        # if it lies over XFER_OUTLIER and 4x the others' median residual off that fit
+        # if it lies over XFER_OUTLIER and 4x the others' median residual off that fit, and
+        # over XFER_OUTLIER outside its two neighbours' shifts (a pulse alone in a wide gap
+        # lies far off a fit that has nothing else there, though it agrees with its neighbours)
         worst, worst_r, worst_med = None, 0.0, 0.0
         for i in np.nonzero(keep)[0]:
+            if outside_neighbours(x, P, keep, i, 0.5 / f_ring) <= XFER_OUTLIER:
+                continue
             k = keep.copy()
             k[i] = False
             cf, *_ = np.linalg.lstsq(A[k], P[k], rcond=None)
@@ -1176,7 +1188,22 @@ def fit_transfer(x, P, f_ring):
     x0 = float(grid[i] - Pg[i] * (grid[i + 1] - grid[i]) / (Pg[i + 1] - Pg[i]))
     slope = float((Pg[i + 1] - Pg[i]) / (grid[i + 1] - grid[i]))
     return dict(c0=c0, a1=a1, b1=b1, a2=a2, b2=b2, x0=x0, slope=slope, res=res,
-                dropped=dropped)
+                dropped=dropped, kept=keep.copy())
+
+
+def outside_neighbours(x, P, keep, i, period):
+    """How far (s, >= 0) pulse i's shift P[i] lies outside the range of the shifts of its two
+    nearest kept neighbours in x, one on each side, x taken round `period` (the transfer's own
+    period, half the ring's): 0 if it lies between them."""
+    others = np.nonzero(keep)[0]
+    others = others[others != i]
+    if others.size < 2:
+        raise BenchError("phase transfer fit: fewer than two other pulses")
+    d = (x[others] - x[i]) % period                 # how far each other pulse lies after it
+    after = others[np.argmin(d)]
+    before = others[np.argmax(d)]
+    lo, hi = min(P[before], P[after]), max(P[before], P[after])
+    return float(max(lo - P[i], P[i] - hi, 0.0))
 
 
 # =============================================================================================
@@ -1862,7 +1889,8 @@ class Loop:
                  f"{self.xfer['x0'] * 1e12:+.2f} ps from the crossing, slope "
                  f"{self.xfer['slope']:.3f}, pulse {self.xfer['width'] * 1e12:.1f} ps wide, "
                  f"centre {self.xfer['centre_vs_samp'] * 1e12:+.2f} ps after samp; fit "
-                 f"residual {self.xfer['res'] * 1e12:.2f} ps")
+                 f"residual {self.xfer['res'] * 1e12:.2f} ps, {self.xfer['dropped']} pulse(s) "
+                 "dropped as misread")
 
     def code_for_samp(self, run, table, pin, per=T_OUT):
         """The code (fractional, by interpolation of the code table) whose decision instant

@@ -615,6 +615,75 @@ def test_fit_transfer_drops_one_misread_pulse_and_keeps_a_clean_set():
     assert fit["res"] > 5e-12
 
 
+# the eleven pulses of the ff run lff11's xfer (ring deck, 0.735 V, -40 C): offset x from the
+# crossing and shift P (ps), in the order of the pulses; the first is alone in a 52 ps gap round
+# the crossing and agrees with its neighbours (-2.82 at -36.52, +7.11 at +15.80)
+FF_XFER_X = [-12.31, 42.76, 83.03, -36.52, 18.55, 63.14, -80.2, -38.24, 15.8, 61.64, -55.39]
+FF_XFER_P = [-2.43, 12.76, 4.96, -2.82, 8.43, 2.44, 9.18, -1.81, 7.11, 3.33, 12.06]
+
+
+def test_fit_transfer_keeps_a_lone_pulse_that_agrees_with_its_neighbours():
+    f = 3.0e9
+    x, P = np.array(FF_XFER_X) * 1e-12, np.array(FF_XFER_P) * 1e-12
+    fit = S.fit_transfer(x, P, f)
+    assert fit["dropped"] == 0 and fit["kept"].all()
+    # the least-squares fit of all eleven: zero at +0.67 ps, slope 0.60, and at the code's
+    # pulse (-1.37 ps from the crossing) a pull of -1.20 ps; dropping the lone pulse gave
+    # +9.09 ps, 1.05 and -10.4 ps (the closed runs then started 0.78 mV off)
+    assert fit["x0"] == pytest.approx(0.667e-12, abs=0.05e-12)
+    assert fit["slope"] == pytest.approx(0.602, abs=0.01)
+    assert S.transfer_at(fit, -1.37e-12, f) == pytest.approx(-1.20e-12, abs=0.05e-12)
+    # the same pulse read 30 ps wrong lies outside its neighbours' shifts: dropped
+    bad = P.copy()
+    bad[0] = -32.43e-12
+    fit = S.fit_transfer(x, bad, f)
+    assert fit["dropped"] == 1 and not fit["kept"][0] and fit["kept"][1:].all()
+
+
+def test_fit_transfer_drops_the_worse_of_two_misread_pulses_in_either_order():
+    f = 3.0e9
+    w = 2 * np.pi * f
+    x = np.linspace(-80e-12, 80e-12, 11)
+    P = 4e-12 * np.sin(2 * w * (x + 6e-12)) + 0.5e-12
+    for big, small in ((2, 7), (7, 2)):
+        bad = P.copy()
+        bad[big] = P[big] - 50e-12
+        bad[small] = P[small] + 20e-12
+        fit = S.fit_transfer(x, bad, f)
+        assert fit["dropped"] == 1
+        assert not fit["kept"][big] and fit["kept"][small]
+
+
+def test_outside_neighbours_measures_round_the_period_and_fails_without_neighbours():
+    x = np.array([-70e-12, -10e-12, 20e-12, 75e-12])
+    P = np.array([1e-12, -3e-12, 9e-12, 2e-12])
+    keep = np.ones(4, dtype=bool)
+    per = 1 / 6e9
+    # pulse 1 (x -10 ps) has neighbours at -70 ps (1 ps) and +20 ps (9 ps): 5 ps lies between
+    # them, -3 ps lies 4 ps below their range, 13 ps 4 ps above it
+    assert S.outside_neighbours(x, np.array([1e-12, 5e-12, 9e-12, 2e-12]), keep, 1, per) == 0.0
+    assert S.outside_neighbours(x, np.array([1e-12, 13e-12, 9e-12, 2e-12]), keep, 1, per) \
+        == pytest.approx(4e-12)
+    assert S.outside_neighbours(x, np.array([1e-12, -3e-12, 9e-12, 2e-12]), keep, 1, per) \
+        == pytest.approx(4e-12)
+    # pulse 0 (-70 ps): its neighbour before it is +75 ps, round the period (166.7 ps)
+    assert S.outside_neighbours(x, np.array([20e-12, 5e-12, 9e-12, 2e-12]), keep, 0, per) \
+        == pytest.approx(15e-12)
+    with pytest.raises(S.BenchError):
+        S.outside_neighbours(x[:2], P[:2], keep[:2], 0, per)
+
+
+def test_fit_transfer_fails_on_a_garbled_pulse():
+    f = 3.0e9
+    x, P = np.array(FF_XFER_X) * 1e-12, np.array(FF_XFER_P) * 1e-12
+    bad = P.copy()
+    bad[4] = np.nan
+    with pytest.raises(S.BenchError):
+        S.fit_transfer(x, bad, f)
+    with pytest.raises(S.BenchError):
+        S.fit_transfer(x, P[:-1], f)
+
+
 def test_plot_lock_load_fails_on_a_folder_without_a_settled_run(tmp_path):
     import measure
     import plot_lock
