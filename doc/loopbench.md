@@ -577,6 +577,16 @@ hold sel 22; no run made to find it). One clue for the next run: 83 ps is a quar
 ring's period (333 ps), that is six selection steps or two stage delays. Not mended in this
 session.
 
+Found since (doc/notes/loop-ff-start.md, from lff11's waveforms and two 16.5 ns runs of its
+decks, schematic): the transfer fit had dropped as misread the one xfer pulse near the crossing
+(x -12.3 ps, P -2.43 ps, between its neighbours' -2.82 and +7.11 ps); without it the fit put a
+pull of -10.4 ps at the code's point and the closed runs started 0.78 mV above the operating
+point, the ring 10 ps a cycle slow, where the injection at ff takes back 3.2 ps a cycle at
+most. The ring slid and was held about a quarter period on (75 to 81 ps after the crossing).
+fit_transfer now drops a pulse only if it also lies outside its neighbours' shifts; from that
+start (vctrl 0.3264754 V) the step run's pulses come back to the crossing in two to three
+cycles. The whole loop at ff has not been rerun with it.
+
 With the sampler's own code the injection error at tt fell from 2.76 ps (CI run of commit
 ca1568a) to 0.67 ps. At ss the pulse stands -12.1 ps from its no-shift point (design review R16,
 pending noshift_mark), and the in-lock pulses still move (the loop's own tail, section 9).
