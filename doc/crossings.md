@@ -167,7 +167,7 @@ report what each crossing gives; no circuit or bench was changed for them.
   December for the first five): pgen's half step at samp is 0.45 to 0.68 ps (plan: at most 0.8)
   and its pulse is gated off at every crossing; dcdl's range is 26.3 to 40.7 ps against the
   20.9 ps of row dcdl_range (one phase step at 2.0 GHz), its largest step 0.85 to 1.33 ps (plan:
-  at most 1.6), monotonic; the sampler's offset stays at 0.125 mV (one ramp step) with no
+  at most 1.6), monotonic; the sampler's offset stays at 0.125 mV (under one 0.25 mV ramp step, the bench's resolution) with no
   hysteresis; pregen's L0 and L1 sit at 0.4495 to 0.4510 and 0.5096 to 0.5109 of vdd, 0.060 vdd
   apart, and L0 is reached within 1 mV in 146.7 ns at sc (the logic allows 200 ns); kicksync
   passes every check of its three cases at sc, fh and sp (scratch); the pump has no limit of its own, and its
