@@ -6,8 +6,9 @@
 *   with repbias, phase buffers and their next stages. The reference runs at 250 MHz: one rising
 *   edge, hence one pulse, falls in each run.
 * Frequencies: N = 12 (near 3.0 GHz) and N = 8 (near 2.0 GHz), band and vctrl from the corner's
-*   supply: 3.0 GHz tt band 3 at 0.34 V, ss band 1 at 0.30 V, ff band 11 at 0.33 V
-*   (doc/osc-design.md); 2.0 GHz tt band 9 at 0.34 V, ss band 5 at 0.27 V, ff band 15 at 0.395 V.
+*   supply: 3.0 GHz tt band 3 at 0.34 V, ss band 0 at 0.25 V, ff band 11 at 0.33 V
+*   (doc/osc-design.md; ss band 1 at 0.30 V, the first cut's, runs the present rings at 2.47 GHz);
+*   2.0 GHz tt band 9 at 0.34 V, ss band 5 at 0.27 V, ff band 15 at 0.395 V.
 *   The bench fails if the ring runs more than 8 % from 3.0 or 2.0 GHz or out of order.
 * Method, for each frequency: run R has injection off (en low) and gives the ring's undisturbed
 *   rising zero crossings of stage 1 (r0 - r12), its period T and the samp edge. Each further run
@@ -16,9 +17,10 @@
 *   whole half period: the switch shorts outp to outn, so its effect repeats every half period and
 *   +T/4 is -T/4), then two runs (three at N = 8) that refine the zero of d between the nearest
 *   offsets of opposite d: at the bracket's midpoint while it is wider than 20 ps, else on the
-*   line through it. Each run's phase shift d is the mean change of the rising crossings 4 and 5
-*   periods after tc against run R (positive: the ring is later). The offset e and the samp edge
-*   are measured in that run, never assumed. Step 1.667 ps for both frequencies.
+*   line through it; while no such pair is measured, halfway from the offset of least d to its
+*   neighbour of lesser d. Each run's phase shift d is the mean change of the rising crossings 4
+*   and 5 periods after tc against run R (positive: the ring is later). The offset e and the samp
+*   edge are measured in that run, never assumed. Step 1.667 ps for both frequencies.
 * The point where a pulse moves nothing (d = 0 with d rising through zero: the stable lock point of
 *   injection alone, within T/8 of the crossing) is interpolated between the two nearest measured
 *   offsets of opposite d.
@@ -36,8 +38,8 @@
 .include spice/sampler.sp
 .param nsel=12 tdl=1.5n tr=4n enh=0 hh=0
 .param corner={vdd < 0.68 ? 1 : (vdd > 0.72 ? 2 : 0)}
-.param band={nsel == 12 ? (corner == 1 ? 1 : (corner == 2 ? 11 : 3)) : (corner == 1 ? 5 : (corner == 2 ? 15 : 9))}
-.param vci={nsel == 12 ? (corner == 1 ? 0.30 : (corner == 2 ? 0.33 : 0.34)) : (corner == 1 ? 0.27 : (corner == 2 ? 0.395 : 0.34))}
+.param band={nsel == 12 ? (corner == 1 ? 0 : (corner == 2 ? 11 : 3)) : (corner == 1 ? 5 : (corner == 2 ? 15 : 9))}
+.param vci={nsel == 12 ? (corner == 1 ? 0.25 : (corner == 2 ? 0.33 : 0.34)) : (corner == 1 ? 0.27 : (corner == 2 ? 0.395 : 0.34))}
 .param cb0={band - 2*floor(band/2)} cb1={floor(band/2) - 2*floor(band/4)}
 .param cb2={floor(band/4) - 2*floor(band/8)} cb3={floor(band/8)}
 .csparam vdd_v={vdd}
@@ -80,6 +82,9 @@ while in lt 2
   let tstep = 1.667e-12
   let tp0 = 1.2e-9
   let tend = tp0 + 0.2e-9 + 6.6*tn
+  * run R runs longer, so that a ring whose period is up to about 25 % long still gives its five
+  * periods and fails on the frequency check below, not on a missing crossing
+  let tendr = tp0 + 0.2e-9 + 7.5*tn
   set v_tn = "$&tn"
   set v_tstep = "$&tstep"
   set v_tp0 = "$&tp0"
@@ -87,7 +92,7 @@ while in lt 2
   alterparam enh = 0
   alterparam tdl = $v_tp0
   reset
-  tran $v_tstep $&tend
+  tran $v_tstep $&tendr
   let dph = v(r0) - v(r12)
   let tsr = -1
   meas tran tsr when v(samp)=$v_vh rise=1 from=0.4e-9
@@ -98,16 +103,21 @@ while in lt 2
   let tfrom = tsr - $v_tn/2
   let tc0 = -1
   meas tran tc0 when dph=0 rise=1 from=$&tfrom
-  let tm = tc0 + 3.5*$v_tn
+  * the 4th and 5th crossings after tc0, counted from the same point as tc0 (rises 5 and 6), so
+  * that the period holds at any ring speed; counted from tc0 + 3.5 target periods, a ring with a
+  * period 21 % long (ss) gave 4 periods for 5, a period 20 % short and phases 25 % large
+  * (doc/notes/inj-ss-order.md)
   let c1 = -1
   let c2 = -1
-  meas tran c1 when dph=0 rise=1 from=$&tm
-  meas tran c2 when dph=0 rise=2 from=$&tm
+  meas tran c1 when dph=0 rise=5 from=$&tfrom
+  meas tran c2 when dph=0 rise=6 from=$&tfrom
   if tc0 lt 0 or c1 lt 0 or c2 lt 0
     echo "ERROR: run R: stage-1 crossings not measured"
     quit 1
   end
   let tper = (c2 - tc0)/5
+  * the pulse runs read crossings 4 and 5 after tc0 from midway between crossings 3 and 4
+  let tm = c1 - tper/2
   * the rings must run in order: ring 1 (r4 - r16) lags ring 0 (r0 - r12) by 60 degrees and ring 2
   * (r8 - r20) by 120 degrees, each within half a phase step
   let dp1 = v(r4) - v(r16)
@@ -168,6 +178,50 @@ while in lt 2
           let i = i + 1
         end
         let j = j + 1
+      end
+      if best lt 0
+        * no rising zero bracketed yet (at ss near 2.0 GHz the T/12 grid stepped over a dip of d
+        * below zero about 1 ps deep, doc/notes/inj-ss-order.md): the next run goes halfway from
+        * the offset of least d (within T/6) to its neighbour of lesser d; the point itself is
+        * still found only between measured offsets of opposite d
+        let im = -1
+        let dm = 1
+        let j = 0
+        while j lt k
+          if abs(tab_e[9*in + j]) lt $v_tper/6 and tab_d[9*in + j] lt dm
+            let dm = tab_d[9*in + j]
+            let im = j
+          end
+          let j = j + 1
+        end
+        if im ge 0
+          let em = tab_e[9*in + im]
+          let elo = -1
+          let ehi = 1
+          let dlo = 1
+          let dhi = 1
+          let j = 0
+          while j lt k
+            let ej = tab_e[9*in + j]
+            if ej lt em and ej gt elo
+              let elo = ej
+              let dlo = tab_d[9*in + j]
+            end
+            if ej gt em and ej lt ehi
+              let ehi = ej
+              let dhi = tab_d[9*in + j]
+            end
+            let j = j + 1
+          end
+          if elo gt -1 and (dlo le dhi or ehi ge 1)
+            let etar = (em + elo)/2
+            let best = im
+          end
+          if ehi lt 1 and (dhi lt dlo or elo le -1)
+            let etar = (em + ehi)/2
+            let best = im
+          end
+        end
       end
       if best lt 0
         echo "ERROR: no offset where the pulse moves nothing (no rising zero of d)"

@@ -4,10 +4,12 @@
 *   DCDL, pgen (en low: no pulse; samp keeps running), the sampler on the main ring's stage-1
 *   outputs (r0, r12), phsnap's clock input on samp, the three rings with repbias, phase buffers
 *   and their next stages; near 3.0 GHz (parameter nsel = 12, the default: tt band 3 at 0.34 V,
-*   ss band 1 at 0.30 V, ff band 11 at 0.33 V, doc/osc-design.md) or near 2.0 GHz (nsel = 8: tt
-*   band 9 at 0.34 V, ss band 5 at 0.27 V, ff band 15 at 0.395 V, as the inj bench; 0.30 and
-*   0.37 V ran the ring at the ss and ff supplies out of the bench's 8 % since the band plan's
-*   change: runs trim8_ss, trim8_ff, trim8b_ff; 2.03 and 2.05 GHz now, runs trim8b_ss, trim8c_ff).
+*   ss band 0 at 0.25 V, ff band 11 at 0.33 V, doc/osc-design.md; ss band 1 at 0.30 V, the
+*   first cut's, runs the present rings at 2.47 GHz: doc/notes/inj-ss-order.md) or near 2.0 GHz
+*   (nsel = 8: tt band 9 at 0.34 V, ss band 5 at 0.27 V, ff band 15 at 0.395 V, as the inj
+*   bench; 0.30 and 0.37 V ran the ring at the ss and ff supplies out of the bench's 8 % since the
+*   band plan's change: runs trim8_ss, trim8_ff, trim8b_ff; 2.03 and 2.05 GHz now, runs trim8b_ss,
+*   trim8c_ff).
 * Reference rate: each samp edge is made from its own reference edge; here the reference has one
 *   edge every two ring periods (about 1.5 GHz) instead of every twelve, so that the 32 codes take
 *   21 ns, not 128. Every node of the DCDL, pgen and the
@@ -41,8 +43,8 @@
 .include spice/sampler.sp
 .param tr=1n tdl=1.5n enh=0 ctr=0 cfix=-1 hh=0 nsel=12
 .param corner={vdd < 0.68 ? 1 : (vdd > 0.72 ? 2 : 0)}
-.param band={nsel == 12 ? (corner == 1 ? 1 : (corner == 2 ? 11 : 3)) : (corner == 1 ? 5 : (corner == 2 ? 15 : 9))}
-.param vci={nsel == 12 ? (corner == 1 ? 0.30 : (corner == 2 ? 0.33 : 0.34)) : (corner == 1 ? 0.27 : (corner == 2 ? 0.395 : 0.34))}
+.param band={nsel == 12 ? (corner == 1 ? 0 : (corner == 2 ? 11 : 3)) : (corner == 1 ? 5 : (corner == 2 ? 15 : 9))}
+.param vci={nsel == 12 ? (corner == 1 ? 0.25 : (corner == 2 ? 0.33 : 0.34)) : (corner == 1 ? 0.27 : (corner == 2 ? 0.395 : 0.34))}
 .param cb0={band - 2*floor(band/2)} cb1={floor(band/2) - 2*floor(band/4)}
 .param cb2={floor(band/4) - 2*floor(band/8)} cb3={floor(band/8)}
 * code slot j runs from tcs + j tr to tcs + (j+1) tr; the reference edge sits a quarter into it
