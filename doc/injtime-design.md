@@ -47,9 +47,12 @@ INVx2) to the DCDL, pgen on gb (the main ring's stage-1 injection switch), the s
 main ring's stage-1 outputs r0 and r12, and phsnap's clock input on samp (its own clock buffer,
 with the clock gates of its 24 flip-flops lumped into one inverter each on ck and ckb2; samp's
 edge is the same as with the whole phsnap to 1e-6 ps, scratch run at tt, and the deck runs twice
-as fast). The rings sit near 3.0 GHz (N = 12: tt band 3 at 0.34 V, ss band 1 at 0.30 V, ff band
-11 at 0.33 V) and near 2.0 GHz (N = 8: band 9 at 0.34 V, 5 at 0.30 V, 15 at 0.37 V); the
-benches check that ring 1 runs 60 and ring 2 120 degrees behind ring 0.
+as fast). The rings sit near 3.0 GHz (N = 12: tt band 3 at 0.34 V, ss band 0 at 0.25 V, ff band
+11 at 0.33 V) and near 2.0 GHz (N = 8: band 9 at 0.34 V, 5 at 0.27 V, 15 at 0.395 V); the
+benches check that ring 1 runs 60 and ring 2 120 degrees behind ring 0, and that the ring runs
+within 8 % of 3.0 or 2.0 GHz. The tables below marked "before the rings' load change" were run
+with the rings as they stood before the merge of the oscillator's load change, and at ss N = 12
+at band 1, 0.30 V, where the present rings run at 2.47 GHz (doc/notes/inj-ss-order.md).
 
 ### The sampler in place (trim bench, R10)
 
@@ -75,6 +78,8 @@ samp's edge changes: this is why the loop's check run saw 0 at four codes
 pgen's own pulse through the DCDL (code 16) on gb, one pulse a run at offsets e over the half
 period (steps of T/12), then runs that refine the zero; the phase shift d is read 4 and 5
 periods after the pulse against a run without it.
+
+Before the rings' load change (the figures of commit 9659ae8):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -134,7 +139,10 @@ crossing at the no-shift point is -7.38 ps at N = 12 and -8.97 ps at N = 8, so w
 +0.17 ps near 3.0 GHz and +3.23 ps near 2.0 GHz, the latter over the 0.7 ps budget. At ss the
 inj bench stopped in its first run, at N = 12 (band 1 at 0.30 V, which these changes did not
 touch): the rings out of order, ring 1 at 74.9 and ring 2 at 149.6 degrees at 1.29 ns against
-60 and 120 within 7.5 (signoff/pending inj_ss_order); not mended here.
+60 and 120 within 7.5. That was the bench's period measure at a stale operating point (the
+rings were in order; the ring ran at 2.47 GHz and the bench counted 4 periods for 5); mended,
+with the ss figures since, in "Since the rings' load change" below and
+doc/notes/inj-ss-order.md.
 
 The row "as landed" is from the same benches with the pgen as landed (tt and ff; ss from the
 coarse sweep of a first trim run, whose vernier did not bracket the flip).
@@ -142,6 +150,47 @@ coarse sweep of a first trim run, whose vernier did not bracket the flip).
 Within the budget at tt at 3.0 GHz (+0.69 ps), 0.06 ps over it at ff, far outside at ss, where
 the no-shift point lies about 6 ps later (against the pulse centre) than at tt. Three attempts
 and why a static samp cannot mark it at every corner: doc/notes/injtime-noshift.md.
+
+### Since the rings' load change (inj bench)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| N = 12: ring frequency (GHz) | 2.884 | 3.015 | 3.111 |
+| N = 12: pulse width at gb (ps) | not printed | 109.95 | 57.64 |
+| N = 12: no-shift point, pulse centre minus crossing (ps) | -5.85 | -2.93 | -3.15 |
+| N = 12: the same for samp's edge (ps) | not printed | -10.55 | -7.38 |
+| N = 12: beta at the no-shift point (dd/de) | 0.331 | 0.138 | 0.343 |
+| N = 8: ring frequency (GHz) | 2.033 | 2.028 | 2.051 |
+| N = 8: pulse width at gb (ps) | not printed | 110.19 | 57.91 |
+| N = 8: no-shift point, pulse centre minus crossing (ps) | -5.95 | -5.77 | -4.65 |
+| N = 8: the same for samp's edge (ps) | not printed | -13.43 | -8.97 |
+| N = 8: beta at the no-shift point (dd/de) | 0.326 | 0.173 | 0.360 |
+
+Runs (schematic): tt `signoff sim benches/blocks.toml inj --corner tt --out build/injfix_tt`
+(this branch before the refining fallback, which the tt offsets never call on), which ran every
+N = 12 run and eight of N = 8's nine, then met signoff's 30-minute time-out on a loaded machine:
+the no-shift point and beta at tt are taken from its printed offsets and shifts by the bench's
+own rule (N = 8 from eight runs), samp's edge there is not printed; ss: the deck of `signoff sim
+benches/blocks.toml inj --corner ss --out build/injfix2_ss` (this bench) run by ngspice in two
+halves, N = 12 and N = 8 (build/scrH/ss_n12.sp, ss_n8.sp: the bench's deck with its frequency
+loop started at N = 8 or stopped after N = 12), because the signoff run itself met a 20-minute
+time-out in its N = 8 runs; ff: run inj8_ff (`signoff sim benches/blocks.toml inj --corner ff`,
+commit ead5b51, whose ff runs this bench's changes do not move: the ring is within the old
+period count's range and the coarse grid brackets both zeros). Rings in order in every run R:
+ring 1 at 59.9 and ring 2 at 119.7 to 119.9 degrees.
+
+- At ss the point where a pulse moves nothing lies -2.93 ps (N = 12) and -5.77 ps (N = 8) from
+  the crossing, with beta 0.138 and 0.173, against 0.33 at tt and 0.34 to 0.36 at ff: at ss a
+  pulse delays the ring at five of the six coarse offsets at N = 12 and at all six at N = 8, and
+  the zero lies in a dip of d about 1 ps deep (N = 8: -1.12 ps at -20.3 ps, +1.72 at -41.1, +0.98
+  at -0.1), which the coarse grid (T/12, 41 ps) stepped over; the bench's refining runs now step
+  towards the least d when no pair of opposite d is measured (doc/notes/inj-ss-order.md).
+- samp against the no-shift point (R16) at ss, N = 8: the flip -14.23 ps (trim8b_ss, the same band
+  and vctrl) minus -13.43 ps gives -0.80 ps against the 0.7 ps budget. At ss, N = 12 the trim
+  bench has not been run at the new point (band 0, 0.25 V), so there is no residual there yet; at
+  ff +0.17 ps (N = 12, against the earlier trim run's flip) and +3.23 ps (N = 8), as above.
+- The whole-curve plot (doc/plots/inj_shift.png) and the other figures of this section above this
+  table are still those before the rings' load change.
 
 ## Pulse width (R20): ending the pulse from a ring phase, considered and not done
 
@@ -184,6 +233,11 @@ and 0.2 mW for sampler, phsnap and fcnt.
 | pgen (s CPU) | 73 | 58 | 50 | |
 | dcdl (s CPU) | 20 | 25 | 33 | |
 | sampler (s CPU) | 439 | 122 | 164 | 134 ns; tt ran beside heavier simulations |
+
+Since the rings' load change, on a loaded machine: the inj bench at ss 1421 s of CPU (24.7
+minutes) up to its stop after N = 8's coarse runs (run injfix_ss), at tt 1717 s in 30 minutes
+when signoff's default time-out stopped it in its last run (injfix_tt); the bench's time-out is
+now 60 minutes (benches/blocks.toml).
 
 inj and trim together take about 20 CPU-minutes a corner, an hour over the three corners; N = 8
 is about half of inj and could run outside CI as a make target.

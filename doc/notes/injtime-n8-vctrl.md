@@ -13,4 +13,5 @@ Fix: vctrl near 2.0 GHz 0.27 V at ss and 0.395 V at ff in both benches (0.42 V a
 trim8b_ff, was too slow). Then runs trim8b_ss (2.03 GHz, flip -14.23 ps) and trim8c_ff (2.05 GHz,
 flip -5.74 ps) ran, and the inj bench at ff ran at both frequencies (run inj8_ff). The inj bench
 at ss stops earlier, at 3.0 GHz, on the rings' order (signoff/pending inj_ss_order), which this
-change did not touch.
+change did not touch (since traced to the bench's period count at a stale 3.0 GHz point and
+mended: doc/notes/inj-ss-order.md).
