@@ -187,8 +187,10 @@ ring 1 at 59.9 and ring 2 at 119.7 to 119.9 degrees.
   towards the least d when no pair of opposite d is measured (doc/notes/inj-ss-order.md).
 - samp against the no-shift point (R16) at ss, N = 8: the flip -14.23 ps (trim8b_ss, the same band
   and vctrl) minus -13.43 ps gives -0.80 ps against the 0.7 ps budget. At ss, N = 12 the trim
-  bench has not been run at the new point (band 0, 0.25 V), so there is no residual there yet; at
-  ff +0.17 ps (N = 12, against the earlier trim run's flip) and +3.23 ps (N = 8), as above.
+  bench at the new point (band 0, 0.25 V; `signoff sim benches/blocks.toml trim --corner ss
+  --out build/trimfix_ss`, schematic: 3.014 GHz, one flip of the decision, at code 5, one of the
+  sign, at code 17, 20 codes agreeing) flips at -14.97 ps, so the residual is -14.97 - (-10.55) =
+  -4.42 ps; at ff +0.17 ps (N = 12, against the earlier trim run's flip) and +3.23 ps (N = 8), as above.
 - The whole-curve plot (doc/plots/inj_shift.png) and the other figures of this section above this
   table are still those before the rings' load change.
 

@@ -101,6 +101,10 @@ points by the bench's rule from its printed offsets: -5.85 ps (N = 12, beta 0.33
 rings' load change (-4.55, -4.79 ps at 3.080 and 1.959 GHz) differ by the rings' change, not by
 this fix: at tt neither part of the fix changes which crossings or offsets the bench uses.
 
+The trim bench at ss at the new N = 12 point (`signoff sim benches/blocks.toml trim --corner ss
+--out build/trimfix_ss`, schematic) ran to its end: 3.014 GHz, flip at -14.97 ps, so samp
+against the no-shift point at ss is -4.42 ps at N = 12 and -0.80 ps at N = 8 (budget 0.7 ps;
+pending noshift_mark).
+
 Not done: a whole `signoff sim ... inj` run at ss or tt to its end (time-outs on the loaded
-machine); the trim bench at ss at the new N = 12 point (its own period count was right; at the
-old point its 8 % check would stop it).
+machine).
