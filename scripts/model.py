@@ -1905,6 +1905,14 @@ def stage1_jobs(c):
 
 
 
+def div_results(c, ctx):
+    """The divider deck's figures: div_ratios (the ratio it divided by, for each N of 8 to 12)
+    and div_ratios_ok (how many equal their N)."""
+    d = read_data(c, "div.txt", 0)
+    ratios, ok = div_figures(d, c.vdd, ctx["div_t0"], ctx["div_T"])
+    return {"div_ratios": ratios, "div_ratios_ok": ok}
+
+
 def pump_results(c, cols):
     """The pump's parameters (cp_v_v, cp_iup_ua, cp_idn_ua by code, cp_leak_na) from the
     cpdc deck's table."""
@@ -1997,8 +2005,8 @@ def stage1_results(c, ctx):
         raise ModelError(f"fcnt divides by {bf['fcnt_ratio']:.4f}, not 4")
     P["fcnt_ps"] = bf["fcnt_ps"]
     F["fcnt_ratio"] = bf["fcnt_ratio"]
-    d = read_data(c, "div.txt", 0)
-    ratios, ok = div_figures(d, c.vdd, ctx["div_t0"], ctx["div_T"])
+    dv = div_results(c, ctx)
+    ratios, ok = dv["div_ratios"], dv["div_ratios_ok"]
     P["pmux_ps"] = cf["pmux_ps"]
     P["phbuf_ps"] = cf["phbuf_ps"]
     P["phbuf_duty"] = cf["phbuf_duty"]
@@ -2106,13 +2114,18 @@ def measure_corner(c, log=print):
     The loop bench calls this (or the stage functions) at its own corner. Raises DividerStop
     after the block stage when the divider misses a ratio of 8 to 12: the injection fits and
     the model's runs rest on the loop dividing by N, so nothing after it would describe this
-    loop (the row divider_ratios fails on the figure printed)."""
+    loop (the row divider_ratios fails on the figure printed). The divider's deck runs first,
+    alone, so that a slip stops the bench before the other block decks (the divider fault's
+    reruns in signoff's faults check then cost that one deck a corner, not the block stage)."""
     jobs, ctx = stage1_jobs(c)
-    run_decks(c, jobs)
-    P, F = stage1_results(c, ctx)
-    log(f"# stage 1 (blocks) done: cpu {cpu_seconds():.0f} s")
+    first = [j for j in jobs if j[0] == "div"]
+    run_decks(c, first)
+    F = div_results(c, ctx)
     if F["div_ratios_ok"] < len(DIV_NS):
         raise DividerStop(F)
+    run_decks(c, [j for j in jobs if j[0] != "div"])
+    P, F = stage1_results(c, ctx)
+    log(f"# stage 1 (blocks) done: cpu {cpu_seconds():.0f} s")
     plans = stage2(c, P)
     R = stage2_results(c, P, plans)
     log(f"# stage 2 (injection) done: cpu {cpu_seconds():.0f} s")
@@ -2761,7 +2774,10 @@ def model_stage(c, P, path, log=print):
 
 
 def block_lines(F):
-    """The block stage's figures, as the bench prints them."""
+    """The block stage's figures, as the bench prints them; a divider that missed a ratio
+    stopped the stage after its own deck, and then its figure alone is printed."""
+    if "dcdl_range_ps" not in F:
+        return [f"div_ratios_ok = {F['div_ratios_ok']}"]
     return [f"dcdl_range_ps = {F['dcdl_range_ps']:.4f}",
            f"dcdl_step_max_ps = {F['dcdl_step_max_ps']:.4f}",
            f"dcdl_monotonic = {F['dcdl_monotonic']}",
@@ -2810,12 +2826,13 @@ def bench():
                                "bench (scripts/model.py, bench model) in this run"])
         F.update(model_stage(c, P, path))
     except DividerStop as e:
-        # the block stage's figures stand (divider_ratios fails on its own figure); the rows
-        # of the later stages print no value, and signoff fails them for that
+        # the divider's figure stands (divider_ratios fails on it); the rows of the other
+        # block decks and of the later stages print no value, and signoff fails them for that
         for line in block_lines(e.F):
             print(line)
-        print(f"# model bench stopped after its block stage: {e}; the injection fits and the "
-              "model's runs (cold start, relock, bandwidth) were not run", flush=True)
+        print(f"# model bench stopped after its divider deck: {e}; the other block decks, the "
+              "injection fits and the model's runs (cold start, relock, bandwidth) were not run",
+              flush=True)
         print(f"cpu_s = {cpu_seconds():.1f}")
         return 0
     except (ModelError, M.MeasureError) as e:

@@ -744,19 +744,29 @@ def _stage1_figures(ok):
 
 @pytest.mark.parametrize("ok, stops", [(3, True), (5, False)])
 def test_measure_corner_stops_on_a_divider_that_misses_a_ratio(monkeypatch, ok, stops):
-    later = []
-    monkeypatch.setattr(M, "stage1_jobs", lambda c: ([], {}))
-    monkeypatch.setattr(M, "run_decks", lambda c, jobs: {})
-    monkeypatch.setattr(M, "stage1_results", lambda c, ctx: ({}, _stage1_figures(ok)))
+    later, ran = [], []
+    F = _stage1_figures(ok)
+    monkeypatch.setattr(M, "stage1_jobs", lambda c: ([("clk", "a"), ("div", "b"), ("dcdl", "c")],
+                                                     {}))
+    monkeypatch.setattr(M, "run_decks", lambda c, jobs: ran.append([j[0] for j in jobs]) or {})
+    monkeypatch.setattr(M, "div_results", lambda c, ctx: {k: F[k] for k in
+                                                          ("div_ratios", "div_ratios_ok")})
+    monkeypatch.setattr(M, "stage1_results", lambda c, ctx: ({}, F))
     monkeypatch.setattr(M, "stage2", lambda c, P: later.append("stage2") or {})
     monkeypatch.setattr(M, "stage2_results", lambda c, P, plans: {})
     if stops:
         with pytest.raises(M.DividerStop, match="9: 11, 10: 8"):
             M.measure_corner(None, log=lambda s: None)
-        assert later == []
+        assert later == [] and ran == [["div"]]          # no other block deck ran
     else:
         M.measure_corner(None, log=lambda s: None)
-        assert later == ["stage2"]
+        assert later == ["stage2"] and ran == [["div"], ["clk", "dcdl"]]
+
+
+def test_block_lines_after_a_divider_stop_print_the_divider_alone():
+    assert M.block_lines({"div_ratios_ok": 3, "div_ratios": {8: 8}}) == ["div_ratios_ok = 3"]
+    with pytest.raises(KeyError):
+        M.block_lines({"div_ratios": {8: 8}})           # no figure at all: no line is made up
 
 
 def test_bench_prints_the_block_figures_and_stops_on_a_divider_slip(monkeypatch, capsys):
@@ -767,4 +777,4 @@ def test_bench_prints_the_block_figures_and_stops_on_a_divider_slip(monkeypatch,
     assert M.bench() == 0
     out = capsys.readouterr().out
     assert "div_ratios_ok = 3" in out and "dcdl_range_ps = 30.0000" in out
-    assert "cold_start_us" not in out and "stopped after its block stage" in out
+    assert "cold_start_us" not in out and "stopped after its divider deck" in out
