@@ -601,3 +601,44 @@ since); lss12 (commit 2342097, the same command) ran its scans and pre-stage (ba
 26, 25, each agreeing with the waveform's sign an aperture after samp, so no single flip, and the
 code came from the timing, 25 (24.95); the pulse -8.13 ps from its no-shift point) and was stopped in its
 closed runs to leave the machine to the CI run; it gave no loop figures.
+
+## 11. tt at band 3, and the ff rerun that ran out of time
+
+Two runs of commit 2a90cdd (fit_transfer's drop rule of section 10), side by side with each
+other and with two block-bench runs (load 9 to 12 on the 8 cores, on a day when this machine ran
+slower than on any day before; every CPU figure is inflated against an idle machine):
+
+| run | command | how it ended | CPU s | wall s |
+|---|---|---|---|---|
+| ltt13 | `signoff sim signoff/sucil.toml loop --corner tt --out build/ltt13` | every row met but inj_timing (26.8 ps) | 14260 | 6389 (2948 before the closed runs) |
+| lff12 | `SUCIL_CORNERS=ff nice -n 5 signoff sim signoff/sucil.toml loop --corner ff --out build/lff12` | stopped by signoff's 110-minute time-out in its closed runs | 7927 at the stop | 6602 |
+
+What ltt13 gave (schematic, tt):
+
+| figure | ltt13 |
+|---|---|
+| band (counts 99 / 93 at bands 3 / 4 against 96), pump code, selection, code (sampler; timing) | 3, 2, 17, 18 (18; 18, 17.40) |
+| start error; lock drift over the last 10 cycles (ps); cycles a reference cycle | 22.48; 0.136; 12 and 12 |
+| spur, auxiliary / main (dBc); auxiliary under main (dB) | -53.07 / -44.88; 8.18 |
+| in-lock pulses against the ring's crossing, last 4 (ps); movement | 2.82, 2.87, 2.81, 2.72; 0.081 |
+| injection error against the fitted no-shift point / the ring's crossing (ps) | 26.81 / 2.81 |
+| power (mW) | 2.02 |
+| model against transistors, injection on / off (%) | 18.88 / 10.86 |
+| injection-off step: vctrl's move (mV); halving check (ps) | +0.114; 0.046 |
+
+The loop at tt locks, holds and has its lowest spurs yet, but the transfer fit put the no-shift
+point 24.0 ps before the crossing, where the settled xfer pulses, the model bench and the inj
+bench put it within a few ps of it: the xfer run reads one pulse whose ring is still moving, and
+the five-term fit cannot follow the transfer's flat stretch at band 3 (doc/notes/loop-xfer-unsettled.md).
+Band 3 rather than 4 comes from the scans' longer first band (section 10): the counts at the two
+bands tie against the target. Not mended in this session.
+
+Cost at tt (ltt13, s of CPU / wall): scans 288 and 284, operating-point runs 95 to 171 each,
+wrelax 405, balance 108, half 263, trim_a 457, xfer 701, trim_a2 478, trim_b 951; then side by
+side settled 3045 / 3390, pump 3094 / 3439, inlock 2244 / 2574, pump_half 905 / 1225. Against
+ltt10 (section 10) each run took 1.7 to 2 times the CPU.
+
+lff12 reached its closed runs (band 12, pump code 1, code 17 from the sampler and the timing;
+transfer fit: no-shift point +3.13 ps, one pulse dropped; the code's pulse -4.52 ps from it),
+which at nice 5 beside ltt13 had run about 55 minutes when signoff's time-out stopped the bench:
+no loop figure at ff, and the drop rule of section 10 is not yet confirmed by a whole ff run.
