@@ -605,8 +605,8 @@ closed runs to leave the machine to the CI run; it gave no loop figures.
 ## 11. tt at band 3, and the ff rerun that ran out of time
 
 Two runs of commit 2a90cdd (fit_transfer's drop rule of section 10), side by side with each
-other and with two block-bench runs (load 9 to 12 on the 8 cores, on a day when this machine ran
-slower than on any day before; every CPU figure is inflated against an idle machine):
+other and with two block-bench runs (load 9 to 12 on the 8 cores; every CPU figure is inflated
+against an idle machine, and each run took 1.7 to 2 times the CPU of the same run in ltt10):
 
 | run | command | how it ended | CPU s | wall s |
 |---|---|---|---|---|
@@ -627,9 +627,10 @@ What ltt13 gave (schematic, tt):
 | injection-off step: vctrl's move (mV); halving check (ps) | +0.114; 0.046 |
 
 The loop at tt locks, holds and has its lowest spurs yet, but the transfer fit put the no-shift
-point 24.0 ps before the crossing, where the settled xfer pulses, the model bench and the inj
-bench put it within a few ps of it: the xfer run reads one pulse whose ring is still moving, and
-the five-term fit cannot follow the transfer's flat stretch at band 3 (doc/notes/loop-xfer-unsettled.md).
+point 24.0 ps before the crossing (its settled pulses cross zero between -38 and -22 ps), where
+the inj bench at the same band and the model bench put it 3 to 7 ps before it; the xfer run also
+reads one pulse whose ring is still moving, and the five-term fit does not follow the transfer's
+flat stretch at band 3 (doc/notes/loop-xfer-unsettled.md).
 Band 3 rather than 4 comes from the scans' longer first band (section 10): the counts at the two
 bands tie against the target. Not mended in this session.
 
@@ -640,5 +641,5 @@ ltt10 (section 10) each run took 1.7 to 2 times the CPU.
 
 lff12 reached its closed runs (band 12, pump code 1, code 17 from the sampler and the timing;
 transfer fit: no-shift point +3.13 ps, one pulse dropped; the code's pulse -4.52 ps from it),
-which at nice 5 beside ltt13 had run about 55 minutes when signoff's time-out stopped the bench:
+which at nice 5 beside ltt13 had run about an hour when signoff's time-out stopped the bench:
 no loop figure at ff, and the drop rule of section 10 is not yet confirmed by a whole ff run.

@@ -6,12 +6,16 @@ met but inj_timing, 26.8 ps against the 3 ps limit (2.76 ps in the CI run of com
 The bench's transfer fit put the no-shift point 24.0 ps before the ring's crossing, slope 0.104
 (xfer, ring deck, 11 pulses, fit residual 5.69 ps), while in the in-lock run the pulses sat 2.82,
 2.87, 2.81, 2.72 ps after the crossing (inj_err_ring_ps 2.81) with the spurs at their lowest yet:
-auxiliary -53.07 dBc, main -44.88 dBc, 8.18 dB apart (spur_aux_below_main met). At tt the model
-bench prints inj_n12_x0_ps -7.39 and inj_n12_x0_fit_ps -2.71 (run m3_tt: `signoff sim
-signoff/sucil.toml model --corner tt --out build/m3_tt`, commit 858a3ad), and the inj bench's
-offsets and shifts put the no-shift point at -5.85 ps (run injfix_tt, read from what it printed
-before its time-out; doc/notes/inj-ss-order.md). Only the loop's transfer fit lies far from the
-crossing.
+auxiliary -53.07 dBc, main -44.88 dBc, 8.18 dB apart (spur_aux_below_main met).
+
+At tt the model bench prints inj_n12_x0_ps -7.39 and inj_n12_x0_fit_ps -2.71 (its deck at band
+2; run m3_tt: `signoff sim signoff/sucil.toml model --corner tt --out build/m3_tt`, commit
+858a3ad), and the inj bench, at band 3 (0.34 V), puts the no-shift point at -5.85 ps (run
+injfix_tt, read from what it printed before its time-out; doc/notes/inj-ss-order.md). The inj
+bench reads a pulse's shift against a twin run without the pulse, 4 and 5 periods on
+(doc/notes/injtime-noshift.md; the model bench's method was not read for this note); the
+loop's xfer run reads it from lines through the crossings before and after each of 11 pulses
+2.1 ns apart.
 
 What changed since the CI run of commit ca1568a: the band scans hold their first band 8 ns
 (doc/notes/loop-scan-start.md), so they read settled frequencies; the band search's counts at tt
@@ -34,10 +38,15 @@ functions: each crossing after a pulse against the line through the crossings be
   dropped one pulse; no-shift point +3.13 ps). Run lff12 then stopped at signoff's 110-minute
   time-out in its closed runs (it ran at nice 5 beside run ltt13), so it gave no loop figure.
 
-So at tt the bench aims inj_err at a point that the settled pulses do not show, and the loop,
-whose pulses sit 2.8 ps after the crossing with the lowest spurs, reads 26.8 ps off it. The
-design review's target (R16: the point where a pulse moves nothing, the spur's minimum) is not
-what the fit gives here.
+So the loop's xfer run and the two benches disagree at tt by about 20 ps on where a pulse moves
+nothing, and the loop, whose pulses sit 2.8 ps after the crossing with the lowest spurs yet,
+reads 26.8 ps off the point that its own fit gives. Which reading is right was not established
+here: the settled xfer pulses alone also cross zero between x = -38.2 and -21.8 ps, so dropping
+the moving pulse does not by itself bring the point near the benches'. The candidates are the
+xfer method (pulses 2.1 ns apart, the ring's slower settling of the auxiliary rings read as part
+of the shift, a line fit instead of a twin run) and the fit's form. The design review's target
+(R16: the point where a pulse moves nothing, the spur's minimum) has to be read by one method at
+every corner, in the loop and in the benches.
 
 Fix, not made in this session (no loop run left to confirm it): read a pulse's shift only where
 its ring has settled (a pulse whose phase still moves more than a set amount across its window is
