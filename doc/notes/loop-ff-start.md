@@ -123,3 +123,9 @@ the injection and pulse blocks (design review R16; pending noshift_mark). A tran
 more pulses near the crossing (xfer's pulses placed within about 50 ps of it, as
 doc/notes/loop-xfer-outlier.md proposed) would give the start a measured pull instead of a
 fitted one.
+
+The whole ff loop with the mended rule (run lff12, `SUCIL_CORNERS=ff signoff sim
+signoff/sucil.toml loop --corner ff --out build/lff12`, commit 2a90cdd, at nice 5 beside a tt
+run) ran its pre-stage (transfer fit: no-shift point +3.13 ps, one pulse dropped, which the
+neighbour rule also drops) and was stopped by signoff's 110-minute time-out in its closed runs:
+no loop figure at ff yet (doc/loopbench.md section 11).
