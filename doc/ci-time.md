@@ -89,6 +89,39 @@ So the osc_mm and jitter benches live in benches/long.toml (`make osc-mm`, `make
 outside `signoff run`, until the loop's cost or theirs is cut (signoff/pending osc_mm_cost,
 jitter_cost).
 
+### The CI run of commit 518a52f: green, 96 minutes
+
+One whole run of `.ci/run` in a clean clone with an empty HOME (commit 518a52f, 8 cores, nothing
+else running on the machine; `/usr/bin/time -v bash .ci/run`): exit 0, SIGNOFF OPEN, 1 hour 36
+minutes 8 s of wall and 475.7 minutes of user CPU (plus 1.4 of system), against the 60 minutes
+and 360 CPU-minutes that CI must keep: both missed. signoff's spec check took 5628 s and its
+faults check 77 s (both faults caught; 409 s in the CI run of commit ca1568a: the divider fault's
+reruns now stop after the divider's deck); the tests (439, 51 s), the installs and signoff's
+other checks the rest. Each bench's run (CPU as the bench prints it in cpu_s; wall from the spec
+check's start, 18:16 UTC, to the run folder's command log):
+
+| bench | corner | CPU (s) | wall (min) | what it printed |
+|---|---|---|---|---|
+| osc | tt | 2424 | 39.6 | every row met |
+| osc | ss (125 C) | 2226 | 37.7 | every row met |
+| osc | ss (-40 C) | 2382 | 39.1 | every row met |
+| osc | ff | 2668 | 41.9 | every row met |
+| model | tt | 1505 | 26.8 | every row met |
+| model | ss | 1586 | 28.0 | relock missed (264 ns; pending) |
+| model | ff | 1878 | 31.8 | every row met |
+| loop | tt | 13412 | 93.6 (its own count: 5539 s, 2553 s before the closed runs) | every row met at tt but inj_timing (26.8 ps; pending) |
+| loop | ss, ff | under 1 each | 0 | stops at once by design (SUCIL_CORNERS; pending loop_cost) |
+| logic, reset | (no corner) | 93 | about 2 | 22 cases, 0 failures; unknown_bits 0 |
+| faults | | | 1.3 (77 s) | both caught |
+
+The same benches took 1.7 to 2.1 times the CPU of the CI run of commit ca1568a (osc 1171 to 1399
+s there, model 794 to 960, loop 7400), run for run, so this machine ran about twice as slow as on
+that day; the loop at tt sets the wall alone (its pre-stage 43 minutes, its closed runs 50), and
+the time-outs raised in commit 858a3ad were needed: the model runs took 26.8 to 31.8 minutes
+against the 25 set before, and the osc run at ff 41.9 against 40. The loop's own time-out is 110
+minutes. What would bring the run under 60 minutes on such a day is a loop bench of about half
+its present cost (pending loop_cost); nothing in this session cut it.
+
 ### The landing CI run of commit a9d450f: failed after 103.5 minutes
 
 The CI that ran on landing commit a9d450f (the configuration of commit d5ad88a above, the later
