@@ -33,7 +33,7 @@ schematic (transistors) or from the loop model fitted to it, and nothing analog 
 ## Results
 
 Figures of the CI run (`.ci/run` in a clean clone with an empty HOME: `signoff run
-signoff/sucil.toml`, commit ca1568a, run folders build/signoff/sucil/spec/BENCH/CORNER) unless the
+signoff/sucil.toml`, commit 518a52f, run folders build/signoff/sucil/spec/BENCH/CORNER) unless the
 row names another run. In `signoff run` the loop bench runs at tt only (its cost, doc/ci-time.md);
 at ss and ff it stops at once and its rows there are pending; its development runs at ss and ff
 are named in the row. "schematic" means transistors (ASAP7 predictive models, 0.15 fF on every
@@ -55,13 +55,13 @@ R -15 %, C -10 %.
 | loop_bandwidth (own row, MHz) | 4 to 6 | 5.70 | 5.52 | 4.63 | model | met |
 | logic_bench failures; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 22; 1 | | | logic bench (RTL in Verilator around the model) | met |
 | reset_known: unknown output bits | 0 | 0 | | | reset test (Icarus) | met |
-| lock drift over the last 10 reference cycles (ps; lock_typical, lock_corners) | <= 2 | 0.49 | 1.80 (run lss10) | 5.93 (run lff11) | schematic, loop bench | met at tt; missed at ff; ss, ff pending |
+| lock drift over the last 10 reference cycles (ps; lock_typical, lock_corners) | <= 2 | 0.136 | 1.80 (run lss10) | 5.93 (run lff11) | schematic, loop bench | met at tt; missed at ff; ss, ff pending |
 | output cycles a reference cycle (count_typical, count_corners) | 12 | 12 and 12 | 12 (lss10) | 12 and 12 (lff11) | schematic, loop bench | met at tt |
-| start error of the settled run (ps) | >= 20 | 24.6 | 25.2 (lss10) | 108.4 (lff11) | schematic, loop bench | met at tt |
-| reference spur, auxiliary ring (dBc); main ring | <= -35 | -40.1; -36.3 | -33.35 (lss10) | -25.6; -23.2 (lff11) | schematic, loop bench | met at tt; missed at ss and ff |
-| injection timing error (ps) | <= 3 | 2.76 (0.67 in run ltt10, the sampler's own code) | 14.0 (lss10) | 51.0 (lff11) | schematic, loop bench | met at tt; missed at ss and ff, pending |
-| power from the IP supply at 3.0 GHz (mW) | <= 12 | 2.24 | | | schematic, loop bench | met |
-| model against transistors on a 25 ps reference step (% of the start error) | <= 20 | 8.9 | 12.4 (lss10) | 81.2 (lff11) | model and schematic, loop bench | met at tt; missed at ff |
+| start error of the settled run (ps) | >= 20 | 22.5 | 25.2 (lss10) | 108.4 (lff11) | schematic, loop bench | met at tt |
+| reference spur, auxiliary ring (dBc); main ring | <= -35 | -53.07; -44.88 (8.18 dB apart) | -33.35 (lss10) | -25.6; -23.2 (lff11) | schematic, loop bench | met at tt; missed at ss and ff |
+| injection timing error (ps) | <= 3 | 26.8 against the fitted no-shift point, 2.81 against the ring's crossing (2.76 in the CI run of commit ca1568a, at band 4) | 14.0 (lss10) | 51.0 (lff11) | schematic, loop bench | missed at every corner, pending (tt: doc/notes/loop-xfer-unsettled.md) |
+| power from the IP supply at 3.0 GHz (mW) | <= 12 | 2.02 | | | schematic, loop bench | met |
+| model against transistors on a 25 ps reference step (% of the start error) | <= 20 | 18.9 (injection off 10.9) | 12.4 (lss10) | 81.2 (lff11) | model and schematic, loop bench | met at tt; missed at ff (cause found and mended in the bench, doc/notes/loop-ff-start.md; not rerun whole) |
 | phase_spacing: worst spacing error among the 24 phases, 8 seeds (ps) | <= 3 | 12.4 (run mm_tt2) | 13.22 (mm_ss3) | 12.05, 6 of 8 seeds (mm_ff3, unfinished) | schematic, osc_mm bench (benches/long.toml, outside CI) | missed, pending |
 | phase_spacing_nominal (own row, nominal devices; ps) | <= 1 | 0.411 (mm_tt2) | 0.530 (mm_ss3) | 0.32 (mm_ff3, read from its files) | schematic, osc_mm bench (outside CI) | met at tt and ss |
 | jitter: random jitter 10 kHz to 40 MHz at 3.0 GHz (ps; row at ss; jitter_stretch 3 ps every corner) | <= 4 | 1.369 (run jit_tt_h) | 1.909 (jit_ss_h) | 0.991 (jit_ff_h) | ESTIMATE (ISF and .noise on the schematic), jitter bench (benches/long.toml, outside CI) | met in development runs; pending in CI |
@@ -73,7 +73,10 @@ and then failed on its in-lock movement (0.762 ps against 0.3); lff11 (ff, commi
 the step breaks of doc/notes/loop-ff-sampler-step.md) ran every run for the first time at ff and
 then failed on the in-lock movement (13.8 ps): at ff the loop does not yet hold the injection
 (the pulse 10.5 ps before its no-shift point, the start error 108 ps; doc/loopbench.md section
-10). The osc_mm and jitter rows come from development runs of benches that live outside `signoff
+10). The cause at ff was found since in the bench, not the circuit: its transfer fit dropped the
+one pulse near the crossing and started the closed runs 0.78 mV off (doc/notes/loop-ff-start.md);
+the fit is mended, and the whole ff run with it (lff12) was stopped by its time-out, so the ff
+column still holds lff11's figures. The osc_mm and jitter rows come from development runs of benches that live outside `signoff
 run` (benches/long.toml; doc/osc-mm.md, doc/jitter.md): beside the loop bench they took CI past
 its 60 minutes of wall (doc/ci-time.md).
 
@@ -84,12 +87,16 @@ coupling capacitor between the wrong stages (tests/faults/circuit_tro_cc_wrong_s
 aimed at phase_spacing_nominal: caught at tt in a scratch signoff run of that row (6.304 ps
 against 1); it is a [[fault]] of benches/long.toml, outside CI with its bench.
 
-Each bench's wall time in the CI run: osc 20 to 22 minutes a corner (four runs side by side, at
-nice 5), model 14.6 / 15.6 / 17.2 minutes (tt / ss / ff, nice 5), loop 49 minutes at tt (0 at ss
-and ff, where it stops by design), logic and reset about a minute, faults 7 minutes; the whole
-`.ci/run` 56 minutes 49 s of wall and 291 CPU-minutes (doc/ci-time.md). The loop's figures at
-tt are the same to the digits printed as in the CI run of commit 15df341, whose loop ran on the
-KLU solver (38 minutes, 98 CPU-minutes; doc/notes/loop-klu.md).
+Each bench's wall time in the CI run of commit 518a52f: osc 37.7 to 41.9 minutes a corner (four
+runs side by side, at nice 10), model 26.8 / 28.0 / 31.8 minutes (tt / ss / ff, nice 10), loop
+93.6 minutes at tt (0 at ss and ff, where it stops by design), logic and reset about 2 minutes,
+faults 1.3 minutes; the whole `.ci/run` 96 minutes 8 s of wall and 476 CPU-minutes, over CI's 60
+minutes and 360 CPU-minutes: this machine ran about twice as slow as on the day of the CI run of
+commit ca1568a (56 minutes 49 s, 290 CPU-minutes, the same benches but the loop's scans), and
+the loop bench's cost is the open item loop_cost (doc/ci-time.md). At tt the loop now takes band
+3 where it took band 4 (its scans read settled frequencies since commit 67ee454; the two bands
+tie against the count target): it locks with lower spurs, but its transfer fit puts the no-shift
+point 24 ps before the crossing, and inj_timing reads 26.8 ps (doc/loopbench.md section 11).
 
 Plots: doc/plots/tuning.png (tuning curves at every corner; scripts/plot_tuning.py from the osc
 bench's runs), doc/plots/lock.png (the lock transient; scripts/plot_lock.py from the settled run

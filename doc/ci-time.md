@@ -114,7 +114,7 @@ check's start, 18:16 UTC, to the run folder's command log):
 | logic, reset | (no corner) | 93 | about 2 | 22 cases, 0 failures; unknown_bits 0 |
 | faults | | | 1.3 (77 s) | both caught |
 
-The same benches took 1.7 to 2.1 times the CPU of the CI run of commit ca1568a (osc 1171 to 1399
+The same benches took 1.8 to 2.0 times the CPU of the CI run of commit ca1568a (osc 1171 to 1399
 s there, model 794 to 960, loop 7400), run for run, so this machine ran about twice as slow as on
 that day; the loop at tt sets the wall alone (its pre-stage 43 minutes, its closed runs 50), and
 the time-outs raised in commit 858a3ad were needed: the model runs took 26.8 to 31.8 minutes
