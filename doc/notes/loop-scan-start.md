@@ -42,3 +42,9 @@ start. Fix: each further band is held 2.0 ns (SCAN_EACH; the fallback window 1.7
 18 ns instead of 16 (about 20 s more CPU a scan). The later bands' readings still carry some of
 their settling; only the band choice near 3.0 GHz rests on them, and the operating point is
 solved afterwards on the whole deck.
+
+In CI (the CI run of commit 518a52f, `signoff run signoff/sucil.toml`, schematic) the loop at tt
+printed scan_settle_pct 0.2033 (under the 1 % limit), so the pending row scan_start is removed.
+With the settled scans the band search's counts at tt are 99 and 93 at bands 3 and 4 against the
+target 96, and the logic's rule takes band 3 where it took band 4 before this change
+(doc/loopbench.md section 11).
