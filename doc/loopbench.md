@@ -643,3 +643,7 @@ lff12 reached its closed runs (band 12, pump code 1, code 17 from the sampler an
 transfer fit: no-shift point +3.13 ps, one pulse dropped; the code's pulse -4.52 ps from it),
 which at nice 5 beside ltt13 had run about an hour when signoff's time-out stopped the bench:
 no loop figure at ff, and the drop rule of section 10 is not yet confirmed by a whole ff run.
+
+The CI run of commit 518a52f (`.ci/run`, doc/ci-time.md) ran the loop at tt on the same decks and
+printed the same figures to every digit shown above (13412 s of CPU, 93.6 minutes of wall, the
+machine otherwise running only CI's own benches).
