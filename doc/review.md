@@ -37,7 +37,7 @@ own code with signoff's environment (doc/loopbench.md names each run).
 | R12 lock shown by injection alone; pump barely exercised | the pump run (injection off, pump on, reference 25 ps later, 20 edges at 100 points a cycle, its own halving check at 200); vctrl moving the wrong way fails the bench; both steps' phase errors against the model's same steps (model_agreement) | run at tt (d3_tt): vctrl +0.104 mV over ten edges (the right way), the error 25.0 to -2.1 ps over 20 edges, halving 0.22 ps; the model 25.5 % off on this step (5.0 % with injection on); pending model_agreement |
 | second review case 3: no pump-alone run | as R12: the pump run (injection off, pump on, a reference 25 ps later) on the whole transistor deck, vctrl moving the wrong way failing the bench, its step-halving check, and the model's same step (model_agreement) | built at tt and ff (runs d3_tt, d8_ff: vctrl +0.104 / +0.099 mV over ten edges, the right way; halving 0.22 / 0.08 ps); the model's first edges catch up about 2.4 times as fast at tt (25.5 %, pending model_agreement); ss not run (pending pump_alone_run, loop_cost) |
 | R13 the loop's cost leaves no room for the corners | every run continues an earlier run's end state; operating point on the ring deck; runs side by side; costs in doc/loopbench.md | not met at three corners: the operating point straight into gmin stepping (doc/notes/loop-klu.md) and an in-lock run judging 4 cycles after 4 (doc/loopbench.md section 9) brought the bench to 98 CPU-minutes and 38 minutes of wall at tt in the CI run of commit 15df341 (KLU), and on the sparse solver to 123 CPU-minutes and 49 minutes in the CI run of commit ca1568a, the whole CI run 56.8 minutes and 290 CPU-minutes; a second corner (about 120 CPU-minutes) does not fit, so `signoff run` runs the loop at tt only (SUCIL_CORNERS) and its rows at ss and ff stand in signoff/pending (loop_cost); `make loop-corners` runs all three (ss: run lss6 printed its figures and failed on the in-lock movement; ff: run lff7 stopped on the KLU solver); the block benches left `signoff run` for benches/blocks.toml (doc/ci-time.md) |
-| R16 trim aims at the crossing; injection holds where a pulse moves nothing | the injection's phase transfer in place (xfer: 11 pulses across the half period, one misread pulse dropped: doc/notes/loop-xfer-outlier.md); inj_err_ps measured against its no-shift point | measured: no-shift point -8.66 ps at tt (slope 0.24, residual 2.7 ps), -14.2 ps at ff (residual 12.7 ps: pulses near the waveform's peaks misread); the trim aims the sampler's flip, pgen's lead sets where the pulse lands (noshift_mark) |
+| R16 trim aims at the crossing; injection holds where a pulse moves nothing | the injection's phase transfer in place (xfer: 11 pulses across the half period, one misread pulse dropped: doc/notes/loop-xfer-outlier.md); inj_err_ps measured against its no-shift point | measured: no-shift point -8.66 ps at tt (slope 0.24, residual 2.7 ps), -14.2 ps at ff (residual 12.7 ps: pulses near the waveform's peaks misread); the trim aims the sampler's flip, pgen's lead sets where the pulse lands (noshift_mark); a pulse is dropped only where it also lies outside its neighbours' shifts (at ff the dropped pulse was the one near the crossing and started the closed runs 0.78 mV off: doc/notes/loop-ff-start.md, tests in tests/test_sucil.py); at tt at band 3 the fit puts the no-shift point -24.0 ps (CI run of commit 518a52f), 20 ps from the inj bench at that band, one pulse read while its ring still moves: doc/notes/loop-xfer-unsettled.md, not mended |
 | R17 a trim in a running loop and R12's steps cost hours | the injection-off step at 100 points a cycle (50 fails: doc/notes/loop-50-points.md) from its own operating point, with a 200-point check on 3 edges | run at tt: pump run 80 ns, 1630 s of CPU (d3_tt); the trim run 10.9 ns, 478 s |
 | R18 offset per millivolt ten times the plan's | FREQ_TOL 2e-5 on the whole deck at the run's own step; closed runs start at the predicted equilibrium; the bench fails while inj_err moves over 0.3 ps | run at tt: +4.5e-6 (trim_a, whole deck), inj_err_move_ps 0.20 ps (d3_tt) |
 
