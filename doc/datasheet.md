@@ -4,8 +4,9 @@ SUCIL: a 24-phase injection-locked ring PLL, 2.0 to 3.0 GHz from a 250 MHz refer
 at 0.7 V. Every figure names its run and says whether it comes from the schematic (transistors,
 ASAP7 predictive models, 0.15 fF on every local net, no layout), from the loop model (model/,
 fitted to the schematic in the same run) or from a calculation. "CI run" is `signoff run
-signoff/sucil.toml` as `.ci/run` runs it in a clean clone, at commit ca1568a (run folder
-build/signoff/sucil/spec/BENCH/CORNER). Limits are the specification's; the open items are in
+signoff/sucil.toml` as `.ci/run` runs it in a clean clone, at commit 518a52f (run folder
+build/signoff/sucil/spec/BENCH/CORNER); its osc, model, logic and reset figures are the same to
+the digits shown as in the CI run of commit ca1568a, which earlier versions of this sheet named. Limits are the specification's; the open items are in
 signoff/pending. This is not a release: see "Open" at the end.
 
 ## Operating conditions
@@ -82,7 +83,7 @@ crossings (slow and cold, fast and hot at low supply, passives against devices):
 |---|---|---|---|
 | logic bench: failed checks; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 22; 1 | logic bench (Verilator, around the model at tt's typed parameters, tb/params_tt.txt) |
 | reset test: unknown output bits | 0 | 0 | reset test (Icarus) |
-| Yosys: latches, multiple drivers, warnings; generic cells; flip-flops | 0 | 0; 5145; 567 | `make rtl-check` at commit 15df341 (the RTL of the CI run of commit ca1568a) |
+| Yosys: latches, multiple drivers, warnings; generic cells; flip-flops | 0 | 0; 5145; 567 | `make rtl-check` at commit 15df341 (the RTL of the CI runs of commits ca1568a and 518a52f) |
 | area and power of the routed logic | | not yet (the OpenROAD flow is not built) | |
 
 ## Loop at 3.0 GHz, N = 12 (loop bench, whole transistor deck, schematic)
@@ -92,21 +93,23 @@ development runs on the KLU solver (`SUCIL_CORNERS=C signoff sim signoff/sucil.t
 C`): lss10 (ss, commit dd034fc), which printed these figures and then failed on its in-lock
 movement (0.762 ps against 0.3), and lff11 (ff, commit 67ee454 with the step breaks), which ran
 every run and then failed on its in-lock movement (13.8 ps): at ff the loop does not yet hold the
-injection (doc/loopbench.md section 10). Development run ltt10 (tt, commit dd034fc) is given
+injection (doc/loopbench.md section 10); the cause was found since in the bench's transfer fit,
+which had dropped the one pulse near the crossing (doc/notes/loop-ff-start.md), and is mended;
+no whole ff run has confirmed it yet. Development run ltt10 (tt, commit dd034fc) is given
 where the trim's change moved a figure.
 
 | figure | limit | tt (CI run) | ss (run lss10) | ff (run lff11) |
 |---|---|---|---|---|
-| band; pump code; selection; DCDL code | | 4; 2; 17; 16 (from the timing: the sampler did not flip over its three codes; run ltt10: 19, by the sampler's flip) | 0; 3; not kept; 25 (the sampler's flip) | 12; 1; 22; 17 (the sampler's flip) |
-| start error (ps) | >= 20 | 24.6 | 25.2 | 108.4 |
-| lock drift over the last 10 reference cycles (ps) | <= 2 | 0.49 | 1.80 | 5.93 (missed) |
+| band; pump code; selection; DCDL code | | 3; 2; 17; 18 (the sampler's flip; the CI run of commit ca1568a: band 4, code 16 from the timing) | 0; 3; not kept; 25 (the sampler's flip) | 12; 1; 22; 17 (the sampler's flip) |
+| start error (ps) | >= 20 | 22.5 | 25.2 | 108.4 |
+| lock drift over the last 10 reference cycles (ps) | <= 2 | 0.136 | 1.80 | 5.93 (missed) |
 | output cycles a reference cycle | 12 | 12, 12 | 12 | 12, 12 |
-| reference spur, auxiliary ring; main ring (dBc) | <= -35 | -40.1; -36.3 (ltt10: -42.36; -37.58) | -33.35 (missed) | -25.6; -23.2 (missed) |
-| injection timing error against the no-shift point (ps) | <= 3 | 2.76 (ltt10: 0.67) | 14.0 (missed) | 51.0 (missed) |
-| injection-off step: vctrl's move over ten edges (mV, the right way); step-halving check (ps) | | +0.118; 0.16 | +0.142; 0.239 | +0.107; 0.177 |
-| model against transistors, injection on; injection off (% of the start error) | <= 20 | 8.9; 7.3 (ltt10: 4.97; 7.25) | 12.37; 4.28 | 81.2 (missed); 6.6 |
-| power from the IP supply (mW) | <= 12 | 2.24 | 1.84 | 3.29 |
-| the bench's CPU (s) | | 7400 (beside the other benches) | 6507 (beside other runs, KLU) | 10603 (beside other runs, KLU) |
+| reference spur, auxiliary ring; main ring (dBc) | <= -35 | -53.07; -44.88 | -33.35 (missed) | -25.6; -23.2 (missed) |
+| injection timing error against the no-shift point (ps) | <= 3 | 26.8 (missed: the fitted no-shift point 24 ps before the crossing, the pulse 2.81 ps after it; doc/notes/loop-xfer-unsettled.md; 2.76 at band 4 in the CI run of commit ca1568a) | 14.0 (missed) | 51.0 (missed) |
+| injection-off step: vctrl's move over ten edges (mV, the right way); step-halving check (ps) | | +0.114; 0.046 | +0.142; 0.239 | +0.107; 0.177 |
+| model against transistors, injection on; injection off (% of the start error) | <= 20 | 18.9; 10.9 | 12.37; 4.28 | 81.2 (missed); 6.6 |
+| power from the IP supply (mW) | <= 12 | 2.02 | 1.84 | 3.29 |
+| the bench's CPU (s) | | 13412 (beside the other benches, on a day this machine ran about twice as slow) | 6507 (beside other runs, KLU) | 10603 (beside other runs, KLU) |
 
 ## Phases' mismatch (osc_mm bench, schematic; development runs, benches/long.toml)
 
@@ -149,7 +152,8 @@ jit_ss_half).
   scripts/plot_tuning.py from the osc bench's runs (doc/osc-design.md names them).
 - doc/plots/lock.png: the lock transient (phase error against the reference, vctrl), generated by
   scripts/plot_lock.py from the settled run at tt of the CI run of commit 15df341 (the same
-  figures as the CI run of commit ca1568a).
+  figures as the CI run of commit ca1568a, band 4); the CI run of commit 518a52f took band 3
+  and is not plotted.
 - doc/plots/inj_shift.png: the injection's phase shift against the pulse's offset, generated by
   scripts/plot_inj.py from the inj bench (doc/injtime-design.md).
 - doc/plots/phase_noise.png: phase noise by source at ss (an estimate), generated by
