@@ -95,8 +95,8 @@ movement (0.762 ps against 0.3), and lff11 (ff, commit 67ee454 with the step bre
 every run and then failed on its in-lock movement (13.8 ps): at ff the loop does not yet hold the
 injection (doc/loopbench.md section 10); the cause was found since in the bench's transfer fit,
 which had dropped the one pulse near the crossing (doc/notes/loop-ff-start.md), and is mended;
-no whole ff run has confirmed it yet. Development run ltt10 (tt, commit dd034fc) is given
-where the trim's change moved a figure.
+no whole ff run has confirmed it yet. The tt column is the CI run of commit 518a52f (band 3); where it differs from the band-4 CI run of
+commit ca1568a, that figure is named in the cell.
 
 | figure | limit | tt (CI run) | ss (run lss10) | ff (run lff11) |
 |---|---|---|---|---|
