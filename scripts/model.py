@@ -2112,7 +2112,7 @@ class DividerStop(Exception):
 def measure_corner(c, log=print):
     """Every block measurement and fit of the corner: (params, figures, injection results).
     The loop bench calls this (or the stage functions) at its own corner. Raises DividerStop
-    after the block stage when the divider misses a ratio of 8 to 12: the injection fits and
+    after the divider's deck when the divider misses a ratio of 8 to 12: the injection fits and
     the model's runs rest on the loop dividing by N, so nothing after it would describe this
     loop (the row divider_ratios fails on the figure printed). The divider's deck runs first,
     alone, so that a slip stops the bench before the other block decks (the divider fault's

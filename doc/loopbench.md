@@ -520,7 +520,7 @@ What changed in scripts/sucil.py (each with its note in doc/notes/):
 
 Runs (`SUCIL_CORNERS=C signoff sim signoff/sucil.toml loop --corner C --out build/NAME`, commit
 dd034fc, before the scan change; KLU; SUCIL_JOBS 2 to 3; run side by side with each other and with
-helpers' runs, load 8 to 12 on the 8 cores, so the CPU figures are inflated against an idle
+other benches' runs, load 8 to 12 on the 8 cores, so the CPU figures are inflated against an idle
 machine; schematic):
 
 | run | corner | how it ended | CPU s | wall s |

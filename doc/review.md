@@ -21,7 +21,7 @@ the reason. Every figure is from the schematic (transistors) unless it says mode
 | second review case 1: kick released at fixed times | as R14: the release timed by kicksync from the main ring's phase at any start-up frequency (kicksync bench 1.5 to 4.0 GHz); the logic's sequence in doc/kick-design.md (hold one reference period, release ring 1, then ring 2, order check after the buffers recover) | built; met in the osc bench at every corner (as R14); the logic kicks at band 8 at vpre (1.6 to 3.1 GHz), the osc bench at the band nearest 3.0 GHz: listed in doc/kick-design.md, Still open |
 | R11 rings slowest cold at ss (temperature inversion) | row range_high_cold (osc bench at ss, -40 C, run by every `signoff sim ... osc --corner ss`); every block bench once at the crossings (slow and cold, fast and hot at 0.665 V, passives against devices): doc/crossings.md, which names each run and whether it is of today's netlists; row phase_order_cold (osc bench at ss, -40 C, no extra run); loads with a fixed share that cancels the rings' temperature drift (doc/osc-design.md) | built: range_high_cold 3.786 GHz (osc_ss_F, ss -40 C); osc, repbias and phbuf rerun at sc, fh, sp, fp on today's netlists: the range rows hold at every crossing; phase_order_cold 1 port (a spacing still settling after the kicks; pending then, the kick retimer's timing; 0 in the merged bench's run osc_ss_H); repbias's replica error -8.5 mV at fh against its 6 mV plan (listed); the bench's cold operating point mended (doc/notes/oscbench-cold-op.md); other owners' blocks that stop, miss or ran on older netlists are listed (phsnap, pfd, cp, pgen, dcdl, sampler; inj, pregen, trim, kicksync not run; signoff/pending xing_*) |
 | R15 tracking bandwidth wanders over the corners | pump current from a resistor-referenced reference (Icp R holds over rscale) with a 2-bit code the logic sets from the gain it counts between two preset levels made inside the IP (pregen); cp bench prints Icp per code at each corner, pregen bench the levels; bandwidth and phase margin per code and corner by calculation (scripts/loopbw.py, with tests); the model bench's loop_bw_mhz row | pump and preset built: Icp 21.4 uA x 1.47^code at tt, Icp0 x rscale / vdd within 1.6 % over tt/ss/ff (cp bench); levels 0.470 / 0.500 / 0.530 / 0.590 vdd within 0.002 vdd over the corners (pregen bench); by calculation, at the code the logic sets, 5.15 / 4.56 / 5.45 MHz and 59.0 / 59.2 / 58.4 degrees with the sampling lag at tt/ss/ff with today's Kv, 4.8 to 5.9 MHz at half of it, but 3.3 MHz at ss at a third (doc/loop-design.md); the model's loop_bw_mhz row met at tt, ss and ff: 5.70 / 5.52 / 4.63 MHz (model bench, runs mU_tt, mU_ss, mU_ff; R15 (model) below) |
-| R15 (oscillator) bands carry little of the range; Kvco about -19 GHz/V | loads whose vctrl-controlled share is smaller (doc/osc-design.md, "Load and band plan"); Kvco at 3.0 GHz from the osc bench's own tuning points | built: Kvco -9.60 / -6.92 / -10.85 GHz/V at tt / ss / ff (-10.09 at ss -40 C; runs osc_tt_F, osc_ss_F, osc_ff_G; was -18.8 / -11.9 / -18.4), band step 7.4 % at code 0; the bandwidth row (loop_bw_mhz) and the pump's current code: the model and pump helpers |
+| R15 (oscillator) bands carry little of the range; Kvco about -19 GHz/V | loads whose vctrl-controlled share is smaller (doc/osc-design.md, "Load and band plan"); Kvco at 3.0 GHz from the osc bench's own tuning points | built: Kvco -9.60 / -6.92 / -10.85 GHz/V at tt / ss / ff (-10.09 at ss -40 C; runs osc_tt_F, osc_ss_F, osc_ff_G; was -18.8 / -11.9 / -18.4), band step 7.4 % at code 0; the bandwidth row (loop_bw_mhz) and the pump's current code: doc/model.md and doc/loop-design.md |
 | second review case 4: no fine range kept for drift after band search | drift with the band held from runs at every combination of -40 / 25 / 125 C and 0.665 / 0.70 / 0.735 V at tt, ss, ff; every start and drift pair checked against that condition's window (doc/osc-design.md) | built: smallest margin 43 mV (ss, 3.0 GHz, band 0), given the band-search point vdd - 0.365 V and a band_tol of at least 11/64 (the logic's and the pump's parts); from runs before injsw's kick devices, which moved vctrl at 3.0 GHz by at most 1 mV (osc_*_F against osc_*_D) |
 | R19 cold start past 3 us with the new checks | the stuck-sampler test inside the DCDL search (both ends of the range read, half-way through each settle and at its end: no flip is a nudge, at most three, then cal_fail), the gain from a second count of the chosen band at the second preset level, an acquisition check that waits for the phase to rest, ACQ and SETTLE in registers; logic bench cases nudge, lag_slow, stuck_sampler_0/_1, cold_n8 .. cold_n12 | built: cold start 2.096 to 2.380 us without a nudge on the logic bench (tb/params_tt.txt, tt; budget in "SUCIL logic", section "The cold-start budget"); model bench 2.416 / 2.804 / 2.284 us at tt / ss / ff over 45 starts a corner, every start locked, at most one nudge (runs mU_tt, mU_ss, mU_ff, commit 946fc36; model). At ss the first cut's acquisition check passed with the ring five steps off its balance and every N = 12 start ended in cal_fail (failure note "logic: at ss the coarse choice read a phase the pump had not yet brought home"); the coarse choice's phsnap lag (snap_lag, reset 24 = 62.5 ps) is one value for corners whose lag runs 39 to 67 ps, and the nudges follow it (note "logic: the coarse choice's phsnap lag is the typical corner's"); the gain thresholds T0 / T1 / T2 = 10 / 14 / 20 (T0 was 9: at ss G = 9 chose code 2 and 3.97 MHz), band_tol 12/64 |
 | second review case 2: limiter latch after a long loss | the logic's recovery (RECOVER): on a trip (pfd_trip), a loss or a lost lock it clears injection and lim_en, resets the PFD for one period once the reference is back (mid-period to mid-period), runs the pump with the limiter off from when the loss flag has cleared until phsnap shows the phase within three steps (an eighth of a cycle) twice, then injection, then lim_en once the lock holds; logic bench cases loss_20ns, loss_1us, pfd_long_pulse | logic built: every case relocks (locked again 38 to 134 ns after the return, the trip case with trip_seen and no loss; logic bench, tt, tb/params_tt.txt, run lU_tt); the PFD's trip port is built (pfd_trip in the analog top; pfd bench: high 84 to 142 ps after the long pulse began, held until rst_n, cleared 21 to 39 ps after it, trip_ok = 1 at tt/ss/ff); the model bench's relock after 20 ns losses 56 / 264 / 52 ns and after a 1 us loss 863 / 1343 / 1047 ns at tt / ss / ff (runs mU_C, commit 946fc36; model): at ss over the 200 ns row, the pulse standing 10 to 17 ps off its no-shift point there (R16); four attempts at the recovery's timing in doc/notes/logic-relock-ss.md |

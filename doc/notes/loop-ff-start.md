@@ -108,7 +108,7 @@ two misread pulses in either order (the worse dropped), the neighbour measure ro
 and a NaN or a short list (fails).
 
 Not confirmed: the whole loop at ff with this fix (`SUCIL_CORNERS=ff signoff sim
-signoff/sucil.toml loop --corner ff`) was not run (over an hour); the lead's run decides the
+signoff/sucil.toml loop --corner ff`) was not run with these two runs (over an hour); a whole ff run decides the
 in-lock movement (lockB's steps fall by about 0.55 a cycle; if that held, the bench's measure
 over cycles 5 to 8, the mean of the last two pulses less the first two's, would be about 0.2 ps
 against the 0.3 ps limit, but fb still moves 0.3 ps a cycle against refi and the in-lock run
