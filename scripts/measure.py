@@ -455,3 +455,115 @@ def inj_err_free_ps(pulse_starts, pulse_ends, zc_times, half_period, guard=0.2e-
         k = np.round((c - a) / half)
         offs.append(a + k * half - c)
     return float(abs(np.mean(offs)) * 1e12)
+
+
+# ---------------------------------------------------------------------------------------------
+# the phase each injection pulse restores, and beta (design review R22, R32)
+
+def _line_fit(name, times, resid_max):
+    """(a, T, worst residual): the line t = a + T n through crossings one period apart (n
+    whole, counted from the first by rounding with the median spacing), least squares. Fails
+    when a crossing lies more than a quarter period off the whole-number grid (a missing or
+    extra crossing) or more than resid_max off the line (the window holds a disturbance: a
+    pulse, or a ring still settling from one)."""
+    t = _edges(name, times, 2)
+    tm = float(np.median(np.diff(t)))
+    n = np.round((t - t[0]) / tm)
+    if np.any(np.abs((t - t[0]) - n * tm) > tm / 4) or np.any(np.diff(n) < 1):
+        raise MeasureError(f"{name}: crossings are not one period apart (a missing or extra "
+                           "crossing)")
+    T, a = np.polyfit(n, t, 1)
+    res = float(np.max(np.abs(t - (a + T * n))))
+    if res > resid_max:
+        raise MeasureError(f"{name}: a crossing lies {res * 1e12:.3f} ps off the line through "
+                           f"the window (limit {resid_max * 1e12:.3f} ps): the window holds a "
+                           "disturbance")
+    return float(a), float(T), res
+
+
+def restored_phase(zc_times, pulse_starts, pulse_ends, t_end, guard_after=0.6e-9,
+                   guard_before=0.2e-9, least=4, resid_max=0.2e-12):
+    """The phase (s) that each injection pulse restores: the jump, at the pulse, between the
+    line through the ring's own crossings before it and the line through those after it.
+
+    zc_times: the ring's crossings of one direction (one a period), over the whole run.
+    Pulse k's undisturbed windows are [end of pulse k-1 + guard_after, start of pulse k -
+    guard_before] before it and [end of pulse k + guard_after, start of pulse k+1 (or t_end) -
+    guard_before] after it; each must hold `least` crossings, each within resid_max of its
+    line (else the window holds a disturbance, and that fails). Each window is fitted to its own
+    line (its own period: between pulses the ring runs free at whatever period the run gives
+    it). The jump is taken at the crossing nearest the pulse's centre: (where the line after
+    puts it) - (where the line before puts it); positive: the pulse made the ring later.
+    In lock the jump is the ring's own drift between pulses with its sign changed: a ring that
+    runs fast between pulses (period < T_ref / N) is set later by each pulse.
+
+    Returns (jumps, periods, worst residual): jumps[k-1] for pulses k = 1 .. n-1 (pulse 0 has
+    no window before it), periods[k] the period fitted in the window after pulse k (k = 0 ..
+    n-1), and the worst crossing's distance from its window's line (s).
+    """
+    zc = _edges("zc_times", zc_times, 2)
+    st = _vector("pulse_starts", pulse_starts, 2)
+    en = _vector("pulse_ends", pulse_ends, 2)
+    t_end = _scalar("t_end", t_end)
+    least = _count("least", least, 2)
+    if st.size != en.size:
+        raise MeasureError("pulse_starts and pulse_ends differ in length")
+    if np.any(en <= st):
+        raise MeasureError("a pulse ends before it starts")
+    _increasing("pulse_starts", st)
+    if np.any(st[1:] <= en[:-1]):
+        raise MeasureError("a pulse starts before the one before it ends")
+    if t_end <= en[-1]:
+        raise MeasureError("t_end falls before the last pulse ends")
+    lines = []
+    for k in range(st.size):
+        w0 = en[k] + guard_after
+        w1 = (st[k + 1] if k + 1 < st.size else t_end) - guard_before
+        w = zc[(zc >= w0) & (zc <= w1)]
+        if w.size < least:
+            raise MeasureError(f"{w.size} crossings between pulse {k} and the next, need "
+                               f"{least}")
+        lines.append(_line_fit(f"crossings after pulse {k}", w, resid_max))
+    jumps = []
+    for k in range(1, st.size):
+        (ab, tb, _), (aa, ta, _) = lines[k - 1], lines[k]
+        c = 0.5 * (st[k] + en[k])
+        before = ab + tb * round((c - ab) / tb)
+        after = aa + ta * round((before - aa) / ta)
+        j = after - before
+        if abs(j) > min(tb, ta) / 4:
+            raise MeasureError(f"pulse {k}: the ring's crossings moved {j * 1e12:.1f} ps, over "
+                               "a quarter period (a slip or a misread crossing)")
+        jumps.append(j)
+    return (np.array(jumps), np.array([T for _, T, _ in lines]),
+            max(r for _, _, r in lines))
+
+
+def beta_from_steps(restored, base, shifts):
+    """beta for each pulse whose timing was stepped, from the phase restored at it.
+
+    restored: the phase (s) restored at consecutive pulses, the first of them the first
+    stepped; base: the phase restored in lock before the steps (s); shifts: each pulse's timing
+    against its timing in lock (s, positive: later), one a pulse, 0 where unstepped.
+    In lock a pulse restores beta times its offset from the point where a pulse moves nothing;
+    a pulse moved by d restores base + beta (d - r), r the ring's own move since the steps
+    began, which the pulses before it restored beyond base: r = sum of (restored - base) over
+    them. Returns [(index, beta)] for every pulse with a nonzero shift."""
+    p = _vector("restored", restored, 1)
+    d = _vector("shifts", shifts, 1)
+    base = _scalar("base", base)
+    if p.size != d.size:
+        raise MeasureError("restored and shifts differ in length")
+    out = []
+    r = 0.0
+    for k in range(p.size):
+        if d[k] != 0.0:
+            den = d[k] - r
+            if abs(den) < 0.05 * abs(d[k]):
+                raise MeasureError(f"pulse {k}: its offset moved {den:.3g} s, too little to "
+                                   "read beta")
+            out.append((k, float((p[k] - base) / den)))
+        r += p[k] - base
+    if not out:
+        raise MeasureError("no pulse was stepped")
+    return out

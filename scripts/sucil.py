@@ -30,29 +30,36 @@ Steps, at N = 12 (250 MHz reference, 3.0 GHz output); doc/loopbench.md gives eac
     (scripts/model.py deck_sampler) at this corner. Every free run steps the DCDL code once a
     reference period, which times the codes (samp against the reference pin).
  3. Trim (trim), side by side: trim_a, the whole deck at the operating point and the chosen
-    selection (its frequency corrects both operating points); half, the ring deck at half the
-    step (step_halving_rel); xfer, the injection's phase transfer on the ring deck (11
-    isolated pulses across the half period: the point where a pulse moves nothing); balance,
-    the PFD and pump's zero-charge delay. Then trim_b from trim_a's end: pump on with the
+    selection (its frequency corrects both operating points); xfer, the injection's phase
+    transfer on the ring deck (11 isolated pulses across the half period; its fit sets only
+    the closed runs' starting vctrl, not a figure); balance, the PFD and pump's zero-charge
+    delay. Then trim_b from trim_a's end: pump on with the
     reference at that balance, injection off, three DCDL codes around the code that puts the
     sampler's decision (samp plus its aperture) on stage 1's falling crossing, one a reference
     cycle; the sampler's decisions choose the code as the logic's sign search does.
  4. Closed runs (closed_runs), side by side from trim_b's end, each starting at the vctrl of
     its own step plus the offset that the transfer predicts at the chosen code: inlock (INLOCK_LEAD
     + N_INLOCK reference cycles at STEP with injection on, started at the equilibrium, the
-    last N_INLOCK judged: spurs, injection timing, power; 1 + N_LAST on the two-run path,
-    where it also gives lock drift and count), pump (the reference REF_SHIFT later, injection off, N_EDGES
-    edges at POINTS_COARSE) and pump_half (its first 3 edges at STEP: its step-halving
-    check), and either settled (the whole-transistor path: the reference REF_SHIFT later,
+    N_INLOCK after the lead judged: spurs, power, and the injection error as the phase P that
+    each pulse restores over beta (inlock_reading); 1 + N_LAST on the two-run path, where it
+    also gives lock drift and count; then the DCDL code stepped by BETA_CODES, a reference
+    cycle each: beta on transistors), pump (the reference REF_SHIFT later, injection off,
+    N_EDGES edges at POINTS_COARSE), and either settled (the whole-transistor path: the
+    reference REF_SHIFT later,
     injection on, N_EDGES edges at POINTS_COARSE: start error, the first edges, lock drift and
     count over the last N_LAST) or, on the two-run path, bsettle (the same with the rings and
     the divider as stand-ins fitted from the runs above: benches/behav/tro_fit.sp,
     div_fit.sp; lock drift and count then from inlock). PATH chooses (SUCIL_PATH: auto, whole
     or two).
  5. The model's same two steps from the same start (model_agreement: scripts/model.py
-    step_params, measure_pump_pfd, step_pair); model_err_pct the worse of the two.
- A pump run whose vctrl moves the wrong way, or an in-lock run whose injection error still
- moves more than INJ_MOVE_PS, fails the bench.
+    step_params with the delays measured on trim_b, measure_pump_pfd, step_pair);
+    model_err_pct the worse of the two.
+ Every printed check is judged (bench_failures): a band that no count brackets, a pump run
+ whose vctrl moves the wrong way, an injection-on step whose correction has the wrong sign or
+ is too small to judge, an in-lock run whose injection error still moves more than
+ INJ_MOVE_PS, and beta up and down more than BETA_AGREE apart each fail the bench. (The
+ step-halving runs half and pump_half, whose checks nothing judged, left the bench: design
+ review R27.)
 
 Figures are printed as `name = number`. Any failed simulation, an error in a log, or a figure
 that can't be measured ends the script with a non-zero exit after saying why. Each run's
@@ -98,8 +105,6 @@ KV_MIN_DV = 1e-4                   # the last two points give the gain only this
                                    # run to run at the same vctrl (doc/notes/loop-op-noise.md)
 OP_FROM = 1.2e-9                   # each is measured from here (the rings settle within 0.5 ns
 OP_TSTOP = 5.4e-9                  # of a move) over one whole reference period
-HALVING_TOL = 1e-4                 # frequency move allowed when the step is halved
-STEP_HALVING_PS = 1.0              # coarse step run: phase errors move less than this at half the step
 REF_SHIFT = 25e-12                 # reference moved later than its balanced timing (the step)
 N_LAST = 10                        # cycles judged at the end
 N_INLOCK = 4                       # cycles the in-lock run judges on the whole-transistor path
@@ -113,6 +118,19 @@ INLOCK_LEAD = 4                    # at ss the injection error still moved 0.302
 N_EDGES = 20                       # reference edges whose phase error is kept (model_agreement)
 SEL_RECHECKS = 2                   # new choices of the selection from the check run (trim)
 INJ_MOVE_PS = 0.3                  # the in-lock run fails while inj_err moves more than this (R16)
+# beta on transistors where the trim is made (design review R32): after the judged cycles the
+# in-lock run steps the DCDL code one up, then one down, then back, a reference cycle each (the
+# last pulse closes the window after the step down); the phase that each stepped pulse restores,
+# against the judged cycles' and less the ring's own move since the steps began, over the
+# pulse's move gives beta (measure.beta_from_steps)
+BETA_CODES = (+1, -1, 0)
+BETA_AGREE = 0.30                  # the bench fails where beta up and down differ by more than this
+                                   # share of their mean
+RESTORE_GUARD_AFTER = 0.6e-9       # the ring's crossings are read from this long after a pulse ends
+RESTORE_GUARD_BEFORE = 0.2e-9      # to this long before the next one starts (measure.restored_phase)
+RESTORE_RESID = 0.2e-12            # a window's crossing this far off its line fails the reading
+CORR_MIN_PS = 5.0                  # the step run's first comparison must be this far off the
+CORR_MIN_MV = 0.005                # balance, and vctrl move this much, for its sign to be judged
 JOBS = int(os.environ.get("SUCIL_JOBS", "4"))   # ngspice processes at once (one thread each)
 # Corners at which the bench runs (SUCIL_CORNERS, comma-separated; default tt). A corner at
 # about 100 CPU-minutes and 40 to 50 minutes of wall beside other runs (doc/loopbench.md section
@@ -1426,6 +1444,70 @@ def pulses(d, vdd, t0, t1):
     return gf, np.array(ends)
 
 
+def inlock_reading(d, ref, vdd, lead, n_in, n_all):
+    """The in-lock run's injection figures: the phase P that each judged pulse restores (the
+    jump between the ring's undisturbed crossing lines, measure.restored_phase, on stage 1's
+    upward zero crossings), beta from the pulses stepped by BETA_CODES after them
+    (measure.beta_from_steps, each pulse's move timed against its reference edge in the run),
+    and the injection error P / beta as a time (signed: positive, the pulse lies after the point
+    where a pulse moves nothing). d: the run's data; ref: its reference pin's edges from the
+    first (pulse j follows edge j); lead, n_in: the lead and judged cycles; n_all: every edge."""
+    F = {}
+    st, en = pulses(d, vdd, 0.2e-9, d["t"][-1])
+    if st.size != n_all or ref.size < n_all:
+        raise BenchError(f"in-lock run: {st.size} injection pulses and {ref.size} reference "
+                         f"edges for {n_all} cycles")
+    if np.any((st < ref[:n_all]) | (st > ref[:n_all] + T_REF / 2)):
+        raise BenchError("in-lock run: a pulse lies outside the half period after its "
+                         "reference edge")
+    centres = (st + en) / 2
+    # the phase each pulse restores: the jump between the ring's undisturbed crossing lines
+    # (stage 1's upward zero crossings), pulse j's at index j - 1, for every pulse but the
+    # last, whose start closes the window after the one before it
+    up = M.crossings(d["t"], d["s1p"] - d["s1n"], 0.0, "rise")
+    jumps, periods, F["restore_resid_ps"] = M.restored_phase(
+        up, st[:-1], en[:-1], st[-1], RESTORE_GUARD_AFTER, RESTORE_GUARD_BEFORE,
+        resid_max=RESTORE_RESID)
+    F["restore_resid_ps"] *= 1e12
+    pj = jumps[lead - 1:lead - 1 + n_in]            # the judged pulses lead .. lead+n_in-1
+    F["P"] = pj
+    P = float(np.mean(pj))
+    F["P_mean_ps"] = P * 1e12
+    # the same from the free-running period between the judged pulses
+    F["P_period_ps"] = float(np.mean(T_REF - N_DIV * periods[lead - 1:lead - 1 + n_in])) * 1e12
+    F["spur_main_implied"] = 20 * math.log10(F_OUT * abs(P)) if P != 0 else -math.inf
+    # beta: the stepped pulses against the judged ones, their moves timed in the run
+    k0 = lead + n_in
+    shifts_all = (centres - ref[:n_all])
+    base_shift = float(np.mean(shifts_all[lead:k0]))
+    n_st = len(BETA_CODES) - 1                      # the stepped pulses (the last is back)
+    dsteps = shifts_all[k0:k0 + n_st] - base_shift
+    dsteps = np.where(np.array(BETA_CODES[:n_st]) == 0, 0.0, dsteps)
+    steps_p = jumps[k0 - 1:k0 - 1 + n_st]
+    if steps_p.size != n_st:
+        raise BenchError(f"in-lock run: {steps_p.size} stepped pulses read, need {n_st}")
+    b = M.beta_from_steps(steps_p, P, dsteps)
+    F["beta_steps"] = [(BETA_CODES[k], float(dsteps[k]), beta) for k, beta in b]
+    ups = [beta for k, beta in b if BETA_CODES[k] > 0]
+    downs = [beta for k, beta in b if BETA_CODES[k] < 0]
+    if not ups or not downs:
+        raise BenchError("in-lock run: beta needs a step up and a step down")
+    F["beta_up"], F["beta_down"] = float(np.mean(ups)), float(np.mean(downs))
+    F["beta"] = 0.5 * (F["beta_up"] + F["beta_down"])
+    if F["beta"] <= 0:
+        raise BenchError(f"in-lock run: beta {F['beta']:.4f} is not positive (a later pulse "
+                         "must make the ring later)")
+    F["beta_disagree"] = abs(F["beta_up"] - F["beta_down"]) / F["beta"]
+    # the injection error: the offset from the point where a pulse moves nothing that
+    # restores P, as a time (signed: positive, the pulse comes after that point)
+    F["inj_signed"] = P / F["beta"] * 1e12
+    F["inj"] = abs(F["inj_signed"])
+    h = n_in // 2
+    F["inj_move"] = abs(float(np.mean(pj[h:]) - np.mean(pj[:h]))) / F["beta"] * 1e12
+    F["starts"], F["ends"], F["centres"] = st, en, centres
+    return F
+
+
 def transfer_at(fit, x, f_ring):
     """P(x) of a fit_transfer result: the shift (s, later positive) that a pulse centred x
     from the crossing gives the ring."""
@@ -1779,7 +1861,7 @@ class Loop:
     def trim(self):
         """Side by side: the whole deck's check run (trim_a: the operating point and the chosen
         selection, pump and injection off: the whole deck's frequency, its fb edges, samp);
-        the ring deck at half the step (step_halving_rel); the injection's phase transfer
+        the injection's phase transfer
         (xfer, ring deck: the point where a pulse moves nothing); the pump's balance (a PFD
         and pump deck). Then the trim run (trim_b, from trim_a's end): pump on at that balance,
         injection off, the DCDL code stepped around the code the timing predicts, one a
@@ -1797,9 +1879,6 @@ class Loop:
             fa = ex.submit(run_one, self.s, self.free_job(
                 "trim_a", self.vop, band=self.band, parent=parent, sel=sel,
                 codes=[code, min(code + 4, 31)], tstop=6.3e-9, ref_grid=grid, sel_state=True))
-            fh = ex.submit(run_one, self.s, self.free_job(
-                "half", self.vop, band=self.band, parent=self.ring_run, ring=True,
-                codes=[0], tstop=OP_TSTOP, step=STEP / 2))
             fx = ex.submit(run_one, self.s, self.xfer_job(self.ring_run))
             fb = ex.submit(self.pump_balance)
             a = fa.result()
@@ -1871,8 +1950,6 @@ class Loop:
             b = run_one(self.s, self.closed_job("trim_b", a, grid=self.grid, inj=False,
                                                 edges_n=3, step=STEP, vctrl=self.vop,
                                                 codes=codes, close=True))
-            self.halving = ring_freq(fh.result().data, OP_FROM) / ring_freq(
-                self.ring_run.data, OP_FROM) - 1
             xfer = fx.result()
         self.trim_run = b
         self.trim_codes = codes
@@ -2060,7 +2137,8 @@ class Loop:
     def closed_runs(self):
         """Side by side from the trim run's end (pump on at the balance): the settled run
         (whole-transistor path) or the settling run (two-run path), the in-lock run, the
-        injection-off step run and its step-halving check."""
+        injection-off step run. The in-lock run ends with the DCDL code stepped one up, one
+        down and back (BETA_CODES), a reference cycle each: beta on transistors."""
         # where the chosen code puts the pulse against the ring's crossing at the balance
         table = self.code_delay()
         a = self.trim_run
@@ -2119,12 +2197,17 @@ class Loop:
         jobs = {}
         self.n_inlock = N_INLOCK if path == "whole" else N_LAST
         lead = INLOCK_LEAD if path == "whole" else 1
+        self.inlock_lead = lead
+        c = self.code
+        if not 1 <= c <= 2 ** CODE_BITS - 2:
+            raise BenchError(f"code {c}: the DCDL has no code either side of it to step beta")
+        inlock_codes = [c] * (lead + self.n_inlock) + [c + k for k in BETA_CODES]
         jobs["inlock"] = self.closed_job("inlock", a, grid=self.grid, inj=True,
-                                         edges_n=self.n_inlock + lead, step=STEP, vctrl=v200)
+                                         edges_n=len(inlock_codes), step=STEP, vctrl=v200,
+                                         codes=inlock_codes)
+        self.inlock_codes = inlock_codes
         jobs["pump"] = self.closed_job("pump", a, grid=step_grid, inj=False, edges_n=N_EDGES,
                                        step=coarse, vctrl=self.v_at[POINTS_COARSE])
-        jobs["pump_half"] = self.closed_job("pump_half", a, grid=step_grid, inj=False,
-                                            edges_n=3, step=STEP, vctrl=self.v_at[POINTS])
         if path == "whole":
             jobs["settled"] = self.closed_job("settled", a, grid=step_grid, inj=True,
                                               edges_n=N_EDGES, step=coarse, vctrl=v100)
@@ -2135,15 +2218,15 @@ class Loop:
                 "trim_b", None, start, a.t0, a.tstop, STEP, 0, 0),
                 grid=step_grid, inj=True, edges_n=N_EDGES, step=coarse, vctrl=v100,
                 behav_params=params)
-        # longest first: the settled (or settling) and pump runs, then in-lock, then the check
-        order = ["settled" if path == "whole" else "bsettle", "pump", "inlock", "pump_half"]
+        # longest first: the settled (or settling) and pump runs, then in-lock
+        order = ["settled" if path == "whole" else "bsettle", "pump", "inlock"]
         with concurrent.futures.ThreadPoolExecutor(max_workers=4) as ex:
             futs = {}
             for n in order:
                 futs[n] = ex.submit(run_one, self.s, jobs[n])
                 time.sleep(0.5)                          # starts in this order
             res = {n: f.result() for n, f in futs.items()}
-        self.inlock, self.pump, self.pump_half = res["inlock"], res["pump"], res["pump_half"]
+        self.inlock, self.pump = res["inlock"], res["pump"]
         self.settled = res.get("settled")
         self.bsettle = res.get("bsettle")
 
@@ -2186,6 +2269,36 @@ class Loop:
         st.update({"xana.xtro.xs": math.cos(th), "xana.xtro.ys": math.sin(th),
                    "xana.xtro.hx": math.cos(th), "xana.xtro.hy": math.sin(th)})
         return st
+
+    def step_delays(self, run):
+        """The delays that place the PFD's comparison against the pulse in the model's step
+        runs (scripts/model.py step_params, in ps), measured on a whole-deck run at this
+        corner (design review R27): refbuf, the reference pin to refi; phbuf, stage 1's upward
+        crossing to the main port's buffered edge (ph0, the same polarity); pmux, that edge to
+        the multiplexer's output at the chosen selection (the selection's own phase in it:
+        the model runs at selection 0); div, the multiplexer's output to fb; dcdl, refi to
+        samp at the chosen code (pgen's samp path in it; step_params places the pulse from
+        x_bal, where the DCDL's delay cancels)."""
+        d = run.data
+        diff = d["s1p"] - d["s1n"]
+        up = M.crossings(d["t"], diff, 0.0, "rise")
+        main = edges(d, "main", self.vdd)
+        mux = edges(d, "muxo", self.vdd)
+        main = main[main > up[0]]
+        mux = mux[mux > main[0]] if main.size else mux[:0]
+        if main.size < 4 or mux.size < 4:
+            raise BenchError(f"{run.name}: too few main-port or multiplexer edges to time the "
+                             "phase buffer and the multiplexer")
+        ph = [m - up[up < m][-1] for m in main]
+        mx = [x - main[main < x][-1] for x in mux]
+        out = {"refbuf_ps": self.d_in * 1e12, "phbuf_ps": float(np.mean(ph)) * 1e12,
+               "pmux_ps": float(np.mean(mx)) * 1e12,
+               "div_ps": self.divider_delay(run) * 1e12,
+               "dcdl_ps": (self.code_delay()[self.code] - self.d_in) * 1e12}
+        for k, v in out.items():
+            if not (0 < v < T_OUT * 1e12 or (k == "dcdl_ps" and 0 < v < T_REF * 1e12)):
+                raise BenchError(f"{run.name}: {k} {v:.2f} ps outside (0, one period)")
+        return out
 
     def divider_delay(self, run):
         """Mean delay (s) from the multiplexer's output edge to the divider's output edge."""
@@ -2248,62 +2361,74 @@ class Loop:
         err_on, u_on = self.step_errors(srun)
         F["err_on"] = err_on
         F["start_err"] = abs(err_on[0]) * 1e12
-        judged = self.settled if self.path == "whole" else self.inlock
-        jd = judged.data
-        ref = edges(jd, "ref", vdd)
-        out = edges(jd, "main", vdd)
-        F["drift"] = M.lock_drift_ps(ref, out, N_LAST)
-        F["fewest"], F["most"] = M.cycles_per_ref(ref, out, N_LAST)
-        # the in-lock run (STEP): spurs, injection timing, power
+        if self.path == "whole":
+            sd = self.settled.data
+            ref = edges(sd, "ref", vdd)
+            out = edges(sd, "main", vdd)
+            F["drift"] = M.lock_drift_ps(ref, out, N_LAST)
+            F["fewest"], F["most"] = M.cycles_per_ref(ref, out, N_LAST)
+        # the in-lock run (STEP): spurs, injection timing, power over its judged cycles (after
+        # its lead cycles, before the DCDL steps that read beta)
         d = self.inlock.data
+        fp = self.first_pin["inlock"]
         ref = edges(d, "ref", vdd)
+        ref = ref[ref > fp - 20e-12]
         out = edges(d, "main", vdd)
-        n_in = self.n_inlock
-        F["inlock_drift"] = M.lock_drift_ps(ref, out, n_in)
-        F["inlock_fewest"], F["inlock_most"] = M.cycles_per_ref(ref, out, n_in)
-        t1 = ref[-1]
-        t0 = ref[-1 - n_in]
+        n_in, lead = self.n_inlock, self.inlock_lead
+        n_all = len(self.inlock_codes)
+        if ref.size < n_all:
+            raise BenchError(f"in-lock run: {ref.size} reference edges, need {n_all}")
+        t0, t1 = ref[lead], ref[lead + n_in]
+        judged_ref = ref[:lead + n_in + 1]
+        F["inlock_drift"] = M.lock_drift_ps(judged_ref, out, n_in)
+        F["inlock_fewest"], F["inlock_most"] = M.cycles_per_ref(judged_ref, out, n_in)
+        if self.path != "whole":                       # lock drift and count from these cycles
+            F["drift"], F["fewest"], F["most"] = (F["inlock_drift"], F["inlock_fewest"],
+                                                  F["inlock_most"])
         sel = (d["t"] >= t0 - 2 * STEP) & (d["t"] <= t1 + 2 * STEP)
         F["spur_aux"] = M.spur_dbc(d["t"][sel], d["aux"][sel], F_REF, F_OUT)
         F["spur_main"] = M.spur_dbc(d["t"][sel], d["main"][sel], F_REF, F_OUT)
-        st, en = pulses(d, vdd, 0.3e-9, d["t"][-1])
-        if st.size < n_in:
-            raise BenchError(f"in-lock run: {st.size} injection pulses, need {n_in}")
-        st, en = st[-n_in:], en[-n_in:]
-        centres = (st + en) / 2
-        zc = stage1_zc(d)
-        x = inj_offsets(st, en, zc, 0.5 / F_OUT)
-        F["x"] = x
-        F["inj"] = abs(float(np.mean(x)) - self.xfer["x0"]) * 1e12
-        F["inj_ring"] = abs(float(np.mean(x))) * 1e12
-        F["inj_node"] = M.inj_err_ps(centres, zc)
-        h = x.size // 2
-        F["inj_move"] = abs(float(np.mean(x[h:]) - np.mean(x[:h]))) * 1e12
-        F["pulse_ps"] = float(np.mean(en - st)) * 1e12
-        samp = edges(d, "samp", vdd)
-        sv = [samp[(samp > c - T_OUT) & (samp < c + T_OUT)] for c in centres]
-        F["samp_vs_centre"] = float(np.mean([s[0] - c for s, c in zip(sv, centres)
-                                             if s.size])) * 1e12
         F["power"] = M.power_mw(d["t"], -d["idd"], vdd, t0, t1)
-        rs = ref[ref > 0.3e-9]
-        F["dv_inj"] = (float(d["vctrl"][-1]) - float(np.interp(rs[0] - 20e-12, d["t"],
-                                                                d["vctrl"]))) * 1e3
-        refi = edges(d, "refi", vdd)
-        fbe = edges(d, "fb", vdd)
-        pe = [fbe[np.argmin(np.abs(fbe - r))] - r for r in refi[refi > rs[0]]]
-        F["pfd_err"] = float(np.mean(pe)) * 1e12 - self.delta_b * 1e12
-        # fb later than at the balance gives UP (vctrl falls); earlier gives DN (vctrl rises)
-        F["correction"] = (int(F["dv_inj"] * F["pfd_err"] < 0)
-                           if abs(F["pfd_err"]) > 0.05 else 1)
+        R = inlock_reading(d, ref, vdd, lead, n_in, n_all)
+        F.update(R)
+        st, en, centres = R["starts"], R["ends"], R["centres"]
+        k0 = lead + n_in
+        zc = stage1_zc(d)
+        x = inj_offsets(st[lead:k0], en[lead:k0], zc, 0.5 / F_OUT)
+        F["x"] = x
+        F["inj_ring"] = abs(float(np.mean(x))) * 1e12
+        F["pulse_ps"] = float(np.mean(en[lead:k0] - st[lead:k0])) * 1e12
+        samp = edges(d, "samp", vdd)
+        sv = [samp[(samp > c - T_OUT) & (samp < c + T_OUT)] for c in centres[lead:k0]]
+        F["samp_vs_centre"] = float(np.mean([s_[0] - c for s_, c in zip(sv, centres[lead:k0])
+                                             if s_.size])) * 1e12
+        # a correction of the right sign (the step run with injection on): the reference moved
+        # REF_SHIFT later, so fb comes early at the PFD: DN pulses raise vctrl (Kvco < 0) and
+        # the ring slows until it has caught up; judged only where both the error and the move
+        # are large enough to read (else the bench fails: main)
+        sd = srun.data
+        rs = edges(sd, "ref", vdd)
+        rs = rs[rs > self.first_pin[srun.name] - 20e-12]
+        refi = edges(sd, "refi", vdd)
+        fbe = edges(sd, "fb", vdd)
+        ri = refi[refi > rs[0]]
+        if ri.size == 0 or fbe.size == 0:
+            raise BenchError(f"{srun.name}: no reference comparison")
+        F["pfd_err"] = float(fbe[np.argmin(np.abs(fbe - ri[0]))] - ri[0]) * 1e12 - \
+            self.delta_b * 1e12
+        v_a = float(np.interp(rs[0] - 20e-12, sd["t"], sd["vctrl"]))
+        v_b = float(np.interp(rs[min(9, rs.size - 1)], sd["t"], sd["vctrl"]))
+        F["dv_inj"] = (v_b - v_a) * 1e3
+        # fb earlier than at the balance gives DN (vctrl rises); later gives UP (vctrl falls)
+        F["correction_judged"] = int(abs(F["pfd_err"]) >= CORR_MIN_PS
+                                     and abs(F["dv_inj"]) >= CORR_MIN_MV)
+        F["correction"] = int(F["dv_inj"] * F["pfd_err"] < 0)
         # injection off, pump on: the step less what the output has caught up, and vctrl's
         # move, which must have the right sign: a later reference gives DN pulses, which raise
         # vctrl (Kvco < 0), slowing the ring
         _, u_pump = self.step_errors(self.pump, settled=0.0)
-        _, u_half = self.step_errors(self.pump_half, settled=0.0)
         u_pump = REF_SHIFT - (u_pump - u_pump[0])
-        u_half = REF_SHIFT - (u_half - u_half[0])
         F["u_pump"] = u_pump
-        F["pump_halving_ps"] = float(np.max(np.abs(u_pump[:len(u_half)] - u_half))) * 1e12
         pd = self.pump.data
         rp = edges(pd, "ref", vdd)
         rp = rp[rp > 0.3e-9]
@@ -2332,8 +2457,6 @@ def figure_lines(lp, F, corner, behav):
     out.append(f"f_op_err = {lp.freq_err_check:.3e}")
     out.append(f"ring_deck_err = {lp.ring_deck_err:.3e}")
     out.append(f"kvco_ghz_per_v = {lp.kv / 1e9:.4g}")
-    out.append(f"step_halving_rel = {abs(lp.halving):.3e}")
-    out.append(f"step_halving_ok = {int(abs(lp.halving) < HALVING_TOL)}")
     out.append(f"pump_balance_ps = {lp.delta_b * 1e12:.4f}")
     out.append(f"sel_code = {lp.sel}")
     out.append(f"dcdl_code = {lp.code}")
@@ -2342,16 +2465,17 @@ def figure_lines(lp, F, corner, behav):
     out.append(f"trim_agree = {int(lp.code_sampler is not None and abs(lp.code_sampler - lp.code_timing) <= 1)}")
     out.append(f"sampler_agree = {lp.samp_agree}")
     out.append(f"sampler_flip = {lp.samp_flip}")
-    out.append(f"inj_x0_ps = {lp.xfer['x0'] * 1e12:.4f}")
-    out.append(f"inj_xfer_slope = {lp.xfer['slope']:.4f}")
-    out.append(f"inj_pred_ps = {lp.inj_pred * 1e12:.4f}")
+    out.append(f"# the transfer fit (xfer, ring deck) sets only the closed runs' starting vctrl: "
+               f"no-shift point {lp.xfer['x0'] * 1e12:+.4f} ps from the crossing, slope "
+               f"{lp.xfer['slope']:.4f}, the code's pulse {lp.inj_pred * 1e12:+.4f} ps from it")
     out.append(f"div_ratio = {N_DIV}")
     if lp.path == "whole":
         out.append("# below: start_err_ps, the first 20 edges, lock_drift_ps and cycles_per_ref "
                    "from the whole-transistor settled run (settled.sp, schematic, "
-                   f"{POINTS_COARSE} points a cycle); spurs, injection, power from the last "
-                   f"{lp.n_inlock} reference cycles of the in-lock run (inlock.sp, schematic, "
-                   f"{POINTS} points a cycle)")
+                   f"{POINTS_COARSE} points a cycle); spurs, injection, power from "
+                   f"{lp.n_inlock} reference cycles of the in-lock run after its "
+                   f"{lp.inlock_lead} lead cycles (inlock.sp, schematic, {POINTS} points a "
+                   f"cycle), beta from its last {len(BETA_CODES)}, the DCDL code stepped")
     else:
         out.append("# below: the two-run path: start_err_ps and the first 20 edges from the "
                    "settling run with the rings and the divider as fitted stand-ins (bsettle.sp, "
@@ -2369,28 +2493,40 @@ def figure_lines(lp, F, corner, behav):
     out.append(f"spur_aux_dbc = {fmt(F['spur_aux'])}")
     out.append(f"spur_main_dbc = {fmt(F['spur_main'])}")
     out.append(f"spur_aux_below_main_db = {fmt(F['spur_main'] - F['spur_aux'])}")
+    out.append(f"spur_main_implied_dbc = {fmt(F['spur_main_implied'])}")
+    out.append(f"restored_phase_ps = {fmt(F['P_mean_ps'])}")
+    out.append(f"restored_phase_period_ps = {fmt(F['P_period_ps'])}")
+    out.append(f"restore_fit_resid_ps = {fmt(F['restore_resid_ps'])}")
+    out.append(f"beta_up = {fmt(F['beta_up'])}")
+    out.append(f"beta_down = {fmt(F['beta_down'])}")
+    out.append(f"beta = {fmt(F['beta'])}")
+    out.append(f"beta_disagree_pct = {fmt(100 * F['beta_disagree'])}")
     out.append(f"inj_err_ps = {fmt(F['inj'])}")
+    out.append(f"inj_err_signed_ps = {fmt(F['inj_signed'])}")
     out.append(f"inj_err_ring_ps = {fmt(F['inj_ring'])}")
-    out.append(f"inj_err_node_ps = {fmt(F['inj_node'])}")
     out.append(f"inj_err_move_ps = {fmt(F['inj_move'])}")
     out.append(f"pulse_width_ps = {fmt(F['pulse_ps'])}")
     out.append(f"samp_vs_pulse_centre_ps = {fmt(F['samp_vs_centre'])}")
-    out.append(f"vctrl_move_inj_mv = {fmt(F['dv_inj'])}")
-    out.append(f"pfd_err_ps = {fmt(F['pfd_err'])}")
+    out.append(f"vctrl_move_step_mv = {fmt(F['dv_inj'])}")
+    out.append(f"pfd_err_step_ps = {fmt(F['pfd_err'])}")
     out.append(f"correction_right_sign = {F['correction']}")
     out.append(f"power_mw = {fmt(F['power'])}")
     out.append("# injection on (" + ("settled.sp" if lp.path == "whole" else
                                     "bsettle.sp, behavioural") + "): phase error (ps) at each "
                "reference edge, against the mean of the last 10")
     out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["err_on"]))
-    out.append("# injection: pulse centre against the ring's own crossing at each of the last "
-               f"{lp.n_inlock} pulses of inlock.sp (ps)")
+    out.append("# injection: pulse centre against the ring's own crossing at each of the "
+               f"{lp.n_inlock} judged pulses of inlock.sp (ps)")
     out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["x"]))
+    out.append("# the phase each judged pulse restores (ps; positive: the pulse sets the ring "
+               "later)")
+    out.append("# " + " ".join(f"{x * 1e12:.3f}" for x in F["P"]))
+    out.append("# beta steps: code step, the pulse's move (ps), beta")
+    out.append("# " + "; ".join(f"{c:+d} {dd * 1e12:+.3f} {b:.4f}" for c, dd, b in
+                                F["beta_steps"]))
     out.append(f"# injection off, pump on (pump.sp, {POINTS_COARSE} points a cycle): phase error"
                " (ps) at each reference edge: the step less what the output has caught up")
     out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["u_pump"]))
-    out.append(f"pump_step_halving_ps = {fmt(F['pump_halving_ps'])}")
-    out.append(f"pump_step_halving_ok = {int(F['pump_halving_ps'] < STEP_HALVING_PS)}")
     out.append(f"vctrl_move_pump_mv = {fmt(F['dv_pump'])}")
     out.append(f"vctrl_right_way = {F['right_way']}")
     return out
@@ -2433,12 +2569,7 @@ def main(argv=None):
         lp = Loop(setup)
         lp.run()
         fig = lp.figures()
-        if not fig["right_way"]:
-            fails.append(f"injection-off step: vctrl moved {fig['dv_pump']:+.4f} mV, the wrong "
-                         "way for a later reference")
-        if fig["inj_move"] > INJ_MOVE_PS:
-            fails.append(f"in-lock run: the injection error still moves "
-                         f"{fig['inj_move']:.3f} ps (limit {INJ_MOVE_PS} ps)")
+        fails = bench_failures(lp, fig)
         model_lines = model_agreement(setup, lp, fig)
         write_steps(setup, lp, fig)
     except (BenchError, M.MeasureError) as e:
@@ -2460,6 +2591,33 @@ def main(argv=None):
             print(f"loop bench FAILED: {f}", flush=True)
         return 1
     return 0
+
+
+def bench_failures(lp, F):
+    """The bench's own checks (each printed check is judged here or by a row): a reason for
+    every one that fails."""
+    fails = []
+    if not lp.band_ok:
+        fails.append(f"band search: no band brackets the count target (band {lp.band} kept); "
+                     "the logic would end in cal_fail")
+    if not F["right_way"]:
+        fails.append(f"injection-off step: vctrl moved {F['dv_pump']:+.4f} mV, the wrong way "
+                     "for a later reference")
+    if not F["correction_judged"]:
+        fails.append(f"injection-on step: the first comparison {F['pfd_err']:+.3f} ps off the "
+                     f"balance and vctrl's move {F['dv_inj']:+.4f} mV are too small to judge "
+                     f"the correction's sign (at least {CORR_MIN_PS} ps and {CORR_MIN_MV} mV)")
+    elif not F["correction"]:
+        fails.append(f"injection-on step: vctrl moved {F['dv_inj']:+.4f} mV with fb "
+                     f"{F['pfd_err']:+.3f} ps from the balance: the wrong sign")
+    if F["inj_move"] > INJ_MOVE_PS:
+        fails.append(f"in-lock run: the injection error still moves {F['inj_move']:.3f} ps "
+                     f"(limit {INJ_MOVE_PS} ps)")
+    if F["beta_disagree"] > BETA_AGREE:
+        fails.append(f"beta: {F['beta_up']:.4f} stepping up, {F['beta_down']:.4f} stepping "
+                     f"down, {100 * F['beta_disagree']:.1f} % apart (limit "
+                     f"{100 * BETA_AGREE:.0f} %)")
+    return fails
 
 
 def write_steps(setup, lp, fig):
@@ -2500,8 +2658,9 @@ def model_agreement(setup, lp, fig):
         # the ring at the step runs' own step (POINTS_COARSE): 3.0 GHz at v_at[POINTS_COARSE]
         # on the whole deck (the check run's correction is in it), the gain from the ring deck
         x = dict(lp.xfer)
+        delays = lp.step_delays(lp.trim_run)
         P = model.step_params(N_DIV, F_OUT, lp.kv, lp.v_at[POINTS_COARSE], x,
-                              lp.x_code + lp.e_trim, 21e-6, 21e-6, lpf)
+                              lp.x_code + lp.e_trim, 21e-6, 21e-6, lpf, delays=delays)
         P.update(pp)
         err_ps = lp.e_trim * 1e12
         on = {"n": N_DIV, "band": lp.band, "icp": lp.icp, "err_ps": err_ps,
@@ -2521,6 +2680,8 @@ def model_agreement(setup, lp, fig):
     fig["model_vctrl_off"] = r["off"]["vctrl_v"]
     return [f"model_err_on_pct = {fmt(a_on)}", f"model_err_off_pct = {fmt(a_off)}",
             f"model_err_pct = {fmt(max(a_on, a_off))}",
+            "# the model's delays, measured on trim_b (whole deck, this corner; ps): " + ", ".join(
+                f"{k[:-3]} {v:.2f}" for k, v in delays.items()),
             "# model (scripts/model.py step_pair at this corner's own fits) against the "
             "transistor steps: steps.csv in the run folder",
             "# model, injection on (ps): " + " ".join(f"{v:.2f}" for v in r["on"]["settled_ps"]),

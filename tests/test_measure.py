@@ -754,3 +754,125 @@ def test_inj_err_free_bad_input_fails():
         m.inj_err_free_ps(s, e, zc, half * 0.7)           # not half a period apart
     with pytest.raises(MeasureError):
         m.inj_err_free_ps([np.nan], [1e-9], zc, half)
+
+
+# ---------------------------------------------------------------------------------------------
+# restored_phase, beta_from_steps (design review R22, R32)
+
+T_REF4 = 4e-9
+T_RING = 1 / 3.0e9
+
+
+def synthetic_ring(jumps, t_free=T_RING * (1 - 6e-4), n_pulses=None, t0=0.2e-9,
+                   pulse_at=1.0e-9, width=80e-12, extra=None):
+    """Upward crossings of a ring that runs free at t_free and is set later by jumps[k] at
+    pulse k (pulses one reference period apart, each width wide); extra: (time, jump) of a
+    disturbance that no pulse list names. Returns (crossings, starts, ends, t_end)."""
+    n = len(jumps) if n_pulses is None else n_pulses
+    starts = pulse_at + T_REF4 * np.arange(n)
+    ends = starts + width
+    t_end = starts[-1] + T_REF4
+    t, out, shift = t0, [], 0.0
+    events = sorted([(s + width / 2, j) for s, j in zip(starts, jumps)]
+                    + ([extra] if extra else []))
+    e = 0
+    while t < t_end:
+        while e < len(events) and events[e][0] <= t:
+            shift += events[e][1]
+            e += 1
+        out.append(t + shift)
+        t += t_free
+    return np.array(out), starts, ends, t_end
+
+
+@pytest.mark.parametrize("p", [2.5 * PS, -1.7 * PS])
+def test_restored_phase_known_step_per_pulse_both_signs(p):
+    zc, st, en, t_end = synthetic_ring([p] * 6)
+    jumps, periods, res = m.restored_phase(zc, st, en, t_end)
+    assert jumps.size == 5
+    assert jumps == pytest.approx([p] * 5, abs=1e-15)
+    assert periods == pytest.approx([T_RING * (1 - 6e-4)] * 6, rel=1e-9)
+    assert res < 1e-15
+
+
+def test_restored_phase_unequal_steps_in_their_order():
+    steps = [1 * PS, 3 * PS, -2 * PS, 0.5 * PS, 4 * PS]
+    zc, st, en, t_end = synthetic_ring(steps)
+    jumps, _, _ = m.restored_phase(zc, st, en, t_end)
+    assert jumps == pytest.approx(steps[1:], abs=1e-15)
+    zc, st, en, t_end = synthetic_ring(steps[::-1])
+    jumps, _, _ = m.restored_phase(zc, st, en, t_end)
+    assert jumps == pytest.approx(steps[::-1][1:], abs=1e-15)
+
+
+def test_restored_phase_fails_on_a_window_that_holds_a_pulse():
+    # a 2 ps move between pulses 2 and 3 that no pulse list names: its window is not a line
+    zc, st, en, t_end = synthetic_ring([2 * PS] * 6, extra=(st3 := 1.0e-9 + 2.5 * T_REF4,
+                                                               2 * PS))
+    with pytest.raises(MeasureError, match="disturbance"):
+        m.restored_phase(zc, st, en, t_end)
+
+
+def test_restored_phase_fails_on_garbled_or_missing_input():
+    zc, st, en, t_end = synthetic_ring([2 * PS] * 4)
+    with pytest.raises(MeasureError, match="missing or extra"):      # a glitch mid-period
+        m.restored_phase(np.sort(np.append(zc, zc[20] + T_RING / 2)), st, en, t_end)
+    # a crossing lost is counted across by its neighbours: the same jumps
+    jumps, _, _ = m.restored_phase(np.delete(zc, 20), st, en, t_end)
+    assert jumps == pytest.approx([2 * PS] * 3, abs=1e-15)
+    with pytest.raises(MeasureError):
+        m.restored_phase(zc, st, en[:-1], t_end)                   # lengths differ
+    with pytest.raises(MeasureError):
+        m.restored_phase(zc, en, st, t_end)                        # ends before starts
+    with pytest.raises(MeasureError, match="crossings between"):
+        m.restored_phase(zc[:10], st, en, t_end)                   # windows empty
+    with pytest.raises(MeasureError):
+        m.restored_phase(zc, st, en, en[-1])                       # t_end inside a pulse
+    with pytest.raises(MeasureError):
+        m.restored_phase([], st, en, t_end)
+
+
+def test_restored_phase_a_slip_fails():
+    zc, st, en, t_end = synthetic_ring([2 * PS, 2 * PS, T_RING / 2, 2 * PS])
+    with pytest.raises(MeasureError):
+        m.restored_phase(zc, st, en, t_end)
+
+
+def lock_with_steps(beta, x_eq, shifts):
+    """The phase each pulse restores in a loop held by injection alone: a pulse restores beta
+    times its offset from the no-shift point; the ring drifts beta x_eq between pulses."""
+    r, out = 0.0, []
+    for d in shifts:
+        p = beta * (x_eq + d - r)
+        out.append(p)
+        r += p - beta * x_eq
+    return np.array(out)
+
+
+@pytest.mark.parametrize("beta", [0.33, 0.138])
+def test_beta_from_steps_known_beta_up_and_down(beta):
+    x_eq = 8 * PS
+    shifts = [1.1 * PS, 0.0, -0.9 * PS, 0.0]
+    p = lock_with_steps(beta, x_eq, shifts)
+    got = m.beta_from_steps(p, beta * x_eq, shifts)
+    assert [k for k, _ in got] == [0, 2]
+    assert [b for _, b in got] == pytest.approx([beta, beta], rel=1e-9)
+
+
+def test_beta_from_steps_a_wrong_base_or_sign_shows():
+    beta, x_eq = 0.3, 8 * PS
+    shifts = [1.0 * PS, 0.0, -1.0 * PS, 0.0]
+    p = lock_with_steps(beta, x_eq, shifts)
+    got = m.beta_from_steps(p, beta * x_eq, [-s for s in shifts])   # steps read the wrong way
+    assert got[0][1] == pytest.approx(-beta, rel=1e-9) and got[1][1] < 0
+    up, down = [b for _, b in m.beta_from_steps(p, beta * x_eq + 0.2 * PS, shifts)]
+    assert abs(up - down) / abs(up + down) > 0.3                    # a base 0.2 ps off splits them
+
+
+def test_beta_from_steps_fails_without_a_step_or_on_garbled_input():
+    with pytest.raises(MeasureError, match="no pulse"):
+        m.beta_from_steps([1e-12, 1e-12], 1e-12, [0.0, 0.0])
+    with pytest.raises(MeasureError):
+        m.beta_from_steps([1e-12], 1e-12, [1e-12, 0.0])
+    with pytest.raises(MeasureError):
+        m.beta_from_steps([float("nan")], 1e-12, [1e-12])

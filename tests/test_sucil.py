@@ -218,20 +218,23 @@ def fake_loop():
     xfer = dict(x0=-4e-12, slope=0.3)
     return types.SimpleNamespace(band=3, band_ok=True, icp=1, gain_count=20,
                                  v_at={S.POINTS: 0.341234, S.POINTS_COARSE: 0.3413}, freq_err_check=2e-5,
-                                 ring_deck_err=3e-6, kv=-19e9, halving=3e-5, delta_b=1.5e-12,
+                                 ring_deck_err=3e-6, kv=-19e9, delta_b=1.5e-12,
                                  sel=7, code=12, code_timing=13, code_sampler=12,
                                  samp_agree=3, samp_flip=1, xfer=xfer, inj_pred=0.5e-12,
                                  path="whole", settled_wall_pred=1500.0, n_inlock=4,
-                                 scan_settle_pct=0.15)
+                                 inlock_lead=4, scan_settle_pct=0.15)
 
 
 def fake_figures():
     return dict(drift=0.8, fewest=11, most=13, start_err=24.5, spur_aux=-50.0,
-                spur_main=-40.0, inj=1.2, inj_move=0.1, inj_ring=0.5, inj_node=15.0,
+                spur_main=-40.0, inj=1.2, inj_signed=-1.2, inj_move=0.1, inj_ring=0.5,
                 power=5.5, samp_vs_centre=0.3, pulse_ps=90.0, err_on=np.zeros(20),
-                x=np.zeros(4), u_pump=np.zeros(20), pump_halving_ps=0.2, dv_pump=0.05,
-                right_way=1, dv_inj=0.01, pfd_err=-1.0, correction=1, inlock_drift=0.3,
-                inlock_fewest=12, inlock_most=12)
+                x=np.zeros(4), u_pump=np.zeros(20), dv_pump=0.05,
+                right_way=1, dv_inj=0.03, pfd_err=-24.0, correction=1, correction_judged=1,
+                inlock_drift=0.3, inlock_fewest=12, inlock_most=12, spur_main_implied=-44.0,
+                P_mean_ps=-0.4, P_period_ps=-0.41, restore_resid_ps=0.05, P=np.full(4, -0.4e-12),
+                beta_up=0.32, beta_down=0.34, beta=0.33, beta_disagree=0.06,
+                beta_steps=[(1, 1.1e-12, 0.32), (-1, -1.0e-12, 0.34)])
 
 
 def test_figure_lines_print_every_row_and_cycles_twice():
@@ -246,10 +249,14 @@ def test_figure_lines_print_every_row_and_cycles_twice():
     assert vals["cycles_per_ref"] == [11, 13]                 # fewest, then most
     assert vals["spur_aux_below_main_db"] == [10.0]           # main - aux, in dB
     for row in ("lock_drift_ps", "start_err_ps", "spur_aux_dbc", "spur_main_dbc", "inj_err_ps",
-                "power_mw", "step_halving_ok", "ring_deck_err", "pump_step_halving_ok",
-                "vctrl_right_way", "sampler_flip", "inj_err_ring_ps", "inj_err_node_ps",
-                "settled_path_whole", "dcdl_code_sampler", "dcdl_code_timing", "trim_agree"):
+                "power_mw", "ring_deck_err", "beta", "beta_up", "beta_down", "restored_phase_ps",
+                "spur_main_implied_dbc", "vctrl_right_way", "sampler_flip", "inj_err_ring_ps",
+                "settled_path_whole", "dcdl_code_sampler", "dcdl_code_timing", "trim_agree",
+                "correction_right_sign"):
         assert row in vals
+    # the checks that nothing judged (design review R27) are gone
+    for gone in ("step_halving_ok", "pump_step_halving_ok", "inj_err_node_ps"):
+        assert gone not in vals
     assert vals["trim_agree"] == [1.0]
     assert vals["inj_err_ps"] == [1.2]
     assert not any("STAND-IN" in ln for ln in lines)
@@ -258,6 +265,23 @@ def test_figure_lines_print_every_row_and_cycles_twice():
     vals2 = dict(ln.split(" = ") for ln in S.figure_lines(lp, fig, "tt", [])
                  if not ln.startswith("#") and not ln.startswith("cycles_per_ref"))
     assert vals2["trim_agree"] == "0" and vals2["dcdl_code_sampler"] == "-1"
+
+
+def test_bench_failures_pass_a_sound_run_and_name_each_failed_check():
+    lp, F = fake_loop(), fake_figures()
+    assert S.bench_failures(lp, F) == []
+    bad = dict(F, correction=0, dv_inj=-0.03)                 # vctrl fell with fb early
+    assert any("wrong sign" in f for f in S.bench_failures(lp, bad))
+    small = dict(F, pfd_err=-0.5, correction_judged=0)          # too small an error to judge
+    assert any("too small to judge" in f for f in S.bench_failures(lp, small))
+    split = dict(F, beta_up=0.20, beta_down=0.40, beta=0.30, beta_disagree=0.2 / 0.3)
+    assert any("beta" in f for f in S.bench_failures(lp, split))
+    moving = dict(F, inj_move=0.5)
+    assert any("still moves" in f for f in S.bench_failures(lp, moving))
+    pump = dict(F, right_way=0, dv_pump=-0.05)
+    assert any("wrong way" in f for f in S.bench_failures(lp, pump))
+    lp.band_ok = False
+    assert any("cal_fail" in f for f in S.bench_failures(lp, F))
 
 
 # ---- continuing runs: end states, the ring deck, the reference across runs --------------------
@@ -857,3 +881,105 @@ def test_step_breaks_put_a_time_point_at_each_time_in_order():
     assert S.step_breaks([]) == [] and S.step_breaks([1e-12]) == []
     with pytest.raises(S.BenchError, match="closer"):
         S.step_breaks([3.13e-9, 3.131e-9])
+
+
+# ---- the in-lock run's injection reading (design review R22, R32) ----------------------------
+
+def synthetic_inlock(beta=0.3, drift=2.5e-12, lead=4, n_in=4, code_step=1.2e-12, vdd=0.7,
+                     dt=0.5e-12, pulse_lag=150e-12, width=80e-12):
+    """An in-lock run held by injection alone: the ring runs free between pulses and gains
+    `drift` (s) a reference period on the reference (fast: later crossings come early), and
+    each pulse restores beta times its offset from the point where a pulse moves nothing; in
+    lock that offset is drift / beta. After lead + n_in cycles the pulse moves code_step later
+    for one cycle, code_step earlier for the next, then back (BETA_CODES)."""
+    n_all = lead + n_in + len(S.BETA_CODES)
+    t_ref0 = 0.5e-9
+    ref_edges = t_ref0 + S.T_REF * np.arange(n_all)
+    shifts = [0.0] * (lead + n_in) + [k * code_step for k in S.BETA_CODES]
+    starts = ref_edges + pulse_lag + np.array(shifts)
+    x_eq = drift / beta
+    r, jumps = 0.0, []
+    for d_ in shifts:
+        p = beta * (x_eq + d_ - r)
+        jumps.append(p)
+        r += p - drift                    # the ring's own move since the steps began
+    t_end = ref_edges[-1] + 0.25 * S.T_REF
+    t = np.arange(0.0, t_end, dt)
+    tau = np.zeros_like(t)                # the ring's phase, as a delay (s)
+    tau -= drift / S.T_REF * t            # fast between pulses: crossings come earlier
+    for s, p in zip(starts + width / 2, jumps):
+        tau[t >= s] += p                  # the pulse sets it later by p
+    diff = np.sin(2 * math.pi * (t - tau) / (S.T_REF / S.N_DIV))
+    edge = 10e-12                         # linear edges: their mid-points fall between samples
+    pts_t = [0.0] + [x for s in starts for x in (s - edge / 2, s + edge / 2,
+                                                  s + width - edge / 2, s + width + edge / 2)]
+    gb = np.interp(t, pts_t, [vdd] + [vdd, 0.0, 0.0, vdd] * len(starts))
+    pts_t = [0.0] + [x for e in ref_edges for x in (e - edge / 2, e + edge / 2,
+                                                     e + S.T_REF / 2 - edge / 2,
+                                                     e + S.T_REF / 2 + edge / 2)]
+    ref = np.interp(t, pts_t, [0.0] + [0.0, vdd, vdd, 0.0] * len(ref_edges))
+    d = {"t": t, "s1p": 0.5 * diff, "s1n": -0.5 * diff, "gb": gb, "ref": ref}
+    return d, S.edges(d, "ref", vdd), n_all, jumps
+
+
+@pytest.mark.parametrize("drift", [2.5e-12, -1.8e-12])
+def test_inlock_reading_known_p_beta_and_error_both_signs(drift):
+    lead, n_in, beta = 4, 4, 0.3
+    d, ref, n_all, _ = synthetic_inlock(beta=beta, drift=drift, lead=lead, n_in=n_in)
+    R = S.inlock_reading(d, ref, 0.7, lead, n_in, n_all)
+    assert R["P_mean_ps"] == pytest.approx(drift * 1e12, abs=2e-3)
+    assert R["beta_up"] == pytest.approx(beta, rel=0.02)
+    assert R["beta_down"] == pytest.approx(beta, rel=0.02)
+    assert R["inj_signed"] == pytest.approx(drift / beta * 1e12, rel=0.02)
+    assert R["inj"] == pytest.approx(abs(drift) / beta * 1e12, rel=0.02)
+    assert R["inj_move"] < 0.01
+    # the main ring's spur that a sawtooth of P implies: 20 log10(f P)
+    assert R["spur_main_implied"] == pytest.approx(20 * math.log10(3e9 * abs(drift)), abs=0.02)
+
+
+def test_inlock_reading_a_larger_beta_reads_a_smaller_error():
+    d, ref, n_all, _ = synthetic_inlock(beta=0.6, drift=2.4e-12)
+    R = S.inlock_reading(d, ref, 0.7, 4, 4, n_all)
+    assert R["beta"] == pytest.approx(0.6, rel=0.02)
+    assert R["inj"] == pytest.approx(4.0, rel=0.02)            # 2.4 ps / 0.6, not / 0.3
+
+
+def test_inlock_reading_fails_on_a_missing_pulse_or_garbled_ring():
+    d, ref, n_all, _ = synthetic_inlock()
+    gb = d["gb"].copy()
+    gb[(d["t"] > ref[5]) & (d["t"] < ref[5] + 1e-9)] = 0.7    # pulse 5 never came
+    with pytest.raises(S.BenchError, match="pulses"):
+        S.inlock_reading(dict(d, gb=gb), ref, 0.7, 4, 4, n_all)
+    s1 = d["s1p"].copy()
+    k = np.searchsorted(d["t"], ref[6] + 1.5e-9)
+    s1[k:k + 40] = 0.5                                        # a glitch between pulses
+    with pytest.raises(S.M.MeasureError):
+        S.inlock_reading(dict(d, s1p=s1), ref, 0.7, 4, 4, n_all)
+
+
+def test_step_delays_known_answers_and_too_few_edges():
+    vdd, T = 0.7, S.T_OUT
+    t = np.arange(0.0, 6e-9, 0.5e-12)
+    diff = np.sin(2 * math.pi * t / T)                     # upward crossings at k T
+
+    def square(delay):                                     # rises at k T + delay, 10 ps edges
+        x = ((t - delay + T / 4) % T) - T / 4
+        return vdd * np.clip(0.5 + np.minimum(x, T / 2 - x) / 10e-12, 0, 1)
+    fe = [k * 12 * T + 45e-12 + 61e-12 + 35e-12 for k in range(1, 5)]   # every 12th mux edge
+    fb = np.interp(t, [x for e in fe for x in (e - 5e-12, e + 5e-12, e + 2e-9, e + 2.01e-9)],
+                   [0.0, vdd, vdd, 0.0] * len(fe))
+    d = {"t": t, "s1p": 0.3 * diff, "s1n": -0.3 * diff, "main": square(45e-12),
+         "muxo": square(45e-12 + 61e-12), "fb": fb}
+    run = types.SimpleNamespace(name="trim_b", data=d)
+    lp = types.SimpleNamespace(vdd=vdd, d_in=12e-12, code=5,
+                               code_delay=lambda: {5: 132e-12})
+    lp.divider_delay = lambda r: S.Loop.divider_delay(lp, r)
+    got = S.Loop.step_delays(lp, run)
+    assert got["refbuf_ps"] == pytest.approx(12.0)
+    assert got["phbuf_ps"] == pytest.approx(45.0, abs=0.05)
+    assert got["pmux_ps"] == pytest.approx(61.0, abs=0.05)
+    assert got["div_ps"] == pytest.approx(35.0, abs=0.05)
+    assert got["dcdl_ps"] == pytest.approx(120.0)
+    d2 = dict(d, muxo=np.zeros_like(t))
+    with pytest.raises(S.BenchError, match="too few"):
+        S.Loop.step_delays(lp, types.SimpleNamespace(name="x", data=d2))
