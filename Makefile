@@ -10,7 +10,7 @@ CORNERS := tt ss ff
 BLOCKS  := repbias inj trim phbuf pmux div fcnt pfd cp pregen pgen dcdl sampler phsnap kicksync
 PY      ?= python3
 
-.PHONY: loop loop-corners test osc osc-mm osc-mm-64 blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench model-bench crossings jitter jitter-plot jitter-isf-half
+.PHONY: loop loop-corners test osc osc-step-check osc-mm osc-mm-64 blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench model-bench crossings jitter jitter-plot jitter-isf-half
 
 # the loop bench at all three corners (CI runs it at tt only: doc/loopbench.md, doc/ci-time.md)
 loop-corners:
@@ -24,6 +24,14 @@ test:
 
 osc:
 	for c in $(CORNERS); do signoff sim $(CONFIG) osc --corner $$c --out build/osc_$$c || exit 1; done
+
+# The osc bench with its step-halving check (outside CI, which runs the bench without it): the
+# tuning runs that give f_high and f_low run again at half their step, and a point that moves over
+# 0.3 % fails the run (scripts/osc.py STEP_CHECK, STEP_TOL); two tuning runs more than the bench.
+# STEP_CORNERS picks the corners; doc/osc-design.md records its runs.
+STEP_CORNERS ?= tt
+osc-step-check:
+	for c in $(STEP_CORNERS); do OSC_STEP_CHECK=1 signoff sim $(CONFIG) osc --corner $$c --out build/osc_step_$$c || exit 1; done
 
 # The oscillator mismatch bench (scripts/oscmm.py) at every corner (8 seeds; not in CI: benches/long.toml), and
 # with 64 seeds a corner and the half-step check (outside CI: eight times a corner's 8-seed CPU,

@@ -12,13 +12,19 @@ prints, as `name = number`:
   overlap_min_pct        the smallest overlap of adjacent bands, % of the narrower band's span
   fine_bNN_pct           each band's fine range over the window, span / centre, %
   fNN_lo_ghz, fNN_hi_ghz each band's ends
-  f_fixed_ghz            frequency at fixed capacitance: band 0 with every capacitor at its
-                         nominal value (cscale 1 at every corner), vctrl at the window's middle;
-                         the ff/ss spread is f_fixed_ghz at ff over that at ss (two corner runs)
-  step_halving_ppm       f_fixed moved by halving the step
   order_errors           phase ports that do not lead the next port by one step after start-up,
                          worst over the adverse starts; order_errors_START for each start
+  step_check_ppm         only with OSC_STEP_CHECK=1 (make osc-step-check, never in CI): the
+                         largest move of a tuning point's frequency at half the step (below)
   cpu_s                  CPU time of this script and its ngspice children
+
+The rows read f_low_ghz (range_low), f_high_ghz (range_high; range_high_cold at ss, -40 C),
+overlap_min_pct (band_overlap) and order_errors (phase_order; phase_order_cold at ss, -40 C);
+the window, vbn, each band's fine range and ends and the CPU are figures for the design notes
+and the review, judged by no row. Every run of the bench feeds a row: the DC sweep and the scan
+set the window and the tuning runs' windows and steps, the tuning runs give the ranges and the
+overlap, the adverse starts the order. (Design review R27 took out the runs nothing judged: a
+fixed-capacitance point and its half-step twin, and a start from the right map.)
 
 Usable vctrl window: where the replica bias and the swing still work.
   1. Replica bias (lower end): a DC sweep of vctrl with the repbias block and a bench copy of a
@@ -31,16 +37,22 @@ Usable vctrl window: where the replica bias and the swing still work.
 The window's N_VCTRL points are spaced evenly; a band's range is the span of its frequencies at
 those points, and every point must pass the same checks, else the bench fails.
 
-Runs: one tuning run per vctrl point, the band code stepped through the 16 bands by PWL sources
-(code bits through a source resistance with finite edges); the replica bias's loop is slow, so
-vctrl is held in a run and the run starts at the loop's DC operating point. Every run has a
-fixed step of 1/POINTS_PER_CYCLE of its fastest cycle (from the scan). Runs go side by side,
-OSC_JOBS at once, one thread each.
+Runs: two tuning runs per vctrl point (bands 0..7 and 8..15), the band code stepped through the
+bands by PWL sources (code bits through a source resistance with finite edges); the replica
+bias's loop is slow, so vctrl is held in a run and the run starts at the loop's DC operating
+point. Every run has a fixed step of 1/POINTS_PER_CYCLE of its fastest cycle (from the scan).
+Runs go side by side, OSC_JOBS at once, one thread each.
+
+Step-halving check (OSC_STEP_CHECK=1, set only by make osc-step-check; CI runs the bench without
+it): the tuning runs of STEP_HALF_RUNS (bands 0..7 at the window's low end, which give f_high,
+and bands 8..15 at its upper end, which give f_low) run again at half their step (halfNa,
+halfNb); every band point's frequency must move by at most STEP_TOL, and every point must be
+measured at both steps, else the bench fails (step_check).
 
 Adverse starts (design review R1, R14): each of the seven wrong port maps (auxiliary rings
-inverted and/or swapped), all rings in phase, and a supply ramp from 0; the right map runs as a
-control without requests. The kicks go through the IP's own retimer, spice/kicksync.sp, wired as
-spice/sucil_ana.sp wires it: its 24 inputs are the phase buffers' outputs by port index, of
+inverted and/or swapped), all rings in phase, and a supply ramp from 0 (nine runs). The kicks
+go through the IP's own retimer, spice/kicksync.sp, wired as spice/sucil_ana.sp wires it: its 24
+inputs are the phase buffers' outputs by port index, of
 which it clocks kick1 by the main ring's stage-4 outn and kick2 by its stage-1 outp
 (KICK_CLOCK_LAGS, KICKSYNC_CLOCKS), its outputs drive the tro's kick1 kick2, and the
 bench drives only its two request inputs, as the logic does (kick_req[1:0], through R_SRC with
@@ -89,9 +101,10 @@ N_PH = measure.N_PHASES  # 24 phases
 TSTEP = 5e-12           # fixed step of the scan (it only sizes windows and checks swing):
                         # 40 points a cycle at 5 GHz
 POINTS_PER_CYCLE = 50   # other runs: a fixed step of 1/50 of the run's fastest cycle (the
-                        # frequency rule), from the scan; checked once by halving (fixed point)
-STEP_MAX = 5e-12        # cap of the step of the scan and fixed-point runs (10 ps aborted
-                        # at ff when the runs started under uic: doc/notes/oscbench-uic-start.md)
+                        # frequency rule), from the scan; checked by halving outside CI
+                        # (STEP_CHECK, make osc-step-check)
+STEP_MAX = 5e-12        # cap of the step of the scan runs (10 ps aborted at ff when the runs
+                        # started under uic: doc/notes/oscbench-uic-start.md)
 STEP_MAX_START = STEP_MAX  # cap of the start runs' step (1/50 of the start band's cycle below
                         # it): at 6.5 ps three map starts at ff stopped with 'timestep too small'
                         # at vctrl as a kick was released (run osc_ff_G), where 5 ps ran
@@ -153,15 +166,22 @@ START_OPTIONS = ".option rshunt=1e10"  # 0.1 nA/V from each node to ground. With
                         # The weakest DC path it parallels is phbuf's 1 Mohm feedback: 1e-4 of it.
                         # The start decks carry it as written; every deck may also take it, or
                         # lose it, in its other operating-point attempts (op_alternatives)
-T_CONTROL = 5.0e-9      # length of the right-map control (no requests)
 T_RAMP = 1.0e-9         # supply ramp from 0 for the ramp start
 T_RAMP_WAIT = 26e-9     # ramp start: requests come this much later (the sequencer's wait after
                         # power-up; the replica bias needs ~21 ns at tt to start the rings)
-FIXED_CODE = 0          # f_fixed: band code 0 (no switched capacitor) ...
-FIXED_CSCALE = 1.0      # ... with capacitors held at their nominal value at every corner
 F_START = 3.0e9         # start runs use the band nearest this frequency at the window's middle
 DC_FROM = 0.05          # the DC sweep runs from 0.05 V to vdd - 0.05 V
 SCAN_STEP = 0.03        # vctrl step of the scan for the window's upper end
+STEP_CHECK = os.environ.get("OSC_STEP_CHECK", "0") == "1"  # the step-halving check: two
+                        # tuning runs again at half their step (make osc-step-check only; CI
+                        # runs without it: nothing there reads it, and it costs two tuning runs)
+STEP_HALF_RUNS = ((0, 0), (N_VCTRL - 1, 1))  # ... the runs rerun: (vctrl point, half of the
+                        # bands): bands 0..7 at the window's low end, which give f_high (row
+                        # range_high), and bands 8..15 at its upper end, which give f_low
+                        # (range_low); every band point of both is compared
+STEP_TOL = 3e-3         # a point's frequency may move 0.3 % at half the step: a twentieth of the
+                        # smallest margin of a range row measured on these runs (range_high with
+                        # 0.3 fF of wire at ss, 125 C: 3.202 GHz, 6.7 %, doc/review.md R9)
 JOBS = int(os.environ.get("OSC_JOBS", "2"))  # ngspice processes at once (one thread each)
 RUN_TIMEOUT_S = 3600    # one ngspice run (a hung run; at nice 10 beside the loop bench a run
                         # takes several times its CPU)
@@ -413,15 +433,12 @@ def code_bit(code, bit):
     return (code >> bit) & 1
 
 
-def bench_core(c, tro, vdd_src, vctrl_src, band_srcs, kick_srcs, cscale=None, req_srcs=None):
+def bench_core(c, tro, vdd_src, vctrl_src, band_srcs, kick_srcs, req_srcs=None):
     """Netlist of the bench around the tro: sources (each through R_SRC), the repbias block,
     a phase buffer on each of the 24 phases loaded by C_NEXT, cwire on every net wired here.
     kick_srcs: sources on the tro's kick inputs (tuning runs); or, with req_srcs, the kicks come
     from the kicksync block, whose request inputs these two sources drive."""
-    L = [f".include {c['header']}"]
-    if cscale is not None:
-        L.append(f".param cscale={cscale}  $ fixed-capacitance run: overrides the header's")
-    L.append(f".include {c['netlist']}")
+    L = [f".include {c['header']}", f".include {c['netlist']}"]
     L.append(inline_includes("spice/tro.sp", ROOT).rstrip())
     L.append("* noopiter: the operating point goes straight to gmin stepping (a first direct Newton "
              "step from 0 V gave NaN at -40 C: doc/notes/oscbench-cold-op.md); where it finds "
@@ -504,17 +521,6 @@ def deck_tuning(c, tro, sched, out, step=TSTEP):
     return "\n".join(L + control(tstop, out, tune_vectors(tro), step)) + "\n", tstop
 
 
-def deck_fixed(c, tro, vctrl, out, step=TSTEP, meas=T_MEAS):
-    """f_fixed: band FIXED_CODE at one vctrl, capacitors at FIXED_CSCALE."""
-    s = {"band": FIXED_CODE, "vctrl": vctrl, "t_set": 0.0, "t0": T_INIT, "t1": T_INIT + meas}
-    bands = [f"{c['vdd'] * code_bit(FIXED_CODE, i):g}" for i in range(4)]
-    L = [f"* osc bench: fixed capacitance point, corner {c['corner']}, step {step:g}"]
-    L += bench_core(c, tro, "{vdd}", f"{vctrl:.6g}", bands, {"kick1": "0", "kick2": "0"},
-                    cscale=FIXED_CSCALE)
-    L += ic_line(c, tro, tro["right_deg"], vctrl)
-    return "\n".join(L + control(s["t1"], out, tune_vectors(tro), step)) + "\n", s
-
-
 def kick_clock_ports(tro):
     """Port indices of the phases that clock kicksync: the main ring's (ring 0) outputs that lag
     its o1p by KICK_CLOCK_LAGS (ph21 and ph0 in the project's map)."""
@@ -555,16 +561,13 @@ def start_index(kind):
 
 
 def start_requests(kind):
-    """Request times of a start: None for the right-map control, else request_times()."""
-    if kind == "right":
-        return None
+    """Request times of an adverse start (request_times(), the ramp's after T_RAMP_WAIT)."""
     return request_times(start_index(kind), T_RAMP_WAIT if kind == "ramp" else 0.0)
 
 
 def start_length(kind):
-    """Stop time of a start run: T_SETTLE after kick_req[1] falls; T_CONTROL for the control."""
-    req = start_requests(kind)
-    return T_CONTROL if req is None else req[2] + T_SETTLE
+    """Stop time of a start run: T_SETTLE after kick_req[1] falls."""
+    return start_requests(kind)[2] + T_SETTLE
 
 
 # kicksync's storage nodes in its 'no kick' state, as fractions of vdd: the masters hold NOT kick
@@ -576,17 +579,14 @@ KICKSYNC_IC = {"m1_1": 1, "m2_1": 1, "x1_1": 0, "x2_1": 0, "m1_2": 1, "m2_2": 1,
 
 
 def deck_start(c, tro, kind, vctrl, band, out, step=TSTEP):
-    """An adverse start with seeded random kick requests through kicksync, or the right-map
-    control with no request."""
+    """An adverse start (one of STARTS) with seeded random kick requests through kicksync."""
     vdd = c["vdd"]
     bands = [f"{vdd * code_bit(band, i):g}" for i in range(4)]
     req = start_requests(kind)
-    reqs = (["0", "0"] if req is None else
-            [request_pwl(vdd, req[0], req[1]), request_pwl(vdd, req[0], req[2])])
-    L = [f"* osc bench: start {kind}, corner {c['corner']}"]
-    if req is not None:
-        L.append(f"* requests rise at {req[0]:.6g} s; kick_req[0] falls at {req[1]:.6g} s, "
-                 f"kick_req[1] at {req[2]:.6g} s (seed {KICK_SEED + start_index(kind)})")
+    reqs = [request_pwl(vdd, req[0], req[1]), request_pwl(vdd, req[0], req[2])]
+    L = [f"* osc bench: start {kind}, corner {c['corner']}",
+         f"* requests rise at {req[0]:.6g} s; kick_req[0] falls at {req[1]:.6g} s, "
+         f"kick_req[1] at {req[2]:.6g} s (seed {KICK_SEED + start_index(kind)})"]
     vec = [f"v(q{k})" for k in range(N_PH)]
     vec += [f"v({tro['phases'][0].lower()})", f"v({tro['phases'][12].lower()})", "v(kick1)",
             "v(kick2)"]
@@ -969,6 +969,34 @@ def kick_releases(d, vdd, req, ph0, ph12):
     return out
 
 
+def step_check(base, half, n_points, tol=STEP_TOL):
+    """The step-halving check: (worst, failures). base, half: {(run, band): frequency in Hz, or
+    None where the point was not usable}, the tuning runs' points and the same points at half
+    the step (half's keys name the base run). worst is the signed relative move f_half / f - 1
+    of largest size over the points; a move over tol, a point missing, unusable or not a
+    positive number on either side, or under n_points points, is a failure (BenchError when no
+    point can be compared)."""
+    fails, worst = [], None
+    if len(half) < n_points:
+        fails.append(f"step check: {len(half)} half-step points, expected {n_points}")
+    for key in sorted(half):
+        f, fh = base.get(key), half[key]
+        ok = all(x is not None and math.isfinite(float(x)) and float(x) > 0 for x in (f, fh))
+        if not ok:
+            fails.append(f"step check: run {key[0]} band {key[1]}: no usable frequency "
+                         f"(step {f}, half step {fh})")
+            continue
+        rel = float(fh) / float(f) - 1.0
+        if worst is None or abs(rel) > abs(worst):
+            worst = rel
+        if abs(rel) > tol:
+            fails.append(f"step check: run {key[0]} band {key[1]} moved {rel * 1e6:+.0f} ppm at "
+                         f"half the step (tolerance {tol * 1e6:.0f} ppm)")
+    if worst is None:
+        raise BenchError("step check: no point measured at both steps; " + "; ".join(fails))
+    return worst, fails
+
+
 def fmt(name, value, unit_digits=4):
     """`name = value` line; a value that is not a finite number is an error."""
     if value is None or not math.isfinite(float(value)):
@@ -1008,8 +1036,11 @@ def start_band(f0, f15):
     return min(range(N_BANDS), key=lambda b: abs(band_f(f0, f15, b) - F_START))
 
 
-def plan(c, tro, vpoints, f_at):
-    """Every transient of the corner: (name, deck text, what it is for)."""
+def plan(c, tro, vpoints, f_at, step_check=STEP_CHECK):
+    """Every transient of the corner: (name, deck text, what it is for). Each run feeds a row:
+    the tuning runs range_low, range_high (range_high_cold) and band_overlap, the adverse starts
+    phase_order (phase_order_cold). step_check adds the runs of STEP_HALF_RUNS again at half
+    their step (halfNa, halfNb: the check that make osc-step-check judges)."""
     vmid = (vpoints[0] + vpoints[-1]) / 2
     jobs = []
     for gi, v in enumerate(vpoints):
@@ -1017,22 +1048,20 @@ def plan(c, tro, vpoints, f_at):
         for hi_, (b0, b1) in enumerate(HALF_RUNS):
             bands = list(range(b0, b1))
             sched = schedule(bands, v, windows[b0:b1])
-            name = f"tune{gi}{'ab'[hi_]}"
-            text, tstop = deck_tuning(c, tro, sched, f"{name}.txt",
-                                      step_for(band_f(*f_at(v), b0), STEP_MAX_TUNE))
-            jobs.append((name, text, {"kind": "tune", "sched": sched, "tstop": tstop,
-                                      "alt": op_alternatives(text), "out": f"{name}.txt"}))
-    step = step_for(f_at(vmid)[0])
-    for name, step in (("fixed", step), ("fixed_half", step / 2)):
-        text, fs = deck_fixed(c, tro, vmid, f"{name}.txt", step,
-                              windows_from_scan(*f_at(vmid), bands=[FIXED_CODE])[0])
-        jobs.append((name, text, {"kind": "fixed", "sched": [fs], "tstop": fs["t1"],
-                                  "alt": op_alternatives(text), "out": f"{name}.txt"}))
+            step = step_for(band_f(*f_at(v), b0), STEP_MAX_TUNE)
+            runs = [(f"tune{gi}{'ab'[hi_]}", step, "tune")]
+            if step_check and (gi, hi_) in STEP_HALF_RUNS:
+                runs.append((f"half{gi}{'ab'[hi_]}", step / 2, "half"))
+            for name, st, kind in runs:
+                text, tstop = deck_tuning(c, tro, sched, f"{name}.txt", st)
+                jobs.append((name, text, {"kind": kind, "sched": sched, "tstop": tstop,
+                                          "step": st, "alt": op_alternatives(text),
+                                          "out": f"{name}.txt"}))
     band = start_band(*f_at(vmid))
     f_b = band_f(*f_at(vmid), band)
     step = step_for(f_b, STEP_MAX_START)
     t_order = max(T_ORDER, WINDOW_PERIODS / f_b)
-    for kind in ["right"] + STARTS:
+    for kind in STARTS:
         text = deck_start(c, tro, kind, vmid, band, f"start_{kind}.txt", step)
         jobs.append((f"start_{kind}", text,
                      {"kind": "start", "start": kind, "tstop": start_length(kind),
@@ -1158,6 +1187,7 @@ def main():
 
     # 4. tuning: every point of every band
     per_band = {b: [] for b in range(N_BANDS)}
+    tune_f = {}                         # (run, band): frequency, for the step check
     for name, meta in sorted(done.items()):
         if meta["kind"] != "tune":
             continue
@@ -1165,6 +1195,7 @@ def main():
             d = read_run(wd, meta["out"], meta["tstop"])
             for s in meta["sched"]:
                 p = point_figures(d, phases, s, vdd)
+                tune_f[(name, s["band"])] = p["f"] if p["ok"] else None
                 per_band[s["band"]].append((s["vctrl"], p))
                 rows.append((s["band"], s["vctrl"], p, "tune"))
                 if not p["ok"]:
@@ -1196,31 +1227,36 @@ def main():
     else:
         failures.append("f_low_ghz, f_high_ghz, overlap_min_pct: not every band measured")
 
-    # 5. frequency at fixed capacitance, and the step-halving check on it
-    fixed = {}
-    for name in ("fixed", "fixed_half"):
-        if name not in done:
-            continue
-        meta = done[name]
+    # 5. the step-halving check (OSC_STEP_CHECK=1, make osc-step-check; not in CI)
+    if STEP_CHECK:
+        half_f = {}
+        for gi, hi_ in STEP_HALF_RUNS:
+            name, base = f"half{gi}{'ab'[hi_]}", f"tune{gi}{'ab'[hi_]}"
+            meta = done.get(name)
+            if meta is None:
+                failures.append(f"step check: {name} did not run")
+                continue
+            try:
+                d = read_run(wd, meta["out"], meta["tstop"])
+                for s in meta["sched"]:
+                    p = point_figures(d, phases, s, vdd)
+                    half_f[(base, s["band"])] = p["f"] if p["ok"] else None
+            except (BenchError, measure.MeasureError, KeyError) as e:
+                failures.append(f"step check: {name}: {e}")
         try:
-            d = read_run(wd, meta["out"], meta["tstop"])
-            p = point_figures(d, phases, meta["sched"][0], vdd)
-            if not p["ok"]:
-                failures.append(f"{name}: not usable: {p['why']}")
-            if p["f"] is not None:
-                fixed[name] = p["f"]
-        except (BenchError, measure.MeasureError, KeyError) as e:
-            failures.append(f"{name}: {e}")
-    if "fixed" in fixed:
-        emit("f_fixed_ghz", fixed["fixed"] / 1e9)
+            n_half = sum(HALF_RUNS[h][1] - HALF_RUNS[h][0] for _, h in STEP_HALF_RUNS)
+            worst, fails_ = step_check(tune_f, half_f, n_half)
+            emit("step_check_ppm", worst * 1e6, 3)
+            failures += fails_
+        except BenchError as e:
+            failures.append(str(e))
     else:
-        failures.append("f_fixed_ghz: not measured")
-    if len(fixed) == 2:
-        emit("step_halving_ppm", (fixed["fixed_half"] - fixed["fixed"]) / fixed["fixed"] * 1e6, 3)
+        print("osc: note: step check not run (OSC_STEP_CHECK=0; make osc-step-check runs it)",
+              flush=True)
 
     # 6. order after the adverse starts
     worst = None
-    for kind in ["right"] + STARTS:
+    for kind in STARTS:
         name = f"start_{kind}"
         if name not in done:
             continue
@@ -1232,22 +1268,20 @@ def main():
             failures.append(f"{name}: order not measured: {e}")
             continue
         req = start_requests(kind)
-        if req is not None:
-            try:
-                rel = kick_releases(d, vdd, req, phases[0].lower(), phases[12].lower())
-                print(f"osc: note: start {kind}: requests rise at {req[0] * 1e9:.3f} ns, "
-                      f"fall at {req[1] * 1e9:.3f} and {req[2] * 1e9:.3f} ns; kick1 released "
-                      f"at {rel[0][0] * 1e9:.3f} ns ({rel[0][1]:.3f} T after the main ring's "
-                      f"crossing), kick2 at {rel[1][0] * 1e9:.3f} ns ({rel[1][1]:.3f} T)",
-                      flush=True)
-            except (BenchError, measure.MeasureError, KeyError) as e:
-                failures.append(f"{name}: kicks: {e}")
+        try:
+            rel = kick_releases(d, vdd, req, phases[0].lower(), phases[12].lower())
+            print(f"osc: note: start {kind}: requests rise at {req[0] * 1e9:.3f} ns, "
+                  f"fall at {req[1] * 1e9:.3f} and {req[2] * 1e9:.3f} ns; kick1 released "
+                  f"at {rel[0][0] * 1e9:.3f} ns ({rel[0][1]:.3f} T after the main ring's "
+                  f"crossing), kick2 at {rel[1][0] * 1e9:.3f} ns ({rel[1][1]:.3f} T)",
+                  flush=True)
+        except (BenchError, measure.MeasureError, KeyError) as e:
+            failures.append(f"{name}: kicks: {e}")
         if not math.isfinite(period):
             print(f"osc: note: start {kind}: some buffered phases do not run at the end of the "
                   f"run; all {N_PH} ports counted as order errors", flush=True)
         emit(f"order_errors_{kind}", errors)
-        if kind != "right":
-            worst = errors if worst is None else max(worst, errors)
+        worst = errors if worst is None else max(worst, errors)
     if worst is not None and all(f"start_{k}" in done for k in STARTS):
         emit("order_errors", worst)
     else:

@@ -253,14 +253,16 @@ def test_tuning_deck_has_header_netlist_and_fixed_step(tmp_path):
     assert "Xtro" in text and text.count("phbuf") >= 24
 
 
-def test_fixed_deck_overrides_cscale_after_the_header(tmp_path):
+def test_decks_take_the_corners_capacitors(tmp_path):
+    """No deck overrides the header's cscale (the fixed-capacitance run left the bench)."""
     c = corner(tmp_path)
     t = tro_dict(osc.inline_includes("spice/tro.sp", ROOT))
-    text, s = osc.deck_fixed(c, t, 0.4, "fixed.txt")
+    text, _ = osc.deck_tuning(c, t, osc.schedule([0, 1], 0.4), "tune0.txt")
     lines = text.splitlines()
     hdr = lines.index(f".include {c['header']}")
-    assert lines[hdr + 1].startswith(f".param cscale={osc.FIXED_CSCALE}")
-    assert s["band"] == osc.FIXED_CODE
+    assert lines[hdr + 1] == f".include {c['netlist']}"
+    for deck in (text, osc.deck_start(c, t, "inphase", 0.4, 8, "x.txt")):
+        assert not any(ln.startswith(".param cscale") for ln in deck.splitlines())
 
 
 def test_request_times_are_seeded_and_on_the_reference_grid():
@@ -277,18 +279,19 @@ def test_request_times_are_seeded_and_on_the_reference_grid():
             osc.request_times(bad)
 
 
-def test_every_start_has_its_own_seed_and_the_control_none():
+def test_every_start_has_its_own_seed_and_the_right_map_is_no_start():
     seen = set()
+    assert len(osc.STARTS) == 9                            # 7 wrong maps, in phase, ramp
     for kind in osc.STARTS:
         req = osc.start_requests(kind)
         assert req is not None and req[0] not in seen
         seen.add(req[0])
         assert osc.start_length(kind) == pytest.approx(req[2] + osc.T_SETTLE)
-    assert osc.start_requests("right") is None
-    assert osc.start_length("right") == osc.T_CONTROL
     assert osc.start_requests("ramp")[0] > osc.T_RAMP_WAIT
-    with pytest.raises(osc.BenchError):
-        osc.start_index("right")
+    # the right map's control run left the bench (nothing judged it): no deck, no length
+    for f in (osc.start_index, osc.start_requests, osc.start_length):
+        with pytest.raises(osc.BenchError):
+            f("right")
 
 
 def test_request_pwl_is_high_between_its_edges_only():
@@ -363,7 +366,7 @@ def test_start_deck_refuses_a_map_whose_kick_clocks_are_not_kicksyncs(tmp_path, 
     with pytest.raises(osc.BenchError):
         osc.deck_start(c, t, "map_s1i11", 0.4, 8, "x.txt")
     # the tuning decks do not use kicksync and still build
-    osc.deck_fixed(c, t, 0.4, "f.txt")
+    osc.deck_tuning(c, t, osc.schedule([0, 1], 0.4), "f.txt")
 
 
 def test_start_decks(tmp_path):
@@ -373,11 +376,12 @@ def test_start_decks(tmp_path):
     assert not any(ln.startswith(".ic") for ln in ramp.splitlines())
     assert "Vdd vdd 0 PWL(0 0" in ramp
     assert f"tran {osc.TSTEP:g} {osc.start_length('ramp'):.10g} 0 {osc.TSTEP:g} uic" in ramp
-    right = osc.deck_start(c, t, "right", 0.4, 8, "start_right.txt")
-    assert "Vkreq1 kreq1s 0 0" in right and "Vkreq2 kreq2s 0 0" in right   # no request
-    tran = next(ln for ln in right.splitlines() if ln.startswith("tran "))
-    assert not tran.endswith("uic") and ".ic v(ph0)" in right
-    ic = next(ln for ln in right.splitlines() if ln.startswith(".ic v(xks."))
+    with pytest.raises(osc.BenchError):
+        osc.deck_start(c, t, "right", 0.4, 8, "start_right.txt")      # no control run
+    inph = osc.deck_start(c, t, "inphase", 0.4, 8, "start_inphase.txt")
+    tran = next(ln for ln in inph.splitlines() if ln.startswith("tran "))
+    assert not tran.endswith("uic") and ".ic v(ph0)" in inph
+    ic = next(ln for ln in inph.splitlines() if ln.startswith(".ic v(xks."))
     assert "v(xks.m1_1)=0.7 " in ic and "v(xks.x2_2)=0 " in ic and ic.endswith("v(kick1)=0 v(kick2)=0")
     wrong = osc.deck_start(c, t, "map_s1i11", 0.4, 8, "x.txt")
     assert "Vkreq1 kreq1s 0 PWL" in wrong and "Vkreq2 kreq2s 0 PWL" in wrong
@@ -387,9 +391,11 @@ def test_start_decks(tmp_path):
     assert "Vkick1" not in wrong                            # no source on the kicks themselves
     assert osc.START_OPTIONS in wrong and osc.START_OPTIONS in ramp
     assert "v(kick1) v(kick2)" in wrong
-    # the map's phases are in the .ic: ring 1 inverted and swapped differs from the right map
-    assert [ln for ln in wrong.splitlines() if ln.startswith(".ic v(ph")] != \
-        [ln for ln in right.splitlines() if ln.startswith(".ic v(ph")]
+    # the map's phases are in the .ic: ring 1 inverted and swapped differs from all in phase
+    # and from the right map (the tuning decks' start)
+    tune, _ = osc.deck_tuning(c, t, osc.schedule([0], 0.4), "t.txt")
+    ics = [[ln for ln in d.splitlines() if ln.startswith(".ic v(ph")] for d in (wrong, inph, tune)]
+    assert ics[0] != ics[1] and ics[0] != ics[2] and ics[1] != ics[2]
 
 
 def kick_data(p1, p2, req, f=3.0e9, t_end=14e-9, held=(True, True), extra_fall=None,
@@ -639,7 +645,7 @@ def test_plan_start_runs_take_their_step_and_a_second_op_start(tmp_path):
     f_at = lambda v: (5.0e9, 1.0e9)          # noqa: E731  band 0 and band 15 at any vctrl
     jobs = osc.plan(c, t, [0.30, 0.33, 0.36, 0.39, 0.42], f_at)
     starts = [j for j in jobs if j[2]["kind"] == "start"]
-    assert sorted(j[2]["start"] for j in starts) == sorted(["right"] + osc.STARTS)
+    assert sorted(j[2]["start"] for j in starts) == sorted(osc.STARTS)
     f_b = osc.band_f(5.0e9, 1.0e9, starts[0][2]["band"])
     step = osc.step_for(f_b, osc.STEP_MAX_START)
     assert step == pytest.approx(osc.STEP_MAX)                   # the 5 ps cap
@@ -650,3 +656,89 @@ def test_plan_start_runs_take_their_step_and_a_second_op_start(tmp_path):
     # every other transient deck has its second start too
     for name, text, meta in jobs:
         assert meta["alt"] == osc.op_alternatives(text), name
+
+
+# ---- every run feeds a row (design review R27); the step check only on request ----
+
+VPTS = [0.30, 0.33, 0.36, 0.39, 0.42]
+
+
+def test_plan_holds_only_runs_that_a_row_reads(tmp_path):
+    c = corner(tmp_path)
+    jobs = osc.plan(c, osc.load_tro(), VPTS, lambda v: (5.0e9, 1.0e9), step_check=False)
+    names = sorted(j[0] for j in jobs)
+    tunes = sorted(f"tune{g}{h}" for g in range(osc.N_VCTRL) for h in "ab")
+    assert names == sorted(tunes + [f"start_{k}" for k in osc.STARTS])
+    assert {j[2]["kind"] for j in jobs} == {"tune", "start"}
+    assert not any(n.startswith(("fixed", "half")) or n == "start_right" for n in names)
+
+
+def test_plan_step_check_adds_the_two_runs_at_half_their_step(tmp_path):
+    c = corner(tmp_path)
+    jobs = {j[0]: j for j in osc.plan(c, osc.load_tro(), VPTS, lambda v: (5.0e9, 1.0e9),
+                                      step_check=True)}
+    halves = sorted(n for n in jobs if n.startswith("half"))
+    assert halves == ["half0a", f"half{osc.N_VCTRL - 1}b"]
+    for h in halves:
+        base = jobs["tune" + h[4:]]
+        assert jobs[h][2]["kind"] == "half" and jobs[h][2]["sched"] == base[2]["sched"]
+        assert jobs[h][2]["step"] == pytest.approx(base[2]["step"] / 2)
+        tran = next(ln for ln in jobs[h][1].splitlines() if ln.startswith("tran "))
+        assert tran.startswith(f"tran {base[2]['step'] / 2:g} ")
+    # the low end's first half holds band 0 (f_high), the upper end's second half band 15 (f_low)
+    assert jobs["half0a"][2]["sched"][0]["vctrl"] == VPTS[0]
+    assert [s["band"] for s in jobs["half0a"][2]["sched"]] == list(range(8))
+    last = jobs[halves[1]][2]["sched"][-1]
+    assert last["band"] == 15 and last["vctrl"] == VPTS[-1]
+    assert len(jobs) == 2 * osc.N_VCTRL + len(osc.STARTS) + 2
+
+
+def test_step_check_is_off_unless_asked():
+    """Only the make target sets the switch; CI's script never does."""
+    assert osc.STEP_CHECK is (os.environ.get("OSC_STEP_CHECK", "0") == "1")
+    mk = open(os.path.join(ROOT, "Makefile")).read()
+    ci = open(os.path.join(ROOT, ".ci", "run")).read()
+    assert "OSC_STEP_CHECK=1" in mk and "OSC_STEP_CHECK" not in ci
+
+
+def test_step_check_known_answer_and_sign():
+    base = {("tune0a", 0): 5.0e9, ("tune0a", 1): 4.0e9, ("tune4b", 15): 1.0e9}
+    half = {("tune0a", 0): 5.005e9, ("tune0a", 1): 4.0e9, ("tune4b", 15): 0.9995e9}
+    worst, fails = osc.step_check(base, half, 3)
+    assert worst == pytest.approx(1e-3, rel=1e-6) and fails == []   # +1000 ppm, faster at half
+    half[("tune4b", 15)] = 0.998e9
+    worst, fails = osc.step_check(base, half, 3)
+    assert worst == pytest.approx(-2e-3, rel=1e-6) and fails == []  # the larger move, its sign
+
+
+def test_step_check_fails_a_move_over_the_tolerance():
+    base = {("tune0a", 0): 5.0e9, ("tune0a", 1): 4.0e9}
+    worst, fails = osc.step_check(base, {("tune0a", 0): 5.0e9 * (1 + 2 * osc.STEP_TOL),
+                                         ("tune0a", 1): 4.0e9}, 2)
+    assert worst == pytest.approx(2 * osc.STEP_TOL) and len(fails) == 1
+    assert "tune0a band 0" in fails[0] and "tolerance" in fails[0]
+    _, fails = osc.step_check(base, {("tune0a", 0): 5.0e9 * (1 - 1.1 * osc.STEP_TOL),
+                                     ("tune0a", 1): 4.0e9}, 2)
+    assert len(fails) == 1                                 # slower counts the same
+    _, fails = osc.step_check(base, {("tune0a", 0): 5.0e9 * (1 + 0.9 * osc.STEP_TOL),
+                                     ("tune0a", 1): 4.0e9}, 2)
+    assert fails == []
+    assert 1e-3 <= osc.STEP_TOL <= 1e-2                   # a factor of 10 either way is caught
+
+
+def test_step_check_missing_or_garbled_points_fail():
+    base = {("tune0a", 0): 5.0e9, ("tune0a", 1): 4.0e9}
+    good = {("tune0a", 0): 5.0e9, ("tune0a", 1): 4.0e9}
+    for bad in (None, float("nan"), float("inf"), 0.0, -4.0e9):
+        _, fails = osc.step_check(base, good | {("tune0a", 1): bad}, 2)
+        assert len(fails) == 1 and "band 1" in fails[0]
+        _, fails = osc.step_check(base | {("tune0a", 1): bad}, good, 2)
+        assert len(fails) == 1
+    _, fails = osc.step_check({("tune0a", 0): 5.0e9}, good, 2)   # no base point for band 1
+    assert len(fails) == 1
+    _, fails = osc.step_check(base, {("tune0a", 0): 5.0e9}, 2)   # a half-step point missing
+    assert len(fails) == 1 and "1 half-step points" in fails[0]
+    with pytest.raises(osc.BenchError):
+        osc.step_check(base, {}, 2)                        # nothing to compare: no silent pass
+    with pytest.raises(osc.BenchError):
+        osc.step_check(base, {("tune0a", 0): None}, 1)

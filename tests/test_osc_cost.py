@@ -55,10 +55,10 @@ def test_run_deck_passes_a_clean_run(tmp_path, monkeypatch):
 
 
 def test_cpu_by_kind_sums_by_name_prefix_in_both_orders():
-    a = {"tune0a": 10.0, "tune3b": 5.0, "scan0": 2.0, "start_right": 7.0, "start_ramp": 1.0,
-         "fixed": 3.0, "fixed_half": 4.0, "dc": 0.5}
+    a = {"tune0a": 10.0, "tune3b": 5.0, "scan0": 2.0, "start_inphase": 7.0, "start_ramp": 1.0,
+         "half0a": 3.0, "half4b": 4.0, "dc": 0.5}
     b = dict(reversed(list(a.items())))
-    want = {"dc": 0.5, "fixed": 7.0, "scan": 2.0, "start": 8.0, "tune": 15.0}
+    want = {"dc": 0.5, "half": 7.0, "scan": 2.0, "start": 8.0, "tune": 15.0}
     assert osc.cpu_by_kind(a) == want
     assert osc.cpu_by_kind(b) == want
     assert list(osc.cpu_by_kind(b)) == sorted(want)
