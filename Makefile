@@ -28,7 +28,8 @@ osc:
 # The osc bench with its step-halving check (outside CI, which runs the bench without it): the
 # tuning runs that give f_high and f_low run again at half their step, and a point that moves over
 # 0.3 % fails the run (scripts/osc.py STEP_CHECK, STEP_TOL); two tuning runs more than the bench.
-# STEP_CORNERS picks the corners; doc/osc-design.md records its runs.
+# STEP_CORNERS picks the corners (signoff adds a -40 C run at tt and ss for the rows held there);
+# doc/osc-design.md records its runs.
 STEP_CORNERS ?= tt
 osc-step-check:
 	for c in $(STEP_CORNERS); do OSC_STEP_CHECK=1 signoff sim $(CONFIG) osc --corner $$c --out build/osc_step_$$c || exit 1; done

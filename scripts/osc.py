@@ -554,7 +554,7 @@ def request_pwl(vdd, t_rise, t_fall):
 
 
 def start_index(kind):
-    """Index of an adverse start in STARTS (its seed); the control has none."""
+    """Index of an adverse start in STARTS (its seed); anything else (the right map) is an error."""
     if kind not in STARTS:
         raise BenchError(f"{kind} is not an adverse start")
     return STARTS.index(kind)

@@ -33,6 +33,18 @@ pregen 170 / 163 / 142 s at tt / ss / ff (the pump's design note, "SUCIL loop de
 timed. In all the block benches take well over an hour of CPU a corner, three to four hours over
 the three corners: more than CI's whole budget.
 
+## Runs that no row judges: out of CI (design review R27)
+
+- osc bench: the fixed-capacitance point, its half-step twin and the right-map control start
+  left the bench (nothing judged f_fixed_ghz, step_halving_ppm or order_errors_right; the
+  step-halving check is now `make osc-step-check`, judged, outside CI). Run hosc_tt (`signoff
+  sim signoff/sucil.toml osc --corner tt`, commit 3fc7070, schematic, beside the loop and osc_mm
+  benches of other work on the machine): cpu_s 787 s (scan 57, tuning 255, nine starts 474) and
+  6.9 minutes of wall, every osc row met at tt, against 1287 s in the CI run of commit ca1568a.
+  Most of that gap is the day's speed: the same tuning runs took 336 s and the ten starts 581 s
+  in run osc_tt_F (doc/osc-design.md); the runs taken out cost about 40 s of it (the fixed pair
+  22 s there, and the 5 ns control about 3 % of the starts' simulated time).
+
 ## The sign-off run
 
 Measured in one whole run of `.ci/run` in a clean clone with an empty HOME (commit ca1568a, 8

@@ -151,6 +151,7 @@ point each; osc_ff_G at ff, after the bench's KLU rerun of a failed operating po
 | run | window (V) | f_low (GHz) | f_high (GHz) | overlap_min (%) | fine range (%) | order errors (ports) | cpu_s |
 |---|---|---|---|---|---|---|---|
 | tt 25 C (osc_tt_F) | 0.20 to 0.50 | 0.897 | 5.226 | 95.2 | 87 to 88 | 0 | 1019 |
+| tt 25 C (hosc_tt, after R27) | 0.20 to 0.50 | 0.8966 | 5.226 | 95.2 | 87 to 88 | 0 | 787 |
 | ss 125 C (osc_ss_F) | 0.21 to 0.45 | 0.706 | 3.285 | 91.6 | 65 to 66 | 0 | 910 |
 | ss -40 C (osc_ss_F) | 0.18 to 0.45 | 0.694 | 3.786 | 95.0 | 80 to 84 | 1 | 972 |
 | ff -40 C (osc_ff_G) | 0.20 to 0.53 | 1.346 | 8.381 | 96.3 | 95 to 97 | 0 | 1075 |
@@ -163,6 +164,32 @@ phase_order_cold, pending; doc/crossings.md). The runs before the kick devices (
 osc_ss_D, osc_ff_D: f_high 5.242 / 3.293 / 3.796 / 8.411 GHz) differ by under 0.4 %.
 
 The doubled wire load and the crossings: doc/crossings.md.
+
+### What each run feeds (design review R27)
+
+Every run of the bench that CI runs feeds a row: the DC sweep (the replica's end of the window)
+and the scan (the swing's end, and the frequencies that size the tuning runs' windows and steps)
+set the window; the ten tuning runs (two a vctrl point, bands 0..7 and 8..15) give f_low_ghz,
+f_high_ghz and overlap_min_pct (range_low, range_high, range_high_cold, band_overlap); the nine
+adverse starts (seven wrong port maps, all rings in phase, the supply ramp) give order_errors
+(phase_order, phase_order_cold). The window, vbn, each band's fine range and ends and cpu_s are
+printed for the design notes and the review and judged by no row.
+
+Three runs whose results no row judged left the bench: the fixed-capacitance point (band 0 at
+the window's middle with cscale held at 1, f_fixed_ghz, meant for an ff/ss spread that nothing
+computed), its half-step twin (step_halving_ppm, judged by nothing) and the start from the right
+port map (a control without requests, order_errors_right, outside the worst that phase_order
+reads). The step-halving check stays, judged, outside CI: `make osc-step-check` (OSC_STEP_CHECK=1;
+STEP_CORNERS, default tt) runs the bench with the two tuning runs that give f_high (bands 0..7 at
+the window's low end) and f_low (bands 8..15 at its upper end) again at half their step, prints
+step_check_ppm (the largest move of a band point's frequency, signed) and fails when a point
+moves over 0.3 % (a twentieth of the smallest range margin measured, range_high with 0.3 fF of
+wire at ss, 125 C: 6.7 %) or is not measured at both steps.
+
+Run hosc_tt (`signoff sim signoff/sucil.toml osc --corner tt --out build/hosc_tt`, commit 3fc7070,
+schematic) gave the bench's figures at tt unchanged (tables above and below) with cpu_s 787 s;
+signoff adds a -40 C run of the bench at --corner tt for the rows at -40 C (which CI reads at ss
+only), and that run was stopped so that one corner ran at a time.
 
 ## The osc bench's cost (issue item 3)
 
@@ -193,6 +220,7 @@ and adverse-start code untouched):
 | ss 125 C (F) | 0 | 73 | 333 | 16 | 487 | 910 |
 | ss -40 C (F) | 0 | 70 | 303 | 19 | 579 | 972 |
 | ff -40 C (G) | 0 | 97 | 362 | 19 | 596 | 1075 |
+| tt 25 C (hosc_tt, after R27: no fixed runs, nine starts) | 0 | 57 | 255 | - | 474 | 787 |
 
 The scan, tuning and fixed points take 392 to 478 s a point (ff: with one KLU rerun); the ten
 adverse starts through kicksync 487 to 596 s (327 to 369 s before kicksync: its 24 gates and latches sit in every start

@@ -16,7 +16,7 @@ the reason. Every figure is from the schematic (transistors) unless it says mode
 | R6 reference loss: pump slip and false lock | PFD limiter (pfd bench: whole pulse on a trip, margin of the detection over the normal pulse, no trip at +-20 ps, hold until rst_n, the trip port, reference-loss drift with the pump into the filter); model relock over N and loss start; logic case with ref and fb within +-5 ps | limiter built: whole pulse on a trip 108.7 / 140.2 / 83.5 ps (pfd bench tt/ss/ff, worse side; inside 150 ps at every corner), the pump cut two gates after the detection (13 to 24 ps), detection 27.9 to 38.3 ps longer than the normal pulse and no trip at +-20 ps of error, charge slope near zero 0.98 to 1.03 of the slope at +-10 ps (no dead zone), held until rst_n at every corner, slip on a trip 11 to 15 ps by calculation (doc/loop-design.md); trip port pfd_trip to the logic (second review case 2): high 84 to 142 ps after the long pulse began, held, cleared 21 to 39 ps after rst_n (trip_ok = 1 at tt/ss/ff); logic: loss detector on fb sampling a toggle made half a reference period from the compared edges; the loss flag gates injection, pump and lim_en while the reference is gone; case no_false_loss: fb and refi at most 1.79 ps apart over 4 us in lock, no loss flagged; cases loss_20ns (three starting points) and loss_1us: injection, pump and lim_en off before the return, PFD reset at mid-period, locked again 153 to 186 ns after the return (logic bench on the model, tb/params_tt.txt, tt); the planted fault logic_loss_keeps_injection (injection not gated by the loss flag) raises the bench's failures from 0 to 4, all in these cases (patched copy, same command); model relock row: the model bench; second review case 2: see its own line |
 | R7 multi-bit codes and mux switching | pmux select register retimed on the divider side, one position a move; pmux bench moves the select through +1, -1, 23 to 0 and 0 to 23 and counts each divider period; logic cases for a move and an N write | pmux built: period_errors 0 over 26 moves at tt/ss/ff (pmux bench); the sweep of the select change over one output period is not run (pending in `pmux_sweep`); logic: codes change at mid-period (falling-edge output register), the selection one position a move, the fcnt count by hold and toggle, N only in preset; case n_write: a write of N = 10 in lock restarts calibration, locked at N = 10 2.545 us later; no selection change inside the select register's unsafe window and no runt in any case of the logic bench (model) |
 | R8 simulation plan against CI time | each bench prints its own CPU time (osc, loop: `cpu_s`); the CI log keeps them | built: osc 1089 / 871 / 1189 s CPU (tt/ss/ff, runs osc_tt_H, osc_ss_H, osc_ff_H; 939 s at ss -40 C), over its 10-minute target: the ten adverse starts with kicks through kicksync take 505 to 741 s of it (pending `osc_cost`, doc/notes/oscbench-start-cost.md); loop at tt: about 75 minutes of wall time (free runs 8, two check runs 9 and 8, settled run 41 when run alone), over its 20-minute plan; the sign-off command's first 60-minute time-out stopped it |
-| R9 band plan margin on coverage | osc bench prints each band's fine range, its ends and the frequency at a fixed capacitance; the bench at tt, ss (125 and -40 C), ff, at the crossings and with 0.3 fF of wire at ss (125 and -40 C) (doc/crossings.md) | built: fine range 87-88 / 65-66 (ss 125 C) / 80-84 (ss -40 C) / 95-97 % (tt / ss / ss / ff, runs osc_tt_F, osc_ss_F, osc_ff_G); closest row range_high at ss 125 C, 3.285 GHz (9.5 % over 3.0); at every crossing the four range rows hold; with 0.3 fF range_high 3.202 GHz at ss 125 C and 3.691 GHz at ss -40 C (runs wire2x_osc_ss, wire2x_osc_sc; -2.5 % each) |
+| R9 band plan margin on coverage | osc bench prints each band's fine range and its ends (the frequency at a fixed capacitance, which no row judged, left the bench in design review R27); the bench at tt, ss (125 and -40 C), ff, at the crossings and with 0.3 fF of wire at ss (125 and -40 C) (doc/crossings.md) | built: fine range 87-88 / 65-66 (ss 125 C) / 80-84 (ss -40 C) / 95-97 % (tt / ss / ss / ff, runs osc_tt_F, osc_ss_F, osc_ff_G); closest row range_high at ss 125 C, 3.285 GHz (9.5 % over 3.0); at every crossing the four range rows hold; with 0.3 fF range_high 3.202 GHz at ss 125 C and 3.691 GHz at ss -40 C (runs wire2x_osc_ss, wire2x_osc_sc; -2.5 % each) |
 | R14 kicks not timed to the ring | kicksync (spice/kicksync.sp, transistors): each kick held at once on its request and released at a rising edge of a buffered main-ring phase (kick1 ph21, kick2 ph0), the logic only requesting; kicksync bench (benches/kicksync.sp): release phase at 1.5, 3.0 and 4.0 GHz, a train of requests meeting the ring at four phases, hold and release checks; osc bench requests both kicks through it at seeded random times from every adverse start | built; order 0 ports at tt, ss (125 and -40 C) and ff (runs osc_tt_H, osc_ss_H, osc_ff_H); release phases and margins in doc/kick-design.md; windows of runs W measured with the rings before the load repair (listed there) |
 | second review case 1: kick released at fixed times | as R14: the release timed by kicksync from the main ring's phase at any start-up frequency (kicksync bench 1.5 to 4.0 GHz); the logic's sequence in doc/kick-design.md (hold one reference period, release ring 1, then ring 2, order check after the buffers recover) | built; met in the osc bench at every corner (as R14); the logic kicks at band 8 at vpre (1.6 to 3.1 GHz), the osc bench at the band nearest 3.0 GHz: listed in doc/kick-design.md, Still open |
 | R11 rings slowest cold at ss (temperature inversion) | row range_high_cold (osc bench at ss, -40 C, run by every `signoff sim ... osc --corner ss`); every block bench once at the crossings (slow and cold, fast and hot at 0.665 V, passives against devices): doc/crossings.md, which names each run and whether it is of today's netlists; row phase_order_cold (osc bench at ss, -40 C, no extra run); loads with a fixed share that cancels the rings' temperature drift (doc/osc-design.md) | built: range_high_cold 3.786 GHz (osc_ss_F, ss -40 C); osc, repbias and phbuf rerun at sc, fh, sp, fp on today's netlists: the range rows hold at every crossing; phase_order_cold 1 port (a spacing still settling after the kicks; pending then, the kick retimer's timing; 0 in the merged bench's run osc_ss_H); repbias's replica error -8.5 mV at fh against its 6 mV plan (listed); the bench's cold operating point mended (doc/notes/oscbench-cold-op.md); other owners' blocks that stop, miss or ran on older netlists are listed (phsnap, pfd, cp, pgen, dcdl, sampler; inj, pregen, trim, kicksync not run; signoff/pending xing_*) |
