@@ -191,6 +191,17 @@ schematic) gave the bench's figures at tt unchanged (tables above and below) wit
 signoff adds a -40 C run of the bench at --corner tt for the rows at -40 C (which CI reads at ss
 only), and that run was stopped so that one corner ran at a time.
 
+The step-halving check at tt, run hosc_step_tt (`OSC_STEP_CHECK=1 signoff sim
+signoff/sucil.toml osc --corner tt --at temp=25 --out build/hosc_step_tt`, commit 97b53c6's
+bench, schematic; the make target's command with the temperature pinned, so that signoff adds no
+-40 C run): passed, step_check_ppm = +1470 (band 0 at the window's low end, the point that gives
+f_high, 5.226 GHz, read 0.147 % faster at half the step; bands 1 to 7 there +1232 to +480 ppm;
+bands 8 to 15 at the upper end +450 to +229 ppm, band 15, f_low, +229), within the 0.3 %: at
+50 points a cycle the bench reads frequencies slightly low, most at the top of the range, which
+errs on the safe side for range_high. Every other figure as in run hosc_tt; cpu_s 897 s (the two
+half-step runs 98 s). The per-band moves come from the run's files read by the bench's own
+functions (scratch).
+
 ## The osc bench's cost (issue item 3)
 
 cpu_s a corner was 1102 s at tt (first run of this work, osc_tt_A: 10 scan runs over the wider
