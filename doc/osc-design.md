@@ -192,7 +192,7 @@ signoff adds a -40 C run of the bench at --corner tt for the rows at -40 C (whic
 only), and that run was stopped so that one corner ran at a time.
 
 The step-halving check at tt, run hosc_step_tt (`OSC_STEP_CHECK=1 signoff sim
-signoff/sucil.toml osc --corner tt --at temp=25 --out build/hosc_step_tt`, commit 97b53c6's
+signoff/sucil.toml osc --corner tt --at temp=25 --out build/hosc_step_tt`, commit 3fc7070's
 bench, schematic; the make target's command with the temperature pinned, so that signoff adds no
 -40 C run): passed, step_check_ppm = +1470 (band 0 at the window's low end, the point that gives
 f_high, 5.226 GHz, read 0.147 % faster at half the step; bands 1 to 7 there +1232 to +480 ppm;
