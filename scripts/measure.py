@@ -497,9 +497,12 @@ def restored_phase(zc_times, pulse_starts, pulse_ends, t_end, guard_after=0.6e-9
     In lock the jump is the ring's own drift between pulses with its sign changed: a ring that
     runs fast between pulses (period < T_ref / N) is set later by each pulse.
 
-    Returns (jumps, periods, worst residual): jumps[k-1] for pulses k = 1 .. n-1 (pulse 0 has
-    no window before it), periods[k] the period fitted in the window after pulse k (k = 0 ..
-    n-1), and the worst crossing's distance from its window's line (s).
+    Returns (jumps, periods, worst residual, offsets): jumps[k-1] for pulses k = 1 .. n-1
+    (pulse 0 has no window before it), periods[k] the period fitted in the window after pulse k
+    (k = 0 .. n-1), the worst crossing's distance from its window's line (s), and offsets[k-1]:
+    pulse k's centre less the ring's own crossing nearest it, in either direction (the line
+    before it, at its own period, with the opposite crossing half a period on), wrapped into
+    [-half, +half) of a half period (positive: the pulse comes after the crossing).
     """
     zc = _edges("zc_times", zc_times, 2)
     st = _vector("pulse_starts", pulse_starts, 2)
@@ -524,10 +527,12 @@ def restored_phase(zc_times, pulse_starts, pulse_ends, t_end, guard_after=0.6e-9
             raise MeasureError(f"{w.size} crossings between pulse {k} and the next, need "
                                f"{least}")
         lines.append(_line_fit(f"crossings after pulse {k}", w, resid_max))
-    jumps = []
+    jumps, offsets = [], []
     for k in range(1, st.size):
         (ab, tb, _), (aa, ta, _) = lines[k - 1], lines[k]
         c = 0.5 * (st[k] + en[k])
+        near = ab + 0.5 * tb * round((c - ab) / (0.5 * tb))
+        offsets.append(c - near)
         before = ab + tb * round((c - ab) / tb)
         after = aa + ta * round((before - aa) / ta)
         j = after - before
@@ -536,7 +541,7 @@ def restored_phase(zc_times, pulse_starts, pulse_ends, t_end, guard_after=0.6e-9
                                "a quarter period (a slip or a misread crossing)")
         jumps.append(j)
     return (np.array(jumps), np.array([T for _, T, _ in lines]),
-            max(r for _, _, r in lines))
+            max(r for _, _, r in lines), np.array(offsets))
 
 
 def beta_from_steps(restored, base, shifts):

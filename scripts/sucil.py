@@ -126,7 +126,12 @@ INJ_MOVE_PS = 0.3                  # the in-lock run fails while inj_err moves m
 BETA_CODES = (+1, -1, 0)
 BETA_AGREE = 0.30                  # the bench fails where beta up and down differ by more than this
                                    # share of their mean
-RESTORE_GUARD_AFTER = 0.6e-9       # the ring's crossings are read from this long after a pulse ends
+RESTORE_GUARD_AFTER = 1.2e-9       # the ring's crossings are read from this long after a pulse ends:
+                                   # at tt its crossings still sit 0.66 / 0.40 / 0.13 ps off their
+                                   # line 0.46 / 0.79 / 1.13 ns after a pulse, within 0.03 ps from
+                                   # 1.46 ns (the CI commit's in-lock run at tt, read here: doc/
+                                   # loopbench.md section 12); the jump settles within 0.07 ps
+                                   # from 1.2 to 2.2 ns
 RESTORE_GUARD_BEFORE = 0.2e-9      # to this long before the next one starts (measure.restored_phase)
 RESTORE_RESID = 0.2e-12            # a window's crossing this far off its line fails the reading
 CORR_MIN_PS = 5.0                  # the step run's first comparison must be this far off the
@@ -1444,14 +1449,23 @@ def pulses(d, vdd, t0, t1):
     return gf, np.array(ends)
 
 
-def inlock_reading(d, ref, vdd, lead, n_in, n_all):
+def inlock_reading(d, ref, vdd, lead, n_in, n_all, x_code):
     """The in-lock run's injection figures: the phase P that each judged pulse restores (the
     jump between the ring's undisturbed crossing lines, measure.restored_phase, on stage 1's
     upward zero crossings), beta from the pulses stepped by BETA_CODES after them
     (measure.beta_from_steps, each pulse's move timed against its reference edge in the run),
-    and the injection error P / beta as a time (signed: positive, the pulse lies after the point
-    where a pulse moves nothing). d: the run's data; ref: its reference pin's edges from the
-    first (pulse j follows edge j); lead, n_in: the lead and judged cycles; n_all: every edge."""
+    and the injection error as a time (signed: positive, the pulse lies after the point where a
+    pulse moves nothing).
+
+    A pulse x_k from the ring's crossing restores P_k = beta (x_k - x0), x0 the point where a
+    pulse moves nothing, so P_k / beta is the offset the pulse holds in this run (inj_run).
+    The run starts at a vctrl the bench predicts, not where the pump takes the loop, and the
+    pump moves the ring slowly (0.3 to 1 us) to the place where the PFD balances; there the
+    pulse lies x_code from the crossing (the trim run's own timing at the balance). The
+    residual error after trim is the offset there: x_code - x0 = P_k / beta + (x_code - x_k),
+    read at each judged pulse (inj_signed: their mean; inj_move: how far it moves over them).
+    d: the run's data; ref: its reference pin's edges from the first (pulse j follows edge j);
+    lead, n_in: the lead and judged cycles; n_all: every edge; x_code (s)."""
     F = {}
     st, en = pulses(d, vdd, 0.2e-9, d["t"][-1])
     if st.size != n_all or ref.size < n_all:
@@ -1465,7 +1479,7 @@ def inlock_reading(d, ref, vdd, lead, n_in, n_all):
     # (stage 1's upward zero crossings), pulse j's at index j - 1, for every pulse but the
     # last, whose start closes the window after the one before it
     up = M.crossings(d["t"], d["s1p"] - d["s1n"], 0.0, "rise")
-    jumps, periods, F["restore_resid_ps"] = M.restored_phase(
+    jumps, periods, F["restore_resid_ps"], offs = M.restored_phase(
         up, st[:-1], en[:-1], st[-1], RESTORE_GUARD_AFTER, RESTORE_GUARD_BEFORE,
         resid_max=RESTORE_RESID)
     F["restore_resid_ps"] *= 1e12
@@ -1500,10 +1514,16 @@ def inlock_reading(d, ref, vdd, lead, n_in, n_all):
     F["beta_disagree"] = abs(F["beta_up"] - F["beta_down"]) / F["beta"]
     # the injection error: the offset from the point where a pulse moves nothing that
     # restores P, as a time (signed: positive, the pulse comes after that point)
-    F["inj_signed"] = P / F["beta"] * 1e12
+    x = offs[lead - 1:k0 - 1]                       # the judged pulses' offsets from the ring
+    F["x"] = x
+    F["inj_run_signed"] = P / F["beta"] * 1e12
+    eq = (pj / F["beta"] + (x_code - x)) * 1e12       # each judged pulse's reading of x_code - x0
+    F["inj_each"] = eq
+    F["inj_signed"] = float(np.mean(eq))
     F["inj"] = abs(F["inj_signed"])
+    F["x_code_ps"] = x_code * 1e12
     h = n_in // 2
-    F["inj_move"] = abs(float(np.mean(pj[h:]) - np.mean(pj[:h]))) / F["beta"] * 1e12
+    F["inj_move"] = abs(float(np.mean(eq[h:]) - np.mean(eq[:h])))
     F["starts"], F["ends"], F["centres"] = st, en, centres
     return F
 
@@ -2389,14 +2409,11 @@ class Loop:
         F["spur_aux"] = M.spur_dbc(d["t"][sel], d["aux"][sel], F_REF, F_OUT)
         F["spur_main"] = M.spur_dbc(d["t"][sel], d["main"][sel], F_REF, F_OUT)
         F["power"] = M.power_mw(d["t"], -d["idd"], vdd, t0, t1)
-        R = inlock_reading(d, ref, vdd, lead, n_in, n_all)
+        R = inlock_reading(d, ref, vdd, lead, n_in, n_all, self.x_code)
         F.update(R)
         st, en, centres = R["starts"], R["ends"], R["centres"]
         k0 = lead + n_in
-        zc = stage1_zc(d)
-        x = inj_offsets(st[lead:k0], en[lead:k0], zc, 0.5 / F_OUT)
-        F["x"] = x
-        F["inj_ring"] = abs(float(np.mean(x))) * 1e12
+        F["inj_ring"] = abs(float(np.mean(R["x"]))) * 1e12
         F["pulse_ps"] = float(np.mean(en[lead:k0] - st[lead:k0])) * 1e12
         samp = edges(d, "samp", vdd)
         sv = [samp[(samp > c - T_OUT) & (samp < c + T_OUT)] for c in centres[lead:k0]]
@@ -2503,6 +2520,8 @@ def figure_lines(lp, F, corner, behav):
     out.append(f"beta_disagree_pct = {fmt(100 * F['beta_disagree'])}")
     out.append(f"inj_err_ps = {fmt(F['inj'])}")
     out.append(f"inj_err_signed_ps = {fmt(F['inj_signed'])}")
+    out.append(f"inj_err_run_ps = {fmt(F['inj_run_signed'])}")
+    out.append(f"x_code_ps = {fmt(F['x_code_ps'])}")
     out.append(f"inj_err_ring_ps = {fmt(F['inj_ring'])}")
     out.append(f"inj_err_move_ps = {fmt(F['inj_move'])}")
     out.append(f"pulse_width_ps = {fmt(F['pulse_ps'])}")
@@ -2521,6 +2540,9 @@ def figure_lines(lp, F, corner, behav):
     out.append("# the phase each judged pulse restores (ps; positive: the pulse sets the ring "
                "later)")
     out.append("# " + " ".join(f"{x * 1e12:.3f}" for x in F["P"]))
+    out.append("# the injection error at the PFD's balance read at each judged pulse, P / beta + "
+               "(x_code - x) (ps)")
+    out.append("# " + " ".join(f"{x:.3f}" for x in F["inj_each"]))
     out.append("# beta steps: code step, the pulse's move (ps), beta")
     out.append("# " + "; ".join(f"{c:+d} {dd * 1e12:+.3f} {b:.4f}" for c, dd, b in
                                 F["beta_steps"]))

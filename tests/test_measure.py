@@ -788,7 +788,7 @@ def synthetic_ring(jumps, t_free=T_RING * (1 - 6e-4), n_pulses=None, t0=0.2e-9,
 @pytest.mark.parametrize("p", [2.5 * PS, -1.7 * PS])
 def test_restored_phase_known_step_per_pulse_both_signs(p):
     zc, st, en, t_end = synthetic_ring([p] * 6)
-    jumps, periods, res = m.restored_phase(zc, st, en, t_end)
+    jumps, periods, res, offs = m.restored_phase(zc, st, en, t_end)
     assert jumps.size == 5
     assert jumps == pytest.approx([p] * 5, abs=1e-15)
     assert periods == pytest.approx([T_RING * (1 - 6e-4)] * 6, rel=1e-9)
@@ -798,10 +798,10 @@ def test_restored_phase_known_step_per_pulse_both_signs(p):
 def test_restored_phase_unequal_steps_in_their_order():
     steps = [1 * PS, 3 * PS, -2 * PS, 0.5 * PS, 4 * PS]
     zc, st, en, t_end = synthetic_ring(steps)
-    jumps, _, _ = m.restored_phase(zc, st, en, t_end)
+    jumps, _, _, _ = m.restored_phase(zc, st, en, t_end)
     assert jumps == pytest.approx(steps[1:], abs=1e-15)
     zc, st, en, t_end = synthetic_ring(steps[::-1])
-    jumps, _, _ = m.restored_phase(zc, st, en, t_end)
+    jumps, _, _, _ = m.restored_phase(zc, st, en, t_end)
     assert jumps == pytest.approx(steps[::-1][1:], abs=1e-15)
 
 
@@ -818,7 +818,7 @@ def test_restored_phase_fails_on_garbled_or_missing_input():
     with pytest.raises(MeasureError, match="missing or extra"):      # a glitch mid-period
         m.restored_phase(np.sort(np.append(zc, zc[20] + T_RING / 2)), st, en, t_end)
     # a crossing lost is counted across by its neighbours: the same jumps
-    jumps, _, _ = m.restored_phase(np.delete(zc, 20), st, en, t_end)
+    jumps, _, _, _ = m.restored_phase(np.delete(zc, 20), st, en, t_end)
     assert jumps == pytest.approx([2 * PS] * 3, abs=1e-15)
     with pytest.raises(MeasureError):
         m.restored_phase(zc, st, en[:-1], t_end)                   # lengths differ
@@ -876,3 +876,20 @@ def test_beta_from_steps_fails_without_a_step_or_on_garbled_input():
         m.beta_from_steps([1e-12], 1e-12, [1e-12, 0.0])
     with pytest.raises(MeasureError):
         m.beta_from_steps([float("nan")], 1e-12, [1e-12])
+
+
+@pytest.mark.parametrize("fast", [1e-3, -1e-3])
+def test_restored_phase_offsets_use_the_rings_own_period(fast):
+    # a ring 0.1 % off the nominal period: each pulse's offset from the ring's crossing comes
+    # from the line before it at the ring's own period (a nominal half period would put it
+    # about 0.9 ps off 0.9 ns out)
+    t_free = T_RING * (1 - fast)
+    zc, st, en, t_end = synthetic_ring([1.5 * PS] * 5, t_free=t_free)
+    _, _, _, offs = m.restored_phase(zc, st, en, t_end)
+    half = t_free / 2
+    for k, got in enumerate(offs, start=1):
+        c = 0.5 * (st[k] + en[k])
+        ring = 0.2e-9 + 1.5 * PS * k                        # crossings t0 + shift + n half
+        n = round((c - ring) / half)
+        assert got == pytest.approx(c - (ring + n * half), abs=1e-15)
+        assert abs(got) <= half / 2

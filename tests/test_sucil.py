@@ -234,7 +234,8 @@ def fake_figures():
                 inlock_drift=0.3, inlock_fewest=12, inlock_most=12, spur_main_implied=-44.0,
                 P_mean_ps=-0.4, P_period_ps=-0.41, restore_resid_ps=0.05, P=np.full(4, -0.4e-12),
                 beta_up=0.32, beta_down=0.34, beta=0.33, beta_disagree=0.06,
-                beta_steps=[(1, 1.1e-12, 0.32), (-1, -1.0e-12, 0.34)])
+                beta_steps=[(1, 1.1e-12, 0.32), (-1, -1.0e-12, 0.34)], inj_run_signed=-3.0,
+                x_code_ps=-2.3, inj_each=np.full(4, -1.2))
 
 
 def test_figure_lines_print_every_row_and_cycles_twice():
@@ -886,12 +887,13 @@ def test_step_breaks_put_a_time_point_at_each_time_in_order():
 # ---- the in-lock run's injection reading (design review R22, R32) ----------------------------
 
 def synthetic_inlock(beta=0.3, drift=2.5e-12, lead=4, n_in=4, code_step=1.2e-12, vdd=0.7,
-                     dt=0.5e-12, pulse_lag=150e-12, width=80e-12):
+                     dt=0.5e-12, pulse_lag=150e-12, width=80e-12, x0=-6e-12):
     """An in-lock run held by injection alone: the ring runs free between pulses and gains
     `drift` (s) a reference period on the reference (fast: later crossings come early), and
-    each pulse restores beta times its offset from the point where a pulse moves nothing; in
-    lock that offset is drift / beta. After lead + n_in cycles the pulse moves code_step later
-    for one cycle, code_step earlier for the next, then back (BETA_CODES)."""
+    each pulse restores beta times its offset from x0, the point where a pulse moves nothing
+    (offsets: pulse centre - the ring's crossing); in lock that offset is drift / beta. After
+    lead + n_in cycles the pulse moves code_step later for one cycle, code_step earlier for the
+    next, then back (BETA_CODES)."""
     n_all = lead + n_in + len(S.BETA_CODES)
     t_ref0 = 0.5e-9
     ref_edges = t_ref0 + S.T_REF * np.arange(n_all)
@@ -905,11 +907,13 @@ def synthetic_inlock(beta=0.3, drift=2.5e-12, lead=4, n_in=4, code_step=1.2e-12,
         r += p - drift                    # the ring's own move since the steps began
     t_end = ref_edges[-1] + 0.25 * S.T_REF
     t = np.arange(0.0, t_end, dt)
-    tau = np.zeros_like(t)                # the ring's phase, as a delay (s)
+    T = S.T_REF / S.N_DIV
+    c0 = starts[0] + width / 2            # the first pulse finds the ring x0 + x_eq before it
+    tau = np.full_like(t, (c0 - x0 - x_eq + drift / S.T_REF * c0) % T)
     tau -= drift / S.T_REF * t            # fast between pulses: crossings come earlier
     for s, p in zip(starts + width / 2, jumps):
         tau[t >= s] += p                  # the pulse sets it later by p
-    diff = np.sin(2 * math.pi * (t - tau) / (S.T_REF / S.N_DIV))
+    diff = np.sin(2 * math.pi * (t - tau) / T)
     edge = 10e-12                         # linear edges: their mid-points fall between samples
     pts_t = [0.0] + [x for s in starts for x in (s - edge / 2, s + edge / 2,
                                                   s + width - edge / 2, s + width + edge / 2)]
@@ -924,24 +928,32 @@ def synthetic_inlock(beta=0.3, drift=2.5e-12, lead=4, n_in=4, code_step=1.2e-12,
 
 @pytest.mark.parametrize("drift", [2.5e-12, -1.8e-12])
 def test_inlock_reading_known_p_beta_and_error_both_signs(drift):
-    lead, n_in, beta = 4, 4, 0.3
-    d, ref, n_all, _ = synthetic_inlock(beta=beta, drift=drift, lead=lead, n_in=n_in)
-    R = S.inlock_reading(d, ref, 0.7, lead, n_in, n_all)
+    lead, n_in, beta, x0 = 4, 4, 0.3, -6e-12
+    d, ref, n_all, _ = synthetic_inlock(beta=beta, drift=drift, lead=lead, n_in=n_in, x0=x0)
+    x_code = -2.0e-12                     # where the pulse lies at the PFD's balance
+    R = S.inlock_reading(d, ref, 0.7, lead, n_in, n_all, x_code)
     assert R["P_mean_ps"] == pytest.approx(drift * 1e12, abs=2e-3)
     assert R["beta_up"] == pytest.approx(beta, rel=0.02)
     assert R["beta_down"] == pytest.approx(beta, rel=0.02)
-    assert R["inj_signed"] == pytest.approx(drift / beta * 1e12, rel=0.02)
-    assert R["inj"] == pytest.approx(abs(drift) / beta * 1e12, rel=0.02)
+    # this run's own offset, and the offset at the balance: x_code - x0 = +4 ps
+    assert R["x"] * 1e12 == pytest.approx([(x0 + drift / beta) * 1e12] * n_in, abs=0.01)
+    assert R["inj_run_signed"] == pytest.approx(drift / beta * 1e12, rel=0.02)
+    assert R["inj_signed"] == pytest.approx(4.0, abs=0.05)
+    assert R["inj"] == pytest.approx(4.0, abs=0.05)
     assert R["inj_move"] < 0.01
+    R2 = S.inlock_reading(d, ref, 0.7, lead, n_in, n_all, -9e-12)     # a balance before x0
+    assert R2["inj_signed"] == pytest.approx(-3.0, abs=0.05)
     # the main ring's spur that a sawtooth of P implies: 20 log10(f P)
     assert R["spur_main_implied"] == pytest.approx(20 * math.log10(3e9 * abs(drift)), abs=0.02)
 
 
 def test_inlock_reading_a_larger_beta_reads_a_smaller_error():
-    d, ref, n_all, _ = synthetic_inlock(beta=0.6, drift=2.4e-12)
-    R = S.inlock_reading(d, ref, 0.7, 4, 4, n_all)
+    d, ref, n_all, _ = synthetic_inlock(beta=0.6, drift=2.4e-12, x0=-6e-12)
+    x_code = -6e-12 + 4e-12                                    # the ring sits at its balance
+    R = S.inlock_reading(d, ref, 0.7, 4, 4, n_all, x_code)
     assert R["beta"] == pytest.approx(0.6, rel=0.02)
-    assert R["inj"] == pytest.approx(4.0, rel=0.02)            # 2.4 ps / 0.6, not / 0.3
+    assert R["inj_run_signed"] == pytest.approx(4.0, rel=0.02)  # 2.4 ps / 0.6, not / 0.3
+    assert R["inj"] == pytest.approx(4.0, rel=0.02)
 
 
 def test_inlock_reading_fails_on_a_missing_pulse_or_garbled_ring():
@@ -949,12 +961,12 @@ def test_inlock_reading_fails_on_a_missing_pulse_or_garbled_ring():
     gb = d["gb"].copy()
     gb[(d["t"] > ref[5]) & (d["t"] < ref[5] + 1e-9)] = 0.7    # pulse 5 never came
     with pytest.raises(S.BenchError, match="pulses"):
-        S.inlock_reading(dict(d, gb=gb), ref, 0.7, 4, 4, n_all)
+        S.inlock_reading(dict(d, gb=gb), ref, 0.7, 4, 4, n_all, 0.0)
     s1 = d["s1p"].copy()
     k = np.searchsorted(d["t"], ref[6] + 1.5e-9)
     s1[k:k + 40] = 0.5                                        # a glitch between pulses
     with pytest.raises(S.M.MeasureError):
-        S.inlock_reading(dict(d, s1p=s1), ref, 0.7, 4, 4, n_all)
+        S.inlock_reading(dict(d, s1p=s1), ref, 0.7, 4, 4, n_all, 0.0)
 
 
 def test_step_delays_known_answers_and_too_few_edges():
