@@ -26,7 +26,10 @@ Steps, every one bounded by counts:
      every instance is its own line, each device line given delvtrand = a normal draw of sigma
      sigvt1 / sqrt(nfin) (numpy default_rng(seed), seeds SEED_BASE + i), run side by side
      (OSCMM_JOBS at once), plus the nominal deck and, for seed SEED_BASE, the same deck at half
-     the step (the step check);
+     the step (the step check); each seed's run in two segments (run_seed): the settling
+     segment, every node written at its end, and the measurement segment started from that
+     state, so that a segment that stops with 'timestep too small' is run again alone at half
+     the step (run_retry) and the figures name the step each segment took;
   5. from each run, the buffered phases' rising edges by PORT INDEX (never sorted): for port k,
      the delay from each rising edge of port k to the next rising edge of port k+1 (port 0 after
      port 23, one period on), averaged over the last T_MEAS of the run, minus T/24; the worst
@@ -36,7 +39,8 @@ Steps, every one bounded by counts:
 Prints `name = number`: spacing_err_ps (row phase_spacing), spacing_err_ps_sNNNN and
 worst_port_sNNNN for each seed, spacing_err_nominal_ps, duty_err_ps (worst |high time - T/2| of
 the buffered phases, over ports and seeds), settle_ps, step_check_ps, band, vctrl_v, f_nom_ghz,
-f_sNNNN_ghz, n_seeds, cpu_s. Any run that fails, any figure not measured, an unsettled or
+f_sNNNN_ghz, step_settle_ps_sNNNN and step_meas_ps_sNNNN (the step each segment of a seed took),
+step_ps_state, step_ps_nominal, n_seeds, cpu_s. Any run that fails, any figure not measured, an unsettled or
 step-sensitive result ends the script with a non-zero exit after printing what it did measure.
 """
 
@@ -88,6 +92,12 @@ T_SETTLE = 4.5e-9       # seed runs: settle from the nominal state before the sp
                         # settle_ps checks it)
 T_MEAS = 3.0e-9         # seed runs: the spacing window, 9 periods at 3.0 GHz (the 5 ps grid's
                         # phase against the period comes round every 3 periods there)
+T_LEAD = 0.5e-9         # a seed's run in two segments, each rerun alone when it stops: the
+                        # settling segment (T_SETTLE - T_LEAD, every node written at its end) and
+                        # the measurement segment started from that written state, T_LEAD before
+                        # its window (the nominal run's own lead from a written state,
+                        # T_NOM_SETTLE; the restart settles no slow state, settle_ps checks it).
+                        # The seed's run stays T_SETTLE + T_MEAS long (doc/notes/oscmm-cpu.md)
 T_NOM_SETTLE = 0.5e-9   # the nominal run starts at the settled nominal state itself (no seed shift
                         # to settle): 0.5 ns, then the spacing window (cut from 3.5 ns for the
                         # bench's CPU, doc/notes/oscmm-cpu.md; settle_ps checks it)
@@ -107,6 +117,7 @@ C_FABRIC = "{10e-15*cscale}"  # the fabric's load on each fabric driver (sucil_a
 R_SRC = osc.R_SRC       # source resistance of every static control input
 KIT_CELL = "BUFx4_ASAP7_75t_R"
 LOADS = ("pmux", "phsnap", "fcnt", "sampler", "kicksync")  # blocks the bench needs beside the core
+BENCH = "osc_mm"        # the bench's name in its notes
 
 
 class BenchError(osc.BenchError):
@@ -530,10 +541,12 @@ def deck_op(c, tro, kit, title, band, vctrl, tstop, out, step, loads=True, band_
                                      wr_all=wr_all)) + "\n"
 
 
-def read_state(path):
+def read_state(path, tstop=None):
     """{node: voltage} at the last point of a `wrdata ... all` file: node voltages only (no
     scale, no branch current, no device-internal node, whose names hold '#'). A name written
-    twice must carry the same value; a missing file, no rows or a non-number is an error."""
+    twice must carry the same value; a missing file, no rows or a non-number is an error.
+    tstop: the run's end, which the last row's time must reach (a segment that stopped early
+    leaves no state to continue from)."""
     if not os.path.isfile(path):
         raise BenchError(f"{path}: no such file")
     with open(path) as f:
@@ -543,6 +556,15 @@ def read_state(path):
     names, last = rows[0], rows[-1]
     if len(last) != len(names):
         raise BenchError(f"{path}: last row has {len(last)} columns, header {len(names)}")
+    if tstop is not None:
+        if "time" not in names:
+            raise BenchError(f"{path}: no time column")
+        try:
+            t_last = float(last[names.index("time")])
+        except ValueError:
+            raise BenchError(f"{path}: time {last[names.index('time')]!r} is not a number") from None
+        if not t_last >= float(tstop) * (1 - 1e-5):
+            raise BenchError(f"{path}: ends at {t_last:.4g} s before {float(tstop):.4g} s")
     out = {}
     for n, v in zip(names, last):
         try:
@@ -585,16 +607,20 @@ def without_ic(lines):
     return out
 
 
-def deck_seed(flat, state, shift, tstop, out, step, tro, seed=None, sigvt1=None):
-    """A seed's run: the flat deck with the seed's delvtrand on every device, started from an
-    operating point that holds every node at the settled nominal state (.ic) moved by `shift`:
-    the seed's own DC shift of the nodes that hold a DC state over nanoseconds (bias_shift).
-    Returns (text, draws)."""
+def deck_seed(flat, state, shift, tstop, out, step, tro, seed=None, sigvt1=None, wr_all=False):
+    """A seed's run or segment: the flat deck with the seed's delvtrand on every device, started
+    from an operating point that holds every node at `state` (.ic: the settled nominal state,
+    or the seed's own state at the end of its settling segment) moved by `shift`: the seed's own
+    DC shift of the nodes that hold a DC state over nanoseconds (bias_shift; none when `state`
+    is the seed's own). wr_all: the settling segment, every node written over its last 4 steps
+    only (read_state takes the last). Returns (text, draws)."""
     lines, draws = without_ic(flat), []
     if seed is not None:
         lines, draws = with_delvtrand(lines, sigvt1, seed)
     lines += state_ic(state, shift)
-    return "\n".join(lines + control(tstop, out, vectors(tro), step)) + "\n", draws
+    ctl = (control(tstop, out, [], step, tstart=tstop - 4 * step, wr_all=True) if wr_all
+           else control(tstop, out, vectors(tro), step))
+    return "\n".join(lines + ctl) + "\n", draws
 
 
 PHBUF_NODE = re.compile(r"^[ncr]\.xpb\d+\.", re.I)
@@ -691,33 +717,66 @@ def bias_shift(seed_bias, nom_bias, state):
 # runs
 
 
+TRAN_LINE = re.compile(r"^tran (\S+) (\S+) (\S+) (\S+)( uic)?$", re.M)
+
+
+def tran_step(text):
+    """The fixed step (s) of a deck's one `tran STEP TSTOP TSTART TMAX` line; a deck with no
+    such line, two of them, a step that is not a positive number or TMAX unlike STEP is an
+    error (the figures name the step each run used)."""
+    m = TRAN_LINE.findall(text)
+    if len(m) != 1:
+        raise BenchError(f"deck has {len(m)} tran lines, expected 1")
+    try:
+        step, tmax = float(m[0][0]), float(m[0][3])
+    except ValueError:
+        raise BenchError(f"tran line: step {m[0][0]!r} or {m[0][3]!r} is not a number") from None
+    if not (math.isfinite(step) and step > 0 and tmax == step):
+        raise BenchError(f"tran line: step {m[0][0]} and max step {m[0][3]} (a fixed step > 0)")
+    return step
+
+
 def run_retry(wd, name, text, with_alt=False):
     """osc.run_deck, and once more at half the step when ngspice stopped with 'timestep too
     small' (seen at vctrl in seed runs and in the state run at ff, doc/notes/oscmm-timestep.md,
     doc/notes/oscmm-ff-state.md): the retry's deck and log are NAME_half.*, the first attempt's
     log is kept; its CPU counts. with_alt: a deck that seeks its operating point from the start
-    recipe, run with osc.op_alternatives (each attempt)."""
+    recipe, run with osc.op_alternatives (each attempt). Returns (log, the step in s of the
+    attempt that went through)."""
     def run(n, t):
         return osc.run_deck(wd, n, t, alt=osc.op_alternatives(t) if with_alt else None)
+    step = tran_step(text)
     try:
-        return run(name, text)
+        return run(name, text), step
     except osc.BenchError as e:
         if "too small" not in str(e):
             raise
-        m = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", text, re.M)
-        if not m:
-            raise
-        step = float(m.group(1)) / 2
-        print(f"osc_mm: note: {name}: timestep too small; run again at {step:g} s", flush=True)
-        text2 = text.replace(m.group(0), f"tran {step:g} {m.group(2)} {m.group(3)} {step:g}")
-        return run(name + "_half", text2)
+        m = TRAN_LINE.search(text)
+        step = step / 2
+        print(f"{BENCH}: note: {name}: timestep too small; run again at {step:g} s", flush=True)
+        text2 = text.replace(m.group(0), f"tran {step:g} {m.group(2)} {m.group(3)} {step:g}"
+                             + (m.group(5) or ""))
+        return run(name + "_half", text2), step
+
+
+def run_seed(wd, name, settle_text, meas_text_of, t_settle):
+    """A seed's run in two segments: the settling segment (settle_text, every node written at
+    its end, NAME_settle.*), then the measurement segment (meas_text_of(state at the settling
+    segment's end), NAME.*). Each goes through run_retry on its own, so a stop reruns only its
+    own segment at half the step; the measurement segment starts at its deck's own step
+    whatever step the settling segment took. Returns (settling step, measurement step) in s."""
+    _, step_a = run_retry(wd, name + "_settle", settle_text)
+    st = read_state(os.path.join(wd, f"{name}_settle.txt"), t_settle)
+    _, step_b = run_retry(wd, name, meas_text_of(st))
+    return step_a, step_b
 
 
 def run_many(wd, jobs):
-    """Run decks side by side (JOBS at once); returns ({name: log}, [failures])."""
+    """Run jobs side by side (JOBS at once): each (name, function of no argument), a run_seed
+    chain or one run_retry; returns ({name: its result}, [failures])."""
     done, fails = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, JOBS)) as ex:
-        futs = {ex.submit(run_retry, wd, name, text): name for name, text in jobs}
+        futs = {ex.submit(fn): name for name, fn in jobs}
         for fu in concurrent.futures.as_completed(futs):
             name = futs[fu]
             try:
@@ -881,7 +940,7 @@ def main():
     vlo, vhi = osc.replica_window(osc.read_run(wd, "dc.txt"), vdd)
     vhi = min(vhi, vdd - SWING_MIN_V)
     vmid = round((vlo + vhi) / 2, 4)
-    print(f"osc_mm: note: vctrl window {vlo:.3f} to {vhi:.3f} V, scan at {vmid:.3f} V", flush=True)
+    print(f"{BENCH}: note: vctrl window {vlo:.3f} to {vhi:.3f} V, scan at {vmid:.3f} V", flush=True)
 
     # 2. band scan at the window's middle, nominal devices, frequency deck
     t, sched = 0.0, []
@@ -902,7 +961,7 @@ def main():
         if not p["ok"]:
             raise BenchError(f"band scan: code {s['band']} at {vmid:.3f} V: {p['why']}")
         per.append(1.0 / p["f"])
-        print(f"osc_mm: note: scan band {s['band']}: {p['f'] / 1e9:.4f} GHz", flush=True)
+        print(f"{BENCH}: note: scan band {s['band']}: {p['f'] / 1e9:.4f} GHz", flush=True)
     f_est = 1.0 / np.interp(range(16), SCAN_CODES, per)
     band = int(np.argmin(np.abs(f_est - F_TARGET)))
 
@@ -917,7 +976,7 @@ def main():
         f = freq_of(wd, name, tro, T_INIT_SEARCH, tstop, vdd, v_next)
         runs += 1
         pts.append((v_next, f))
-        print(f"osc_mm: note: search band {band} vctrl {v_next:.4f} V: {f / 1e9:.4f} GHz",
+        print(f"{BENCH}: note: search band {band} vctrl {v_next:.4f} V: {f / 1e9:.4f} GHz",
               flush=True)
         if abs(f - F_TARGET) <= F_TOL * F_TARGET:
             found = (band, v_next, f)
@@ -956,8 +1015,9 @@ def main():
     flat = flat_deck(c, tro, kit, "the whole deck", band, vctrl)
     text = "\n".join(flat + control(T_STATE, "state.txt", [], STEP,
                                      tstart=T_STATE - 4 * STEP, wr_all=True)) + "\n"
-    run_retry(wd, "state", text, with_alt=True)
-    state = read_state(os.path.join(wd, "state.txt"))
+    _, step_state = run_retry(wd, "state", text, with_alt=True)
+    emit("step_ps_state", step_state * 1e12, 3)
+    state = read_state(os.path.join(wd, "state.txt"), T_STATE)
 
     # 5. each seed's devices, and its own DC state of the nodes that keep one over nanoseconds
     # (bias_shift), from which the seed's run starts
@@ -975,7 +1035,7 @@ def main():
             # the nominal point as first guess left gmin and source stepping without a point for
             # seed 7004 at ff; mid-supply on the buffers' self-biased pairs found it
             # (doc/notes/oscmm-ff-bias.md)
-            print(f"osc_mm: note: {name}: no operating point from the nominal guess "
+            print(f"{BENCH}: note: {name}: no operating point from the nominal guess "
                   f"({osc.failure_text(e)[:80]}); again from mid-supply", flush=True)
             return bias_of(name + "_mid", lines, None)
         return read_bias(log), read_nodes(log)
@@ -983,32 +1043,42 @@ def main():
     base = without_ic(flat)
     seeds = [SEED_BASE + i for i in range(N_SEEDS)]
     dev = {None: base}
+    n_dev = None
     for s in seeds:
-        dev[s], _ = with_delvtrand(base, sig, s)
+        dev[s], draws = with_delvtrand(base, sig, s)
+        n_dev = len(draws)
     bias = {None: bias_of("bias_nom", base)}
     guess = {n: v for n, v in bias[None][1].items() if n not in ("vdd", "vctrl", "vin")}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, JOBS)) as ex:
         futs = {s: ex.submit(bias_of, f"bias_s{s}", dev[s], guess) for s in seeds}
         bias.update({s: fu.result() for s, fu in futs.items()})
     bias = {s: b[0] for s, b in bias.items()}
-    t_end = T_SETTLE + T_MEAS
+    # each seed in two segments (run_seed): settling to t_a, every node written there, then
+    # the measurement segment from that state, its window the last T_MEAS of t_end
+    t_a = T_SETTLE - T_LEAD
+    t_end = T_LEAD + T_MEAS
     jobs = []
     t_end_nom = T_NOM_SETTLE + T_MEAS
     text, _ = deck_seed(flat, state, {}, t_end_nom, "nom.txt", STEP, tro)
-    jobs.append(("nom", text))
-    n_dev = None
+    jobs.append(("nom", lambda text=text: run_retry(wd, "nom", text)[1]))
+
+    def seed_job(s, name, step, shift):
+        settle, _ = deck_seed(flat, state, shift, t_a, f"{name}_settle.txt", step, tro, s, sig,
+                              wr_all=True)
+
+        def meas(st):
+            return deck_seed(flat, st, {}, t_end, f"{name}.txt", step, tro, s, sig)[0]
+        return lambda: run_seed(wd, name, settle, meas, t_a)
+
     for s in seeds:
         shift = bias_shift(bias[s], bias[None], state)
-        print(f"osc_mm: note: s{s}: buffer coupling-node shifts (mV) "
+        print(f"{BENCH}: note: s{s}: buffer coupling-node shifts (mV) "
               + " ".join(f"{shift[f'xpb{k}.g'] * 1e3:+.1f}" for k in range(N_PH))
               + f"; vbn {shift['vbn'] * 1e3:+.2f} mV", flush=True)
-        text, draws = deck_seed(flat, state, shift, t_end, f"s{s}.txt", STEP, tro, s, sig)
-        n_dev = len(draws)
-        jobs.append((f"s{s}", text))
+        jobs.append((f"s{s}", seed_job(s, f"s{s}", STEP, shift)))
         if s == seeds[0] and STEP_CHECK:
-            text, _ = deck_seed(flat, state, shift, t_end, f"h{s}.txt", STEP / 2, tro, s, sig)
-            jobs.append((f"h{s}", text))
-    print(f"osc_mm: note: {n_dev} devices each with its own delvtrand, sigma sigvt1/sqrt(nfin), "
+            jobs.append((f"h{s}", seed_job(s, f"h{s}", STEP / 2, shift)))
+    print(f"{BENCH}: note: {n_dev} devices each with its own delvtrand, sigma sigvt1/sqrt(nfin), "
           f"sigvt1 = {sig:g} V; seeds {seeds[0]} to {seeds[-1]}", flush=True)
     done, fails = run_many(wd, jobs)
     failures += fails
@@ -1020,6 +1090,13 @@ def main():
         if name not in done:
             failures.append(f"{name}: no run")
             continue
+        # the step each segment took (a segment that stopped with 'timestep too small' was run
+        # again alone at half the step: its figure says so)
+        if name == "nom":
+            emit("step_ps_nominal", done[name] * 1e12, 3)
+        else:
+            emit(f"step_settle_ps_{name}", done[name][0] * 1e12, 3)
+            emit(f"step_meas_ps_{name}", done[name][1] * 1e12, 3)
         try:
             te = t_end_nom if name == "nom" else t_end
             d = osc.read_run(wd, f"{name}.txt", te)
@@ -1029,9 +1106,9 @@ def main():
             failures.append(f"{name}: {e}")
             continue
         k, e = worst_port(errs)
-        print("osc_mm: note: " + name + " errors by port (ps): "
+        print(f"{BENCH}: note: " + name + " errors by port (ps): "
               + " ".join(f"{x * 1e12:+.2f}" for x in errs), flush=True)
-        print("osc_mm: note: " + name + " ring-node errors by port (ps): "
+        print(f"{BENCH}: note: " + name + " ring-node errors by port (ps): "
               + " ".join(f"{x * 1e12:+.2f}" for x in ring), flush=True)
         per_seed[name] = (k, e, settle, float(duty.max()), period, errs)
         e_ring = float(np.max(np.abs(ring)))
@@ -1063,7 +1140,7 @@ def main():
         worst_settle = settle if worst_settle is None else max(worst_settle, settle)
     h, s0 = f"h{seeds[0]}", f"s{seeds[0]}"
     if not STEP_CHECK:
-        print("osc_mm: note: step check not run (OSCMM_STEP_CHECK=0)", flush=True)
+        print(f"{BENCH}: note: step check not run (OSCMM_STEP_CHECK=0)", flush=True)
     elif h in per_seed and s0 in per_seed:
         chk = float(np.max(np.abs(per_seed[h][5] - per_seed[s0][5])))
         emit("step_check_ps", chk * 1e12, 3)
@@ -1083,10 +1160,10 @@ def main():
     else:
         failures.append(f"spacing_err_ps: {n_ok} of {len(seeds)} seeds measured")
     emit("cpu_s", osc.cpu_seconds())
-    print("osc_mm: note: CPU seconds by run: " + ", ".join(
+    print(f"{BENCH}: note: CPU seconds by run: " + ", ".join(
         f"{k} {v:.0f}" for k, v in sorted(osc.RUN_CPU.items())), flush=True)
     for f in failures:
-        print("osc_mm: FAILED: " + osc.failure_text(f), flush=True)
+        print(f"{BENCH}: FAILED: " + osc.failure_text(f), flush=True)
     return 1 if failures else 0
 
 
@@ -1094,6 +1171,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (osc.BenchError, measure.MeasureError, OSError) as e:
-        print(f"osc_mm: FAILED: {osc.failure_text(e)}", flush=True)
+        print(f"{BENCH}: FAILED: {osc.failure_text(e)}", flush=True)
         print(f"cpu_s = {osc.cpu_seconds():.4g}", flush=True)
         sys.exit(1)

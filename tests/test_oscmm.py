@@ -2,6 +2,7 @@
 writer and its flattener. Signals are made here with known answers; no simulator runs."""
 
 import math
+import re
 import os
 import subprocess
 import sys
@@ -502,3 +503,139 @@ def test_ring_errors_missing_or_flat_node_fails():
     w["v(ph5)"] = np.full_like(w["time"], 0.5)
     with pytest.raises(measure.MeasureError):
         oscmm.ring_errors(w, [f"ph{k}" for k in range(24)], 6.5e-9)
+
+
+# ---------------------------------------------------------------------------------------------
+# a seed's run in two segments, each rerun alone at half the step
+
+
+def test_tran_step_reads_the_fixed_step():
+    ctl = oscmm.control(3.5e-9, "x.txt", ["v(q0)"], 5e-12)
+    assert oscmm.tran_step("\n".join(ctl)) == pytest.approx(5e-12)
+    ctl = oscmm.control(4e-9, "x.txt", [], 2.5e-12, tstart=4e-9 - 1e-11, wr_all=True, uic=True)
+    assert oscmm.tran_step("\n".join(ctl)) == pytest.approx(2.5e-12)
+
+
+@pytest.mark.parametrize("text", [
+    "* no analysis\n.end\n",
+    "tran 5e-12 1e-9 0 5e-12\ntran 5e-12 1e-9 0 5e-12\n",      # two of them
+    "tran 5p 1e-9 0 5e-12\n",                                   # not a plain number
+    "tran 0 1e-9 0 0\n",                                        # no step
+    "tran -5e-12 1e-9 0 -5e-12\n",
+    "tran 5e-12 1e-9 0 1e-11\n",                                # max step unlike the step
+])
+def test_tran_step_garbled_fails(text):
+    with pytest.raises(oscmm.BenchError):
+        oscmm.tran_step(text)
+
+
+def test_read_state_must_reach_the_segment_end(tmp_path):
+    p = tmp_path / "s_settle.txt"
+    p.write_text(" time  ph0  xpb0.g\n 3.99e-9  0.5  0.33\n 4.0e-9  0.6  0.34\n")
+    assert oscmm.read_state(str(p), 4.0e-9) == {"ph0": 0.6, "xpb0.g": 0.34}
+    with pytest.raises(oscmm.BenchError):          # stopped at 4.0 ns of 8
+        oscmm.read_state(str(p), 8.0e-9)
+    p.write_text(" ph0  xpb0.g\n 0.5  0.33\n 0.6  0.34\n")
+    with pytest.raises(oscmm.BenchError):          # no time column to check
+        oscmm.read_state(str(p), 4.0e-9)
+
+
+def test_settling_segment_deck_writes_every_node_at_its_end():
+    flat = ["* deck", osc_first(), "n.xpb0.n1 a b c d nmos_rvt l=20n nfin=2", ".ic v(a)=0"]
+    tro = {"phases": [f"ph{k}" for k in range(24)]}
+    text, draws = oscmm.deck_seed(flat, {"a": 0.3, "b": 0.4}, {"b": 0.01}, 4e-9, "s_settle.txt",
+                                  5e-12, tro, 7001, 0.01, wr_all=True)
+    assert len(draws) == 1 and "delvtrand=" in text
+    assert "wrdata s_settle.txt all" in text
+    assert "tran 5e-12 4e-09 3.98e-09 5e-12" in text
+    assert "v(b)=0.41" in text and ".ic v(a)=0\n" not in text
+    text, _ = oscmm.deck_seed(flat, {"a": 0.3, "b": 0.4}, {}, 3.5e-9, "s.txt", 5e-12, tro,
+                              7001, 0.01)
+    assert "wrdata s.txt v(ph0)" in text and "tran 5e-12 3.5e-09 0 5e-12" in text
+    # the same seed draws the same devices in both segments
+    assert text.split("delvtrand=")[1].split()[0] in _seg_draw(flat)
+
+
+def osc_first():
+    return oscmm.osc.OP_FIRST
+
+
+def _seg_draw(flat):
+    return oscmm.with_delvtrand(oscmm.without_ic(flat), 0.01, 7001)[0][2]
+
+
+class FakeSpice:
+    """osc.run_deck stand-in: each call 'runs' a deck; names in `stop` stop with 'timestep too
+    small' (as osc.run_deck raises it); a run that goes through writes its wrdata file, its
+    rows to the deck's tstop."""
+
+    def __init__(self, wd, stop=()):
+        self.wd, self.stop, self.calls = wd, set(stop), []
+
+    def __call__(self, wd, name, text, timeout=None, alt=None):
+        self.calls.append((name, oscmm.tran_step(text)))
+        if name in self.stop:
+            raise oscmm.osc.BenchError(f"{name}: Timestep too small (see {name}.log)")
+        m = oscmm.TRAN_LINE.search(text)
+        out = re.search(r"^wrdata (\S+)", text, re.M).group(1)
+        tstop = float(m.group(2))
+        with open(os.path.join(wd, out), "w") as f:
+            f.write(" time a b\n")
+            f.write(f" {tstop / 2:.6e} 0.1 0.2\n {tstop:.6e} 0.3 0.4\n")
+        return "osc_run_done = 1\n"
+
+
+def seed_decks(name, step):
+    flat = ["* deck", osc_first(), "n.xpb0.n1 a b c d nmos_rvt l=20n nfin=2"]
+    tro = {"phases": [f"ph{k}" for k in range(24)]}
+    settle, _ = oscmm.deck_seed(flat, {"a": 0.3, "b": 0.4}, {}, 4e-9, f"{name}_settle.txt",
+                                step, tro, 7001, 0.01, wr_all=True)
+    seen = []
+
+    def meas(st):
+        seen.append(st)
+        return oscmm.deck_seed(flat, st, {}, 3.5e-9, f"{name}.txt", step, tro, 7001, 0.01)[0]
+    return settle, meas, seen
+
+
+@pytest.mark.parametrize("stop, want_steps, want_calls", [
+    ((), (5e-12, 5e-12), ["s7001_settle", "s7001"]),
+    # a stop in the settling segment reruns it alone; the measurement segment keeps 5 ps
+    (("s7001_settle",), (2.5e-12, 5e-12), ["s7001_settle", "s7001_settle_half", "s7001"]),
+    # a stop in the measurement segment reruns only that segment
+    (("s7001",), (5e-12, 2.5e-12), ["s7001_settle", "s7001", "s7001_half"]),
+])
+def test_run_seed_reruns_only_the_stopped_segment(tmp_path, monkeypatch, stop, want_steps,
+                                                  want_calls):
+    fake = FakeSpice(str(tmp_path), stop)
+    monkeypatch.setattr(oscmm.osc, "run_deck", fake)
+    settle, meas, seen = seed_decks("s7001", 5e-12)
+    got = oscmm.run_seed(str(tmp_path), "s7001", settle, meas, 4e-9)
+    assert got == pytest.approx(want_steps)
+    assert [c[0] for c in fake.calls] == want_calls
+    halves = [c for c in fake.calls if c[0].endswith("_half")]
+    assert all(c[1] == pytest.approx(2.5e-12) for c in halves)
+    assert seen == [{"a": 0.3, "b": 0.4}]           # the settling segment's last row
+
+
+def test_run_seed_fails_on_a_second_stop_or_another_failure(tmp_path, monkeypatch):
+    fake = FakeSpice(str(tmp_path), ("s7001", "s7001_half"))
+    monkeypatch.setattr(oscmm.osc, "run_deck", fake)
+    settle, meas, _ = seed_decks("s7001", 5e-12)
+    with pytest.raises(oscmm.osc.BenchError):
+        oscmm.run_seed(str(tmp_path), "s7001", settle, meas, 4e-9)
+
+    def broken(wd, name, text, timeout=None, alt=None):
+        raise oscmm.osc.BenchError(f"{name}: ngspice exit code 1")
+    monkeypatch.setattr(oscmm.osc, "run_deck", broken)
+    with pytest.raises(oscmm.osc.BenchError):
+        oscmm.run_seed(str(tmp_path), "s7001", settle, meas, 4e-9)
+
+
+def test_run_seed_fails_when_the_settling_segment_ends_short(tmp_path, monkeypatch):
+    fake = FakeSpice(str(tmp_path))
+    monkeypatch.setattr(oscmm.osc, "run_deck", fake)
+    settle, meas, seen = seed_decks("s7001", 5e-12)
+    with pytest.raises(oscmm.BenchError):          # the segment wrote to 4 ns, 8 asked
+        oscmm.run_seed(str(tmp_path), "s7001", settle, meas, 8e-9)
+    assert seen == []                              # no measurement from a short state
