@@ -10,7 +10,7 @@ CORNERS := tt ss ff
 BLOCKS  := repbias inj trim phbuf pmux div fcnt pfd cp pregen pgen dcdl sampler phsnap kicksync
 PY      ?= python3
 
-.PHONY: loop loop-corners test osc osc-mm osc-mm-64 blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench model-bench crossings jitter jitter-plot jitter-isf-half
+.PHONY: loop loop-corners test osc osc-mm osc-mm-64 osc-nom blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench model-bench crossings jitter jitter-plot jitter-isf-half
 
 # the loop bench at all three corners (CI runs it at tt only: doc/loopbench.md, doc/ci-time.md)
 loop-corners:
@@ -35,6 +35,11 @@ osc-mm:
 
 osc-mm-64:
 	for c in $(MM_CORNERS); do OSCMM_SEEDS=64 OSCMM_STEP_CHECK=1 signoff sim $(LCONFIG) osc_mm --corner $$c --out build/mm64_$$c || exit 1; done
+
+# The short nominal bench (scripts/oscmm.py --nominal, bench osc_nom: the row phase_spacing_nominal
+# and the circuit fault aimed at it) at every corner.
+osc-nom:
+	for c in $(CORNERS); do signoff sim $(LCONFIG) osc_nom --corner $$c --out build/nom_$$c || exit 1; done
 
 # Block benches at every corner (their figures feed the datasheet; no row reads them).
 blocks:

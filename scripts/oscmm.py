@@ -1,6 +1,12 @@
 #!/usr/bin/env python3
 """osc_mm: the oscillator mismatch bench of SUCIL (signoff command bench; once per corner).
 
+`python3 scripts/oscmm.py` is bench osc_mm (the seeds, and the nominal run beside them);
+`python3 scripts/oscmm.py --nominal` is the short bench osc_nom: steps 1 to 3, the settled
+nominal state and the nominal run alone, printing the nominal figures (spacing_err_nominal_ps,
+the row phase_spacing_nominal, at which the circuit fault is aimed, so that the fault reruns
+only this short bench).
+
 It simulates the triple-ring oscillator (spice/tro.sp with its rings, capacitor banks and
 injection switches, the replica bias spice/repbias.sp) with its 24 phase buffers
 (spice/phbuf.sp), each buffer loaded by its next stages as spice/sucil_ana.sp wires them: a
@@ -40,7 +46,9 @@ Prints `name = number`: spacing_err_ps (row phase_spacing), spacing_err_ps_sNNNN
 worst_port_sNNNN for each seed, spacing_err_nominal_ps, duty_err_ps (worst |high time - T/2| of
 the buffered phases, over ports and seeds), settle_ps, step_check_ps, band, vctrl_v, f_nom_ghz,
 f_sNNNN_ghz, step_settle_ps_sNNNN and step_meas_ps_sNNNN (the step each segment of a seed took),
-step_ps_state, step_ps_nominal, n_seeds, cpu_s. Any run that fails, any figure not measured, an unsettled or
+step_ps_state, step_ps_nominal, settle_nominal_ps, n_seeds, cpu_s (osc_nom: band, vctrl_v,
+f_search_ghz, search_runs, step_ps_state, step_ps_nominal, spacing_err_nominal_ps,
+worst_port_nominal, ring_err_nominal_ps, settle_nominal_ps, f_nom_ghz, cpu_s). Any run that fails, any figure not measured, an unsettled or
 step-sensitive result ends the script with a non-zero exit after printing what it did measure.
 """
 
@@ -914,7 +922,22 @@ def illinois(pts, target):
     return a[0] - fa * (b[0] - a[0]) / (fb - fa)
 
 
-def main():
+def parse_args(argv):
+    """The bench's switch: no argument, the mismatch bench osc_mm (the seeds, and the nominal
+    run beside them); --nominal, the short bench osc_nom (the same search and settled state,
+    then the nominal run alone: the row phase_spacing_nominal and the circuit fault aimed at
+    it). Any other argument is an error. Returns True for --nominal."""
+    if list(argv) == []:
+        return False
+    if list(argv) == ["--nominal"]:
+        return True
+    raise BenchError(f"arguments {' '.join(argv)!r}: expected none or --nominal")
+
+
+def main(argv=None):
+    global BENCH
+    nominal = parse_args(sys.argv[1:] if argv is None else argv)
+    BENCH = "osc_nom" if nominal else "osc_mm"
     failures = []
 
     def emit(name, value, digits=4):
@@ -1041,18 +1064,21 @@ def main():
         return read_bias(log), read_nodes(log)
 
     base = without_ic(flat)
-    seeds = [SEED_BASE + i for i in range(N_SEEDS)]
+    # osc_nom (--nominal): no seed, the nominal run alone
+    seeds = [] if nominal else [SEED_BASE + i for i in range(N_SEEDS)]
     dev = {None: base}
     n_dev = None
     for s in seeds:
         dev[s], draws = with_delvtrand(base, sig, s)
         n_dev = len(draws)
-    bias = {None: bias_of("bias_nom", base)}
-    guess = {n: v for n, v in bias[None][1].items() if n not in ("vdd", "vctrl", "vin")}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, JOBS)) as ex:
-        futs = {s: ex.submit(bias_of, f"bias_s{s}", dev[s], guess) for s in seeds}
-        bias.update({s: fu.result() for s, fu in futs.items()})
-    bias = {s: b[0] for s, b in bias.items()}
+    bias = {}
+    if seeds:
+        bias = {None: bias_of("bias_nom", base)}
+        guess = {n: v for n, v in bias[None][1].items() if n not in ("vdd", "vctrl", "vin")}
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, JOBS)) as ex:
+            futs = {s: ex.submit(bias_of, f"bias_s{s}", dev[s], guess) for s in seeds}
+            bias.update({s: fu.result() for s, fu in futs.items()})
+        bias = {s: b[0] for s, b in bias.items()}
     # each seed in two segments (run_seed): settling to t_a, every node written there, then
     # the measurement segment from that state, its window the last T_MEAS of t_end
     t_a = T_SETTLE - T_LEAD
@@ -1078,15 +1104,17 @@ def main():
         jobs.append((f"s{s}", seed_job(s, f"s{s}", STEP, shift)))
         if s == seeds[0] and STEP_CHECK:
             jobs.append((f"h{s}", seed_job(s, f"h{s}", STEP / 2, shift)))
-    print(f"{BENCH}: note: {n_dev} devices each with its own delvtrand, sigma sigvt1/sqrt(nfin), "
-          f"sigvt1 = {sig:g} V; seeds {seeds[0]} to {seeds[-1]}", flush=True)
+    if seeds:
+        print(f"{BENCH}: note: {n_dev} devices each with its own delvtrand, sigma "
+              f"sigvt1/sqrt(nfin), sigvt1 = {sig:g} V; seeds {seeds[0]} to {seeds[-1]}",
+              flush=True)
     done, fails = run_many(wd, jobs)
     failures += fails
 
     # 6. figures
     worst, worst_duty, worst_settle, worst_ring, worst_buf = None, None, None, None, None
     per_seed = {}
-    for name in ["nom"] + [f"s{s}" for s in seeds] + ([f"h{seeds[0]}"] if STEP_CHECK else []):
+    for name in ["nom"] + [f"s{s}" for s in seeds] + ([f"h{seeds[0]}"] if STEP_CHECK and seeds else []):
         if name not in done:
             failures.append(f"{name}: no run")
             continue
@@ -1120,6 +1148,7 @@ def main():
             emit("spacing_err_nominal_ps", e * 1e12)
             emit("worst_port_nominal", k)
             emit("ring_err_nominal_ps", e_ring * 1e12)
+            emit("settle_nominal_ps", settle * 1e12, 3)
             emit("f_nom_ghz", 1e-9 / period, 5)
             if abs(1 / period - F_TARGET) > F_CHECK * F_TARGET:
                 failures.append(f"the whole deck runs at {1e-9 / period:.4f} GHz, over "
@@ -1138,6 +1167,8 @@ def main():
         worst = e if worst is None else max(worst, e)
         worst_duty = duty.max() if worst_duty is None else max(worst_duty, duty.max())
         worst_settle = settle if worst_settle is None else max(worst_settle, settle)
+    if nominal:
+        return finish(emit, failures)
     h, s0 = f"h{seeds[0]}", f"s{seeds[0]}"
     if not STEP_CHECK:
         print(f"{BENCH}: note: step check not run (OSCMM_STEP_CHECK=0)", flush=True)
@@ -1159,6 +1190,11 @@ def main():
         emit("spacing_err_ps", worst * 1e12)
     else:
         failures.append(f"spacing_err_ps: {n_ok} of {len(seeds)} seeds measured")
+    return finish(emit, failures)
+
+
+def finish(emit, failures):
+    """The bench's CPU, its runs' CPU and every failure printed; the exit code."""
     emit("cpu_s", osc.cpu_seconds())
     print(f"{BENCH}: note: CPU seconds by run: " + ", ".join(
         f"{k} {v:.0f}" for k, v in sorted(osc.RUN_CPU.items())), flush=True)

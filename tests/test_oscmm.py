@@ -639,3 +639,25 @@ def test_run_seed_fails_when_the_settling_segment_ends_short(tmp_path, monkeypat
     with pytest.raises(oscmm.BenchError):          # the segment wrote to 4 ns, 8 asked
         oscmm.run_seed(str(tmp_path), "s7001", settle, meas, 8e-9)
     assert seen == []                              # no measurement from a short state
+
+
+# ---------------------------------------------------------------------------------------------
+# the short nominal bench (osc_nom): the same script with --nominal
+
+
+def test_parse_args_picks_the_bench():
+    assert oscmm.parse_args([]) is False
+    assert oscmm.parse_args(["--nominal"]) is True
+    for bad in (["--nominl"], ["--nominal", "--nominal"], ["nominal"], ["--nominal", "x"]):
+        with pytest.raises(oscmm.BenchError):
+            oscmm.parse_args(bad)
+
+
+@pytest.mark.parametrize("args", [["--nominal"], ["--seeds"]])
+def test_nominal_bench_fails_outside_signoff_or_garbled(args):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "oscmm.py")] + args,
+                       cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    assert r.returncode != 0
+    assert "FAILED" in r.stdout
+    assert "spacing_err_nominal_ps" not in r.stdout
