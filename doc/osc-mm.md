@@ -1,8 +1,10 @@
 # SUCIL oscillator mismatch bench (osc_mm)
 
-Bench `osc_mm` (`scripts/oscmm.py`, a command bench of the sign-off configuration) gives the locked
-row phase_spacing (the worst untrimmed spacing error among the 24 phases at 3.0 GHz, 3 ps) and the
-project's row phase_spacing_nominal (the same with nominal devices, 1 ps). Every figure below is
+Bench `osc_mm` (`scripts/oscmm.py`, a command bench of benches/long.toml) gives the locked
+row phase_spacing (the worst untrimmed spacing error among the 24 phases at 3.0 GHz, 3 ps). The
+short bench `osc_nom` (the same script with `--nominal`: the same search and settled state, then
+the nominal run alone) gives the project's row phase_spacing_nominal (the same with nominal
+devices, 1 ps), at which the circuit fault is aimed. Every figure below is
 from the schematic (transistors, ASAP7 predictive models, no layout) and names the run that made
 it. Design failures met on the way: doc/notes/oscmm-*.md.
 
@@ -50,10 +52,17 @@ line (1613 devices), each with its own `delvtrand`:
    sigvt1 / sqrt(nfin) on every device line. An operating point of the replica bias and the 24
    buffers alone gives the seed's shift of the nodes that keep a DC state (the coupling nodes,
    the replica bias, vbn); the seed's run starts from the nominal state moved by that shift
-   (every node held by .ic, a direct Newton step), settles 4.5 ns (3.5 ns in the tt run below)
+   (every node held by .ic, a direct Newton step), settles 4.5 ns (3.5 ns in run mm_tt2)
    and is measured over 3.0 ns (9 periods) at a 5 ps step. A seed whose bias deck finds no
    point from the nominal point as first guess tries mid-supply (doc/notes/oscmm-ff-bias.md).
-   A nominal run from the state itself (0.5 ns, then the window) gives the nominal figures.
+   Since commit 32d2cdd each seed's run is two segments: the settling segment (0 to 4.0 ns,
+   every node written at its end) and the measurement segment, started from that written state
+   as the seeds start from the nominal state (every node held by .ic), 0.5 ns before its 3 ns
+   window (the lead the nominal run already takes from a written state). The seed's run stays
+   7.5 ns long. A segment that stops is run again alone (below).
+   A nominal run from the state itself (0.5 ns, then the window) gives the nominal figures;
+   osc_nom runs steps 1 to 4 and this run only, osc_mm runs it beside the seeds (its frequency
+   check guards the seeds' deck).
    Two ngspice runs at once, one thread each (OSCMM_JOBS; the ss and ff runs below took one).
 6. Figures: for port k, the mean delay from each rising edge of q_k to the next rising edge of
    q_k+1 (q_0 after q_23, one period on), minus T/24, by port index, never sorted; the worst
@@ -63,18 +72,60 @@ line (1613 devices), each with its own `delvtrand`:
    Checks: a run that fails, a figure not measured, a nominal frequency over 1 % from the
    search's, or settle_ps over 0.3 ps (the spacing carried by the coupling nodes, half window
    against half window, doc/notes/oscmm-settle-grid.md) ends the bench with a non-zero exit.
-   A run (a seed's, the nominal, or the state run) that stops with 'timestep too small' is
-   run again once at 2.5 ps (doc/notes/oscmm-timestep.md, doc/notes/oscmm-ff-state.md).
+   A run (a seed's segment, the nominal, or the state run) that stops with 'timestep too small'
+   is run again once at 2.5 ps (doc/notes/oscmm-timestep.md, doc/notes/oscmm-ff-state.md); in a
+   seed only the segment that stopped, the measurement segment starting at 5 ps whatever step
+   the settling segment took. Every run's step is a figure: step_settle_ps_sNNNN and
+   step_meas_ps_sNNNN for each seed, step_ps_state and step_ps_nominal (5 or 2.5).
 
 The bench prints spacing_err_ps, spacing_err_ps_sNNNN and worst_port_sNNNN for each seed,
-ring_err_ps(_sNNNN), buffer_err_ps(_sNNNN), spacing_err_nominal_ps, duty_err_ps, settle_ps,
-band, vctrl_v, f_nom_ghz, f_sNNNN_ghz, n_seeds and cpu_s.
+ring_err_ps(_sNNNN), buffer_err_ps(_sNNNN), spacing_err_nominal_ps, settle_nominal_ps,
+duty_err_ps, settle_ps, band, vctrl_v, f_nom_ghz, f_sNNNN_ghz, the steps above, n_seeds and
+cpu_s. osc_nom prints band, vctrl_v, f_search_ghz, search_runs, step_ps_state, step_ps_nominal,
+spacing_err_nominal_ps, worst_port_nominal, ring_err_nominal_ps, settle_nominal_ps, f_nom_ghz
+and cpu_s.
 
 ## Results
 
 All runs: schematic, 8 seeds (7001 to 7008), 5 ps step, two ngspice runs at once beside other
 workers' runs on the same 8 cores. Seeds that stopped with 'timestep too small' were rerun at
-2.5 ps by the bench itself (doc/notes/oscmm-timestep.md); the table names them.
+2.5 ps by the bench itself (doc/notes/oscmm-timestep.md); the table names them. Runs before
+commit 32d2cdd reran a stopped seed whole; since then only its stopped segment, and the bench
+prints the step of each segment.
+
+### tt (0.70 V, 25 C): run hmm_tt, each seed in two segments
+
+`signoff sim benches/long.toml osc_mm --corner tt --out build/hmm_tt`, commit 32d2cdd (seeds
+settling 4.5 ns: a settling segment of 4.0 ns and a measurement segment of 3.5 ns), band 2, vctrl
+0.34726 V. No settling segment stopped; the measurement segments of seeds 7001, 7002, 7006, 7007
+and 7008 stopped with 'timestep too small' and were rerun alone at 2.5 ps (step_meas_ps 2.5 in
+the table). settle_ps 0.118, duty_err_ps 11.27, cpu_s 860, wall 533 s (8.9 minutes), beside
+other workers' runs (load average 3 to 8 of 8).
+
+| seed | f (GHz) | spacing_err (ps) | worst port | ring_err (ps) | buffer_err (ps) | step settling / measurement (ps) |
+|---|---|---|---|---|---|---|
+| nominal | 3.001 | 0.411 | 0 | 0.1042 | - | - / 5 |
+| 7001 | 2.9915 | 10.41 | 13 | 6.271 | 6.39 | 5 / 2.5 |
+| 7002 | 3.0261 | 6.327 | 9 | 4.131 | 6.227 | 5 / 2.5 |
+| 7003 | 2.96 | 12.28 | 0 | 2.728 | 12.86 | 5 / 5 |
+| 7004 | 3.0412 | 9.409 | 4 | 3.261 | 10.33 | 5 / 5 |
+| 7005 | 3.0498 | 8.71 | 7 | 3.774 | 5.451 | 5 / 5 |
+| 7006 | 2.9946 | 12.42 | 1 | 4.961 | 9.182 | 5 / 2.5 |
+| 7007 | 2.9471 | 8.208 | 8 | 6.195 | 10.71 | 5 / 2.5 |
+| 7008 | 2.9739 | 6.373 | 13 | 3.999 | 4.934 | 5 / 2.5 |
+
+The seeds' figures lie within 0.2 ps of run mm_tt2's (one segment, 3.5 ns of settling), worst
+port for worst port. Seeds 7001, 7002 and 7006 stopped at 4.2614, 4.2114 and 5.9214 ns of the
+seed's time, the instants at which they stopped in run mm_tt, which ran each seed as one run
+(doc/notes/oscmm-timestep.md).
+
+### tt: the short bench osc_nom, run hnom_tt
+
+`signoff sim benches/long.toml osc_nom --corner tt --out build/hnom_tt`, commit 1e6fee9: band 2,
+vctrl 0.34726 V, every run at 5 ps (step_ps_state 5, step_ps_nominal 5). spacing_err_nominal_ps
+0.411 (worst port 0), ring_err_nominal_ps 0.1042, settle_nominal_ps 0.013, f_nom 3.001 GHz: run
+hmm_tt's nominal figures to the digit. cpu_s 152 (dc 0, scan 22, search 23, state 76, nominal
+30), wall 152 s (2.5 minutes), load average 7.4 to 7.9 of 8.
 
 ### tt (0.70 V, 25 C): run mm_tt2
 
@@ -143,6 +194,7 @@ bench's own functions in a scratch script (all runs at 2.5 ps; settle_ps 0.012 t
 
 | corner | run | seeds | spacing_err_ps (row 3 ps) | nominal (row 1 ps) | ring_err_ps | buffer_err_ps | settle_ps | cpu_s |
 |---|---|---|---|---|---|---|---|---|
+| tt | hmm_tt (osc_nom: hnom_tt) | 8 | 12.42 (missed) | 0.411 (met) | 6.27 | 12.86 | 0.118 | 860 (osc_nom 152) |
 | tt | mm_tt2 | 8 | 12.4 (missed) | 0.411 (met) | 6.27 | 12.78 | 0.266 | 1964 |
 | ss | mm_ss3 | 8 | 13.22 (missed) | 0.530 (met) | 6.44 | 11.84 | 0.212 | 1149 |
 | ff | mm_ff3, stopped at 40 min | 6 of 8, scratch | 12.05 (no verdict) | 0.32 (no verdict) | 6.47 | 11.87 | 0.040 | over 40 min of wall |
@@ -194,19 +246,35 @@ every run; the issue asks for under 20 core-minutes (1200 s) a corner.
 
 | corner | run | cpu_s | of which: stopped attempts + their 2.5 ps reruns | seeds that stopped |
 |---|---|---|---|---|
+| tt | hmm_tt (two segments) | 860, wall 533 s | 96 + 234 (measurement segments only) | 7001, 7002, 7006, 7007, 7008 |
+| tt | hnom_tt (osc_nom) | 152, wall 152 s | 0 | none |
 | tt | mm_tt2 | 1964 | 344 + 616 | 7001, 7002, 7006 |
 | ss | mm_ss3 | 1149 | 0 | none |
 | ff | mm_ff3 | not printed: stopped by signoff after 40 minutes of wall, one ngspice run at a time | nearly all | state, nominal, 7001 to 7007 |
 
-Over at tt, under at ss; at ff the run passed 40 minutes of wall and printed none. The stops ('timestep too small', cause not found,
+Run hmm_tt (each seed in two segments) took 860 s at tt: dc 0, scan 21, search 22, state 78,
+bias decks 13, nominal 29, the settling segments 275 (31 to 38 s each), the three measurement
+segments that went through at 5 ps 91 (30 to 31 s each), and the five that stopped 96 s in their
+stopped attempts and 234 s in their reruns at 2.5 ps (42 to 50 s each). The machine ran faster
+than in run mm_tt2: the state run, the same deck in both, took 78 s there against 168 s, so the
+two runs' cpu_s do not compare as they stand. Within hmm_tt (estimates from its own run times):
+a stopped seed rerun whole at 2.5 ps (7.5 ns) would have cost about 100 s in place of 47, and its
+stopped attempt 4.2 to 6 ns in place of 0.2 to 2 ns, so the same run with whole reruns would
+have taken about 1200 s. Scaled by the state run's ratio, hmm_tt on mm_tt2's day would take
+about 1850 s (an estimate, not a run): the split keeps tt under the 20 core-minutes on a quiet
+day and not on a loaded one. osc_mm still runs the nominal run (29 s) beside its seeds: its
+frequency check guards the seeds' deck; osc_nom repeats it with the search and the state run
+(152 s in run hnom_tt).
+
+Before the split: over at tt, under at ss; at ff the run passed 40 minutes of wall and printed none. The stops ('timestep too small', cause not found,
 doc/notes/oscmm-timestep.md) cost half of tt's CPU. Cut: the nominal run from 6.5 to 3.5 ns.
 Not cut, and why: doc/notes/oscmm-cpu.md. The tt run settled its seeds 3.5 ns; since the ss
 runs they settle 4.5 ns, about 160 s more at tt. The runs shared the 8 cores with other
 workers' runs (load average 6 to 7): the same decks took 30 to 45 % more CPU in mm_tt2 than in
 mm_tt. The bench is not in `signoff run signoff/sucil.toml`: it and the jitter bench live in
 benches/long.toml (`make osc-mm`), because beside them the loop bench's chain, which sets CI's
-wall, passed 60 minutes (doc/ci-time.md; signoff/pending osc_mm_cost). The runs above were made
-when the bench stood in signoff/sucil.toml, with the same bench files.
+wall, passed 60 minutes (doc/ci-time.md; signoff/pending osc_mm_cost). The runs before hmm_tt
+were made when the bench stood in signoff/sucil.toml, with the same bench files.
 
 ## Checks and tests
 
@@ -218,11 +286,18 @@ when the bench stood in signoff/sucil.toml, with the same bench files.
   empty-window inputs, a flat port, a missing port, a stopped coupling node, a garbled file,
   all of which must fail; delvtrand's sigma by fin count, fixed and differing seeds; the
   flattener; the settled-state reader and the bias decks; the settling check seeing a phase
-  drift and a creeping mean and reading a settled run as settled.
+  drift and a creeping mean and reading a settled run as settled; the two segments: the step
+  read from a deck's tran line (garbled lines fail), a settling state that ends short fails, and
+  with a stand-in for ngspice a stop in either segment reruns that segment alone at 2.5 ps and
+  returns the steps in the right order (a second stop fails); the --nominal switch (a garbled
+  argument fails).
 - The fault tests/faults/circuit_tro_cc_wrong_stage.patch (a deliberate test bug: the
   coupling capacitor Cc12_3 of spice/tro.sp from stage 3 of ring 1 to stage 4 of ring 2 instead
   of stage 3) is aimed at the row phase_spacing_nominal: a [[fault]] of benches/long.toml,
-  outside CI with its bench (signoff/pending fault_circuit). Checked by signoff at tt only:
+  outside CI with its bench (signoff/pending fault_circuit). Since commit 1e6fee9 the row reads
+  the short bench osc_nom, so the fault reruns that bench alone at each corner (152 s of CPU at
+  tt in run hnom_tt, clean) in place of osc_mm; no fault run has been made on osc_nom yet. Before
+  that, with the row on osc_mm, it was checked by signoff at tt only:
   `OSCMM_SEEDS=2 OSCMM_JOBS=1 signoff run build/scr/fault_only.toml --only faults -j 1 --out
   build/fault_tt`, where build/scr/fault_only.toml (a scratch file, not committed) is
   signoff/sucil.toml with the other two faults left out and this row limited to tt, and two

@@ -23,10 +23,21 @@ the window): 84 to 67 s with the machine slower. Not cut, with the reason:
   time).
 
 So the bench stays over 20 core-minutes: half of mm_tt2's CPU went to the three stopped seeds.
-Open (signoff/pending, osc_mm_cost): split each seed's run at the end of its settling (the
-settled part written whole, as the state run is) so that a stop costs only its own segment and
-only that segment is rerun at 2.5 ps (about 600 s less at mm_tt2's stops, estimated from its
-run times), or find the stops' cause.
+Proposed then: split each seed's run at the end of its settling (the settled part written
+whole, as the state run is) so that a stop costs only its own segment and only that segment is
+rerun at 2.5 ps (about 600 s less at mm_tt2's stops, estimated from its run times), or find the
+stops' cause.
+
+Built (commit 32d2cdd): each seed runs a settling segment (0 to 4.0 ns, every node written at its
+end) and a measurement segment from that state (3.5 ns: 0.5 ns, then the window), each rerun
+alone at 2.5 ps when it stops, the step of each printed as a figure. Run hmm_tt (`signoff sim
+benches/long.toml osc_mm --corner tt --out build/hmm_tt`): 860 s of CPU and 533 s of wall, five
+measurement segments stopped and were rerun (330 s with their stopped attempts), no settling
+segment; the same run with whole reruns would have taken about 1200 s on that day (estimated
+from its own run times), and hmm_tt about 1850 s on mm_tt2's slower day (scaled by the state
+run, 78 against 168 s; an estimate). The stops' cause is still open
+(doc/notes/oscmm-timestep.md). The nominal run went to the short bench osc_nom too (152 s at tt,
+run hnom_tt), which the circuit fault reruns in place of osc_mm.
 
 Later runs: ss 1149 s (run mm_ss3, seeds settling 4.5 ns, no stop: under the 20 minutes); ff
 not printed (run mm_ff3 passed the bench's 40 minutes of wall with one ngspice run at a time:
