@@ -21,3 +21,10 @@ Measured from the run's files by the bench's own functions (seed_figures, ring_e
 scratch script, so no verdict): nominal 0.32 ps (ring nodes 0.08 ps), seeds 7001 to 7006 10.29,
 5.86, 11.18, 8.63, 8.86, 12.05 ps (worst 12.05 ps), settling 0.012 to 0.040 ps (all these runs
 at 2.5 ps); seeds 7007 and 7008 not measured.
+
+Rerun (ff, run hmm_ff, `signoff sim benches/long.toml osc_mm --corner ff --out build/hmm_ff`,
+commit 1e6fee9 with each seed in two segments, two ngspice runs at once, schematic): finished in
+841 s of wall (cpu_s 1420), spacing_err_ps 12.05, nominal 0.322 ps (doc/osc-mm.md). Every run
+and both segments of every seed still stopped at 5 ps in their first 0.55 ns and were rerun at
+2.5 ps, so the split saved little here (the stopped attempts, 220 s in all, are short anyway);
+the second ngspice process is what brought the wall inside the 40 minutes.
