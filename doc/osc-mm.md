@@ -148,7 +148,21 @@ spacing figures to the digit and failed on its settling check as then built
 | 7007 | 2.9445 | 8.014 | 8 | 6.183 | 10.79 |
 | 7008 | 2.9713 | 6.379 | 13 | 4.002 | 4.988 |
 
-### ss (0.665 V, 125 C, R +15 %, C +10 %): run mm_ss3
+### ss (0.665 V, 125 C, R +15 %, C +10 %): run hmm_ss, each seed in two segments
+
+`signoff sim benches/long.toml osc_mm --corner ss --out build/hmm_ss`, commit ea0454e, two
+ngspice runs at once: band 0, vctrl 0.2518 V (as mm_ss3); no run stopped, every step figure 5.
+Every seed's figures are run mm_ss3's below within 0.002 ps; settle_ps 0.213, duty_err_ps 14.15,
+spacing_err_ps 13.22, nominal 0.5297 ps. cpu_s 618 (scan 19, search 30, state 72, bias decks 8,
+nominal 26, settling segments 28 to 34 s each, measurement segments 24 to 31 s each), wall 385 s
+(6.4 minutes), load average 8 to 9 of 8.
+
+The short bench at ss, run hnom_ss (`signoff sim benches/long.toml osc_nom --corner ss --out
+build/hnom_ss`, commit d223b69): band 0, vctrl 0.2518 V, every run at 5 ps;
+spacing_err_nominal_ps 0.5297 (worst port 23), ring_err_nominal_ps 0.1686, settle_nominal_ps
+0.0409, f_nom 2.9994 GHz. cpu_s 151 (scan 20, search 26, state 72, nominal 33), wall 151 s.
+
+### ss: run mm_ss3
 
 `OSCMM_JOBS=1 signoff sim signoff/sucil.toml osc_mm --corner ss --out build/mm_ss3`, commit
 85ac0dc (seeds settling 4.5 ns, scan window 2.4 ns), band 0, vctrl 0.2518 V; no seed stopped.
@@ -228,6 +242,7 @@ bench's own functions in a scratch script (all runs at 2.5 ps; settle_ps 0.012 t
 |---|---|---|---|---|---|---|---|---|
 | tt | hmm_tt (osc_nom: hnom_tt) | 8 | 12.42 (missed) | 0.411 (met) | 6.27 | 12.86 | 0.118 | 860 (osc_nom 152) |
 | tt | mm_tt2 | 8 | 12.4 (missed) | 0.411 (met) | 6.27 | 12.78 | 0.266 | 1964 |
+| ss | hmm_ss (osc_nom: hnom_ss) | 8 | 13.22 (missed) | 0.530 (met) | 6.44 | 11.84 | 0.213 | 618 (osc_nom 151) |
 | ss | mm_ss3 | 8 | 13.22 (missed) | 0.530 (met) | 6.44 | 11.84 | 0.212 | 1149 |
 | ff | hmm_ff (osc_nom: hnom_ff) | 8 | 12.05 (missed) | 0.322 (met) | 7.01 | 11.87 | 0.040 | 1420 (osc_nom 267) |
 | ff | mm_ff3, stopped at 40 min | 6 of 8, scratch | 12.05 (no verdict) | 0.32 (no verdict) | 6.47 | 11.87 | 0.040 | over 40 min of wall |
@@ -282,6 +297,8 @@ every run; the issue asks for under 20 core-minutes (1200 s) a corner.
 | tt | hmm_tt (two segments) | 860, wall 533 s | 96 + 234 (measurement segments only) | 7001, 7002, 7006, 7007, 7008 |
 | tt | hnom_tt (osc_nom) | 152, wall 152 s | 0 | none |
 | tt | mm_tt2 | 1964 | 344 + 616 | 7001, 7002, 7006 |
+| ss | hmm_ss (two segments) | 618, wall 385 s | 0 | none |
+| ss | hnom_ss (osc_nom) | 151, wall 151 s | 0 | none |
 | ss | mm_ss3 | 1149 | 0 | none |
 | ff | hnom_ff (osc_nom) | 267, wall 268 s | 29 + 196 (the state and the nominal run) | state, nominal |
 | ff | hmm_ff (two segments) | 1420, wall 841 s | 220 + 1076 (every segment, the state and the nominal run) | all: state, nominal, both segments of 7001 to 7008 |
@@ -300,6 +317,9 @@ about 1850 s (an estimate, not a run): the split keeps tt under the 20 core-minu
 day and not on a loaded one. osc_mm still runs the nominal run (29 s) beside its seeds: its
 frequency check guards the seeds' deck; osc_nom repeats it with the search and the state run
 (152 s in run hnom_tt).
+
+At ss no run stopped in run hmm_ss (618 s) nor in run mm_ss3 (1149 s), so the split changes
+nothing there: the difference is the machine's speed on each run's day.
 
 At ff (run hmm_ff, 1420 s, 841 s of wall) the split saves next to nothing: every run stops in
 its first 0.55 ns, both segments of every seed, so each is run again at 2.5 ps as a whole run
