@@ -5,7 +5,6 @@
 # Every simulation goes through the project's sign-off command `signoff`; runs land in build/.
 CONFIG  := signoff/sucil.toml
 BCONFIG := benches/blocks.toml   # the sign-off configuration plus the block benches (not in CI)
-LCONFIG := benches/long.toml     # the sign-off configuration plus osc_mm and jitter (not in CI)
 CORNERS := tt ss ff
 BLOCKS  := repbias inj trim phbuf pmux div fcnt pfd cp pregen pgen dcdl sampler phsnap kicksync
 PY      ?= python3
@@ -34,21 +33,21 @@ STEP_CORNERS ?= tt
 osc-step-check:
 	for c in $(STEP_CORNERS); do OSC_STEP_CHECK=1 signoff sim $(CONFIG) osc --corner $$c --out build/osc_step_$$c || exit 1; done
 
-# The oscillator mismatch bench (scripts/oscmm.py) at every corner (8 seeds; not in CI: benches/long.toml), and
+# The oscillator mismatch bench (scripts/oscmm.py) at every corner (8 seeds, as CI runs it), and
 # with 64 seeds a corner and the half-step check (outside CI: eight times a corner's 8-seed CPU,
 # about 2 to 4.5 CPU-hours at the rates of doc/osc-mm.md; MM_CORNERS picks the corners;
 # doc/osc-mm.md records its runs).
 MM_CORNERS ?= tt
 osc-mm:
-	for c in $(CORNERS); do signoff sim $(LCONFIG) osc_mm --corner $$c --out build/mm_$$c || exit 1; done
+	for c in $(CORNERS); do signoff sim $(CONFIG) osc_mm --corner $$c --out build/mm_$$c || exit 1; done
 
 osc-mm-64:
-	for c in $(MM_CORNERS); do OSCMM_SEEDS=64 OSCMM_STEP_CHECK=1 signoff sim $(LCONFIG) osc_mm --corner $$c --out build/mm64_$$c || exit 1; done
+	for c in $(MM_CORNERS); do OSCMM_SEEDS=64 OSCMM_STEP_CHECK=1 signoff sim $(CONFIG) osc_mm --corner $$c --out build/mm64_$$c || exit 1; done
 
 # The short nominal bench (scripts/oscmm.py --nominal, bench osc_nom: the row phase_spacing_nominal
 # and the circuit fault aimed at it) at every corner.
 osc-nom:
-	for c in $(CORNERS); do signoff sim $(LCONFIG) osc_nom --corner $$c --out build/nom_$$c || exit 1; done
+	for c in $(CORNERS); do signoff sim $(CONFIG) osc_nom --corner $$c --out build/nom_$$c || exit 1; done
 
 # Block benches at every corner (their figures feed the datasheet; no row reads them).
 blocks:
@@ -121,15 +120,15 @@ model-bench:
 
 # the random-jitter budget (an estimate) at every corner; jitter-plot draws the ss run's
 jitter:
-	for c in $(CORNERS); do signoff sim $(LCONFIG) jitter --corner $$c --out build/jit_$$c || exit 1; done
+	for c in $(CORNERS); do signoff sim $(CONFIG) jitter --corner $$c --out build/jit_$$c || exit 1; done
 
 # the ISF's halving check (outside CI): the ss run with the ISF runs at half the step
 jitter-isf-half:
-	JITTER_ISF_HALF=1 signoff sim $(LCONFIG) jitter --corner ss --out build/jit_ss_half
+	JITTER_ISF_HALF=1 signoff sim $(CONFIG) jitter --corner ss --out build/jit_ss_half
 
 jitter-plot:
 	$(PY) budget/plot_phase_noise.py build/jit_ss/spec/jitter/ss/phase_noise.csv doc/plots/phase_noise.png \
-	  "signoff sim benches/long.toml jitter --corner ss (schematic, ESTIMATE)"
+	  "signoff sim signoff/sucil.toml jitter --corner ss (schematic, ESTIMATE)"
 
 model-held: build/model/held/vmodel
 model-rtl: build/model/rtl/vmodel

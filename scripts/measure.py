@@ -548,15 +548,21 @@ def beta_from_steps(restored, base, shifts):
     """beta for each pulse whose timing was stepped, from the phase restored at it.
 
     restored: the phase (s) restored at consecutive pulses, the first of them the first
-    stepped; base: the phase restored in lock before the steps (s); shifts: each pulse's timing
-    against its timing in lock (s, positive: later), one a pulse, 0 where unstepped.
+    stepped; base: the phase that each of them would restore unstepped (s): one number, or one
+    a pulse (the lock's own slow trend, extrapolated); shifts: each pulse's timing against its
+    timing in lock (s, positive: later), one a pulse, 0 where unstepped.
     In lock a pulse restores beta times its offset from the point where a pulse moves nothing;
     a pulse moved by d restores base + beta (d - r), r the ring's own move since the steps
     began, which the pulses before it restored beyond base: r = sum of (restored - base) over
     them. Returns [(index, beta)] for every pulse with a nonzero shift."""
     p = _vector("restored", restored, 1)
     d = _vector("shifts", shifts, 1)
-    base = _scalar("base", base)
+    if np.ndim(base) == 0:
+        b = np.full(p.size, _scalar("base", base))
+    else:
+        b = _vector("base", base, 1)
+        if b.size != p.size:
+            raise MeasureError("base and restored differ in length")
     if p.size != d.size:
         raise MeasureError("restored and shifts differ in length")
     out = []
@@ -567,8 +573,8 @@ def beta_from_steps(restored, base, shifts):
             if abs(den) < 0.05 * abs(d[k]):
                 raise MeasureError(f"pulse {k}: its offset moved {den:.3g} s, too little to "
                                    "read beta")
-            out.append((k, float((p[k] - base) / den)))
-        r += p[k] - base
+            out.append((k, float((p[k] - b[k]) / den)))
+        r += p[k] - b[k]
     if not out:
         raise MeasureError("no pulse was stepped")
     return out

@@ -134,8 +134,8 @@ RESTORE_GUARD_AFTER = 1.2e-9       # the ring's crossings are read from this lon
                                    # from 1.2 to 2.2 ns
 RESTORE_GUARD_BEFORE = 0.2e-9      # to this long before the next one starts (measure.restored_phase)
 RESTORE_RESID = 0.2e-12            # a window's crossing this far off its line fails the reading
-CORR_MIN_PS = 5.0                  # the step run's first comparison must be this far off the
-CORR_MIN_MV = 0.005                # balance, and vctrl move this much, for its sign to be judged
+CORR_EDGES = 10                    # the step run's correction is read over its first ten edges, and
+CORR_MIN = 0.2                     # is judged where the output moved at least this share of the step
 JOBS = int(os.environ.get("SUCIL_JOBS", "4"))   # ngspice processes at once (one thread each)
 # Corners at which the bench runs (SUCIL_CORNERS, comma-separated; default tt). A corner at
 # about 100 CPU-minutes and 40 to 50 minutes of wall beside other runs (doc/loopbench.md section
@@ -1476,19 +1476,20 @@ def inlock_reading(d, ref, vdd, lead, n_in, n_all, x_code):
                          "reference edge")
     centres = (st + en) / 2
     # the phase each pulse restores: the jump between the ring's undisturbed crossing lines
-    # (stage 1's upward zero crossings), pulse j's at index j - 1, for every pulse but the
-    # last, whose start closes the window after the one before it
+    # (stage 1's upward zero crossings), from the window before the first judged pulse (the
+    # lead cycles' first windows hold the start's own settling) to the last pulse, whose start
+    # closes the window after the one before it: jumps[i] and offs[i] are pulse lead + i's
     up = M.crossings(d["t"], d["s1p"] - d["s1n"], 0.0, "rise")
     jumps, periods, F["restore_resid_ps"], offs = M.restored_phase(
-        up, st[:-1], en[:-1], st[-1], RESTORE_GUARD_AFTER, RESTORE_GUARD_BEFORE,
-        resid_max=RESTORE_RESID)
+        up, st[lead - 1:-1], en[lead - 1:-1], st[-1], RESTORE_GUARD_AFTER,
+        RESTORE_GUARD_BEFORE, resid_max=RESTORE_RESID)
     F["restore_resid_ps"] *= 1e12
-    pj = jumps[lead - 1:lead - 1 + n_in]            # the judged pulses lead .. lead+n_in-1
+    pj = jumps[:n_in]                               # the judged pulses lead .. lead+n_in-1
     F["P"] = pj
     P = float(np.mean(pj))
     F["P_mean_ps"] = P * 1e12
-    # the same from the free-running period between the judged pulses
-    F["P_period_ps"] = float(np.mean(T_REF - N_DIV * periods[lead - 1:lead - 1 + n_in])) * 1e12
+    # the same from the ring's period in the windows after the judged pulses
+    F["P_period_ps"] = float(np.mean(T_REF - N_DIV * periods[1:n_in + 1])) * 1e12
     F["spur_main_implied"] = 20 * math.log10(F_OUT * abs(P)) if P != 0 else -math.inf
     # beta: the stepped pulses against the judged ones, their moves timed in the run
     k0 = lead + n_in
@@ -1497,10 +1498,18 @@ def inlock_reading(d, ref, vdd, lead, n_in, n_all, x_code):
     n_st = len(BETA_CODES) - 1                      # the stepped pulses (the last is back)
     dsteps = shifts_all[k0:k0 + n_st] - base_shift
     dsteps = np.where(np.array(BETA_CODES[:n_st]) == 0, 0.0, dsteps)
-    steps_p = jumps[k0 - 1:k0 - 1 + n_st]
+    steps_p = jumps[n_in:n_in + n_st]
     if steps_p.size != n_st:
         raise BenchError(f"in-lock run: {steps_p.size} stepped pulses read, need {n_st}")
-    b = M.beta_from_steps(steps_p, P, dsteps)
+    # the phase the stepped pulses would restore unstepped: the last judged pulse's, the nearest
+    # in time (the pump still moves vctrl slowly: at tt P fell 0.05 ps over the four judged
+    # pulses in run r1_tt, and read against their mean beta up and down came out 43 % apart,
+    # 15 % against their line extrapolated; at ff P settles within the judged pulses and the
+    # line put them 103 % apart; against the last judged pulse 23 / 22 / 3 % at tt / ff / ss:
+    # doc/loopbench.md section 12)
+    base = pj[-1]
+    F["P_last_step_ps"] = float(pj[-1] - pj[-2]) * 1e12 if n_in > 1 else 0.0
+    b = M.beta_from_steps(steps_p, base, dsteps)
     F["beta_steps"] = [(BETA_CODES[k], float(dsteps[k]), beta) for k, beta in b]
     ups = [beta for k, beta in b if BETA_CODES[k] > 0]
     downs = [beta for k, beta in b if BETA_CODES[k] < 0]
@@ -1514,7 +1523,7 @@ def inlock_reading(d, ref, vdd, lead, n_in, n_all, x_code):
     F["beta_disagree"] = abs(F["beta_up"] - F["beta_down"]) / F["beta"]
     # the injection error: the offset from the point where a pulse moves nothing that
     # restores P, as a time (signed: positive, the pulse comes after that point)
-    x = offs[lead - 1:k0 - 1]                       # the judged pulses' offsets from the ring
+    x = offs[:n_in]                                 # the judged pulses' offsets from the ring
     F["x"] = x
     F["inj_run_signed"] = P / F["beta"] * 1e12
     eq = (pj / F["beta"] + (x_code - x)) * 1e12       # each judged pulse's reading of x_code - x0
@@ -2420,9 +2429,14 @@ class Loop:
         F["samp_vs_centre"] = float(np.mean([s_[0] - c for s_, c in zip(sv, centres[lead:k0])
                                              if s_.size])) * 1e12
         # a correction of the right sign (the step run with injection on): the reference moved
-        # REF_SHIFT later, so fb comes early at the PFD: DN pulses raise vctrl (Kvco < 0) and
-        # the ring slows until it has caught up; judged only where both the error and the move
-        # are large enough to read (else the bench fails: main)
+        # REF_SHIFT later at the start, so the output must move later to follow it: its timing
+        # against the reference (u, unwrapped by counting edges) rises over the first ten edges;
+        # judged only where it moved at least CORR_MIN of the step (else the bench fails: main).
+        # vctrl's move and the first comparison's offset from the balance are printed beside it
+        # (with injection on they follow where the pulses hold the ring, not the step alone)
+        F["corr_ps"] = float(u_on[min(CORR_EDGES, u_on.size) - 1] - u_on[0]) * 1e12
+        F["correction_judged"] = int(abs(F["corr_ps"]) >= CORR_MIN * abs(REF_SHIFT) * 1e12)
+        F["correction"] = int(F["corr_ps"] * REF_SHIFT > 0)
         sd = srun.data
         rs = edges(sd, "ref", vdd)
         rs = rs[rs > self.first_pin[srun.name] - 20e-12]
@@ -2436,10 +2450,6 @@ class Loop:
         v_a = float(np.interp(rs[0] - 20e-12, sd["t"], sd["vctrl"]))
         v_b = float(np.interp(rs[min(9, rs.size - 1)], sd["t"], sd["vctrl"]))
         F["dv_inj"] = (v_b - v_a) * 1e3
-        # fb earlier than at the balance gives DN (vctrl rises); later gives UP (vctrl falls)
-        F["correction_judged"] = int(abs(F["pfd_err"]) >= CORR_MIN_PS
-                                     and abs(F["dv_inj"]) >= CORR_MIN_MV)
-        F["correction"] = int(F["dv_inj"] * F["pfd_err"] < 0)
         # injection off, pump on: the step less what the output has caught up, and vctrl's
         # move, which must have the right sign: a later reference gives DN pulses, which raise
         # vctrl (Kvco < 0), slowing the ring
@@ -2528,6 +2538,7 @@ def figure_lines(lp, F, corner, behav):
     out.append(f"samp_vs_pulse_centre_ps = {fmt(F['samp_vs_centre'])}")
     out.append(f"vctrl_move_step_mv = {fmt(F['dv_inj'])}")
     out.append(f"pfd_err_step_ps = {fmt(F['pfd_err'])}")
+    out.append(f"correction_ps = {fmt(F['corr_ps'])}")
     out.append(f"correction_right_sign = {F['correction']}")
     out.append(f"power_mw = {fmt(F['power'])}")
     out.append("# injection on (" + ("settled.sp" if lp.path == "whole" else
@@ -2626,12 +2637,14 @@ def bench_failures(lp, F):
         fails.append(f"injection-off step: vctrl moved {F['dv_pump']:+.4f} mV, the wrong way "
                      "for a later reference")
     if not F["correction_judged"]:
-        fails.append(f"injection-on step: the first comparison {F['pfd_err']:+.3f} ps off the "
-                     f"balance and vctrl's move {F['dv_inj']:+.4f} mV are too small to judge "
-                     f"the correction's sign (at least {CORR_MIN_PS} ps and {CORR_MIN_MV} mV)")
+        fails.append(f"injection-on step: the output moved {F['corr_ps']:+.3f} ps against the "
+                     f"reference over the first {CORR_EDGES} edges, too little to judge the "
+                     f"correction's sign (at least {CORR_MIN:.0%} of the "
+                     f"{REF_SHIFT * 1e12:.0f} ps step)")
     elif not F["correction"]:
-        fails.append(f"injection-on step: vctrl moved {F['dv_inj']:+.4f} mV with fb "
-                     f"{F['pfd_err']:+.3f} ps from the balance: the wrong sign")
+        fails.append(f"injection-on step: the output moved {F['corr_ps']:+.3f} ps against the "
+                     f"reference over the first {CORR_EDGES} edges, away from a reference "
+                     f"{REF_SHIFT * 1e12:.0f} ps later: the wrong sign")
     if F["inj_move"] > INJ_MOVE_PS:
         fails.append(f"in-lock run: the injection error still moves {F['inj_move']:.3f} ps "
                      f"(limit {INJ_MOVE_PS} ps)")

@@ -893,3 +893,20 @@ def test_restored_phase_offsets_use_the_rings_own_period(fast):
         n = round((c - ring) / half)
         assert got == pytest.approx(c - (ring + n * half), abs=1e-15)
         assert abs(got) <= half / 2
+
+
+def test_beta_from_steps_with_a_trending_base_both_orders():
+    beta, x_eq = 0.36, 9 * PS
+    shifts = [1.0 * PS, -1.0 * PS]
+    trend = [-0.035 * PS, -0.070 * PS]                 # the lock's own drift at each pulse
+    r, p = 0.0, []
+    for d_, t_ in zip(shifts, trend):
+        p.append(beta * (x_eq + d_ - r) + t_)
+        r += p[-1] - (beta * x_eq + t_)
+    base = [beta * x_eq + t_ for t_ in trend]
+    got = [b for _, b in m.beta_from_steps(p, base, shifts)]
+    assert got == pytest.approx([beta, beta], rel=1e-9)
+    flat = [b for _, b in m.beta_from_steps(p, beta * x_eq, shifts)]   # the trend ignored
+    assert flat[0] < beta < flat[1]                                     # up low, down high
+    with pytest.raises(MeasureError):
+        m.beta_from_steps(p, base[:1], shifts)

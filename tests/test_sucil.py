@@ -231,6 +231,7 @@ def fake_figures():
                 power=5.5, samp_vs_centre=0.3, pulse_ps=90.0, err_on=np.zeros(20),
                 x=np.zeros(4), u_pump=np.zeros(20), dv_pump=0.05,
                 right_way=1, dv_inj=0.03, pfd_err=-24.0, correction=1, correction_judged=1,
+                corr_ps=22.0,
                 inlock_drift=0.3, inlock_fewest=12, inlock_most=12, spur_main_implied=-44.0,
                 P_mean_ps=-0.4, P_period_ps=-0.41, restore_resid_ps=0.05, P=np.full(4, -0.4e-12),
                 beta_up=0.32, beta_down=0.34, beta=0.33, beta_disagree=0.06,
@@ -271,10 +272,10 @@ def test_figure_lines_print_every_row_and_cycles_twice():
 def test_bench_failures_pass_a_sound_run_and_name_each_failed_check():
     lp, F = fake_loop(), fake_figures()
     assert S.bench_failures(lp, F) == []
-    bad = dict(F, correction=0, dv_inj=-0.03)                 # vctrl fell with fb early
+    bad = dict(F, correction=0, corr_ps=-22.0)                # the output moved away
     assert any("wrong sign" in f for f in S.bench_failures(lp, bad))
-    small = dict(F, pfd_err=-0.5, correction_judged=0)          # too small an error to judge
-    assert any("too small to judge" in f for f in S.bench_failures(lp, small))
+    small = dict(F, corr_ps=1.0, correction_judged=0)           # too small a move to judge
+    assert any("too little to judge" in f for f in S.bench_failures(lp, small))
     split = dict(F, beta_up=0.20, beta_down=0.40, beta=0.30, beta_disagree=0.2 / 0.3)
     assert any("beta" in f for f in S.bench_failures(lp, split))
     moving = dict(F, inj_move=0.5)

@@ -1,8 +1,9 @@
 # SUCIL random-jitter budget (an ESTIMATE)
 
-Bench `jitter` (budget/jitter.py, a command bench of benches/long.toml, outside `signoff run
-signoff/sucil.toml` for CI's wall: signoff/pending jitter_cost; `make jitter`; the runs below were
-made when it stood in signoff/sucil.toml, with the same bench files; tests
+Bench `jitter` (budget/jitter.py, a command bench of signoff/sucil.toml, run by `signoff run` in
+CI at tt, ss and ff; `make jitter`; from the CI run of commit 5ce478e to the merge of the
+mismatch bench's split it stood in a separate configuration outside CI, for CI's wall, with the
+same bench files; tests
 tests/test_jitter.py; plot budget/plot_phase_noise.py). Rows: `jitter` (jitter.rj_ps at most
 4 ps at ss, binding) and `jitter_stretch` (at most 3 ps, every corner, printed). Every figure on
 this page is an **estimate** built from simulated sensitivities and small-signal device noise on

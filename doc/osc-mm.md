@@ -1,6 +1,7 @@
 # SUCIL oscillator mismatch bench (osc_mm)
 
-Bench `osc_mm` (`scripts/oscmm.py`, a command bench of benches/long.toml) gives the locked
+Bench `osc_mm` (`scripts/oscmm.py`, a command bench of signoff/sucil.toml, run by `signoff run` in
+CI at tt, ss and ff) gives the locked
 row phase_spacing (the worst untrimmed spacing error among the 24 phases at 3.0 GHz, 3 ps). The
 short bench `osc_nom` (the same script with `--nominal`: the same search and settled state, then
 the nominal run alone) gives the project's row phase_spacing_nominal (the same with nominal
@@ -332,10 +333,12 @@ doc/notes/oscmm-timestep.md) cost half of tt's CPU. Cut: the nominal run from 6.
 Not cut, and why: doc/notes/oscmm-cpu.md. The tt run settled its seeds 3.5 ns; since the ss
 runs they settle 4.5 ns, about 160 s more at tt. The runs shared the 8 cores with other
 workers' runs (load average 6 to 7): the same decks took 30 to 45 % more CPU in mm_tt2 than in
-mm_tt. The bench is not in `signoff run signoff/sucil.toml`: it and the jitter bench live in
-benches/long.toml (`make osc-mm`), because beside them the loop bench's chain, which sets CI's
-wall, passed 60 minutes (doc/ci-time.md; signoff/pending osc_mm_cost). The runs before hmm_tt
-were made when the bench stood in signoff/sucil.toml, with the same bench files.
+mm_tt. From the CI run of commit 5ce478e until the split above, the bench and the jitter bench
+lived in a separate configuration outside `signoff run` (beside them the loop bench's chain,
+which sets CI's wall, passed 60 minutes then: doc/notes/ci-time-history.md); with the split and
+the loop bench's cheaper runs they are back in signoff/sucil.toml, and CI runs them (the cost of
+that run: doc/ci-time.md). The runs named `signoff sim benches/long.toml ...` below were made
+in that separate configuration, with the same bench files.
 
 ## Checks and tests
 
@@ -354,8 +357,8 @@ were made when the bench stood in signoff/sucil.toml, with the same bench files.
   argument fails).
 - The fault tests/faults/circuit_tro_cc_wrong_stage.patch (a deliberate test bug: the
   coupling capacitor Cc12_3 of spice/tro.sp from stage 3 of ring 1 to stage 4 of ring 2 instead
-  of stage 3) is aimed at the row phase_spacing_nominal: a [[fault]] of benches/long.toml,
-  outside CI with its bench (signoff/pending fault_circuit). Since commit 1e6fee9 the row reads
+  of stage 3) is aimed at the row phase_spacing_nominal: a [[fault]] of signoff/sucil.toml,
+  run by CI's faults check. Since commit 1e6fee9 the row reads
   the short bench osc_nom, so the fault reruns that bench alone at each corner (152 s of CPU at
   tt in run hnom_tt, clean) in place of osc_mm; no fault run has been made on osc_nom yet. Before
   that, with the row on osc_mm, it was checked by signoff at tt only:
