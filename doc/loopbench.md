@@ -647,3 +647,74 @@ no loop figure at ff, and the drop rule of section 10 is not yet confirmed by a 
 The CI run of commit 518a52f (`.ci/run`, doc/ci-time.md) ran the loop at tt on the same decks and
 printed the same figures to every digit shown above (13412 s of CPU, 93.6 minutes of wall, the
 machine otherwise running only CI's own benches).
+
+## 12. The injection error read in the run; beta on transistors; checks judged (design review R22, R27, R32)
+
+What changed in scripts/sucil.py (the failure behind it: note "loop: the injection error read
+from a transfer fit, and from a run that starts off its balance"):
+- inj_err_ps is read in the in-lock run (inlock_reading): P, the phase each judged pulse restores
+  (the jump between the lines through the ring's stage-1 crossings before and after it, 1.2 ns
+  after the pulse to 0.2 ns before the next; measure.restored_phase), and x, the pulse against
+  the ring's crossing from the line before it at the ring's own period. A pulse restores
+  P = beta (x - x0); the pump takes the ring to where the PFD balances, where the pulse lies
+  x_code from the crossing (the trim run's own timing), so the figure is x_code - x0 =
+  P / beta + (x_code - x), the mean over the judged pulses; P / beta alone is printed as
+  inj_err_run_ps. The transfer fit (xfer) now sets only the closed runs' starting vctrl.
+- beta is measured on the whole transistor deck where the trim is made: after its four judged
+  cycles the in-lock run steps the DCDL code one up, one down and back, a reference cycle each
+  (11 reference cycles in all, 44 ns at 200 points a cycle); each stepped pulse's move is timed
+  against its reference edge, and beta is the change in what it restores, against the last
+  judged pulse, over its move less the ring's own move since the steps began
+  (measure.beta_from_steps). The bench fails where up and down differ by more than 30 %.
+- The main ring's spur that P implies, 20 log10(f P), is printed beside the measured one.
+- The step-halving runs half (ring deck, 400 points a cycle) and pump_half (three edges at 200
+  points a cycle), whose checks nothing judged (R27), left the bench. Every check that it prints
+  is judged (bench_failures): a band that no count brackets, the injection-off step's vctrl
+  moving the wrong way, the injection-on step's output not following the reference over its
+  first ten edges (the wrong sign, or less than a fifth of the 25 ps step to judge: before, the
+  correction was forced to 1 when the error was under 0.05 ps), the injection error still moving
+  over 0.3 ps over the judged pulses, and beta's two directions more than 30 % apart.
+- The model's step runs take their delays from trim_b at the corner (refbuf, phbuf, the
+  multiplexer at the chosen selection, the divider; the DCDL's cancels in the pulse's placement)
+  in place of tt values typed in.
+
+Runs (schematic; this machine ran fast that day: the tt pre-stage took about 0.4 of the CPU of
+run ltt13's):
+
+| run | command | CPU s | what |
+|---|---|---|---|
+| base_tt | `signoff sim signoff/sucil.toml loop --corner tt --out build/base_tt` (commit 2a9b06d: the bench before this change) | 5361 (wall 2700) | every row met at tt but inj_timing (the fit's 26.8 ps); its in-lock run read with the new functions in note "loop: the injection error read from a transfer fit..." |
+| l13_ss, l13_ff | `SUCIL_CORNERS=C SUCIL_JOBS=3 signoff sim signoff/sucil.toml loop --corner C --out build/l13_C` (this change's decks, its first reading) | 4941 (ss), 5526 (ff) | every run made; ss stopped on its reading (the ringing below), ff on its first correction rule (vctrl's move, which follows the start offset: replaced by the output's move) |
+| r1_tt | the bench of this change at tt, every deck of base_tt that is the same byte for byte taken from base_tt (a development wrapper, not committed): only the in-lock run simulated | 1144 (the in-lock run 1080) | beta against the judged pulses' mean: 0.291 up, 0.450 down |
+| r5_tt, r5_ss, r5_ff | the bench of this commit on r1_tt's and l13's runs, every deck reused (the figures computed again); at ss the line check set to 1 ps by the wrapper (scratch) | about 60 to 80 each (the model's step runs) | below |
+
+What they gave (schematic; ss from the scratch reading, not sound: its windows do not settle):
+
+| figure | tt (r5_tt) | ss (r5_ss, scratch) | ff (r5_ff) |
+|---|---|---|---|
+| band, pump code, selection, code (sampler; timing) | 3, 2, 17, 18 (18; 18) | 0, 3, 10, 25 (none; 25) | 12, 1, 22, 17 (17; 17) |
+| start error (ps); lock drift, last 10 cycles of the settled run (ps); cycles a reference cycle | 22.48; 0.136; 12 and 12 | 22.97; 1.63; 12 and 12 | 31.16; 1.58; 12 and 12 |
+| spur auxiliary / main (dBc); the main spur that P implies | -53.91 / -44.72; -39.90 | -34.13 / -30.89; -49.72 | -36.24 / -33.56; -45.16 |
+| P, the judged pulses (ps); from the windows' period | 3.386, 3.396, 3.372, 3.337; 3.30 | 1.057, 1.078, 1.100, 1.117; 1.54 | -1.768, -1.842, -1.873, -1.876; -1.94 |
+| beta up / down (% apart) | 0.328 / 0.412 (22.5) | 0.102 / 0.099 (2.7) | 0.228 / 0.183 (21.9) |
+| x_code; x, the judged pulses (ps) | -2.31; 3.55, 3.57, 3.50, 3.39 | -5.44; -6.41, -5.84, -5.34, -4.92 | -1.39; -10.86, -11.17, -11.30, -11.30 |
+| inj_err_ps (at the balance); its move; this run's own P / beta | 3.30; 0.016; 9.28 | 11.01; 0.585; 10.8 | 0.83; 0.061; -8.9 |
+| correction: the output's move over ten edges after the 25 ps step (ps) | +22.61 | +23.78 | +31.76 |
+| model against transistors, injection on / off (%) | 19.27 / 11.22 | 4.34 / 8.14 | 31.95 / 5.64 |
+| the model's delays measured on trim_b: refbuf, phbuf, multiplexer at the selection, divider (ps) | 14.5, 67.6, 257.8, 33.5 | 20.0, 88.0, 169.1, 44.6 | 10.7, 50.4, 321.4, 25.6 |
+| power (mW) | 2.02 | 1.85 | 3.29 |
+| the bench | passes every check | fails: the reading's line check (0.25 ps), and the error still moves 0.585 ps | passes every check |
+
+Read at tt: the error at the balance stays within 3.28 to 3.30 ps over the judged pulses while
+this run's own offset is 9.3 ps (the start from the transfer fit, 8.85e-4 off free-running);
+3.30 ps misses inj_timing's 3 ps (pending). At ff the loop passes every check of the bench for
+the first time, with inj_timing, spur_aux and lock met there; model_agreement misses (31.9 %).
+At ss the in-lock run is not in lock yet: x slides 0.5 ps a cycle, and the ring's crossings
+between pulses carry a slow oscillation of about 0.27 ps (period about 2 ns) that does not settle
+in a reference period, so the jump moves with the guard (1.06 / 0.73 / -0.05 ps at 1.2 / 1.5 /
+1.8 ns) and the reading fails its line check: no sound injection figure at ss.
+The measured main spur stands 5 to 19 dB above what P implies at every corner: the main port is
+the injected stage's own buffer, so each pulse also moves the edges near it, which the ring's
+phase between pulses does not show.
+In CI the loop bench runs at tt only, as before (its cost below): the rows at ss and ff stand in
+signoff/pending with these development figures.

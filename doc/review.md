@@ -65,3 +65,18 @@ blocks' transistor runs at each corner, doc/model.md names each run).
 | issue 7 item 2 (and R15: the share of filter, pump and bias noise) random jitter at 3.0 GHz | jitter bench (budget/jitter.py, bench `jitter`): ISF from 20 charge kicks in one transient, placed evenly round the ring's own cycle from the same deck run first without kicks, against that run; .noise of a ring stage at the kicks' phases, the ISF's Kvco checked against the fit's (35 %), pump, filter resistor and replica-bias noise through the loop and injection transfers with Icp, filter, Kvco and beta measured in the same run, the injection path's timing noise, the reference apart; known-answer tests (tests/test_jitter.py); doc/jitter.md | built, ESTIMATE: rj 1.91 ps at ss (row jitter met, 4 ps), 1.37 ps at tt, 0.99 ps at ff (jitter_stretch met, 3 ps); the replica bias's vbn noise is 64 % of the variance at ss, 52 % at tt, 29 % at ff (runs jit_tt_h, jit_ss_h, jit_ff_h, `signoff sim signoff/sucil.toml jitter --corner C`, commit 4238d5a, the same figures as runs jit_*_g of commit a267a08; schematic); halving the ISF step moves the ss figure +8 % (run jit_ss_half); cost 582 / 603 / 615 s of CPU (runs _g; 751 / 801 / 1064 s in runs _h, under a heavier load) against about 400 (pending `jitter_cost`) |
 | issue 7 item 1 phases' mismatch at 3.0 GHz | osc_mm bench (scripts/oscmm.py): the oscillator with its 24 phase buffers and their next stages, every device with delvtrand of sigvt1/sqrt(nfin), 8 fixed seeds, worst spacing error by port index from the buffers' outputs; rows phase_spacing (3 ps, the specification's) and phase_spacing_nominal (1 ps, the project's); tests/test_oscmm.py | missed: 12.4 ps at tt (run mm_tt2), 13.22 ps at ss (mm_ss3), 12.05 ps at ff from 6 of 8 seeds (mm_ff3, stopped at 40 minutes), schematic; nominal 0.41 / 0.53 ps; the buffers' share up to about 12 ps, the rings' up to 6.5 ps; nothing resized yet (doc/osc-mm.md); not in CI (benches/long.toml, pending osc_mm_cost) |
 | issue 7 item 4 a second circuit fault | [[fault]] circuit_tro_cc_wrong_stage (tests/faults/circuit_tro_cc_wrong_stage.patch: the coupling capacitor Cc12_3 of spice/tro.sp from stage 3 of ring 1 to stage 4 of ring 2), aimed at phase_spacing_nominal | caught at tt in a scratch signoff run of the row alone, 2 seeds: 6.304 ps against 1 (build/fault_tt, doc/osc-mm.md); a [[fault]] of benches/long.toml (osc_mm and jitter, outside CI for its wall: pending osc_mm_cost, fault_circuit) |
+
+Findings of the review of the fourth landing (R21 to R32). This issue's part (every locked row at
+every corner inside CI's time) answers R21, R22, R27 to R30 and R32; R23 to R26 and R31 belong to
+the next issue (the phases' spacing and the injection's calibration in place). Figures:
+schematic; runs named in doc/loopbench.md section 12, doc/osc-mm.md and doc/ci-time.md.
+
+| finding | what answers it | status |
+|---|---|---|
+| R21 every locked row at every corner does not fit CI | osc_mm (8 seeds, tt / ss / ff), its short nominal bench osc_nom with the ring-coupling fault, and the jitter bench back in signoff/sucil.toml; the runs that nothing judged left the osc and loop benches (R27); CI's -j at least 12 so that the loop bench starts at once; the cost table in doc/ci-time.md, earlier runs in a note | partly: phase_spacing and jitter get their values in CI at their corners; the loop bench still runs the whole-transistor path at tt only (4941 to 5526 s of CPU a corner on a fast day: three corners do not fit), its rows at ss and ff pending with development figures (runs l13_ss, l13_ff); the specification's two runs not built (pending loop_cost) |
+| R22 the injection error read from an ill-conditioned fit | inj_err_ps read in the in-lock run: P, the jump between the ring's crossing lines around each pulse (measure.restored_phase, 1.2 ns guard), over beta measured on transistors, referred to the PFD's balance (P / beta + x_code - x); the main spur that P implies printed; known-answer tests: a synthetic ring with a known step per pulse in both signs and in both orders, a window holding an unnamed disturbance, a glitch, a slip, offsets at the ring's own period (tests/test_measure.py), a synthetic in-lock run with a known P, beta and no-shift point (tests/test_sucil.py) | built: tt 3.30 ps (P 3.34 to 3.40 ps a pulse; the fit had read 26.8), ff 0.83 ps; ss no sound reading (the ring does not settle between pulses: pending inj_reading_ss); the closed runs still start where the fit predicts (pending xfer_start); note loop-inj-restored |
+| R27 checks that cannot fail; delays typed in | osc: the fixed-capacitance pair and the right-map start left CI, their step check a make target, judged; loop: half and pump_half left the bench, every printed check judged in bench_failures (a band not bracketed, the pump's direction, the injection-on step's correction on the output's move, the error's movement, beta's two directions), with tests that each must fail; the model's step runs take refbuf, phbuf, multiplexer and divider delays measured on the whole deck at the corner (Loop.step_delays, with a known-answer test); osc_mm names the step each segment ran at | built; KICK_PS and SNAP_CQ_PS stay estimates (pending model_estimates); sampler_flip and trim_agree printed, not judged (pending loop_unjudged) |
+| R28 the settling run cannot carry the logic's searches | not built this issue's session: the settling run of the two-run path from preset codes | pending loop_cost |
+| R29 transistor cycles inherit a calibration made on the behavioural ring | the codes already come from the transistor trim run at the corner (trim_b, the sampler's decisions); the in-place calibration bench is the next issue's | pending (the next issue's R23) |
+| R30 inj_timing read after the reference step reads the pump's recovery | inj_timing, the spurs and power are read over four judged cycles of the in-lock run after four lead cycles, before any step; the count, the drift, the correction's sign and the model's agreement from the step run | built at tt (run r5_tt; CI) |
+| R32 beta has no sound source | beta stepped on transistors in the in-lock run (one DCDL code up, one down, then back), each pulse's move timed in the run, the ring's own move since the steps taken out, against the last judged pulse; the bench fails where the two directions differ by more than 30 % (measure.beta_from_steps: known beta up and down, a wrong sign, a trending base, tests/test_measure.py) | built: 0.328 / 0.412 at tt (22.5 % apart), 0.228 / 0.183 at ff (21.9 %), 0.102 / 0.099 at ss from the scratch reading (runs r5_tt, r5_ff, r5_ss) |
