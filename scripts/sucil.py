@@ -121,7 +121,7 @@ INJ_MOVE_PS = 0.3                  # the in-lock run fails while inj_err moves m
 # beta on transistors where the trim is made (design review R32): after the judged cycles the
 # in-lock run steps the DCDL code one up, then one down, then back, a reference cycle each (the
 # last pulse closes the window after the step down); the phase that each stepped pulse restores,
-# against the judged cycles' and less the ring's own move since the steps began, over the
+# against the last judged pulse's and less the ring's own move since the steps began, over the
 # pulse's move gives beta (measure.beta_from_steps)
 BETA_CODES = (+1, -1, 0)
 BETA_AGREE = 0.30                  # the bench fails where beta up and down differ by more than this
@@ -129,9 +129,9 @@ BETA_AGREE = 0.30                  # the bench fails where beta up and down diff
 RESTORE_GUARD_AFTER = 1.2e-9       # the ring's crossings are read from this long after a pulse ends:
                                    # at tt its crossings still sit 0.66 / 0.40 / 0.13 ps off their
                                    # line 0.46 / 0.79 / 1.13 ns after a pulse, within 0.03 ps from
-                                   # 1.46 ns (the CI commit's in-lock run at tt, read here: doc/
-                                   # loopbench.md section 12); the jump settles within 0.07 ps
-                                   # from 1.2 to 2.2 ns
+                                   # 1.46 ns (run base_tt's in-lock run, read with this
+                                   # bench's functions: note loop-inj-restored); the jump moves
+                                   # 0.07 ps between guards of 1.2 and 2.2 ns
 RESTORE_GUARD_BEFORE = 0.2e-9      # to this long before the next one starts (measure.restored_phase)
 RESTORE_RESID = 0.2e-12            # a window's crossing this far off its line fails the reading
 CORR_EDGES = 10                    # the step run's correction is read over its first ten edges, and
@@ -1508,7 +1508,6 @@ def inlock_reading(d, ref, vdd, lead, n_in, n_all, x_code):
     # line put them 103 % apart; against the last judged pulse 23 / 22 / 3 % at tt / ff / ss:
     # doc/loopbench.md section 12)
     base = pj[-1]
-    F["P_last_step_ps"] = float(pj[-1] - pj[-2]) * 1e12 if n_in > 1 else 0.0
     b = M.beta_from_steps(steps_p, base, dsteps)
     F["beta_steps"] = [(BETA_CODES[k], float(dsteps[k]), beta) for k, beta in b]
     ups = [beta for k, beta in b if BETA_CODES[k] > 0]

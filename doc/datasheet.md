@@ -88,30 +88,31 @@ crossings (slow and cold, fast and hot at low supply, passives against devices):
 
 ## Loop at 3.0 GHz, N = 12 (loop bench, whole transistor deck, schematic)
 
-tt: the CI run. In `signoff run` the bench runs at tt only (doc/ci-time.md); ss and ff are
-development runs on the KLU solver (`SUCIL_CORNERS=C signoff sim signoff/sucil.toml loop --corner
-C`): lss10 (ss, commit dd034fc), which printed these figures and then failed on its in-lock
-movement (0.762 ps against 0.3), and lff11 (ff, commit 67ee454 with the step breaks), which ran
-every run and then failed on its in-lock movement (13.8 ps): at ff the loop does not yet hold the
-injection (doc/loopbench.md section 10); the cause was found since in the bench's transfer fit,
-which had dropped the one pulse near the crossing (doc/notes/loop-ff-start.md), and is mended;
-no whole ff run has confirmed it yet. The tt column is the CI run of commit 518a52f (band 3); where it differs from the band-4 CI run of
-commit ca1568a, that figure is named in the cell.
+tt: the CI run of this commit (`signoff run`; the same decks and figures as run r5_tt of
+doc/loopbench.md section 12). In `signoff run` the bench runs at tt only (its cost: doc/ci-time.md);
+ss and ff are development runs l13_ss and l13_ff (`SUCIL_CORNERS=C signoff sim signoff/sucil.toml
+loop --corner C`), their figures read again by this commit's bench on the same runs (r5_ss,
+r5_ff). At ff the bench passes every check; at ss the in-lock run is not yet in lock and its
+injection reading fails (the ss injection figures are a scratch reading, not sound). The
+injection error is the pulse against the point where a pulse moves nothing, at the PFD's
+balance: P / beta + (x_code - x), P the phase each pulse restores, beta stepped on transistors
+(doc/loopbench.md section 12).
 
-| figure | limit | tt (CI run) | ss (run lss10) | ff (run lff11) |
+| figure | limit | tt (CI run) | ss (run l13_ss) | ff (run l13_ff) |
 |---|---|---|---|---|
-| band; pump code; selection; DCDL code | | 3; 2; 17; 18 (the sampler's flip; the CI run of commit ca1568a: band 4, code 16 from the timing) | 0; 3; not kept; 25 (the sampler's flip) | 12; 1; 22; 17 (the sampler's flip) |
-| start error (ps) | >= 20 | 22.5 | 25.2 | 108.4 |
-| lock drift over the last 10 reference cycles (ps) | <= 2 | 0.136 | 1.80 | 5.93 (missed) |
-| output cycles a reference cycle | 12 | 12, 12 | 12 | 12, 12 |
-| reference spur, auxiliary ring; main ring (dBc) | <= -35 | -53.07; -44.88 | -33.35 (missed) | -25.6; -23.2 (missed) |
-| injection timing error against the no-shift point (ps) | <= 3 | 26.8 (missed: the fitted no-shift point 24 ps before the crossing, the pulse 2.81 ps after it; doc/notes/loop-xfer-unsettled.md; 2.76 at band 4 in the CI run of commit ca1568a) | 14.0 (missed) | 51.0 (missed) |
-| injection-off step: vctrl's move over ten edges (mV, the right way); step-halving check (ps) | | +0.114; 0.046 | +0.142; 0.239 | +0.107; 0.177 |
-| model against transistors, injection on; injection off (% of the start error) | <= 20 | 18.9; 10.9 | 12.37; 4.28 | 81.2 (missed); 6.6 |
-| power from the IP supply (mW) | <= 12 | 2.02 | 1.84 | 3.29 |
-| the bench's CPU (s) | | 13412 (beside the other benches, on a day this machine ran about twice as slow) | 6507 (beside other runs, KLU) | 10603 (beside other runs, KLU) |
+| band; pump code; selection; DCDL code | | 3; 2; 17; 18 (the sampler's flip) | 0; 3; 10; 25 (the timing's: no single flip) | 12; 1; 22; 17 (the sampler's flip) |
+| start error (ps) | >= 20 | 22.48 | 22.97 | 31.16 |
+| lock drift over the last 10 reference cycles (ps) | <= 2 | 0.136 | 1.63 | 1.58 |
+| output cycles a reference cycle | 12 | 12, 12 | 12, 12 | 12, 12 |
+| reference spur, auxiliary ring; main ring (dBc); the main spur that P implies | <= -35 | -53.91; -44.72; -39.90 | -34.13 (missed); -30.89; -49.72 | -36.24; -33.56; -45.16 |
+| injection timing error (ps); P a pulse (ps); beta up / down | <= 3 | 3.30 (missed); 3.34 to 3.40; 0.328 / 0.412 | 11.0 (missed, scratch reading); 1.06 to 1.12; 0.102 / 0.099 | 0.83; -1.77 to -1.88; 0.228 / 0.183 |
+| correction: the output's move over ten edges after a 25 ps later reference (ps) | | +22.61 | +23.78 | +31.76 |
+| injection-off step: vctrl's move over ten edges (mV, the right way) | | +0.114 | +0.145 | +0.106 |
+| model against transistors, injection on; injection off (% of the start error) | <= 20 | 19.27; 11.22 | 4.34; 8.14 | 31.95 (missed); 5.64 |
+| power from the IP supply (mW) | <= 12 | 2.02 | 1.85 | 3.29 |
+| the bench's CPU (s) | | CI: doc/ci-time.md | 4941 (beside other runs) | 5526 (beside other runs) |
 
-## Phases' mismatch (osc_mm bench, schematic; development runs, benches/long.toml)
+## Phases' mismatch (osc_mm bench, schematic)
 
 The oscillator with its 24 phase buffers and their next stages at 3.0 GHz, every device with
 delvtrand of sigvt1/sqrt(nfin), 8 fixed seeds (7001 to 7008), the spacing error taken by port
@@ -128,7 +129,7 @@ C`; the runs below were made with the same bench files when it stood in signoff/
 The rings sit offset as wholes by up to 3.3 ps (the 20 fF coupling capacitors), and each phase
 buffer moves its port by 1.7 to 2.6 ps rms (its 2-fin inverters); neither is resized yet.
 
-## Random jitter (jitter bench, ESTIMATE; development runs, benches/long.toml)
+## Random jitter (jitter bench, ESTIMATE)
 
 An estimate, never the jitter of a noisy transient: the ring's impulse sensitivity function from
 20 charge kicks on transistors, device noise from .noise at the cycle's bias points, the tracking
