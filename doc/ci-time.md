@@ -49,7 +49,67 @@ the three corners: more than CI's whole budget.
 
 ## The sign-off run
 
-Earlier CI runs, with each bench's CPU and wall, are in the note "CI runs before the loop's
-in-run injection reading" (doc/notes/). The present run's table is below.
+Measured in one whole run of `.ci/run` in a clean clone with an empty HOME, a copy of shared/
+beside it as CI has (commit 4a627ae, 8 cores, nothing else running on the machine; `/usr/bin/time
+-v bash .ci/run`, started 23:51 UTC on 21 December): exit 0, SIGNOFF OPEN, **43 minutes 27 s of
+wall and 280.4 minutes of CPU** (16766 s user, 58 s system), inside the 45 minutes and 300
+CPU-minutes. The tests (481, 20 s), the installs and signoff's other checks took the first
+minute; signoff's spec check 2260 s (19 of 31 items passed, every other on the open list); its
+faults check 322 s (3 of 3 caught). `signoff run` ran with `-j 12`, so the loop bench started at
+once beside osc, osc_mm, model and jitter at ss. The day's speed: the model bench, whose files
+did not change, took 581 / 614 / 720 s of CPU at tt / ss / ff, against 794 / 850 / 960 s in the
+CI run of commit ca1568a and 1505 / 1586 / 1878 s in that of commit 518a52f, and about the
+review's run at commit 2a9b06d (32 CPU-minutes for the three); a day 2.4 times slower would put
+this run near 104 minutes of wall, inside CI's 120.
 
-(filled in from the CI run of this change)
+Each bench's run (folder build/signoff/sucil/spec/BENCH/CORNER; CPU as the bench prints it in
+cpu_s; start and end of the run folder from the spec check's start, in minutes):
+
+| bench | corner | CPU (s) | start, end (min) | what it printed |
+|---|---|---|---|---|
+| osc | tt | 915 | 0, 26.0 | every row met |
+| osc | ss (125 C) | 830 | 0, 24.3 | every row met |
+| osc | ss (-40 C) | 890 | 0, 25.8 | every row met |
+| osc | ff | 1019 | 0, 27.4 | every row met |
+| osc_mm | tt | 991 | 0, 28.7 | 12.42 ps (phase_spacing missed; pending) |
+| osc_mm | ss | 673 | 0, 23.2 | 13.22 ps (missed) |
+| osc_mm | ff | 1546 | 0, 33.9 | 12.05 ps (missed) |
+| osc_nom | tt / ss / ff | 174 / 159 / 283 | 14.5 to 30.2 | 0.411 / 0.530 / 0.322 ps (phase_spacing_nominal met) |
+| model | tt | 581 | 0, 13.1 | every row met |
+| model | ss | 614 | 0, 14.0 | relock missed (264 ns; pending) |
+| model | ff | 720 | 0, 16.4 | every row met |
+| jitter | tt / ss / ff | 321 / 324 / 401 | 0 to 27.8 | 1.369 / 1.909 / 0.991 ps (jitter met at ss; stretch met) |
+| loop | tt | 5342 | 0, 37.6 (its own count: 2224 s, 987 s before the closed runs) | every row met at tt but inj_timing (3.30 ps; pending) |
+| loop | ss, ff | under 1 each | 0 | stops at once by design (SUCIL_CORNERS; pending loop_cost) |
+| logic, reset | (no corner) | 38 | 14.1, 14.5 | 22 cases, 0 failures; unknown_bits 0 |
+| faults (circuit_div_load_bit: the model bench's divider deck at three corners; logic_loss_keeps_injection: the logic bench; circuit_tro_cc_wrong_stage: osc_nom at three corners) | | | 322 s after the spec check | all three caught |
+
+The loop bench at tt sets the wall: its closed runs (settled, pump and in-lock, side by side)
+took 1204 to 1236 s each after a 16-minute pre-stage; everything else had ended by 34 minutes.
+
+## The plan recounted from these costs (issue "Every locked row at every corner inside CI's hour", item 6)
+
+Costs of the loop bench's runs at one corner on this day (runs base_tt and the CI run at tt,
+l13_ss and l13_ff beside other runs; doc/loopbench.md section 12), CPU seconds:
+
+| part | tt | ss | ff |
+|---|---|---|---|
+| pre-stage (band scans, operating points, wrelax, sampler decks, balance, trim_a and trim_a2, xfer, trim_b) | about 1670 | about 1620 | about 1600 |
+| settled (whole deck, 80 ns at 100 points a cycle) | 1236 | 1111 | 1364 |
+| pump (the same, injection off) | 1234 | 1123 | 1337 |
+| in-lock (whole deck, 44 ns at 200 points a cycle) | 1204 | 1087 | 1230 |
+| the corner | 5342 | 4941 | 5526 |
+
+The loop at ss and ff on today's whole-transistor path would add about 175 CPU-minutes to the
+280 measured: 455, over the 300. The specification's two runs at every corner (a settling run
+with the oscillator and dividers behavioural, about 4 s of CPU a simulated ns, 30 to 50
+reference cycles: 500 to 800 s; then the whole deck for about 19 reference cycles, 76 ns at 100
+points a cycle: about 1160 s), with today's pre-stage, come to about 3500 s a corner: 3 x 58 +
+20 (the injection-off step at tt) = about 195 CPU-minutes for the loop, and about 370 for the
+whole run. It fits only with the whole deck cheaper (phsnap and pmux are 37 % of its devices:
+12 sense flops and a 12:1 multiplexer with a polarity choice would take about 40 % off every
+whole-deck nanosecond, about 800 s a corner) and the pre-stage cut (the transfer run xfer,
+about 240 s, goes once the settling run gives the start; the next issue's in-place calibration
+replaces trim_a, trim_a2 and trim_b, about 700 s): about 2000 s a corner, the loop about 120
+CPU-minutes over three corners and the whole run about 295. Not built in this session
+(signoff/pending loop_cost).

@@ -718,3 +718,8 @@ the injected stage's own buffer, so each pulse also moves the edges near it, whi
 phase between pulses does not show.
 In CI the loop bench runs at tt only, as before (its cost below): the rows at ss and ff stand in
 signoff/pending with these development figures.
+
+The CI run of commit 4a627ae (`.ci/run`, doc/ci-time.md) ran the loop at tt on the same decks and
+printed run r5_tt's figures to every digit shown above (5342 s of CPU, 37.6 minutes of wall beside
+the other benches); the bench of the later commit that changed only comments and dropped an
+unprinted figure reads the same figures again from run r1_tt's runs (run r7_tt).

@@ -360,7 +360,10 @@ in that separate configuration, with the same bench files.
   of stage 3) is aimed at the row phase_spacing_nominal: a [[fault]] of signoff/sucil.toml,
   run by CI's faults check. Since commit 1e6fee9 the row reads
   the short bench osc_nom, so the fault reruns that bench alone at each corner (152 s of CPU at
-  tt in run hnom_tt, clean) in place of osc_mm; no fault run has been made on osc_nom yet. Before
+  tt in run hnom_tt, clean) in place of osc_mm. On osc_nom it was caught at tt in a patched
+  scratch copy (`signoff sim benches/long.toml osc_nom --corner tt --out build/fnom_tt`: 6.304 ps
+  against 1, worst port 16, 247 s of CPU) and then by signoff's faults check in the CI run of
+  commit 4a627ae (all three faults caught, 322 s for the check; doc/ci-time.md). Before
   that, with the row on osc_mm, it was checked by signoff at tt only:
   `OSCMM_SEEDS=2 OSCMM_JOBS=1 signoff run build/scr/fault_only.toml --only faults -j 1 --out
   build/fault_tt`, where build/scr/fault_only.toml (a scratch file, not committed) is

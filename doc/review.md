@@ -73,7 +73,7 @@ schematic; runs named in doc/loopbench.md section 12, doc/osc-mm.md and doc/ci-t
 
 | finding | what answers it | status |
 |---|---|---|
-| R21 every locked row at every corner does not fit CI | osc_mm (8 seeds, tt / ss / ff), its short nominal bench osc_nom with the ring-coupling fault, and the jitter bench back in signoff/sucil.toml; the runs that nothing judged left the osc and loop benches (R27); CI's -j at least 12 so that the loop bench starts at once; the cost table in doc/ci-time.md, earlier runs in a note | partly: phase_spacing and jitter get their values in CI at their corners; the loop bench still runs the whole-transistor path at tt only (4941 to 5526 s of CPU a corner on a fast day: three corners do not fit), its rows at ss and ff pending with development figures (runs l13_ss, l13_ff); the specification's two runs not built (pending loop_cost) |
+| R21 every locked row at every corner does not fit CI | osc_mm (8 seeds, tt / ss / ff), its short nominal bench osc_nom with the ring-coupling fault, and the jitter bench back in signoff/sucil.toml; the runs that nothing judged left the osc and loop benches (R27); CI's -j at least 12 so that the loop bench starts at once; the cost table in doc/ci-time.md, earlier runs in a note | partly: phase_spacing and jitter get their values in CI at their corners; the CI run of commit 4a627ae took 43 minutes 27 s of wall and 280 CPU-minutes on a quiet day (doc/ci-time.md); the loop bench still runs the whole-transistor path at tt only (4941 to 5526 s of CPU a corner on a fast day: three corners do not fit), its rows at ss and ff pending with development figures (runs l13_ss, l13_ff); the specification's two runs not built (pending loop_cost) |
 | R22 the injection error read from an ill-conditioned fit | inj_err_ps read in the in-lock run: P, the jump between the ring's crossing lines around each pulse (measure.restored_phase, 1.2 ns guard), over beta measured on transistors, referred to the PFD's balance (P / beta + x_code - x); the main spur that P implies printed; known-answer tests: a synthetic ring with a known step per pulse in both signs and in both orders, a window holding an unnamed disturbance, a glitch, a slip, offsets at the ring's own period (tests/test_measure.py), a synthetic in-lock run with a known P, beta and no-shift point (tests/test_sucil.py) | built: tt 3.30 ps (P 3.34 to 3.40 ps a pulse; the fit had read 26.8), ff 0.83 ps; ss no sound reading (the ring does not settle between pulses: pending inj_reading_ss); the closed runs still start where the fit predicts (pending xfer_start); note loop-inj-restored |
 | R27 checks that cannot fail; delays typed in | osc: the fixed-capacitance pair and the right-map start left CI, their step check a make target, judged; loop: half and pump_half left the bench, every printed check judged in bench_failures (a band not bracketed, the pump's direction, the injection-on step's correction on the output's move, the error's movement, beta's two directions), with tests that each must fail; the model's step runs take refbuf, phbuf, multiplexer and divider delays measured on the whole deck at the corner (Loop.step_delays, with a known-answer test); osc_mm names the step each segment ran at | built; KICK_PS and SNAP_CQ_PS stay estimates (pending model_estimates); sampler_flip and trim_agree printed, not judged (pending loop_unjudged) |
 | R28 the settling run cannot carry the logic's searches | not built this issue's session: the settling run of the two-run path from preset codes | pending loop_cost |
