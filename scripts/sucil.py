@@ -40,7 +40,7 @@ Steps, at N = 12 (250 MHz reference, 3.0 GHz output); doc/loopbench.md gives eac
  4. Closed runs (closed_runs), side by side from trim_b's end, each starting at the vctrl of
     its own step plus the offset that the transfer predicts at the chosen code: inlock (INLOCK_LEAD
     + N_INLOCK reference cycles at STEP with injection on, started at the equilibrium, the
-    N_INLOCK after the lead judged: spurs, power, and the injection error as the phase P that
+    N_INLOCK after INLOCK_LEAD judged: spurs, power, and the injection error as the phase P that
     each pulse restores over beta (inlock_reading); 1 + N_LAST on the two-run path, where it
     also gives lock drift and count; then the DCDL code stepped by BETA_CODES, a reference
     cycle each: beta on transistors), pump (the reference REF_SHIFT later, injection off,
@@ -1465,7 +1465,7 @@ def inlock_reading(d, ref, vdd, lead, n_in, n_all, x_code):
     residual error after trim is the offset there: x_code - x0 = P_k / beta + (x_code - x_k),
     read at each judged pulse (inj_signed: their mean; inj_move: how far it moves over them).
     d: the run's data; ref: its reference pin's edges from the first (pulse j follows edge j);
-    lead, n_in: the lead and judged cycles; n_all: every edge; x_code (s)."""
+    lead, n_in: how many cycles lead and how many are judged; n_all: every edge; x_code (s)."""
     F = {}
     st, en = pulses(d, vdd, 0.2e-9, d["t"][-1])
     if st.size != n_all or ref.size < n_all:

@@ -59,7 +59,7 @@ line (1613 devices), each with its own `delvtrand`:
    Since commit 32d2cdd each seed's run is two segments: the settling segment (0 to 4.0 ns,
    every node written at its end) and the measurement segment, started from that written state
    as the seeds start from the nominal state (every node held by .ic), 0.5 ns before its 3 ns
-   window (the lead the nominal run already takes from a written state). The seed's run stays
+   window (the 0.5 ns that the nominal run already takes from a written state). The seed's run stays
    7.5 ns long. A segment that stops is run again alone (below).
    A nominal run from the state itself (0.5 ns, then the window) gives the nominal figures;
    osc_nom runs steps 1 to 4 and this run only, osc_mm runs it beside the seeds (its frequency

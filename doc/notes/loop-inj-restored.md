@@ -36,7 +36,7 @@ Fix (scripts/sucil.py inlock_reading, scripts/measure.py restored_phase and beta
 Check on run base_tt's in-lock run (the bench before this change, no DCDL steps; read with the
 new functions, beta taken as 0.33 and 0.36 by hand): over six pulses P / beta moved from 8.1 to
 10.3 ps (beta 0.33) while P / beta + (x_code - x) stayed within 4.20 to 4.41 ps; with beta 0.36
-(the slope of P against x over the lead pulses, 0.36 to 0.38) within 3.53 to 3.56 ps. The
+(the slope of P against x over the first pulses, 0.36 to 0.38) within 3.53 to 3.56 ps. The
 balance-referred reading does not move while the run's own offset does.
 
 What the first runs with the steps gave is in doc/loopbench.md, section 12. At ss the ring does
