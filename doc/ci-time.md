@@ -86,6 +86,9 @@ cpu_s; start and end of the run folder from the spec check's start, in minutes):
 
 The loop bench at tt sets the wall: its closed runs (settled, pump and in-lock, side by side)
 took 1204 to 1236 s each after a 16-minute pre-stage; everything else had ended by 34 minutes.
+After this run the benches' time-outs, which guard a hung run, were set from its walls with room
+for a day 2.4 times slower (osc 90 minutes, model 60, osc_mm 90, osc_nom 40, jitter 60, loop 110:
+signoff/sucil.toml gives each its reason); no row, limit or bench check changed with them.
 
 ## The plan recounted from these costs (issue "Every locked row at every corner inside CI's hour", item 6)
 
