@@ -87,7 +87,9 @@ ff), osc_nom 7 to 10 each, model 13.1 / 14.0 / 16.4 (tt / ss / ff), jitter about
 loop 37.6 minutes at tt (0 at ss and ff, where it stops by design), logic and reset under a
 minute, faults 5.4 minutes after the spec check; the whole `.ci/run` 43 minutes 27 s of wall and
 280 CPU-minutes, inside the 45 minutes and 300 CPU-minutes, on a quiet day of this machine (the
-model bench, unchanged, took the CPU it took in the review's run of commit 2a9b06d). The loop at
+model bench, unchanged, took the CPU it took in the review's run of commit 2a9b06d); the same run
+on the final commit an hour later, the machine 12 % slower, took 46 minutes 4 s and 311
+CPU-minutes, the same figures (signoff/pending ci_margin). The loop at
 ss and ff would not fit: the recount of the plan is in doc/ci-time.md.
 
 ## Two commands

@@ -90,6 +90,19 @@ After this run the benches' time-outs, which guard a hung run, were set from its
 for a day 2.4 times slower (osc 90 minutes, model 60, osc_mm 90, osc_nom 40, jitter 60, loop 110:
 signoff/sucil.toml gives each its reason); no row, limit or bench check changed with them.
 
+### The CI run of the final commit (0f59427)
+
+The same `.ci/run` again on the final commit of the session (the commits after 4a627ae change
+comments, docs, one figure that was computed and never printed, and the benches' time-outs):
+exit 0, SIGNOFF OPEN, 46 minutes 4 s of wall and 311.4 CPU-minutes (18620 s user, 63 s system),
+spec check 2452 s (19 of 31 items passed), faults check 284 s (3 of 3 caught); the loop at tt
+printed the same figures as in the run above (5764 s of CPU). The machine ran about 12 % slower
+than an hour before: the unchanged model bench took 653 / 675 / 820 s against 581 / 614 / 720 s,
+and every bench about as much more (osc 980 to 1182 s, osc_mm 790 / 1139 / 1655 s, osc_nom 196
+to 301 s, jitter 363 to 462 s). So the run sits at the edge of the 45 minutes and 300
+CPU-minutes: inside on the quieter of the two days' hours, just over on the other (signoff/pending
+ci_margin).
+
 ## The plan recounted from these costs (issue "Every locked row at every corner inside CI's hour", item 6)
 
 Costs of the loop bench's runs at one corner on this day (runs base_tt and the CI run at tt,
