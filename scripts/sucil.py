@@ -1413,28 +1413,6 @@ def balance_from(t, currents, deltas, t0, t1):
     return float(-q0 / k), float(q0), float(k)
 
 
-def inj_offsets(pulse_starts, pulse_ends, zc, half, guard=0.2e-9, window=1.2e-9):
-    """For each pulse [start, end]: (pulse centre - the ring's own nearest zero crossing), s,
-    signed (positive: the pulse comes after the crossing). The ring's own crossings come from
-    a line t = a + n half fitted to the crossings in the `window` before start - guard, where
-    no pulse acts (a pulse pulls the injected node's two sides together and moves the crossing
-    that the node itself shows: doc/notes/loop-inj-err.md)."""
-    out = []
-    for s, e in zip(pulse_starts, pulse_ends):
-        if e <= s:
-            raise BenchError("a pulse ends before it starts")
-        pre = zc[(zc > s - guard - window) & (zc < s - guard)]
-        if pre.size < 3:
-            raise BenchError(f"{pre.size} crossings before the pulse at {s:g} s, need 3")
-        n = np.round((pre - pre[-1]) / half)
-        if np.any(np.abs((pre - pre[-1]) - n * half) > half / 4):
-            raise BenchError("crossings before a pulse are not half a period apart")
-        a = float(np.mean(pre - n * half))
-        c = (s + e) / 2
-        out.append(float(wrap(c - a, half)))
-    return np.array(out)
-
-
 def pulses(d, vdd, t0, t1):
     """(starts, ends) of pulse_b's lows (gb) that begin in [t0, t1]."""
     gf = edges(d, "gb", vdd, "fall")

@@ -553,22 +553,6 @@ def test_balance_from_finds_the_zero_charge_delay_and_fails_on_a_wrong_slope():
         S.balance_from(t, cur, deltas, 20e-9, 30e-9)         # no samples in the window
 
 
-def test_inj_offsets_sign_and_the_ring_crossing_before_the_pulse():
-    half = 0.5 / 3e9
-    zc = np.arange(0, 40) * half + 7e-12                     # the ring's crossings
-    c = zc[20] + 5e-12                                       # a pulse centred 5 ps after one
-    st, en = np.array([c - 40e-12]), np.array([c + 40e-12])
-    # the pulse moves the node's own crossings near it: they must not count
-    zc_moved = zc.copy()
-    zc_moved[20:] += 3e-12
-    x = S.inj_offsets(st, en, zc_moved, half)
-    assert abs(x[0] - 5e-12) < 1e-15
-    x2 = S.inj_offsets(st - 10e-12, en - 10e-12, zc, half)   # 5 ps before the crossing
-    assert abs(x2[0] + 5e-12) < 1e-15
-    with pytest.raises(S.BenchError):
-        S.inj_offsets(np.array([zc[1]]), np.array([zc[1] + 50e-12]), zc, half)
-
-
 def test_capbank_switch_sets_the_units_that_change():
     st = {f"xana.r{k}": 0.52 for k in range(24)}
     st["xana.r0"] = 0.60
