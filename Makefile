@@ -1,6 +1,7 @@
 # SUCIL: make targets. The two a user needs first:
 #   make loop   the main job: the whole-transistor settled run at the typical corner (bench `loop`
-#               with SUCIL_PATH=whole, also the bench's default; SUCIL_PATH=two runs the two-run path)
+#               with SUCIL_PATH=whole; the bench's default, which CI runs, is the specification's
+#               two runs: SUCIL_PATH=two)
 #   make test   the project's own tests (pytest), which .ci/run calls
 # Every simulation goes through the project's sign-off command `signoff`; runs land in build/.
 CONFIG  := signoff/sucil.toml
@@ -11,9 +12,10 @@ PY      ?= python3
 
 .PHONY: loop loop-corners test osc osc-step-check osc-mm osc-mm-64 osc-nom blocks signoff wire2x plots clean model-held model-rtl rtl-check reset-test logic-bench model-bench crossings jitter jitter-plot jitter-isf-half
 
-# the loop bench at all three corners (CI runs it at tt only: doc/loopbench.md, doc/ci-time.md)
+# the loop bench's two runs at all three corners, the injection-off step at every corner too
+# (CI runs the bench at tt only, for its cost: doc/loopbench.md section 13, doc/ci-time.md)
 loop-corners:
-	for c in $(CORNERS); do SUCIL_CORNERS=tt,ss,ff signoff sim $(CONFIG) loop --corner $$c --out build/loop_$$c || exit 1; done
+	for c in $(CORNERS); do SUCIL_CORNERS=tt,ss,ff SUCIL_PUMP_CORNERS=tt,ss,ff signoff sim $(CONFIG) loop --corner $$c --out build/loop_$$c || exit 1; done
 
 loop:
 	SUCIL_PATH=whole signoff sim $(CONFIG) loop --corner tt --out build/loop_tt

@@ -544,6 +544,26 @@ def restored_phase(zc_times, pulse_starts, pulse_ends, t_end, guard_after=0.6e-9
             max(r for _, _, r in lines), np.array(offsets))
 
 
+def settling_base(restored, n):
+    """The phase (s) that each of the next n pulses would restore unstepped, from the phase
+    restored at the judged pulses before them (at least three, in order), where the lock is
+    still settling towards its rest: the last step between judged pulses carried on, shrinking
+    by q a pulse, q the ratio of the last two steps (an exponential approach), held in [0, 0.9]
+    (a step that changes sign or grows carries nothing on: the last judged pulse's phase). At
+    tt the judged pulses of run t6_tt restored -0.700, -0.630, -0.573, -0.526 ps: q 0.82; read
+    against the last of them beta up and down came out 43 % apart (doc/notes/loop-two-run.md)."""
+    p = _vector("restored", restored, 3)
+    _count("n", n, 1)
+    d1, d0 = p[-1] - p[-2], p[-2] - p[-3]
+    q = 0.0 if d0 == 0.0 else min(max(d1 / d0, 0.0), 0.9)
+    out, step, acc = [], d1, 0.0
+    for _ in range(n):
+        step *= q
+        acc += step
+        out.append(float(p[-1] + acc))
+    return np.array(out)
+
+
 def beta_from_steps(restored, base, shifts):
     """beta for each pulse whose timing was stepped, from the phase restored at it.
 

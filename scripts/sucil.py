@@ -23,41 +23,48 @@ Steps, at N = 12 (250 MHz reference, 3.0 GHz output); doc/loopbench.md gives eac
     from the counts as the logic chooses them (rtl/: band tolerance, R15's thresholds); the
     vctrl guess for 3.0 GHz. A band that no count brackets is printed (band_bracketed = 0) and
     the nearest is kept.
- 2. Operating points (operating_points), side by side: the ring deck at STEP and at
-    POINTS_COARSE, each run continuing the last and moving vctrl until |f/3 GHz - 1| <=
-    FREQ_TOL; wrelax, the whole deck for 6 ns from the start state (its fb edge gives the
+ 2. Operating points (operating_points), side by side: the ring deck at STEP (and at
+    POINTS_COARSE, where that differs: today every run is at 100 points a cycle), each run
+    continuing the last and moving vctrl until |f/3 GHz - 1| <= FREQ_TOL; wrelax, the whole deck for 6 ns from the start state (its fb edge gives the
     first choice of selection); the sampler's aperture from the model's own sampler decks
     (scripts/model.py deck_sampler) at this corner. Every free run steps the DCDL code once a
     reference period, which times the codes (samp against the reference pin).
  3. Trim (trim), side by side: trim_a, the whole deck at the operating point and the chosen
     selection (its frequency corrects both operating points); xfer, the injection's phase
-    transfer on the ring deck (11 isolated pulses across the half period; its fit sets only
-    the closed runs' starting vctrl, not a figure); balance, the PFD and pump's zero-charge
+    transfer on the ring deck (11 isolated pulses across the half period; its fit sets the
+    ring stand-in's injection and the closed runs' starting vctrl, no figure); balance, the PFD and pump's zero-charge
     delay. Then trim_b from trim_a's end: pump on with the
     reference at that balance, injection off, three DCDL codes around the code that puts the
     sampler's decision (samp plus its aperture) on stage 1's falling crossing, one a reference
     cycle; the sampler's decisions choose the code as the logic's sign search does.
- 4. Closed runs (closed_runs), side by side from trim_b's end, each starting at the vctrl of
-    its own step plus the offset that the transfer predicts at the chosen code: inlock (INLOCK_LEAD
-    + N_INLOCK reference cycles at STEP with injection on, started at the equilibrium, the
-    N_INLOCK after INLOCK_LEAD judged: spurs, power, and the injection error as the phase P that
-    each pulse restores over beta (inlock_reading); 1 + N_LAST on the two-run path, where it
-    also gives lock drift and count; then the DCDL code stepped by BETA_CODES, a reference
-    cycle each: beta on transistors), pump (the reference REF_SHIFT later, injection off,
-    N_EDGES edges at POINTS_COARSE), and either settled (the whole-transistor path: the
-    reference REF_SHIFT later,
-    injection on, N_EDGES edges at POINTS_COARSE: start error, the first edges, lock drift and
-    count over the last N_LAST) or, on the two-run path, bsettle (the same with the rings and
-    the divider as stand-ins fitted from the runs above: benches/behav/tro_fit.sp,
-    div_fit.sp; lock drift and count then from inlock). PATH chooses (SUCIL_PATH: auto, whole
-    or two).
+ 4. Closed runs (closed_runs). PATH chooses (SUCIL_PATH: two, the default and CI's; whole, `make
+    loop`; auto). On the two-run path (closed_runs_two; issue 13 item 1, design review R21, R28
+    to R30): bsettle, the settling run, from trim_b's end with its codes, the oscillator and the
+    dividers as stand-ins fitted at this corner (benches/behav/tro_fit.sp: the whole deck's
+    frequency and gain at the operating point, the injection's transfer from xfer;
+    ringdiv_fit.sp: the whole deck's delay from stage 1 to fb), phsnap, fcnt and kicksync left
+    out, every other block on transistors, the reference REF_SHIFT later than the balance,
+    N_SETTLE cycles: start error and lock drift. Then, side by side from trim_b's transistor
+    state with vctrl and the filter from the settling run's end and the reference placed where
+    it left the ring: lock (LOCK_LEAD + LOCK_JUDGED cycles in lock: spurs, power, and the
+    injection error as the phase P that each pulse restores over beta, inlock_reading; then the
+    DCDL code stepped by BETA_CODES, a cycle each: beta on transistors) and lstep (STEP_LEAD
+    cycles in lock, then the reference REF_SHIFT later and N_AFTER cycles: the count, the
+    correction and the step's edges). Beside them, at PUMP_CORNERS, pump (the reference
+    REF_SHIFT later, injection off, N_EDGES edges). On the whole-transistor path: inlock
+    (INLOCK_LEAD + N_INLOCK cycles, the same figures), pump, and settled (the reference
+    REF_SHIFT later, injection on, N_EDGES edges: start error, the first edges, lock drift and
+    count over the last N_LAST), side by side.
  5. The model's same two steps from the same start (model_agreement: scripts/model.py
     step_params with the delays measured on trim_b, measure_pump_pfd, step_pair);
-    model_err_pct the worse of the two.
+    model_err_pct the worse of the two (the injection-on step alone where the pump run did
+    not run).
  Every printed check is judged (bench_failures): a band that no count brackets, a pump run
  whose vctrl moves the wrong way, an injection-on step whose correction has the wrong sign or
  is too small to judge, an in-lock run whose injection error still moves more than
- INJ_MOVE_PS, and beta up and down more than BETA_AGREE apart each fail the bench. (The
+ INJ_MOVE_PS, and beta up and down more than BETA_AGREE apart each fail the bench. An in-lock
+ reading that fails its own line check prints no injection figure (the row inj_timing has no
+ value there and fails) and leaves the bench's other figures standing. (The
  step-halving runs half and pump_half, whose checks nothing judged, left the bench: design
  review R27.)
 
@@ -92,14 +99,33 @@ N_DIV = 12
 F_OUT = N_DIV * F_REF
 T_REF = 1 / F_REF
 T_OUT = 1 / F_OUT
-POINTS = 200                       # points an output cycle where a spur or a timing is read
-STEP = T_OUT / POINTS              # 1.667 ps: the step of every run that feeds a timing figure
+POINTS = 100                       # points an output cycle of every run (issue 13 item 1: 100
+                                   # points a cycle unless a judged halving check says otherwise;
+                                   # 200 before, for the runs that feed a timing or a spur)
+STEP = T_OUT / POINTS              # 3.333 ps: the step of every run that feeds a timing figure
 POINTS_COARSE = 100                # the step runs (settled, pump) and their operating point:
                                    # 50 and 67 points a cycle stop here ("timestep too small"
                                    # at ff; doc/notes/loop-50-points.md)
+# The two-run path (issue 13 item 1; design review R21, R28 to R30)
+N_SETTLE = 40                      # reference cycles of the settling run (30 to 50)
+LOCK_LEAD = 2                      # whole-deck run: cycles after its start not judged, then
+LOCK_JUDGED = 4                    # cycles judged in lock (spurs, injection error, power): about
+                                   # six lead cycles before the step (R30), then the DCDL code
+                                   # stepped by BETA_CODES (beta), then the reference step and
+N_AFTER = 10                       # the cycles after it (count, correction, model_agreement)
+STEP_LEAD = 3                      # the step runs beside the in-lock run from the same state
+                                   # (one run in series would set the bench's wall: about 19
+                                   # cycles at 19 s of CPU a ns): this many cycles in lock before
+                                   # the step, the first left out of the mean it is read against
+# corners at which the injection-off, pump-on step runs (second review case 3; issue 13 item 3:
+# tt in CI, every corner in `make loop-corners`)
+PUMP_CORNERS = tuple(c for c in os.environ.get("SUCIL_PUMP_CORNERS", "tt").split(",") if c)
 FREQ_TOL = 2e-5                    # operating point: |f / 3.0 GHz - 1| at the run's own step,
                                    # at both steps (issue 6 item 7, design review R18)
 OP_RUNS = 9                        # ring-deck runs allowed to reach it, at each step
+OP_MIN_RUNS = 3                    # and at least this many: each times two DCDL codes, and the
+                                   # code table's bit fit needs seven timed codes or more
+                                   # (code_delay; the ring deck's runs are 5.4 ns, about 30 s)
 KV_MIN_DV = 1e-4                   # the last two points give the gain only this far apart: at
                                    # ss the frequency read from a run moves by about 2e-5 from
                                    # run to run at the same vctrl (doc/notes/loop-op-noise.md)
@@ -137,24 +163,22 @@ RESTORE_RESID = 0.2e-12            # a window's crossing this far off its line f
 CORR_EDGES = 10                    # the step run's correction is read over its first ten edges, and
 CORR_MIN = 0.2                     # is judged where the output moved at least this share of the step
 JOBS = int(os.environ.get("SUCIL_JOBS", "4"))   # ngspice processes at once (one thread each)
-# Corners at which the bench runs (SUCIL_CORNERS, comma-separated; default tt). A corner at
-# about 100 CPU-minutes and 40 to 50 minutes of wall beside other runs (doc/loopbench.md section
-# 9) leaves CI's budget (360 core-minutes, 60 minutes of wall, with the faults' reruns) room for
-# one corner: at ss and ff the bench stops at once with a failure that names this reason, and
-# its rows there stand in signoff/pending (loop_cost). `make loop-corners` runs all three.
+# Corners at which the bench runs (SUCIL_CORNERS, comma-separated; default tt). On the two-run
+# path a corner takes about 49 CPU-minutes (tt about 70 with the injection-off step), against
+# CI's 300 CPU-minutes of which the other benches take about 190: so CI runs the bench at tt
+# only; at ss and ff it stops at once with a failure that names this reason, and its rows
+# there stand in signoff/pending (loop_cost). `make loop-corners` runs all three.
 CORNERS_RUN = tuple(c for c in os.environ.get("SUCIL_CORNERS", "tt").split(",") if c)
-# Which settled run: "whole" (the whole-transistor settled run), "two" (the specification's
-# two-run path: the settling run with the rings and the divider as stand-ins fitted at the
-# corner, beside ten reference cycles on transistors started in lock: the in-lock run) or
-# "auto" (the whole-transistor run where it is predicted to fit SETTLED_WALL_S of wall, from
-# this bench's own whole-deck runs, else the two-run path). The default is "whole": the two-run
-# path has not yet run in one piece (doc/loopbench.md section 7), and under CI's load the auto
-# rule would choose it at tt.
-PATH = os.environ.get("SUCIL_PATH", "whole")
+# Which closed runs: "two" (the default, which CI runs: the specification's two runs, the
+# settling run with the oscillator and the dividers as stand-ins fitted at the corner, then the
+# whole transistor deck from its state: closed_runs_two), "whole" (the whole-transistor settled
+# run, `make loop`, the main job) or "auto" (the whole-transistor run where it is predicted to
+# fit SETTLED_WALL_S of wall, from this bench's own whole-deck runs, else the two-run path).
+PATH = os.environ.get("SUCIL_PATH", "two")
 SETTLED_WALL_S = 30 * 60           # the specification's rule: 30 minutes of wall a corner
 COARSE_COST_RATIO = 0.65           # wall a simulated ns at POINTS_COARSE against POINTS, the
                                    # whole deck (13 to 23 against 23 to 34 s: doc/loopbench.md)
-BEHAV_FIT = ("tro_fit", "div_fit")   # benches/behav stand-ins of the two-run path's settling run
+BEHAV_FIT = ("tro_fit", "ringdiv_fit")   # benches/behav stand-ins of the two-run path's settling run
 
 LEAF = ["dcell", "capbank", "injsw", "repbias", "phbuf", "pmux", "div", "fcnt", "pfd", "cp",
         "lpf", "pgen", "dcdl", "sampler", "phsnap"]
@@ -328,6 +352,94 @@ def ring_deck_netlist(ana_text):
     return "\n".join(out) + "\n"
 
 
+# The settling deck (the two-run path's first run, issue 13 item 1): sucil_ana with the
+# oscillator and the dividers behavioural. The rings with their injection become the fitted
+# phase oscillator (benches/behav/tro_fit.sp, the same instance Xtro); the phase buffers,
+# fabric drivers, multiplexer and divider become one stand-in from the main ring's stage-1
+# crossings to fb with the whole deck's delay (benches/behav/ringdiv_fit.sp); phsnap, fcnt and
+# kicksync, idle in lock, are left out (their loads are inside the fitted oscillator, whose
+# frequency is the whole deck's). The reference buffer, PFD, pump, filter, preset generator,
+# replica bias, DCDL, pgen and sampler stay transistors. The main and auxiliary ports (ph0, ph4)
+# are the ring's stage-1 differential through a smooth comparator, for timing only.
+SETTLE_DROP = re.compile(r"^X(ks|pb\d+|fd\d+|mux|div|ps|fc)\s", re.I)
+SETTLE_DROPPED = 1 + 24 + 24 + 4
+
+
+def settle_deck_netlist(ana_text):
+    """sucil_ana's text for the settling run (see above)."""
+    out, dropped, skip = [], 0, False
+    for line in ana_text.splitlines():
+        if skip and line.startswith("+"):
+            continue
+        skip = False
+        if SETTLE_DROP.match(line):
+            skip, dropped = True, dropped + 1
+            continue
+        if line.strip().lower().startswith(".ends"):
+            out.append("* settling deck (bench only, not the IP): the dividers as one fitted "
+                       "stand-in on the main ring's stage 1")
+            out.append(f"Xrdv r{MAIN_P} r{MAIN_N} fb vdd vss ringdiv")
+            aux_n = (AUX_PORT + 12) % 24
+            out.append("* the main and auxiliary ports for timing: stage-1 differential through "
+                       "a smooth comparator")
+            out.append(f"Bmain ph{MAIN_PORT} vss V=0.5*v(vdd)*(1+tanh((v(r{MAIN_P})-v(r{MAIN_N}))"
+                       "/0.01))")
+            out.append(f"Baux ph{AUX_PORT} vss V=0.5*v(vdd)*(1+tanh((v(r{AUX_PORT})-v(r{aux_n}))"
+                       "/0.01))")
+            out.append("* nets of the blocks left out, tied low")
+            out += [f"Rtie_{n} {n} vss 1k" for n in ("muxo", "fcnt_q")
+                    + tuple(f"q{k}" for k in range(24))]
+        out.append(line)
+    if dropped != SETTLE_DROPPED:
+        raise BenchError(f"settling deck: dropped {dropped} instances of sucil_ana, expected "
+                         f"{SETTLE_DROPPED} (kicksync, 24 phase buffers, 24 fabric drivers, mux, "
+                         "div, phsnap, fcnt)")
+    return "\n".join(out) + "\n"
+
+
+def settle_keep(text):
+    """(nets, instances) of the settling deck's sucil_ana (lower case): a saved state's node
+    xana.NET is kept if NET is one of the nets, xana.XI.* if XI is one of the instances."""
+    nets, inst = set(), set()
+    body = False
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt sucil_ana"):
+            body = True
+            nets.update(low.split()[2:])
+            continue
+        if not body or not low or low[0] in "*.":
+            if low.startswith(".ends"):
+                body = False
+            continue
+        toks = [t for t in low.split() if "=" not in t and not t.startswith("$")]
+        if low[0] == "+":
+            nets.update(toks[1:])
+            continue
+        if "$" in low:
+            toks = [t for t in low.split("$")[0].split() if "=" not in t]
+        inst.add(toks[0])
+        nets.update(toks[1:-1] if toks[0][0] == "x" else toks[1:3])
+    return nets, inst
+
+
+def settle_state(state, keep):
+    """A saved whole-deck state less the nodes that the settling deck does not have."""
+    nets, inst = keep
+    out = {}
+    for n, v in state.items():
+        parts = n.split(".")
+        if parts[0] != "xana":
+            out[n] = v
+            continue
+        if len(parts) == 2:
+            if parts[1] in nets:
+                out[n] = v
+        elif parts[1] in inst and parts[1] != "xtro":
+            out[n] = v
+    return out
+
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -405,14 +517,19 @@ class Setup:
             f.write(ring_deck_netlist(open(os.path.join(ROOT, "spice", "sucil_ana.sp")).read()))
         self.includes_ring = [ring_ana if p.endswith(os.path.join("spice", "sucil_ana.sp"))
                               else p for p in self.includes]
-        # the two-run path's settling deck: the rings (tro, ring4) and the divider as stand-ins
-        kept = os.path.join(self.dir, "cells_behav.spice")
-        with open(kept, "w") as f:
-            f.write(drop_subckts(cells, {"div"}))
-        self.includes_behav = ([self.header, kept]
+        # the two-run path's settling deck: sucil_ana with the oscillator (rings, phase
+        # buffers, injection) and the dividers (multiplexer, divider, counter) as stand-ins fitted
+        # at the corner, and the blocks idle in lock (phsnap, kicksync) and the fabric drivers
+        # left out (settle_deck_netlist)
+        settle_ana = os.path.join(self.dir, "sucil_ana_settle.spice")
+        settle_text = settle_deck_netlist(open(os.path.join(ROOT, "spice", "sucil_ana.sp")).read())
+        with open(settle_ana, "w") as f:
+            f.write(settle_text)
+        self.settle_keep = settle_keep(settle_text)
+        self.includes_behav = ([self.header, self.netlist]
                                + [os.path.join(ROOT, "benches", "behav", b + ".sp")
                                   for b in BEHAV_FIT]
-                               + [kit, os.path.join(ROOT, "spice", "sucil_ana.sp")])
+                               + [kit, settle_ana])
         for p in self.includes_behav:
             if not os.path.isfile(p):
                 raise BenchError(f"{p}: no such file")
@@ -762,8 +879,9 @@ def deck(setup, title, tstop, *, vctrl, band, sel, codes, ref_src, cp_en, inj_en
     # without .ic starts at 0 V and the supplies would kick every capacitor
     ics = dict(start) if uic else {n: v for n, v in start.items() if not SOURCE_NODES.match(n)}
     if behav_params is not None:
-        ics = {n: v for n, v in ics.items()
-               if n in STANDIN_STATE or not n.startswith(("xana.xtro.", "xana.xdiv."))}
+        kept = settle_state(ics, setup.settle_keep)
+        kept.update({n: v for n, v in ics.items() if n in STANDIN_STATE})
+        ics = kept
     if ring:
         ics = {n: v for n, v in ics.items() if not n.startswith(RING_LEFT_OUT)}
     if uic:
@@ -828,7 +946,7 @@ def vctrl_move(state, v_new, vdd):
     return over
 
 
-# the stand-ins' own state nets (benches/behav/tro_fit.sp, div_fit.sp), set by Loop.standin_state
+# the ring stand-in's own state nets (benches/behav/tro_fit.sp), set by Loop.standin_state
 STANDIN_STATE = {"xana.xtro.xs", "xana.xtro.ys", "xana.xtro.hx", "xana.xtro.hy"}
 
 
@@ -940,6 +1058,24 @@ def sparse_retry_text(text, log_text):
     return text.replace(KLU_OPTION, " noopiter", 1)
 
 
+TRAN_LINE = re.compile(r"^\.tran (\S+) ", re.M)
+SMALL_START = 1e-13                # the .tran's first step on the last retry
+
+
+def small_start_retry_text(text, log_text):
+    """The deck again with the transient's first step at SMALL_START (its step cap unchanged),
+    if the run on the sparse solver stopped on "Timestep too small": at ff the ring deck's xfer
+    run stopped 7.6 ps in on both solvers, on the reference driver's inner node, and ran
+    through with a first step of 0.1 ps (scratch copies of run t5_ff's deck; trtol = 1, xmu
+    = 0.4 or gear integration also ran through; doc/notes/loop-two-run.md); else None."""
+    if KLU_OPTION in text or not STEP_TOO_SMALL.search(log_text):
+        return None
+    m = TRAN_LINE.search(text)
+    if m is None or float(m.group(1)) <= SMALL_START:
+        return None
+    return text[:m.start(1)] + f"{SMALL_START:.6e}" + text[m.end(1):]
+
+
 def run_one(setup, job):
     """Run one (name, deck text, tstop, t0, step) job; its Run. Each run's own CPU time comes
     from the operating system (wait4). A run whose KLU deck stops on "Timestep too small" runs
@@ -966,6 +1102,15 @@ def run_one(setup, job):
                 f.write(retry)
             rc, cpu2, wall2, log = ngspice(setup, name, dpath)
             cpu, wall = cpu + cpu2, wall + wall2
+            retry = small_start_retry_text(retry, open(log, errors="replace").read())
+            if retry is not None:
+                os.replace(log, os.path.join(setup.dir, name + "_sparse.log"))
+                print(f"# run {name}: the sparse solver stopped on 'Timestep too small' too; "
+                      f"again with a first step of {SMALL_START * 1e12:.1f} ps", flush=True)
+                with open(dpath, "w") as f:
+                    f.write(retry)
+                rc, cpu3, wall3, log = ngspice(setup, name, dpath)
+                cpu, wall = cpu + cpu3, wall + wall3
         if rc != 0:
             raise BenchError(f"ngspice exited {rc} on {dpath}; see {log}")
         raw = check_log(log, tstop, os.path.join(setup.dir, out))
@@ -1098,6 +1243,19 @@ def phase_errors(ref, out, t_start, n_edges, t_out=T_OUT, settled=None, lag=-T_R
     u = (out[j] - r - lag) - (j - j[0] - N_DIV * np.arange(r.size)) * t_out
     base = np.mean(u[-N_LAST:]) if settled is None else settled
     return u - base, u
+
+
+def step_after(ref, out, t_start, lead, k0, j, n_after):
+    """A reference step inside a run in lock: (errors, timings), both in s, at the step's edge
+    j and the n_after - 1 after it: the output's timing against the reference (phase_errors'
+    u, from the run's first edge after t_start) less its mean over the edges lead .. k0 - 1
+    before the step, where the loop returns once it has followed the reference. A reference
+    dt later gives errors from about -dt back to 0."""
+    if not lead < k0 <= j:
+        raise BenchError(f"step_after: edges {lead} .. {k0} must come before the step's {j}")
+    _, u = phase_errors(ref, out, t_start, j + n_after)
+    u0 = float(np.mean(u[lead:k0]))
+    return u[j:j + n_after] - u0, u[j:j + n_after]
 
 
 def phase_transfer(d, vdd, f_ring):
@@ -1479,13 +1637,14 @@ def inlock_reading(d, ref, vdd, lead, n_in, n_all, x_code):
     steps_p = jumps[n_in:n_in + n_st]
     if steps_p.size != n_st:
         raise BenchError(f"in-lock run: {steps_p.size} stepped pulses read, need {n_st}")
-    # the phase the stepped pulses would restore unstepped: the last judged pulse's, the nearest
-    # in time (the pump still moves vctrl slowly: at tt P fell 0.05 ps over the four judged
-    # pulses in run r1_tt, and read against their mean beta up and down came out 43 % apart,
-    # 15 % against their line extrapolated; at ff P settles within the judged pulses and the
-    # line put them 103 % apart; against the last judged pulse 23 / 22 / 3 % at tt / ff / ss:
-    # doc/loopbench.md section 12)
-    base = pj[-1]
+    # the phase the stepped pulses would restore unstepped: the judged pulses' own approach to
+    # rest carried on (measure.settling_base: the last step between them, shrinking by the ratio
+    # of the last two). Against the judged pulses' mean, beta up and down came out 43 % apart
+    # at tt (run r1_tt), against their line 103 % at ff; against the last judged pulse 23 / 22
+    # / 3 % at tt / ff / ss (doc/loopbench.md section 12), and 43 % at tt in the two-run path's
+    # lock run, whose judged pulses still settled by 0.05 to 0.07 ps a cycle (run t6_tt;
+    # doc/notes/loop-two-run.md)
+    base = M.settling_base(pj, n_st)
     b = M.beta_from_steps(steps_p, base, dsteps)
     F["beta_steps"] = [(BETA_CODES[k], float(dsteps[k]), beta) for k, beta in b]
     ups = [beta for k, beta in b if BETA_CODES[k] > 0]
@@ -1690,19 +1849,25 @@ class Loop:
         for (c, ring, coarse), v in self.timing.items():
             meas[(c, ring, coarse)] = float(np.mean(v))
         keys = sorted(meas)
-        if len(keys) < CODE_BITS + 3:
-            raise BenchError(f"DCDL: {len(keys)} codes timed, the bit fit needs "
-                             f"{CODE_BITS + 3}")
+        has_coarse = any(coarse for _, _, coarse in keys)
+        need = CODE_BITS + 2 + int(has_coarse)
+        if len(keys) < need:
+            raise BenchError(f"DCDL: {len(keys)} codes timed, the bit fit needs {need}")
         if not any(not ring and not coarse for _, ring, coarse in keys):
             raise BenchError("DCDL: no code timed on the whole deck at the fine step")
-        A = np.array([[1.0, float(ring), float(coarse)] + bits(c, CODE_BITS)
-                      for c, ring, coarse in keys])
+        # with every run at one step (POINTS = POINTS_COARSE) the coarse column is all zero
+        # and leaves the fit
+        A = np.array([[1.0, float(ring)] + ([float(coarse)] if has_coarse else [])
+                      + bits(c, CODE_BITS) for c, ring, coarse in keys])
         y = np.array([meas[k] for k in keys])
+        if np.linalg.matrix_rank(A) < A.shape[1]:
+            raise BenchError(f"DCDL: the {len(keys)} codes timed ({sorted(set(keys))}) do not "
+                             "fix every bit's weight and the decks' offset")
         w, *_ = np.linalg.lstsq(A, y, rcond=None)
         table = {}
         for c in range(2 ** CODE_BITS):
-            table[c] = meas.get((c, False, False),
-                                float(np.dot([1.0, 0.0, 0.0] + bits(c, CODE_BITS), w)))
+            table[c] = meas.get((c, False, False), float(np.dot(
+                [1.0, 0.0] + ([0.0] if has_coarse else []) + bits(c, CODE_BITS), w)))
         self.dcdl_fit_res = float(np.max(np.abs(A @ w - y)))
         self.ring_deck_samp = float(w[1])
         return table
@@ -1790,7 +1955,7 @@ class Loop:
             ferr = f / F_OUT - 1
             self.say(f"ring deck at {points} points a cycle, {name}: vctrl = {v:.7f} V, f = "
                      f"{f / 1e9:.7f} GHz ({ferr:+.2e})")
-            if abs(ferr) <= FREQ_TOL:
+            if abs(ferr) <= FREQ_TOL and it + 1 >= OP_MIN_RUNS:
                 return v, f, last, kv
             if len(pts) >= 2 and abs(pts[-1][0] - pts[-2][0]) > KV_MIN_DV:
                 k = (pts[-1][1] - pts[-2][1]) / (pts[-1][0] - pts[-2][0])
@@ -1808,8 +1973,12 @@ class Loop:
         # the DCDL codes each run steps (one a reference period): a fixed list for each search,
         # so that every run's deck is the same whatever order the threads take (the runs at
         # both steps time the codes: record_timing)
-        codes200 = iter([[0, 31], [1, 24], [3, 5], [9, 17], [10, 22], [14, 26], [2, 29],
-                         [18, 7], [25, 15]])
+        # the first three runs time 16, 8, 4, 2, 1 and 31, which fix every bit's weight on
+        # their own (OP_MIN_RUNS); with 0, 31, 1, 24, 3 and 5 first, bits 3 and 4 came only
+        # together, and at ff, whose whole-deck codes were 16 and 20, the table put samp 48 ps
+        # early (run t3_ff; doc/notes/loop-two-run.md)
+        codes200 = iter([[16, 8], [4, 2], [1, 31], [0, 24], [3, 5], [9, 17], [10, 22],
+                         [14, 26], [25, 15]])
         codes100 = iter([[16, 8], [4, 2], [12, 20], [28, 6], [11, 19], [7, 13], [21, 27],
                          [30, 23], [5, 14]])
         with concurrent.futures.ThreadPoolExecutor(max_workers=4) as ex:
@@ -1819,11 +1988,14 @@ class Loop:
                 "wrelax", self.v_guess, band=self.band, start=st, codes=[16, 16], tstop=6e-9))
             f200 = ex.submit(self.solve, "rop", self.scans["scan0"], self.v_guess, POINTS,
                              codes200)
-            f100 = ex.submit(self.solve, f"rop{POINTS_COARSE}", self.scans["scan0"],
-                             self.v_guess, POINTS_COARSE, codes100)
+            # one step for every run (POINTS = POINTS_COARSE): one operating point; the ring
+            # deck then times the codes of both lists (the bit fit needs eight codes or more)
+            f100 = (ex.submit(self.solve, f"rop{POINTS_COARSE}", self.scans["scan0"],
+                              self.v_guess, POINTS_COARSE, codes100)
+                    if POINTS_COARSE != POINTS else None)
             self.vop, self.f_ring, self.ring_run, self.kv = f200.result()
             self.v_at = {POINTS: self.vop}
-            v100, _, _, _ = f100.result()
+            v100 = f100.result()[0] if f100 is not None else self.vop
             self.v_at[POINTS_COARSE] = v100
             self.wrelax = fw.result()
             fa.result()
@@ -2083,8 +2255,17 @@ class Loop:
         codes = [(5 * k + 2) % 32 for k in range(n_pulses)]
         steps = [(0.0, codes[0])] + [(r + 1e-9, c) for r, c in zip(src, codes[1:])]
         over = vctrl_move(parent.state, self.vop, self.vdd)
+        # the reference source starts at the level its parent's ended at: the operating point
+        # holds the reference drivers' nodes at the parent's end, and a source low against a
+        # driver held high stopped the run at 7.6 ps at ff ("Timestep too small" on the first
+        # driver's inner node, on KLU and on the sparse solver; run t4_ff,
+        # doc/notes/loop-two-run.md). A parent that ended high gets a rise 0.2 ns before the
+        # start: high until 0.8 ns, so no edge rises before the first pulse's at 1 ns.
+        ref_src = list(src)
+        if parent.data is not None and parent.data["ref"][-1] > self.vdd / 2:
+            ref_src = [-0.2e-9] + ref_src
         text = deck(self.s, "xfer", tstop, vctrl=self.vop, band=self.band, sel=0,
-                    codes=steps, ref_src=src, cp_en=[(0, 0)], inj_en=[(0, 1)], rst_n=[(0, 0)],
+                    codes=steps, ref_src=ref_src, cp_en=[(0, 0)], inj_en=[(0, 1)], rst_n=[(0, 0)],
                     step=STEP, start=released(parent.state), uic=False, ring=True, ref_high=1e-9,
                     ic_over=over)
         self.job_codes["xfer"] = (codes, src, gap, False, True, STEP)
@@ -2093,21 +2274,27 @@ class Loop:
 
     # 4. ----------------------------------------------------------------------------------
     def closed_job(self, name, parent, *, grid, inj, edges_n, step, vctrl, codes=None,
-                   close=False, behav_params=None):
+                   close=False, behav_params=None, shift_from=None, ic_more=None):
         """The loop closed (pump on; injection on if inj) from parent's end, the reference on
         `grid` (first source rise on the bench's time line, period), edges_n reference edges,
         ending 0.25 T_REF after the last so that the next run's first edge comes 0.75 T_REF in.
         close: the PFD's reset lifts and the pump turns on 0.2 ns in (parent ran with them
         off); else they are on from t = 0. Injection turns on 0.2 ns in. vctrl: its value at
         the start (the operating point of this step plus the offsets predicted). codes: the
-        DCDL code a reference edge (default self.code throughout)."""
+        DCDL code a reference edge (default self.code throughout). shift_from = (j, dt): the
+        reference dt later from its edge j on (a phase step). ic_more: .ic values beside
+        vctrl's move (a filter state)."""
         t0 = parent.t_end
         g0, per = grid
         pin0 = g0 + 10e-12 + self.d_drv
         k = math.ceil((t0 + 0.4e-9 - pin0) / per)
         first_pin = pin0 + k * per - t0                  # local time of the first pin edge
-        tstop = first_pin + (edges_n - 1) * per + 0.25 * per
-        src = [g0 + (k + j) * per - t0 for j in range(-1, edges_n + 1)]
+        j_sh, dt_sh = shift_from if shift_from is not None else (edges_n + 2, 0.0)
+
+        def later(j):
+            return dt_sh if j >= j_sh else 0.0
+        tstop = first_pin + (edges_n - 1) * per + later(edges_n - 1) + 0.25 * per
+        src = [g0 + (k + j) * per + later(j) - t0 for j in range(-1, edges_n + 1)]
         src = [r for r in src if r < tstop]
         on = [(0, 0), (0.2e-9, 1)] if close else [(0, 1)]
         inj_on = [(0, 0), (0.2e-9, 1)] if inj else [(0, 0)]
@@ -2117,11 +2304,13 @@ class Loop:
             steps = [(0.0, codes[0])] + [(first_pin + j * per + per / 2, c)
                                          for j, c in enumerate(codes[1:])]
         over = vctrl_move(parent.state, vctrl, self.vdd)
+        if ic_more:
+            over.update(ic_more)
         # a time point just before each samp edge (the sampler's decision: step_breaks)
         table = self.code_delay()
         edge_codes = [self.code] * edges_n if codes is None else (
             list(codes) + [codes[-1]] * max(0, edges_n - len(codes)))
-        breaks = [first_pin + j * per + table[c] - BREAK_LEAD
+        breaks = [first_pin + j * per + later(j) + table[c] - BREAK_LEAD
                   for j, c in enumerate(edge_codes[:edges_n])]
         text = deck(self.s, name, tstop, vctrl=vctrl, band=self.band, sel=self.sel,
                     codes=steps, ref_src=src, cp_en=on, inj_en=inj_on, rst_n=on,
@@ -2200,9 +2389,13 @@ class Loop:
                  f"{w_ns:.1f} s of wall a ns at {POINTS} points x {COARSE_COST_RATIO} at "
                  f"{POINTS_COARSE}; limit {SETTLED_WALL_S / 60:.0f} min"
                  + (f"; SUCIL_PATH={PATH}" if PATH != "auto" else "") + ")")
+        self.pump_run = path == "whole" or self.s.corner in PUMP_CORNERS
+        if path == "two":
+            self.closed_runs_two(a, step_grid)
+            return
         jobs = {}
-        self.n_inlock = N_INLOCK if path == "whole" else N_LAST
-        lead = INLOCK_LEAD if path == "whole" else 1
+        self.n_inlock = N_INLOCK
+        lead = INLOCK_LEAD
         self.inlock_lead = lead
         c = self.code
         if not 1 <= c <= 2 ** CODE_BITS - 2:
@@ -2214,18 +2407,10 @@ class Loop:
         self.inlock_codes = inlock_codes
         jobs["pump"] = self.closed_job("pump", a, grid=step_grid, inj=False, edges_n=N_EDGES,
                                        step=coarse, vctrl=self.v_at[POINTS_COARSE])
-        if path == "whole":
-            jobs["settled"] = self.closed_job("settled", a, grid=step_grid, inj=True,
-                                              edges_n=N_EDGES, step=coarse, vctrl=v100)
-        else:
-            start = self.standin_state(a)               # sets the divider stand-in's count
-            params = self.standin_params()
-            jobs["bsettle"] = self.closed_job("bsettle", Run(
-                "trim_b", None, start, a.t0, a.tstop, STEP, 0, 0),
-                grid=step_grid, inj=True, edges_n=N_EDGES, step=coarse, vctrl=v100,
-                behav_params=params)
-        # longest first: the settled (or settling) and pump runs, then in-lock
-        order = ["settled" if path == "whole" else "bsettle", "pump", "inlock"]
+        jobs["settled"] = self.closed_job("settled", a, grid=step_grid, inj=True,
+                                          edges_n=N_EDGES, step=coarse, vctrl=v100)
+        # longest first: the settled and pump runs, then in-lock
+        order = ["settled", "pump", "inlock"]
         with concurrent.futures.ThreadPoolExecutor(max_workers=4) as ex:
             futs = {}
             for n in order:
@@ -2234,42 +2419,148 @@ class Loop:
             res = {n: f.result() for n, f in futs.items()}
         self.inlock, self.pump = res["inlock"], res["pump"]
         self.settled = res.get("settled")
-        self.bsettle = res.get("bsettle")
+
+    def closed_runs_two(self, a, step_grid):
+        """The specification's two runs (issue 13 item 1). The settling run (bsettle): from the
+        trim run's end with the preset codes (band, selection, DCDL code of the transistor
+        search), the oscillator and the dividers as stand-ins fitted at this corner (tro_fit:
+        the whole deck's frequency and gain at the operating point, the injection's transfer
+        from xfer; ringdiv_fit: the whole deck's delay from stage 1 to fb), every other block
+        on transistors, the reference REF_SHIFT later than the balance, injection on, N_SETTLE
+        reference cycles: start error and lock drift. Then the whole transistor deck from
+        the trim run's end with vctrl and the filter taken from the settling run's end and the
+        reference placed where the settling run left the ring against it, in two runs side by
+        side from that state: lock, LOCK_LEAD + LOCK_JUDGED cycles in lock (spurs, injection
+        error, power) and the DCDL code stepped by BETA_CODES (beta); lstep, STEP_LEAD cycles
+        in lock, then the reference REF_SHIFT later and N_AFTER cycles (count, correction,
+        model_agreement). Beside them all, at PUMP_CORNERS, the injection-off, pump-on step on
+        the whole deck (pump)."""
+        coarse = T_OUT / POINTS_COARSE
+        c = self.code
+        if not 1 <= c <= 2 ** CODE_BITS - 2:
+            raise BenchError(f"code {c}: the DCDL has no code either side of it to step beta")
+        self.d_ring_fb = self.ring_to_fb(a)
+        start = self.standin_state(a)                    # sets the divider stand-in's count
+        params = self.standin_params()
+        self.behav_params = params
+        v_set = self.v_eq[POINTS_COARSE]
+        jobs = {"bsettle": self.closed_job("bsettle", Run(
+            a.name, None, start, a.t0, a.tstop, STEP, 0, 0), grid=step_grid, inj=True,
+            edges_n=N_SETTLE, step=coarse, vctrl=v_set, behav_params=params)}
+        if self.pump_run:
+            jobs["pump"] = self.closed_job("pump", a, grid=step_grid, inj=False,
+                                           edges_n=N_EDGES, step=coarse,
+                                           vctrl=self.v_at[POINTS_COARSE])
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as ex:
+            fp = ex.submit(run_one, self.s, jobs["pump"]) if self.pump_run else None
+            time.sleep(0.5)
+            self.bsettle = run_one(self.s, jobs["bsettle"])
+            self.settled = None
+            # the whole deck from the settling run's state: vctrl and the filter's zero node
+            # from its end, the reference placed so that the ring's stage-1 crossing lies where
+            # the settling run left it against the buffered reference
+            bs = self.bsettle.state
+            for n in ("vctrl", "xana.xlpf.nz"):
+                if n not in bs:
+                    raise BenchError(f"bsettle: no {n} in its end state")
+            self.v_lock = bs["vctrl"]
+            phi_set = self.ring_vs_refi(self.bsettle, N_LAST)
+            pin0 = self.grid[0] + 10e-12 + self.d_drv
+            dd = a.data
+            up = M.crossings(dd["t"], dd["s1p"] - dd["s1n"], 0.0, "rise") + a.t0
+            phi_bal = float(wrap(up[-1] - (pin0 + self.d_in), T_OUT)) % T_OUT
+            self.lock_shift = float(wrap(phi_bal - phi_set, T_OUT))
+            grid = (self.grid[0] + self.lock_shift, T_REF)
+            lead = LOCK_LEAD
+            self.n_inlock = LOCK_JUDGED
+            self.inlock_lead = lead
+            codes = [c] * (lead + LOCK_JUDGED) + [c + k for k in BETA_CODES]
+            self.inlock_codes = codes
+            self.step_edge = STEP_LEAD                   # the reference's step at this edge
+            ic_more = {"xana.xlpf.nz": bs["xana.xlpf.nz"]}
+            jl = self.closed_job("lock", a, grid=grid, inj=True, edges_n=len(codes), step=STEP,
+                                 vctrl=self.v_lock, codes=codes, ic_more=ic_more)
+            # one edge more than the cycles after the step: the count reads N_AFTER whole cycles
+            js = self.closed_job("lstep", a, grid=grid, inj=True,
+                                 edges_n=STEP_LEAD + N_AFTER + 1,
+                                 step=STEP, vctrl=self.v_lock,
+                                 shift_from=(STEP_LEAD, REF_SHIFT), ic_more=ic_more)
+            self.say(f"settling run (bsettle, stand-ins): vctrl {v_set:.7f} V at its start, "
+                     f"{self.v_lock:.7f} V at its end; stage 1 {phi_set * 1e12:.2f} ps after "
+                     f"refi at its end: the whole deck's reference moved "
+                     f"{self.lock_shift * 1e12:+.2f} ps from the balance (lock.sp, lstep.sp)")
+            fs = ex.submit(run_one, self.s, js)
+            time.sleep(0.5)
+            self.inlock = run_one(self.s, jl)
+            self.steprun = fs.result()
+            self.pump = fp.result() if fp is not None else None
+
+    def ring_vs_refi(self, run, n_last):
+        """Stage 1's first upward crossing after each buffered reference edge, less that edge,
+        over the run's last n_last reference edges (circular mean, one output period)."""
+        d = run.data
+        refi = edges(d, "refi", self.vdd)
+        up = M.crossings(d["t"], d["s1p"] - d["s1n"], 0.0, "rise")
+        vals = []
+        for r in refi[-n_last:]:
+            after = up[up > r]
+            if after.size:
+                vals.append(float(after[0] - r))
+        if len(vals) < n_last // 2:
+            raise BenchError(f"{run.name}: too few stage-1 crossings after refi")
+        return float(circular_mean(np.array(vals), T_OUT)) % T_OUT
+
+    def ring_to_fb(self, run):
+        """The delay (s) from the main ring's stage-1 upward crossing to fb on a whole-deck run
+        (phase buffer, multiplexer at the chosen selection, divider), modulo one output period:
+        the divider stand-in's delay (its count takes up the whole periods)."""
+        d = run.data
+        up = M.crossings(d["t"], d["s1p"] - d["s1n"], 0.0, "rise")
+        fb = edges(d, "fb", self.vdd)
+        dl = [f - up[up < f][-1] for f in fb if np.any(up < f)]
+        if len(dl) < 2:
+            raise BenchError(f"{run.name}: too few fb edges after stage-1 crossings")
+        return float(circular_mean(np.array(dl), T_OUT)) % T_OUT
 
     # ---- the two-run path's stand-ins ----
     def standin_params(self):
-        """.param values of benches/behav/tro_fit.sp and div_fit.sp from this corner's
-        transistor runs (these small fits stand until scripts/model.py's fits are in this
-        tree)."""
-        w = 2 * math.pi * self.f_ring
+        """.param values of benches/behav/tro_fit.sp and ringdiv_fit.sp from this corner's
+        transistor runs: the whole deck runs at 3.0 GHz at vop (trim_a's correction), with the
+        ring deck's gain between the band scans' levels; the injection's transfer from xfer;
+        the divider's delay from trim_b (ring_to_fb)."""
+        w = 2 * math.pi * F_OUT
         x = self.xfer
-        d_div = self.divider_delay(self.trim_run)
-        n = self.standin_count
-        p = {"tf_f0": self.f_ring * (1 + self.ring_deck_err), "tf_kv": self.kv,
-             "tf_v0": self.vop, "tf_num": -(w * T_OUT / POINTS_COARSE) ** 2 / 12,
-             "tf_w": x["width"], "tf_hw": math.pi * self.f_ring * x["width"],
+        h = T_OUT / POINTS_COARSE
+        d = self.d_ring_fb - 5e-12 - h / 2
+        if d < 10e-12:
+            d += T_OUT                         # one period more, one count less (standin_state)
+        self.rd_d = d
+        p = {"tf_f0": F_OUT, "tf_kv": self.kv, "tf_v0": self.vop,
+             "tf_num": -(w * h) ** 2 / 12,
+             "tf_w": x["width"], "tf_hw": math.pi * F_OUT * x["width"],
              "tf_c0": x["c0"], "tf_a1": x["a1"], "tf_b1": x["b1"], "tf_a2": x["a2"],
              "tf_b2": x["b2"], "tf_lam": 0.2 * w, "tf_amp": 0.4, "tf_cg": 5e-15,
-             "tf_cv": 20e-15, "tf_cb": 10e-15, "df_n": N_DIV,
-             "df_d": d_div - 5e-12 - STEP / 2, "df_i": n, "df_vdd": self.vdd,
-             "df_cin": 1e-15}
+             "tf_cv": 20e-15, "tf_cb": 10e-15, "rd_n": N_DIV, "rd_d": d,
+             "rd_i": self.standin_count, "rd_vdd": self.vdd, "rd_cin": 1e-15}
         return p
 
     def standin_state(self, run):
         """The run's end state with the ring stand-in's phase added (0 at the main ring's
-        upward stage-1 crossing); the divider's count since its last output edge goes to
-        self.standin_count (the stand-in's initial count, a parameter)."""
+        upward stage-1 crossing) and the divider stand-in's count (self.standin_count): the
+        crossings since the one that completed the count of the run's last fb edge (that fb
+        edge less the stand-in's delay, as standin_params sets it)."""
         d = run.data
         t_end = d["t"][-1]
-        diff = d["s1p"] - d["s1n"]
-        up = M.crossings(d["t"], diff, 0.0, "rise")
-        th = 2 * math.pi * self.f_ring * (t_end - up[-1])
-        mux = edges(d, "muxo", self.vdd)
+        up = M.crossings(d["t"], d["s1p"] - d["s1n"], 0.0, "rise")
         fb = edges(d, "fb", self.vdd)
-        d_div = self.divider_delay(run)
-        if fb.size < 1 or mux.size < N_DIV:
-            raise BenchError(f"{run.name}: too few fb or muxo edges for the divider stand-in")
-        n = int(np.sum(mux > fb[-1] - d_div + T_OUT / 4))
+        if fb.size < 1 or up.size < N_DIV:
+            raise BenchError(f"{run.name}: too few fb edges or crossings for the stand-ins")
+        th = 2 * math.pi * F_OUT * (t_end - up[-1])
+        h = T_OUT / POINTS_COARSE
+        dly = self.d_ring_fb if self.d_ring_fb - 5e-12 - h / 2 >= 10e-12 else \
+            self.d_ring_fb + T_OUT
+        c_star = fb[-1] - dly
+        n = int(np.sum(up > c_star + T_OUT / 4))
         self.standin_count = (n + 1) % N_DIV
         st = dict(run.state)
         st.update({"xana.xtro.xs": math.cos(th), "xana.xtro.ys": math.sin(th),
@@ -2359,6 +2650,8 @@ class Loop:
         return phase_errors(ref, out, self.first_pin[run.name] - 20e-12, n, settled=settled)
 
     def figures(self):
+        if self.path == "two":
+            return self.figures_two()
         vdd = self.vdd
         F = {}
         # injection on: the settled run (whole-transistor path) or the settling run with the
@@ -2395,16 +2688,8 @@ class Loop:
         F["spur_aux"] = M.spur_dbc(d["t"][sel], d["aux"][sel], F_REF, F_OUT)
         F["spur_main"] = M.spur_dbc(d["t"][sel], d["main"][sel], F_REF, F_OUT)
         F["power"] = M.power_mw(d["t"], -d["idd"], vdd, t0, t1)
-        R = inlock_reading(d, ref, vdd, lead, n_in, n_all, self.x_code)
-        F.update(R)
-        st, en, centres = R["starts"], R["ends"], R["centres"]
+        self.inj_figures(F, d, ref, lead, n_in, n_all)
         k0 = lead + n_in
-        F["inj_ring"] = abs(float(np.mean(R["x"]))) * 1e12
-        F["pulse_ps"] = float(np.mean(en[lead:k0] - st[lead:k0])) * 1e12
-        samp = edges(d, "samp", vdd)
-        sv = [samp[(samp > c - T_OUT) & (samp < c + T_OUT)] for c in centres[lead:k0]]
-        F["samp_vs_centre"] = float(np.mean([s_[0] - c for s_, c in zip(sv, centres[lead:k0])
-                                             if s_.size])) * 1e12
         # a correction of the right sign (the step run with injection on): the reference moved
         # REF_SHIFT later at the start, so the output must move later to follow it: its timing
         # against the reference (u, unwrapped by counting edges) rises over the first ten edges;
@@ -2443,6 +2728,120 @@ class Loop:
         return F
 
 
+    def figures_two(self):
+        """The two-run path's figures: start error and lock drift from the settling run
+        (bsettle, stand-ins); spurs, the injection error, beta and power over the whole deck's
+        judged cycles in lock (lock, before the step); the count, the correction and the
+        step's phase errors over the N_AFTER cycles after the reference step; the pump run's
+        where it ran."""
+        vdd = self.vdd
+        F = {}
+        # the settling run: its edges from its first pin edge, against the mean of its last
+        # N_LAST (it ends settled)
+        sd = self.bsettle.data
+        ref = edges(sd, "ref", vdd)
+        out = edges(sd, "main", vdd)
+        fp = self.first_pin["bsettle"]
+        r_s = ref[ref > fp - 20e-12]
+        if r_s.size < N_SETTLE:
+            raise BenchError(f"bsettle: {r_s.size} reference edges, need {N_SETTLE}")
+        err_s, _ = phase_errors(ref, out, fp - 20e-12, N_SETTLE)
+        F["err_settle"] = err_s
+        F["start_err"] = abs(err_s[0]) * 1e12
+        F["drift"] = M.lock_drift_ps(r_s[:N_SETTLE], out, N_LAST)
+        F["settle_fewest"], F["settle_most"] = M.cycles_per_ref(r_s[:N_SETTLE], out, N_LAST)
+        # the whole deck (lock): the judged cycles before the step
+        d = self.inlock.data
+        fp = self.first_pin["lock"]
+        ref = edges(d, "ref", vdd)
+        ref = ref[ref > fp - 20e-12]
+        out = edges(d, "main", vdd)
+        n_in, lead = self.n_inlock, self.inlock_lead
+        n_all = len(self.inlock_codes)
+        if ref.size < n_all:
+            raise BenchError(f"lock run: {ref.size} reference edges, need {n_all}")
+        t0, t1 = ref[lead], ref[lead + n_in]
+        judged_ref = ref[:lead + n_in + 1]
+        F["inlock_drift"] = M.lock_drift_ps(judged_ref, out, n_in)
+        F["inlock_fewest"], F["inlock_most"] = M.cycles_per_ref(judged_ref, out, n_in)
+        sel = (d["t"] >= t0 - 2 * STEP) & (d["t"] <= t1 + 2 * STEP)
+        F["spur_aux"] = M.spur_dbc(d["t"][sel], d["aux"][sel], F_REF, F_OUT)
+        F["spur_main"] = M.spur_dbc(d["t"][sel], d["main"][sel], F_REF, F_OUT)
+        F["power"] = M.power_mw(d["t"], -d["idd"], vdd, t0, t1)
+        self.inj_figures(F, d, ref, lead, n_in, n_all)
+        k0 = lead + n_in
+        # the step (lstep, from the same state): the output's timing against the reference at
+        # the step's edge and the N_AFTER - 1 after it, less its mean over the cycles before the
+        # step but the first (where the loop returns once it has followed the reference)
+        d = self.steprun.data
+        fp = self.first_pin["lstep"]
+        ref = edges(d, "ref", vdd)
+        ref = ref[ref > fp - 20e-12]
+        out = edges(d, "main", vdd)
+        j = self.step_edge
+        if ref.size < j + N_AFTER + 1:
+            raise BenchError(f"step run: {ref.size} reference edges, need {j + N_AFTER + 1}")
+        err_on, u_on = step_after(ref, out, fp - 20e-12, 1, j, j, N_AFTER)
+        F["err_on"] = err_on
+        F["step_err_ps"] = abs(err_on[0]) * 1e12
+        after = ref[j:j + N_AFTER + 1]
+        F["fewest"], F["most"] = M.cycles_per_ref(after, out, N_AFTER)
+        F["after_drift"] = M.lock_drift_ps(after, out, N_AFTER)
+        F["corr_ps"] = float(u_on[min(CORR_EDGES, u_on.size) - 1] - u_on[0]) * 1e12
+        F["correction_judged"] = int(abs(F["corr_ps"]) >= CORR_MIN * abs(REF_SHIFT) * 1e12)
+        F["correction"] = int(F["corr_ps"] * REF_SHIFT > 0)
+        refi = edges(d, "refi", vdd)
+        fbe = edges(d, "fb", vdd)
+        ri = refi[refi > ref[j]]
+        if ri.size == 0 or fbe.size == 0:
+            raise BenchError("step run: no reference comparison after the step")
+        F["pfd_err"] = float(fbe[np.argmin(np.abs(fbe - ri[0]))] - ri[0]) * 1e12 - \
+            self.delta_b * 1e12
+        v_a = float(np.interp(ref[j] - 20e-12, d["t"], d["vctrl"]))
+        v_b = float(np.interp(ref[min(j + 9, ref.size - 1)], d["t"], d["vctrl"]))
+        F["dv_inj"] = (v_b - v_a) * 1e3
+        if self.pump is not None:
+            self.pump_figures(F)
+        return F
+
+    def inj_figures(self, F, d, ref, lead, n_in, n_all):
+        """The in-lock reading (inlock_reading) into F, with the pulses' width and samp against
+        their centres. A reading that fails its own checks (a window whose crossings do not lie
+        on a line, a pulse missing) leaves F["inj_fail"] with the reason and no injection
+        figure: the row inj_timing then has no value at this corner and fails there, while the
+        bench's other figures stand."""
+        try:
+            R = inlock_reading(d, ref, self.vdd, lead, n_in, n_all, self.x_code)
+        except (BenchError, M.MeasureError) as e:
+            F["inj_fail"] = str(e)
+            return
+        F.update(R)
+        st, en, centres = R["starts"], R["ends"], R["centres"]
+        k0 = lead + n_in
+        F["inj_ring"] = abs(float(np.mean(R["x"]))) * 1e12
+        F["pulse_ps"] = float(np.mean(en[lead:k0] - st[lead:k0])) * 1e12
+        samp = edges(d, "samp", self.vdd)
+        sv = [samp[(samp > c - T_OUT) & (samp < c + T_OUT)] for c in centres[lead:k0]]
+        F["samp_vs_centre"] = float(np.mean([s_[0] - c for s_, c in zip(sv, centres[lead:k0])
+                                             if s_.size])) * 1e12
+
+    def pump_figures(self, F):
+        """The injection-off, pump-on step: the step less what the output has caught up, and
+        vctrl's move, which must have the right sign: a later reference gives DN pulses, which
+        raise vctrl (Kvco < 0), slowing the ring."""
+        vdd = self.vdd
+        _, u_pump = self.step_errors(self.pump, settled=0.0)
+        u_pump = REF_SHIFT - (u_pump - u_pump[0])
+        F["u_pump"] = u_pump
+        pd = self.pump.data
+        rp = edges(pd, "ref", vdd)
+        rp = rp[rp > 0.3e-9]
+        v_first = float(np.interp(rp[0] - 20e-12, pd["t"], pd["vctrl"]))
+        v_last = float(np.interp(rp[min(9, rp.size - 1)], pd["t"], pd["vctrl"]))
+        F["dv_pump"] = (v_last - v_first) * 1e3
+        F["right_way"] = int(F["dv_pump"] * np.sign(REF_SHIFT) > 0)
+
+
 def figure_lines(lp, F, corner, behav):
     """The lines the bench prints, `name = number` (and # comments); cycles_per_ref twice,
     fewest then most."""
@@ -2469,8 +2868,10 @@ def figure_lines(lp, F, corner, behav):
     out.append(f"trim_agree = {int(lp.code_sampler is not None and abs(lp.code_sampler - lp.code_timing) <= 1)}")
     out.append(f"sampler_agree = {lp.samp_agree}")
     out.append(f"sampler_flip = {lp.samp_flip}")
-    out.append(f"# the transfer fit (xfer, ring deck) sets only the closed runs' starting vctrl: "
-               f"no-shift point {lp.xfer['x0'] * 1e12:+.4f} ps from the crossing, slope "
+    out.append(f"# the transfer fit (xfer, ring deck) sets only "
+               + ("the closed runs' starting vctrl" if lp.path == "whole" else
+                  "the ring stand-in's injection and the settling run's starting vctrl")
+               + f": no-shift point {lp.xfer['x0'] * 1e12:+.4f} ps from the crossing, slope "
                f"{lp.xfer['slope']:.4f}, the code's pulse {lp.inj_pred * 1e12:+.4f} ps from it")
     out.append(f"div_ratio = {N_DIV}")
     if lp.path == "whole":
@@ -2481,10 +2882,25 @@ def figure_lines(lp, F, corner, behav):
                    f"{lp.inlock_lead} lead cycles (inlock.sp, schematic, {POINTS} points a "
                    f"cycle), beta from its last {len(BETA_CODES)}, the DCDL code stepped")
     else:
-        out.append("# below: the two-run path: start_err_ps and the first 20 edges from the "
-                   "settling run with the rings and the divider as fitted stand-ins (bsettle.sp, "
-                   "behavioural); every other figure from the ten reference cycles on transistors "
-                   f"alone started in lock (inlock.sp, schematic, {POINTS} points a cycle)")
+        out.append("# below: the two-run path (issue 13 item 1): start_err_ps, lock_drift_ps and "
+                   f"the settling run's edges from the settling run ({N_SETTLE} reference "
+                   "cycles, the oscillator and the dividers as stand-ins fitted at this corner: "
+                   "bsettle.sp, behavioural); spurs, injection, power from "
+                   f"{lp.n_inlock} reference cycles of the whole transistor deck in lock after "
+                   f"its {lp.inlock_lead} lead cycles, beta from the next {len(BETA_CODES)} "
+                   f"(lock.sp, schematic, {POINTS} points a cycle); cycles_per_ref, the "
+                   f"correction and the step's edges from the {N_AFTER} cycles after the "
+                   f"reference's {REF_SHIFT * 1e12:.0f} ps step in the run beside it from the "
+                   f"same state ({STEP_LEAD} cycles in lock before the step: lstep.sp, "
+                   "schematic)")
+        out.append(f"settle_cycles_fewest = {F['settle_fewest']}")
+        out.append(f"settle_cycles_most = {F['settle_most']}")
+        out.append(f"step_err_ps = {fmt(F['step_err_ps'])}")
+        out.append(f"after_step_drift_ps = {fmt(F['after_drift'])}")
+        out.append(f"lock_ref_shift_ps = {fmt(lp.lock_shift * 1e12)}")
+        out.append(f"vctrl_lock_v = {lp.v_lock:.7f}")
+        out.append(f"ring_to_fb_ps = {fmt(lp.d_ring_fb * 1e12)}")
+        out.append(f"standin_count = {lp.standin_count}")
     out.append(f"settled_path_whole = {int(lp.path == 'whole')}")
     out.append(f"settled_wall_pred_min = {lp.settled_wall_pred / 60:.2f}")
     out.append(f"start_err_ps = {fmt(F['start_err'])}")
@@ -2497,48 +2913,66 @@ def figure_lines(lp, F, corner, behav):
     out.append(f"spur_aux_dbc = {fmt(F['spur_aux'])}")
     out.append(f"spur_main_dbc = {fmt(F['spur_main'])}")
     out.append(f"spur_aux_below_main_db = {fmt(F['spur_main'] - F['spur_aux'])}")
-    out.append(f"spur_main_implied_dbc = {fmt(F['spur_main_implied'])}")
-    out.append(f"restored_phase_ps = {fmt(F['P_mean_ps'])}")
-    out.append(f"restored_phase_period_ps = {fmt(F['P_period_ps'])}")
-    out.append(f"restore_fit_resid_ps = {fmt(F['restore_resid_ps'])}")
-    out.append(f"beta_up = {fmt(F['beta_up'])}")
-    out.append(f"beta_down = {fmt(F['beta_down'])}")
-    out.append(f"beta = {fmt(F['beta'])}")
-    out.append(f"beta_disagree_pct = {fmt(100 * F['beta_disagree'])}")
-    out.append(f"inj_err_ps = {fmt(F['inj'])}")
-    out.append(f"inj_err_signed_ps = {fmt(F['inj_signed'])}")
-    out.append(f"inj_err_run_ps = {fmt(F['inj_run_signed'])}")
-    out.append(f"x_code_ps = {fmt(F['x_code_ps'])}")
-    out.append(f"inj_err_ring_ps = {fmt(F['inj_ring'])}")
-    out.append(f"inj_err_move_ps = {fmt(F['inj_move'])}")
-    out.append(f"pulse_width_ps = {fmt(F['pulse_ps'])}")
-    out.append(f"samp_vs_pulse_centre_ps = {fmt(F['samp_vs_centre'])}")
+    if "inj_fail" in F:
+        out.append("# the in-lock reading FAILED, so inj_err_ps, beta and P are not printed and "
+                   "the row inj_timing has no value at this corner: " + F["inj_fail"])
+    else:
+        out.append(f"spur_main_implied_dbc = {fmt(F['spur_main_implied'])}")
+        out.append(f"restored_phase_ps = {fmt(F['P_mean_ps'])}")
+        out.append(f"restored_phase_period_ps = {fmt(F['P_period_ps'])}")
+        out.append(f"restore_fit_resid_ps = {fmt(F['restore_resid_ps'])}")
+        out.append(f"beta_up = {fmt(F['beta_up'])}")
+        out.append(f"beta_down = {fmt(F['beta_down'])}")
+        out.append(f"beta = {fmt(F['beta'])}")
+        out.append(f"beta_disagree_pct = {fmt(100 * F['beta_disagree'])}")
+        out.append(f"inj_err_ps = {fmt(F['inj'])}")
+        out.append(f"inj_err_signed_ps = {fmt(F['inj_signed'])}")
+        out.append(f"inj_err_run_ps = {fmt(F['inj_run_signed'])}")
+        out.append(f"x_code_ps = {fmt(F['x_code_ps'])}")
+        out.append(f"inj_err_ring_ps = {fmt(F['inj_ring'])}")
+        out.append(f"inj_err_move_ps = {fmt(F['inj_move'])}")
+        out.append(f"pulse_width_ps = {fmt(F['pulse_ps'])}")
+        out.append(f"samp_vs_pulse_centre_ps = {fmt(F['samp_vs_centre'])}")
     out.append(f"vctrl_move_step_mv = {fmt(F['dv_inj'])}")
     out.append(f"pfd_err_step_ps = {fmt(F['pfd_err'])}")
     out.append(f"correction_ps = {fmt(F['corr_ps'])}")
     out.append(f"correction_right_sign = {F['correction']}")
     out.append(f"power_mw = {fmt(F['power'])}")
-    out.append("# injection on (" + ("settled.sp" if lp.path == "whole" else
-                                    "bsettle.sp, behavioural") + "): phase error (ps) at each "
-               "reference edge, against the mean of the last 10")
-    out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["err_on"]))
-    out.append("# injection: pulse centre against the ring's own crossing at each of the "
-               f"{lp.n_inlock} judged pulses of inlock.sp (ps)")
-    out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["x"]))
-    out.append("# the phase each judged pulse restores (ps; positive: the pulse sets the ring "
-               "later)")
-    out.append("# " + " ".join(f"{x * 1e12:.3f}" for x in F["P"]))
-    out.append("# the injection error at the PFD's balance read at each judged pulse, P / beta + "
-               "(x_code - x) (ps)")
-    out.append("# " + " ".join(f"{x:.3f}" for x in F["inj_each"]))
-    out.append("# beta steps: code step, the pulse's move (ps), beta")
-    out.append("# " + "; ".join(f"{c:+d} {dd * 1e12:+.3f} {b:.4f}" for c, dd, b in
-                                F["beta_steps"]))
-    out.append(f"# injection off, pump on (pump.sp, {POINTS_COARSE} points a cycle): phase error"
-               " (ps) at each reference edge: the step less what the output has caught up")
-    out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["u_pump"]))
-    out.append(f"vctrl_move_pump_mv = {fmt(F['dv_pump'])}")
-    out.append(f"vctrl_right_way = {F['right_way']}")
+    if lp.path == "whole":
+        out.append("# injection on (settled.sp): phase error (ps) at each reference edge, "
+                   "against the mean of the last 10")
+        out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["err_on"]))
+    else:
+        out.append("# settling run (bsettle.sp, stand-ins): phase error (ps) at each reference "
+                   "edge, against the mean of its last 10")
+        out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["err_settle"]))
+        out.append("# the step on the whole deck (lstep.sp): phase error (ps) at the step's edge "
+                   "and after it, against the mean over the cycles before it but the first")
+        out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["err_on"]))
+    if "inj_fail" not in F:
+        run = "inlock.sp" if lp.path == "whole" else "lock.sp"
+        out.append("# injection: pulse centre against the ring's own crossing at each of the "
+                   f"{lp.n_inlock} judged pulses of {run} (ps)")
+        out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["x"]))
+        out.append("# the phase each judged pulse restores (ps; positive: the pulse sets the "
+                   "ring later)")
+        out.append("# " + " ".join(f"{x * 1e12:.3f}" for x in F["P"]))
+        out.append("# the injection error at the PFD's balance read at each judged pulse, P / "
+                   "beta + (x_code - x) (ps)")
+        out.append("# " + " ".join(f"{x:.3f}" for x in F["inj_each"]))
+        out.append("# beta steps: code step, the pulse's move (ps), beta")
+        out.append("# " + "; ".join(f"{c:+d} {dd * 1e12:+.3f} {b:.4f}" for c, dd, b in
+                                    F["beta_steps"]))
+    if "u_pump" in F:
+        out.append(f"# injection off, pump on (pump.sp, {POINTS_COARSE} points a cycle): phase "
+                   "error (ps) at each reference edge: the step less what the output has caught "
+                   "up")
+        out.append("# " + " ".join(f"{x * 1e12:.2f}" for x in F["u_pump"]))
+        out.append(f"vctrl_move_pump_mv = {fmt(F['dv_pump'])}")
+        out.append(f"vctrl_right_way = {F['right_way']}")
+    else:
+        out.append(f"# injection off, pump on: not run at this corner (SUCIL_PUMP_CORNERS "
+                   f"{','.join(PUMP_CORNERS)}; `make loop-corners` runs it at every corner)")
     return out
 
 
@@ -2610,7 +3044,7 @@ def bench_failures(lp, F):
     if not lp.band_ok:
         fails.append(f"band search: no band brackets the count target (band {lp.band} kept); "
                      "the logic would end in cal_fail")
-    if not F["right_way"]:
+    if "right_way" in F and not F["right_way"]:
         fails.append(f"injection-off step: vctrl moved {F['dv_pump']:+.4f} mV, the wrong way "
                      "for a later reference")
     if not F["correction_judged"]:
@@ -2622,10 +3056,12 @@ def bench_failures(lp, F):
         fails.append(f"injection-on step: the output moved {F['corr_ps']:+.3f} ps against the "
                      f"reference over the first {CORR_EDGES} edges, away from a reference "
                      f"{REF_SHIFT * 1e12:.0f} ps later: the wrong sign")
-    if F["inj_move"] > INJ_MOVE_PS:
+    if "inj_fail" in F:
+        pass                        # no injection figure: the row inj_timing fails, unmeasured
+    elif F["inj_move"] > INJ_MOVE_PS:
         fails.append(f"in-lock run: the injection error still moves {F['inj_move']:.3f} ps "
                      f"(limit {INJ_MOVE_PS} ps)")
-    if F["beta_disagree"] > BETA_AGREE:
+    if "inj_fail" not in F and F["beta_disagree"] > BETA_AGREE:
         fails.append(f"beta: {F['beta_up']:.4f} stepping up, {F['beta_down']:.4f} stepping "
                      f"down, {100 * F['beta_disagree']:.1f} % apart (limit "
                      f"{100 * BETA_AGREE:.0f} %)")
@@ -2642,9 +3078,10 @@ def write_steps(setup, lp, fig):
                 f"start; vctrl at the start {lp.v_eq[POINTS_COARSE]:.7f} V (injection on), "
                 f"{lp.v_at[POINTS_COARSE]:.7f} V (injection off, pump on)\n")
         f.write("edge,inj_on_ps,inj_off_pump_on_ps,model_inj_on_ps,model_inj_off_ps\n")
+        u_pump = fig.get("u_pump", [])
         for k in range(N_EDGES):
             on = fig["err_on"][k] * 1e12 if k < len(fig["err_on"]) else float("nan")
-            off = fig["u_pump"][k] * 1e12 if k < len(fig["u_pump"]) else float("nan")
+            off = u_pump[k] * 1e12 if k < len(u_pump) else float("nan")
             f.write(f"{k},{on:.4f},{off:.4f},{fig['model_on'][k]:.4f},"
                     f"{fig['model_off'][k]:.4f}\n")
 
@@ -2676,22 +3113,30 @@ def model_agreement(setup, lp, fig):
         P.update(pp)
         err_ps = lp.e_trim * 1e12
         on = {"n": N_DIV, "band": lp.band, "icp": lp.icp, "err_ps": err_ps,
-              "vctrl": lp.v_eq[POINTS_COARSE]}
+              "vctrl": lp.v_eq[POINTS_COARSE] if lp.path == "whole" else lp.v_lock}
         off = dict(on, vctrl=lp.v_at[POINTS_COARSE])
         r = model.step_pair(P, on, off, refstep_ps=REF_SHIFT * 1e12, edges=N_EDGES, wd=wd)
         t_on = np.asarray(fig["err_on"]) * 1e12
-        t_off = np.asarray(fig["u_pump"]) * 1e12
-        n_on, n_off = min(N_EDGES, t_on.size), min(N_EDGES, t_off.size)
+        n_on = min(N_EDGES, t_on.size)
         a_on = model.agreement_pct(r["on"]["settled_ps"][:n_on], t_on[:n_on], t_on[0])
-        a_off = model.agreement_pct(r["off"]["remaining_ps"][:n_off], t_off[:n_off],
-                                    REF_SHIFT * 1e12)
+        a_off = None
+        if "u_pump" in fig:
+            t_off = np.asarray(fig["u_pump"]) * 1e12
+            n_off = min(N_EDGES, t_off.size)
+            a_off = model.agreement_pct(r["off"]["remaining_ps"][:n_off], t_off[:n_off],
+                                        REF_SHIFT * 1e12)
     except model.ModelError as e:
         raise BenchError(f"model step runs: {e}") from None
     fig["model_on"] = r["on"]["settled_ps"]
     fig["model_off"] = r["off"]["remaining_ps"]
     fig["model_vctrl_off"] = r["off"]["vctrl_v"]
-    return [f"model_err_on_pct = {fmt(a_on)}", f"model_err_off_pct = {fmt(a_off)}",
-            f"model_err_pct = {fmt(max(a_on, a_off))}",
+    worst = a_on if a_off is None else max(a_on, a_off)
+    return [f"model_err_on_pct = {fmt(a_on)}"]  + (
+        [f"model_err_off_pct = {fmt(a_off)}"] if a_off is not None else
+        ["# model_err_off_pct: the injection-off step did not run at this corner"]) + [
+            f"model_err_pct = {fmt(worst)}",
+            f"# the injection-on step compared over its first {n_on} edges"
+            + (" (the whole deck's cycles after the step)" if lp.path == "two" else ""),
             "# the model's delays, measured on trim_b (whole deck, this corner; ps): " + ", ".join(
                 f"{k[:-3]} {v:.2f}" for k, v in delays.items()),
             "# model (scripts/model.py step_pair at this corner's own fits) against the "

@@ -910,3 +910,45 @@ def test_beta_from_steps_with_a_trending_base_both_orders():
     assert flat[0] < beta < flat[1]                                     # up low, down high
     with pytest.raises(MeasureError):
         m.beta_from_steps(p, base[:1], shifts)
+
+
+def test_settling_base_carries_an_exponential_approach_on():
+    # a lock settling as P_k = P_rest + A q^k: the next pulses' phase follows exactly
+    for q, a in ((0.8, 0.2 * PS), (0.3, -0.15 * PS)):
+        k = np.arange(7)
+        p = -0.5 * PS + a * q ** k
+        got = m.settling_base(p[:4], 3)
+        assert got == pytest.approx(p[4:7], abs=1e-18)
+    # a step that changes sign or grows carries nothing on: the last judged phase
+    assert m.settling_base([1 * PS, 2 * PS, 1.5 * PS], 2) == pytest.approx([1.5 * PS] * 2)
+    assert m.settling_base([0.0, 1 * PS, 3 * PS], 1) == pytest.approx([3 * PS + 0.9 * 2 * PS])
+
+
+def test_settling_base_refuses_too_few_or_garbled():
+    with pytest.raises(MeasureError):
+        m.settling_base([1e-12, 2e-12], 1)
+    with pytest.raises(MeasureError):
+        m.settling_base([1e-12, float("nan"), 2e-12], 1)
+    with pytest.raises(MeasureError):
+        m.settling_base([1e-12, 2e-12, 3e-12], 0)
+
+
+@pytest.mark.parametrize("order", [(1.3, -0.86), (-0.9, 1.2)])
+def test_beta_from_steps_on_a_settling_lock_both_orders(order):
+    # run t6_tt's case: the judged pulses still settle by 0.07, 0.057, 0.047 ps a cycle; the
+    # steps up and down, read against the last judged pulse, split beta; against the settling
+    # base they give it back
+    beta, q = 0.28, 0.82
+    rest, a = -0.30 * PS, -0.40 * PS
+    shifts = [0.0] * 4 + [order[0] * PS, order[1] * PS, 0.0]
+    r, p = 0.0, []
+    for k, d in enumerate(shifts):
+        base_k = rest + a * q ** k
+        pk = base_k + beta * (d - r)
+        p.append(pk)
+        r += pk - base_k
+    p = np.array(p)
+    flat = [b for _, b in m.beta_from_steps(p[4:], p[3], shifts[4:])]
+    assert abs(flat[0] - flat[1]) / np.mean(flat) > 0.1               # the old base splits them
+    got = [b for _, b in m.beta_from_steps(p[4:], m.settling_base(p[:4], 3), shifts[4:])]
+    assert got == pytest.approx([beta, beta], rel=1e-9)

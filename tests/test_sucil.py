@@ -84,7 +84,7 @@ def test_deck_has_header_trap_and_the_one_step():
     assert ".option method=trap" in d
     step = f"{S.STEP:.6e}"
     assert f".tran {step} 1.000000e-08 0 {step} uic" in d
-    assert abs(S.STEP - 1 / 3e9 / 200) < 1e-18
+    assert abs(S.STEP - 1 / 3e9 / 100) < 1e-18
 
 
 def test_deck_instance_has_every_port_of_sucil_ana():
@@ -474,18 +474,44 @@ def test_phase_transfer_sign_a_later_shift_is_positive_and_garbage_fails():
         S.fit_transfer(np.linspace(-80e-12, 80e-12, 12), np.full(12, 3e-12), f)
 
 
+def _settle_text():
+    return S.settle_deck_netlist(open(os.path.join(S.ROOT, "spice", "sucil_ana.sp")).read())
+
+
 def test_deck_with_stand_ins_keeps_their_state_and_drops_the_blocks_inner_nodes():
     st = {"vctrl": 0.34, "xana.r0": 0.5, "xana.xtro.xr0.x1.a": 0.3, "xana.xtro.xs": 0.6,
-          "xana.xtro.ys": 0.8, "xana.xdiv.c0": 0.7, "xana.xtro.hx": 0.6}
+          "xana.xtro.ys": 0.8, "xana.xdiv.c0": 0.7, "xana.xtro.hx": 0.6,
+          "xana.xps.m0": 0.1, "xana.xpb3.g": 0.3, "xana.xcp.vo": 0.2, "xana.fb": 0.0,
+          "xana.bp7": 0.7, "xana.xks.m1_1": 0.0}
     setup = fake_setup()
     setup.includes_behav = ["/h/header.spice", "/h/behav.spice"]
+    setup.settle_keep = S.settle_keep(_settle_text())
     args = dict(vctrl=0.34, band=3, sel=5, codes=[(0.0, 22)], ref_src=[1e-9],
                 cp_en=[(0, 0)], inj_en=[(0, 0)], rst_n=[(0, 0)], start=st, uic=False)
-    d = S.deck(setup, "t", 10e-9, behav_params={"tf_f0": 3e9, "df_n": 12}, **args)
+    d = S.deck(setup, "t", 10e-9, behav_params={"tf_f0": 3e9, "rd_n": 12}, **args)
     ics = S.ic_dict([ln for ln in d.splitlines() if ln.startswith(".ic")])
-    assert set(ics) == {"vctrl", "xana.r0", "xana.xtro.xs", "xana.xtro.ys", "xana.xtro.hx"}
-    assert ".param tf_f0=3e+09" in d and ".param df_n=12" in d
+    # the stand-in's state and the kept blocks' nodes stay; the left-out blocks' inner nodes
+    # (the rings', divider's, phsnap's, phase buffers', kicksync's) go
+    assert set(ics) == {"vctrl", "xana.r0", "xana.xtro.xs", "xana.xtro.ys", "xana.xtro.hx",
+                        "xana.xcp.vo", "xana.fb", "xana.bp7"}
+    assert ".param tf_f0=3e+09" in d and ".param rd_n=12" in d
     assert ".include /h/behav.spice" in d and "STAND-INS" in d
+
+
+def test_settling_deck_leaves_out_the_oscillators_loads_and_keeps_the_loop():
+    t = _settle_text()
+    nets, inst = S.settle_keep(t)
+    for x in ("xks", "xpb0", "xpb23", "xfd0", "xfd23", "xmux", "xdiv", "xps", "xfc"):
+        assert x not in inst
+    for x in ("xtro", "xrep", "xpfd", "xcp", "xpre", "xlpf", "xdl", "xpg", "xsa", "xrb1",
+              "xrb2", "xrdv"):
+        assert x in inst
+    assert "Xrdv r0 r12 fb vdd vss ringdiv" in t
+    assert "Bmain ph0 vss" in t and "Baux ph4 vss" in t
+    # a netlist with one more (or one fewer) block of those kinds is refused
+    ana = open(os.path.join(S.ROOT, "spice", "sucil_ana.sp")).read()
+    with pytest.raises(S.BenchError):
+        S.settle_deck_netlist(ana.replace("Xfc bp0", "* Xfc bp0"))
 
 
 # ---- the logic's rules as the bench uses them ------------------------------------------------
@@ -725,6 +751,19 @@ def test_sparse_retry_only_for_a_klu_deck_that_stopped_on_its_step():
     assert S.sparse_retry_text(deck, "Error: no such vector v(q)\n") is None    # other failures
     assert S.sparse_retry_text(again, stop) is None                            # one retry only
     assert S.sparse_retry_text(deck, "") is None                               # nothing read
+
+
+def test_small_start_retry_only_after_the_sparse_retry_stopped_on_its_step():
+    deck = ("* d\n.option method=trap noopiter rshunt=1e+10\n"
+            ".tran 3.333333e-12 2.3e-08 0 3.333333e-12\n.end\n")
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 7.6e-12\n"
+    again = S.small_start_retry_text(deck, stop)
+    assert ".tran 1.000000e-13 2.3e-08 0 3.333333e-12" in again      # the step cap unchanged
+    assert again.replace("1.000000e-13", "3.333333e-12", 1) == deck
+    assert S.small_start_retry_text(again, stop) is None                # once only
+    assert S.small_start_retry_text(deck, "Error: no such vector\n") is None
+    klu = deck.replace(" noopiter", " klu noopiter")
+    assert S.small_start_retry_text(klu, stop) is None                  # KLU first goes sparse
 
 
 # ---- the DCDL code table and the trim's code (doc/notes/loop-trim-sampler.md) ---------------
@@ -980,3 +1019,178 @@ def test_step_delays_known_answers_and_too_few_edges():
     d2 = dict(d, muxo=np.zeros_like(t))
     with pytest.raises(S.BenchError, match="too few"):
         S.Loop.step_delays(lp, types.SimpleNamespace(name="x", data=d2))
+
+
+# ---- the two-run path: the stand-ins' delay and count, the whole deck's placement ----------
+
+def _ring_fb_run(delay, t_end=6.2e-9, vdd=0.7, t_ref=None):
+    """Stage 1 crossing upward at k T_OUT; fb rising `delay` after every 12th crossing (k = 1,
+    13, ...); refi rising 100 ps before each upward crossing k = 0, 12, ... when t_ref is None."""
+    T = S.T_OUT
+    t = np.arange(0.0, t_end, 0.5e-12)
+    diff = np.sin(2 * math.pi * t / T)
+    fe = [k * T + delay for k in range(1, 40, 12) if k * T + delay < t_end - 0.1e-9]
+
+    def pulses_at(times, width=2e-9):
+        pts = [x for e in times for x in (e - 5e-12, e + 5e-12, e + width, e + width + 10e-12)]
+        return np.interp(t, pts, [0.0, vdd, vdd, 0.0] * len(times))
+    refs = [k * 12 * T - 100e-12 for k in range(1, 3)] if t_ref is None else t_ref
+    d = {"t": t, "s1p": 0.3 * diff, "s1n": -0.3 * diff, "fb": pulses_at(fe),
+         "refi": pulses_at(refs)}
+    return types.SimpleNamespace(name="trim_b", data=d), fe
+
+
+def test_ring_to_fb_known_delay_within_a_period_and_beyond():
+    lp = types.SimpleNamespace(vdd=0.7)
+    for delay in (90e-12, 250e-12, 360e-12, 700e-12):
+        run, _ = _ring_fb_run(delay)
+        got = S.Loop.ring_to_fb(lp, run)
+        assert got == pytest.approx(delay % S.T_OUT, abs=0.2e-12)
+
+
+def test_ring_to_fb_fails_without_fb_edges():
+    run, _ = _ring_fb_run(90e-12)
+    run.data["fb"] = np.zeros_like(run.data["t"])
+    with pytest.raises(S.BenchError):
+        S.Loop.ring_to_fb(types.SimpleNamespace(vdd=0.7), run)
+
+
+def test_standin_count_puts_the_next_fb_edge_twelve_crossings_after_the_last():
+    # the stand-in's first output comes at crossing number (12 - count) mod 12 after the end
+    # (benches/behav/ringdiv_fit.sp), its delay later (the delay modulo a period, a period
+    # more where that is under 10 ps plus the bridges' share): that edge must fall where the
+    # divider's next edge falls, 12 periods after the run's last, whatever the delay
+    T = S.T_OUT
+    h = T / S.POINTS_COARSE
+    for delay in (90e-12, 360e-12, 40e-12, 8e-12, 340e-12):
+        run, fe = _ring_fb_run(delay)
+        lp = types.SimpleNamespace(vdd=0.7, d_ring_fb=delay % T)
+        S.Loop.standin_state(lp, types.SimpleNamespace(name="trim_b", data=run.data,
+                                                       state={}))
+        dly = delay % T if delay % T - 5e-12 - h / 2 >= 10e-12 else delay % T + T
+        t_end = run.data["t"][-1]
+        up = np.arange(1, 60) * T                            # every upward crossing
+        after = up[up > t_end + 1e-15]
+        m = (12 - lp.standin_count) % 12
+        assert after[m] + dly == pytest.approx(fe[-1] + 12 * T, abs=1e-13)
+
+
+def test_ring_vs_refi_known_offset_both_ways_round_the_period():
+    T = S.T_OUT
+    lp = types.SimpleNamespace(vdd=0.7)
+    for lag in (100e-12, 330e-12, 5e-12):                   # crossing this long after refi
+        refs = [k * 12 * T - lag for k in range(1, 3)]
+        run, _ = _ring_fb_run(90e-12, t_ref=refs)
+        assert S.Loop.ring_vs_refi(lp, run, 2) == pytest.approx(lag, abs=0.3e-12)
+
+
+def test_closed_job_moves_the_reference_from_the_step_edge_on():
+    lp = types.SimpleNamespace(vdd=0.7, d_drv=20e-12, code=12, sel=3, band=4, icp=1,
+                               run_band={}, first_pin={}, s=fake_setup())
+    lp.code_delay = lambda: {c: 130e-12 for c in range(32)}
+    parent = S.Run("trim_b", None, {"vctrl": 0.33, **{f"xana.r{k}": 0.5 for k in range(24)}},
+                   0.0, 2e-9, S.STEP, 0, 0)
+    plain = S.Loop.closed_job(lp, "a", parent, grid=(1e-9, S.T_REF), inj=True, edges_n=6,
+                              step=S.STEP, vctrl=0.33)
+    moved = S.Loop.closed_job(lp, "b", parent, grid=(1e-9, S.T_REF), inj=True, edges_n=6,
+                              step=S.STEP, vctrl=0.33, shift_from=(3, 25e-12))
+    src = [ln for ln in plain[1].splitlines() if ln.startswith("Vref")][0]
+    srm = [ln for ln in moved[1].splitlines() if ln.startswith("Vref")][0]
+    assert src != srm
+    assert moved[2] == pytest.approx(plain[2] + 25e-12)      # the run ends one step later
+
+
+def test_step_after_reads_a_known_step_and_its_recovery_in_both_signs():
+    T, Tr = S.T_OUT, S.T_REF
+    for dt in (25e-12, -25e-12):
+        ref = np.array([1e-9 + k * Tr + (dt if k >= 8 else 0.0) for k in range(20)])
+        # the output: locked 40 ps after each reference edge's own grid; after the step it
+        # follows the reference with 60 % of the remaining error left at each edge
+        rem = [0.0] * 8 + [dt * 0.6 ** (k - 8) for k in range(8, 20)]
+        outs = []
+        for k in range(20):
+            base = 1e-9 + k * Tr + 40e-12 + (dt if k >= 8 else 0.0) - rem[k]
+            outs += [base + i * T - Tr / 2 for i in range(12)] 
+        out = np.sort(np.array(outs + [outs[-1] + T * i for i in range(1, 14)]))
+        err, u = S.step_after(ref, out, 0.5e-9, 2, 6, 8, 10)
+        assert err[0] == pytest.approx(-dt, abs=1e-14)
+        assert err[1] == pytest.approx(-0.6 * dt, abs=1e-14)
+        assert abs(err[-1]) < 0.02 * abs(dt)
+    with pytest.raises(S.BenchError):
+        S.step_after(ref, out, 0.5e-9, 2, 9, 8, 10)           # judged edges after the step
+    with pytest.raises(S.BenchError):
+        S.step_after(ref[:12], out, 0.5e-9, 2, 6, 8, 10)      # too few edges
+
+
+def test_code_delay_at_one_step_refuses_codes_that_leave_a_bit_free_and_takes_the_new_order():
+    # run t3_ff: every run at one step, ring deck 0, 31, 1, 24, 3, 5 and whole deck 16, 20:
+    # bits 3 and 4 only together on the ring deck, so the whole deck's offset and bit 3 are not
+    # fixed (the least-squares table put samp 48 ps early at codes 13 to 15)
+    bad = ([(c, True, False) for c in (0, 31, 1, 24, 3, 5)]
+           + [(c, False, False) for c in (16, 20)])
+    with pytest.raises(S.BenchError, match="do not fix every bit"):
+        _loop_with_timings(bad).code_delay()
+    # the order the operating point now steps (16, 8, 4, 2, 1, 31 first) fixes them
+    good = ([(c, True, False) for c in (16, 8, 4, 2, 1, 31)]
+            + [(c, False, False) for c in (16, 20)])
+    table = _loop_with_timings(good).code_delay()
+    for c in range(32):
+        assert table[c] == pytest.approx(_samp_delay(c, False, False), abs=1e-15)
+
+
+def _fake_two():
+    lp = fake_loop()
+    lp.path, lp.lock_shift, lp.v_lock, lp.d_ring_fb, lp.standin_count = (
+        "two", -4e-12, 0.3284, 310e-12, 6)
+    F = dict(fake_figures(), settle_fewest=12, settle_most=12, step_err_ps=25.1,
+             after_drift=0.4, err_settle=np.zeros(40))
+    return lp, F
+
+
+def test_figure_lines_of_the_two_run_path_without_the_pump_run():
+    lp, F = _fake_two()
+    for k in ("u_pump", "dv_pump", "right_way"):
+        F.pop(k)
+    lines = S.figure_lines(lp, F, "ss", [])
+    vals = dict(ln.split(" = ") for ln in lines
+                if not ln.startswith("#") and not ln.startswith("cycles_per_ref"))
+    for row in ("start_err_ps", "lock_drift_ps", "inj_err_ps", "step_err_ps",
+                "lock_ref_shift_ps", "settle_cycles_fewest"):
+        assert row in vals
+    assert "vctrl_right_way" not in vals                      # the pump run did not run
+    assert any("not run at this corner" in ln for ln in lines)
+    assert S.bench_failures(lp, F) == []                      # nothing judged from it
+
+
+def test_a_failed_inlock_reading_prints_no_injection_figure_and_judges_nothing_of_it():
+    lp, F = _fake_two()
+    for k in ("inj", "inj_move", "beta", "beta_disagree", "P"):
+        F.pop(k)
+    F["inj_fail"] = "crossings after pulse 0: a crossing lies 0.246 ps off the line"
+    lines = S.figure_lines(lp, F, "ss", [])
+    names = [ln.split(" = ")[0] for ln in lines if not ln.startswith("#")]
+    assert "inj_err_ps" not in names and "beta" not in names
+    assert "start_err_ps" in names and "spur_aux_dbc" in names
+    assert any("reading FAILED" in ln and "0.246 ps" in ln for ln in lines)
+    assert S.bench_failures(lp, F) == []
+    # the run's other checks still fail the bench
+    assert any("wrong sign" in f for f in S.bench_failures(lp, dict(F, correction=0,
+                                                                    corr_ps=-20.0)))
+
+
+def test_xfer_reference_starts_at_the_level_its_parent_ended_at():
+    lp = types.SimpleNamespace(vdd=0.7, vop=0.33, band=3, s=fake_setup(), job_codes={},
+                               run_band={})
+    st = {"vctrl": 0.33, **{f"xana.r{k}": 0.5 for k in range(24)}}
+    for end, first in ((0.7, "0.7"), (0.0, "0")):
+        parent = S.Run("rop_2", {"ref": np.array([0.0, end])}, st, 0.0, 5.4e-9, S.STEP, 0, 0)
+        name, text, *_ = S.Loop.xfer_job(lp, parent)
+        vref = [ln for ln in text.splitlines() if ln.startswith("Vref")][0]
+        assert vref.split("PWL(")[1].split()[1] == first       # the level at t = 0
+        # the first rise is still the first pulse's, at 1 ns
+        pts = vref.split("PWL(")[1].rstrip(")").split()
+        t = [float(x) for x in pts[0::2]]
+        v = [float(x) for x in pts[1::2]]
+        rises = [t[i] for i in range(1, len(t)) if v[i] > v[i - 1]]
+        assert rises[0] == pytest.approx(1e-9 + 20e-12)
+    assert lp.job_codes["xfer"][1][0] == pytest.approx(1e-9)   # the timed codes' grid unchanged

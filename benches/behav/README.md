@@ -13,6 +13,13 @@ blocks landed. `scripts/sucil.py` uses them in two places:
   are included in their place, for the whole run. The bench prints
   `# STAND-INS USED (not the IP): ...` whenever it does so.
 
-None of these is part of the IP: they hold ideal sources, switches and delays. The ring
+- the two-run path's settling run (the bench's default, which CI runs): tro_fit.sp (the three
+  rings with their phase buffers and injection as one phase oscillator) and ringdiv_fit.sp (the
+  phase buffer, multiplexer and divider as one counter of the main ring's crossings with the
+  whole deck's delay), their parameters fitted by `scripts/sucil.py` at the corner from the
+  same bench's transistor runs and written as .param lines into the deck
+  (doc/loopbench.md section 13).
+
+None of these is part of the IP: they hold ideal sources, switches and delays. The first ring
 stand-in (tro.sp) is weak as an injection-locked oscillator (its injection did not hold lock
 in a scratch test at tt) and was used only to check the bench's plumbing.
