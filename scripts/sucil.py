@@ -331,25 +331,33 @@ RING_DROP = re.compile(r"^X(fd\d+|mux|div|pfd|ps|fc)\s", re.I)
 RING_TIES = ("up", "dn", "fb", "muxo", "pfd_trip")
 
 
-def ring_deck_netlist(ana_text):
-    """sucil_ana's text less the instances in RING_DROP, with RING_TIES tied to vss (1 kohm)."""
+def drop_instances(ana_text, pattern, added):
+    """(sucil_ana's text less the instances whose line matches pattern, with their continuation
+    lines; the lines `added` put just before .ends), the number of instances dropped."""
     out, dropped = [], 0
     skip = False
     for line in ana_text.splitlines():
         if skip and line.startswith("+"):
             continue
         skip = False
-        if RING_DROP.match(line):
+        if pattern.match(line):
             skip, dropped = True, dropped + 1
             continue
         if line.strip().lower().startswith(".ends"):
-            out.append("* ring deck (bench only): nets of the blocks left out, tied low")
-            out += [f"Rtie_{n} {n} vss 1k" for n in RING_TIES]
+            out += added
         out.append(line)
+    return "\n".join(out) + "\n", dropped
+
+
+def ring_deck_netlist(ana_text):
+    """sucil_ana's text less the instances in RING_DROP, with RING_TIES tied to vss (1 kohm)."""
+    text, dropped = drop_instances(
+        ana_text, RING_DROP, ["* ring deck (bench only): nets of the blocks left out, tied low"]
+        + [f"Rtie_{n} {n} vss 1k" for n in RING_TIES])
     if dropped != 29:
         raise BenchError(f"ring deck: dropped {dropped} instances of sucil_ana, expected 29 "
                          "(24 fabric drivers, mux, div, pfd, phsnap, fcnt)")
-    return "\n".join(out) + "\n"
+    return text
 
 
 # The settling deck (the two-run path's first run, issue 13 item 1): sucil_ana with the
@@ -367,34 +375,23 @@ SETTLE_DROPPED = 1 + 24 + 24 + 4
 
 def settle_deck_netlist(ana_text):
     """sucil_ana's text for the settling run (see above)."""
-    out, dropped, skip = [], 0, False
-    for line in ana_text.splitlines():
-        if skip and line.startswith("+"):
-            continue
-        skip = False
-        if SETTLE_DROP.match(line):
-            skip, dropped = True, dropped + 1
-            continue
-        if line.strip().lower().startswith(".ends"):
-            out.append("* settling deck (bench only, not the IP): the dividers as one fitted "
-                       "stand-in on the main ring's stage 1")
-            out.append(f"Xrdv r{MAIN_P} r{MAIN_N} fb vdd vss ringdiv")
-            aux_n = (AUX_PORT + 12) % 24
-            out.append("* the main and auxiliary ports for timing: stage-1 differential through "
-                       "a smooth comparator")
-            out.append(f"Bmain ph{MAIN_PORT} vss V=0.5*v(vdd)*(1+tanh((v(r{MAIN_P})-v(r{MAIN_N}))"
-                       "/0.01))")
-            out.append(f"Baux ph{AUX_PORT} vss V=0.5*v(vdd)*(1+tanh((v(r{AUX_PORT})-v(r{aux_n}))"
-                       "/0.01))")
-            out.append("* nets of the blocks left out, tied low")
-            out += [f"Rtie_{n} {n} vss 1k" for n in ("muxo", "fcnt_q")
-                    + tuple(f"q{k}" for k in range(24))]
-        out.append(line)
+    aux_n = (AUX_PORT + 12) % 24
+    added = ["* settling deck (bench only, not the IP): the dividers as one fitted stand-in on "
+             "the main ring's stage 1",
+             f"Xrdv r{MAIN_P} r{MAIN_N} fb vdd vss ringdiv",
+             "* the main and auxiliary ports for timing: stage-1 differential through a smooth "
+             "comparator",
+             f"Bmain ph{MAIN_PORT} vss V=0.5*v(vdd)*(1+tanh((v(r{MAIN_P})-v(r{MAIN_N}))/0.01))",
+             f"Baux ph{AUX_PORT} vss V=0.5*v(vdd)*(1+tanh((v(r{AUX_PORT})-v(r{aux_n}))/0.01))",
+             "* nets of the blocks left out, tied low"]
+    added += [f"Rtie_{n} {n} vss 1k" for n in ("muxo", "fcnt_q")
+              + tuple(f"q{k}" for k in range(24))]
+    text, dropped = drop_instances(ana_text, SETTLE_DROP, added)
     if dropped != SETTLE_DROPPED:
         raise BenchError(f"settling deck: dropped {dropped} instances of sucil_ana, expected "
                          f"{SETTLE_DROPPED} (kicksync, 24 phase buffers, 24 fabric drivers, mux, "
                          "div, phsnap, fcnt)")
-    return "\n".join(out) + "\n"
+    return text
 
 
 def settle_keep(text):
@@ -2654,42 +2651,19 @@ class Loop:
             return self.figures_two()
         vdd = self.vdd
         F = {}
-        # injection on: the settled run (whole-transistor path) or the settling run with the
-        # fitted stand-ins (two-run path): start error and the first N_EDGES edges
-        srun = self.settled if self.path == "whole" else self.bsettle
+        # injection on: the whole-transistor settled run: start error and the first N_EDGES
+        # edges, lock drift and count over the last N_LAST
+        srun = self.settled
         err_on, u_on = self.step_errors(srun)
         F["err_on"] = err_on
         F["start_err"] = abs(err_on[0]) * 1e12
-        if self.path == "whole":
-            sd = self.settled.data
-            ref = edges(sd, "ref", vdd)
-            out = edges(sd, "main", vdd)
-            F["drift"] = M.lock_drift_ps(ref, out, N_LAST)
-            F["fewest"], F["most"] = M.cycles_per_ref(ref, out, N_LAST)
-        # the in-lock run (STEP): spurs, injection timing, power over its judged cycles (after
-        # its lead cycles, before the DCDL steps that read beta)
-        d = self.inlock.data
-        fp = self.first_pin["inlock"]
-        ref = edges(d, "ref", vdd)
-        ref = ref[ref > fp - 20e-12]
-        out = edges(d, "main", vdd)
-        n_in, lead = self.n_inlock, self.inlock_lead
-        n_all = len(self.inlock_codes)
-        if ref.size < n_all:
-            raise BenchError(f"in-lock run: {ref.size} reference edges, need {n_all}")
-        t0, t1 = ref[lead], ref[lead + n_in]
-        judged_ref = ref[:lead + n_in + 1]
-        F["inlock_drift"] = M.lock_drift_ps(judged_ref, out, n_in)
-        F["inlock_fewest"], F["inlock_most"] = M.cycles_per_ref(judged_ref, out, n_in)
-        if self.path != "whole":                       # lock drift and count from these cycles
-            F["drift"], F["fewest"], F["most"] = (F["inlock_drift"], F["inlock_fewest"],
-                                                  F["inlock_most"])
-        sel = (d["t"] >= t0 - 2 * STEP) & (d["t"] <= t1 + 2 * STEP)
-        F["spur_aux"] = M.spur_dbc(d["t"][sel], d["aux"][sel], F_REF, F_OUT)
-        F["spur_main"] = M.spur_dbc(d["t"][sel], d["main"][sel], F_REF, F_OUT)
-        F["power"] = M.power_mw(d["t"], -d["idd"], vdd, t0, t1)
-        self.inj_figures(F, d, ref, lead, n_in, n_all)
-        k0 = lead + n_in
+        sd = self.settled.data
+        ref = edges(sd, "ref", vdd)
+        out = edges(sd, "main", vdd)
+        F["drift"] = M.lock_drift_ps(ref, out, N_LAST)
+        F["fewest"], F["most"] = M.cycles_per_ref(ref, out, N_LAST)
+        # the in-lock run: spurs, injection timing, power over its judged cycles
+        self.inlock_figures(F, "inlock")
         # a correction of the right sign (the step run with injection on): the reference moved
         # REF_SHIFT later at the start, so the output must move later to follow it: its timing
         # against the reference (u, unwrapped by counting edges) rises over the first ten edges;
@@ -2712,21 +2686,9 @@ class Loop:
         v_a = float(np.interp(rs[0] - 20e-12, sd["t"], sd["vctrl"]))
         v_b = float(np.interp(rs[min(9, rs.size - 1)], sd["t"], sd["vctrl"]))
         F["dv_inj"] = (v_b - v_a) * 1e3
-        # injection off, pump on: the step less what the output has caught up, and vctrl's
-        # move, which must have the right sign: a later reference gives DN pulses, which raise
-        # vctrl (Kvco < 0), slowing the ring
-        _, u_pump = self.step_errors(self.pump, settled=0.0)
-        u_pump = REF_SHIFT - (u_pump - u_pump[0])
-        F["u_pump"] = u_pump
-        pd = self.pump.data
-        rp = edges(pd, "ref", vdd)
-        rp = rp[rp > 0.3e-9]
-        v_first = float(np.interp(rp[0] - 20e-12, pd["t"], pd["vctrl"]))
-        v_last = float(np.interp(rp[min(9, rp.size - 1)], pd["t"], pd["vctrl"]))
-        F["dv_pump"] = (v_last - v_first) * 1e3
-        F["right_way"] = int(F["dv_pump"] * np.sign(REF_SHIFT) > 0)
+        # injection off, pump on
+        self.pump_figures(F)
         return F
-
 
     def figures_two(self):
         """The two-run path's figures: start error and lock drift from the settling run
@@ -2751,25 +2713,7 @@ class Loop:
         F["drift"] = M.lock_drift_ps(r_s[:N_SETTLE], out, N_LAST)
         F["settle_fewest"], F["settle_most"] = M.cycles_per_ref(r_s[:N_SETTLE], out, N_LAST)
         # the whole deck (lock): the judged cycles before the step
-        d = self.inlock.data
-        fp = self.first_pin["lock"]
-        ref = edges(d, "ref", vdd)
-        ref = ref[ref > fp - 20e-12]
-        out = edges(d, "main", vdd)
-        n_in, lead = self.n_inlock, self.inlock_lead
-        n_all = len(self.inlock_codes)
-        if ref.size < n_all:
-            raise BenchError(f"lock run: {ref.size} reference edges, need {n_all}")
-        t0, t1 = ref[lead], ref[lead + n_in]
-        judged_ref = ref[:lead + n_in + 1]
-        F["inlock_drift"] = M.lock_drift_ps(judged_ref, out, n_in)
-        F["inlock_fewest"], F["inlock_most"] = M.cycles_per_ref(judged_ref, out, n_in)
-        sel = (d["t"] >= t0 - 2 * STEP) & (d["t"] <= t1 + 2 * STEP)
-        F["spur_aux"] = M.spur_dbc(d["t"][sel], d["aux"][sel], F_REF, F_OUT)
-        F["spur_main"] = M.spur_dbc(d["t"][sel], d["main"][sel], F_REF, F_OUT)
-        F["power"] = M.power_mw(d["t"], -d["idd"], vdd, t0, t1)
-        self.inj_figures(F, d, ref, lead, n_in, n_all)
-        k0 = lead + n_in
+        self.inlock_figures(F, "lock")
         # the step (lstep, from the same state): the output's timing against the reference at
         # the step's edge and the N_AFTER - 1 after it, less its mean over the cycles before the
         # step but the first (where the loop returns once it has followed the reference)
@@ -2803,6 +2747,31 @@ class Loop:
         if self.pump is not None:
             self.pump_figures(F)
         return F
+
+    def inlock_figures(self, F, name):
+        """The run in lock (inlock, or lock on the two-run path; self.inlock): over its judged
+        cycles, after its lead cycles and before the DCDL steps that read beta, the drift and
+        count, the spurs at the main and auxiliary ports, power, and the injection reading
+        (inj_figures)."""
+        vdd = self.vdd
+        d = self.inlock.data
+        fp = self.first_pin[name]
+        ref = edges(d, "ref", vdd)
+        ref = ref[ref > fp - 20e-12]
+        out = edges(d, "main", vdd)
+        n_in, lead = self.n_inlock, self.inlock_lead
+        n_all = len(self.inlock_codes)
+        if ref.size < n_all:
+            raise BenchError(f"{name} run: {ref.size} reference edges, need {n_all}")
+        t0, t1 = ref[lead], ref[lead + n_in]
+        judged_ref = ref[:lead + n_in + 1]
+        F["inlock_drift"] = M.lock_drift_ps(judged_ref, out, n_in)
+        F["inlock_fewest"], F["inlock_most"] = M.cycles_per_ref(judged_ref, out, n_in)
+        sel = (d["t"] >= t0 - 2 * STEP) & (d["t"] <= t1 + 2 * STEP)
+        F["spur_aux"] = M.spur_dbc(d["t"][sel], d["aux"][sel], F_REF, F_OUT)
+        F["spur_main"] = M.spur_dbc(d["t"][sel], d["main"][sel], F_REF, F_OUT)
+        F["power"] = M.power_mw(d["t"], -d["idd"], vdd, t0, t1)
+        self.inj_figures(F, d, ref, lead, n_in, n_all)
 
     def inj_figures(self, F, d, ref, lead, n_in, n_all):
         """The in-lock reading (inlock_reading) into F, with the pulses' width and samp against
@@ -2868,7 +2837,7 @@ def figure_lines(lp, F, corner, behav):
     out.append(f"trim_agree = {int(lp.code_sampler is not None and abs(lp.code_sampler - lp.code_timing) <= 1)}")
     out.append(f"sampler_agree = {lp.samp_agree}")
     out.append(f"sampler_flip = {lp.samp_flip}")
-    out.append(f"# the transfer fit (xfer, ring deck) sets only "
+    out.append("# the transfer fit (xfer, ring deck) sets only "
                + ("the closed runs' starting vctrl" if lp.path == "whole" else
                   "the ring stand-in's injection and the settling run's starting vctrl")
                + f": no-shift point {lp.xfer['x0'] * 1e12:+.4f} ps from the crossing, slope "
