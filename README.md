@@ -33,15 +33,18 @@ schematic (transistors) or from the loop model fitted to it, and nothing analog 
 ## Results
 
 Figures of the CI run (`.ci/run` in a clean clone with an empty HOME: `signoff run
-signoff/sucil.toml`, commit 4a627ae, run folders build/signoff/sucil/spec/BENCH/CORNER) unless the
-cell names another run. In `signoff run` the loop bench runs at tt only (its cost, doc/ci-time.md);
-at ss and ff it stops at once and its rows there are pending; the ss and ff cells of the loop
-rows are development runs l13_ss and l13_ff (`SUCIL_CORNERS=C signoff sim signoff/sucil.toml loop
---corner C`, the bench's decks of this commit), their figures read again by this commit's bench
-on the same runs (doc/loopbench.md section 12). "schematic" means transistors (ASAP7 predictive
-models, 0.15 fF on every local net, no layout), "model" the loop model fitted to the schematic in
-the same run, "estimate" the jitter budget. Corners: tt 0.70 V 25 C; ss 0.665 V 125 C (and -40 C
-where named), R +15 %, C +10 %; ff 0.735 V -40 C, R -15 %, C -10 %.
+signoff/sucil.toml`, commit bb53a39, run folders build/signoff/sucil/spec/BENCH/CORNER) unless the
+cell names another run. The loop rows come from the specification's two runs (a settling run with
+the oscillator and dividers as stand-ins fitted at the corner, then the whole transistor deck
+from its state: doc/loopbench.md section 13). In `signoff run` the loop bench runs at tt only
+(its cost, doc/ci-time.md); at ss and ff it stops at once and its rows there are pending; the ss
+and ff cells of the loop rows are development runs of the same bench, t6_ss and t7_ff
+(`SUCIL_CORNERS=C signoff sim signoff/sucil.toml loop --corner C`, commit 206e53e's decks), read
+as runs r6_ss and r7_ff. "schematic" means transistors (ASAP7 predictive models, 0.15 fF on
+every local net, no layout), "stand-ins" the settling run's fitted behavioural oscillator and
+dividers (benches/behav/, not the IP), "model" the loop model fitted to the schematic in the same
+run, "estimate" the jitter budget. Corners: tt 0.70 V 25 C; ss 0.665 V 125 C (and -40 C where
+named), R +15 %, C +10 %; ff 0.735 V -40 C, R -15 %, C -10 %.
 
 | row | limit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|
@@ -59,21 +62,23 @@ where named), R +15 %, C +10 %; ff 0.735 V -40 C, R -15 %, C -10 %.
 | loop_bandwidth (own row, MHz) | 4 to 6 | 5.70 | 5.52 | 4.63 | model | met |
 | logic_bench failures; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 22; 1 | | | logic bench (RTL in Verilator around the model) | met |
 | reset_known: unknown output bits | 0 | 0 | | | reset test (Icarus) | met |
-| lock drift over the last 10 reference cycles (ps; lock_typical, lock_corners) | <= 2 | 0.136 | 1.63 (l13_ss) | 1.58 (l13_ff) | schematic, loop bench | met at tt in CI; ss, ff pending (not in CI) |
-| output cycles a reference cycle (count_typical, count_corners) | 12 | 12 and 12 | 12 and 12 (l13_ss) | 12 and 12 (l13_ff) | schematic, loop bench | met at tt in CI |
-| start error of the settled run (ps) | >= 20 | 22.48 | 22.97 (l13_ss) | 31.16 (l13_ff) | schematic, loop bench | met at tt in CI |
-| reference spur, auxiliary ring (dBc); main ring; main ring as P implies | <= -35 | -53.91; -44.72; -39.90 (9.18 dB apart) | -34.13; -30.89; -49.72 (l13_ss) | -36.24; -33.56; -45.16 (l13_ff) | schematic, loop bench | met at tt; missed at ss |
-| injection timing error at the PFD's balance (ps) | <= 3 | 3.30 (P 3.37 ps a pulse, beta 0.370) | 11.0 (l13_ss, a scratch reading: not sound) | 0.83 (l13_ff) | schematic, loop bench (P / beta + x_code - x, beta stepped on transistors) | missed at tt and ss, pending |
-| power from the IP supply at 3.0 GHz (mW) | <= 12 | 2.02 | | | schematic, loop bench | met |
-| model against transistors on a 25 ps reference step (% of the start error) | <= 20 | 19.27 (injection off 11.22) | 8.14 (l13_ss) | 31.95 (l13_ff) | model and schematic, loop bench | met at tt and ss; missed at ff |
+| lock drift over the last 10 reference cycles (ps; lock_typical, lock_corners) | <= 2 | 0.827 | 0.534 (t6_ss) | 0.524 (t7_ff) | stand-ins and schematic, the settling run | met at tt in CI; ss, ff pending (not in CI) |
+| output cycles a reference cycle, the 10 after a 25 ps step (count_typical, count_corners) | 12 | 12 and 12 | 12 and 12 (t6_ss) | 12 and 12 (t7_ff) | schematic, whole deck (lstep) | met at tt in CI |
+| start error of the settling run (ps) | >= 20 | 29.81 | 28.72 (t6_ss) | 29.20 (t7_ff) | stand-ins and schematic, the settling run | met at tt in CI |
+| reference spur, auxiliary ring (dBc); main ring; main ring as P implies | <= -35 | -39.59; -35.99; -54.79 (3.61 dB apart) | -36.55; -32.64 (t6_ss) | -41.95; -37.26; -62.43 (t7_ff) | schematic, whole deck in lock at 100 points a cycle | met at every corner; the stretch row's 8 dB apart missed |
+| injection timing error at the PFD's balance (ps) | <= 3 | 3.97 (P -0.70 to -0.53 ps a pulse, beta 0.29) | no value (the reading fails its line check) | 2.45 (t7_ff) | schematic, whole deck in lock (P / beta + x_code - x, beta stepped on transistors) | missed at tt, no value at ss, pending |
+| power from the IP supply at 3.0 GHz (mW) | <= 12 | 2.02 | 1.85 (t6_ss) | 3.30 (t7_ff) | schematic, whole deck in lock | met |
+| model against transistors on a 25 ps reference step (% of the start error) | <= 20 | 29.55 (injection off 8.60) | 42.99 (t6_ss) | 19.31 (t7_ff) | model and schematic | missed at tt and ss, pending |
 | jitter: random jitter 10 kHz to 40 MHz at 3.0 GHz (ps; row at ss; jitter_stretch 3 ps every corner) | <= 4 | 1.369 | 1.909 | 0.991 | ESTIMATE (ISF and .noise on the schematic), jitter bench | met |
 | flow rows | | | | | not built | pending |
 
-At tt the injection error is now read in the run: P, the phase that each pulse restores (3.34 to
-3.40 ps), over beta stepped on transistors (0.37), referred to where the pump takes the ring
-(doc/loopbench.md section 12; the transfer fit's 26.8 ps is gone from the figure). At ff the loop
-bench passes every check of its own; at ss the in-lock run is not yet in lock and the ring's
-crossings between pulses do not settle, so its injection reading fails (pending inj_reading_ss).
+The whole-transistor settled run at tt, the main job (`make loop`, run rm6_tt on the same
+pre-stage, schematic): start error 30.85 ps, lock drift 1.81 ps, 12 and 12 cycles, spurs -36.91 /
+-34.82 dBc, inj_err_ps 3.47, model 28.3 %, power 2.02 mW. Every run is now at 100 points a cycle (a
+scratch run of the same state at 200 points moved the spurs by 1.7 and 2.1 dB); the ports' spurs
+read 14 to 18 dB above the earlier state's, for a cause not found yet; the model's injection,
+fitted on the ring deck, is about twice as strong as beta stepped in the loop (doc/loopbench.md
+section 13; pending step_halving, sucil:spec:model_agreement).
 
 Faults: a divider decode slip (tests/faults/circuit_div_load_bit.patch) moves divider_ratios in
 the model bench, a loss that leaves injection on (tests/faults/logic_loss_keeps_injection.patch)
@@ -81,16 +86,16 @@ fails the logic bench, and a ring coupling capacitor between the wrong stages
 (tests/faults/circuit_tro_cc_wrong_stage.patch) moves phase_spacing_nominal (osc_nom bench):
 all three caught in the CI run (signoff's faults check, 322 s).
 
-Each bench's wall time in the CI run of commit 4a627ae (from the spec check's start; doc/ci-time.md
-has each run's CPU): osc 24.3 to 27.4 minutes a corner, osc_mm 23.2 / 28.7 / 33.9 (ss / tt /
-ff), osc_nom 7 to 10 each, model 13.1 / 14.0 / 16.4 (tt / ss / ff), jitter about 13 to 15 each,
-loop 37.6 minutes at tt (0 at ss and ff, where it stops by design), logic and reset under a
-minute, faults 5.4 minutes after the spec check; the whole `.ci/run` 43 minutes 27 s of wall and
-280 CPU-minutes, inside the 45 minutes and 300 CPU-minutes, on a quiet day of this machine (the
-model bench, unchanged, took the CPU it took in the review's run of commit 2a9b06d); the same run
-on the final commit an hour later, the machine 12 % slower, took 46 minutes 4 s and 311
-CPU-minutes, the same figures (signoff/pending ci_margin). The loop at
-ss and ff would not fit: the recount of the plan is in doc/ci-time.md.
+Each bench's CPU in the CI run of commit bb53a39 (doc/ci-time.md has each run's table): osc 1030
+to 1238 s a corner, osc_mm 840 / 1217 / 1926 s (ss / tt / ff), osc_nom 198 to 362 s, model 695 /
+721 / 864 s, jitter 384 to 477 s, loop 4524 s at tt (33.9 minutes of wall; the settling run 408,
+the whole deck's lock and step runs 648 and 983, the injection-off step 1430, the pre-stage about
+1060), logic and reset 52 s, faults 312 s of wall after the spec check. The whole `.ci/run` took
+49 minutes 10 s of wall and 306 CPU-minutes: over the 45 minutes and 300 CPU-minutes, on a day
+when the unchanged benches took about 22 % more CPU than on the quiet day of the CI run of commit
+4a627ae (280 CPU-minutes, 43.5 minutes); taken back by that factor about 251 CPU-minutes and 40
+minutes, an estimate (signoff/pending ci_margin). The loop at ss and ff would not fit: the
+recount of the plan is in doc/ci-time.md.
 
 ## Two commands
 
@@ -112,10 +117,10 @@ corners and holds each figure to the specification's limits, which live in
 to them in signoff/sucil.toml. Its last line is the verdict: only **SIGNOFF PASS** is signed off.
 Today the run ends **SIGNOFF OPEN**: everything that fails stands in `signoff/pending` with its
 reason, and CI (`.ci/run`) prints that list. It is not a release: rows of the specification are
-still missed (the phases' spacing at every corner; the injection timing at tt; the slow
-corner's relock; the loop rows at ss and ff, which `signoff run` does not reach: the loop bench
-runs at tt only, for its cost) or not built (the specification's two-run path at every corner,
-the logic's flow, the doubled wire load).
+still missed (the phases' spacing at every corner; the injection timing and the model's
+agreement at tt; the slow corner's relock; the loop rows at ss and ff, which `signoff run` does
+not reach: the loop bench runs at tt only, for its cost) or not built (the logic's flow, the
+doubled wire load).
 
 ## Status
 
@@ -124,14 +129,16 @@ the kick retimer (kicksync), the preset generator and the pump's current code; t
 SystemVerilog, Yosys-clean) with its self-checking bench and reset test (tb/); the loop model
 (model/, SystemVerilog in Verilator) and its bench, which measures the blocks through the
 netlists at each corner and runs the model with the RTL as its logic; the oscillator bench; the
-loop bench on the whole transistor deck (typical corner in CI, ss and ff by `make loop-corners`),
-which reads the injection error in its own run with beta stepped on transistors; three faults (a
+loop bench by the specification's two runs (a settling run with the oscillator and dividers as
+fitted stand-ins, then the whole transistor deck from its state; typical corner in CI, ss and ff
+by `make loop-corners`; the whole-transistor settled run is `make loop`), which reads the
+injection error in its own run with beta stepped on transistors; three faults (a
 divider decode slip caught by the model bench, a loss that leaves injection on caught by the
 logic bench, a ring coupling capacitor between the wrong stages caught by the nominal mismatch
 bench); the oscillator mismatch bench (osc_mm, with its short nominal bench osc_nom) and the
 random-jitter budget (budget/, bench jitter), all in `signoff run`. Not built (each stands in
-`signoff/pending`): the specification's two-run path for the loop at every corner, the logic's
-OpenROAD flow and its fault, the doubled-wire-load report. The design review's
+`signoff/pending`): the loop at ss and ff inside CI's budget, the logic's OpenROAD flow and its
+fault, the doubled-wire-load report. The design review's
 findings and what answers each: doc/review.md; the second review's cases: doc/design_review.rst;
 the crossings of every block bench: doc/crossings.md; what each run costs and what CI runs:
 doc/ci-time.md. Design failures met on the way, each with its cause and fix: doc/notes/.

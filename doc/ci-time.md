@@ -50,82 +50,68 @@ the three corners: more than CI's whole budget.
 ## The sign-off run
 
 Measured in one whole run of `.ci/run` in a clean clone with an empty HOME, a copy of shared/
-beside it as CI has (commit 4a627ae, 8 cores, nothing else running on the machine; `/usr/bin/time
--v bash .ci/run`, started 23:51 UTC on 21 December): exit 0, SIGNOFF OPEN, **43 minutes 27 s of
-wall and 280.4 minutes of CPU** (16766 s user, 58 s system), inside the 45 minutes and 300
-CPU-minutes. The tests (481, 20 s), the installs and signoff's other checks took the first
-minute; signoff's spec check 2260 s (19 of 31 items passed, every other on the open list); its
-faults check 322 s (3 of 3 caught). `signoff run` ran with `-j 12`, so the loop bench started at
-once beside osc, osc_mm, model and jitter at ss. The day's speed: the model bench, whose files
-did not change, took 581 / 614 / 720 s of CPU at tt / ss / ff, against 794 / 850 / 960 s in the
-CI run of commit ca1568a and 1505 / 1586 / 1878 s in that of commit 518a52f, and about the
-review's run at commit 2a9b06d (32 CPU-minutes for the three); a day 2.4 times slower would put
-this run near 104 minutes of wall, inside CI's 120.
+beside it as CI has (commit bb53a39, 8 cores; `/usr/bin/time -v bash .ci/run`, started 04:32 UTC
+on 22 December; for its first 12 minutes one more ngspice run of this work ran beside it, the
+scratch run build/h200_tt, about 12 CPU-minutes, not counted in the CPU below): exit 0, SIGNOFF
+OPEN, **49 minutes 10 s of wall and 306.4 minutes of CPU** (18317 s user, 68 s system): over
+the 45 minutes and 300 CPU-minutes. The machine ran slow that day: the benches whose files did
+not change took 17 to 28 % more CPU than in the CI run of commit 4a627ae on a quiet day (model 695
+/ 721 / 864 s against 581 / 614 / 720; osc 1137 / 1030 / 1117 / 1238 against 915 / 830 / 890 /
+1019; osc_mm 1217 / 840 / 1926 against 991 / 673 / 1546; jitter 397 / 384 / 477 against 321 /
+324 / 401), about 22 % in the mean. Taken back by that factor, the run comes to about 251
+CPU-minutes and 40 minutes of wall, inside the budget, but that is an estimate, not a quiet
+day's measurement (signoff/pending ci_margin). The tests (496, 24 s), the installs and signoff's
+other checks took the first minute; the spec check 2609 s (19 of 31 items passed, every other
+on the open list); the faults check 312 s (3 of 3 caught).
 
 Each bench's run (folder build/signoff/sucil/spec/BENCH/CORNER; CPU as the bench prints it in
-cpu_s; start and end of the run folder from the spec check's start, in minutes):
+cpu_s):
 
-| bench | corner | CPU (s) | start, end (min) | what it printed |
+| bench | corner | CPU (s) | against commit 4a627ae's quiet day | what it printed |
 |---|---|---|---|---|
-| osc | tt | 915 | 0, 26.0 | every row met |
-| osc | ss (125 C) | 830 | 0, 24.3 | every row met |
-| osc | ss (-40 C) | 890 | 0, 25.8 | every row met |
-| osc | ff | 1019 | 0, 27.4 | every row met |
-| osc_mm | tt | 991 | 0, 28.7 | 12.42 ps (phase_spacing missed; pending) |
-| osc_mm | ss | 673 | 0, 23.2 | 13.22 ps (missed) |
-| osc_mm | ff | 1546 | 0, 33.9 | 12.05 ps (missed) |
-| osc_nom | tt / ss / ff | 174 / 159 / 283 | 14.5 to 30.2 | 0.411 / 0.530 / 0.322 ps (phase_spacing_nominal met) |
-| model | tt | 581 | 0, 13.1 | every row met |
-| model | ss | 614 | 0, 14.0 | relock missed (264 ns; pending) |
-| model | ff | 720 | 0, 16.4 | every row met |
-| jitter | tt / ss / ff | 321 / 324 / 401 | 0 to 27.8 | 1.369 / 1.909 / 0.991 ps (jitter met at ss; stretch met) |
-| loop | tt | 5342 | 0, 37.6 (its own count: 2224 s, 987 s before the closed runs) | every row met at tt but inj_timing (3.30 ps; pending) |
-| loop | ss, ff | under 1 each | 0 | stops at once by design (SUCIL_CORNERS; pending loop_cost) |
-| logic, reset | (no corner) | 38 | 14.1, 14.5 | 22 cases, 0 failures; unknown_bits 0 |
-| faults (circuit_div_load_bit: the model bench's divider deck at three corners; logic_loss_keeps_injection: the logic bench; circuit_tro_cc_wrong_stage: osc_nom at three corners) | | | 322 s after the spec check | all three caught |
+| osc | tt / ss (125 C) / ss (-40 C) / ff | 1137 / 1030 / 1117 / 1238 | +24 / +24 / +26 / +21 % | every row met |
+| osc_mm | tt / ss / ff | 1217 / 840 / 1926 | +23 / +25 / +25 % | 12.42 / 13.22 / 12.05 ps (phase_spacing missed; pending) |
+| osc_nom | tt / ss / ff | 213 / 198 / 362 | +22 / +25 / +28 % | 0.411 / 0.530 / 0.322 ps (met) |
+| model | tt / ss / ff | 695 / 721 / 864 | +20 / +17 / +20 % | every row met but relock at ss (264 ns; pending) |
+| jitter | tt / ss / ff | 397 / 384 / 477 | +24 / +19 / +19 % | 1.369 / 1.909 / 0.991 ps (met) |
+| loop | tt | 4524 (wall 2033 s: pre-stage 593 s, then the closed runs) | 5342 on the whole-transistor path | every row met at tt but inj_timing (3.97 ps) and model_agreement (29.5 %); pending |
+| loop | ss, ff | under 1 each | | stops at once by design (SUCIL_CORNERS; pending loop_cost) |
+| logic, reset | | 52 | | 22 cases, 0 failures; unknown_bits 0 |
+| faults | | 312 s of wall after the spec check | | all three caught |
 
-The loop bench at tt sets the wall: its closed runs (settled, pump and in-lock, side by side)
-took 1204 to 1236 s each after a 16-minute pre-stage; everything else had ended by 34 minutes.
-After this run the benches' time-outs, which guard a hung run, were set from its walls with room
-for a day 2.4 times slower (osc 90 minutes, model 60, osc_mm 90, osc_nom 40, jitter 60, loop 110:
-signoff/sucil.toml gives each its reason); no row, limit or bench check changed with them.
-
-### The CI run of the final commit (0f59427)
-
-The same `.ci/run` again on the final commit of the session (the commits after 4a627ae change
-comments, docs, one figure that was computed and never printed, and the benches' time-outs):
-exit 0, SIGNOFF OPEN, 46 minutes 4 s of wall and 311.4 CPU-minutes (18620 s user, 63 s system),
-spec check 2452 s (19 of 31 items passed), faults check 284 s (3 of 3 caught); the loop at tt
-printed the same figures as in the run above (5764 s of CPU). The machine ran about 12 % slower
-than an hour before: the unchanged model bench took 653 / 675 / 820 s against 581 / 614 / 720 s,
-and every bench about as much more (osc 980 to 1182 s, osc_mm 790 / 1139 / 1655 s, osc_nom 196
-to 301 s, jitter 363 to 462 s). So the run sits at the edge of the 45 minutes and 300
-CPU-minutes: inside on the quieter of the two days' hours, just over on the other (signoff/pending
-ci_margin).
+The loop at tt (the two-run path), its runs' CPU in seconds: band scans 104 + 109, operating point
+37 + 40 + 43, wrelax 104, balance 22, trim_a 126, xfer 161, trim_b 205, the settling run 408
+(160 ns with the stand-ins), lock 648 (36 ns), lstep 983 (56 ns), pump 1430 (80 ns, injection
+off); its wall 33.9 minutes, set by the pump run beside the settling and step runs. The spec
+check's wall was set by osc_mm at ff (its seed runs at nice 10 and its reruns at 2.5 ps ended
+about 43 minutes in), then the faults' 5.2 minutes.
 
 ## The plan recounted from these costs (issue "Every locked row at every corner inside CI's hour", item 6)
 
-Costs of the loop bench's runs at one corner on this day (runs base_tt and the CI run at tt,
-l13_ss and l13_ff beside other runs; doc/loopbench.md section 12), CPU seconds:
+The loop bench's two-run path, a corner (CPU s; tt from the CI run above on its slow day, ss and
+ff from development runs t6_ss and t7_ff with 9 to 11 ngspice runs on the 8 cores; doc/loopbench.md
+section 13):
 
-| part | tt | ss | ff |
+| part | tt (CI) | ss (t6_ss) | ff (t7_ff) |
 |---|---|---|---|
-| pre-stage (band scans, operating points, wrelax, sampler decks, balance, trim_a and trim_a2, xfer, trim_b) | about 1670 | about 1620 | about 1600 |
-| settled (whole deck, 80 ns at 100 points a cycle) | 1236 | 1111 | 1364 |
-| pump (the same, injection off) | 1234 | 1123 | 1337 |
-| in-lock (whole deck, 44 ns at 200 points a cycle) | 1204 | 1087 | 1230 |
-| the corner | 5342 | 4941 | 5526 |
+| pre-stage (band scans, operating point, wrelax, sampler decks, balance, trim_a and trim_a2, xfer, trim_b) | about 1060 | about 1070 | about 1110 |
+| settling run (stand-ins, 160 ns) | 408 | 403 | 504 |
+| lock (whole deck, 36 ns) | 648 | 727 | 788 |
+| lstep (whole deck, 56 ns) | 983 | 1073 | 1226 |
+| pump (whole deck, 80 ns; tt only in CI) | 1430 | | |
+| the corner | 4524 | about 3270 | about 3630 |
 
-The loop at ss and ff on today's whole-transistor path would add about 175 CPU-minutes to the
-280 measured: 455, over the 300. The specification's two runs at every corner (a settling run
-with the oscillator and dividers behavioural, about 4 s of CPU a simulated ns, 30 to 50
-reference cycles: 500 to 800 s; then the whole deck for about 19 reference cycles, 76 ns at 100
-points a cycle: about 1160 s), with today's pre-stage, come to about 3500 s a corner: 3 x 58 +
-20 (the injection-off step at tt) = about 195 CPU-minutes for the loop, and about 370 for the
-whole run. It fits only with the whole deck cheaper (phsnap and pmux are 37 % of its devices:
-12 sense flops and a 12:1 multiplexer with a polarity choice would take about 40 % off every
-whole-deck nanosecond, about 800 s a corner) and the pre-stage cut (the transfer run xfer,
-about 240 s, goes once the settling run gives the start; the next issue's in-place calibration
-replaces trim_a, trim_a2 and trim_b, about 700 s): about 2000 s a corner, the loop about 120
-CPU-minutes over three corners and the whole run about 295. Not built in this session
-(signoff/pending loop_cost).
+The loop at ss and ff would add about 115 CPU-minutes to this run: about 420 on this day, about
+345 on a quiet one, over the 300. The whole deck's cost a ns is the lever. By device count
+(scripts on the netlists of this commit: sucil_ana holds about 1820 devices, the rings and their
+phase buffers about 450 more) phsnap (390) and pmux (382) are about 37 % of the whole deck; a
+phsnap of 12 sense flops (the other 12 phases are the complements) and a 12:1 multiplexer with
+a polarity choice would take about 270 devices out, about 13 % of the deck's devices, not the
+40 % written here before (that figure took the two blocks' whole share as saved). The pre-stage's
+trim runs go once the next issue's in-place calibration replaces them (about 500 s a corner), and
+the pump run at tt could take ten edges instead of twenty (about 700 s). On a quiet day the loop
+at three corners would come to about 150 CPU-minutes as built (tt about 62, ss and ff about 45
+each, taking the development runs' crowding off), the whole run about 340; with the trim runs
+replaced and the shorter pump run about 115 and 305; with the leaner phsnap and pmux as well
+(about 13 % off the whole-deck runs, about 1800 s of them a corner) about 100 and 290, at the
+budget's edge again. Not built in this session (signoff/pending loop_cost, ci_margin).

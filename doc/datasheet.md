@@ -4,9 +4,10 @@ SUCIL: a 24-phase injection-locked ring PLL, 2.0 to 3.0 GHz from a 250 MHz refer
 at 0.7 V. Every figure names its run and says whether it comes from the schematic (transistors,
 ASAP7 predictive models, 0.15 fF on every local net, no layout), from the loop model (model/,
 fitted to the schematic in the same run) or from a calculation. "CI run" is `signoff run
-signoff/sucil.toml` as `.ci/run` runs it in a clean clone, at commit 518a52f (run folder
+signoff/sucil.toml` as `.ci/run` runs it in a clean clone, at commit bb53a39 (run folder
 build/signoff/sucil/spec/BENCH/CORNER); its osc, model, logic and reset figures are the same to
-the digits shown as in the CI run of commit ca1568a, which earlier versions of this sheet named. Limits are the specification's; the open items are in
+the digits shown as in the CI runs of commits 4a627ae, 518a52f and ca1568a, which earlier
+versions of this sheet named. Limits are the specification's; the open items are in
 signoff/pending. This is not a release: see "Open" at the end.
 
 ## Operating conditions
@@ -52,7 +53,7 @@ stays wrong after three kicks, or the sampler never flips. Overrides for every c
 | fine range of a band (%) | | 86.9 to 87.9 | 64.9 to 65.7 | 80.1 to 84.1 | 94.7 to 96.9 |
 | usable vctrl window (V) | | 0.20 to 0.50 | 0.21 to 0.45 | 0.18 to 0.45 | 0.20 to 0.53 |
 | ports out of order after the ten adverse starts (kicks through kicksync) | 0 | 0 | 0 | 0 | 0 |
-| CPU of the bench (s) | | 1058 | 977 | 1041 | 1135 |
+| CPU of the bench (s; CI run of commit bb53a39, a slower day: doc/ci-time.md) | | 1137 | 1030 | 1117 | 1238 |
 
 Kvco at 3.0 GHz: -9.60 (tt, band 3), -6.92 (ss, band 0), -10.09 (ss -40 C, band 0), -10.85 GHz/V
 (ff, band 9), from the osc bench's tuning points (doc/osc-design.md names the runs). The
@@ -75,7 +76,7 @@ crossings (slow and cold, fast and hot at low supply, passives against devices):
 | relock after a 20 ns loss, codes held (ns) | <= 200 | 56 | 264 (missed, N = 8) | 52 | model with the RTL |
 | relock after a 1 us loss (second review case 2; ns) | | 863 | 1343 | 1047 | model with the RTL |
 | selection changes in the multiplexer's unsafe window; runts | 0 | 0; 0 | 0; 0 | 0; 0 | model |
-| CPU of the bench (s) | | 794 | 850 | 960 | |
+| CPU of the bench (s) | | 695 | 721 | 864 | |
 
 ## Logic (rtl/; CI run and `make rtl-check`)
 
@@ -86,31 +87,36 @@ crossings (slow and cold, fast and hot at low supply, passives against devices):
 | Yosys: latches, multiple drivers, warnings; generic cells; flip-flops | 0 | 0; 5145; 567 | `make rtl-check` at commit 15df341 (the RTL of the CI runs of commits ca1568a and 518a52f) |
 | area and power of the routed logic | | not yet (the OpenROAD flow is not built) | |
 
-## Loop at 3.0 GHz, N = 12 (loop bench, whole transistor deck, schematic)
+## Loop at 3.0 GHz, N = 12 (loop bench: the specification's two runs; schematic and stand-ins)
 
-tt: the CI run of this commit (`signoff run`; the same decks and figures as run r5_tt of
-doc/loopbench.md section 12). In `signoff run` the bench runs at tt only (its cost: doc/ci-time.md);
-ss and ff are development runs l13_ss and l13_ff (`SUCIL_CORNERS=C signoff sim signoff/sucil.toml
-loop --corner C`), their figures read again by this commit's bench on the same runs (r5_ss,
-r5_ff). At ff the bench passes every check; at ss the in-lock run is not yet in lock and its
-injection reading fails (the ss injection figures are a scratch reading, not sound). The
-injection error is the pulse against the point where a pulse moves nothing, at the PFD's
-balance: P / beta + (x_code - x), P the phase each pulse restores, beta stepped on transistors
-(doc/loopbench.md section 12).
+The settling run (the oscillator and dividers as stand-ins fitted at the corner, every other
+block on transistors, 40 reference cycles from the transistor search's codes with the reference
+25 ps off) gives the start error and the lock drift; the whole transistor deck, started from its
+state, gives the rest: four cycles in lock (spurs, injection error, power), the DCDL code stepped
+(beta), and in a run beside it ten cycles after a 25 ps reference step (count, correction, the
+model's agreement). Every run at 100 points a cycle (doc/loopbench.md section 13). tt: the CI run
+of commit bb53a39 (`signoff run`); in `signoff run` the bench runs at tt only (its cost:
+doc/ci-time.md); ss and ff are development runs t6_ss and t7_ff (`SUCIL_CORNERS=C signoff sim
+signoff/sucil.toml loop --corner C`, the same decks), read as runs r6_ss and r7_ff. The injection error is the pulse against the point where a pulse moves nothing, at the
+PFD's balance: P / beta + (x_code - x), P the phase each pulse restores, beta stepped on
+transistors.
 
-| figure | limit | tt (CI run) | ss (run l13_ss) | ff (run l13_ff) |
+| figure | limit | tt (CI run) | ss (run t6_ss) | ff (run t7_ff) |
 |---|---|---|---|---|
-| band; pump code; selection; DCDL code | | 3; 2; 17; 18 (the sampler's flip) | 0; 3; 10; 25 (the timing's: no single flip) | 12; 1; 22; 17 (the sampler's flip) |
-| start error (ps) | >= 20 | 22.48 | 22.97 | 31.16 |
-| lock drift over the last 10 reference cycles (ps) | <= 2 | 0.136 | 1.63 | 1.58 |
-| output cycles a reference cycle | 12 | 12, 12 | 12, 12 | 12, 12 |
-| reference spur, auxiliary ring; main ring (dBc); the main spur that P implies | <= -35 | -53.91; -44.72; -39.90 | -34.13 (missed); -30.89; -49.72 | -36.24; -33.56; -45.16 |
-| injection timing error (ps); P a pulse (ps); beta up / down | <= 3 | 3.30 (missed); 3.34 to 3.40; 0.328 / 0.412 | 11.0 (missed, scratch reading); 1.06 to 1.12; 0.102 / 0.099 | 0.83; -1.77 to -1.88; 0.228 / 0.183 |
-| correction: the output's move over ten edges after a 25 ps later reference (ps) | | +22.61 | +23.78 | +31.76 |
-| injection-off step: vctrl's move over ten edges (mV, the right way) | | +0.114 | +0.145 | +0.106 |
-| model against transistors, injection on; injection off (% of the start error) | <= 20 | 19.27; 11.22 | 4.34; 8.14 | 31.95 (missed); 5.64 |
-| power from the IP supply (mW) | <= 12 | 2.02 | 1.85 | 3.29 |
-| the bench's CPU (s) | | CI: doc/ci-time.md | 4941 (beside other runs) | 5526 (beside other runs) |
+| band; pump code; selection; DCDL code | | 3; 2; 16; 30 (the sampler's flip) | 0; 3; 10; 25 (the timing's: no flip) | 12; 1; 22; 14 (the timing's: no flip) |
+| start error, settling run (ps) | >= 20 | 29.81 | 28.72 | 29.20 |
+| lock drift over the settling run's last 10 reference cycles (ps) | <= 2 | 0.827 | 0.534 | 0.524 |
+| output cycles a reference cycle, the 10 after the step (whole deck) | 12 | 12, 12 | 12, 12 | 12, 12 |
+| reference spur, auxiliary ring; main ring (dBc); the main spur that P implies | <= -35 | -39.59; -35.99; -54.79 | -36.55; -32.64; (no reading) | -41.95; -37.26; -62.43 |
+| injection timing error (ps); P a pulse (ps); beta up / down | <= 3 | 3.97 (missed); -0.70 to -0.53; 0.300 / 0.280 | no value (the reading fails its line check) | 2.45; -0.38 to -0.18; 0.270 / 0.277 |
+| correction: the output's move over ten edges after a 25 ps later reference (ps) | | +25.08 | +23.29 | +25.11 |
+| injection-off step: vctrl's move over ten edges (mV, the right way) | | +0.114 | (not run) | (not run) |
+| model against transistors, injection on (ten edges); injection off (20 edges) (% of the start error) | <= 20 | 29.55 (missed); 8.60 | 42.99 (missed) | 19.31 |
+| power from the IP supply (mW) | <= 12 | 2.02 | 1.85 | 3.30 |
+
+The whole-transistor settled run at tt (`make loop`, run rm6_tt): start error 30.85 ps, lock
+drift 1.81 ps, 12 and 12 cycles, spurs -36.91 / -34.82 dBc, injection error 3.47 ps, model
+28.3 %, power 2.02 mW.
 
 ## Phases' mismatch (osc_mm bench, schematic)
 
@@ -154,7 +160,8 @@ jit_ss_half).
 - doc/plots/tuning.png: tuning curves (every band) at ss (125 and -40 C), tt and ff, generated by
   scripts/plot_tuning.py from the osc bench's runs (doc/osc-design.md names them).
 - doc/plots/lock.png: the lock transient (phase error against the reference, vctrl), generated by
-  scripts/plot_lock.py from the settled run at tt of the CI run of commit 4a627ae (band 3).
+  scripts/plot_lock.py from the whole-transistor settled run at tt of `make loop` (run rm6_tt,
+  commit 206e53e's decks, band 3, schematic).
 - doc/plots/inj_shift.png: the injection's phase shift against the pulse's offset, generated by
   scripts/plot_inj.py from the inj bench (doc/injtime-design.md).
 - doc/plots/phase_noise.png: phase noise by source at ss (an estimate), generated by
@@ -167,8 +174,9 @@ jit_ss_half).
 ## Open
 
 signoff/pending lists every open item with its reason; the main ones: the phases' mismatch
-(about four times its limit at every corner); the injection timing at tt (3.30 ps: the trim aims
-at the crossing, not at the point where a pulse moves nothing) and at ss; the slow corner's relock
-(264 ns at N = 8); the loop at ss and ff, which `signoff run` does not reach for its cost (the
-specification's two runs are not built); the oscillator and model benches' cost; the logic's
-OpenROAD flow; the doubled-wire-load report.
+(about four times its limit at every corner); the injection timing at tt (3.97 ps: the trim aims
+at the crossing, not at the point where a pulse moves nothing) and at ss; the model's agreement
+at tt and ss (its injection, fitted on the ring deck, is about twice beta stepped in the loop);
+the slow corner's relock (264 ns at N = 8); the loop at ss and ff, which `signoff run` does not
+reach for its cost; the oscillator and model benches' cost; the logic's OpenROAD flow; the
+doubled-wire-load report.

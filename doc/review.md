@@ -69,14 +69,15 @@ blocks' transistor runs at each corner, doc/model.md names each run).
 Findings of the review of the fourth landing (R21 to R32). This issue's part (every locked row at
 every corner inside CI's time) answers R21, R22, R27 to R30 and R32; R23 to R26 and R31 belong to
 the next issue (the phases' spacing and the injection's calibration in place). Figures:
-schematic; runs named in doc/loopbench.md section 12, doc/osc-mm.md and doc/ci-time.md.
+schematic (and stand-ins where named); runs named in doc/loopbench.md sections 12 and 13,
+doc/osc-mm.md and doc/ci-time.md.
 
 | finding | what answers it | status |
 |---|---|---|
-| R21 every locked row at every corner does not fit CI | osc_mm (8 seeds, tt / ss / ff), its short nominal bench osc_nom with the ring-coupling fault, and the jitter bench back in signoff/sucil.toml; the runs that nothing judged left the osc and loop benches (R27); CI's -j at least 12 so that the loop bench starts at once; the cost table in doc/ci-time.md, earlier runs in a note | partly: phase_spacing and jitter get their values in CI at their corners; the CI run of commit 4a627ae took 43 minutes 27 s of wall and 280 CPU-minutes on a quiet day (doc/ci-time.md); the loop bench still runs the whole-transistor path at tt only (4941 to 5526 s of CPU a corner on a fast day: three corners do not fit), its rows at ss and ff pending with development figures (runs l13_ss, l13_ff); the specification's two runs not built (pending loop_cost) |
+| R21 every locked row at every corner does not fit CI | osc_mm (8 seeds, tt / ss / ff), its short nominal bench osc_nom with the ring-coupling fault, and the jitter bench back in signoff/sucil.toml; the runs that nothing judged left the osc and loop benches (R27); CI's -j at least 12 so that the loop bench starts at once; the specification's two runs built (the settling run with the oscillator and dividers as fitted stand-ins, then the whole deck from its state; scripts/sucil.py closed_runs_two; doc/loopbench.md section 13), every run at 100 points a cycle; the cost table in doc/ci-time.md | partly: phase_spacing and jitter get their values in CI at their corners; the loop's two runs run in CI at tt (CI run of commit bb53a39) and at ss and ff in development runs t6_ss and t7_ff (about 55 to 60 CPU-minutes a corner beside other runs): three corners do not fit the 300 CPU-minutes, so the loop rows at ss and ff stay pending (loop_cost) |
 | R22 the injection error read from an ill-conditioned fit | inj_err_ps read in the in-lock run: P, the jump between the ring's crossing lines around each pulse (measure.restored_phase, 1.2 ns guard), over beta measured on transistors, referred to the PFD's balance (P / beta + x_code - x); the main spur that P implies printed; known-answer tests: a synthetic ring with a known step per pulse in both signs and in both orders, a window holding an unnamed disturbance, a glitch, a slip, offsets at the ring's own period (tests/test_measure.py), a synthetic in-lock run with a known P, beta and no-shift point (tests/test_sucil.py) | built: tt 3.30 ps (P 3.34 to 3.40 ps a pulse; the fit had read 26.8), ff 0.83 ps; ss no sound reading (the ring does not settle between pulses: pending inj_reading_ss); the closed runs still start where the fit predicts (pending xfer_start); note loop-inj-restored |
 | R27 checks that cannot fail; delays typed in | osc: the fixed-capacitance pair and the right-map start left CI, their step check a make target, judged; loop: half and pump_half left the bench, every printed check judged in bench_failures (a band not bracketed, the pump's direction, the injection-on step's correction on the output's move, the error's movement, beta's two directions), with tests that each must fail; the model's step runs take refbuf, phbuf, multiplexer and divider delays measured on the whole deck at the corner (Loop.step_delays, with a known-answer test); osc_mm names the step each segment ran at | built; KICK_PS and SNAP_CQ_PS stay estimates (pending model_estimates); sampler_flip and trim_agree printed, not judged (pending loop_unjudged) |
-| R28 the settling run cannot carry the logic's searches | not built this issue's session: the settling run of the two-run path from preset codes | pending loop_cost |
-| R29 transistor cycles inherit a calibration made on the behavioural ring | the codes already come from the transistor trim run at the corner (trim_b, the sampler's decisions); the in-place calibration bench is the next issue's | pending (the next issue's R23) |
-| R30 inj_timing read after the reference step reads the pump's recovery | inj_timing, the spurs and power are read over four judged cycles of the in-lock run after four lead cycles, before any step; the count, the drift, the correction's sign and the model's agreement from the step run | built at tt (run r5_tt; CI) |
-| R32 beta has no sound source | beta stepped on transistors in the in-lock run (one DCDL code up, one down, then back), each pulse's move timed in the run, the ring's own move since the steps taken out, against the last judged pulse; the bench fails where the two directions differ by more than 30 % (measure.beta_from_steps: known beta up and down, a wrong sign, a trending base, tests/test_measure.py) | built: 0.328 / 0.412 at tt (22.5 % apart), 0.228 / 0.183 at ff (21.9 %), 0.102 / 0.099 at ss from the scratch reading (runs r5_tt, r5_ff, r5_ss) |
+| R28 the settling run cannot carry the logic's searches | the settling run starts from the transistor search's codes (preset) with the reference 25 ps off and runs 40 cycles; phsnap, fcnt and kicksync left out of its deck, the oscillator (rings, phase buffers, injection) and the dividers (multiplexer, divider) as stand-ins fitted at the corner (benches/behav/tro_fit.sp, ringdiv_fit.sp); 2.2 to 3 s of CPU a ns | built: start error and lock drift from it at tt in CI and at ss and ff in runs t6_ss, t7_ff (29.8 / 28.7 / 29.2 ps; 0.83 / 0.53 / 0.52 ps) |
+| R29 transistor cycles inherit a calibration made on the behavioural ring | the codes come from the transistor trim at the corner (trim_b, the sampler's decisions) and the settling run takes them as presets; its injection is fitted to the ring deck's transfer run (xfer) at the corner | partly: the fit's slope is about twice beta stepped in the loop (0.61 against 0.29 at tt), which model_agreement shows (29.5 % at tt); no check of the settling run's codes, which runs no search (pending r29_code_check); the in-place calibration bench is the next issue's (R23) |
+| R30 inj_timing read after the reference step reads the pump's recovery | inj_timing, the spurs and power are read over four judged cycles of the whole-deck run in lock (lock.sp) after two lead cycles, beta from the three cycles after them; the reference step in a second whole-deck run beside it from the same state (lstep.sp): the count, the correction's sign and the model's agreement | built: tt in CI (3.97 ps), ff 2.45 ps (run r7_ff), ss no reading (pending inj_reading_ss) |
+| R32 beta has no sound source | beta stepped on transistors in the in-lock run (one DCDL code up, one down, then back), each pulse's move timed in the run, the ring's own move since the steps taken out, against the lock's own settling carried on from the judged pulses (measure.settling_base, measure.beta_from_steps; known-answer tests in tests/test_measure.py); the bench fails where the two directions differ by more than 30 % | built: 0.300 / 0.280 at tt (6.7 % apart; against the last judged pulse they read 43 % apart), 0.270 / 0.277 at ff (2.3 %; runs r6_tt, r7_ff); no reading at ss |

@@ -1,9 +1,10 @@
-# CI runs before the loop's in-run injection reading: what each run cost
+# Earlier CI runs: what each run cost
 
 The sign-off run's earlier CI runs and the runs stopped by hand, moved here from "SUCIL: what
 each run costs, and what CI runs" (the design review of the fourth landing, R21, and its issue's
 item 6: the cost table keeps the present run, the history goes to a note). Each section is as it
-was written after its run; the figures are those runs' own.
+was written after its run; the figures are those runs' own. The last two (commits 4a627ae and
+0f59427) ran the loop at tt on the whole-transistor path, before the specification's two runs.
 
 ## The CI run of commit ca1568a
 
@@ -162,3 +163,59 @@ the closed runs, trim_a2 264 s of it), and met lock_typical, count_typical, powe
 start_error and model_agreement at tt. A whole `.ci/run` with the mended bench was not run here
 (the session's time ran out); by the figures above it takes about 57 to 63 minutes of wall and
 about 255 CPU-minutes, the loop at tt setting the wall.
+
+## The CI run of commit 4a627ae (the loop at tt on the whole-transistor path)
+
+Measured in one whole run of `.ci/run` in a clean clone with an empty HOME, a copy of shared/
+beside it as CI has (commit 4a627ae, 8 cores, nothing else running on the machine; `/usr/bin/time
+-v bash .ci/run`, started 23:51 UTC on 21 December): exit 0, SIGNOFF OPEN, **43 minutes 27 s of
+wall and 280.4 minutes of CPU** (16766 s user, 58 s system), inside the 45 minutes and 300
+CPU-minutes. The tests (481, 20 s), the installs and signoff's other checks took the first
+minute; signoff's spec check 2260 s (19 of 31 items passed, every other on the open list); its
+faults check 322 s (3 of 3 caught). `signoff run` ran with `-j 12`, so the loop bench started at
+once beside osc, osc_mm, model and jitter at ss. The day's speed: the model bench, whose files
+did not change, took 581 / 614 / 720 s of CPU at tt / ss / ff, against 794 / 850 / 960 s in the
+CI run of commit ca1568a and 1505 / 1586 / 1878 s in that of commit 518a52f, and about the
+review's run at commit 2a9b06d (32 CPU-minutes for the three); a day 2.4 times slower would put
+this run near 104 minutes of wall, inside CI's 120.
+
+Each bench's run (folder build/signoff/sucil/spec/BENCH/CORNER; CPU as the bench prints it in
+cpu_s; start and end of the run folder from the spec check's start, in minutes):
+
+| bench | corner | CPU (s) | start, end (min) | what it printed |
+|---|---|---|---|---|
+| osc | tt | 915 | 0, 26.0 | every row met |
+| osc | ss (125 C) | 830 | 0, 24.3 | every row met |
+| osc | ss (-40 C) | 890 | 0, 25.8 | every row met |
+| osc | ff | 1019 | 0, 27.4 | every row met |
+| osc_mm | tt | 991 | 0, 28.7 | 12.42 ps (phase_spacing missed; pending) |
+| osc_mm | ss | 673 | 0, 23.2 | 13.22 ps (missed) |
+| osc_mm | ff | 1546 | 0, 33.9 | 12.05 ps (missed) |
+| osc_nom | tt / ss / ff | 174 / 159 / 283 | 14.5 to 30.2 | 0.411 / 0.530 / 0.322 ps (phase_spacing_nominal met) |
+| model | tt | 581 | 0, 13.1 | every row met |
+| model | ss | 614 | 0, 14.0 | relock missed (264 ns; pending) |
+| model | ff | 720 | 0, 16.4 | every row met |
+| jitter | tt / ss / ff | 321 / 324 / 401 | 0 to 27.8 | 1.369 / 1.909 / 0.991 ps (jitter met at ss; stretch met) |
+| loop | tt | 5342 | 0, 37.6 (its own count: 2224 s, 987 s before the closed runs) | every row met at tt but inj_timing (3.30 ps; pending) |
+| loop | ss, ff | under 1 each | 0 | stops at once by design (SUCIL_CORNERS; pending loop_cost) |
+| logic, reset | (no corner) | 38 | 14.1, 14.5 | 22 cases, 0 failures; unknown_bits 0 |
+| faults (circuit_div_load_bit: the model bench's divider deck at three corners; logic_loss_keeps_injection: the logic bench; circuit_tro_cc_wrong_stage: osc_nom at three corners) | | | 322 s after the spec check | all three caught |
+
+The loop bench at tt sets the wall: its closed runs (settled, pump and in-lock, side by side)
+took 1204 to 1236 s each after a 16-minute pre-stage; everything else had ended by 34 minutes.
+After this run the benches' time-outs, which guard a hung run, were set from its walls with room
+for a day 2.4 times slower (osc 90 minutes, model 60, osc_mm 90, osc_nom 40, jitter 60, loop 110:
+signoff/sucil.toml gives each its reason); no row, limit or bench check changed with them.
+
+### The CI run of commit 0f59427
+
+The same `.ci/run` again on the final commit of the session (the commits after 4a627ae change
+comments, docs, one figure that was computed and never printed, and the benches' time-outs):
+exit 0, SIGNOFF OPEN, 46 minutes 4 s of wall and 311.4 CPU-minutes (18620 s user, 63 s system),
+spec check 2452 s (19 of 31 items passed), faults check 284 s (3 of 3 caught); the loop at tt
+printed the same figures as in the run above (5764 s of CPU). The machine ran about 12 % slower
+than an hour before: the unchanged model bench took 653 / 675 / 820 s against 581 / 614 / 720 s,
+and every bench about as much more (osc 980 to 1182 s, osc_mm 790 / 1139 / 1655 s, osc_nom 196
+to 301 s, jitter 363 to 462 s). So the run sits at the edge of the 45 minutes and 300
+CPU-minutes: inside on the quieter of the two days' hours, just over on the other (signoff/pending
+ci_margin).
