@@ -94,8 +94,10 @@ the whole deck's lock and step runs 648 and 983, the injection-off step 1430, th
 49 minutes 10 s of wall and 306 CPU-minutes: over the 45 minutes and 300 CPU-minutes, on a day
 when the unchanged benches took about 22 % more CPU than on the quiet day of the CI run of commit
 4a627ae (280 CPU-minutes, 43.5 minutes); taken back by that factor about 251 CPU-minutes and 40
-minutes, an estimate (signoff/pending ci_margin). The loop at ss and ff would not fit: the
-recount of the plan is in doc/ci-time.md.
+minutes, an estimate (signoff/pending ci_margin). The same run on the final commit 2171db3
+(documents only changed), nothing else running, the same slow day: 46 minutes 19 s and 299.5
+CPU-minutes, the same figures. The loop at ss and ff would not fit: the recount of the plan is in
+doc/ci-time.md.
 
 ## Two commands
 

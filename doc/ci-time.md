@@ -79,7 +79,19 @@ cpu_s):
 | logic, reset | | 52 | | 22 cases, 0 failures; unknown_bits 0 |
 | faults | | 312 s of wall after the spec check | | all three caught |
 
-The loop at tt (the two-run path), its runs' CPU in seconds: band scans 104 + 109, operating point
+### The CI run of the final commit (2171db3)
+
+The same `.ci/run` again, on the commit after bb53a39 (it changes documents and signoff/pending
+only), nothing else running on the machine, started 05:26 UTC: exit 0, SIGNOFF OPEN, **46
+minutes 19 s of wall and 299.5 CPU-minutes** (17901 s user, 67 s system): inside the 300
+CPU-minutes, over the 45 minutes, on the same slow day (the model bench 698 / 743 / 866 s). The
+spec check 2396 s (19 of 31 items passed), the faults check 354 s (3 of 3 caught). Each bench's
+CPU: osc 1094 / 1011 / 1073 / 1220 s (tt / ss / ss -40 C / ff), osc_mm 1181 / 808 / 1754, osc_nom
+199 / 182 / 316, model 698 / 743 / 866, jitter 381 / 392 / 465, loop at tt 4409 (bsettle 397,
+lock 619, lstep 963, pump 1368; 32.9 minutes of wall), logic 50. The loop printed the same
+figures as in the run above, to every digit.
+
+The loop at tt (the two-run path) in the run of commit bb53a39, its runs' CPU in seconds: band scans 104 + 109, operating point
 37 + 40 + 43, wrelax 104, balance 22, trim_a 126, xfer 161, trim_b 205, the settling run 408
 (160 ns with the stand-ins), lock 648 (36 ns), lstep 983 (56 ns), pump 1430 (80 ns, injection
 off); its wall 33.9 minutes, set by the pump run beside the settling and step runs. The spec
