@@ -549,7 +549,8 @@ def settling_base(restored, n):
     restored at the judged pulses before them (at least three, in order), where the lock is
     still settling towards its rest: the last step between judged pulses carried on, shrinking
     by q a pulse, q the ratio of the last two steps (an exponential approach), held in [0, 0.9]
-    (a step that changes sign or grows carries nothing on: the last judged pulse's phase). At
+    (a step that changes sign carries nothing on: the last judged pulse's phase; one that grows
+    is carried on shrinking by 0.9 a pulse). At
     tt the judged pulses of run t6_tt restored -0.700, -0.630, -0.573, -0.526 ps: q 0.82; read
     against the last of them beta up and down came out 43 % apart (doc/notes/loop-two-run.md)."""
     p = _vector("restored", restored, 3)

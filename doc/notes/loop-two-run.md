@@ -56,3 +56,23 @@ Seen (run t3_tt, the first whole run of the two-run path at tt): the bench stopp
 reference edges bound 9 periods, need n_last = 10": the step run (lstep) ran STEP_LEAD + N_AFTER
 reference edges, and the count over the N_AFTER cycles after the step needs the edge that closes
 the last. Fix: lstep runs one edge more (4 ns), and the bench checks that edge is there.
+
+# loop: beta up and down 43 % apart at tt, the lock still settling
+
+Seen (run t6_tt, the two-run path at tt, commit 206e53e's decks before its last change; and the
+main job's whole path on the same pre-stage, run m6_tt): the bench failed its beta check, 0.331
+up against 0.214 down (43 % apart; the whole path 0.331 / 0.147, 77 %), where at 200 points a
+cycle in the earlier state (run r5_tt) they were 23 % apart.
+
+Cause: the judged pulses restored -0.700, -0.630, -0.573, -0.526 ps: the lock was still settling
+by 0.05 to 0.07 ps a cycle (the whole deck starts from the settling run's state, whose stand-in
+injection is stronger than the transistors'). beta was read against the last judged pulse, so
+the settling carried on into the stepped pulses and added to the step up and took from the step
+down.
+
+Fix (scripts/measure.py settling_base, used by inlock_reading): the stepped pulses are read
+against the judged pulses' approach carried on (the last step between them, shrinking by the
+ratio of the last two, held in [0, 0.9]). With it: tt 0.300 / 0.280 (6.7 %), ff 0.270 / 0.277
+(2.3 %), the whole path at tt 0.293 / 0.228 (25 %) (runs r6_tt, r7_ff, rm6_tt, every deck
+reused). Tests: an exponential approach in both signs, a step that changes sign, a settling
+lock with steps in both orders (tests/test_measure.py). No limit moved: the 30 % check stands.
