@@ -75,7 +75,7 @@ doc/osc-mm.md and doc/ci-time.md.
 | finding | what answers it | status |
 |---|---|---|
 | R21 every locked row at every corner does not fit CI | osc_mm (8 seeds, tt / ss / ff), its short nominal bench osc_nom with the ring-coupling fault, and the jitter bench back in signoff/sucil.toml; the runs that nothing judged left the osc and loop benches (R27); CI's -j at least 12 so that the loop bench starts at once; the specification's two runs built (the settling run with the oscillator and dividers as fitted stand-ins, then the whole deck from its state; scripts/sucil.py closed_runs_two; doc/loopbench.md section 13), every run at 100 points a cycle; the cost table in doc/ci-time.md | partly: phase_spacing and jitter get their values in CI at their corners; the loop's two runs run in CI at tt (CI run of commit bb53a39) and at ss and ff in development runs t6_ss and t7_ff (about 55 to 60 CPU-minutes a corner beside other runs): three corners do not fit the 300 CPU-minutes, so the loop rows at ss and ff stay pending (loop_cost) |
-| R22 the injection error read from an ill-conditioned fit | inj_err_ps read in the in-lock run: P, the jump between the ring's crossing lines around each pulse (measure.restored_phase, 1.2 ns guard), over beta measured on transistors, referred to the PFD's balance (P / beta + x_code - x); the main spur that P implies printed; known-answer tests: a synthetic ring with a known step per pulse in both signs and in both orders, a window holding an unnamed disturbance, a glitch, a slip, offsets at the ring's own period (tests/test_measure.py), a synthetic in-lock run with a known P, beta and no-shift point (tests/test_sucil.py) | built: tt 3.30 ps (P 3.34 to 3.40 ps a pulse; the fit had read 26.8), ff 0.83 ps; ss no sound reading (the ring does not settle between pulses: pending inj_reading_ss); the closed runs still start where the fit predicts (pending xfer_start); note loop-inj-restored |
+| R22 the injection error read from an ill-conditioned fit | inj_err_ps read in the in-lock run: P, the jump between the ring's crossing lines around each pulse (measure.restored_phase, 1.2 ns guard), over beta measured on transistors, referred to the PFD's balance (P / beta + x_code - x); the main spur that P implies printed; known-answer tests: a synthetic ring with a known step per pulse in both signs and in both orders, a window holding an unnamed disturbance, a glitch, a slip, offsets at the ring's own period (tests/test_measure.py), a synthetic in-lock run with a known P, beta and no-shift point (tests/test_sucil.py) | built: tt 3.30 ps (P 3.34 to 3.40 ps a pulse; the fit had read 26.8), ff 0.83 ps; ss no sound reading (the ring does not settle between pulses: pending inj_reading_ss); on the two-run path (CI at tt, commit bb53a39) 3.97 ps at tt and 2.45 ps at ff (run r7_ff), the whole deck started from the settling run's state, which itself starts where the fit predicts (pending xfer_start); note loop-inj-restored |
 | R27 checks that cannot fail; delays typed in | osc: the fixed-capacitance pair and the right-map start left CI, their step check a make target, judged; loop: half and pump_half left the bench, every printed check judged in bench_failures (a band not bracketed, the pump's direction, the injection-on step's correction on the output's move, the error's movement, beta's two directions), with tests that each must fail; the model's step runs take refbuf, phbuf, multiplexer and divider delays measured on the whole deck at the corner (Loop.step_delays, with a known-answer test); osc_mm names the step each segment ran at | built; KICK_PS and SNAP_CQ_PS stay estimates (pending model_estimates); sampler_flip and trim_agree printed, not judged (pending loop_unjudged) |
 | R28 the settling run cannot carry the logic's searches | the settling run starts from the transistor search's codes (preset) with the reference 25 ps off and runs 40 cycles; phsnap, fcnt and kicksync left out of its deck, the oscillator (rings, phase buffers, injection) and the dividers (multiplexer, divider) as stand-ins fitted at the corner (benches/behav/tro_fit.sp, ringdiv_fit.sp); 2.2 to 3 s of CPU a ns | built: start error and lock drift from it at tt in CI and at ss and ff in runs t6_ss, t7_ff (29.8 / 28.7 / 29.2 ps; 0.83 / 0.53 / 0.52 ps) |
 | R29 transistor cycles inherit a calibration made on the behavioural ring | the codes come from the transistor trim at the corner (trim_b, the sampler's decisions) and the settling run takes them as presets; its injection is fitted to the ring deck's transfer run (xfer) at the corner | partly: the fit's slope is about twice beta stepped in the loop (0.61 against 0.29 at tt), which model_agreement shows (29.5 % at tt); no check of the settling run's codes, which runs no search (pending r29_code_check); the in-place calibration bench is the next issue's (R23) |
