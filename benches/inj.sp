@@ -28,6 +28,10 @@
 *   vdd/2), noshift_ps (pulse centre minus crossing where d = 0), noshift_samp_ps (samp's edge
 *   minus crossing there), beta (slope dd/de there), and the table off<k>_ps (e) and
 *   shift<k>_ps (d), k = 0 .. 5 the coarse offsets, then the refining runs.
+* The sampler with the pulse on and withheld, N = 12 only: ten runs more, the pulse centre placed
+*   -25, -10, 0, +10, +25 ps from the undisturbed rising crossing, each with en high and with en
+*   low (DCDL code 16, half 0); prints inj12_qoff<j>_ps (the placement measured with en high),
+*   inj12_qon<j> and inj12_qfree<j> (the decision with the pulse on and withheld).
 * CPU: about 9.5 minutes a corner here (inj tt 574 s, ss 549 s before N = 8 took T/12 steps).
 .option method=trap klu rshunt=1e9 gminsteps=0
 .include spice/tro.sp
@@ -61,6 +65,11 @@ let tab_e = vector(18)*0
 let tab_d = vector(18)*0
 let tab_s = vector(18)*0
 let res = vector(12)*0
+* the sampler's decision with the pulse on and withheld, N = 12 (below): placement, q on, q off
+let nq = 5
+let tab_qe = vector(5)*0
+let tab_qon = vector(5)*0
+let tab_qoff = vector(5)*0
 let nr = vector(2)*0
 let in = 0
 while in lt 2
@@ -262,6 +271,71 @@ while in lt 2
     setplot const
     let k = k + 1
   end
+  * ---- the sampler's decision with the pulse on and withheld (N = 12) ----
+  * The logic reads the sampler on the cycles whose pulse it withholds (its background trim):
+  * with the pulse on, the sampler decides inside it (samp leads the pulse centre by a few ps and
+  * the StrongARM decides about 10 ps after samp), where the injection switch holds stage 1. One
+  * reference edge a run, DCDL code 16, half 0; the pulse centre placed qoff_ps[j] from the
+  * undisturbed rising crossing tc0, once with en high (q on) and once with en low (q off, the
+  * would-be centre from samp's edge and the last pulse run's centre-to-samp cs). q is read 0.25
+  * ns after samp's edge; a level between 0.2 and 0.8 vdd fails the bench.
+  if in = 0
+    let qoffs = vector(5)
+    let qoffs[0] = -25e-12
+    let qoffs[1] = -10e-12
+    let qoffs[2] = 0
+    let qoffs[3] = 10e-12
+    let qoffs[4] = 25e-12
+    let j = 0
+    while j lt nq
+      let m = 0
+      while m lt 2
+        setplot const
+        let tdl = $v_tp0 + ($v_tc0 + qoffs[j] - cs - $v_tsr)
+        let tend = $v_tsr + (tdl - $v_tp0) + 0.3e-9
+        set v_j = "$&j"
+        alterparam enh = $&m
+        alterparam tdl = $&tdl
+        reset
+        tran $v_tstep $&tend
+        let ts = -1
+        let qv = -1
+        meas tran ts when v(samp)=$v_vh rise=1 from=0.4e-9
+        if ts lt 0
+          echo "ERROR: sampler run $v_j: no samp edge"
+          quit 1
+        end
+        let tq = ts + 0.25e-9
+        meas tran qv find v(q) at=$&tq
+        if qv lt 0
+          echo "ERROR: sampler run $v_j: q not measured"
+          quit 1
+        end
+        if qv gt 0.2*$v_vh*2 and qv lt 0.8*$v_vh*2
+          echo "ERROR: sampler run $v_j: q at $&qv V, undecided"
+          quit 1
+        end
+        let qb = qv gt $v_vh
+        if m = 1
+          let gf = -1
+          let gr = -1
+          meas tran gf when v(gb)=$v_vh fall=1 from=0.4e-9
+          meas tran gr when v(gb)=$v_vh rise=1 from=$&gf
+          if gf lt 0 or gr lt 0
+            echo "ERROR: sampler run $v_j: no pulse at gb"
+            quit 1
+          end
+          let const.tab_qe[const.j] = (gf + gr)/2 - $v_tc0
+          let const.tab_qon[const.j] = qb
+        else
+          let const.tab_qoff[const.j] = qb
+        end
+        setplot const
+        let m = m + 1
+      end
+      let j = j + 1
+    end
+  end
   * ---- the point where the pulse moves nothing ----
   let best = -1
   let bw = 1
@@ -325,6 +399,17 @@ while in lt 2
     let k = k + 1
   end
   let in = in + 1
+end
+let j = 0
+while j lt nq
+  let qe_ps = tab_qe[j]*1e12
+  let qa = tab_qon[j]
+  let qb = tab_qoff[j]
+  set jj = "$&j"
+  echo "inj12_qoff{$jj}_ps = $&qe_ps"
+  echo "inj12_qon{$jj} = $&qa"
+  echo "inj12_qfree{$jj} = $&qb"
+  let j = j + 1
 end
 .endc
 .end

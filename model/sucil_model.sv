@@ -15,7 +15,11 @@
 //   cold     reset, N written, until locked: cold_start_ns; then the loop in lock:
 //            lock_inj_off_ps (pulse centre minus the no-shift point, mean of 20 pulses, 1 us
 //            after lock), lock_bal_ps (the ring against the PFD balance, the same cycles)
-//   relock   a cold start, then the codes held (the logic's background trim off, CTRL.trim_dis)
+//   relock   a cold start; the background trim acting until +trim_us us after lock (default 0:
+//            none past the cold scenario's microsecond), then trim_dcdl_lock and trim_dcdl_end
+//            (the DCDL code at lock and then), trim_end (INFO.trim_end) and trim_inj_off_ps
+//            (pulse centre minus the no-shift point, mean of 20 pulses); then the codes held (the
+//            trim off, CTRL.trim_dis)
 //            and 2 us to settle; then for each start fraction f of +loss_fracs (comma list) a
 //            loss of +loss ns starting f of a reference period after a rising edge, each
 //            watched +watch ns: relock_ns_f<i> (from the reference's return to the last edge at
@@ -214,7 +218,8 @@ module sucil_model;
   initial begin
     string lg, sc, fr;
     real vctrl_s, err_s, tstop_ns, step_ps_s, step_at_ns, t_ns, inj, bal, ph0, rl, ep;
-    real loss_ns, watch_ns, tol_ps, fracs [$], f, v1_s;
+    real loss_ns, watch_ns, tol_ps, fracs [$], f, v1_s, trim_us, t_lock_ps;
+    logic [4:0] dcdl_lock;
     int order_s, b, i, n_probe;
     logic ok;
     logic [15:0] info, status;
@@ -239,7 +244,8 @@ module sucil_model;
     void'($value$plusargs("fb_extra=%f", fb_extra_ps));
     if (!held) inj_allow = h_inj;
     vctrl_s = 0.35; err_s = 0.0; tstop_ns = 1000.0; step_ps_s = 0.0; step_at_ns = -1.0;
-    loss_ns = 20.0; watch_ns = 1500.0; tol_ps = 2.0; v1_s = -1.0; n_probe = 0;
+    loss_ns = 20.0; watch_ns = 1500.0; tol_ps = 2.0; v1_s = -1.0; n_probe = 0; trim_us = 0.0;
+    void'($value$plusargs("trim_us=%f", trim_us));
     void'($value$plusargs("v1=%f", v1_s));
     void'($value$plusargs("probe=%d", n_probe));
     void'($value$plusargs("vctrl=%f", vctrl_s));
@@ -311,11 +317,22 @@ module sucil_model;
         $display("cal_fail = %0d", cal_fail);
         $finish;
       end
+      dcdl_lock = dcdl;
+      t_lock_ps = $realtime;
       #(1.0e6);
       lock_means(20, inj, bal);
       $display("lock_inj_off_ps = %.4f", inj);
       $display("lock_bal_ps = %.4f", bal);
       if (sc == "relock") begin
+        if (trim_us * 1e6 > $realtime - t_lock_ps + 20 * tref_ps) begin
+          #(trim_us * 1e6 - ($realtime - t_lock_ps) - 20 * tref_ps);
+          lock_means(20, inj, bal);
+        end
+        reg_read(4'hD, info);
+        $display("trim_dcdl_lock = %0d", dcdl_lock);
+        $display("trim_dcdl_end = %0d", dcdl);
+        $display("trim_end = %0d", info[13]);
+        $display("trim_inj_off_ps = %.4f", inj);
         reg_write(4'h0, 16'h0002);            // codes held: CTRL.trim_dis, no background trim
         #(2.0e6);                             // the pump's integrator settles
         foreach (fracs[j]) begin

@@ -107,6 +107,11 @@ module sucil_plant #(
   int  div_ratio [16];                   // ratio divided for code N (measured 8 .. 12)
   real fcnt_ps;                          // bp0 rising -> fcnt_q change
   real samp_off_ps, samp_cq_ps, snap_cq_ps;  // sampler's equivalent offset; clock-to-q
+  real samp_pulse_x;                     // a decision made while a pulse is on, the pulse
+                                         // centred within this many half periods of a stage-1
+                                         // crossing, reads that crossing's transition (1 rising,
+                                         // 0 falling), not the ring's sign: the injection switch
+                                         // holds stage 1 there (0: never)
   real pfd_rst_ps, pfd_det_ps, pfd_own_ps, pfd_q0_fc;
   real cp_v_v [3];                       // pump currents given at these vctrl
   real cp_iup_ua [12], cp_idn_ua [12];   // [icp*3 + j]
@@ -146,6 +151,7 @@ module sucil_plant #(
   real    skew [24];                     // planted port timing errors (cycles)
   real    duty;
   logic   loaded, started;
+  logic   samp_q_pulsed;                 // samp_q was decided inside a pulse (benches read it)
   // the inputs that change the continuous state, as the state last saw them: a change is taken
   // only after the state has been brought up to its instant under the old value
   logic [3:0] band_q;
@@ -176,6 +182,7 @@ module sucil_plant #(
       "fcnt_ps":        fcnt_ps = v;
       "samp_off_ps":    samp_off_ps = v;
       "samp_cq_ps":     samp_cq_ps = v;
+      "samp_pulse_x":   samp_pulse_x = v;
       "snap_cq_ps":     snap_cq_ps = v;
       "pfd_rst_ps":     pfd_rst_ps = v;
       "pfd_det_ps":     pfd_det_ps = v;
@@ -227,7 +234,7 @@ module sucil_plant #(
     for (i = 0; i < 16; i++) begin inj_a[i / 8][i % 8] = 0; inj_b[i / 8][i % 8] = 0; end
     for (i = 0; i < 16; i++) div_ratio[i] = i;     // codes not measured divide by their value
     for (i = 0; i < 4; i++) vpre_v[i] = -1;
-    cp_leak_na = 0; pfd_q0_fc = 0; samp_off_ps = 0;
+    cp_leak_na = 0; pfd_q0_fc = 0; samp_off_ps = 0; samp_pulse_x = -1;
     fd = $fopen(fname, "r");
     if (fd == 0) $fatal(1, "sucil_plant: cannot open parameter file %s", fname);
     while (!$feof(fd)) begin
@@ -247,8 +254,10 @@ module sucil_plant #(
         phbuf_ps <= 0 || phbuf_duty <= 0 || div_ps <= 0 || fcnt_ps < 0 || samp_cq_ps < 0 ||
         snap_cq_ps < 0 || pfd_rst_ps <= 0 || pfd_det_ps <= 0 || pfd_det_ps + pfd_own_ps <= 0 ||
         lpf_r_ohm <= 0 || lpf_c1_f <= 0 || lpf_c2_f <= 0 || lpf_pre_tau_ps <= 0 ||
-        kick_ps < 0 || ring_vmid_v <= 0 || inj_k < 1 || inj_k > 7)
+        kick_ps < 0 || ring_vmid_v <= 0 || inj_k < 1 || inj_k > 7 || samp_pulse_x < 0)
       $fatal(1, "sucil_plant: %s lacks a scalar parameter (%0d lines read)", fname, n);
+    if (samp_pulse_x > 0 && pgen_width_ps <= 0)
+      $fatal(1, "sucil_plant: samp_pulse_x needs pgen_width_ps (the pulse's width)");
     for (i = 0; i < 32; i++) if (dcdl_ps[i] < 0) $fatal(1, "sucil_plant: dcdl_ps %0d missing", i);
     for (i = 0; i < 24; i++) if (pmux_ps[i] < 0) $fatal(1, "sucil_plant: pmux_ps %0d missing", i);
     for (i = 0; i < 4; i++) if (vpre_v[i] < 0) $fatal(1, "sucil_plant: vpre_v %0d missing", i);
@@ -567,7 +576,7 @@ module sucil_plant #(
       pfd_edge(1'b1, $realtime);
     end join_none
     fork begin automatic real d = tc; #(d); inject(); end join_none
-    fork begin automatic real d = ts; #(d); sample(); end join_none
+    fork begin automatic real d = ts; #(d); sample(tc - ts); end join_none
   endtask
 
   // the multiplexed port's crossing that balances the PFD comes refbuf - phbuf - pmux - div
@@ -597,22 +606,36 @@ module sucil_plant #(
   endtask
 
   // ---- samp: sampler and phsnap ----
-  task automatic sample();
-    real t, f, w;
-    logic q;
+  // dc: this edge's pulse centre after samp (ps)
+  task automatic sample(input real dc);
+    real t, f, w, wc, xc;
+    logic q, pulsed;
     logic [23:0] s;
     t = $realtime;
     advance(t);
     f = ring_f(v2);
-    // q = 1 when ph0 - ph12 > 0 at the sampler's equivalent instant
+    // q = 1 when ph0 - ph12 > 0 at the sampler's equivalent instant, unless the decision falls
+    // inside this edge's pulse centred near a crossing: then the transition's sign (samp_pulse_x)
     w = wrap1(frac + samp_off_ps * f);
     q = (w > 0.0 && w < 0.5);
+    wc = wrap1(frac + dc * f + 0.25);                 // the pulse centre, a quarter cycle on
+    xc = 2.0 * (wc - 0.5 * $floor(2.0 * wc) - 0.25);  // its offset from the nearest crossing,
+                                                      // in half periods, [-1/2, 1/2)
+    pulsed = inj_en && samp_pulse_x > 0 && (samp_off_ps - dc) < 0.5 * pgen_width_ps
+             && (dc - samp_off_ps) < 0.5 * pgen_width_ps
+             && xc < samp_pulse_x && xc > -samp_pulse_x;
+    if (pulsed) q = (wc < 0.5);                       // the nearest crossing rises: 1
     if (samp_force == 2'd2) q = 1'b0;
     if (samp_force == 2'd3) q = 1'b1;
     for (int k = 0; k < 24; k++)
       s[k] = (k % 3 != 0 && kick_hold[k % 3 - 1]) ? 1'b0            // a held ring stands still
                                                  : (wrap1(frac - phbuf_ps * f - pos[k]) < duty);
-    fork begin automatic logic qq = q; #(samp_cq_ps); samp_q = qq; end join_none
+    fork begin
+      automatic logic qq = q, pp = pulsed;
+      #(samp_cq_ps);
+      samp_q = qq;
+      samp_q_pulsed = pp;
+    end join_none
     fork begin automatic logic [23:0] ss = s; #(snap_cq_ps); snap = ss; end join_none
   endtask
 
@@ -722,7 +745,7 @@ module sucil_plant #(
     mux_pos = (sel < 24) ? int'(sel) : 0;
     sel_a = mux_pos;
     mux_gen++;
-    fc_cnt = 0; fcnt_q = 0; fb = 0; samp_q = 0; snap = 0;
+    fc_cnt = 0; fcnt_q = 0; fb = 0; samp_q = 0; samp_q_pulsed = 0; snap = 0;
     n = div_ratio[ndiv];
     if (init_mode == 1) begin
       // balance: fb rises at refi, so the divider's load crossing of the multiplexed port comes

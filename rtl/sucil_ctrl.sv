@@ -44,9 +44,11 @@
 //   SAR       5 decisions, each at half a step (samp_half 1): round to nearest
 //   INJ       injection on; lock when 16 readings agree within one step (else cause 6)
 //   LOCKED    lim_en on; background trim: samples at the code's point and half a step later
-//             (samp_half 0 and 1) move it one step only when 8 pairs in a row agree; a pair
-//             that disagrees holds it (pgen's half step is one-sided, so a crossing in the
-//             other half of a step moves the code one step and back, at most once in 512 ns)
+//             (samp_half 0 and 1), each taken at a reference edge whose pulse is withheld (two
+//             in 16: with a pulse on, the sampler reads the switch's hold of stage 1, not the
+//             crossing), move it one step only when 8 pairs in a row agree; a pair that
+//             disagrees holds it (pgen's half step is one-sided, so a crossing in the other
+//             half of a step moves the code one step and back, at most once in 512 ns)
 //   (a loss of reference from COARSE to INJ, once the pump holds fb on the reference, starts
 //   calibration again; the loss flag holds the pump and injection off meanwhile)
 //   RECOVER   on a PFD limiter trip, a loss of reference or a lost lock (case 2): injection
@@ -273,6 +275,8 @@ module sucil_ctrl (
   logic        tup0;         // first sample of a trim pair
   logic [3:0]  tup, tdn;
   logic        trim_end;     // the background trim wants to move past an end of the DCDL range
+  logic        trim_on;      // the background trim reads the sampler (not disabled or forced)
+  assign trim_on = !c_trim_dis && !c_ovr_dcdl;
   logic [2:0]  rc;           // recovery step
   logic        loss_seen, trip_seen;
   logic [7:0]  n_events, n_recov;
@@ -694,11 +698,19 @@ module sucil_ctrl (
               // lock monitor: readings away from the lock point by T/8 or more
               if (!sv || abs7(err_lock) > UNLOCK_TOL) rcnt <= rcnt + 5'd1;
               else rcnt <= '0;
-              // background trim: 8 cycles at samp_half 0, 8 at 1, a sample at each end
+              // background trim: 8 cycles at samp_half 0, 8 at 1, a sample at each end. The
+              // sampled edges carry no pulse: while a pulse is on, the injection switch holds
+              // stage 1 at the sign of the transition under way, and the sampler, which
+              // decides inside the pulse, reads that, not the crossing (failure note "logic: in
+              // lock the background trim walked the DCDL code to 0"). The sample read at
+              // frame cycle 7 (15) is the decision at the reference edge of frame cycle 5
+              // (13), two edges before; that edge's pulse follows inj_en as set at frame cycle
+              // 4 (12), which the outputs take half a cycle later
               tf <= tf + 4'd1;
               half_i <= tf[3];
+              inj_en_i <= !(trim_on && (tf == 4'd4 || tf == 4'd12));
               if (tf == 4'd7) tup0 <= up;
-              if (tf == 4'd15 && !c_trim_dis && !c_ovr_dcdl) begin
+              if (tf == 4'd15 && trim_on) begin
                 if (tup0 && up) begin
                   tdn <= '0;
                   if (tup == 4'(TRIM_N - 1)) begin

@@ -41,7 +41,7 @@ PARAM_SHAPE = {
     "cp_iup_ua": 12, "cp_idn_ua": 12, "cp_leak_na": 1, "lpf_r_ohm": 1, "lpf_c1_f": 1,
     "lpf_c2_f": 1, "lpf_pre_tau_ps": 1, "vpre_v": 4, "ring_vmid_v": 1, "ring_vlo_v": 1,
     "ring_vhi_v": 1, "ring_p_ps": 24, "inj_f_ghz": 2, "inj_a": 16, "inj_b": 16, "inj_k": 1,
-    "inj_x0": 2, "kick_ps": 1,
+    "inj_x0": 2, "kick_ps": 1, "samp_pulse_x": 1,
 }
 # names that may be left out (the plant then takes the default given)
 PARAM_OPTIONAL = {"pgen_half_ps", "pgen_width_ps", "div_ratio", "cp_leak_na", "pfd_q0_fc",
@@ -714,6 +714,78 @@ def inj_samples(zc, centres, widths, half=None, a0=None, m_last=2, m_slope=4):
         dph -= np.round(dph / half) * half
         gs.append(dph / half)
     return np.array(xs), np.array(gs), float(half)
+
+
+Q_READ_S = 0.25e-9                          # the sampler's q is read this long after samp's
+                                            # edge (its clock to q: 60 to 120 ps over the corners)
+
+
+def pulse_decisions(t, samp, q, zr, zc, centres, widths, half, samp_off_s, vdd):
+    """The sampler's decision at each injection pulse, against what it would read with no
+    pulse (design review R16's sampler in place; the background trim reads it).
+
+    t, samp, q: the run's time and the sampler's clock and output; zr: the ring's rising stage-1
+    crossings, zc: every crossing (sorted); centres, widths: the pulses (pulse_centres); half:
+    half the ring's period; samp_off_s: the sampler's equivalent instant after samp's edge (its
+    aperture). For each pulse: samp's last rising edge before the centre, q read Q_READ_S after
+    it, and the ring's undisturbed grid from its last crossing before the pulse starts.
+    Returns [{x, rising, inside, q, q_free}]: x the centre's offset from the nearest crossing in
+    half periods ([-1/2, 1/2), positive after), rising that crossing's direction, inside whether
+    the decision instant (samp + samp_off) falls inside the pulse, q the decision, q_free the
+    sign of stage 1 at that instant on the undisturbed grid. A pulse with no samp edge before
+    it, or q between 0.2 and 0.8 vdd, fails."""
+    zr, zc = np.asarray(zr, dtype=float), np.asarray(zc, dtype=float)
+    ts = M.crossings(t, samp, vdd / 2, "rise")
+    out = []
+    for c, w in zip(centres, widths):
+        s = ts[(ts < c) & (ts > c - half)]
+        if s.size == 0:
+            raise ModelError(f"injection: no samp edge within half a period before the pulse at "
+                             f"{c * 1e9:.4f} ns")
+        s = float(s[-1])
+        qv = float(np.interp(s + Q_READ_S, t, q))
+        if 0.2 * vdd < qv < 0.8 * vdd:
+            raise ModelError(f"injection: the sampler's q at {qv:.3f} V after samp at "
+                             f"{s * 1e9:.4f} ns: undecided")
+        zb = zc[zc < c - w / 2]
+        if zb.size == 0:
+            raise ModelError("injection: no ring crossing before a pulse")
+        zb = float(zb[-1])
+        rising_b = bool(np.any(np.abs(zr - zb) < 1e-15))
+
+        def nearest(tx):
+            k = int(round((tx - zb) / half))
+            return zb + k * half, rising_b == (k % 2 == 0)
+        tcr, rising = nearest(c)
+        td = s + samp_off_s
+        tcd, rising_d = nearest(td)
+        q_free = rising_d if td > tcd else not rising_d
+        out.append({"x": (c - tcr) / half, "rising": rising, "inside": abs(td - c) < w / 2,
+                    "q": qv > vdd / 2, "q_free": bool(q_free)})
+    return out
+
+
+def samp_pulse_window(decisions):
+    """(samp_pulse_x, clamped, free) from pulse_decisions' records: the decisions inside a
+    pulse that tell the two readings apart (q_free unlike the crossing's direction) either read
+    the direction of the crossing nearest the pulse centre (clamped: the injection switch holds
+    stage 1) or the ring's undisturbed sign (free). samp_pulse_x, the model's window in half
+    periods: 0 when none reads clamped; else midway between the farthest clamped |x| and the
+    nearest free one (the farthest clamped |x| where none reads free). A free reading nearer a
+    crossing than a clamped one is no single window and fails."""
+    cl, fr = [], []
+    for d in decisions:
+        if not d["inside"] or d["q_free"] == d["rising"]:
+            continue
+        (cl if d["q"] == d["rising"] else fr).append(abs(d["x"]))
+    if not cl:
+        return 0.0, 0, len(fr)
+    if fr and min(fr) <= max(cl):
+        raise ModelError(f"injection: the sampler read the crossing's direction at |x| up to "
+                         f"{max(cl):.3f} and the undisturbed ring at {min(fr):.3f} half periods: "
+                         "no single window")
+    x = 0.5 * (max(cl) + min(fr)) if fr else max(cl)
+    return float(x), len(cl), len(fr)
 
 
 def local_zero(xs, gs, x_near, width=0.12):
@@ -1818,17 +1890,22 @@ def inj_plan(n, a0, half, t_pulse):
     return rises, tstop
 
 
-def inj_results(c, name, band, v, rises, tstop, n):
+def inj_results(c, name, band, v, rises, tstop, n, samp_off_s=None):
+    """The injection run's fit; with samp_off_s (the sampler's aperture, s) also the sampler's
+    decision at each pulse (pulse_decisions)."""
     d = read_data(c, name + ".txt", tstop)
     t = d["time"]
     diff = d["v(p0)"] - d["v(p12)"]
-    zc = np.sort(np.concatenate([M.crossings(t, diff, 0.0, "rise"),
-                                 M.crossings(t, diff, 0.0, "fall")]))
+    zr = M.crossings(t, diff, 0.0, "rise")
+    zc = np.sort(np.concatenate([zr, M.crossings(t, diff, 0.0, "fall")]))
     cs, ws = pulse_centres(t, d["v(gb)"], c.vdd, t_from=rises[0] - 0.1e-9)
     if cs.size != len(rises):
         raise ModelError(f"injection N = {n}: {cs.size} pulses at gb for {len(rises)} "
                          "reference edges")
     xs, gs, half = inj_samples(zc, cs, ws)
+    decisions = (None if samp_off_s is None else
+                 pulse_decisions(t, d["v(samp)"], d["v(q)"], zr, zc, cs, ws, half, samp_off_s,
+                                 c.vdd))
     # the no-shift point from the samples around it (the first four head for it from both
     # sides), then the shape over the half period by a Fourier fit, its constant term set so
     # that it passes through that point
@@ -1853,7 +1930,8 @@ def inj_results(c, name, band, v, rises, tstop, n):
     return {"n": n, "band": band, "vctrl": v, "f_hz": 0.5 / half, "a": a, "b": list(b),
             "x0": x0, "x0_fit": x0_fit, "rms": rms, "beta": beta, "order": k, "resid": resid,
             "zeros_fit": zf, "zeros_samples": zs,
-            "width_ps": 1e12 * float(np.median(ws)), "xs": xs, "gs": gs, "half": half}
+            "width_ps": 1e12 * float(np.median(ws)), "xs": xs, "gs": gs, "half": half,
+            "decisions": decisions}
 
 
 KICK_PS = 10000.0                           # ESTIMATE: kick request to the ring in its mode
@@ -2071,7 +2149,7 @@ def stage2(c, P):
 def stage2_results(c, P, plans):
     R = {}
     for n, (name, band, v, rises, tstop) in plans.items():
-        R[n] = inj_results(c, name, band, v, rises, tstop, n)
+        R[n] = inj_results(c, name, band, v, rises, tstop, n, 1e-12 * P["samp_off_ps"])
     lo, hi = R[8], R[12]
     P["inj_f_ghz"] = [lo["f_hz"] / 1e9, hi["f_hz"] / 1e9]
     P["inj_k"] = max(len(lo["a"]), len(hi["a"])) - 1
@@ -2079,6 +2157,10 @@ def stage2_results(c, P, plans):
     P["inj_a"] = pad(lo["a"]) + pad(hi["a"])
     P["inj_b"] = pad(lo["b"]) + pad(hi["b"])
     P["inj_x0"] = [lo["x0"], hi["x0"]]
+    # the sampler with the pulse on: where it reads the crossing's direction (both runs' pulses)
+    x, n_cl, n_fr = samp_pulse_window(lo["decisions"] + hi["decisions"])
+    P["samp_pulse_x"] = x
+    R["samp_pulse"] = {"x": x, "clamped": n_cl, "free": n_fr}
     return R
 
 
@@ -2141,6 +2223,9 @@ MODEL_SV = ["model/sucil_refgen.sv", "model/sucil_plant.sv", "model/sucil_model.
 COLD_ORDERS = range(9)                      # the right port map, the 7 wrong ones, all in phase
 LOSS_FRACS = [k / 8 for k in range(8)]      # where in the reference period a loss starts
 RELOCK_WATCH_NS = 1500.0                    # a loss's watch: a relock not within it counts at it
+TRIM_US = 20.0                              # the relock runs: the background trim acts this long
+                                            # after lock before the codes are held (a step at most
+                                            # every 512 ns: from code 31 to 0 in 16 us)
 R5_POINTS = 24                              # target positions over one output period: one in
                                             # each coarse step, half a step from its edges
 MODEL_TIMEOUT_S = 300
@@ -2237,10 +2322,12 @@ def cold_runs():
 def relock_runs():
     fr = ",".join(f"{f:.4f}" for f in LOSS_FRACS)
     runs = [(f"relock_n{n}", ["logic=rtl", "scenario=relock", f"n={n}", f"seed={50 + n}",
-                              "loss=20", f"watch={RELOCK_WATCH_NS:g}", f"loss_fracs={fr}"])
+                              "loss=20", f"watch={RELOCK_WATCH_NS:g}", f"loss_fracs={fr}",
+                              f"trim_us={TRIM_US:g}"])
             for n in range(8, 13)]
     runs.append(("loss1us_n12", ["logic=rtl", "scenario=relock", "n=12", "seed=77",
-                                 "loss=1000", "watch=3000", "loss_fracs=0.3"]))
+                                 "loss=1000", "watch=3000", "loss_fracs=0.3",
+                                 f"trim_us={TRIM_US:g}"]))
     return runs
 
 
@@ -2283,6 +2370,23 @@ def relock_figures(res):
             raise ModelError(f"{name}: {len(k)} relock figures for {len(LOSS_FRACS)} losses")
         vals += [r[x] for x in k]
     return {"relock_ns": worst(vals), "relock_fails": fails}
+
+
+def trim_figures(res):
+    """After the background trim has acted TRIM_US in lock (the relock runs at N = 8 .. 12):
+    trim_inj_err_ps, the largest |pulse centre - no-shift point|; trim_code_move, the largest
+    change of the DCDL code since lock; trim_ends, runs whose trim asked to pass an end of the
+    range. Absent from a run that did not lock (the row then gets no value)."""
+    rs = [r for name, r in res.items() if name.startswith("relock_n")]
+    if not rs or any(r.get("cold_start_ok", 0) != 1 for r in rs):
+        return {}
+    for r in rs:
+        for k in ("trim_inj_off_ps", "trim_dcdl_lock", "trim_dcdl_end", "trim_end"):
+            if k not in r:
+                raise ModelError(f"a relock run printed no {k}")
+    return {"trim_inj_err_ps": max(abs(r["trim_inj_off_ps"]) for r in rs),
+            "trim_code_move": max(abs(r["trim_dcdl_end"] - r["trim_dcdl_lock"]) for r in rs),
+            "trim_ends": sum(int(r["trim_end"]) for r in rs)}
 
 
 def loop_bw(P, band, vctrl, code, n=12):
@@ -2440,6 +2544,7 @@ def step_params(n, f_hz, kv_hz_v, v0, xfer, x_bal_s, icp_up_a, icp_dn_a, lpf,
         "pmux_a_ps": 80.0, "pmux_b_ps": 69.0, "div_ps": d["div_ps"],
         "div_ratio": list(range(16)), "fcnt_ps": 45.0, "samp_off_ps": 0.0,
         "samp_cq_ps": 70.0, "snap_cq_ps": SNAP_CQ_PS, "pfd_rst_ps": pfd_rst_s * 1e12,
+        "samp_pulse_x": 0.0,                # the step runs hold the codes: no decision is read
         "pfd_det_ps": 1e6, "pfd_own_ps": 40.0, "pfd_q0_fc": pfd_q0_c * 1e15,
         "cp_v_v": cp_v, "cp_iup_ua": iup * 4, "cp_idn_ua": idn * 4, "cp_leak_na": leak_a * 1e9,
         "lpf_r_ohm": r, "lpf_c1_f": c1, "lpf_c2_f": c2, "lpf_pre_tau_ps": 1000.0,
@@ -2691,6 +2796,7 @@ def typed_tt():
         "div_ratio": list(range(16)),                       # div bench: 8 .. 12 right
         "fcnt_ps": 30.0,                                    # ESTIMATE
         "samp_off_ps": 0.027, "samp_cq_ps": 64.6,           # sampler bench tt
+        "samp_pulse_x": 0.1977,                             # model bench tt (run mB_tt)
         "snap_cq_ps": 40.0,                                 # ESTIMATE
         "pfd_rst_ps": 51.3, "pfd_det_ps": 102.1, "pfd_own_ps": 41.5,  # pfd bench tt
         "pfd_q0_fc": 0.085,                                 # pfd bench tt
@@ -2737,6 +2843,7 @@ def model_stage(c, P, path, log=print):
                                          and r.get("cold_start_ok", 0) != 1) for n in range(8, 13)}
     rl = run_models(exe, path, relock_runs(), wd)
     F.update(relock_figures(rl))
+    F.update(trim_figures(rl))
     l1 = rl["loss1us_n12"]
     F["loss1us_relock_ns"] = l1.get("relock_ns_f0", 3000.0)
     F["loss1us_locked"] = l1.get("relock_locked_f0", 0)
@@ -2803,11 +2910,14 @@ def figure_lines(F, R):
                 f"inj_n{n}_fit_resid_ps = {r['resid'] * r['half'] * 1e12:.3f}",
                 f"inj_n{n}_lock_points = {r['zeros_fit']}",
                 f"inj_n{n}_lock_points_samples = {r['zeros_samples']}"]
+    sp = R["samp_pulse"]
+    out += [f"samp_pulse_x = {sp['x']:.4f}", f"samp_pulse_clamped = {sp['clamped']}",
+            f"samp_pulse_free = {sp['free']}"]
     for k in ("cold_start_us", "cold_start_fails", "cold_nudges_max", "relock_ns", "loss1us_relock_ns",
               "loss1us_locked", "r5_residual_ps_n8", "r5_fails_n8", "r5_residual_ps_n12",
               "r5_fails_n12", "lock_inj_off_ps_n12", "lock_bal_ps_n12", "loop_bw_mhz",
               "loop_pm_deg", "loop_icp_ua", "loop_kv_ghz_v", "loop_icp_code", "loop_gain_g",
-              "loop_band",
+              "loop_band", "trim_inj_err_ps", "trim_code_move", "trim_ends",
               "sel_unsafe", "mux_runts", "relock_fails"):
         if k in F:
             v = F[k]

@@ -224,9 +224,11 @@ module logic_tb;
   // the loop in lock, watched for 1 us (250 reference cycles):
   //  - output cycles in each reference cycle: N (the divider never slips)
   //  - drift of the ring against its PFD balance over the last 10 cycles: 2 ps at most
-  //  - the background trim (trim = 1): the sampler reads both signs (samp sits on the
-  //    crossing, within the trim's reach) and the DCDL code stays within 3 steps, never at an
-  //    end of its range; with the code forced (trim = 0) it does not move
+  //  - the background trim (trim = 1): the sampler reads both signs at the edges whose pulse
+  //    the trim withholds (samp sits on the crossing, within the trim's reach; a decision made
+  //    inside a pulse reads the switch's hold of stage 1 and is not counted) and the DCDL code
+  //    stays within 3 steps, never at an end of its range; with the code forced (trim = 0) it
+  //    does not move
   //  - injection pulses reach the ring
   // Printed beside them: how far samp lies from the crossing before the pulse acts, and how far
   // the pulse lies from the no-shift point (pgen's timing, design review R16: the loop bench's
@@ -248,7 +250,9 @@ module logic_tb;
         if (obs_bal_err > bmax) bmax = obs_bal_err;
       end
       ph_prev = obs_ref_phase;
-      if (samp_q) q1++; else q0++;
+      if (!u_plant.samp_q_pulsed) begin
+        if (samp_q) q1++; else q0++;
+      end
       if (dcdl < cmin) cmin = dcdl;
       if (dcdl > cmax) cmax = dcdl;
     end
@@ -259,7 +263,7 @@ module logic_tb;
     check(bmax - bmin <= 2.0, $sformatf("%s: drift %.2f ps over 10 reference cycles (2 ps)",
                                         tag, bmax - bmin));
     if (trim) begin
-      check(q1 > 0 && q0 > 0, $sformatf("%s: the sampler read %0d ones and %0d zeros in 1 us: samp is off the crossing",
+      check(q1 > 0 && q0 > 0, $sformatf("%s: the sampler read %0d ones and %0d zeros with no pulse in 1 us: samp is off the crossing",
                                         tag, q1, q0));
       check(cmax - cmin <= 3 && cmin != 5'd0 && cmax != 5'd31,
             $sformatf("%s: DCDL code between %0d and %0d in 1 us (the trim at an end of its range, or moving)",
@@ -268,7 +272,7 @@ module logic_tb;
       check(cmax == cmin, $sformatf("%s: forced DCDL code moved (%0d..%0d)", tag, cmin, cmax));
     end
     check(obs_pulses > pulses0, $sformatf("%s: no injection pulse reached the ring", tag));
-    $display("  %s: %s: drift %.3f ps, sampler %0d/%0d ones, DCDL %0d..%0d, samp %.2f ps from the crossing before the pulse, pulse %.2f ps from the no-shift point, band %0d sel %0d icp %0d, f(vctrl) %.5f GHz",
+    $display("  %s: %s: drift %.3f ps, sampler %0d/%0d ones with no pulse, DCDL %0d..%0d, samp %.2f ps from the crossing before the pulse, pulse %.2f ps from the no-shift point, band %0d sel %0d icp %0d, f(vctrl) %.5f GHz",
              case_name, tag, bmax - bmin, q1, q1 + q0, cmin, cmax, samp_err, obs_inj_off, band,
              sel, icp, obs_f_ghz);
   endtask
@@ -461,6 +465,36 @@ module logic_tb;
                r[12:11], sel, t_lock * 1e-3, search_err_ps);
       if (locked) begin #(3000000.0); check_lock_quality(12, "lag_slow"); check_common("lag_slow"); end
       reg_write(4'h3, {2'd0, 6'd24, 3'd0, 5'd0});
+    end
+
+    // The background trim over 20 us in lock at N = 8 and 12 (failure note "logic: in lock the
+    // background trim walked the DCDL code to 0"): its samples are taken at edges whose pulse
+    // is withheld, so the code holds where the search left it: it moves by at most 2 steps,
+    // INFO.trim_end stays clear, the pulse stands within 3 ps of its no-shift point after the
+    // 20 us, and the lock's quality holds (check_lock_quality over the last microsecond)
+    if (want("trim_hold")) begin
+      int nn [2] = '{8, 12};
+      logic [4:0] c0;
+      for (int i = 0; i < 2; i++) begin
+        defaults();
+        start_case("trim_hold", nn[i], 40 + i, 4'd0, 4000.0);
+        if (i > 0) cases--;
+        wait_done(6000.0, t_ns);
+        check(locked, $sformatf("N = %0d: no lock", nn[i]));
+        if (!locked) continue;
+        c0 = dcdl;
+        #(19000000.0);
+        check_lock_quality(nn[i], $sformatf("N = %0d, 19 to 20 us after lock", nn[i]));
+        reg_read(4'hD, r);
+        check(!r[13], $sformatf("N = %0d: INFO.trim_end set", nn[i]));
+        check(int'(dcdl) - int'(c0) <= 2 && int'(c0) - int'(dcdl) <= 2,
+              $sformatf("N = %0d: DCDL code %0d at lock, %0d 20 us later", nn[i], c0, dcdl));
+        check(obs_inj_off <= 3.0 && obs_inj_off >= -3.0,
+              $sformatf("N = %0d: pulse %.2f ps from its no-shift point 20 us after lock (3 ps)",
+                        nn[i], obs_inj_off));
+        $display("  trim_hold: N = %0d: DCDL code %0d at lock, %0d 20 us later, pulse %.2f ps from the no-shift point",
+                 nn[i], c0, dcdl, obs_inj_off);
+      end
     end
 
     // 6-7. a calibration that can't succeed: no band brackets N x fref
@@ -713,6 +747,7 @@ module logic_tb;
     real t0, t_lock_ns, t_phase, fin;
     real tb_t [300], tb_b [300];
     logic [15:0] r;
+    logic inj_seen;
     int k;
     t0 = $realtime;
     t_lock_ns = -1.0;
@@ -726,9 +761,13 @@ module logic_tb;
     for (k = 0; k < 300; k++)
       if (tb_b[k] - fin > 2.0 || fin - tb_b[k] > 2.0) t_phase = tb_t[k] - t0;
     while (!locked && ($realtime - t0) < tmax_ns * 1e3) #(1000.0);
-    check(locked && lim_en && inj_en && cp_en,
-          $sformatf("%s: not back in lock in %.0f ns (locked %0d lim_en %0d inj_en %0d)", tag,
-                    tmax_ns, locked, lim_en, inj_en));
+    // injection on: in lock the background trim withholds the pulse at two edges in 16, so
+    // inj_en is watched over three reference cycles
+    inj_seen = inj_en;
+    repeat (3) begin @(obs_ref_tick); inj_seen |= inj_en; end
+    check(locked && lim_en && inj_seen && cp_en,
+          $sformatf("%s: not back in lock in %.0f ns (locked %0d lim_en %0d inj_en seen %0d)", tag,
+                    tmax_ns, locked, lim_en, inj_seen));
     reg_read(4'hB, r);
     check(int'(r[15:8]) > ev0, $sformatf("%s: no recovery counted", tag));
     $display("  %s: %s: locked again %.1f ns, phase within 2 ps of its value 1.2 us on %.1f ns after the reference returned",

@@ -62,6 +62,11 @@ PGEN_HALF_PS = 0.522
 # the waveform this long after samp's edge (near 2.0 GHz, a scratch run of the same deck with
 # nsel = 8: -9.44 ps; the model takes one figure)
 TRIM_FLIP_SAMP_PS = -9.491
+# ---- sampler with the pulse on: `signoff sim signoff/sucil.toml model --corner tt --out
+# build/mB_tt` (model bench, its injection runs at N = 12 and 8: samp_pulse_x): a decision made
+# inside a pulse centred within this many half periods of a stage-1 crossing reads that
+# crossing's direction, not the ring's sign (5 such decisions, 3 farther out that read the ring)
+SAMP_PULSE_X = 0.1977
 # ---- PFD: `signoff sim signoff/sucil.toml pfd --corner tt` (pfd bench, doc/loop-design.md):
 # reset pulse at 0 ps, limiter detection (DN side, the later), limiter's own delay, net charge
 PFD = {"pfd_rst_ps": 54.0, "pfd_det_ps": 91.3, "pfd_own_ps": 17.4, "pfd_q0_fc": 0.017}
@@ -137,6 +142,7 @@ def params():
     p["pgen_half_ps"] = PGEN_HALF_PS
     p["pgen_width_ps"] = INJ[12][4]
     p["samp_off_ps"] = -TRIM_FLIP_SAMP_PS
+    p["samp_pulse_x"] = SAMP_PULSE_X
     p.update(PFD)
     p["cp_v_v"] = list(CP_V)
     p["cp_iup_ua"] = [i for c in range(4) for i in CP_IUP[c]]
@@ -166,7 +172,8 @@ def params():
         f"rings: osc bench tt (run osc_tt_D), 80 tuning points, fit_ring(deg=3, 'bits'), largest "
         f"residual {rep['max_rel_err'] * 100:.2f} % of f",
         "pgen: pgen bench tt (centre), inj bench tt (samp against the centre in place, width);",
-        "sampler: trim bench tt (decision 9.49 ps after samp's edge); injection: inj bench tt",
+        "sampler: trim bench tt (decision 9.49 ps after samp's edge), with the pulse on: model",
+        "bench tt (run mB_tt, samp_pulse_x); injection: inj bench tt",
         "(no-shift point -4.55 / -4.79 ps from the crossing, beta 0.315 / 0.310 at N = 12 / 8);",
         "PFD: pfd bench tt; pump: cp bench tt (codes 0 .. 3); preset: pregen bench tt;",
         "kick_ps: ESTIMATE; refbuf, DCDL, phase buffer, pmux, divider, fcnt, sampler clock to q,",

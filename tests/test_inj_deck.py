@@ -43,15 +43,18 @@ def deck(period, ph1=60.0, ph2=120.0, samp=True, tend=4e-9):
     return "\n".join(lines) + "\n"
 
 
-def run(tmp_path, **kw):
-    p = tmp_path / "runr.sp"
-    p.write_text(deck(**kw))
+def ngspice(tmp_path, name, text, ok_pattern):
+    """Runs the deck text in ngspice; (the ok line's match, the ERROR line's match, the output)."""
+    p = tmp_path / name
+    p.write_text(text)
     r = subprocess.run(["ngspice", "-b", str(p)], capture_output=True, text=True, timeout=120,
                        cwd=tmp_path)
     out = r.stdout + r.stderr
-    ok = re.search(r"RUNR_OK tper=(\S+) ph1=(\S+) ph2=(\S+)", out)
-    err = re.search(r"ERROR: (.*)", out)
-    return ok, err, out
+    return re.search(ok_pattern, out), re.search(r"ERROR: (.*)", out), out
+
+
+def run(tmp_path, **kw):
+    return ngspice(tmp_path, "runr.sp", deck(**kw), r"RUNR_OK tper=(\S+) ph1=(\S+) ph2=(\S+)")
 
 
 def test_on_target_gives_period_and_phases(tmp_path):
@@ -99,3 +102,60 @@ def test_too_few_crossings_fail(tmp_path):
     # a run that ends before the fifth period: the measure must fail, never pass
     ok, err, out = run(tmp_path, period=TN, tend=2.6e-9)
     assert not ok and err and "crossings not measured" in err.group(1), out
+
+
+# ---- the sampler block (q with the pulse on and withheld, N = 12) ----
+
+def sampler_block():
+    text = open(DECK).read()
+    m = re.search(r"\n        tran \$v_tstep \$&tend\n(        let ts = -1\n.*?)\n        setplot const\n"
+                  r"        let m = m \+ 1\n", text, re.S)
+    assert m, "benches/inj.sp: the sampler block not found"
+    return m.group(1)
+
+
+def sampler_deck(m, q_level, samp=True, pulse=True):
+    """samp rising at 1.31 ns, q moving to q_level at 1.41 ns, gb low from 1.34 to 1.42 ns
+    (centre 1.38 ns) when pulse; the undisturbed crossing tc0 at 1.30 ns; placement j = 2."""
+    lines = ["* inj bench sampler block on sources",
+             "Vs samp 0 " + ("PWL(0 0 1.30n 0 1.32n 0.7)" if samp else "0"),
+             f"Vq q 0 PWL(0 0 1.40n 0 1.42n {q_level})",
+             "Vg gb 0 " + ("PWL(0 0.7 1.33n 0.7 1.35n 0 1.41n 0 1.43n 0.7)" if pulse else "0.7"),
+             ".control", "set num_threads=1", "setplot const",
+             "let tab_qe = vector(5)*0", "let tab_qon = vector(5)*0 - 1",
+             "let tab_qoff = vector(5)*0 - 1", "let j = 2", f"let m = {m}", 'set v_j = "2"',
+             "let vh = 0.35", 'set v_vh = "$&vh"', "let tc0 = 1.30e-9", 'set v_tc0 = "$&tc0"',
+             "tran 0.5p 1.7n"]
+    lines += sampler_block().splitlines()
+    lines += ["setplot const", "let a = tab_qe[2]", "let b = tab_qon[2]", "let c = tab_qoff[2]",
+              'echo "QRES qe=$&a qon=$&b qoff=$&c"', "quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_sampler(tmp_path, *a, **kw):
+    return ngspice(tmp_path, "samp.sp", sampler_deck(*a, **kw),
+                   r"QRES qe=(\S+) qon=(\S+) qoff=(\S+)")
+
+
+def test_sampler_block_pulse_on_reads_q_and_placement(tmp_path):
+    ok, err, out = run_sampler(tmp_path, 1, 0.7)
+    assert ok and not err, out
+    qe, qon, qoff = map(float, ok.groups())
+    assert qe == pytest.approx(80e-12, abs=1e-12)        # centre 1.38 ns less tc0 1.30 ns
+    assert (qon, qoff) == (1.0, -1.0)                    # only the pulse-on entry written
+
+
+def test_sampler_block_pulse_withheld_reads_q(tmp_path):
+    ok, err, out = run_sampler(tmp_path, 0, 0.0, pulse=False)
+    assert ok and not err, out
+    qe, qon, qoff = map(float, ok.groups())
+    assert (qon, qoff) == (-1.0, 0.0)
+
+
+def test_sampler_block_refuses_undecided_q_missing_samp_and_pulse(tmp_path):
+    ok, err, out = run_sampler(tmp_path, 1, 0.35)
+    assert not ok and err and "undecided" in err.group(1), out
+    ok, err, out = run_sampler(tmp_path, 0, 0.7, samp=False)
+    assert not ok and err and "no samp edge" in err.group(1), out
+    ok, err, out = run_sampler(tmp_path, 1, 0.7, pulse=False)
+    assert not ok and err and "no pulse at gb" in err.group(1), out

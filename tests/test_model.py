@@ -778,3 +778,85 @@ def test_bench_prints_the_block_figures_and_stops_on_a_divider_slip(monkeypatch,
     out = capsys.readouterr().out
     assert "div_ratios_ok = 3" in out and "dcdl_range_ps = 30.0000" in out
     assert "cold_start_us" not in out and "stopped after its divider deck" in out
+
+
+# ---- the sampler's decision with the pulse on (pulse_decisions, samp_pulse_window) ----
+
+def _decision_run(pulses, T=1 / 3e9, vdd=0.7, samp_lead=6e-12, width=80e-12, q_mid=False,
+                  no_samp_for=None):
+    """A ring's stage 1 as a sine of period T (rising crossings at k T), and for each pulse
+    (centre, q): gb low for `width` around the centre, samp rising samp_lead before it, q
+    stepping to its value 50 ps after samp (mid-level for q_mid)."""
+    dt = 0.5e-12
+    t = np.arange(0, 8e-9, dt)
+    diff = 0.2 * np.sin(2 * np.pi * t / T)
+    gb = np.full_like(t, vdd)
+    samp = np.zeros_like(t)
+    q = np.zeros_like(t)
+    for i, (c, qv) in enumerate(pulses):
+        gb[(t > c - width / 2) & (t < c + width / 2)] = 0.0
+        if i != no_samp_for:
+            s = c - samp_lead
+            samp[(t > s) & (t < s + 100e-12)] = vdd
+        level = 0.5 * vdd if q_mid else (vdd if qv else 0.0)
+        q[t > c - samp_lead + 50e-12] = level
+    zr = M.M.crossings(t, diff, 0.0, "rise")
+    zc = np.sort(np.concatenate([zr, M.M.crossings(t, diff, 0.0, "fall")]))
+    cs, ws = M.pulse_centres(t, gb, vdd)
+    return t, samp, q, zr, zc, cs, ws, T / 2
+
+
+def test_pulse_decisions_known_answer():
+    T = 1 / 3e9
+    # pulse A 20 ps before a rising crossing (at 3 T), read 1: inside the pulse the decision
+    # (samp + 9 ps, 17 ps before the crossing) would read 0 on the undisturbed ring
+    # pulse B 20 ps before a falling crossing (at 9.5 T), read 0; undisturbed 1
+    # pulse C 15 ps after a rising crossing (at 15 T), read 1, as the ring would
+    pulses = [(3 * T - 20e-12, 1), (9.5 * T - 20e-12, 0), (15 * T + 15e-12, 1)]
+    t, samp, q, zr, zc, cs, ws, half = _decision_run(pulses)
+    d = M.pulse_decisions(t, samp, q, zr, zc, cs, ws, half, 9e-12, 0.7)
+    assert len(d) == 3
+    assert d[0]["x"] == pytest.approx(-20e-12 / half, abs=0.01)
+    assert d[0]["rising"] and d[0]["inside"] and d[0]["q"] and not d[0]["q_free"]
+    assert d[1]["x"] == pytest.approx(-20e-12 / half, abs=0.01)
+    assert not d[1]["rising"] and not d[1]["q"] and d[1]["q_free"]
+    assert d[2]["x"] == pytest.approx(15e-12 / half, abs=0.01)
+    assert d[2]["rising"] and d[2]["q"] and d[2]["q_free"]
+    # a decision instant far past the pulse's end is not inside it
+    d = M.pulse_decisions(t, samp, q, zr, zc, cs, ws, half, 60e-12, 0.7)
+    assert not any(x["inside"] for x in d)
+
+
+def test_pulse_decisions_refuse_undecided_q_and_missing_samp():
+    T = 1 / 3e9
+    pulses = [(3 * T - 20e-12, 1), (9.5 * T - 20e-12, 0)]
+    with pytest.raises(M.ModelError, match="undecided"):
+        M.pulse_decisions(*_decision_run(pulses, q_mid=True), 9e-12, 0.7)
+    with pytest.raises(M.ModelError, match="no samp edge"):
+        M.pulse_decisions(*_decision_run(pulses, no_samp_for=1), 9e-12, 0.7)
+
+
+def _dec(x, rising, q, q_free, inside=True):
+    return {"x": x, "rising": rising, "inside": inside, "q": q, "q_free": q_free}
+
+
+def test_samp_pulse_window_known_answer_both_orders():
+    recs = [_dec(-0.14, True, True, False),      # clamped (reads the rising crossing)
+            _dec(-0.08, False, False, True),     # clamped (falling)
+            _dec(-0.25, True, False, False),     # free: reads the ring, not the crossing
+            _dec(-0.31, False, True, True),      # free
+            _dec(0.10, True, True, True),        # the two readings agree: tells nothing
+            _dec(-0.40, True, True, False, inside=False)]   # outside the pulse: not counted
+    for order in (recs, recs[::-1]):
+        x, cl, fr = M.samp_pulse_window(order)
+        assert (cl, fr) == (2, 2)
+        assert x == pytest.approx(0.5 * (0.14 + 0.25))
+
+
+def test_samp_pulse_window_none_clamped_and_no_single_window():
+    x, cl, fr = M.samp_pulse_window([_dec(-0.1, True, False, False)])
+    assert (x, cl, fr) == (0.0, 0, 1)
+    x, cl, fr = M.samp_pulse_window([_dec(-0.12, True, True, False)])
+    assert (x, cl, fr) == (pytest.approx(0.12), 1, 0)
+    with pytest.raises(M.ModelError, match="no single window"):
+        M.samp_pulse_window([_dec(-0.2, True, True, False), _dec(-0.1, False, True, True)])

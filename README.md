@@ -58,15 +58,16 @@ named), R +15 %, C +10 %; ff 0.735 V -40 C, R -15 %, C -10 %.
 | dcdl_range (ps) | >= 20.9 | 31.4 | 40.7 | 26.3 | schematic, model bench | met |
 | divider_ratios (of 8 to 12) | 5 | 5 | 5 | 5 | schematic, model bench | met |
 | cold_start (us) | <= 3 | 2.416 | 2.804 | 2.284 | model (RTL as the logic) | met |
-| relock after 20 ns (ns) | <= 200 | 56 | 264 (N = 8) | 52 | model | missed at ss, pending |
+| relock after 20 ns, 20 us into lock with the trim acting, then codes held (ns) | <= 200 | 52 | 240 (N = 8) | 52 | model | missed at ss, pending |
 | loop_bandwidth (own row, MHz) | 4 to 6 | 5.70 | 5.52 | 4.63 | model | met |
+| inj_after_trim (own row): pulse against its no-shift point 20 us into lock, worst over N = 8 to 12 (ps) | <= 3 | 7.00 (N = 12: 3.38) | 17.32 (N = 12: 10.88) | 5.71 (N = 12: 4.88) | model | missed at every corner, pending |
 | logic_bench failures; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 22; 1 | | | logic bench (RTL in Verilator around the model) | met |
 | reset_known: unknown output bits | 0 | 0 | | | reset test (Icarus) | met |
 | lock drift over the last 10 reference cycles (ps; lock_typical, lock_corners) | <= 2 | 0.827 | 0.534 (t6_ss) | 0.524 (t7_ff) | stand-ins and schematic, the settling run | met at tt in CI; ss, ff pending (not in CI) |
 | output cycles a reference cycle, the 10 after a 25 ps step (count_typical, count_corners) | 12 | 12 and 12 | 12 and 12 (t6_ss) | 12 and 12 (t7_ff) | schematic, whole deck (lstep) | met at tt in CI |
 | start error of the settling run (ps) | >= 20 | 29.81 | 28.72 (t6_ss) | 29.20 (t7_ff) | stand-ins and schematic, the settling run | met at tt in CI |
 | reference spur, auxiliary ring (dBc); main ring; main ring as P implies | <= -35 | -39.59; -35.99; -54.79 (3.61 dB apart) | -36.55; -32.64 (t6_ss) | -41.95; -37.26; -62.43 (t7_ff) | schematic, whole deck in lock at 100 points a cycle | met at every corner; the stretch row's 8 dB apart missed |
-| injection timing error at the PFD's balance (ps) | <= 3 | 3.97 (P -0.70 to -0.53 ps a pulse, beta 0.29) | no value (the reading fails its line check) | 2.45 (t7_ff) | schematic, whole deck in lock (P / beta + x_code - x, beta stepped on transistors) | missed at tt, no value at ss, pending |
+| injection timing error at the PFD's balance (ps) | <= 3 | 3.97 (P -0.70 to -0.53 ps a pulse, beta 0.29) | missed: 4.42 ps at N = 12 by the in-place trim and inj benches; the in-lock reading fails its line check | 2.45 (t7_ff) | schematic, whole deck in lock (P / beta + x_code - x, beta stepped on transistors) | missed at tt, no value at ss, pending |
 | power from the IP supply at 3.0 GHz (mW) | <= 12 | 2.02 | 1.85 (t6_ss) | 3.30 (t7_ff) | schematic, whole deck in lock | met |
 | model against transistors on a 25 ps reference step (% of the start error) | <= 20 | 29.55 (injection off 8.60) | 42.99 (t6_ss) | 19.31 (t7_ff) | model and schematic | missed at tt and ss, pending |
 | jitter: random jitter 10 kHz to 40 MHz at 3.0 GHz (ps; row at ss; jitter_stretch 3 ps every corner) | <= 4 | 1.369 | 1.909 | 0.991 | ESTIMATE (ISF and .noise on the schematic), jitter bench | met |
@@ -119,8 +120,8 @@ corners and holds each figure to the specification's limits, which live in
 to them in signoff/sucil.toml. Its last line is the verdict: only **SIGNOFF PASS** is signed off.
 Today the run ends **SIGNOFF OPEN**: everything that fails stands in `signoff/pending` with its
 reason, and CI (`.ci/run`) prints that list. It is not a release: rows of the specification are
-still missed (the phases' spacing at every corner; the injection timing and the model's
-agreement at tt; the slow corner's relock; the loop rows at ss and ff, which `signoff run` does
+still missed (the phases' spacing at every corner; the injection timing at tt and ss; the
+model's agreement at tt; the slow corner's relock; the project's row inj_after_trim; the loop rows at ss and ff, which `signoff run` does
 not reach: the loop bench runs at tt only, for its cost) or not built (the logic's flow, the
 doubled wire load).
 

@@ -38,7 +38,8 @@ out, with locked and cal_fail. Registers, sequence and timing: doc/logic.md.
 Reset and preset; band search (at 0.45 vdd for N >= 11 and 0.51 vdd for N <= 10); kicks through
 kicksync and the order check; the oscillator's gain and the pump-current code; frequency
 acquisition on the pump; coarse phase choice from one phsnap reading; DCDL search on the
-sampler; injection on, then background trim; lock; on a loss of the reference or a limiter trip,
+sampler; injection on, then background trim (its samples at two reference edges in 16 whose
+pulse is withheld, so that the sampler reads the ring's own crossing); lock; on a loss of the reference or a limiter trip,
 recovery (injection and limiter off, PFD reset when the reference is back, pump, then injection
 and limiter). cal_fail with pump and injection off when no band brackets N x 250 MHz, the order
 stays wrong after three kicks, or the sampler never flips. Overrides for every code by register.
@@ -73,8 +74,9 @@ crossings (slow and cold, fast and hot at low supply, passives against devices):
 | band the logic chose at N = 12; pump code; Icp (uA); Kv (GHz/V) | | 3; 2; 46.4; 9.71 | 0; 3; 55.6; 6.99 | 12; 1; 39.2; 10.37 | model with the RTL; schematic figures |
 | tracking-loop bandwidth (MHz; own row 4 to 6); phase margin (deg) | | 5.70; 62.5 | 5.52; 61.4 | 4.63; 61.4 | calculation on the fit |
 | cold start, worst over N = 8 to 12, start phases and port maps (us) | <= 3 | 2.416 | 2.804 | 2.284 | model with the RTL |
-| relock after a 20 ns loss, codes held (ns) | <= 200 | 56 | 264 (missed, N = 8) | 52 | model with the RTL |
-| relock after a 1 us loss (second review case 2; ns) | | 863 | 1343 | 1047 | model with the RTL |
+| relock after a 20 ns loss, 20 us into lock with the trim acting, then codes held (ns) | <= 200 | 52 | 240 (missed, N = 8) | 52 | model with the RTL |
+| relock after a 1 us loss (second review case 2; ns) | | 671 | 1343 | 1047 | model with the RTL |
+| injection pulse against its no-shift point 20 us into lock, worst over N = 8 to 12 (ps; own row inj_after_trim); DCDL code's largest move in that time (steps) | <= 3 | 7.00 (missed); 1 | 17.32 (missed); 1 | 5.71 (missed); 1 | model with the RTL |
 | selection changes in the multiplexer's unsafe window; runts | 0 | 0; 0 | 0; 0 | 0; 0 | model |
 | CPU of the bench (s) | | 695 | 721 | 864 | |
 
@@ -108,7 +110,7 @@ transistors.
 | lock drift over the settling run's last 10 reference cycles (ps) | <= 2 | 0.827 | 0.534 | 0.524 |
 | output cycles a reference cycle, the 10 after the step (whole deck) | 12 | 12, 12 | 12, 12 | 12, 12 |
 | reference spur, auxiliary ring; main ring (dBc); the main spur that P implies | <= -35 | -39.59; -35.99; -54.79 | -36.55; -32.64; (no reading) | -41.95; -37.26; -62.43 |
-| injection timing error (ps); P a pulse (ps); beta up / down | <= 3 | 3.97 (missed); -0.70 to -0.53; 0.300 / 0.280 | no value (the reading fails its line check) | 2.45; -0.38 to -0.18; 0.270 / 0.277 |
+| injection timing error (ps); P a pulse (ps); beta up / down | <= 3 | 3.97 (missed); -0.70 to -0.53; 0.300 / 0.280 | missed: 4.42 ps at N = 12 by the in-place trim and inj benches; the in-lock reading fails its line check | 2.45; -0.38 to -0.18; 0.270 / 0.277 |
 | correction: the output's move over ten edges after a 25 ps later reference (ps) | | +25.08 | +23.29 | +25.11 |
 | injection-off step: vctrl's move over ten edges (mV, the right way) | | +0.114 | (not run) | (not run) |
 | model against transistors, injection on (ten edges); injection off (20 edges) (% of the start error) | <= 20 | 29.55 (missed); 8.60 | 42.99 (missed) | 19.31 |
@@ -177,6 +179,8 @@ signoff/pending lists every open item with its reason; the main ones: the phases
 (about four times its limit at every corner); the injection timing at tt (3.97 ps: the trim aims
 at the crossing, not at the point where a pulse moves nothing) and at ss; the model's agreement
 at tt and ss (its injection, fitted on the ring deck, is about twice beta stepped in the loop);
-the slow corner's relock (264 ns at N = 8); the loop at ss and ff, which `signoff run` does not
+the slow corner's relock (240 ns at N = 8); the pulse against its no-shift point 20 us into
+lock in the model (row inj_after_trim: 7.0 / 17.3 / 5.7 ps, the same cause as the injection
+timing); the loop at ss and ff, which `signoff run` does not
 reach for its cost; the oscillator and model benches' cost; the logic's OpenROAD flow; the
 doubled-wire-load report.

@@ -194,6 +194,27 @@ ring 1 at 59.9 and ring 2 at 119.7 to 119.9 degrees.
 - The whole-curve plot (doc/plots/inj_shift.png) and the other figures of this section above this
   table are still those before the rings' load change.
 
+### The sampler with the pulse on (inj bench)
+
+The logic's background trim reads the sampler in lock, where the sampler's decision (7 to 14 ps
+after samp, samp 4 to 8 ps before the pulse centre) falls inside the pulse. The inj bench's ten
+runs at N = 12 (`signoff sim benches/blocks.toml inj --corner tt --out build/inj_tt`, schematic;
+the same run printed the N = 12 figures of the table above: 2.884 GHz, no-shift point -5.85 ps,
+beta 0.331, and at N = 8 2.033 GHz, width 78.8 ps, no-shift point -5.72 ps, samp's edge there
+-11.41 ps, beta 0.339):
+
+| pulse centre against the undisturbed rising crossing (ps) | -24.9 | -10.0 | 0.0 | +9.9 | +24.8 |
+|---|---|---|---|---|---|
+| q with the pulse on | 1 | 1 | 1 | 1 | 1 |
+| q with the pulse withheld (en low) | 0 | 0 | 1 | 1 | 1 |
+
+With the pulse on the sampler reads 1 wherever the pulse stands: the injection switch holds
+stage 1 at the sign of the transition under way. With it withheld it flips between -10 and 0 ps,
+where the trim bench's aperture puts the flip. The logic therefore takes the trim's samples at
+edges whose pulse it withholds (doc/logic.md, "Background trim"; failure note "logic: in lock
+the background trim walked the DCDL code to 0"). At ss and ff the bench was not run for this;
+the model bench's injection runs show the same at every corner (doc/model.md, samp_pulse_x).
+
 ## Pulse width (R20): ending the pulse from a ring phase, considered and not done
 
 The width is twelve inverter delays: 78.6 ps at tt, 110 at ss, 57.6 at ff, 0.24 / 0.34 / 0.18 of

@@ -48,7 +48,7 @@ seeded start phase, a wrong port map at start).
 | DLO, DHI | the sampler read at both ends of the DCDL's range (code 0, samp_half 0; code 31, samp_half 1), first half-way through each settle (the early end checks: the DCDL moves only samp, so the loop settles on meanwhile), then at its end unless the early checks saw the flip. A flip lies between them: the SAR follows the settle. No flip: the crossing lies outside (the phsnap lag that snap_lag stands for is off at this corner, or the coarse choice rounded the other way), or the sampler is stuck (R19); the selection is nudged one step the way the sign points at once and settles half of SETTLE, with its own early checks; the range (26 to 41 ps) is longer than a step, so a nudge decided half-way is never wrong by more than a step. At most three nudges in one direction: no flip at the end of a settle after three, or a change of direction there, is cal_fail (cause 4); a sign the wrong way round at both ends there is cal_fail (cause 5) | 2 decisions of 6 cycles | 48 ns, inside the settle |
 | SAR | 5 decisions, each at samp_half 1: successive approximation to the nearest code | 5 x 6 | 120 ns |
 | INJ | injection on; lock when 16 readings in a row agree within one step (else cal_fail, cause 6, after 256 cycles) | 16 | 64 ns |
-| LOCKED | lim_en on; background trim; loss, trip and lock monitors | | |
+| LOCKED | lim_en on; background trim (its samples at two edges in 16 whose pulse is withheld); loss, trip and lock monitors | | |
 | RECOVER | see "Loss, trip and recovery" | | |
 | FAIL | cal_fail: pump, injection and limiter off, pre high, PFD in reset, until a restart or a reset | | |
 
@@ -95,33 +95,36 @@ part), which runs this RTL.
 
 ### Model bench at the three corners
 
-`signoff sim signoff/sucil.toml model --corner C --out build/mU_C` (the bench as committed, the
-merged netlists, this RTL at commit 946fc36; the plant measured on the schematic in the same run; the figures are
-the model's):
+`signoff sim signoff/sucil.toml model --corner C --out build/mA_C` (the bench as committed with
+this RTL, whose trim takes its samples at edges with the pulse withheld; the plant measured on
+the schematic in the same run, its sampler reading the crossing's direction inside a pulse as
+the bench's own injection runs show; the figures are the model's):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | cold_start_us (row cold_start, <= 3): worst over 45 starts; by N = 8 / 9 / 10 / 11 / 12 (us) | 2.416: 2.228 / 2.416 / 2.344 / 2.392 / 2.224 | 2.804: 2.456 / 2.760 / 2.804 / 2.748 / 2.732 | 2.284: 2.236 / 2.120 / 2.196 / 2.284 / 2.280 |
 | starts without lock; starts with one nudge (none needed two) | 0; 0 | 0; 2 | 0; 36 |
-| relock_ns (row relock, <= 200): worst over 8 loss starts, by N = 8 / 9 / 10 / 11 / 12 (ns) | 56: 52 / 52 / 56 / 36 / 36 | 264: 264 / 88 / 56 / 88 / 172 | 52: 52 / 52 / 52 / 52 / 52 |
-| 1 us loss (second review case 2), N = 12: relocked, time (ns) | yes, 862.8 | yes, 1342.8 | yes, 1046.8 |
+| relock_ns (row relock, <= 200): worst over 8 loss starts, 20 us after lock, by N = 8 / 9 / 10 / 11 / 12 (ns) | 52: 52 / 48 / 48 / 36 / 48 | 240: 240 / 52 / 56 / 88 / 172 | 52: 52 / 52 / 52 / 52 / 52 |
+| 1 us loss (second review case 2), N = 12: relocked, time (ns) | yes, 670.8 | yes, 1342.8 | yes, 1046.8 |
 | loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin (deg) | 5.70; 62.5 | 5.52; 61.4 | 4.63; 61.4 |
 | pump code the logic chose (gain G it read) at the N = 12 start; Icp; Kv there | 2 (13); 46.4 uA; 9.71 GHz/V | 3 (9); 55.6 uA; 6.99 GHz/V | 1 (14); 39.2 uA; 10.37 GHz/V |
-| pulse against its no-shift point, N = 12, 1 us after lock (ps) | 3.90 | -10.35 | 4.55 |
-| R5 worst residual after trim, N = 8 / N = 12 (ps); starts without lock | 8.13 / 4.15; 0 | 19.09 / 11.80; 0 | 5.90 / 5.44; 0 |
+| pulse against its no-shift point, N = 12, 1 us after lock (ps) | 3.99 | -11.12 | 4.65 |
+| trim_inj_err_ps (row inj_after_trim, <= 3): the same 20 us after lock, worst over N = 8 to 12 (N = 12) (ps) | 7.00 (3.38) | 17.32 (-10.88) | 5.71 (4.88) |
+| largest move of the DCDL code from lock to 20 us on (steps); runs whose trim asked past an end | 1; 0 | 1; 0 | 1; 1 (N = 12, the search's code 31) |
+| the sampler inside a pulse: window (half periods); decisions reading the crossing's direction, the ring | 0.198; 5, 3 | 0.174; 4, 4 | 0.191; 5, 3 |
+| R5 worst residual after trim, N = 8 / N = 12 (ps); starts without lock | 8.41 / 4.62; 0 | 20.56 / 11.92; 0 | 5.98 / 5.56; 0 |
 | dcdl_range (ps); div_ratios_ok | 31.42; 5 | 40.73; 5 | 26.30; 5 |
-| CPU (s), wall (s) of the whole bench | 585, 460 | 614, 476 | 864, 501 |
+| CPU (s), wall (s) of the whole bench | 597, 275 | 605, 284 | 722, 336 |
 
 The rows cold_start, loop_bandwidth, dcdl_range and divider_ratios are met at the three
-corners, relock at tt and ff; at ss relock misses at N = 8 (264 ns; N = 12 172 ns): the trimmed
-pulse stands 10 to 17 ps from its no-shift point there (design review R16,
+corners, relock at tt and ff; at ss relock misses at N = 8 (240 ns; N = 12 172 ns): the trimmed
+pulse stands 11 to 17 ps from its no-shift point there (design review R16,
 pending noshift_mark), so the ring drifts 3 to 4.5 ps a cycle while pump and injection are off,
 and the pump's share of the recovery leaves vctrl off, which the locked loop gives back slowly
-(failure note "logic: relock at ss was slow after the recovery's wait", with four attempts; with
-the third, run mT_ss gave 356 ns at N = 12).
-Before this work's changes (runs mL2_C on main at 03f02f0): cold start 2.588 / 6.0 (every N = 12
-start ended in cal_fail) / 2.884 us, relock 168 / 1500 / 176 ns, loop bandwidth 5.70 / 2.03 (the
-fit's point at code 0) / 4.63 MHz at tt / ss / ff.
+(failure note "logic: relock at ss was slow after the recovery's wait", with four attempts).
+The row inj_after_trim misses at every corner for the same reason: the trim holds the code the
+search chose (one step at most in 20 us), and the search aims the sampler's decision at the
+crossing, which lies off the no-shift point by an amount that moves with corner and N.
 
 ## Coarse choice and DCDL search
 
@@ -157,11 +160,19 @@ half a DCDL step later, so the successive approximation ends on the code nearest
 In lock the trim reads the sampler 8 cycles at samp_half 0 and 8 at samp_half 1, a sample at
 the end of each, and moves the code one step when 8 such pairs in a row agree (both say the
 crossing is later: up; both earlier: down); a pair that disagrees means the crossing lies
-between the two sampling instants, and the code stays. It moves at most one step in 512 ns:
+between the two sampling instants, and the code stays. Each sample is the sampler's decision
+at a reference edge whose pulse the logic withholds (inj_en low for that edge alone: two edges
+in 16, at frame cycles 5 and 13), so that it reads the ring's own crossing, as the DCDL search
+does with injection off. With a pulse on, the sampler decides inside the pulse (samp leads its
+centre by 4 to 8 ps, the StrongARM decides 7 to 14 ps after samp) while the injection switch
+holds stage 1 at the sign of the transition under way: the inj bench at tt read q = 1 with the
+pulse centred 25 ps before to 25 ps after a rising crossing, and the flip between 10 ps before
+and the crossing with the pulse withheld (failure note "logic: in lock the background trim
+walked the DCDL code to 0"). It moves at most one step in 512 ns:
 faster, it chased the ring, which follows the pulse faster than the pump's integrator
 re-centres it (failure note "logic: the background trim chased the ring to the end of the DCDL
 range"). It is frozen outside LOCKED, and off with
-CTRL.trim_dis or a forced DCDL code. A move past an end of the DCDL range sets INFO.trim_end.
+CTRL.trim_dis or a forced DCDL code; then no pulse is withheld. A move past an end of the DCDL range sets INFO.trim_end.
 
 pgen as merged moves samp by half a DCDL step with samp_half high (0.522 ps of a 1.013 ps
 step, pgen bench tt) and never the pulse; samp_half 0 samples at the point the code stands for,
@@ -176,10 +187,13 @@ The trim aims the sampler's decision at the crossing; injection holds the ring w
 moves nothing, so samp must lead that point by the sampler's aperture (design review R16).
 pgen's samp now leads the pulse centre by 5.6 ps in place and the sampler decides 9.49 ps after
 samp's edge (trim bench tt): the decision falls 0.69 ps (N = 12) and 0.93 ps (N = 8) before the
-crossing at the no-shift point (inj bench tt; tb/params_tt.txt). In the last bench run the pulse
-stood 0.02 to 0.90 ps from the no-shift point in every lock check, and the code moved by at
-most one step in 1 us. At ss the no-shift point lies about 7 ps from the sampler's flip
-(doc/injtime-design.md, pending `noshift_mark`): this bench runs the typical corner only.
+crossing at the no-shift point (inj bench tt; tb/params_tt.txt). In the last bench run (the
+logic bench on tb/params_tt.txt, whose plant's sampler reads the crossing's direction inside a
+pulse as the model bench measured it at tt) the pulse stood 0.39 to 0.91 ps from the no-shift
+point in every lock check, the code moved by at most one step in 1 us, and in case trim_hold
+by at most one step in 20 us. At ss the no-shift point lies about 7 ps from the sampler's flip
+(doc/injtime-design.md, pending `noshift_mark`): this bench runs the typical corner only; the
+model bench's row inj_after_trim holds the pulse against it at every corner.
 
 ## Loss, trip and recovery (design review R6; second review case 2)
 
@@ -211,11 +225,12 @@ most one step in 1 us. At ss the no-shift point lies about 7 ps from the sampler
   relock at ss was slow after the recovery's wait", four attempts).
 
 Logic bench on the model (`signoff sim signoff/sucil.toml logic --corner tt`, tb/params_tt.txt,
-run lU_tt, commit 50773b9), N = 12: after 20 ns losses starting at 0.15, 0.45 and 0.75 of the
+run lA_tt, the RTL whose trim withholds its sampled pulses), N = 12: after 20 ns losses starting
+at 0.15, 0.45 and 0.75 of the
 reference period the logic was locked again 105.0 to 107.4 ns after the reference returned,
 after a 1 us loss 133.6 ns, after a 250 ps reference step (a trip with no missing edge) 38.2 ns.
 The ring's phase, measured against where it stands 1.2 us later, came within 2 ps 49.0 to 51.4
-ns after the 20 ns losses, 101.6 ns after the 1 us loss and 686.2 ns after the 250 ps step (the
+ns after the 20 ns losses, 253.6 ns after the 1 us loss and 674.2 ns after the 250 ps step (the
 pump moves the ring's phase by the whole step). The relock row (200 ns, phase within 2 ps) is the model
 bench's figure.
 
@@ -291,13 +306,17 @@ its current code, preset generator; blocks unchanged since the model bench's own
 that run's figures, typed into the generator from model/params_tt.txt as committed at 5e8e962).
 That file was measured before the new rings, pgen's samp timing, the pump code and the preset
 generator were merged, and the bench does not read it (failure note "logic: the bench ran on parameters older than the
-design"). Another file can be given with LOGIC_PARAMS. Cases (22):
+design"). Another file can be given with LOGIC_PARAMS. The plant's sampler reads the crossing's
+direction for a decision made inside a pulse centred within samp_pulse_x (0.198 half periods,
+typed from the model bench's tt run) of a crossing, as the model bench's injection runs show it
+on transistors. Cases (23):
 
 | case | what it plants | what it checks |
 |---|---|---|
-| cold_n8 .. cold_n12 | cold start at each N from a seeded start phase and divider count and a wrong port map, N written by the register | lock within 3 us (LOCKTIME), N at ndiv, icp as the R15 rule gives it from G (COUNTS) and the thresholds the registers hold, every kick request released with the ring within 12/64 of N x fref (kicksync's start-up range), the DCDL search leaves samp within 1.5 DCDL steps of the crossing, lock held 3 us, then over 1 us: N output cycles every reference cycle, drift under 2 ps over 10 cycles, the sampler reads both signs, the code within 3 steps and off the range's ends, injection pulses, no selection change in the unsafe window, no runt |
+| cold_n8 .. cold_n12 | cold start at each N from a seeded start phase and divider count and a wrong port map, N written by the register | lock within 3 us (LOCKTIME), N at ndiv, icp as the R15 rule gives it from G (COUNTS) and the thresholds the registers hold, every kick request released with the ring within 12/64 of N x fref (kicksync's start-up range), the DCDL search leaves samp within 1.5 DCDL steps of the crossing, lock held 3 us, then over 1 us: N output cycles every reference cycle, drift under 2 ps over 10 cycles, the sampler reads both signs at the edges without a pulse, the code within 3 steps and off the range's ends, injection pulses, no selection change in the unsafe window, no runt |
 | coarse_sweep | the divider's delay lengthened by k T/48, k = 0 .. 47, at N = 8 and N = 12 (every selection, both polarities, the wrap 23|0) | lock within 3 us, at most one nudge, the search within 1.5 steps of the crossing, no unsafe selection change |
 | nudge | after a lock, the selection forced two steps off (SELOVR) the way that puts the crossing outside the DCDL's range | the search nudges, locks, samp within 1.5 steps |
+| trim_hold | a cold start at N = 8 and at N = 12, then 20 us in lock with the background trim acting (its sampler reading the crossing's direction inside a pulse) | the code moves by at most 2 steps from its value at lock, INFO.trim_end clear, the pulse within 3 ps of its no-shift point after 20 us, lock quality over the last microsecond |
 | cal_fail_high, cal_fail_low | a 500 MHz reference at N = 12 (6.0 GHz), a 62.5 MHz one at N = 8 (0.5 GHz): no band brackets N x fref | cal_fail, cause 2, pump, injection and limiter off and pre high, and still so 400 ns later |
 | order_retry | a wrong map that the first kicks leave as it is (the plant's kick stand-in, like kicksync, holds a ring while its request is high and releases it after the request falls; the planted failure is cleared once both first releases have been judged) | one retry, lock, lock quality |
 | order_wrong_maps | each of the 8 wrong maps (aux rings inverted, swapped, all in phase), no kick taking | cal_fail, cause 1, pump and injection off |
@@ -312,12 +331,14 @@ design"). Another file can be given with LOGIC_PARAMS. Cases (22):
 | no_false_loss | in lock at N = 12 for 4 us | fb and refi within 5 ps (the case's condition), no loss or trip flagged |
 | registers | reset values (GAINT01 and GAINT2 among them), a read-back, a refused N = 13, then the codes of a lock forced through OVR and SELOVR with the searches skipped | values, bad_write, lock with exactly the forced codes, the forced code never moves |
 
-`signoff sim signoff/sucil.toml logic --corner tt --out build/lU_tt` (model, tb/params_tt.txt;
-commit 50773b9): cases = 22, failures = 0, cal_fail_flagged = 1, lock_us_n8 .. n12 = 2.096,
-2.360, 2.380, 2.292, 2.220, cpu_s 47.6 (the Verilator build about 20 s of it; the run beside a
-model bench run; 40.0 to 62.3 s of CPU over this work's runs of the 22 cases, the machine
-shared). Rows
-logic_bench, logic_cases and cal_fail_flagged met. The check of the kick releases, applied to
+`signoff sim signoff/sucil.toml logic --corner tt --out build/lA_tt` (model, tb/params_tt.txt;
+the RTL whose trim withholds its sampled pulses): cases = 23, failures = 0, cal_fail_flagged =
+1, lock_us_n8 .. n12 = 2.096, 2.360, 2.380, 2.292, 2.220, cpu_s 48.2 (the Verilator build about
+20 s of it); trim_hold: the code 22 to 21 at N = 8 and 29 to 29 at N = 12 over 20 us, the pulse
+0.47 and 0.84 ps from its no-shift point. Rows logic_bench, logic_cases and cal_fail_flagged
+met. The same bench with the RTL before that change (a scratch copy): 24 failures, trim_hold's
+code 22 to 0 and 29 to 1 (failure note "logic: in lock the background trim walked the DCDL code
+to 0"). The check of the kick releases, applied to
 the RTL of the commit before the band search moved ahead of the kicks, failed in cold_n10 ..
 cold_n12 and coarse_sweep at N = 12 (two releases each at band 8, 1.91 GHz, against 2.5 to
 3.0 GHz targets; scratch run of the bench with that RTL).

@@ -754,6 +754,11 @@ loop` keeps the whole-transistor settled run, SUCIL_PATH=whole):
   corner (`make loop-corners`), the injection-off, pump-on step on the whole deck (pump, 20
   edges). One run in series would have set the bench's wall (19 cycles at about 16 s of CPU a
   ns); side by side the longer, lstep, takes 14 cycles.
+- Every transistor run in lock keeps injection on at every reference edge and the DCDL code held:
+  it stands for the cycles between two samples of the logic's background trim, which withholds
+  the pulse at two edges in 16 so that the sampler reads the ring's own crossing (doc/logic.md,
+  "Background trim"; pending loop_trim_withheld). The codes are the search's; in the model the
+  trim then holds them within one step over 20 us (doc/model.md, runs mA_C).
 - beta is read against the lock's own settling carried on (measure.settling_base: the last step
   between the judged pulses, shrinking by the ratio of the last two): in run t6_tt the judged
   pulses still settled by 0.07, 0.057, 0.047 ps a cycle, and against the last judged pulse beta

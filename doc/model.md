@@ -39,7 +39,11 @@ figure is quantised by the step.
 - PFD: ref sets up, fb sets dn; both set clear after pfd_rst, and a net charge pfd_q0 leaves
   vctrl; a pulse longer than pfd_det with lim_en trips: pfd_trip rises, the pump stops pfd_own
   later, until pfd_rst_n is low.
-- Sampler: q = 1 if ph0 - ph12 > 0 at samp + samp_off, clock to q samp_cq. phsnap: each port's
+- Sampler: q = 1 if ph0 - ph12 > 0 at samp + samp_off, clock to q samp_cq; but a decision made
+  while the edge's pulse is on, the pulse centred within samp_pulse_x half periods of a stage-1
+  crossing, reads that crossing's direction (1 rising, 0 falling): the injection switch holds
+  stage 1 there (failure note "logic: in lock the background trim walked the DCDL code to 0").
+  phsnap: each port's
   buffered phase at samp (the phase buffers' duty). fcnt: /4 of buffered phase 0 while fcnt_en.
 - Kicks: kick_req high holds an auxiliary ring; its fall releases it into its right mode
   kick_ps later (an estimate).
@@ -65,7 +69,7 @@ every block drives its next stage. ngspice runs one thread a deck, two decks at 
 | cpdc | the pump at each of its codes, UP on, DN on and off, vctrl swept 0.25, 0.35, 0.45 V (vbn from repbias where the pump takes it) | DC | Iup, Idn by code and vctrl; leakage |
 | samp, sampf | the sampler on a ring-like differential sine, clocked through an inverter pair like samp; the input's crossing sweeps the clock against it: first 25 decisions 2 ps apart, then 25 decisions 0.25 ps apart around where the first flipped | 0.5 ps | samp_off (the sampler decides as if sampling this much after samp), samp_cq |
 | free12, free8 | the injection deck with no reference edge, 2.5 ns | 4 ps (ff: 2.5 ps) | the free ring's exact period and phase to place the pulses on |
-| inj12, inj8 | tro, repbias, phase buffers, the reference through the input buffer, the DCDL (code 16) and pgen driving gb (pgen's own pulse), samp into the sampler; band and vctrl from the ring's fit for 3.0 GHz (N = 12) and 2.0 GHz (N = 8); eight pulses a reference period apart: four heading for the expected no-shift point from both sides, four sweeping the half period | 4 ps (ff: 2.5 ps) | g(x) samples: each pulse's offset against the shift of the phase that the next pulse meets |
+| inj12, inj8 | tro, repbias, phase buffers, the reference through the input buffer, the DCDL (code 16) and pgen driving gb (pgen's own pulse), samp into the sampler; band and vctrl from the ring's fit for 3.0 GHz (N = 12) and 2.0 GHz (N = 8); eight pulses a reference period apart: four heading for the expected no-shift point from both sides, four sweeping the half period | 4 ps (ff: 2.5 ps) | g(x) samples: each pulse's offset against the shift of the phase that the next pulse meets; the sampler's decision at each pulse against the ring's undisturbed sign at its instant (samp_pulse_x: midway between the farthest offset whose decision read the crossing's direction and the nearest that read the ring; samp_pulse_clamped, samp_pulse_free count them) |
 
 A run stopped by "timestep too small" runs again at 3/4 of its step (at most twice; the free and
 injection runs at N together, so that they keep one step); the bench prints which runs did.
@@ -98,10 +102,13 @@ The bench builds the model with the RTL in Verilator and runs (model/sucil_model
 - cold: for N = 8 .. 12 and each of the 9 start port maps (the right one, the 7 wrong ones,
   all in phase), a seeded start phase and divider count: reset, N written, until `locked`
   (cold_start_us: the worst; a run that does not lock counts at the 6 us time-out).
-- relock: for N = 8 .. 12, a cold start, 3 us of lock, then 20 ns losses starting 0, 1/8, ..,
-  7/8 of a reference period after a rising edge, each watched 1.5 us: the time from the
-  reference's return to the last edge whose output phase lies over 2 ps from its phase before
-  the loss (relock_ns: the worst).
+- relock: for N = 8 .. 12, a cold start, then 20 us of lock with the background trim acting
+  (trim_inj_err_ps: the pulse's centre against the no-shift point there, the worst magnitude;
+  trim_code_move: the DCDL code's largest move since lock; trim_ends: runs whose trim asked to
+  pass an end of the range), then the codes held (CTRL.trim_dis) and 2 us to settle, then 20 ns
+  losses starting 0, 1/8, .., 7/8 of a reference period after a rising edge, each watched 1.5 us:
+  the time from the reference's return to the last edge whose output phase lies over 2 ps from
+  its phase before the loss (relock_ns: the worst).
 - loss1us: the same at N = 12 with a 1 us loss (second review, case 2): loss1us_relock_ns.
 - r5: for N = 8 and N = 12, the divider's delay lengthened by (k + 1/2) T/24, k = 0 .. 23, so
   that the target crosses every coarse boundary, 23|0 included; a cold start each; the residual
@@ -203,48 +210,58 @@ search; ff met cold start (2.876 us), relock (188 ns) and 5.17 MHz. The circuit 
 div_ratios_ok 3 (N = 9 divides by 11, N = 10 by 8), 5 of 45 cold starts without lock; 562 s of
 CPU, 298 s of wall.
 
-### The model runs with the logic's repairs (runs mU_tt, mU_ss, mU_ff)
+### The model runs with the logic as it stands (runs mA_tt, mA_ss, mA_ff)
 
-`signoff sim signoff/sucil.toml model --corner C --out build/mU_C` on commit 946fc36 (the logic's
-acquisition check that waits for the phase to rest, the DCDL search's early end checks with up
-to three nudges, snap_lag 24, T0 10, and the recovery that starts the pump as soon as the loss
-flag has cleared; doc/logic.md; the bench and the netlists as above). The block figures are as in the
-table above; the model's figures with the RTL:
+`signoff sim signoff/sucil.toml model --corner C --out build/mA_C` (the RTL whose background
+trim takes its samples at edges with the pulse withheld, the plant's sampler reading the
+crossing's direction inside a pulse as the bench's injection runs measure it; doc/logic.md; the
+bench and the netlists as above). The block figures are as in the table above; the model's
+figures with the RTL:
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
+| the sampler inside a pulse: samp_pulse_x (half periods); decisions reading the crossing's direction, the ring | 0.198; 5, 3 | 0.174; 4, 4 | 0.191; 5, 3 | schematic |
 | cold_start_us (row cold_start, <= 3); starts without lock; starts with a nudge | 2.416; 0; 0 | 2.804; 0; 2 | 2.284; 0; 36 | model |
-| relock_ns (row relock, <= 200), worst N | 56 (N = 10) | 264 (N = 8; N = 12 172, N = 9 to 11 56 to 88) | 52 | model |
-| 1 us loss (second review case 2): relocked, time (ns) | yes, 862.8 | yes, 1342.8 | yes, 1046.8 | model |
-| R5 worst residual, N = 8 / N = 12 (ps); starts without lock | 8.13 / 4.15; 0 | 19.09 / 11.80; 0 | 5.90 / 5.44; 0 | model |
-| pulse against its no-shift point in lock, N = 12; ring against the PFD balance (ps) | 3.90; -0.69 | -10.35; 1.37 | 4.55; -0.31 | model |
+| relock_ns (row relock, <= 200), worst N | 52 (N = 8) | 240 (N = 8; N = 12 172, N = 9 to 11 52 to 88) | 52 | model |
+| 1 us loss (second review case 2): relocked, time (ns) | yes, 670.8 | yes, 1342.8 | yes, 1046.8 | model |
+| trim_inj_err_ps (row inj_after_trim, <= 3): 20 us after lock, worst N; at N = 12 (ps) | 7.00 (N = 8); 3.38 | 17.32 (N = 8); -10.88 | 5.71 (N = 8); 4.88 | model |
+| trim_code_move (steps); trim_ends | 1; 0 | 1; 0 | 1; 1 (N = 12, the search's code 31) | model |
+| R5 worst residual, N = 8 / N = 12 (ps); starts without lock | 8.41 / 4.62; 0 | 20.56 / 11.92; 0 | 5.98 / 5.56; 0 | model |
+| pulse against its no-shift point 1 us after lock, N = 12 (ps) | 3.99 | -11.12 | 4.65 | model |
 | loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin (deg) | 5.70; 62.5 | 5.52; 61.4 | 4.63; 61.4 | model (calculation on the fit) |
 | pump code the logic chose (gain G it read); Icp; Kv there | 2 (13); 46.4 uA; 9.71 GHz/V | 3 (9); 55.6 uA; 6.99 GHz/V | 1 (14); 39.2 uA; 10.37 GHz/V | schematic, fit |
-| selection changes in the unsafe window; runts | 0; 0 | 0; 0 | 0; 0 | model |
-| CPU (s), wall (s) of the whole bench | 585, 460 | 614, 476 | 864, 501 | measured (tt and ss side by side, ff beside a logic bench run) |
+| CPU (s), wall (s) of the whole bench | 597, 275 | 605, 284 | 722, 336 | measured (the three corners side by side) |
+
+The same bench with the RTL before the trim withheld its sampled pulses (runs mB_C): the code
+walked down 29 / 23 / 31 steps in 20 us, trim_inj_err_ps 24.74 / 23.66 / 21.87 ps and relock
+752 / 1500 (the watch) / 1500 ns (failure note "logic: in lock the background trim walked the
+DCDL code to 0").
 
 ## What the figures say
 
 - The DCDL and the divider meet their rows at every corner (dcdl_range, divider_ratios).
-- Cold start (runs mU_C): 2.42 / 2.80 / 2.28 us at tt / ss / ff, every start locked. Before
+- Cold start (runs mA_C): 2.42 / 2.80 / 2.28 us at tt / ss / ff, every start locked. Before
   the logic's repairs (runs s3i_C and mL2_C) every N = 12 start at ss ended in cal_fail in the
   DCDL search: the acquisition check passed with the ring still five steps from its balance
   (failure note "logic: at ss the coarse choice read a phase the pump had not yet brought
   home"). At ff, in runs s3i_C, every N = 8 start ended at band search (cause 2), mended by the
   band-search level by N (doc/notes/model-ss-band-search.md).
-- Relock with the codes held (runs mU_C): 36 to 56 ns at tt and ff; at ss 56 to 172 ns at N = 9
-  to 12 and 264 ns at N = 8. The worst at ss follow the trimmed pulse's distance from its
-  no-shift point (16.8 ps at N = 8, -10.4 ps at N = 12): the pump's integrator settles where the
+- Relock with the codes held after 20 us of the trim (runs mA_C): 36 to 52 ns at tt and ff; at
+  ss 52 to 172 ns at N = 9 to 12 and 240 ns at N = 8. The worst at ss follow the trimmed pulse's
+  distance from its no-shift point (17.3 ps at N = 8, -10.9 ps at N = 12): the pump's integrator
+  settles where the
   free ring is off frequency by what each pulse takes back, the ring drifts by that much a cycle
   while the recovery has pump and injection off, and the pump's share of the recovery leaves
   vctrl off (doc/notes/model-relock-drift.md, doc/notes/logic-relock-ss.md; design review R16).
-- The 1 us loss of second review case 2 relocks at tt (863 ns), ss (1343 ns) and ff (1047 ns).
+- The 1 us loss of second review case 2 relocks at tt (671 ns), ss (1343 ns) and ff (1047 ns).
 - loop_bw_mhz at the code the logic chose from the gain it counted: 5.70 MHz at tt (code 2, G
   13), 5.52 MHz at ss (code 3, G 9; code 2, which the threshold T0 chose at 9, gives 3.97 MHz by the
   same calculation on run mL2_ss's parameter file) and 4.63 MHz at ff (code 1, G 14).
 - R5: the worst residual after trim over 24 target positions across every coarse boundary
-  (23|0 included) is 8.1 / 19.1 / 5.9 ps at N = 8 and 4.1 / 11.8 / 5.4 ps at N = 12 (tt / ss /
-  ff, runs mU_C; every start locked): over the 3 ps of inj_timing for the reason of R16 above.
+  (23|0 included) is 8.4 / 20.6 / 6.0 ps at N = 8 and 4.6 / 11.9 / 5.6 ps at N = 12 (tt / ss /
+  ff, runs mA_C; every start locked): over the 3 ps of inj_timing for the reason of R16 above;
+  20 us on, the trim has moved the code by at most one step (row inj_after_trim: 7.0 / 17.3 /
+  5.7 ps, the worst at N = 8).
 - R20: pgen's own pulse in place at gb is 80.5 / 111.0 / 58.5 ps wide (tt / ss / ff), as in
   pgen's own bench: the 135 ps seen in the loop was not reproduced in this deck.
 - The injection: at N = 12 the no-shift point lies 7.4 ps before the crossing at tt, 3.2 ps

@@ -24,7 +24,7 @@ the reason. Every figure is from the schematic (transistors) unless it says mode
 | R15 (oscillator) bands carry little of the range; Kvco about -19 GHz/V | loads whose vctrl-controlled share is smaller (doc/osc-design.md, "Load and band plan"); Kvco at 3.0 GHz from the osc bench's own tuning points | built: Kvco -9.60 / -6.92 / -10.85 GHz/V at tt / ss / ff (-10.09 at ss -40 C; runs osc_tt_F, osc_ss_F, osc_ff_G; was -18.8 / -11.9 / -18.4), band step 7.4 % at code 0; the bandwidth row (loop_bw_mhz) and the pump's current code: doc/model.md and doc/loop-design.md |
 | second review case 4: no fine range kept for drift after band search | drift with the band held from runs at every combination of -40 / 25 / 125 C and 0.665 / 0.70 / 0.735 V at tt, ss, ff; every start and drift pair checked against that condition's window (doc/osc-design.md) | built: smallest margin 43 mV (ss, 3.0 GHz, band 0), given the band-search point vdd - 0.365 V and a band_tol of at least 11/64 (the logic's and the pump's parts); from runs before injsw's kick devices, which moved vctrl at 3.0 GHz by at most 1 mV (osc_*_F against osc_*_D) |
 | R19 cold start past 3 us with the new checks | the stuck-sampler test inside the DCDL search (both ends of the range read, half-way through each settle and at its end: no flip is a nudge, at most three, then cal_fail), the gain from a second count of the chosen band at the second preset level, an acquisition check that waits for the phase to rest, ACQ and SETTLE in registers; logic bench cases nudge, lag_slow, stuck_sampler_0/_1, cold_n8 .. cold_n12 | built: cold start 2.096 to 2.380 us without a nudge on the logic bench (tb/params_tt.txt, tt; budget in "SUCIL logic", section "The cold-start budget"); model bench 2.416 / 2.804 / 2.284 us at tt / ss / ff over 45 starts a corner, every start locked, at most one nudge (runs mU_tt, mU_ss, mU_ff, commit 946fc36; model). At ss the first cut's acquisition check passed with the ring five steps off its balance and every N = 12 start ended in cal_fail (failure note "logic: at ss the coarse choice read a phase the pump had not yet brought home"); the coarse choice's phsnap lag (snap_lag, reset 24 = 62.5 ps) is one value for corners whose lag runs 39 to 67 ps, and the nudges follow it (note "logic: the coarse choice's phsnap lag is the typical corner's"); the gain thresholds T0 / T1 / T2 = 10 / 14 / 20 (T0 was 9: at ss G = 9 chose code 2 and 3.97 MHz), band_tol 12/64 |
-| second review case 2: limiter latch after a long loss | the logic's recovery (RECOVER): on a trip (pfd_trip), a loss or a lost lock it clears injection and lim_en, resets the PFD for one period once the reference is back (mid-period to mid-period), runs the pump with the limiter off from when the loss flag has cleared until phsnap shows the phase within three steps (an eighth of a cycle) twice, then injection, then lim_en once the lock holds; logic bench cases loss_20ns, loss_1us, pfd_long_pulse | logic built: every case relocks (locked again 38 to 134 ns after the return, the trip case with trip_seen and no loss; logic bench, tt, tb/params_tt.txt, run lU_tt); the PFD's trip port is built (pfd_trip in the analog top; pfd bench: high 84 to 142 ps after the long pulse began, held until rst_n, cleared 21 to 39 ps after it, trip_ok = 1 at tt/ss/ff); the model bench's relock after 20 ns losses 56 / 264 / 52 ns and after a 1 us loss 863 / 1343 / 1047 ns at tt / ss / ff (runs mU_C, commit 946fc36; model): at ss over the 200 ns row, the pulse standing 10 to 17 ps off its no-shift point there (R16); four attempts at the recovery's timing in doc/notes/logic-relock-ss.md |
+| second review case 2: limiter latch after a long loss | the logic's recovery (RECOVER): on a trip (pfd_trip), a loss or a lost lock it clears injection and lim_en, resets the PFD for one period once the reference is back (mid-period to mid-period), runs the pump with the limiter off from when the loss flag has cleared until phsnap shows the phase within three steps (an eighth of a cycle) twice, then injection, then lim_en once the lock holds; logic bench cases loss_20ns, loss_1us, pfd_long_pulse | logic built: every case relocks (locked again 38 to 134 ns after the return, the trip case with trip_seen and no loss; logic bench, tt, tb/params_tt.txt, run lU_tt); the PFD's trip port is built (pfd_trip in the analog top; pfd bench: high 84 to 142 ps after the long pulse began, held until rst_n, cleared 21 to 39 ps after it, trip_ok = 1 at tt/ss/ff); the model bench's relock after 20 ns losses 52 / 240 / 52 ns and after a 1 us loss 671 / 1343 / 1047 ns at tt / ss / ff, 20 us into lock with the trim acting, then the codes held (runs mA_C; model): at ss over the 200 ns row, the pulse standing 10 to 17 ps off its no-shift point there (R16); four attempts at the recovery's timing in doc/notes/logic-relock-ss.md |
 | second review case 5: the order check demanding exactly 12 ones | rtl/sucil_snapdec.sv accepts one contiguous run of 10 to 14 ones around the 24 ports; logic bench cases order_duty_spacing (duty 0.45, 0.55, 0.52, each port +-3 ps), order_wrong_maps (each of the 8 wrong maps), order_retry | built: no false order failure with duty and spacing errors; every wrong map ends in cal_fail after three kicks; a retried kick locks; the logic requests kicks only after the band search, and the bench checks that every release finds the ring within 12/64 of N x fref (kicksync's start-up range) (logic bench on the model, tt) |
 
 Findings of the review of the first transistor loop (R10 to R20) that the loop bench answers;
@@ -60,7 +60,7 @@ blocks' transistor runs at each corner, doc/model.md names each run).
 | R20 (model) injection characterised with a pulse the IP never makes | model bench: pgen's own pulse through the DCDL into gb of the oscillator with its phase buffers, a free run first, then 8 pulses placed on it (4 heading for the no-shift point from both sides, 4 sweeping the half period), at N = 12 and N = 8, every corner; g(x) fitted over the half period through the no-shift point (least squares under g(x0) = 0, order 3 where its lock points are as many as the samples show; doc/notes/model-inj-fit-order.md) | built: pulse width in place 80.5 / 111.0 / 58.5 ps (tt / ss / ff, N = 12; the loop's 135 ps not reproduced in this deck); no-shift point at N = 12 -7.39 / +3.24 / -7.00 ps, at N = 8 -10.64 / -22.54 / -7.70 ps from the crossing, slope there 0.32 / 0.25 / 0.36 (N = 12); the fits miss their samples by at most 0.24 to 0.38 ps of shift; at ff, N = 12 the samples show a second lock point near x = +-1/2 (runs s3i_tt, s3i_ss, s3i_ff; schematic, fit) |
 | R12 (model) the model runs the same steps as the transistor loop | scripts/model.py step_response / step_pair (held codes, the reference 25 ps later, injection on, and injection off with the pump on), from the start the loop bench measures (err_ps against the PFD balance, vctrl, C1's node), with parameters from the loop bench's own figures (step_params) or the bench's pump and PFD decks (measure_pump_pfd); the output timed half a reference period before each edge as the loop bench's phase_errors times it; agreement_pct | built and tested (tests/test_model.py: known answers, the injection-alone step against its exact map within 0.01 ps, the pump-alone step's direction); the loop bench calls it (its model_agreement figure is the loop bench's) |
 | R16 (model) the pulse against the point where it moves nothing, in lock | model bench prints lock_inj_off_ps_n12 (the pulse against its no-shift point 1 us after lock) and the R5 sweep's worst over 24 target positions at N = 8 and 12 | the trimmed pulse sits 3.6 ps (tt, N = 12), 4.6 ps (ff) after the no-shift point, 7.5 ps at N = 8 tt, 16.1 ps at N = 8 ss; R5 worst 8.0 / 16.9 ps at N = 8 (tt / ss; ff no N = 8 lock) (runs s3i_tt, s3i_ss, s3i_ff): the trim puts samp's decision on the crossing while the no-shift point lies -22.5 to +3.2 ps from it; relock at N = 8 follows (doc/notes/model-relock-drift.md); samp's timing does not yet carry the difference (pending `noshift_mark`) |
-| second review case 2 (model) a 1 us loss | model bench: at N = 12 a cold start, the codes held, a 1 us loss, the phase watched 3 us (loss1us_relock_ns, loss1us_locked) | relocks after 863 ns at tt, 1343 ns at ss and 1047 ns at ff (runs mU_tt, mU_ss, mU_ff; model) |
+| second review case 2 (model) a 1 us loss | model bench: at N = 12 a cold start, 20 us in lock with the trim acting, the codes held, a 1 us loss, the phase watched 3 us (loss1us_relock_ns, loss1us_locked) | relocks after 671 ns at tt, 1343 ns at ss and 1047 ns at ff (runs mA_tt, mA_ss, mA_ff; model) |
 | issue 6 item 8 circuit fault | [[fault]] circuit_div_load_bit (tests/faults/circuit_div_load_bit.patch: the divider's load decode for count bit 1 takes ratio bit n0), aimed at divider_ratios | caught on a patched copy at tt (before pregen's new levels): div_ratios_ok 3 (N = 9 divides by 11, N = 10 by 8), row divider_ratios missed; the same run's cold starts at those N fail (5 of 45) (`signoff sim signoff/sucil.toml model --corner tt` in the copy, run fault_tt: 562 s of CPU, 298 s of wall) |
 | issue 7 item 2 (and R15: the share of filter, pump and bias noise) random jitter at 3.0 GHz | jitter bench (budget/jitter.py, bench `jitter`): ISF from 20 charge kicks in one transient, placed evenly round the ring's own cycle from the same deck run first without kicks, against that run; .noise of a ring stage at the kicks' phases, the ISF's Kvco checked against the fit's (35 %), pump, filter resistor and replica-bias noise through the loop and injection transfers with Icp, filter, Kvco and beta measured in the same run, the injection path's timing noise, the reference apart; known-answer tests (tests/test_jitter.py); doc/jitter.md | built, ESTIMATE: rj 1.91 ps at ss (row jitter met, 4 ps), 1.37 ps at tt, 0.99 ps at ff (jitter_stretch met, 3 ps); the replica bias's vbn noise is 64 % of the variance at ss, 52 % at tt, 29 % at ff (runs jit_tt_h, jit_ss_h, jit_ff_h, `signoff sim signoff/sucil.toml jitter --corner C`, commit 4238d5a, the same figures as runs jit_*_g of commit a267a08; schematic); halving the ISF step moves the ss figure +8 % (run jit_ss_half); cost 582 / 603 / 615 s of CPU (runs _g; 751 / 801 / 1064 s in runs _h, under a heavier load) against about 400 (pending `jitter_cost`) |
 | issue 7 item 1 phases' mismatch at 3.0 GHz | osc_mm bench (scripts/oscmm.py): the oscillator with its 24 phase buffers and their next stages, every device with delvtrand of sigvt1/sqrt(nfin), 8 fixed seeds, worst spacing error by port index from the buffers' outputs; rows phase_spacing (3 ps, the specification's) and phase_spacing_nominal (1 ps, the project's); tests/test_oscmm.py | missed: 12.4 ps at tt (run mm_tt2), 13.22 ps at ss (mm_ss3), 12.05 ps at ff from 6 of 8 seeds (mm_ff3, stopped at 40 minutes), schematic; nominal 0.41 / 0.53 ps; the buffers' share up to about 12 ps, the rings' up to 6.5 ps; nothing resized yet (doc/osc-mm.md); not in CI (benches/long.toml, pending osc_mm_cost) |
@@ -80,4 +80,5 @@ doc/osc-mm.md and doc/ci-time.md.
 | R28 the settling run cannot carry the logic's searches | the settling run starts from the transistor search's codes (preset) with the reference 25 ps off and runs 40 cycles; phsnap, fcnt and kicksync left out of its deck, the oscillator (rings, phase buffers, injection) and the dividers (multiplexer, divider) as stand-ins fitted at the corner (benches/behav/tro_fit.sp, ringdiv_fit.sp); 2.2 to 3 s of CPU a ns | built: start error and lock drift from it at tt in CI and at ss and ff in runs t6_ss, t7_ff (29.8 / 28.7 / 29.2 ps; 0.83 / 0.53 / 0.52 ps) |
 | R29 transistor cycles inherit a calibration made on the behavioural ring | the codes come from the transistor trim at the corner (trim_b, the sampler's decisions) and the settling run takes them as presets; its injection is fitted to the ring deck's transfer run (xfer) at the corner | partly: the fit's slope is about twice beta stepped in the loop (0.61 against 0.29 at tt), which model_agreement shows (29.5 % at tt); no check of the settling run's codes, which runs no search (pending r29_code_check); the in-place calibration bench is the next issue's (R23) |
 | R30 inj_timing read after the reference step reads the pump's recovery | inj_timing, the spurs and power are read over four judged cycles of the whole-deck run in lock (lock.sp) after two lead cycles, beta from the three cycles after them; the reference step in a second whole-deck run beside it from the same state (lstep.sp): the count, the correction's sign and the model's agreement | built: tt in CI (3.97 ps), ff 2.45 ps (run r7_ff), ss no reading (pending inj_reading_ss) |
+| background trim read the pulse, not the crossing | samples at edges with the pulse withheld; model's sampler inside a pulse (samp_pulse_x); logic case trim_hold; row inj_after_trim | built: code within one step over 20 us (runs mA_C); note logic-trim-pulsed |
 | R32 beta has no sound source | beta stepped on transistors in the in-lock run (one DCDL code up, one down, then back), each pulse's move timed in the run, the ring's own move since the steps taken out, against the lock's own settling carried on from the judged pulses (measure.settling_base, measure.beta_from_steps; known-answer tests in tests/test_measure.py); the bench fails where the two directions differ by more than 30 % | built: 0.300 / 0.280 at tt (6.7 % apart; against the last judged pulse they read 43 % apart), 0.270 / 0.277 at ff (2.3 %; runs r6_tt, r7_ff); no reading at ss |

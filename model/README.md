@@ -62,7 +62,11 @@ Events, each at its exact (real) time:
   pfd_trip rises, up and dn clear pfd_own later and stay clear until pfd_rst_n is low
   (asynchronous reset: clears up, dn, trip).
 - Sampler: q = 1 if ph0 - ph12 > 0 at samp + samp_off (the fraction in (0, 1/2)), on samp_q
-  samp_cq later. phsnap: port k's buffered phase high at samp (fraction of (phase - phbuf f -
+  samp_cq later; but where inj_en is high, samp + samp_off falls inside the edge's pulse (within
+  pgen_width / 2 of its centre) and the pulse's centre lies within samp_pulse_x half periods of a
+  stage-1 crossing, q is that crossing's direction (1 rising, 0 falling): the injection switch
+  holds stage 1 at the sign of the transition under way (samp_q_pulsed says which). phsnap:
+  port k's buffered phase high at samp (fraction of (phase - phbuf f -
   pos[k]) under the duty), on snap snap_cq later.
 - fcnt: port 0's buffered edges while fcnt_en, a Johnson count: fcnt_q toggles every second one,
   fcnt later.
@@ -116,6 +120,7 @@ Names carry their units. The model bench writes one file a corner in its run fol
 | div_ps, div_ratio[16] | muxo to fb rising; ratio divided for codes 8..12 | divider deck |
 | fcnt_ps | buffered phase to fcnt_q | clock-path deck |
 | samp_off_ps, samp_cq_ps, snap_cq_ps | sampler's equivalent time offset, clock to q; phsnap's clock to q | sampler deck |
+| samp_pulse_x | half-width (half periods) of the pulse placements round a crossing inside which a decision made while the pulse is on reads the crossing's direction (0: never) | injection decks: the sampler's decision at each pulse against the ring's undisturbed sign at its instant |
 | pfd_rst_ps, pfd_det_ps, pfd_own_ps, pfd_q0_fc | reset delay (pulse width at zero offset); limiter's detection time and own delay; net charge a comparison (fC, positive sunk) | PFD and pump deck |
 | cp_v_v[3], cp_iup_ua[12], cp_idn_ua[12], cp_leak_na | pump currents at three vctrl, [icp*3 + j]; leakage | PFD and pump deck (vbn from repbias) |
 | lpf_r_ohm, lpf_c1_f, lpf_c2_f | R, C1, C2 read from the netlist, times rscale and cscale | $SIGNOFF_NETLIST |
