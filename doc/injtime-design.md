@@ -198,22 +198,25 @@ ring 1 at 59.9 and ring 2 at 119.7 to 119.9 degrees.
 
 The logic's background trim reads the sampler in lock, where the sampler's decision (7 to 14 ps
 after samp, samp 4 to 8 ps before the pulse centre) falls inside the pulse. The inj bench's ten
-runs at N = 12 (`signoff sim benches/blocks.toml inj --corner tt --out build/inj_tt`, schematic;
-the same run printed the N = 12 figures of the table above: 2.884 GHz, no-shift point -5.85 ps,
-beta 0.331, and at N = 8 2.033 GHz, width 78.8 ps, no-shift point -5.72 ps, samp's edge there
--11.41 ps, beta 0.339):
+runs at N = 12 (`signoff sim benches/blocks.toml inj --corner C --out build/inj_C`, schematic;
+the same runs printed the table above's figures again: at tt 2.884 GHz, no-shift point -5.85
+ps, beta 0.331, and at N = 8 2.033 GHz, width 78.8 ps, no-shift point -5.72 ps, samp's edge
+there -11.41 ps, beta 0.339; at ss and ff every figure of the table within 0.01 ps, and the
+signoff run at ss reached its end this time):
 
-| pulse centre against the undisturbed rising crossing (ps) | -24.9 | -10.0 | 0.0 | +9.9 | +24.8 |
+| pulse centre against the undisturbed rising crossing (ps) | -25 | -10 | 0 | +10 | +25 |
 |---|---|---|---|---|---|
-| q with the pulse on | 1 | 1 | 1 | 1 | 1 |
-| q with the pulse withheld (en low) | 0 | 0 | 1 | 1 | 1 |
+| q with the pulse on, tt / ss / ff | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
+| q with the pulse withheld (en low), tt / ss / ff | 0 / 0 / 0 | 0 / 0 / 0 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
 
-With the pulse on the sampler reads 1 wherever the pulse stands: the injection switch holds
-stage 1 at the sign of the transition under way. With it withheld it flips between -10 and 0 ps,
-where the trim bench's aperture puts the flip. The logic therefore takes the trim's samples at
-edges whose pulse it withholds (doc/logic.md, "Background trim"; failure note "logic: in lock
-the background trim walked the DCDL code to 0"). At ss and ff the bench was not run for this;
-the model bench's injection runs show the same at every corner (doc/model.md, samp_pulse_x).
+(The placements as measured: -24.92 to -24.96, -9.97 to -9.99, -0.02 to -0.04, +9.90 to +9.94
+and +24.82 to +24.87 ps.) With the pulse on the sampler reads 1 wherever the pulse stands: the
+injection switch holds stage 1 at the sign of the transition under way. With it withheld it
+flips between -10 and 0 ps at every corner, where the trim bench's aperture puts the flip. The
+logic therefore takes the trim's samples at edges whose pulse it withholds (doc/logic.md,
+"Background trim"; failure note "logic: in lock the background trim walked the DCDL code to
+0"). The model bench's injection runs show the same at every corner (doc/model.md,
+samp_pulse_x).
 
 ## Pulse width (R20): ending the pulse from a ring phase, considered and not done
 

@@ -6,11 +6,11 @@ sampler read the ring's undisturbed phase whether or not a pulse was on, and the
 transistor runs in lock hold the code for 10 to 16 reference cycles, shorter than one trim step.
 
 The sampler with the pulse on, on transistors:
-- inj bench at tt (`signoff sim benches/blocks.toml inj --corner tt --out build/inj_tt`, N = 12,
-  DCDL code 16, samp_half 0, one pulse a run; schematic): with the pulse centred -24.9, -10.0,
-  0.0, +9.9 and +24.8 ps from the undisturbed rising crossing of stage 1, q = 1 at every
-  placement; with the pulse withheld (en low) q = 0, 0, 1, 1, 1: it flips between -10 and 0 ps,
-  as the trim bench's aperture says.
+- inj bench (`signoff sim benches/blocks.toml inj --corner C --out build/inj_C`, N = 12, DCDL
+  code 16, samp_half 0, one pulse a run; schematic), at tt, ss and ff alike: with the pulse
+  centred -25, -10, 0, +10 and +25 ps from the undisturbed rising crossing of stage 1, q = 1 at
+  every placement; with the pulse withheld (en low) q = 0, 0, 1, 1, 1: it flips between -10 and
+  0 ps, as the trim bench's aperture says.
 - model bench, its own injection runs (8 pulses at N = 12 and 8 at N = 8 a corner): every
   decision made inside a pulse centred within 0.14 half periods of a crossing, where the two
   readings differ, read the crossing's direction (5 / 4 / 5 such decisions at tt / ss / ff);
