@@ -33,8 +33,9 @@ schematic (transistors) or from the loop model fitted to it, and nothing analog 
 ## Results
 
 Figures of the CI run (`.ci/run` in a clean clone with an empty HOME: `signoff run
-signoff/sucil.toml`, commit bb53a39, run folders build/signoff/sucil/spec/BENCH/CORNER) unless the
-cell names another run. The loop rows come from the specification's two runs (a settling run with
+signoff/sucil.toml`, commit 3ed1167, run folders build/signoff/sucil/spec/BENCH/CORNER; its loop,
+osc, osc_mm, osc_nom and jitter figures are those of the CI run of commit bb53a39 to every digit)
+unless the cell names another run. The loop rows come from the specification's two runs (a settling run with
 the oscillator and dividers as stand-ins fitted at the corner, then the whole transistor deck
 from its state: doc/loopbench.md section 13). In `signoff run` the loop bench runs at tt only
 (its cost, doc/ci-time.md); at ss and ff it stops at once and its rows there are pending; the ss
@@ -60,14 +61,14 @@ named), R +15 %, C +10 %; ff 0.735 V -40 C, R -15 %, C -10 %.
 | cold_start (us) | <= 3 | 2.416 | 2.804 | 2.284 | model (RTL as the logic) | met |
 | relock after 20 ns, 20 us into lock with the trim acting, then codes held (ns) | <= 200 | 52 | 240 (N = 8) | 52 | model | missed at ss, pending |
 | loop_bandwidth (own row, MHz) | 4 to 6 | 5.70 | 5.52 | 4.63 | model | met |
-| inj_after_trim (own row): pulse against its no-shift point 20 us into lock, worst over N = 8 to 12 (ps) | <= 3 | 7.00 (N = 12: 3.38) | 17.32 (N = 12: 10.88) | 5.71 (N = 12: 4.88) | model | missed at every corner, pending |
-| logic_bench failures; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 22; 1 | | | logic bench (RTL in Verilator around the model) | met |
+| inj_after_trim (own row): pulse against its no-shift point 20 us into lock, worst over N = 8 to 12 (ps) | <= 3 | 7.00 (N = 12: 3.38) | 17.32 (N = 12: -10.88) | 5.71 (N = 12: 4.88) | model | missed at every corner, pending |
+| logic_bench failures; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 23; 1 | | | logic bench (RTL in Verilator around the model) | met |
 | reset_known: unknown output bits | 0 | 0 | | | reset test (Icarus) | met |
 | lock drift over the last 10 reference cycles (ps; lock_typical, lock_corners) | <= 2 | 0.827 | 0.534 (t6_ss) | 0.524 (t7_ff) | stand-ins and schematic, the settling run | met at tt in CI; ss, ff pending (not in CI) |
 | output cycles a reference cycle, the 10 after a 25 ps step (count_typical, count_corners) | 12 | 12 and 12 | 12 and 12 (t6_ss) | 12 and 12 (t7_ff) | schematic, whole deck (lstep) | met at tt in CI |
 | start error of the settling run (ps) | >= 20 | 29.81 | 28.72 (t6_ss) | 29.20 (t7_ff) | stand-ins and schematic, the settling run | met at tt in CI |
 | reference spur, auxiliary ring (dBc); main ring; main ring as P implies | <= -35 | -39.59; -35.99; -54.79 (3.61 dB apart) | -36.55; -32.64 (t6_ss) | -41.95; -37.26; -62.43 (t7_ff) | schematic, whole deck in lock at 100 points a cycle | met at every corner; the stretch row's 8 dB apart missed |
-| injection timing error at the PFD's balance (ps) | <= 3 | 3.97 (P -0.70 to -0.53 ps a pulse, beta 0.29) | missed: 4.42 ps at N = 12 by the in-place trim and inj benches; the in-lock reading fails its line check | 2.45 (t7_ff) | schematic, whole deck in lock (P / beta + x_code - x, beta stepped on transistors) | missed at tt, no value at ss, pending |
+| injection timing error at the PFD's balance (ps) | <= 3 | 3.97 (P -0.70 to -0.53 ps a pulse, beta 0.29) | missed: 4.42 ps at N = 12 by the in-place trim and inj benches; the in-lock reading fails its line check | 2.45 (t7_ff) | schematic, whole deck in lock (P / beta + x_code - x, beta stepped on transistors) | missed at tt and ss, pending |
 | power from the IP supply at 3.0 GHz (mW) | <= 12 | 2.02 | 1.85 (t6_ss) | 3.30 (t7_ff) | schematic, whole deck in lock | met |
 | model against transistors on a 25 ps reference step (% of the start error) | <= 20 | 29.55 (injection off 8.60) | 42.99 (t6_ss) | 19.31 (t7_ff) | model and schematic | missed at tt and ss, pending |
 | jitter: random jitter 10 kHz to 40 MHz at 3.0 GHz (ps; row at ss; jitter_stretch 3 ps every corner) | <= 4 | 1.369 | 1.909 | 0.991 | ESTIMATE (ISF and .noise on the schematic), jitter bench | met |
@@ -85,20 +86,16 @@ Faults: a divider decode slip (tests/faults/circuit_div_load_bit.patch) moves di
 the model bench, a loss that leaves injection on (tests/faults/logic_loss_keeps_injection.patch)
 fails the logic bench, and a ring coupling capacitor between the wrong stages
 (tests/faults/circuit_tro_cc_wrong_stage.patch) moves phase_spacing_nominal (osc_nom bench):
-all three caught in the CI run (signoff's faults check, 322 s).
+all three caught in the CI run (signoff's faults check, 270 s).
 
-Each bench's CPU in the CI run of commit bb53a39 (doc/ci-time.md has each run's table): osc 1030
-to 1238 s a corner, osc_mm 840 / 1217 / 1926 s (ss / tt / ff), osc_nom 198 to 362 s, model 695 /
-721 / 864 s, jitter 384 to 477 s, loop 4524 s at tt (33.9 minutes of wall; the settling run 408,
-the whole deck's lock and step runs 648 and 983, the injection-off step 1430, the pre-stage about
-1060), logic and reset 52 s, faults 312 s of wall after the spec check. The whole `.ci/run` took
-49 minutes 10 s of wall and 306 CPU-minutes: over the 45 minutes and 300 CPU-minutes, on a day
-when the unchanged benches took about 22 % more CPU than on the quiet day of the CI run of commit
-4a627ae (280 CPU-minutes, 43.5 minutes); taken back by that factor about 251 CPU-minutes and 40
-minutes, an estimate (signoff/pending ci_margin). The same run on the final commit 2171db3
-(documents only changed), nothing else running, the same slow day: 46 minutes 19 s and 299.5
-CPU-minutes, the same figures. The loop at ss and ff would not fit: the recount of the plan is in
-doc/ci-time.md.
+Each bench's CPU in the CI run of commit 3ed1167 (doc/ci-time.md has each run's table): osc 1045
+to 1240 s a corner, osc_mm 845 / 1181 / 1672 s (ss / tt / ff), osc_nom 181 to 295 s, model 744 /
+780 / 906 s (tt / ss / ff), jitter 381 to 455 s, loop 4475 s at tt (33.9 minutes of wall), logic
+and reset 52 s, faults 270 s of wall after the spec check. The whole `.ci/run` took 44 minutes
+51 s of wall and 299.8 CPU-minutes: inside the 45 minutes and 300 CPU-minutes, on a day when the
+unchanged osc bench took about 25 % more CPU than on the quiet day of the CI run of commit
+4a627ae, so with little room (signoff/pending ci_margin). The loop at ss and ff would not fit:
+the recount of the plan is in doc/ci-time.md.
 
 ## Two commands
 
@@ -121,9 +118,9 @@ to them in signoff/sucil.toml. Its last line is the verdict: only **SIGNOFF PASS
 Today the run ends **SIGNOFF OPEN**: everything that fails stands in `signoff/pending` with its
 reason, and CI (`.ci/run`) prints that list. It is not a release: rows of the specification are
 still missed (the phases' spacing at every corner; the injection timing at tt and ss; the
-model's agreement at tt; the slow corner's relock; the project's row inj_after_trim; the loop rows at ss and ff, which `signoff run` does
-not reach: the loop bench runs at tt only, for its cost) or not built (the logic's flow, the
-doubled wire load).
+model's agreement at tt; the slow corner's relock; the project's row inj_after_trim; the loop
+rows at ss and ff, which `signoff run` does not reach: the loop bench runs at tt only, for its
+cost) or not built (the logic's flow, the doubled wire load).
 
 ## Status
 

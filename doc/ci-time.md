@@ -50,48 +50,33 @@ the three corners: more than CI's whole budget.
 ## The sign-off run
 
 Measured in one whole run of `.ci/run` in a clean clone with an empty HOME, a copy of shared/
-beside it as CI has (commit bb53a39, 8 cores; `/usr/bin/time -v bash .ci/run`, started 04:32 UTC
-on 22 December; for its first 12 minutes one more ngspice run of this work ran beside it, the
-scratch run build/h200_tt, about 12 CPU-minutes, not counted in the CPU below): exit 0, SIGNOFF
-OPEN, **49 minutes 10 s of wall and 306.4 minutes of CPU** (18317 s user, 68 s system): over
-the 45 minutes and 300 CPU-minutes. The machine ran slow that day: the benches whose files did
-not change took 17 to 28 % more CPU than in the CI run of commit 4a627ae on a quiet day (model 695
-/ 721 / 864 s against 581 / 614 / 720; osc 1137 / 1030 / 1117 / 1238 against 915 / 830 / 890 /
-1019; osc_mm 1217 / 840 / 1926 against 991 / 673 / 1546; jitter 397 / 384 / 477 against 321 /
-324 / 401), about 22 % in the mean. Taken back by that factor, the run comes to about 251
-CPU-minutes and 40 minutes of wall, inside the budget, but that is an estimate, not a quiet
-day's measurement (signoff/pending ci_margin). The tests (496, 24 s), the installs and signoff's
-other checks took the first minute; the spec check 2609 s (19 of 31 items passed, every other
-on the open list); the faults check 312 s (3 of 3 caught).
+beside it as CI has (commit 3ed1167, 8 cores, nothing else running; `/usr/bin/time -v bash
+.ci/run`, started 21:35 UTC on 22 December): exit 0, SIGNOFF OPEN, **44 minutes 51 s of wall
+and 299.8 minutes of CPU** (17918 s user, 69 s system): inside the 45 minutes and the 300
+CPU-minutes, on a day as slow as that of the CI run of commit bb53a39 (doc/notes/ci-time-history.md):
+the osc bench, whose files did not change, took 1152 / 1045 / 1117 / 1240 s against 1137 / 1030 /
+1117 / 1238 s then, and 915 / 830 / 890 / 1019 s on the quiet day of commit 4a627ae. So this is
+not a quiet day's measurement either (signoff/pending ci_margin). The tests (503, 22 s),
+the installs and signoff's other checks took the first minutes; the spec check 2393 s (19 of 32
+items passed, every other on the open list); the faults check 270 s (3 of 3 caught).
 
 Each bench's run (folder build/signoff/sucil/spec/BENCH/CORNER; CPU as the bench prints it in
 cpu_s):
 
 | bench | corner | CPU (s) | against commit 4a627ae's quiet day | what it printed |
 |---|---|---|---|---|
-| osc | tt / ss (125 C) / ss (-40 C) / ff | 1137 / 1030 / 1117 / 1238 | +24 / +24 / +26 / +21 % | every row met |
-| osc_mm | tt / ss / ff | 1217 / 840 / 1926 | +23 / +25 / +25 % | 12.42 / 13.22 / 12.05 ps (phase_spacing missed; pending) |
-| osc_nom | tt / ss / ff | 213 / 198 / 362 | +22 / +25 / +28 % | 0.411 / 0.530 / 0.322 ps (met) |
-| model | tt / ss / ff | 695 / 721 / 864 | +20 / +17 / +20 % | every row met but relock at ss (264 ns; pending) |
-| jitter | tt / ss / ff | 397 / 384 / 477 | +24 / +19 / +19 % | 1.369 / 1.909 / 0.991 ps (met) |
-| loop | tt | 4524 (wall 2033 s: pre-stage 593 s, then the closed runs) | 5342 on the whole-transistor path | every row met at tt but inj_timing (3.97 ps) and model_agreement (29.5 %); pending |
+| osc | tt / ss (125 C) / ss (-40 C) / ff | 1152 / 1045 / 1117 / 1240 | +26 / +26 / +26 / +22 % | every row met |
+| osc_mm | tt / ss / ff | 1181 / 845 / 1672 | +19 / +26 / +8 % | 12.42 / 13.22 / 12.05 ps (phase_spacing missed; pending) |
+| osc_nom | tt / ss / ff | 198 / 181 / 295 | +13 / +14 / +4 % | 0.411 / 0.530 / 0.322 ps (met) |
+| model | tt / ss / ff | 744 / 780 / 906 | (the bench changed: its relock runs hold 20 us of lock more) | every row met but relock at ss (240 ns) and the own row inj_after_trim (7.00 / 17.32 / 5.71 ps); pending |
+| jitter | tt / ss / ff | 381 / 408 / 455 | +19 / +26 / +13 % | 1.369 / 1.909 / 0.991 ps (met) |
+| loop | tt | 4475 (wall 2033 s: 614 s before the closed runs) | 5342 on the whole-transistor path | every row met at tt but inj_timing (3.97 ps) and model_agreement (29.5 %); pending |
 | loop | ss, ff | under 1 each | | stops at once by design (SUCIL_CORNERS; pending loop_cost) |
-| logic, reset | | 52 | | 22 cases, 0 failures; unknown_bits 0 |
-| faults | | 312 s of wall after the spec check | | all three caught |
+| logic, reset | | 52 | | 23 cases, 0 failures; unknown_bits 0 |
+| faults | | 270 s of wall after the spec check | | all three caught |
 
-### The CI run of the final commit (2171db3)
-
-The same `.ci/run` again, on the commit after bb53a39 (it changes documents and signoff/pending
-only), nothing else running on the machine, started 05:26 UTC: exit 0, SIGNOFF OPEN, **46
-minutes 19 s of wall and 299.5 CPU-minutes** (17901 s user, 67 s system): inside the 300
-CPU-minutes, over the 45 minutes, on the same slow day (the model bench 698 / 743 / 866 s). The
-spec check 2396 s (19 of 31 items passed), the faults check 354 s (3 of 3 caught). Each bench's
-CPU: osc 1094 / 1011 / 1073 / 1220 s (tt / ss / ss -40 C / ff), osc_mm 1181 / 808 / 1754, osc_nom
-199 / 182 / 316, model 698 / 743 / 866, jitter 381 / 392 / 465, loop at tt 4409 (bsettle 397,
-lock 619, lstep 963, pump 1368; 32.9 minutes of wall), logic 50. The loop printed the same
-figures as in the run above, to every digit.
-
-The loop at tt (the two-run path) in the run of commit bb53a39, its runs' CPU in seconds: band scans 104 + 109, operating point
+The loop at tt (the two-run path) in the run of commit bb53a39 (this run's loop printed the same
+figures to every digit), its runs' CPU in seconds: band scans 104 + 109, operating point
 37 + 40 + 43, wrelax 104, balance 22, trim_a 126, xfer 161, trim_b 205, the settling run 408
 (160 ns with the stand-ins), lock 648 (36 ns), lstep 983 (56 ns), pump 1430 (80 ns, injection
 off); its wall 33.9 minutes, set by the pump run beside the settling and step runs. The spec

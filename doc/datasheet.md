@@ -4,10 +4,10 @@ SUCIL: a 24-phase injection-locked ring PLL, 2.0 to 3.0 GHz from a 250 MHz refer
 at 0.7 V. Every figure names its run and says whether it comes from the schematic (transistors,
 ASAP7 predictive models, 0.15 fF on every local net, no layout), from the loop model (model/,
 fitted to the schematic in the same run) or from a calculation. "CI run" is `signoff run
-signoff/sucil.toml` as `.ci/run` runs it in a clean clone, at commit bb53a39 (run folder
-build/signoff/sucil/spec/BENCH/CORNER); its osc, model, logic and reset figures are the same to
-the digits shown as in the CI runs of commits 4a627ae, 518a52f and ca1568a, which earlier
-versions of this sheet named. Limits are the specification's; the open items are in
+signoff/sucil.toml` as `.ci/run` runs it in a clean clone, at commit 3ed1167 (run folder
+build/signoff/sucil/spec/BENCH/CORNER); its osc, osc_mm, jitter and loop figures are the same to
+the digits shown as in the CI run of commit bb53a39, which earlier versions of this sheet named,
+and its osc figures as in the CI runs of commits 4a627ae, 518a52f and ca1568a. Limits are the specification's; the open items are in
 signoff/pending. This is not a release: see "Open" at the end.
 
 ## Operating conditions
@@ -39,9 +39,9 @@ Reset and preset; band search (at 0.45 vdd for N >= 11 and 0.51 vdd for N <= 10)
 kicksync and the order check; the oscillator's gain and the pump-current code; frequency
 acquisition on the pump; coarse phase choice from one phsnap reading; DCDL search on the
 sampler; injection on, then background trim (its samples at two reference edges in 16 whose
-pulse is withheld, so that the sampler reads the ring's own crossing); lock; on a loss of the reference or a limiter trip,
-recovery (injection and limiter off, PFD reset when the reference is back, pump, then injection
-and limiter). cal_fail with pump and injection off when no band brackets N x 250 MHz, the order
+pulse is withheld, so that the sampler reads the ring's own crossing); lock; on a loss of the
+reference or a limiter trip, recovery (injection and limiter off, PFD reset when the reference
+is back, pump, then injection and limiter). cal_fail with pump and injection off when no band brackets N x 250 MHz, the order
 stays wrong after three kicks, or the sampler never flips. Overrides for every code by register.
 
 ## Oscillator (osc bench, schematic; CI run)
@@ -54,7 +54,7 @@ stays wrong after three kicks, or the sampler never flips. Overrides for every c
 | fine range of a band (%) | | 86.9 to 87.9 | 64.9 to 65.7 | 80.1 to 84.1 | 94.7 to 96.9 |
 | usable vctrl window (V) | | 0.20 to 0.50 | 0.21 to 0.45 | 0.18 to 0.45 | 0.20 to 0.53 |
 | ports out of order after the ten adverse starts (kicks through kicksync) | 0 | 0 | 0 | 0 | 0 |
-| CPU of the bench (s; CI run of commit bb53a39, a slower day: doc/ci-time.md) | | 1137 | 1030 | 1117 | 1238 |
+| CPU of the bench (s; CI run of commit 3ed1167, a slower day: doc/ci-time.md) | | 1152 | 1045 | 1117 | 1240 |
 
 Kvco at 3.0 GHz: -9.60 (tt, band 3), -6.92 (ss, band 0), -10.09 (ss -40 C, band 0), -10.85 GHz/V
 (ff, band 9), from the osc bench's tuning points (doc/osc-design.md names the runs). The
@@ -78,13 +78,13 @@ crossings (slow and cold, fast and hot at low supply, passives against devices):
 | relock after a 1 us loss (second review case 2; ns) | | 671 | 1343 | 1047 | model with the RTL |
 | injection pulse against its no-shift point 20 us into lock, worst over N = 8 to 12 (ps; own row inj_after_trim); DCDL code's largest move in that time (steps) | <= 3 | 7.00 (missed); 1 | 17.32 (missed); 1 | 5.71 (missed); 1 | model with the RTL |
 | selection changes in the multiplexer's unsafe window; runts | 0 | 0; 0 | 0; 0 | 0; 0 | model |
-| CPU of the bench (s) | | 695 | 721 | 864 | |
+| CPU of the bench (s) | | 744 | 780 | 906 | |
 
 ## Logic (rtl/; CI run and `make rtl-check`)
 
 | figure | limit | value | run |
 |---|---|---|---|
-| logic bench: failed checks; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 22; 1 | logic bench (Verilator, around the model at tt's typed parameters, tb/params_tt.txt) |
+| logic bench: failed checks; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 23; 1 | logic bench (Verilator, around the model at tt's typed parameters, tb/params_tt.txt) |
 | reset test: unknown output bits | 0 | 0 | reset test (Icarus) |
 | Yosys: latches, multiple drivers, warnings; generic cells; flip-flops | 0 | 0; 5145; 567 | `make rtl-check` at commit 15df341 (the RTL of the CI runs of commits ca1568a and 518a52f) |
 | area and power of the routed logic | | not yet (the OpenROAD flow is not built) | |
@@ -96,8 +96,8 @@ block on transistors, 40 reference cycles from the transistor search's codes wit
 25 ps off) gives the start error and the lock drift; the whole transistor deck, started from its
 state, gives the rest: four cycles in lock (spurs, injection error, power), the DCDL code stepped
 (beta), and in a run beside it ten cycles after a 25 ps reference step (count, correction, the
-model's agreement). Every run at 100 points a cycle (doc/loopbench.md section 13). tt: the CI run
-of commit bb53a39 (`signoff run`); in `signoff run` the bench runs at tt only (its cost:
+model's agreement). Every run at 100 points a cycle (doc/loopbench.md section 13). tt: the CI runs
+of commits bb53a39 and 3ed1167 (`signoff run`, the same figures); in `signoff run` the bench runs at tt only (its cost:
 doc/ci-time.md); ss and ff are development runs t6_ss and t7_ff (`SUCIL_CORNERS=C signoff sim
 signoff/sucil.toml loop --corner C`, the same decks), read as runs r6_ss and r7_ff. The injection error is the pulse against the point where a pulse moves nothing, at the
 PFD's balance: P / beta + (x_code - x), P the phase each pulse restores, beta stepped on
@@ -181,6 +181,5 @@ at the crossing, not at the point where a pulse moves nothing) and at ss; the mo
 at tt and ss (its injection, fitted on the ring deck, is about twice beta stepped in the loop);
 the slow corner's relock (240 ns at N = 8); the pulse against its no-shift point 20 us into
 lock in the model (row inj_after_trim: 7.0 / 17.3 / 5.7 ps, the same cause as the injection
-timing); the loop at ss and ff, which `signoff run` does not
-reach for its cost; the oscillator and model benches' cost; the logic's OpenROAD flow; the
+timing); the loop at ss and ff, which `signoff run` does not reach for its cost; the oscillator and model benches' cost; the logic's OpenROAD flow; the
 doubled-wire-load report.

@@ -3,8 +3,8 @@
 The sign-off run's earlier CI runs and the runs stopped by hand, moved here from "SUCIL: what
 each run costs, and what CI runs" (the design review of the fourth landing, R21, and its issue's
 item 6: the cost table keeps the present run, the history goes to a note). Each section is as it
-was written after its run; the figures are those runs' own. The last two (commits 4a627ae and
-0f59427) ran the loop at tt on the whole-transistor path, before the specification's two runs.
+was written after its run; the figures are those runs' own. The runs of commits 4a627ae and
+0f59427 ran the loop at tt on the whole-transistor path, before the specification's two runs.
 
 ## The CI run of commit ca1568a
 
@@ -219,3 +219,47 @@ and every bench about as much more (osc 980 to 1182 s, osc_mm 790 / 1139 / 1655 
 to 301 s, jitter 363 to 462 s). So the run sits at the edge of the 45 minutes and 300
 CPU-minutes: inside on the quieter of the two days' hours, just over on the other (signoff/pending
 ci_margin).
+
+## The CI run of commit bb53a39 (the specification's two runs, the loop at tt)
+
+Measured in one whole run of `.ci/run` in a clean clone with an empty HOME, a copy of shared/
+beside it as CI has (commit bb53a39, 8 cores; `/usr/bin/time -v bash .ci/run`, started 04:32 UTC
+on 22 December; for its first 12 minutes one more ngspice run of this work ran beside it, the
+scratch run build/h200_tt, about 12 CPU-minutes, not counted in the CPU below): exit 0, SIGNOFF
+OPEN, **49 minutes 10 s of wall and 306.4 minutes of CPU** (18317 s user, 68 s system): over
+the 45 minutes and 300 CPU-minutes. The machine ran slow that day: the benches whose files did
+not change took 17 to 28 % more CPU than in the CI run of commit 4a627ae on a quiet day (model 695
+/ 721 / 864 s against 581 / 614 / 720; osc 1137 / 1030 / 1117 / 1238 against 915 / 830 / 890 /
+1019; osc_mm 1217 / 840 / 1926 against 991 / 673 / 1546; jitter 397 / 384 / 477 against 321 /
+324 / 401), about 22 % in the mean. Taken back by that factor, the run comes to about 251
+CPU-minutes and 40 minutes of wall, inside the budget, but that is an estimate, not a quiet
+day's measurement (signoff/pending ci_margin). The tests (496, 24 s), the installs and signoff's
+other checks took the first minute; the spec check 2609 s (19 of 31 items passed, every other
+on the open list); the faults check 312 s (3 of 3 caught).
+
+Each bench's run (folder build/signoff/sucil/spec/BENCH/CORNER; CPU as the bench prints it in
+cpu_s):
+
+| bench | corner | CPU (s) | against commit 4a627ae's quiet day | what it printed |
+|---|---|---|---|---|
+| osc | tt / ss (125 C) / ss (-40 C) / ff | 1137 / 1030 / 1117 / 1238 | +24 / +24 / +26 / +21 % | every row met |
+| osc_mm | tt / ss / ff | 1217 / 840 / 1926 | +23 / +25 / +25 % | 12.42 / 13.22 / 12.05 ps (phase_spacing missed; pending) |
+| osc_nom | tt / ss / ff | 213 / 198 / 362 | +22 / +25 / +28 % | 0.411 / 0.530 / 0.322 ps (met) |
+| model | tt / ss / ff | 695 / 721 / 864 | +20 / +17 / +20 % | every row met but relock at ss (264 ns; pending) |
+| jitter | tt / ss / ff | 397 / 384 / 477 | +24 / +19 / +19 % | 1.369 / 1.909 / 0.991 ps (met) |
+| loop | tt | 4524 (wall 2033 s: pre-stage 593 s, then the closed runs) | 5342 on the whole-transistor path | every row met at tt but inj_timing (3.97 ps) and model_agreement (29.5 %); pending |
+| loop | ss, ff | under 1 each | | stops at once by design (SUCIL_CORNERS; pending loop_cost) |
+| logic, reset | | 52 | | 22 cases, 0 failures; unknown_bits 0 |
+| faults | | 312 s of wall after the spec check | | all three caught |
+
+### The CI run of commit 2171db3
+
+The same `.ci/run` again, on the commit after bb53a39 (it changes documents and signoff/pending
+only), nothing else running on the machine, started 05:26 UTC: exit 0, SIGNOFF OPEN, **46
+minutes 19 s of wall and 299.5 CPU-minutes** (17901 s user, 67 s system): inside the 300
+CPU-minutes, over the 45 minutes, on the same slow day (the model bench 698 / 743 / 866 s). The
+spec check 2396 s (19 of 31 items passed), the faults check 354 s (3 of 3 caught). Each bench's
+CPU: osc 1094 / 1011 / 1073 / 1220 s (tt / ss / ss -40 C / ff), osc_mm 1181 / 808 / 1754, osc_nom
+199 / 182 / 316, model 698 / 743 / 866, jitter 381 / 392 / 465, loop at tt 4409 (bsettle 397,
+lock 619, lstep 963, pump 1368; 32.9 minutes of wall), logic 50. The loop printed the same
+figures as in the run above, to every digit.
