@@ -860,3 +860,25 @@ def test_samp_pulse_window_none_clamped_and_no_single_window():
     assert (x, cl, fr) == (pytest.approx(0.12), 1, 0)
     with pytest.raises(M.ModelError, match="no single window"):
         M.samp_pulse_window([_dec(-0.2, True, True, False), _dec(-0.1, False, True, True)])
+
+
+def _relock(off, lock, end, te, ok=1):
+    return {"cold_start_ok": ok, "trim_inj_off_ps": off, "trim_dcdl_lock": lock,
+            "trim_dcdl_end": end, "trim_end": te}
+
+
+def test_trim_figures_known_answer_both_orders():
+    runs = [("relock_n8", _relock(-6.5, 22, 21, 0)), ("relock_n12", _relock(4.0, 29, 26, 1)),
+            ("loss1us_n12", _relock(99.0, 0, 31, 1))]         # not a relock_nN run: not counted
+    for order in (runs, runs[::-1]):
+        f = M.trim_figures(dict(order))
+        assert f == {"trim_inj_err_ps": 6.5, "trim_code_move": 3, "trim_ends": 1}
+
+
+def test_trim_figures_unlocked_gives_none_and_missing_fails():
+    assert M.trim_figures({"relock_n8": _relock(1.0, 3, 3, 0, ok=0),
+                           "relock_n9": _relock(1.0, 3, 3, 0)}) == {}
+    r = _relock(1.0, 3, 3, 0)
+    del r["trim_dcdl_end"]
+    with pytest.raises(M.ModelError, match="trim_dcdl_end"):
+        M.trim_figures({"relock_n8": r})
