@@ -2407,6 +2407,48 @@ def loop_bw(P, band, vctrl, code, n=12):
     return bw, pm, icp, kv
 
 
+COUNT_ERR = (-1, 0, 1)               # the gain count one low, as read, one high (a count is good to
+                                    # one: design review R15)
+LOOP_BW_SPEC_MHZ = 5.0              # the specification's bandwidth: the worst case lies farthest
+                                    # from it, as a ratio
+
+
+def count_bw_figures(cold, bw_at, n=12, rule=None):
+    """The loop's bandwidth at the pump code that the logic picks, over the count's error: for
+    each cold start at N = n, the code that the logic's rule gives at the gain count G it read
+    and at G -1 and G + 1, and bw_at(band, vctrl, code) in MHz at the start's band and vctrl at
+    its end. Returns ({loop_bw_count_mhz: the bandwidth farthest from 5 MHz as a ratio,
+    loop_bw_count_lo_mhz, loop_bw_count_hi_mhz}, a line naming the worst case); ({}, a line)
+    when a start did not lock. A start whose code differs from the rule's at its own G (the
+    rule is not the RTL's), or that printed no G, band, vctrl or code, fails. rule(G, n): the
+    logic's rule, by default as the loop bench holds it (scripts/sucil.py, logic_icp)."""
+    if rule is None:
+        from sucil import logic_icp as rule
+    runs = sorted((k, r) for k, r in cold.items() if k.startswith(f"cold_n{n}_"))
+    if not runs:
+        raise ModelError(f"no cold start at N = {n}")
+    if any(r.get("cold_start_ok", 0) != 1 for _, r in runs):
+        return {}, f"a cold start at N = {n} did not lock: no value"
+    cases = []
+    for name, r in runs:
+        for key in ("gain_g", "band_end", "vctrl_end_v", "icp_end"):
+            if key not in r:
+                raise ModelError(f"{name} printed no {key}")
+        g = int(r["gain_g"])
+        if rule(g, n) != int(r["icp_end"]):
+            raise ModelError(f"{name}: the logic set code {int(r['icp_end'])} at G = {g}, the "
+                             f"rule gives {rule(g, n)}")
+        for d in COUNT_ERR:
+            code = rule(max(g + d, 0), n)
+            bw = bw_at(int(r["band_end"]), r["vctrl_end_v"], code)
+            cases.append((bw, name, g, g + d, code))
+    w = max(cases, key=lambda c: abs(math.log(c[0] / LOOP_BW_SPEC_MHZ)))
+    bws = [c[0] for c in cases]
+    return ({"loop_bw_count_mhz": w[0], "loop_bw_count_lo_mhz": min(bws),
+             "loop_bw_count_hi_mhz": max(bws)},
+            f"{w[1]}: G read {w[2]}, at G = {w[3]} code {w[4]}")
+
+
 def loop_bw_of(icp, kv, r, c1, c2, n):
     """(unity-gain frequency in MHz, phase margin in degrees) of L(s) above; icp in A, kv in
     Hz/V (a magnitude), r in ohm, c1 and c2 in F."""
@@ -2831,7 +2873,8 @@ def typed_tt():
 def model_stage(c, P, path, log=print):
     """The model runs with the RTL: cold starts (N = 8 .. 12, every start port map, seeded
     start phases), relock after 20 ns losses (N = 8 .. 12, LOSS_FRACS), the 1 us loss of case 2,
-    the R5 sweep (N = 8 and 12), and the loop's bandwidth at N = 12. Returns the figures."""
+    the R5 sweep (N = 8 and 12), and the loop's bandwidth at N = 12 (at the first start's codes,
+    and over every start and the count's error). Returns the figures."""
     exe = build_model(c)
     wd = os.path.join(c.dir, "model_runs")
     os.makedirs(wd, exist_ok=True)
@@ -2872,6 +2915,8 @@ def model_stage(c, P, path, log=print):
         code = 0
         F["loop_point"] = "the fit's 3.0 GHz point, pump code 0 (no cold start locked at N = 12)"
     bw, pm, icp, kv = loop_bw(P, band, vc, code)
+    cf, F["loop_bw_count_case"] = count_bw_figures(cold, lambda b, v, k: loop_bw(P, b, v, k)[0])
+    F.update(cf)
     F.update({"loop_bw_mhz": bw, "loop_pm_deg": pm, "loop_icp_ua": icp * 1e6,
               "loop_kv_ghz_v": kv / 1e9, "loop_icp_code": code, "loop_band": band})
     F["sel_unsafe"] = sum(x.get("sel_unsafe", 0) for d in (cold, rl, r5) for x in d.values())
@@ -2917,6 +2962,7 @@ def figure_lines(F, R):
               "loss1us_locked", "r5_residual_ps_n8", "r5_fails_n8", "r5_residual_ps_n12",
               "r5_fails_n12", "lock_inj_off_ps_n12", "lock_bal_ps_n12", "loop_bw_mhz",
               "loop_pm_deg", "loop_icp_ua", "loop_kv_ghz_v", "loop_icp_code", "loop_gain_g",
+              "loop_bw_count_mhz", "loop_bw_count_lo_mhz", "loop_bw_count_hi_mhz",
               "loop_band", "trim_inj_err_ps", "trim_code_move", "trim_ends",
               "sel_unsafe", "mux_runts", "relock_fails"):
         if k in F:
@@ -2952,6 +2998,8 @@ def bench():
     for line in figure_lines(F, R):
         print(line)
     print(f"# loop_bw_mhz at {F['loop_point']}; preset levels: {F['vpre_source']}")
+    print(f"# loop_bw_count_mhz, worst of the N = 12 cold starts at G - 1, G and G + 1: "
+          f"{F['loop_bw_count_case']}")
     print("# ngspice CPU by run (s): " + ", ".join(f"{k} {v:.1f}" for k, v in RUN_CPU.items()))
     if RUN_STEP:
         print("# runs again at a smaller step after 'timestep too small': "

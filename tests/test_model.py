@@ -882,3 +882,48 @@ def test_trim_figures_unlocked_gives_none_and_missing_fails():
     del r["trim_dcdl_end"]
     with pytest.raises(M.ModelError, match="trim_dcdl_end"):
         M.trim_figures({"relock_n8": r})
+
+
+def _cold(g, code, band=3, vc=0.33, ok=1):
+    return {"cold_start_ok": ok, "gain_g": g, "icp_end": code, "band_end": band,
+            "vctrl_end_v": vc}
+
+
+def _rule(g, n):
+    return 2 if 12 * g < 14 * n else 1          # two codes, T1 = 14
+
+
+def _bw_at(band, vc, code):
+    return {1: 4.2, 2: 6.3}[code] * (1.0 if band == 3 else 0.9)
+
+
+def test_count_bw_figures_known_answer_both_orders():
+    # G 12 reads code 2 at 11, 12, 13 (6.3 MHz); G 13 at 14 gives code 1 (4.2 MHz); band 4
+    # scales by 0.9: 5.67 and 3.78 MHz. Farthest from 5 MHz as a ratio: 3.78 (x 0.756) against
+    # 6.3 (x 1.26); a run at N = 8 is not counted
+    runs = [("cold_n12_o0", _cold(12, 2)), ("cold_n12_o1", _cold(13, 2, band=4)),
+            ("cold_n8_o0", _cold(30, 1, band=9))]
+    for order in (runs, runs[::-1]):
+        f, note = M.count_bw_figures(dict(order), _bw_at, rule=_rule)
+        assert f["loop_bw_count_mhz"] == pytest.approx(3.78)
+        assert f["loop_bw_count_lo_mhz"] == pytest.approx(3.78)
+        assert f["loop_bw_count_hi_mhz"] == pytest.approx(6.3)
+        assert note == "cold_n12_o1: G read 13, at G = 14 code 1"
+    # one start only: the high side is the worst
+    f, note = M.count_bw_figures({"cold_n12_o0": _cold(12, 2)}, _bw_at, rule=_rule)
+    assert f["loop_bw_count_mhz"] == pytest.approx(6.3) and "G read 12" in note
+
+
+def test_count_bw_figures_unlocked_none_and_garbled_fails():
+    f, note = M.count_bw_figures({"cold_n12_o0": _cold(12, 2), "cold_n12_o1": _cold(12, 2, ok=0)},
+                                 _bw_at, rule=_rule)
+    assert f == {} and "did not lock" in note
+    with pytest.raises(M.ModelError, match="no cold start"):
+        M.count_bw_figures({"cold_n8_o0": _cold(12, 2)}, _bw_at, rule=_rule)
+    r = _cold(12, 2)
+    del r["gain_g"]
+    with pytest.raises(M.ModelError, match="gain_g"):
+        M.count_bw_figures({"cold_n12_o0": r}, _bw_at, rule=_rule)
+    # the run's code is not the rule's at its own G: the rule is not the logic's
+    with pytest.raises(M.ModelError, match="rule gives 2"):
+        M.count_bw_figures({"cold_n12_o0": _cold(12, 1)}, _bw_at, rule=_rule)
