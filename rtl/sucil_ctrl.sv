@@ -7,8 +7,9 @@
 //
 //   PRESET    pre high (vctrl held at the band-search point, pre_sel 0), pump and injection
 //             off, PFD held in reset
-//   BAND      binary search over the 16 bands on the fcnt count in a 32-cycle window (target
-//             8 N counts); the band counted nearest the target of the two that bracket it.
+//   BAND      binary search over the 16 bands on the fcnt count (both edges of fcnt_q) in a
+//             32-cycle window (target 16 N counts); the band counted nearest the target of the
+//             two that bracket it.
 //             No band brackets N x 250 MHz (the end bands miss it by more than band_tol):
 //             cal_fail (cause 2). The band search comes before the kicks, so that kicksync
 //             retimes them with the main ring inside 2.0 to 3.0 GHz (the kick's design notes)
@@ -140,8 +141,8 @@ module sucil_ctrl (
   localparam int PRESW_N  = 16;   // preset level changed L0 -> L1 (42 mV): pregen's time constant
                                   // is 20 / 27 / 15 ns (tt / ss / ff; within 1 mV in 76 / 100 /
                                   // 57 ns); after 64 ns vctrl is 3.9 mV off at ss, which the
-                                  // 128 ns count averages to 0.8 mV: G read 2 % low (a count
-                                  // is 7 to 13 %)
+                                  // 128 ns count averages to 0.8 mV: G read 2 % low (one
+                                  // count of G is 3 to 6 % at N = 12)
   localparam int PREBK_N  = 4;    // back to L0 before acquisition (the pump takes vctrl from
                                   // wherever the preset leaves it)
   localparam int ACQW_N   = 32;   // readings (128 ns) within ACQ_TOL that show the phase at
@@ -342,10 +343,10 @@ module sucil_ctrl (
   assign err_ref  = wrap48(p2, p2_ref);
 
   // band search
-  logic [8:0]  target;       // 8 N counts in 32 cycles at N x 250 MHz
+  logic [8:0]  target;       // 16 N counts in 32 cycles at N x 250 MHz (fcnt_q's two edges)
   logic [14:0] tol_prod;
   logic [8:0]  tol;
-  assign target   = {2'b00, ndiv_i, 3'b000};
+  assign target   = {1'b0, ndiv_i, 4'b0000};
   assign tol_prod = target * c_band_tol;
   assign tol      = tol_prod[14:6];
 
@@ -599,9 +600,11 @@ module sucil_ctrl (
           // Half-way through the settle the sampler is read at both ends of the range (the
           // early end checks; the DCDL only moves samp, so the loop settles on meanwhile).
           // The phase is then within a few ps of its end, and the range (26 to 41 ps) is
-          // longer than a step, so a nudge decided there is never wrong by more than one
-          // step: no flip nudges at once, instead of after the whole settle; a flip lets the
-          // settle finish and the SAR follow without checking the ends again.
+          // longer than a step, so a nudge decided there is wrong by one step at most: no flip
+          // nudges at once, instead of after the whole settle; a flip lets the settle finish
+          // and the SAR follow without checking the ends again. Not at every placement at
+          // N = 8 with pump code 1: there the phase is still farther off half-way after six
+          // moves, and a few placements end in cal_fail (pending search_n8_code1).
           ST_SETTLE: begin
             cnt <= cnt + 12'd1;
             if (!early && !c_ovr_dcdl && cnt >= {1'b0, settle_n[11:1]}) begin

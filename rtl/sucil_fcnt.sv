@@ -1,22 +1,28 @@
 `timescale 1ps/1ps
-// sucil_fcnt: band-search count of fcnt's /4 output over a window of reference cycles.
+// sucil_fcnt: band-search count of fcnt's /4 output over a window of reference cycles, on
+// both of its edges.
 //
 // Two clock domains. The reference side opens the prescaler (fcnt_en), then raises the window
-// level win for WIN reference cycles. The counter side runs on fcnt_q itself (up to 900 MHz:
-// 3.6 GHz / 4) and counts its rising edges while its synchronised copy of win is high. When
-// win falls it copies the count into hold and flips done_tog: hold is then left alone until
-// the next window, and the reference side, seeing the toggle through two flip-flops, reads a
-// value that has been still for two of its cycles (hold and toggle; no bit of the count is
-// synchronised on its own). Both ends of the window pass the same synchroniser, so the count
-// is WIN x 4 ns x f(fcnt_q) within one count: 8 N for WIN = 32 at the target N x 250 MHz.
+// level win for WIN reference cycles. Two counter sides, one on the rising and one on the
+// falling edges of fcnt_q, each synchronise win on their own edge and count their edges while
+// their copy of win is high. When its copy falls a side copies its count into its hold and
+// flips its toggle: the hold is then left alone until the next window, and the reference
+// side, once it has seen both toggles move through two flip-flops each, reads the sum of two
+// values that have been still for two of its cycles (no bit of a count is synchronised on its
+// own). Both ends of a side's window pass the same synchroniser, and fcnt_q's halves are two
+// ring cycles each (fcnt divides by 4 in a 2-bit Johnson counter), so the sum counts steps of
+// two ring cycles: WIN x 4 ns x 2 f(fcnt_q) less one edge at each side's opening (a side
+// clears at its first edge), within one count: 16 N - 2 for WIN = 32 at the target N x 250
+// MHz. The gain count G (ctrl, R15), a difference of two counts, is then good to one count
+// in about 26 at N = 12, where one side alone would give one in 13.
 //
 // A ring that does not run gives no fcnt_q edge and no toggle: after TIMEOUT cycles the
 // reference side reads 0 (a band that cannot reach the target).
 module sucil_fcnt #(
-  parameter int WIN     = 32,   // window in reference cycles: +-1 count is +-1.0 % at N = 12
+  parameter int WIN     = 32,   // window in reference cycles: +-1 count is +-0.5 % at N = 12
   parameter int OPEN    = 3,    // cycles from fcnt_en to the window: the prescaler's gate and
-                                // the counter side's reset release (two fcnt_q edges)
-  parameter int TIMEOUT = 16    // cycles to wait for done_tog after the window
+                                // the counter sides' reset release (two fcnt_q edges)
+  parameter int TIMEOUT = 16    // cycles to wait for both toggles after the window
 ) (
   input  logic       clk_ref,
   input  logic       rst_ref_n,  // reference-domain reset (synchronised)
@@ -25,7 +31,7 @@ module sucil_fcnt #(
   input  logic       start,      // one cycle: open a window
   output logic       busy,
   output logic       done,       // one cycle: count is valid
-  output logic [8:0] count,
+  output logic [8:0] count,     // saturates at 511 (3.6 GHz makes 230)
   output logic       fcnt_en
 );
   // ---------------- reference side ----------------
@@ -33,13 +39,16 @@ module sucil_fcnt #(
   st_t         st;
   logic [5:0]  t;
   logic        win;
-  logic        done_s, done_seen;
-  logic [8:0]  hold;        // counter side, read only after done_tog has moved
-  logic        done_tog;    // counter side: flips when hold has been written
+  logic        done_s, done_seen, done_fs, done_fseen;
+  logic [8:0]  hold, hold_f;         // counter sides, read only after both toggles have moved
+  logic        done_tog, done_ftog;  // counter sides: flip when their hold has been written
+  logic [9:0]  sum;
 
-  sucil_sync u_done (.clk(clk_ref), .rst_n(rst_ref_n), .d(done_tog), .q(done_s));
+  sucil_sync u_done  (.clk(clk_ref), .rst_n(rst_ref_n), .d(done_tog),  .q(done_s));
+  sucil_sync u_donef (.clk(clk_ref), .rst_n(rst_ref_n), .d(done_ftog), .q(done_fs));
 
   assign busy = (st != IDLE);
+  assign sum  = {1'b0, hold} + {1'b0, hold_f};
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -49,6 +58,7 @@ module sucil_fcnt #(
       fcnt_en   <= 1'b0;
       done      <= 1'b0;
       done_seen <= 1'b0;
+      done_fseen <= 1'b0;
       count     <= '0;
     end else begin
       done <= 1'b0;
@@ -76,9 +86,10 @@ module sucil_fcnt #(
         end
         CLOSING: begin
           t <= t + 6'd1;
-          if (done_s != done_seen) begin
-            done_seen <= done_s;
-            count     <= hold;
+          if (done_s != done_seen && done_fs != done_fseen) begin
+            done_seen  <= done_s;
+            done_fseen <= done_fs;
+            count      <= sum[9] ? 9'h1FF : sum[8:0];
             fcnt_en   <= 1'b0;
             done      <= 1'b1;
             st        <= IDLE;
@@ -93,7 +104,7 @@ module sucil_fcnt #(
       endcase
     end
 
-  // ---------------- counter side (clock fcnt_q) ----------------
+  // ---------------- counter side, rising edges of fcnt_q ----------------
   logic       rst_q_n;
   logic       win_s, win_d;
   logic [8:0] cnt;
@@ -116,6 +127,34 @@ module sucil_fcnt #(
       if (!win_s && win_d) begin
         hold     <= cnt;
         done_tog <= ~done_tog;
+      end
+    end
+
+  // ---------------- counter side, falling edges of fcnt_q ----------------
+  // its own two-flop synchroniser of win on the falling edge; reset released by the rising
+  // side's synchroniser, half a cycle before the next falling edge
+  logic       win_f1, win_fs, win_fd;
+  logic [8:0] cnt_f;
+
+  always_ff @(negedge fcnt_q or negedge rst_q_n)
+    if (!rst_q_n) begin
+      win_f1    <= 1'b0;
+      win_fs    <= 1'b0;
+      win_fd    <= 1'b0;
+      cnt_f     <= '0;
+      hold_f    <= '0;
+      done_ftog <= 1'b0;
+    end else begin
+      win_f1 <= win;
+      win_fs <= win_f1;
+      win_fd <= win_fs;
+      if (win_fs && !win_fd)
+        cnt_f <= '0;
+      else if (win_fs && (cnt_f != 9'h1FF))
+        cnt_f <= cnt_f + 9'd1;
+      if (!win_fs && win_fd) begin
+        hold_f    <= cnt_f;
+        done_ftog <= ~done_ftog;
       end
     end
 endmodule

@@ -21,10 +21,11 @@
 //                   (the check itself then waits until the phase has come to rest)
 //  0x5 SETTLE   rw  [11:0] reference cycles the loop settles after a selection move of two
 //                   positions or more [96]; half of it after one, an eighth after none
-//  0x6 GAINT01  rw  [7:0] T0 [10] [15:8] T1 [14]   pump-current thresholds (R15), see ctrl;
-//                   reset values: the pump's code table at tt (design notes of the loop,
-//                   "The rule for the logic": G at N = 12 where each code gives 5 MHz)
-//  0x7 GAINT2   rw  [7:0] T2 [20]  [13:8] band_tol [12]: how far, in 1/64 of the target
+//  0x6 GAINT01  rw  [7:0] T0 [22] [15:8] T1 [27]   pump-current thresholds (R15), see ctrl;
+//                   reset values: between the gain counts of the corners at N = 12, each
+//                   corner's code the one that holds 4 to 6 MHz, a count's room either side
+//                   (design notes of the loop, "The rule for the logic")
+//  0x7 GAINT2   rw  [7:0] T2 [40]  [13:8] band_tol [12]: how far, in 1/64 of the target
 //                   count, the end bands may miss it and still count as bracketing (the
 //                   oscillator's band plan: the end bands miss by up to 15.4 %, plus a count)
 //  0x8 STATUS   ro  [4:0] state [5] locked [6] cal_fail [7] loss_seen [8] trip_seen
@@ -94,9 +95,9 @@ module sucil_regs (
       snap_lag   <= 6'd24;
       acq_cyc    <= 12'd96;
       settle_cyc <= 12'd96;
-      gain_t0    <= 8'd10;     // 12 G < 10 N: code 3 (gain read under 0.642 GHz/V per N)
-      gain_t1    <= 8'd14;     // 12 G < 14 N: code 2 (under 0.849 GHz/V per N)
-      gain_t2    <= 8'd20;     // 12 G < 20 N: code 1 (under 1.249 GHz/V per N); else code 0
+      gain_t0    <= 8'd22;     // 12 G < 22 N: code 3 (gain read under 0.682 GHz/V per N)
+      gain_t1    <= 8'd27;     // 12 G < 27 N: code 2 (under 0.837 GHz/V per N)
+      gain_t2    <= 8'd40;     // 12 G < 40 N: code 1 (under 1.240 GHz/V per N); else code 0
       band_tol   <= 6'd12;     // 18.75 %: an end band 15.4 % off plus the count's 1.6 %
       restart    <= 1'b0;
       bad_write  <= 1'b0;

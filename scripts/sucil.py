@@ -1387,17 +1387,19 @@ def outside_neighbours(x, P, keep, i, period):
 # =============================================================================================
 # the logic's own rules, as the loop bench uses them (rtl/sucil_ctrl.sv, rtl/sucil_regs.sv)
 
-COUNT_WINDOW = 32 * T_REF          # fcnt counts the ring / 4 for 32 reference cycles at the
-COUNT_DIV = 4                      # band-search point: count = f x 32 T_REF / 4
+COUNT_WINDOW = 32 * T_REF          # fcnt counts both edges of the ring / 4 for 32 reference
+COUNT_DIV = 2                      # cycles: f x 32 T_REF / 2 edges, less the edge at which
+COUNT_OPEN = 2                     # each of its two sides clears (rtl/sucil_fcnt.sv)
+COUNT_TARGET = 16                  # the band search's target count per N (rtl/sucil_ctrl.sv)
 BAND_TOL = 12                      # band_tol's reset value (1/64 of the target; rtl/sucil_regs.sv)
-GAIN_T = (10, 14, 20)              # T0 T1 T2 reset values (pump-current thresholds, R15;
+GAIN_T = (22, 27, 40)              # T0 T1 T2 reset values (pump-current thresholds, R15;
                                    # rtl/sucil_regs.sv: the bench held 12 18 27 while the RTL
                                    # had moved, doc/notes/loop-logic-mirror.md)
 
 
 def logic_count(f):
     """fcnt's count over the band-search window for a ring at f (whole counts)."""
-    return int(math.floor(f * COUNT_WINDOW / COUNT_DIV))
+    return int(math.floor(f * COUNT_WINDOW / COUNT_DIV)) - COUNT_OPEN
 
 
 def logic_band(counts, target, tol):
@@ -1914,7 +1916,7 @@ class Loop:
                      f"{SCAN_POINTS} points a cycle): " + ", ".join(
                          f"band {b} {f / 1e9:.4f}" for b, f in zip(SCAN_BANDS, fs))
                      + f" GHz; period fit residual {resid:.1e}")
-        target = 8 * N_DIV
+        target = COUNT_TARGET * N_DIV
         counts0 = [logic_count(f) for f in f_at[0]]
         tol = target * BAND_TOL // 64
         self.band, self.band_ok = logic_band(counts0, target, tol)

@@ -355,7 +355,7 @@ module logic_tb;
           check(g < 127 && int'(icp) == want_icp,
                 $sformatf("icp %0d with G = %0d at N = %0d (%0d by the rule)", icp, g, n, want_icp));
           $display("  %s: band count %0d (target %0d), gain G = %0d, icp %0d", case_name,
-                   r[8:0], 8 * n, g, icp);
+                   r[8:0], 16 * n, g, icp);
         end
         #(3000000.0);
         check(locked, "lock not held for 3 us");
@@ -678,12 +678,12 @@ module logic_tb;
       reg_read(4'h1, r); check(r == 16'd12, $sformatf("NDIV reset %0d", r));
       reg_read(4'h4, r); check(r == 16'd96, $sformatf("ACQ reset %0d", r));
       reg_read(4'h3, r); check(r == 16'h1800, $sformatf("SELOVR reset %h", r));
-      // the pump-current thresholds of the pump's code table (T0 9, T1 14, T2 20) and the
-      // band plan's end-band tolerance (12/64)
-      reg_read(4'h6, r); check(r == 16'h0E0A, $sformatf("GAINT01 reset %h", r));
-      reg_read(4'h7, r); check(r == 16'h0C14, $sformatf("GAINT2 reset %h", r));
+      // the pump-current thresholds (T0 22, T1 27, T2 40) and the band plan's end-band
+      // tolerance (12/64)
+      reg_read(4'h6, r); check(r == 16'h1B16, $sformatf("GAINT01 reset %h", r));
+      reg_read(4'h7, r); check(r == 16'h0C28, $sformatf("GAINT2 reset %h", r));
       reg_write(4'h6, 16'h2A15); reg_read(4'h6, r); check(r == 16'h2A15, "GAINT01 read back");
-      reg_write(4'h6, 16'h0E0A);
+      reg_write(4'h6, 16'h1B16);
       reg_write(4'h1, 16'd13);
       reg_read(4'h1, r); check(r == 16'd12, "a write of N = 13 was taken");
       reg_read(4'h8, r); check(r[15], "a write of N = 13 did not set bad_write");

@@ -15,6 +15,26 @@ def test_yosys_reads_the_logic_without_latch_or_multiple_driver():
     assert "no latch, no multiple driver, no warning" in r.stdout
 
 
+def test_fcnt_counts_both_edges_known_answer(tmp_path):
+    """tb/fcnt_tb.sv in Icarus: a 3.0075 GHz ring's /4 over the 32-cycle window reads 190 or
+    191 from every start phase (one edge a side would read 95 or 96), and 0 when it stands
+    still. A missing Icarus, a failed compile or a missing verdict fails."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus is not on PATH"
+    out = str(tmp_path / "fcnt.vvp")
+    src = ["tb/fcnt_tb.sv", "rtl/sucil_sync.sv", "rtl/sucil_rstsync.sv", "rtl/sucil_fcnt.sv"]
+    r = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", out] + src, cwd=ROOT,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    r = subprocess.run(["vvp", "-n", out], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0, r.stdout + r.stderr
+    counts = [int(line.split("count ")[1].split()[0]) for line in r.stdout.splitlines()
+              if ": count " in line]
+    assert len(counts) == 9, r.stdout
+    assert all(c in (190, 191) for c in counts[:8]) and counts[8] == 0, r.stdout
+    assert {190, 191} <= set(counts[:8]), "the start phase never moved the count"
+    assert "fcnt_tb: PASS" in r.stdout.splitlines(), r.stdout
+
+
 def _run_params_tt(out):
     import sys
     return subprocess.run([sys.executable, os.path.join(ROOT, "tb", "params_tt.py"), out],

@@ -532,12 +532,15 @@ def test_logic_band_takes_the_nearer_of_the_bracketing_bands():
 
 
 def test_logic_icp_thresholds_at_n12_both_sides():
-    # T0 T1 T2 = 10 14 20 at N = 12 (the RTL's reset values): G below 10 gives 3, below 14
-    # gives 2, below 20 gives 1
-    assert S.GAIN_T == (10, 14, 20) and S.BAND_TOL == 12
-    assert [S.logic_icp(g) for g in (9, 10, 13, 14, 19, 20, 40)] == [3, 2, 2, 1, 1, 0, 0]
-    assert S.logic_icp(6, n=8) == 3 and S.logic_icp(7, n=8) == 2   # thresholds scale with N
-    assert S.logic_count(3.0e9) == 96 and S.logic_count(2.99e9) == 95
+    # T0 T1 T2 = 22 27 40 at N = 12 (the RTL's reset values): G below 22 gives 3, below 27
+    # gives 2, below 40 gives 1
+    assert S.GAIN_T == (22, 27, 40) and S.BAND_TOL == 12
+    assert [S.logic_icp(g) for g in (21, 22, 26, 27, 39, 40, 80)] == [3, 2, 2, 1, 1, 0, 0]
+    assert S.logic_icp(14, n=8) == 3 and S.logic_icp(15, n=8) == 2  # thresholds scale with N
+    # both edges of the ring / 4 over 128 ns, less the two opening edges: 3.0 GHz gives 192 - 2
+    # (one edge a side would give 96 - 1); 2.99 GHz one fewer
+    assert S.logic_count(3.0e9) == 190 and S.logic_count(2.99e9) == 189
+    assert S.COUNT_TARGET * 12 == 192
 
 
 def test_band_curve_recovers_a_known_period_line_and_refuses_a_falling_one():
@@ -739,6 +742,10 @@ def test_logic_mirror_matches_the_rtl_reset_values():
         return int(m[0])
     assert (reset("gain_t0"), reset("gain_t1"), reset("gain_t2")) == S.GAIN_T
     assert reset("band_tol") == S.BAND_TOL
+    # the band search's target: N shifted by four, 16 N (both edges of fcnt_q)
+    ctrl = open(os.path.join(S.ROOT, "rtl", "sucil_ctrl.sv")).read()
+    assert re.search(r"assign target\s*=\s*\{1'b0, ndiv_i, 4'b0000\};", ctrl)
+    assert S.COUNT_TARGET == 16
 
 
 

@@ -7,17 +7,17 @@ fixes them) and the blocks it instantiates, one a file:
 |---|---|
 | rtl/sucil_ctrl.sv | the sequencer, the coarse choice, the DCDL search, the background trim, lock and loss handling, the output register |
 | rtl/sucil_regs.sv | the register block (address map below) |
-| rtl/sucil_fcnt.sv | the band-search count: a counter in fcnt_q's own clock domain, handed over by hold and toggle |
+| rtl/sucil_fcnt.sv | the band-search count: two counters in fcnt_q's own clock domain, one on each of its edges, each handed over by hold and toggle |
 | rtl/sucil_loss.sv | the loss-of-reference detector on the divided clock fb |
 | rtl/sucil_snapdec.sv | reading a phsnap word: one contiguous run of 10 to 14 ones, its crossing position |
 | rtl/sucil_sync.sv, rtl/sucil_rstsync.sv | two-flop synchroniser; reset synchroniser |
 
-Everything runs on the reference clock (250 MHz) except the counter side of sucil_fcnt (clock
-fcnt_q, up to 900 MHz) and the divider side of sucil_loss (clock fb). `make rtl-check` reads the
+Everything runs on the reference clock (250 MHz) except the counter sides of sucil_fcnt (both
+edges of fcnt_q, up to 900 MHz) and the divider side of sucil_loss (clock fb). `make rtl-check` reads the
 RTL into Yosys (read_slang), synthesises it (generic cells) and fails on any Yosys warning, on a
 latch and on a multiple or conflicting driver (`check -assert`). Run here (`make rtl-check`, last
-commit of this work): no warning, no latch, 5137 generic cells, 569 flip-flops (with the
-acquisition check and early end checks below; 4982 and 564 before them).
+commit of this work): no warning, no latch, 5243 generic cells, 592 flip-flops (with the count
+on both edges of fcnt_q; 5137 and 569 with one edge).
 
 ## Sequence and the timing of each step
 
@@ -39,13 +39,13 @@ seeded start phase, a wrong port map at start).
 | state | what the logic does | length | measured (model, N = 12) |
 |---|---|---|---|
 | PRESET | pre high at pre_sel 0 (vctrl held at L0, the band-search point), pump, injection and limiter off, PFD held in reset, band 8, DCDL code 16 | 32 cycles: pregen takes vctrl from 0 V to L0 with a time constant of 20 / 27 / 15 ns (tt / ss / ff; within 1 mV in 120 / 158 / 90 ns, pregen bench), so at the first band count, 148 ns after pre rises, vctrl is within 0.3 mV of L0 at tt and 1.5 mV at ss | 128 ns |
-| BAND | binary search over the 16 bands on the fcnt count in a 32-cycle window (target 8 N counts, +-1 count is +-1 % at N = 12); band 0 is counted only if every trial was too slow; of the two bands that bracket the target the one counted nearer it. No band brackets N x 250 MHz (the slowest band above the target, or the fastest below it, by more than band_tol/64 of it): cal_fail (cause 2). A ring that gives no count reads 0 | 4 or 5 windows of 44 cycles (2 band settle, 3 prescaler start, 32 window, about 7 for the handover) | 696 ns (4 windows; 700 ns at N = 8) |
+| BAND | binary search over the 16 bands on the fcnt count in a 32-cycle window, both edges of fcnt_q counted (target 16 N counts, +-1 count is +-0.5 % at N = 12); band 0 is counted only if every trial was too slow; of the two bands that bracket the target the one counted nearer it. No band brackets N x 250 MHz (the slowest band above the target, or the fastest below it, by more than band_tol/64 of it): cal_fail (cause 2). A ring that gives no count reads 0 | 4 or 5 windows of 44 cycles (2 band settle, 3 prescaler start, 32 window, about 7 for the handover) | 696 ns (4 windows; 700 ns at N = 8) |
 | KHOLD, KREL1, KREL2 | after the band search, so that the main ring runs inside 2.0 to 3.0 GHz when kicksync retimes the kicks (the kick's design notes, "Sequence"): kick_req 11 (both auxiliary rings held) for 4 cycles, then kick_req[0] falls, 3 cycles later kick_req[1]; 2 cycles after that pre_sel goes to 1 (L1), so vctrl settles at the gain level while the mode settles (12 cycles) and is checked | 4 + 3 + 12 | 76 ns |
 | ORDER | 8 phsnap readings, one a cycle, the ring free-running: every word must hold one contiguous run of 10 to 14 ones around the 24 ports (second review, case 5). Any other word: kick again (pre_sel back to 0, the rings held 16 cycles while vctrl returns to L0); the third failed check is cal_fail (cause 1) | 8 | 32 ns |
-| GAIN | the chosen band counted again at L1 (pre_sel 1, on its way there since KREL2): G = the difference of the two counts, the oscillator's gain over the two levels (R15). The count starts once pre_sel has been 1 for 16 cycles (64 ns: 3.9 mV from L1 at ss, which the 128 ns count averages to 0.8 mV, G 2 % low against a count's 7 to 13 %). icp = 3 if 12 G < T0 N, 2 if < T1 N, 1 if < T2 N, else 0 (thresholds in registers, reset to the pump's code table); back to pre_sel 0 | 44 + 4 after the order check | 180 ns |
+| GAIN | the chosen band counted again at L1 (pre_sel 1, on its way there since KREL2): G = the difference of the two counts, the oscillator's gain over the two levels (R15). The count starts once pre_sel has been 1 for 16 cycles (64 ns: 3.9 mV from L1 at ss, which the 128 ns count averages to 0.8 mV, G 2 % low against one count of G, 3 to 6 % at N = 12). icp = 3 if 12 G < T0 N, 2 if < T1 N, 1 if < T2 N, else 0 (thresholds in registers, reset between the corners' counts); back to pre_sel 0 | 44 + 4 after the order check | 180 ns |
 | ACQ, ACQCHK | pre low, PFD reset released at mid-period, pump on, injection off: frequency acquisition for at least ACQ cycles (96), then 32 readings in a row (128 ns) within one half step of the window's first: the phase has come to rest, not merely slowed (the loop's tail after the slips decays with about the filter's zero R C1, 100 to 170 ns from ff to ss; the first cut's 8 readings within one step passed at ss with the ring still 70 ps off, failure note "logic: at ss the coarse choice read a phase the pump had not yet brought home"); no such window in 768 cycles of checking: cal_fail (cause 3) | at least 96 + 32 | 388 + 128 ns |
 | COARSE, MOVE, SETTLE | one phsnap reading (R4) gives the crossing of phase 0 against samp; the selection that brings the nearer crossing (phase 0 rising or falling) to the middle of the DCDL's range is chosen; the selection moves one position a cycle (at most 6); the loop settles once: SETTLE (96) after two positions or more, half of it after one, an eighth after none | 1 + up to 6 + SETTLE | 24 + 388 ns (5 moves; the early end checks inside the settle) |
-| DLO, DHI | the sampler read at both ends of the DCDL's range (code 0, samp_half 0; code 31, samp_half 1), first half-way through each settle (the early end checks: the DCDL moves only samp, so the loop settles on meanwhile), then at its end unless the early checks saw the flip. A flip lies between them: the SAR follows the settle. No flip: the crossing lies outside (the phsnap lag that snap_lag stands for is off at this corner, or the coarse choice rounded the other way), or the sampler is stuck (R19); the selection is nudged one step the way the sign points at once and settles half of SETTLE, with its own early checks; the range (26 to 41 ps) is longer than a step, so a nudge decided half-way is never wrong by more than a step. At most three nudges in one direction: no flip at the end of a settle after three, or a change of direction there, is cal_fail (cause 4); a sign the wrong way round at both ends there is cal_fail (cause 5) | 2 decisions of 6 cycles | 48 ns, inside the settle |
+| DLO, DHI | the sampler read at both ends of the DCDL's range (code 0, samp_half 0; code 31, samp_half 1), first half-way through each settle (the early end checks: the DCDL moves only samp, so the loop settles on meanwhile), then at its end unless the early checks saw the flip. A flip lies between them: the SAR follows the settle. No flip: the crossing lies outside (the phsnap lag that snap_lag stands for is off at this corner, or the coarse choice rounded the other way), or the sampler is stuck (R19); the selection is nudged one step the way the sign points at once and settles half of SETTLE, with its own early checks; the range (26 to 41 ps) is longer than a step, so a nudge decided half-way is wrong by one step at most, except at a few placements at N = 8 with pump code 1, where the phase is still farther off half-way after six moves and the start ends in cal_fail (pending search_n8_code1; failure note "logic: a gain count one off moved the loop's bandwidth out of 4 to 6 MHz"). At most three nudges in one direction: no flip at the end of a settle after three, or a change of direction there, is cal_fail (cause 4); a sign the wrong way round at both ends there is cal_fail (cause 5) | 2 decisions of 6 cycles | 48 ns, inside the settle |
 | SAR | 5 decisions, each at samp_half 1: successive approximation to the nearest code | 5 x 6 | 120 ns |
 | INJ | injection on; lock when 16 readings in a row agree within one step (else cal_fail, cause 6, after 256 cycles) | 16 | 64 ns |
 | LOCKED | lim_en on; background trim (its samples at two edges in 16 whose pulse is withheld); loss, trip and lock monitors | | |
@@ -95,36 +95,39 @@ part), which runs this RTL.
 
 ### Model bench at the three corners
 
-`signoff sim signoff/sucil.toml model --corner C --out build/mA_C` (the bench as committed with
-this RTL, whose trim takes its samples at edges with the pulse withheld; the plant measured on
-the schematic in the same run, its sampler reading the crossing's direction inside a pulse as
-the bench's own injection runs show; the figures are the model's):
+`signoff sim signoff/sucil.toml model --corner C --out build/mD_C` (the bench as committed with
+this RTL, whose count takes both edges of fcnt_q; the plant measured on the schematic in the same
+run, its sampler reading the crossing's direction inside a pulse as the bench's own injection
+runs show; the figures are the model's):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cold_start_us (row cold_start, <= 3): worst over 45 starts; by N = 8 / 9 / 10 / 11 / 12 (us) | 2.416: 2.228 / 2.416 / 2.344 / 2.392 / 2.224 | 2.804: 2.456 / 2.760 / 2.804 / 2.748 / 2.732 | 2.284: 2.236 / 2.120 / 2.196 / 2.284 / 2.280 |
-| starts without lock; starts with one nudge (none needed two) | 0; 0 | 0; 2 | 0; 36 |
-| relock_ns (row relock, <= 200): worst over 8 loss starts, 20 us after lock, by N = 8 / 9 / 10 / 11 / 12 (ns) | 52: 52 / 48 / 48 / 36 / 48 | 240: 240 / 52 / 56 / 88 / 172 | 52: 52 / 52 / 52 / 52 / 52 |
-| 1 us loss (second review case 2), N = 12: relocked, time (ns) | yes, 670.8 | yes, 1342.8 | yes, 1046.8 |
-| loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin (deg) | 5.70; 62.5 | 5.52; 61.4 | 4.63; 61.4 |
-| pump code the logic chose (gain G it read) at the N = 12 start; Icp; Kv there | 2 (13); 46.4 uA; 9.71 GHz/V | 3 (9); 55.6 uA; 6.99 GHz/V | 1 (14); 39.2 uA; 10.37 GHz/V |
+| cold_start_us (row cold_start, <= 3): worst over 45 starts; by N = 8 / 9 / 10 / 11 / 12 (us) | 2.444: 2.224 / 2.444 / 2.320 / 2.392 / 2.228 | 2.744: 2.456 / 2.744 / 2.728 / 2.740 / 2.708 | 2.292: 2.236 / 2.120 / 2.196 / 2.292 / 2.280 |
+| starts without lock; starts with one nudge (none needed two) | 0; 6 | 0; 11 | 0; 36 |
+| relock_ns (row relock, <= 200): worst over 8 loss starts, 20 us after lock, by N = 8 / 9 / 10 / 11 / 12 (ns) | 56: 56 / 52 / 48 / 36 / 48 | 240: 240 / 52 / 56 / 88 / 172 | 52: 52 / 52 / 52 / 52 / 52 |
+| 1 us loss (second review case 2), N = 12: relocked, time (ns) | yes, 670.8 | yes, 1342.8 | yes, 1102.8 |
+| loop_bw_mhz (row loop_bandwidth, 4 to 6) at the first N = 12 start; phase margin (deg) | 5.70; 62.5 | 5.52; 61.4 | 4.63; 61.4 |
+| loop_bw_count_mhz (row loop_bandwidth_count, 4 to 6): nine N = 12 starts at G - 1, G, G + 1; the worst case | 4.03 (G 26 read, at 27 code 1) | 5.52 (code 3 at every G) | 4.63 (code 1 at every G) |
+| pump code the logic chose (gain G it read) at the first N = 12 start; Icp; Kv there | 2 (26); 46.4 uA; 9.71 GHz/V | 3 (17); 55.6 uA; 6.99 GHz/V | 1 (28); 39.2 uA; 10.37 GHz/V |
 | pulse against its no-shift point, N = 12, 1 us after lock (ps) | 3.99 | -11.12 | 4.65 |
-| trim_inj_err_ps (row inj_after_trim, <= 3): the same 20 us after lock, worst over N = 8 to 12 (N = 12) (ps) | 7.00 (3.38) | 17.32 (-10.88) | 5.71 (4.88) |
+| trim_inj_err_ps (row inj_after_trim, <= 3): the same 20 us after lock, worst over N = 8 to 12 (N = 12) (ps) | 7.55 (3.38) | 17.32 (-10.88) | 5.71 (4.88) |
 | largest move of the DCDL code from lock to 20 us on (steps); runs whose trim asked past an end | 1; 0 | 1; 0 | 1; 1 (N = 12, the search's code 31) |
 | the sampler inside a pulse: window (half periods); decisions reading the crossing's direction, the ring | 0.198; 5, 3 | 0.174; 4, 4 | 0.191; 5, 3 |
-| R5 worst residual after trim, N = 8 / N = 12 (ps); starts without lock | 8.41 / 4.62; 0 | 20.56 / 11.92; 0 | 5.98 / 5.56; 0 |
+| R5 worst residual after trim, N = 8 / N = 12 (ps); starts without lock, N = 8 / 12 | 8.32 / 4.62; 1 / 0 | 20.56 / 11.92; 0 / 0 | 5.98 / 5.56; 0 / 0 |
 | dcdl_range (ps); div_ratios_ok | 31.42; 5 | 40.73; 5 | 26.30; 5 |
-| CPU (s), wall (s) of the whole bench | 597, 275 | 605, 284 | 722, 336 |
+| CPU (s), wall (s) of the whole bench | 527, 245 | 551, 255 | 650, 305 |
 
-The rows cold_start, loop_bandwidth, dcdl_range and divider_ratios are met at the three
-corners, relock at tt and ff; at ss relock misses at N = 8 (240 ns; N = 12 172 ns): the trimmed
-pulse stands 11 to 17 ps from its no-shift point there (design review R16,
-pending noshift_mark), so the ring drifts 3 to 4.5 ps a cycle while pump and injection are off,
-and the pump's share of the recovery leaves vctrl off, which the locked loop gives back slowly
-(failure note "logic: relock at ss was slow after the recovery's wait", with four attempts).
-The row inj_after_trim misses at every corner for the same reason: the trim holds the code the
-search chose (one step at most in 20 us), and the search aims the sampler's decision at the
-crossing, which lies off the no-shift point by an amount that moves with corner and N.
+The rows cold_start, loop_bandwidth, loop_bandwidth_count, dcdl_range and divider_ratios are met
+at the three corners, relock at tt and ff; at ss relock misses at N = 8 (240 ns; N = 12 172 ns):
+the trimmed pulse stands 11 to 17 ps from its no-shift point there (design review R16, pending
+noshift_mark), so the ring drifts 3 to 4.5 ps a cycle while pump and injection are off, and the
+pump's share of the recovery leaves vctrl off, which the locked loop gives back slowly (failure
+note "logic: relock at ss was slow after the recovery's wait", with four attempts). The row
+inj_after_trim misses at every corner for the same reason: the trim holds the code the search
+chose (one step at most in 20 us), and the search aims the sampler's decision at the crossing,
+which lies off the no-shift point by an amount that moves with corner and N. The R5 sweep's
+start at tt without lock (N = 8, the divider 114.6 ps late) is the search's fault at N = 8 with
+pump code 1 (pending search_n8_code1), which the thresholds now give tt at N = 8.
 
 ## Coarse choice and DCDL search
 
@@ -244,8 +247,8 @@ bench's figure.
 | 0x3 | SELOVR | rw | [4:0] sel [0] (24 to 31 stored as 23); [13:8] snap_lag [24] |
 | 0x4 | ACQ | rw | [11:0] cycles of frequency acquisition before the check [96] |
 | 0x5 | SETTLE | rw | [11:0] cycles the loop settles after a move of two positions or more [96]; half after one, an eighth after none |
-| 0x6 | GAINT01 | rw | [7:0] T0 [10]; [15:8] T1 [14] |
-| 0x7 | GAINT2 | rw | [7:0] T2 [20]; [13:8] band_tol in 1/64 of the target count [12] |
+| 0x6 | GAINT01 | rw | [7:0] T0 [22]; [15:8] T1 [27] |
+| 0x7 | GAINT2 | rw | [7:0] T2 [40]; [13:8] band_tol in 1/64 of the target count [12] |
 | 0x8 | STATUS | ro | [4:0] state; [5] locked; [6] cal_fail; [7] loss_seen; [8] trip_seen; [10:9] order retries; [13:11] cal_fail cause (1 order, 2 band, 3 acquisition, 4 no flip, 5 sign, 6 lock); [14] recovering; [15] bad_write |
 | 0x9 | CODES | ro | [3:0] band; [8:4] sel; [13:9] dcdl; [15:14] icp |
 | 0xA | COUNTS | ro | [8:0] count of the chosen band at pre_sel 0; [15:9] gain G (saturated at 127) |
@@ -255,19 +258,27 @@ bench's figure.
 
 The state codes: 1 PRESET, 2 KHOLD, 3 KREL1, 4 KREL2, 5 ORDER, 6 BAND, 7 GAIN, 8 ACQ, 9 ACQCHK,
 10 COARSE, 11 MOVE, 12 SETTLE, 13 DLO, 14 DHI, 15 SAR, 16 INJ, 17 LOCKED, 18 RECOVER, 19 FAIL.
-The gain thresholds' reset values are the pump's code table (the loop's design notes, "The rule
-for the logic": with L0 - L1 = 0.06 vdd a count window reads 1.344 counts per GHz/V of gain, and
-T0 / T1 / T2 = 9 / 14 / 20 were the gains per N, times 12, at which codes 3 / 2 / 1 give 5 MHz at
-tt, by calculation). T0 now resets to 10: at ss the N = 12 starts read G = 9 (Kv 6.99 GHz/V at
-the lock point by the ring fit), where code 2 gives 3.97 MHz, under the row's 4 MHz (scripts/model.py's loop_bw on run
-mL2_ss's parameter file at that start's codes; scratch), and code 3 5.52 MHz (model bench runs
-mS_ss and mT_ss, loop_bw_mhz at the code the logic chose); code 2
-reaches 4 MHz only above about Kv 7.0 GHz/V, G 9.5 at N = 12, so code 3 belongs to G = 9. The
-loop bench mirrors this rule (scripts/sucil.py, logic_icp, not changed here: its T0 must follow). band_tol resets to 12/64 (18.75 %): the oscillator's band plan needs the
-band search to accept an end band that misses the target by up to 15.4 % (3.0 GHz at ss, band 0)
-plus a count of 1 to 1.6 % (the oscillator's design notes, "Operating points"). In the last bench
-run (tb/params_tt.txt) the cold starts read G = 8 to 13 at N = 8 to 12 and set icp 2, 2, 2, 1,
-2; the band search's counts came within 3 of the targets 8 N (99 for 96 at N = 12).
+The count (sucil_fcnt) takes both edges of fcnt_q: fcnt's /4 is a 2-bit Johnson counter, so
+each half of fcnt_q is two ring cycles, and a second counter side on the falling edge, with its
+own synchroniser of the window, makes each count twice as fine in the same 32 cycles (16 N - 2
+at the target: the edge at which each side clears is not counted). G at N = 12 is then about 17
+to 30, good to one count. The gain thresholds' reset values sit between the counts that the
+corners read at N = 12 in the model bench, with a count's room each side, so that each corner
+gets the code that holds 4 to 6 MHz (the loop's design notes, "The rule for the logic"): T0 22
+(ss reads 17 to 19 and needs code 3; tt reads 25 or 26), T1 27 (tt at most 26, code 2; ff at
+least 28, code 1), T2 40 (no corner near it; code 0 only for a gain half as large again as
+ff's). The model bench's row loop_bandwidth_count takes the code the rule gives one count
+either side of each start's G (runs mD_tt, mD_ss, mD_ff: 4.03 / 5.52 / 4.63 MHz, met; the
+failure note "logic: a gain count one off moved the loop's bandwidth out of 4 to 6 MHz" has
+the counts before, when one count in 13 left ss at 3.98 MHz and ff at 6.86 MHz). The loop
+bench mirrors this rule and the count (scripts/sucil.py, logic_icp, logic_count; its test
+holds the mirror to the RTL's reset values and target). band_tol resets to 12/64 (18.75 %): the
+oscillator's band plan needs the band search to accept an end band that misses the target by
+up to 15.4 % (3.0 GHz at ss, band 0) plus a count of 0.5 to 0.8 % (the oscillator's design
+notes, "Operating points"). In the last bench run (tb/params_tt.txt; `signoff sim signoff/sucil.toml logic --corner tt`, run
+lgD) the cold starts read G =
+18, 19, 21, 24, 26 at N = 8 to 12 and set icp 1, 2, 2, 2, 2; the band search's counts came
+within 6 of the targets 16 N (198 for 192 at N = 12).
 
 ## Clock domains and codes
 

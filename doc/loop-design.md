@@ -82,32 +82,45 @@ What cp.sp does now:
 ### The rule for the logic (second count, R15, R19)
 
 The logic as built (rtl/sucil_ctrl.sv, state GAIN; "SUCIL logic") counts the chosen band at the
-band-search point L0 (pre_sel 0) and again at L1 (pre_sel 1), each over 32 reference cycles of
-fcnt's /4, and takes G = |count(L1) - count(L0)|; it sets icp = 3 if 12 G < T0 N, 2 if
-12 G < T1 N, 1 if 12 G < T2 N, else 0. With L0 - L1 = 0.06 vdd (pregen bench: 0.0600 vdd at tt,
-ss and ff) a count is f x 32 ns, so G = Kv x 0.042 V x 32 ns = 1.344 counts per GHz/V of the gain
-read, and the thresholds on the gain per N below (calculation, scripts/loopbw.py from the tt
-currents above: the geometric means of the codes' centres 1.517 / 1.029 / 0.700 / 0.478 GHz/V,
-the gain per N at which each code gives 5 MHz at tt) become:
+band-search point L0 (pre_sel 0) and again at L1 (pre_sel 1), each over 32 reference cycles,
+counting both edges of fcnt's /4 (each half of it is two ring cycles), and takes G = |count(L1)
+- count(L0)|; it sets icp = 3 if 12 G < T0 N, 2 if 12 G < T1 N, 1 if 12 G < T2 N, else 0. With
+L0 - L1 = 0.06 vdd (pregen bench: 0.0600 vdd at tt, ss and ff) a count is f x 64 ns, so G =
+Kv x 0.042 V x 64 ns = 2.688 counts per GHz/V of the gain read (at 0.7 V), and one count of G is
+3 to 6 % of it at N = 12.
 
-| code boundary | gain read per N (GHz/V) | Kv read at N = 12 (GHz/V) | G at N = 12 | register |
-|---|---|---|---|---|
-| 0 above, 1 below | 1.249 | 14.99 | 20.1 | T2 = 20 |
-| 1 above, 2 below | 0.849 | 10.19 | 13.7 | T1 = 14 |
-| 2 above, 3 below | 0.578 | 6.94 | 9.3 | T0 = 9 |
+A code step moves the bandwidth by about 1.41 while the window 4 to 6 MHz is 1.5 wide, so only
+about 6 % of gain lies where two codes both hold the window, and a count good to one in 13 (one
+edge counted) did not place the code (failure note "logic: a gain count one off moved the
+loop's bandwidth out of 4 to 6 MHz"). The thresholds are placed between the counts that the
+corners read at N = 12, each corner's right code by the model bench's bandwidth calculation
+(scripts/model.py, loop_bw, at the lock point of each start; model fitted to the schematic,
+runs mD_tt, mD_ss, mD_ff):
 
-(The registers' reset values, 12 / 18 / 27, were placeholders.) With today's gains G is about
-25 (tt), 15 (ss) and 26 (ff): codes 0, 1, 0. A count is good to one, so G to two: about 8 % at
-tt, 13 % at ss, against the 47 % between codes; a longer window, or the pair L1 and L2
-(pre_sel 1 and 2, 0.12 vdd apart, twice the counts and the secant centred on L0), halves that.
+| corner | G read at N = 12 (nine starts; 40 scratch starts) | bandwidth at codes 1 / 2 / 3 (MHz) | code that holds 4 to 6 MHz |
+|---|---|---|---|
+| ss | 17 to 19 (17 to 19) | 2.83 / 3.98 / 5.52 | 3 |
+| tt | 25, 26 (25, 26; band 4 in 4 of 40: 25) | 4.03 / 5.70 / 7.99 (band 4: 3.81 / 5.39 / 7.56) | 2 (or 1 at band 3) |
+| ff | 28 (28 to 30) | 4.63 / 6.53 / 9.18 | 1 |
+
+| code boundary | G at N = 12 | gain read per N (GHz/V) | register |
+|---|---|---|---|
+| 0 above, 1 below | 40 | 1.240 | T2 = 40 |
+| 1 above, 2 below | 27: tt reads at most 26, ff at least 28 | 0.837 | T1 = 27 |
+| 2 above, 3 below | 22: ss reads at most 19, tt at least 25 | 0.682 | T0 = 22 |
+
+The model bench's row loop_bandwidth_count checks the rule with the count's error: the
+bandwidth at the code the rule gives at G - 1, G and G + 1 of each of the nine N = 12 starts,
+4.03 / 5.52 / 4.63 MHz at tt / ss / ff (worst; runs mD_C). At tt the room is small: G + 1 = 27
+gives code 1 and 4.03 MHz. T2 has no corner near it: code 0 takes a gain half as large again as
+ff's. The rule scales the thresholds with N, so at N = 8 tt reads G 17 or 18 on T1 (12 G = T1 N
+at 18): code 1, 4.31 MHz, or code 2, 6.09 MHz, by the same calculation (no row judges N = 8).
 
 Waits the logic must leave for the preset (pregen bench, within 1 mV): from power-up to L0 120 /
-158 / 90 ns at tt / ss / ff; from L0 to L1 76 / 100 / 57 ns. The logic as built waits 8 cycles
-(32 ns) in PRESET and 4 cycles (16 ns) before the count at pre_sel 1: at ss vctrl would then be
-about half way to L1 when the count starts, and the gain read about 9 % low (a code too high near
-a boundary). The wait before the gain count needs 28 cycles (112 ns), and the band search's first
-window should start 160 ns or more after pre rises (it starts about 140 ns after, behind the
-kicks and the order check: within 2 mV at ss).
+158 / 90 ns at tt / ss / ff; from L0 to L1 76 / 100 / 57 ns. The logic as built holds PRESET 32
+cycles (the first band count starts 148 ns after pre rises: within 1.5 mV of L0 at ss) and starts
+the gain count 16 cycles (64 ns) after pre_sel moves to L1: at ss vctrl is then 3.9 mV from L1,
+which the 128 ns count averages to 0.8 mV, G 2 % low ("SUCIL logic", GAIN).
 
 The one-sided secant between L1 and L0 is the slope at about L0 - 0.03 vdd, steeper than at L0
 where the ring's tuning curve bends; the lock point lies within half a band step of L0. The oscillator's own bench does not

@@ -120,6 +120,12 @@ The bench builds the model with the RTL in Verilator and runs (model/sucil_model
   logic read (its R15 count difference) is printed beside it (loop_gain_g). Where no N = 12
   cold start locks, the figure is taken at the fit's 3.0 GHz point and pump code 0, and the
   bench says so.
+- loop_bw_count_mhz: the same bandwidth over the count's error: for each of the nine N = 12
+  cold starts, at its band and vctrl, with the code that the logic's rule (as the loop bench
+  holds it, scripts/sucil.py) gives at G - 1, G and G + 1 of the G it read; the worst lies
+  farthest from 5 MHz as a ratio (loop_bw_count_lo_mhz and _hi_mhz: the least and the most).
+  A start whose own code is not the rule's at its G fails the bench; a start that did not lock
+  leaves no value.
 
 ## The step response for the loop bench (model_agreement)
 
@@ -210,27 +216,35 @@ search; ff met cold start (2.876 us), relock (188 ns) and 5.17 MHz. The circuit 
 div_ratios_ok 3 (N = 9 divides by 11, N = 10 by 8), 5 of 45 cold starts without lock; 562 s of
 CPU, 298 s of wall.
 
-### The model runs with the logic as it stands (runs mA_tt, mA_ss, mA_ff)
+### The model runs with the logic as it stands (runs mD_tt, mD_ss, mD_ff)
 
-`signoff sim signoff/sucil.toml model --corner C --out build/mA_C` (the RTL whose background
-trim takes its samples at edges with the pulse withheld, the plant's sampler reading the
-crossing's direction inside a pulse as the bench's injection runs measure it; doc/logic.md; the
-bench and the netlists as above). The block figures are as in the table above; the model's
+`signoff sim signoff/sucil.toml model --corner C --out build/mD_C` (the RTL whose band-search
+count takes both edges of fcnt_q and whose pump-current thresholds reset to 22 / 27 / 40, whose
+background trim takes its samples at edges with the pulse withheld, the plant's sampler reading
+the crossing's direction inside a pulse as the bench's injection runs measure it; doc/logic.md;
+the bench and the netlists as above). The block figures are as in the table above; the model's
 figures with the RTL:
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
 | the sampler inside a pulse: samp_pulse_x (half periods); decisions reading the crossing's direction, the ring | 0.198; 5, 3 | 0.174; 4, 4 | 0.191; 5, 3 | schematic |
-| cold_start_us (row cold_start, <= 3); starts without lock; starts with a nudge | 2.416; 0; 0 | 2.804; 0; 2 | 2.284; 0; 36 | model |
-| relock_ns (row relock, <= 200), worst N | 52 (N = 8) | 240 (N = 8; N = 12 172, N = 9 to 11 52 to 88) | 52 | model |
-| 1 us loss (second review case 2): relocked, time (ns) | yes, 670.8 | yes, 1342.8 | yes, 1046.8 | model |
-| trim_inj_err_ps (row inj_after_trim, <= 3): 20 us after lock, worst N; at N = 12 (ps) | 7.00 (N = 8); 3.38 | 17.32 (N = 8); -10.88 | 5.71 (N = 8); 4.88 | model |
+| cold_start_us (row cold_start, <= 3); starts without lock; starts with a nudge | 2.444; 0; 6 | 2.744; 0; 11 | 2.292; 0; 36 | model |
+| relock_ns (row relock, <= 200), worst N | 56 (N = 8) | 240 (N = 8; N = 12 172, N = 9 to 11 52 to 88) | 52 | model |
+| 1 us loss (second review case 2): relocked, time (ns) | yes, 670.8 | yes, 1342.8 | yes, 1102.8 | model |
+| trim_inj_err_ps (row inj_after_trim, <= 3): 20 us after lock, worst N; at N = 12 (ps) | 7.55 (N = 8); 3.38 | 17.32 (N = 8); -10.88 | 5.71 (N = 8); 4.88 | model |
 | trim_code_move (steps); trim_ends | 1; 0 | 1; 0 | 1; 1 (N = 12, the search's code 31) | model |
-| R5 worst residual, N = 8 / N = 12 (ps); starts without lock | 8.41 / 4.62; 0 | 20.56 / 11.92; 0 | 5.98 / 5.56; 0 | model |
+| R5 worst residual, N = 8 / N = 12 (ps); starts without lock, N = 8 / 12 | 8.32 / 4.62; 1 / 0 | 20.56 / 11.92; 0 / 0 | 5.98 / 5.56; 0 / 0 | model |
 | pulse against its no-shift point 1 us after lock, N = 12 (ps) | 3.99 | -11.12 | 4.65 | model |
 | loop_bw_mhz (row loop_bandwidth, 4 to 6); phase margin (deg) | 5.70; 62.5 | 5.52; 61.4 | 4.63; 61.4 | model (calculation on the fit) |
-| pump code the logic chose (gain G it read); Icp; Kv there | 2 (13); 46.4 uA; 9.71 GHz/V | 3 (9); 55.6 uA; 6.99 GHz/V | 1 (14); 39.2 uA; 10.37 GHz/V | schematic, fit |
-| CPU (s), wall (s) of the whole bench | 597, 275 | 605, 284 | 722, 336 | measured (the three corners side by side) |
+| loop_bw_count_mhz (row loop_bandwidth_count, 4 to 6): nine N = 12 starts at G - 1, G, G + 1; least, most | 4.03 (G 26, at 27 code 1); 4.03, 5.70 | 5.52; 5.52, 5.52 | 4.63; 4.63, 4.63 | model (calculation on the fit) |
+| pump code the logic chose (gain G it read); Icp; Kv there | 2 (26); 46.4 uA; 9.71 GHz/V | 3 (17); 55.6 uA; 6.99 GHz/V | 1 (28); 39.2 uA; 10.37 GHz/V | schematic, fit |
+| CPU (s), wall (s) of the whole bench | 527, 245 | 551, 255 | 650, 305 | measured (the three corners side by side) |
+
+With the count on one edge of fcnt_q and the thresholds 10 / 14 / 20 (runs mA_C, commit
+f702ca0): loop_bw_count_mhz 4.03 / 3.98 / 6.86 MHz (ss: G 10 gives code 2; ff: G 13 gives code
+2), cold start 2.416 / 2.804 / 2.284 us, relock 52 / 240 / 52 ns, inj_after_trim 7.00 / 17.32 /
+5.71 ps, the R5 sweep's starts all locked (failure note "logic: a gain count one off moved the
+loop's bandwidth out of 4 to 6 MHz").
 
 The same bench with the RTL before the trim withheld its sampled pulses (runs mB_C): the code
 walked down 29 / 23 / 31 steps in 20 us, trim_inj_err_ps 24.74 / 23.66 / 21.87 ps and relock
@@ -240,28 +254,30 @@ DCDL code to 0").
 ## What the figures say
 
 - The DCDL and the divider meet their rows at every corner (dcdl_range, divider_ratios).
-- Cold start (runs mA_C): 2.42 / 2.80 / 2.28 us at tt / ss / ff, every start locked. Before
+- Cold start (runs mD_C): 2.44 / 2.74 / 2.29 us at tt / ss / ff, every start locked. Before
   the logic's repairs (runs s3i_C and mL2_C) every N = 12 start at ss ended in cal_fail in the
   DCDL search: the acquisition check passed with the ring still five steps from its balance
   (failure note "logic: at ss the coarse choice read a phase the pump had not yet brought
   home"). At ff, in runs s3i_C, every N = 8 start ended at band search (cause 2), mended by the
   band-search level by N (doc/notes/model-ss-band-search.md).
-- Relock with the codes held after 20 us of the trim (runs mA_C): 36 to 52 ns at tt and ff; at
+- Relock with the codes held after 20 us of the trim (runs mD_C): 36 to 56 ns at tt and ff; at
   ss 52 to 172 ns at N = 9 to 12 and 240 ns at N = 8. The worst at ss follow the trimmed pulse's
   distance from its no-shift point (17.3 ps at N = 8, -10.9 ps at N = 12): the pump's integrator
   settles where the
   free ring is off frequency by what each pulse takes back, the ring drifts by that much a cycle
   while the recovery has pump and injection off, and the pump's share of the recovery leaves
   vctrl off (doc/notes/model-relock-drift.md, doc/notes/logic-relock-ss.md; design review R16).
-- The 1 us loss of second review case 2 relocks at tt (671 ns), ss (1343 ns) and ff (1047 ns).
+- The 1 us loss of second review case 2 relocks at tt (671 ns), ss (1343 ns) and ff (1103 ns).
 - loop_bw_mhz at the code the logic chose from the gain it counted: 5.70 MHz at tt (code 2, G
-  13), 5.52 MHz at ss (code 3, G 9; code 2, which the threshold T0 chose at 9, gives 3.97 MHz by the
-  same calculation on run mL2_ss's parameter file) and 4.63 MHz at ff (code 1, G 14).
+  26), 5.52 MHz at ss (code 3, G 17) and 4.63 MHz at ff (code 1, G 28). Over the nine N = 12
+  starts and one count either side of each G (loop_bw_count_mhz): 4.03 / 5.52 / 4.63 MHz; at
+  tt G + 1 = 27 takes code 1.
 - R5: the worst residual after trim over 24 target positions across every coarse boundary
-  (23|0 included) is 8.4 / 20.6 / 6.0 ps at N = 8 and 4.6 / 11.9 / 5.6 ps at N = 12 (tt / ss /
-  ff, runs mA_C; every start locked): over the 3 ps of inj_timing for the reason of R16 above;
-  20 us on, the trim has moved the code by at most one step (row inj_after_trim: 7.0 / 17.3 /
-  5.7 ps, the worst at N = 8).
+  (23|0 included) is 8.3 / 20.6 / 6.0 ps at N = 8 and 4.6 / 11.9 / 5.6 ps at N = 12 (tt / ss /
+  ff, runs mD_C): over the 3 ps of inj_timing for the reason of R16 above; 20 us on, the trim
+  has moved the code by at most one step (row inj_after_trim: 7.5 / 17.3 / 5.7 ps, the worst at
+  N = 8). One start did not lock: tt, N = 8, the divider 114.6 ps late, cal_fail in the DCDL
+  search at pump code 1 (pending search_n8_code1).
 - R20: pgen's own pulse in place at gb is 80.5 / 111.0 / 58.5 ps wide (tt / ss / ff), as in
   pgen's own bench: the 135 ps seen in the loop was not reproduced in this deck.
 - The injection: at N = 12 the no-shift point lies 7.4 ps before the crossing at tt, 3.2 ps
