@@ -33,7 +33,7 @@ schematic (transistors) or from the loop model fitted to it, and nothing analog 
 ## Results
 
 Figures of the CI run (`.ci/run` in a clean clone with an empty HOME: `signoff run
-signoff/sucil.toml`, commit 3ed1167, run folders build/signoff/sucil/spec/BENCH/CORNER; its loop,
+signoff/sucil.toml`, commit 1789341, run folders build/signoff/sucil/spec/BENCH/CORNER; its loop,
 osc, osc_mm, osc_nom and jitter figures are those of the CI run of commit bb53a39 to every digit)
 unless the cell names another run. The loop rows come from the specification's two runs (a settling run with
 the oscillator and dividers as stand-ins fitted at the corner, then the whole transistor deck
@@ -58,10 +58,11 @@ named), R +15 %, C +10 %; ff 0.735 V -40 C, R -15 %, C -10 %.
 | phase_spacing_nominal (own row, nominal devices; ps) | <= 1 | 0.411 | 0.530 | 0.322 | schematic, osc_nom bench | met |
 | dcdl_range (ps) | >= 20.9 | 31.4 | 40.7 | 26.3 | schematic, model bench | met |
 | divider_ratios (of 8 to 12) | 5 | 5 | 5 | 5 | schematic, model bench | met |
-| cold_start (us) | <= 3 | 2.416 | 2.804 | 2.284 | model (RTL as the logic) | met |
-| relock after 20 ns, 20 us into lock with the trim acting, then codes held (ns) | <= 200 | 52 | 240 (N = 8) | 52 | model | missed at ss, pending |
+| cold_start (us) | <= 3 | 2.444 | 2.744 | 2.292 | model (RTL as the logic) | met |
+| relock after 20 ns, 20 us into lock with the trim acting, then codes held (ns) | <= 200 | 56 | 240 (N = 8) | 52 | model | missed at ss, pending |
 | loop_bandwidth (own row, MHz) | 4 to 6 | 5.70 | 5.52 | 4.63 | model | met |
-| inj_after_trim (own row): pulse against its no-shift point 20 us into lock, worst over N = 8 to 12 (ps) | <= 3 | 7.00 (N = 12: 3.38) | 17.32 (N = 12: -10.88) | 5.71 (N = 12: 4.88) | model | missed at every corner, pending |
+| loop_bandwidth_count (own row): the same over the nine N = 12 starts, each at its gain count G and one count either side (MHz) | 4 to 6 | 4.03 | 5.52 | 4.63 | model | met |
+| inj_after_trim (own row): pulse against its no-shift point 20 us into lock, worst over N = 8 to 12 (ps) | <= 3 | 7.55 (N = 12: 3.38) | 17.32 (N = 12: -10.88) | 5.71 (N = 12: 4.88) | model | missed at every corner, pending |
 | logic_bench failures; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 23; 1 | | | logic bench (RTL in Verilator around the model) | met |
 | reset_known: unknown output bits | 0 | 0 | | | reset test (Icarus) | met |
 | lock drift over the last 10 reference cycles (ps; lock_typical, lock_corners) | <= 2 | 0.827 | 0.534 (t6_ss) | 0.524 (t7_ff) | stand-ins and schematic, the settling run | met at tt in CI; ss, ff pending (not in CI) |
@@ -86,15 +87,15 @@ Faults: a divider decode slip (tests/faults/circuit_div_load_bit.patch) moves di
 the model bench, a loss that leaves injection on (tests/faults/logic_loss_keeps_injection.patch)
 fails the logic bench, and a ring coupling capacitor between the wrong stages
 (tests/faults/circuit_tro_cc_wrong_stage.patch) moves phase_spacing_nominal (osc_nom bench):
-all three caught in the CI run (signoff's faults check, 270 s).
+all three caught in the CI run (signoff's faults check, 271 s).
 
-Each bench's CPU in the CI run of commit 3ed1167 (doc/ci-time.md has each run's table): osc 1045
-to 1240 s a corner, osc_mm 845 / 1181 / 1672 s (ss / tt / ff), osc_nom 181 to 295 s, model 744 /
-780 / 906 s (tt / ss / ff), jitter 381 to 455 s, loop 4475 s at tt (33.9 minutes of wall), logic
-and reset 52 s, faults 270 s of wall after the spec check. The whole `.ci/run` took 44 minutes
-51 s of wall and 299.8 CPU-minutes: inside the 45 minutes and 300 CPU-minutes, on a day when the
-unchanged osc bench took about 25 % more CPU than on the quiet day of the CI run of commit
-4a627ae, so with little room (signoff/pending ci_margin). The loop at ss and ff would not fit:
+Each bench's CPU in the CI run of commit 1789341 (doc/ci-time.md has each run's table): osc 991
+to 1190 s a corner, osc_mm 789 / 1168 / 1721 s (ss / tt / ff), osc_nom 186 to 325 s, model 674 /
+713 / 854 s (tt / ss / ff), jitter 376 to 466 s, loop 4385 s at tt (about 33 minutes of wall),
+logic and reset 46 s, faults 271 s of wall after the spec check. The whole `.ci/run` took 43
+minutes 58 s of wall and 291.5 CPU-minutes: inside the 45 minutes and 300 CPU-minutes, on a day
+when the unchanged osc bench took 17 to 20 % more CPU than on the quiet day of the CI run of
+commit 4a627ae, so with little room (signoff/pending ci_margin). The loop at ss and ff would not fit:
 the recount of the plan is in doc/ci-time.md.
 
 ## Two commands

@@ -4,7 +4,7 @@ SUCIL: a 24-phase injection-locked ring PLL, 2.0 to 3.0 GHz from a 250 MHz refer
 at 0.7 V. Every figure names its run and says whether it comes from the schematic (transistors,
 ASAP7 predictive models, 0.15 fF on every local net, no layout), from the loop model (model/,
 fitted to the schematic in the same run) or from a calculation. "CI run" is `signoff run
-signoff/sucil.toml` as `.ci/run` runs it in a clean clone, at commit 3ed1167 (run folder
+signoff/sucil.toml` as `.ci/run` runs it in a clean clone, at commit 1789341 (run folder
 build/signoff/sucil/spec/BENCH/CORNER); its osc, osc_mm, jitter and loop figures are the same to
 the digits shown as in the CI run of commit bb53a39, which earlier versions of this sheet named,
 and its osc figures as in the CI runs of commits 4a627ae, 518a52f and ca1568a. Limits are the specification's; the open items are in
@@ -54,7 +54,7 @@ stays wrong after three kicks, or the sampler never flips. Overrides for every c
 | fine range of a band (%) | | 86.9 to 87.9 | 64.9 to 65.7 | 80.1 to 84.1 | 94.7 to 96.9 |
 | usable vctrl window (V) | | 0.20 to 0.50 | 0.21 to 0.45 | 0.18 to 0.45 | 0.20 to 0.53 |
 | ports out of order after the ten adverse starts (kicks through kicksync) | 0 | 0 | 0 | 0 | 0 |
-| CPU of the bench (s; CI run of commit 3ed1167, a slower day: doc/ci-time.md) | | 1152 | 1045 | 1117 | 1240 |
+| CPU of the bench (s; CI run of commit 1789341, a slower day: doc/ci-time.md) | | 1089 | 991 | 1065 | 1190 |
 
 Kvco at 3.0 GHz: -9.60 (tt, band 3), -6.92 (ss, band 0), -10.09 (ss -40 C, band 0), -10.85 GHz/V
 (ff, band 9), from the osc bench's tuning points (doc/osc-design.md names the runs). The
@@ -73,12 +73,13 @@ crossings (slow and cold, fast and hot at low supply, passives against devices):
 | injection at N = 12: beta; no-shift point against the crossing (ps); pulse width (ps) | | 0.316; -7.39; 80.5 | 0.252; +3.24; 111.0 | 0.357; -7.00; 58.5 | schematic, fit |
 | band the logic chose at N = 12; pump code; Icp (uA); Kv (GHz/V) | | 3; 2; 46.4; 9.71 | 0; 3; 55.6; 6.99 | 12; 1; 39.2; 10.37 | model with the RTL; schematic figures |
 | tracking-loop bandwidth (MHz; own row 4 to 6); phase margin (deg) | | 5.70; 62.5 | 5.52; 61.4 | 4.63; 61.4 | calculation on the fit |
-| cold start, worst over N = 8 to 12, start phases and port maps (us) | <= 3 | 2.416 | 2.804 | 2.284 | model with the RTL |
-| relock after a 20 ns loss, 20 us into lock with the trim acting, then codes held (ns) | <= 200 | 52 | 240 (missed, N = 8) | 52 | model with the RTL |
-| relock after a 1 us loss (second review case 2; ns) | | 671 | 1343 | 1047 | model with the RTL |
-| injection pulse against its no-shift point 20 us into lock, worst over N = 8 to 12 (ps; own row inj_after_trim); DCDL code's largest move in that time (steps) | <= 3 | 7.00 (missed); 1 | 17.32 (missed); 1 | 5.71 (missed); 1 | model with the RTL |
+| the same at the pump code the logic's rule gives one count either side of the gain count G, worst over the nine N = 12 starts (MHz; own row loop_bandwidth_count 4 to 6); G read | | 4.03 (G + 1: code 1); 25, 26 | 5.52; 17 to 19 | 4.63; 28 to 30 | calculation on the fit, model with the RTL |
+| cold start, worst over N = 8 to 12, start phases and port maps (us) | <= 3 | 2.444 | 2.744 | 2.292 | model with the RTL |
+| relock after a 20 ns loss, 20 us into lock with the trim acting, then codes held (ns) | <= 200 | 56 | 240 (missed, N = 8) | 52 | model with the RTL |
+| relock after a 1 us loss (second review case 2; ns) | | 671 | 1343 | 1103 | model with the RTL |
+| injection pulse against its no-shift point 20 us into lock, worst over N = 8 to 12 (ps; own row inj_after_trim); DCDL code's largest move in that time (steps) | <= 3 | 7.55 (missed); 1 | 17.32 (missed); 1 | 5.71 (missed); 1 | model with the RTL |
 | selection changes in the multiplexer's unsafe window; runts | 0 | 0; 0 | 0; 0 | 0; 0 | model |
-| CPU of the bench (s) | | 744 | 780 | 906 | |
+| CPU of the bench (s) | | 674 | 713 | 854 | |
 
 ## Logic (rtl/; CI run and `make rtl-check`)
 
@@ -86,7 +87,7 @@ crossings (slow and cold, fast and hot at low supply, passives against devices):
 |---|---|---|---|
 | logic bench: failed checks; cases; cal_fail flagged | 0; >= 8; >= 1 | 0; 23; 1 | logic bench (Verilator, around the model at tt's typed parameters, tb/params_tt.txt) |
 | reset test: unknown output bits | 0 | 0 | reset test (Icarus) |
-| Yosys: latches, multiple drivers, warnings; generic cells; flip-flops | 0 | 0; 5145; 567 | `make rtl-check` at commit 15df341 (the RTL of the CI runs of commits ca1568a and 518a52f) |
+| Yosys: latches, multiple drivers, warnings; generic cells; flip-flops | 0 | 0; 5243; 592 | `make rtl-check` at commit 1789341 (the RTL of its CI run) |
 | area and power of the routed logic | | not yet (the OpenROAD flow is not built) | |
 
 ## Loop at 3.0 GHz, N = 12 (loop bench: the specification's two runs; schematic and stand-ins)
@@ -97,7 +98,7 @@ block on transistors, 40 reference cycles from the transistor search's codes wit
 state, gives the rest: four cycles in lock (spurs, injection error, power), the DCDL code stepped
 (beta), and in a run beside it ten cycles after a 25 ps reference step (count, correction, the
 model's agreement). Every run at 100 points a cycle (doc/loopbench.md section 13). tt: the CI runs
-of commits bb53a39 and 3ed1167 (`signoff run`, the same figures); in `signoff run` the bench runs at tt only (its cost:
+of commits bb53a39, 3ed1167 and 1789341 (`signoff run`, the same figures); in `signoff run` the bench runs at tt only (its cost:
 doc/ci-time.md); ss and ff are development runs t6_ss and t7_ff (`SUCIL_CORNERS=C signoff sim
 signoff/sucil.toml loop --corner C`, the same decks), read as runs r6_ss and r7_ff. The injection error is the pulse against the point where a pulse moves nothing, at the
 PFD's balance: P / beta + (x_code - x), P the phase each pulse restores, beta stepped on
@@ -180,6 +181,6 @@ signoff/pending lists every open item with its reason; the main ones: the phases
 at the crossing, not at the point where a pulse moves nothing) and at ss; the model's agreement
 at tt and ss (its injection, fitted on the ring deck, is about twice beta stepped in the loop);
 the slow corner's relock (240 ns at N = 8); the pulse against its no-shift point 20 us into
-lock in the model (row inj_after_trim: 7.0 / 17.3 / 5.7 ps, the same cause as the injection
+lock in the model (row inj_after_trim: 7.5 / 17.3 / 5.7 ps, the same cause as the injection
 timing); the loop at ss and ff, which `signoff run` does not reach for its cost; the oscillator and model benches' cost; the logic's OpenROAD flow; the
 doubled-wire-load report.

@@ -263,3 +263,39 @@ CPU: osc 1094 / 1011 / 1073 / 1220 s (tt / ss / ss -40 C / ff), osc_mm 1181 / 80
 199 / 182 / 316, model 698 / 743 / 866, jitter 381 / 392 / 465, loop at tt 4409 (bsettle 397,
 lock 619, lstep 963, pump 1368; 32.9 minutes of wall), logic 50. The loop printed the same
 figures as in the run above, to every digit.
+
+## The CI run of commit 3ed1167 (the model bench's relock runs with 20 us of trim)
+
+Measured in one whole run of `.ci/run` in a clean clone with an empty HOME, a copy of shared/
+beside it as CI has (commit 3ed1167, 8 cores, nothing else running; `/usr/bin/time -v bash
+.ci/run`, started 21:35 UTC on 22 December): exit 0, SIGNOFF OPEN, **44 minutes 51 s of wall
+and 299.8 minutes of CPU** (17918 s user, 69 s system): inside the 45 minutes and the 300
+CPU-minutes, on a day as slow as that of the CI run of commit bb53a39 (doc/notes/ci-time-history.md):
+the osc bench, whose files did not change, took 1152 / 1045 / 1117 / 1240 s against 1137 / 1030 /
+1117 / 1238 s then, and 915 / 830 / 890 / 1019 s on the quiet day of commit 4a627ae. So this is
+not a quiet day's measurement either (signoff/pending ci_margin). The tests (503, 22 s),
+the installs and signoff's other checks took the first minutes; the spec check 2393 s (19 of 32
+items passed, every other on the open list); the faults check 270 s (3 of 3 caught).
+
+Each bench's run (folder build/signoff/sucil/spec/BENCH/CORNER; CPU as the bench prints it in
+cpu_s):
+
+| bench | corner | CPU (s) | against commit 4a627ae's quiet day | what it printed |
+|---|---|---|---|---|
+| osc | tt / ss (125 C) / ss (-40 C) / ff | 1152 / 1045 / 1117 / 1240 | +26 / +26 / +26 / +22 % | every row met |
+| osc_mm | tt / ss / ff | 1181 / 845 / 1672 | +19 / +26 / +8 % | 12.42 / 13.22 / 12.05 ps (phase_spacing missed; pending) |
+| osc_nom | tt / ss / ff | 198 / 181 / 295 | +13 / +14 / +4 % | 0.411 / 0.530 / 0.322 ps (met) |
+| model | tt / ss / ff | 744 / 780 / 906 | (the bench changed: its relock runs hold 20 us of lock more) | every row met but relock at ss (240 ns) and the own row inj_after_trim (7.00 / 17.32 / 5.71 ps); pending |
+| jitter | tt / ss / ff | 381 / 408 / 455 | +19 / +26 / +13 % | 1.369 / 1.909 / 0.991 ps (met) |
+| loop | tt | 4475 (wall 2033 s: 614 s before the closed runs) | 5342 on the whole-transistor path | every row met at tt but inj_timing (3.97 ps) and model_agreement (29.5 %); pending |
+| loop | ss, ff | under 1 each | | stops at once by design (SUCIL_CORNERS; pending loop_cost) |
+| logic, reset | | 52 | | 23 cases, 0 failures; unknown_bits 0 |
+| faults | | 270 s of wall after the spec check | | all three caught |
+
+The loop at tt (the two-run path) in the run of commit bb53a39 (this run's loop printed the same
+figures to every digit), its runs' CPU in seconds: band scans 104 + 109, operating point
+37 + 40 + 43, wrelax 104, balance 22, trim_a 126, xfer 161, trim_b 205, the settling run 408
+(160 ns with the stand-ins), lock 648 (36 ns), lstep 983 (56 ns), pump 1430 (80 ns, injection
+off); its wall 33.9 minutes, set by the pump run beside the settling and step runs. The spec
+check's wall was set by osc_mm at ff (its seed runs at nice 10 and its reruns at 2.5 ps ended
+about 43 minutes in), then the faults' 5.2 minutes.

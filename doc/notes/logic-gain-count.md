@@ -55,7 +55,7 @@ Runs after the mend, `signoff sim signoff/sucil.toml model --corner C --out buil
 
 | | tt | ss | ff |
 |---|---|---|---|
-| loop_bw_count_mhz (4 to 6) | 4.03 (G 26, at 27 code 1) | 5.52 (G 17 to 19, code 3 at 16 to 20) | 4.63 (G 28, code 1 at 27 to 29) |
+| loop_bw_count_mhz (4 to 6) | 4.03 (G 26, at 27 code 1) | 5.52 (G 17 to 19, code 3 at 16 to 20) | 4.63 (G 28 to 30, code 1 at 27 to 31) |
 | loop_bw_mhz (first N = 12 start) | 5.70 (code 2, G 26) | 5.52 (code 3, G 17) | 4.63 (code 1, G 28) |
 | cold start, worst of 45 (us; 3) | 2.444 (was 2.416) | 2.744 (was 2.804) | 2.292 (was 2.284) |
 | relock, worst (ns; 200) | 56 (was 52) | 240 (as before) | 52 (as before) |
