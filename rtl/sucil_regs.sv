@@ -98,7 +98,7 @@ module sucil_regs (
       gain_t0    <= 8'd22;     // 12 G < 22 N: code 3 (gain read under 0.682 GHz/V per N)
       gain_t1    <= 8'd27;     // 12 G < 27 N: code 2 (under 0.837 GHz/V per N)
       gain_t2    <= 8'd40;     // 12 G < 40 N: code 1 (under 1.240 GHz/V per N); else code 0
-      band_tol   <= 6'd12;     // 18.75 %: an end band 15.4 % off plus the count's 1.6 %
+      band_tol   <= 6'd12;     // 18.75 %: an end band 15.4 % off plus a count (0.5 to 0.8 %)
       restart    <= 1'b0;
       bad_write  <= 1'b0;
     end else begin

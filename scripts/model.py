@@ -2416,7 +2416,7 @@ LOOP_BW_SPEC_MHZ = 5.0              # the specification's bandwidth: the worst c
 def count_bw_figures(cold, bw_at, n=12, rule=None):
     """The loop's bandwidth at the pump code that the logic picks, over the count's error: for
     each cold start at N = n, the code that the logic's rule gives at the gain count G it read
-    and at G -1 and G + 1, and bw_at(band, vctrl, code) in MHz at the start's band and vctrl at
+    and at G - 1 and G + 1, and bw_at(band, vctrl, code) in MHz at the start's band and vctrl at
     its end. Returns ({loop_bw_count_mhz: the bandwidth farthest from 5 MHz as a ratio,
     loop_bw_count_lo_mhz, loop_bw_count_hi_mhz}, a line naming the worst case); ({}, a line)
     when a start did not lock. A start whose code differs from the rule's at its own G (the
