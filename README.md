@@ -69,7 +69,7 @@ named), R +15 %, C +10 %; ff 0.735 V -40 C, R -15 %, C -10 %.
 | output cycles a reference cycle, the 10 after a 25 ps step (count_typical, count_corners) | 12 | 12 and 12 | 12 and 12 (t6_ss) | 12 and 12 (t7_ff) | schematic, whole deck (lstep) | met at tt in CI |
 | start error of the settling run (ps) | >= 20 | 29.81 | 28.72 (t6_ss) | 29.20 (t7_ff) | stand-ins and schematic, the settling run | met at tt in CI |
 | reference spur, auxiliary ring (dBc); main ring; main ring as P implies | <= -35 | -39.59; -35.99; -54.79 (3.61 dB apart) | -36.55; -32.64 (t6_ss) | -41.95; -37.26; -62.43 (t7_ff) | schematic, whole deck in lock at 100 points a cycle | met at every corner; the stretch row's 8 dB apart missed |
-| injection timing error at the PFD's balance (ps) | <= 3 | 3.97 (P -0.70 to -0.53 ps a pulse, beta 0.29) | missed: 4.42 ps at N = 12 by the in-place trim and inj benches; the in-lock reading fails its line check | 2.45 (t7_ff) | schematic, whole deck in lock (P / beta + x_code - x, beta stepped on transistors) | missed at tt and ss, pending |
+| injection timing error at the PFD's balance (ps) | <= 3 | 3.97 (P -0.70 to -0.53 ps a pulse, beta 0.29) | missed: 4.42 ps at N = 12 by the in-place trim and inj benches; the in-lock reading fails its line check | 2.45 (t7_ff: the code set from the timing, the trim not acting); after the trim missed in the model: 4.88 ps at N = 12 (inj_after_trim) | schematic, whole deck in lock (P / beta + x_code - x, beta stepped on transistors) | missed at tt and ss; at ff missed after the trim in the model; pending |
 | power from the IP supply at 3.0 GHz (mW) | <= 12 | 2.02 | 1.85 (t6_ss) | 3.30 (t7_ff) | schematic, whole deck in lock | met |
 | model against transistors on a 25 ps reference step (% of the start error) | <= 20 | 29.55 (injection off 8.60) | 42.99 (t6_ss) | 19.31 (t7_ff) | model and schematic | missed at tt and ss, pending |
 | jitter: random jitter 10 kHz to 40 MHz at 3.0 GHz (ps; row at ss; jitter_stretch 3 ps every corner) | <= 4 | 1.369 | 1.909 | 0.991 | ESTIMATE (ISF and .noise on the schematic), jitter bench | met |
@@ -111,17 +111,17 @@ corner, as CI runs them), `make osc-mm-64`, `make osc-step-check`, `make logic-b
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` (installed on the design machines; `signoff
-help`). `signoff run signoff/sucil.toml` runs the project's benches at the typical, slow and fast
-corners and holds each figure to the specification's limits, which live in
-`signoff/sucil.limits.toml`, an unchanged copy of the locked limits; the project's own rows add
-to them in signoff/sucil.toml. Its last line is the verdict: only **SIGNOFF PASS** is signed off.
-Today the run ends **SIGNOFF OPEN**: everything that fails stands in `signoff/pending` with its
-reason, and CI (`.ci/run`) prints that list. It is not a release: rows of the specification are
-still missed (the phases' spacing at every corner; the injection timing at tt and ss; the
-model's agreement at tt; the slow corner's relock; the project's row inj_after_trim; the loop
-rows at ss and ff, which `signoff run` does not reach: the loop bench runs at tt only, for its
-cost) or not built (the logic's flow, the doubled wire load).
+The project needs the sign-off command `signoff` (installed on the design machines; `signoff help`).
+`signoff run signoff/sucil.toml` runs the project's benches at the typical, slow and fast corners
+and holds each figure to the specification's limits, which live in `signoff/sucil.limits.toml`, an
+unchanged copy of the locked limits; the project's own rows add to them in signoff/sucil.toml. Its
+last line is the verdict: only **SIGNOFF PASS** is signed off. Today the run ends **SIGNOFF OPEN**:
+everything that fails stands in `signoff/pending` with its reason, and CI (`.ci/run`) prints that
+list. It is not a release: rows of the specification are still missed (the phases' spacing at every
+corner; the injection timing at tt and ss, and at ff after the trim (model); the model's agreement
+at tt; the slow corner's relock; the project's row inj_after_trim; the loop rows at ss and ff, which
+`signoff run` does not reach: the loop bench runs at tt only, for its cost) or not built (the
+logic's flow, the doubled wire load).
 
 ## Status
 

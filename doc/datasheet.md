@@ -111,7 +111,7 @@ transistors.
 | lock drift over the settling run's last 10 reference cycles (ps) | <= 2 | 0.827 | 0.534 | 0.524 |
 | output cycles a reference cycle, the 10 after the step (whole deck) | 12 | 12, 12 | 12, 12 | 12, 12 |
 | reference spur, auxiliary ring; main ring (dBc); the main spur that P implies | <= -35 | -39.59; -35.99; -54.79 | -36.55; -32.64; (no reading) | -41.95; -37.26; -62.43 |
-| injection timing error (ps); P a pulse (ps); beta up / down | <= 3 | 3.97 (missed); -0.70 to -0.53; 0.300 / 0.280 | missed: 4.42 ps at N = 12 by the in-place trim and inj benches; the in-lock reading fails its line check | 2.45; -0.38 to -0.18; 0.270 / 0.277 |
+| injection timing error (ps); P a pulse (ps); beta up / down | <= 3 | 3.97 (missed); -0.70 to -0.53; 0.300 / 0.280 | missed: 4.42 ps at N = 12 by the in-place trim and inj benches; the in-lock reading fails its line check | 2.45 (t7_ff: the code set from the timing, the trim not acting); after the trim missed in the model: 4.88 ps at N = 12 (inj_after_trim); P -0.38 to -0.18; beta 0.270 / 0.277 |
 | correction: the output's move over ten edges after a 25 ps later reference (ps) | | +25.08 | +23.29 | +25.11 |
 | injection-off step: vctrl's move over ten edges (mV, the right way) | | +0.114 | (not run) | (not run) |
 | model against transistors, injection on (ten edges); injection off (20 edges) (% of the start error) | <= 20 | 29.55 (missed); 8.60 | 42.99 (missed) | 19.31 |
@@ -176,11 +176,11 @@ jit_ss_half).
 
 ## Open
 
-signoff/pending lists every open item with its reason; the main ones: the phases' mismatch
-(about four times its limit at every corner); the injection timing at tt (3.97 ps: the trim aims
-at the crossing, not at the point where a pulse moves nothing) and at ss; the model's agreement
-at tt and ss (its injection, fitted on the ring deck, is about twice beta stepped in the loop);
-the slow corner's relock (240 ns at N = 8); the pulse against its no-shift point 20 us into
-lock in the model (row inj_after_trim: 7.5 / 17.3 / 5.7 ps, the same cause as the injection
-timing); the loop at ss and ff, which `signoff run` does not reach for its cost; the oscillator and model benches' cost; the logic's OpenROAD flow; the
-doubled-wire-load report.
+signoff/pending lists every open item with its reason; the main ones: the phases' mismatch (about
+four times its limit at every corner); the injection timing at tt (3.97 ps: the trim aims at the
+crossing, not at the point where a pulse moves nothing), at ss, and at ff after the trim (model);
+the model's agreement at tt and ss (its injection, fitted on the ring deck, is about twice beta
+stepped in the loop); the slow corner's relock (240 ns at N = 8); the pulse against its no-shift
+point 20 us into lock in the model (row inj_after_trim: 7.5 / 17.3 / 5.7 ps, the same cause as the
+injection timing); the loop at ss and ff, which `signoff run` does not reach for its cost; the
+oscillator and model benches' cost; the logic's OpenROAD flow; the doubled-wire-load report.

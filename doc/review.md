@@ -82,4 +82,5 @@ doc/osc-mm.md and doc/ci-time.md.
 | R30 inj_timing read after the reference step reads the pump's recovery | inj_timing, the spurs and power are read over four judged cycles of the whole-deck run in lock (lock.sp) after two lead cycles, beta from the three cycles after them; the reference step in a second whole-deck run beside it from the same state (lstep.sp): the count, the correction's sign and the model's agreement | built: tt in CI (3.97 ps), ff 2.45 ps (run r7_ff), ss no reading (pending inj_reading_ss) |
 | background trim read the pulse, not the crossing | samples at edges with the pulse withheld; model's sampler inside a pulse (samp_pulse_x); logic case trim_hold; row inj_after_trim | built: code within one step over 20 us (runs mA_C); note logic-trim-pulsed |
 | gain count one off moved the bandwidth | fcnt counts both edges; thresholds between the corners' counts; row loop_bandwidth_count (G - 1 to G + 1); counter's known answers | built: 4.03 / 5.52 / 4.63 MHz (runs mD_C); failure note on the gain count |
+| injection timing shown met at ff, the trim not acting | README, datasheet, pending inj_timing and the Sign-off list name the code's source (the timing) and the model's after-trim 4.88 ps (N = 12) | documents only; ff missed after the trim |
 | R32 beta has no sound source | beta stepped on transistors in the in-lock run (one DCDL code up, one down, then back), each pulse's move timed in the run, the ring's own move since the steps taken out, against the lock's own settling carried on from the judged pulses (measure.settling_base, measure.beta_from_steps; known-answer tests in tests/test_measure.py); the bench fails where the two directions differ by more than 30 % | built: 0.300 / 0.280 at tt (6.7 % apart; against the last judged pulse they read 43 % apart), 0.270 / 0.277 at ff (2.3 %; runs r6_tt, r7_ff); no reading at ss |
