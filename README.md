@@ -89,14 +89,14 @@ fails the logic bench, and a ring coupling capacitor between the wrong stages
 (tests/faults/circuit_tro_cc_wrong_stage.patch) moves phase_spacing_nominal (osc_nom bench):
 all three caught in the CI run (signoff's faults check, 271 s).
 
-Each bench's CPU in the CI run of commit 1789341 (doc/ci-time.md has each run's table): osc 991
-to 1190 s a corner, osc_mm 789 / 1168 / 1721 s (ss / tt / ff), osc_nom 186 to 325 s, model 674 /
-713 / 854 s (tt / ss / ff), jitter 376 to 466 s, loop 4385 s at tt (about 33 minutes of wall),
-logic and reset 46 s, faults 271 s of wall after the spec check. The whole `.ci/run` took 43
-minutes 58 s of wall and 291.5 CPU-minutes: inside the 45 minutes and 300 CPU-minutes, on a day
-when the unchanged osc bench took 17 to 20 % more CPU than on the quiet day of the CI run of
-commit 4a627ae, so with little room (signoff/pending ci_margin). The loop at ss and ff would not fit:
-the recount of the plan is in doc/ci-time.md.
+Each bench's CPU in the CI run of commit 09daa28 (doc/ci-time.md has each run's table; the commit
+changes documents only against 1789341, and every bench printed the same figures): osc 862 to 1042 s
+a corner, osc_mm 700 / 1008 / 1522 s (ss / tt / ff), osc_nom 168 to 262 s, model 592 / 623 / 731 s
+(tt / ss / ff), jitter 329 to 393 s, loop 3796 s at tt (about 29 minutes of wall), logic and reset
+39 s, faults 261 s of wall after the spec check. The whole `.ci/run` took 39 minutes 5 s of wall and
+254.8 CPU-minutes: inside the 45 minutes and 300 CPU-minutes, on a day when the unchanged osc bench
+took 2 to 5 % more CPU than on the quiet day of the CI run of commit 4a627ae (signoff/pending
+ci_margin). The loop at ss and ff would not fit: the recount of the plan is in doc/ci-time.md.
 
 ## Two commands
 

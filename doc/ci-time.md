@@ -50,39 +50,35 @@ the three corners: more than CI's whole budget.
 ## The sign-off run
 
 Measured in one whole run of `.ci/run` in a clean clone with an empty HOME, a copy of shared/
-beside it as CI has (commit 1789341, 8 cores, nothing else running; `/usr/bin/time -v bash
-.ci/run`, started 23:45 UTC on 22 December): exit 0, SIGNOFF OPEN, **43 minutes 58 s of wall
-and 291.5 minutes of CPU** (17421 s user, 68 s system): inside the 45 minutes and the 300
-CPU-minutes, on a day slower than the quiet one: the osc bench, whose files did not change,
-took 1089 / 991 / 1065 / 1190 s against 915 / 830 / 890 / 1019 s on the quiet day of commit
-4a627ae (+17 to +20 %), and 1152 / 1045 / 1117 / 1240 s in the CI run of commit 3ed1167 two
-hours earlier (doc/notes/ci-time-history.md). So this is not a quiet day's
-measurement (signoff/pending ci_margin). The tests (508, 24 s), the installs and signoff's other
-checks took the first minutes; the spec check 2337 s (20 of 33 items passed, every other on the
-open list); the faults check 271 s (3 of 3 caught).
+beside it as CI has (commit 09daa28, 8 cores, nothing else running; `/usr/bin/time -v bash
+.ci/run`, started 05:07 UTC on 23 December): exit 0, SIGNOFF OPEN, **39 minutes 5 s of wall and
+254.8 minutes of CPU** (15232 s user, 56 s system): inside the 45 minutes and the 300
+CPU-minutes. The day was close to the quiet one: the osc bench, whose files did not change, took
+955 / 862 / 934 / 1042 s against 915 / 830 / 890 / 1019 s on the quiet day of commit 4a627ae
+(+2 to +5 %), and 1089 / 991 / 1065 / 1190 s in the CI run of commit 1789341 (14 to 15 % more
+than here; doc/notes/ci-time-history.md). Commit 09daa28 changes documents only against
+1789341: every bench printed the same figures to every digit. The tests (508, 20 s), the
+installs and signoff's other checks took the first minutes; the spec check 2059 s (20 of 33
+items passed, every other on the open list); the faults check 261 s (3 of 3 caught).
 
 Each bench's run (folder build/signoff/sucil/spec/BENCH/CORNER; CPU as the bench prints it in
 cpu_s):
 
 | bench | corner | CPU (s) | against commit 4a627ae's quiet day | what it printed |
 |---|---|---|---|---|
-| osc | tt / ss (125 C) / ss (-40 C) / ff | 1089 / 991 / 1065 / 1190 | +19 / +19 / +20 / +17 % | every row met |
-| osc_mm | tt / ss / ff | 1168 / 789 / 1721 | +18 / +18 / +11 % | 12.42 / 13.22 / 12.05 ps (phase_spacing missed; pending) |
-| osc_nom | tt / ss / ff | 202 / 186 / 325 | +15 / +17 / +15 % | 0.411 / 0.530 / 0.322 ps (met) |
-| model | tt / ss / ff | 674 / 713 / 854 (wall 896 / 992 / 1282 s) | (the bench changed since) | every row met but relock at ss (240 ns) and the own row inj_after_trim (7.55 / 17.32 / 5.71 ps); pending; loop_bw_count 4.03 / 5.52 / 4.63 MHz (met) |
-| jitter | tt / ss / ff | 393 / 376 / 466 | +22 / +16 / +16 % | 1.369 / 1.909 / 0.991 ps (met) |
-| loop | tt | 4385 (wall about 33 minutes) | 5342 on the whole-transistor path | every row met at tt but inj_timing (3.97 ps) and model_agreement (29.5 %); pending |
+| osc | tt / ss (125 C) / ss (-40 C) / ff | 955 / 862 / 934 / 1042 | +4 / +4 / +5 / +2 % | every row met |
+| osc_mm | tt / ss / ff | 1008 / 700 / 1522 | +2 / +5 / -2 % | 12.42 / 13.22 / 12.05 ps (phase_spacing missed; pending) |
+| osc_nom | tt / ss / ff | 180 / 168 / 262 | +3 / +6 / -7 % | 0.411 / 0.530 / 0.322 ps (met) |
+| model | tt / ss / ff | 592 / 623 / 731 (wall about 826 / 835 / 1092 s) | (the bench changed since); 12 to 14 % under commit 1789341's run | every row met but relock at ss (240 ns) and the own row inj_after_trim (7.55 / 17.32 / 5.71 ps); pending; loop_bw_count 4.03 / 5.52 / 4.63 MHz (met) |
+| jitter | tt / ss / ff | 332 / 329 / 393 | +3 / +2 / -2 % | 1.369 / 1.909 / 0.991 ps (met) |
+| loop | tt | 3796 (wall about 29 minutes) | 5342 on the whole-transistor path | every row met at tt but inj_timing (3.97 ps) and model_agreement (29.5 %); pending |
 | loop | ss, ff | under 1 each | | stops at once by design (SUCIL_CORNERS; pending loop_cost) |
-| logic, reset | | 46 | | 23 cases, 0 failures; unknown_bits 0 |
-| faults | | 271 s of wall after the spec check | | all three caught |
+| logic, reset | | 39 | | 23 cases, 0 failures; unknown_bits 0 |
+| faults | | 261 s of wall after the spec check | | all three caught |
 
-The loop at tt (the two-run path) printed the same figures as in the runs of commits bb53a39
-and 3ed1167 (the band search now counts both edges of fcnt_q: counts 197 to 245 against a target
-of 192, band 3, gain count 26, code 2, the same band and code as before), its runs' CPU in
-seconds: band scans 102 + 107, operating point 38 + 40 + 39, wrelax 98, balance 22, trim_a 115,
-xfer 138, trim_b 206, the settling run 403 (160 ns with the stand-ins), lock 619 (36 ns), lstep
-948 (56 ns), pump 1397 (80 ns, injection off). The spec check's wall was set by osc_mm at ff
-(its seed runs at nice 10 and its reruns at 2.5 ps), then the faults' 4.5 minutes.
+The loop at tt (the two-run path) printed the same figures as in the runs of commits bb53a39,
+3ed1167 and 1789341 (band 3, gain count 26, code 2). The spec check's wall was set by osc_mm at
+ff (its seed runs at nice 10 and its reruns at 2.5 ps), then the faults' 4.4 minutes.
 
 ## The plan recounted from these costs (issue "Every locked row at every corner inside CI's hour", item 6)
 

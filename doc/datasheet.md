@@ -54,7 +54,7 @@ stays wrong after three kicks, or the sampler never flips. Overrides for every c
 | fine range of a band (%) | | 86.9 to 87.9 | 64.9 to 65.7 | 80.1 to 84.1 | 94.7 to 96.9 |
 | usable vctrl window (V) | | 0.20 to 0.50 | 0.21 to 0.45 | 0.18 to 0.45 | 0.20 to 0.53 |
 | ports out of order after the ten adverse starts (kicks through kicksync) | 0 | 0 | 0 | 0 | 0 |
-| CPU of the bench (s; CI run of commit 1789341, a slower day: doc/ci-time.md) | | 1089 | 991 | 1065 | 1190 |
+| CPU of the bench (s; CI run of commit 09daa28, a day close to the quiet one: doc/ci-time.md) | | 955 | 862 | 934 | 1042 |
 
 Kvco at 3.0 GHz: -9.60 (tt, band 3), -6.92 (ss, band 0), -10.09 (ss -40 C, band 0), -10.85 GHz/V
 (ff, band 9), from the osc bench's tuning points (doc/osc-design.md names the runs). The
