@@ -90,7 +90,7 @@ fails the logic bench, and a ring coupling capacitor between the wrong stages
 all three caught in the CI run (signoff's faults check, 271 s).
 
 Each bench's CPU in the CI run of commit 09daa28 (doc/ci-time.md has each run's table; the commit
-changes documents only against 1789341, and every bench printed the same figures): osc 862 to 1042 s
+changes documents only against 1789341, and the figures compared there are the same): osc 862 to 1042 s
 a corner, osc_mm 700 / 1008 / 1522 s (ss / tt / ff), osc_nom 168 to 262 s, model 592 / 623 / 731 s
 (tt / ss / ff), jitter 329 to 393 s, loop 3796 s at tt (about 29 minutes of wall), logic and reset
 39 s, faults 261 s of wall after the spec check. The whole `.ci/run` took 39 minutes 5 s of wall and

@@ -57,7 +57,8 @@ CPU-minutes. The day was close to the quiet one: the osc bench, whose files did 
 955 / 862 / 934 / 1042 s against 915 / 830 / 890 / 1019 s on the quiet day of commit 4a627ae
 (+2 to +5 %), and 1089 / 991 / 1065 / 1190 s in the CI run of commit 1789341 (14 to 15 % more
 than here; doc/notes/ci-time-history.md). Commit 09daa28 changes documents only against
-1789341: every bench printed the same figures to every digit. The tests (508, 20 s), the
+1789341; the figures compared with that run's recorded ones are the same (the report's 25
+figures, the loop's at tt, the model's at ff, the jitter at every corner). The tests (508, 20 s), the
 installs and signoff's other checks took the first minutes; the spec check 2059 s (20 of 33
 items passed, every other on the open list); the faults check 261 s (3 of 3 caught).
 
